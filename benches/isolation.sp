@@ -1,0 +1,45 @@
+gilbert_mixer LO to IF isolation, LO only, RF port terminated
+
+* defaults for hand runs; signoff's corner parameters come later and win
+.param vdd=1.8 f_rf=900e6 f_rf2=901e6 f_lo=880e6 v_lo=0.3 r_src=50 r_load=1000
+.param t_settle=15n t_window={10/f_lo}
+.param t_start={t_settle} t_stop={t_settle+t_window}
+
+Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
+
+* VDD is on from t = 0, so the operating point at t = 0 is the settled bias
+* and MIM charge; the settle only covers the LO couplings' response to the
+* LO starting at t = 0.
+Vvdd vdd 0 {vdd}
+
+* RF port terminated in r_src through an ideal balun
+Vrf rfsrc 0 0
+Rsrc rfsrc rfpri {r_src}
+Ebalp rfpi 0 rfpri 0 0.5
+Ebaln rfni 0 rfpri 0 -0.5
+Vsensp rfpi rfp 0
+Vsensn rfni rfn 0
+Fbalp rfpri 0 Vsensp 0.5
+Fbaln rfpri 0 Vsensn -0.5
+
+* LO
+Vlop lop 0 SIN(0 {v_lo} {f_lo})
+Vlon lon 0 SIN(0 {-v_lo} {f_lo})
+
+Rload ifp ifn {r_load}
+
+* single-bin DFT products at f_lo
+Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_lo}*time)
+Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_lo}*time)
+
+.tran 10p {t_stop} 0 10p
+
+.meas tran if_cos integ v(dft_if_cos) from={t_start} to={t_stop}
+.meas tran if_sin integ v(dft_if_sin) from={t_start} to={t_stop}
+.meas tran if_lo_mv param='2e3/t_window*sqrt(if_cos**2+if_sin**2)'
+.meas tran lo_if_db param='20*log10(2e3*v_lo/if_lo_mv)'
+.meas tran if_dc_mv avg par('1e3*v(ifp,ifn)') from={t_start} to={t_stop}
+
+.control
+set num_threads=1
+.endc

@@ -1,0 +1,1 @@
+package ifneeded jarsize 0.1 [list source [file join $dir jarsize.tcl]]

@@ -1,0 +1,169 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root jarsize]
+package require jarsize
+
+set good {-rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2}
+set scratch [makeDirectory mixer_out]
+
+proc refusal {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+# options
+test options-missing {a missing option is named} -body {
+    jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*missing option -iip3*}
+
+test options-unknown {an unknown option is named} -body {
+    jarsize::mixer gilbert {*}$good -bandwidth 1e9 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*unknown option -bandwidth*}
+
+test options-garbled {a garbled number is named} -body {
+    jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8V -gain 8 -iip3 2 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*option -vdd takes a number*}
+
+test options-nan {a non-finite number is refused} -body {
+    jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain NaN -iip3 2 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*option -gain takes a number*}
+
+test options-range {a supply outside the devices' range is refused} -body {
+    jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 3.3 -gain 8 -iip3 2 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*-vdd = 3.3 is outside*}
+
+test options-dangling {an option without its value is named} -body {
+    jarsize::mixer gilbert {*}$good -emit
+} -returnCodes error -match glob -result {*option -emit has no value*}
+
+test options-if {an RF equal to the LO leaves no IF} -body {
+    jarsize::mixer gilbert -rf 900e6 -lo 900e6 -vdd 1.8 -gain 8 -iip3 2 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*-rf and -lo give an IF of 0*}
+
+test options-nothing-written {a refused call writes nothing} -body {
+    set folder [file join $scratch refused]
+    catch {jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 x -out $folder -quiet 1}
+    file exists $folder
+} -result 0
+
+# refusals just past their limits
+test refuse-gate {an RF gate 10 mV short of its need is refused (DR1)} -body {
+    list [jarsize::mixer::check_gate tt 0.950 0.950] [jarsize::mixer::check_gate tt 0.940 0.950]
+} -match glob -result {{} {tt: RF gate needs 0.950 V but the replica mirror can give 0.940 V}}
+
+test refuse-quad {a quad pair under 1.3 times the signal peak is refused (DR3)} -body {
+    list [jarsize::mixer::check_quad tt 1.30e-3 1.0e-3 1.3] [jarsize::mixer::check_quad tt 1.29e-3 1.0e-3 1.3]
+} -match glob -result {{} {tt: quad pair carries 1.290 mA DC, under 1.30 times*}}
+
+test refuse-current {a current just over 3.9 mA at ff_cold is refused (DR4)} -body {
+    list [jarsize::mixer::check_current ff_cold 3.900e-3 3.9e-3] [jarsize::mixer::check_current ff_cold 3.901e-3 3.9e-3]
+} -match glob -result {{} {ff_cold: supply current 3.901 mA is over 3.90 mA}}
+
+test refuse-saturation {a device 1 mV short of VDSAT plus margin is refused} -body {
+    list [jarsize::mixer::check_saturation ss_hot quad 0.300 0.200 0.1] [jarsize::mixer::check_saturation ss_hot quad 0.299 0.200 0.1]
+} -match glob -result {{} {ss_hot: quad has VDS 0.299 V*}}
+
+test refuse-degeneration {gm Rs under 0.2 is refused} -body {
+    list [jarsize::mixer::check_degeneration 0.01 20.0 0.2] [jarsize::mixer::check_degeneration 0.01 19.9 0.2]
+} -match glob -result {{} {degeneration gm Rs = 0.199*}}
+
+test refuse-pole-low {an IF pole under the bandwidth floor is refused} -body {
+    list [jarsize::mixer::check_pole tt 111e6 880e6 110e6 6.0] [jarsize::mixer::check_pole tt 109e6 880e6 110e6 6.0]
+} -match glob -result {{} {tt: IF pole 109 MHz is under 110 MHz}}
+
+test refuse-pole-high {an IF pole that leaves the LO line under 6 dB is refused} -body {
+    jarsize::mixer::check_pole tt 600e6 880e6 110e6 6.0
+} -match glob -result {tt: IF pole 600 MHz takes only*}
+
+# a refused sizing names the corner and prints the best point
+test refuse-whole {a current limit nobody can meet refuses the sizing} -setup {
+    set saved [dict get $jarsize::mixer::rules current_limit]
+    dict set jarsize::mixer::rules current_limit 1.0e-3
+} -body {
+    jarsize::mixer gilbert {*}$good -emit 0 -quiet 1
+} -cleanup {
+    dict set jarsize::mixer::rules current_limit $saved
+} -returnCodes error -match glob -result {*refused, the best point found fails:*supply current*over 1.00 mA*}
+
+# the sizing itself
+test sizing-checks {the first cut passes its own checks at every corner} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    list [dict get $design failed] [lsort [dict keys [dict get $design predicted]]]
+} -result {{} {ff_cold ss_hot tt}}
+
+test sizing-replica {the replica carries 1/N of an RF device} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    expr {[dict get $design rf_units] == [dict get $design strips] * [dict get $design replica_strips]}
+} -result 1
+
+test sizing-worst-corner {the worst-corner gain is the least of the three} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set gains [lmap corner {tt ss_hot ff_cold} {dict get $design predicted $corner gain}]
+    expr {abs([dict get $design worst_gain] - [tcl::mathfunc::min {*}$gains]) < 1e-12}
+} -result 1
+
+test sizing-hand {gain at tt agrees with a hand calculation from the printed values} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set at [dict get $design predicted tt]
+    set gm [dict get $at gm]
+    set rs [dict get $at rs]
+    set rout [expr {1.0 / (1.0 / [dict get $at r_load] + 1.0 / 500.0)}]
+    set hand [expr {2.0 / acos(-1) * $gm / (1.0 + $gm * $rs) * $rout * pow(10, -1.5 / 20.0)}]
+    # the coupling divider is the only factor not in the hand figure
+    set ratio [expr {[dict get $at gain] / $hand}]
+    expr {$ratio > 0.9 && $ratio <= 1.0}
+} -result 1
+
+test sizing-reference {the constant-gm current solves I R = Vov1 (1 - 1/sqrt 4) less the body shift} -body {
+    set k1 [expr {0.2177e-3 * 4.0}]
+    set current [jarsize::mixer::Reference $k1 4000.0 4]
+    set drop [expr {sqrt(2.0 * $current / $k1) * 0.5 - [jarsize::corners::body_shift [expr {$current * 4000.0}]]}]
+    expr {abs($current * 4000.0 - $drop) < 1e-9}
+} -result 1
+
+test peak-dbm {-10 dBm is 100 mV peak at 50 ohm, -30 dBm 10 mV} -body {
+    list [format %.4f [jarsize::mixer::peak -10]] [format %.5f [jarsize::mixer::peak -30]]
+} -result {0.1000 0.01000}
+
+# emitted netlist
+test netlist-ports {the netlist holds the ports in order and no m=} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set text [jarsize::netlist::subckt gilbert_mixer $jarsize::mixer::ports [jarsize::mixer::devices $design] {}]
+    list [regexp -line {^\.subckt gilbert_mixer VDD VSS RFP RFN LOP LON IFP IFN$} $text] \
+        [regexp -nocase {\sm=} $text]
+} -result {1 0}
+
+test netlist-bad-model {a model jarsize does not draw is an error} -body {
+    jarsize::netlist::card {name X1 model nokit_nfet pins {a b c d} w 1 l 1}
+} -returnCodes error -match glob -result {*nokit_nfet*not one that jarsize draws*}
+
+test netlist-pins {a wrong pin count is an error that names the device} -body {
+    jarsize::netlist::card {name MX model nfet_01v8 pins {a b c} w 1 l 0.15}
+} -returnCodes error -match glob -result {device MX*3 pins, not 4*}
+
+test netlist-size {a non-positive size is an error} -body {
+    jarsize::netlist::card {name MX model nfet_01v8 pins {a b c d} w 0 l 0.15}
+} -returnCodes error -match glob -result {device MX has a bad w*}
+
+test netlist-duplicate {a repeated name is an error} -body {
+    set device {name MX model nfet_01v8 pins {a b c d} w 1 l 0.15}
+    jarsize::netlist::subckt top {a} [list $device $device] {}
+} -returnCodes error -match glob -result {*MX is used twice*}
+
+test netlist-committed {the committed netlist is what the tool emits now} -body {
+    set folder [file join $scratch emitted]
+    jarsize::mixer gilbert {*}$good -out $folder -quiet 1
+    set channel [open [file join $folder gilbert_mixer.spice]]
+    set fresh [read $channel]
+    close $channel
+    set channel [open [file join $root design gilbert_mixer gilbert_mixer.spice]]
+    set committed [read $channel]
+    close $channel
+    expr {$fresh eq $committed}
+} -result 1
+
+test notbuilt {a part not built yet says so and names its pending row} -body {
+    jarsize::gmid build -device nfet_01v8
+} -returnCodes error -result {jarsize::gmid is not built yet (signoff/pending row jarsize:gmid)}
+
+cleanupTests

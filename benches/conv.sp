@@ -5,7 +5,7 @@ gilbert_mixer conversion gain, one tone at f_rf and -30 dBm
 .param p_rf_dbm=-30
 .param v_rf={sqrt(2*50*1e-3*10**(p_rf_dbm/10))}
 .param f_if={f_rf-f_lo}
-.param t_settle=50n t_window=50n
+.param t_settle=50n t_window={1/f_if}
 .param t_start={t_settle} t_stop={t_settle+t_window}
 
 Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer

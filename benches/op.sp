@@ -2,7 +2,7 @@ gilbert_mixer bias with the LO running, from a VDD ramp
 
 * defaults for hand runs; signoff's corner parameters come later and win
 .param vdd=1.8 f_rf=900e6 f_rf2=901e6 f_lo=880e6 v_lo=0.3 r_src=50 r_load=1000
-.param t_ramp=20n t_settle=230n t_window=50n
+.param t_ramp=20n t_settle=480n t_window=50n
 .param t_start={t_ramp+t_settle} t_stop={t_ramp+t_settle+t_window}
 .param i_probe_rs=1m i_probe=100u
 
@@ -39,7 +39,7 @@ Iprobe_srep 0 xdut.srep PWL(0 {i_probe} 10p 0)
 Iprobe_sb 0 xdut.sb PWL(0 {i_probe} 10p 0)
 Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 
-.tran 10p {t_stop} 0 10p
+.tran 25p {t_stop} 0 25p
 
 .meas tran v_sr1_probe find v(xdut.sr1) at=0
 .meas tran v_sr2_probe find v(xdut.sr2) at=0

@@ -55,6 +55,7 @@ namespace eval jarsize::layout {
         arrayGap     1.0
         columnGap    1.5
         capMargin    2.0
+        besideGap    1.3
         edgeMargin   1.0
         railWidth    1.0
         capmKeepout  1.34
@@ -83,6 +84,7 @@ proc jarsize::layout::onHundredth {value} {
 }
 
 proc jarsize::layout::validate {devices} {
+    variable modelKinds
     variable groupKinds
     variable pinNames
     variable resWidths
@@ -105,6 +107,9 @@ proc jarsize::layout::validate {devices} {
             error "layout: device '$name' appears twice"
         }
         dict set seen $name 1
+        if {![dict exists $modelKinds [dict get $device model]]} {
+            error "layout: device '$name' has unknown model '[dict get $device model]'"
+        }
         set kind [kindOf [dict get $device model]]
         set group [dict get $device group]
         if {![dict exists $groupKinds $group]} {
@@ -226,11 +231,17 @@ proc jarsize::layout::reset {} {
     variable cellOrder
     variable deviceKeys
     variable deviceSpecs
+    variable verticals
+    variable ghosts
+    variable wires
     array unset cells
     array set cells {}
     set cellOrder {}
     set deviceKeys [dict create]
     set deviceSpecs [dict create]
+    set verticals {}
+    set ghosts {}
+    set wires {}
 }
 
 proc jarsize::layout::newCell {name} {
@@ -345,7 +356,7 @@ proc jarsize::layout::resSlot {device {dummy 0} {maxStrip 0}} {
     variable rule
     if {$maxStrip == 0} { set maxStrip $rule(maxStrip) }
     set l [dict get $device l]
-    set count [expr {int(ceil($l / $maxStrip - 1e-9))}]
+    set count [expr {int(ceil(double($l) / $maxStrip - 1e-9))}]
     set segment [expr {round(double($l) / $count * 100.0) / 100.0}]
     lassign [dict get $device pins] a b
     dict create kind res model [dict get $device model] w [dict get $device w] \
@@ -369,8 +380,9 @@ proc jarsize::layout::withDummies {slots} {
 }
 
 proc jarsize::layout::slotWidth {slot} {
+    variable rule
     if {[dict get $slot kind] eq "mos"} {
-        return [G [expr {[dict get $slot l] + 2 * 0.29}]]
+        return [G [expr {[dict get $slot l] + 2 * $rule(mosDiffExt)}]]
     }
     set count [dict get $slot segments]
     expr {$count * [G [dict get $slot w]] + ($count - 1) * [R resGap]}
@@ -389,6 +401,7 @@ proc jarsize::layout::rowWidth {slots} {
 # diffusion (or strip) bottom. Terminals on side B reach the tracks below the
 # row, those on side A the tracks above it.
 proc jarsize::layout::rowContent {slots tie} {
+    variable rule
     set kind [dict get [lindex $slots 0] kind]
     set gap [expr {$kind eq "mos" ? [R mosGap] : [R resGap]}]
     set x [expr {-[rowWidth $slots] / 2}]
@@ -408,7 +421,7 @@ proc jarsize::layout::rowContent {slots tie} {
             set l [dict get $slot l]
             set key [deviceCell [dict get $slot model] [list w [dict get $slot w] l $l nf 1 guard 0 botc 0]]
             lappend insts [list $key $cx [expr {$w / 2 + [R mosOrigin]}]]
-            set sx [G [expr {$l / 2.0 + 0.145}]]
+            set sx [G [expr {$l / 2.0 + $rule(mosContact)}]]
             set attach [G 0.2]
             set pad [expr {$w + [R mosPadRise]}]
             lassign [dict get $slot pins] d g s
@@ -417,7 +430,6 @@ proc jarsize::layout::rowContent {slots tie} {
                 lappend bridges [list [expr {$cx - $half}] [expr {$w - [G 0.3]}] \
                     [expr {$cx + $half}] [expr {$pad + [G 0.115]}]]
                 lappend terms [list $tie [expr {$cx - $sx}] $attach B]
-                lappend terms [list $tie [expr {$cx + $sx}] $attach B]
             } else {
                 lappend terms [list $d [expr {$cx - $sx}] $attach B]
                 lappend terms [list $s [expr {$cx + $sx}] $attach B]
@@ -427,7 +439,7 @@ proc jarsize::layout::rowContent {slots tie} {
             set hi [expr {max($hi, $w + [R mosPolyTop])}]
         } else {
             set w [G [dict get $slot w]]
-            set body [G [expr {[dict get $slot l] - 0.16}]]
+            set body [G [expr {[dict get $slot l] - $rule(resDelta)}]]
             set height [expr {$body + 2 * [R resHead]}]
             set low [expr {[R resHead] / 2}]
             set high [expr {$height - [R resHead] / 2}]
@@ -514,24 +526,99 @@ proc jarsize::layout::arrayTracks {rows tie} {
     concat {*}[trackGroups $contents $tie]
 }
 
+# Terminals of a row that reach track group "group", with their rank in it
+proc jarsize::layout::reaching {content index group nets} {
+    set upright [expr {$index % 2 == 0}]
+    set result {}
+    foreach term [dict get $content terms] {
+        lassign $term net x y side
+        set target [expr {($side eq "B") == $upright ? $index : $index + 1}]
+        if {$target == $group} {
+            lappend result [list $x [lsearch -exact $nets $net] $net]
+        }
+    }
+    return $result
+}
+
+proc jarsize::layout::shiftContent {content dx} {
+    dict set content terms [lmap term [dict get $content terms] {
+        lreplace $term 1 1 [expr {[lindex $term 1] + $dx}]
+    }]
+    dict set content insts [lmap inst [dict get $content insts] {
+        lreplace $inst 1 1 [expr {[lindex $inst 1] + $dx}]
+    }]
+    dict set content bridges [lmap box [dict get $content bridges] {
+        lassign $box x1 y1 x2 y2
+        list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+    }]
+    dict set content left [expr {[dict get $content left] + $dx}]
+    dict set content right [expr {[dict get $content right] + $dx}]
+    return $content
+}
+
+# Rows that share a track group are shifted against each other until no two
+# of their metal1 drops into that group meet: a drop from below runs up to its
+# track, one from above runs down to its own, and where the first track lies
+# beyond the second at nearly the same x the two would touch.
+proc jarsize::layout::arrangeRows {rows tie} {
+    set contents {}
+    foreach slots $rows {
+        set content [rowContent $slots $tie]
+        set half [expr {[rowWidth $slots] / 2}]
+        dict set content left -$half
+        dict set content right $half
+        lappend contents $content
+    }
+    set groups [trackGroups $contents $tie]
+    set limit [expr {[R extWidth] / 2 + [R via1Pad] / 2 + [G 0.16]}]
+    set step [G 0.05]
+    for {set index 1} {$index < [llength $contents]} {incr index} {
+        set nets [lindex $groups $index]
+        set below [reaching [lindex $contents $index-1] [expr {$index - 1}] $index $nets]
+        set content [lindex $contents $index]
+        set found ""
+        for {set k 0} {$k < 400 && $found eq ""} {incr k} {
+            set shift [expr {($k + 1) / 2 * $step * ($k % 2 ? 1 : -1)}]
+            set clash 0
+            foreach upper [reaching [shiftContent $content $shift] $index $index $nets] {
+                lassign $upper ux urank unet
+                foreach lower $below {
+                    lassign $lower lx lrank lnet
+                    if {$unet ne $lnet && $lrank >= $urank && abs($ux - $lx) < $limit} {
+                        set clash 1
+                        break
+                    }
+                }
+                if {$clash} break
+            }
+            if {!$clash} { set found $shift }
+        }
+        if {$found eq ""} {
+            error "layout: rows $index and [expr {$index + 1}] cannot share their tracks"
+        }
+        lset contents $index [shiftContent $content $found]
+    }
+    set left [tcl::mathfunc::min {*}[lmap content $contents {dict get $content left}]]
+    set right [tcl::mathfunc::max {*}[lmap content $contents {dict get $content right}]]
+    set centre [expr {($left + $right) / 2}]
+    if {$centre % 2} { incr centre }
+    set contents [lmap content $contents {shiftContent $content [expr {-$centre}]}]
+    dict create contents $contents groups $groups half [expr {($right - $left) / 2 + 1}]
+}
+
 # Array cell: rows of units with their dummies, alternately upright and
 # mirrored so that neighbouring rows share one group of tracks, all inside a
 # closed tap ring. Returns the cell's size and its tracks, x from the centre
 # and y from the bottom.
 proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
     newCell $name
-    set contents {}
-    set widest 0
-    foreach slots $rows {
-        lappend contents [rowContent $slots $tie]
-        set widest [expr {max($widest, [rowWidth $slots])}]
-    }
-    set innerHalf [expr {max($innerHalf, $widest / 2 + [R ringMargin])}]
+    set arranged [arrangeRows $rows $tie]
+    set contents [dict get $arranged contents]
+    set groups [dict get $arranged groups]
+    set count [llength $contents]
+    set innerHalf [expr {max($innerHalf, [dict get $arranged half] + [R ringMargin])}]
     set band [R ringBand]
     set outerHalf [expr {$innerHalf + $band}]
-
-    set groups [trackGroups $contents $tie]
-    set count [llength $contents]
 
     # vertical stacking
     set tracks {}
@@ -887,7 +974,12 @@ proc jarsize::layout::routingConflicts {} {
             if {$pair eq {capm m3}} {
                 set plate [expr {$layerA eq "capm" ? $i : $j}]
                 set other [expr {$layerA eq "capm" ? $j : $i}]
-                if {[lsearch -exact $ghosts [lindex $shapes $other]] >= 0} continue
+                if {[lsearch -exact $ghosts [lindex $shapes $other]] >= 0} {
+                    lassign [lindex $shapes $plate] - px1 py1 px2 py2
+                    lassign [lindex $shapes $other] - ox1 oy1 ox2 oy2
+                    # a plate around its own capacitor
+                    if {$ox1 <= $px1 && $oy1 <= $py1 && $ox2 >= $px2 && $oy2 >= $py2} continue
+                }
                 set limit $keepout
             } elseif {$layerA eq $layerB && $layerA ne "capm" && $netA ne $netB} {
                 set limit $space
@@ -914,7 +1006,8 @@ proc jarsize::layout::freeJogY {boxes preferred low high} {
         set offset [expr {($k + 1) / 2 * $step * ($k % 2 ? 1 : -1)}]
         set y [expr {$preferred + $offset}]
         if {$y < $low || $y > $high} {
-            if {$preferred + ($k / 2) * $step > $high && $preferred - ($k / 2) * $step < $low} break
+            set reach [expr {($k / 2) * $step}]
+            if {$preferred + $reach > $high && $preferred - $reach < $low} break
             continue
         }
         set free 1
@@ -934,12 +1027,6 @@ proc jarsize::layout::freeJogY {boxes preferred low high} {
         if {$free} { return $y }
     }
     error "layout: no free metal4 track for [join [lmap entry $boxes {lindex $entry 0}] /] between [U $low] and [U $high]"
-}
-
-proc jarsize::layout::jog {net y x1 x2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    set half [expr {[R jog] / 2}]
-    paint gilbert_mixer m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] $net
 }
 
 # Tracks of placed arrays in block coordinates
@@ -965,16 +1052,6 @@ proc jarsize::layout::tracksOf {tracks net} {
     return $result
 }
 
-proc jarsize::layout::trackNets {tracks} {
-    set nets {}
-    foreach track $tracks {
-        if {[lindex $track 0] ni $nets} {
-            lappend nets [lindex $track 0]
-        }
-    }
-    return $nets
-}
-
 proc jarsize::layout::landTracks {id tracks net x} {
     set half [expr {[R vertical] / 2}]
     set count 0
@@ -989,22 +1066,9 @@ proc jarsize::layout::landTracks {id tracks net x} {
     return $count
 }
 
-proc jarsize::layout::naturalHalf {rows} {
-    set widest 0
-    foreach slots $rows {
-        set widest [expr {max($widest, [rowWidth $slots])}]
-    }
-    expr {$widest / 2 + [R ringMargin]}
+proc jarsize::layout::naturalHalf {rows {tie VSS}} {
+    expr {[dict get [arrangeRows $rows $tie] half] + [R ringMargin]}
 }
-
-proc jarsize::layout::outerHalf {rows ring innerHalf} {
-    set half [expr {max($innerHalf, [naturalHalf $rows]) + [R ringBand]}]
-    if {$ring eq "n"} {
-        incr half [R wellGrow]
-    }
-    return $half
-}
-
 
 proc jarsize::layout::rowsOf {devices group width} {
     switch $group {
@@ -1067,9 +1131,6 @@ proc jarsize::layout::plan {devices} {
     variable wires
     variable floorplan
     reset
-    set verticals {}
-    set ghosts {}
-    set wires {}
     set ports {VDD VSS RFP RFN LOP LON IFP IFN}
     set sides {left right}
 
@@ -1183,7 +1244,7 @@ proc jarsize::layout::plan {devices} {
         set inner [expr {($inset + $count * [R verticalPitch]) / 2 + [G 0.5]}]
         foreach group [dict get $biasGroups $side] {
             set ring [expr {[dict exists $ringOf $group] ? "n" : "p"}]
-            set inner [expr {max($inner, [naturalHalf [dict get $rows $group]])}]
+            set inner [expr {max($inner, [naturalHalf [dict get $rows $group] [expr {$ring eq "n" ? "VDD" : "VSS"}]])}]
         }
         dict set biasInner $side $inner
         set outer [expr {$inner + $band + [R wellGrow]}]
@@ -1202,7 +1263,7 @@ proc jarsize::layout::plan {devices} {
         }
     }
     set widthOf {{row} {
-        set total [expr {([llength $row] - 1) * [G 0.6]}]
+        set total [expr {([llength $row] - 1) * [R besideGap]}]
         foreach device $row { incr total [G [expr {[dict get $device w] + 1.86}]] }
         return $total
     } jarsize::layout}
@@ -1319,7 +1380,7 @@ proc jarsize::layout::plan {devices} {
                     side $side y $cy rowTop [expr {$y + $rowHeight}] name [dict get $device name]]
                 lappend capTerms [dict create net $bottomNet box [dict get $shapes strip] \
                     entry [expr {$stripOuter ? "outer" : "inner"}] side $side y $cy name [dict get $device name]]
-                set x [expr {$x + $sign * ($plate + [G 0.6])}]
+                set x [expr {$x + $sign * ($plate + [R besideGap])}]
                 set main 0
             }
             set y [expr {$y + $rowHeight + [R capMargin]}]
@@ -1432,11 +1493,14 @@ proc jarsize::layout::plan {devices} {
             set list [dict get $members $net]
             if {$net in {VDD VSS} && $kind eq "cap"} {
                 # a supply reaches a capacitor from its nearest vertical
-                set list [lsort -integer -index 1 [lmap member $list {
-                    lreplace $member 1 1 [lindex $member 1] }]]
                 set target [lindex [dict get $item box] 0]
-                set list [list [lindex [lsort -integer -command [list apply {{t a b} {
-                    expr {abs([lindex $a 1] - $t) - abs([lindex $b 1] - $t)}}} $target] $list] 0]]
+                set nearest [lindex $list 0]
+                foreach member $list {
+                    if {abs([lindex $member 1] - $target) < abs([lindex $nearest 1] - $target)} {
+                        set nearest $member
+                    }
+                }
+                set list [list $nearest]
             }
             foreach member $list {
                 lappend ids [lindex $member 0]
@@ -1493,9 +1557,10 @@ proc jarsize::layout::plan {devices} {
             if {$net eq $a} { set partner $b }
             if {$net eq $b} { set partner $a }
         }
+        set where [expr {$kind eq "cap" ? [dict get $item y] : ""}]
         if {$partner ne ""} {
-            if {[dict exists $jogY $partner]} {
-                set y [dict get $jogY $partner]
+            if {[dict exists $jogY $partner@$where]} {
+                set y [dict get $jogY $partner@$where]
                 set boxes {}
             } else {
                 lappend boxes [list $partner [expr {2 * $centre - $x2}] [expr {2 * $centre - $x1}]]
@@ -1504,7 +1569,7 @@ proc jarsize::layout::plan {devices} {
         if {[llength $boxes]} {
             set y [freeJogY $boxes $preferred $low $high]
         }
-        dict set jogY $net $y
+        dict set jogY $net@$where $y
         dict set done $net 1
         wire $net m4 [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
         if {$drop ne ""} {
@@ -1591,4 +1656,91 @@ proc jarsize::layout::wireLength {net} {
         }
     }
     return $total
+}
+
+# Script
+
+proc jarsize::layout::cellScript {name} {
+    variable cells
+    set lines {}
+    lappend lines "" "cellname create $name" "load $name"
+    foreach inst $cells($name,insts) {
+        lassign $inst kind ref x y orient
+        set target [expr {$kind eq "dev" ? "\$dev($ref)" : $ref}]
+        lappend lines "gilbert_layout::place $target [U $x] [U $y] [list $orient]"
+    }
+    set contacts {psc nsc mcon via1 via2 via3}
+    set metals {}
+    set cuts {}
+    foreach shape $cells($name,shapes) {
+        lassign $shape layer x1 y1 x2 y2
+        set line "gilbert_layout::rect $layer [U $x1] [U $y1] [U $x2] [U $y2]"
+        if {$layer in $contacts} { lappend cuts $line } else { lappend metals $line }
+    }
+    lappend lines {*}$metals {*}$cuts
+    return $lines
+}
+
+proc jarsize::layout::script {command} {
+    variable cells
+    variable cellOrder
+    variable deviceSpecs
+    set version [expr {[info exists ::jarsize::version] ? $::jarsize::version : "0.1"}]
+    set lines [list \
+        "# gilbert_mixer layout: generated by jarsize $version, do not edit" \
+        "# command: $command" \
+        "" \
+        "namespace eval gilbert_layout {}" \
+        "proc gilbert_layout::rect {layer x1 y1 x2 y2} \{" \
+        "    box values \$\{x1\}um \$\{y1\}um \$\{x2\}um \$\{y2\}um" \
+        "    paint \$layer" \
+        "\}" \
+        "proc gilbert_layout::place {cell x y orient} \{" \
+        "    box values 0 0 0 0" \
+        "    getcell \$cell {*}\$orient child 0 0 parent \$\{x\}um \$\{y\}um" \
+        "\}" \
+        "proc gilbert_layout::pin {name index layer x1 y1 x2 y2} \{" \
+        "    box values \$\{x1\}um \$\{y1\}um \$\{x2\}um \$\{y2\}um" \
+        "    label \$name c \$layer" \
+        "    port make \$index" \
+        "\}" \
+        "" \
+        "# device generators"]
+    dict for {key spec} $deviceSpecs {
+        set model [lindex $spec 0]
+        lappend lines "set dev($key) \[magic::gencell_makecell sky130::sky130_fd_pr__$model [lrange $spec 1 end]\]"
+    }
+    foreach name [concat [lrange $cellOrder 1 end] [lindex $cellOrder 0]] {
+        lappend lines {*}[cellScript $name]
+    }
+    set index 0
+    foreach net {VDD VSS RFP RFN LOP LON IFP IFN} {
+        incr index
+        set found 0
+        foreach entry $cells(gilbert_mixer,labels) {
+            lassign $entry label layer x1 y1 x2 y2
+            if {$label ne $net} continue
+            lappend lines "gilbert_layout::pin $net $index $layer [U $x1] [U $y1] [U $x2] [U $y2]"
+            set found 1
+        }
+        if {!$found} {
+            error "layout: port $net has no label"
+        }
+    }
+    lappend lines "" \
+        "foreach cell \[cellname list allcells\] \{" \
+        "    if {!\[string match (*) \$cell\]} { load \$cell; save \$cell }" \
+        "\}" \
+        "load gilbert_mixer" ""
+    join $lines \n
+}
+
+proc jarsize::layout::emit {devices path command} {
+    validate $devices
+    set floorplan [plan $devices]
+    set text [script $command]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $floorplan
 }

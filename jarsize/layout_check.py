@@ -189,6 +189,11 @@ def resistors(local, nets):
         ends = list(local["poly_wire"].interacting(db.Region(body)).each())
         box = body.bbox()
         axis = "x" if box.height() > box.width() else "y"
+        # Short wide strips run across their own length, so the current
+        # direction comes from where the two ends sit, not from the shape.
+        if len(ends) == 2:
+            first, second = (end.bbox().center() for end in ends)
+            axis = "x" if abs(first.y - second.y) > abs(first.x - second.x) else "y"
         ids = {nets.at("poly_wire", end) for end in ends}
         tied = len(ends) == 2 and len(ids) == 1 and None not in ids
         devices.append((body, axis, tied, f"{len(ends)} ends on {len(ids)} nets"))

@@ -36,7 +36,11 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
     incr passed $pass
     incr skipped $skip
+    set names {}
     foreach {line name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+        lappend names $name
+    }
+    foreach name [lsort -unique $names] {
         if {$name in $misses} {
             lappend missed $name
         } else {

@@ -38,7 +38,7 @@ set generated [catch {exec $python [file join $root tests cases make_layout_case
 
 test layout-1.1 {synthetic cases are generated} -body {
     list $generated $generator_output
-} -match glob -result {0 {wrote 25 cases to *}}
+} -match glob -result {0 {wrote 27 cases to *}}
 
 # good layouts and cases at a limit
 test layout-2.1 {good layout passes} -body {
@@ -117,6 +117,14 @@ test layout-4.6 {rows along y without the top dummy fail} -body {
 
 test layout-4.7 {resistor row without its right dummy strip fails} -body {
     layout_check [case rdeg_no_right_dummy]
+} -result {1 {layout check FAIL: arr_rdeg strips row 1 (y 7.080 um) right end has no dummy}}
+
+test layout-4.9 {wide short strips run across their length, and pass with their dummies} -body {
+    layout_check [case rdeg_wide]
+} -result {0 {layout check PASS}}
+
+test layout-4.10 {wide short strips without the right dummy fail} -body {
+    layout_check [case rdeg_wide_no_right_dummy]
 } -result {1 {layout check FAIL: arr_rdeg strips row 1 (y 7.080 um) right end has no dummy}}
 
 test layout-4.8 {dummy strip with one end 1 nm open fails} -body {

@@ -72,18 +72,19 @@ def mosfet(d, cell, x, y, kind="n", tie=None, gate_reach=0.1, drain_reach=0.0):
         d.box(cell, "met2", x + 0.15, y + 2.15, x + 1.35, y + 2.45)
 
 
-def strip(d, cell, x, y, tie=False, top_reach=0.0):
-    """Vertical res_high_po strip with a 2 um body; a tied strip shorts its ends on met1."""
-    d.box(cell, "poly", x, y, x + 0.35, y + 6.16)
-    d.box(cell, "resid", x, y + 2.08, x + 0.35, y + 4.08)
-    for bottom in (0.0, 5.56):
+def strip(d, cell, x, y, tie=False, top_reach=0.0, width=0.35, body=2.0):
+    """Vertical res_high_po strip; a tied strip shorts its ends on met1."""
+    top = body + 4.16
+    d.box(cell, "poly", x, y, x + width, y + top)
+    d.box(cell, "resid", x, y + 2.08, x + width, y + 2.08 + body)
+    for bottom in (0.0, top - 0.6):
         d.box(cell, "licon", x + 0.09, y + bottom + 0.215, x + 0.26, y + bottom + 0.385)
-        d.box(cell, "li", x, y + bottom, x + 0.35, y + bottom + 0.6)
+        d.box(cell, "li", x, y + bottom, x + width, y + bottom + 0.6)
         d.box(cell, "mcon", x + 0.09, y + bottom + 0.215, x + 0.26, y + bottom + 0.385)
-        d.box(cell, "met1", x - 0.05, y + bottom + 0.1, x + 0.4, y + bottom + 0.5)
+        d.box(cell, "met1", x - 0.05, y + bottom + 0.1, x + width + 0.05, y + bottom + 0.5)
     if tie:
-        d.box(cell, "met1", x - 0.45, y + 0.1, x, y + 5.66 + top_reach)
-        d.box(cell, "met1", x - 0.45, y + 5.66, x, y + 6.06)
+        d.box(cell, "met1", x - 0.45, y + 0.1, x, y + top - 0.5 + top_reach)
+        d.box(cell, "met1", x - 0.45, y + top - 0.5, x, y + top - 0.1)
 
 
 def ring(d, cell, x1, y1, x2, y2, implant, width=0.5, gap=None):
@@ -116,15 +117,19 @@ def quad(d, name="arr_quad", skip=(), ties=None):
     return cell
 
 
-def rdeg(d, name="arr_rdeg", skip=(), open_top=()):
+def rdeg(d, name="arr_rdeg", skip=(), open_top=(), wide=False):
     cell = d.cell(name)
+    # wide: 5.73 um strips with a 0.6 um body, wider than long, as the degeneration is drawn
+    width, body, pitch = (5.73, 0.6, 6.73) if wide else (0.35, 2.0, 1.0)
     for column in (2, 0, 3, 1):
         if column in skip:
             continue
         dummy = column in (0, 3)
-        strip(d, cell, 1.0 * column, 0.0, tie=dummy, top_reach=-NM if column in open_top else 0.4)
-    d.box(cell, "rpm", -0.2, 1.9, 3.55, 4.26)
-    ring(d, cell, -0.8, -0.8, 4.1, 6.96, "psdm", width=0.17)
+        strip(d, cell, pitch * column, 0.0, tie=dummy, top_reach=-NM if column in open_top else 0.4,
+              width=width, body=body)
+    right = 3 * pitch + width
+    d.box(cell, "rpm", -0.2, 1.9, right + 0.2, 2.26 + body)
+    ring(d, cell, -0.8, -0.8, right + 0.8, body + 4.96, "psdm", width=0.17)
     return cell
 
 
@@ -195,6 +200,8 @@ CASES = {
     "rotated_no_top_dummy": lambda: mixer(quad_cell={"skip": [(0, 5)]}, quad_rotation=1),
     "rdeg_no_right_dummy": lambda: mixer(rdeg_cell={"skip": [3]}),
     "rdeg_dummy_open": lambda: mixer(rdeg_cell={"open_top": [0]}),
+    "rdeg_wide": lambda: mixer(rdeg_cell={"wide": True}),
+    "rdeg_wide_no_right_dummy": lambda: mixer(rdeg_cell={"wide": True, "skip": [3]}),
     "empty_array": lambda: mixer(build=empty_array),
     "no_arrays": lambda: mixer(quad_cell={"name": "quad"}, rdeg_cell={"name": "rdeg"}),
     "no_transistors": lambda: mixer(quad_cell=False, pmos=False),

@@ -1,0 +1,87 @@
+Design review of the mixer plan
+===============================
+
+These are the faults that reviews of the plan found before design work, with the fix we took and where it is exercised. "First cut" marks what the first-cut mixer (RF pair, quad, loads, constant-gm bias, no S2D or D2S yet) does now. "Waiting" names the later part that will cover it. Every waiting item also stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - The S2D's diode loads leave its outputs near 0.8 V, too low to bias the degenerated RF pair, and its offset reaches the quad.
+     - blocking
+     - RF gates coupled through cap_mim_m3_1 and biased from a degenerated nfet replica through res_high_po of 10 kohm or more.
+     - First cut: the coupling and replica are built (CR1, CR2, RB1, RB2, MREP). The op bench prints each RF gate's voltage and current at the three corners. Unit case ``refuse-gate`` refuses a gate 10 mV short of its need. The S2D itself is waiting for the S2D stage.
+   * - DR2
+     - Gain plus IIP3 is fixed by the core's output intercept, so S2D gain cannot close both rows, and the tailed-pair IIP3 formula is 3 to 7 dB off.
+     - blocking
+     - Budget written as the core's sum (11 at tt, 6 at ss_hot). g1 and g3 of one degenerated device from ID(VGS).
+     - Waiting for the gm/ID tables, the two-tone bench and the prediction test.
+   * - DR3
+     - A large load with a deep bleed leaves the quad less DC current than the signal peak, and the IF clips near -25 dBm.
+     - blocking
+     - Each quad pair keeps 1.3 times the peak signal current at -10 dBm and at the two-tone peak, at every corner. No bleed in the first cut.
+     - First cut: the sizing checks it at each corner (``quad_x`` in its table). Unit case ``refuse-quad``. The p1db bench is waiting.
+   * - DR4
+     - A (VDD - VGS)/R reference rises 1.27 to 1.38 times at ff_cold, pushing the block over 4 mA.
+     - serious
+     - Constant-gm reference with start-up. The tool predicts the current at each corner, with the planned S2D and D2S current held in reserve, and refuses more than 3.9 mA.
+     - First cut: op bench at ff_cold and ss_hot, startup bench at every corner. Unit case ``refuse-current``.
+   * - DR5
+     - A fitted-line IP3 reads high inside the slope window and hides the planted divide-by-3.
+     - serious
+     - Reported IIP3 is the lowest per-level value; fitted slopes only accept or refuse.
+     - Waiting for ``jarsize::ip3``, its unit cases and the divide-by-3 fault.
+   * - DR6
+     - The f_lo line at IF comes from the RF pair's DC offset, and the IF pole that guards it was not budgeted.
+     - serious
+     - AC-coupled RF gates, common-centroid RF pair and degeneration, IF pole placed on purpose (180 MHz at tt, at least 6 dB at 880 MHz).
+     - First cut: isolation bench, 30 samples at each corner. ``tests/isolation_hand.test`` holds the bench to the hand formula with 5 mV planted and no pole.
+   * - DR7
+     - A half-width quad device leaks about 40 uA at f_lo, which the IF pole may bring under the line, so the fault may not fail the row.
+     - serious
+     - The fault entry stays. If it meets the row, its miss is listed with the simulated margin.
+     - First cut: ``quad_half_width`` fault entry, run by ``signoff run`` at every corner with 30 samples.
+   * - DR8
+     - With the pole above 3 GHz no IF point falls 3 dB, and interpolation finds nothing.
+     - serious
+     - Pole placed on purpose. The ifbw bench prints the highest IF as a lower bound where nothing falls 3 dB.
+     - Waiting for the ifbw bench and its interpolation unit cases.
+   * - DR9
+     - About 200 ngspice runs on the extracted netlist take 75 to 90 minutes on 2 cores.
+     - serious
+     - Isolation window of 10 LO periods, every deck states tstep and tmax.
+     - First cut: doc/runtime.md records each step and bench.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - case
+     - failing case
+     - what we did
+     - status
+   * - 1
+     - IFO has no stated load and no bench, so a D2S with no headroom at ss_hot could ship dead while every row passes.
+     - The D2S plan in doc/mixer.md now states IFO's load (an AC-coupled high-impedance probe of 1 Mohm and 10 pF) and its gain from IFP/IFN, and asks for an ifo bench at all three corners after extraction.
+     - Not built yet (the D2S stage). Pending row ``jarsize:d2s``.
+   * - 2
+     - A short VDD ramp can start the reference through coupling alone, hiding a weak or miswired start-up device.
+     - startup bench: a 10 ms VDD ramp and a start from a forced zero-current state, LO off, at every corner, with our own goals on the reference current.
+     - Fixed in the first cut (see doc/mixer.md for the figures and the run without the start-up device).
+   * - 3
+     - The Rs search may stop at zero, so the degenerated pair disappears and the quarter-degeneration fault changes nothing.
+     - The sizing builds the degeneration from res_high_po strips, which cannot be zero, and refuses gm Rs under 0.2 (unit case ``refuse-degeneration``).
+     - Fixed. Whether the quarter-value fault fails the iip3 row is waiting for the two-tone bench.
+   * - 4
+     - A frozen-LO .noise at the 20 MHz IF sees the RF path at 20 MHz, where the gate bias resistors look large, and reports a noise figure several dB high.
+     - The noise model to build takes the stages before the quad at 860 and 900 MHz as current into the quad, weighted by the LO phases, and only the quad and load noise at 20 MHz.
+     - Not built yet (the noise bench). Pending row ``mixer:spec:noise_figure_dsb``.

@@ -1,0 +1,256 @@
+# Tests for the Magic layout emitter (jarsize/layout.tcl), Tcl side only
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root jarsize layout.tcl]
+source [file join $root tests cases layout_devices.tcl]
+set scratch [file join [temporaryDirectory] layout_test_[pid]]
+file mkdir $scratch
+
+proc validation_error {devices} {
+    if {[catch {jarsize::layout::validate $devices} message]} {
+        return $message
+    }
+    return ""
+}
+
+# Slot names by row, and each device's centroid in slot pitches and rows
+proc slot_names {rows} {
+    lmap slots $rows { lmap slot $slots { dict get $slot name } }
+}
+
+proc centroids {rows} {
+    set sums [dict create]
+    set row 0
+    foreach slots $rows {
+        set column 0
+        foreach slot $slots {
+            set base [jarsize::layout::baseName [dict get $slot name]]
+            if {$base ne "dummy"} {
+                dict lappend sums $base [list $column $row]
+            }
+            incr column
+        }
+        incr row
+    }
+    set result {}
+    dict for {base points} $sums {
+        set x 0.0
+        set y 0.0
+        foreach point $points {
+            set x [expr {$x + [lindex $point 0]}]
+            set y [expr {$y + [lindex $point 1]}]
+        }
+        lappend result [format "%.3f %.3f" [expr {$x / [llength $points]}] [expr {$y / [llength $points]}]]
+    }
+    lsort -unique $result
+}
+
+proc fresh_block {} {
+    jarsize::layout::reset
+    jarsize::layout::newCell gilbert_mixer
+}
+
+proc um {value} { jarsize::layout::G $value }
+
+# validation
+
+test layout-validate-1 {an unknown model is an error that names it and its device} -body {
+    validation_error [layout_case_with MQ1a model nfet_99v9]
+} -result {layout: device 'MQ1a' has unknown model 'nfet_99v9'}
+
+test layout-validate-2 {an unknown group is an error that names it} -body {
+    validation_error [layout_case_with RD1 group rloads]
+} -result {layout: device 'RD1' has unknown group 'rloads'}
+
+test layout-validate-3 {a missing field is an error that names the field} -body {
+    set devices [layout_case_devices]
+    lset devices 0 [dict remove [lindex $devices 0] w]
+    validation_error $devices
+} -result {layout: device 'MR1a' has no 'w' field}
+
+test layout-validate-4 {a garbled entry is an error} -body {
+    validation_error [list {name MR1a model}]
+} -result {layout: device entry is not a dict: name MR1a model}
+
+test layout-validate-5 {an empty device list is an error} -body {
+    validation_error {}
+} -result {layout: the device list is empty}
+
+test layout-validate-6 {a width off the 0.01 um grid is refused, one on it is taken} -body {
+    list [validation_error [layout_case_with MB1 w 4.005]] [validation_error [layout_case_with MB1 w 4.01]]
+} -result {{layout: device 'MB1' has w 4.005, which is not a multiple of 0.01 um} {}}
+
+test layout-validate-7 {an odd unit count in a common-centroid group is refused} -body {
+    set devices [lmap device [layout_case_devices] {
+        if {[string match MQ*b [dict get $device name]]} continue
+        set device
+    }]
+    validation_error $devices
+} -result {layout: group 'quad' needs an even unit count per device for its common-centroid pattern, it has 1}
+
+test layout-validate-8 {a group missing from the list is an error} -body {
+    validation_error [lmap device [layout_case_devices] {
+        if {[dict get $device group] eq "cdec"} continue
+        set device
+    }]
+} -result {layout: group 'cdec' has no devices}
+
+test layout-validate-9 {a resistor whose width is not its model's is refused} -body {
+    validation_error [layout_case_with RD1 w 1.4]
+} -result {layout: device 'RD1' has w 1.4, but res_high_po_1p41 is 1.41 um wide}
+
+test layout-validate-10 {the case list itself is accepted} -body {
+    validation_error [layout_case_devices]
+} -result {}
+
+# unit patterns
+
+test layout-pattern-1 {the quad's source pairs run AB over BA with a dummy at each end} -body {
+    slot_names [jarsize::layout::quadRows [layout_case_devices]]
+} -result {{dummy MQ1a MQ2a MQ4a MQ3a dummy} {dummy MQ3b MQ4b MQ2b MQ1b dummy}}
+
+test layout-pattern-2 {every quad device has its centroid at the array centre} -body {
+    set devices [layout_case_devices]
+    foreach index {1 2 3 4} {
+        foreach unit {c d e f} {
+            lappend devices [dict create name MQ$index$unit model nfet_01v8 \
+                pins [dict get [lindex [jarsize::layout::units $devices quad] [expr {2 * $index - 1}] 0] pins] \
+                w 5 l 0.15 group quad]
+        }
+    }
+    jarsize::layout::validate $devices
+    centroids [jarsize::layout::quadRows $devices]
+} -result {{6.500 0.500}}
+
+test layout-pattern-3 {one RF pair row is interdigitated and mirrored} -body {
+    set rows [jarsize::layout::pairRows [layout_case_devices] rfpair jarsize::layout::mosSlot [um 100]]
+    list [slot_names $rows] [centroids $rows]
+} -result {{{dummy MR1a MR2a MR1b MR2b MR2d MR1d MR2c MR1c dummy}} {{4.500 0.000}}}
+
+test layout-pattern-4 {two RF pair rows alternate ABAB and BABA when one row is too wide} -body {
+    set rows [jarsize::layout::pairRows [layout_case_devices] rfpair jarsize::layout::mosSlot [um 8]]
+    list [slot_names $rows] [centroids $rows]
+} -result {{{dummy MR1a MR2a MR1b MR2b dummy} {dummy MR2c MR1c MR2d MR1d dummy}} {{2.500 0.500}}}
+
+test layout-pattern-5 {series resistor units meet on one side} -body {
+    set row [jarsize::layout::resistorRow [jarsize::layout::groupUnits [layout_case_devices] rdiv]]
+    lmap slot $row { list [dict get $slot name] [dict get $slot flip] }
+} -result {{dummy 0} {RV1 0} {RV2a 1} {RV2b 0} {dummy 0}}
+
+test layout-pattern-6 {a resistor longer than the strip limit becomes equal strips} -body {
+    set slot [jarsize::layout::resSlot [dict create name RX model res_high_po_0p35 pins {A B VSS} w 0.35 l 70] 0 30]
+    list [dict get $slot segments] [dict get $slot l]
+} -result {3 23.33}
+
+# checks on the routing
+
+test layout-check-1 {metal3 of two nets 0.39 um apart is a conflict, 0.40 um apart is not} -body {
+    set result {}
+    foreach gap {0.39 0.40} {
+        fresh_block
+        jarsize::layout::paint gilbert_mixer m3 0 0 [um 1] [um 5] A
+        jarsize::layout::paint gilbert_mixer m3 [um [expr {1 + $gap}]] 0 [um 3] [um 5] B
+        lappend result [llength [jarsize::layout::routingConflicts]]
+    }
+    set result
+} -result {1 0}
+
+test layout-check-2 {metal of one net may touch itself} -body {
+    fresh_block
+    jarsize::layout::paint gilbert_mixer m4 0 0 [um 1] [um 5] A
+    jarsize::layout::paint gilbert_mixer m4 [um 1.05] 0 [um 3] [um 5] A
+    jarsize::layout::routingConflicts
+} -result {}
+
+test layout-check-3 {metal3 must keep 1.44 um from a MIM capacitor} -body {
+    set result {}
+    foreach gap {1.43 1.44} {
+        fresh_block
+        jarsize::layout::ghost capm [list 0 0 [um 10] [um 10]] VSS
+        jarsize::layout::paint gilbert_mixer m3 [um [expr {10 + $gap}]] 0 [um 12] [um 5] VSS
+        lappend result [llength [jarsize::layout::routingConflicts]]
+    }
+    set result
+} -result {1 0}
+
+test layout-check-4 {a pair whose wires are not mirror images is reported} -body {
+    set result {}
+    foreach shift {0 1} {
+        fresh_block
+        jarsize::layout::wire IFP m3 [list [um 10] 0 [um 11] [um 20]]
+        jarsize::layout::wire IFN m3 [list [expr {[um 29] + $shift}] 0 [expr {[um 30] + $shift}] [um 20]]
+        lappend result [jarsize::layout::asymmetricPairs {{IFP IFN}} [um 20]]
+    }
+    set result
+} -result {{} IFP/IFN}
+
+test layout-check-5 {a jog takes the nearer free track, whichever side is nearer} -body {
+    set result {}
+    foreach {below above} {2.0 3.0 3.0 2.0} {
+        fresh_block
+        # a wire across the preferred y leaves free tracks below and above at unequal distance
+        jarsize::layout::paint gilbert_mixer m4 0 [um [expr {10 - $below + 0.65}]] [um 20] [um [expr {10 + $above - 0.65}]] OTHER
+        lappend result [jarsize::layout::U [jarsize::layout::freeJogY [list [list NET 0 [um 20]]] [um 10] 0 [um 20]]]
+    }
+    set result
+} -result {8.000 12.000}
+
+test layout-check-6 {a jog with no free track in its range is an error} -body {
+    fresh_block
+    jarsize::layout::paint gilbert_mixer m4 0 0 [um 20] [um 20] OTHER
+    jarsize::layout::freeJogY [list [list NET 0 [um 20]]] [um 10] [um 5] [um 15]
+} -returnCodes error -result {layout: no free metal4 track for NET between 5.000 and 15.000}
+
+# emitted script
+
+test layout-emit-1 {the script names its generator and command in its first lines} -body {
+    set path [file join $scratch case_layout.tcl]
+    jarsize::layout::emit [layout_case_devices] $path {jarsize::mixer gilbert -test 1}
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    lrange $lines 0 1
+} -result {{# gilbert_mixer layout: generated by jarsize 0.1, do not edit} {# command: jarsize::mixer gilbert -test 1}}
+
+test layout-emit-2 {the script draws the matched arrays and all eight ports} -body {
+    set channel [open [file join $scratch case_layout.tcl]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^cellname create (arr_quad|arr_rfpair|arr_rdeg|arr_rload)$} $text] \
+        [lsort -unique [regexp -all -inline -line {^gilbert_layout::pin \S+ \d} $text]]
+} -result {4 {{gilbert_layout::pin IFN 8} {gilbert_layout::pin IFP 7} {gilbert_layout::pin LON 6} {gilbert_layout::pin LOP 5} {gilbert_layout::pin RFN 4} {gilbert_layout::pin RFP 3} {gilbert_layout::pin VDD 1} {gilbert_layout::pin VSS 2}}}
+
+test layout-emit-3 {IF and LO routes have equal lengths on both sides} -body {
+    jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
+    set lengths {}
+    foreach {a b} {IFP IFN LOP LON} {
+        set left [jarsize::layout::wireLength $a]
+        lappend lengths [expr {$left > 0 && $left == [jarsize::layout::wireLength $b]}]
+    }
+    set lengths
+} -result {1 1}
+
+test layout-emit-4 {every row of every array has a dummy at each end} -body {
+    set devices [layout_case_devices]
+    set bad {}
+    foreach group {quad rfpair rdeg rload rbrf rblo rdiv rref replica refn refp} {
+        foreach slots [jarsize::layout::rowsOf $devices $group [um 14]] {
+            if {![dict get [lindex $slots 0] dummy] || ![dict get [lindex $slots end] dummy]} {
+                lappend bad $group
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test layout-emit-5 {the block stays inside 120 um for the case list} -body {
+    set floorplan [jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test]
+    expr {[dict get $floorplan width] <= [um 120] && [dict get $floorplan height] <= [um 120]}
+} -result 1
+
+file delete -force $scratch
+cleanupTests

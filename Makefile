@@ -39,7 +39,7 @@ signoff: all
 	signoff run signoff/mixer.toml
 
 crossings:
-	sh benches/crossings.sh
+	tclsh benches/crossings.tcl
 
 clean:
 	rm -rf build

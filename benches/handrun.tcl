@@ -11,7 +11,7 @@ proc handrun::corner {name} {
     set channel [open [file join $root signoff mixer.limits.toml]]
     set text [read $channel]
     close $channel
-    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
         set start [lindex $block 1]
         set rest [string range $text $start+1 end]
         regexp {^(.*?)(?=\n\[\[|\Z)} $rest -> body
@@ -79,7 +79,7 @@ proc handrun::assemble {deck netlist conditions {extra {}}} {
     close $channel
     set text [list [lindex $lines 0]]
     lappend text [models [dict get $conditions process] [dict get $conditions res] [dict get $conditions cap]]
-    lappend text ".temp [dict get $conditions temp]" ".include $netlist"
+    lappend text ".option klu" ".temp [dict get $conditions temp]" ".include $netlist"
     lappend text {*}[lrange $lines 1 end]
     set params [dict merge [dict get $conditions params] [list vdd [dict get $conditions vdd]] $extra]
     dict for {name value} $params {

@@ -79,9 +79,11 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 .meas tran i_load_p_ma param='1e3*(vdd_v-vifp_v)/rd1_ohm'
 .meas tran i_load_n_ma param='1e3*(vdd_v-vifn_v)/rd2_ohm'
 .meas tran i_core_ma param='id_rf1_ma+id_rf2_ma'
+* the same current from the loads, a check on the RF probes
+.meas tran i_loads_ma param='i_load_p_ma+i_load_n_ma'
 * the rest is the LO bias divider and the start-up branch, with the
 * reference's two legs taken as equal
-.meas tran i_rest_ua param='1e3*idd_ma-1e3*(i_load_p_ma+i_load_n_ma)-2*i_ref_ua-i_rep_ua'
+.meas tran i_rest_ua param='1e3*(idd_ma-i_loads_ma)-2*i_ref_ua-i_rep_ua'
 
 .control
 set num_threads=1

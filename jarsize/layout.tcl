@@ -48,6 +48,7 @@ namespace eval jarsize::layout {
         bandMargin   0.45
         ringBand     0.6
         ringMargin   1.0
+        tapPitch     10.0
         wellGrow     0.3
         vertical     0.42
         verticalPitch 1.0
@@ -314,33 +315,53 @@ proc jarsize::layout::via3 {cell x y {net ""}} {
     square $cell m4 $x $y [R via3Pad] $net
 }
 
-# Closed tap ring: diffusion, licon, li, mcon and metal1 on one band
-proc jarsize::layout::tapRing {cell x1 y1 x2 y2 type net} {
+# Closed tap ring of diffusion and li on one band, with licon cuts at the
+# corners and about every pitch um along the sides; a pitch of 0 leaves the
+# corners alone. Every cut becomes a node of the extracted resistor network,
+# and continuous cuts made the supply networks too large to simulate.
+proc jarsize::layout::tapRing {cell x1 y1 x2 y2 type net pitch} {
     set band [R ringBand]
     set cut [G 0.17]
     set diff [expr {$type eq "p" ? "psd" : "nsd"}]
     set contact [expr {$type eq "p" ? "psc" : "nsc"}]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $band}]] \
-        [list $x1 [expr {$y2 - $band}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $band}] $y2] \
-        [list [expr {$x2 - $band}] $y1 $x2 $y2]]
-    foreach layer [list $diff li m1] {
-        foreach side $sides {
-            paint $cell $layer {*}$side $net
-        }
+    foreach side [ringSides $x1 $y1 $x2 $y2] {
+        paint $cell $diff {*}$side $net
+        paint $cell li {*}$side $net
     }
     set inset [expr {($band - $cut) / 2}]
-    set cx1 [expr {$x1 + $inset}]
-    set cy1 [expr {$y1 + $inset}]
-    set cx2 [expr {$x2 - $inset}]
-    set cy2 [expr {$y2 - $inset}]
-    foreach layer [list $contact mcon] {
-        paint $cell $layer $cx1 $cy1 $cx2 [expr {$cy1 + $cut}] $net
-        paint $cell $layer $cx1 [expr {$cy2 - $cut}] $cx2 $cy2 $net
-        paint $cell $layer $cx1 $cy1 [expr {$cx1 + $cut}] $cy2 $net
-        paint $cell $layer [expr {$cx2 - $cut}] $cy1 $cx2 $cy2 $net
+    set xs [cutPlaces [expr {$x1 + $inset}] [expr {$x2 - $inset - $cut}] $pitch]
+    set ys [cutPlaces [expr {$y1 + $inset}] [expr {$y2 - $inset - $cut}] $pitch]
+    foreach x $xs {
+        foreach y [list [lindex $ys 0] [lindex $ys end]] {
+            paint $cell $contact $x $y [expr {$x + $cut}] [expr {$y + $cut}] $net
+        }
     }
+    foreach y [lrange $ys 1 end-1] {
+        foreach x [list [lindex $xs 0] [lindex $xs end]] {
+            paint $cell $contact $x $y [expr {$x + $cut}] [expr {$y + $cut}] $net
+        }
+    }
+}
+
+proc jarsize::layout::ringSides {x1 y1 x2 y2} {
+    set band [R ringBand]
+    list [list $x1 $y1 $x2 [expr {$y1 + $band}]] \
+        [list $x1 [expr {$y2 - $band}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $band}] $y2] \
+        [list [expr {$x2 - $band}] $y1 $x2 $y2]
+}
+
+# Evenly spaced cut positions from low to high, both ends included
+proc jarsize::layout::cutPlaces {low high pitch} {
+    set count 1
+    if {$pitch > 0} {
+        set count [expr {max(1, int(ceil(double($high - $low) / [G $pitch])))}]
+    }
+    set places {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend places [expr {$low + ($high - $low) * $index / $count}]
+    }
+    return $places
 }
 
 # Array slots
@@ -419,7 +440,13 @@ proc jarsize::layout::rowContent {slots tie} {
             set cx [expr {$x + $width / 2}]
             set w [G [dict get $slot w]]
             set l [dict get $slot l]
-            set key [deviceCell [dict get $slot model] [list w [dict get $slot w] l $l nf 1 guard 0 botc 0]]
+            set params [list w [dict get $slot w] l $l nf 1 guard 0 botc 0]
+            if {[dict get $slot dummy]} {
+                # a dummy carries no current, so cuts on a fifth of its
+                # width tie its source and drain
+                lappend params diffcov 20
+            }
+            set key [deviceCell [dict get $slot model] $params]
             lappend insts [list $key $cx [expr {$w / 2 + [R mosOrigin]}]]
             set sx [G [expr {$l / 2.0 + $rule(mosContact)}]]
             set attach [G 0.2]
@@ -429,7 +456,7 @@ proc jarsize::layout::rowContent {slots tie} {
                 set half [expr {$sx + [R mosStripHalf]}]
                 lappend bridges [list [expr {$cx - $half}] [expr {$w - [G 0.3]}] \
                     [expr {$cx + $half}] [expr {$pad + [G 0.115]}]]
-                lappend terms [list $tie [expr {$cx - $sx}] $attach B]
+                lappend terms [list $tie [expr {$cx - $sx}] $attach B dummy]
             } else {
                 lappend terms [list $d [expr {$cx - $sx}] $attach B]
                 lappend terms [list $s [expr {$cx + $sx}] $attach B]
@@ -457,7 +484,7 @@ proc jarsize::layout::rowContent {slots tie} {
                 set cx [lindex $centres 0]
                 lappend bridges [list [expr {$cx - $half}] [expr {$low - [G 0.4]}] \
                     [expr {$cx + $half}] [expr {$high + [G 0.4]}]]
-                lappend terms [list $tie $cx $low B]
+                lappend terms [list $tie $cx $low B dummy]
             } elseif {[dict get $slot flip]} {
                 lappend terms [list $a [lindex $centres 0] $low B]
                 lappend terms [list $b [lindex $centres 0] $high A]
@@ -611,6 +638,7 @@ proc jarsize::layout::arrangeRows {rows tie} {
 # closed tap ring. Returns the cell's size and its tracks, x from the centre
 # and y from the bottom.
 proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
+    variable rule
     newCell $name
     set arranged [arrangeRows $rows $tie]
     set contents [dict get $arranged contents]
@@ -619,6 +647,18 @@ proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
     set innerHalf [expr {max($innerHalf, [dict get $arranged half] + [R ringMargin])}]
     set band [R ringBand]
     set outerHalf [expr {$innerHalf + $band}]
+
+    # track groups that serve a device terminal, not only dummies
+    set served [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        set upright [expr {$index % 2 == 0}]
+        foreach term [dict get [lindex $contents $index] terms] {
+            lassign $term net x y side role
+            if {$role ne "dummy"} {
+                dict set served [expr {($side eq "B") == $upright ? $index : $index + 1}] $net 1
+            }
+        }
+    }
 
     # vertical stacking
     set tracks {}
@@ -635,13 +675,16 @@ proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
             set x1 $trackX1
             set x2 $trackX2
             if {$net eq $tie} {
+                # the ring takes the track at one end, as a second via
+                # would close a loop in the extracted network
                 set x1 [expr {-$outerHalf + $band / 2 - [R via1Pad] / 2}]
                 set x2 [expr {-$x1}]
                 via1 $name [expr {-$outerHalf + $band / 2}] $centre $net
-                via1 $name [expr {$outerHalf - $band / 2}] $centre $net
+                square $name mcon [expr {-$outerHalf + $band / 2}] $centre [G 0.17] $net
             }
             paint $name m2 $x1 [expr {$centre - [R track] / 2}] $x2 [expr {$centre + [R track] / 2}] $net
-            lappend tracks [list $net $x1 [expr {$centre - [R track] / 2}] $x2 [expr {$centre + [R track] / 2}]]
+            set role [expr {[dict exists $served $index $net] ? "serves" : "ties"}]
+            lappend tracks [list $net $x1 [expr {$centre - [R track] / 2}] $x2 [expr {$centre + [R track] / 2}] $role]
             set y [expr {$y + [R trackPitch]}]
         }
         if {$index == $count} break
@@ -686,8 +729,12 @@ proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
         }
     }
 
-    # ring and well
-    tapRing $name -$outerHalf 0 $outerHalf $height $ring $tie
+    # ring and well; only transistors need cuts close by, against latch-up
+    set pitch 0
+    foreach slots $rows {
+        if {[dict get [lindex $slots 0] kind] eq "mos"} { set pitch $rule(tapPitch) }
+    }
+    tapRing $name -$outerHalf 0 $outerHalf $height $ring $tie $pitch
     set grow 0
     if {$ring eq "n"} {
         set grow [R wellGrow]
@@ -1035,8 +1082,9 @@ proc jarsize::layout::placedTracks {placed} {
     foreach array $placed {
         lassign [dict get $array origin] x y
         foreach track [dict get $array tracks] {
-            lassign $track net x1 y1 x2 y2
-            lappend result [list $net [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+            lassign $track net x1 y1 x2 y2 role
+            lappend result [list $net [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}] \
+                $role [dict get $array cell]]
         }
     }
     return $result
@@ -1052,11 +1100,23 @@ proc jarsize::layout::tracksOf {tracks net} {
     return $result
 }
 
+# A vertical lands on every track that serves a device terminal. Tracks
+# that only tie dummies already meet through their array's ring, so the
+# vertical takes one of them, and only in an array it reaches no other way.
 proc jarsize::layout::landTracks {id tracks net x} {
     set half [expr {[R vertical] / 2}]
+    set reached {}
+    foreach track [tracksOf $tracks $net] {
+        lassign $track net x1 y1 x2 y2 role cell
+        if {$role eq "serves"} { lappend reached $cell }
+    }
     set count 0
     foreach track [tracksOf $tracks $net] {
-        lassign $track net x1 y1 x2 y2
+        lassign $track net x1 y1 x2 y2 role cell
+        if {$role ne "serves"} {
+            if {$cell in $reached} continue
+            lappend reached $cell
+        }
         if {$x - $half < $x1 || $x + $half > $x2} {
             error "layout: the $net vertical at [U $x] misses its track from [U $x1] to [U $x2]"
         }
@@ -1391,11 +1451,18 @@ proc jarsize::layout::plan {devices} {
     # rail, ring and block size
     set railY [expr {[tcl::mathfunc::max {*}$tops] + [R arrayGap] + [R railWidth] / 2}]
     set height [expr {$railY + [R railWidth] / 2 + [R edgeMargin] + $band}]
-    tapRing gilbert_mixer 0 0 $width $height p VSS
+    set ringY [expr {$band / 2}]
+    tapRing gilbert_mixer 0 0 $width $height p VSS 0
+
+    # The block ring's metal1 carries the capacitor returns to the VSS pin,
+    # and one cut under the pin joins it to the tap.
+    foreach side [ringSides 0 0 $width $height] {
+        paint gilbert_mixer m1 {*}$side VSS
+    }
+    square gilbert_mixer mcon $centre $ringY [G 0.17] VSS
     wire VDD m4 [list [expr {$band + [G 0.5]}] [expr {$railY - [R railWidth] / 2}] \
         [expr {$width - $band - [G 0.5]}] [expr {$railY + [R railWidth] / 2}]]
     label gilbert_mixer VDD m4 [expr {$centre - [G 0.5]}] [expr {$railY - [G 0.5]}] [expr {$centre + [G 0.5]}] [expr {$railY + [G 0.5]}]
-    set ringY [expr {$band / 2}]
     label gilbert_mixer VSS m1 [expr {$centre - [G 0.3]}] 0 [expr {$centre + [G 0.3]}] $band
 
     # verticals

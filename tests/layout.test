@@ -205,6 +205,66 @@ test layout-check-6 {a jog with no free track in its range is an error} -body {
     jarsize::layout::freeJogY [list [list NET 0 [um 20]]] [um 10] [um 5] [um 15]
 } -returnCodes error -result {layout: no free metal4 track for NET between 5.000 and 15.000}
 
+# tap rings and supply landings
+
+proc shapes_on {cell layer} {
+    set found {}
+    foreach shape [set jarsize::layout::cells($cell,shapes)] {
+        if {[lindex $shape 0] eq $layer} { lappend found [lrange $shape 1 4] }
+    }
+    return $found
+}
+
+test layout-ring-1 {a ring without a pitch has cuts at its corners only, on closed diffusion and li} -body {
+    fresh_block
+    jarsize::layout::tapRing gilbert_mixer 0 0 [um 20] [um 10] p VSS 0
+    lmap layer {psd li psc m1 mcon} { llength [shapes_on gilbert_mixer $layer] }
+} -result {4 4 4 0 0}
+
+test layout-ring-2 {cuts along a ring stand no further apart than the pitch} -body {
+    fresh_block
+    jarsize::layout::tapRing gilbert_mixer 0 0 [um 20] [um 10] n VDD 3
+    set bottom [lsort -integer [lmap cut [shapes_on gilbert_mixer nsc] {
+        if {[lindex $cut 1] > [um 1]} continue
+        lindex $cut 0
+    }]]
+    set gaps [lmap a [lrange $bottom 0 end-1] b [lrange $bottom 1 end] { expr {$b - $a} }]
+    list [llength $bottom] [expr {[tcl::mathfunc::max {*}$gaps] <= [um 3]}]
+} -result {8 1}
+
+test layout-ring-3 {an array's tie tracks reach its ring on the left side only} -body {
+    jarsize::layout::reset
+    set array [jarsize::layout::buildArray arr_test [jarsize::layout::rowsOf [layout_case_devices] quad 0] VSS p]
+    set ring [expr {[dict get $array halfWidth] - [jarsize::layout::R ringBand] / 2}]
+    set sides {}
+    foreach cut [shapes_on arr_test via1] {
+        lassign $cut x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        if {abs($x) == $ring} { lappend sides [expr {$x < 0 ? "left" : "right"}] }
+    }
+    list [lsort -unique $sides] [llength $sides] [llength [jarsize::layout::tracksOf [dict get $array tracks] VSS]]
+} -result {left 2 2}
+
+test layout-ring-4 {a vertical takes every serving track and one tie track of an array it reaches no other way} -body {
+    fresh_block
+    set id [jarsize::layout::addVertical VSS [um 5]]
+    set tracks [list \
+        [list VSS 0 [um 1] [um 10] [um 1.4] ties arr_a] \
+        [list VSS 0 [um 3] [um 10] [um 3.4] ties arr_a] \
+        [list VSS 0 [um 5] [um 10] [um 5.4] ties arr_b] \
+        [list VSS 0 [um 7] [um 10] [um 7.4] serves arr_b]]
+    jarsize::layout::landTracks $id $tracks VSS [um 5]
+    lmap point [dict get [lindex $jarsize::layout::verticals $id] points] { jarsize::layout::U [lindex $point 0] }
+} -result {1.200 7.200}
+
+test layout-ring-5 {dummy transistors take a reduced source and drain cover, the units the full one} -body {
+    jarsize::layout::reset
+    jarsize::layout::rowContent [lindex [jarsize::layout::rowsOf [layout_case_devices] quad 0] 0] VSS
+    lsort -unique [lmap spec [dict values $jarsize::layout::deviceSpecs] {
+        expr {[dict exists [lrange $spec 1 end] diffcov] ? [dict get [lrange $spec 1 end] diffcov] : "full"}
+    }]
+} -result {20 full}
+
 # emitted script
 
 test layout-emit-1 {the script names its generator and command in its first lines} -body {

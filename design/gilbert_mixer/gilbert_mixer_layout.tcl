@@ -18,22 +18,26 @@ proc gilbert_layout::pin {name index layer x1 y1 x2 y2} {
 
 # device generators
 set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.75 guard 0]
-set dev(d01) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0]
-set dev(d02) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.85 guard 0]
-set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
-set dev(d04) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.21 guard 0]
-set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1.0 nf 1 guard 0 botc 0]
-set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d08) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
-set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0]
-set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 8.7 guard 0]
-set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.69 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.46 l 29.46]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.57 l 23.57]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.62 l 25.62]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
+set dev(d01) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d02) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0]
+set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.85 guard 0]
+set dev(d04) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
+set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.21 guard 0]
+set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d08) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1.0 nf 1 guard 0 botc 0]
+set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 8.7 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.69 guard 0]
+set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.46 l 29.46]
+set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.57 l 23.57]
+set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.62 l 25.62]
+set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
 cellname create arr_rdeg
 load arr_rdeg
@@ -55,15 +59,11 @@ gilbert_layout::place $dev(d00) 16.045 11.555 v
 gilbert_layout::place $dev(d00) 22.375 11.555 v
 gilbert_layout::rect m1 -26.710 1.130 -26.390 1.450
 gilbert_layout::rect m2 -26.710 1.130 -26.390 1.450
-gilbert_layout::rect m1 26.390 1.130 26.710 1.450
-gilbert_layout::rect m2 26.390 1.130 26.710 1.450
 gilbert_layout::rect m2 -26.710 1.100 26.710 1.480
 gilbert_layout::rect m2 -25.750 7.490 25.750 7.870
 gilbert_layout::rect m2 -25.750 8.070 25.750 8.450
 gilbert_layout::rect m1 -26.710 14.490 -26.390 14.810
 gilbert_layout::rect m2 -26.710 14.490 -26.390 14.810
-gilbert_layout::rect m1 26.390 14.490 26.710 14.810
-gilbert_layout::rect m2 26.390 14.490 26.710 14.810
 gilbert_layout::rect m2 -26.710 14.460 26.710 14.840
 gilbert_layout::rect m1 -22.885 2.810 -21.885 6.360
 gilbert_layout::rect m1 21.425 2.810 22.425 6.360
@@ -154,21 +154,17 @@ gilbert_layout::rect m1 22.245 12.930 22.505 14.810
 gilbert_layout::rect m1 22.215 14.490 22.535 14.810
 gilbert_layout::rect m2 22.215 14.490 22.535 14.810
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 15.340 26.850 15.940
-gilbert_layout::rect psd -26.850 0.000 -26.250 15.940
-gilbert_layout::rect psd 26.250 0.000 26.850 15.940
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
+gilbert_layout::rect psd -26.850 15.340 26.850 15.940
 gilbert_layout::rect li -26.850 15.340 26.850 15.940
+gilbert_layout::rect psd -26.850 0.000 -26.250 15.940
 gilbert_layout::rect li -26.850 0.000 -26.250 15.940
+gilbert_layout::rect psd 26.250 0.000 26.850 15.940
 gilbert_layout::rect li 26.250 0.000 26.850 15.940
-gilbert_layout::rect m1 -26.850 0.000 26.850 0.600
-gilbert_layout::rect m1 -26.850 15.340 26.850 15.940
-gilbert_layout::rect m1 -26.850 0.000 -26.250 15.940
-gilbert_layout::rect m1 26.250 0.000 26.850 15.940
 gilbert_layout::rect via1 -26.680 1.160 -26.420 1.420
-gilbert_layout::rect via1 26.420 1.160 26.680 1.420
+gilbert_layout::rect mcon -26.635 1.205 -26.465 1.375
 gilbert_layout::rect via1 -26.680 14.520 -26.420 14.780
-gilbert_layout::rect via1 26.420 14.520 26.680 14.780
+gilbert_layout::rect mcon -26.635 14.565 -26.465 14.735
 gilbert_layout::rect via1 -22.515 1.160 -22.255 1.420
 gilbert_layout::rect via1 -16.185 7.550 -15.925 7.810
 gilbert_layout::rect via1 -16.185 1.160 -15.925 1.420
@@ -197,44 +193,40 @@ gilbert_layout::rect via1 9.585 14.520 9.845 14.780
 gilbert_layout::rect via1 15.915 7.550 16.175 7.810
 gilbert_layout::rect via1 15.915 14.520 16.175 14.780
 gilbert_layout::rect via1 22.245 14.520 22.505 14.780
-gilbert_layout::rect psc -26.635 0.215 26.635 0.385
-gilbert_layout::rect psc -26.635 15.555 26.635 15.725
-gilbert_layout::rect psc -26.635 0.215 -26.465 15.725
-gilbert_layout::rect psc 26.465 0.215 26.635 15.725
-gilbert_layout::rect mcon -26.635 0.215 26.635 0.385
-gilbert_layout::rect mcon -26.635 15.555 26.635 15.725
-gilbert_layout::rect mcon -26.635 0.215 -26.465 15.725
-gilbert_layout::rect mcon 26.465 0.215 26.635 15.725
+gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
+gilbert_layout::rect psc -26.635 15.555 -26.465 15.725
+gilbert_layout::rect psc 26.465 0.215 26.635 0.385
+gilbert_layout::rect psc 26.465 15.555 26.635 15.725
 
 cellname create arr_rfpair
 load arr_rfpair
 gilbert_layout::place $dev(d01) -7.315 7.235 {}
-gilbert_layout::place $dev(d01) -6.225 7.235 {}
-gilbert_layout::place $dev(d01) -5.135 7.235 {}
-gilbert_layout::place $dev(d01) -4.045 7.235 {}
-gilbert_layout::place $dev(d01) -2.955 7.235 {}
-gilbert_layout::place $dev(d01) -1.865 7.235 {}
-gilbert_layout::place $dev(d01) -0.775 7.235 {}
-gilbert_layout::place $dev(d01) 0.315 7.235 {}
-gilbert_layout::place $dev(d01) 1.405 7.235 {}
-gilbert_layout::place $dev(d01) 2.495 7.235 {}
-gilbert_layout::place $dev(d01) 3.585 7.235 {}
-gilbert_layout::place $dev(d01) 4.675 7.235 {}
-gilbert_layout::place $dev(d01) 5.765 7.235 {}
+gilbert_layout::place $dev(d02) -6.225 7.235 {}
+gilbert_layout::place $dev(d02) -5.135 7.235 {}
+gilbert_layout::place $dev(d02) -4.045 7.235 {}
+gilbert_layout::place $dev(d02) -2.955 7.235 {}
+gilbert_layout::place $dev(d02) -1.865 7.235 {}
+gilbert_layout::place $dev(d02) -0.775 7.235 {}
+gilbert_layout::place $dev(d02) 0.315 7.235 {}
+gilbert_layout::place $dev(d02) 1.405 7.235 {}
+gilbert_layout::place $dev(d02) 2.495 7.235 {}
+gilbert_layout::place $dev(d02) 3.585 7.235 {}
+gilbert_layout::place $dev(d02) 4.675 7.235 {}
+gilbert_layout::place $dev(d02) 5.765 7.235 {}
 gilbert_layout::place $dev(d01) 6.855 7.235 {}
 gilbert_layout::place $dev(d01) -6.865 14.865 v
-gilbert_layout::place $dev(d01) -5.775 14.865 v
-gilbert_layout::place $dev(d01) -4.685 14.865 v
-gilbert_layout::place $dev(d01) -3.595 14.865 v
-gilbert_layout::place $dev(d01) -2.505 14.865 v
-gilbert_layout::place $dev(d01) -1.415 14.865 v
-gilbert_layout::place $dev(d01) -0.325 14.865 v
-gilbert_layout::place $dev(d01) 0.765 14.865 v
-gilbert_layout::place $dev(d01) 1.855 14.865 v
-gilbert_layout::place $dev(d01) 2.945 14.865 v
-gilbert_layout::place $dev(d01) 4.035 14.865 v
-gilbert_layout::place $dev(d01) 5.125 14.865 v
-gilbert_layout::place $dev(d01) 6.215 14.865 v
+gilbert_layout::place $dev(d02) -5.775 14.865 v
+gilbert_layout::place $dev(d02) -4.685 14.865 v
+gilbert_layout::place $dev(d02) -3.595 14.865 v
+gilbert_layout::place $dev(d02) -2.505 14.865 v
+gilbert_layout::place $dev(d02) -1.415 14.865 v
+gilbert_layout::place $dev(d02) -0.325 14.865 v
+gilbert_layout::place $dev(d02) 0.765 14.865 v
+gilbert_layout::place $dev(d02) 1.855 14.865 v
+gilbert_layout::place $dev(d02) 2.945 14.865 v
+gilbert_layout::place $dev(d02) 4.035 14.865 v
+gilbert_layout::place $dev(d02) 5.125 14.865 v
+gilbert_layout::place $dev(d02) 6.215 14.865 v
 gilbert_layout::place $dev(d01) 7.305 14.865 v
 gilbert_layout::rect m2 -8.180 1.100 8.180 1.480
 gilbert_layout::rect m2 -8.180 1.680 8.180 2.060
@@ -242,8 +234,6 @@ gilbert_layout::rect m2 -8.180 2.260 8.180 2.640
 gilbert_layout::rect m2 -8.180 2.840 8.180 3.220
 gilbert_layout::rect m1 -9.140 3.450 -8.820 3.770
 gilbert_layout::rect m2 -9.140 3.450 -8.820 3.770
-gilbert_layout::rect m1 8.820 3.450 9.140 3.770
-gilbert_layout::rect m2 8.820 3.450 9.140 3.770
 gilbert_layout::rect m2 -9.140 3.420 9.140 3.800
 gilbert_layout::rect m2 -8.180 10.470 8.180 10.850
 gilbert_layout::rect m2 -8.180 11.050 8.180 11.430
@@ -253,8 +243,6 @@ gilbert_layout::rect m2 -8.180 19.260 8.180 19.640
 gilbert_layout::rect m2 -8.180 19.840 8.180 20.220
 gilbert_layout::rect m1 -9.140 20.450 -8.820 20.770
 gilbert_layout::rect m2 -9.140 20.450 -8.820 20.770
-gilbert_layout::rect m1 8.820 20.450 9.140 20.770
-gilbert_layout::rect m2 8.820 20.450 9.140 20.770
 gilbert_layout::rect m2 -9.140 20.420 9.140 20.800
 gilbert_layout::rect m1 -7.650 9.280 -6.980 9.970
 gilbert_layout::rect m1 6.520 9.280 7.190 9.970
@@ -489,21 +477,17 @@ gilbert_layout::rect m1 6.955 17.320 7.215 20.770
 gilbert_layout::rect m1 6.925 20.450 7.245 20.770
 gilbert_layout::rect m2 6.925 20.450 7.245 20.770
 gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 21.300 9.280 21.900
-gilbert_layout::rect psd -9.280 0.000 -8.680 21.900
-gilbert_layout::rect psd 8.680 0.000 9.280 21.900
 gilbert_layout::rect li -9.280 0.000 9.280 0.600
+gilbert_layout::rect psd -9.280 21.300 9.280 21.900
 gilbert_layout::rect li -9.280 21.300 9.280 21.900
+gilbert_layout::rect psd -9.280 0.000 -8.680 21.900
 gilbert_layout::rect li -9.280 0.000 -8.680 21.900
+gilbert_layout::rect psd 8.680 0.000 9.280 21.900
 gilbert_layout::rect li 8.680 0.000 9.280 21.900
-gilbert_layout::rect m1 -9.280 0.000 9.280 0.600
-gilbert_layout::rect m1 -9.280 21.300 9.280 21.900
-gilbert_layout::rect m1 -9.280 0.000 -8.680 21.900
-gilbert_layout::rect m1 8.680 0.000 9.280 21.900
 gilbert_layout::rect via1 -9.110 3.480 -8.850 3.740
-gilbert_layout::rect via1 8.850 3.480 9.110 3.740
+gilbert_layout::rect mcon -9.065 3.525 -8.895 3.695
 gilbert_layout::rect via1 -9.110 20.480 -8.850 20.740
-gilbert_layout::rect via1 8.850 20.480 9.110 20.740
+gilbert_layout::rect mcon -9.065 20.525 -8.895 20.695
 gilbert_layout::rect via1 -7.665 3.480 -7.405 3.740
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
 gilbert_layout::rect via1 -6.135 1.740 -5.875 2.000
@@ -580,44 +564,46 @@ gilbert_layout::rect via1 5.865 19.320 6.125 19.580
 gilbert_layout::rect via1 6.305 19.900 6.565 20.160
 gilbert_layout::rect via1 6.085 10.530 6.345 10.790
 gilbert_layout::rect via1 6.955 20.480 7.215 20.740
-gilbert_layout::rect psc -9.065 0.215 9.065 0.385
-gilbert_layout::rect psc -9.065 21.515 9.065 21.685
-gilbert_layout::rect psc -9.065 0.215 -8.895 21.685
-gilbert_layout::rect psc 8.895 0.215 9.065 21.685
-gilbert_layout::rect mcon -9.065 0.215 9.065 0.385
-gilbert_layout::rect mcon -9.065 21.515 9.065 21.685
-gilbert_layout::rect mcon -9.065 0.215 -8.895 21.685
-gilbert_layout::rect mcon 8.895 0.215 9.065 21.685
+gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
+gilbert_layout::rect psc -9.065 21.515 -8.895 21.685
+gilbert_layout::rect psc -0.085 0.215 0.085 0.385
+gilbert_layout::rect psc -0.085 21.515 0.085 21.685
+gilbert_layout::rect psc 8.895 0.215 9.065 0.385
+gilbert_layout::rect psc 8.895 21.515 9.065 21.685
+gilbert_layout::rect psc -9.065 7.315 -8.895 7.485
+gilbert_layout::rect psc 8.895 7.315 9.065 7.485
+gilbert_layout::rect psc -9.065 14.415 -8.895 14.585
+gilbert_layout::rect psc 8.895 14.415 9.065 14.585
 
 cellname create arr_quad
 load arr_quad
 gilbert_layout::place $dev(d01) -7.315 7.235 {}
-gilbert_layout::place $dev(d01) -6.225 7.235 {}
-gilbert_layout::place $dev(d01) -5.135 7.235 {}
-gilbert_layout::place $dev(d01) -4.045 7.235 {}
-gilbert_layout::place $dev(d01) -2.955 7.235 {}
-gilbert_layout::place $dev(d01) -1.865 7.235 {}
-gilbert_layout::place $dev(d01) -0.775 7.235 {}
-gilbert_layout::place $dev(d01) 0.315 7.235 {}
-gilbert_layout::place $dev(d01) 1.405 7.235 {}
-gilbert_layout::place $dev(d01) 2.495 7.235 {}
-gilbert_layout::place $dev(d01) 3.585 7.235 {}
-gilbert_layout::place $dev(d01) 4.675 7.235 {}
-gilbert_layout::place $dev(d01) 5.765 7.235 {}
+gilbert_layout::place $dev(d02) -6.225 7.235 {}
+gilbert_layout::place $dev(d02) -5.135 7.235 {}
+gilbert_layout::place $dev(d02) -4.045 7.235 {}
+gilbert_layout::place $dev(d02) -2.955 7.235 {}
+gilbert_layout::place $dev(d02) -1.865 7.235 {}
+gilbert_layout::place $dev(d02) -0.775 7.235 {}
+gilbert_layout::place $dev(d02) 0.315 7.235 {}
+gilbert_layout::place $dev(d02) 1.405 7.235 {}
+gilbert_layout::place $dev(d02) 2.495 7.235 {}
+gilbert_layout::place $dev(d02) 3.585 7.235 {}
+gilbert_layout::place $dev(d02) 4.675 7.235 {}
+gilbert_layout::place $dev(d02) 5.765 7.235 {}
 gilbert_layout::place $dev(d01) 6.855 7.235 {}
 gilbert_layout::place $dev(d01) -6.865 14.865 v
-gilbert_layout::place $dev(d01) -5.775 14.865 v
-gilbert_layout::place $dev(d01) -4.685 14.865 v
-gilbert_layout::place $dev(d01) -3.595 14.865 v
-gilbert_layout::place $dev(d01) -2.505 14.865 v
-gilbert_layout::place $dev(d01) -1.415 14.865 v
-gilbert_layout::place $dev(d01) -0.325 14.865 v
-gilbert_layout::place $dev(d01) 0.765 14.865 v
-gilbert_layout::place $dev(d01) 1.855 14.865 v
-gilbert_layout::place $dev(d01) 2.945 14.865 v
-gilbert_layout::place $dev(d01) 4.035 14.865 v
-gilbert_layout::place $dev(d01) 5.125 14.865 v
-gilbert_layout::place $dev(d01) 6.215 14.865 v
+gilbert_layout::place $dev(d02) -5.775 14.865 v
+gilbert_layout::place $dev(d02) -4.685 14.865 v
+gilbert_layout::place $dev(d02) -3.595 14.865 v
+gilbert_layout::place $dev(d02) -2.505 14.865 v
+gilbert_layout::place $dev(d02) -1.415 14.865 v
+gilbert_layout::place $dev(d02) -0.325 14.865 v
+gilbert_layout::place $dev(d02) 0.765 14.865 v
+gilbert_layout::place $dev(d02) 1.855 14.865 v
+gilbert_layout::place $dev(d02) 2.945 14.865 v
+gilbert_layout::place $dev(d02) 4.035 14.865 v
+gilbert_layout::place $dev(d02) 5.125 14.865 v
+gilbert_layout::place $dev(d02) 6.215 14.865 v
 gilbert_layout::place $dev(d01) 7.305 14.865 v
 gilbert_layout::rect m2 -8.180 1.100 8.180 1.480
 gilbert_layout::rect m2 -8.180 1.680 8.180 2.060
@@ -625,8 +611,6 @@ gilbert_layout::rect m2 -8.180 2.260 8.180 2.640
 gilbert_layout::rect m2 -8.180 2.840 8.180 3.220
 gilbert_layout::rect m1 -9.140 3.450 -8.820 3.770
 gilbert_layout::rect m2 -9.140 3.450 -8.820 3.770
-gilbert_layout::rect m1 8.820 3.450 9.140 3.770
-gilbert_layout::rect m2 8.820 3.450 9.140 3.770
 gilbert_layout::rect m2 -9.140 3.420 9.140 3.800
 gilbert_layout::rect m2 -8.180 10.470 8.180 10.850
 gilbert_layout::rect m2 -8.180 11.050 8.180 11.430
@@ -636,8 +620,6 @@ gilbert_layout::rect m2 -8.180 19.260 8.180 19.640
 gilbert_layout::rect m2 -8.180 19.840 8.180 20.220
 gilbert_layout::rect m1 -9.140 20.450 -8.820 20.770
 gilbert_layout::rect m2 -9.140 20.450 -8.820 20.770
-gilbert_layout::rect m1 8.820 20.450 9.140 20.770
-gilbert_layout::rect m2 8.820 20.450 9.140 20.770
 gilbert_layout::rect m2 -9.140 20.420 9.140 20.800
 gilbert_layout::rect m1 -7.650 9.280 -6.980 9.970
 gilbert_layout::rect m1 6.520 9.280 7.190 9.970
@@ -872,21 +854,17 @@ gilbert_layout::rect m1 6.955 17.320 7.215 20.770
 gilbert_layout::rect m1 6.925 20.450 7.245 20.770
 gilbert_layout::rect m2 6.925 20.450 7.245 20.770
 gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 21.300 9.280 21.900
-gilbert_layout::rect psd -9.280 0.000 -8.680 21.900
-gilbert_layout::rect psd 8.680 0.000 9.280 21.900
 gilbert_layout::rect li -9.280 0.000 9.280 0.600
+gilbert_layout::rect psd -9.280 21.300 9.280 21.900
 gilbert_layout::rect li -9.280 21.300 9.280 21.900
+gilbert_layout::rect psd -9.280 0.000 -8.680 21.900
 gilbert_layout::rect li -9.280 0.000 -8.680 21.900
+gilbert_layout::rect psd 8.680 0.000 9.280 21.900
 gilbert_layout::rect li 8.680 0.000 9.280 21.900
-gilbert_layout::rect m1 -9.280 0.000 9.280 0.600
-gilbert_layout::rect m1 -9.280 21.300 9.280 21.900
-gilbert_layout::rect m1 -9.280 0.000 -8.680 21.900
-gilbert_layout::rect m1 8.680 0.000 9.280 21.900
 gilbert_layout::rect via1 -9.110 3.480 -8.850 3.740
-gilbert_layout::rect via1 8.850 3.480 9.110 3.740
+gilbert_layout::rect mcon -9.065 3.525 -8.895 3.695
 gilbert_layout::rect via1 -9.110 20.480 -8.850 20.740
-gilbert_layout::rect via1 8.850 20.480 9.110 20.740
+gilbert_layout::rect mcon -9.065 20.525 -8.895 20.695
 gilbert_layout::rect via1 -7.665 3.480 -7.405 3.740
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
 gilbert_layout::rect via1 -6.135 1.740 -5.875 2.000
@@ -963,27 +941,27 @@ gilbert_layout::rect via1 5.865 18.160 6.125 18.420
 gilbert_layout::rect via1 6.305 19.900 6.565 20.160
 gilbert_layout::rect via1 6.085 10.530 6.345 10.790
 gilbert_layout::rect via1 6.955 20.480 7.215 20.740
-gilbert_layout::rect psc -9.065 0.215 9.065 0.385
-gilbert_layout::rect psc -9.065 21.515 9.065 21.685
-gilbert_layout::rect psc -9.065 0.215 -8.895 21.685
-gilbert_layout::rect psc 8.895 0.215 9.065 21.685
-gilbert_layout::rect mcon -9.065 0.215 9.065 0.385
-gilbert_layout::rect mcon -9.065 21.515 9.065 21.685
-gilbert_layout::rect mcon -9.065 0.215 -8.895 21.685
-gilbert_layout::rect mcon 8.895 0.215 9.065 21.685
+gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
+gilbert_layout::rect psc -9.065 21.515 -8.895 21.685
+gilbert_layout::rect psc -0.085 0.215 0.085 0.385
+gilbert_layout::rect psc -0.085 21.515 0.085 21.685
+gilbert_layout::rect psc 8.895 0.215 9.065 0.385
+gilbert_layout::rect psc 8.895 21.515 9.065 21.685
+gilbert_layout::rect psc -9.065 7.315 -8.895 7.485
+gilbert_layout::rect psc 8.895 7.315 9.065 7.485
+gilbert_layout::rect psc -9.065 14.415 -8.895 14.585
+gilbert_layout::rect psc 8.895 14.415 9.065 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d02) -3.015 6.795 {}
-gilbert_layout::place $dev(d02) -1.005 6.795 {}
-gilbert_layout::place $dev(d02) 1.005 6.795 {}
-gilbert_layout::place $dev(d02) 3.015 6.795 {}
+gilbert_layout::place $dev(d03) -3.015 6.795 {}
+gilbert_layout::place $dev(d03) -1.005 6.795 {}
+gilbert_layout::place $dev(d03) 1.005 6.795 {}
+gilbert_layout::place $dev(d03) 3.015 6.795 {}
 gilbert_layout::rect m2 -8.180 1.100 8.180 1.480
 gilbert_layout::rect m2 -8.180 1.680 8.180 2.060
 gilbert_layout::rect m1 -9.140 2.290 -8.820 2.610
 gilbert_layout::rect m2 -9.140 2.290 -8.820 2.610
-gilbert_layout::rect m1 8.820 2.290 9.140 2.610
-gilbert_layout::rect m2 8.820 2.290 9.140 2.610
 gilbert_layout::rect m2 -9.140 2.260 9.140 2.640
 gilbert_layout::rect m2 -8.180 10.750 8.180 11.130
 gilbert_layout::rect m1 -3.515 3.970 -2.515 9.620
@@ -1007,46 +985,36 @@ gilbert_layout::rect m1 2.885 2.290 3.145 4.370
 gilbert_layout::rect m1 2.855 2.290 3.175 2.610
 gilbert_layout::rect m2 2.855 2.290 3.175 2.610
 gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 11.630 9.280 12.230
-gilbert_layout::rect psd -9.280 0.000 -8.680 12.230
-gilbert_layout::rect psd 8.680 0.000 9.280 12.230
 gilbert_layout::rect li -9.280 0.000 9.280 0.600
+gilbert_layout::rect psd -9.280 11.630 9.280 12.230
 gilbert_layout::rect li -9.280 11.630 9.280 12.230
+gilbert_layout::rect psd -9.280 0.000 -8.680 12.230
 gilbert_layout::rect li -9.280 0.000 -8.680 12.230
+gilbert_layout::rect psd 8.680 0.000 9.280 12.230
 gilbert_layout::rect li 8.680 0.000 9.280 12.230
-gilbert_layout::rect m1 -9.280 0.000 9.280 0.600
-gilbert_layout::rect m1 -9.280 11.630 9.280 12.230
-gilbert_layout::rect m1 -9.280 0.000 -8.680 12.230
-gilbert_layout::rect m1 8.680 0.000 9.280 12.230
 gilbert_layout::rect via1 -9.110 2.320 -8.850 2.580
-gilbert_layout::rect via1 8.850 2.320 9.110 2.580
+gilbert_layout::rect mcon -9.065 2.365 -8.895 2.535
 gilbert_layout::rect via1 -3.145 2.320 -2.885 2.580
 gilbert_layout::rect via1 -1.135 10.810 -0.875 11.070
 gilbert_layout::rect via1 -1.135 1.160 -0.875 1.420
 gilbert_layout::rect via1 0.875 10.810 1.135 11.070
 gilbert_layout::rect via1 0.875 1.740 1.135 2.000
 gilbert_layout::rect via1 2.885 2.320 3.145 2.580
-gilbert_layout::rect psc -9.065 0.215 9.065 0.385
-gilbert_layout::rect psc -9.065 11.845 9.065 12.015
-gilbert_layout::rect psc -9.065 0.215 -8.895 12.015
-gilbert_layout::rect psc 8.895 0.215 9.065 12.015
-gilbert_layout::rect mcon -9.065 0.215 9.065 0.385
-gilbert_layout::rect mcon -9.065 11.845 9.065 12.015
-gilbert_layout::rect mcon -9.065 0.215 -8.895 12.015
-gilbert_layout::rect mcon 8.895 0.215 9.065 12.015
+gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
+gilbert_layout::rect psc -9.065 11.845 -8.895 12.015
+gilbert_layout::rect psc 8.895 0.215 9.065 0.385
+gilbert_layout::rect psc 8.895 11.845 9.065 12.015
 
 cellname create arr_rblo
 load arr_rblo
-gilbert_layout::place $dev(d03) -2.375 6.735 {}
-gilbert_layout::place $dev(d03) -1.425 6.735 {}
-gilbert_layout::place $dev(d03) -0.475 6.735 {}
-gilbert_layout::place $dev(d03) 0.475 6.735 {}
-gilbert_layout::place $dev(d03) 1.425 6.735 {}
-gilbert_layout::place $dev(d03) 2.375 6.735 {}
+gilbert_layout::place $dev(d04) -2.375 6.735 {}
+gilbert_layout::place $dev(d04) -1.425 6.735 {}
+gilbert_layout::place $dev(d04) -0.475 6.735 {}
+gilbert_layout::place $dev(d04) 0.475 6.735 {}
+gilbert_layout::place $dev(d04) 1.425 6.735 {}
+gilbert_layout::place $dev(d04) 2.375 6.735 {}
 gilbert_layout::rect m1 -9.140 1.130 -8.820 1.450
 gilbert_layout::rect m2 -9.140 1.130 -8.820 1.450
-gilbert_layout::rect m1 8.820 1.130 9.140 1.450
-gilbert_layout::rect m2 8.820 1.130 9.140 1.450
 gilbert_layout::rect m2 -9.140 1.100 9.140 1.480
 gilbert_layout::rect m2 -8.180 11.790 8.180 12.170
 gilbert_layout::rect m2 -8.180 12.370 8.180 12.750
@@ -1074,46 +1042,36 @@ gilbert_layout::rect m1 2.245 1.130 2.505 3.210
 gilbert_layout::rect m1 2.215 1.130 2.535 1.450
 gilbert_layout::rect m2 2.215 1.130 2.535 1.450
 gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 13.830 9.280 14.430
-gilbert_layout::rect psd -9.280 0.000 -8.680 14.430
-gilbert_layout::rect psd 8.680 0.000 9.280 14.430
 gilbert_layout::rect li -9.280 0.000 9.280 0.600
+gilbert_layout::rect psd -9.280 13.830 9.280 14.430
 gilbert_layout::rect li -9.280 13.830 9.280 14.430
+gilbert_layout::rect psd -9.280 0.000 -8.680 14.430
 gilbert_layout::rect li -9.280 0.000 -8.680 14.430
+gilbert_layout::rect psd 8.680 0.000 9.280 14.430
 gilbert_layout::rect li 8.680 0.000 9.280 14.430
-gilbert_layout::rect m1 -9.280 0.000 9.280 0.600
-gilbert_layout::rect m1 -9.280 13.830 9.280 14.430
-gilbert_layout::rect m1 -9.280 0.000 -8.680 14.430
-gilbert_layout::rect m1 8.680 0.000 9.280 14.430
 gilbert_layout::rect via1 -9.110 1.160 -8.850 1.420
-gilbert_layout::rect via1 8.850 1.160 9.110 1.420
+gilbert_layout::rect mcon -9.065 1.205 -8.895 1.375
 gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
 gilbert_layout::rect via1 -1.555 11.850 -1.295 12.110
 gilbert_layout::rect via1 -0.605 12.430 -0.345 12.690
 gilbert_layout::rect via1 0.345 11.850 0.605 12.110
 gilbert_layout::rect via1 1.295 13.010 1.555 13.270
 gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect psc -9.065 0.215 9.065 0.385
-gilbert_layout::rect psc -9.065 14.045 9.065 14.215
-gilbert_layout::rect psc -9.065 0.215 -8.895 14.215
-gilbert_layout::rect psc 8.895 0.215 9.065 14.215
-gilbert_layout::rect mcon -9.065 0.215 9.065 0.385
-gilbert_layout::rect mcon -9.065 14.045 9.065 14.215
-gilbert_layout::rect mcon -9.065 0.215 -8.895 14.215
-gilbert_layout::rect mcon 8.895 0.215 9.065 14.215
+gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
+gilbert_layout::rect psc -9.065 14.045 -8.895 14.215
+gilbert_layout::rect psc 8.895 0.215 9.065 0.385
+gilbert_layout::rect psc 8.895 14.045 9.065 14.215
 
 cellname create arr_rbrf
 load arr_rbrf
-gilbert_layout::place $dev(d03) -2.375 6.735 {}
-gilbert_layout::place $dev(d03) -1.425 6.735 {}
-gilbert_layout::place $dev(d03) -0.475 6.735 {}
-gilbert_layout::place $dev(d03) 0.475 6.735 {}
-gilbert_layout::place $dev(d03) 1.425 6.735 {}
-gilbert_layout::place $dev(d03) 2.375 6.735 {}
+gilbert_layout::place $dev(d04) -2.375 6.735 {}
+gilbert_layout::place $dev(d04) -1.425 6.735 {}
+gilbert_layout::place $dev(d04) -0.475 6.735 {}
+gilbert_layout::place $dev(d04) 0.475 6.735 {}
+gilbert_layout::place $dev(d04) 1.425 6.735 {}
+gilbert_layout::place $dev(d04) 2.375 6.735 {}
 gilbert_layout::rect m1 -9.140 1.130 -8.820 1.450
 gilbert_layout::rect m2 -9.140 1.130 -8.820 1.450
-gilbert_layout::rect m1 8.820 1.130 9.140 1.450
-gilbert_layout::rect m2 8.820 1.130 9.140 1.450
 gilbert_layout::rect m2 -9.140 1.100 9.140 1.480
 gilbert_layout::rect m2 -8.180 11.790 8.180 12.170
 gilbert_layout::rect m2 -8.180 12.370 8.180 12.750
@@ -1141,43 +1099,33 @@ gilbert_layout::rect m1 2.245 1.130 2.505 3.210
 gilbert_layout::rect m1 2.215 1.130 2.535 1.450
 gilbert_layout::rect m2 2.215 1.130 2.535 1.450
 gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 13.830 9.280 14.430
-gilbert_layout::rect psd -9.280 0.000 -8.680 14.430
-gilbert_layout::rect psd 8.680 0.000 9.280 14.430
 gilbert_layout::rect li -9.280 0.000 9.280 0.600
+gilbert_layout::rect psd -9.280 13.830 9.280 14.430
 gilbert_layout::rect li -9.280 13.830 9.280 14.430
+gilbert_layout::rect psd -9.280 0.000 -8.680 14.430
 gilbert_layout::rect li -9.280 0.000 -8.680 14.430
+gilbert_layout::rect psd 8.680 0.000 9.280 14.430
 gilbert_layout::rect li 8.680 0.000 9.280 14.430
-gilbert_layout::rect m1 -9.280 0.000 9.280 0.600
-gilbert_layout::rect m1 -9.280 13.830 9.280 14.430
-gilbert_layout::rect m1 -9.280 0.000 -8.680 14.430
-gilbert_layout::rect m1 8.680 0.000 9.280 14.430
 gilbert_layout::rect via1 -9.110 1.160 -8.850 1.420
-gilbert_layout::rect via1 8.850 1.160 9.110 1.420
+gilbert_layout::rect mcon -9.065 1.205 -8.895 1.375
 gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
 gilbert_layout::rect via1 -1.555 11.850 -1.295 12.110
 gilbert_layout::rect via1 -0.605 12.430 -0.345 12.690
 gilbert_layout::rect via1 0.345 11.850 0.605 12.110
 gilbert_layout::rect via1 1.295 13.010 1.555 13.270
 gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect psc -9.065 0.215 9.065 0.385
-gilbert_layout::rect psc -9.065 14.045 9.065 14.215
-gilbert_layout::rect psc -9.065 0.215 -8.895 14.215
-gilbert_layout::rect psc 8.895 0.215 9.065 14.215
-gilbert_layout::rect mcon -9.065 0.215 9.065 0.385
-gilbert_layout::rect mcon -9.065 14.045 9.065 14.215
-gilbert_layout::rect mcon -9.065 0.215 -8.895 14.215
-gilbert_layout::rect mcon 8.895 0.215 9.065 14.215
+gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
+gilbert_layout::rect psc -9.065 14.045 -8.895 14.215
+gilbert_layout::rect psc 8.895 0.215 9.065 0.385
+gilbert_layout::rect psc 8.895 14.045 9.065 14.215
 
 cellname create arr_rref
 load arr_rref
-gilbert_layout::place $dev(d04) -1.290 7.815 {}
-gilbert_layout::place $dev(d04) 0.000 7.815 {}
-gilbert_layout::place $dev(d04) 1.290 7.815 {}
+gilbert_layout::place $dev(d05) -1.290 7.815 {}
+gilbert_layout::place $dev(d05) 0.000 7.815 {}
+gilbert_layout::place $dev(d05) 1.290 7.815 {}
 gilbert_layout::rect m1 -13.515 1.130 -13.195 1.450
 gilbert_layout::rect m2 -13.515 1.130 -13.195 1.450
-gilbert_layout::rect m1 13.195 1.130 13.515 1.450
-gilbert_layout::rect m2 13.195 1.130 13.515 1.450
 gilbert_layout::rect m2 -13.515 1.100 13.515 1.480
 gilbert_layout::rect m2 -12.555 13.950 12.555 14.330
 gilbert_layout::rect m1 -1.585 2.810 -0.995 12.820
@@ -1195,51 +1143,41 @@ gilbert_layout::rect m1 1.160 1.130 1.420 3.210
 gilbert_layout::rect m1 1.130 1.130 1.450 1.450
 gilbert_layout::rect m2 1.130 1.130 1.450 1.450
 gilbert_layout::rect psd -13.655 0.000 13.655 0.600
-gilbert_layout::rect psd -13.655 14.830 13.655 15.430
-gilbert_layout::rect psd -13.655 0.000 -13.055 15.430
-gilbert_layout::rect psd 13.055 0.000 13.655 15.430
 gilbert_layout::rect li -13.655 0.000 13.655 0.600
+gilbert_layout::rect psd -13.655 14.830 13.655 15.430
 gilbert_layout::rect li -13.655 14.830 13.655 15.430
+gilbert_layout::rect psd -13.655 0.000 -13.055 15.430
 gilbert_layout::rect li -13.655 0.000 -13.055 15.430
+gilbert_layout::rect psd 13.055 0.000 13.655 15.430
 gilbert_layout::rect li 13.055 0.000 13.655 15.430
-gilbert_layout::rect m1 -13.655 0.000 13.655 0.600
-gilbert_layout::rect m1 -13.655 14.830 13.655 15.430
-gilbert_layout::rect m1 -13.655 0.000 -13.055 15.430
-gilbert_layout::rect m1 13.055 0.000 13.655 15.430
 gilbert_layout::rect via1 -13.485 1.160 -13.225 1.420
-gilbert_layout::rect via1 13.225 1.160 13.485 1.420
+gilbert_layout::rect mcon -13.440 1.205 -13.270 1.375
 gilbert_layout::rect via1 -1.420 1.160 -1.160 1.420
 gilbert_layout::rect via1 -0.130 14.010 0.130 14.270
 gilbert_layout::rect via1 -0.130 1.160 0.130 1.420
 gilbert_layout::rect via1 1.160 1.160 1.420 1.420
-gilbert_layout::rect psc -13.440 0.215 13.440 0.385
-gilbert_layout::rect psc -13.440 15.045 13.440 15.215
-gilbert_layout::rect psc -13.440 0.215 -13.270 15.215
-gilbert_layout::rect psc 13.270 0.215 13.440 15.215
-gilbert_layout::rect mcon -13.440 0.215 13.440 0.385
-gilbert_layout::rect mcon -13.440 15.045 13.440 15.215
-gilbert_layout::rect mcon -13.440 0.215 -13.270 15.215
-gilbert_layout::rect mcon 13.270 0.215 13.440 15.215
+gilbert_layout::rect psc -13.440 0.215 -13.270 0.385
+gilbert_layout::rect psc -13.440 15.045 -13.270 15.215
+gilbert_layout::rect psc 13.270 0.215 13.440 0.385
+gilbert_layout::rect psc 13.270 15.045 13.440 15.215
 
 cellname create arr_refn
 load arr_refn
-gilbert_layout::place $dev(d05) -7.760 6.735 {}
-gilbert_layout::place $dev(d05) -5.820 6.735 {}
-gilbert_layout::place $dev(d05) -3.880 6.735 {}
-gilbert_layout::place $dev(d05) -1.940 6.735 {}
-gilbert_layout::place $dev(d05) 0.000 6.735 {}
-gilbert_layout::place $dev(d05) 1.940 6.735 {}
-gilbert_layout::place $dev(d06) 3.880 4.945 {}
-gilbert_layout::place $dev(d07) 5.820 5.235 {}
-gilbert_layout::place $dev(d07) 7.760 5.235 {}
+gilbert_layout::place $dev(d06) -7.760 6.735 {}
+gilbert_layout::place $dev(d07) -5.820 6.735 {}
+gilbert_layout::place $dev(d07) -3.880 6.735 {}
+gilbert_layout::place $dev(d07) -1.940 6.735 {}
+gilbert_layout::place $dev(d07) 0.000 6.735 {}
+gilbert_layout::place $dev(d07) 1.940 6.735 {}
+gilbert_layout::place $dev(d08) 3.880 4.945 {}
+gilbert_layout::place $dev(d09) 5.820 5.235 {}
+gilbert_layout::place $dev(d10) 7.760 5.235 {}
 gilbert_layout::rect m2 -12.555 1.100 12.555 1.480
 gilbert_layout::rect m2 -12.555 1.680 12.555 2.060
 gilbert_layout::rect m2 -12.555 2.260 12.555 2.640
 gilbert_layout::rect m2 -12.555 2.840 12.555 3.220
 gilbert_layout::rect m1 -13.515 3.450 -13.195 3.770
 gilbert_layout::rect m2 -13.515 3.450 -13.195 3.770
-gilbert_layout::rect m1 13.195 3.450 13.515 3.770
-gilbert_layout::rect m2 13.195 3.450 13.515 3.770
 gilbert_layout::rect m2 -13.515 3.420 13.515 3.800
 gilbert_layout::rect m2 -12.555 9.470 12.555 9.850
 gilbert_layout::rect m2 -12.555 10.050 12.555 10.430
@@ -1315,19 +1253,15 @@ gilbert_layout::rect m1 6.985 3.450 7.245 4.780
 gilbert_layout::rect m1 6.955 3.450 7.275 3.770
 gilbert_layout::rect m2 6.955 3.450 7.275 3.770
 gilbert_layout::rect psd -13.655 0.000 13.655 0.600
-gilbert_layout::rect psd -13.655 10.930 13.655 11.530
-gilbert_layout::rect psd -13.655 0.000 -13.055 11.530
-gilbert_layout::rect psd 13.055 0.000 13.655 11.530
 gilbert_layout::rect li -13.655 0.000 13.655 0.600
+gilbert_layout::rect psd -13.655 10.930 13.655 11.530
 gilbert_layout::rect li -13.655 10.930 13.655 11.530
+gilbert_layout::rect psd -13.655 0.000 -13.055 11.530
 gilbert_layout::rect li -13.655 0.000 -13.055 11.530
+gilbert_layout::rect psd 13.055 0.000 13.655 11.530
 gilbert_layout::rect li 13.055 0.000 13.655 11.530
-gilbert_layout::rect m1 -13.655 0.000 13.655 0.600
-gilbert_layout::rect m1 -13.655 10.930 13.655 11.530
-gilbert_layout::rect m1 -13.655 0.000 -13.055 11.530
-gilbert_layout::rect m1 13.055 0.000 13.655 11.530
 gilbert_layout::rect via1 -13.485 3.480 -13.225 3.740
-gilbert_layout::rect via1 13.225 3.480 13.485 3.740
+gilbert_layout::rect mcon -13.440 3.525 -13.270 3.695
 gilbert_layout::rect via1 -8.535 3.480 -8.275 3.740
 gilbert_layout::rect via1 -6.595 1.160 -6.335 1.420
 gilbert_layout::rect via1 -5.305 1.740 -5.045 2.000
@@ -1351,34 +1285,34 @@ gilbert_layout::rect via1 5.045 2.900 5.305 3.160
 gilbert_layout::rect via1 6.335 3.480 6.595 3.740
 gilbert_layout::rect via1 5.690 9.530 5.950 9.790
 gilbert_layout::rect via1 6.985 3.480 7.245 3.740
-gilbert_layout::rect psc -13.440 0.215 13.440 0.385
-gilbert_layout::rect psc -13.440 11.145 13.440 11.315
-gilbert_layout::rect psc -13.440 0.215 -13.270 11.315
-gilbert_layout::rect psc 13.270 0.215 13.440 11.315
-gilbert_layout::rect mcon -13.440 0.215 13.440 0.385
-gilbert_layout::rect mcon -13.440 11.145 13.440 11.315
-gilbert_layout::rect mcon -13.440 0.215 -13.270 11.315
-gilbert_layout::rect mcon 13.270 0.215 13.440 11.315
+gilbert_layout::rect psc -13.440 0.215 -13.270 0.385
+gilbert_layout::rect psc -13.440 11.145 -13.270 11.315
+gilbert_layout::rect psc -4.540 0.215 -4.370 0.385
+gilbert_layout::rect psc -4.540 11.145 -4.370 11.315
+gilbert_layout::rect psc 4.365 0.215 4.535 0.385
+gilbert_layout::rect psc 4.365 11.145 4.535 11.315
+gilbert_layout::rect psc 13.270 0.215 13.440 0.385
+gilbert_layout::rect psc 13.270 11.145 13.440 11.315
+gilbert_layout::rect psc -13.440 5.680 -13.270 5.850
+gilbert_layout::rect psc 13.270 5.680 13.440 5.850
 
 cellname create arr_refp
 load arr_refp
-gilbert_layout::place $dev(d08) -11.260 8.735 {}
-gilbert_layout::place $dev(d08) -9.320 8.735 {}
-gilbert_layout::place $dev(d08) -7.380 8.735 {}
-gilbert_layout::place $dev(d08) -5.440 8.735 {}
-gilbert_layout::place $dev(d08) -3.500 8.735 {}
-gilbert_layout::place $dev(d08) -1.560 8.735 {}
-gilbert_layout::place $dev(d08) 0.380 8.735 {}
-gilbert_layout::place $dev(d09) 5.820 4.945 {}
-gilbert_layout::place $dev(d10) 11.260 4.945 {}
+gilbert_layout::place $dev(d11) -11.260 8.735 {}
+gilbert_layout::place $dev(d12) -9.320 8.735 {}
+gilbert_layout::place $dev(d12) -7.380 8.735 {}
+gilbert_layout::place $dev(d12) -5.440 8.735 {}
+gilbert_layout::place $dev(d12) -3.500 8.735 {}
+gilbert_layout::place $dev(d12) -1.560 8.735 {}
+gilbert_layout::place $dev(d12) 0.380 8.735 {}
+gilbert_layout::place $dev(d13) 5.820 4.945 {}
+gilbert_layout::place $dev(d14) 11.260 4.945 {}
 gilbert_layout::rect m2 -12.555 1.100 12.555 1.480
 gilbert_layout::rect m2 -12.555 1.680 12.555 2.060
 gilbert_layout::rect m2 -12.555 2.260 12.555 2.640
 gilbert_layout::rect m2 -12.555 2.840 12.555 3.220
 gilbert_layout::rect m1 -13.515 3.450 -13.195 3.770
 gilbert_layout::rect m2 -13.515 3.450 -13.195 3.770
-gilbert_layout::rect m1 13.195 3.450 13.515 3.770
-gilbert_layout::rect m2 13.195 3.450 13.515 3.770
 gilbert_layout::rect m2 -13.515 3.420 13.515 3.800
 gilbert_layout::rect m2 -12.555 13.470 12.555 13.850
 gilbert_layout::rect m2 -12.555 14.050 12.555 14.430
@@ -1454,20 +1388,16 @@ gilbert_layout::rect m1 10.485 3.450 10.745 4.780
 gilbert_layout::rect m1 10.455 3.450 10.775 3.770
 gilbert_layout::rect m2 10.455 3.450 10.775 3.770
 gilbert_layout::rect nsd -13.655 0.000 13.655 0.600
-gilbert_layout::rect nsd -13.655 14.930 13.655 15.530
-gilbert_layout::rect nsd -13.655 0.000 -13.055 15.530
-gilbert_layout::rect nsd 13.055 0.000 13.655 15.530
 gilbert_layout::rect li -13.655 0.000 13.655 0.600
+gilbert_layout::rect nsd -13.655 14.930 13.655 15.530
 gilbert_layout::rect li -13.655 14.930 13.655 15.530
+gilbert_layout::rect nsd -13.655 0.000 -13.055 15.530
 gilbert_layout::rect li -13.655 0.000 -13.055 15.530
+gilbert_layout::rect nsd 13.055 0.000 13.655 15.530
 gilbert_layout::rect li 13.055 0.000 13.655 15.530
-gilbert_layout::rect m1 -13.655 0.000 13.655 0.600
-gilbert_layout::rect m1 -13.655 14.930 13.655 15.530
-gilbert_layout::rect m1 -13.655 0.000 -13.055 15.530
-gilbert_layout::rect m1 13.055 0.000 13.655 15.530
 gilbert_layout::rect nwell -13.955 -0.300 13.955 15.830
 gilbert_layout::rect via1 -13.485 3.480 -13.225 3.740
-gilbert_layout::rect via1 13.225 3.480 13.485 3.740
+gilbert_layout::rect mcon -13.440 3.525 -13.270 3.695
 gilbert_layout::rect via1 -12.035 3.480 -11.775 3.740
 gilbert_layout::rect via1 -10.095 1.160 -9.835 1.420
 gilbert_layout::rect via1 -8.805 3.480 -8.545 3.740
@@ -1491,19 +1421,21 @@ gilbert_layout::rect via1 1.545 2.900 1.805 3.160
 gilbert_layout::rect via1 9.835 3.480 10.095 3.740
 gilbert_layout::rect via1 5.690 14.110 5.950 14.370
 gilbert_layout::rect via1 10.485 3.480 10.745 3.740
-gilbert_layout::rect nsc -13.440 0.215 13.440 0.385
-gilbert_layout::rect nsc -13.440 15.145 13.440 15.315
-gilbert_layout::rect nsc -13.440 0.215 -13.270 15.315
-gilbert_layout::rect nsc 13.270 0.215 13.440 15.315
-gilbert_layout::rect mcon -13.440 0.215 13.440 0.385
-gilbert_layout::rect mcon -13.440 15.145 13.440 15.315
-gilbert_layout::rect mcon -13.440 0.215 -13.270 15.315
-gilbert_layout::rect mcon 13.270 0.215 13.440 15.315
+gilbert_layout::rect nsc -13.440 0.215 -13.270 0.385
+gilbert_layout::rect nsc -13.440 15.145 -13.270 15.315
+gilbert_layout::rect nsc -4.540 0.215 -4.370 0.385
+gilbert_layout::rect nsc -4.540 15.145 -4.370 15.315
+gilbert_layout::rect nsc 4.365 0.215 4.535 0.385
+gilbert_layout::rect nsc 4.365 15.145 4.535 15.315
+gilbert_layout::rect nsc 13.270 0.215 13.440 0.385
+gilbert_layout::rect nsc 13.270 15.145 13.440 15.315
+gilbert_layout::rect nsc -13.440 7.680 -13.270 7.850
+gilbert_layout::rect nsc 13.270 7.680 13.440 7.850
 
 cellname create arr_replica
 load arr_replica
 gilbert_layout::place $dev(d01) -1.090 6.075 {}
-gilbert_layout::place $dev(d01) 0.000 6.075 {}
+gilbert_layout::place $dev(d02) 0.000 6.075 {}
 gilbert_layout::place $dev(d01) 1.090 6.075 {}
 gilbert_layout::place $dev(d00) -9.495 13.955 v
 gilbert_layout::place $dev(d00) -3.165 13.955 v
@@ -1513,21 +1445,15 @@ gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
 gilbert_layout::rect m2 -13.825 2.290 -13.505 2.610
-gilbert_layout::rect m1 13.505 2.290 13.825 2.610
-gilbert_layout::rect m2 13.505 2.290 13.825 2.610
 gilbert_layout::rect m2 -13.825 2.260 13.825 2.640
 gilbert_layout::rect m2 -12.865 9.310 12.865 9.690
 gilbert_layout::rect m2 -12.865 9.890 12.865 10.270
 gilbert_layout::rect m1 -13.825 10.500 -13.505 10.820
 gilbert_layout::rect m2 -13.825 10.500 -13.505 10.820
-gilbert_layout::rect m1 13.505 10.500 13.825 10.820
-gilbert_layout::rect m2 13.505 10.500 13.825 10.820
 gilbert_layout::rect m2 -13.825 10.470 13.825 10.850
 gilbert_layout::rect m2 -12.865 16.860 12.865 17.240
 gilbert_layout::rect m1 -13.825 17.470 -13.505 17.790
 gilbert_layout::rect m2 -13.825 17.470 -13.505 17.790
-gilbert_layout::rect m1 13.505 17.470 13.825 17.790
-gilbert_layout::rect m2 13.505 17.470 13.825 17.790
 gilbert_layout::rect m2 -13.825 17.440 13.825 17.820
 gilbert_layout::rect m1 -1.425 8.120 -0.755 8.810
 gilbert_layout::rect m1 0.755 8.120 1.425 8.810
@@ -1567,23 +1493,19 @@ gilbert_layout::rect m1 9.365 15.330 9.625 17.790
 gilbert_layout::rect m1 9.335 17.470 9.655 17.790
 gilbert_layout::rect m2 9.335 17.470 9.655 17.790
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 18.320 13.965 18.920
-gilbert_layout::rect psd -13.965 0.000 -13.365 18.920
-gilbert_layout::rect psd 13.365 0.000 13.965 18.920
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
+gilbert_layout::rect psd -13.965 18.320 13.965 18.920
 gilbert_layout::rect li -13.965 18.320 13.965 18.920
+gilbert_layout::rect psd -13.965 0.000 -13.365 18.920
 gilbert_layout::rect li -13.965 0.000 -13.365 18.920
+gilbert_layout::rect psd 13.365 0.000 13.965 18.920
 gilbert_layout::rect li 13.365 0.000 13.965 18.920
-gilbert_layout::rect m1 -13.965 0.000 13.965 0.600
-gilbert_layout::rect m1 -13.965 18.320 13.965 18.920
-gilbert_layout::rect m1 -13.965 0.000 -13.365 18.920
-gilbert_layout::rect m1 13.365 0.000 13.965 18.920
 gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
-gilbert_layout::rect via1 13.535 2.320 13.795 2.580
+gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
 gilbert_layout::rect via1 -13.795 10.530 -13.535 10.790
-gilbert_layout::rect via1 13.535 10.530 13.795 10.790
+gilbert_layout::rect mcon -13.750 10.575 -13.580 10.745
 gilbert_layout::rect via1 -13.795 17.500 -13.535 17.760
-gilbert_layout::rect via1 13.535 17.500 13.795 17.760
+gilbert_layout::rect mcon -13.750 17.545 -13.580 17.715
 gilbert_layout::rect via1 -1.440 2.320 -1.180 2.580
 gilbert_layout::rect via1 -0.350 1.160 -0.090 1.420
 gilbert_layout::rect via1 0.090 1.740 0.350 2.000
@@ -1595,30 +1517,30 @@ gilbert_layout::rect via1 -3.295 16.920 -3.035 17.180
 gilbert_layout::rect via1 3.035 16.920 3.295 17.180
 gilbert_layout::rect via1 3.035 10.530 3.295 10.790
 gilbert_layout::rect via1 9.365 17.500 9.625 17.760
-gilbert_layout::rect psc -13.750 0.215 13.750 0.385
-gilbert_layout::rect psc -13.750 18.535 13.750 18.705
-gilbert_layout::rect psc -13.750 0.215 -13.580 18.705
-gilbert_layout::rect psc 13.580 0.215 13.750 18.705
-gilbert_layout::rect mcon -13.750 0.215 13.750 0.385
-gilbert_layout::rect mcon -13.750 18.535 13.750 18.705
-gilbert_layout::rect mcon -13.750 0.215 -13.580 18.705
-gilbert_layout::rect mcon 13.580 0.215 13.750 18.705
+gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
+gilbert_layout::rect psc -13.750 18.535 -13.580 18.705
+gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
+gilbert_layout::rect psc -4.640 18.535 -4.470 18.705
+gilbert_layout::rect psc 4.470 0.215 4.640 0.385
+gilbert_layout::rect psc 4.470 18.535 4.640 18.705
+gilbert_layout::rect psc 13.580 0.215 13.750 0.385
+gilbert_layout::rect psc 13.580 18.535 13.750 18.705
+gilbert_layout::rect psc -13.750 9.375 -13.580 9.545
+gilbert_layout::rect psc 13.580 9.375 13.750 9.545
 
 cellname create arr_rdiv
 load arr_rdiv
-gilbert_layout::place $dev(d11) -2.850 9.720 {}
-gilbert_layout::place $dev(d11) -1.900 9.720 {}
-gilbert_layout::place $dev(d11) -0.950 9.720 {}
-gilbert_layout::place $dev(d12) 0.000 11.715 {}
-gilbert_layout::place $dev(d12) 0.950 11.715 {}
-gilbert_layout::place $dev(d12) 1.900 11.715 {}
-gilbert_layout::place $dev(d12) 2.850 11.715 {}
+gilbert_layout::place $dev(d15) -2.850 9.720 {}
+gilbert_layout::place $dev(d15) -1.900 9.720 {}
+gilbert_layout::place $dev(d15) -0.950 9.720 {}
+gilbert_layout::place $dev(d16) 0.000 11.715 {}
+gilbert_layout::place $dev(d16) 0.950 11.715 {}
+gilbert_layout::place $dev(d16) 1.900 11.715 {}
+gilbert_layout::place $dev(d16) 2.850 11.715 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
 gilbert_layout::rect m2 -13.825 2.290 -13.505 2.610
-gilbert_layout::rect m1 13.505 2.290 13.825 2.610
-gilbert_layout::rect m2 13.505 2.290 13.825 2.610
 gilbert_layout::rect m2 -13.825 2.260 13.825 2.640
 gilbert_layout::rect m2 -12.865 20.590 12.865 20.970
 gilbert_layout::rect m2 -12.865 21.170 12.865 21.550
@@ -1662,19 +1584,15 @@ gilbert_layout::rect m1 2.720 2.290 2.980 4.370
 gilbert_layout::rect m1 2.690 2.290 3.010 2.610
 gilbert_layout::rect m2 2.690 2.290 3.010 2.610
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 22.630 13.965 23.230
-gilbert_layout::rect psd -13.965 0.000 -13.365 23.230
-gilbert_layout::rect psd 13.365 0.000 13.965 23.230
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
+gilbert_layout::rect psd -13.965 22.630 13.965 23.230
 gilbert_layout::rect li -13.965 22.630 13.965 23.230
+gilbert_layout::rect psd -13.965 0.000 -13.365 23.230
 gilbert_layout::rect li -13.965 0.000 -13.365 23.230
+gilbert_layout::rect psd 13.365 0.000 13.965 23.230
 gilbert_layout::rect li 13.365 0.000 13.965 23.230
-gilbert_layout::rect m1 -13.965 0.000 13.965 0.600
-gilbert_layout::rect m1 -13.965 22.630 13.965 23.230
-gilbert_layout::rect m1 -13.965 0.000 -13.365 23.230
-gilbert_layout::rect m1 13.365 0.000 13.965 23.230
 gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
-gilbert_layout::rect via1 13.535 2.320 13.795 2.580
+gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
 gilbert_layout::rect via1 -2.980 2.320 -2.720 2.580
 gilbert_layout::rect via1 -2.030 20.650 -1.770 20.910
 gilbert_layout::rect via1 -2.030 1.160 -1.770 1.420
@@ -1687,14 +1605,10 @@ gilbert_layout::rect via1 0.820 21.810 1.080 22.070
 gilbert_layout::rect via1 1.770 21.810 2.030 22.070
 gilbert_layout::rect via1 1.770 2.320 2.030 2.580
 gilbert_layout::rect via1 2.720 2.320 2.980 2.580
-gilbert_layout::rect psc -13.750 0.215 13.750 0.385
-gilbert_layout::rect psc -13.750 22.845 13.750 23.015
-gilbert_layout::rect psc -13.750 0.215 -13.580 23.015
-gilbert_layout::rect psc 13.580 0.215 13.750 23.015
-gilbert_layout::rect mcon -13.750 0.215 13.750 0.385
-gilbert_layout::rect mcon -13.750 22.845 13.750 23.015
-gilbert_layout::rect mcon -13.750 0.215 -13.580 23.015
-gilbert_layout::rect mcon 13.580 0.215 13.750 23.015
+gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
+gilbert_layout::rect psc -13.750 22.845 -13.580 23.015
+gilbert_layout::rect psc 13.580 0.215 13.750 0.385
+gilbert_layout::rect psc 13.580 22.845 13.750 23.015
 
 cellname create gilbert_mixer
 load gilbert_mixer
@@ -1709,22 +1623,22 @@ gilbert_layout::place arr_refn 34.945 34.970 {}
 gilbert_layout::place arr_refp 34.645 47.800 {}
 gilbert_layout::place arr_replica 84.125 18.540 {}
 gilbert_layout::place arr_rdiv 84.125 38.460 {}
-gilbert_layout::place $dev(d13) 18.260 16.530 {}
-gilbert_layout::place $dev(d14) 15.315 45.445 {}
-gilbert_layout::place $dev(d15) 16.340 72.440 h
-gilbert_layout::place $dev(d15) 16.340 100.460 h
-gilbert_layout::place $dev(d13) 100.500 16.530 h
-gilbert_layout::place $dev(d14) 103.445 45.445 h
-gilbert_layout::place $dev(d16) 83.575 38.585 h
-gilbert_layout::place $dev(d15) 102.420 72.440 {}
-gilbert_layout::place $dev(d15) 102.420 100.460 {}
+gilbert_layout::place $dev(d17) 18.260 16.530 {}
+gilbert_layout::place $dev(d18) 15.315 45.445 {}
+gilbert_layout::place $dev(d19) 16.340 72.440 h
+gilbert_layout::place $dev(d19) 16.340 100.460 h
+gilbert_layout::place $dev(d17) 100.500 16.530 h
+gilbert_layout::place $dev(d18) 103.445 45.445 h
+gilbert_layout::place $dev(d20) 83.575 38.585 h
+gilbert_layout::place $dev(d19) 102.420 72.440 {}
+gilbert_layout::place $dev(d19) 102.420 100.460 {}
 gilbert_layout::rect psd 0.000 0.000 118.760 0.600
-gilbert_layout::rect psd 0.000 116.470 118.760 117.070
-gilbert_layout::rect psd 0.000 0.000 0.600 117.070
-gilbert_layout::rect psd 118.160 0.000 118.760 117.070
 gilbert_layout::rect li 0.000 0.000 118.760 0.600
+gilbert_layout::rect psd 0.000 116.470 118.760 117.070
 gilbert_layout::rect li 0.000 116.470 118.760 117.070
+gilbert_layout::rect psd 0.000 0.000 0.600 117.070
 gilbert_layout::rect li 0.000 0.000 0.600 117.070
+gilbert_layout::rect psd 118.160 0.000 118.760 117.070
 gilbert_layout::rect li 118.160 0.000 118.760 117.070
 gilbert_layout::rect m1 0.000 0.000 118.760 0.600
 gilbert_layout::rect m1 0.000 116.470 118.760 117.070
@@ -1790,12 +1704,8 @@ gilbert_layout::rect m2 58.190 16.060 58.570 16.440
 gilbert_layout::rect m3 58.190 16.060 58.570 16.440
 gilbert_layout::rect m2 58.190 21.960 58.570 22.340
 gilbert_layout::rect m3 58.190 21.960 58.570 22.340
-gilbert_layout::rect m2 58.190 38.960 58.570 39.340
-gilbert_layout::rect m3 58.190 38.960 58.570 39.340
 gilbert_layout::rect m2 58.190 44.860 58.570 45.240
 gilbert_layout::rect m3 58.190 44.860 58.570 45.240
-gilbert_layout::rect m2 58.190 61.860 58.570 62.240
-gilbert_layout::rect m3 58.190 61.860 58.570 62.240
 gilbert_layout::rect m2 58.190 66.600 58.570 66.980
 gilbert_layout::rect m3 58.190 66.600 58.570 66.980
 gilbert_layout::rect m2 58.190 78.670 58.570 79.050
@@ -1813,12 +1723,8 @@ gilbert_layout::rect m2 60.190 16.060 60.570 16.440
 gilbert_layout::rect m3 60.190 16.060 60.570 16.440
 gilbert_layout::rect m2 60.190 21.960 60.570 22.340
 gilbert_layout::rect m3 60.190 21.960 60.570 22.340
-gilbert_layout::rect m2 60.190 38.960 60.570 39.340
-gilbert_layout::rect m3 60.190 38.960 60.570 39.340
 gilbert_layout::rect m2 60.190 44.860 60.570 45.240
 gilbert_layout::rect m3 60.190 44.860 60.570 45.240
-gilbert_layout::rect m2 60.190 61.860 60.570 62.240
-gilbert_layout::rect m3 60.190 61.860 60.570 62.240
 gilbert_layout::rect m2 60.190 66.600 60.570 66.980
 gilbert_layout::rect m3 60.190 66.600 60.570 66.980
 gilbert_layout::rect m2 60.190 78.670 60.570 79.050
@@ -1991,12 +1897,8 @@ gilbert_layout::rect m3 74.780 59.050 75.160 59.430
 gilbert_layout::rect m3 74.760 114.760 75.180 115.180
 gilbert_layout::rect m4 74.760 114.760 75.180 115.180
 gilbert_layout::rect m3 74.760 59.030 75.180 115.180
-gilbert_layout::rect m2 75.780 20.800 76.160 21.180
-gilbert_layout::rect m3 75.780 20.800 76.160 21.180
 gilbert_layout::rect m2 75.780 29.010 76.160 29.390
 gilbert_layout::rect m3 75.780 29.010 76.160 29.390
-gilbert_layout::rect m2 75.780 35.980 76.160 36.360
-gilbert_layout::rect m3 75.780 35.980 76.160 36.360
 gilbert_layout::rect m2 75.780 40.720 76.160 41.100
 gilbert_layout::rect m3 75.780 40.720 76.160 41.100
 gilbert_layout::rect m2 75.780 0.110 76.160 0.490
@@ -2006,14 +1908,11 @@ gilbert_layout::rect m2 75.810 0.140 76.130 0.460
 gilbert_layout::rect m3 75.760 38.375 76.180 38.795
 gilbert_layout::rect m4 75.760 38.375 76.180 38.795
 gilbert_layout::rect m3 75.760 0.090 76.180 41.120
-gilbert_layout::rect psc 0.215 0.215 118.545 0.385
-gilbert_layout::rect psc 0.215 116.685 118.545 116.855
-gilbert_layout::rect psc 0.215 0.215 0.385 116.855
-gilbert_layout::rect psc 118.375 0.215 118.545 116.855
-gilbert_layout::rect mcon 0.215 0.215 118.545 0.385
-gilbert_layout::rect mcon 0.215 116.685 118.545 116.855
-gilbert_layout::rect mcon 0.215 0.215 0.385 116.855
-gilbert_layout::rect mcon 118.375 0.215 118.545 116.855
+gilbert_layout::rect psc 0.215 0.215 0.385 0.385
+gilbert_layout::rect psc 0.215 116.685 0.385 116.855
+gilbert_layout::rect psc 118.375 0.215 118.545 0.385
+gilbert_layout::rect psc 118.375 116.685 118.545 116.855
+gilbert_layout::rect mcon 59.295 0.215 59.465 0.385
 gilbert_layout::rect via1 0.170 72.310 0.430 72.570
 gilbert_layout::rect via2 0.160 72.300 0.440 72.580
 gilbert_layout::rect via3 0.140 72.280 0.460 72.600
@@ -2031,9 +1930,7 @@ gilbert_layout::rect via3 59.220 114.810 59.540 115.130
 gilbert_layout::rect via2 58.240 2.750 58.520 3.030
 gilbert_layout::rect via2 58.240 16.110 58.520 16.390
 gilbert_layout::rect via2 58.240 22.010 58.520 22.290
-gilbert_layout::rect via2 58.240 39.010 58.520 39.290
 gilbert_layout::rect via2 58.240 44.910 58.520 45.190
-gilbert_layout::rect via2 58.240 61.910 58.520 62.190
 gilbert_layout::rect via2 58.240 66.650 58.520 66.930
 gilbert_layout::rect via2 58.240 78.720 58.520 79.000
 gilbert_layout::rect via2 58.240 94.150 58.520 94.430
@@ -2042,9 +1939,7 @@ gilbert_layout::rect via1 58.250 0.170 58.510 0.430
 gilbert_layout::rect via2 60.240 2.750 60.520 3.030
 gilbert_layout::rect via2 60.240 16.110 60.520 16.390
 gilbert_layout::rect via2 60.240 22.010 60.520 22.290
-gilbert_layout::rect via2 60.240 39.010 60.520 39.290
 gilbert_layout::rect via2 60.240 44.910 60.520 45.190
-gilbert_layout::rect via2 60.240 61.910 60.520 62.190
 gilbert_layout::rect via2 60.240 66.650 60.520 66.930
 gilbert_layout::rect via2 60.240 78.720 60.520 79.000
 gilbert_layout::rect via2 60.240 94.150 60.520 94.430
@@ -2119,9 +2014,7 @@ gilbert_layout::rect via2 73.830 27.900 74.110 28.180
 gilbert_layout::rect via3 73.810 44.355 74.130 44.675
 gilbert_layout::rect via2 74.830 59.100 75.110 59.380
 gilbert_layout::rect via3 74.810 114.810 75.130 115.130
-gilbert_layout::rect via2 75.830 20.850 76.110 21.130
 gilbert_layout::rect via2 75.830 29.060 76.110 29.340
-gilbert_layout::rect via2 75.830 36.030 76.110 36.310
 gilbert_layout::rect via2 75.830 40.770 76.110 41.050
 gilbert_layout::rect via2 75.830 0.160 76.110 0.440
 gilbert_layout::rect via1 75.840 0.170 76.100 0.430

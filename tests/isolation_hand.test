@@ -105,8 +105,10 @@ proc total {figures units pattern quantity} {
 
 # lo_if_db from the formula, with everything taken from the op
 # Gm = gm/(1 + gm Rs) of each RF device, averaged over the two;
-# R_out = R_D || (r_load/2) || r_o at each IF node, averaged over the two,
-# with r_o = 1/gds of the quad units on that node.
+# R_out is the differential output resistance, IFP to IFN: the sum over the
+# two nodes of R_D || (r_load/2) || r_o, with r_o = 1/gds of the quad units
+# on that node. (The first version of this case averaged the two nodes,
+# which is half the formula's R_out, and read 6.8 dB off the bench.)
 proc formula_db {figures units conditions volts} {
     set r_load [dict get $conditions params r_load]
     set v_lo [dict get $conditions params v_lo]
@@ -123,7 +125,7 @@ proc formula_db {figures units conditions volts} {
         set load_current [expr {[total $figures $units "$node *" id] + $sign * $across}]
         set rd [expr {($vdd - [dict get $figures v_[string tolower $node]]) / $load_current}]
         set ro [expr {1.0 / [total $figures $units "$node *" gds]}]
-        set output [expr {$output + 0.5 / (1.0 / $rd + 2.0 / $r_load + 1.0 / $ro)}]
+        set output [expr {$output + 1.0 / (1.0 / $rd + 2.0 / $r_load + 1.0 / $ro)}]
         dict set parts rd_$node $rd
         dict set parts ro_$node $ro
     }

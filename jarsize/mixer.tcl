@@ -448,7 +448,9 @@ proc jarsize::mixer::devices {design} {
     lappend list [Device RREF res_high_po_0p69 {SB VSS VSS} 0.69 [dict get $design ref_length] rref]
     lappend list [Device MB3 pfet_01v8 {VN VP VDD VDD} $pw $pl refp]
     lappend list [Device MB4 pfet_01v8 {VP VP VDD VDD} $pw $pl refp]
-    lappend list [Device MS1 nfet_01v8 {VP SU VN VSS} {*}[rule startup_n] refn]
+    # MS1 sinks VP to ground. Tied into VN it held VP and VN together at ss,
+    # -40 C and 1.71 V, below MS2's threshold, and the reference stayed off.
+    lappend list [Device MS1 nfet_01v8 {VP SU VSS VSS} {*}[rule startup_n] refn]
     lappend list [Device MS2 nfet_01v8 {SU VN VSS VSS} {*}[rule startup_sink] refn]
     lappend list [Device MS3 pfet_01v8 {SU VSS VDD VDD} {*}[rule startup_pull] refp]
 

@@ -1234,9 +1234,9 @@ gilbert_layout::rect m2 1.780 9.500 2.100 9.820
 gilbert_layout::rect m1 3.105 1.130 3.365 4.780
 gilbert_layout::rect m1 3.075 1.130 3.395 1.450
 gilbert_layout::rect m2 3.075 1.130 3.395 1.450
-gilbert_layout::rect m1 4.395 2.290 4.655 4.780
-gilbert_layout::rect m1 4.365 2.290 4.685 2.610
-gilbert_layout::rect m2 4.365 2.290 4.685 2.610
+gilbert_layout::rect m1 4.395 3.450 4.655 4.780
+gilbert_layout::rect m1 4.365 3.450 4.685 3.770
+gilbert_layout::rect m2 4.365 3.450 4.685 3.770
 gilbert_layout::rect m1 3.750 5.275 4.010 10.400
 gilbert_layout::rect m1 3.720 10.080 4.040 10.400
 gilbert_layout::rect m2 3.720 10.080 4.040 10.400
@@ -1279,7 +1279,7 @@ gilbert_layout::rect via1 1.165 1.160 1.425 1.420
 gilbert_layout::rect via1 2.455 1.740 2.715 2.000
 gilbert_layout::rect via1 1.810 9.530 2.070 9.790
 gilbert_layout::rect via1 3.105 1.160 3.365 1.420
-gilbert_layout::rect via1 4.395 2.320 4.655 2.580
+gilbert_layout::rect via1 4.395 3.480 4.655 3.740
 gilbert_layout::rect via1 3.750 10.110 4.010 10.370
 gilbert_layout::rect via1 5.045 2.900 5.305 3.160
 gilbert_layout::rect via1 6.335 3.480 6.595 3.740

@@ -39,7 +39,9 @@ Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if}*time)
 Brf_cos dft_rf_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf}*time)
 Brf_sin dft_rf_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf}*time)
 
-.tran 10p {t_stop} 0 10p
+* The run goes on past the window, because with KLU ngspice once stalled
+* on a final time point that fell on the window's end.
+.tran 10p {t_stop+4*10p} 0 10p
 
 .meas tran if_cos integ v(dft_if_cos) from={t_start} to={t_stop}
 .meas tran if_sin integ v(dft_if_sin) from={t_start} to={t_stop}

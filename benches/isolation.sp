@@ -32,7 +32,9 @@ Rload ifp ifn {r_load}
 Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_lo}*time)
 Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_lo}*time)
 
-.tran 10p {t_stop} 0 10p
+* The run goes on past the window, because with KLU ngspice once stalled
+* on a final time point that fell on the window's end.
+.tran 10p {t_stop+4*10p} 0 10p
 
 .meas tran if_cos integ v(dft_if_cos) from={t_start} to={t_stop}
 .meas tran if_sin integ v(dft_if_sin) from={t_start} to={t_stop}

@@ -39,7 +39,9 @@ Iprobe_srep 0 xdut.srep PWL(0 {i_probe} 10p 0)
 Iprobe_sb 0 xdut.sb PWL(0 {i_probe} 10p 0)
 Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 
-.tran 25p {t_stop} 0 25p
+* The run goes on past the window, because with KLU ngspice once stalled
+* on a final time point that fell on the window's end.
+.tran 25p {t_stop+4*25p} 0 25p
 
 .meas tran v_sr1_probe find v(xdut.sr1) at=0
 .meas tran v_sr2_probe find v(xdut.sr2) at=0

@@ -1646,7 +1646,10 @@ proc jarsize::layout::plan {devices} {
         foreach id $ids {
             addPoint $id $y jog
         }
-        if {$net in $ports} {
+        # Supplies keep their one pin. The extraction takes one label of a
+        # net as its port, and a VSS label on a capacitor jog made that jog,
+        # up a side column, the ground of every RC-extracted run.
+        if {$net in $ports && $net ni {VDD VSS}} {
             set mid [expr {($x1 + $x2) / 2}]
             label gilbert_mixer $net m4 [expr {$mid - [G 0.25]}] [expr {$y - [G 0.25]}] [expr {$mid + [G 0.25]}] [expr {$y + [G 0.25]}]
         }

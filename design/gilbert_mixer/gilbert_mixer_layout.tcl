@@ -2021,7 +2021,6 @@ gilbert_layout::rect via1 75.840 0.170 76.100 0.430
 gilbert_layout::rect via3 75.810 38.425 76.130 38.745
 gilbert_layout::pin VDD 1 m4 58.880 114.470 59.880 115.470
 gilbert_layout::pin VSS 2 m1 59.080 0.000 59.680 0.600
-gilbert_layout::pin VSS 2 m4 77.105 38.335 77.605 38.835
 gilbert_layout::pin RFP 3 m4 0.000 16.030 1.000 17.030
 gilbert_layout::pin RFN 4 m4 117.760 16.030 118.760 17.030
 gilbert_layout::pin LOP 5 m4 0.000 44.945 1.000 45.945

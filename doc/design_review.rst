@@ -46,7 +46,7 @@ These are the faults that reviews of the plan found before design work, with the
      - A half-width quad device leaks about 40 uA at f_lo, which the IF pole may bring under the line, so the fault may not fail the row.
      - serious
      - The fault entry stays. If it meets the row, its miss is listed with the simulated margin.
-     - First cut: ``quad_half_width`` fault entry, run by ``signoff run`` at every corner with 30 samples.
+     - First cut: ``quad_half_width`` fault entry, run by ``signoff run`` at every corner with 30 samples. It meets the row, worst 38.04 dB against 35 dB (clean worst 44.83 dB), so it stands in signoff/pending with that margin.
    * - DR8
      - With the pole above 3 GHz no IF point falls 3 dB, and interpolation finds nothing.
      - serious
@@ -56,7 +56,7 @@ These are the faults that reviews of the plan found before design work, with the
      - About 200 ngspice runs on the extracted netlist take 75 to 90 minutes on 2 cores.
      - serious
      - Isolation window of 10 LO periods, every deck states tstep and tmax.
-     - First cut: doc/runtime.md records each step and bench.
+     - First cut: doc/runtime.md records each step and bench. The whole CI run, with 189 ngspice runs on the extracted netlist (90 of them for the quad fault), took 16 minutes on 2 cores.
 
 Cases from the second review
 ----------------------------
@@ -76,7 +76,7 @@ Cases from the second review
    * - 2
      - A short VDD ramp can start the reference through coupling alone, hiding a weak or miswired start-up device.
      - startup bench: a 10 ms VDD ramp and a start from a forced zero-current state, LO off, at every corner, with our own goals on the reference current.
-     - Fixed in the first cut (see doc/mixer.md for the figures and the run without the start-up device).
+     - Fixed in the first cut. The op bench at ss, -40 C and 1.71 V then showed the first start-up wiring holding the reference off, so MS1 now sinks VP to ground. ``tests/startup_crossing.test`` runs the startup bench at both crossings, and the fault ``startup_into_vn`` must fail it (doc/mixer.md, Start-up and the corner crossings).
    * - 3
      - The Rs search may stop at zero, so the degenerated pair disappears and the quarter-degeneration fault changes nothing.
      - The sizing builds the degeneration from res_high_po strips, which cannot be zero, and refuses gm Rs under 0.2 (unit case ``refuse-degeneration``).

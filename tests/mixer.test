@@ -11,6 +11,21 @@ proc refusal {script} {
     list [catch {uplevel 1 $script} message] $message
 }
 
+# package in Magic's Tcl
+test package-magic {package require jarsize works in Magic's Tcl} -body {
+    set script [file join [temporaryDirectory] magic_require.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $root jarsize]]
+    puts $channel {puts "jarsize [package require jarsize] [llength [info commands ::jarsize::mixer]]"}
+    puts $channel {quit -noprompt}
+    close $channel
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1]
+    regexp -line -inline {^jarsize \S+ \d+$} $output
+} -cleanup {
+    file delete $script
+} -result {{jarsize 0.1 1}}
+
 # options
 test options-missing {a missing option is named} -body {
     jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -emit 0 -quiet 1

@@ -76,7 +76,7 @@ Cases from the second review
    * - 2
      - A short VDD ramp can start the reference through coupling alone, hiding a weak or miswired start-up device.
      - startup bench: a 10 ms VDD ramp and a start from a forced zero-current state, LO off, at every corner, with our own goals on the reference current.
-     - Fixed in the first cut. The op bench at ss, -40 C and 1.71 V then showed the first start-up wiring holding the reference off, so MS1 now sinks VP to ground. ``tests/startup_crossing.test`` runs the startup bench at both crossings, and the fault ``startup_into_vn`` must fail it (doc/mixer.md, Start-up and the corner crossings).
+     - Fixed in the first cut. The case held: with MS1 removed, a 10 ms ramp still started the reference at tt and ss_hot, while the forced start stayed at zero at every corner. The op bench at ss, -40 C and 1.71 V then showed the first start-up wiring holding the reference off, so MS1 now sinks VP to ground. ``tests/startup_crossing.test`` runs the startup bench at both crossings, and the fault ``startup_into_vn`` must fail it (doc/mixer.md, Start-up and the corner crossings).
    * - 3
      - The Rs search may stop at zero, so the degenerated pair disappears and the quarter-degeneration fault changes nothing.
      - The sizing builds the degeneration from res_high_po strips, which cannot be zero, and refuses gm Rs under 0.2 (unit case ``refuse-degeneration``).

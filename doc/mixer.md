@@ -67,6 +67,14 @@ Op bench at the crossings, schematic netlist, commit ae16411, `make crossings` o
 
 Before the fix, the ss crossing gave 0.030 mA, RF gates at 0.271 V and 8.5 nA in each RF device. The ff crossing did not change. The constant-gm current moves with mobility and the resistor corner, so the reference runs from 16 uA in the cold slow case to 37 uA in the hot fast one. At the ss crossing the quad's gate-source bias is only 0.76 V, close to its threshold in the cold. The conv and isolation benches have not run at the crossings yet.
 
+The startup bench holds the reference to its range after a 10 ms VDD ramp and after a start from a forced zero-current state, with the LO off, at every corner. A slow ramp alone proves little. With MS1 removed from a copy of the schematic (commit 209a048), the ramp still started the reference at tt (24.3 uA) and ss_hot (24.7 uA) but not at ff_cold (10.6 pA), and the forced start stayed under 0.2 nA at all three corners.
+
+## Stages still to come
+
+The S2D stage will take the single-ended RF port, and the D2S stage will drive IFO from IFP and IFN. IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit near 0.8 V, which leaves the D2S pair's tail little headroom, so the D2S comes with an ifo bench that reads its gain from IFP/IFN and its swing at all three corners after extraction.
+
+The noise bench will use a frozen-LO model. With the LO frozen the circuit does not convert, so a .noise run at the 20 MHz IF would see the RF gate bias resistors at 20 MHz, where each looks like 3.9 kohm at the gate instead of 3 ohm at 900 MHz, and report a noise figure above 16 dB. The model therefore takes the noise of the stages before the quad at 860 and 900 MHz, as current into the quad weighted by the LO phases, and only the quad and load noise at 20 MHz.
+
 ## Isolation against the hand formula
 
 `tests/isolation_hand.test` plants 5 mV between the RF gates of a copy of the schematic, removes the IF capacitors and runs the isolation bench at tt. The bench reads 30.95 dB (a 17.0 mV line at f_lo) and 20 log(v_lo,diff / ((2/pi) Gm x 5 mV x R_out)) gives 31.74 dB, with Gm = 9.28 mS from the bench's own operating point and R_out = 526 ohm, the differential output resistance of R_D (934 ohm), r_o (1.37 kohm) and the 1 kohm load. The bound is 1 dB. The first version of the test took R_out per node, half the differential value, and read 6.8 dB apart. The formula's R_out was corrected and the bound stayed at 1 dB.

@@ -65,6 +65,13 @@ Op bench at the crossings, schematic netlist, commit ae16411, `make crossings` o
 | ss, -40 C, 1.71 V | 1.349 | 0.862 / 0.862 | 0.612 / 0.612 | 16.2 | 63.9 | 0.401 | 1.079 |
 | ff, 125 C, 1.71 V | 2.733 | 0.823 / 0.823 | 1.240 / 1.240 | 37.2 | 147.1 | 0.389 | 0.662 |
 
+On the RC-extracted netlist of the CI run at commit 9a7c568 (`tclsh benches/crossings.tcl locked NETLIST`), where the per-device RF current is not trustworthy (see Extraction) and the core current is taken from the loads:
+
+| crossing | idd (mA) | RF gates (V) | core current from the loads (mA) | reference (uA) | replica (uA) | QS1 (V) | IFP (V) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V | 1.215 | 0.873 | 1.082 | 16.0 | 63.7 | 0.401 | 1.114 |
+| ff, 125 C, 1.71 V | 2.427 | 0.848 | 2.152 | 36.5 | 143.9 | 0.400 | 0.724 |
+
 Before the fix, the ss crossing gave 0.030 mA, RF gates at 0.271 V and 8.5 nA in each RF device. The ff crossing did not change. The constant-gm current moves with mobility and the resistor corner, so the reference runs from 16 uA in the cold slow case to 37 uA in the hot fast one. At the ss crossing the quad's gate-source bias is only 0.76 V, close to its threshold in the cold. The conv and isolation benches have not run at the crossings yet.
 
 The startup bench holds the reference to its range after a 10 ms VDD ramp and after a start from a forced zero-current state, with the LO off, at every corner. A slow ramp alone proves little. With MS1 removed from a copy of the schematic (commit 209a048), the ramp still started the reference at tt (24.3 uA) and ss_hot (24.7 uA) but not at ff_cold (10.6 pA), and the forced start stayed under 0.2 nA at all three corners.

@@ -16,19 +16,12 @@ if {$passives ni {locked typ}} {
 }
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] crossings.[pid]]
 
-# crossings: process of one locked corner at the other's temperature
-set crossings {
-    ss_cold {from ss_hot temp -40 vdd 1.71}
-    ff_hot  {from ff_cold temp 125 vdd 1.71}
-}
 set shown {idd_ma vg_rf1_v vg_rf2_v id_rf1_ma id_rf2_ma vbrf_v vblo_v vqs1_v vifp_v
            i_ref_ua i_rep_ua i_load_p_ma i_load_n_ma i_rest_ua}
 
 set failed 0
-dict for {name change} $crossings {
-    set conditions [handrun::corner [dict get $change from]]
-    dict set conditions temp [dict get $change temp]
-    dict set conditions vdd [dict get $change vdd]
+foreach name {ss_cold ff_hot} {
+    set conditions [handrun::crossing $name]
     if {$passives eq "typ"} {
         dict set conditions res typ
         dict set conditions cap typ

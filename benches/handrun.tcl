@@ -37,6 +37,24 @@ proc handrun::corner {name} {
     error "no corner \"$name\" in signoff/mixer.limits.toml"
 }
 
+# corner crossings: one locked corner's process and passives at the
+# other's temperature, at the lowest supply
+proc handrun::crossing {name} {
+    set crossings {
+        ss_cold {from ss_hot temp -40 vdd 1.71}
+        ff_hot  {from ff_cold temp 125 vdd 1.71}
+    }
+    if {![dict exists $crossings $name]} {
+        error "no crossing \"$name\": ss_cold or ff_hot"
+    }
+    set change [dict get $crossings $name]
+    set corner [corner [dict get $change from]]
+    dict set corner name $name
+    dict set corner temp [dict get $change temp]
+    dict set corner vdd [dict get $change vdd]
+    return $corner
+}
+
 # model cards of one kit section, with the passives moved to res/cap
 # The kit pairs its high and low passives with typical devices only, so for
 # ss or ff with other passives we copy the section and swap its files.

@@ -32,16 +32,9 @@ proc reference_fault {figures low {high Inf}} {
     join $faults {; }
 }
 
-proc crossing {name} {
-    set corner [handrun::corner [dict get {ss_cold ss_hot ff_hot ff_cold} $name]]
-    dict set corner temp [dict get {ss_cold -40 ff_hot 125} $name]
-    dict set corner vdd 1.71
-    return $corner
-}
-
 proc run_startup {name} {
     global root schematic scratch
-    set text [handrun::assemble [file join $root benches startup.sp] $schematic [crossing $name]]
+    set text [handrun::assemble [file join $root benches startup.sp] $schematic [handrun::crossing $name]]
     handrun::run $text $scratch startup_$name
 }
 
@@ -69,11 +62,14 @@ test range-garbled {a garbled figure fails} -body {
 test crossing-conditions {ss at -40 C and ff at 125 C, both at 1.71 V} -body {
     set found {}
     foreach name {ss_cold ff_hot} {
-        set corner [crossing $name]
+        set corner [handrun::crossing $name]
         lappend found [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] [dict get $corner res]
     }
     set found
 } -result {ss -40 1.71 high ff 125 1.71 low}
+test crossing-unknown {an unknown crossing is an error that names it} -body {
+    handrun::crossing ss_warm
+} -returnCodes error -result {no crossing "ss_warm": ss_cold or ff_hot}
 
 test startup-ss-cold {reference starts at ss, -40 C, 1.71 V} -body {
     reference_fault [run_startup ss_cold] $low

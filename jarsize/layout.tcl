@@ -553,14 +553,20 @@ proc jarsize::layout::arrayTracks {rows tie} {
     concat {*}[trackGroups $contents $tie]
 }
 
+# Track group that a terminal on side A or B of row "index" reaches. Rows
+# alternate upright and flipped, so side B of an upright row faces the group
+# below it, which has the row's own index.
+proc jarsize::layout::groupOf {index side} {
+    set upright [expr {$index % 2 == 0}]
+    expr {($side eq "B") == $upright ? $index : $index + 1}
+}
+
 # Terminals of a row that reach track group "group", with their rank in it
 proc jarsize::layout::reaching {content index group nets} {
-    set upright [expr {$index % 2 == 0}]
     set result {}
     foreach term [dict get $content terms] {
         lassign $term net x y side
-        set target [expr {($side eq "B") == $upright ? $index : $index + 1}]
-        if {$target == $group} {
+        if {[groupOf $index $side] == $group} {
             lappend result [list $x [lsearch -exact $nets $net] $net]
         }
     }
@@ -651,11 +657,10 @@ proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
     # track groups that serve a device terminal, not only dummies
     set served [dict create]
     for {set index 0} {$index < $count} {incr index} {
-        set upright [expr {$index % 2 == 0}]
         foreach term [dict get [lindex $contents $index] terms] {
             lassign $term net x y side role
             if {$role ne "dummy"} {
-                dict set served [expr {($side eq "B") == $upright ? $index : $index + 1}] $net 1
+                dict set served [groupOf $index $side] $net 1
             }
         }
     }
@@ -715,8 +720,7 @@ proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0}} {
         }
         foreach term [dict get $content terms] {
             lassign $term net x y side
-            set group [expr {($side eq "B") == $upright ? $index : $index + 1}]
-            set ty [dict get $trackY $group $net]
+            set ty [dict get $trackY [groupOf $index $side] $net]
             set attach [{*}$map $y]
             set half [expr {[R extWidth] / 2}]
             set pad [expr {[R via1Pad] / 2}]

@@ -41,7 +41,7 @@ proc layout_case_devices {} {
         MB1 nfet_01v8 {VN VN VSS VSS} 4 1 refn
         MB2a nfet_01v8 {VP VN SB VSS} 4 1 refn
         MB2b nfet_01v8 {VP VN SB VSS} 4 1 refn
-        MS1 nfet_01v8 {VP SU VN VSS} 0.42 1 refn
+        MS1 nfet_01v8 {VP SU VSS VSS} 0.42 1 refn
         MS2 nfet_01v8 {SU VN VSS VSS} 1 1 refn
         RREF res_high_po_0p69 {SB VSS VSS} 0.69 7.21 rref
         MB3 pfet_01v8 {VN VP VDD VDD} 8 1 refp

@@ -90,14 +90,15 @@ proc handrun::models {process res cap} {
     return [join $lines \n]
 }
 
-# the deck at these conditions, on this netlist, with later .params winning
+# the deck at these conditions, on this netlist, with later .params winning;
+# the solver options are those of signoff/mixer.toml
 proc handrun::assemble {deck netlist conditions {extra {}}} {
     set channel [open $deck]
     set lines [split [read $channel] \n]
     close $channel
     set text [list [lindex $lines 0]]
     lappend text [models [dict get $conditions process] [dict get $conditions res] [dict get $conditions cap]]
-    lappend text ".option klu" ".temp [dict get $conditions temp]" ".include $netlist"
+    lappend text ".option klu rshunt=1e12" ".temp [dict get $conditions temp]" ".include $netlist"
     lappend text {*}[lrange $lines 1 end]
     set params [dict merge [dict get $conditions params] [list vdd [dict get $conditions vdd]] $extra]
     dict for {name value} $params {
@@ -107,27 +108,66 @@ proc handrun::assemble {deck netlist conditions {extra {}}} {
     return [join $text \n]
 }
 
+# Decks side by side, at most width at once: jobs is a list of {text
+# folder name}, and the result holds the figures of each in order, or
+# {error MESSAGE} for a run that failed. Each run is one ngspice process
+# with one thread, writing its log beside its deck.
+proc handrun::runs {jobs width} {
+    set results [lrepeat [llength $jobs] {}]
+    set running {}
+    set next 0
+    while {$next < [llength $jobs] || [llength $running]} {
+        if {$next < [llength $jobs] && [llength $running] < $width} {
+            lassign [lindex $jobs $next] text folder name
+            Write $text $folder $name
+            set command "cd [list $folder] && ngspice -b [list $name.sp] > [list $name.log] 2>&1; echo \$?"
+            lappend running [list $next [open |[list sh -c $command] r]]
+            incr next
+            continue
+        }
+        set running [lassign $running oldest]
+        lassign $oldest index channel
+        set code [string trim [read $channel]]
+        close $channel
+        lassign [lindex $jobs $index] text folder name
+        if {[catch {Figures $folder $name $code} figures]} {
+            lset results $index [list error $figures]
+        } else {
+            lset results $index $figures
+        }
+    }
+    return $results
+}
+
 # run in folder, return {name value ...} of the "name = number" lines
 # ngspice's own errors and failed measures are raised, never passed over.
 proc handrun::run {text folder name} {
+    Write $text $folder $name
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    cd $here
+    return [Figures $folder $name $code]
+}
+
+proc handrun::Write {text folder name} {
     file mkdir $folder
     set spiceinit [open [file join $folder .spiceinit] w]
     puts $spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $spiceinit
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
+    set channel [open [file join $folder $name.sp] w]
     puts $channel $text
     close $channel
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b $name.sp 2>@1} log]
-    cd $here
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $log
+}
+
+proc handrun::Figures {folder name code} {
+    set path [file join $folder $name.sp]
+    set channel [open [file join $folder $name.log]]
+    set log [read $channel]
     close $channel
     set bad [regexp -all -inline -line {^.*(?:Error|error:|failed|Timestep too small|aborted).*$} $log]
-    if {$code || [llength $bad]} {
-        error "ngspice on $path: [join [lrange $bad 0 2] {; }]"
+    if {$code ne "0" || [llength $bad]} {
+        error "ngspice on $path: exit $code; [join [lrange $bad 0 2] {; }]"
     }
     set figures {}
     foreach {line key value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)} $log] {

@@ -29,12 +29,10 @@ Rload ifp ifn {r_load}
 
 * resistor probes
 * At t = 0 the ramp holds VDD at 0 V and every device is off, so these
-* sources push a known current into the resistors that hang from SR1, SR2,
-* SREP, SB and IFP. The operating point at t = 0 then gives each
+* sources push a known current into the resistors that hang from SREP, SB
+* and IFP. The operating point at t = 0 then gives each
 * resistance as the circuit has it (corner, temperature, sample, wiring)
 * whatever its size, and the sources are gone 10 ps later.
-Iprobe_sr1 0 xdut.sr1 PWL(0 {i_probe_rs} 10p 0)
-Iprobe_sr2 0 xdut.sr2 PWL(0 {i_probe_rs} 10p 0)
 Iprobe_srep 0 xdut.srep PWL(0 {i_probe} 10p 0)
 Iprobe_sb 0 xdut.sb PWL(0 {i_probe} 10p 0)
 Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
@@ -43,14 +41,10 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 * on a final time point that fell on the window's end.
 .tran 25p {t_stop+4*25p} 0 25p
 
-.meas tran v_sr1_probe find v(xdut.sr1) at=0
-.meas tran v_sr2_probe find v(xdut.sr2) at=0
 .meas tran v_srep_probe find v(xdut.srep) at=0
 .meas tran v_sb_probe find v(xdut.sb) at=0
 .meas tran v_ifp_probe find v(ifp) at=0
 .meas tran v_ifn_probe find v(ifn) at=0
-.meas tran rs1_ohm param='v_sr1_probe/i_probe_rs'
-.meas tran rs2_ohm param='v_sr2_probe/i_probe_rs'
 .meas tran rrep_ohm param='v_srep_probe/i_probe'
 .meas tran rref_ohm param='v_sb_probe/i_probe'
 * the IFP probe also reaches RD2 through r_load
@@ -74,14 +68,14 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 .meas tran vdd_v avg v(vdd) from={t_start} to={t_stop}
 
 * branch currents
-.meas tran id_rf1_ma param='1e3*vs_rf1_v/rs1_ohm'
-.meas tran id_rf2_ma param='1e3*vs_rf2_v/rs2_ohm'
 .meas tran i_rep_ua param='1e6*vsrep_v/rrep_ohm'
 .meas tran i_ref_ua param='1e6*vsb_v/rref_ohm'
 .meas tran i_load_p_ma param='1e3*(vdd_v-vifp_v)/rd1_ohm'
 .meas tran i_load_n_ma param='1e3*(vdd_v-vifn_v)/rd2_ohm'
-.meas tran i_core_ma param='id_rf1_ma+id_rf2_ma'
-* the same current from the loads, a check on the RF probes
+* The loads feed only the quad, and the quad only the RF pair, so the
+* loads carry the RF pair's current on either netlist. The RC netlist's
+* SR1 and SR2 are one unit's source terminal, so no figure of one RF
+* device is measured.
 .meas tran i_loads_ma param='i_load_p_ma+i_load_n_ma'
 * the rest is the LO bias divider and the start-up branch, with the
 * reference's two legs taken as equal

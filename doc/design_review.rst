@@ -21,7 +21,7 @@ These are the faults that reviews of the plan found before design work, with the
      - Gain plus IIP3 is fixed by the core's output intercept, so S2D gain cannot close both rows, and the tailed-pair IIP3 formula is 3 to 7 dB off.
      - blocking
      - Budget written as the core's sum (11 at tt, 6 at ss_hot). g1 and g3 of one degenerated device from ID(VGS).
-     - Waiting for the gm/ID tables, the two-tone bench and the prediction test.
+     - The sizing takes g1 and g3 of one degenerated device from the gm/ID tables, steps the degeneration up until the core's IIP3 meets what the target needs behind the planned S2D, and prints the chain's gain and IIP3 with that S2D. ``tests/predict.test`` holds gain, IIP3, their sum and the current to ngspice on the schematic at tt, for the sized mixer and the bare core at two currents and two degenerations: gain within 0.4 dB, IIP3 within 0.7 to 3.1 dB (two cases past the 3 dB aim, listed). The two-tone bench gives the extracted core's sum: 10.95 at tt and 9.59 at ss_hot.
    * - DR3
      - A large load with a deep bleed leaves the quad less DC current than the signal peak, and the IF clips near -25 dBm.
      - blocking
@@ -36,7 +36,7 @@ These are the faults that reviews of the plan found before design work, with the
      - A fitted-line IP3 reads high inside the slope window and hides the planted divide-by-3.
      - serious
      - Reported IIP3 is the lowest per-level value; fitted slopes only accept or refuse.
-     - Waiting for ``jarsize::ip3``, its unit cases and the divide-by-3 fault.
+     - ``jarsize::ip3`` reports the lowest per-level value and uses the fitted slopes only to accept or refuse. Its unit cases in tests/ip3.test cover slopes 1 and 3, 2.6 and 2.8, each window edge and just past it, and the lowest level in both orders. The twotone bench passes its tones through it. The IP3 routine dividing by 3 is planted twice: ``ip3_divide`` must fail the unit test ``ip3-thesis``, and ``ip3_divide_row`` must fail spec:iip3. By hand on the extracted netlist it read -4.98 to -5.69 dBm against a clean 8.98 to 10.04 dBm.
    * - DR6
      - The f_lo line at IF comes from the RF pair's DC offset, and the IF pole that guards it was not budgeted.
      - serious
@@ -46,7 +46,7 @@ These are the faults that reviews of the plan found before design work, with the
      - A half-width quad device leaks about 40 uA at f_lo, which the IF pole may bring under the line, so the fault may not fail the row.
      - serious
      - The fault entry stays. If it meets the row, its miss is listed with the simulated margin.
-     - First cut: ``quad_half_width`` fault entry, run by ``signoff run`` at every corner with 30 samples. It meets the row, worst 38.04 dB against 35 dB (clean worst 44.83 dB), so it stands in signoff/pending with that margin.
+     - First cut: ``quad_half_width`` fault entry, run by ``signoff run`` at every corner with 30 samples. It meets the row, worst 39.92 dB against 35 dB (clean worst 46.99 dB) on the gm/ID-sized mixer, so it stands in signoff/pending with that margin.
    * - DR8
      - With the pole above 3 GHz no IF point falls 3 dB, and interpolation finds nothing.
      - serious
@@ -80,7 +80,7 @@ Cases from the second review
    * - 3
      - The Rs search may stop at zero, so the degenerated pair disappears and the quarter-degeneration fault changes nothing.
      - The sizing builds the degeneration from res_high_po strips, which cannot be zero, and refuses gm Rs under 0.2 (unit case ``refuse-degeneration``).
-     - Fixed. Whether the quarter-value fault fails the iip3 row is waiting for the two-tone bench.
+     - The floor holds. The ``degeneration_quarter`` fault (24 strips a side in place of 6) does not fail the iip3 row: it reads 8.71, 4.83 and 7.84 dBm at tt, ss_hot and ff_cold against a clean 10.04, 9.13 and 8.98 dBm, so it stands in signoff/pending with those figures.
    * - 4
      - A frozen-LO .noise at the 20 MHz IF sees the RF path at 20 MHz, where the gate bias resistors look large, and reports a noise figure several dB high.
      - The noise model to build takes the stages before the quad at 860 and 900 MHz as current into the quad, weighted by the LO phases, and only the quad and load noise at 20 MHz.

@@ -1,4 +1,4 @@
-# locked corners and the first-cut device constants
+# locked corners, passives and the square-law start
 namespace eval jarsize::corners {
     # Corners of the mixer and VGA specifications. The supply is scaled from
     # the nominal one that the user gives (1.71 and 1.89 V at 1.8 V).
@@ -8,22 +8,12 @@ namespace eval jarsize::corners {
         ff_cold {process ff temp -40 supply 1.05 res low  cap low}
     }
 
-    # Square-law fits, ID = K/2 W/L (VGS - VT)^2, to ngspice DC sweeps of the
-    # kit's devices at each corner: nfet_01v8 W=5 L=0.15 over 100 to 250 uA,
-    # nfet_01v8 W=4 L=1 and pfet_01v8 W=8 L=1 over 10 to 40 uA, VDS 0.5 V.
-    # K in A/V^2. These stand until the gm/ID tables replace them.
+    # Square-law fit, ID = K/2 W/L (VGS - VT)^2, of nfet_01v8 W=5 L=0.15
+    # over 100 to 250 uA at VDS 0.5 V and tt, in A/V^2 and V. The sizing
+    # starts from it and then moves to the gm/ID tables.
     variable square {
-        tt      {nshort {0.1849e-3 0.651} nlong {0.2177e-3 0.569} plong {0.0618e-3 0.991}}
-        ss_hot  {nshort {0.1401e-3 0.629} nlong {0.1492e-3 0.519} plong {0.0435e-3 0.834}}
-        ff_cold {nshort {0.2259e-3 0.629} nlong {0.3117e-3 0.607} plong {0.0835e-3 1.093}}
+        tt {nshort {0.1849e-3 0.651}}
     }
-
-    # Channel-length modulation of nfet_01v8 at L=0.15 (per volt, from VDS of
-    # 0.4 and 0.8 V at VGS 0.85 V) and body effect of the L=1 nfet (sqrt V,
-    # from VSB of 0 and 0.1 V), both at tt
-    variable lambda_short 0.95
-    variable gamma_long 0.41
-    variable phi2 0.8
 
     # res_high_po at 27 C, nominal: R = slope * L + ends (ohm, L in um),
     # from two lengths of each width in ngspice
@@ -109,10 +99,4 @@ proc jarsize::corners::mim_side {farads} {
     variable mim_grow
     set side [expr {sqrt($farads / $mim_density) - $mim_grow}]
     return [expr {max(2.0, ceil($side * 100.0) / 100.0)}]
-}
-
-proc jarsize::corners::body_shift {vsb} {
-    variable gamma_long
-    variable phi2
-    return [expr {$gamma_long * (sqrt($phi2 + $vsb) - sqrt($phi2))}]
 }

@@ -7,7 +7,7 @@ namespace eval jarsize {
     variable version 0.1
 }
 
-foreach part {options corners netlist mixer layout} {
+foreach part {options corners netlist gmid mos mixer layout ip3} {
     source [file join $jarsize::root $part.tcl]
 }
 
@@ -17,8 +17,6 @@ namespace eval jarsize {
         return -code error -errorcode [list JARSIZE NOTBUILT $key] \
             "$command is not built yet (signoff/pending row $key)"
     }
-    proc gmid {args} { NotBuilt jarsize::gmid jarsize:gmid }
-    proc ip3 {args} { NotBuilt jarsize::ip3 jarsize:ip3 }
     proc cace {args} { NotBuilt jarsize::cace jarsize:cace }
     proc verify {args} { NotBuilt jarsize::verify jarsize:verify }
     proc vga {args} { NotBuilt jarsize::vga vga:design }

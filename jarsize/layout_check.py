@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tap-ring and matched-array dummy check for the mixer GDS."""
+"""Tap-ring and matched-array dummy check for a block GDS."""
 
 import argparse
 import os
@@ -97,7 +97,7 @@ def closed_rings(taps):
     return rings
 
 
-def check_ring(kind, ring_name, gates, taps, dbu, report):
+def check_ring(kind, ring_name, gates, taps, dbu, report, wells=None):
     # Magic's generators put a guard ring round each device as well, so we ask
     # for one closed ring whose holes hold every gate of its kind; only a ring
     # round the whole core can do that once there is more than one device.
@@ -107,22 +107,26 @@ def check_ring(kind, ring_name, gates, taps, dbu, report):
         return
     best = None
     for polygon, holes in closed_rings(taps):
-        held = gates.inside(holes).count()
-        if best is None or (held, polygon.bbox().area()) > (best[0], best[1].bbox().area()):
-            best = (held, polygon, holes)
+        held = gates.inside(holes)
+        # An n-tap ring biases only the well it sits in, not a well island in its hole.
+        if wells is not None:
+            held = held.inside(wells.interacting(db.Region(polygon)))
+        if best is None or (held.count(), polygon.bbox().area()) > (best[0].count(), best[1].bbox().area()):
+            best = (held, polygon)
     if best is None:
         report.fail(f"{ring_name}: no closed ring for {total} {kind} gates", f"no closed {ring_name}")
         return
-    held, polygon, holes = best
+    held, polygon = best
     box = polygon.bbox()
     ring_place = f"{where(box.p1, dbu)} to {where(box.p2, dbu)}"
-    if held == total:
+    if held.count() == total:
         report.note(f"{ring_name}: all {total} {kind} gates inside the ring at {ring_place}")
         return
-    outside = gates.not_inside(holes)
+    outside = gates - held
     first = interior(next(iter(outside.each())))
-    report.fail(f"{ring_name}: {total - held} of {total} {kind} gates outside the best closed ring "
-                f"at {ring_place}, first at {where(first, dbu)}",
+    well_words = "" if wells is None else " or its n-well"
+    report.fail(f"{ring_name}: {total - held.count()} of {total} {kind} gates outside the best closed ring "
+                f"at {ring_place}{well_words}, first at {where(first, dbu)}",
                 f"{ring_name} does not enclose every {kind} gate")
 
 
@@ -146,18 +150,22 @@ class Nets:
         return None if net is None else net.cluster_id
 
 
+def across(axis):
+    return (lambda b: (b.bottom, b.top)) if axis == "x" else (lambda b: (b.left, b.right))
+
+
 def rows(devices, axis_of):
     groups = {"x": [], "y": []}
     for device in devices:
         groups[axis_of(device)].append(device)
     found = []
     for axis, members in groups.items():
-        across = (lambda b: (b.bottom, b.top)) if axis == "x" else (lambda b: (b.left, b.right))
+        band = across(axis)
         along = (lambda b: b.center().x) if axis == "x" else (lambda b: b.center().y)
-        members.sort(key=lambda d: across(d[0].bbox()))
+        members.sort(key=lambda d: band(d[0].bbox()))
         clusters = []
         for device in members:
-            low, high = across(device[0].bbox())
+            low, high = band(device[0].bbox())
             if clusters and low < clusters[-1][1]:
                 clusters[-1][1] = max(clusters[-1][1], high)
                 clusters[-1][2].append(device)
@@ -167,6 +175,20 @@ def rows(devices, axis_of):
             row.sort(key=lambda d: along(d[0].bbox()))
             found.append((axis, low, row))
     return found
+
+
+def ends(axis, row):
+    # A staggered device can chain two rows into one cluster, so an end is any
+    # device with nothing in its own band on that side, not just the outermost.
+    bands = [across(axis)(device[0].bbox()) for device in row]
+
+    def beside(i, j):
+        return bands[i][0] < bands[j][1] and bands[j][0] < bands[i][1]
+
+    count = len(row)
+    first = [row[i] for i in range(count) if not any(beside(i, j) for j in range(i))]
+    last = [row[i] for i in range(count) if not any(beside(i, j) for j in range(i + 1, count))]
+    return first, last
 
 
 def transistors(local, nets):
@@ -208,13 +230,15 @@ def check_array(label, local, nets, dbu, report):
         found = True
         for number, (axis, low, row) in enumerate(rows(devices, lambda d: d[1]), 1):
             name = f"{label} {kind} row {number} ({'y' if axis == 'x' else 'x'} {low * dbu:.3f} um)"
-            ends = (("left", row[0]), ("right", row[-1])) if axis == "x" else (("bottom", row[0]), ("top", row[-1]))
+            first, last = ends(axis, row)
+            sides = ("left", "right") if axis == "x" else ("bottom", "top")
             missing = False
-            for end, (polygon, _, tied, detail) in ends:
-                if not tied:
-                    missing = True
-                    report.fail(f"{name} {end} end: device at {where(interior(polygon), dbu)} is not a dummy ({detail})",
-                                f"{name} {end} end has no dummy")
+            for end, devices in zip(sides, (first, last)):
+                for polygon, _, tied, detail in devices:
+                    if not tied:
+                        missing = True
+                        report.fail(f"{name} {end} end: device at {where(interior(polygon), dbu)} is not a dummy ({detail})",
+                                    f"{name} {end} end has no dummy")
             if not missing:
                 report.note(f"{name}: {len(row)} devices, dummies at both ends")
     if not found:
@@ -230,7 +254,8 @@ class Report:
 
     def fail(self, line, reason):
         print(line)
-        self.reasons.append(reason)
+        if reason not in self.reasons:
+            self.reasons.append(reason)
 
 
 def check(path, top_name):
@@ -245,12 +270,14 @@ def check(path, top_name):
         raise Unjudgeable(f"no transistors in {top_name}")
 
     # tap rings
-    nmos = flat["gate"] - flat["nwell"]
-    pmos = flat["gate"] & flat["nwell"]
+    # The implant, not the well, says which gates are PMOS, so a PMOS drawn
+    # without its well is not taken for an NMOS inside the p+ ring.
+    pmos = flat["gate"].overlapping(flat["psdm"])
+    nmos = flat["gate"].not_overlapping(flat["psdm"])
     ptap = (flat["tap"] & flat["psdm"]) - flat["nwell"]
     ntap = flat["tap"] & flat["nsdm"] & flat["nwell"]
     check_ring("NMOS", "p+ tap ring", nmos, ptap, dbu, report)
-    check_ring("PMOS", "n-tap ring", pmos, ntap, dbu, report)
+    check_ring("PMOS", "n-tap ring", pmos, ntap, dbu, report, wells=flat["nwell"].merged())
 
     # array dummies
     nets = Nets(flat, dbu)
@@ -272,7 +299,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def main():
-    parser = Parser(description="Check the mixer GDS for core tap rings and array dummies.")
+    parser = Parser(description="Check a block GDS for tap rings and array dummies.")
     parser.add_argument("gds")
     parser.add_argument("--top", default="gilbert_mixer")
     arguments = parser.parse_args()

@@ -1,4 +1,4 @@
-# Gilbert mixer: first-cut sizing, corner checks and emitted views
+# Gilbert mixer: sizing from the gm/ID tables, corner checks and emitted views
 namespace eval jarsize::mixer {
     namespace export gilbert
     namespace ensemble create
@@ -6,17 +6,20 @@ namespace eval jarsize::mixer {
     variable cell gilbert_mixer
     variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
 
-    # design rules of the first cut
+    # design rules
     variable rules {
         unit_width      5.0
         rf_length       0.15
         rf_overdrive    0.20
         quad_overdrive  0.20
-        gm_rs           0.25
         gm_rs_min       0.20
+        gm_rs_steps     {0.0 0.05 0.6}
+        rf_vds          0.40
+        quad_vds        0.30
         margin          0.10
         lo_margin       0.05
         ref_current     25e-6
+        ref_range       {20e-6 30e-6}
         ref_ratio       4
         nref            {4.0 1.0}
         pref            {8.0 1.0}
@@ -30,6 +33,9 @@ namespace eval jarsize::mixer {
         decouple        0.2e-12
         s2d_gain_db     5.0
         lo_loss_db      1.5
+        lo_phases       4
+        s2d_iip3_margin 6.0
+        p1db_backoff    9.64
         if_pole         180e6
         bw_min          110e6
         lo_attenuation  6.0
@@ -39,8 +45,6 @@ namespace eval jarsize::mixer {
         reserve         0.95e-3
         reserve_spread  1.10
         gain_margin     1.0
-        cox             8.5e-15
-        overlap         0.6e-15
         drain_cap       1.0e-15
         r_load          1000.0
         v_lo            0.3
@@ -126,59 +130,70 @@ proc jarsize::mixer::check_degeneration {gm rs minimum} {
     return ""
 }
 
-# Size the mixer for one RF device current at tt.
-proc jarsize::mixer::size {params current} {
+# Size the mixer for one RF device current at tt and one degeneration,
+# given as gm Rs.
+proc jarsize::mixer::size {params current gm_rs} {
     set unit [rule unit_width]
     set length [rule rf_length]
-    set design [dict create params $params target_current $current]
+    set design [dict create params $params target_current $current gm_rs $gm_rs]
 
-    # RF pair from the overdrive rule
-    lassign [jarsize::corners::mos tt nshort] k vt
-    set width [expr {2.0 * $current * $length / ($k * pow([rule rf_overdrive], 2))}]
-    set units [expr {max(2, int(ceil($width / $unit - 1e-9)))}]
+    # square-law start
+    lassign [jarsize::corners::mos tt nshort] k
+    set vov [rule rf_overdrive]
+    dict set design square_width [expr {2.0 * $current * $length / ($k * pow($vov, 2))}]
+
+    # gm/ID correction: the kit's device at the same current and inversion level
+    set level [expr {2.0 / $vov}]
+    set width [LevelWidth $length $current $level [rule rf_vds]]
+    set units [expr {max(2, 2 * int(ceil($width / $unit / 2.0 - 1e-9)))}]
+    set wrf [expr {$units * $unit}]
+    set vgs [jarsize::mos::vgs nfet_01v8 tt $length $wrf $current [rule rf_vds] 0.0]
+    set gm [expr {$current * [dict get [jarsize::mos::at nfet_01v8 tt $length $vgs [rule rf_vds] 0.0] gm_id]}]
 
     # degeneration: S strips a side and a replica of q strips in series,
-    # with N = q S units, so the replica carries exactly 1/N of a device
-    set wrf [expr {$units * $unit}]
-    set gm [expr {sqrt(2.0 * $k * $wrf / $length * $current)}]
-    set rs [expr {[rule gm_rs] / $gm}]
-    set shortest [jarsize::corners::resistance res_high_po_5p73 0.5 tt]
-    set strips [expr {int(ceil($shortest / $rs))}]
-    set units [expr {$strips * int(ceil(double($units) / $strips))}]
+    # with N = q S units, so the replica carries exactly 1/N of a device;
+    # S and N are even for the common-centroid patterns
+    if {$gm_rs > 0.0} {
+        set rs [expr {$gm_rs / $gm}]
+        set shortest [jarsize::corners::resistance res_high_po_5p73 0.5 tt]
+        set strips [expr {2 * int(ceil($shortest / $rs / 2.0))}]
+        set units [expr {$strips * int(ceil(double($units) / $strips))}]
+        set strip_length [jarsize::corners::resistor_length res_high_po_5p73 [expr {$strips * $rs}]]
+        dict set design strips $strips
+        dict set design replica_strips [expr {$units / $strips}]
+        dict set design strip_length [expr {round($strip_length * 100.0) / 100.0}]
+    } else {
+        dict set design strips 0
+        dict set design replica_strips 0
+        dict set design strip_length 0.0
+    }
     dict set design rf_units $units
-    dict set design strips $strips
-    dict set design replica_strips [expr {$units / $strips}]
-    set strip_length [jarsize::corners::resistor_length res_high_po_5p73 [expr {$strips * $rs}]]
-    dict set design strip_length [expr {round($strip_length * 100.0) / 100.0}]
+    set wrf [expr {$units * $unit}]
 
-    # replica mirror ratio sets the current
-    set ref [rule ref_current]
-    set mirror [expr {max(1, int(round($current / ($units * $ref))))}]
+    # The replica mirror ratio sets the current in steps of one reference
+    # current a unit, and the reference moves inside its range to close
+    # the gap.
+    lassign [rule ref_range] ref_low ref_high
+    set mirror [expr {max(1, int(round($current / ($units * [rule ref_current]))))}]
+    set ref [expr {min($ref_high, max($ref_low, $current / ($units * $mirror)))}]
     dict set design mirror $mirror
+    dict set design ref_current $ref
     set current [expr {$units * $mirror * $ref}]
     dict set design rf_current $current
 
-    # constant-gm reference
-    lassign [rule nref] nw nl
-    lassign [jarsize::corners::mos tt nlong] kn
-    set k1 [expr {$kn * $nw / $nl}]
-    set ratio [rule ref_ratio]
-    set vov1 [expr {sqrt(2.0 * $ref / $k1)}]
-    set rref [expr {$vov1 * (1.0 - 1.0 / sqrt($ratio)) / $ref}]
-    for {set pass 0} {$pass < 20} {incr pass} {
-        set shift [jarsize::corners::body_shift [expr {$ref * $rref}]]
-        set rref [expr {($vov1 * (1.0 - 1.0 / sqrt($ratio)) - $shift) / $ref}]
-    }
-    dict set design ref_length [expr {round([jarsize::corners::resistor_length res_high_po_0p69 $rref] * 100.0) / 100.0}]
+    # constant-gm reference resistor for the nominal current at tt
+    dict set design ref_length [expr {round([jarsize::corners::resistor_length res_high_po_0p69 \
+        [ReferenceResistor tt $ref]] * 100.0) / 100.0}]
 
-    # quad from its overdrive at half the RF current
-    set qwidth [expr {$current * $length / ($k * pow([rule quad_overdrive], 2))}]
+    # quad at the same inversion level, half the RF current a device
+    set qwidth [LevelWidth $length [expr {$current / 2.0}] $level [rule quad_vds]]
     set qunits [expr {max(2, 2 * int(ceil($qwidth / $unit / 2.0 - 1e-9)))}]
     dict set design quad_units $qunits
 
-    # couplings and bias resistors
-    set cgg [expr {$wrf * ($length * [rule cox] + [rule overlap])}]
-    set cquad [expr {2.0 * $qunits * $unit * ($length * [rule cox] + [rule overlap])}]
+    # couplings and bias resistors, from the tables' gate capacitance
+    set cgg [expr {$wrf * [dict get [jarsize::mos::at nfet_01v8 tt $length $vgs [rule rf_vds] 0.0] cgg_w]}]
+    set qvgs [jarsize::mos::vgs nfet_01v8 tt $length [expr {$qunits * $unit}] [expr {$current / 2.0}] [rule quad_vds] 0.0]
+    set cquad [expr {2.0 * $qunits * $unit * [dict get [jarsize::mos::at nfet_01v8 tt $length $qvgs [rule quad_vds] 0.0] cgg_w]}]
     dict set design rf_coupling [jarsize::corners::mim_side [expr {max(1e-12, [rule rf_rcoupling] * $cgg)}]]
     dict set design lo_coupling [jarsize::corners::mim_side [expr {max(0.5e-12, [rule lo_rcoupling] * $cquad)}]]
     dict set design bias_length [expr {round([jarsize::corners::resistor_length res_high_po_0p35 [rule bias_resistor]] * 100.0) / 100.0}]
@@ -186,85 +201,131 @@ proc jarsize::mixer::size {params current} {
 
     # node voltages at ss_hot, the corner with least headroom
     dict set design load_length 1.0
-    dict set design divider {30000.0 30000.0}
+    dict set design divider {18000.0 42000.0}
     dict set design if_units 1
     dict set design if_side 10.0
     for {set pass 0} {$pass < 4} {incr pass} {
         set at [predict $design ss_hot]
         set vdd [dict get $at vdd]
-        set vqs [expr {[dict get $at v_sr] + [dict get $at vov_rf] + [rule margin] + [rule lo_margin]}]
-        set vblo [expr {$vqs + [dict get $at vt_quad] + [dict get $at vov_quad]}]
+        set vqs [expr {[dict get $at v_sr] + [dict get $at vstar_rf] + [rule margin] + [rule lo_margin]}]
+        set half [expr {[dict get $at rf_current] / 2.0}]
+        set vgsq [jarsize::mos::vgs nfet_01v8 ss_hot $length [expr {$qunits * $unit}] $half \
+            [expr {max([rule quad_vds], [dict get $at v_if] - $vqs)}] $vqs]
+        set vblo [expr {$vqs + $vgsq}]
         set total [expr {[dict get $params vdd] / [rule divider_current]}]
         set lower [expr {$total * $vblo / $vdd}]
         dict set design divider [list [expr {$total - $lower}] $lower]
 
-        set vif [expr {$vqs + [dict get $at vov_quad] + [rule margin] + [dict get $at swing]}]
+        # the load rounds down, toward more headroom
+        set vif [expr {[dict get $at v_qs] + [dict get $at vstar_quad] + [rule margin] + [dict get $at swing]}]
         set rd [expr {($vdd - $vif) / [dict get $at rf_current] / [dict get $at res]}]
-        dict set design load_length [expr {round([jarsize::corners::resistor_length res_high_po_1p41 $rd] * 100.0) / 100.0}]
-
-        # IF capacitors for the pole at tt
-        set tt [predict $design tt]
-        set cif [expr {1.0 / (2.0 * acos(-1) * [dict get $tt r_out] * [rule if_pole]) - [dict get $tt c_par]}]
-        set plate [rule mim_max]
-        set most [jarsize::corners::mim $plate $plate tt]
-        set count [expr {max(1, int(ceil($cif / $most)))}]
-        dict set design if_units $count
-        dict set design if_side [jarsize::corners::mim_side [expr {$cif / $count}]]
+        dict set design load_length [expr {floor([jarsize::corners::resistor_length res_high_po_1p41 $rd] * 100.0) / 100.0}]
     }
+
+    # IF capacitors for the pole at tt
+    set tt [predict $design tt]
+    set cif [expr {1.0 / (2.0 * acos(-1) * [dict get $tt r_out] * [rule if_pole]) - [dict get $tt c_par]}]
+    set plate [rule mim_max]
+    set most [jarsize::corners::mim $plate $plate tt]
+    set count [expr {max(1, int(ceil($cif / $most)))}]
+    dict set design if_units $count
+    dict set design if_side [jarsize::corners::mim_side [expr {$cif / $count}]]
     return $design
 }
 
-# Square-law prediction of one corner
+# width of an nfet_01v8 at L that carries a current at a gm/ID, VSB = 0
+proc jarsize::mixer::LevelWidth {length current level vds} {
+    set table [jarsize::mos::table nfet_01v8 tt]
+    set vgs [jarsize::gmid::vgs_for $table $length gm_id $level $vds 0.0]
+    return [expr {$current / [dict get [jarsize::gmid::at $table $length $vgs $vds 0.0] id_w]}]
+}
+
+# Prediction of one corner from the gm/ID tables
 proc jarsize::mixer::predict {design corner} {
     set params [dict get $design params]
     set vdd [jarsize::corners::supply $corner [dict get $params vdd]]
     set unit [rule unit_width]
     set length [rule rf_length]
-    set units [dict get $design rf_units]
-    set wrf [expr {$units * $unit}]
+    set wrf [expr {[dict get $design rf_units] * $unit}]
+    set wq [expr {[dict get $design quad_units] * $unit}]
     set res_factor [dict get $jarsize::corners::passive $corner res]
 
-    # reference and replica
-    lassign [rule nref] nw nl
-    lassign [jarsize::corners::mos $corner nlong] kn
-    set k1 [expr {$kn * $nw / $nl}]
+    # reference
     set rref [jarsize::corners::resistance res_high_po_0p69 [dict get $design ref_length] $corner]
-    set iref [Reference $k1 $rref [rule ref_ratio]]
-    set irep [expr {[dict get $design mirror] * $iref}]
+    set reference [Reference $corner $rref $vdd]
+    set iref [dict get $reference current]
+    set vsgp [expr {$vdd - [dict get $reference vp]}]
 
-    # replica sets the gate, the RF unit sits at a lower VDS
-    lassign [jarsize::corners::mos $corner nshort] k vt
-    set rstrip [jarsize::corners::resistance res_high_po_5p73 [dict get $design strip_length] $corner]
-    set rs [expr {$rstrip / [dict get $design strips]}]
-    set vrep [expr {$vt + sqrt(2.0 * $irep * $length / ($k * $unit)) + $irep * $rstrip * [dict get $design replica_strips]}]
-    set wq [expr {[dict get $design quad_units] * $unit}]
+    # replica: one RF unit over its strips, fed by the pfet mirror
+    lassign [rule pref] pw pl
+    set rstrip [expr {[dict get $design strips] > 0
+        ? [jarsize::corners::resistance res_high_po_5p73 [dict get $design strip_length] $corner] : 0.0}]
+    set rs [expr {[dict get $design strips] > 0 ? $rstrip / [dict get $design strips] : 0.0}]
+    set rrep [expr {$rstrip * [dict get $design replica_strips]}]
+    set irep [expr {[dict get $design mirror] * $iref}]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set vsrep [expr {$irep * $rrep}]
+        set vbrf [expr {$vsrep + [jarsize::mos::diode nfet_01v8 $corner $length $unit $irep $vsrep]}]
+        set next [expr {[dict get $design mirror]
+            * [jarsize::mos::current pfet_01v8 $corner $pl $pw $vsgp [expr {$vdd - $vbrf}] 0.0]}]
+        if {abs($next - $irep) < 1e-6 * $irep} {
+            break
+        }
+        set irep $next
+    }
+    set ppoint [jarsize::mos::at pfet_01v8 $corner $pl $vsgp [expr {$vdd - $vbrf}] 0.0]
+
+    # RF device and quad, first at the LO zero crossing, where the RF
+    # device has the least VDS, then with the quad source's mean over the
+    # LO period, which sets the RF device's mean VDS
     lassign [dict get $design divider] upper lower
     set vblo [expr {$vdd * $lower / ($upper + $lower)}]
-    set lambda $jarsize::corners::lambda_short
-    set irf [expr {$units * $irep}]
-    for {set pass 0} {$pass < 20} {incr pass} {
-        set vovq [expr {sqrt($irf * $length / ($k * $wq))}]
-        set vqs [expr {$vblo - $vt - $vovq}]
-        set vds [expr {$vqs - $irf * $rs}]
-        set irf [expr {$units * $irep * (1.0 + $lambda * $vds) / (1.0 + $lambda * $vrep)}]
+    set rd [jarsize::corners::resistance res_high_po_1p41 [dict get $design load_length] $corner]
+    set edge [expr {min($vblo, [jarsize::mos::vsb_max nfet_01v8 $corner])}]
+    set vqs_balanced [jarsize::mos::root [list jarsize::mixer::StackFlow $corner $wrf $wq $vbrf $rs $rd \
+        $vblo $vdd] 0.0 $edge 1e-6]
+    set vqs_mean $vqs_balanced
+    for {set pass 0} {$pass < 2} {incr pass} {
+        lassign [jarsize::mos::degenerated nfet_01v8 $corner $length $wrf $vbrf $rs $vqs_mean] irf vsr
+        set vif [expr {$vdd - $irf * $rd}]
+        set vqs_mean [lindex [QuadSource $corner $wq $irf $vblo [rule v_lo] $vif] 1]
     }
 
-    # RF device
-    set vov [expr {sqrt(2.0 * $irf * $length / ($k * $wrf))}]
-    set gm [expr {2.0 * $irf / $vov}]
-    set big_gm [expr {$gm / (1.0 + $gm * $rs)}]
-    set vsr [expr {$irf * $rs}]
+    # RF device at its bias
+    set vgs_rf [expr {$vbrf - $vsr}]
+    set vds_rf [expr {$vqs_mean - $vsr}]
+    set point [jarsize::mos::at nfet_01v8 $corner $length $vgs_rf $vds_rf $vsr]
+    set gm [expr {$irf * [dict get $point gm_id]}]
+    set vstar_rf [expr {2.0 / [dict get $point gm_id]}]
+    lassign [jarsize::mos::taylor nfet_01v8 $corner $length $wrf $vgs_rf $vds_rf $vsr] a1 a2 a3 gmb
+    lassign [jarsize::mos::degenerate $a1 $a2 $a3 $gmb $rs] big_gm b2 b3
+    set cgg [expr {$wrf * [dict get $point cgg_w]}]
+
+    # quad at the LO zero crossing, half the current a device
+    set qpoint [jarsize::mos::at nfet_01v8 $corner $length [expr {$vblo - $vqs_balanced}] \
+        [expr {$vif - $vqs_balanced}] $vqs_balanced]
+    set vstar_quad [expr {2.0 / [dict get $qpoint gm_id]}]
+
+    # Output resistance at an IF node with the quad switched: the on device
+    # at the LO peak, cascoded by the degenerated RF device.
+    set vqs_peak [QuadPhase $corner $wq $irf $vblo [rule v_lo] $vif]
+    set onpoint [jarsize::mos::at nfet_01v8 $corner $length [expr {$vblo + [rule v_lo] - $vqs_peak}] \
+        [expr {$vif - $vqs_peak}] $vqs_peak]
+    set r_rf [expr {(1.0 + ($gm + $gmb) * $rs) / ([dict get $point gds_id] * $irf) + $rs}]
+    set r_o [expr {(1.0 + [dict get $onpoint gm_id] * $irf * $r_rf) / ([dict get $onpoint gds_id] * $irf) + $r_rf}]
 
     # load, output and gain
-    set rd [jarsize::corners::resistance res_high_po_1p41 [dict get $design load_length] $corner]
-    set rout [parallel $rd [expr {[rule r_load] / 2.0}]]
-    set cgg [expr {$wrf * ($length * [rule cox] + [rule overlap])}]
+    set rout [parallel $rd [expr {[rule r_load] / 2.0}] $r_o]
     set side [dict get $design rf_coupling]
     set coupling [jarsize::corners::mim $side $side $corner]
     set divider [expr {$coupling / ($coupling + $cgg)}]
-    set gain [expr {2.0 / acos(-1) * $big_gm * $rout * $divider * pow(10.0, -[rule lo_loss_db] / 20.0)}]
-    set vif [expr {$vdd - $irf * $rd}]
+    set lo_loss [expr {pow(10.0, -[rule lo_loss_db] / 20.0)}]
+    set gain [expr {2.0 / acos(-1) * $big_gm * $rout * $divider * $lo_loss}]
     set swing [expr {$gain * [peak [rule pin_p1]] / 2.0}]
+
+    # IIP3 at the differential pins: each device sees half the input
+    set intercept [expr {2.0 * [jarsize::mos::intercept $big_gm $b3] / $divider}]
+    set iip3 [expr {$intercept == Inf ? Inf : 10.0 * log10(pow($intercept, 2) / (2.0 * 50.0) / 1e-3)}]
 
     # IF pole
     set cpar [expr {2.0 * $wq * [rule drain_cap]}]
@@ -273,15 +334,14 @@ proc jarsize::mixer::predict {design corner} {
     set pole [expr {1.0 / (2.0 * acos(-1) * $rout * $cif)}]
 
     # replica mirror headroom
-    lassign [rule pref] pw pl
-    lassign [jarsize::corners::mos $corner plong] kp vtp
-    set vovp [expr {sqrt(2.0 * $irep / ($kp * [dict get $design mirror] * $pw / $pl))}]
-    set available [expr {$vdd - $vovp - [rule margin]}]
-    set needed [expr {$vt + $vov + $vsr}]
+    set available [expr {$vdd - 2.0 / [dict get $ppoint gm_id] - [rule margin]}]
+    set needed $vbrf
 
-    # signal current in one RF device
+    # signal current in one RF device, and the input where it equals the quad's
     set signal_p1 [expr {$big_gm * [peak [rule pin_p1]] / 2.0 * $divider}]
     set signal_two [expr {$big_gm * 2.0 * [peak [rule pin_twotone]] / 2.0 * $divider}]
+    set clip [expr {[rule pin_p1] + [db [expr {$irf / $signal_p1}]]}]
+    set p1db [expr {min($iip3 - [rule p1db_backoff], $clip)}]
 
     # supply current
     set idiv [expr {$vdd / (($upper + $lower) * $res_factor)}]
@@ -293,9 +353,9 @@ proc jarsize::mixer::predict {design corner} {
 
     return [dict create corner $corner vdd $vdd res $res_factor \
         ref_current $iref replica_current $irep rf_current $irf \
-        vov_rf $vov gm $gm rs $rs big_gm $big_gm v_sr $vsr \
-        vt_quad $vt vov_quad $vovq v_blo $vblo v_qs $vqs \
-        r_load $rd r_out $rout v_if $vif swing $swing gain $gain \
+        vstar_rf $vstar_rf gm $gm rs $rs big_gm $big_gm b3 $b3 v_sr $vsr v_brf $vbrf \
+        vstar_quad $vstar_quad v_blo $vblo v_qs $vqs_balanced v_qs_mean $vqs_mean \
+        r_load $rd r_o $r_o r_out $rout v_if $vif swing $swing gain $gain iip3 $iip3 p1db $p1db \
         c_par $cpar c_if $cif pole $pole \
         gate_available $available gate_needed $needed \
         signal_p1 $signal_p1 signal_twotone $signal_two \
@@ -303,21 +363,109 @@ proc jarsize::mixer::predict {design corner} {
         total_current [expr {$total + $reserve}]]
 }
 
-# constant-gm current with the body effect of the wide device
-proc jarsize::mixer::Reference {k1 resistance ratio} {
-    set low 0.0
-    set high 1e-3
-    for {set pass 0} {$pass < 60} {incr pass} {
-        set current [expr {($low + $high) / 2.0}]
-        set drop [expr {sqrt(2.0 * $current / $k1) * (1.0 - 1.0 / sqrt($ratio))
-            - [jarsize::corners::body_shift [expr {$current * $resistance}]]}]
-        if {$current * $resistance < $drop} {
-            set low $current
-        } else {
-            set high $current
+# Quad source node for an RF current, {at the LO zero crossing, mean over
+# the LO period}. At each phase the pair's two devices share the current
+# with their gates at the bias plus and minus the LO.
+proc jarsize::mixer::QuadSource {corner width current vblo vlo vif} {
+    set phases [rule lo_phases]
+    set balanced [QuadPhase $corner $width $current $vblo 0.0 $vif]
+    set sum 0.0
+    for {set k 0} {$k < $phases} {incr k} {
+        set angle [expr {($k + 0.5) * acos(-1) / (2.0 * $phases)}]
+        set sum [expr {$sum + [QuadPhase $corner $width $current $vblo [expr {$vlo * sin($angle)}] $vif]}]
+    }
+    return [list $balanced [expr {$sum / $phases}]]
+}
+
+proc jarsize::mixer::QuadPhase {corner width current vblo swing vif} {
+    set edge [jarsize::mos::vsb_max nfet_01v8 $corner]
+    set high [expr {min($vblo, $edge)}]
+    if {[QuadFlow $corner $width $current $vblo $swing $vif $high] > 0.0} {
+        error "jarsize::mixer: the quad source at $corner lies above the tables' VSB of $edge V"
+    }
+    return [jarsize::mos::root [list jarsize::mixer::QuadFlow $corner $width $current $vblo $swing $vif] \
+        0.0 $high 1e-6]
+}
+
+# what a quad pair carries at the LO zero crossing less what the RF
+# device carries, with the quad source at vqs
+proc jarsize::mixer::StackFlow {corner wrf wq vbrf rs rd vblo vdd vqs} {
+    set irf [lindex [jarsize::mos::degenerated nfet_01v8 $corner [rule rf_length] $wrf $vbrf $rs $vqs] 0]
+    return [QuadFlow $corner $wq $irf $vblo 0.0 [expr {$vdd - $irf * $rd}] $vqs]
+}
+
+# current of a quad pair less the RF current, with the source at vqs
+proc jarsize::mixer::QuadFlow {corner width current vblo swing vif vqs} {
+    set flow [expr {-$current}]
+    foreach gate [list [expr {$vblo + $swing}] [expr {$vblo - $swing}]] {
+        set flow [expr {$flow + [jarsize::mos::current nfet_01v8 $corner [rule rf_length] $width \
+            [expr {$gate - $vqs}] [expr {max(0.0, $vif - $vqs)}] $vqs]}]
+    }
+    return $flow
+}
+
+# The tables behind a remembered result. A table read again after it
+# changed on disk gets a new handle, so the result is worked out anew.
+proc jarsize::mixer::TableKey {} {
+    set handles {}
+    foreach device {nfet_01v8 pfet_01v8} {
+        foreach corner [jarsize::corners::names] {
+            lappend handles [jarsize::mos::table $device $corner]
         }
     }
-    return $current
+    return $handles
+}
+
+# Constant-gm reference: MB1 a diode of one unit, MB2 of ratio units over
+# RREF, a 1:1 pfet mirror above. Returns {current vn vp}.
+proc jarsize::mixer::Reference {corner resistance vdd} {
+    variable references
+    set key [list $corner $resistance $vdd [TableKey]]
+    if {[info exists references] && [dict exists $references $key]} {
+        return [dict get $references $key]
+    }
+    set current [jarsize::mos::root [list jarsize::mixer::ReferenceExcess $corner $resistance $vdd] \
+        1e-7 [expr {2.4 * [lindex [rule ref_range] 1]}] 1e-11]
+    lassign [ReferenceLegs $corner $current $resistance $vdd] vn vp
+    dict set references $key [dict create current $current vn $vn vp $vp]
+    return [dict get $references $key]
+}
+
+# what MB2 would carry with both legs at a current, less that current,
+# positive below the operating point
+proc jarsize::mixer::ReferenceExcess {corner resistance vdd current} {
+    lassign [rule nref] nw nl
+    lassign [ReferenceLegs $corner $current $resistance $vdd] vn vp vs
+    set flow [jarsize::mos::current nfet_01v8 $corner $nl [expr {[rule ref_ratio] * $nw}] \
+        [expr {$vn - $vs}] [expr {max(0.0, $vp - $vs)}] $vs]
+    return [expr {$flow - $current}]
+}
+
+# the diodes' gate voltages and RREF's drop at a current
+proc jarsize::mixer::ReferenceLegs {corner current resistance vdd} {
+    lassign [rule nref] nw nl
+    lassign [rule pref] pw pl
+    set vn [jarsize::mos::diode nfet_01v8 $corner $nl $nw $current 0.0]
+    set vp [expr {$vdd - [jarsize::mos::diode pfet_01v8 $corner $pl $pw $current 0.0]}]
+    return [list $vn $vp [expr {$current * $resistance}]]
+}
+
+# reference resistor that gives a current at a corner
+proc jarsize::mixer::ReferenceResistor {corner current} {
+    lassign [rule nref] nw nl
+    set vdd [jarsize::corners::supply $corner 1.8]
+    set resistance 4000.0
+    for {set pass 0} {$pass < 30} {incr pass} {
+        lassign [ReferenceLegs $corner $current $resistance $vdd] vn vp vs
+        set vgs2 [jarsize::mos::vgs nfet_01v8 $corner $nl [expr {[rule ref_ratio] * $nw}] $current \
+            [expr {$vp - $vs}] $vs]
+        set next [expr {($vn - $vgs2) / $current}]
+        if {abs($next - $resistance) < 1e-6} {
+            break
+        }
+        set resistance $next
+    }
+    return $next
 }
 
 # every refusal at one corner
@@ -326,9 +474,9 @@ proc jarsize::mixer::refusals {at lo_frequency} {
     set found {}
     lappend found [check_gate $corner [dict get $at gate_available] [dict get $at gate_needed]]
     lappend found [check_saturation $corner "RF device" \
-        [expr {[dict get $at v_qs] - [dict get $at v_sr]}] [dict get $at vov_rf] [rule margin]]
+        [expr {[dict get $at v_qs] - [dict get $at v_sr]}] [dict get $at vstar_rf] [rule margin]]
     lappend found [check_saturation $corner "quad device" \
-        [expr {[dict get $at v_if] - [dict get $at swing] - [dict get $at v_qs]}] [dict get $at vov_quad] [rule margin]]
+        [expr {[dict get $at v_if] - [dict get $at swing] - [dict get $at v_qs]}] [dict get $at vstar_quad] [rule margin]]
     set signal [expr {max([dict get $at signal_p1], [dict get $at signal_twotone])}]
     lappend found [check_quad $corner [dict get $at rf_current] $signal [rule quad_ratio]]
     lappend found [check_current $corner [dict get $at total_current] [rule current_limit]]
@@ -336,51 +484,128 @@ proc jarsize::mixer::refusals {at lo_frequency} {
     return [lsearch -all -inline -not -exact $found ""]
 }
 
-# Search the RF current: the least current whose worst-corner core gain
-# meets the target with margin, or else the most gain.
+# IIP3 the core needs at its own input, in dBm, for the whole chain's
+# target with the planned S2D stage in front of it
+proc jarsize::mixer::core_iip3 {params} {
+    set target [expr {pow(10.0, [dict get $params iip3] / 10.0)}]
+    set s2d [expr {pow(10.0, ([dict get $params iip3] + [rule s2d_iip3_margin]) / 10.0)}]
+    return [expr {10.0 * log10(1.0 / (1.0 / $target - 1.0 / $s2d)) + [rule s2d_gain_db]}]
+}
+
+# One sizing with its predictions and refusals at every corner.
+proc jarsize::mixer::evaluate {params current gm_rs} {
+    set design [size $params $current $gm_rs]
+    set failed {}
+    set worst_gain Inf
+    set worst_iip3 Inf
+    foreach corner [jarsize::corners::names] {
+        set at [predict $design $corner]
+        dict set design predicted $corner $at
+        lappend failed {*}[refusals $at [dict get $params lo]]
+        set worst_gain [expr {min($worst_gain, [dict get $at gain])}]
+        set worst_iip3 [expr {min($worst_iip3, [dict get $at iip3])}]
+    }
+    set tt [dict get $design predicted tt]
+    lappend failed {*}[lsearch -all -inline -not -exact \
+        [list [check_degeneration [dict get $tt gm] [dict get $tt rs] [rule gm_rs_min]]] ""]
+    dict set design failed $failed
+    dict set design worst_gain $worst_gain
+    dict set design worst_iip3 $worst_iip3
+    return $design
+}
+
+# Search the RF current, and at each current step the degeneration up
+# until the predicted IIP3 meets the core's need at every corner. Steps
+# under the gm Rs floor are passed over, zero among them; the report
+# shows the chosen point without degeneration for comparison. Of the points that meet it, the least current whose worst-corner
+# gain meets the goal is kept, or else the most gain; with none, the most
+# IIP3.
 proc jarsize::mixer::search {params} {
+    variable rules
+    variable searched
+    set key [list $params $rules [TableKey]]
+    if {[info exists searched] && [dict exists $searched $key]} {
+        return [dict get $searched $key]
+    }
+    set best [Search $params]
+    dict set searched $key $best
+    return $best
+}
+
+proc jarsize::mixer::Search {params} {
     lassign [rule search] first last step
+    lassign [rule gm_rs_steps] rs_first rs_step rs_last
     set goal [expr {[dict get $params gain] - [rule s2d_gain_db] + [rule gain_margin]}]
+    set need [core_iip3 $params]
     set best {}
     set best_failed {}
+    set errors {}
     for {set current $first} {$current <= $last + 1e-12} {set current [expr {$current + $step}]} {
-        if {[catch {size $params $current} design]} {
-            continue
-        }
-        if {[dict get [predict $design tt] rf_current] > [rule core_plan] * 1.001} {
-            continue
-        }
-        set failed {}
-        set worst Inf
-        foreach corner [jarsize::corners::names] {
-            set at [predict $design $corner]
-            dict set design predicted $corner $at
-            lappend failed {*}[refusals $at [dict get $params lo]]
-            set worst [expr {min($worst, [dict get $at gain])}]
-        }
-        set tt [dict get $design predicted tt]
-        lappend failed {*}[lsearch -all -inline -not -exact \
-            [list [check_degeneration [dict get $tt gm] [dict get $tt rs] [rule gm_rs_min]]] ""]
-        dict set design failed $failed
-        dict set design worst_gain $worst
-        if {$failed eq ""} {
-            set enough [expr {[db $worst] >= $goal}]
-            dict set design enough $enough
-            if {$best eq "" || (!$enough && $worst > [dict get $best worst_gain] + 1e-9)
-                    || ($enough && ![dict get $best enough])} {
-                set best $design
+        set chosen {}
+        for {set gm_rs $rs_first} {$gm_rs <= $rs_last + 1e-9} {set gm_rs [expr {$gm_rs + $rs_step}]} {
+            if {$gm_rs < [rule gm_rs_min] - 1e-9} {
+                continue
             }
-        } elseif {$best_failed eq "" || [llength $failed] < [llength [dict get $best_failed failed]]} {
-            set best_failed $design
+            # More degeneration mends only the gm Rs floor and IIP3, and
+            # through the strip count it moves the unit count and so the
+            # current, so any other refusal ends the steps at this current.
+            if {[catch {evaluate $params $current $gm_rs} design]} {
+                lappend errors $design
+                break
+            }
+            if {[dict get [dict get $design predicted tt] rf_current] > [rule core_plan] * 1.001} {
+                continue
+            }
+            set failed [dict get $design failed]
+            if {$failed ne ""} {
+                if {$best_failed eq "" || [llength $failed] < [llength [dict get $best_failed failed]]} {
+                    set best_failed $design
+                }
+                if {[llength $failed] == 1 && [string match "degeneration gm Rs*" [lindex $failed 0]]} {
+                    continue
+                }
+                break
+            }
+            set met [expr {[dict get $design worst_iip3] >= $need}]
+            dict set design iip3_met $met
+            if {$met} {
+                set chosen $design
+                break
+            }
+            if {$chosen eq "" || [dict get $design worst_iip3] > [dict get $chosen worst_iip3]} {
+                set chosen $design
+            }
+        }
+        if {$chosen eq ""} {
+            continue
+        }
+        set enough [expr {[dict get $chosen iip3_met] && [db [dict get $chosen worst_gain]] >= $goal}]
+        dict set chosen enough $enough
+        if {$best eq "" || [Better $chosen $best]} {
+            set best $chosen
         }
     }
     if {$best eq ""} {
         if {$best_failed eq ""} {
-            error "jarsize::mixer gilbert: no point of the search could be sized"
+            error "jarsize::mixer gilbert: no point of the search could be sized; the first failure: [lindex $errors 0]"
         }
         return $best_failed
     }
     return $best
+}
+
+# is point a better than point b (b found at a lower current)
+proc jarsize::mixer::Better {a b} {
+    if {[dict get $a iip3_met] != [dict get $b iip3_met]} {
+        return [dict get $a iip3_met]
+    }
+    if {![dict get $a iip3_met]} {
+        return [expr {[dict get $a worst_iip3] > [dict get $b worst_iip3] + 1e-9}]
+    }
+    if {[dict get $b enough]} {
+        return 0
+    }
+    return [expr {[dict get $a enough] || [dict get $a worst_gain] > [dict get $b worst_gain] + 1e-12}]
 }
 
 # The device list that the netlist and the layout share.
@@ -422,14 +647,14 @@ proc jarsize::mixer::devices {design} {
 
     # RF and LO couplings with their bias resistors
     set side [dict get $design rf_coupling]
-    lappend list [Device CR1 cap_mim_m3_1 {RFP GRF1} $side $side crf]
-    lappend list [Device CR2 cap_mim_m3_1 {RFN GRF2} $side $side crf]
+    lappend list [Device CR1 cap_mim_m3_1 {GRF1 RFP} $side $side crf]
+    lappend list [Device CR2 cap_mim_m3_1 {GRF2 RFN} $side $side crf]
     set bias [dict get $design bias_length]
     lappend list [Device RB1 res_high_po_0p35 {VBRF GRF1 VSS} 0.35 $bias rbrf]
     lappend list [Device RB2 res_high_po_0p35 {VBRF GRF2 VSS} 0.35 $bias rbrf]
     set side [dict get $design lo_coupling]
-    lappend list [Device CL1 cap_mim_m3_1 {LOP GLP} $side $side clo]
-    lappend list [Device CL2 cap_mim_m3_1 {LON GLN} $side $side clo]
+    lappend list [Device CL1 cap_mim_m3_1 {GLP LOP} $side $side clo]
+    lappend list [Device CL2 cap_mim_m3_1 {GLN LON} $side $side clo]
     lappend list [Device RL1 res_high_po_0p35 {VBLO GLP VSS} 0.35 $bias rblo]
     lappend list [Device RL2 res_high_po_0p35 {VBLO GLN VSS} 0.35 $bias rblo]
 
@@ -506,33 +731,54 @@ proc jarsize::mixer::Series {name model from to ohms group} {
 proc jarsize::mixer::report {design} {
     set params [dict get $design params]
     set lines {}
-    lappend lines [format "first-cut sizing: RF device %d x %.1f um, quad device %d x %.1f um, L %.2f um" \
+    lappend lines [format "sizing from the gm/ID tables: RF device %d x %.1f um, quad device %d x %.1f um, L %.2f um" \
         [dict get $design rf_units] [rule unit_width] [dict get $design quad_units] [rule unit_width] [rule rf_length]]
-    lappend lines [format "degeneration %d strips a side of res_high_po_5p73 L=%.2f, loads res_high_po_1p41 L=%.2f, IF MIM %d x %.2f um" \
-        [dict get $design strips] [dict get $design strip_length] [dict get $design load_length] \
-        [dict get $design if_units] [dict get $design if_side]]
-    lappend lines [format "reference 25 uA nominal, replica mirror %d, divider %.1f k / %.1f k" \
-        [dict get $design mirror] {*}[lmap r [dict get $design divider] {expr {$r / 1e3}}]]
-    lappend lines [format "%-8s %7s %7s %7s %7s %7s %7s %7s %7s %8s %7s %7s" \
-        corner VDD I_rf/mA I_tot/mA V_blo V_qs V_if VDS_rf VDS_q gain/dB pole/MHz quad_x]
+    lappend lines [format "degeneration %d strips a side of res_high_po_5p73 L=%.2f (gm Rs %.2f), loads res_high_po_1p41 L=%.2f, IF MIM %d x %.2f um" \
+        [dict get $design strips] [dict get $design strip_length] [dict get $design gm_rs] \
+        [dict get $design load_length] [dict get $design if_units] [dict get $design if_side]]
+    lappend lines [format "reference %.1f uA nominal, replica mirror %d, divider %.1f k / %.1f k" \
+        [expr {[dict get $design ref_current] * 1e6}] [dict get $design mirror] \
+        {*}[lmap r [dict get $design divider] {expr {$r / 1e3}}]]
+    lappend lines [format "%-8s %6s %7s %8s %6s %6s %6s %6s %6s %7s %7s %7s %8s %6s" \
+        corner VDD I_rf/mA I_tot/mA V_blo V_qs V_if VDS_rf VDS_q gain/dB IIP3 P1dB pole/MHz quad_x]
     foreach corner [jarsize::corners::names] {
         set at [dict get $design predicted $corner]
         set signal [expr {max([dict get $at signal_p1], [dict get $at signal_twotone])}]
-        lappend lines [format "%-8s %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %8.2f %7.0f %7.2f" \
+        lappend lines [format "%-8s %6.3f %7.3f %8.3f %6.3f %6.3f %6.3f %6.3f %6.3f %7.2f %7.2f %7.2f %8.0f %6.2f" \
             $corner [dict get $at vdd] [expr {[dict get $at rf_current] * 1e3}] \
             [expr {[dict get $at total_current] * 1e3}] [dict get $at v_blo] [dict get $at v_qs] \
             [dict get $at v_if] [expr {[dict get $at v_qs] - [dict get $at v_sr]}] \
             [expr {[dict get $at v_if] - [dict get $at swing] - [dict get $at v_qs]}] \
-            [db [dict get $at gain]] [expr {[dict get $at pole] / 1e6}] \
-            [expr {[dict get $at rf_current] / $signal}]]
+            [db [dict get $at gain]] [dict get $at iip3] [dict get $at p1db] \
+            [expr {[dict get $at pole] / 1e6}] [expr {[dict get $at rf_current] / $signal}]]
     }
+    lappend lines "IIP3 and P1dB in dBm at the differential RF pins; V_qs is the quad source at the LO zero crossing"
+
+    # the core against its share of the targets
+    set goal [expr {[dict get $params gain] - [rule s2d_gain_db] + [rule gain_margin]}]
+    set need [core_iip3 $params]
+    lappend lines [format "worst-corner core gain %.2f dB against the goal of %.2f dB (%s)" \
+        [db [dict get $design worst_gain]] $goal [expr {[db [dict get $design worst_gain]] >= $goal ? "met" : "not met"}]]
+    lappend lines [format "worst-corner core IIP3 %.2f dBm against the %.2f dBm that the %+.1f dBm target needs behind the planned S2D (%s)" \
+        [dict get $design worst_iip3] $need [dict get $params iip3] \
+        [expr {[dict get $design worst_iip3] >= $need ? "met" : "not met"}]]
+
+    # whole chain with the planned S2D stage
     set tt [dict get $design predicted tt]
-    set core [db [dict get $tt gain]]
-    set planned [expr {$core + [rule s2d_gain_db]}]
-    lappend lines [format "predicted core gain %.2f dB at tt; with the planned %.1f dB S2D stage (not built) %.2f dB against the %.1f dB target" \
-        $core [rule s2d_gain_db] $planned [dict get $params gain]]
-    lappend lines [format "predicted gm Rs %.3f; IIP3 and P1dB are not predicted until the gm/ID tables exist" \
-        [expr {[dict get $tt gm] * [dict get $tt rs]}]]
+    set s2d [expr {pow(10.0, ([dict get $params iip3] + [rule s2d_iip3_margin]) / 10.0)}]
+    set power [expr {pow(10.0, [rule s2d_gain_db] / 10.0)}]
+    set chain [expr {10.0 * log10(1.0 / (1.0 / $s2d + $power / pow(10.0, [dict get $tt iip3] / 10.0)))}]
+    lappend lines [format "at tt with the planned %.1f dB S2D stage (not built): gain %.2f dB and IIP3 %.2f dBm against %.1f dB and %+.1f dBm" \
+        [rule s2d_gain_db] [expr {[db [dict get $tt gain]] + [rule s2d_gain_db]}] $chain \
+        [dict get $params gain] [dict get $params iip3]]
+
+    if {[dict exists $design undegenerated]} {
+        set bare [dict get $design undegenerated]
+        lappend lines [format "without degeneration at the same target current: gain %s dB, IIP3 %s dBm (tt ss_hot ff_cold), under the gm Rs floor of %.2f" \
+            [join [lmap corner [jarsize::corners::names] {format %.2f [db [dict get $bare predicted $corner gain]]}] " / "] \
+            [join [lmap corner [jarsize::corners::names] {format %.2f [dict get $bare predicted $corner iip3]}] " / "] \
+            [rule gm_rs_min]]
+    }
     return [join $lines \n]
 }
 
@@ -546,6 +792,7 @@ proc jarsize::mixer::gilbert {args} {
         {gain  real {}    0 20}
         {iip3  real {}    -20 20}
         {out   string design/gilbert_mixer}
+        {tables string build/gmid}
         {emit  bool 1}
         {quiet bool 0}
     }
@@ -556,7 +803,19 @@ proc jarsize::mixer::gilbert {args} {
             {} {JARSIZE OPTION}
     }
 
+    # every table is read and checked before the search
+    set jarsize::mos::folder [dict get $params tables]
+    foreach device {nfet_01v8 pfet_01v8} {
+        foreach corner [jarsize::corners::names] {
+            if {[catch {jarsize::mos::table $device $corner} message]} {
+                error "jarsize::mixer gilbert: $message" {} {JARSIZE TABLE}
+            }
+        }
+    }
     set design [search $params]
+    if {![catch {evaluate $params [dict get $design target_current] 0.0} bare]} {
+        dict set design undegenerated $bare
+    }
     set text [report $design]
     if {![dict get $params quiet]} {
         puts $text
@@ -572,7 +831,7 @@ proc jarsize::mixer::gilbert {args} {
     # where the files go and how loud the tool is do not belong in the views
     set words {}
     foreach {flag value} $args {
-        if {$flag ni {-out -quiet -emit}} {
+        if {$flag ni {-out -quiet -emit -tables}} {
             lappend words $flag $value
         }
     }

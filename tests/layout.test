@@ -312,5 +312,31 @@ test layout-emit-5 {the block stays inside 120 um for the case list} -body {
     expr {[dict get $floorplan width] <= [um 120] && [dict get $floorplan height] <= [um 120]}
 } -result 1
 
+test layout-emit-6 {coupling capacitors with their bottom plate on the port reach the edge from their strip, mirror-symmetric} -body {
+    set devices [lmap device [layout_case_devices] {
+        switch [dict get $device name] {
+            CR1 { dict set device pins {GRF1 RFP} }
+            CR2 { dict set device pins {GRF2 RFN} }
+            CL1 { dict set device pins {GLP LOP} }
+            CL2 { dict set device pins {GLN LON} }
+        }
+        set device
+    }]
+    set floorplan [jarsize::layout::emit $devices [file join $scratch case_layout.tcl] test]
+    set width [dict get $floorplan width]
+    set edges {}
+    foreach wire $jarsize::layout::wires {
+        lassign $wire net layer x1 y1 x2 y2
+        if {$net in {RFP RFN LOP LON} && ($x1 == 0 || $x2 == $width)} {
+            lappend edges $net
+        }
+    }
+    list [lsort -unique $edges] [expr {{RFP RFN} in [dict get $floorplan pairs]}]
+} -result {{LON LOP RFN RFP} 1}
+
+test layout-emit-7 {a coupling capacitor with no port or VSS terminal cannot face the edge} -body {
+    jarsize::layout::emit [layout_case_with CR1 pins {GRF1 VBRF}] [file join $scratch case_layout.tcl] test
+} -returnCodes error -result {layout: capacitor CR1 has no terminal that can face the edge}
+
 file delete -force $scratch
 cleanupTests

@@ -40,6 +40,10 @@ test layout-1.1 {synthetic cases are generated} -body {
     list $generated $generator_output
 } -match glob -result {0 {wrote 27 cases to *}}
 
+test layout-1.2 {rail, well and row cases are generated} -body {
+    lindex [split $generator_output \n] end
+} -match glob -result {wrote 8 rail, well and row cases to *}
+
 # good layouts and cases at a limit
 test layout-2.1 {good layout passes} -body {
     layout_check [case good]
@@ -90,6 +94,22 @@ test layout-3.6 {split rings, lone device above: the quad ring is the best} -bod
     exec $python $checker [case ring_pair_lone_above]
 } -returnCodes error -match glob -result {*1 of 13 NMOS gates outside*(4.000, 4.000) um to (18.000, 11.000) um, first at (8.750, 14.500) um*FAIL: p+ tap ring*}
 
+test layout-3.7 {PMOS with its n-tap ring inside the p+ ring passes} -body {
+    layout_check [case pmos_in_core]
+} -result {0 {layout check PASS}}
+
+test layout-3.8 {PMOS without n-well inside a closed n-tap ring fails} -body {
+    layout_check [case pmos_no_well]
+} -result {1 {layout check FAIL: n-tap ring does not enclose every PMOS gate}}
+
+test layout-3.9 {PMOS in a well island that the n-tap ring does not reach fails} -body {
+    layout_check [case pmos_own_well]
+} -result {1 {layout check FAIL: n-tap ring does not enclose every PMOS gate}}
+
+test layout-3.10 {open n-tap ring fails though a closed one holds no PMOS elsewhere} -body {
+    layout_check [case ntap_ring_elsewhere]
+} -result {1 {layout check FAIL: n-tap ring does not enclose every PMOS gate}}
+
 # array dummies
 test layout-4.1 {quad row 1 without its left dummy fails} -body {
     layout_check [case quad_no_left_dummy]
@@ -134,6 +154,22 @@ test layout-4.8 {dummy strip with one end 1 nm open fails} -body {
 test layout-4.9 {array cell with no devices fails} -body {
     layout_check [case empty_array]
 } -result {1 {layout check FAIL: arr_rload holds no devices}}
+
+test layout-4.11 {dummies tied to the core ring net pass} -body {
+    layout_check [case rail_ties]
+} -result {0 {layout check PASS}}
+
+test layout-4.12 {dummy tied only to itself, off the ring net, fails} -body {
+    layout_check [case rail_dummy_floating]
+} -result {1 {layout check FAIL: arr_quad gates row 1 (y 5.000 um) left end has no dummy}}
+
+test layout-4.13 {dummy tied to a signal net fails} -body {
+    layout_check [case rail_dummy_on_signal]
+} -result {1 {layout check FAIL: arr_quad gates row 2 (y 8.000 um) right end has no dummy}}
+
+test layout-4.14 {staggered dummy that joins two rows does not hide a row end without a dummy} -body {
+    exec $python $checker [case stagger_no_right_dummy]
+} -returnCodes error -match glob -result {*right end: device at (15.750, 11.500) um is not a dummy*FAIL: *arr_stagger gates row * right end has no dummy*}
 
 # inputs the check cannot judge
 test layout-5.1 {no arr_* cells fails} -body {
@@ -181,5 +217,17 @@ test layout-6.3 {mixer copy without tap rings fails} -constraints layoutBuilt -b
 test layout-6.4 {mixer copy without dummies fails} -constraints layoutBuilt -body {
     layout_check [file join $planted gilbert_mixer_no_dummies.gds]
 } -match glob -result {1 {layout check FAIL: *has no dummy*}}
+
+test layout-6.5 {mixer copy without n-wells fails} -constraints layoutBuilt -body {
+    layout_check [file join $planted gilbert_mixer_no_wells.gds]
+} -match glob -result {1 {layout check FAIL: no closed n-tap ring*}}
+
+test layout-6.6 {mixer copy with the arrays one cell deeper passes} -constraints layoutBuilt -body {
+    layout_check [file join $planted gilbert_mixer_nested.gds]
+} -result {0 {layout check PASS}}
+
+test layout-6.7 {mixer copy one cell deeper without quad dummies fails} -constraints layoutBuilt -body {
+    layout_check [file join $planted gilbert_mixer_nested_no_quad_dummies.gds]
+} -match glob -result {1 {layout check FAIL: arr_quad gates row * has no dummy*}}
 
 cleanupTests

@@ -100,6 +100,27 @@ test refuse-whole {a current limit nobody can meet refuses the sizing} -setup {
     dict set jarsize::mixer::rules current_limit $saved
 } -returnCodes error -match glob -result {*refused, the best point found fails:*supply current*over 1.00 mA*}
 
+test tables-missing {a folder without the gm/ID tables is an error that names the table} -body {
+    jarsize::mixer gilbert {*}$good -emit 0 -quiet 1 -tables [file join $scratch nowhere]
+} -returnCodes error -match glob -result {jarsize::mixer gilbert: no gm/ID table */nowhere/nfet_01v8_tt.tsv*}
+
+test tables-reread {a table changed on disk is read again, so remembered results do not outlive it} -body {
+    set folder [file join $scratch tables]
+    file mkdir $folder
+    foreach path [glob [file join $root build gmid *.tsv]] {
+        file copy -force $path $folder
+    }
+    set saved $jarsize::mos::folder
+    set jarsize::mos::folder $folder
+    set before [jarsize::mixer::TableKey]
+    set channel [open [file join $folder nfet_01v8_tt.tsv] a]
+    puts $channel ""
+    close $channel
+    set after [jarsize::mixer::TableKey]
+    set jarsize::mos::folder $saved
+    list [expr {[lindex $before 0] ne [lindex $after 0]}] [expr {[lrange $before 1 end] eq [lrange $after 1 end]}]
+} -result {1 1}
+
 # the sizing itself
 test sizing-checks {the first cut passes its own checks at every corner} -body {
     set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
@@ -120,21 +141,26 @@ test sizing-worst-corner {the worst-corner gain is the least of the three} -body
 test sizing-hand {gain at tt agrees with a hand calculation from the printed values} -body {
     set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
     set at [dict get $design predicted tt]
-    set gm [dict get $at gm]
-    set rs [dict get $at rs]
-    set rout [expr {1.0 / (1.0 / [dict get $at r_load] + 1.0 / 500.0)}]
-    set hand [expr {2.0 / acos(-1) * $gm / (1.0 + $gm * $rs) * $rout * pow(10, -1.5 / 20.0)}]
+    set rout [expr {1.0 / (1.0 / [dict get $at r_load] + 1.0 / 500.0 + 1.0 / [dict get $at r_o])}]
+    set hand [expr {2.0 / acos(-1) * [dict get $at big_gm] * $rout * pow(10, -1.5 / 20.0)}]
     # the coupling divider is the only factor not in the hand figure
     set ratio [expr {[dict get $at gain] / $hand}]
     expr {$ratio > 0.9 && $ratio <= 1.0}
 } -result 1
 
-test sizing-reference {the constant-gm current solves I R = Vov1 (1 - 1/sqrt 4) less the body shift} -body {
-    set k1 [expr {0.2177e-3 * 4.0}]
-    set current [jarsize::mixer::Reference $k1 4000.0 4]
-    set drop [expr {sqrt(2.0 * $current / $k1) * 0.5 - [jarsize::corners::body_shift [expr {$current * 4000.0}]]}]
-    expr {abs($current * 4000.0 - $drop) < 1e-9}
-} -result 1
+test sizing-reference {the constant-gm reference settles where MB2 carries the current of its legs} -body {
+    set jarsize::mos::folder [file join $root build gmid]
+    set found {}
+    foreach corner {tt ss_hot ff_cold} {
+        set vdd [jarsize::corners::supply $corner 1.8]
+        set current [dict get [jarsize::mixer::Reference $corner 3922.0 $vdd] current]
+        # what MB2 would carry less the current, 1 percent either side
+        set below [jarsize::mixer::ReferenceExcess $corner 3922.0 $vdd [expr {0.99 * $current}]]
+        set above [jarsize::mixer::ReferenceExcess $corner 3922.0 $vdd [expr {1.01 * $current}]]
+        lappend found [expr {$below > 0 && $above < 0 && $current > 15e-6 && $current < 35e-6}]
+    }
+    set found
+} -result {1 1 1}
 
 test peak-dbm {-10 dBm is 100 mV peak at 50 ohm, -30 dBm 10 mV} -body {
     list [format %.4f [jarsize::mixer::peak -10]] [format %.5f [jarsize::mixer::peak -30]]
@@ -178,7 +204,7 @@ test netlist-committed {the committed netlist is what the tool emits now} -body 
 } -result 1
 
 test notbuilt {a part not built yet says so and names its pending row} -body {
-    jarsize::gmid build -device nfet_01v8
-} -returnCodes error -result {jarsize::gmid is not built yet (signoff/pending row jarsize:gmid)}
+    jarsize::cace emit mixer
+} -returnCodes error -result {jarsize::cace is not built yet (signoff/pending row jarsize:cace)}
 
 cleanupTests

@@ -17,12 +17,12 @@ proc gilbert_layout::pin {name index layer x1 y1 x2 y2} {
 }
 
 # device generators
-set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.75 guard 0]
+set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.51 guard 0]
 set dev(d01) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0 diffcov 20]
 set dev(d02) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0]
-set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.85 guard 0]
+set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.23 guard 0]
 set dev(d04) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
-set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.21 guard 0]
+set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.32 guard 0]
 set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
 set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
 set dev(d08) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1.0 nf 1 guard 0 botc 0]
@@ -32,548 +32,542 @@ set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.
 set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
 set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
 set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 8.7 guard 0]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.69 guard 0]
-set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.46 l 29.46]
-set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.57 l 23.57]
-set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.62 l 25.62]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.02 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.81 guard 0]
+set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.13 l 25.13]
+set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.24 l 19.24]
+set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26.62 l 26.62]
 set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
 cellname create arr_rdeg
 load arr_rdeg
-gilbert_layout::place $dev(d00) -22.385 4.585 {}
-gilbert_layout::place $dev(d00) -16.055 4.585 {}
-gilbert_layout::place $dev(d00) -9.725 4.585 {}
-gilbert_layout::place $dev(d00) -3.395 4.585 {}
-gilbert_layout::place $dev(d00) 2.935 4.585 {}
-gilbert_layout::place $dev(d00) 9.265 4.585 {}
-gilbert_layout::place $dev(d00) 15.595 4.585 {}
-gilbert_layout::place $dev(d00) 21.925 4.585 {}
-gilbert_layout::place $dev(d00) -21.935 11.555 v
-gilbert_layout::place $dev(d00) -15.605 11.555 v
-gilbert_layout::place $dev(d00) -9.275 11.555 v
-gilbert_layout::place $dev(d00) -2.945 11.555 v
-gilbert_layout::place $dev(d00) 3.385 11.555 v
-gilbert_layout::place $dev(d00) 9.715 11.555 v
-gilbert_layout::place $dev(d00) 16.045 11.555 v
-gilbert_layout::place $dev(d00) 22.375 11.555 v
-gilbert_layout::rect m1 -26.710 1.130 -26.390 1.450
-gilbert_layout::rect m2 -26.710 1.130 -26.390 1.450
-gilbert_layout::rect m2 -26.710 1.100 26.710 1.480
-gilbert_layout::rect m2 -25.750 7.490 25.750 7.870
-gilbert_layout::rect m2 -25.750 8.070 25.750 8.450
-gilbert_layout::rect m1 -26.710 14.490 -26.390 14.810
-gilbert_layout::rect m2 -26.710 14.490 -26.390 14.810
-gilbert_layout::rect m2 -26.710 14.460 26.710 14.840
-gilbert_layout::rect m1 -22.885 2.810 -21.885 6.360
-gilbert_layout::rect m1 21.425 2.810 22.425 6.360
-gilbert_layout::rect m1 -22.515 1.130 -22.255 3.210
-gilbert_layout::rect m1 -22.545 1.130 -22.225 1.450
-gilbert_layout::rect m2 -22.545 1.130 -22.225 1.450
-gilbert_layout::rect m1 -16.185 5.960 -15.925 7.840
-gilbert_layout::rect m1 -16.215 7.520 -15.895 7.840
-gilbert_layout::rect m2 -16.215 7.520 -15.895 7.840
-gilbert_layout::rect m1 -16.185 1.130 -15.925 3.210
-gilbert_layout::rect m1 -16.215 1.130 -15.895 1.450
-gilbert_layout::rect m2 -16.215 1.130 -15.895 1.450
-gilbert_layout::rect m1 -9.855 5.960 -9.595 8.420
-gilbert_layout::rect m1 -9.885 8.100 -9.565 8.420
-gilbert_layout::rect m2 -9.885 8.100 -9.565 8.420
-gilbert_layout::rect m1 -9.855 1.130 -9.595 3.210
-gilbert_layout::rect m1 -9.885 1.130 -9.565 1.450
-gilbert_layout::rect m2 -9.885 1.130 -9.565 1.450
-gilbert_layout::rect m1 -3.525 5.960 -3.265 7.840
-gilbert_layout::rect m1 -3.555 7.520 -3.235 7.840
-gilbert_layout::rect m2 -3.555 7.520 -3.235 7.840
-gilbert_layout::rect m1 -3.525 1.130 -3.265 3.210
-gilbert_layout::rect m1 -3.555 1.130 -3.235 1.450
-gilbert_layout::rect m2 -3.555 1.130 -3.235 1.450
-gilbert_layout::rect m1 2.805 5.960 3.065 8.420
-gilbert_layout::rect m1 2.775 8.100 3.095 8.420
-gilbert_layout::rect m2 2.775 8.100 3.095 8.420
-gilbert_layout::rect m1 2.805 1.130 3.065 3.210
-gilbert_layout::rect m1 2.775 1.130 3.095 1.450
-gilbert_layout::rect m2 2.775 1.130 3.095 1.450
-gilbert_layout::rect m1 9.135 5.960 9.395 7.840
-gilbert_layout::rect m1 9.105 7.520 9.425 7.840
-gilbert_layout::rect m2 9.105 7.520 9.425 7.840
-gilbert_layout::rect m1 9.135 1.130 9.395 3.210
-gilbert_layout::rect m1 9.105 1.130 9.425 1.450
-gilbert_layout::rect m2 9.105 1.130 9.425 1.450
-gilbert_layout::rect m1 15.465 5.960 15.725 8.420
-gilbert_layout::rect m1 15.435 8.100 15.755 8.420
-gilbert_layout::rect m2 15.435 8.100 15.755 8.420
-gilbert_layout::rect m1 15.465 1.130 15.725 3.210
-gilbert_layout::rect m1 15.435 1.130 15.755 1.450
-gilbert_layout::rect m2 15.435 1.130 15.755 1.450
-gilbert_layout::rect m1 21.795 1.130 22.055 3.210
-gilbert_layout::rect m1 21.765 1.130 22.085 1.450
-gilbert_layout::rect m2 21.765 1.130 22.085 1.450
-gilbert_layout::rect m1 -22.435 9.780 -21.435 13.330
-gilbert_layout::rect m1 21.875 9.780 22.875 13.330
-gilbert_layout::rect m1 -22.065 12.930 -21.805 14.810
-gilbert_layout::rect m1 -22.095 14.490 -21.775 14.810
-gilbert_layout::rect m2 -22.095 14.490 -21.775 14.810
-gilbert_layout::rect m1 -15.735 8.100 -15.475 10.180
-gilbert_layout::rect m1 -15.765 8.100 -15.445 8.420
-gilbert_layout::rect m2 -15.765 8.100 -15.445 8.420
-gilbert_layout::rect m1 -15.735 12.930 -15.475 14.810
-gilbert_layout::rect m1 -15.765 14.490 -15.445 14.810
-gilbert_layout::rect m2 -15.765 14.490 -15.445 14.810
-gilbert_layout::rect m1 -9.405 7.520 -9.145 10.180
-gilbert_layout::rect m1 -9.435 7.520 -9.115 7.840
-gilbert_layout::rect m2 -9.435 7.520 -9.115 7.840
-gilbert_layout::rect m1 -9.405 12.930 -9.145 14.810
-gilbert_layout::rect m1 -9.435 14.490 -9.115 14.810
-gilbert_layout::rect m2 -9.435 14.490 -9.115 14.810
-gilbert_layout::rect m1 -3.075 8.100 -2.815 10.180
-gilbert_layout::rect m1 -3.105 8.100 -2.785 8.420
-gilbert_layout::rect m2 -3.105 8.100 -2.785 8.420
-gilbert_layout::rect m1 -3.075 12.930 -2.815 14.810
-gilbert_layout::rect m1 -3.105 14.490 -2.785 14.810
-gilbert_layout::rect m2 -3.105 14.490 -2.785 14.810
-gilbert_layout::rect m1 3.255 7.520 3.515 10.180
-gilbert_layout::rect m1 3.225 7.520 3.545 7.840
-gilbert_layout::rect m2 3.225 7.520 3.545 7.840
-gilbert_layout::rect m1 3.255 12.930 3.515 14.810
-gilbert_layout::rect m1 3.225 14.490 3.545 14.810
-gilbert_layout::rect m2 3.225 14.490 3.545 14.810
-gilbert_layout::rect m1 9.585 8.100 9.845 10.180
-gilbert_layout::rect m1 9.555 8.100 9.875 8.420
-gilbert_layout::rect m2 9.555 8.100 9.875 8.420
-gilbert_layout::rect m1 9.585 12.930 9.845 14.810
-gilbert_layout::rect m1 9.555 14.490 9.875 14.810
-gilbert_layout::rect m2 9.555 14.490 9.875 14.810
-gilbert_layout::rect m1 15.915 7.520 16.175 10.180
-gilbert_layout::rect m1 15.885 7.520 16.205 7.840
-gilbert_layout::rect m2 15.885 7.520 16.205 7.840
-gilbert_layout::rect m1 15.915 12.930 16.175 14.810
-gilbert_layout::rect m1 15.885 14.490 16.205 14.810
-gilbert_layout::rect m2 15.885 14.490 16.205 14.810
-gilbert_layout::rect m1 22.245 12.930 22.505 14.810
-gilbert_layout::rect m1 22.215 14.490 22.535 14.810
-gilbert_layout::rect m2 22.215 14.490 22.535 14.810
+gilbert_layout::place $dev(d00) -22.385 5.085 {}
+gilbert_layout::place $dev(d00) -16.055 5.085 {}
+gilbert_layout::place $dev(d00) -9.725 5.085 {}
+gilbert_layout::place $dev(d00) -3.395 5.085 {}
+gilbert_layout::place $dev(d00) 2.935 5.085 {}
+gilbert_layout::place $dev(d00) 9.265 5.085 {}
+gilbert_layout::place $dev(d00) 15.595 5.085 {}
+gilbert_layout::place $dev(d00) 21.925 5.085 {}
+gilbert_layout::place $dev(d00) -21.935 14.255 v
+gilbert_layout::place $dev(d00) -15.605 14.255 v
+gilbert_layout::place $dev(d00) -9.275 14.255 v
+gilbert_layout::place $dev(d00) -2.945 14.255 v
+gilbert_layout::place $dev(d00) 3.385 14.255 v
+gilbert_layout::place $dev(d00) 9.715 14.255 v
+gilbert_layout::place $dev(d00) 16.045 14.255 v
+gilbert_layout::place $dev(d00) 22.375 14.255 v
+gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
+gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
+gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
+gilbert_layout::rect m2 -25.750 7.870 25.750 9.470
+gilbert_layout::rect m2 -25.750 9.670 25.750 11.270
+gilbert_layout::rect m1 -26.710 17.380 -26.390 17.700
+gilbert_layout::rect m2 -26.710 17.380 -26.390 17.700
+gilbert_layout::rect m2 -26.710 17.040 26.710 18.040
+gilbert_layout::rect m1 -22.885 3.430 -21.885 6.740
+gilbert_layout::rect m1 21.425 3.430 22.425 6.740
+gilbert_layout::rect m1 -22.515 1.100 -22.255 3.830
+gilbert_layout::rect m1 -18.450 6.340 -18.190 9.470
+gilbert_layout::rect m1 -18.450 1.100 -18.190 3.830
+gilbert_layout::rect m1 -16.185 6.340 -15.925 9.470
+gilbert_layout::rect m1 -16.185 1.100 -15.925 3.830
+gilbert_layout::rect m1 -13.920 6.340 -13.660 9.470
+gilbert_layout::rect m1 -13.920 1.100 -13.660 3.830
+gilbert_layout::rect m1 -12.120 6.340 -11.860 11.270
+gilbert_layout::rect m1 -12.120 1.100 -11.860 3.830
+gilbert_layout::rect m1 -9.855 6.340 -9.595 11.270
+gilbert_layout::rect m1 -9.855 1.100 -9.595 3.830
+gilbert_layout::rect m1 -7.590 6.340 -7.330 11.270
+gilbert_layout::rect m1 -7.590 1.100 -7.330 3.830
+gilbert_layout::rect m1 -5.790 6.340 -5.530 9.470
+gilbert_layout::rect m1 -5.790 1.100 -5.530 3.830
+gilbert_layout::rect m1 -3.525 6.340 -3.265 9.470
+gilbert_layout::rect m1 -3.525 1.100 -3.265 3.830
+gilbert_layout::rect m1 -1.260 6.340 -1.000 9.470
+gilbert_layout::rect m1 -1.260 1.100 -1.000 3.830
+gilbert_layout::rect m1 0.540 6.340 0.800 11.270
+gilbert_layout::rect m1 0.540 1.100 0.800 3.830
+gilbert_layout::rect m1 2.805 6.340 3.065 11.270
+gilbert_layout::rect m1 2.805 1.100 3.065 3.830
+gilbert_layout::rect m1 5.070 6.340 5.330 11.270
+gilbert_layout::rect m1 5.070 1.100 5.330 3.830
+gilbert_layout::rect m1 6.870 6.340 7.130 9.470
+gilbert_layout::rect m1 6.870 1.100 7.130 3.830
+gilbert_layout::rect m1 9.135 6.340 9.395 9.470
+gilbert_layout::rect m1 9.135 1.100 9.395 3.830
+gilbert_layout::rect m1 11.400 6.340 11.660 9.470
+gilbert_layout::rect m1 11.400 1.100 11.660 3.830
+gilbert_layout::rect m1 13.200 6.340 13.460 11.270
+gilbert_layout::rect m1 13.200 1.100 13.460 3.830
+gilbert_layout::rect m1 15.465 6.340 15.725 11.270
+gilbert_layout::rect m1 15.465 1.100 15.725 3.830
+gilbert_layout::rect m1 17.730 6.340 17.990 11.270
+gilbert_layout::rect m1 17.730 1.100 17.990 3.830
+gilbert_layout::rect m1 21.795 1.100 22.055 3.830
+gilbert_layout::rect m1 -22.435 12.600 -21.435 15.910
+gilbert_layout::rect m1 21.875 12.600 22.875 15.910
+gilbert_layout::rect m1 -22.065 15.510 -21.805 18.040
+gilbert_layout::rect m1 -18.000 9.670 -17.740 13.000
+gilbert_layout::rect m1 -18.000 15.510 -17.740 18.040
+gilbert_layout::rect m1 -15.735 9.670 -15.475 13.000
+gilbert_layout::rect m1 -15.735 15.510 -15.475 18.040
+gilbert_layout::rect m1 -13.470 9.670 -13.210 13.000
+gilbert_layout::rect m1 -13.470 15.510 -13.210 18.040
+gilbert_layout::rect m1 -11.670 7.870 -11.410 13.000
+gilbert_layout::rect m1 -11.670 15.510 -11.410 18.040
+gilbert_layout::rect m1 -9.405 7.870 -9.145 13.000
+gilbert_layout::rect m1 -9.405 15.510 -9.145 18.040
+gilbert_layout::rect m1 -7.140 7.870 -6.880 13.000
+gilbert_layout::rect m1 -7.140 15.510 -6.880 18.040
+gilbert_layout::rect m1 -5.340 9.670 -5.080 13.000
+gilbert_layout::rect m1 -5.340 15.510 -5.080 18.040
+gilbert_layout::rect m1 -3.075 9.670 -2.815 13.000
+gilbert_layout::rect m1 -3.075 15.510 -2.815 18.040
+gilbert_layout::rect m1 -0.810 9.670 -0.550 13.000
+gilbert_layout::rect m1 -0.810 15.510 -0.550 18.040
+gilbert_layout::rect m1 0.990 7.870 1.250 13.000
+gilbert_layout::rect m1 0.990 15.510 1.250 18.040
+gilbert_layout::rect m1 3.255 7.870 3.515 13.000
+gilbert_layout::rect m1 3.255 15.510 3.515 18.040
+gilbert_layout::rect m1 5.520 7.870 5.780 13.000
+gilbert_layout::rect m1 5.520 15.510 5.780 18.040
+gilbert_layout::rect m1 7.320 9.670 7.580 13.000
+gilbert_layout::rect m1 7.320 15.510 7.580 18.040
+gilbert_layout::rect m1 9.585 9.670 9.845 13.000
+gilbert_layout::rect m1 9.585 15.510 9.845 18.040
+gilbert_layout::rect m1 11.850 9.670 12.110 13.000
+gilbert_layout::rect m1 11.850 15.510 12.110 18.040
+gilbert_layout::rect m1 13.650 7.870 13.910 13.000
+gilbert_layout::rect m1 13.650 15.510 13.910 18.040
+gilbert_layout::rect m1 15.915 7.870 16.175 13.000
+gilbert_layout::rect m1 15.915 15.510 16.175 18.040
+gilbert_layout::rect m1 18.180 7.870 18.440 13.000
+gilbert_layout::rect m1 18.180 15.510 18.440 18.040
+gilbert_layout::rect m1 22.245 15.510 22.505 18.040
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 15.340 26.850 15.940
-gilbert_layout::rect li -26.850 15.340 26.850 15.940
-gilbert_layout::rect psd -26.850 0.000 -26.250 15.940
-gilbert_layout::rect li -26.850 0.000 -26.250 15.940
-gilbert_layout::rect psd 26.250 0.000 26.850 15.940
-gilbert_layout::rect li 26.250 0.000 26.850 15.940
-gilbert_layout::rect via1 -26.680 1.160 -26.420 1.420
-gilbert_layout::rect mcon -26.635 1.205 -26.465 1.375
-gilbert_layout::rect via1 -26.680 14.520 -26.420 14.780
-gilbert_layout::rect mcon -26.635 14.565 -26.465 14.735
-gilbert_layout::rect via1 -22.515 1.160 -22.255 1.420
-gilbert_layout::rect via1 -16.185 7.550 -15.925 7.810
-gilbert_layout::rect via1 -16.185 1.160 -15.925 1.420
-gilbert_layout::rect via1 -9.855 8.130 -9.595 8.390
-gilbert_layout::rect via1 -9.855 1.160 -9.595 1.420
-gilbert_layout::rect via1 -3.525 7.550 -3.265 7.810
-gilbert_layout::rect via1 -3.525 1.160 -3.265 1.420
-gilbert_layout::rect via1 2.805 8.130 3.065 8.390
-gilbert_layout::rect via1 2.805 1.160 3.065 1.420
-gilbert_layout::rect via1 9.135 7.550 9.395 7.810
-gilbert_layout::rect via1 9.135 1.160 9.395 1.420
-gilbert_layout::rect via1 15.465 8.130 15.725 8.390
-gilbert_layout::rect via1 15.465 1.160 15.725 1.420
-gilbert_layout::rect via1 21.795 1.160 22.055 1.420
-gilbert_layout::rect via1 -22.065 14.520 -21.805 14.780
-gilbert_layout::rect via1 -15.735 8.130 -15.475 8.390
-gilbert_layout::rect via1 -15.735 14.520 -15.475 14.780
-gilbert_layout::rect via1 -9.405 7.550 -9.145 7.810
-gilbert_layout::rect via1 -9.405 14.520 -9.145 14.780
-gilbert_layout::rect via1 -3.075 8.130 -2.815 8.390
-gilbert_layout::rect via1 -3.075 14.520 -2.815 14.780
-gilbert_layout::rect via1 3.255 7.550 3.515 7.810
-gilbert_layout::rect via1 3.255 14.520 3.515 14.780
-gilbert_layout::rect via1 9.585 8.130 9.845 8.390
-gilbert_layout::rect via1 9.585 14.520 9.845 14.780
-gilbert_layout::rect via1 15.915 7.550 16.175 7.810
-gilbert_layout::rect via1 15.915 14.520 16.175 14.780
-gilbert_layout::rect via1 22.245 14.520 22.505 14.780
+gilbert_layout::rect psd -26.850 18.540 26.850 19.140
+gilbert_layout::rect li -26.850 18.540 26.850 19.140
+gilbert_layout::rect psd -26.850 0.000 -26.250 19.140
+gilbert_layout::rect li -26.850 0.000 -26.250 19.140
+gilbert_layout::rect psd 26.250 0.000 26.850 19.140
+gilbert_layout::rect li 26.250 0.000 26.850 19.140
+gilbert_layout::rect via1 -26.680 1.470 -26.420 1.730
+gilbert_layout::rect mcon -26.635 1.515 -26.465 1.685
+gilbert_layout::rect via1 -26.680 17.410 -26.420 17.670
+gilbert_layout::rect mcon -26.635 17.455 -26.465 17.625
+gilbert_layout::rect via1 -22.515 1.160 -22.255 2.040
+gilbert_layout::rect via1 -18.450 7.930 -18.190 9.410
+gilbert_layout::rect via1 -18.450 1.160 -18.190 2.040
+gilbert_layout::rect via1 -16.185 7.930 -15.925 9.410
+gilbert_layout::rect via1 -16.185 1.160 -15.925 2.040
+gilbert_layout::rect via1 -13.920 7.930 -13.660 9.410
+gilbert_layout::rect via1 -13.920 1.160 -13.660 2.040
+gilbert_layout::rect via1 -12.120 9.730 -11.860 11.210
+gilbert_layout::rect via1 -12.120 1.160 -11.860 2.040
+gilbert_layout::rect via1 -9.855 9.730 -9.595 11.210
+gilbert_layout::rect via1 -9.855 1.160 -9.595 2.040
+gilbert_layout::rect via1 -7.590 9.730 -7.330 11.210
+gilbert_layout::rect via1 -7.590 1.160 -7.330 2.040
+gilbert_layout::rect via1 -5.790 7.930 -5.530 9.410
+gilbert_layout::rect via1 -5.790 1.160 -5.530 2.040
+gilbert_layout::rect via1 -3.525 7.930 -3.265 9.410
+gilbert_layout::rect via1 -3.525 1.160 -3.265 2.040
+gilbert_layout::rect via1 -1.260 7.930 -1.000 9.410
+gilbert_layout::rect via1 -1.260 1.160 -1.000 2.040
+gilbert_layout::rect via1 0.540 9.730 0.800 11.210
+gilbert_layout::rect via1 0.540 1.160 0.800 2.040
+gilbert_layout::rect via1 2.805 9.730 3.065 11.210
+gilbert_layout::rect via1 2.805 1.160 3.065 2.040
+gilbert_layout::rect via1 5.070 9.730 5.330 11.210
+gilbert_layout::rect via1 5.070 1.160 5.330 2.040
+gilbert_layout::rect via1 6.870 7.930 7.130 9.410
+gilbert_layout::rect via1 6.870 1.160 7.130 2.040
+gilbert_layout::rect via1 9.135 7.930 9.395 9.410
+gilbert_layout::rect via1 9.135 1.160 9.395 2.040
+gilbert_layout::rect via1 11.400 7.930 11.660 9.410
+gilbert_layout::rect via1 11.400 1.160 11.660 2.040
+gilbert_layout::rect via1 13.200 9.730 13.460 11.210
+gilbert_layout::rect via1 13.200 1.160 13.460 2.040
+gilbert_layout::rect via1 15.465 9.730 15.725 11.210
+gilbert_layout::rect via1 15.465 1.160 15.725 2.040
+gilbert_layout::rect via1 17.730 9.730 17.990 11.210
+gilbert_layout::rect via1 17.730 1.160 17.990 2.040
+gilbert_layout::rect via1 21.795 1.160 22.055 2.040
+gilbert_layout::rect via1 -22.065 17.100 -21.805 17.980
+gilbert_layout::rect via1 -18.000 9.730 -17.740 11.210
+gilbert_layout::rect via1 -18.000 17.100 -17.740 17.980
+gilbert_layout::rect via1 -15.735 9.730 -15.475 11.210
+gilbert_layout::rect via1 -15.735 17.100 -15.475 17.980
+gilbert_layout::rect via1 -13.470 9.730 -13.210 11.210
+gilbert_layout::rect via1 -13.470 17.100 -13.210 17.980
+gilbert_layout::rect via1 -11.670 7.930 -11.410 9.410
+gilbert_layout::rect via1 -11.670 17.100 -11.410 17.980
+gilbert_layout::rect via1 -9.405 7.930 -9.145 9.410
+gilbert_layout::rect via1 -9.405 17.100 -9.145 17.980
+gilbert_layout::rect via1 -7.140 7.930 -6.880 9.410
+gilbert_layout::rect via1 -7.140 17.100 -6.880 17.980
+gilbert_layout::rect via1 -5.340 9.730 -5.080 11.210
+gilbert_layout::rect via1 -5.340 17.100 -5.080 17.980
+gilbert_layout::rect via1 -3.075 9.730 -2.815 11.210
+gilbert_layout::rect via1 -3.075 17.100 -2.815 17.980
+gilbert_layout::rect via1 -0.810 9.730 -0.550 11.210
+gilbert_layout::rect via1 -0.810 17.100 -0.550 17.980
+gilbert_layout::rect via1 0.990 7.930 1.250 9.410
+gilbert_layout::rect via1 0.990 17.100 1.250 17.980
+gilbert_layout::rect via1 3.255 7.930 3.515 9.410
+gilbert_layout::rect via1 3.255 17.100 3.515 17.980
+gilbert_layout::rect via1 5.520 7.930 5.780 9.410
+gilbert_layout::rect via1 5.520 17.100 5.780 17.980
+gilbert_layout::rect via1 7.320 9.730 7.580 11.210
+gilbert_layout::rect via1 7.320 17.100 7.580 17.980
+gilbert_layout::rect via1 9.585 9.730 9.845 11.210
+gilbert_layout::rect via1 9.585 17.100 9.845 17.980
+gilbert_layout::rect via1 11.850 9.730 12.110 11.210
+gilbert_layout::rect via1 11.850 17.100 12.110 17.980
+gilbert_layout::rect via1 13.650 7.930 13.910 9.410
+gilbert_layout::rect via1 13.650 17.100 13.910 17.980
+gilbert_layout::rect via1 15.915 7.930 16.175 9.410
+gilbert_layout::rect via1 15.915 17.100 16.175 17.980
+gilbert_layout::rect via1 18.180 7.930 18.440 9.410
+gilbert_layout::rect via1 18.180 17.100 18.440 17.980
+gilbert_layout::rect via1 22.245 17.100 22.505 17.980
 gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
-gilbert_layout::rect psc -26.635 15.555 -26.465 15.725
+gilbert_layout::rect psc -26.635 18.755 -26.465 18.925
 gilbert_layout::rect psc 26.465 0.215 26.635 0.385
-gilbert_layout::rect psc 26.465 15.555 26.635 15.725
+gilbert_layout::rect psc 26.465 18.755 26.635 18.925
 
 cellname create arr_rfpair
 load arr_rfpair
-gilbert_layout::place $dev(d01) -7.315 7.235 {}
-gilbert_layout::place $dev(d02) -6.225 7.235 {}
-gilbert_layout::place $dev(d02) -5.135 7.235 {}
-gilbert_layout::place $dev(d02) -4.045 7.235 {}
-gilbert_layout::place $dev(d02) -2.955 7.235 {}
-gilbert_layout::place $dev(d02) -1.865 7.235 {}
-gilbert_layout::place $dev(d02) -0.775 7.235 {}
-gilbert_layout::place $dev(d02) 0.315 7.235 {}
-gilbert_layout::place $dev(d02) 1.405 7.235 {}
-gilbert_layout::place $dev(d02) 2.495 7.235 {}
-gilbert_layout::place $dev(d02) 3.585 7.235 {}
-gilbert_layout::place $dev(d02) 4.675 7.235 {}
-gilbert_layout::place $dev(d02) 5.765 7.235 {}
-gilbert_layout::place $dev(d01) 6.855 7.235 {}
-gilbert_layout::place $dev(d01) -6.865 14.865 v
-gilbert_layout::place $dev(d02) -5.775 14.865 v
-gilbert_layout::place $dev(d02) -4.685 14.865 v
-gilbert_layout::place $dev(d02) -3.595 14.865 v
-gilbert_layout::place $dev(d02) -2.505 14.865 v
-gilbert_layout::place $dev(d02) -1.415 14.865 v
-gilbert_layout::place $dev(d02) -0.325 14.865 v
-gilbert_layout::place $dev(d02) 0.765 14.865 v
-gilbert_layout::place $dev(d02) 1.855 14.865 v
-gilbert_layout::place $dev(d02) 2.945 14.865 v
-gilbert_layout::place $dev(d02) 4.035 14.865 v
-gilbert_layout::place $dev(d02) 5.125 14.865 v
-gilbert_layout::place $dev(d02) 6.215 14.865 v
-gilbert_layout::place $dev(d01) 7.305 14.865 v
-gilbert_layout::rect m2 -8.180 1.100 8.180 1.480
-gilbert_layout::rect m2 -8.180 1.680 8.180 2.060
-gilbert_layout::rect m2 -8.180 2.260 8.180 2.640
-gilbert_layout::rect m2 -8.180 2.840 8.180 3.220
-gilbert_layout::rect m1 -9.140 3.450 -8.820 3.770
-gilbert_layout::rect m2 -9.140 3.450 -8.820 3.770
-gilbert_layout::rect m2 -9.140 3.420 9.140 3.800
-gilbert_layout::rect m2 -8.180 10.470 8.180 10.850
-gilbert_layout::rect m2 -8.180 11.050 8.180 11.430
-gilbert_layout::rect m2 -8.180 18.100 8.180 18.480
-gilbert_layout::rect m2 -8.180 18.680 8.180 19.060
-gilbert_layout::rect m2 -8.180 19.260 8.180 19.640
-gilbert_layout::rect m2 -8.180 19.840 8.180 20.220
-gilbert_layout::rect m1 -9.140 20.450 -8.820 20.770
-gilbert_layout::rect m2 -9.140 20.450 -8.820 20.770
-gilbert_layout::rect m2 -9.140 20.420 9.140 20.800
-gilbert_layout::rect m1 -7.650 9.280 -6.980 9.970
-gilbert_layout::rect m1 6.520 9.280 7.190 9.970
-gilbert_layout::rect m1 -7.665 3.450 -7.405 4.780
-gilbert_layout::rect m1 -7.695 3.450 -7.375 3.770
-gilbert_layout::rect m2 -7.695 3.450 -7.375 3.770
-gilbert_layout::rect m1 -6.575 1.130 -6.315 4.780
+gilbert_layout::place $dev(d01) -7.315 8.475 {}
+gilbert_layout::place $dev(d02) -6.225 8.475 {}
+gilbert_layout::place $dev(d02) -5.135 8.475 {}
+gilbert_layout::place $dev(d02) -4.045 8.475 {}
+gilbert_layout::place $dev(d02) -2.955 8.475 {}
+gilbert_layout::place $dev(d02) -1.865 8.475 {}
+gilbert_layout::place $dev(d02) -0.775 8.475 {}
+gilbert_layout::place $dev(d02) 0.315 8.475 {}
+gilbert_layout::place $dev(d02) 1.405 8.475 {}
+gilbert_layout::place $dev(d02) 2.495 8.475 {}
+gilbert_layout::place $dev(d02) 3.585 8.475 {}
+gilbert_layout::place $dev(d02) 4.675 8.475 {}
+gilbert_layout::place $dev(d02) 5.765 8.475 {}
+gilbert_layout::place $dev(d01) 6.855 8.475 {}
+gilbert_layout::place $dev(d01) -6.865 16.105 v
+gilbert_layout::place $dev(d02) -5.775 16.105 v
+gilbert_layout::place $dev(d02) -4.685 16.105 v
+gilbert_layout::place $dev(d02) -3.595 16.105 v
+gilbert_layout::place $dev(d02) -2.505 16.105 v
+gilbert_layout::place $dev(d02) -1.415 16.105 v
+gilbert_layout::place $dev(d02) -0.325 16.105 v
+gilbert_layout::place $dev(d02) 0.765 16.105 v
+gilbert_layout::place $dev(d02) 1.855 16.105 v
+gilbert_layout::place $dev(d02) 2.945 16.105 v
+gilbert_layout::place $dev(d02) 4.035 16.105 v
+gilbert_layout::place $dev(d02) 5.125 16.105 v
+gilbert_layout::place $dev(d02) 6.215 16.105 v
+gilbert_layout::place $dev(d01) 7.305 16.105 v
+gilbert_layout::rect m2 -9.920 1.100 9.920 1.480
+gilbert_layout::rect m2 -9.920 1.680 9.920 2.680
+gilbert_layout::rect m2 -9.920 2.880 9.920 3.260
+gilbert_layout::rect m2 -9.920 3.460 9.920 4.460
+gilbert_layout::rect m1 -10.880 4.690 -10.560 5.010
+gilbert_layout::rect m2 -10.880 4.690 -10.560 5.010
+gilbert_layout::rect m2 -10.880 4.660 10.880 5.040
+gilbert_layout::rect m2 -9.920 11.710 9.920 12.090
+gilbert_layout::rect m2 -9.920 12.290 9.920 12.670
+gilbert_layout::rect m2 -9.920 19.340 9.920 19.720
+gilbert_layout::rect m2 -9.920 19.920 9.920 20.920
+gilbert_layout::rect m2 -9.920 21.120 9.920 21.500
+gilbert_layout::rect m2 -9.920 21.700 9.920 22.700
+gilbert_layout::rect m1 -10.880 22.930 -10.560 23.250
+gilbert_layout::rect m2 -10.880 22.930 -10.560 23.250
+gilbert_layout::rect m2 -10.880 22.900 10.880 23.280
+gilbert_layout::rect m1 -7.650 10.520 -6.980 11.210
+gilbert_layout::rect m1 6.520 10.520 7.190 11.210
+gilbert_layout::rect m1 -7.665 4.690 -7.405 6.020
+gilbert_layout::rect m1 -7.695 4.690 -7.375 5.010
+gilbert_layout::rect m2 -7.695 4.690 -7.375 5.010
+gilbert_layout::rect m1 -6.575 1.130 -6.315 6.020
 gilbert_layout::rect m1 -6.605 1.130 -6.285 1.450
 gilbert_layout::rect m2 -6.605 1.130 -6.285 1.450
-gilbert_layout::rect m1 -6.135 1.710 -5.875 4.780
-gilbert_layout::rect m1 -6.165 1.710 -5.845 2.030
-gilbert_layout::rect m2 -6.165 1.710 -5.845 2.030
-gilbert_layout::rect m1 -6.355 9.855 -6.095 10.820
-gilbert_layout::rect m1 -6.385 10.500 -6.065 10.820
-gilbert_layout::rect m2 -6.385 10.500 -6.065 10.820
-gilbert_layout::rect m1 -5.485 2.290 -5.225 4.780
-gilbert_layout::rect m1 -5.515 2.290 -5.195 2.610
-gilbert_layout::rect m2 -5.515 2.290 -5.195 2.610
-gilbert_layout::rect m1 -5.045 2.870 -4.785 4.780
-gilbert_layout::rect m1 -5.075 2.870 -4.755 3.190
-gilbert_layout::rect m2 -5.075 2.870 -4.755 3.190
-gilbert_layout::rect m1 -5.265 9.855 -5.005 11.400
-gilbert_layout::rect m1 -5.295 11.080 -4.975 11.400
-gilbert_layout::rect m2 -5.295 11.080 -4.975 11.400
-gilbert_layout::rect m1 -4.395 1.130 -4.135 4.780
+gilbert_layout::rect m1 -6.135 1.680 -5.875 6.020
+gilbert_layout::rect m1 -6.355 11.095 -6.095 12.060
+gilbert_layout::rect m1 -6.385 11.740 -6.065 12.060
+gilbert_layout::rect m2 -6.385 11.740 -6.065 12.060
+gilbert_layout::rect m1 -5.485 2.910 -5.225 6.020
+gilbert_layout::rect m1 -5.515 2.910 -5.195 3.230
+gilbert_layout::rect m2 -5.515 2.910 -5.195 3.230
+gilbert_layout::rect m1 -5.045 3.460 -4.785 6.020
+gilbert_layout::rect m1 -5.265 11.095 -5.005 12.640
+gilbert_layout::rect m1 -5.295 12.320 -4.975 12.640
+gilbert_layout::rect m2 -5.295 12.320 -4.975 12.640
+gilbert_layout::rect m1 -4.395 1.130 -4.135 6.020
 gilbert_layout::rect m1 -4.425 1.130 -4.105 1.450
 gilbert_layout::rect m2 -4.425 1.130 -4.105 1.450
-gilbert_layout::rect m1 -3.955 1.710 -3.695 4.780
-gilbert_layout::rect m1 -3.985 1.710 -3.665 2.030
-gilbert_layout::rect m2 -3.985 1.710 -3.665 2.030
-gilbert_layout::rect m1 -4.175 9.855 -3.915 10.820
-gilbert_layout::rect m1 -4.205 10.500 -3.885 10.820
-gilbert_layout::rect m2 -4.205 10.500 -3.885 10.820
-gilbert_layout::rect m1 -3.305 2.290 -3.045 4.780
-gilbert_layout::rect m1 -3.335 2.290 -3.015 2.610
-gilbert_layout::rect m2 -3.335 2.290 -3.015 2.610
-gilbert_layout::rect m1 -2.865 2.870 -2.605 4.780
-gilbert_layout::rect m1 -2.895 2.870 -2.575 3.190
-gilbert_layout::rect m2 -2.895 2.870 -2.575 3.190
-gilbert_layout::rect m1 -3.085 9.855 -2.825 11.400
-gilbert_layout::rect m1 -3.115 11.080 -2.795 11.400
-gilbert_layout::rect m2 -3.115 11.080 -2.795 11.400
-gilbert_layout::rect m1 -2.215 1.130 -1.955 4.780
+gilbert_layout::rect m1 -3.955 1.680 -3.695 6.020
+gilbert_layout::rect m1 -4.175 11.095 -3.915 12.060
+gilbert_layout::rect m1 -4.205 11.740 -3.885 12.060
+gilbert_layout::rect m2 -4.205 11.740 -3.885 12.060
+gilbert_layout::rect m1 -3.305 2.910 -3.045 6.020
+gilbert_layout::rect m1 -3.335 2.910 -3.015 3.230
+gilbert_layout::rect m2 -3.335 2.910 -3.015 3.230
+gilbert_layout::rect m1 -2.865 3.460 -2.605 6.020
+gilbert_layout::rect m1 -3.085 11.095 -2.825 12.640
+gilbert_layout::rect m1 -3.115 12.320 -2.795 12.640
+gilbert_layout::rect m2 -3.115 12.320 -2.795 12.640
+gilbert_layout::rect m1 -2.215 1.130 -1.955 6.020
 gilbert_layout::rect m1 -2.245 1.130 -1.925 1.450
 gilbert_layout::rect m2 -2.245 1.130 -1.925 1.450
-gilbert_layout::rect m1 -1.775 1.710 -1.515 4.780
-gilbert_layout::rect m1 -1.805 1.710 -1.485 2.030
-gilbert_layout::rect m2 -1.805 1.710 -1.485 2.030
-gilbert_layout::rect m1 -1.995 9.855 -1.735 10.820
-gilbert_layout::rect m1 -2.025 10.500 -1.705 10.820
-gilbert_layout::rect m2 -2.025 10.500 -1.705 10.820
-gilbert_layout::rect m1 -1.125 2.290 -0.865 4.780
-gilbert_layout::rect m1 -1.155 2.290 -0.835 2.610
-gilbert_layout::rect m2 -1.155 2.290 -0.835 2.610
-gilbert_layout::rect m1 -0.685 2.870 -0.425 4.780
-gilbert_layout::rect m1 -0.715 2.870 -0.395 3.190
-gilbert_layout::rect m2 -0.715 2.870 -0.395 3.190
-gilbert_layout::rect m1 -0.905 9.855 -0.645 11.400
-gilbert_layout::rect m1 -0.935 11.080 -0.615 11.400
-gilbert_layout::rect m2 -0.935 11.080 -0.615 11.400
-gilbert_layout::rect m1 -0.035 1.130 0.225 4.780
+gilbert_layout::rect m1 -1.775 1.680 -1.515 6.020
+gilbert_layout::rect m1 -1.995 11.095 -1.735 12.060
+gilbert_layout::rect m1 -2.025 11.740 -1.705 12.060
+gilbert_layout::rect m2 -2.025 11.740 -1.705 12.060
+gilbert_layout::rect m1 -1.125 2.910 -0.865 6.020
+gilbert_layout::rect m1 -1.155 2.910 -0.835 3.230
+gilbert_layout::rect m2 -1.155 2.910 -0.835 3.230
+gilbert_layout::rect m1 -0.685 3.460 -0.425 6.020
+gilbert_layout::rect m1 -0.905 11.095 -0.645 12.640
+gilbert_layout::rect m1 -0.935 12.320 -0.615 12.640
+gilbert_layout::rect m2 -0.935 12.320 -0.615 12.640
+gilbert_layout::rect m1 -0.035 1.130 0.225 6.020
 gilbert_layout::rect m1 -0.065 1.130 0.255 1.450
 gilbert_layout::rect m2 -0.065 1.130 0.255 1.450
-gilbert_layout::rect m1 0.405 1.710 0.665 4.780
-gilbert_layout::rect m1 0.375 1.710 0.695 2.030
-gilbert_layout::rect m2 0.375 1.710 0.695 2.030
-gilbert_layout::rect m1 0.185 9.855 0.445 10.820
-gilbert_layout::rect m1 0.155 10.500 0.475 10.820
-gilbert_layout::rect m2 0.155 10.500 0.475 10.820
-gilbert_layout::rect m1 1.055 2.290 1.315 4.780
-gilbert_layout::rect m1 1.025 2.290 1.345 2.610
-gilbert_layout::rect m2 1.025 2.290 1.345 2.610
-gilbert_layout::rect m1 1.495 2.870 1.755 4.780
-gilbert_layout::rect m1 1.465 2.870 1.785 3.190
-gilbert_layout::rect m2 1.465 2.870 1.785 3.190
-gilbert_layout::rect m1 1.275 9.855 1.535 11.400
-gilbert_layout::rect m1 1.245 11.080 1.565 11.400
-gilbert_layout::rect m2 1.245 11.080 1.565 11.400
-gilbert_layout::rect m1 2.145 1.130 2.405 4.780
+gilbert_layout::rect m1 0.405 1.680 0.665 6.020
+gilbert_layout::rect m1 0.185 11.095 0.445 12.060
+gilbert_layout::rect m1 0.155 11.740 0.475 12.060
+gilbert_layout::rect m2 0.155 11.740 0.475 12.060
+gilbert_layout::rect m1 1.055 2.910 1.315 6.020
+gilbert_layout::rect m1 1.025 2.910 1.345 3.230
+gilbert_layout::rect m2 1.025 2.910 1.345 3.230
+gilbert_layout::rect m1 1.495 3.460 1.755 6.020
+gilbert_layout::rect m1 1.275 11.095 1.535 12.640
+gilbert_layout::rect m1 1.245 12.320 1.565 12.640
+gilbert_layout::rect m2 1.245 12.320 1.565 12.640
+gilbert_layout::rect m1 2.145 1.130 2.405 6.020
 gilbert_layout::rect m1 2.115 1.130 2.435 1.450
 gilbert_layout::rect m2 2.115 1.130 2.435 1.450
-gilbert_layout::rect m1 2.585 1.710 2.845 4.780
-gilbert_layout::rect m1 2.555 1.710 2.875 2.030
-gilbert_layout::rect m2 2.555 1.710 2.875 2.030
-gilbert_layout::rect m1 2.365 9.855 2.625 10.820
-gilbert_layout::rect m1 2.335 10.500 2.655 10.820
-gilbert_layout::rect m2 2.335 10.500 2.655 10.820
-gilbert_layout::rect m1 3.235 2.290 3.495 4.780
-gilbert_layout::rect m1 3.205 2.290 3.525 2.610
-gilbert_layout::rect m2 3.205 2.290 3.525 2.610
-gilbert_layout::rect m1 3.675 2.870 3.935 4.780
-gilbert_layout::rect m1 3.645 2.870 3.965 3.190
-gilbert_layout::rect m2 3.645 2.870 3.965 3.190
-gilbert_layout::rect m1 3.455 9.855 3.715 11.400
-gilbert_layout::rect m1 3.425 11.080 3.745 11.400
-gilbert_layout::rect m2 3.425 11.080 3.745 11.400
-gilbert_layout::rect m1 4.325 1.130 4.585 4.780
+gilbert_layout::rect m1 2.585 1.680 2.845 6.020
+gilbert_layout::rect m1 2.365 11.095 2.625 12.060
+gilbert_layout::rect m1 2.335 11.740 2.655 12.060
+gilbert_layout::rect m2 2.335 11.740 2.655 12.060
+gilbert_layout::rect m1 3.235 2.910 3.495 6.020
+gilbert_layout::rect m1 3.205 2.910 3.525 3.230
+gilbert_layout::rect m2 3.205 2.910 3.525 3.230
+gilbert_layout::rect m1 3.675 3.460 3.935 6.020
+gilbert_layout::rect m1 3.455 11.095 3.715 12.640
+gilbert_layout::rect m1 3.425 12.320 3.745 12.640
+gilbert_layout::rect m2 3.425 12.320 3.745 12.640
+gilbert_layout::rect m1 4.325 1.130 4.585 6.020
 gilbert_layout::rect m1 4.295 1.130 4.615 1.450
 gilbert_layout::rect m2 4.295 1.130 4.615 1.450
-gilbert_layout::rect m1 4.765 1.710 5.025 4.780
-gilbert_layout::rect m1 4.735 1.710 5.055 2.030
-gilbert_layout::rect m2 4.735 1.710 5.055 2.030
-gilbert_layout::rect m1 4.545 9.855 4.805 10.820
-gilbert_layout::rect m1 4.515 10.500 4.835 10.820
-gilbert_layout::rect m2 4.515 10.500 4.835 10.820
-gilbert_layout::rect m1 5.415 2.290 5.675 4.780
-gilbert_layout::rect m1 5.385 2.290 5.705 2.610
-gilbert_layout::rect m2 5.385 2.290 5.705 2.610
-gilbert_layout::rect m1 5.855 2.870 6.115 4.780
-gilbert_layout::rect m1 5.825 2.870 6.145 3.190
-gilbert_layout::rect m2 5.825 2.870 6.145 3.190
-gilbert_layout::rect m1 5.635 9.855 5.895 11.400
-gilbert_layout::rect m1 5.605 11.080 5.925 11.400
-gilbert_layout::rect m2 5.605 11.080 5.925 11.400
-gilbert_layout::rect m1 6.505 3.450 6.765 4.780
-gilbert_layout::rect m1 6.475 3.450 6.795 3.770
-gilbert_layout::rect m2 6.475 3.450 6.795 3.770
-gilbert_layout::rect m1 -7.200 12.130 -6.530 12.820
-gilbert_layout::rect m1 6.970 12.130 7.640 12.820
-gilbert_layout::rect m1 -7.215 17.320 -6.955 20.770
-gilbert_layout::rect m1 -7.245 20.450 -6.925 20.770
-gilbert_layout::rect m2 -7.245 20.450 -6.925 20.770
-gilbert_layout::rect m1 -6.125 17.320 -5.865 18.450
-gilbert_layout::rect m1 -6.155 18.130 -5.835 18.450
-gilbert_layout::rect m2 -6.155 18.130 -5.835 18.450
-gilbert_layout::rect m1 -5.685 17.320 -5.425 19.030
-gilbert_layout::rect m1 -5.715 18.710 -5.395 19.030
-gilbert_layout::rect m2 -5.715 18.710 -5.395 19.030
-gilbert_layout::rect m1 -5.905 11.080 -5.645 12.245
-gilbert_layout::rect m1 -5.935 11.080 -5.615 11.400
-gilbert_layout::rect m2 -5.935 11.080 -5.615 11.400
-gilbert_layout::rect m1 -5.035 17.320 -4.775 19.610
-gilbert_layout::rect m1 -5.065 19.290 -4.745 19.610
-gilbert_layout::rect m2 -5.065 19.290 -4.745 19.610
-gilbert_layout::rect m1 -4.595 17.320 -4.335 20.190
-gilbert_layout::rect m1 -4.625 19.870 -4.305 20.190
-gilbert_layout::rect m2 -4.625 19.870 -4.305 20.190
-gilbert_layout::rect m1 -4.815 10.500 -4.555 12.245
-gilbert_layout::rect m1 -4.845 10.500 -4.525 10.820
-gilbert_layout::rect m2 -4.845 10.500 -4.525 10.820
-gilbert_layout::rect m1 -3.945 17.320 -3.685 18.450
-gilbert_layout::rect m1 -3.975 18.130 -3.655 18.450
-gilbert_layout::rect m2 -3.975 18.130 -3.655 18.450
-gilbert_layout::rect m1 -3.505 17.320 -3.245 19.030
-gilbert_layout::rect m1 -3.535 18.710 -3.215 19.030
-gilbert_layout::rect m2 -3.535 18.710 -3.215 19.030
-gilbert_layout::rect m1 -3.725 11.080 -3.465 12.245
-gilbert_layout::rect m1 -3.755 11.080 -3.435 11.400
-gilbert_layout::rect m2 -3.755 11.080 -3.435 11.400
-gilbert_layout::rect m1 -2.855 17.320 -2.595 19.610
-gilbert_layout::rect m1 -2.885 19.290 -2.565 19.610
-gilbert_layout::rect m2 -2.885 19.290 -2.565 19.610
-gilbert_layout::rect m1 -2.415 17.320 -2.155 20.190
-gilbert_layout::rect m1 -2.445 19.870 -2.125 20.190
-gilbert_layout::rect m2 -2.445 19.870 -2.125 20.190
-gilbert_layout::rect m1 -2.635 10.500 -2.375 12.245
-gilbert_layout::rect m1 -2.665 10.500 -2.345 10.820
-gilbert_layout::rect m2 -2.665 10.500 -2.345 10.820
-gilbert_layout::rect m1 -1.765 17.320 -1.505 18.450
-gilbert_layout::rect m1 -1.795 18.130 -1.475 18.450
-gilbert_layout::rect m2 -1.795 18.130 -1.475 18.450
-gilbert_layout::rect m1 -1.325 17.320 -1.065 19.030
-gilbert_layout::rect m1 -1.355 18.710 -1.035 19.030
-gilbert_layout::rect m2 -1.355 18.710 -1.035 19.030
-gilbert_layout::rect m1 -1.545 11.080 -1.285 12.245
-gilbert_layout::rect m1 -1.575 11.080 -1.255 11.400
-gilbert_layout::rect m2 -1.575 11.080 -1.255 11.400
-gilbert_layout::rect m1 -0.675 17.320 -0.415 19.610
-gilbert_layout::rect m1 -0.705 19.290 -0.385 19.610
-gilbert_layout::rect m2 -0.705 19.290 -0.385 19.610
-gilbert_layout::rect m1 -0.235 17.320 0.025 20.190
-gilbert_layout::rect m1 -0.265 19.870 0.055 20.190
-gilbert_layout::rect m2 -0.265 19.870 0.055 20.190
-gilbert_layout::rect m1 -0.455 10.500 -0.195 12.245
-gilbert_layout::rect m1 -0.485 10.500 -0.165 10.820
-gilbert_layout::rect m2 -0.485 10.500 -0.165 10.820
-gilbert_layout::rect m1 0.415 17.320 0.675 18.450
-gilbert_layout::rect m1 0.385 18.130 0.705 18.450
-gilbert_layout::rect m2 0.385 18.130 0.705 18.450
-gilbert_layout::rect m1 0.855 17.320 1.115 19.030
-gilbert_layout::rect m1 0.825 18.710 1.145 19.030
-gilbert_layout::rect m2 0.825 18.710 1.145 19.030
-gilbert_layout::rect m1 0.635 11.080 0.895 12.245
-gilbert_layout::rect m1 0.605 11.080 0.925 11.400
-gilbert_layout::rect m2 0.605 11.080 0.925 11.400
-gilbert_layout::rect m1 1.505 17.320 1.765 19.610
-gilbert_layout::rect m1 1.475 19.290 1.795 19.610
-gilbert_layout::rect m2 1.475 19.290 1.795 19.610
-gilbert_layout::rect m1 1.945 17.320 2.205 20.190
-gilbert_layout::rect m1 1.915 19.870 2.235 20.190
-gilbert_layout::rect m2 1.915 19.870 2.235 20.190
-gilbert_layout::rect m1 1.725 10.500 1.985 12.245
-gilbert_layout::rect m1 1.695 10.500 2.015 10.820
-gilbert_layout::rect m2 1.695 10.500 2.015 10.820
-gilbert_layout::rect m1 2.595 17.320 2.855 18.450
-gilbert_layout::rect m1 2.565 18.130 2.885 18.450
-gilbert_layout::rect m2 2.565 18.130 2.885 18.450
-gilbert_layout::rect m1 3.035 17.320 3.295 19.030
-gilbert_layout::rect m1 3.005 18.710 3.325 19.030
-gilbert_layout::rect m2 3.005 18.710 3.325 19.030
-gilbert_layout::rect m1 2.815 11.080 3.075 12.245
-gilbert_layout::rect m1 2.785 11.080 3.105 11.400
-gilbert_layout::rect m2 2.785 11.080 3.105 11.400
-gilbert_layout::rect m1 3.685 17.320 3.945 19.610
-gilbert_layout::rect m1 3.655 19.290 3.975 19.610
-gilbert_layout::rect m2 3.655 19.290 3.975 19.610
-gilbert_layout::rect m1 4.125 17.320 4.385 20.190
-gilbert_layout::rect m1 4.095 19.870 4.415 20.190
-gilbert_layout::rect m2 4.095 19.870 4.415 20.190
-gilbert_layout::rect m1 3.905 10.500 4.165 12.245
-gilbert_layout::rect m1 3.875 10.500 4.195 10.820
-gilbert_layout::rect m2 3.875 10.500 4.195 10.820
-gilbert_layout::rect m1 4.775 17.320 5.035 18.450
-gilbert_layout::rect m1 4.745 18.130 5.065 18.450
-gilbert_layout::rect m2 4.745 18.130 5.065 18.450
-gilbert_layout::rect m1 5.215 17.320 5.475 19.030
-gilbert_layout::rect m1 5.185 18.710 5.505 19.030
-gilbert_layout::rect m2 5.185 18.710 5.505 19.030
-gilbert_layout::rect m1 4.995 11.080 5.255 12.245
-gilbert_layout::rect m1 4.965 11.080 5.285 11.400
-gilbert_layout::rect m2 4.965 11.080 5.285 11.400
-gilbert_layout::rect m1 5.865 17.320 6.125 19.610
-gilbert_layout::rect m1 5.835 19.290 6.155 19.610
-gilbert_layout::rect m2 5.835 19.290 6.155 19.610
-gilbert_layout::rect m1 6.305 17.320 6.565 20.190
-gilbert_layout::rect m1 6.275 19.870 6.595 20.190
-gilbert_layout::rect m2 6.275 19.870 6.595 20.190
-gilbert_layout::rect m1 6.085 10.500 6.345 12.245
-gilbert_layout::rect m1 6.055 10.500 6.375 10.820
-gilbert_layout::rect m2 6.055 10.500 6.375 10.820
-gilbert_layout::rect m1 6.955 17.320 7.215 20.770
-gilbert_layout::rect m1 6.925 20.450 7.245 20.770
-gilbert_layout::rect m2 6.925 20.450 7.245 20.770
-gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect li -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 21.300 9.280 21.900
-gilbert_layout::rect li -9.280 21.300 9.280 21.900
-gilbert_layout::rect psd -9.280 0.000 -8.680 21.900
-gilbert_layout::rect li -9.280 0.000 -8.680 21.900
-gilbert_layout::rect psd 8.680 0.000 9.280 21.900
-gilbert_layout::rect li 8.680 0.000 9.280 21.900
-gilbert_layout::rect via1 -9.110 3.480 -8.850 3.740
-gilbert_layout::rect mcon -9.065 3.525 -8.895 3.695
-gilbert_layout::rect via1 -9.110 20.480 -8.850 20.740
-gilbert_layout::rect mcon -9.065 20.525 -8.895 20.695
-gilbert_layout::rect via1 -7.665 3.480 -7.405 3.740
+gilbert_layout::rect m1 4.765 1.680 5.025 6.020
+gilbert_layout::rect m1 4.545 11.095 4.805 12.060
+gilbert_layout::rect m1 4.515 11.740 4.835 12.060
+gilbert_layout::rect m2 4.515 11.740 4.835 12.060
+gilbert_layout::rect m1 5.415 2.910 5.675 6.020
+gilbert_layout::rect m1 5.385 2.910 5.705 3.230
+gilbert_layout::rect m2 5.385 2.910 5.705 3.230
+gilbert_layout::rect m1 5.855 3.460 6.115 6.020
+gilbert_layout::rect m1 5.635 11.095 5.895 12.640
+gilbert_layout::rect m1 5.605 12.320 5.925 12.640
+gilbert_layout::rect m2 5.605 12.320 5.925 12.640
+gilbert_layout::rect m1 6.505 4.690 6.765 6.020
+gilbert_layout::rect m1 6.475 4.690 6.795 5.010
+gilbert_layout::rect m2 6.475 4.690 6.795 5.010
+gilbert_layout::rect m1 -7.200 13.370 -6.530 14.060
+gilbert_layout::rect m1 6.970 13.370 7.640 14.060
+gilbert_layout::rect m1 -7.215 18.560 -6.955 23.250
+gilbert_layout::rect m1 -7.245 22.930 -6.925 23.250
+gilbert_layout::rect m2 -7.245 22.930 -6.925 23.250
+gilbert_layout::rect m1 -6.125 18.560 -5.865 19.690
+gilbert_layout::rect m1 -6.155 19.370 -5.835 19.690
+gilbert_layout::rect m2 -6.155 19.370 -5.835 19.690
+gilbert_layout::rect m1 -5.685 18.560 -5.425 20.920
+gilbert_layout::rect m1 -5.905 12.320 -5.645 13.485
+gilbert_layout::rect m1 -5.935 12.320 -5.615 12.640
+gilbert_layout::rect m2 -5.935 12.320 -5.615 12.640
+gilbert_layout::rect m1 -5.035 18.560 -4.775 21.470
+gilbert_layout::rect m1 -5.065 21.150 -4.745 21.470
+gilbert_layout::rect m2 -5.065 21.150 -4.745 21.470
+gilbert_layout::rect m1 -4.595 18.560 -4.335 22.700
+gilbert_layout::rect m1 -4.815 11.740 -4.555 13.485
+gilbert_layout::rect m1 -4.845 11.740 -4.525 12.060
+gilbert_layout::rect m2 -4.845 11.740 -4.525 12.060
+gilbert_layout::rect m1 -3.945 18.560 -3.685 19.690
+gilbert_layout::rect m1 -3.975 19.370 -3.655 19.690
+gilbert_layout::rect m2 -3.975 19.370 -3.655 19.690
+gilbert_layout::rect m1 -3.505 18.560 -3.245 20.920
+gilbert_layout::rect m1 -3.725 12.320 -3.465 13.485
+gilbert_layout::rect m1 -3.755 12.320 -3.435 12.640
+gilbert_layout::rect m2 -3.755 12.320 -3.435 12.640
+gilbert_layout::rect m1 -2.855 18.560 -2.595 21.470
+gilbert_layout::rect m1 -2.885 21.150 -2.565 21.470
+gilbert_layout::rect m2 -2.885 21.150 -2.565 21.470
+gilbert_layout::rect m1 -2.415 18.560 -2.155 22.700
+gilbert_layout::rect m1 -2.635 11.740 -2.375 13.485
+gilbert_layout::rect m1 -2.665 11.740 -2.345 12.060
+gilbert_layout::rect m2 -2.665 11.740 -2.345 12.060
+gilbert_layout::rect m1 -1.765 18.560 -1.505 19.690
+gilbert_layout::rect m1 -1.795 19.370 -1.475 19.690
+gilbert_layout::rect m2 -1.795 19.370 -1.475 19.690
+gilbert_layout::rect m1 -1.325 18.560 -1.065 20.920
+gilbert_layout::rect m1 -1.545 12.320 -1.285 13.485
+gilbert_layout::rect m1 -1.575 12.320 -1.255 12.640
+gilbert_layout::rect m2 -1.575 12.320 -1.255 12.640
+gilbert_layout::rect m1 -0.675 18.560 -0.415 21.470
+gilbert_layout::rect m1 -0.705 21.150 -0.385 21.470
+gilbert_layout::rect m2 -0.705 21.150 -0.385 21.470
+gilbert_layout::rect m1 -0.235 18.560 0.025 22.700
+gilbert_layout::rect m1 -0.455 11.740 -0.195 13.485
+gilbert_layout::rect m1 -0.485 11.740 -0.165 12.060
+gilbert_layout::rect m2 -0.485 11.740 -0.165 12.060
+gilbert_layout::rect m1 0.415 18.560 0.675 19.690
+gilbert_layout::rect m1 0.385 19.370 0.705 19.690
+gilbert_layout::rect m2 0.385 19.370 0.705 19.690
+gilbert_layout::rect m1 0.855 18.560 1.115 20.920
+gilbert_layout::rect m1 0.635 12.320 0.895 13.485
+gilbert_layout::rect m1 0.605 12.320 0.925 12.640
+gilbert_layout::rect m2 0.605 12.320 0.925 12.640
+gilbert_layout::rect m1 1.505 18.560 1.765 21.470
+gilbert_layout::rect m1 1.475 21.150 1.795 21.470
+gilbert_layout::rect m2 1.475 21.150 1.795 21.470
+gilbert_layout::rect m1 1.945 18.560 2.205 22.700
+gilbert_layout::rect m1 1.725 11.740 1.985 13.485
+gilbert_layout::rect m1 1.695 11.740 2.015 12.060
+gilbert_layout::rect m2 1.695 11.740 2.015 12.060
+gilbert_layout::rect m1 2.595 18.560 2.855 19.690
+gilbert_layout::rect m1 2.565 19.370 2.885 19.690
+gilbert_layout::rect m2 2.565 19.370 2.885 19.690
+gilbert_layout::rect m1 3.035 18.560 3.295 20.920
+gilbert_layout::rect m1 2.815 12.320 3.075 13.485
+gilbert_layout::rect m1 2.785 12.320 3.105 12.640
+gilbert_layout::rect m2 2.785 12.320 3.105 12.640
+gilbert_layout::rect m1 3.685 18.560 3.945 21.470
+gilbert_layout::rect m1 3.655 21.150 3.975 21.470
+gilbert_layout::rect m2 3.655 21.150 3.975 21.470
+gilbert_layout::rect m1 4.125 18.560 4.385 22.700
+gilbert_layout::rect m1 3.905 11.740 4.165 13.485
+gilbert_layout::rect m1 3.875 11.740 4.195 12.060
+gilbert_layout::rect m2 3.875 11.740 4.195 12.060
+gilbert_layout::rect m1 4.775 18.560 5.035 19.690
+gilbert_layout::rect m1 4.745 19.370 5.065 19.690
+gilbert_layout::rect m2 4.745 19.370 5.065 19.690
+gilbert_layout::rect m1 5.215 18.560 5.475 20.920
+gilbert_layout::rect m1 4.995 12.320 5.255 13.485
+gilbert_layout::rect m1 4.965 12.320 5.285 12.640
+gilbert_layout::rect m2 4.965 12.320 5.285 12.640
+gilbert_layout::rect m1 5.865 18.560 6.125 21.470
+gilbert_layout::rect m1 5.835 21.150 6.155 21.470
+gilbert_layout::rect m2 5.835 21.150 6.155 21.470
+gilbert_layout::rect m1 6.305 18.560 6.565 22.700
+gilbert_layout::rect m1 6.085 11.740 6.345 13.485
+gilbert_layout::rect m1 6.055 11.740 6.375 12.060
+gilbert_layout::rect m2 6.055 11.740 6.375 12.060
+gilbert_layout::rect m1 6.955 18.560 7.215 23.250
+gilbert_layout::rect m1 6.925 22.930 7.245 23.250
+gilbert_layout::rect m2 6.925 22.930 7.245 23.250
+gilbert_layout::rect psd -11.020 0.000 11.020 0.600
+gilbert_layout::rect li -11.020 0.000 11.020 0.600
+gilbert_layout::rect psd -11.020 23.780 11.020 24.380
+gilbert_layout::rect li -11.020 23.780 11.020 24.380
+gilbert_layout::rect psd -11.020 0.000 -10.420 24.380
+gilbert_layout::rect li -11.020 0.000 -10.420 24.380
+gilbert_layout::rect psd 10.420 0.000 11.020 24.380
+gilbert_layout::rect li 10.420 0.000 11.020 24.380
+gilbert_layout::rect via1 -10.850 4.720 -10.590 4.980
+gilbert_layout::rect mcon -10.805 4.765 -10.635 4.935
+gilbert_layout::rect via1 -10.850 22.960 -10.590 23.220
+gilbert_layout::rect mcon -10.805 23.005 -10.635 23.175
+gilbert_layout::rect via1 -7.665 4.720 -7.405 4.980
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
-gilbert_layout::rect via1 -6.135 1.740 -5.875 2.000
-gilbert_layout::rect via1 -6.355 10.530 -6.095 10.790
-gilbert_layout::rect via1 -5.485 2.320 -5.225 2.580
-gilbert_layout::rect via1 -5.045 2.900 -4.785 3.160
-gilbert_layout::rect via1 -5.265 11.110 -5.005 11.370
+gilbert_layout::rect via1 -6.135 1.740 -5.875 2.620
+gilbert_layout::rect via1 -6.355 11.770 -6.095 12.030
+gilbert_layout::rect via1 -5.485 2.940 -5.225 3.200
+gilbert_layout::rect via1 -5.045 3.520 -4.785 4.400
+gilbert_layout::rect via1 -5.265 12.350 -5.005 12.610
 gilbert_layout::rect via1 -4.395 1.160 -4.135 1.420
-gilbert_layout::rect via1 -3.955 1.740 -3.695 2.000
-gilbert_layout::rect via1 -4.175 10.530 -3.915 10.790
-gilbert_layout::rect via1 -3.305 2.320 -3.045 2.580
-gilbert_layout::rect via1 -2.865 2.900 -2.605 3.160
-gilbert_layout::rect via1 -3.085 11.110 -2.825 11.370
+gilbert_layout::rect via1 -3.955 1.740 -3.695 2.620
+gilbert_layout::rect via1 -4.175 11.770 -3.915 12.030
+gilbert_layout::rect via1 -3.305 2.940 -3.045 3.200
+gilbert_layout::rect via1 -2.865 3.520 -2.605 4.400
+gilbert_layout::rect via1 -3.085 12.350 -2.825 12.610
 gilbert_layout::rect via1 -2.215 1.160 -1.955 1.420
-gilbert_layout::rect via1 -1.775 1.740 -1.515 2.000
-gilbert_layout::rect via1 -1.995 10.530 -1.735 10.790
-gilbert_layout::rect via1 -1.125 2.320 -0.865 2.580
-gilbert_layout::rect via1 -0.685 2.900 -0.425 3.160
-gilbert_layout::rect via1 -0.905 11.110 -0.645 11.370
+gilbert_layout::rect via1 -1.775 1.740 -1.515 2.620
+gilbert_layout::rect via1 -1.995 11.770 -1.735 12.030
+gilbert_layout::rect via1 -1.125 2.940 -0.865 3.200
+gilbert_layout::rect via1 -0.685 3.520 -0.425 4.400
+gilbert_layout::rect via1 -0.905 12.350 -0.645 12.610
 gilbert_layout::rect via1 -0.035 1.160 0.225 1.420
-gilbert_layout::rect via1 0.405 1.740 0.665 2.000
-gilbert_layout::rect via1 0.185 10.530 0.445 10.790
-gilbert_layout::rect via1 1.055 2.320 1.315 2.580
-gilbert_layout::rect via1 1.495 2.900 1.755 3.160
-gilbert_layout::rect via1 1.275 11.110 1.535 11.370
+gilbert_layout::rect via1 0.405 1.740 0.665 2.620
+gilbert_layout::rect via1 0.185 11.770 0.445 12.030
+gilbert_layout::rect via1 1.055 2.940 1.315 3.200
+gilbert_layout::rect via1 1.495 3.520 1.755 4.400
+gilbert_layout::rect via1 1.275 12.350 1.535 12.610
 gilbert_layout::rect via1 2.145 1.160 2.405 1.420
-gilbert_layout::rect via1 2.585 1.740 2.845 2.000
-gilbert_layout::rect via1 2.365 10.530 2.625 10.790
-gilbert_layout::rect via1 3.235 2.320 3.495 2.580
-gilbert_layout::rect via1 3.675 2.900 3.935 3.160
-gilbert_layout::rect via1 3.455 11.110 3.715 11.370
+gilbert_layout::rect via1 2.585 1.740 2.845 2.620
+gilbert_layout::rect via1 2.365 11.770 2.625 12.030
+gilbert_layout::rect via1 3.235 2.940 3.495 3.200
+gilbert_layout::rect via1 3.675 3.520 3.935 4.400
+gilbert_layout::rect via1 3.455 12.350 3.715 12.610
 gilbert_layout::rect via1 4.325 1.160 4.585 1.420
-gilbert_layout::rect via1 4.765 1.740 5.025 2.000
-gilbert_layout::rect via1 4.545 10.530 4.805 10.790
-gilbert_layout::rect via1 5.415 2.320 5.675 2.580
-gilbert_layout::rect via1 5.855 2.900 6.115 3.160
-gilbert_layout::rect via1 5.635 11.110 5.895 11.370
-gilbert_layout::rect via1 6.505 3.480 6.765 3.740
-gilbert_layout::rect via1 -7.215 20.480 -6.955 20.740
-gilbert_layout::rect via1 -6.125 18.160 -5.865 18.420
-gilbert_layout::rect via1 -5.685 18.740 -5.425 19.000
-gilbert_layout::rect via1 -5.905 11.110 -5.645 11.370
-gilbert_layout::rect via1 -5.035 19.320 -4.775 19.580
-gilbert_layout::rect via1 -4.595 19.900 -4.335 20.160
-gilbert_layout::rect via1 -4.815 10.530 -4.555 10.790
-gilbert_layout::rect via1 -3.945 18.160 -3.685 18.420
-gilbert_layout::rect via1 -3.505 18.740 -3.245 19.000
-gilbert_layout::rect via1 -3.725 11.110 -3.465 11.370
-gilbert_layout::rect via1 -2.855 19.320 -2.595 19.580
-gilbert_layout::rect via1 -2.415 19.900 -2.155 20.160
-gilbert_layout::rect via1 -2.635 10.530 -2.375 10.790
-gilbert_layout::rect via1 -1.765 18.160 -1.505 18.420
-gilbert_layout::rect via1 -1.325 18.740 -1.065 19.000
-gilbert_layout::rect via1 -1.545 11.110 -1.285 11.370
-gilbert_layout::rect via1 -0.675 19.320 -0.415 19.580
-gilbert_layout::rect via1 -0.235 19.900 0.025 20.160
-gilbert_layout::rect via1 -0.455 10.530 -0.195 10.790
-gilbert_layout::rect via1 0.415 18.160 0.675 18.420
-gilbert_layout::rect via1 0.855 18.740 1.115 19.000
-gilbert_layout::rect via1 0.635 11.110 0.895 11.370
-gilbert_layout::rect via1 1.505 19.320 1.765 19.580
-gilbert_layout::rect via1 1.945 19.900 2.205 20.160
-gilbert_layout::rect via1 1.725 10.530 1.985 10.790
-gilbert_layout::rect via1 2.595 18.160 2.855 18.420
-gilbert_layout::rect via1 3.035 18.740 3.295 19.000
-gilbert_layout::rect via1 2.815 11.110 3.075 11.370
-gilbert_layout::rect via1 3.685 19.320 3.945 19.580
-gilbert_layout::rect via1 4.125 19.900 4.385 20.160
-gilbert_layout::rect via1 3.905 10.530 4.165 10.790
-gilbert_layout::rect via1 4.775 18.160 5.035 18.420
-gilbert_layout::rect via1 5.215 18.740 5.475 19.000
-gilbert_layout::rect via1 4.995 11.110 5.255 11.370
-gilbert_layout::rect via1 5.865 19.320 6.125 19.580
-gilbert_layout::rect via1 6.305 19.900 6.565 20.160
-gilbert_layout::rect via1 6.085 10.530 6.345 10.790
-gilbert_layout::rect via1 6.955 20.480 7.215 20.740
-gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
-gilbert_layout::rect psc -9.065 21.515 -8.895 21.685
-gilbert_layout::rect psc -0.085 0.215 0.085 0.385
-gilbert_layout::rect psc -0.085 21.515 0.085 21.685
-gilbert_layout::rect psc 8.895 0.215 9.065 0.385
-gilbert_layout::rect psc 8.895 21.515 9.065 21.685
-gilbert_layout::rect psc -9.065 7.315 -8.895 7.485
-gilbert_layout::rect psc 8.895 7.315 9.065 7.485
-gilbert_layout::rect psc -9.065 14.415 -8.895 14.585
-gilbert_layout::rect psc 8.895 14.415 9.065 14.585
+gilbert_layout::rect via1 4.765 1.740 5.025 2.620
+gilbert_layout::rect via1 4.545 11.770 4.805 12.030
+gilbert_layout::rect via1 5.415 2.940 5.675 3.200
+gilbert_layout::rect via1 5.855 3.520 6.115 4.400
+gilbert_layout::rect via1 5.635 12.350 5.895 12.610
+gilbert_layout::rect via1 6.505 4.720 6.765 4.980
+gilbert_layout::rect via1 -7.215 22.960 -6.955 23.220
+gilbert_layout::rect via1 -6.125 19.400 -5.865 19.660
+gilbert_layout::rect via1 -5.685 19.980 -5.425 20.860
+gilbert_layout::rect via1 -5.905 12.350 -5.645 12.610
+gilbert_layout::rect via1 -5.035 21.180 -4.775 21.440
+gilbert_layout::rect via1 -4.595 21.760 -4.335 22.640
+gilbert_layout::rect via1 -4.815 11.770 -4.555 12.030
+gilbert_layout::rect via1 -3.945 19.400 -3.685 19.660
+gilbert_layout::rect via1 -3.505 19.980 -3.245 20.860
+gilbert_layout::rect via1 -3.725 12.350 -3.465 12.610
+gilbert_layout::rect via1 -2.855 21.180 -2.595 21.440
+gilbert_layout::rect via1 -2.415 21.760 -2.155 22.640
+gilbert_layout::rect via1 -2.635 11.770 -2.375 12.030
+gilbert_layout::rect via1 -1.765 19.400 -1.505 19.660
+gilbert_layout::rect via1 -1.325 19.980 -1.065 20.860
+gilbert_layout::rect via1 -1.545 12.350 -1.285 12.610
+gilbert_layout::rect via1 -0.675 21.180 -0.415 21.440
+gilbert_layout::rect via1 -0.235 21.760 0.025 22.640
+gilbert_layout::rect via1 -0.455 11.770 -0.195 12.030
+gilbert_layout::rect via1 0.415 19.400 0.675 19.660
+gilbert_layout::rect via1 0.855 19.980 1.115 20.860
+gilbert_layout::rect via1 0.635 12.350 0.895 12.610
+gilbert_layout::rect via1 1.505 21.180 1.765 21.440
+gilbert_layout::rect via1 1.945 21.760 2.205 22.640
+gilbert_layout::rect via1 1.725 11.770 1.985 12.030
+gilbert_layout::rect via1 2.595 19.400 2.855 19.660
+gilbert_layout::rect via1 3.035 19.980 3.295 20.860
+gilbert_layout::rect via1 2.815 12.350 3.075 12.610
+gilbert_layout::rect via1 3.685 21.180 3.945 21.440
+gilbert_layout::rect via1 4.125 21.760 4.385 22.640
+gilbert_layout::rect via1 3.905 11.770 4.165 12.030
+gilbert_layout::rect via1 4.775 19.400 5.035 19.660
+gilbert_layout::rect via1 5.215 19.980 5.475 20.860
+gilbert_layout::rect via1 4.995 12.350 5.255 12.610
+gilbert_layout::rect via1 5.865 21.180 6.125 21.440
+gilbert_layout::rect via1 6.305 21.760 6.565 22.640
+gilbert_layout::rect via1 6.085 11.770 6.345 12.030
+gilbert_layout::rect via1 6.955 22.960 7.215 23.220
+gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
+gilbert_layout::rect psc -10.805 23.995 -10.635 24.165
+gilbert_layout::rect psc -3.660 0.215 -3.490 0.385
+gilbert_layout::rect psc -3.660 23.995 -3.490 24.165
+gilbert_layout::rect psc 3.485 0.215 3.655 0.385
+gilbert_layout::rect psc 3.485 23.995 3.655 24.165
+gilbert_layout::rect psc 10.635 0.215 10.805 0.385
+gilbert_layout::rect psc 10.635 23.995 10.805 24.165
+gilbert_layout::rect psc -10.805 8.140 -10.635 8.310
+gilbert_layout::rect psc 10.635 8.140 10.805 8.310
+gilbert_layout::rect psc -10.805 16.065 -10.635 16.235
+gilbert_layout::rect psc 10.635 16.065 10.805 16.235
 
 cellname create arr_quad
 load arr_quad
@@ -605,22 +599,22 @@ gilbert_layout::place $dev(d02) 4.035 14.865 v
 gilbert_layout::place $dev(d02) 5.125 14.865 v
 gilbert_layout::place $dev(d02) 6.215 14.865 v
 gilbert_layout::place $dev(d01) 7.305 14.865 v
-gilbert_layout::rect m2 -8.180 1.100 8.180 1.480
-gilbert_layout::rect m2 -8.180 1.680 8.180 2.060
-gilbert_layout::rect m2 -8.180 2.260 8.180 2.640
-gilbert_layout::rect m2 -8.180 2.840 8.180 3.220
-gilbert_layout::rect m1 -9.140 3.450 -8.820 3.770
-gilbert_layout::rect m2 -9.140 3.450 -8.820 3.770
-gilbert_layout::rect m2 -9.140 3.420 9.140 3.800
-gilbert_layout::rect m2 -8.180 10.470 8.180 10.850
-gilbert_layout::rect m2 -8.180 11.050 8.180 11.430
-gilbert_layout::rect m2 -8.180 18.100 8.180 18.480
-gilbert_layout::rect m2 -8.180 18.680 8.180 19.060
-gilbert_layout::rect m2 -8.180 19.260 8.180 19.640
-gilbert_layout::rect m2 -8.180 19.840 8.180 20.220
-gilbert_layout::rect m1 -9.140 20.450 -8.820 20.770
-gilbert_layout::rect m2 -9.140 20.450 -8.820 20.770
-gilbert_layout::rect m2 -9.140 20.420 9.140 20.800
+gilbert_layout::rect m2 -9.920 1.100 9.920 1.480
+gilbert_layout::rect m2 -9.920 1.680 9.920 2.060
+gilbert_layout::rect m2 -9.920 2.260 9.920 2.640
+gilbert_layout::rect m2 -9.920 2.840 9.920 3.220
+gilbert_layout::rect m1 -10.880 3.450 -10.560 3.770
+gilbert_layout::rect m2 -10.880 3.450 -10.560 3.770
+gilbert_layout::rect m2 -10.880 3.420 10.880 3.800
+gilbert_layout::rect m2 -9.920 10.470 9.920 10.850
+gilbert_layout::rect m2 -9.920 11.050 9.920 11.430
+gilbert_layout::rect m2 -9.920 18.100 9.920 18.480
+gilbert_layout::rect m2 -9.920 18.680 9.920 19.060
+gilbert_layout::rect m2 -9.920 19.260 9.920 19.640
+gilbert_layout::rect m2 -9.920 19.840 9.920 20.220
+gilbert_layout::rect m1 -10.880 20.450 -10.560 20.770
+gilbert_layout::rect m2 -10.880 20.450 -10.560 20.770
+gilbert_layout::rect m2 -10.880 20.420 10.880 20.800
 gilbert_layout::rect m1 -7.650 9.280 -6.980 9.970
 gilbert_layout::rect m1 6.520 9.280 7.190 9.970
 gilbert_layout::rect m1 -7.665 3.450 -7.405 4.780
@@ -853,18 +847,18 @@ gilbert_layout::rect m2 6.055 10.500 6.375 10.820
 gilbert_layout::rect m1 6.955 17.320 7.215 20.770
 gilbert_layout::rect m1 6.925 20.450 7.245 20.770
 gilbert_layout::rect m2 6.925 20.450 7.245 20.770
-gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect li -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 21.300 9.280 21.900
-gilbert_layout::rect li -9.280 21.300 9.280 21.900
-gilbert_layout::rect psd -9.280 0.000 -8.680 21.900
-gilbert_layout::rect li -9.280 0.000 -8.680 21.900
-gilbert_layout::rect psd 8.680 0.000 9.280 21.900
-gilbert_layout::rect li 8.680 0.000 9.280 21.900
-gilbert_layout::rect via1 -9.110 3.480 -8.850 3.740
-gilbert_layout::rect mcon -9.065 3.525 -8.895 3.695
-gilbert_layout::rect via1 -9.110 20.480 -8.850 20.740
-gilbert_layout::rect mcon -9.065 20.525 -8.895 20.695
+gilbert_layout::rect psd -11.020 0.000 11.020 0.600
+gilbert_layout::rect li -11.020 0.000 11.020 0.600
+gilbert_layout::rect psd -11.020 21.300 11.020 21.900
+gilbert_layout::rect li -11.020 21.300 11.020 21.900
+gilbert_layout::rect psd -11.020 0.000 -10.420 21.900
+gilbert_layout::rect li -11.020 0.000 -10.420 21.900
+gilbert_layout::rect psd 10.420 0.000 11.020 21.900
+gilbert_layout::rect li 10.420 0.000 11.020 21.900
+gilbert_layout::rect via1 -10.850 3.480 -10.590 3.740
+gilbert_layout::rect mcon -10.805 3.525 -10.635 3.695
+gilbert_layout::rect via1 -10.850 20.480 -10.590 20.740
+gilbert_layout::rect mcon -10.805 20.525 -10.635 20.695
 gilbert_layout::rect via1 -7.665 3.480 -7.405 3.740
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
 gilbert_layout::rect via1 -6.135 1.740 -5.875 2.000
@@ -941,69 +935,71 @@ gilbert_layout::rect via1 5.865 18.160 6.125 18.420
 gilbert_layout::rect via1 6.305 19.900 6.565 20.160
 gilbert_layout::rect via1 6.085 10.530 6.345 10.790
 gilbert_layout::rect via1 6.955 20.480 7.215 20.740
-gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
-gilbert_layout::rect psc -9.065 21.515 -8.895 21.685
-gilbert_layout::rect psc -0.085 0.215 0.085 0.385
-gilbert_layout::rect psc -0.085 21.515 0.085 21.685
-gilbert_layout::rect psc 8.895 0.215 9.065 0.385
-gilbert_layout::rect psc 8.895 21.515 9.065 21.685
-gilbert_layout::rect psc -9.065 7.315 -8.895 7.485
-gilbert_layout::rect psc 8.895 7.315 9.065 7.485
-gilbert_layout::rect psc -9.065 14.415 -8.895 14.585
-gilbert_layout::rect psc 8.895 14.415 9.065 14.585
+gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
+gilbert_layout::rect psc -10.805 21.515 -10.635 21.685
+gilbert_layout::rect psc -3.660 0.215 -3.490 0.385
+gilbert_layout::rect psc -3.660 21.515 -3.490 21.685
+gilbert_layout::rect psc 3.485 0.215 3.655 0.385
+gilbert_layout::rect psc 3.485 21.515 3.655 21.685
+gilbert_layout::rect psc 10.635 0.215 10.805 0.385
+gilbert_layout::rect psc 10.635 21.515 10.805 21.685
+gilbert_layout::rect psc -10.805 7.315 -10.635 7.485
+gilbert_layout::rect psc 10.635 7.315 10.805 7.485
+gilbert_layout::rect psc -10.805 14.415 -10.635 14.585
+gilbert_layout::rect psc 10.635 14.415 10.805 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d03) -3.015 6.795 {}
-gilbert_layout::place $dev(d03) -1.005 6.795 {}
-gilbert_layout::place $dev(d03) 1.005 6.795 {}
-gilbert_layout::place $dev(d03) 3.015 6.795 {}
-gilbert_layout::rect m2 -8.180 1.100 8.180 1.480
-gilbert_layout::rect m2 -8.180 1.680 8.180 2.060
-gilbert_layout::rect m1 -9.140 2.290 -8.820 2.610
-gilbert_layout::rect m2 -9.140 2.290 -8.820 2.610
-gilbert_layout::rect m2 -9.140 2.260 9.140 2.640
-gilbert_layout::rect m2 -8.180 10.750 8.180 11.130
-gilbert_layout::rect m1 -3.515 3.970 -2.515 9.620
-gilbert_layout::rect m1 2.515 3.970 3.515 9.620
+gilbert_layout::place $dev(d03) -3.015 6.485 {}
+gilbert_layout::place $dev(d03) -1.005 6.485 {}
+gilbert_layout::place $dev(d03) 1.005 6.485 {}
+gilbert_layout::place $dev(d03) 3.015 6.485 {}
+gilbert_layout::rect m2 -9.920 1.100 9.920 1.480
+gilbert_layout::rect m2 -9.920 1.680 9.920 2.060
+gilbert_layout::rect m1 -10.880 2.290 -10.560 2.610
+gilbert_layout::rect m2 -10.880 2.290 -10.560 2.610
+gilbert_layout::rect m2 -10.880 2.260 10.880 2.640
+gilbert_layout::rect m2 -9.920 10.130 9.920 10.510
+gilbert_layout::rect m1 -3.515 3.970 -2.515 9.000
+gilbert_layout::rect m1 2.515 3.970 3.515 9.000
 gilbert_layout::rect m1 -3.145 2.290 -2.885 4.370
 gilbert_layout::rect m1 -3.175 2.290 -2.855 2.610
 gilbert_layout::rect m2 -3.175 2.290 -2.855 2.610
-gilbert_layout::rect m1 -1.135 9.220 -0.875 11.100
-gilbert_layout::rect m1 -1.165 10.780 -0.845 11.100
-gilbert_layout::rect m2 -1.165 10.780 -0.845 11.100
+gilbert_layout::rect m1 -1.135 8.600 -0.875 10.480
+gilbert_layout::rect m1 -1.165 10.160 -0.845 10.480
+gilbert_layout::rect m2 -1.165 10.160 -0.845 10.480
 gilbert_layout::rect m1 -1.135 1.130 -0.875 4.370
 gilbert_layout::rect m1 -1.165 1.130 -0.845 1.450
 gilbert_layout::rect m2 -1.165 1.130 -0.845 1.450
-gilbert_layout::rect m1 0.875 9.220 1.135 11.100
-gilbert_layout::rect m1 0.845 10.780 1.165 11.100
-gilbert_layout::rect m2 0.845 10.780 1.165 11.100
+gilbert_layout::rect m1 0.875 8.600 1.135 10.480
+gilbert_layout::rect m1 0.845 10.160 1.165 10.480
+gilbert_layout::rect m2 0.845 10.160 1.165 10.480
 gilbert_layout::rect m1 0.875 1.710 1.135 4.370
 gilbert_layout::rect m1 0.845 1.710 1.165 2.030
 gilbert_layout::rect m2 0.845 1.710 1.165 2.030
 gilbert_layout::rect m1 2.885 2.290 3.145 4.370
 gilbert_layout::rect m1 2.855 2.290 3.175 2.610
 gilbert_layout::rect m2 2.855 2.290 3.175 2.610
-gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect li -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 11.630 9.280 12.230
-gilbert_layout::rect li -9.280 11.630 9.280 12.230
-gilbert_layout::rect psd -9.280 0.000 -8.680 12.230
-gilbert_layout::rect li -9.280 0.000 -8.680 12.230
-gilbert_layout::rect psd 8.680 0.000 9.280 12.230
-gilbert_layout::rect li 8.680 0.000 9.280 12.230
-gilbert_layout::rect via1 -9.110 2.320 -8.850 2.580
-gilbert_layout::rect mcon -9.065 2.365 -8.895 2.535
+gilbert_layout::rect psd -11.020 0.000 11.020 0.600
+gilbert_layout::rect li -11.020 0.000 11.020 0.600
+gilbert_layout::rect psd -11.020 11.010 11.020 11.610
+gilbert_layout::rect li -11.020 11.010 11.020 11.610
+gilbert_layout::rect psd -11.020 0.000 -10.420 11.610
+gilbert_layout::rect li -11.020 0.000 -10.420 11.610
+gilbert_layout::rect psd 10.420 0.000 11.020 11.610
+gilbert_layout::rect li 10.420 0.000 11.020 11.610
+gilbert_layout::rect via1 -10.850 2.320 -10.590 2.580
+gilbert_layout::rect mcon -10.805 2.365 -10.635 2.535
 gilbert_layout::rect via1 -3.145 2.320 -2.885 2.580
-gilbert_layout::rect via1 -1.135 10.810 -0.875 11.070
+gilbert_layout::rect via1 -1.135 10.190 -0.875 10.450
 gilbert_layout::rect via1 -1.135 1.160 -0.875 1.420
-gilbert_layout::rect via1 0.875 10.810 1.135 11.070
+gilbert_layout::rect via1 0.875 10.190 1.135 10.450
 gilbert_layout::rect via1 0.875 1.740 1.135 2.000
 gilbert_layout::rect via1 2.885 2.320 3.145 2.580
-gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
-gilbert_layout::rect psc -9.065 11.845 -8.895 12.015
-gilbert_layout::rect psc 8.895 0.215 9.065 0.385
-gilbert_layout::rect psc 8.895 11.845 9.065 12.015
+gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
+gilbert_layout::rect psc -10.805 11.225 -10.635 11.395
+gilbert_layout::rect psc 10.635 0.215 10.805 0.385
+gilbert_layout::rect psc 10.635 11.225 10.805 11.395
 
 cellname create arr_rblo
 load arr_rblo
@@ -1013,12 +1009,12 @@ gilbert_layout::place $dev(d04) -0.475 6.735 {}
 gilbert_layout::place $dev(d04) 0.475 6.735 {}
 gilbert_layout::place $dev(d04) 1.425 6.735 {}
 gilbert_layout::place $dev(d04) 2.375 6.735 {}
-gilbert_layout::rect m1 -9.140 1.130 -8.820 1.450
-gilbert_layout::rect m2 -9.140 1.130 -8.820 1.450
-gilbert_layout::rect m2 -9.140 1.100 9.140 1.480
-gilbert_layout::rect m2 -8.180 11.790 8.180 12.170
-gilbert_layout::rect m2 -8.180 12.370 8.180 12.750
-gilbert_layout::rect m2 -8.180 12.950 8.180 13.330
+gilbert_layout::rect m1 -10.880 1.130 -10.560 1.450
+gilbert_layout::rect m2 -10.880 1.130 -10.560 1.450
+gilbert_layout::rect m2 -10.880 1.100 10.880 1.480
+gilbert_layout::rect m2 -9.920 11.790 9.920 12.170
+gilbert_layout::rect m2 -9.920 12.370 9.920 12.750
+gilbert_layout::rect m2 -9.920 12.950 9.920 13.330
 gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
 gilbert_layout::rect m1 -1.550 2.810 -0.350 3.610
 gilbert_layout::rect m1 0.350 2.810 1.550 3.610
@@ -1041,26 +1037,26 @@ gilbert_layout::rect m2 1.265 12.980 1.585 13.300
 gilbert_layout::rect m1 2.245 1.130 2.505 3.210
 gilbert_layout::rect m1 2.215 1.130 2.535 1.450
 gilbert_layout::rect m2 2.215 1.130 2.535 1.450
-gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect li -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 13.830 9.280 14.430
-gilbert_layout::rect li -9.280 13.830 9.280 14.430
-gilbert_layout::rect psd -9.280 0.000 -8.680 14.430
-gilbert_layout::rect li -9.280 0.000 -8.680 14.430
-gilbert_layout::rect psd 8.680 0.000 9.280 14.430
-gilbert_layout::rect li 8.680 0.000 9.280 14.430
-gilbert_layout::rect via1 -9.110 1.160 -8.850 1.420
-gilbert_layout::rect mcon -9.065 1.205 -8.895 1.375
+gilbert_layout::rect psd -11.020 0.000 11.020 0.600
+gilbert_layout::rect li -11.020 0.000 11.020 0.600
+gilbert_layout::rect psd -11.020 13.830 11.020 14.430
+gilbert_layout::rect li -11.020 13.830 11.020 14.430
+gilbert_layout::rect psd -11.020 0.000 -10.420 14.430
+gilbert_layout::rect li -11.020 0.000 -10.420 14.430
+gilbert_layout::rect psd 10.420 0.000 11.020 14.430
+gilbert_layout::rect li 10.420 0.000 11.020 14.430
+gilbert_layout::rect via1 -10.850 1.160 -10.590 1.420
+gilbert_layout::rect mcon -10.805 1.205 -10.635 1.375
 gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
 gilbert_layout::rect via1 -1.555 11.850 -1.295 12.110
 gilbert_layout::rect via1 -0.605 12.430 -0.345 12.690
 gilbert_layout::rect via1 0.345 11.850 0.605 12.110
 gilbert_layout::rect via1 1.295 13.010 1.555 13.270
 gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
-gilbert_layout::rect psc -9.065 14.045 -8.895 14.215
-gilbert_layout::rect psc 8.895 0.215 9.065 0.385
-gilbert_layout::rect psc 8.895 14.045 9.065 14.215
+gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
+gilbert_layout::rect psc -10.805 14.045 -10.635 14.215
+gilbert_layout::rect psc 10.635 0.215 10.805 0.385
+gilbert_layout::rect psc 10.635 14.045 10.805 14.215
 
 cellname create arr_rbrf
 load arr_rbrf
@@ -1070,12 +1066,12 @@ gilbert_layout::place $dev(d04) -0.475 6.735 {}
 gilbert_layout::place $dev(d04) 0.475 6.735 {}
 gilbert_layout::place $dev(d04) 1.425 6.735 {}
 gilbert_layout::place $dev(d04) 2.375 6.735 {}
-gilbert_layout::rect m1 -9.140 1.130 -8.820 1.450
-gilbert_layout::rect m2 -9.140 1.130 -8.820 1.450
-gilbert_layout::rect m2 -9.140 1.100 9.140 1.480
-gilbert_layout::rect m2 -8.180 11.790 8.180 12.170
-gilbert_layout::rect m2 -8.180 12.370 8.180 12.750
-gilbert_layout::rect m2 -8.180 12.950 8.180 13.330
+gilbert_layout::rect m1 -10.880 1.130 -10.560 1.450
+gilbert_layout::rect m2 -10.880 1.130 -10.560 1.450
+gilbert_layout::rect m2 -10.880 1.100 10.880 1.480
+gilbert_layout::rect m2 -9.920 11.790 9.920 12.170
+gilbert_layout::rect m2 -9.920 12.370 9.920 12.750
+gilbert_layout::rect m2 -9.920 12.950 9.920 13.330
 gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
 gilbert_layout::rect m1 -1.550 2.810 -0.350 3.610
 gilbert_layout::rect m1 0.350 2.810 1.550 3.610
@@ -1098,44 +1094,44 @@ gilbert_layout::rect m2 1.265 12.980 1.585 13.300
 gilbert_layout::rect m1 2.245 1.130 2.505 3.210
 gilbert_layout::rect m1 2.215 1.130 2.535 1.450
 gilbert_layout::rect m2 2.215 1.130 2.535 1.450
-gilbert_layout::rect psd -9.280 0.000 9.280 0.600
-gilbert_layout::rect li -9.280 0.000 9.280 0.600
-gilbert_layout::rect psd -9.280 13.830 9.280 14.430
-gilbert_layout::rect li -9.280 13.830 9.280 14.430
-gilbert_layout::rect psd -9.280 0.000 -8.680 14.430
-gilbert_layout::rect li -9.280 0.000 -8.680 14.430
-gilbert_layout::rect psd 8.680 0.000 9.280 14.430
-gilbert_layout::rect li 8.680 0.000 9.280 14.430
-gilbert_layout::rect via1 -9.110 1.160 -8.850 1.420
-gilbert_layout::rect mcon -9.065 1.205 -8.895 1.375
+gilbert_layout::rect psd -11.020 0.000 11.020 0.600
+gilbert_layout::rect li -11.020 0.000 11.020 0.600
+gilbert_layout::rect psd -11.020 13.830 11.020 14.430
+gilbert_layout::rect li -11.020 13.830 11.020 14.430
+gilbert_layout::rect psd -11.020 0.000 -10.420 14.430
+gilbert_layout::rect li -11.020 0.000 -10.420 14.430
+gilbert_layout::rect psd 10.420 0.000 11.020 14.430
+gilbert_layout::rect li 10.420 0.000 11.020 14.430
+gilbert_layout::rect via1 -10.850 1.160 -10.590 1.420
+gilbert_layout::rect mcon -10.805 1.205 -10.635 1.375
 gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
 gilbert_layout::rect via1 -1.555 11.850 -1.295 12.110
 gilbert_layout::rect via1 -0.605 12.430 -0.345 12.690
 gilbert_layout::rect via1 0.345 11.850 0.605 12.110
 gilbert_layout::rect via1 1.295 13.010 1.555 13.270
 gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect psc -9.065 0.215 -8.895 0.385
-gilbert_layout::rect psc -9.065 14.045 -8.895 14.215
-gilbert_layout::rect psc 8.895 0.215 9.065 0.385
-gilbert_layout::rect psc 8.895 14.045 9.065 14.215
+gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
+gilbert_layout::rect psc -10.805 14.045 -10.635 14.215
+gilbert_layout::rect psc 10.635 0.215 10.805 0.385
+gilbert_layout::rect psc 10.635 14.045 10.805 14.215
 
 cellname create arr_rref
 load arr_rref
-gilbert_layout::place $dev(d05) -1.290 7.815 {}
-gilbert_layout::place $dev(d05) 0.000 7.815 {}
-gilbert_layout::place $dev(d05) 1.290 7.815 {}
+gilbert_layout::place $dev(d05) -1.290 7.870 {}
+gilbert_layout::place $dev(d05) 0.000 7.870 {}
+gilbert_layout::place $dev(d05) 1.290 7.870 {}
 gilbert_layout::rect m1 -13.515 1.130 -13.195 1.450
 gilbert_layout::rect m2 -13.515 1.130 -13.195 1.450
 gilbert_layout::rect m2 -13.515 1.100 13.515 1.480
-gilbert_layout::rect m2 -12.555 13.950 12.555 14.330
-gilbert_layout::rect m1 -1.585 2.810 -0.995 12.820
-gilbert_layout::rect m1 0.995 2.810 1.585 12.820
+gilbert_layout::rect m2 -12.555 14.060 12.555 14.440
+gilbert_layout::rect m1 -1.585 2.810 -0.995 12.930
+gilbert_layout::rect m1 0.995 2.810 1.585 12.930
 gilbert_layout::rect m1 -1.420 1.130 -1.160 3.210
 gilbert_layout::rect m1 -1.450 1.130 -1.130 1.450
 gilbert_layout::rect m2 -1.450 1.130 -1.130 1.450
-gilbert_layout::rect m1 -0.130 12.420 0.130 14.300
-gilbert_layout::rect m1 -0.160 13.980 0.160 14.300
-gilbert_layout::rect m2 -0.160 13.980 0.160 14.300
+gilbert_layout::rect m1 -0.130 12.530 0.130 14.410
+gilbert_layout::rect m1 -0.160 14.090 0.160 14.410
+gilbert_layout::rect m2 -0.160 14.090 0.160 14.410
 gilbert_layout::rect m1 -0.130 1.130 0.130 3.210
 gilbert_layout::rect m1 -0.160 1.130 0.160 1.450
 gilbert_layout::rect m2 -0.160 1.130 0.160 1.450
@@ -1144,22 +1140,22 @@ gilbert_layout::rect m1 1.130 1.130 1.450 1.450
 gilbert_layout::rect m2 1.130 1.130 1.450 1.450
 gilbert_layout::rect psd -13.655 0.000 13.655 0.600
 gilbert_layout::rect li -13.655 0.000 13.655 0.600
-gilbert_layout::rect psd -13.655 14.830 13.655 15.430
-gilbert_layout::rect li -13.655 14.830 13.655 15.430
-gilbert_layout::rect psd -13.655 0.000 -13.055 15.430
-gilbert_layout::rect li -13.655 0.000 -13.055 15.430
-gilbert_layout::rect psd 13.055 0.000 13.655 15.430
-gilbert_layout::rect li 13.055 0.000 13.655 15.430
+gilbert_layout::rect psd -13.655 14.940 13.655 15.540
+gilbert_layout::rect li -13.655 14.940 13.655 15.540
+gilbert_layout::rect psd -13.655 0.000 -13.055 15.540
+gilbert_layout::rect li -13.655 0.000 -13.055 15.540
+gilbert_layout::rect psd 13.055 0.000 13.655 15.540
+gilbert_layout::rect li 13.055 0.000 13.655 15.540
 gilbert_layout::rect via1 -13.485 1.160 -13.225 1.420
 gilbert_layout::rect mcon -13.440 1.205 -13.270 1.375
 gilbert_layout::rect via1 -1.420 1.160 -1.160 1.420
-gilbert_layout::rect via1 -0.130 14.010 0.130 14.270
+gilbert_layout::rect via1 -0.130 14.120 0.130 14.380
 gilbert_layout::rect via1 -0.130 1.160 0.130 1.420
 gilbert_layout::rect via1 1.160 1.160 1.420 1.420
 gilbert_layout::rect psc -13.440 0.215 -13.270 0.385
-gilbert_layout::rect psc -13.440 15.045 -13.270 15.215
+gilbert_layout::rect psc -13.440 15.155 -13.270 15.325
 gilbert_layout::rect psc 13.270 0.215 13.440 0.385
-gilbert_layout::rect psc 13.270 15.045 13.440 15.215
+gilbert_layout::rect psc 13.270 15.155 13.440 15.325
 
 cellname create arr_refn
 load arr_refn
@@ -1437,10 +1433,10 @@ load arr_replica
 gilbert_layout::place $dev(d01) -1.090 6.075 {}
 gilbert_layout::place $dev(d02) 0.000 6.075 {}
 gilbert_layout::place $dev(d01) 1.090 6.075 {}
-gilbert_layout::place $dev(d00) -9.495 13.955 v
-gilbert_layout::place $dev(d00) -3.165 13.955 v
-gilbert_layout::place $dev(d00) 3.165 13.955 v
-gilbert_layout::place $dev(d00) 9.495 13.955 v
+gilbert_layout::place $dev(d00) -9.495 13.835 v
+gilbert_layout::place $dev(d00) -3.165 13.835 v
+gilbert_layout::place $dev(d00) 3.165 13.835 v
+gilbert_layout::place $dev(d00) 9.495 13.835 v
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
@@ -1451,10 +1447,10 @@ gilbert_layout::rect m2 -12.865 9.890 12.865 10.270
 gilbert_layout::rect m1 -13.825 10.500 -13.505 10.820
 gilbert_layout::rect m2 -13.825 10.500 -13.505 10.820
 gilbert_layout::rect m2 -13.825 10.470 13.825 10.850
-gilbert_layout::rect m2 -12.865 16.860 12.865 17.240
-gilbert_layout::rect m1 -13.825 17.470 -13.505 17.790
-gilbert_layout::rect m2 -13.825 17.470 -13.505 17.790
-gilbert_layout::rect m2 -13.825 17.440 13.825 17.820
+gilbert_layout::rect m2 -12.865 16.620 12.865 17.000
+gilbert_layout::rect m1 -13.825 17.230 -13.505 17.550
+gilbert_layout::rect m2 -13.825 17.230 -13.505 17.550
+gilbert_layout::rect m2 -13.825 17.200 13.825 17.580
 gilbert_layout::rect m1 -1.425 8.120 -0.755 8.810
 gilbert_layout::rect m1 0.755 8.120 1.425 8.810
 gilbert_layout::rect m1 -1.440 2.290 -1.180 3.620
@@ -1472,111 +1468,127 @@ gilbert_layout::rect m2 -0.160 9.340 0.160 9.660
 gilbert_layout::rect m1 0.740 2.290 1.000 3.620
 gilbert_layout::rect m1 0.710 2.290 1.030 2.610
 gilbert_layout::rect m2 0.710 2.290 1.030 2.610
-gilbert_layout::rect m1 -9.995 12.180 -8.995 15.730
-gilbert_layout::rect m1 8.995 12.180 9.995 15.730
-gilbert_layout::rect m1 -9.625 15.330 -9.365 17.790
-gilbert_layout::rect m1 -9.655 17.470 -9.335 17.790
-gilbert_layout::rect m2 -9.655 17.470 -9.335 17.790
+gilbert_layout::rect m1 -9.995 12.180 -8.995 15.490
+gilbert_layout::rect m1 8.995 12.180 9.995 15.490
+gilbert_layout::rect m1 -9.625 15.090 -9.365 17.550
+gilbert_layout::rect m1 -9.655 17.230 -9.335 17.550
+gilbert_layout::rect m2 -9.655 17.230 -9.335 17.550
+gilbert_layout::rect m1 -5.560 9.920 -5.300 12.580
+gilbert_layout::rect m1 -5.590 9.920 -5.270 10.240
+gilbert_layout::rect m2 -5.590 9.920 -5.270 10.240
+gilbert_layout::rect m1 -5.560 15.090 -5.300 16.970
+gilbert_layout::rect m1 -5.590 16.650 -5.270 16.970
+gilbert_layout::rect m2 -5.590 16.650 -5.270 16.970
 gilbert_layout::rect m1 -3.295 9.920 -3.035 12.580
 gilbert_layout::rect m1 -3.325 9.920 -3.005 10.240
 gilbert_layout::rect m2 -3.325 9.920 -3.005 10.240
-gilbert_layout::rect m1 -3.295 15.330 -3.035 17.210
-gilbert_layout::rect m1 -3.325 16.890 -3.005 17.210
-gilbert_layout::rect m2 -3.325 16.890 -3.005 17.210
-gilbert_layout::rect m1 3.035 15.330 3.295 17.210
-gilbert_layout::rect m1 3.005 16.890 3.325 17.210
-gilbert_layout::rect m2 3.005 16.890 3.325 17.210
+gilbert_layout::rect m1 -3.295 15.090 -3.035 16.970
+gilbert_layout::rect m1 -3.325 16.650 -3.005 16.970
+gilbert_layout::rect m2 -3.325 16.650 -3.005 16.970
+gilbert_layout::rect m1 -1.030 9.920 -0.770 12.580
+gilbert_layout::rect m1 -1.060 9.920 -0.740 10.240
+gilbert_layout::rect m2 -1.060 9.920 -0.740 10.240
+gilbert_layout::rect m1 -1.030 15.090 -0.770 16.970
+gilbert_layout::rect m1 -1.060 16.650 -0.740 16.970
+gilbert_layout::rect m2 -1.060 16.650 -0.740 16.970
+gilbert_layout::rect m1 3.035 15.090 3.295 16.970
+gilbert_layout::rect m1 3.005 16.650 3.325 16.970
+gilbert_layout::rect m2 3.005 16.650 3.325 16.970
 gilbert_layout::rect m1 3.035 10.500 3.295 12.580
 gilbert_layout::rect m1 3.005 10.500 3.325 10.820
 gilbert_layout::rect m2 3.005 10.500 3.325 10.820
-gilbert_layout::rect m1 9.365 15.330 9.625 17.790
-gilbert_layout::rect m1 9.335 17.470 9.655 17.790
-gilbert_layout::rect m2 9.335 17.470 9.655 17.790
+gilbert_layout::rect m1 9.365 15.090 9.625 17.550
+gilbert_layout::rect m1 9.335 17.230 9.655 17.550
+gilbert_layout::rect m2 9.335 17.230 9.655 17.550
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 18.320 13.965 18.920
-gilbert_layout::rect li -13.965 18.320 13.965 18.920
-gilbert_layout::rect psd -13.965 0.000 -13.365 18.920
-gilbert_layout::rect li -13.965 0.000 -13.365 18.920
-gilbert_layout::rect psd 13.365 0.000 13.965 18.920
-gilbert_layout::rect li 13.365 0.000 13.965 18.920
+gilbert_layout::rect psd -13.965 18.080 13.965 18.680
+gilbert_layout::rect li -13.965 18.080 13.965 18.680
+gilbert_layout::rect psd -13.965 0.000 -13.365 18.680
+gilbert_layout::rect li -13.965 0.000 -13.365 18.680
+gilbert_layout::rect psd 13.365 0.000 13.965 18.680
+gilbert_layout::rect li 13.365 0.000 13.965 18.680
 gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
 gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
 gilbert_layout::rect via1 -13.795 10.530 -13.535 10.790
 gilbert_layout::rect mcon -13.750 10.575 -13.580 10.745
-gilbert_layout::rect via1 -13.795 17.500 -13.535 17.760
-gilbert_layout::rect mcon -13.750 17.545 -13.580 17.715
+gilbert_layout::rect via1 -13.795 17.260 -13.535 17.520
+gilbert_layout::rect mcon -13.750 17.305 -13.580 17.475
 gilbert_layout::rect via1 -1.440 2.320 -1.180 2.580
 gilbert_layout::rect via1 -0.350 1.160 -0.090 1.420
 gilbert_layout::rect via1 0.090 1.740 0.350 2.000
 gilbert_layout::rect via1 -0.130 9.370 0.130 9.630
 gilbert_layout::rect via1 0.740 2.320 1.000 2.580
-gilbert_layout::rect via1 -9.625 17.500 -9.365 17.760
+gilbert_layout::rect via1 -9.625 17.260 -9.365 17.520
+gilbert_layout::rect via1 -5.560 9.950 -5.300 10.210
+gilbert_layout::rect via1 -5.560 16.680 -5.300 16.940
 gilbert_layout::rect via1 -3.295 9.950 -3.035 10.210
-gilbert_layout::rect via1 -3.295 16.920 -3.035 17.180
-gilbert_layout::rect via1 3.035 16.920 3.295 17.180
+gilbert_layout::rect via1 -3.295 16.680 -3.035 16.940
+gilbert_layout::rect via1 -1.030 9.950 -0.770 10.210
+gilbert_layout::rect via1 -1.030 16.680 -0.770 16.940
+gilbert_layout::rect via1 3.035 16.680 3.295 16.940
 gilbert_layout::rect via1 3.035 10.530 3.295 10.790
-gilbert_layout::rect via1 9.365 17.500 9.625 17.760
+gilbert_layout::rect via1 9.365 17.260 9.625 17.520
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 18.535 -13.580 18.705
+gilbert_layout::rect psc -13.750 18.295 -13.580 18.465
 gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
-gilbert_layout::rect psc -4.640 18.535 -4.470 18.705
+gilbert_layout::rect psc -4.640 18.295 -4.470 18.465
 gilbert_layout::rect psc 4.470 0.215 4.640 0.385
-gilbert_layout::rect psc 4.470 18.535 4.640 18.705
+gilbert_layout::rect psc 4.470 18.295 4.640 18.465
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 18.535 13.750 18.705
-gilbert_layout::rect psc -13.750 9.375 -13.580 9.545
-gilbert_layout::rect psc 13.580 9.375 13.750 9.545
+gilbert_layout::rect psc 13.580 18.295 13.750 18.465
+gilbert_layout::rect psc -13.750 9.255 -13.580 9.425
+gilbert_layout::rect psc 13.580 9.255 13.750 9.425
 
 cellname create arr_rdiv
 load arr_rdiv
-gilbert_layout::place $dev(d15) -2.850 9.720 {}
-gilbert_layout::place $dev(d15) -1.900 9.720 {}
-gilbert_layout::place $dev(d15) -0.950 9.720 {}
-gilbert_layout::place $dev(d16) 0.000 11.715 {}
-gilbert_layout::place $dev(d16) 0.950 11.715 {}
-gilbert_layout::place $dev(d16) 1.900 11.715 {}
-gilbert_layout::place $dev(d16) 2.850 11.715 {}
+gilbert_layout::place $dev(d15) -2.850 8.880 {}
+gilbert_layout::place $dev(d15) -1.900 8.880 {}
+gilbert_layout::place $dev(d15) -0.950 8.880 {}
+gilbert_layout::place $dev(d16) 0.000 12.275 {}
+gilbert_layout::place $dev(d16) 0.950 12.275 {}
+gilbert_layout::place $dev(d16) 1.900 12.275 {}
+gilbert_layout::place $dev(d16) 2.850 12.275 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
 gilbert_layout::rect m2 -13.825 2.290 -13.505 2.610
 gilbert_layout::rect m2 -13.825 2.260 13.825 2.640
-gilbert_layout::rect m2 -12.865 20.590 12.865 20.970
-gilbert_layout::rect m2 -12.865 21.170 12.865 21.550
-gilbert_layout::rect m2 -12.865 21.750 12.865 22.130
-gilbert_layout::rect m1 -2.975 3.970 -2.725 15.470
-gilbert_layout::rect m1 2.725 3.970 2.975 19.460
+gilbert_layout::rect m2 -12.865 21.710 12.865 22.090
+gilbert_layout::rect m2 -12.865 22.290 12.865 22.670
+gilbert_layout::rect m2 -12.865 22.870 12.865 23.250
+gilbert_layout::rect m1 -2.975 3.970 -2.725 13.790
+gilbert_layout::rect m1 2.725 3.970 2.975 20.580
 gilbert_layout::rect m1 -2.980 2.290 -2.720 4.370
 gilbert_layout::rect m1 -3.010 2.290 -2.690 2.610
 gilbert_layout::rect m2 -3.010 2.290 -2.690 2.610
-gilbert_layout::rect m1 -2.030 15.070 -1.770 20.940
-gilbert_layout::rect m1 -2.060 20.620 -1.740 20.940
-gilbert_layout::rect m2 -2.060 20.620 -1.740 20.940
+gilbert_layout::rect m1 -2.030 13.390 -1.770 22.060
+gilbert_layout::rect m1 -2.060 21.740 -1.740 22.060
+gilbert_layout::rect m2 -2.060 21.740 -1.740 22.060
 gilbert_layout::rect m1 -2.030 1.130 -1.770 4.370
 gilbert_layout::rect m1 -2.060 1.130 -1.740 1.450
 gilbert_layout::rect m2 -2.060 1.130 -1.740 1.450
 gilbert_layout::rect m1 -1.080 1.130 -0.820 4.370
 gilbert_layout::rect m1 -1.110 1.130 -0.790 1.450
 gilbert_layout::rect m2 -1.110 1.130 -0.790 1.450
-gilbert_layout::rect m1 -1.080 15.070 -0.820 21.520
-gilbert_layout::rect m1 -1.110 21.200 -0.790 21.520
-gilbert_layout::rect m2 -1.110 21.200 -0.790 21.520
-gilbert_layout::rect m1 -0.130 19.060 0.130 21.520
-gilbert_layout::rect m1 -0.160 21.200 0.160 21.520
-gilbert_layout::rect m2 -0.160 21.200 0.160 21.520
+gilbert_layout::rect m1 -1.080 13.390 -0.820 22.640
+gilbert_layout::rect m1 -1.110 22.320 -0.790 22.640
+gilbert_layout::rect m2 -1.110 22.320 -0.790 22.640
+gilbert_layout::rect m1 -0.130 20.180 0.130 22.640
+gilbert_layout::rect m1 -0.160 22.320 0.160 22.640
+gilbert_layout::rect m2 -0.160 22.320 0.160 22.640
 gilbert_layout::rect m1 -0.130 1.710 0.130 4.370
 gilbert_layout::rect m1 -0.160 1.710 0.160 2.030
 gilbert_layout::rect m2 -0.160 1.710 0.160 2.030
 gilbert_layout::rect m1 0.820 1.710 1.080 4.370
 gilbert_layout::rect m1 0.790 1.710 1.110 2.030
 gilbert_layout::rect m2 0.790 1.710 1.110 2.030
-gilbert_layout::rect m1 0.820 19.060 1.080 22.100
-gilbert_layout::rect m1 0.790 21.780 1.110 22.100
-gilbert_layout::rect m2 0.790 21.780 1.110 22.100
-gilbert_layout::rect m1 1.770 19.060 2.030 22.100
-gilbert_layout::rect m1 1.740 21.780 2.060 22.100
-gilbert_layout::rect m2 1.740 21.780 2.060 22.100
+gilbert_layout::rect m1 0.820 20.180 1.080 23.220
+gilbert_layout::rect m1 0.790 22.900 1.110 23.220
+gilbert_layout::rect m2 0.790 22.900 1.110 23.220
+gilbert_layout::rect m1 1.770 20.180 2.030 23.220
+gilbert_layout::rect m1 1.740 22.900 2.060 23.220
+gilbert_layout::rect m2 1.740 22.900 2.060 23.220
 gilbert_layout::rect m1 1.770 2.290 2.030 4.370
 gilbert_layout::rect m1 1.740 2.290 2.060 2.610
 gilbert_layout::rect m2 1.740 2.290 2.060 2.610
@@ -1585,450 +1597,364 @@ gilbert_layout::rect m1 2.690 2.290 3.010 2.610
 gilbert_layout::rect m2 2.690 2.290 3.010 2.610
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 22.630 13.965 23.230
-gilbert_layout::rect li -13.965 22.630 13.965 23.230
-gilbert_layout::rect psd -13.965 0.000 -13.365 23.230
-gilbert_layout::rect li -13.965 0.000 -13.365 23.230
-gilbert_layout::rect psd 13.365 0.000 13.965 23.230
-gilbert_layout::rect li 13.365 0.000 13.965 23.230
+gilbert_layout::rect psd -13.965 23.750 13.965 24.350
+gilbert_layout::rect li -13.965 23.750 13.965 24.350
+gilbert_layout::rect psd -13.965 0.000 -13.365 24.350
+gilbert_layout::rect li -13.965 0.000 -13.365 24.350
+gilbert_layout::rect psd 13.365 0.000 13.965 24.350
+gilbert_layout::rect li 13.365 0.000 13.965 24.350
 gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
 gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
 gilbert_layout::rect via1 -2.980 2.320 -2.720 2.580
-gilbert_layout::rect via1 -2.030 20.650 -1.770 20.910
+gilbert_layout::rect via1 -2.030 21.770 -1.770 22.030
 gilbert_layout::rect via1 -2.030 1.160 -1.770 1.420
 gilbert_layout::rect via1 -1.080 1.160 -0.820 1.420
-gilbert_layout::rect via1 -1.080 21.230 -0.820 21.490
-gilbert_layout::rect via1 -0.130 21.230 0.130 21.490
+gilbert_layout::rect via1 -1.080 22.350 -0.820 22.610
+gilbert_layout::rect via1 -0.130 22.350 0.130 22.610
 gilbert_layout::rect via1 -0.130 1.740 0.130 2.000
 gilbert_layout::rect via1 0.820 1.740 1.080 2.000
-gilbert_layout::rect via1 0.820 21.810 1.080 22.070
-gilbert_layout::rect via1 1.770 21.810 2.030 22.070
+gilbert_layout::rect via1 0.820 22.930 1.080 23.190
+gilbert_layout::rect via1 1.770 22.930 2.030 23.190
 gilbert_layout::rect via1 1.770 2.320 2.030 2.580
 gilbert_layout::rect via1 2.720 2.320 2.980 2.580
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 22.845 -13.580 23.015
+gilbert_layout::rect psc -13.750 23.965 -13.580 24.135
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 22.845 13.750 23.015
+gilbert_layout::rect psc 13.580 23.965 13.750 24.135
 
 cellname create gilbert_mixer
 load gilbert_mixer
-gilbert_layout::place arr_rdeg 59.380 1.600 {}
-gilbert_layout::place arr_rfpair 59.380 18.540 {}
-gilbert_layout::place arr_quad 59.380 41.440 {}
-gilbert_layout::place arr_rload 59.380 64.340 {}
-gilbert_layout::place arr_rblo 59.380 77.570 {}
-gilbert_layout::place arr_rbrf 59.380 93.000 {}
-gilbert_layout::place arr_rref 34.945 18.540 {}
-gilbert_layout::place arr_refn 34.945 34.970 {}
-gilbert_layout::place arr_refp 34.645 47.800 {}
-gilbert_layout::place arr_replica 84.125 18.540 {}
-gilbert_layout::place arr_rdiv 84.125 38.460 {}
-gilbert_layout::place $dev(d17) 18.260 16.530 {}
-gilbert_layout::place $dev(d18) 15.315 45.445 {}
-gilbert_layout::place $dev(d19) 16.340 72.440 h
-gilbert_layout::place $dev(d19) 16.340 100.460 h
-gilbert_layout::place $dev(d17) 100.500 16.530 h
-gilbert_layout::place $dev(d18) 103.445 45.445 h
-gilbert_layout::place $dev(d20) 83.575 38.585 h
-gilbert_layout::place $dev(d19) 102.420 72.440 {}
-gilbert_layout::place $dev(d19) 102.420 100.460 {}
-gilbert_layout::rect psd 0.000 0.000 118.760 0.600
-gilbert_layout::rect li 0.000 0.000 118.760 0.600
-gilbert_layout::rect psd 0.000 116.470 118.760 117.070
-gilbert_layout::rect li 0.000 116.470 118.760 117.070
-gilbert_layout::rect psd 0.000 0.000 0.600 117.070
-gilbert_layout::rect li 0.000 0.000 0.600 117.070
-gilbert_layout::rect psd 118.160 0.000 118.760 117.070
-gilbert_layout::rect li 118.160 0.000 118.760 117.070
-gilbert_layout::rect m1 0.000 0.000 118.760 0.600
-gilbert_layout::rect m1 0.000 116.470 118.760 117.070
-gilbert_layout::rect m1 0.000 0.000 0.600 117.070
-gilbert_layout::rect m1 118.160 0.000 118.760 117.070
-gilbert_layout::rect m4 1.100 114.470 117.660 115.470
-gilbert_layout::rect m4 0.000 16.030 3.995 17.030
-gilbert_layout::rect m4 0.000 44.945 3.995 45.945
-gilbert_layout::rect m1 0.140 72.280 0.460 72.600
-gilbert_layout::rect m2 0.140 72.280 0.460 72.600
-gilbert_layout::rect m2 0.110 72.250 0.490 72.630
-gilbert_layout::rect m3 0.110 72.250 0.490 72.630
-gilbert_layout::rect m3 0.000 72.140 0.600 72.740
-gilbert_layout::rect m3 0.090 72.230 0.510 72.650
-gilbert_layout::rect m4 0.090 72.230 0.510 72.650
-gilbert_layout::rect m4 0.300 72.190 2.860 72.690
-gilbert_layout::rect m1 0.140 100.300 0.460 100.620
-gilbert_layout::rect m2 0.140 100.300 0.460 100.620
-gilbert_layout::rect m2 0.110 100.270 0.490 100.650
-gilbert_layout::rect m3 0.110 100.270 0.490 100.650
-gilbert_layout::rect m3 0.000 100.160 0.600 100.760
-gilbert_layout::rect m3 0.090 100.250 0.510 100.670
-gilbert_layout::rect m4 0.090 100.250 0.510 100.670
-gilbert_layout::rect m4 0.300 100.210 2.860 100.710
-gilbert_layout::rect m4 114.765 16.030 118.760 17.030
-gilbert_layout::rect m4 114.765 44.945 118.760 45.945
-gilbert_layout::rect m1 118.300 72.280 118.620 72.600
-gilbert_layout::rect m2 118.300 72.280 118.620 72.600
-gilbert_layout::rect m2 118.270 72.250 118.650 72.630
-gilbert_layout::rect m3 118.270 72.250 118.650 72.630
-gilbert_layout::rect m3 118.160 72.140 118.760 72.740
-gilbert_layout::rect m3 118.250 72.230 118.670 72.650
-gilbert_layout::rect m4 118.250 72.230 118.670 72.650
-gilbert_layout::rect m4 115.900 72.190 118.460 72.690
-gilbert_layout::rect m1 118.300 100.300 118.620 100.620
-gilbert_layout::rect m2 118.300 100.300 118.620 100.620
-gilbert_layout::rect m2 118.270 100.270 118.650 100.650
-gilbert_layout::rect m3 118.270 100.270 118.650 100.650
-gilbert_layout::rect m3 118.160 100.160 118.760 100.760
-gilbert_layout::rect m3 118.250 100.250 118.670 100.670
-gilbert_layout::rect m4 118.250 100.250 118.670 100.670
-gilbert_layout::rect m4 115.900 100.210 118.460 100.710
-gilbert_layout::rect m4 44.580 44.265 84.515 44.765
-gilbert_layout::rect m4 84.055 42.315 84.555 44.765
-gilbert_layout::rect m4 32.690 16.280 53.590 16.780
-gilbert_layout::rect m4 26.800 45.195 54.590 45.695
-gilbert_layout::rect m4 28.475 72.190 55.590 72.690
-gilbert_layout::rect m4 28.475 100.210 55.590 100.710
-gilbert_layout::rect m4 65.170 16.280 86.070 16.780
-gilbert_layout::rect m4 64.170 45.195 91.960 45.695
-gilbert_layout::rect m4 75.760 38.335 78.950 38.835
-gilbert_layout::rect m4 63.170 72.190 90.285 72.690
-gilbert_layout::rect m4 63.170 100.210 90.285 100.710
-gilbert_layout::rect m4 52.170 74.435 73.180 74.935
-gilbert_layout::rect m2 59.190 75.090 59.570 75.470
-gilbert_layout::rect m3 59.190 75.090 59.570 75.470
-gilbert_layout::rect m3 59.170 114.760 59.590 115.180
-gilbert_layout::rect m4 59.170 114.760 59.590 115.180
-gilbert_layout::rect m3 59.170 75.070 59.590 115.180
-gilbert_layout::rect m2 58.190 2.700 58.570 3.080
-gilbert_layout::rect m3 58.190 2.700 58.570 3.080
-gilbert_layout::rect m2 58.190 16.060 58.570 16.440
-gilbert_layout::rect m3 58.190 16.060 58.570 16.440
-gilbert_layout::rect m2 58.190 21.960 58.570 22.340
-gilbert_layout::rect m3 58.190 21.960 58.570 22.340
-gilbert_layout::rect m2 58.190 44.860 58.570 45.240
-gilbert_layout::rect m3 58.190 44.860 58.570 45.240
-gilbert_layout::rect m2 58.190 66.600 58.570 66.980
-gilbert_layout::rect m3 58.190 66.600 58.570 66.980
-gilbert_layout::rect m2 58.190 78.670 58.570 79.050
-gilbert_layout::rect m3 58.190 78.670 58.570 79.050
-gilbert_layout::rect m2 58.190 94.100 58.570 94.480
-gilbert_layout::rect m3 58.190 94.100 58.570 94.480
-gilbert_layout::rect m2 58.190 0.110 58.570 0.490
-gilbert_layout::rect m3 58.190 0.110 58.570 0.490
-gilbert_layout::rect m1 58.220 0.140 58.540 0.460
-gilbert_layout::rect m2 58.220 0.140 58.540 0.460
-gilbert_layout::rect m3 58.170 0.090 58.590 94.500
-gilbert_layout::rect m2 60.190 2.700 60.570 3.080
-gilbert_layout::rect m3 60.190 2.700 60.570 3.080
-gilbert_layout::rect m2 60.190 16.060 60.570 16.440
-gilbert_layout::rect m3 60.190 16.060 60.570 16.440
-gilbert_layout::rect m2 60.190 21.960 60.570 22.340
-gilbert_layout::rect m3 60.190 21.960 60.570 22.340
-gilbert_layout::rect m2 60.190 44.860 60.570 45.240
-gilbert_layout::rect m3 60.190 44.860 60.570 45.240
-gilbert_layout::rect m2 60.190 66.600 60.570 66.980
-gilbert_layout::rect m3 60.190 66.600 60.570 66.980
-gilbert_layout::rect m2 60.190 78.670 60.570 79.050
-gilbert_layout::rect m3 60.190 78.670 60.570 79.050
-gilbert_layout::rect m2 60.190 94.100 60.570 94.480
-gilbert_layout::rect m3 60.190 94.100 60.570 94.480
-gilbert_layout::rect m2 60.190 0.110 60.570 0.490
-gilbert_layout::rect m3 60.190 0.110 60.570 0.490
-gilbert_layout::rect m1 60.220 0.140 60.540 0.460
-gilbert_layout::rect m2 60.220 0.140 60.540 0.460
-gilbert_layout::rect m3 60.170 0.090 60.590 94.500
-gilbert_layout::rect m2 57.190 9.090 57.570 9.470
-gilbert_layout::rect m3 57.190 9.090 57.570 9.470
-gilbert_layout::rect m2 57.190 20.220 57.570 20.600
-gilbert_layout::rect m3 57.190 20.220 57.570 20.600
-gilbert_layout::rect m2 57.190 38.380 57.570 38.760
-gilbert_layout::rect m3 57.190 38.380 57.570 38.760
-gilbert_layout::rect m3 57.170 9.070 57.590 38.780
-gilbert_layout::rect m2 61.190 9.670 61.570 10.050
-gilbert_layout::rect m3 61.190 9.670 61.570 10.050
-gilbert_layout::rect m2 61.190 21.380 61.570 21.760
-gilbert_layout::rect m3 61.190 21.380 61.570 21.760
-gilbert_layout::rect m2 61.190 37.220 61.570 37.600
-gilbert_layout::rect m3 61.190 37.220 61.570 37.600
-gilbert_layout::rect m3 61.170 9.070 61.590 38.780
-gilbert_layout::rect m2 56.190 19.640 56.570 20.020
-gilbert_layout::rect m3 56.190 19.640 56.570 20.020
-gilbert_layout::rect m2 56.190 37.800 56.570 38.180
-gilbert_layout::rect m3 56.190 37.800 56.570 38.180
-gilbert_layout::rect m2 56.190 43.120 56.570 43.500
-gilbert_layout::rect m3 56.190 43.120 56.570 43.500
-gilbert_layout::rect m2 56.190 61.280 56.570 61.660
-gilbert_layout::rect m3 56.190 61.280 56.570 61.660
-gilbert_layout::rect m3 56.170 19.620 56.590 61.680
-gilbert_layout::rect m2 62.190 20.800 62.570 21.180
-gilbert_layout::rect m3 62.190 20.800 62.570 21.180
-gilbert_layout::rect m2 62.190 36.640 62.570 37.020
-gilbert_layout::rect m3 62.190 36.640 62.570 37.020
-gilbert_layout::rect m2 62.190 44.280 62.570 44.660
-gilbert_layout::rect m3 62.190 44.280 62.570 44.660
-gilbert_layout::rect m2 62.190 60.120 62.570 60.500
-gilbert_layout::rect m3 62.190 60.120 62.570 60.500
-gilbert_layout::rect m3 62.170 19.620 62.590 61.680
-gilbert_layout::rect m2 55.190 42.540 55.570 42.920
-gilbert_layout::rect m3 55.190 42.540 55.570 42.920
-gilbert_layout::rect m2 55.190 59.540 55.570 59.920
-gilbert_layout::rect m3 55.190 59.540 55.570 59.920
-gilbert_layout::rect m2 55.190 65.440 55.570 65.820
-gilbert_layout::rect m3 55.190 65.440 55.570 65.820
-gilbert_layout::rect m3 55.170 72.230 55.590 72.650
-gilbert_layout::rect m4 55.170 72.230 55.590 72.650
-gilbert_layout::rect m3 55.170 100.250 55.590 100.670
-gilbert_layout::rect m4 55.170 100.250 55.590 100.670
-gilbert_layout::rect m3 55.170 42.520 55.590 100.670
-gilbert_layout::rect m2 63.190 43.700 63.570 44.080
-gilbert_layout::rect m3 63.190 43.700 63.570 44.080
-gilbert_layout::rect m2 63.190 60.700 63.570 61.080
-gilbert_layout::rect m3 63.190 60.700 63.570 61.080
-gilbert_layout::rect m2 63.190 66.020 63.570 66.400
-gilbert_layout::rect m3 63.190 66.020 63.570 66.400
-gilbert_layout::rect m3 63.170 72.230 63.590 72.650
-gilbert_layout::rect m4 63.170 72.230 63.590 72.650
-gilbert_layout::rect m3 63.170 100.250 63.590 100.670
-gilbert_layout::rect m4 63.170 100.250 63.590 100.670
-gilbert_layout::rect m3 63.170 42.520 63.590 100.670
-gilbert_layout::rect m2 54.190 51.910 54.570 52.290
-gilbert_layout::rect m3 54.190 51.910 54.570 52.290
-gilbert_layout::rect m2 54.190 89.940 54.570 90.320
-gilbert_layout::rect m3 54.190 89.940 54.570 90.320
-gilbert_layout::rect m3 54.170 45.235 54.590 45.655
-gilbert_layout::rect m4 54.170 45.235 54.590 45.655
-gilbert_layout::rect m3 54.170 45.235 54.590 90.920
-gilbert_layout::rect m2 64.190 52.490 64.570 52.870
-gilbert_layout::rect m3 64.190 52.490 64.570 52.870
-gilbert_layout::rect m2 64.190 90.520 64.570 90.900
-gilbert_layout::rect m3 64.190 90.520 64.570 90.900
-gilbert_layout::rect m3 64.170 45.235 64.590 45.655
-gilbert_layout::rect m4 64.170 45.235 64.590 45.655
-gilbert_layout::rect m3 64.170 45.235 64.590 90.920
-gilbert_layout::rect m2 53.190 29.010 53.570 29.390
-gilbert_layout::rect m3 53.190 29.010 53.570 29.390
-gilbert_layout::rect m2 53.190 105.370 53.570 105.750
-gilbert_layout::rect m3 53.190 105.370 53.570 105.750
-gilbert_layout::rect m3 53.170 16.320 53.590 16.740
-gilbert_layout::rect m4 53.170 16.320 53.590 16.740
-gilbert_layout::rect m3 53.170 16.320 53.590 106.350
-gilbert_layout::rect m2 65.190 29.590 65.570 29.970
-gilbert_layout::rect m3 65.190 29.590 65.570 29.970
-gilbert_layout::rect m2 65.190 105.950 65.570 106.330
-gilbert_layout::rect m3 65.190 105.950 65.570 106.330
-gilbert_layout::rect m3 65.170 16.320 65.590 16.740
-gilbert_layout::rect m4 65.170 16.320 65.590 16.740
-gilbert_layout::rect m3 65.170 16.320 65.590 106.350
-gilbert_layout::rect m2 52.190 89.360 52.570 89.740
-gilbert_layout::rect m3 52.190 89.360 52.570 89.740
-gilbert_layout::rect m3 52.170 74.475 52.590 74.895
-gilbert_layout::rect m4 52.170 74.475 52.590 74.895
-gilbert_layout::rect m3 52.170 74.475 52.590 89.760
-gilbert_layout::rect m2 66.190 104.790 66.570 105.170
-gilbert_layout::rect m3 66.190 104.790 66.570 105.170
-gilbert_layout::rect m3 66.170 44.305 66.590 44.725
-gilbert_layout::rect m4 66.170 44.305 66.590 44.725
-gilbert_layout::rect m3 66.170 44.305 66.590 105.190
-gilbert_layout::rect m2 46.600 32.490 46.980 32.870
-gilbert_layout::rect m3 46.600 32.490 46.980 32.870
-gilbert_layout::rect m2 46.600 36.650 46.980 37.030
-gilbert_layout::rect m3 46.600 36.650 46.980 37.030
-gilbert_layout::rect m3 46.580 32.470 47.000 37.050
-gilbert_layout::rect m2 45.600 37.810 45.980 38.190
-gilbert_layout::rect m3 45.600 37.810 45.980 38.190
-gilbert_layout::rect m2 45.600 45.020 45.980 45.400
-gilbert_layout::rect m3 45.600 45.020 45.980 45.400
-gilbert_layout::rect m2 45.600 50.640 45.980 51.020
-gilbert_layout::rect m3 45.600 50.640 45.980 51.020
-gilbert_layout::rect m3 45.580 37.790 46.000 51.040
-gilbert_layout::rect m2 44.600 48.900 44.980 49.280
-gilbert_layout::rect m3 44.600 48.900 44.980 49.280
-gilbert_layout::rect m3 44.580 44.305 45.000 44.725
-gilbert_layout::rect m4 44.580 44.305 45.000 44.725
-gilbert_layout::rect m3 44.580 44.305 45.000 49.300
-gilbert_layout::rect m2 43.600 51.220 43.980 51.600
-gilbert_layout::rect m3 43.600 51.220 43.980 51.600
-gilbert_layout::rect m3 43.580 114.760 44.000 115.180
-gilbert_layout::rect m4 43.580 114.760 44.000 115.180
-gilbert_layout::rect m3 43.580 51.200 44.000 115.180
-gilbert_layout::rect m2 42.600 37.230 42.980 37.610
-gilbert_layout::rect m3 42.600 37.230 42.980 37.610
-gilbert_layout::rect m2 42.600 44.440 42.980 44.820
-gilbert_layout::rect m3 42.600 44.440 42.980 44.820
-gilbert_layout::rect m2 42.600 49.480 42.980 49.860
-gilbert_layout::rect m3 42.600 49.480 42.980 49.860
-gilbert_layout::rect m3 42.580 37.210 43.000 49.880
-gilbert_layout::rect m2 41.600 36.070 41.980 36.450
-gilbert_layout::rect m3 41.600 36.070 41.980 36.450
-gilbert_layout::rect m2 41.600 50.060 41.980 50.440
-gilbert_layout::rect m3 41.600 50.060 41.980 50.440
-gilbert_layout::rect m2 41.600 61.270 41.980 61.650
-gilbert_layout::rect m3 41.600 61.270 41.980 61.650
-gilbert_layout::rect m3 41.580 36.050 42.000 61.670
-gilbert_layout::rect m2 40.600 19.640 40.980 20.020
-gilbert_layout::rect m3 40.600 19.640 40.980 20.020
-gilbert_layout::rect m2 40.600 38.390 40.980 38.770
-gilbert_layout::rect m3 40.600 38.390 40.980 38.770
-gilbert_layout::rect m2 40.600 61.850 40.980 62.230
-gilbert_layout::rect m3 40.600 61.850 40.980 62.230
-gilbert_layout::rect m2 40.600 0.110 40.980 0.490
-gilbert_layout::rect m3 40.600 0.110 40.980 0.490
-gilbert_layout::rect m1 40.630 0.140 40.950 0.460
-gilbert_layout::rect m2 40.630 0.140 40.950 0.460
-gilbert_layout::rect m3 40.580 0.090 41.000 62.250
-gilbert_layout::rect m2 71.780 20.220 72.160 20.600
-gilbert_layout::rect m3 71.780 20.220 72.160 20.600
-gilbert_layout::rect m2 71.780 28.430 72.160 28.810
-gilbert_layout::rect m3 71.780 28.430 72.160 28.810
-gilbert_layout::rect m3 71.760 20.200 72.180 28.830
-gilbert_layout::rect m2 72.780 59.630 73.160 60.010
-gilbert_layout::rect m3 72.780 59.630 73.160 60.010
-gilbert_layout::rect m3 72.760 74.475 73.180 74.895
-gilbert_layout::rect m4 72.760 74.475 73.180 74.895
-gilbert_layout::rect m3 72.760 59.610 73.180 74.895
-gilbert_layout::rect m2 73.780 19.640 74.160 20.020
-gilbert_layout::rect m3 73.780 19.640 74.160 20.020
-gilbert_layout::rect m2 73.780 27.850 74.160 28.230
-gilbert_layout::rect m3 73.780 27.850 74.160 28.230
-gilbert_layout::rect m3 73.760 44.305 74.180 44.725
-gilbert_layout::rect m4 73.760 44.305 74.180 44.725
-gilbert_layout::rect m3 73.760 19.620 74.180 44.725
-gilbert_layout::rect m2 74.780 59.050 75.160 59.430
-gilbert_layout::rect m3 74.780 59.050 75.160 59.430
-gilbert_layout::rect m3 74.760 114.760 75.180 115.180
-gilbert_layout::rect m4 74.760 114.760 75.180 115.180
-gilbert_layout::rect m3 74.760 59.030 75.180 115.180
-gilbert_layout::rect m2 75.780 29.010 76.160 29.390
-gilbert_layout::rect m3 75.780 29.010 76.160 29.390
-gilbert_layout::rect m2 75.780 40.720 76.160 41.100
-gilbert_layout::rect m3 75.780 40.720 76.160 41.100
-gilbert_layout::rect m2 75.780 0.110 76.160 0.490
-gilbert_layout::rect m3 75.780 0.110 76.160 0.490
-gilbert_layout::rect m1 75.810 0.140 76.130 0.460
-gilbert_layout::rect m2 75.810 0.140 76.130 0.460
-gilbert_layout::rect m3 75.760 38.375 76.180 38.795
-gilbert_layout::rect m4 75.760 38.375 76.180 38.795
-gilbert_layout::rect m3 75.760 0.090 76.180 41.120
+gilbert_layout::place arr_rdeg 56.790 1.600 {}
+gilbert_layout::place arr_rfpair 56.790 21.740 {}
+gilbert_layout::place arr_quad 56.790 47.120 {}
+gilbert_layout::place arr_rload 56.790 70.020 {}
+gilbert_layout::place arr_rblo 56.790 82.630 {}
+gilbert_layout::place arr_rbrf 56.790 98.060 {}
+gilbert_layout::place arr_rref 30.615 21.740 {}
+gilbert_layout::place arr_refn 30.615 38.280 {}
+gilbert_layout::place arr_refp 30.315 51.110 {}
+gilbert_layout::place arr_replica 83.275 21.740 {}
+gilbert_layout::place arr_rdiv 83.275 41.420 {}
+gilbert_layout::place $dev(d17) 16.095 14.365 h
+gilbert_layout::place $dev(d18) 13.150 38.950 h
+gilbert_layout::place $dev(d19) 16.840 64.280 h
+gilbert_layout::place $dev(d19) 16.840 93.300 h
+gilbert_layout::place $dev(d17) 97.485 14.365 {}
+gilbert_layout::place $dev(d18) 100.430 38.950 {}
+gilbert_layout::place $dev(d20) 82.725 34.255 h
+gilbert_layout::place $dev(d19) 96.740 64.280 {}
+gilbert_layout::place $dev(d19) 96.740 93.300 {}
+gilbert_layout::rect psd 0.000 0.000 113.580 0.600
+gilbert_layout::rect li 0.000 0.000 113.580 0.600
+gilbert_layout::rect psd 0.000 115.490 113.580 116.090
+gilbert_layout::rect li 0.000 115.490 113.580 116.090
+gilbert_layout::rect psd 0.000 0.000 0.600 116.090
+gilbert_layout::rect li 0.000 0.000 0.600 116.090
+gilbert_layout::rect psd 112.980 0.000 113.580 116.090
+gilbert_layout::rect li 112.980 0.000 113.580 116.090
+gilbert_layout::rect m1 0.000 0.000 113.580 0.600
+gilbert_layout::rect m1 0.000 115.490 113.580 116.090
+gilbert_layout::rect m1 0.000 0.000 0.600 116.090
+gilbert_layout::rect m1 112.980 0.000 113.580 116.090
+gilbert_layout::rect m4 1.100 113.490 112.480 114.490
+gilbert_layout::rect m4 0.000 13.865 2.860 14.865
+gilbert_layout::rect m4 0.000 38.450 2.860 39.450
+gilbert_layout::rect m1 0.140 64.120 0.460 64.440
+gilbert_layout::rect m2 0.140 64.120 0.460 64.440
+gilbert_layout::rect m2 0.110 64.090 0.490 64.470
+gilbert_layout::rect m3 0.110 64.090 0.490 64.470
+gilbert_layout::rect m3 0.000 63.980 0.600 64.580
+gilbert_layout::rect m3 0.090 64.070 0.510 64.490
+gilbert_layout::rect m4 0.090 64.070 0.510 64.490
+gilbert_layout::rect m4 0.300 64.030 2.860 64.530
+gilbert_layout::rect m1 0.140 93.140 0.460 93.460
+gilbert_layout::rect m2 0.140 93.140 0.460 93.460
+gilbert_layout::rect m2 0.110 93.110 0.490 93.490
+gilbert_layout::rect m3 0.110 93.110 0.490 93.490
+gilbert_layout::rect m3 0.000 93.000 0.600 93.600
+gilbert_layout::rect m3 0.090 93.090 0.510 93.510
+gilbert_layout::rect m4 0.090 93.090 0.510 93.510
+gilbert_layout::rect m4 0.300 93.050 2.860 93.550
+gilbert_layout::rect m4 110.720 13.865 113.580 14.865
+gilbert_layout::rect m4 110.720 38.450 113.580 39.450
+gilbert_layout::rect m1 113.120 64.120 113.440 64.440
+gilbert_layout::rect m2 113.120 64.120 113.440 64.440
+gilbert_layout::rect m2 113.090 64.090 113.470 64.470
+gilbert_layout::rect m3 113.090 64.090 113.470 64.470
+gilbert_layout::rect m3 112.980 63.980 113.580 64.580
+gilbert_layout::rect m3 113.070 64.070 113.490 64.490
+gilbert_layout::rect m4 113.070 64.070 113.490 64.490
+gilbert_layout::rect m4 110.720 64.030 113.280 64.530
+gilbert_layout::rect m1 113.120 93.140 113.440 93.460
+gilbert_layout::rect m2 113.120 93.140 113.440 93.460
+gilbert_layout::rect m2 113.090 93.110 113.470 93.490
+gilbert_layout::rect m3 113.090 93.110 113.470 93.490
+gilbert_layout::rect m3 112.980 93.000 113.580 93.600
+gilbert_layout::rect m3 113.070 93.090 113.490 93.510
+gilbert_layout::rect m4 113.070 93.090 113.490 93.510
+gilbert_layout::rect m4 110.720 93.050 113.280 93.550
+gilbert_layout::rect m4 40.250 39.935 83.665 40.435
+gilbert_layout::rect m4 83.205 37.985 83.705 40.435
+gilbert_layout::rect m4 27.985 14.115 48.590 14.615
+gilbert_layout::rect m4 22.095 40.900 49.590 41.400
+gilbert_layout::rect m4 29.475 64.030 50.780 64.530
+gilbert_layout::rect m4 29.475 93.050 50.780 93.550
+gilbert_layout::rect m4 64.990 14.115 85.595 14.615
+gilbert_layout::rect m4 63.990 40.900 91.485 41.400
+gilbert_layout::rect m4 74.910 34.005 78.100 34.505
+gilbert_layout::rect m4 62.800 64.030 84.105 64.530
+gilbert_layout::rect m4 62.800 93.050 84.105 93.550
+gilbert_layout::rect m4 47.170 79.005 72.330 79.505
+gilbert_layout::rect m3 56.290 80.130 57.290 114.490
+gilbert_layout::rect m2 54.710 0.000 55.710 0.600
+gilbert_layout::rect m3 54.710 0.000 55.710 99.560
+gilbert_layout::rect m2 57.870 0.000 58.870 0.600
+gilbert_layout::rect m3 57.870 0.000 58.870 99.560
+gilbert_layout::rect m3 52.930 9.470 54.130 44.440
+gilbert_layout::rect m3 59.450 9.470 60.650 44.440
+gilbert_layout::rect m3 51.550 22.820 52.350 67.360
+gilbert_layout::rect m3 61.230 22.820 62.030 67.360
+gilbert_layout::rect m3 50.170 48.200 50.970 93.550
+gilbert_layout::rect m3 62.610 48.200 63.410 93.550
+gilbert_layout::rect m2 49.190 57.590 49.570 57.970
+gilbert_layout::rect m3 49.190 57.590 49.570 57.970
+gilbert_layout::rect m2 49.190 95.000 49.570 95.380
+gilbert_layout::rect m3 49.190 95.000 49.570 95.380
+gilbert_layout::rect m3 49.170 40.940 49.590 41.360
+gilbert_layout::rect m4 49.170 40.940 49.590 41.360
+gilbert_layout::rect m3 49.170 40.940 49.590 95.980
+gilbert_layout::rect m2 64.010 58.170 64.390 58.550
+gilbert_layout::rect m3 64.010 58.170 64.390 58.550
+gilbert_layout::rect m2 64.010 95.580 64.390 95.960
+gilbert_layout::rect m3 64.010 95.580 64.390 95.960
+gilbert_layout::rect m3 63.990 40.940 64.410 41.360
+gilbert_layout::rect m4 63.990 40.940 64.410 41.360
+gilbert_layout::rect m3 63.990 40.940 64.410 95.980
+gilbert_layout::rect m2 48.190 33.450 48.570 33.830
+gilbert_layout::rect m3 48.190 33.450 48.570 33.830
+gilbert_layout::rect m2 48.190 110.430 48.570 110.810
+gilbert_layout::rect m3 48.190 110.430 48.570 110.810
+gilbert_layout::rect m3 48.170 14.155 48.590 14.575
+gilbert_layout::rect m4 48.170 14.155 48.590 14.575
+gilbert_layout::rect m3 48.170 14.155 48.590 111.410
+gilbert_layout::rect m2 65.010 34.030 65.390 34.410
+gilbert_layout::rect m3 65.010 34.030 65.390 34.410
+gilbert_layout::rect m2 65.010 111.010 65.390 111.390
+gilbert_layout::rect m3 65.010 111.010 65.390 111.390
+gilbert_layout::rect m3 64.990 14.155 65.410 14.575
+gilbert_layout::rect m4 64.990 14.155 65.410 14.575
+gilbert_layout::rect m3 64.990 14.155 65.410 111.410
+gilbert_layout::rect m2 47.190 94.420 47.570 94.800
+gilbert_layout::rect m3 47.190 94.420 47.570 94.800
+gilbert_layout::rect m3 47.170 79.045 47.590 79.465
+gilbert_layout::rect m4 47.170 79.045 47.590 79.465
+gilbert_layout::rect m3 47.170 79.045 47.590 94.820
+gilbert_layout::rect m2 66.010 109.850 66.390 110.230
+gilbert_layout::rect m3 66.010 109.850 66.390 110.230
+gilbert_layout::rect m3 65.990 39.975 66.410 40.395
+gilbert_layout::rect m4 65.990 39.975 66.410 40.395
+gilbert_layout::rect m3 65.990 39.975 66.410 110.250
+gilbert_layout::rect m2 42.270 35.800 42.650 36.180
+gilbert_layout::rect m3 42.270 35.800 42.650 36.180
+gilbert_layout::rect m2 42.270 39.960 42.650 40.340
+gilbert_layout::rect m3 42.270 39.960 42.650 40.340
+gilbert_layout::rect m3 42.250 35.780 42.670 40.360
+gilbert_layout::rect m2 41.270 41.120 41.650 41.500
+gilbert_layout::rect m3 41.270 41.120 41.650 41.500
+gilbert_layout::rect m2 41.270 48.330 41.650 48.710
+gilbert_layout::rect m3 41.270 48.330 41.650 48.710
+gilbert_layout::rect m2 41.270 53.950 41.650 54.330
+gilbert_layout::rect m3 41.270 53.950 41.650 54.330
+gilbert_layout::rect m3 41.250 41.100 41.670 54.350
+gilbert_layout::rect m2 40.270 52.210 40.650 52.590
+gilbert_layout::rect m3 40.270 52.210 40.650 52.590
+gilbert_layout::rect m3 40.250 39.975 40.670 40.395
+gilbert_layout::rect m4 40.250 39.975 40.670 40.395
+gilbert_layout::rect m3 40.250 39.975 40.670 52.610
+gilbert_layout::rect m2 39.270 54.530 39.650 54.910
+gilbert_layout::rect m3 39.270 54.530 39.650 54.910
+gilbert_layout::rect m3 39.250 113.780 39.670 114.200
+gilbert_layout::rect m4 39.250 113.780 39.670 114.200
+gilbert_layout::rect m3 39.250 54.510 39.670 114.200
+gilbert_layout::rect m2 38.270 40.540 38.650 40.920
+gilbert_layout::rect m3 38.270 40.540 38.650 40.920
+gilbert_layout::rect m2 38.270 47.750 38.650 48.130
+gilbert_layout::rect m3 38.270 47.750 38.650 48.130
+gilbert_layout::rect m2 38.270 52.790 38.650 53.170
+gilbert_layout::rect m3 38.270 52.790 38.650 53.170
+gilbert_layout::rect m3 38.250 40.520 38.670 53.190
+gilbert_layout::rect m2 37.270 39.380 37.650 39.760
+gilbert_layout::rect m3 37.270 39.380 37.650 39.760
+gilbert_layout::rect m2 37.270 53.370 37.650 53.750
+gilbert_layout::rect m3 37.270 53.370 37.650 53.750
+gilbert_layout::rect m2 37.270 64.580 37.650 64.960
+gilbert_layout::rect m3 37.270 64.580 37.650 64.960
+gilbert_layout::rect m3 37.250 39.360 37.670 64.980
+gilbert_layout::rect m2 36.270 22.840 36.650 23.220
+gilbert_layout::rect m3 36.270 22.840 36.650 23.220
+gilbert_layout::rect m2 36.270 41.700 36.650 42.080
+gilbert_layout::rect m3 36.270 41.700 36.650 42.080
+gilbert_layout::rect m2 36.270 65.160 36.650 65.540
+gilbert_layout::rect m3 36.270 65.160 36.650 65.540
+gilbert_layout::rect m2 36.270 0.110 36.650 0.490
+gilbert_layout::rect m3 36.270 0.110 36.650 0.490
+gilbert_layout::rect m1 36.300 0.140 36.620 0.460
+gilbert_layout::rect m2 36.300 0.140 36.620 0.460
+gilbert_layout::rect m3 36.250 0.090 36.670 65.560
+gilbert_layout::rect m2 70.930 23.420 71.310 23.800
+gilbert_layout::rect m3 70.930 23.420 71.310 23.800
+gilbert_layout::rect m2 70.930 31.630 71.310 32.010
+gilbert_layout::rect m3 70.930 31.630 71.310 32.010
+gilbert_layout::rect m3 70.910 23.400 71.330 32.030
+gilbert_layout::rect m2 71.930 63.710 72.310 64.090
+gilbert_layout::rect m3 71.930 63.710 72.310 64.090
+gilbert_layout::rect m3 71.910 79.045 72.330 79.465
+gilbert_layout::rect m4 71.910 79.045 72.330 79.465
+gilbert_layout::rect m3 71.910 63.690 72.330 79.465
+gilbert_layout::rect m2 72.930 22.840 73.310 23.220
+gilbert_layout::rect m3 72.930 22.840 73.310 23.220
+gilbert_layout::rect m2 72.930 31.050 73.310 31.430
+gilbert_layout::rect m3 72.930 31.050 73.310 31.430
+gilbert_layout::rect m3 72.910 39.975 73.330 40.395
+gilbert_layout::rect m4 72.910 39.975 73.330 40.395
+gilbert_layout::rect m3 72.910 22.820 73.330 40.395
+gilbert_layout::rect m2 73.930 63.130 74.310 63.510
+gilbert_layout::rect m3 73.930 63.130 74.310 63.510
+gilbert_layout::rect m3 73.910 113.780 74.330 114.200
+gilbert_layout::rect m4 73.910 113.780 74.330 114.200
+gilbert_layout::rect m3 73.910 63.110 74.330 114.200
+gilbert_layout::rect m2 74.930 32.210 75.310 32.590
+gilbert_layout::rect m3 74.930 32.210 75.310 32.590
+gilbert_layout::rect m2 74.930 43.680 75.310 44.060
+gilbert_layout::rect m3 74.930 43.680 75.310 44.060
+gilbert_layout::rect m2 74.930 0.110 75.310 0.490
+gilbert_layout::rect m3 74.930 0.110 75.310 0.490
+gilbert_layout::rect m1 74.960 0.140 75.280 0.460
+gilbert_layout::rect m2 74.960 0.140 75.280 0.460
+gilbert_layout::rect m3 74.910 34.045 75.330 34.465
+gilbert_layout::rect m4 74.910 34.045 75.330 34.465
+gilbert_layout::rect m3 74.910 0.090 75.330 44.080
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
-gilbert_layout::rect psc 0.215 116.685 0.385 116.855
-gilbert_layout::rect psc 118.375 0.215 118.545 0.385
-gilbert_layout::rect psc 118.375 116.685 118.545 116.855
-gilbert_layout::rect mcon 59.295 0.215 59.465 0.385
-gilbert_layout::rect via1 0.170 72.310 0.430 72.570
-gilbert_layout::rect via2 0.160 72.300 0.440 72.580
-gilbert_layout::rect via3 0.140 72.280 0.460 72.600
-gilbert_layout::rect via1 0.170 100.330 0.430 100.590
-gilbert_layout::rect via2 0.160 100.320 0.440 100.600
-gilbert_layout::rect via3 0.140 100.300 0.460 100.620
-gilbert_layout::rect via1 118.330 72.310 118.590 72.570
-gilbert_layout::rect via2 118.320 72.300 118.600 72.580
-gilbert_layout::rect via3 118.300 72.280 118.620 72.600
-gilbert_layout::rect via1 118.330 100.330 118.590 100.590
-gilbert_layout::rect via2 118.320 100.320 118.600 100.600
-gilbert_layout::rect via3 118.300 100.300 118.620 100.620
-gilbert_layout::rect via2 59.240 75.140 59.520 75.420
-gilbert_layout::rect via3 59.220 114.810 59.540 115.130
-gilbert_layout::rect via2 58.240 2.750 58.520 3.030
-gilbert_layout::rect via2 58.240 16.110 58.520 16.390
-gilbert_layout::rect via2 58.240 22.010 58.520 22.290
-gilbert_layout::rect via2 58.240 44.910 58.520 45.190
-gilbert_layout::rect via2 58.240 66.650 58.520 66.930
-gilbert_layout::rect via2 58.240 78.720 58.520 79.000
-gilbert_layout::rect via2 58.240 94.150 58.520 94.430
-gilbert_layout::rect via2 58.240 0.160 58.520 0.440
-gilbert_layout::rect via1 58.250 0.170 58.510 0.430
-gilbert_layout::rect via2 60.240 2.750 60.520 3.030
-gilbert_layout::rect via2 60.240 16.110 60.520 16.390
-gilbert_layout::rect via2 60.240 22.010 60.520 22.290
-gilbert_layout::rect via2 60.240 44.910 60.520 45.190
-gilbert_layout::rect via2 60.240 66.650 60.520 66.930
-gilbert_layout::rect via2 60.240 78.720 60.520 79.000
-gilbert_layout::rect via2 60.240 94.150 60.520 94.430
-gilbert_layout::rect via2 60.240 0.160 60.520 0.440
-gilbert_layout::rect via1 60.250 0.170 60.510 0.430
-gilbert_layout::rect via2 57.240 9.140 57.520 9.420
-gilbert_layout::rect via2 57.240 20.270 57.520 20.550
-gilbert_layout::rect via2 57.240 38.430 57.520 38.710
-gilbert_layout::rect via2 61.240 9.720 61.520 10.000
-gilbert_layout::rect via2 61.240 21.430 61.520 21.710
-gilbert_layout::rect via2 61.240 37.270 61.520 37.550
-gilbert_layout::rect via2 56.240 19.690 56.520 19.970
-gilbert_layout::rect via2 56.240 37.850 56.520 38.130
-gilbert_layout::rect via2 56.240 43.170 56.520 43.450
-gilbert_layout::rect via2 56.240 61.330 56.520 61.610
-gilbert_layout::rect via2 62.240 20.850 62.520 21.130
-gilbert_layout::rect via2 62.240 36.690 62.520 36.970
-gilbert_layout::rect via2 62.240 44.330 62.520 44.610
-gilbert_layout::rect via2 62.240 60.170 62.520 60.450
-gilbert_layout::rect via2 55.240 42.590 55.520 42.870
-gilbert_layout::rect via2 55.240 59.590 55.520 59.870
-gilbert_layout::rect via2 55.240 65.490 55.520 65.770
-gilbert_layout::rect via3 55.220 72.280 55.540 72.600
-gilbert_layout::rect via3 55.220 100.300 55.540 100.620
-gilbert_layout::rect via2 63.240 43.750 63.520 44.030
-gilbert_layout::rect via2 63.240 60.750 63.520 61.030
-gilbert_layout::rect via2 63.240 66.070 63.520 66.350
-gilbert_layout::rect via3 63.220 72.280 63.540 72.600
-gilbert_layout::rect via3 63.220 100.300 63.540 100.620
-gilbert_layout::rect via2 54.240 51.960 54.520 52.240
-gilbert_layout::rect via2 54.240 89.990 54.520 90.270
-gilbert_layout::rect via3 54.220 45.285 54.540 45.605
-gilbert_layout::rect via2 64.240 52.540 64.520 52.820
-gilbert_layout::rect via2 64.240 90.570 64.520 90.850
-gilbert_layout::rect via3 64.220 45.285 64.540 45.605
-gilbert_layout::rect via2 53.240 29.060 53.520 29.340
-gilbert_layout::rect via2 53.240 105.420 53.520 105.700
-gilbert_layout::rect via3 53.220 16.370 53.540 16.690
-gilbert_layout::rect via2 65.240 29.640 65.520 29.920
-gilbert_layout::rect via2 65.240 106.000 65.520 106.280
-gilbert_layout::rect via3 65.220 16.370 65.540 16.690
-gilbert_layout::rect via2 52.240 89.410 52.520 89.690
-gilbert_layout::rect via3 52.220 74.525 52.540 74.845
-gilbert_layout::rect via2 66.240 104.840 66.520 105.120
-gilbert_layout::rect via3 66.220 44.355 66.540 44.675
-gilbert_layout::rect via2 46.650 32.540 46.930 32.820
-gilbert_layout::rect via2 46.650 36.700 46.930 36.980
-gilbert_layout::rect via2 45.650 37.860 45.930 38.140
-gilbert_layout::rect via2 45.650 45.070 45.930 45.350
-gilbert_layout::rect via2 45.650 50.690 45.930 50.970
-gilbert_layout::rect via2 44.650 48.950 44.930 49.230
-gilbert_layout::rect via3 44.630 44.355 44.950 44.675
-gilbert_layout::rect via2 43.650 51.270 43.930 51.550
-gilbert_layout::rect via3 43.630 114.810 43.950 115.130
-gilbert_layout::rect via2 42.650 37.280 42.930 37.560
-gilbert_layout::rect via2 42.650 44.490 42.930 44.770
-gilbert_layout::rect via2 42.650 49.530 42.930 49.810
-gilbert_layout::rect via2 41.650 36.120 41.930 36.400
-gilbert_layout::rect via2 41.650 50.110 41.930 50.390
-gilbert_layout::rect via2 41.650 61.320 41.930 61.600
-gilbert_layout::rect via2 40.650 19.690 40.930 19.970
-gilbert_layout::rect via2 40.650 38.440 40.930 38.720
-gilbert_layout::rect via2 40.650 61.900 40.930 62.180
-gilbert_layout::rect via2 40.650 0.160 40.930 0.440
-gilbert_layout::rect via1 40.660 0.170 40.920 0.430
-gilbert_layout::rect via2 71.830 20.270 72.110 20.550
-gilbert_layout::rect via2 71.830 28.480 72.110 28.760
-gilbert_layout::rect via2 72.830 59.680 73.110 59.960
-gilbert_layout::rect via3 72.810 74.525 73.130 74.845
-gilbert_layout::rect via2 73.830 19.690 74.110 19.970
-gilbert_layout::rect via2 73.830 27.900 74.110 28.180
-gilbert_layout::rect via3 73.810 44.355 74.130 44.675
-gilbert_layout::rect via2 74.830 59.100 75.110 59.380
-gilbert_layout::rect via3 74.810 114.810 75.130 115.130
-gilbert_layout::rect via2 75.830 29.060 76.110 29.340
-gilbert_layout::rect via2 75.830 40.770 76.110 41.050
-gilbert_layout::rect via2 75.830 0.160 76.110 0.440
-gilbert_layout::rect via1 75.840 0.170 76.100 0.430
-gilbert_layout::rect via3 75.810 38.425 76.130 38.745
-gilbert_layout::pin VDD 1 m4 58.880 114.470 59.880 115.470
-gilbert_layout::pin VSS 2 m1 59.080 0.000 59.680 0.600
-gilbert_layout::pin RFP 3 m4 0.000 16.030 1.000 17.030
-gilbert_layout::pin RFN 4 m4 117.760 16.030 118.760 17.030
-gilbert_layout::pin LOP 5 m4 0.000 44.945 1.000 45.945
-gilbert_layout::pin LON 6 m4 117.760 44.945 118.760 45.945
-gilbert_layout::pin IFP 7 m4 41.780 72.190 42.280 72.690
-gilbert_layout::pin IFP 7 m4 41.780 100.210 42.280 100.710
-gilbert_layout::pin IFN 8 m4 76.475 72.190 76.975 72.690
-gilbert_layout::pin IFN 8 m4 76.475 100.210 76.975 100.710
+gilbert_layout::rect psc 0.215 115.705 0.385 115.875
+gilbert_layout::rect psc 113.195 0.215 113.365 0.385
+gilbert_layout::rect psc 113.195 115.705 113.365 115.875
+gilbert_layout::rect mcon 56.705 0.215 56.875 0.385
+gilbert_layout::rect via1 0.170 64.150 0.430 64.410
+gilbert_layout::rect via2 0.160 64.140 0.440 64.420
+gilbert_layout::rect via3 0.140 64.120 0.460 64.440
+gilbert_layout::rect via1 0.170 93.170 0.430 93.430
+gilbert_layout::rect via2 0.160 93.160 0.440 93.440
+gilbert_layout::rect via3 0.140 93.140 0.460 93.460
+gilbert_layout::rect via1 113.150 64.150 113.410 64.410
+gilbert_layout::rect via2 113.140 64.140 113.420 64.420
+gilbert_layout::rect via3 113.120 64.120 113.440 64.440
+gilbert_layout::rect via1 113.150 93.170 113.410 93.430
+gilbert_layout::rect via2 113.140 93.160 113.420 93.440
+gilbert_layout::rect via3 113.120 93.140 113.440 93.460
+gilbert_layout::rect via2 56.350 80.200 57.230 80.480
+gilbert_layout::rect via3 56.350 113.550 57.230 114.430
+gilbert_layout::rect via2 54.770 2.760 55.650 3.640
+gilbert_layout::rect via2 54.770 18.700 55.650 19.580
+gilbert_layout::rect via2 54.770 26.450 55.650 26.730
+gilbert_layout::rect via2 54.770 50.590 55.650 50.870
+gilbert_layout::rect via2 54.770 72.330 55.650 72.610
+gilbert_layout::rect via2 54.770 83.780 55.650 84.060
+gilbert_layout::rect via2 54.770 99.210 55.650 99.490
+gilbert_layout::rect via2 54.770 0.060 55.650 0.540
+gilbert_layout::rect via1 54.770 0.060 55.650 0.540
+gilbert_layout::rect via2 57.930 2.760 58.810 3.640
+gilbert_layout::rect via2 57.930 18.700 58.810 19.580
+gilbert_layout::rect via2 57.930 26.450 58.810 26.730
+gilbert_layout::rect via2 57.930 50.590 58.810 50.870
+gilbert_layout::rect via2 57.930 72.330 58.810 72.610
+gilbert_layout::rect via2 57.930 83.780 58.810 84.060
+gilbert_layout::rect via2 57.930 99.210 58.810 99.490
+gilbert_layout::rect via2 57.930 0.060 58.810 0.540
+gilbert_layout::rect via1 57.930 0.060 58.810 0.540
+gilbert_layout::rect via2 52.990 9.530 54.070 11.010
+gilbert_layout::rect via2 52.990 23.480 54.070 24.360
+gilbert_layout::rect via2 52.990 43.500 54.070 44.380
+gilbert_layout::rect via2 59.510 11.330 60.590 12.810
+gilbert_layout::rect via2 59.510 25.260 60.590 26.140
+gilbert_layout::rect via2 59.510 41.720 60.590 42.600
+gilbert_layout::rect via2 51.610 22.890 52.290 23.170
+gilbert_layout::rect via2 51.610 42.910 52.290 43.190
+gilbert_layout::rect via2 51.610 48.850 52.290 49.130
+gilbert_layout::rect via2 51.610 67.010 52.290 67.290
+gilbert_layout::rect via2 61.290 24.670 61.970 24.950
+gilbert_layout::rect via2 61.290 41.130 61.970 41.410
+gilbert_layout::rect via2 61.290 50.010 61.970 50.290
+gilbert_layout::rect via2 61.290 65.850 61.970 66.130
+gilbert_layout::rect via2 50.230 48.270 50.910 48.550
+gilbert_layout::rect via2 50.230 65.270 50.910 65.550
+gilbert_layout::rect via2 50.230 71.170 50.910 71.450
+gilbert_layout::rect via3 50.230 64.090 50.910 64.470
+gilbert_layout::rect via3 50.230 93.110 50.910 93.490
+gilbert_layout::rect via2 62.670 49.430 63.350 49.710
+gilbert_layout::rect via2 62.670 66.430 63.350 66.710
+gilbert_layout::rect via2 62.670 71.750 63.350 72.030
+gilbert_layout::rect via3 62.670 64.090 63.350 64.470
+gilbert_layout::rect via3 62.670 93.110 63.350 93.490
+gilbert_layout::rect via2 49.240 57.640 49.520 57.920
+gilbert_layout::rect via2 49.240 95.050 49.520 95.330
+gilbert_layout::rect via3 49.220 40.990 49.540 41.310
+gilbert_layout::rect via2 64.060 58.220 64.340 58.500
+gilbert_layout::rect via2 64.060 95.630 64.340 95.910
+gilbert_layout::rect via3 64.040 40.990 64.360 41.310
+gilbert_layout::rect via2 48.240 33.500 48.520 33.780
+gilbert_layout::rect via2 48.240 110.480 48.520 110.760
+gilbert_layout::rect via3 48.220 14.205 48.540 14.525
+gilbert_layout::rect via2 65.060 34.080 65.340 34.360
+gilbert_layout::rect via2 65.060 111.060 65.340 111.340
+gilbert_layout::rect via3 65.040 14.205 65.360 14.525
+gilbert_layout::rect via2 47.240 94.470 47.520 94.750
+gilbert_layout::rect via3 47.220 79.095 47.540 79.415
+gilbert_layout::rect via2 66.060 109.900 66.340 110.180
+gilbert_layout::rect via3 66.040 40.025 66.360 40.345
+gilbert_layout::rect via2 42.320 35.850 42.600 36.130
+gilbert_layout::rect via2 42.320 40.010 42.600 40.290
+gilbert_layout::rect via2 41.320 41.170 41.600 41.450
+gilbert_layout::rect via2 41.320 48.380 41.600 48.660
+gilbert_layout::rect via2 41.320 54.000 41.600 54.280
+gilbert_layout::rect via2 40.320 52.260 40.600 52.540
+gilbert_layout::rect via3 40.300 40.025 40.620 40.345
+gilbert_layout::rect via2 39.320 54.580 39.600 54.860
+gilbert_layout::rect via3 39.300 113.830 39.620 114.150
+gilbert_layout::rect via2 38.320 40.590 38.600 40.870
+gilbert_layout::rect via2 38.320 47.800 38.600 48.080
+gilbert_layout::rect via2 38.320 52.840 38.600 53.120
+gilbert_layout::rect via2 37.320 39.430 37.600 39.710
+gilbert_layout::rect via2 37.320 53.420 37.600 53.700
+gilbert_layout::rect via2 37.320 64.630 37.600 64.910
+gilbert_layout::rect via2 36.320 22.890 36.600 23.170
+gilbert_layout::rect via2 36.320 41.750 36.600 42.030
+gilbert_layout::rect via2 36.320 65.210 36.600 65.490
+gilbert_layout::rect via2 36.320 0.160 36.600 0.440
+gilbert_layout::rect via1 36.330 0.170 36.590 0.430
+gilbert_layout::rect via2 70.980 23.470 71.260 23.750
+gilbert_layout::rect via2 70.980 31.680 71.260 31.960
+gilbert_layout::rect via2 71.980 63.760 72.260 64.040
+gilbert_layout::rect via3 71.960 79.095 72.280 79.415
+gilbert_layout::rect via2 72.980 22.890 73.260 23.170
+gilbert_layout::rect via2 72.980 31.100 73.260 31.380
+gilbert_layout::rect via3 72.960 40.025 73.280 40.345
+gilbert_layout::rect via2 73.980 63.180 74.260 63.460
+gilbert_layout::rect via3 73.960 113.830 74.280 114.150
+gilbert_layout::rect via2 74.980 32.260 75.260 32.540
+gilbert_layout::rect via2 74.980 43.730 75.260 44.010
+gilbert_layout::rect via2 74.980 0.160 75.260 0.440
+gilbert_layout::rect via1 74.990 0.170 75.250 0.430
+gilbert_layout::rect via3 74.960 34.095 75.280 34.415
+gilbert_layout::pin VDD 1 m4 56.290 113.490 57.290 114.490
+gilbert_layout::pin VSS 2 m1 56.490 0.000 57.090 0.600
+gilbert_layout::pin RFP 3 m4 0.000 13.865 1.000 14.865
+gilbert_layout::pin RFN 4 m4 112.580 13.865 113.580 14.865
+gilbert_layout::pin LOP 5 m4 0.000 38.450 1.000 39.450
+gilbert_layout::pin LON 6 m4 112.580 38.450 113.580 39.450
+gilbert_layout::pin IFP 7 m4 39.875 64.030 40.375 64.530
+gilbert_layout::pin IFP 7 m4 39.875 93.050 40.375 93.550
+gilbert_layout::pin IFN 8 m4 73.200 64.030 73.700 64.530
+gilbert_layout::pin IFN 8 m4 73.200 93.050 73.700 93.550
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

@@ -45,31 +45,32 @@ class Drawing:
 
 # devices
 
-def mosfet(d, cell, x, y, kind="n", tie=None, gate_reach=0.1, drain_reach=0.0):
+def mosfet(d, cell, x, y, kind="n", tie=None, gate_reach=0.1, drain_reach=0.0, width=1.0):
     """One-finger device; tie is None for an active device, or li or met2 for a dummy."""
     implant = "nsdm" if kind == "n" else "psdm"
-    d.box(cell, "diff", x, y, x + 1.5, y + 1.0)
-    d.box(cell, implant, x - 0.125, y - 0.125, x + 1.625, y + 1.125)
-    d.box(cell, "poly", x + 0.675, y - 0.13, x + 0.825, y + 1.5)
-    d.box(cell, "poly", x + 0.585, y + 1.3, x + 0.915, y + 1.63)
-    d.box(cell, "licon", x + 0.665, y + 1.38, x + 0.835, y + 1.55)
-    d.box(cell, "li", x + 0.585, y + 1.3, x + 0.915, y + 1.63)
+    top = y + width
+    d.box(cell, "diff", x, y, x + 1.5, top)
+    d.box(cell, implant, x - 0.125, y - 0.125, x + 1.625, top + 0.125)
+    d.box(cell, "poly", x + 0.675, y - 0.13, x + 0.825, top + 0.5)
+    d.box(cell, "poly", x + 0.585, top + 0.3, x + 0.915, top + 0.63)
+    d.box(cell, "licon", x + 0.665, top + 0.38, x + 0.835, top + 0.55)
+    d.box(cell, "li", x + 0.585, top + 0.3, x + 0.915, top + 0.63)
     for left in (0.15, 1.08):
         d.box(cell, "licon", x + left + 0.05, y + 0.415, x + left + 0.22, y + 0.585)
-    d.box(cell, "li", x + 0.15, y + 0.3, x + 0.42, y + 2.2)
-    d.box(cell, "li", x + 1.08, y + 0.3, x + 1.35, y + 2.2 - drain_reach)
+    d.box(cell, "li", x + 0.15, y + 0.3, x + 0.42, top + 1.2)
+    d.box(cell, "li", x + 1.08, y + 0.3, x + 1.35, top + 1.2 - drain_reach)
 
     # gate, source and drain ties
     if tie == "li":
-        d.box(cell, "li", x + 0.15, y + 2.1, x + 1.35, y + 2.4)
-        d.box(cell, "li", x + 0.67, y + 1.6, x + 0.83, y + 2.1 + gate_reach)
+        d.box(cell, "li", x + 0.15, top + 1.1, x + 1.35, top + 1.4)
+        d.box(cell, "li", x + 0.67, top + 0.6, x + 0.83, top + 1.1 + gate_reach)
     elif tie == "met2":
-        d.box(cell, "li", x + 0.62, y + 1.6, x + 0.88, y + 2.2)
+        d.box(cell, "li", x + 0.62, top + 0.6, x + 0.88, top + 1.2)
         for left in (0.15, 0.62, 1.08):
-            d.box(cell, "mcon", x + left + 0.045, y + 1.98, x + left + 0.215, y + 2.15)
-            d.box(cell, "met1", x + left, y + 1.95, x + left + 0.27, y + 2.4)
-            d.box(cell, "via", x + left + 0.055, y + 2.2, x + left + 0.205, y + 2.35)
-        d.box(cell, "met2", x + 0.15, y + 2.15, x + 1.35, y + 2.45)
+            d.box(cell, "mcon", x + left + 0.045, top + 0.98, x + left + 0.215, top + 1.15)
+            d.box(cell, "met1", x + left, top + 0.95, x + left + 0.27, top + 1.4)
+            d.box(cell, "via", x + left + 0.055, top + 1.2, x + left + 0.205, top + 1.35)
+        d.box(cell, "met2", x + 0.15, top + 1.15, x + 1.35, top + 1.45)
 
 
 def strip(d, cell, x, y, tie=False, top_reach=0.0, width=0.35, body=2.0):
@@ -133,8 +134,15 @@ def rdeg(d, name="arr_rdeg", skip=(), open_top=(), wide=False):
     return cell
 
 
-def pmos_corner(d, top, gap=None):
-    d.box(top, "nwell", 28.5, 3.0, 34.0, 10.0)
+def pmos_corner(d, top, gap=None, well="full"):
+    """PMOS device in an n-tap ring; well is full, ring (under the ring only) or island (a second well under the device)."""
+    if well == "full":
+        d.box(top, "nwell", 28.5, 3.0, 34.0, 10.0)
+    else:
+        for bar in [(28.5, 3.0, 34.0, 4.2), (28.5, 8.8, 34.0, 10.0), (28.5, 4.2, 29.7, 8.8), (32.8, 4.2, 34.0, 8.8)]:
+            d.box(top, "nwell", *bar)
+    if well == "island":
+        d.box(top, "nwell", 30.2, 4.6, 32.4, 8.0)
     mosfet(d, top, 30.5, 5.0, kind="p")
     ring(d, top, 29.0, 3.5, 33.5, 9.5, "nsdm", gap=gap)
 
@@ -179,6 +187,66 @@ def empty_array(d, top):
     d.place(top, cell, 10.0, 14.0)
 
 
+# dummies on the core ring net
+
+def contact(d, cell, x, y, layers):
+    for layer in layers:
+        half = 0.085 if layer in ("licon", "mcon") else 0.2
+        d.box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def rails(loose=(), signal=()):
+    """Quad and rdeg dummies strapped on met1 to the core ring; loose dummies keep only their own tie,
+    signal dummies are strapped to the drain of the active device next to them instead."""
+    def build(d, top):
+        contact(d, top, 5.3, 2.75, ["licon", "li", "mcon", "met1"])
+        contact(d, top, 16.2, 18.25, ["licon", "li", "mcon", "met1"])
+        d.box(top, "met1", 5.15, 2.55, 5.45, 10.4)
+        d.box(top, "met1", 16.05, 7.1, 16.35, 18.45)
+        d.box(top, "met1", 16.05, 8.0, 23.0, 8.3)
+        for row in (0, 1):
+            tie = 7.25 + 3.0 * row
+            for column, x in ((0, 5.3), (5, 16.2)):
+                if (row, column) not in loose and (row, column) not in signal:
+                    contact(d, top, x, tie, ["mcon"])
+        for row, column in signal:
+            tie = 7.25 + 3.0 * row
+            dummy, drain = (6.185, 7.285) if column == 0 else (15.285, 14.215)
+            contact(d, top, dummy, tie, ["mcon"])
+            contact(d, top, drain, tie - 0.27, ["mcon"])
+            d.box(top, "met1", min(dummy, drain) - 0.135, tie - 0.42, max(dummy, drain) + 0.135, tie + 0.135)
+    return build
+
+
+# PMOS inside the core ring, as in the mixer
+
+def pmos_in_core(well):
+    def build(d, top):
+        ring(d, top, 2.5, 2.5, 36.0, 18.5, "psdm")
+        pmos_corner(d, top, well=well)
+    return mixer(core_ring=False, pmos=False, build=build)
+
+
+def spare_ntap_ring(d, top):
+    d.box(top, "nwell", 28.5, 11.0, 34.0, 18.0)
+    ring(d, top, 29.0, 11.5, 33.5, 17.5, "nsdm")
+
+
+# staggered rows
+
+def stagger(d, top):
+    """Two rows of 3 um wide devices; row 1 has its left dummy raised into row 2's band,
+    and row 2 starts one column in and has no right dummy."""
+    cell = d.cell("arr_stagger")
+    for row, y, pattern in ((0, 0.0, "DABABAD"), (1, 5.0, " DABAB")):
+        for column, device in enumerate(pattern):
+            if device == " ":
+                continue
+            raised = 2.5 if (row, column) == (0, 0) else 0.0
+            mosfet(d, cell, 2.0 * column, y + raised, width=3.0, tie="li" if device == "D" else None)
+    d.place(top, cell, 5.0, 5.0)
+
+
 CASES = {
     "good": lambda: mixer(),
     "ring_touching": lambda: mixer(ring_gap=0.0),
@@ -207,6 +275,17 @@ CASES = {
     "no_transistors": lambda: mixer(quad_cell=False, pmos=False),
 }
 
+RAIL_WELL_ROW_CASES = {
+    "rail_ties": lambda: mixer(build=rails()),
+    "rail_dummy_floating": lambda: mixer(build=rails(loose=[(0, 0)])),
+    "rail_dummy_on_signal": lambda: mixer(build=rails(signal=[(1, 5)])),
+    "pmos_in_core": lambda: pmos_in_core("full"),
+    "pmos_no_well": lambda: pmos_in_core("ring"),
+    "pmos_own_well": lambda: pmos_in_core("island"),
+    "ntap_ring_elsewhere": lambda: mixer(ntap_gap=NM, build=spare_ntap_ring),
+    "stagger_no_right_dummy": lambda: mixer(quad_cell=False, build=stagger),
+}
+
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -223,6 +302,9 @@ def main():
     with open(os.path.join(folder, "garbled.gds"), "wb") as target:
         target.write(bytes((i * 151 + 7) % 256 for i in range(4096)))
     print(f"wrote {len(CASES) + 2} cases to {folder}")
+    for name, make in RAIL_WELL_ROW_CASES.items():
+        make().write(os.path.join(folder, name + ".gds"))
+    print(f"wrote {len(RAIL_WELL_ROW_CASES)} rail, well and row cases to {folder}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Writes two broken copies of a mixer GDS: one without tap rings, one without array dummies."""
+"""Writes broken and rearranged copies of a mixer GDS for tests/layout_check.test."""
 
 import os
 import sys
 
 import klayout.db as db
 
+NWELL = (64, 20)
 TAP = (65, 44)
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -17,26 +18,39 @@ def layer_region(layout, cell, pair):
     return db.Region() if index is None else db.Region(cell.shapes(index))
 
 
-def strip_taps(path, target):
+def strip_layer(path, target, pair, what):
     layout = db.Layout()
     layout.read(path)
-    index = layout.find_layer(*TAP)
+    index = layout.find_layer(*pair)
     if index is None:
-        raise SystemExit(f"{path} has no tap layer to remove")
+        raise SystemExit(f"{path} has no {what} to remove")
     layout.clear_layer(index)
     layout.write(target)
 
 
+def strip_taps(path, target):
+    strip_layer(path, target, TAP, "tap layer")
+
+
+def strip_wells(path, target):
+    strip_layer(path, target, NWELL, "n-well")
+
+
 def strip_dummies(path, target):
-    # We cut the outermost column of device poly on each side of every arr_*
-    # cell, gate fingers with their pads and resistor strips whole. That takes
-    # out one dummy at each row end, without asking the check which devices
-    # are dummies.
     layout = db.Layout()
     layout.read(path)
     arrays = [cell for cell in layout.each_cell() if cell.name.startswith("arr_")]
     if not arrays:
         raise SystemExit(f"{path} has no arr_* cells")
+    cut_dummies(layout, arrays)
+    layout.write(target)
+
+
+def cut_dummies(layout, arrays):
+    # We cut the outermost column of device poly on each side of every given
+    # cell, gate fingers with their pads and resistor strips whole. That takes
+    # out one dummy at each row end, without asking the check which devices
+    # are dummies.
     poly_index = layout.find_layer(*POLY)
     for cell in arrays:
         cell.flatten(True)
@@ -57,6 +71,29 @@ def strip_dummies(path, target):
                 cut.insert(polygon)
         cell.shapes(poly_index).clear()
         cell.shapes(poly_index).insert(poly - cut)
+
+
+def nest_arrays(path, target, faulty=None):
+    # The arr_* instances move into one intermediate cell, placed turned by
+    # 90 degrees and offset, with each instance given the inverse placement,
+    # so the flat layout is unchanged.
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    core = layout.create_cell(top.name + "_core")
+    placement = db.Trans(1, False, 20000, -30000)
+    moved = [instance for instance in top.each_inst() if instance.cell.name.startswith("arr_")]
+    if not moved:
+        raise SystemExit(f"{path} has no arr_* cells under {top.name}")
+    for instance in moved:
+        core.insert(instance.cell_inst.transformed(placement.inverted()))
+        instance.delete()
+    top.insert(db.CellInstArray(core.cell_index(), placement))
+    if faulty:
+        cell = layout.cell(faulty)
+        if cell is None:
+            raise SystemExit(f"{path} has no cell {faulty}")
+        cut_dummies(layout, [cell])
     layout.write(target)
 
 
@@ -69,6 +106,12 @@ def main():
     strip_taps(path, os.path.join(folder, stem + "_no_rings.gds"))
     strip_dummies(path, os.path.join(folder, stem + "_no_dummies.gds"))
     print(f"wrote {stem}_no_rings.gds and {stem}_no_dummies.gds to {folder}")
+
+    # n-well and two-level copies
+    strip_wells(path, os.path.join(folder, stem + "_no_wells.gds"))
+    nest_arrays(path, os.path.join(folder, stem + "_nested.gds"))
+    nest_arrays(path, os.path.join(folder, stem + "_nested_no_quad_dummies.gds"), faulty="arr_quad")
+    print(f"wrote {stem}_no_wells.gds, {stem}_nested.gds and {stem}_nested_no_quad_dummies.gds to {folder}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,145 @@
+# The sizing's predicted gain and IIP3 against ngspice on the schematic at tt
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root jarsize]
+package require jarsize
+source [file join $root benches handrun.tcl]
+source [file join $root benches twotone_post.tcl]
+cd $root
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] predict.[pid]]
+set good {-rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2}
+
+# bounds in dB, and for the supply current a fraction
+set bounds {gain 1.5 iip3 3.0 sum 3.0}
+set current_bound 0.10
+
+# the sized mixer, and the bare core at two currents and two degenerations
+set sized [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+set params [dict get $sized params]
+set cases [dict create sized $sized]
+foreach {label current} {700u 0.7e-3 1000u 1.0e-3} {
+    foreach {tag gm_rs} {020 0.2 060 0.6} {
+        dict set cases core-$label-$tag [jarsize::mixer::evaluate $params $current $gm_rs]
+    }
+}
+
+# conv and twotone of each case, side by side
+set conditions [handrun::corner tt]
+set jobs {}
+dict for {name design} $cases {
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set netlist [file join $folder gilbert_mixer.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [jarsize::netlist::subckt gilbert_mixer $jarsize::mixer::ports \
+        [jarsize::mixer::devices $design] {}]
+    close $channel
+    foreach bench {conv twotone} {
+        lappend jobs [list [handrun::assemble [file join $root benches $bench.sp] $netlist $conditions] \
+            $folder $bench]
+    }
+}
+set width [expr {[catch {exec nproc} cores] ? 1 : $cores}]
+set results [handrun::runs $jobs $width]
+
+# simulated gain, IIP3 and their sum of a case
+proc simulated {index folder} {
+    global results
+    set conv [lindex $results [expr {2 * $index}]]
+    set two [lindex $results [expr {2 * $index + 1}]]
+    foreach run [list $conv $two] {
+        if {[lindex $run 0] eq "error"} {
+            error [lindex $run 1]
+        }
+    }
+    if {![dict exists $conv gain_db]} {
+        error "conv printed no gain_db"
+    }
+    set channel [open [file join $folder twotone.log]]
+    set log [read $channel]
+    close $channel
+    set powers [twotone::levels [twotone::tones $log]]
+    set intercept [jarsize::ip3 -pin [dict get $powers pin] -fund [dict get $powers fund] \
+        -im3 [dict get $powers im3] -quiet 1]
+    if {![dict exists $conv idd_ma]} {
+        error "conv printed no idd_ma"
+    }
+    set gain [dict get $conv gain_db]
+    set iip3 [dict get $intercept iip3]
+    return [dict create gain $gain iip3 $iip3 sum [expr {$gain + $iip3}] current [dict get $conv idd_ma]]
+}
+
+proc predicted {design} {
+    set at [dict get $design predicted tt]
+    set gain [jarsize::mixer::db [dict get $at gain]]
+    set iip3 [dict get $at iip3]
+    return [dict create gain $gain iip3 $iip3 sum [expr {$gain + $iip3}] \
+        current [expr {1e3 * [dict get $at block_current]}]]
+}
+
+# "ok", or both figures and the gap
+proc compare {figure predicted simulated bound} {
+    set gap [expr {$predicted - $simulated}]
+    if {abs($gap) <= $bound} {
+        return ok
+    }
+    format "%s predicted %.2f, simulated %.2f, %+.2f dB against %.1f" $figure $predicted $simulated $gap $bound
+}
+
+# "ok", or both currents (mA) and the gap
+proc compare_current {predicted simulated bound} {
+    set gap [expr {($predicted - $simulated) / $simulated}]
+    if {abs($gap) <= $bound} {
+        return ok
+    }
+    format "current predicted %.3f mA, simulated %.3f mA, %+.1f percent against %.0f" \
+        $predicted $simulated [expr {100.0 * $gap}] [expr {100.0 * $bound}]
+}
+
+# table for the log
+puts [format "%-16s %8s %8s %8s %8s %8s %8s %8s %8s" case gain/pred gain/sim iip3/pred iip3/sim \
+    sum/pred sum/sim mA/pred mA/sim]
+set index 0
+dict for {name design} $cases {
+    set expected [predicted $design]
+    if {[catch {simulated $index [file join $scratch $name]} measured]} {
+        puts [format "%-16s simulation failed: %s" $name $measured]
+        set measured {}
+    } else {
+        puts [format "%-16s %8.2f %8.2f %8.2f %8.2f %8.2f %8.2f %8.3f %8.3f" $name \
+            [dict get $expected gain] [dict get $measured gain] [dict get $expected iip3] \
+            [dict get $measured iip3] [dict get $expected sum] [dict get $measured sum] \
+            [dict get $expected current] [dict get $measured current]]
+    }
+    foreach figure {gain iip3 sum} {
+        test predict-$name-$figure "predicted $figure of $name within [dict get $bounds $figure] dB of ngspice" -body {
+            if {$measured eq ""} {
+                error "no simulated figures"
+            }
+            compare $figure [dict get $expected $figure] [dict get $measured $figure] [dict get $bounds $figure]
+        } -result ok
+    }
+    test predict-$name-current "predicted supply current of $name within 10 percent of ngspice" -body {
+        if {$measured eq ""} {
+            error "no simulated figures"
+        }
+        compare_current [dict get $expected current] [dict get $measured current] $current_bound
+    } -result ok
+    incr index
+}
+
+# the comparisons themselves
+test predict-compare-current-edges {a current just inside 10 percent passes and just past it fails, on either side} -body {
+    list [compare_current 1.099 1.0 0.10] [compare_current 0.901 1.0 0.10] \
+        [compare_current 1.101 1.0 0.10] [compare_current 0.899 1.0 0.10]
+} -result {ok ok {current predicted 1.101 mA, simulated 1.000 mA, +10.1 percent against 10} {current predicted 0.899 mA, simulated 1.000 mA, -10.1 percent against 10}}
+
+test predict-compare-edges {a gap just past the bound fails in both directions} -body {
+    list [compare gain 3.0 1.5 1.5] [compare gain 1.5 3.0 1.5] \
+        [compare gain 3.01 1.5 1.5] [compare gain 1.5 3.01 1.5]
+} -result {ok ok {gain predicted 3.01, simulated 1.50, +1.51 dB against 1.5} {gain predicted 1.50, simulated 3.01, -1.51 dB against 1.5}}
+
+file delete -force $scratch
+cleanupTests

@@ -8,16 +8,24 @@ package require jarsize
 jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2
 ```
 
-The sizing prints its predicted stack, currents, gain and IF pole at tt, ss_hot and ff_cold, refuses a point that leaves a device out of saturation, starves the LO quad or draws too much current, and writes `design/gilbert_mixer/`. The same `package require` works inside Magic's Tcl.
+The sizing reads the kit's devices from gm/ID tables (`make gmid` builds them into build/gmid). It prints its predicted stack, currents, gain, IIP3, P1dB and IF pole at tt, ss_hot and ff_cold, refuses a point that leaves a device out of saturation, starves the LO quad or draws too much current, and writes `design/gilbert_mixer/`. The same `package require` works inside Magic's Tcl.
+
+```
+jarsize::gmid build -device nfet_01v8 -L {0.15 0.3 0.5} -corners {tt ss ff}
+jarsize::gmid lookup -device nfet_01v8 -corner tt -L 0.15 -vgs 0.8 -vds 0.5
+jarsize::ip3 -pin -30 -fund -35.96 -im3 -90.6   ;# IIP3 -2.68 dBm, OIP3 -8.64 dBm
+```
+
+doc/gmid.md describes the tables, and doc/mixer.md the mixer and its sizing.
 
 ## Set-up on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | emits the mixer's views into build/, draws the layout with Magic into build/gds/gilbert_mixer.gds and runs our layout check on it |
+| `make` | builds the gm/ID tables into build/gmid, emits the mixer's views from them into build/, draws the layout with Magic into build/gds/gilbert_mixer.gds and runs our layout check on it |
 | `make test` | runs `make`, then every unit test (tcltest), ending on a line `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/mixer.toml`, and `make emit` rewrites the committed views after a change to the tool. `make crossings` runs the op bench at the two corner crossings outside CI. CI runs `.ci/run`, which installs what it needs and calls the same commands.
+`make gmid` builds only the gm/ID tables (`make GMID_JOBS=2 gmid` runs at most two ngspice processes at once). `make signoff` runs `signoff run signoff/mixer.toml`, and `make emit` rewrites the committed views after a change to the tool, from the tables already in build/gmid. `make crossings` runs the op bench at the two corner crossings outside CI. `tclsh benches/wiring_loss.tcl NETLIST` runs the conv bench at tt on an RC-extracted netlist with the wiring of one net at a time shorted, also outside CI (doc/mixer.md, Extraction). CI runs `.ci/run`, which installs what it needs and calls the same commands.
 
 ## Tools the project needs
 
@@ -27,9 +35,9 @@ PDK_ROOT with sky130A, Magic, netgen, ngspice, KLayout's Python module ($PYTHON_
 
 | folder | contents |
 |---|---|
-| jarsize/ | the Tcl package and the KLayout layout check |
+| jarsize/ | the Tcl package and the KLayout layout check (layout_check.py). The layout emitter is layout.tcl, which loads the shared parts layout_cells.tcl, layout_arrays.tcl, layout_routing.tcl and layout_script.tcl, then the mixer's floorplan layout_gilbert.tcl |
 | design/ | netlists and layout scripts emitted by jarsize |
 | benches/ | ngspice decks that signoff runs, and their helper scripts |
 | signoff/ | sign-off configurations, locked copies of the limits, the pending list |
-| doc/ | design notes, the design review table and run times |
+| doc/ | design notes (layout.md on the layout emitter), the design review table and run times |
 | tests/ | tcltest files, cases/ (our own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |

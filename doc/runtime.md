@@ -1,31 +1,54 @@
 # Run times
 
-CI must finish within 60 minutes on a 2-core machine. We time it as `.ci/run` on a clean clone under `taskset -c 0,1`, with an empty HOME.
+CI must finish within 60 minutes on a 2-core machine, and the plan is 45. We time it as `.ci/run` on a clean clone under `taskset -c 0,1`, with an empty HOME.
+
+## Commit names
+
+Commits d253bc0, 4b15e75, d259e09 and 102fb51, named here, in the design document and in the pending list, were made on 2026-12-25 and are not in the repository's history: the history was rebuilt that day from the working tree, and their work is in the commit that carries issues 3, 9 and 10. The figures stand as those runs gave them; they were not re-run for the rebuilt commit unless a later paragraph says so.
 
 ## CI steps
 
-Clean clone of commit 9a7c568, 2026-12-24, `CI=true HOME= taskset -c 0,1 bash .ci/run`:
+Clean clone of commit d253bc0, 2026-12-25, `CI=true HOME=/tmp/ci1home taskset -c 0,1 bash .ci/run` (an empty HOME folder):
 
 | step | wall time (s) |
 |---|---|
-| packages (all present, nothing installed) | 0 |
-| `make test`: views, Magic layout, layout check, 107 unit tests | 18 |
-| `signoff run signoff/mixer.toml` | 950 |
-| of which drc, lvs, pex, lock and rebuilt | about 11 |
-| of which spec (99 ngspice runs on the extracted netlist) | 369 |
-| of which faults (4 entries, 90 ngspice runs for quad_half_width) | 580 |
-| whole CI | 968 |
+| packages (all present, nothing installed) | 1 |
+| `make test`: gm/ID tables, views, Magic layout, layout check, 274 unit tests | 462 |
+| of which the gm/ID tables (2 devices, 3 corners, 2 at a time) | about 60 |
+| `signoff run signoff/mixer.toml` | 1271 |
+| of which drc, lvs, pex and rebuilt | about 13 |
+| of which spec (102 ngspice runs on the extracted netlist) | 516 |
+| of which faults (6 entries) | 754 |
+| whole CI | 1734 |
+
+That run had no ip3_divide_row entry. With it (clean clone of commit 4b15e75, same conditions) `make test` took 487 s and the sign-off 1542 s, of which 562 s for spec and 980 s for the faults (7 entries), and the whole CI 2030 s. That is inside the 45-minute plan, so the entry stands.
+
+The first cut's CI (commit 9a7c568, 2026-12-24) took 968 s, of which 18 s for `make test` and 950 s for the sign-off.
 
 ## Benches
 
-Each run is one ngspice process with one thread. The table gives the sum of ngspice's own elapsed time over the runs of the CI run above, where two runs shared the two cores. One run of each bench at tt was repeated alone on a quiet core, where its CPU time (user plus system) came within 0.2 s of its elapsed time.
+Each run is one ngspice process with one thread. The table gives the sum of ngspice's own elapsed time over the runs of the CI run above, where two runs shared the two cores. One tt run of a bench was repeated alone on a quiet core, where its CPU time (user plus system) came within 0.2 s of its elapsed time.
 
 | bench | runs | elapsed in CI, sum (s) | one tt run alone, CPU (s) |
 |---|---|---|---|
-| op | 3 | 131 | 35.5 |
-| conv | 3 | 58 | 15.4 |
-| isolation | 90 | 522 | 6.0 |
-| startup | 3 | 9 | 3.7 |
-| isolation under the quad_half_width fault | 90 | 573 | |
+| op | 3 | 98 | 35.5 (first cut) |
+| conv | 3 | 44 | 15.4 (first cut) |
+| isolation | 90 | 359 | 6.0 (first cut) |
+| startup | 3 | 11 | 3.7 (first cut) |
+| twotone | 3 | 503 | 183.6 |
+| isolation under the quad_half_width fault | 90 | 381 | |
+| twotone under the degeneration_quarter fault | 3 | 604 | |
 
-The isolation row dominates. It is 30 mismatch samples at each of the three corners over a window of 10 LO periods, and the quad fault repeats all 90. The op bench is the longest single run, because it starts from a VDD ramp and settles for 480 ns.
+The two-tone bench is now the longest. Each run covers 2.4 us at a 20 ps step (two 1 us windows, each after 200 ns of settling), and the degeneration fault repeats its three runs. The tt run alone was measured on 2026-12-25 on the run folder of the CI run above, under `taskset -c 5`.
+
+## gm/ID tables
+
+`jarsize::gmid build` for nfet_01v8 and pfet_01v8 at L of 0.15, 0.3 and 0.5 um and the corners tt, ss and ff, with `-jobs 2` under `taskset -c 2,3`, took 127.6 s of wall time (2026-12-25, while the CI run above used cores 0 and 1). Each of the six corner runs took 28 to 33 s. The set that `make` builds (nfet_01v8 at two lengths, pfet_01v8 at one, four VSB values) took 20 to 21 s a corner for nfet_01v8 and 9 to 11 s for pfet_01v8 in the CI run.
+
+## IP3 fault on the iip3 row
+
+Before the ip3_divide_row entry was added, its catch was shown once outside CI: `signoff sim signoff/mixer.toml twotone` on a copy of the project with the views of commit d253bc0 and tests/faults/ip3_divide.patch applied (2026-12-25) gave iip3_dbm of -4.98 to -5.69 dBm over the three corners, against the row's 0 dBm and a clean 8.98 to 10.04 dBm.
+
+## Wiring loss table
+
+`benches/wiring_loss.tcl` with its 14 default cases, two ngspice runs at a time under `taskset -c 6,7` (before) and `taskset -c 4,5` (after), 2026-12-25, took 268 s on the netlist of commit d259e09 and 307 s on the netlist of the wider wiring. Its cases run outside CI.

@@ -14,7 +14,7 @@ TCLRUN = echo 'if {[catch {$(TCLLIB); $(1)} message]} {puts stderr $$::errorInfo
 # reaches 0.7 V at an LO peak, hence VSB up to 0.9 V.
 GMID_CORNERS := -corners {tt ss ff} -vsb {0 0.3 0.6 0.9} -out build/gmid $(if $(GMID_JOBS),-jobs $(GMID_JOBS))
 GMID_TABLES := jarsize::gmid build -device nfet_01v8 -L {0.15 1} $(GMID_CORNERS); \
-    jarsize::gmid build -device pfet_01v8 -L {1} -width 8 $(GMID_CORNERS)
+    jarsize::gmid build -device pfet_01v8 -L {0.5 1} -width 8 $(GMID_CORNERS)
 
 .PHONY: all views emit gds check gmid test signoff crossings clean
 

@@ -17,7 +17,7 @@ if {$passives ni {locked typ}} {
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] crossings.[pid]]
 
 set shown {idd_ma vg_rf1_v vg_rf2_v i_loads_ma vbrf_v vblo_v vqs1_v vifp_v
-           i_ref_ua i_rep_ua i_load_p_ma i_load_n_ma i_rest_ua}
+           i_ref_ua i_rep_ua i_load_p_ma i_load_n_ma i_core_ma i_sources_ma v_if_cm v_quad_ds vcmg_v}
 
 set failed 0
 foreach name {ss_cold ff_hot} {

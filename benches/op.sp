@@ -4,7 +4,7 @@ gilbert_mixer bias with the LO running, from a VDD ramp
 .param vdd=1.8 f_rf=900e6 f_rf2=901e6 f_lo=880e6 v_lo=0.3 r_src=50 r_load=1000
 .param t_ramp=20n t_settle=480n t_window=50n
 .param t_start={t_ramp+t_settle} t_stop={t_ramp+t_settle+t_window}
-.param i_probe_rs=1m i_probe=100u
+.param i_probe=100u
 
 Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
 
@@ -29,13 +29,18 @@ Rload ifp ifn {r_load}
 
 * resistor probes
 * At t = 0 the ramp holds VDD at 0 V and every device is off, so these
-* sources push a known current into the resistors that hang from SREP, SB
-* and IFP. The operating point at t = 0 then gives each
-* resistance as the circuit has it (corner, temperature, sample, wiring)
-* whatever its size, and the sources are gone 10 ps later.
+* sources push a known current into the resistors that hang from SREP, SB,
+* the two divider taps and the IF nodes. The operating point at t = 0 then
+* gives each resistance as the circuit has it (corner, temperature, sample,
+* wiring) whatever its size, and the sources are gone 10 ps later. The IF
+* nodes take equal currents, so none flows through r_load or the loop's
+* sense resistors.
 Iprobe_srep 0 xdut.srep PWL(0 {i_probe} 10p 0)
 Iprobe_sb 0 xdut.sb PWL(0 {i_probe} 10p 0)
-Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
+Iprobe_vblo 0 xdut.vblo PWL(0 {i_probe} 10p 0)
+Iprobe_cmr 0 xdut.cmr PWL(0 {i_probe} 10p 0)
+Iprobe_ifp 0 ifp PWL(0 {i_probe} 10p 0)
+Iprobe_ifn 0 ifn PWL(0 {i_probe} 10p 0)
 
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
@@ -47,9 +52,10 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 .meas tran v_ifn_probe find v(ifn) at=0
 .meas tran rrep_ohm param='v_srep_probe/i_probe'
 .meas tran rref_ohm param='v_sb_probe/i_probe'
-* the IFP probe also reaches RD2 through r_load
-.meas tran rd2_ohm param='v_ifn_probe*r_load/(v_ifp_probe-v_ifn_probe)'
-.meas tran rd1_ohm param='v_ifp_probe/(i_probe_rs-(v_ifp_probe-v_ifn_probe)/r_load)'
+.meas tran v_vblo_probe find v(xdut.vblo) at=0
+.meas tran v_cmr_probe find v(xdut.cmr) at=0
+.meas tran rd1_ohm param='v_ifp_probe/i_probe'
+.meas tran rd2_ohm param='v_ifn_probe/i_probe'
 
 * window means
 .meas tran idd_ma avg par('-1e3*i(Vvdd)') from={t_start} to={t_stop}
@@ -66,20 +72,31 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 .meas tran vsrep_v avg v(xdut.srep) from={t_start} to={t_stop}
 .meas tran vsb_v avg v(xdut.sb) from={t_start} to={t_stop}
 .meas tran vdd_v avg v(vdd) from={t_start} to={t_stop}
+.meas tran vcms_v avg v(xdut.cms) from={t_start} to={t_stop}
+.meas tran vcmr_v avg v(xdut.cmr) from={t_start} to={t_stop}
+.meas tran vcmg_v avg v(xdut.cmg) from={t_start} to={t_stop}
 
 * branch currents
 .meas tran i_rep_ua param='1e6*vsrep_v/rrep_ohm'
 .meas tran i_ref_ua param='1e6*vsb_v/rref_ohm'
 .meas tran i_load_p_ma param='1e3*(vdd_v-vifp_v)/rd1_ohm'
 .meas tran i_load_n_ma param='1e3*(vdd_v-vifn_v)/rd2_ohm'
-* The loads feed only the quad, and the quad only the RF pair, so the
-* loads carry the RF pair's current on either netlist. The RC netlist's
-* SR1 and SR2 are one unit's source terminal, so no figure of one RF
-* device is measured.
+* Each divider's tap over VDD gives its ratio, and with the probed
+* resistance of its two halves in parallel, its current.
+.meas tran f_lo_div param='vblo_v/vdd_v'
+.meas tran f_cm_div param='vcmr_v/vdd_v'
+.meas tran i_lo_div_ua param='1e6*vdd_v*f_lo_div*(1-f_lo_div)*i_probe/v_vblo_probe'
+.meas tran i_cm_div_ua param='1e6*vdd_v*f_cm_div*(1-f_cm_div)*i_probe/v_cmr_probe'
+* The RF pair's current is what is left of the supply current after the
+* reference's two legs, the amplifier's tail (a copy of one leg), the
+* replica and the two dividers. The start-up branch's few uA stay in it.
+* The RC netlist's SR1 and SR2 are one unit's source terminal, so no
+* figure of one RF device is measured.
+.meas tran i_core_ma param='idd_ma-1e-3*(3*i_ref_ua+i_rep_ua+i_lo_div_ua+i_cm_div_ua)'
 .meas tran i_loads_ma param='i_load_p_ma+i_load_n_ma'
-* the rest is the LO bias divider and the start-up branch, with the
-* reference's two legs taken as equal
-.meas tran i_rest_ua param='1e3*(idd_ma-i_loads_ma)-2*i_ref_ua-i_rep_ua'
+.meas tran i_sources_ma param='i_core_ma-i_loads_ma'
+.meas tran v_if_cm param='(vifp_v+vifn_v)/2'
+.meas tran v_quad_ds param='v_if_cm-(vqs1_v+vqs2_v)/2'
 
 .control
 set num_threads=1

@@ -41,6 +41,14 @@ Iprobe_sb 0 xramp.sb PWL(0 {i_probe} 10p 0)
 .meas tran vbrf_ramp_v find v(xramp.vbrf) at={t_stop}
 .meas tran vbrf_forced_v find v(xforced.vbrf) at={t_forced}
 
+* IF common mode against the loop's reference tap
+.meas tran v_if_cm_ramp find par('(v(ifp_ramp)+v(ifn_ramp))/2') at={t_stop}
+.meas tran v_cmr_ramp find v(xramp.cmr) at={t_stop}
+.meas tran if_cm_error_ramp_mv param='1e3*(v_if_cm_ramp-v_cmr_ramp)'
+.meas tran v_if_cm_forced find par('(v(ifp_forced)+v(ifn_forced))/2') at={t_forced}
+.meas tran v_cmr_forced find v(xforced.cmr) at={t_forced}
+.meas tran if_cm_error_forced_mv param='1e3*(v_if_cm_forced-v_cmr_forced)'
+
 .control
 set num_threads=1
 .endc

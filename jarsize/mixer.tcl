@@ -53,6 +53,17 @@ namespace eval jarsize::mixer {
         rf_rcoupling    17.0
         lo_rcoupling    10.0
         search          {0.60e-3 1.60e-3 0.05e-3}
+        cm_fraction     0.60
+        load_share      0.35
+        source_width    10.0
+        source_length   0.5
+        source_level    8.0
+        amp_pair        {4.0 1.0}
+        amp_load        {4.0 1.0}
+        sense_ohms      30e3
+        cm_divider_current 20e-6
+        cm_ugf          10e6
+        cm_phase        65.0
     }
 }
 
@@ -119,6 +130,21 @@ proc jarsize::mixer::check_pole {corner pole lo_frequency bw_min attenuation} {
     }
     if {$loss < $attenuation} {
         return [format "%s: IF pole %.0f MHz takes only %.1f dB off the LO line" $corner [expr {$pole / 1e6}] $loss]
+    }
+    return ""
+}
+
+proc jarsize::mixer::check_sources {corner source load} {
+    if {$source <= 0.0} {
+        return [format "%s: the loads alone carry %.3f mA, so the common-mode loop's sources have nothing to set" \
+            $corner [expr {$load * 1e3}]]
+    }
+    return ""
+}
+
+proc jarsize::mixer::check_phase {corner phase minimum} {
+    if {$phase < $minimum - 1e-9} {
+        return [format "%s: common-mode loop phase margin %.1f degrees is under %.0f" $corner $phase $minimum]
     }
     return ""
 }
@@ -199,11 +225,19 @@ proc jarsize::mixer::size {params current gm_rs} {
     dict set design bias_length [expr {round([jarsize::corners::resistor_length res_high_po_0p35 [rule bias_resistor]] * 100.0) / 100.0}]
     dict set design decouple [jarsize::corners::mim_side [rule decouple]]
 
-    # node voltages at ss_hot, the corner with least headroom
+    # node voltages at ss_hot, the corner with least headroom, and the IF
+    # common-mode loop: the loads carry their share of the RF current at
+    # tt and the PMOS sources the rest
     dict set design load_length 1.0
     dict set design divider {18000.0 42000.0}
     dict set design if_units 1
     dict set design if_side 10.0
+    set total [expr {[dict get $params vdd] / [rule cm_divider_current]}]
+    dict set design cm_divider [list [expr {$total * (1.0 - [rule cm_fraction])}] [expr {$total * [rule cm_fraction]}]]
+    dict set design sense_ohms [rule sense_ohms]
+    dict set design source_length [rule source_length]
+    dict set design source_units 40
+    dict set design comp_side 10.0
     for {set pass 0} {$pass < 4} {incr pass} {
         set at [predict $design ss_hot]
         set vdd [dict get $at vdd]
@@ -216,10 +250,19 @@ proc jarsize::mixer::size {params current gm_rs} {
         set lower [expr {$total * $vblo / $vdd}]
         dict set design divider [list [expr {$total - $lower}] $lower]
 
-        # the load rounds down, toward more headroom
-        set vif [expr {[dict get $at v_qs] + [dict get $at vstar_quad] + [rule margin] + [dict get $at swing]}]
-        set rd [expr {($vdd - $vif) / [dict get $at rf_current] / [dict get $at res]}]
+        # the load rounds down, toward more load current
+        set tt [predict $design tt]
+        set rd [expr {([dict get $tt vdd] - [dict get $tt v_cm]) / ([rule load_share] * [dict get $tt rf_current]) / [dict get $tt res]}]
         dict set design load_length [expr {floor([jarsize::corners::resistor_length res_high_po_1p41 $rd] * 100.0) / 100.0}]
+        set tt [predict $design tt]
+        set width [LevelWidth [rule source_length] [dict get $tt source_current] [rule source_level] \
+            [expr {[dict get $tt vdd] - [dict get $tt v_cm]}] pfet_01v8]
+        dict set design source_units [expr {max(2, int(ceil($width / [rule source_width] - 1e-9)))}]
+
+        # Miller capacitors from the source gates to the IF nodes set the
+        # loop's unity-gain frequency, and count in the IF pole
+        set miller [expr {[dict get $tt amp_gm] / (2.0 * acos(-1) * [rule cm_ugf]) / 2.0}]
+        dict set design comp_side [jarsize::corners::mim_side $miller]
     }
 
     # IF capacitors for the pole at tt
@@ -233,9 +276,9 @@ proc jarsize::mixer::size {params current gm_rs} {
     return $design
 }
 
-# width of an nfet_01v8 at L that carries a current at a gm/ID, VSB = 0
-proc jarsize::mixer::LevelWidth {length current level vds} {
-    set table [jarsize::mos::table nfet_01v8 tt]
+# width of a device at L that carries a current at a gm/ID, VSB = 0
+proc jarsize::mixer::LevelWidth {length current level vds {device nfet_01v8}} {
+    set table [jarsize::mos::table $device tt]
     set vgs [jarsize::gmid::vgs_for $table $length gm_id $level $vds 0.0]
     return [expr {$current / [dict get [jarsize::gmid::at $table $length $vgs $vds 0.0] id_w]}]
 }
@@ -281,15 +324,56 @@ proc jarsize::mixer::predict {design corner} {
     lassign [dict get $design divider] upper lower
     set vblo [expr {$vdd * $lower / ($upper + $lower)}]
     set rd [jarsize::corners::resistance res_high_po_1p41 [dict get $design load_length] $corner]
+    lassign [dict get $design cm_divider] cm_upper cm_lower
+    set vcm [expr {$vdd * $cm_lower / ($cm_upper + $cm_lower)}]
+    set vif $vcm
     set edge [expr {min($vblo, [jarsize::mos::vsb_max nfet_01v8 $corner])}]
-    set vqs_balanced [jarsize::mos::root [list jarsize::mixer::StackFlow $corner $wrf $wq $vbrf $rs $rd \
-        $vblo $vdd] 0.0 $edge 1e-6]
+    set vqs_balanced [jarsize::mos::root [list jarsize::mixer::StackFlow $corner $wrf $wq $vbrf $rs \
+        $vblo $vif] 0.0 $edge 1e-6]
     set vqs_mean $vqs_balanced
     for {set pass 0} {$pass < 2} {incr pass} {
         lassign [jarsize::mos::degenerated nfet_01v8 $corner $length $wrf $vbrf $rs $vqs_mean] irf vsr
-        set vif [expr {$vdd - $irf * $rd}]
         set vqs_mean [lindex [QuadSource $corner $wq $irf $vblo [rule v_lo] $vif] 1]
     }
+
+    # IF common-mode loop: the sources carry what the loads leave
+    set iload [expr {($vdd - $vcm) / $rd}]
+    set isource [expr {$irf - $iload}]
+    set lp [dict get $design source_length]
+    set wp [expr {[dict get $design source_units] * [rule source_width]}]
+    set vsd [expr {$vdd - $vcm}]
+    if {$isource > 0.0} {
+        set vsgs [jarsize::mos::vgs pfet_01v8 $corner $lp $wp $isource $vsd 0.0]
+        set spoint [jarsize::mos::at pfet_01v8 $corner $lp $vsgs $vsd 0.0]
+        set vstar_source [expr {2.0 / [dict get $spoint gm_id]}]
+        set gm_source [expr {$isource * [dict get $spoint gm_id]}]
+        set r_source [expr {1.0 / ([dict get $spoint gds_id] * $isource)}]
+        set c_source [expr {$wp * [dict get $spoint cgg_w]}]
+    } else {
+        set vsgs 0.0
+        set vstar_source 0.0
+        set gm_source 0.0
+        set r_source Inf
+        set c_source 0.0
+    }
+    set cmg [expr {$vdd - $vsgs}]
+
+    # CM amplifier: MA5 copies MB1, so the tail carries the reference current
+    lassign [rule amp_pair] aw al
+    lassign [rule amp_load] lw ll
+    set cmr [expr {$vdd * $cm_lower / ($cm_upper + $cm_lower)}]
+    set cmt [expr {$cmr - 0.5}]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set vgsa [jarsize::mos::vgs nfet_01v8 $corner $al $aw [expr {$iref / 2.0}] [expr {max(0.05, $cmg - $cmt)}] $cmt]
+        set cmt [expr {max(0.0, $cmr - $vgsa)}]
+    }
+    set apoint [jarsize::mos::at nfet_01v8 $corner $al $vgsa [expr {max(0.05, $cmg - $cmt)}] $cmt]
+    set amp_gm [expr {$iref / 2.0 * [dict get $apoint gm_id]}]
+    set vstar_amp [expr {2.0 / [dict get $apoint gm_id]}]
+    set vsgl [jarsize::mos::diode pfet_01v8 $corner $ll $lw [expr {$iref / 2.0}] 0.0]
+    set lpoint [jarsize::mos::at pfet_01v8 $corner $ll $vsgl $vsgl 0.0]
+    set vstar_load [expr {2.0 / [dict get $lpoint gm_id]}]
+    set mirror_pole [expr {$iref / 2.0 * [dict get $lpoint gm_id] / (2.0 * acos(-1) * 2.0 * $lw * [dict get $lpoint cgg_w])}]
 
     # RF device at its bias
     set vgs_rf [expr {$vbrf - $vsr}]
@@ -315,7 +399,8 @@ proc jarsize::mixer::predict {design corner} {
     set r_o [expr {(1.0 + [dict get $onpoint gm_id] * $irf * $r_rf) / ([dict get $onpoint gds_id] * $irf) + $r_rf}]
 
     # load, output and gain
-    set rout [parallel $rd [expr {[rule r_load] / 2.0}] $r_o]
+    set sense [expr {[dict get $design sense_ohms] * $res_factor}]
+    set rout [parallel $rd [expr {[rule r_load] / 2.0}] $r_o $r_source $sense]
     set side [dict get $design rf_coupling]
     set coupling [jarsize::corners::mim $side $side $corner]
     set divider [expr {$coupling / ($coupling + $cgg)}]
@@ -328,10 +413,20 @@ proc jarsize::mixer::predict {design corner} {
     set iip3 [expr {$intercept == Inf ? Inf : 10.0 * log10(pow($intercept, 2) / (2.0 * 50.0) / 1e-3)}]
 
     # IF pole
-    set cpar [expr {2.0 * $wq * [rule drain_cap]}]
+    set side [dict get $design comp_side]
+    set miller [jarsize::corners::mim $side $side $corner]
+    set cpar [expr {(2.0 * $wq + $wp) * [rule drain_cap] + $miller}]
     set side [dict get $design if_side]
     set cif [expr {[dict get $design if_units] * [jarsize::corners::mim $side $side $corner] + $cpar}]
     set pole [expr {1.0 / (2.0 * acos(-1) * $rout * $cif)}]
+
+    # The loop's dominant pole is at the source gates, split from the IF
+    # node by the Miller capacitors; the IF node and the amplifier's mirror
+    # give the next poles.
+    set ugf [expr {$amp_gm / (2.0 * acos(-1) * 2.0 * $miller)}]
+    set if_node_pole [expr {$gm_source / (2.0 * acos(-1) * ($cif - $miller + $c_source / 2.0))}]
+    set cm_phase [expr {90.0 - atan($ugf / $if_node_pole) * 180.0 / acos(-1)
+        - (atan($ugf / $mirror_pole) - atan($ugf / (2.0 * $mirror_pole))) * 180.0 / acos(-1)}]
 
     # replica mirror headroom
     set available [expr {$vdd - 2.0 / [dict get $ppoint gm_id] - [rule margin]}]
@@ -344,8 +439,8 @@ proc jarsize::mixer::predict {design corner} {
     set p1db [expr {min($iip3 - [rule p1db_backoff], $clip)}]
 
     # supply current
-    set idiv [expr {$vdd / (($upper + $lower) * $res_factor)}]
-    set total [expr {2.0 * $irf + 2.0 * $iref + $irep + $idiv}]
+    set idiv [expr {$vdd / (($upper + $lower) * $res_factor) + $vdd / (($cm_upper + $cm_lower) * $res_factor)}]
+    set total [expr {2.0 * $irf + 3.0 * $iref + $irep + $idiv}]
 
     # S2D and D2S at their planned current until they are built
     set spread [expr {$corner eq "tt" ? 1.0 : [rule reserve_spread]}]
@@ -355,7 +450,10 @@ proc jarsize::mixer::predict {design corner} {
         ref_current $iref replica_current $irep rf_current $irf \
         vstar_rf $vstar_rf gm $gm rs $rs big_gm $big_gm b3 $b3 v_sr $vsr v_brf $vbrf \
         vstar_quad $vstar_quad v_blo $vblo v_qs $vqs_balanced v_qs_mean $vqs_mean \
-        r_load $rd r_o $r_o r_out $rout v_if $vif swing $swing gain $gain iip3 $iip3 p1db $p1db \
+        r_load $rd r_o $r_o r_out $rout v_if $vif v_cm $vcm \
+        load_current $iload source_current $isource v_sd $vsd vstar_source $vstar_source r_source $r_source \
+        cmg $cmg cmt $cmt vstar_amp $vstar_amp vstar_amp_load $vstar_load amp_gm $amp_gm \
+        miller $miller ugf $ugf if_node_pole $if_node_pole mirror_pole $mirror_pole cm_phase $cm_phase swing $swing gain $gain iip3 $iip3 p1db $p1db \
         c_par $cpar c_if $cif pole $pole \
         gate_available $available gate_needed $needed \
         signal_p1 $signal_p1 signal_twotone $signal_two \
@@ -389,9 +487,9 @@ proc jarsize::mixer::QuadPhase {corner width current vblo swing vif} {
 
 # what a quad pair carries at the LO zero crossing less what the RF
 # device carries, with the quad source at vqs
-proc jarsize::mixer::StackFlow {corner wrf wq vbrf rs rd vblo vdd vqs} {
+proc jarsize::mixer::StackFlow {corner wrf wq vbrf rs vblo vif vqs} {
     set irf [lindex [jarsize::mos::degenerated nfet_01v8 $corner [rule rf_length] $wrf $vbrf $rs $vqs] 0]
-    return [QuadFlow $corner $wq $irf $vblo 0.0 [expr {$vdd - $irf * $rd}] $vqs]
+    return [QuadFlow $corner $wq $irf $vblo 0.0 $vif $vqs]
 }
 
 # current of a quad pair less the RF current, with the source at vqs
@@ -480,6 +578,12 @@ proc jarsize::mixer::refusals {at lo_frequency} {
     set signal [expr {max([dict get $at signal_p1], [dict get $at signal_twotone])}]
     lappend found [check_quad $corner [dict get $at rf_current] $signal [rule quad_ratio]]
     lappend found [check_current $corner [dict get $at total_current] [rule current_limit]]
+    lappend found [check_sources $corner [dict get $at source_current] [dict get $at load_current]]
+    lappend found [check_saturation $corner "IF source" \
+        [expr {[dict get $at v_sd] - [dict get $at swing]}] [dict get $at vstar_source] [rule margin]]
+    lappend found [check_saturation $corner "CM amplifier input" \
+        [expr {[dict get $at cmg] - [dict get $at cmt]}] [dict get $at vstar_amp] [rule margin]]
+    lappend found [check_phase $corner [dict get $at cm_phase] [rule cm_phase]]
     lappend found [check_pole $corner [dict get $at pole] $lo_frequency [rule bw_min] [rule lo_attenuation]]
     return [lsearch -all -inline -not -exact $found ""]
 }
@@ -645,6 +749,30 @@ proc jarsize::mixer::devices {design} {
         }
     }
 
+    # IF common-mode loop
+    foreach side {1 2} node {IFP IFN} {
+        for {set i 0} {$i < [dict get $design source_units]} {incr i} {
+            lappend list [Device MP$side[Suffix $i] pfet_01v8 [list $node CMG VDD VDD] [rule source_width] \
+                [dict get $design source_length] cmsource]
+        }
+    }
+    lassign [rule amp_pair] aw al
+    lassign [rule amp_load] lw ll
+    lassign [rule nref] nw nl
+    lappend list [Device MA1 nfet_01v8 {CMD CMS CMT VSS} $aw $al cmpair]
+    lappend list [Device MA2 nfet_01v8 {CMG CMR CMT VSS} $aw $al cmpair]
+    lappend list [Device MA3 pfet_01v8 {CMD CMD VDD VDD} $lw $ll cmload]
+    lappend list [Device MA4 pfet_01v8 {CMG CMD VDD VDD} $lw $ll cmload]
+    lappend list [Device MA5 nfet_01v8 {CMT VN VSS VSS} $nw $nl refn]
+    lappend list {*}[Series RC1 res_high_po_0p35 IFP CMS [dict get $design sense_ohms] rsense]
+    lappend list {*}[Series RC2 res_high_po_0p35 IFN CMS [dict get $design sense_ohms] rsense]
+    lassign [dict get $design cm_divider] upper lower
+    lappend list {*}[Series RM1 res_high_po_0p35 VDD CMR $upper rcm]
+    lappend list {*}[Series RM2 res_high_po_0p35 CMR VSS $lower rcm]
+    set side [dict get $design comp_side]
+    lappend list [Device CC1 cap_mim_m3_1 {CMG IFP} $side $side ccomp]
+    lappend list [Device CC2 cap_mim_m3_1 {CMG IFN} $side $side ccomp]
+
     # RF and LO couplings with their bias resistors
     set side [dict get $design rf_coupling]
     lappend list [Device CR1 cap_mim_m3_1 {GRF1 RFP} $side $side crf]
@@ -753,6 +881,20 @@ proc jarsize::mixer::report {design} {
             [expr {[dict get $at pole] / 1e6}] [expr {[dict get $at rf_current] / $signal}]]
     }
     lappend lines "IIP3 and P1dB in dBm at the differential RF pins; V_qs is the quad source at the LO zero crossing"
+    lappend lines [format "IF common-mode loop: sources %d x %.1f um L %.2f a side, sense %.1f k a side, divider %.1f k / %.1f k, Miller MIM %.2f um a side" \
+        [dict get $design source_units] [rule source_width] [dict get $design source_length] \
+        [expr {[dict get $design sense_ohms] / 1e3}] {*}[lmap r [dict get $design cm_divider] {expr {$r / 1e3}}] \
+        [dict get $design comp_side]]
+    lappend lines [format "%-8s %6s %9s %9s %6s %6s %7s %7s %9s %7s" \
+        corner V_cm I_load/mA I_src/mA V_sd V_g R_out UGF/MHz p_if/MHz PM/deg]
+    foreach corner [jarsize::corners::names] {
+        set at [dict get $design predicted $corner]
+        lappend lines [format "%-8s %6.3f %9.3f %9.3f %6.3f %6.3f %7.0f %7.1f %9.0f %7.1f" \
+            $corner [dict get $at v_cm] [expr {[dict get $at load_current] * 1e3}] \
+            [expr {[dict get $at source_current] * 1e3}] [dict get $at v_sd] [dict get $at cmg] \
+            [dict get $at r_out] [expr {[dict get $at ugf] / 1e6}] [expr {[dict get $at if_node_pole] / 1e6}] \
+            [dict get $at cm_phase]]
+    }
 
     # the core against its share of the targets
     set goal [expr {[dict get $params gain] - [rule s2d_gain_db] + [rule gain_margin]}]

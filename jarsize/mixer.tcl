@@ -17,6 +17,8 @@ namespace eval jarsize::mixer {
         rf_vds          0.40
         quad_vds        0.30
         margin          0.10
+        quad_margin     0.10
+        rf_margin       0.10
         lo_margin       0.05
         ref_current     25e-6
         ref_range       {20e-6 30e-6}
@@ -78,6 +80,11 @@ proc jarsize::mixer::db {ratio} {
     return [expr {20.0 * log10($ratio)}]
 }
 
+# voltage gain of the planned S2D stage
+proc jarsize::mixer::s2d_gain {} {
+    return [expr {pow(10.0, [rule s2d_gain_db] / 20.0)}]
+}
+
 # Refusals. Each returns "" when the point passes, or the reason.
 
 proc jarsize::mixer::check_gate {corner available needed} {
@@ -89,9 +96,9 @@ proc jarsize::mixer::check_gate {corner available needed} {
 }
 
 proc jarsize::mixer::check_saturation {corner device vds vdsat margin} {
-    if {$vds < $vdsat + $margin - 1e-9} {
-        return [format "%s: %s has VDS %.3f V, under VDSAT %.3f V plus %.2f V" \
-            $corner $device $vds $vdsat $margin]
+    if {$vds - $vdsat < $margin - 1e-9} {
+        return [format "%s: %s has VDS %.3f V and VDSAT %.3f V, a margin of %.3f V under %.3f V" \
+            $corner $device $vds $vdsat [expr {$vds - $vdsat}] $margin]
     }
     return ""
 }
@@ -321,7 +328,7 @@ proc jarsize::mixer::predict {design corner} {
     set divider [expr {$coupling / ($coupling + $cgg)}]
     set lo_loss [expr {pow(10.0, -[rule lo_loss_db] / 20.0)}]
     set gain [expr {2.0 / acos(-1) * $big_gm * $rout * $divider * $lo_loss}]
-    set swing [expr {$gain * [peak [rule pin_p1]] / 2.0}]
+    set swing [expr {[s2d_gain] * $gain * [peak [rule pin_p1]] / 2.0}]
 
     # IIP3 at the differential pins: each device sees half the input
     set intercept [expr {2.0 * [jarsize::mos::intercept $big_gm $b3] / $divider}]
@@ -337,10 +344,11 @@ proc jarsize::mixer::predict {design corner} {
     set available [expr {$vdd - 2.0 / [dict get $ppoint gm_id] - [rule margin]}]
     set needed $vbrf
 
-    # signal current in one RF device, and the input where it equals the quad's
-    set signal_p1 [expr {$big_gm * [peak [rule pin_p1]] / 2.0 * $divider}]
-    set signal_two [expr {$big_gm * 2.0 * [peak [rule pin_twotone]] / 2.0 * $divider}]
-    set clip [expr {[rule pin_p1] + [db [expr {$irf / $signal_p1}]]}]
+    # signal current in one RF device through the S2D and the core, and the
+    # core input where it equals the quad's
+    set signal_p1 [expr {[s2d_gain] * $big_gm * [peak [rule pin_p1]] / 2.0 * $divider}]
+    set signal_two [expr {[s2d_gain] * $big_gm * 2.0 * [peak [rule pin_twotone]] / 2.0 * $divider}]
+    set clip [expr {[rule pin_p1] + [db [expr {[s2d_gain] * $irf / $signal_p1}]]}]
     set p1db [expr {min($iip3 - [rule p1db_backoff], $clip)}]
 
     # supply current
@@ -468,15 +476,31 @@ proc jarsize::mixer::ReferenceResistor {corner current} {
     return $next
 }
 
+# The stack at one corner: the IF common mode, and VDS, VDSAT and their
+# difference for the quad device at the trough of the IF swing and for the
+# RF device, both at the LO zero crossing. The tables hold no VDSAT, so it
+# is taken as 2/(gm/ID) at the device's bias.
+proc jarsize::mixer::stack {at} {
+    set vds_quad [expr {[dict get $at v_if] - [dict get $at swing] - [dict get $at v_qs]}]
+    set vds_rf [expr {[dict get $at v_qs] - [dict get $at v_sr]}]
+    set stack [dict create v_if [dict get $at v_if]]
+    foreach device {quad rf} vds [list $vds_quad $vds_rf] \
+        vdsat [list [dict get $at vstar_quad] [dict get $at vstar_rf]] {
+        dict set stack $device [dict create vds $vds vdsat $vdsat margin [expr {$vds - $vdsat}]]
+    }
+    return $stack
+}
+
 # every refusal at one corner
 proc jarsize::mixer::refusals {at lo_frequency} {
     set corner [dict get $at corner]
+    set stack [stack $at]
     set found {}
     lappend found [check_gate $corner [dict get $at gate_available] [dict get $at gate_needed]]
-    lappend found [check_saturation $corner "RF device" \
-        [expr {[dict get $at v_qs] - [dict get $at v_sr]}] [dict get $at vstar_rf] [rule margin]]
-    lappend found [check_saturation $corner "quad device" \
-        [expr {[dict get $at v_if] - [dict get $at swing] - [dict get $at v_qs]}] [dict get $at vstar_quad] [rule margin]]
+    foreach device {rf quad} name {"RF device" "quad device"} {
+        lappend found [check_saturation $corner $name [dict get $stack $device vds] \
+            [dict get $stack $device vdsat] [rule ${device}_margin]]
+    }
     set signal [expr {max([dict get $at signal_p1], [dict get $at signal_twotone])}]
     lappend found [check_quad $corner [dict get $at rf_current] $signal [rule quad_ratio]]
     lappend found [check_current $corner [dict get $at total_current] [rule current_limit]]
@@ -739,20 +763,34 @@ proc jarsize::mixer::report {design} {
     lappend lines [format "reference %.1f uA nominal, replica mirror %d, divider %.1f k / %.1f k" \
         [expr {[dict get $design ref_current] * 1e6}] [dict get $design mirror] \
         {*}[lmap r [dict get $design divider] {expr {$r / 1e3}}]]
-    lappend lines [format "%-8s %6s %7s %8s %6s %6s %6s %6s %6s %7s %7s %7s %8s %6s" \
-        corner VDD I_rf/mA I_tot/mA V_blo V_qs V_if VDS_rf VDS_q gain/dB IIP3 P1dB pole/MHz quad_x]
+    lappend lines [format "%-8s %6s %7s %8s %6s %6s %7s %7s %7s %8s %6s" \
+        corner VDD I_rf/mA I_tot/mA V_blo V_qs gain/dB IIP3 P1dB pole/MHz quad_x]
     foreach corner [jarsize::corners::names] {
         set at [dict get $design predicted $corner]
         set signal [expr {max([dict get $at signal_p1], [dict get $at signal_twotone])}]
-        lappend lines [format "%-8s %6.3f %7.3f %8.3f %6.3f %6.3f %6.3f %6.3f %6.3f %7.2f %7.2f %7.2f %8.0f %6.2f" \
+        lappend lines [format "%-8s %6.3f %7.3f %8.3f %6.3f %6.3f %7.2f %7.2f %7.2f %8.0f %6.2f" \
             $corner [dict get $at vdd] [expr {[dict get $at rf_current] * 1e3}] \
             [expr {[dict get $at total_current] * 1e3}] [dict get $at v_blo] [dict get $at v_qs] \
-            [dict get $at v_if] [expr {[dict get $at v_qs] - [dict get $at v_sr]}] \
-            [expr {[dict get $at v_if] - [dict get $at swing] - [dict get $at v_qs]}] \
             [db [dict get $at gain]] [dict get $at iip3] [dict get $at p1db] \
             [expr {[dict get $at pole] / 1e6}] [expr {[dict get $at rf_current] / $signal}]]
     }
-    lappend lines "IIP3 and P1dB in dBm at the differential RF pins; V_qs is the quad source at the LO zero crossing"
+    lappend lines "IIP3 and P1dB in dBm at the core's differential RF pins. V_qs is the quad source at the LO zero crossing."
+    lappend lines [format "quad_x is the quad pair's DC current over the larger RF signal peak (-10 dBm or the two-tone peak) through the planned %.1f dB S2D and the core." \
+        [rule s2d_gain_db]]
+
+    # stack at each corner
+    lappend lines [format "%-8s %6s %6s %8s %8s %6s %8s %9s" \
+        corner V_if VDS_q VDSAT_q margin_q VDS_rf VDSAT_rf margin_rf]
+    foreach corner [jarsize::corners::names] {
+        set stack [stack [dict get $design predicted $corner]]
+        lappend lines [format "%-8s %6.3f %6.3f %8.3f %8.3f %6.3f %8.3f %9.3f" \
+            $corner [dict get $stack v_if] \
+            {*}[concat {*}[lmap device {quad rf} {lmap key {vds vdsat margin} {dict get $stack $device $key}}]]]
+    }
+    lappend lines [format "V_if is the IF common mode and VDS_q the quad's VDS at the trough of the IF swing at %.0f dBm through the S2D and the core." \
+        [rule pin_p1]]
+    lappend lines [format "VDSAT is 2/(gm/ID) from the tables, and a margin (VDS - VDSAT) under %.3f V on the quad or %.3f V on the RF device is refused." \
+        [rule quad_margin] [rule rf_margin]]
 
     # the core against its share of the targets
     set goal [expr {[dict get $params gain] - [rule s2d_gain_db] + [rule gain_margin]}]

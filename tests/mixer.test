@@ -90,6 +90,130 @@ test refuse-pole-high {an IF pole that leaves the LO line under 6 dB is refused}
     jarsize::mixer::check_pole tt 600e6 880e6 110e6 6.0
 } -match glob -result {tt: IF pole 600 MHz takes only*}
 
+test refuse-quad-edges {the quad ratio just past 1.3 from either side, in the DC current and in the signal} -body {
+    list [jarsize::mixer::check_quad tt 1.301e-3 1.0e-3 1.3] [jarsize::mixer::check_quad tt 1.299e-3 1.0e-3 1.3] \
+        [jarsize::mixer::check_quad tt 1.3e-3 0.999e-3 1.3] [jarsize::mixer::check_quad tt 1.3e-3 1.001e-3 1.3]
+} -match glob -result {{} {tt: quad pair carries 1.299 mA DC, under 1.30 times the 1.000 mA signal peak} {} {tt: quad pair carries 1.300 mA DC, under 1.30 times the 1.001 mA signal peak}}
+
+# A corner's figures as predict gives them, with a stack that passes:
+# RF device margin 0.18 V, quad margin 0.23 V, quad ratio 2.
+proc corner_point {args} {
+    return [dict merge [dict create corner ss_hot gate_available 1.0 gate_needed 0.9 \
+        v_sr 0.02 v_qs 0.40 vstar_rf 0.20 v_if 0.90 swing 0.07 vstar_quad 0.20 \
+        rf_current 1.0e-3 signal_p1 0.5e-3 signal_twotone 0.1e-3 total_current 3.0e-3 pole 180e6] $args]
+}
+
+# refusals of a corner with the two margins set, the rules restored after
+proc refusals_with {rf quad at} {
+    set saved $jarsize::mixer::rules
+    dict set jarsize::mixer::rules rf_margin $rf
+    dict set jarsize::mixer::rules quad_margin $quad
+    set found [jarsize::mixer::refusals $at 880e6]
+    set jarsize::mixer::rules $saved
+    return $found
+}
+
+test stack-figures {the stack holds the IF common mode and VDS, VDSAT and margin of each device} -body {
+    set stack [jarsize::mixer::stack [corner_point]]
+    list [dict get $stack v_if] \
+        {*}[lmap device {quad rf} {lmap key {vds vdsat margin} {format %.3f [dict get $stack $device $key]}}]
+} -result {0.90 {0.430 0.200 0.230} {0.380 0.200 0.180}}
+
+test refuse-rf-margin {an RF device 1 mV past its margin passes on one side and is refused on the other} -body {
+    list [refusals_with 0.10 0.10 [corner_point v_qs 0.321]] [refusals_with 0.10 0.10 [corner_point v_qs 0.319]]
+} -result {{} {{ss_hot: RF device has VDS 0.299 V and VDSAT 0.200 V, a margin of 0.099 V under 0.100 V}}}
+
+test refuse-quad-margin {a quad device 1 mV past its margin passes on one side and is refused on the other} -body {
+    list [refusals_with 0.10 0.10 [corner_point v_if 0.771]] [refusals_with 0.10 0.10 [corner_point v_if 0.769]]
+} -result {{} {{ss_hot: quad device has VDS 0.299 V and VDSAT 0.200 V, a margin of 0.099 V under 0.100 V}}}
+
+# both devices at a margin of 0.12 V, between the two rules
+test refuse-margins-own-rule {each device is held to its own margin, with the rules unequal in both orders} -body {
+    set at [corner_point v_qs 0.34 v_if 0.73]
+    list [refusals_with 0.15 0.10 $at] [refusals_with 0.10 0.15 $at]
+} -result {{{ss_hot: RF device has VDS 0.320 V and VDSAT 0.200 V, a margin of 0.120 V under 0.150 V}} {{ss_hot: quad device has VDS 0.320 V and VDSAT 0.200 V, a margin of 0.120 V under 0.150 V}}}
+
+test refuse-margins-both {a stack short on both devices names both} -body {
+    refusals_with 0.10 0.10 [corner_point v_qs 0.30 v_if 0.65]
+} -result {{ss_hot: RF device has VDS 0.280 V and VDSAT 0.200 V, a margin of 0.080 V under 0.100 V} {ss_hot: quad device has VDS 0.280 V and VDSAT 0.200 V, a margin of 0.080 V under 0.100 V}}
+
+# the larger of the two signal peaks counts, whichever it is
+test refuse-quad-worst {the quad is held to the larger signal peak, in both orders} -body {
+    list [refusals_with 0.10 0.10 [corner_point rf_current 1.3e-3 signal_p1 0.999e-3 signal_twotone 0.5e-3]] \
+        [refusals_with 0.10 0.10 [corner_point rf_current 1.3e-3 signal_p1 0.5e-3 signal_twotone 0.999e-3]] \
+        [refusals_with 0.10 0.10 [corner_point rf_current 1.3e-3 signal_p1 1.001e-3 signal_twotone 0.5e-3]] \
+        [refusals_with 0.10 0.10 [corner_point rf_current 1.3e-3 signal_p1 0.5e-3 signal_twotone 1.001e-3]]
+} -result {{} {} {{ss_hot: quad pair carries 1.300 mA DC, under 1.30 times the 1.001 mA signal peak}} {{ss_hot: quad pair carries 1.300 mA DC, under 1.30 times the 1.001 mA signal peak}}}
+
+# The first cut: the point the search picked before the quad check took
+# the S2D gain in, 1.15 mA of target current at gm Rs 0.2.
+set first_cut {1.15e-3 0.2}
+set params [dict create rf 900e6 lo 880e6 vdd 1.8 gain 8 iip3 2]
+
+# a sizing and its refusals with the S2D gain set, the rule restored after
+proc evaluate_with {rule value} {
+    global root params first_cut
+    set jarsize::mos::folder [file join $root build gmid]
+    set saved [dict get $jarsize::mixer::rules $rule]
+    dict set jarsize::mixer::rules $rule $value
+    set code [catch {jarsize::mixer::evaluate $params {*}$first_cut} design]
+    dict set jarsize::mixer::rules $rule $saved
+    return -code $code $design
+}
+
+test quad-chain-scaling {the signal peaks and the IF swing take the S2D gain exactly} -body {
+    set jarsize::mos::folder [file join $root build gmid]
+    set design [jarsize::mixer::size $params {*}$first_cut]
+    set saved [dict get $jarsize::mixer::rules s2d_gain_db]
+    set found {}
+    foreach corner {tt ss_hot ff_cold} {
+        dict set jarsize::mixer::rules s2d_gain_db 0.0
+        set bare [jarsize::mixer::predict $design $corner]
+        dict set jarsize::mixer::rules s2d_gain_db 8.0
+        set chain [jarsize::mixer::predict $design $corner]
+        foreach key {signal_p1 signal_twotone swing} {
+            lappend found [expr {abs([dict get $chain $key] / [dict get $bare $key] / pow(10.0, 0.4) - 1.0) < 1e-9}]
+        }
+        lappend found [expr {abs([dict get $chain p1db] - [dict get $bare p1db]) < 1e-9}]
+    }
+    dict set jarsize::mixer::rules s2d_gain_db $saved
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test quad-s2d-8db {the first-cut core behind an 8 dB S2D is refused for its quad at every corner} -body {
+    set design [evaluate_with s2d_gain_db 8.0]
+    set quads [lsearch -all -inline -glob [dict get $design failed] "*: quad pair carries * mA DC, under 1.30 times the * mA signal peak"]
+    lsort [lmap reason $quads {lindex [split $reason :] 0}]
+} -result {ff_cold ss_hot tt}
+
+test quad-s2d-none {the same core without S2D gain keeps its quad ratio at every corner} -body {
+    set design [evaluate_with s2d_gain_db 0.0]
+    lsearch -all -inline -glob [dict get $design failed] "*quad pair*"
+} -result {}
+
+test refuse-sizing-margin {a sizing under either device's margin is refused and names the device} -body {
+    set quad [dict get [evaluate_with quad_margin 0.5] failed]
+    set rf [dict get [evaluate_with rf_margin 0.5] failed]
+    list [llength [lsearch -all -glob $quad "*: quad device has VDS*under 0.500 V"]] \
+        [llength [lsearch -all -glob $quad "*: RF device*"]] \
+        [llength [lsearch -all -glob $rf "*: RF device has VDS*under 0.500 V"]] \
+        [llength [lsearch -all -glob $rf "*: quad device*"]]
+} -result {3 0 3 0}
+
+test report-stack {the report prints the IF common mode and each device's VDS, VDSAT and margin at every corner} -body {
+    set design [evaluate_with s2d_gain_db 5.0]
+    set text [jarsize::mixer::report $design]
+    set found {}
+    foreach corner {tt ss_hot ff_cold} {
+        set stack [jarsize::mixer::stack [dict get $design predicted $corner]]
+        set expected [format "%.3f %.3f %.3f %.3f %.3f %.3f %.3f" [dict get $stack v_if] \
+            {*}[concat {*}[lmap device {quad rf} {lmap key {vds vdsat margin} {dict get $stack $device $key}}]]]
+        set rows [regexp -all -inline -line "^$corner\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)$" $text]
+        lappend found [expr {[lrange $rows 1 end] eq $expected}]
+    }
+    lappend found [regexp -line {^corner\s+V_if\s+VDS_q\s+VDSAT_q\s+margin_q\s+VDS_rf\s+VDSAT_rf\s+margin_rf$} $text]
+} -result {1 1 1 1}
+
 # a refused sizing names the corner and prints the best point
 test refuse-whole {a current limit nobody can meet refuses the sizing} -setup {
     set saved [dict get $jarsize::mixer::rules current_limit]

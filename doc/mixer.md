@@ -42,7 +42,7 @@ The sizing follows the resistive approach of the reference thesis (CMOS Mixer Ci
 4. Quad. Each quad device carries half the RF current at the same gm/ID as the RF device.
 5. Stack at ss_hot. The RF device gets V* plus 0.1 V plus 50 mV, with V* = 2/(gm/ID), which sets the quad's source and so the LO bias from its res_high_po divider. The quad gets its V* plus 0.1 V plus the IF swing at -10 dBm, which sets the load drop and the load resistor (rounded down).
 6. IF pole. The IF capacitors place the pole at 180 MHz at tt. The tool checks at every corner that the pole stays above 110 MHz and takes at least 6 dB off the f_lo line.
-7. Checks. At each locked corner it predicts the currents, the stack, the gain, IIP3 and P1dB, and refuses a point that leaves a device out of saturation, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm), or draws more than 3.9 mA. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to the 1.0 mA a device that the current plan gives the core. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 5 dB S2D, plus 1 dB), or else the most worst-corner gain.
+7. Checks. At each locked corner it predicts the currents, the stack, the gain, IIP3 and P1dB, and refuses a point that leaves the quad or the RF device too little margin over VDSAT, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the planned S2D's gain (rule s2d_gain_db) and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to the 1.0 mA a device that the current plan gives the core. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 5 dB S2D, plus 1 dB), or else the most worst-corner gain.
 
 The prediction solves each corner from the tables rather than from fitted constants:
 

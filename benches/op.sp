@@ -67,6 +67,15 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 .meas tran vsb_v avg v(xdut.sb) from={t_start} to={t_stop}
 .meas tran vdd_v avg v(vdd) from={t_start} to={t_stop}
 
+* IF common-mode loop
+.meas tran vcms_v avg v(xdut.cms) from={t_start} to={t_stop}
+.meas tran vcmr_v avg v(xdut.cmr) from={t_start} to={t_stop}
+.meas tran vcmg_v avg v(xdut.cmg) from={t_start} to={t_stop}
+.meas tran vcmd_v avg v(xdut.cmd) from={t_start} to={t_stop}
+.meas tran vcmt_v avg v(xdut.cmt) from={t_start} to={t_stop}
+.meas tran vif_cm_v param='(vifp_v+vifn_v)/2'
+.meas tran vds_quad_v param='vif_cm_v-(vqs1_v+vqs2_v)/2'
+
 * branch currents
 .meas tran i_rep_ua param='1e6*vsrep_v/rrep_ohm'
 .meas tran i_ref_ua param='1e6*vsb_v/rref_ohm'

@@ -181,7 +181,9 @@ proc cmloop::main {} {
     puts [format "cm_pm_deg = %.2f" $margin]
 }
 
-if {[catch {cmloop::main} message]} {
-    puts stderr "cmloop: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {cmloop::main} message]} {
+        puts stderr "cmloop: $message"
+        exit 1
+    }
 }

@@ -74,6 +74,7 @@ Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
 .meas tran vcmd_v avg v(xdut.cmd) from={t_start} to={t_stop}
 .meas tran vcmt_v avg v(xdut.cmt) from={t_start} to={t_stop}
 .meas tran vif_cm_v param='(vifp_v+vifn_v)/2'
+.meas tran vif_cm_pp_mv pp par('500*(v(ifp)+v(ifn))') from={t_start} to={t_stop}
 .meas tran vds_quad_v param='vif_cm_v-(vqs1_v+vqs2_v)/2'
 
 * branch currents

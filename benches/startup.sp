@@ -41,6 +41,14 @@ Iprobe_sb 0 xramp.sb PWL(0 {i_probe} 10p 0)
 .meas tran vbrf_ramp_v find v(xramp.vbrf) at={t_stop}
 .meas tran vbrf_forced_v find v(xforced.vbrf) at={t_forced}
 
+* IF common mode against its reference, LO off
+.meas tran vifcm_ramp_v find par('(v(ifp_ramp)+v(ifn_ramp))/2') at={t_stop}
+.meas tran vcmr_ramp_v find v(xramp.cmr) at={t_stop}
+.meas tran vifcm_forced_v find par('(v(ifp_forced)+v(ifn_forced))/2') at={t_forced}
+.meas tran vcmr_forced_v find v(xforced.cmr) at={t_forced}
+.meas tran cm_error_ramp_mv param='1e3*(vifcm_ramp_v-vcmr_ramp_v)'
+.meas tran cm_error_forced_mv param='1e3*(vifcm_forced_v-vcmr_forced_v)'
+
 .control
 set num_threads=1
 .endc

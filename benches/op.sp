@@ -76,6 +76,11 @@ Iprobe_ifn 0 ifn PWL(0 {i_probe} 10p 0)
 .meas tran vcmr_v avg v(xdut.cmr) from={t_start} to={t_stop}
 .meas tran vcmg_v avg v(xdut.cmg) from={t_start} to={t_stop}
 
+* IF common-mode loop
+.meas tran vcmd_v avg v(xdut.cmd) from={t_start} to={t_stop}
+.meas tran vcmt_v avg v(xdut.cmt) from={t_start} to={t_stop}
+.meas tran vif_cm_pp_mv pp par('500*(v(ifp)+v(ifn))') from={t_start} to={t_stop}
+
 * branch currents
 .meas tran i_rep_ua param='1e6*vsrep_v/rrep_ohm'
 .meas tran i_ref_ua param='1e6*vsb_v/rref_ohm'

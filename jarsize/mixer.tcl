@@ -10,7 +10,7 @@ namespace eval jarsize::mixer {
     variable rules {
         unit_width      5.0
         rf_length       0.15
-        rf_overdrive    0.20
+        rf_overdrive    0.25
         quad_overdrive  0.20
         gm_rs_min       0.20
         gm_rs_steps     {0.0 0.05 0.6}
@@ -33,7 +33,7 @@ namespace eval jarsize::mixer {
         strip_max       15.0
         mim_max         28.0
         decouple        0.2e-12
-        s2d_gain_db     5.0
+        s2d_gain_db     4.0
         lo_loss_db      1.5
         lo_phases       4
         s2d_iip3_margin 6.0
@@ -43,7 +43,7 @@ namespace eval jarsize::mixer {
         lo_attenuation  6.0
         quad_ratio      1.3
         current_limit   3.9e-3
-        core_plan       1.0e-3
+        core_plan       1.3e-3
         reserve         0.95e-3
         reserve_spread  1.10
         gain_margin     1.0

@@ -21,10 +21,12 @@ proc jarsize::mos::at {device corner length vgs vds vsb} {
         [expr {min($vds, 1.8)}] $vsb]
 }
 
-# raw per-width columns, for a current alone
+# Raw per-width columns, for a current alone. A root search may try a
+# gate above the swept 1.8 V at its bracket's end, where the current at
+# 1.8 V serves, since it is already far past the operating point.
 proc jarsize::mos::Raw {device corner length vgs vds vsb} {
     set handle [table $device $corner]
-    return [jarsize::gmid::Raw [jarsize::gmid::Table $handle] $length [expr {max(0.0, $vgs)}] \
+    return [jarsize::gmid::Raw [jarsize::gmid::Table $handle] $length [expr {min(1.8, max(0.0, $vgs))}] \
         [expr {min($vds, 1.8)}] $vsb]
 }
 

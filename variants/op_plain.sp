@@ -1,88 +1,0 @@
-gilbert_mixer bias with the LO running, from a VDD ramp
-
-* defaults for hand runs; signoff's corner parameters come later and win
-.param vdd=1.8 f_rf=900e6 f_rf2=901e6 f_lo=880e6 v_lo=0.3 r_src=50 r_load=1000
-.param t_ramp=20n t_settle=480n t_window=50n
-.param t_start={t_ramp+t_settle} t_stop={t_ramp+t_settle+t_window}
-.param i_probe_rs=1m i_probe=100u
-
-Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
-
-* supply ramp from 0 V
-Vvdd vdd 0 PWL(0 0 {t_ramp} {vdd})
-
-* RF port terminated in r_src through an ideal balun
-Vrf rfsrc 0 0
-Rsrc rfsrc rfpri {r_src}
-Ebalp rfpi 0 rfpri 0 0.5
-Ebaln rfni 0 rfpri 0 -0.5
-Vsensp rfpi rfp 0
-Vsensn rfni rfn 0
-Fbalp rfpri 0 Vsensp 0.5
-Fbaln rfpri 0 Vsensn -0.5
-
-* LO
-Vlop lop 0 SIN(0 {v_lo} {f_lo})
-Vlon lon 0 SIN(0 {-v_lo} {f_lo})
-
-Rload ifp ifn {r_load}
-
-* resistor probes
-* At t = 0 the ramp holds VDD at 0 V and every device is off, so these
-* sources push a known current into the resistors that hang from SREP, SB
-* and IFP. The operating point at t = 0 then gives each
-* resistance as the circuit has it (corner, temperature, sample, wiring)
-* whatever its size, and the sources are gone 10 ps later.
-Iprobe_srep 0 xdut.srep PWL(0 {i_probe} 10p 0)
-Iprobe_sb 0 xdut.sb PWL(0 {i_probe} 10p 0)
-Iprobe_ifp 0 ifp PWL(0 {i_probe_rs} 10p 0)
-
-* The run goes on past the window, because with KLU ngspice once stalled
-* on a final time point that fell on the window's end.
-.tran 25p {t_stop+4*25p} 0 25p
-
-.meas tran v_srep_probe find v(xdut.srep) at=0
-.meas tran v_sb_probe find v(xdut.sb) at=0
-.meas tran v_ifp_probe find v(ifp) at=0
-.meas tran v_ifn_probe find v(ifn) at=0
-.meas tran rrep_ohm param='v_srep_probe/i_probe'
-.meas tran rref_ohm param='v_sb_probe/i_probe'
-* the IFP probe also reaches RD2 through r_load
-.meas tran rd2_ohm param='v_ifn_probe*r_load/(v_ifp_probe-v_ifn_probe)'
-.meas tran rd1_ohm param='v_ifp_probe/(i_probe_rs-(v_ifp_probe-v_ifn_probe)/r_load)'
-
-* window means
-.meas tran idd_ma avg par('-1e3*i(Vvdd)') from={t_start} to={t_stop}
-.meas tran vg_rf1_v avg v(xdut.grf1) from={t_start} to={t_stop}
-.meas tran vg_rf2_v avg v(xdut.grf2) from={t_start} to={t_stop}
-.meas tran vbrf_v avg v(xdut.vbrf) from={t_start} to={t_stop}
-.meas tran vblo_v avg v(xdut.vblo) from={t_start} to={t_stop}
-.meas tran vs_rf1_v avg v(xdut.sr1) from={t_start} to={t_stop}
-.meas tran vs_rf2_v avg v(xdut.sr2) from={t_start} to={t_stop}
-.meas tran vqs1_v avg v(xdut.qs1) from={t_start} to={t_stop}
-.meas tran vqs2_v avg v(xdut.qs2) from={t_start} to={t_stop}
-.meas tran vifp_v avg v(ifp) from={t_start} to={t_stop}
-.meas tran vifn_v avg v(ifn) from={t_start} to={t_stop}
-.meas tran vsrep_v avg v(xdut.srep) from={t_start} to={t_stop}
-.meas tran vsb_v avg v(xdut.sb) from={t_start} to={t_stop}
-.meas tran vdd_v avg v(vdd) from={t_start} to={t_stop}
-.meas tran vif_cm_v param='(vifp_v+vifn_v)/2'
-.meas tran vds_quad_v param='vif_cm_v-(vqs1_v+vqs2_v)/2'
-
-* branch currents
-.meas tran i_rep_ua param='1e6*vsrep_v/rrep_ohm'
-.meas tran i_ref_ua param='1e6*vsb_v/rref_ohm'
-.meas tran i_load_p_ma param='1e3*(vdd_v-vifp_v)/rd1_ohm'
-.meas tran i_load_n_ma param='1e3*(vdd_v-vifn_v)/rd2_ohm'
-* The loads feed only the quad, and the quad only the RF pair, so the
-* loads carry the RF pair's current on either netlist. The RC netlist's
-* SR1 and SR2 are one unit's source terminal, so no figure of one RF
-* device is measured.
-.meas tran i_loads_ma param='i_load_p_ma+i_load_n_ma'
-* the rest is the LO bias divider and the start-up branch, with the
-* reference's two legs taken as equal
-.meas tran i_rest_ua param='1e3*(idd_ma-i_loads_ma)-2*i_ref_ua-i_rep_ua'
-
-.control
-set num_threads=1
-.endc

@@ -11,7 +11,7 @@ namespace eval jarsize::mixer {
         unit_width      5.0
         rf_length       0.15
         rf_overdrive    0.25
-        quad_overdrive  0.20
+        quad_overdrive  0.15
         gm_rs_min       0.20
         gm_rs_steps     {0.0 0.05 0.6}
         rf_vds          0.40
@@ -218,8 +218,8 @@ proc jarsize::mixer::size {params current gm_rs} {
     dict set design ref_length [expr {round([jarsize::corners::resistor_length res_high_po_0p69 \
         [ReferenceResistor tt $ref]] * 100.0) / 100.0}]
 
-    # quad at the same inversion level, half the RF current a device
-    set qwidth [LevelWidth $length [expr {$current / 2.0}] $level [rule quad_vds]]
+    # quad at its own inversion level, half the RF current a device
+    set qwidth [LevelWidth $length [expr {$current / 2.0}] [expr {2.0 / [rule quad_overdrive]}] [rule quad_vds]]
     set qunits [expr {max(2, 2 * int(ceil($qwidth / $unit / 2.0 - 1e-9)))}]
     dict set design quad_units $qunits
 
@@ -368,17 +368,19 @@ proc jarsize::mixer::predict {design corner} {
     # CM amplifier: MA5 copies MB1, so the tail carries the reference current
     lassign [rule amp_pair] aw al
     lassign [rule amp_load] lw ll
+    # The input pair is taken on MA1's side, whose drain the diode holds.
     set cmr [expr {$vdd * $cm_lower / ($cm_upper + $cm_lower)}]
-    set cmt [expr {$cmr - 0.5}]
-    for {set pass 0} {$pass < 6} {incr pass} {
-        set vgsa [jarsize::mos::vgs nfet_01v8 $corner $al $aw [expr {$iref / 2.0}] [expr {max(0.05, $cmg - $cmt)}] $cmt]
-        set cmt [expr {max(0.0, $cmr - $vgsa)}]
-    }
-    set apoint [jarsize::mos::at nfet_01v8 $corner $al $vgsa [expr {max(0.05, $cmg - $cmt)}] $cmt]
-    set amp_gm [expr {$iref / 2.0 * [dict get $apoint gm_id]}]
-    set vstar_amp [expr {2.0 / [dict get $apoint gm_id]}]
     set vsgl [jarsize::mos::diode pfet_01v8 $corner $ll $lw [expr {$iref / 2.0}] 0.0]
     set lpoint [jarsize::mos::at pfet_01v8 $corner $ll $vsgl $vsgl 0.0]
+    set cmd [expr {$vdd - $vsgl}]
+    set cmt 0.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set vgsa [jarsize::mos::vgs nfet_01v8 $corner $al $aw [expr {$iref / 2.0}] [expr {max(0.05, $cmd - $cmt)}] $cmt]
+        set cmt [expr {max(0.0, $cmr - $vgsa)}]
+    }
+    set apoint [jarsize::mos::at nfet_01v8 $corner $al $vgsa [expr {max(0.05, $cmd - $cmt)}] $cmt]
+    set amp_gm [expr {$iref / 2.0 * [dict get $apoint gm_id]}]
+    set vstar_amp [expr {2.0 / [dict get $apoint gm_id]}]
     set vstar_load [expr {2.0 / [dict get $lpoint gm_id]}]
     set mirror_pole [expr {$iref / 2.0 * [dict get $lpoint gm_id] / (2.0 * acos(-1) * 2.0 * $lw * [dict get $lpoint cgg_w])}]
 

@@ -775,30 +775,6 @@ proc jarsize::mixer::devices {design} {
         }
     }
 
-    # IF common-mode loop
-    foreach side {1 2} node {IFP IFN} {
-        for {set i 0} {$i < [dict get $design source_units]} {incr i} {
-            lappend list [Device MP$side[Suffix $i] pfet_01v8 [list $node CMG VDD VDD] [rule source_width] \
-                [dict get $design source_length] cmsource]
-        }
-    }
-    lassign [rule amp_pair] aw al
-    lassign [rule amp_load] lw ll
-    lassign [rule nref] nw nl
-    lappend list [Device MA1 nfet_01v8 {CMD CMS CMT VSS} $aw $al cmpair]
-    lappend list [Device MA2 nfet_01v8 {CMG CMR CMT VSS} $aw $al cmpair]
-    lappend list [Device MA3 pfet_01v8 {CMD CMD VDD VDD} $lw $ll cmload]
-    lappend list [Device MA4 pfet_01v8 {CMG CMD VDD VDD} $lw $ll cmload]
-    lappend list [Device MA5 nfet_01v8 {CMT VN VSS VSS} $nw $nl refn]
-    lappend list {*}[Series RC1 res_high_po_0p35 IFP CMS [dict get $design sense_ohms] rsense]
-    lappend list {*}[Series RC2 res_high_po_0p35 IFN CMS [dict get $design sense_ohms] rsense]
-    lassign [dict get $design cm_divider] upper lower
-    lappend list {*}[Series RM1 res_high_po_0p35 VDD CMR $upper rcm]
-    lappend list {*}[Series RM2 res_high_po_0p35 CMR VSS $lower rcm]
-    set side [dict get $design comp_side]
-    lappend list [Device CC1 cap_mim_m3_1 {CMG IFP} $side $side ccomp]
-    lappend list [Device CC2 cap_mim_m3_1 {CMG IFN} $side $side ccomp]
-
     # RF and LO couplings with their bias resistors
     set side [dict get $design rf_coupling]
     lappend list [Device CR1 cap_mim_m3_1 {GRF1 RFP} $side $side crf]
@@ -848,6 +824,31 @@ proc jarsize::mixer::devices {design} {
     }
     set side [dict get $design decouple]
     lappend list [Device CB cap_mim_m3_1 {VBRF VSS} $side $side cdec]
+
+    # IF common-mode loop: sources, amplifier, sense strings, reference divider
+    set source_length [dict get $design source_length]
+    foreach side {1 2} drain {IFP IFN} {
+        for {set i 0} {$i < [dict get $design source_units]} {incr i} {
+            lappend list [Device MP$side[Suffix $i] pfet_01v8 [list $drain CMG VDD VDD] \
+                [rule source_width] $source_length csrc]
+        }
+    }
+    lappend list [Device MA1 nfet_01v8 {CMD CMS CMT VSS} {*}[rule amp_pair] cmpair]
+    lappend list [Device MA2 nfet_01v8 {CMG CMR CMT VSS} {*}[rule amp_pair] cmpair]
+    lappend list [Device MA3 pfet_01v8 {CMD CMD VDD VDD} {*}[rule amp_load] cmload]
+    lappend list [Device MA4 pfet_01v8 {CMG CMD VDD VDD} {*}[rule amp_load] cmload]
+    lappend list [Device MA5 nfet_01v8 {CMT VN VSS VSS} $nw $nl cmtail]
+    set sense [dict get $design sense_ohms]
+    lappend list {*}[Series RC1 res_high_po_0p35 IFP CMS $sense rsense]
+    lappend list {*}[Series RC2 res_high_po_0p35 IFN CMS $sense rsense]
+    lassign [dict get $design cm_divider] upper lower
+    lappend list {*}[Series RM1 res_high_po_0p35 VDD CMR $upper rcm]
+    lappend list {*}[Series RM2 res_high_po_0p35 CMR VSS $lower rcm]
+
+    # Miller capacitors, top plate on the source gates
+    set side [dict get $design comp_side]
+    lappend list [Device CC1 cap_mim_m3_1 {CMG IFP} $side $side ccomp]
+    lappend list [Device CC2 cap_mim_m3_1 {CMG IFN} $side $side ccomp]
     return $list
 }
 

@@ -96,11 +96,14 @@ test refuse-quad-edges {the quad ratio just past 1.3 from either side, in the DC
 } -match glob -result {{} {tt: quad pair carries 1.299 mA DC, under 1.30 times the 1.000 mA signal peak} {} {tt: quad pair carries 1.300 mA DC, under 1.30 times the 1.001 mA signal peak}}
 
 # A corner's figures as predict gives them, with a stack that passes:
-# RF device margin 0.18 V, quad margin 0.23 V, quad ratio 2.
+# RF device margin 0.18 V, quad margin 0.23 V, quad ratio 2, and a loop
+# that holds.
 proc corner_point {args} {
     return [dict merge [dict create corner ss_hot gate_available 1.0 gate_needed 0.9 \
         v_sr 0.02 v_qs 0.40 vstar_rf 0.20 v_if 0.90 swing 0.07 vstar_quad 0.20 \
-        rf_current 1.0e-3 signal_p1 0.5e-3 signal_twotone 0.1e-3 total_current 3.0e-3 pole 180e6] $args]
+        rf_current 1.0e-3 signal_p1 0.5e-3 signal_twotone 0.1e-3 total_current 3.0e-3 pole 180e6 \
+        source_current 0.6e-3 load_current 0.4e-3 v_sd 0.70 vstar_source 0.25 \
+        cmg 0.60 cmt 0.30 vstar_amp 0.15 cm_phase 85.0] $args]
 }
 
 # refusals of a corner with the two margins set, the rules restored after
@@ -191,9 +194,17 @@ test quad-s2d-none {the same core without S2D gain keeps its quad ratio at every
     lsearch -all -inline -glob [dict get $design failed] "*quad pair*"
 } -result {}
 
+# The sizing places the LO bias from the RF device's margin, so the margins
+# are raised on a sizing's predictions rather than before it.
 test refuse-sizing-margin {a sizing under either device's margin is refused and names the device} -body {
-    set quad [dict get [evaluate_with quad_margin 0.5] failed]
-    set rf [dict get [evaluate_with rf_margin 0.5] failed]
+    set design [evaluate_with s2d_gain_db 4.0]
+    set quad {}
+    set rf {}
+    foreach corner {tt ss_hot ff_cold} {
+        set at [dict get $design predicted $corner]
+        lappend quad {*}[refusals_with 0.10 0.5 $at]
+        lappend rf {*}[refusals_with 0.5 0.10 $at]
+    }
     list [llength [lsearch -all -glob $quad "*: quad device has VDS*under 0.500 V"]] \
         [llength [lsearch -all -glob $quad "*: RF device*"]] \
         [llength [lsearch -all -glob $rf "*: RF device has VDS*under 0.500 V"]] \
@@ -213,6 +224,43 @@ test report-stack {the report prints the IF common mode and each device's VDS, V
     }
     lappend found [regexp -line {^corner\s+V_if\s+VDS_q\s+VDSAT_q\s+margin_q\s+VDS_rf\s+VDSAT_rf\s+margin_rf$} $text]
 } -result {1 1 1 1}
+
+# the IF common-mode loop
+test refuse-sources {the loop's sources refused once the loads alone carry the RF current} -body {
+    list [jarsize::mixer::check_sources ss_hot 1e-6 0.5e-3] [jarsize::mixer::check_sources ss_hot 0.0 0.5e-3] \
+        [jarsize::mixer::check_sources ss_hot -1e-6 0.5e-3]
+} -match glob -result {{} {ss_hot: the loads alone carry 0.500 mA*} {ss_hot: the loads alone carry 0.500 mA*}}
+
+test refuse-phase {a loop phase margin 0.1 degree under its rule is refused} -body {
+    list [jarsize::mixer::check_phase tt 65.0 65.0] [jarsize::mixer::check_phase tt 64.9 65.0]
+} -result {{} {tt: common-mode loop phase margin 64.9 degrees is under 65}}
+
+test refuse-loop-devices {the sources and the amplifier 1 mV past their margins} -body {
+    list [refusals_with 0.10 0.10 [corner_point v_sd 0.421 swing 0.07]] \
+        [refusals_with 0.10 0.10 [corner_point v_sd 0.419 swing 0.07]] \
+        [refusals_with 0.10 0.10 [corner_point cmg 0.551]] [refusals_with 0.10 0.10 [corner_point cmg 0.549]]
+} -result {{} {{ss_hot: IF source has VDS 0.349 V and VDSAT 0.250 V, a margin of 0.099 V under 0.100 V}} {} {{ss_hot: CM amplifier input has VDS 0.249 V and VDSAT 0.150 V, a margin of 0.099 V under 0.100 V}}}
+
+test refuse-phase-rule {the phase rule refuses a sizing at every corner once it is over the predicted margins} -setup {
+    set saved $jarsize::mixer::rules
+    dict set jarsize::mixer::rules cm_phase 89.5
+} -body {
+    set design [jarsize::mixer::evaluate [dict create rf 900e6 lo 880e6 vdd 1.8 gain 8 iip3 2] 1.2e-3 0.2]
+    lsort [lmap line [dict get $design failed] {
+        if {![string match "*phase margin*" $line]} continue
+        lindex [split $line :] 0
+    }]
+} -cleanup {
+    set jarsize::mixer::rules $saved
+} -result {ff_cold ss_hot tt}
+
+test loop-hold {the predicted IF common mode is the divider's share of VDD at every corner} -body {
+    set design [jarsize::mixer::evaluate [dict create rf 900e6 lo 880e6 vdd 1.8 gain 8 iip3 2] 1.2e-3 0.2]
+    lmap corner {tt ss_hot ff_cold} {
+        set at [dict get $design predicted $corner]
+        format %.4f [expr {[dict get $at v_cm] / [dict get $at vdd]}]
+    }
+} -result {0.6000 0.6000 0.6000}
 
 # a refused sizing names the corner and prints the best point
 test refuse-whole {a current limit nobody can meet refuses the sizing} -setup {

@@ -1,4 +1,4 @@
-# The sizing's predicted gain and IIP3 against ngspice on the schematic at tt
+# The sizing's predicted gain and IIP3 against ngspice on the schematic
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -25,17 +25,27 @@ foreach {label current} {700u 0.7e-3 1000u 1.0e-3} {
     }
 }
 
-# conv and twotone of each case, side by side
-set conditions [handrun::corner tt]
-set jobs {}
+# every case at tt, and the sized mixer at the other corners too
+set runs {}
 dict for {name design} $cases {
-    set folder [file join $scratch $name]
+    lappend runs [list $name tt]
+}
+foreach corner {ss_hot ff_cold} {
+    lappend runs [list sized $corner]
+}
+
+# conv and twotone of each run, side by side
+set jobs {}
+foreach run $runs {
+    lassign $run name corner
+    set folder [file join $scratch $name-$corner]
     file mkdir $folder
     set netlist [file join $folder gilbert_mixer.spice]
     set channel [open $netlist w]
     puts -nonewline $channel [jarsize::netlist::subckt gilbert_mixer $jarsize::mixer::ports \
-        [jarsize::mixer::devices $design] {}]
+        [jarsize::mixer::devices [dict get $cases $name]] {}]
     close $channel
+    set conditions [handrun::corner $corner]
     foreach bench {conv twotone} {
         lappend jobs [list [handrun::assemble [file join $root benches $bench.sp] $netlist $conditions] \
             $folder $bench]
@@ -71,8 +81,8 @@ proc simulated {index folder} {
     return [dict create gain $gain iip3 $iip3 sum [expr {$gain + $iip3}] current [dict get $conv idd_ma]]
 }
 
-proc predicted {design} {
-    set at [dict get $design predicted tt]
+proc predicted {design corner} {
+    set at [dict get $design predicted $corner]
     set gain [jarsize::mixer::db [dict get $at gain]]
     set iip3 [dict get $at iip3]
     return [dict create gain $gain iip3 $iip3 sum [expr {$gain + $iip3}] \
@@ -102,31 +112,37 @@ proc compare_current {predicted simulated bound} {
 puts [format "%-16s %8s %8s %8s %8s %8s %8s %8s %8s" case gain/pred gain/sim iip3/pred iip3/sim \
     sum/pred sum/sim mA/pred mA/sim]
 set index 0
-dict for {name design} $cases {
-    set expected [predicted $design]
-    if {[catch {simulated $index [file join $scratch $name]} measured]} {
-        puts [format "%-16s simulation failed: %s" $name $measured]
+foreach run $runs {
+    lassign $run name corner
+    set expected [predicted [dict get $cases $name] $corner]
+    set label [expr {$corner eq "tt" ? $name : "$name-$corner"}]
+    if {[catch {simulated $index [file join $scratch $name-$corner]} measured]} {
+        puts [format "%-16s simulation failed: %s" $label $measured]
         set measured {}
     } else {
-        puts [format "%-16s %8.2f %8.2f %8.2f %8.2f %8.2f %8.2f %8.3f %8.3f" $name \
+        puts [format "%-16s %8.2f %8.2f %8.2f %8.2f %8.2f %8.2f %8.3f %8.3f" $label \
             [dict get $expected gain] [dict get $measured gain] [dict get $expected iip3] \
             [dict get $measured iip3] [dict get $expected sum] [dict get $measured sum] \
             [dict get $expected current] [dict get $measured current]]
     }
-    foreach figure {gain iip3 sum} {
-        test predict-$name-$figure "predicted $figure of $name within [dict get $bounds $figure] dB of ngspice" -body {
+    # away from tt the sum alone is held
+    set figures [expr {$corner eq "tt" ? {gain iip3 sum} : {sum}}]
+    foreach figure $figures {
+        test predict-$label-$figure "predicted $figure of $name at $corner within [dict get $bounds $figure] dB of ngspice" -body {
             if {$measured eq ""} {
                 error "no simulated figures"
             }
             compare $figure [dict get $expected $figure] [dict get $measured $figure] [dict get $bounds $figure]
         } -result ok
     }
-    test predict-$name-current "predicted supply current of $name within 10 percent of ngspice" -body {
-        if {$measured eq ""} {
-            error "no simulated figures"
-        }
-        compare_current [dict get $expected current] [dict get $measured current] $current_bound
-    } -result ok
+    if {$corner eq "tt"} {
+        test predict-$name-current "predicted supply current of $name within 10 percent of ngspice" -body {
+            if {$measured eq ""} {
+                error "no simulated figures"
+            }
+            compare_current [dict get $expected current] [dict get $measured current] $current_bound
+        } -result ok
+    }
     incr index
 }
 

@@ -1,6 +1,6 @@
 # Gilbert mixer
 
-The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. This first cut holds the core of the block: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The S2D input stage and the D2S output stage come later, so the RF input is the differential port pair RFP/RFN for now.
+The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. This first cut holds the core of the block: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The S2D input stage and the D2S output stage come later, so the RF input is the differential port pair RFP/RFN for now.
 
 Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` (`make emit`): the netlist design/gilbert_mixer/gilbert_mixer.spice and the Magic script design/gilbert_mixer/gilbert_mixer_layout.tcl.
 
@@ -19,16 +19,21 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 | group | devices | size |
 |---|---|---|
 | RF pair | MR1a-l, MR2a-l | 12 units of nfet_01v8 W=5 L=0.15 a side (60 um) |
-| degeneration | RS1a-f, RS2a-f | 6 strips of res_high_po_5p73 L=0.51 in parallel a side |
-| LO quad | MQ1-MQ4, units a-f | 6 units of W=5 L=0.15 a device (30 um) |
-| loads | RD1, RD2 | res_high_po_1p41 L=2.23 to VDD |
-| IF pole | CIF1a-b, CIF2a-b | two cap_mim_m3_1 plates of 26.62 um a node |
-| RF coupling and bias | CR1, CR2, RB1, RB2 | cap_mim_m3_1 25.13 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBRF |
-| LO coupling and bias | CL1, CL2, RL1, RL2 | cap_mim_m3_1 19.24 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBLO |
-| LO bias divider | RV1a-b, RV2a-c | res_high_po_0p35 strips, 15.9 k over 44.1 k |
-| constant-gm reference | MB1, MB2a-d, RREF, MB3, MB4 | nfet W=4 L=1 (1:4), res_high_po_0p69 L=7.32, pfet W=8 L=1 |
+| degeneration | RS1a-f, RS2a-f | 6 strips of res_high_po_5p73 L=0.55 in parallel a side |
+| LO quad | MQ1-MQ4, units a-n | 14 units of W=5 L=0.15 a device (70 um) |
+| loads | RD1, RD2 | res_high_po_1p41 L=6.10 to VDD |
+| IF sources | MP1a-v, MP2a-v | 22 units of pfet_01v8 W=10 L=0.5 a side, from VDD into IFP and IFN, gates on CMG |
+| CM amplifier | MA1, MA2, MA3, MA4, MA5 | nfet W=4 L=1 input pair (CMS against CMR), pfet W=4 L=1 mirror, tail MA5 a copy of MB1 |
+| CM sense | RC1a-b, RC2a-b | res_high_po_0p35, 30 k a side from IFP and IFN to CMS |
+| CM reference divider | RM1a-c, RM2a-d | res_high_po_0p35, 36 k over 54 k, so CMR is 0.6 VDD |
+| Miller capacitors | CC1, CC2 | cap_mim_m3_1 23.03 um from CMG to IFP and to IFN |
+| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 22.17 um a node |
+| RF coupling and bias | CR1, CR2, RB1, RB2 | cap_mim_m3_1 25.28 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBRF |
+| LO coupling and bias | CL1, CL2, RL1, RL2 | cap_mim_m3_1 29.17 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBLO |
+| LO bias divider | RV1a-b, RV2a-c | res_high_po_0p35 strips, 17.4 k over 42.6 k |
+| constant-gm reference | MB1, MB2a-d, RREF, MB3, MB4 | nfet W=4 L=1 (1:4), res_high_po_0p69 L=7.44, pfet W=8 L=1 |
 | start-up | MS1, MS2, MS3 | MS3 is a weak pull-up (pfet W=0.42 L=8), MS2 pulls its node down once the reference runs, MS1 kicks VP while it does not |
-| replica | MB5a-d, MREP, RREPa-b, CB | 4 pfet units mirror 96 uA into one RF unit and two degeneration strips in series |
+| replica | MB5a-e, MREP, RREPa-b, CB | 5 pfet units mirror about 117 uA into one RF unit and two degeneration strips in series |
 
 The replica is one RF unit with two strips in series, and each RF device is 12 units over 6 parallel strips, so the replica carries exactly 1/12 of a device's current at the same gate voltage. The RF units sit at a lower VDS than the diode-connected replica, and at L = 0.15 um channel-length modulation is strong, so each RF device carries less than 12 times the replica's current. The sizing reads this from the tables.
 
@@ -36,33 +41,82 @@ The replica is one RF unit with two strips in series, and each RF device is 12 u
 
 The sizing follows the resistive approach of the reference thesis (CMOS Mixer Circuit for Frequency Conversion in 0.5 um Technology, appendix C, section II): the node voltages and the branch current are fixed at ss_hot, the corner with the least headroom, and each element's drop follows from them. Every device figure comes from the gm/ID tables (doc/gmid.md) at the locked corners' process and temperature.
 
-1. RF pair. A square-law fit of the kit's nfet_01v8 at an overdrive of 0.2 V gives the first width and the inversion level, gm/ID = 2/0.2 V. The table's device at that gm/ID (L = 0.15, VDS = 0.4 V) then sets the width, rounded up to an even number of 5 um units for the common-centroid pattern.
+1. RF pair. A square-law fit of the kit's nfet_01v8 at an overdrive of 0.25 V gives the first width and the inversion level, gm/ID = 2/0.25 V. The table's device at that gm/ID (L = 0.15, VDS = 0.4 V) then sets the width, rounded up to an even number of 5 um units for the common-centroid pattern.
 2. Degeneration. Rs is stepped up in steps of 0.05 in gm Rs until the predicted IIP3 meets what the target needs at every corner (below). gm Rs is never allowed under 0.2, so the RF current stays a ratio of the reference current and the degeneration fault has something to remove. Rs is drawn as an even number of 5.73 um strips in parallel, each at least 0.5 um long, and the unit count is rounded up to a multiple of the strip count.
 3. Current. The replica's pfet mirror sets the RF current in steps of one reference current a unit. The reference current (20 to 30 uA) closes the gap, and RREF is solved for it at tt from the tables.
-4. Quad. Each quad device carries half the RF current at the same gm/ID as the RF device.
-5. Stack at ss_hot. The RF device gets V* plus 0.1 V plus 50 mV, with V* = 2/(gm/ID), which sets the quad's source and so the LO bias from its res_high_po divider. The quad gets its V* plus 0.1 V plus the IF swing at -10 dBm, which sets the load drop and the load resistor (rounded down).
-6. IF pole. The IF capacitors place the pole at 180 MHz at tt. The tool checks at every corner that the pole stays above 110 MHz and takes at least 6 dB off the f_lo line.
-7. Checks. At each locked corner it predicts the currents, the stack, the gain, IIP3 and P1dB, and refuses a point that leaves the quad or the RF device too little margin over VDSAT, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the planned S2D's gain (rule s2d_gain_db) and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to the 1.0 mA a device that the current plan gives the core. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 5 dB S2D, plus 1 dB), or else the most worst-corner gain.
+4. Quad. Each quad device carries half the RF current at its own overdrive of 0.15 V. A quad at the RF device's 0.25 V switched less fully on the 0.3 V LO: on the schematic at tt the conv gain was 5.25 dB with 4 units a device, 5.73 dB with 6 (0.20 V) and 6.19 dB with 14 (0.15 V), at the same RF current.
+5. Stack and loads. At ss_hot the RF device gets V* plus rf_margin (0.1 V) plus 50 mV, with V* = 2/(gm/ID), which sets the quad's source and so the LO bias from its res_high_po divider. The IF common-mode loop holds the IF nodes at 0.6 VDD, so the loads no longer set the headroom. Each load is sized to carry 35 percent of the RF current at tt (rounded down), and the PMOS sources carry the rest.
+6. IF common-mode loop. The sources are sized at gm/ID = 8 at L = 0.5 for their current at tt. The Miller capacitors from CMG to each IF node are set for a loop unity-gain frequency of 10 MHz at tt from the amplifier's gm, and they count in the IF pole. The sense strings are 30 k a side and the reference divider draws 20 uA.
+7. IF pole. The IF capacitors, with the Miller capacitors and the drains, place the pole at 180 MHz at tt. The tool checks at every corner that the pole stays above 110 MHz and takes at least 6 dB off the f_lo line.
+8. Checks. At each locked corner it predicts the currents, the stack, the loop, the gain, IIP3 and P1dB, and refuses a point that leaves the quad, the RF device, the IF sources or the amplifier's input pair too little margin over VDSAT, leaves the sources no current, gives the loop under 65 degrees of phase margin, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the planned S2D's gain (rule s2d_gain_db) and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to 1.3 mA a device. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 4 dB S2D, plus 1 dB), or else the most worst-corner gain.
+
+The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S reserve, is 3.63 to 3.86 mA, against the 3.9 mA refusal.
 
 The prediction solves each corner from the tables rather than from fitted constants:
 
 - The constant-gm reference is the current at which MB2, with its gate at MB1's diode voltage and its source on RREF, carries the current of its legs. The replica's gate follows from the pfet mirror and the replica's own diode and strips.
 - The RF device and the quad are solved together: the quad pair must carry the RF current, and the quad's source sets the RF device's VDS. The quad's source is taken at the LO zero crossing for the saturation checks, and as its mean over the LO period (the gates at the bias plus and minus the LO, at four phases a quarter period) for the RF device's DC current.
-- Gain is (2/pi) Gm R_out times the RF coupling divider, with 1.5 dB lost to the sine LO. Gm is the degenerated device's small-signal b1 below, and R_out is R_D, half the 1 kohm load and the output resistance of the quad device at an LO peak, cascoded by the degenerated RF device.
+- Gain is (2/pi) Gm R_out times the RF coupling divider, with 1.5 dB lost to the sine LO. Gm is the degenerated device's small-signal b1 below, and R_out is R_D, half the 1 kohm load, the output resistance of the quad device at an LO peak, cascoded by the degenerated RF device, the IF source's output resistance and the sense string (CMS is a virtual ground for the difference).
+- The loop holds the IF common mode at the divider's share of VDD. The source current is the RF current less the loads' (VDD - V_cm)/R_D, and its gate voltage comes from the pfet table. The amplifier's tail is the reference current, and its input pair's gm sets the unity-gain frequency gm/(2 pi 2 C_M) with C_M a Miller capacitor. The phase margin is 90 degrees less the IF node's pole (the sources' gm over the IF node's other capacitance, split off by C_M) and the mirror's pole-zero pair.
 - IIP3 comes from ID(VGS) of one degenerated device. A quintic fit through the table's VGS points within 150 mV of the bias gives a1, a2 and a3 (linear interpolation has no curvature), and the body effect adds to the feedback. With T = a1 Rs, the degenerated device has b1 = a1/(1 + T) and b3 = (a3 (1 + T) - 2 a2^2 Rs)/(1 + T)^5. Each device sees half the differential input, so the intercept at the pins is 2 sqrt(4/3 |b1/b3|) over the coupling divider.
 - P1dB is the lower of IIP3 less 9.64 dB and the input at which the RF signal current reaches the quad pair's DC current.
 
-The IIP3 that the core needs follows from the chain: with the planned S2D stage of 5 dB and its own IIP3 6 dB above the target, 1/A^2 = 1/A_s2d^2 + G_s2d^2/A_core^2 asks the core for 8.26 dBm at its input for the +2 dBm target.
+The IIP3 that the core needs follows from the chain: with the planned S2D stage of 4 dB and its own IIP3 6 dB above the target, 1/A^2 = 1/A_s2d^2 + G_s2d^2/A_core^2 asks the core for 7.26 dBm at its input for the +2 dBm target.
 
-Predicted by the tool at each locked corner (core alone, `make emit` at commit 769164f):
+Predicted by the tool at each locked corner (core alone, `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` at commit a0adb2b). VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the planned 4 dB S2D:
 
-| corner | VDD (V) | RF device (mA) | block plus reserve (mA) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 | 0.996 | 3.115 | 0.441 | 0.480 | 3.31 | 12.79 | -3.14 | 180 | 2.20 |
-| ss_hot | 1.710 | 1.047 | 3.310 | 0.353 | 0.296 | 2.64 | 13.18 | -1.71 | 156 | 2.60 |
-| ff_cold | 1.890 | 1.050 | 3.325 | 0.552 | 0.536 | 4.15 | 11.26 | -4.29 | 220 | 1.93 |
+| corner | VDD (V) | RF device (mA) | block plus reserve (mA) | IF common mode (V) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.800 | 1.222 | 3.629 | 1.080 | 0.438 | 0.466 | 5.79 | 12.37 | -2.24 | 180 | 1.54 |
+| ss_hot | 1.710 | 1.290 | 3.857 | 1.026 | 0.367 | 0.490 | 5.11 | 13.07 | -0.77 | 158 | 1.83 |
+| ff_cold | 1.890 | 1.263 | 3.821 | 1.134 | 0.532 | 0.412 | 6.67 | 11.10 | -3.46 | 214 | 1.34 |
 
-The IIP3 prediction holds the RF device's own distortion only. The quad near the edge of triode at ss_hot, which the first cut's two-tone runs showed costing 5 to 7 dB there, is not in it, and the prediction test compares at tt only (see Prediction against simulation).
+and for the loop:
+
+| corner | load current (mA) | source current (mA) | source VSD (V) | CMG (V) | R_out (ohm) | unity gain (MHz) | IF node pole (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.428 | 0.794 | 0.720 | 0.605 | 364 | 10.0 | 616 | 88.0 |
+| ss_hot | 0.347 | 0.943 | 0.684 | 0.613 | 377 | 7.6 | 543 | 88.3 |
+| ff_cold | 0.529 | 0.735 | 0.756 | 0.627 | 338 | 13.4 | 725 | 87.7 |
+
+The IIP3 prediction holds the RF device's own distortion only. With the loop the quad keeps 0.4 to 0.5 V of VDS at every corner, where the first cut left it 0.30 V at ss_hot, and the prediction now comes within 2.2 dB of the two-tone bench at all three corners (see Prediction against simulation).
+
+## IF common-mode loop
+
+In the first cut the loads carried the whole core current. The constant-gm reference raises that current as mobility falls, so the load drop grew from 0.69 V at ff_cold to 1.03 V at ss_hot, the IF nodes sat at 0.68 V there and the quad was at the edge of triode. The core's gain-plus-IIP3 sum was 11.51 at tt and 8.45 at ss_hot after extraction.
+
+The loop takes the IF common mode away from the loads. PMOS sources MP1 and MP2 feed IFP and IFN from VDD. The sense strings RC1 and RC2 give the IF common mode at CMS, and the amplifier (MA1 to MA5) compares it with CMR, 0.6 VDD from the divider RM1/RM2, and drives the sources' gates (CMG). A rise at CMS raises CMG and cuts the sources' current, so the loop is negative. The loads now carry about a third of the RF current and can be 2.1 times longer (1.68 k against 0.79 k), so R_out rises toward the 500 ohm half load while the quad keeps its whole DC current and about 0.5 V of VDS at every corner. The amplifier's tail MA5 copies the reference's MB1. Until the reference runs, the mirror pulls CMG to VDD, the sources are off and the loads hold the IF nodes at VDD.
+
+The compensation is a Miller capacitor from CMG to each IF node (CC1, CC2). For the difference CMG is a virtual ground, so the two capacitors are part of the IF pole and the IF capacitors shrink to one 22.17 um plate a node. For the common mode they put the dominant pole at CMG and push the IF node's pole out to several hundred MHz. The loop's unity-gain frequency is then gm_MA1/(2 pi 2 C_M). A first version with one capacitor from CMG to VDD needed 3.2 pF (a 40 um plate) for 74 degrees of margin, where the Miller pair is two 1.08 pF plates.
+
+### Loop-gain bench
+
+A deck cannot put a series source inside the cell, so the cmloop bench is a command (benches/cmloop.tcl with the deck benches/cmloop.sp). It copies the netlist it is given, finds the nfet whose gate is on CMS and whose channel reaches CMT (MA1, by its nets, since extraction renumbers devices and may swap drain and source), moves that gate to a node of its own and puts an AC source between it and CMS. With the LO pins at 0 V, so the quad sits balanced on VBLO, an .ac sweep from 10 Hz to 1 GHz gives T = -V(CMS)/V(gate), and the script reports the DC loop gain, the unity-gain frequency and the phase margin. Voltage injection is exact here as long as the gate's impedance is far above the sense node's 15 k, which holds up to a few hundred MHz. A first sweep to 10 GHz read |T| above 1 at the top end, where it no longer does, so the sweep stops at 1 GHz. The script fails when it finds no such device, when ngspice fails, or when the gain has no crossing. The row cm_phase_margin holds the margin to 60 degrees at every corner, and if_cm_ramp holds the IF common mode within 20 mV of CMR after the startup bench's 10 ms ramp.
+
+On the schematic (`signoff sim signoff/mixer.toml cmloop --schematic`, commit a0adb2b's sizing, 2026-12-25):
+
+| corner | DC loop gain (dB) | unity gain (MHz) | phase margin (deg) | IF common mode less CMR after the ramp (mV) |
+|---|---|---|---|---|
+| tt | 53.8 | 7.73 | 87.0 | 1.9 |
+| ss_hot | 53.6 | 5.84 | 87.5 | 2.0 |
+| ff_cold | 54.0 | 10.17 | 86.5 | 1.6 |
+
+The tool predicts 10.0 MHz and 88.0 degrees at tt from MA1's gm (135 uS from the tables at half the 23.3 uA tail) and C_M = 1.08 pF, 1.29 times the bench's unity-gain frequency, inside the factor of 1.5 that the hand estimate is held to. The estimate leaves out CMG's own capacitance (the 44 source gates) and the load that the sense strings put on CMS.
+
+### Attempts
+
+All on the schematic, two-tone at -35 and -30 dBm a tone, gain from the conv bench at -30 dBm, 2026-12-25. The first-cut and resized-load rows are the scratch netlists of commit 23e154d (variants/, since removed from the tree), and the loop rows are the tool's own sizing:
+
+| design | corner | gain (dB) | IIP3 (dBm) | sum | idd (mA) | IF common mode (V) |
+|---|---|---|---|---|---|---|
+| first cut (commit dd61591) | tt / ss_hot / ff_cold | 3.54 / 2.85 / 4.31 | 9.73 / 7.89 / 7.71 | 13.26 / 10.73 / 12.02 | 2.13 / 2.21 / 2.22 | 1.027 / 0.761 / 1.206 |
+| loads L=1.10, 1.49 times the RF current | tt / ss_hot / ff_cold | 3.24 / 2.43 / 3.58 | 10.06 / 8.33 / 9.16 | 13.29 / 10.76 / 12.74 | 3.10 / 3.23 / 3.15 | 1.035 / 0.778 / 1.228 |
+| loads L=0.78, 1.74 times the RF current | tt / ss_hot / ff_cold | 2.90 / 1.94 / 3.13 | 10.35 / 8.52 / 9.85 | 13.25 / 10.46 / 12.97 | 3.58 / 3.72 / 3.60 | 1.036 / 0.786 / 1.234 |
+| loop, capacitor to VDD, first-cut RF pair | tt / ss_hot / ff_cold | 5.08 / 4.42 / 5.82 | 9.85 / 9.87 / 8.15 | 14.92 / 14.28 / 13.96 | 2.17 / 2.27 / 2.26 | 1.083 / 1.023 / 1.137 |
+| loop, Miller, 0.95 mA a device, 4-unit quad | tt / ss_hot / ff_cold | 5.03 / 4.31 / 5.81 | 10.09 / 10.21 / 8.36 | 15.12 / 14.52 / 14.17 | 2.10 / 2.18 / 2.17 | 1.082 / 1.028 / 1.135 |
+| loop, Miller, 1.2 mA a device, 14-unit quad (as built) | tt / ss_hot / ff_cold | 6.19 / 5.58 / 6.92 | 10.42 / 10.45 / 8.85 | 16.62 / 16.03 / 15.77 | 2.65 / 2.76 / 2.72 | 1.082 / 1.028 / 1.135 |
+
+Resized loads lose: more RF current raised the effective Gm only 1.21 and 1.28 times, the gain fell with the shorter loads, and the ss_hot sum stayed near 10.5. The loop gains 3.5 to 5.3 dB of sum at ss_hot. On the schematic the built core's sum at ss_hot is 0.59 dB under its sum at tt, inside the 2 dB that the headroom rule asks, with the margins at 0.1 V on both devices. The extracted figures are under Sign-off figures.
 
 ## Start-up and the corner crossings
 

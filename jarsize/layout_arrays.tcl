@@ -123,8 +123,18 @@ proc jarsize::layout::rowContent {slots tie} {
                     [expr {$cx + $half}] [expr {$high + [G 0.4]}]]
                 lappend terms [list $tie $cx $low B dummy]
             } elseif {[dict get $slot flip]} {
+                # turned over: the first end at the bottom, bridges from the top
                 lappend terms [list $a [lindex $centres 0] $low B]
-                lappend terms [list $b [lindex $centres 0] $high A]
+                for {set index 0} {$index < $count - 1} {incr index} {
+                    set y [expr {$index % 2 ? $low : $high}]
+                    lappend bridges [list [expr {[lindex $centres $index] - $half}] [expr {$y - [G 0.4]}] \
+                        [expr {[lindex $centres $index+1] + $half}] [expr {$y + [G 0.4]}]]
+                }
+                if {$count % 2} {
+                    lappend terms [list $b [lindex $centres end] $high A]
+                } else {
+                    lappend terms [list $b [lindex $centres end] $low B]
+                }
             } elseif {$count == 1 && $w >= [G 2.0]} {
                 # a wide strip carries a branch current, so each end drops
                 # to its track at three places across the head

@@ -9,24 +9,28 @@ namespace eval jarsize::layout::gilbert {
         rfpair mos quad mos refn mos refp mos replica {mos res}
         rdeg res rload res rbrf res rblo res rdiv res rref res
         cif mim crf mim clo mim cdec mim
+        csrc mos cmload mos cmpair mos cmtail mos rsense res rcm res ccomp mim
     }
     variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
     variable sides {left right}
-    # the core column from the bottom up, and the bias columns beside it
-    variable coreGroups {rdeg rfpair quad rload rblo rbrf}
-    variable biasGroups {left {rref refn refp} right {replica rdiv}}
-    # groups in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
-    variable ringOf {refp n}
+    # The core column's arrays from the bottom up, and the bias columns
+    # beside it. An array holds the group of its name, except rload (the
+    # loads and the sense strings), rbias (rblo and rbrf), pmos (every PMOS:
+    # refp, csrc and cmload) and amp (cmpair and cmtail).
+    variable coreArrays {rdeg rfpair quad rload rbias pmos}
+    variable biasArrays {left {rref refn amp rcm} right {replica rdiv}}
+    # arrays in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
+    variable ringOf {pmos n}
     # the plan's working state, read and written by its steps
     variable fp {}
 }
 
 # The mixer's device list: the shared device checks, then the pairs, the
-# four-device quad, the one decoupling capacitor and the matched groups.
+# four-device quad, the single capacitors and the matched groups.
 proc jarsize::layout::gilbert::validate {devices} {
     variable groupKinds
     checkDevices $devices $groupKinds
-    foreach group {rfpair rdeg rload rbrf rblo cif crf clo} {
+    foreach group {rfpair rdeg rload rbrf rblo cif crf clo csrc cmpair cmload rsense rcm} {
         set bases [dict keys [units $devices $group]]
         if {[llength $bases] != 2} {
             error "layout: group '$group' must hold two devices, it holds [llength $bases] ([join $bases {, }])"
@@ -35,10 +39,12 @@ proc jarsize::layout::gilbert::validate {devices} {
     if {[llength [dict keys [units $devices quad]]] != 4} {
         error "layout: group 'quad' must hold four devices"
     }
-    if {[llength [dict keys [units $devices cdec]]] != 1} {
-        error "layout: group 'cdec' must hold one capacitor"
+    foreach group {cdec ccomp} {
+        if {[llength [dict keys [units $devices $group]]] != 1} {
+            error "layout: group '$group' must hold one capacitor"
+        }
     }
-    checkMatched $devices {rfpair rdeg quad}
+    checkMatched $devices {rfpair rdeg quad csrc}
 }
 
 # The quad's two source pairs, each a block of the shared two-block pattern
@@ -71,11 +77,76 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
                 pairRows $devices $group jarsize::layout::resSlot $width
             }
         }
-        rdiv - rref { list [resistorRow [groupUnits $devices $group]] }
+        rdiv - rref - rcm { list [resistorRow [groupUnits $devices $group]] }
         replica { mixedRows [groupUnits $devices replica] }
         refn - refp { packedRows [units $devices $group] $width MS* }
+        csrc { pairRows $devices csrc jarsize::layout::mosSlot $width }
+        cmpair - cmload {
+            set map [units $devices $group]
+            lassign [pairBases $devices $group] a b
+            if {[llength [dict get $map $a]] == 1} {
+                list [withDummies [lmap unit [concat [dict get $map $a] [dict get $map $b]] {mosSlot $unit}]]
+            } else {
+                pairRows $devices $group jarsize::layout::mosSlot $width
+            }
+        }
+        cmtail { list [withDummies [lmap unit [groupUnits $devices cmtail] {mosSlot $unit}]] }
+        rsense { senseRow $devices [U $width] }
         default { error "layout: group '$group' is not an array" }
     }
+}
+
+# The sense strings in one row, the second mirrored, each unit folded into
+# an even number of strips no longer than most (um) and turned over. An even
+# count brings both ends of a unit to the tracks below the row, where the
+# loads' IF ends are, so the string's inner nodes stay on one track each and
+# need no vertical.
+proc jarsize::layout::gilbert::senseRow {devices most} {
+    set map [units $devices rsense]
+    lassign [pairBases $devices rsense] a b
+    set slots {}
+    foreach unit [concat [dict get $map $a] [lreverse [dict get $map $b]]] {
+        set length [dict get $unit l]
+        set count [expr {2 * int(ceil($length / (2.0 * $most) - 1e-9))}]
+        set slot [resSlot $unit 0 [expr {$length / $count}]]
+        dict set slot flip 1
+        lappend slots $slot
+    }
+    list [withDummies $slots]
+}
+
+# Rows of several groups that share one array: each group's rows keep their
+# own dummies, and rows are joined side by side while they fit the width.
+proc jarsize::layout::gilbert::shareRows {groupRows width} {
+    set rows {}
+    set current {}
+    foreach list $groupRows {
+        foreach slots $list {
+            if {[llength $current]} {
+                set kind [dict get [lindex $current 0] kind]
+                set gap [expr {$kind eq "mos" ? [R mosGap] : [R resGap]}]
+                if {$kind eq [dict get [lindex $slots 0] kind]
+                        && [rowWidth $current] + $gap + [rowWidth $slots] <= $width} {
+                    set current [concat $current $slots]
+                    continue
+                }
+                lappend rows $current
+            }
+            set current $slots
+        }
+    }
+    if {[llength $current]} { lappend rows $current }
+    return $rows
+}
+
+proc jarsize::layout::gilbert::tieOf {array} {
+    variable ringOf
+    expr {[dict exists $ringOf $array] ? "VDD" : "VSS"}
+}
+
+proc jarsize::layout::gilbert::ringTypeOf {array} {
+    variable ringOf
+    expr {[dict exists $ringOf $array] ? [dict get $ringOf $array] : "p"}
 }
 
 proc jarsize::layout::gilbert::emit {devices path command} {
@@ -167,8 +238,10 @@ proc jarsize::layout::gilbert::currentPaths {} {
     keep trackWidths verticalWidths
 }
 
-# Rows of every array: the core as wide as a quad row, the degeneration to
-# 56 um, and the bias arrays as wide as their widest resistor row
+# Rows of every array: the core as wide as a quad row with the sense strings
+# beside the loads, the degeneration to 56 um, the bias arrays as wide as
+# their widest resistor row, and the PMOS in as few rows of up to 56 um as
+# the one n-well ring allows
 proc jarsize::layout::gilbert::arrayRows {} {
     take devices
     set rows [dict create]
@@ -176,35 +249,79 @@ proc jarsize::layout::gilbert::arrayRows {} {
     set coreWidth [rowWidth [lindex [dict get $rows quad] 0]]
     dict set rows rfpair [rowsOf $devices rfpair $coreWidth]
     dict set rows rdeg [rowsOf $devices rdeg [G 56]]
-    dict set rows rload [rowsOf $devices rload 0]
-    foreach group {rblo rbrf} {
-        dict set rows $group [rowsOf $devices $group [G 6.0]]
-    }
+    set rows [dict merge $rows [sharedCoreRows $devices $coreWidth]]
     set target [G 24]
-    foreach group {rref replica rdiv} {
+    foreach group {rref replica rdiv rcm} {
         dict set rows $group [rowsOf $devices $group 0]
         foreach slots [dict get $rows $group] {
             set target [expr {max($target, [rowWidth $slots])}]
         }
     }
-    foreach group {refn refp} {
-        dict set rows $group [rowsOf $devices $group $target]
-    }
+    dict set rows refn [rowsOf $devices refn $target]
+    dict set rows amp [shareRows [list [rowsOf $devices cmpair $target] [rowsOf $devices cmtail 0]] $target]
+    set wide [G 56]
+    dict set rows pmos [shareRows [lmap group {refp csrc cmload} {rowsOf $devices $group $wide}] $wide]
     keep rows
+}
+
+# Rows of the core arrays that hold two groups: the loads with the sense
+# strings, and the LO and RF bias resistors
+proc jarsize::layout::gilbert::sharedCoreRows {devices width} {
+    dict create \
+        rload [shareRows [list [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]]] $width] \
+        rbias [shareRows [lmap group {rblo rbrf} {rowsOf $devices $group [G 6.0]}] $width]
+}
+
+# Core nets that need a vertical, and the PMOS array's nets that a bias
+# column's band reaches instead
+proc jarsize::layout::gilbert::coreNetsOf {} {
+    variable coreArrays
+    variable biasArrays
+    variable ports
+    take {devices rows}
+    set biasNets {}
+    foreach array [concat {*}[dict values $biasArrays]] {
+        lappend biasNets {*}[arrayTracks [dict get $rows $array] [tieOf $array]]
+    }
+    set counts [dict create]
+    foreach array $coreArrays {
+        if {$array ne "pmos"} {
+            foreach net [arrayTracks [dict get $rows $array] [tieOf $array]] {
+                dict incr counts $net
+            }
+        }
+    }
+    # The PMOS array spans the bias bands, so a net that it shares only
+    # with a bias column is reached from that column's band.
+    set topNets {}
+    foreach net [arrayTracks [dict get $rows pmos] VDD] {
+        if {[dict exists $counts $net] || $net in $ports || $net ni $biasNets} {
+            dict incr counts $net
+        } elseif {$net ni $topNets} {
+            lappend topNets $net
+        }
+    }
+    # a net on one core track that goes nowhere else, such as a sense
+    # string's inner node, needs no vertical
+    set outside [concat $ports $biasNets]
+    foreach group {crf clo cif cdec ccomp} {
+        foreach device [groupDevices $devices $group] {
+            lappend outside {*}[dict get $device pins]
+        }
+    }
+    set coreNets {}
+    dict for {net count} $counts {
+        if {$count > 1 || $net in $outside} { lappend coreNets $net }
+    }
+    list $coreNets $topNets
 }
 
 # Core verticals: VDD on the axis, VSS either side, then the pairs, then the
 # other core nets alternately left and right. Offsets are in grid units from
 # the axis, each vertical as wide as its current asks.
 proc jarsize::layout::gilbert::coreOffsets {} {
-    variable coreGroups
-    take {rows pairs verticalWidths}
-    set coreNets {}
-    foreach group $coreGroups {
-        foreach net [arrayTracks [dict get $rows $group] VSS] {
-            if {$net ni $coreNets} { lappend coreNets $net }
-        }
-    }
+    take {pairs verticalWidths}
+    lassign [coreNetsOf] coreNets topNets
     set order [list VSS]
     foreach pair [lrange $pairs 0 4] {
         lappend order [lindex $pair 0]
@@ -242,7 +359,7 @@ proc jarsize::layout::gilbert::coreOffsets {} {
         dict set edge $side [expr {$x + $width / 2}]
     }
     set reach [expr {max([dict get $edge -1], [dict get $edge 1]) + [R trackEnd] + [G 0.3]}]
-    keep coreNets offsets reach
+    keep coreNets topNets offsets reach
 }
 
 proc jarsize::layout::gilbert::verticalOf {net widths} {
@@ -253,21 +370,22 @@ proc jarsize::layout::gilbert::verticalOf {net widths} {
 # (supplies, capacitor terminals, nets of another column or of two arrays),
 # which get a vertical in the column's band
 proc jarsize::layout::gilbert::columnNets {} {
-    variable biasGroups
-    variable ringOf
+    variable biasArrays
     variable sides
-    take {devices rows coreNets}
+    take {devices rows coreNets topNets}
     set columnNets [dict create core $coreNets]
-    dict for {side groups} $biasGroups {
+    dict for {side arrays} $biasArrays {
         set nets {}
-        foreach group $groups {
-            set tie [expr {[dict exists $ringOf $group] ? "VDD" : "VSS"}]
-            lappend nets {*}[arrayTracks [dict get $rows $group] $tie]
+        foreach array $arrays {
+            lappend nets {*}[arrayTracks [dict get $rows $array] [tieOf $array]]
+        }
+        foreach net $topNets {
+            if {$net in $nets} { lappend nets $net }
         }
         dict set columnNets $side $nets
     }
     set capNets {}
-    foreach group {crf clo cif cdec} {
+    foreach group {crf clo cif cdec ccomp} {
         foreach device [groupDevices $devices $group] {
             lappend capNets {*}[dict get $device pins]
         }
@@ -292,17 +410,26 @@ proc jarsize::layout::gilbert::columnNets {} {
 
 # Widths measured from the block's axis
 proc jarsize::layout::gilbert::columnWidths {} {
-    variable coreGroups
-    variable biasGroups
-    variable ringOf
+    variable coreArrays
+    variable biasArrays
     variable sides
-    take {rows reach bandNets}
+    take {devices rows reach bandNets}
+    # the degeneration and the PMOS array take their own widths
     set coreHalf $reach
-    foreach group [lrange $coreGroups 1 end] {
-        set coreHalf [expr {max($coreHalf, [naturalHalf [dict get $rows $group]])}]
+    foreach array $coreArrays {
+        if {$array ni {rdeg pmos}} {
+            set coreHalf [expr {max($coreHalf, [naturalHalf [dict get $rows $array]])}]
+        }
+    }
+    # Groups that share a core array join their rows as the core's full
+    # width allows, and the core takes the widest result.
+    set rows [dict merge $rows [sharedCoreRows $devices [expr {2 * ($coreHalf - [R ringMargin])}]]]
+    foreach array {rload rbias} {
+        set coreHalf [expr {max($coreHalf, [naturalHalf [dict get $rows $array]])}]
     }
     set coreOuter [expr {$coreHalf + [R ringBand]}]
     set rdegHalf [expr {max($reach, [naturalHalf [dict get $rows rdeg]])}]
+    set pmosHalf [expr {max($reach, [naturalHalf [dict get $rows pmos] VDD])}]
     set rdegOuter [expr {$rdegHalf + [R ringBand]}]
     set band [R ringBand]
     set inset [expr {[R wellGrow] + $band + [R trackEnd] + [R vertical] / 2 + [G 0.2]}]
@@ -315,15 +442,19 @@ proc jarsize::layout::gilbert::columnWidths {} {
         set count [llength [dict get $bandNets $side]]
         dict set bandOuter $side [expr {$columnEdge + $inset + ($count - 1) * [R verticalPitch] + [R vertical] / 2}]
         set inner [expr {($inset + $count * [R verticalPitch]) / 2 + [G 0.5]}]
-        foreach group [dict get $biasGroups $side] {
-            set ring [expr {[dict exists $ringOf $group] ? "n" : "p"}]
-            set inner [expr {max($inner, [naturalHalf [dict get $rows $group] [expr {$ring eq "n" ? "VDD" : "VSS"}]])}]
+        foreach array [dict get $biasArrays $side] {
+            set inner [expr {max($inner, [naturalHalf [dict get $rows $array] [tieOf $array]])}]
         }
         dict set biasInner $side $inner
         set outer [expr {$inner + $band + [R wellGrow]}]
         set need [expr {max($need, $columnEdge + 2 * $outer + [R edgeMargin] + $band)}]
     }
-    keep coreHalf rdegHalf band inset columnEdge plateGap biasInner bandOuter need
+    # the PMOS array's tracks reach under every band vertical
+    foreach side $sides {
+        set pmosHalf [expr {max($pmosHalf, [dict get $bandOuter $side] + [R trackEnd])}]
+    }
+    set need [expr {max($need, $pmosHalf + $band + [R wellGrow] + [R edgeMargin] + $band)}]
+    keep rows coreHalf rdegHalf pmosHalf band inset columnEdge plateGap biasInner bandOuter need
 }
 
 # Width of one capacitor row, plates and the gaps between them
@@ -365,6 +496,21 @@ proc jarsize::layout::gilbert::capacitorRows {} {
         lset list $index [concat [lindex $list $index] [list $device]]
         dict set capRows $side $list
     }
+    # The compensation capacitor takes the top row of the lower side, where
+    # its VDD plate can rise straight to the rail.
+    foreach device [groupDevices $devices ccomp] {
+        set best ""
+        foreach side $sides {
+            set height 0
+            foreach row [dict get $capRows $side] {
+                incr height [expr {[G [expr {[tcl::mathfunc::max {*}[lmap unit $row {dict get $unit l}]] + 0.4}]] + [R capMargin]}]
+            }
+            if {$best eq "" || $height < [lindex $best 0]} {
+                set best [list $height $side]
+            }
+        }
+        dict lappend capRows [lindex $best 1] [list $device]
+    }
     foreach side $sides {
         foreach row [dict get $capRows $side] {
             set need [expr {max($need, [dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band)}]
@@ -378,17 +524,16 @@ proc jarsize::layout::gilbert::capacitorRows {} {
 # The core column on the axis, and a bias column either side above the
 # degeneration array
 proc jarsize::layout::gilbert::placeArrays {} {
-    variable coreGroups
-    variable biasGroups
-    variable ringOf
+    variable coreArrays
+    variable biasArrays
     variable sides
-    take {rows band coreHalf rdegHalf biasInner centre columnEdge trackWidths pairs}
+    take {rows band coreHalf rdegHalf pmosHalf biasInner centre columnEdge trackWidths pairs}
     set base [expr {$band + [R edgeMargin]}]
     set specs {}
-    foreach group $coreGroups {
-        set half [expr {$group eq "rdeg" ? $rdegHalf : $coreHalf}]
+    foreach array $coreArrays {
+        set half [expr {$array eq "rdeg" ? $rdegHalf : $array eq "pmos" ? $pmosHalf : $coreHalf}]
         set widths $trackWidths
-        if {$group eq "rdeg"} {
+        if {$array eq "rdeg"} {
             # the strips spread over the widest array, and their VSS ends
             # carry the RF current too
             foreach net [lindex $pairs 0] {
@@ -396,7 +541,7 @@ proc jarsize::layout::gilbert::placeArrays {} {
             }
             dict set widths VSS [G 1.0]
         }
-        lappend specs [list arr_$group [dict get $rows $group] VSS p $half $widths]
+        lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] $half $widths]
     }
     lassign [stackColumn $specs [list apply {{x half} {return $x}} $centre] $base] corePlaced coreTop
     set rdegTop [expr {[lindex [dict get [lindex $corePlaced 0] origin] 1] + [dict get [lindex $corePlaced 0] top]}]
@@ -404,10 +549,8 @@ proc jarsize::layout::gilbert::placeArrays {} {
     set tops [list $coreTop]
     foreach side $sides {
         set specs {}
-        foreach group [dict get $biasGroups $side] {
-            set ring [expr {[dict exists $ringOf $group] ? "n" : "p"}]
-            set tie [expr {$ring eq "n" ? "VDD" : "VSS"}]
-            lappend specs [list arr_$group [dict get $rows $group] $tie $ring [dict get $biasInner $side]]
+        foreach array [dict get $biasArrays $side] {
+            lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] [dict get $biasInner $side]]
         }
         if {$side eq "left"} {
             set align [list apply {{edge half} {expr {$edge - $half}}} [expr {$centre - $columnEdge}]]
@@ -437,7 +580,9 @@ proc jarsize::layout::gilbert::placeCapacitors {} {
         set sign [expr {$side eq "left" ? 1 : -1}]
         set edge [expr {$side eq "left" ? $band + [R capMargin] : $width - $band - [R capMargin]}]
         set y $base
-        foreach row [dict get $capRows $side] {
+        set list [dict get $capRows $side]
+        foreach row $list {
+            set topRow [expr {$row eq [lindex $list end]}]
             set rowHeight 0
             foreach device $row {
                 set rowHeight [expr {max($rowHeight, [G [expr {[dict get $device l] + 0.4}]])}]
@@ -452,7 +597,8 @@ proc jarsize::layout::gilbert::placeCapacitors {} {
                 set cx [expr {$x + $sign * $plate / 2}]
                 set cy [expr {$main ? $y + $rowHeight / 2 : $y + [G [expr {$l + 0.4}]] / 2}]
                 set topOuter [expr {$topNet in $ports && [dict get $netUse $topNet] == 1}]
-                set bottomOuter [expr {$bottomNet eq "VSS" || ($bottomNet in $ports && [dict get $netUse $bottomNet] == 1)}]
+                set bottomOuter [expr {$bottomNet eq "VSS" || ($bottomNet eq "VDD" && $topRow)
+                    || ($bottomNet in $ports && [dict get $netUse $bottomNet] == 1)}]
                 if {!$main} {
                     set stripOuter 0
                 } elseif {$bottomOuter} {
@@ -507,10 +653,16 @@ proc jarsize::layout::gilbert::drawFrame {} {
 # band net in its bias column's band, landed on the net's tracks
 proc jarsize::layout::gilbert::placeVerticals {} {
     variable sides
-    take {columns offsets centre bandNets columnEdge inset verticalWidths}
+    take {columns offsets centre bandNets columnEdge inset verticalWidths topNets}
     set columnTracks [dict create]
     dict for {column placed} $columns {
         dict set columnTracks $column [placedTracks $placed]
+    }
+    set topTracks {}
+    foreach track [dict get $columnTracks core] {
+        if {[lindex $track 6] eq "arr_pmos" && [lindex $track 0] in $topNets} {
+            lappend topTracks $track
+        }
     }
     set members [dict create]
     set coreVertical [dict create]
@@ -525,7 +677,7 @@ proc jarsize::layout::gilbert::placeVerticals {} {
         dict set coreVertical $net $id
     }
     foreach side $sides {
-        set tracks [dict get $columnTracks $side]
+        set tracks [concat [dict get $columnTracks $side] $topTracks]
         set sign [expr {$side eq "left" ? -1 : 1}]
         set slot 0
         foreach net [dict get $bandNets $side] {
@@ -558,7 +710,10 @@ proc jarsize::layout::gilbert::edgeTerminals {} {
         set cy [dict get $term y]
         lassign [dict get $term box] x1 y1 x2 y2
         set left [expr {[dict get $term side] eq "left"}]
-        if {$net eq "VSS"} {
+        if {$net eq "VDD"} {
+            # a plate on VDD in the top row rises along its strip to the rail
+            wire VDD m4 [list $x1 [expr {$y2 - [G 0.5]}] $x2 [expr {$railY + [R railWidth] / 2}]]
+        } elseif {$net eq "VSS"} {
             set x [expr {$left ? $band / 2 : $width - $band / 2}]
             via1 gilbert_mixer $x $cy VSS
             via2 gilbert_mixer $x $cy VSS

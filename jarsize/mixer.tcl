@@ -53,6 +53,9 @@ namespace eval jarsize::mixer {
         rf_rcoupling    17.0
         lo_rcoupling    10.0
         search          {0.60e-3 1.60e-3 0.05e-3}
+        source_width    5.0
+        amp_pair        {4.0 1.0}
+        amp_load        {4.0 1.0}
     }
 }
 
@@ -230,6 +233,13 @@ proc jarsize::mixer::size {params current gm_rs} {
     set count [expr {max(1, int(ceil($cif / $most)))}]
     dict set design if_units $count
     dict set design if_side [jarsize::corners::mim_side [expr {$cif / $count}]]
+
+    # IF common-mode loop, placeholders until it is sized
+    dict set design source_length 0.5
+    dict set design source_units 4
+    dict set design sense_ohms 30e3
+    dict set design cm_divider {40e3 60e3}
+    dict set design comp_side 20.0
     return $design
 }
 
@@ -694,6 +704,28 @@ proc jarsize::mixer::devices {design} {
     }
     set side [dict get $design decouple]
     lappend list [Device CB cap_mim_m3_1 {VBRF VSS} $side $side cdec]
+
+    # IF common-mode loop: sources, amplifier, sense strings, reference divider
+    set source_length [dict get $design source_length]
+    foreach side {1 2} drain {IFP IFN} {
+        for {set i 0} {$i < [dict get $design source_units]} {incr i} {
+            lappend list [Device MP$side[Suffix $i] pfet_01v8 [list $drain CMG VDD VDD] \
+                [rule source_width] $source_length csrc]
+        }
+    }
+    lappend list [Device MA1 nfet_01v8 {CMD CMS CMT VSS} {*}[rule amp_pair] cmpair]
+    lappend list [Device MA2 nfet_01v8 {CMG CMR CMT VSS} {*}[rule amp_pair] cmpair]
+    lappend list [Device MA3 pfet_01v8 {CMD CMD VDD VDD} {*}[rule amp_load] cmload]
+    lappend list [Device MA4 pfet_01v8 {CMG CMD VDD VDD} {*}[rule amp_load] cmload]
+    lappend list [Device MA5 nfet_01v8 {CMT VN VSS VSS} $nw $nl cmtail]
+    set sense [dict get $design sense_ohms]
+    lappend list {*}[Series RC1 res_high_po_0p35 IFP CMS $sense rsense]
+    lappend list {*}[Series RC2 res_high_po_0p35 IFN CMS $sense rsense]
+    lassign [dict get $design cm_divider] upper lower
+    lappend list {*}[Series RM1 res_high_po_0p35 VDD CMR $upper rcm]
+    lappend list {*}[Series RM2 res_high_po_0p35 CMR VSS $lower rcm]
+    set side [dict get $design comp_side]
+    lappend list [Device CC cap_mim_m3_1 {CMG VDD} $side $side ccomp]
     return $list
 }
 

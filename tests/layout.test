@@ -146,6 +146,14 @@ test layout-pattern-6 {a resistor longer than the strip limit becomes equal stri
     list [dict get $slot segments] [dict get $slot l]
 } -result {3 23.33}
 
+test layout-pattern-7 {a turned-over unit of two strips takes both ends to the tracks below the row} -body {
+    jarsize::layout::reset
+    set slot [jarsize::layout::resSlot [dict create name RX model res_high_po_0p35 pins {A B VSS} w 0.35 l 10] 0 5]
+    dict set slot flip 1
+    set content [jarsize::layout::rowContent [jarsize::layout::withDummies [list $slot]] VSS]
+    list [lmap term [dict get $content terms] {list [lindex $term 0] [lindex $term 3]}] [llength [dict get $content bridges]]
+} -result {{{VSS B} {A B} {B B} {VSS B}} 3}
+
 # checks on the routing
 
 test layout-check-1 {metal3 of two nets 0.39 um apart is a conflict, 0.40 um apart is not} -body {
@@ -337,6 +345,59 @@ test layout-emit-6 {coupling capacitors with their bottom plate on the port reac
 test layout-emit-7 {a coupling capacitor with no port or VSS terminal cannot face the edge} -body {
     jarsize::layout::emit [layout_case_with CR1 pins {GRF1 VBRF}] [file join $scratch case_layout.tcl] test
 } -returnCodes error -result {layout: capacitor CR1 has no terminal that can face the edge}
+
+# the IF common-mode loop
+
+test layout-loop-1 {the IF current sources interdigitate about their centre with a dummy at each end} -body {
+    set rows [jarsize::layout::rowsOf [layout_case_devices] csrc [um 100]]
+    list [slot_names $rows] [centroids $rows]
+} -result {{{dummy MP1a MP2a MP2b MP1b dummy}} {{2.500 0.000}}}
+
+test layout-loop-2 {the sense strings share one row, the second mirrored, in an even number of strips each} -body {
+    set row [lindex [jarsize::layout::rowsOf [layout_case_devices] rsense [um 7.5]] 0]
+    lmap slot $row { list [dict get $slot name] [dict get $slot segments] [dict get $slot l] }
+} -result {{dummy 1 5.0} {RC1 2 5.0} {RC2 2 5.0} {dummy 1 5.0}}
+
+test layout-loop-3 {every PMOS sits in the one n-well array, the sense strings beside the loads} -body {
+    jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
+    set rows [dict get $jarsize::layout::gilbert::fp rows]
+    set pmos {}
+    foreach slots [dict get $rows pmos] {
+        foreach slot $slots {
+            if {![dict get $slot dummy]} { lappend pmos [dict get $slot name] }
+        }
+    }
+    set load [lmap slot [concat {*}[dict get $rows rload]] {dict get $slot name}]
+    set expected [lmap device [layout_case_devices] {
+        if {[dict get $device model] ne "pfet_01v8"} continue
+        dict get $device name
+    }]
+    list [expr {[lsort $pmos] eq [lsort $expected]}] [llength [dict get $rows rload]] $load
+} -result {1 1 {dummy RD1 RD2 dummy dummy RC1 RC2 dummy}}
+
+test layout-loop-4 {the compensation capacitor's VDD strip rises from the top row to the rail} -body {
+    jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
+    set fp $jarsize::layout::gilbert::fp
+    set railTop [expr {[dict get $fp railY] + [um 0.5]}]
+    set found {}
+    foreach term [dict get $fp capTerms] {
+        if {[dict get $term name] ne "CC" || [dict get $term part] ne "strip"} continue
+        lassign [dict get $term box] x1 y1 x2 y2
+        foreach wire $jarsize::layout::wires {
+            lassign $wire net layer wx1 wy1 wx2 wy2
+            if {$net eq "VDD" && $layer eq "m4" && $wx1 == $x1 && $wx2 == $x2 && $wy1 < $y2 && $wy2 == $railTop} {
+                lappend found [dict get $term entry]
+            }
+        }
+    }
+    set found
+} -result outer
+
+test layout-loop-5 {a second compensation capacitor is refused} -body {
+    set devices [layout_case_devices]
+    lappend devices [dict create name CC2 model cap_mim_m3_1 pins {CMG VDD} w 10 l 10 group ccomp]
+    validation_error $devices
+} -result {layout: group 'ccomp' must hold one capacitor}
 
 file delete -force $scratch
 cleanupTests

@@ -17,46 +17,54 @@ proc gilbert_layout::pin {name index layer x1 y1 x2 y2} {
 }
 
 # device generators
-set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.51 guard 0]
-set dev(d01) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d02) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0]
-set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.23 guard 0]
-set dev(d04) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
-set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.32 guard 0]
-set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d08) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1.0 nf 1 guard 0 botc 0]
-set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.02 guard 0]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.81 guard 0]
-set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.13 l 25.13]
-set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.24 l 19.24]
-set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26.62 l 26.62]
-set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
+set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.32 guard 0]
+set dev(d01) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d02) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1.0 nf 1 guard 0 botc 0]
+set dev(d04) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.43 guard 0]
+set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 14.11 guard 0]
+set dev(d08) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0]
+set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.51 guard 0]
+set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.02 guard 0]
+set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.81 guard 0]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.23 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
+set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.0 l 0.5 nf 1 guard 0 botc 0]
+set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.13 l 25.13]
+set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.24 l 19.24]
+set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26.62 l 26.62]
+set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20.0 l 20.0]
+set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
 cellname create arr_rdeg
 load arr_rdeg
-gilbert_layout::place $dev(d00) -22.385 5.085 {}
-gilbert_layout::place $dev(d00) -16.055 5.085 {}
-gilbert_layout::place $dev(d00) -9.725 5.085 {}
-gilbert_layout::place $dev(d00) -3.395 5.085 {}
-gilbert_layout::place $dev(d00) 2.935 5.085 {}
-gilbert_layout::place $dev(d00) 9.265 5.085 {}
-gilbert_layout::place $dev(d00) 15.595 5.085 {}
-gilbert_layout::place $dev(d00) 21.925 5.085 {}
-gilbert_layout::place $dev(d00) -21.935 14.255 v
-gilbert_layout::place $dev(d00) -15.605 14.255 v
-gilbert_layout::place $dev(d00) -9.275 14.255 v
-gilbert_layout::place $dev(d00) -2.945 14.255 v
-gilbert_layout::place $dev(d00) 3.385 14.255 v
-gilbert_layout::place $dev(d00) 9.715 14.255 v
-gilbert_layout::place $dev(d00) 16.045 14.255 v
-gilbert_layout::place $dev(d00) 22.375 14.255 v
+gilbert_layout::place $dev(d10) -22.385 5.085 {}
+gilbert_layout::place $dev(d10) -16.055 5.085 {}
+gilbert_layout::place $dev(d10) -9.725 5.085 {}
+gilbert_layout::place $dev(d10) -3.395 5.085 {}
+gilbert_layout::place $dev(d10) 2.935 5.085 {}
+gilbert_layout::place $dev(d10) 9.265 5.085 {}
+gilbert_layout::place $dev(d10) 15.595 5.085 {}
+gilbert_layout::place $dev(d10) 21.925 5.085 {}
+gilbert_layout::place $dev(d10) -21.935 14.255 v
+gilbert_layout::place $dev(d10) -15.605 14.255 v
+gilbert_layout::place $dev(d10) -9.275 14.255 v
+gilbert_layout::place $dev(d10) -2.945 14.255 v
+gilbert_layout::place $dev(d10) 3.385 14.255 v
+gilbert_layout::place $dev(d10) 9.715 14.255 v
+gilbert_layout::place $dev(d10) 16.045 14.255 v
+gilbert_layout::place $dev(d10) 22.375 14.255 v
 gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
@@ -240,50 +248,50 @@ gilbert_layout::rect psc 26.465 18.755 26.635 18.925
 
 cellname create arr_rfpair
 load arr_rfpair
-gilbert_layout::place $dev(d01) -7.315 8.475 {}
-gilbert_layout::place $dev(d02) -6.225 8.475 {}
-gilbert_layout::place $dev(d02) -5.135 8.475 {}
-gilbert_layout::place $dev(d02) -4.045 8.475 {}
-gilbert_layout::place $dev(d02) -2.955 8.475 {}
-gilbert_layout::place $dev(d02) -1.865 8.475 {}
-gilbert_layout::place $dev(d02) -0.775 8.475 {}
-gilbert_layout::place $dev(d02) 0.315 8.475 {}
-gilbert_layout::place $dev(d02) 1.405 8.475 {}
-gilbert_layout::place $dev(d02) 2.495 8.475 {}
-gilbert_layout::place $dev(d02) 3.585 8.475 {}
-gilbert_layout::place $dev(d02) 4.675 8.475 {}
-gilbert_layout::place $dev(d02) 5.765 8.475 {}
-gilbert_layout::place $dev(d01) 6.855 8.475 {}
-gilbert_layout::place $dev(d01) -6.865 16.105 v
-gilbert_layout::place $dev(d02) -5.775 16.105 v
-gilbert_layout::place $dev(d02) -4.685 16.105 v
-gilbert_layout::place $dev(d02) -3.595 16.105 v
-gilbert_layout::place $dev(d02) -2.505 16.105 v
-gilbert_layout::place $dev(d02) -1.415 16.105 v
-gilbert_layout::place $dev(d02) -0.325 16.105 v
-gilbert_layout::place $dev(d02) 0.765 16.105 v
-gilbert_layout::place $dev(d02) 1.855 16.105 v
-gilbert_layout::place $dev(d02) 2.945 16.105 v
-gilbert_layout::place $dev(d02) 4.035 16.105 v
-gilbert_layout::place $dev(d02) 5.125 16.105 v
-gilbert_layout::place $dev(d02) 6.215 16.105 v
-gilbert_layout::place $dev(d01) 7.305 16.105 v
-gilbert_layout::rect m2 -9.920 1.100 9.920 1.480
-gilbert_layout::rect m2 -9.920 1.680 9.920 2.680
-gilbert_layout::rect m2 -9.920 2.880 9.920 3.260
-gilbert_layout::rect m2 -9.920 3.460 9.920 4.460
-gilbert_layout::rect m1 -10.880 4.690 -10.560 5.010
-gilbert_layout::rect m2 -10.880 4.690 -10.560 5.010
-gilbert_layout::rect m2 -10.880 4.660 10.880 5.040
-gilbert_layout::rect m2 -9.920 11.710 9.920 12.090
-gilbert_layout::rect m2 -9.920 12.290 9.920 12.670
-gilbert_layout::rect m2 -9.920 19.340 9.920 19.720
-gilbert_layout::rect m2 -9.920 19.920 9.920 20.920
-gilbert_layout::rect m2 -9.920 21.120 9.920 21.500
-gilbert_layout::rect m2 -9.920 21.700 9.920 22.700
-gilbert_layout::rect m1 -10.880 22.930 -10.560 23.250
-gilbert_layout::rect m2 -10.880 22.930 -10.560 23.250
-gilbert_layout::rect m2 -10.880 22.900 10.880 23.280
+gilbert_layout::place $dev(d08) -7.315 8.475 {}
+gilbert_layout::place $dev(d09) -6.225 8.475 {}
+gilbert_layout::place $dev(d09) -5.135 8.475 {}
+gilbert_layout::place $dev(d09) -4.045 8.475 {}
+gilbert_layout::place $dev(d09) -2.955 8.475 {}
+gilbert_layout::place $dev(d09) -1.865 8.475 {}
+gilbert_layout::place $dev(d09) -0.775 8.475 {}
+gilbert_layout::place $dev(d09) 0.315 8.475 {}
+gilbert_layout::place $dev(d09) 1.405 8.475 {}
+gilbert_layout::place $dev(d09) 2.495 8.475 {}
+gilbert_layout::place $dev(d09) 3.585 8.475 {}
+gilbert_layout::place $dev(d09) 4.675 8.475 {}
+gilbert_layout::place $dev(d09) 5.765 8.475 {}
+gilbert_layout::place $dev(d08) 6.855 8.475 {}
+gilbert_layout::place $dev(d08) -6.865 16.105 v
+gilbert_layout::place $dev(d09) -5.775 16.105 v
+gilbert_layout::place $dev(d09) -4.685 16.105 v
+gilbert_layout::place $dev(d09) -3.595 16.105 v
+gilbert_layout::place $dev(d09) -2.505 16.105 v
+gilbert_layout::place $dev(d09) -1.415 16.105 v
+gilbert_layout::place $dev(d09) -0.325 16.105 v
+gilbert_layout::place $dev(d09) 0.765 16.105 v
+gilbert_layout::place $dev(d09) 1.855 16.105 v
+gilbert_layout::place $dev(d09) 2.945 16.105 v
+gilbert_layout::place $dev(d09) 4.035 16.105 v
+gilbert_layout::place $dev(d09) 5.125 16.105 v
+gilbert_layout::place $dev(d09) 6.215 16.105 v
+gilbert_layout::place $dev(d08) 7.305 16.105 v
+gilbert_layout::rect m2 -10.920 1.100 10.920 1.480
+gilbert_layout::rect m2 -10.920 1.680 10.920 2.680
+gilbert_layout::rect m2 -10.920 2.880 10.920 3.260
+gilbert_layout::rect m2 -10.920 3.460 10.920 4.460
+gilbert_layout::rect m1 -11.880 4.690 -11.560 5.010
+gilbert_layout::rect m2 -11.880 4.690 -11.560 5.010
+gilbert_layout::rect m2 -11.880 4.660 11.880 5.040
+gilbert_layout::rect m2 -10.920 11.710 10.920 12.090
+gilbert_layout::rect m2 -10.920 12.290 10.920 12.670
+gilbert_layout::rect m2 -10.920 19.340 10.920 19.720
+gilbert_layout::rect m2 -10.920 19.920 10.920 20.920
+gilbert_layout::rect m2 -10.920 21.120 10.920 21.500
+gilbert_layout::rect m2 -10.920 21.700 10.920 22.700
+gilbert_layout::rect m1 -11.880 22.930 -11.560 23.250
+gilbert_layout::rect m2 -11.880 22.930 -11.560 23.250
+gilbert_layout::rect m2 -11.880 22.900 11.880 23.280
 gilbert_layout::rect m1 -7.650 10.520 -6.980 11.210
 gilbert_layout::rect m1 6.520 10.520 7.190 11.210
 gilbert_layout::rect m1 -7.665 4.690 -7.405 6.020
@@ -468,18 +476,18 @@ gilbert_layout::rect m2 6.055 11.740 6.375 12.060
 gilbert_layout::rect m1 6.955 18.560 7.215 23.250
 gilbert_layout::rect m1 6.925 22.930 7.245 23.250
 gilbert_layout::rect m2 6.925 22.930 7.245 23.250
-gilbert_layout::rect psd -11.020 0.000 11.020 0.600
-gilbert_layout::rect li -11.020 0.000 11.020 0.600
-gilbert_layout::rect psd -11.020 23.780 11.020 24.380
-gilbert_layout::rect li -11.020 23.780 11.020 24.380
-gilbert_layout::rect psd -11.020 0.000 -10.420 24.380
-gilbert_layout::rect li -11.020 0.000 -10.420 24.380
-gilbert_layout::rect psd 10.420 0.000 11.020 24.380
-gilbert_layout::rect li 10.420 0.000 11.020 24.380
-gilbert_layout::rect via1 -10.850 4.720 -10.590 4.980
-gilbert_layout::rect mcon -10.805 4.765 -10.635 4.935
-gilbert_layout::rect via1 -10.850 22.960 -10.590 23.220
-gilbert_layout::rect mcon -10.805 23.005 -10.635 23.175
+gilbert_layout::rect psd -12.020 0.000 12.020 0.600
+gilbert_layout::rect li -12.020 0.000 12.020 0.600
+gilbert_layout::rect psd -12.020 23.780 12.020 24.380
+gilbert_layout::rect li -12.020 23.780 12.020 24.380
+gilbert_layout::rect psd -12.020 0.000 -11.420 24.380
+gilbert_layout::rect li -12.020 0.000 -11.420 24.380
+gilbert_layout::rect psd 11.420 0.000 12.020 24.380
+gilbert_layout::rect li 11.420 0.000 12.020 24.380
+gilbert_layout::rect via1 -11.850 4.720 -11.590 4.980
+gilbert_layout::rect mcon -11.805 4.765 -11.635 4.935
+gilbert_layout::rect via1 -11.850 22.960 -11.590 23.220
+gilbert_layout::rect mcon -11.805 23.005 -11.635 23.175
 gilbert_layout::rect via1 -7.665 4.720 -7.405 4.980
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
 gilbert_layout::rect via1 -6.135 1.740 -5.875 2.620
@@ -556,65 +564,65 @@ gilbert_layout::rect via1 5.865 21.180 6.125 21.440
 gilbert_layout::rect via1 6.305 21.760 6.565 22.640
 gilbert_layout::rect via1 6.085 11.770 6.345 12.030
 gilbert_layout::rect via1 6.955 22.960 7.215 23.220
-gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
-gilbert_layout::rect psc -10.805 23.995 -10.635 24.165
-gilbert_layout::rect psc -3.660 0.215 -3.490 0.385
-gilbert_layout::rect psc -3.660 23.995 -3.490 24.165
-gilbert_layout::rect psc 3.485 0.215 3.655 0.385
-gilbert_layout::rect psc 3.485 23.995 3.655 24.165
-gilbert_layout::rect psc 10.635 0.215 10.805 0.385
-gilbert_layout::rect psc 10.635 23.995 10.805 24.165
-gilbert_layout::rect psc -10.805 8.140 -10.635 8.310
-gilbert_layout::rect psc 10.635 8.140 10.805 8.310
-gilbert_layout::rect psc -10.805 16.065 -10.635 16.235
-gilbert_layout::rect psc 10.635 16.065 10.805 16.235
+gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
+gilbert_layout::rect psc -11.805 23.995 -11.635 24.165
+gilbert_layout::rect psc -3.995 0.215 -3.825 0.385
+gilbert_layout::rect psc -3.995 23.995 -3.825 24.165
+gilbert_layout::rect psc 3.820 0.215 3.990 0.385
+gilbert_layout::rect psc 3.820 23.995 3.990 24.165
+gilbert_layout::rect psc 11.635 0.215 11.805 0.385
+gilbert_layout::rect psc 11.635 23.995 11.805 24.165
+gilbert_layout::rect psc -11.805 8.140 -11.635 8.310
+gilbert_layout::rect psc 11.635 8.140 11.805 8.310
+gilbert_layout::rect psc -11.805 16.065 -11.635 16.235
+gilbert_layout::rect psc 11.635 16.065 11.805 16.235
 
 cellname create arr_quad
 load arr_quad
-gilbert_layout::place $dev(d01) -7.315 7.235 {}
-gilbert_layout::place $dev(d02) -6.225 7.235 {}
-gilbert_layout::place $dev(d02) -5.135 7.235 {}
-gilbert_layout::place $dev(d02) -4.045 7.235 {}
-gilbert_layout::place $dev(d02) -2.955 7.235 {}
-gilbert_layout::place $dev(d02) -1.865 7.235 {}
-gilbert_layout::place $dev(d02) -0.775 7.235 {}
-gilbert_layout::place $dev(d02) 0.315 7.235 {}
-gilbert_layout::place $dev(d02) 1.405 7.235 {}
-gilbert_layout::place $dev(d02) 2.495 7.235 {}
-gilbert_layout::place $dev(d02) 3.585 7.235 {}
-gilbert_layout::place $dev(d02) 4.675 7.235 {}
-gilbert_layout::place $dev(d02) 5.765 7.235 {}
-gilbert_layout::place $dev(d01) 6.855 7.235 {}
-gilbert_layout::place $dev(d01) -6.865 14.865 v
-gilbert_layout::place $dev(d02) -5.775 14.865 v
-gilbert_layout::place $dev(d02) -4.685 14.865 v
-gilbert_layout::place $dev(d02) -3.595 14.865 v
-gilbert_layout::place $dev(d02) -2.505 14.865 v
-gilbert_layout::place $dev(d02) -1.415 14.865 v
-gilbert_layout::place $dev(d02) -0.325 14.865 v
-gilbert_layout::place $dev(d02) 0.765 14.865 v
-gilbert_layout::place $dev(d02) 1.855 14.865 v
-gilbert_layout::place $dev(d02) 2.945 14.865 v
-gilbert_layout::place $dev(d02) 4.035 14.865 v
-gilbert_layout::place $dev(d02) 5.125 14.865 v
-gilbert_layout::place $dev(d02) 6.215 14.865 v
-gilbert_layout::place $dev(d01) 7.305 14.865 v
-gilbert_layout::rect m2 -9.920 1.100 9.920 1.480
-gilbert_layout::rect m2 -9.920 1.680 9.920 2.060
-gilbert_layout::rect m2 -9.920 2.260 9.920 2.640
-gilbert_layout::rect m2 -9.920 2.840 9.920 3.220
-gilbert_layout::rect m1 -10.880 3.450 -10.560 3.770
-gilbert_layout::rect m2 -10.880 3.450 -10.560 3.770
-gilbert_layout::rect m2 -10.880 3.420 10.880 3.800
-gilbert_layout::rect m2 -9.920 10.470 9.920 10.850
-gilbert_layout::rect m2 -9.920 11.050 9.920 11.430
-gilbert_layout::rect m2 -9.920 18.100 9.920 18.480
-gilbert_layout::rect m2 -9.920 18.680 9.920 19.060
-gilbert_layout::rect m2 -9.920 19.260 9.920 19.640
-gilbert_layout::rect m2 -9.920 19.840 9.920 20.220
-gilbert_layout::rect m1 -10.880 20.450 -10.560 20.770
-gilbert_layout::rect m2 -10.880 20.450 -10.560 20.770
-gilbert_layout::rect m2 -10.880 20.420 10.880 20.800
+gilbert_layout::place $dev(d08) -7.315 7.235 {}
+gilbert_layout::place $dev(d09) -6.225 7.235 {}
+gilbert_layout::place $dev(d09) -5.135 7.235 {}
+gilbert_layout::place $dev(d09) -4.045 7.235 {}
+gilbert_layout::place $dev(d09) -2.955 7.235 {}
+gilbert_layout::place $dev(d09) -1.865 7.235 {}
+gilbert_layout::place $dev(d09) -0.775 7.235 {}
+gilbert_layout::place $dev(d09) 0.315 7.235 {}
+gilbert_layout::place $dev(d09) 1.405 7.235 {}
+gilbert_layout::place $dev(d09) 2.495 7.235 {}
+gilbert_layout::place $dev(d09) 3.585 7.235 {}
+gilbert_layout::place $dev(d09) 4.675 7.235 {}
+gilbert_layout::place $dev(d09) 5.765 7.235 {}
+gilbert_layout::place $dev(d08) 6.855 7.235 {}
+gilbert_layout::place $dev(d08) -6.865 14.865 v
+gilbert_layout::place $dev(d09) -5.775 14.865 v
+gilbert_layout::place $dev(d09) -4.685 14.865 v
+gilbert_layout::place $dev(d09) -3.595 14.865 v
+gilbert_layout::place $dev(d09) -2.505 14.865 v
+gilbert_layout::place $dev(d09) -1.415 14.865 v
+gilbert_layout::place $dev(d09) -0.325 14.865 v
+gilbert_layout::place $dev(d09) 0.765 14.865 v
+gilbert_layout::place $dev(d09) 1.855 14.865 v
+gilbert_layout::place $dev(d09) 2.945 14.865 v
+gilbert_layout::place $dev(d09) 4.035 14.865 v
+gilbert_layout::place $dev(d09) 5.125 14.865 v
+gilbert_layout::place $dev(d09) 6.215 14.865 v
+gilbert_layout::place $dev(d08) 7.305 14.865 v
+gilbert_layout::rect m2 -10.920 1.100 10.920 1.480
+gilbert_layout::rect m2 -10.920 1.680 10.920 2.060
+gilbert_layout::rect m2 -10.920 2.260 10.920 2.640
+gilbert_layout::rect m2 -10.920 2.840 10.920 3.220
+gilbert_layout::rect m1 -11.880 3.450 -11.560 3.770
+gilbert_layout::rect m2 -11.880 3.450 -11.560 3.770
+gilbert_layout::rect m2 -11.880 3.420 11.880 3.800
+gilbert_layout::rect m2 -10.920 10.470 10.920 10.850
+gilbert_layout::rect m2 -10.920 11.050 10.920 11.430
+gilbert_layout::rect m2 -10.920 18.100 10.920 18.480
+gilbert_layout::rect m2 -10.920 18.680 10.920 19.060
+gilbert_layout::rect m2 -10.920 19.260 10.920 19.640
+gilbert_layout::rect m2 -10.920 19.840 10.920 20.220
+gilbert_layout::rect m1 -11.880 20.450 -11.560 20.770
+gilbert_layout::rect m2 -11.880 20.450 -11.560 20.770
+gilbert_layout::rect m2 -11.880 20.420 11.880 20.800
 gilbert_layout::rect m1 -7.650 9.280 -6.980 9.970
 gilbert_layout::rect m1 6.520 9.280 7.190 9.970
 gilbert_layout::rect m1 -7.665 3.450 -7.405 4.780
@@ -847,18 +855,18 @@ gilbert_layout::rect m2 6.055 10.500 6.375 10.820
 gilbert_layout::rect m1 6.955 17.320 7.215 20.770
 gilbert_layout::rect m1 6.925 20.450 7.245 20.770
 gilbert_layout::rect m2 6.925 20.450 7.245 20.770
-gilbert_layout::rect psd -11.020 0.000 11.020 0.600
-gilbert_layout::rect li -11.020 0.000 11.020 0.600
-gilbert_layout::rect psd -11.020 21.300 11.020 21.900
-gilbert_layout::rect li -11.020 21.300 11.020 21.900
-gilbert_layout::rect psd -11.020 0.000 -10.420 21.900
-gilbert_layout::rect li -11.020 0.000 -10.420 21.900
-gilbert_layout::rect psd 10.420 0.000 11.020 21.900
-gilbert_layout::rect li 10.420 0.000 11.020 21.900
-gilbert_layout::rect via1 -10.850 3.480 -10.590 3.740
-gilbert_layout::rect mcon -10.805 3.525 -10.635 3.695
-gilbert_layout::rect via1 -10.850 20.480 -10.590 20.740
-gilbert_layout::rect mcon -10.805 20.525 -10.635 20.695
+gilbert_layout::rect psd -12.020 0.000 12.020 0.600
+gilbert_layout::rect li -12.020 0.000 12.020 0.600
+gilbert_layout::rect psd -12.020 21.300 12.020 21.900
+gilbert_layout::rect li -12.020 21.300 12.020 21.900
+gilbert_layout::rect psd -12.020 0.000 -11.420 21.900
+gilbert_layout::rect li -12.020 0.000 -11.420 21.900
+gilbert_layout::rect psd 11.420 0.000 12.020 21.900
+gilbert_layout::rect li 11.420 0.000 12.020 21.900
+gilbert_layout::rect via1 -11.850 3.480 -11.590 3.740
+gilbert_layout::rect mcon -11.805 3.525 -11.635 3.695
+gilbert_layout::rect via1 -11.850 20.480 -11.590 20.740
+gilbert_layout::rect mcon -11.805 20.525 -11.635 20.695
 gilbert_layout::rect via1 -7.665 3.480 -7.405 3.740
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
 gilbert_layout::rect via1 -6.135 1.740 -5.875 2.000
@@ -935,195 +943,536 @@ gilbert_layout::rect via1 5.865 18.160 6.125 18.420
 gilbert_layout::rect via1 6.305 19.900 6.565 20.160
 gilbert_layout::rect via1 6.085 10.530 6.345 10.790
 gilbert_layout::rect via1 6.955 20.480 7.215 20.740
-gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
-gilbert_layout::rect psc -10.805 21.515 -10.635 21.685
-gilbert_layout::rect psc -3.660 0.215 -3.490 0.385
-gilbert_layout::rect psc -3.660 21.515 -3.490 21.685
-gilbert_layout::rect psc 3.485 0.215 3.655 0.385
-gilbert_layout::rect psc 3.485 21.515 3.655 21.685
-gilbert_layout::rect psc 10.635 0.215 10.805 0.385
-gilbert_layout::rect psc 10.635 21.515 10.805 21.685
-gilbert_layout::rect psc -10.805 7.315 -10.635 7.485
-gilbert_layout::rect psc 10.635 7.315 10.805 7.485
-gilbert_layout::rect psc -10.805 14.415 -10.635 14.585
-gilbert_layout::rect psc 10.635 14.415 10.805 14.585
+gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
+gilbert_layout::rect psc -11.805 21.515 -11.635 21.685
+gilbert_layout::rect psc -3.995 0.215 -3.825 0.385
+gilbert_layout::rect psc -3.995 21.515 -3.825 21.685
+gilbert_layout::rect psc 3.820 0.215 3.990 0.385
+gilbert_layout::rect psc 3.820 21.515 3.990 21.685
+gilbert_layout::rect psc 11.635 0.215 11.805 0.385
+gilbert_layout::rect psc 11.635 21.515 11.805 21.685
+gilbert_layout::rect psc -11.805 7.315 -11.635 7.485
+gilbert_layout::rect psc 11.635 7.315 11.805 7.485
+gilbert_layout::rect psc -11.805 14.415 -11.635 14.585
+gilbert_layout::rect psc 11.635 14.415 11.805 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d03) -3.015 6.485 {}
-gilbert_layout::place $dev(d03) -1.005 6.485 {}
-gilbert_layout::place $dev(d03) 1.005 6.485 {}
-gilbert_layout::place $dev(d03) 3.015 6.485 {}
-gilbert_layout::rect m2 -9.920 1.100 9.920 1.480
-gilbert_layout::rect m2 -9.920 1.680 9.920 2.060
-gilbert_layout::rect m1 -10.880 2.290 -10.560 2.610
-gilbert_layout::rect m2 -10.880 2.290 -10.560 2.610
-gilbert_layout::rect m2 -10.880 2.260 10.880 2.640
-gilbert_layout::rect m2 -9.920 10.130 9.920 10.510
-gilbert_layout::rect m1 -3.515 3.970 -2.515 9.000
-gilbert_layout::rect m1 2.515 3.970 3.515 9.000
-gilbert_layout::rect m1 -3.145 2.290 -2.885 4.370
-gilbert_layout::rect m1 -3.175 2.290 -2.855 2.610
-gilbert_layout::rect m2 -3.175 2.290 -2.855 2.610
-gilbert_layout::rect m1 -1.135 8.600 -0.875 10.480
-gilbert_layout::rect m1 -1.165 10.160 -0.845 10.480
-gilbert_layout::rect m2 -1.165 10.160 -0.845 10.480
-gilbert_layout::rect m1 -1.135 1.130 -0.875 4.370
-gilbert_layout::rect m1 -1.165 1.130 -0.845 1.450
-gilbert_layout::rect m2 -1.165 1.130 -0.845 1.450
-gilbert_layout::rect m1 0.875 8.600 1.135 10.480
-gilbert_layout::rect m1 0.845 10.160 1.165 10.480
-gilbert_layout::rect m2 0.845 10.160 1.165 10.480
-gilbert_layout::rect m1 0.875 1.710 1.135 4.370
-gilbert_layout::rect m1 0.845 1.710 1.165 2.030
-gilbert_layout::rect m2 0.845 1.710 1.165 2.030
-gilbert_layout::rect m1 2.885 2.290 3.145 4.370
-gilbert_layout::rect m1 2.855 2.290 3.175 2.610
-gilbert_layout::rect m2 2.855 2.290 3.175 2.610
-gilbert_layout::rect psd -11.020 0.000 11.020 0.600
-gilbert_layout::rect li -11.020 0.000 11.020 0.600
-gilbert_layout::rect psd -11.020 11.010 11.020 11.610
-gilbert_layout::rect li -11.020 11.010 11.020 11.610
-gilbert_layout::rect psd -11.020 0.000 -10.420 11.610
-gilbert_layout::rect li -11.020 0.000 -10.420 11.610
-gilbert_layout::rect psd 10.420 0.000 11.020 11.610
-gilbert_layout::rect li 10.420 0.000 11.020 11.610
-gilbert_layout::rect via1 -10.850 2.320 -10.590 2.580
-gilbert_layout::rect mcon -10.805 2.365 -10.635 2.535
-gilbert_layout::rect via1 -3.145 2.320 -2.885 2.580
-gilbert_layout::rect via1 -1.135 10.190 -0.875 10.450
-gilbert_layout::rect via1 -1.135 1.160 -0.875 1.420
-gilbert_layout::rect via1 0.875 10.190 1.135 10.450
-gilbert_layout::rect via1 0.875 1.740 1.135 2.000
-gilbert_layout::rect via1 2.885 2.320 3.145 2.580
-gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
-gilbert_layout::rect psc -10.805 11.225 -10.635 11.395
-gilbert_layout::rect psc 10.635 0.215 10.805 0.385
-gilbert_layout::rect psc 10.635 11.225 10.805 11.395
+gilbert_layout::place $dev(d13) -7.765 8.225 {}
+gilbert_layout::place $dev(d13) -5.755 8.225 {}
+gilbert_layout::place $dev(d13) -3.745 8.225 {}
+gilbert_layout::place $dev(d13) -1.735 8.225 {}
+gilbert_layout::place $dev(d14) -0.255 10.640 {}
+gilbert_layout::place $dev(d14) 0.695 10.640 {}
+gilbert_layout::place $dev(d14) 1.645 10.640 {}
+gilbert_layout::place $dev(d14) 2.595 10.640 {}
+gilbert_layout::place $dev(d14) 3.545 10.640 {}
+gilbert_layout::place $dev(d14) 4.495 10.640 {}
+gilbert_layout::place $dev(d14) 5.445 10.640 {}
+gilbert_layout::place $dev(d14) 6.395 10.640 {}
+gilbert_layout::place $dev(d14) 7.345 10.640 {}
+gilbert_layout::place $dev(d14) 8.295 10.640 {}
+gilbert_layout::rect m2 -10.920 1.100 10.920 1.480
+gilbert_layout::rect m2 -10.920 1.680 10.920 2.060
+gilbert_layout::rect m2 -10.920 2.260 10.920 2.640
+gilbert_layout::rect m2 -10.920 2.840 10.920 3.220
+gilbert_layout::rect m2 -10.920 3.420 10.920 3.800
+gilbert_layout::rect m1 -11.880 4.030 -11.560 4.350
+gilbert_layout::rect m2 -11.880 4.030 -11.560 4.350
+gilbert_layout::rect m2 -11.880 4.000 11.880 4.380
+gilbert_layout::rect m2 -10.920 16.700 10.920 17.080
+gilbert_layout::rect m1 -8.265 5.710 -7.265 10.740
+gilbert_layout::rect m1 -2.235 5.710 -1.235 10.740
+gilbert_layout::rect m1 -0.380 5.710 -0.130 15.570
+gilbert_layout::rect m1 0.570 14.770 1.770 15.570
+gilbert_layout::rect m1 2.470 14.770 3.670 15.570
+gilbert_layout::rect m1 4.370 14.770 5.570 15.570
+gilbert_layout::rect m1 6.270 14.770 7.470 15.570
+gilbert_layout::rect m1 8.170 5.710 8.420 15.570
+gilbert_layout::rect m1 -7.895 4.030 -7.635 6.110
+gilbert_layout::rect m1 -7.925 4.030 -7.605 4.350
+gilbert_layout::rect m2 -7.925 4.030 -7.605 4.350
+gilbert_layout::rect m1 -5.885 10.340 -5.625 17.050
+gilbert_layout::rect m1 -5.915 16.730 -5.595 17.050
+gilbert_layout::rect m2 -5.915 16.730 -5.595 17.050
+gilbert_layout::rect m1 -5.885 1.130 -5.625 6.110
+gilbert_layout::rect m1 -5.915 1.130 -5.595 1.450
+gilbert_layout::rect m2 -5.915 1.130 -5.595 1.450
+gilbert_layout::rect m1 -3.875 10.340 -3.615 17.050
+gilbert_layout::rect m1 -3.905 16.730 -3.585 17.050
+gilbert_layout::rect m2 -3.905 16.730 -3.585 17.050
+gilbert_layout::rect m1 -3.875 1.710 -3.615 6.110
+gilbert_layout::rect m1 -3.905 1.710 -3.585 2.030
+gilbert_layout::rect m2 -3.905 1.710 -3.585 2.030
+gilbert_layout::rect m1 -1.865 4.030 -1.605 6.110
+gilbert_layout::rect m1 -1.895 4.030 -1.575 4.350
+gilbert_layout::rect m2 -1.895 4.030 -1.575 4.350
+gilbert_layout::rect m1 -0.385 4.030 -0.125 6.110
+gilbert_layout::rect m1 -0.415 4.030 -0.095 4.350
+gilbert_layout::rect m2 -0.415 4.030 -0.095 4.350
+gilbert_layout::rect m1 0.565 1.130 0.825 6.110
+gilbert_layout::rect m1 0.535 1.130 0.855 1.450
+gilbert_layout::rect m2 0.535 1.130 0.855 1.450
+gilbert_layout::rect m1 1.515 2.290 1.775 6.110
+gilbert_layout::rect m1 1.485 2.290 1.805 2.610
+gilbert_layout::rect m2 1.485 2.290 1.805 2.610
+gilbert_layout::rect m1 2.465 2.290 2.725 6.110
+gilbert_layout::rect m1 2.435 2.290 2.755 2.610
+gilbert_layout::rect m2 2.435 2.290 2.755 2.610
+gilbert_layout::rect m1 3.415 2.870 3.675 6.110
+gilbert_layout::rect m1 3.385 2.870 3.705 3.190
+gilbert_layout::rect m2 3.385 2.870 3.705 3.190
+gilbert_layout::rect m1 4.365 3.450 4.625 6.110
+gilbert_layout::rect m1 4.335 3.450 4.655 3.770
+gilbert_layout::rect m2 4.335 3.450 4.655 3.770
+gilbert_layout::rect m1 5.315 2.870 5.575 6.110
+gilbert_layout::rect m1 5.285 2.870 5.605 3.190
+gilbert_layout::rect m2 5.285 2.870 5.605 3.190
+gilbert_layout::rect m1 6.265 1.710 6.525 6.110
+gilbert_layout::rect m1 6.235 1.710 6.555 2.030
+gilbert_layout::rect m2 6.235 1.710 6.555 2.030
+gilbert_layout::rect m1 7.215 3.450 7.475 6.110
+gilbert_layout::rect m1 7.185 3.450 7.505 3.770
+gilbert_layout::rect m2 7.185 3.450 7.505 3.770
+gilbert_layout::rect m1 8.165 4.030 8.425 6.110
+gilbert_layout::rect m1 8.135 4.030 8.455 4.350
+gilbert_layout::rect m2 8.135 4.030 8.455 4.350
+gilbert_layout::rect psd -12.020 0.000 12.020 0.600
+gilbert_layout::rect li -12.020 0.000 12.020 0.600
+gilbert_layout::rect psd -12.020 17.580 12.020 18.180
+gilbert_layout::rect li -12.020 17.580 12.020 18.180
+gilbert_layout::rect psd -12.020 0.000 -11.420 18.180
+gilbert_layout::rect li -12.020 0.000 -11.420 18.180
+gilbert_layout::rect psd 11.420 0.000 12.020 18.180
+gilbert_layout::rect li 11.420 0.000 12.020 18.180
+gilbert_layout::rect via1 -11.850 4.060 -11.590 4.320
+gilbert_layout::rect mcon -11.805 4.105 -11.635 4.275
+gilbert_layout::rect via1 -7.895 4.060 -7.635 4.320
+gilbert_layout::rect via1 -5.885 16.760 -5.625 17.020
+gilbert_layout::rect via1 -5.885 1.160 -5.625 1.420
+gilbert_layout::rect via1 -3.875 16.760 -3.615 17.020
+gilbert_layout::rect via1 -3.875 1.740 -3.615 2.000
+gilbert_layout::rect via1 -1.865 4.060 -1.605 4.320
+gilbert_layout::rect via1 -0.385 4.060 -0.125 4.320
+gilbert_layout::rect via1 0.565 1.160 0.825 1.420
+gilbert_layout::rect via1 1.515 2.320 1.775 2.580
+gilbert_layout::rect via1 2.465 2.320 2.725 2.580
+gilbert_layout::rect via1 3.415 2.900 3.675 3.160
+gilbert_layout::rect via1 4.365 3.480 4.625 3.740
+gilbert_layout::rect via1 5.315 2.900 5.575 3.160
+gilbert_layout::rect via1 6.265 1.740 6.525 2.000
+gilbert_layout::rect via1 7.215 3.480 7.475 3.740
+gilbert_layout::rect via1 8.165 4.060 8.425 4.320
+gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
+gilbert_layout::rect psc -11.805 17.795 -11.635 17.965
+gilbert_layout::rect psc 11.635 0.215 11.805 0.385
+gilbert_layout::rect psc 11.635 17.795 11.805 17.965
 
-cellname create arr_rblo
-load arr_rblo
-gilbert_layout::place $dev(d04) -2.375 6.735 {}
-gilbert_layout::place $dev(d04) -1.425 6.735 {}
-gilbert_layout::place $dev(d04) -0.475 6.735 {}
-gilbert_layout::place $dev(d04) 0.475 6.735 {}
-gilbert_layout::place $dev(d04) 1.425 6.735 {}
-gilbert_layout::place $dev(d04) 2.375 6.735 {}
-gilbert_layout::rect m1 -10.880 1.130 -10.560 1.450
-gilbert_layout::rect m2 -10.880 1.130 -10.560 1.450
-gilbert_layout::rect m2 -10.880 1.100 10.880 1.480
-gilbert_layout::rect m2 -9.920 11.790 9.920 12.170
-gilbert_layout::rect m2 -9.920 12.370 9.920 12.750
-gilbert_layout::rect m2 -9.920 12.950 9.920 13.330
-gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
-gilbert_layout::rect m1 -1.550 2.810 -0.350 3.610
-gilbert_layout::rect m1 0.350 2.810 1.550 3.610
-gilbert_layout::rect m1 2.250 2.810 2.500 10.660
-gilbert_layout::rect m1 -2.505 1.130 -2.245 3.210
-gilbert_layout::rect m1 -2.535 1.130 -2.215 1.450
-gilbert_layout::rect m2 -2.535 1.130 -2.215 1.450
-gilbert_layout::rect m1 -1.555 10.260 -1.295 12.140
-gilbert_layout::rect m1 -1.585 11.820 -1.265 12.140
-gilbert_layout::rect m2 -1.585 11.820 -1.265 12.140
-gilbert_layout::rect m1 -0.605 10.260 -0.345 12.720
-gilbert_layout::rect m1 -0.635 12.400 -0.315 12.720
-gilbert_layout::rect m2 -0.635 12.400 -0.315 12.720
-gilbert_layout::rect m1 0.345 10.260 0.605 12.140
-gilbert_layout::rect m1 0.315 11.820 0.635 12.140
-gilbert_layout::rect m2 0.315 11.820 0.635 12.140
-gilbert_layout::rect m1 1.295 10.260 1.555 13.300
-gilbert_layout::rect m1 1.265 12.980 1.585 13.300
-gilbert_layout::rect m2 1.265 12.980 1.585 13.300
-gilbert_layout::rect m1 2.245 1.130 2.505 3.210
-gilbert_layout::rect m1 2.215 1.130 2.535 1.450
-gilbert_layout::rect m2 2.215 1.130 2.535 1.450
-gilbert_layout::rect psd -11.020 0.000 11.020 0.600
-gilbert_layout::rect li -11.020 0.000 11.020 0.600
-gilbert_layout::rect psd -11.020 13.830 11.020 14.430
-gilbert_layout::rect li -11.020 13.830 11.020 14.430
-gilbert_layout::rect psd -11.020 0.000 -10.420 14.430
-gilbert_layout::rect li -11.020 0.000 -10.420 14.430
-gilbert_layout::rect psd 10.420 0.000 11.020 14.430
-gilbert_layout::rect li 10.420 0.000 11.020 14.430
-gilbert_layout::rect via1 -10.850 1.160 -10.590 1.420
-gilbert_layout::rect mcon -10.805 1.205 -10.635 1.375
-gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
-gilbert_layout::rect via1 -1.555 11.850 -1.295 12.110
-gilbert_layout::rect via1 -0.605 12.430 -0.345 12.690
-gilbert_layout::rect via1 0.345 11.850 0.605 12.110
-gilbert_layout::rect via1 1.295 13.010 1.555 13.270
-gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
-gilbert_layout::rect psc -10.805 14.045 -10.635 14.215
-gilbert_layout::rect psc 10.635 0.215 10.805 0.385
-gilbert_layout::rect psc 10.635 14.045 10.805 14.215
+cellname create arr_rbias
+load arr_rbias
+gilbert_layout::place $dev(d15) -5.225 6.735 {}
+gilbert_layout::place $dev(d15) -4.275 6.735 {}
+gilbert_layout::place $dev(d15) -3.325 6.735 {}
+gilbert_layout::place $dev(d15) -2.375 6.735 {}
+gilbert_layout::place $dev(d15) -1.425 6.735 {}
+gilbert_layout::place $dev(d15) -0.475 6.735 {}
+gilbert_layout::place $dev(d15) 0.475 6.735 {}
+gilbert_layout::place $dev(d15) 1.425 6.735 {}
+gilbert_layout::place $dev(d15) 2.375 6.735 {}
+gilbert_layout::place $dev(d15) 3.325 6.735 {}
+gilbert_layout::place $dev(d15) 4.275 6.735 {}
+gilbert_layout::place $dev(d15) 5.225 6.735 {}
+gilbert_layout::rect m1 -11.880 1.130 -11.560 1.450
+gilbert_layout::rect m2 -11.880 1.130 -11.560 1.450
+gilbert_layout::rect m2 -11.880 1.100 11.880 1.480
+gilbert_layout::rect m2 -10.920 11.790 10.920 12.170
+gilbert_layout::rect m2 -10.920 12.370 10.920 12.750
+gilbert_layout::rect m2 -10.920 12.950 10.920 13.330
+gilbert_layout::rect m2 -10.920 13.530 10.920 13.910
+gilbert_layout::rect m2 -10.920 14.110 10.920 14.490
+gilbert_layout::rect m2 -10.920 14.690 10.920 15.070
+gilbert_layout::rect m1 -5.350 2.810 -5.100 10.660
+gilbert_layout::rect m1 -4.400 2.810 -3.200 3.610
+gilbert_layout::rect m1 -2.500 2.810 -1.300 3.610
+gilbert_layout::rect m1 -0.600 2.810 -0.350 10.660
+gilbert_layout::rect m1 0.350 2.810 0.600 10.660
+gilbert_layout::rect m1 1.300 2.810 2.500 3.610
+gilbert_layout::rect m1 3.200 2.810 4.400 3.610
+gilbert_layout::rect m1 5.100 2.810 5.350 10.660
+gilbert_layout::rect m1 -5.355 1.130 -5.095 3.210
+gilbert_layout::rect m1 -5.385 1.130 -5.065 1.450
+gilbert_layout::rect m2 -5.385 1.130 -5.065 1.450
+gilbert_layout::rect m1 -4.405 10.260 -4.145 12.140
+gilbert_layout::rect m1 -4.435 11.820 -4.115 12.140
+gilbert_layout::rect m2 -4.435 11.820 -4.115 12.140
+gilbert_layout::rect m1 -3.455 10.260 -3.195 12.720
+gilbert_layout::rect m1 -3.485 12.400 -3.165 12.720
+gilbert_layout::rect m2 -3.485 12.400 -3.165 12.720
+gilbert_layout::rect m1 -2.505 10.260 -2.245 12.140
+gilbert_layout::rect m1 -2.535 11.820 -2.215 12.140
+gilbert_layout::rect m2 -2.535 11.820 -2.215 12.140
+gilbert_layout::rect m1 -1.555 10.260 -1.295 13.300
+gilbert_layout::rect m1 -1.585 12.980 -1.265 13.300
+gilbert_layout::rect m2 -1.585 12.980 -1.265 13.300
+gilbert_layout::rect m1 -0.605 1.130 -0.345 3.210
+gilbert_layout::rect m1 -0.635 1.130 -0.315 1.450
+gilbert_layout::rect m2 -0.635 1.130 -0.315 1.450
+gilbert_layout::rect m1 0.345 1.130 0.605 3.210
+gilbert_layout::rect m1 0.315 1.130 0.635 1.450
+gilbert_layout::rect m2 0.315 1.130 0.635 1.450
+gilbert_layout::rect m1 1.295 10.260 1.555 13.880
+gilbert_layout::rect m1 1.265 13.560 1.585 13.880
+gilbert_layout::rect m2 1.265 13.560 1.585 13.880
+gilbert_layout::rect m1 2.245 10.260 2.505 14.460
+gilbert_layout::rect m1 2.215 14.140 2.535 14.460
+gilbert_layout::rect m2 2.215 14.140 2.535 14.460
+gilbert_layout::rect m1 3.195 10.260 3.455 13.880
+gilbert_layout::rect m1 3.165 13.560 3.485 13.880
+gilbert_layout::rect m2 3.165 13.560 3.485 13.880
+gilbert_layout::rect m1 4.145 10.260 4.405 15.040
+gilbert_layout::rect m1 4.115 14.720 4.435 15.040
+gilbert_layout::rect m2 4.115 14.720 4.435 15.040
+gilbert_layout::rect m1 5.095 1.130 5.355 3.210
+gilbert_layout::rect m1 5.065 1.130 5.385 1.450
+gilbert_layout::rect m2 5.065 1.130 5.385 1.450
+gilbert_layout::rect psd -12.020 0.000 12.020 0.600
+gilbert_layout::rect li -12.020 0.000 12.020 0.600
+gilbert_layout::rect psd -12.020 15.570 12.020 16.170
+gilbert_layout::rect li -12.020 15.570 12.020 16.170
+gilbert_layout::rect psd -12.020 0.000 -11.420 16.170
+gilbert_layout::rect li -12.020 0.000 -11.420 16.170
+gilbert_layout::rect psd 11.420 0.000 12.020 16.170
+gilbert_layout::rect li 11.420 0.000 12.020 16.170
+gilbert_layout::rect via1 -11.850 1.160 -11.590 1.420
+gilbert_layout::rect mcon -11.805 1.205 -11.635 1.375
+gilbert_layout::rect via1 -5.355 1.160 -5.095 1.420
+gilbert_layout::rect via1 -4.405 11.850 -4.145 12.110
+gilbert_layout::rect via1 -3.455 12.430 -3.195 12.690
+gilbert_layout::rect via1 -2.505 11.850 -2.245 12.110
+gilbert_layout::rect via1 -1.555 13.010 -1.295 13.270
+gilbert_layout::rect via1 -0.605 1.160 -0.345 1.420
+gilbert_layout::rect via1 0.345 1.160 0.605 1.420
+gilbert_layout::rect via1 1.295 13.590 1.555 13.850
+gilbert_layout::rect via1 2.245 14.170 2.505 14.430
+gilbert_layout::rect via1 3.195 13.590 3.455 13.850
+gilbert_layout::rect via1 4.145 14.750 4.405 15.010
+gilbert_layout::rect via1 5.095 1.160 5.355 1.420
+gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
+gilbert_layout::rect psc -11.805 15.785 -11.635 15.955
+gilbert_layout::rect psc 11.635 0.215 11.805 0.385
+gilbert_layout::rect psc 11.635 15.785 11.805 15.955
 
-cellname create arr_rbrf
-load arr_rbrf
-gilbert_layout::place $dev(d04) -2.375 6.735 {}
-gilbert_layout::place $dev(d04) -1.425 6.735 {}
-gilbert_layout::place $dev(d04) -0.475 6.735 {}
-gilbert_layout::place $dev(d04) 0.475 6.735 {}
-gilbert_layout::place $dev(d04) 1.425 6.735 {}
-gilbert_layout::place $dev(d04) 2.375 6.735 {}
-gilbert_layout::rect m1 -10.880 1.130 -10.560 1.450
-gilbert_layout::rect m2 -10.880 1.130 -10.560 1.450
-gilbert_layout::rect m2 -10.880 1.100 10.880 1.480
-gilbert_layout::rect m2 -9.920 11.790 9.920 12.170
-gilbert_layout::rect m2 -9.920 12.370 9.920 12.750
-gilbert_layout::rect m2 -9.920 12.950 9.920 13.330
-gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
-gilbert_layout::rect m1 -1.550 2.810 -0.350 3.610
-gilbert_layout::rect m1 0.350 2.810 1.550 3.610
-gilbert_layout::rect m1 2.250 2.810 2.500 10.660
-gilbert_layout::rect m1 -2.505 1.130 -2.245 3.210
-gilbert_layout::rect m1 -2.535 1.130 -2.215 1.450
-gilbert_layout::rect m2 -2.535 1.130 -2.215 1.450
-gilbert_layout::rect m1 -1.555 10.260 -1.295 12.140
-gilbert_layout::rect m1 -1.585 11.820 -1.265 12.140
-gilbert_layout::rect m2 -1.585 11.820 -1.265 12.140
-gilbert_layout::rect m1 -0.605 10.260 -0.345 12.720
-gilbert_layout::rect m1 -0.635 12.400 -0.315 12.720
-gilbert_layout::rect m2 -0.635 12.400 -0.315 12.720
-gilbert_layout::rect m1 0.345 10.260 0.605 12.140
-gilbert_layout::rect m1 0.315 11.820 0.635 12.140
-gilbert_layout::rect m2 0.315 11.820 0.635 12.140
-gilbert_layout::rect m1 1.295 10.260 1.555 13.300
-gilbert_layout::rect m1 1.265 12.980 1.585 13.300
-gilbert_layout::rect m2 1.265 12.980 1.585 13.300
-gilbert_layout::rect m1 2.245 1.130 2.505 3.210
-gilbert_layout::rect m1 2.215 1.130 2.535 1.450
-gilbert_layout::rect m2 2.215 1.130 2.535 1.450
-gilbert_layout::rect psd -11.020 0.000 11.020 0.600
-gilbert_layout::rect li -11.020 0.000 11.020 0.600
-gilbert_layout::rect psd -11.020 13.830 11.020 14.430
-gilbert_layout::rect li -11.020 13.830 11.020 14.430
-gilbert_layout::rect psd -11.020 0.000 -10.420 14.430
-gilbert_layout::rect li -11.020 0.000 -10.420 14.430
-gilbert_layout::rect psd 10.420 0.000 11.020 14.430
-gilbert_layout::rect li 10.420 0.000 11.020 14.430
-gilbert_layout::rect via1 -10.850 1.160 -10.590 1.420
-gilbert_layout::rect mcon -10.805 1.205 -10.635 1.375
-gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
-gilbert_layout::rect via1 -1.555 11.850 -1.295 12.110
-gilbert_layout::rect via1 -0.605 12.430 -0.345 12.690
-gilbert_layout::rect via1 0.345 11.850 0.605 12.110
-gilbert_layout::rect via1 1.295 13.010 1.555 13.270
-gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect psc -10.805 0.215 -10.635 0.385
-gilbert_layout::rect psc -10.805 14.045 -10.635 14.215
-gilbert_layout::rect psc 10.635 0.215 10.805 0.385
-gilbert_layout::rect psc 10.635 14.045 10.805 14.215
+cellname create arr_pmos
+load arr_pmos
+gilbert_layout::place $dev(d16) -22.340 11.055 {}
+gilbert_layout::place $dev(d17) -20.400 11.055 {}
+gilbert_layout::place $dev(d17) -18.460 11.055 {}
+gilbert_layout::place $dev(d17) -16.520 11.055 {}
+gilbert_layout::place $dev(d17) -14.580 11.055 {}
+gilbert_layout::place $dev(d17) -12.640 11.055 {}
+gilbert_layout::place $dev(d17) -10.700 11.055 {}
+gilbert_layout::place $dev(d18) -5.260 7.265 {}
+gilbert_layout::place $dev(d19) 0.180 7.265 {}
+gilbert_layout::place $dev(d20) 1.870 9.555 {}
+gilbert_layout::place $dev(d21) 3.310 9.555 {}
+gilbert_layout::place $dev(d21) 4.750 9.555 {}
+gilbert_layout::place $dev(d21) 6.190 9.555 {}
+gilbert_layout::place $dev(d21) 7.630 9.555 {}
+gilbert_layout::place $dev(d21) 9.070 9.555 {}
+gilbert_layout::place $dev(d21) 10.510 9.555 {}
+gilbert_layout::place $dev(d21) 11.950 9.555 {}
+gilbert_layout::place $dev(d21) 13.390 9.555 {}
+gilbert_layout::place $dev(d20) 14.830 9.555 {}
+gilbert_layout::place $dev(d22) 16.520 9.055 {}
+gilbert_layout::place $dev(d23) 18.460 9.055 {}
+gilbert_layout::place $dev(d23) 20.400 9.055 {}
+gilbert_layout::place $dev(d22) 22.340 9.055 {}
+gilbert_layout::rect m2 -24.540 1.100 24.540 1.480
+gilbert_layout::rect m2 -24.540 1.680 24.540 2.060
+gilbert_layout::rect m2 -24.540 2.260 24.540 2.640
+gilbert_layout::rect m2 -24.540 2.840 24.540 3.220
+gilbert_layout::rect m2 -24.540 3.420 24.540 3.800
+gilbert_layout::rect m2 -24.540 4.000 24.540 4.380
+gilbert_layout::rect m2 -24.540 4.580 24.540 4.960
+gilbert_layout::rect m2 -24.540 5.160 24.540 5.540
+gilbert_layout::rect m1 -25.500 5.770 -25.180 6.090
+gilbert_layout::rect m2 -25.500 5.770 -25.180 6.090
+gilbert_layout::rect m2 -25.500 5.740 25.500 6.120
+gilbert_layout::rect m2 -24.540 15.790 24.540 16.170
+gilbert_layout::rect m2 -24.540 16.370 24.540 16.750
+gilbert_layout::rect m2 -24.540 16.950 24.540 17.330
+gilbert_layout::rect m2 -24.540 17.530 24.540 17.910
+gilbert_layout::rect m1 -23.100 14.600 -21.580 15.290
+gilbert_layout::rect m1 -0.580 7.020 0.940 7.710
+gilbert_layout::rect m1 1.360 11.600 2.380 12.290
+gilbert_layout::rect m1 14.320 11.600 15.340 12.290
+gilbert_layout::rect m1 15.760 10.600 17.280 11.290
+gilbert_layout::rect m1 21.580 10.600 23.100 11.290
+gilbert_layout::rect m1 -23.115 5.770 -22.855 7.100
+gilbert_layout::rect m1 -23.145 5.770 -22.825 6.090
+gilbert_layout::rect m2 -23.145 5.770 -22.825 6.090
+gilbert_layout::rect m1 -21.175 1.130 -20.915 7.100
+gilbert_layout::rect m1 -21.205 1.130 -20.885 1.450
+gilbert_layout::rect m2 -21.205 1.130 -20.885 1.450
+gilbert_layout::rect m1 -19.885 5.770 -19.625 7.100
+gilbert_layout::rect m1 -19.915 5.770 -19.595 6.090
+gilbert_layout::rect m2 -19.915 5.770 -19.595 6.090
+gilbert_layout::rect m1 -20.530 15.175 -20.270 16.140
+gilbert_layout::rect m1 -20.560 15.820 -20.240 16.140
+gilbert_layout::rect m2 -20.560 15.820 -20.240 16.140
+gilbert_layout::rect m1 -19.235 1.130 -18.975 7.100
+gilbert_layout::rect m1 -19.265 1.130 -18.945 1.450
+gilbert_layout::rect m2 -19.265 1.130 -18.945 1.450
+gilbert_layout::rect m1 -17.945 5.770 -17.685 7.100
+gilbert_layout::rect m1 -17.975 5.770 -17.655 6.090
+gilbert_layout::rect m2 -17.975 5.770 -17.655 6.090
+gilbert_layout::rect m1 -18.590 15.175 -18.330 16.140
+gilbert_layout::rect m1 -18.620 15.820 -18.300 16.140
+gilbert_layout::rect m2 -18.620 15.820 -18.300 16.140
+gilbert_layout::rect m1 -17.295 1.710 -17.035 7.100
+gilbert_layout::rect m1 -17.325 1.710 -17.005 2.030
+gilbert_layout::rect m2 -17.325 1.710 -17.005 2.030
+gilbert_layout::rect m1 -16.005 5.770 -15.745 7.100
+gilbert_layout::rect m1 -16.035 5.770 -15.715 6.090
+gilbert_layout::rect m2 -16.035 5.770 -15.715 6.090
+gilbert_layout::rect m1 -16.650 15.175 -16.390 16.140
+gilbert_layout::rect m1 -16.680 15.820 -16.360 16.140
+gilbert_layout::rect m2 -16.680 15.820 -16.360 16.140
+gilbert_layout::rect m1 -15.355 2.290 -15.095 7.100
+gilbert_layout::rect m1 -15.385 2.290 -15.065 2.610
+gilbert_layout::rect m2 -15.385 2.290 -15.065 2.610
+gilbert_layout::rect m1 -14.065 5.770 -13.805 7.100
+gilbert_layout::rect m1 -14.095 5.770 -13.775 6.090
+gilbert_layout::rect m2 -14.095 5.770 -13.775 6.090
+gilbert_layout::rect m1 -14.710 15.175 -14.450 16.140
+gilbert_layout::rect m1 -14.740 15.820 -14.420 16.140
+gilbert_layout::rect m2 -14.740 15.820 -14.420 16.140
+gilbert_layout::rect m1 -13.415 1.130 -13.155 7.100
+gilbert_layout::rect m1 -13.445 1.130 -13.125 1.450
+gilbert_layout::rect m2 -13.445 1.130 -13.125 1.450
+gilbert_layout::rect m1 -12.125 5.770 -11.865 7.100
+gilbert_layout::rect m1 -12.155 5.770 -11.835 6.090
+gilbert_layout::rect m2 -12.155 5.770 -11.835 6.090
+gilbert_layout::rect m1 -12.770 15.175 -12.510 16.140
+gilbert_layout::rect m1 -12.800 15.820 -12.480 16.140
+gilbert_layout::rect m2 -12.800 15.820 -12.480 16.140
+gilbert_layout::rect m1 -11.475 1.130 -11.215 7.100
+gilbert_layout::rect m1 -11.505 1.130 -11.185 1.450
+gilbert_layout::rect m2 -11.505 1.130 -11.185 1.450
+gilbert_layout::rect m1 -10.185 5.770 -9.925 7.100
+gilbert_layout::rect m1 -10.215 5.770 -9.895 6.090
+gilbert_layout::rect m2 -10.215 5.770 -9.895 6.090
+gilbert_layout::rect m1 -10.830 15.175 -10.570 16.140
+gilbert_layout::rect m1 -10.860 15.820 -10.540 16.140
+gilbert_layout::rect m2 -10.860 15.820 -10.540 16.140
+gilbert_layout::rect m1 -9.535 2.870 -9.275 7.100
+gilbert_layout::rect m1 -9.565 2.870 -9.245 3.190
+gilbert_layout::rect m2 -9.565 2.870 -9.245 3.190
+gilbert_layout::rect m1 -1.245 5.770 -0.985 7.100
+gilbert_layout::rect m1 -1.275 5.770 -0.955 6.090
+gilbert_layout::rect m2 -1.275 5.770 -0.955 6.090
+gilbert_layout::rect m1 -5.390 7.595 -5.130 16.720
+gilbert_layout::rect m1 -5.420 16.400 -5.100 16.720
+gilbert_layout::rect m2 -5.420 16.400 -5.100 16.720
+gilbert_layout::rect m1 -0.595 5.770 -0.335 7.100
+gilbert_layout::rect m1 -0.625 5.770 -0.305 6.090
+gilbert_layout::rect m2 -0.625 5.770 -0.305 6.090
+gilbert_layout::rect m1 1.345 5.770 1.605 7.100
+gilbert_layout::rect m1 1.315 5.770 1.635 6.090
+gilbert_layout::rect m2 1.315 5.770 1.635 6.090
+gilbert_layout::rect m1 2.785 3.450 3.045 7.100
+gilbert_layout::rect m1 2.755 3.450 3.075 3.770
+gilbert_layout::rect m2 2.755 3.450 3.075 3.770
+gilbert_layout::rect m1 3.575 5.770 3.835 7.100
+gilbert_layout::rect m1 3.545 5.770 3.865 6.090
+gilbert_layout::rect m2 3.545 5.770 3.865 6.090
+gilbert_layout::rect m1 3.180 12.175 3.440 17.300
+gilbert_layout::rect m1 3.150 16.980 3.470 17.300
+gilbert_layout::rect m2 3.150 16.980 3.470 17.300
+gilbert_layout::rect m1 4.225 4.030 4.485 7.100
+gilbert_layout::rect m1 4.195 4.030 4.515 4.350
+gilbert_layout::rect m2 4.195 4.030 4.515 4.350
+gilbert_layout::rect m1 5.015 5.770 5.275 7.100
+gilbert_layout::rect m1 4.985 5.770 5.305 6.090
+gilbert_layout::rect m2 4.985 5.770 5.305 6.090
+gilbert_layout::rect m1 4.620 12.175 4.880 17.300
+gilbert_layout::rect m1 4.590 16.980 4.910 17.300
+gilbert_layout::rect m2 4.590 16.980 4.910 17.300
+gilbert_layout::rect m1 5.665 3.450 5.925 7.100
+gilbert_layout::rect m1 5.635 3.450 5.955 3.770
+gilbert_layout::rect m2 5.635 3.450 5.955 3.770
+gilbert_layout::rect m1 6.455 5.770 6.715 7.100
+gilbert_layout::rect m1 6.425 5.770 6.745 6.090
+gilbert_layout::rect m2 6.425 5.770 6.745 6.090
+gilbert_layout::rect m1 6.060 12.175 6.320 17.300
+gilbert_layout::rect m1 6.030 16.980 6.350 17.300
+gilbert_layout::rect m2 6.030 16.980 6.350 17.300
+gilbert_layout::rect m1 7.105 4.030 7.365 7.100
+gilbert_layout::rect m1 7.075 4.030 7.395 4.350
+gilbert_layout::rect m2 7.075 4.030 7.395 4.350
+gilbert_layout::rect m1 7.895 5.770 8.155 7.100
+gilbert_layout::rect m1 7.865 5.770 8.185 6.090
+gilbert_layout::rect m2 7.865 5.770 8.185 6.090
+gilbert_layout::rect m1 7.500 12.175 7.760 17.300
+gilbert_layout::rect m1 7.470 16.980 7.790 17.300
+gilbert_layout::rect m2 7.470 16.980 7.790 17.300
+gilbert_layout::rect m1 8.545 4.030 8.805 7.100
+gilbert_layout::rect m1 8.515 4.030 8.835 4.350
+gilbert_layout::rect m2 8.515 4.030 8.835 4.350
+gilbert_layout::rect m1 9.335 5.770 9.595 7.100
+gilbert_layout::rect m1 9.305 5.770 9.625 6.090
+gilbert_layout::rect m2 9.305 5.770 9.625 6.090
+gilbert_layout::rect m1 8.940 12.175 9.200 17.300
+gilbert_layout::rect m1 8.910 16.980 9.230 17.300
+gilbert_layout::rect m2 8.910 16.980 9.230 17.300
+gilbert_layout::rect m1 9.985 3.450 10.245 7.100
+gilbert_layout::rect m1 9.955 3.450 10.275 3.770
+gilbert_layout::rect m2 9.955 3.450 10.275 3.770
+gilbert_layout::rect m1 10.775 5.770 11.035 7.100
+gilbert_layout::rect m1 10.745 5.770 11.065 6.090
+gilbert_layout::rect m2 10.745 5.770 11.065 6.090
+gilbert_layout::rect m1 10.380 12.175 10.640 17.300
+gilbert_layout::rect m1 10.350 16.980 10.670 17.300
+gilbert_layout::rect m2 10.350 16.980 10.670 17.300
+gilbert_layout::rect m1 11.425 4.030 11.685 7.100
+gilbert_layout::rect m1 11.395 4.030 11.715 4.350
+gilbert_layout::rect m2 11.395 4.030 11.715 4.350
+gilbert_layout::rect m1 12.215 5.770 12.475 7.100
+gilbert_layout::rect m1 12.185 5.770 12.505 6.090
+gilbert_layout::rect m2 12.185 5.770 12.505 6.090
+gilbert_layout::rect m1 11.820 12.175 12.080 17.300
+gilbert_layout::rect m1 11.790 16.980 12.110 17.300
+gilbert_layout::rect m2 11.790 16.980 12.110 17.300
+gilbert_layout::rect m1 12.865 3.450 13.125 7.100
+gilbert_layout::rect m1 12.835 3.450 13.155 3.770
+gilbert_layout::rect m2 12.835 3.450 13.155 3.770
+gilbert_layout::rect m1 13.655 5.770 13.915 7.100
+gilbert_layout::rect m1 13.625 5.770 13.945 6.090
+gilbert_layout::rect m2 13.625 5.770 13.945 6.090
+gilbert_layout::rect m1 13.260 12.175 13.520 17.300
+gilbert_layout::rect m1 13.230 16.980 13.550 17.300
+gilbert_layout::rect m2 13.230 16.980 13.550 17.300
+gilbert_layout::rect m1 14.305 5.770 14.565 7.100
+gilbert_layout::rect m1 14.275 5.770 14.595 6.090
+gilbert_layout::rect m2 14.275 5.770 14.595 6.090
+gilbert_layout::rect m1 15.745 5.770 16.005 7.100
+gilbert_layout::rect m1 15.715 5.770 16.035 6.090
+gilbert_layout::rect m2 15.715 5.770 16.035 6.090
+gilbert_layout::rect m1 17.685 4.610 17.945 7.100
+gilbert_layout::rect m1 17.655 4.610 17.975 4.930
+gilbert_layout::rect m2 17.655 4.610 17.975 4.930
+gilbert_layout::rect m1 18.975 5.770 19.235 7.100
+gilbert_layout::rect m1 18.945 5.770 19.265 6.090
+gilbert_layout::rect m2 18.945 5.770 19.265 6.090
+gilbert_layout::rect m1 18.330 11.175 18.590 17.880
+gilbert_layout::rect m1 18.300 17.560 18.620 17.880
+gilbert_layout::rect m2 18.300 17.560 18.620 17.880
+gilbert_layout::rect m1 19.625 5.190 19.885 7.100
+gilbert_layout::rect m1 19.595 5.190 19.915 5.510
+gilbert_layout::rect m2 19.595 5.190 19.915 5.510
+gilbert_layout::rect m1 20.915 5.770 21.175 7.100
+gilbert_layout::rect m1 20.885 5.770 21.205 6.090
+gilbert_layout::rect m2 20.885 5.770 21.205 6.090
+gilbert_layout::rect m1 20.270 11.175 20.530 17.880
+gilbert_layout::rect m1 20.240 17.560 20.560 17.880
+gilbert_layout::rect m2 20.240 17.560 20.560 17.880
+gilbert_layout::rect m1 21.565 5.770 21.825 7.100
+gilbert_layout::rect m1 21.535 5.770 21.855 6.090
+gilbert_layout::rect m2 21.535 5.770 21.855 6.090
+gilbert_layout::rect nsd -25.640 0.000 25.640 0.600
+gilbert_layout::rect li -25.640 0.000 25.640 0.600
+gilbert_layout::rect nsd -25.640 18.410 25.640 19.010
+gilbert_layout::rect li -25.640 18.410 25.640 19.010
+gilbert_layout::rect nsd -25.640 0.000 -25.040 19.010
+gilbert_layout::rect li -25.640 0.000 -25.040 19.010
+gilbert_layout::rect nsd 25.040 0.000 25.640 19.010
+gilbert_layout::rect li 25.040 0.000 25.640 19.010
+gilbert_layout::rect nwell -25.940 -0.300 25.940 19.310
+gilbert_layout::rect via1 -25.470 5.800 -25.210 6.060
+gilbert_layout::rect mcon -25.425 5.845 -25.255 6.015
+gilbert_layout::rect via1 -23.115 5.800 -22.855 6.060
+gilbert_layout::rect via1 -21.175 1.160 -20.915 1.420
+gilbert_layout::rect via1 -19.885 5.800 -19.625 6.060
+gilbert_layout::rect via1 -20.530 15.850 -20.270 16.110
+gilbert_layout::rect via1 -19.235 1.160 -18.975 1.420
+gilbert_layout::rect via1 -17.945 5.800 -17.685 6.060
+gilbert_layout::rect via1 -18.590 15.850 -18.330 16.110
+gilbert_layout::rect via1 -17.295 1.740 -17.035 2.000
+gilbert_layout::rect via1 -16.005 5.800 -15.745 6.060
+gilbert_layout::rect via1 -16.650 15.850 -16.390 16.110
+gilbert_layout::rect via1 -15.355 2.320 -15.095 2.580
+gilbert_layout::rect via1 -14.065 5.800 -13.805 6.060
+gilbert_layout::rect via1 -14.710 15.850 -14.450 16.110
+gilbert_layout::rect via1 -13.415 1.160 -13.155 1.420
+gilbert_layout::rect via1 -12.125 5.800 -11.865 6.060
+gilbert_layout::rect via1 -12.770 15.850 -12.510 16.110
+gilbert_layout::rect via1 -11.475 1.160 -11.215 1.420
+gilbert_layout::rect via1 -10.185 5.800 -9.925 6.060
+gilbert_layout::rect via1 -10.830 15.850 -10.570 16.110
+gilbert_layout::rect via1 -9.535 2.900 -9.275 3.160
+gilbert_layout::rect via1 -1.245 5.800 -0.985 6.060
+gilbert_layout::rect via1 -5.390 16.430 -5.130 16.690
+gilbert_layout::rect via1 -0.595 5.800 -0.335 6.060
+gilbert_layout::rect via1 1.345 5.800 1.605 6.060
+gilbert_layout::rect via1 2.785 3.480 3.045 3.740
+gilbert_layout::rect via1 3.575 5.800 3.835 6.060
+gilbert_layout::rect via1 3.180 17.010 3.440 17.270
+gilbert_layout::rect via1 4.225 4.060 4.485 4.320
+gilbert_layout::rect via1 5.015 5.800 5.275 6.060
+gilbert_layout::rect via1 4.620 17.010 4.880 17.270
+gilbert_layout::rect via1 5.665 3.480 5.925 3.740
+gilbert_layout::rect via1 6.455 5.800 6.715 6.060
+gilbert_layout::rect via1 6.060 17.010 6.320 17.270
+gilbert_layout::rect via1 7.105 4.060 7.365 4.320
+gilbert_layout::rect via1 7.895 5.800 8.155 6.060
+gilbert_layout::rect via1 7.500 17.010 7.760 17.270
+gilbert_layout::rect via1 8.545 4.060 8.805 4.320
+gilbert_layout::rect via1 9.335 5.800 9.595 6.060
+gilbert_layout::rect via1 8.940 17.010 9.200 17.270
+gilbert_layout::rect via1 9.985 3.480 10.245 3.740
+gilbert_layout::rect via1 10.775 5.800 11.035 6.060
+gilbert_layout::rect via1 10.380 17.010 10.640 17.270
+gilbert_layout::rect via1 11.425 4.060 11.685 4.320
+gilbert_layout::rect via1 12.215 5.800 12.475 6.060
+gilbert_layout::rect via1 11.820 17.010 12.080 17.270
+gilbert_layout::rect via1 12.865 3.480 13.125 3.740
+gilbert_layout::rect via1 13.655 5.800 13.915 6.060
+gilbert_layout::rect via1 13.260 17.010 13.520 17.270
+gilbert_layout::rect via1 14.305 5.800 14.565 6.060
+gilbert_layout::rect via1 15.745 5.800 16.005 6.060
+gilbert_layout::rect via1 17.685 4.640 17.945 4.900
+gilbert_layout::rect via1 18.975 5.800 19.235 6.060
+gilbert_layout::rect via1 18.330 17.590 18.590 17.850
+gilbert_layout::rect via1 19.625 5.220 19.885 5.480
+gilbert_layout::rect via1 20.915 5.800 21.175 6.060
+gilbert_layout::rect via1 20.270 17.590 20.530 17.850
+gilbert_layout::rect via1 21.565 5.800 21.825 6.060
+gilbert_layout::rect nsc -25.425 0.215 -25.255 0.385
+gilbert_layout::rect nsc -25.425 18.625 -25.255 18.795
+gilbert_layout::rect nsc -16.980 0.215 -16.810 0.385
+gilbert_layout::rect nsc -16.980 18.625 -16.810 18.795
+gilbert_layout::rect nsc -8.535 0.215 -8.365 0.385
+gilbert_layout::rect nsc -8.535 18.625 -8.365 18.795
+gilbert_layout::rect nsc -0.085 0.215 0.085 0.385
+gilbert_layout::rect nsc -0.085 18.625 0.085 18.795
+gilbert_layout::rect nsc 8.360 0.215 8.530 0.385
+gilbert_layout::rect nsc 8.360 18.625 8.530 18.795
+gilbert_layout::rect nsc 16.805 0.215 16.975 0.385
+gilbert_layout::rect nsc 16.805 18.625 16.975 18.795
+gilbert_layout::rect nsc 25.255 0.215 25.425 0.385
+gilbert_layout::rect nsc 25.255 18.625 25.425 18.795
+gilbert_layout::rect nsc -25.425 9.420 -25.255 9.590
+gilbert_layout::rect nsc 25.255 9.420 25.425 9.590
 
 cellname create arr_rref
 load arr_rref
-gilbert_layout::place $dev(d05) -1.290 7.870 {}
-gilbert_layout::place $dev(d05) 0.000 7.870 {}
-gilbert_layout::place $dev(d05) 1.290 7.870 {}
-gilbert_layout::rect m1 -13.515 1.130 -13.195 1.450
-gilbert_layout::rect m2 -13.515 1.130 -13.195 1.450
-gilbert_layout::rect m2 -13.515 1.100 13.515 1.480
-gilbert_layout::rect m2 -12.555 14.060 12.555 14.440
+gilbert_layout::place $dev(d00) -1.290 7.870 {}
+gilbert_layout::place $dev(d00) 0.000 7.870 {}
+gilbert_layout::place $dev(d00) 1.290 7.870 {}
+gilbert_layout::rect m1 -10.015 1.130 -9.695 1.450
+gilbert_layout::rect m2 -10.015 1.130 -9.695 1.450
+gilbert_layout::rect m2 -10.015 1.100 10.015 1.480
+gilbert_layout::rect m2 -9.055 14.060 9.055 14.440
 gilbert_layout::rect m1 -1.585 2.810 -0.995 12.930
 gilbert_layout::rect m1 0.995 2.810 1.585 12.930
 gilbert_layout::rect m1 -1.420 1.130 -1.160 3.210
@@ -1138,45 +1487,45 @@ gilbert_layout::rect m2 -0.160 1.130 0.160 1.450
 gilbert_layout::rect m1 1.160 1.130 1.420 3.210
 gilbert_layout::rect m1 1.130 1.130 1.450 1.450
 gilbert_layout::rect m2 1.130 1.130 1.450 1.450
-gilbert_layout::rect psd -13.655 0.000 13.655 0.600
-gilbert_layout::rect li -13.655 0.000 13.655 0.600
-gilbert_layout::rect psd -13.655 14.940 13.655 15.540
-gilbert_layout::rect li -13.655 14.940 13.655 15.540
-gilbert_layout::rect psd -13.655 0.000 -13.055 15.540
-gilbert_layout::rect li -13.655 0.000 -13.055 15.540
-gilbert_layout::rect psd 13.055 0.000 13.655 15.540
-gilbert_layout::rect li 13.055 0.000 13.655 15.540
-gilbert_layout::rect via1 -13.485 1.160 -13.225 1.420
-gilbert_layout::rect mcon -13.440 1.205 -13.270 1.375
+gilbert_layout::rect psd -10.155 0.000 10.155 0.600
+gilbert_layout::rect li -10.155 0.000 10.155 0.600
+gilbert_layout::rect psd -10.155 14.940 10.155 15.540
+gilbert_layout::rect li -10.155 14.940 10.155 15.540
+gilbert_layout::rect psd -10.155 0.000 -9.555 15.540
+gilbert_layout::rect li -10.155 0.000 -9.555 15.540
+gilbert_layout::rect psd 9.555 0.000 10.155 15.540
+gilbert_layout::rect li 9.555 0.000 10.155 15.540
+gilbert_layout::rect via1 -9.985 1.160 -9.725 1.420
+gilbert_layout::rect mcon -9.940 1.205 -9.770 1.375
 gilbert_layout::rect via1 -1.420 1.160 -1.160 1.420
 gilbert_layout::rect via1 -0.130 14.120 0.130 14.380
 gilbert_layout::rect via1 -0.130 1.160 0.130 1.420
 gilbert_layout::rect via1 1.160 1.160 1.420 1.420
-gilbert_layout::rect psc -13.440 0.215 -13.270 0.385
-gilbert_layout::rect psc -13.440 15.155 -13.270 15.325
-gilbert_layout::rect psc 13.270 0.215 13.440 0.385
-gilbert_layout::rect psc 13.270 15.155 13.440 15.325
+gilbert_layout::rect psc -9.940 0.215 -9.770 0.385
+gilbert_layout::rect psc -9.940 15.155 -9.770 15.325
+gilbert_layout::rect psc 9.770 0.215 9.940 0.385
+gilbert_layout::rect psc 9.770 15.155 9.940 15.325
 
 cellname create arr_refn
 load arr_refn
-gilbert_layout::place $dev(d06) -7.760 6.735 {}
-gilbert_layout::place $dev(d07) -5.820 6.735 {}
-gilbert_layout::place $dev(d07) -3.880 6.735 {}
-gilbert_layout::place $dev(d07) -1.940 6.735 {}
-gilbert_layout::place $dev(d07) 0.000 6.735 {}
-gilbert_layout::place $dev(d07) 1.940 6.735 {}
-gilbert_layout::place $dev(d08) 3.880 4.945 {}
-gilbert_layout::place $dev(d09) 5.820 5.235 {}
-gilbert_layout::place $dev(d10) 7.760 5.235 {}
-gilbert_layout::rect m2 -12.555 1.100 12.555 1.480
-gilbert_layout::rect m2 -12.555 1.680 12.555 2.060
-gilbert_layout::rect m2 -12.555 2.260 12.555 2.640
-gilbert_layout::rect m2 -12.555 2.840 12.555 3.220
-gilbert_layout::rect m1 -13.515 3.450 -13.195 3.770
-gilbert_layout::rect m2 -13.515 3.450 -13.195 3.770
-gilbert_layout::rect m2 -13.515 3.420 13.515 3.800
-gilbert_layout::rect m2 -12.555 9.470 12.555 9.850
-gilbert_layout::rect m2 -12.555 10.050 12.555 10.430
+gilbert_layout::place $dev(d01) -7.760 6.735 {}
+gilbert_layout::place $dev(d02) -5.820 6.735 {}
+gilbert_layout::place $dev(d02) -3.880 6.735 {}
+gilbert_layout::place $dev(d02) -1.940 6.735 {}
+gilbert_layout::place $dev(d02) 0.000 6.735 {}
+gilbert_layout::place $dev(d02) 1.940 6.735 {}
+gilbert_layout::place $dev(d03) 3.880 4.945 {}
+gilbert_layout::place $dev(d04) 5.820 5.235 {}
+gilbert_layout::place $dev(d05) 7.760 5.235 {}
+gilbert_layout::rect m2 -9.055 1.100 9.055 1.480
+gilbert_layout::rect m2 -9.055 1.680 9.055 2.060
+gilbert_layout::rect m2 -9.055 2.260 9.055 2.640
+gilbert_layout::rect m2 -9.055 2.840 9.055 3.220
+gilbert_layout::rect m1 -10.015 3.450 -9.695 3.770
+gilbert_layout::rect m2 -10.015 3.450 -9.695 3.770
+gilbert_layout::rect m2 -10.015 3.420 10.015 3.800
+gilbert_layout::rect m2 -9.055 9.470 9.055 9.850
+gilbert_layout::rect m2 -9.055 10.050 9.055 10.430
 gilbert_layout::rect m1 -8.520 8.280 -7.000 8.970
 gilbert_layout::rect m1 7.000 5.280 8.520 5.970
 gilbert_layout::rect m1 -8.535 3.450 -8.275 4.780
@@ -1248,16 +1597,16 @@ gilbert_layout::rect m2 5.660 9.500 5.980 9.820
 gilbert_layout::rect m1 6.985 3.450 7.245 4.780
 gilbert_layout::rect m1 6.955 3.450 7.275 3.770
 gilbert_layout::rect m2 6.955 3.450 7.275 3.770
-gilbert_layout::rect psd -13.655 0.000 13.655 0.600
-gilbert_layout::rect li -13.655 0.000 13.655 0.600
-gilbert_layout::rect psd -13.655 10.930 13.655 11.530
-gilbert_layout::rect li -13.655 10.930 13.655 11.530
-gilbert_layout::rect psd -13.655 0.000 -13.055 11.530
-gilbert_layout::rect li -13.655 0.000 -13.055 11.530
-gilbert_layout::rect psd 13.055 0.000 13.655 11.530
-gilbert_layout::rect li 13.055 0.000 13.655 11.530
-gilbert_layout::rect via1 -13.485 3.480 -13.225 3.740
-gilbert_layout::rect mcon -13.440 3.525 -13.270 3.695
+gilbert_layout::rect psd -10.155 0.000 10.155 0.600
+gilbert_layout::rect li -10.155 0.000 10.155 0.600
+gilbert_layout::rect psd -10.155 10.930 10.155 11.530
+gilbert_layout::rect li -10.155 10.930 10.155 11.530
+gilbert_layout::rect psd -10.155 0.000 -9.555 11.530
+gilbert_layout::rect li -10.155 0.000 -9.555 11.530
+gilbert_layout::rect psd 9.555 0.000 10.155 11.530
+gilbert_layout::rect li 9.555 0.000 10.155 11.530
+gilbert_layout::rect via1 -9.985 3.480 -9.725 3.740
+gilbert_layout::rect mcon -9.940 3.525 -9.770 3.695
 gilbert_layout::rect via1 -8.535 3.480 -8.275 3.740
 gilbert_layout::rect via1 -6.595 1.160 -6.335 1.420
 gilbert_layout::rect via1 -5.305 1.740 -5.045 2.000
@@ -1281,162 +1630,219 @@ gilbert_layout::rect via1 5.045 2.900 5.305 3.160
 gilbert_layout::rect via1 6.335 3.480 6.595 3.740
 gilbert_layout::rect via1 5.690 9.530 5.950 9.790
 gilbert_layout::rect via1 6.985 3.480 7.245 3.740
-gilbert_layout::rect psc -13.440 0.215 -13.270 0.385
-gilbert_layout::rect psc -13.440 11.145 -13.270 11.315
-gilbert_layout::rect psc -4.540 0.215 -4.370 0.385
-gilbert_layout::rect psc -4.540 11.145 -4.370 11.315
-gilbert_layout::rect psc 4.365 0.215 4.535 0.385
-gilbert_layout::rect psc 4.365 11.145 4.535 11.315
-gilbert_layout::rect psc 13.270 0.215 13.440 0.385
-gilbert_layout::rect psc 13.270 11.145 13.440 11.315
-gilbert_layout::rect psc -13.440 5.680 -13.270 5.850
-gilbert_layout::rect psc 13.270 5.680 13.440 5.850
+gilbert_layout::rect psc -9.940 0.215 -9.770 0.385
+gilbert_layout::rect psc -9.940 11.145 -9.770 11.315
+gilbert_layout::rect psc -0.085 0.215 0.085 0.385
+gilbert_layout::rect psc -0.085 11.145 0.085 11.315
+gilbert_layout::rect psc 9.770 0.215 9.940 0.385
+gilbert_layout::rect psc 9.770 11.145 9.940 11.315
+gilbert_layout::rect psc -9.940 5.680 -9.770 5.850
+gilbert_layout::rect psc 9.770 5.680 9.940 5.850
 
-cellname create arr_refp
-load arr_refp
-gilbert_layout::place $dev(d11) -11.260 8.735 {}
-gilbert_layout::place $dev(d12) -9.320 8.735 {}
-gilbert_layout::place $dev(d12) -7.380 8.735 {}
-gilbert_layout::place $dev(d12) -5.440 8.735 {}
-gilbert_layout::place $dev(d12) -3.500 8.735 {}
-gilbert_layout::place $dev(d12) -1.560 8.735 {}
-gilbert_layout::place $dev(d12) 0.380 8.735 {}
-gilbert_layout::place $dev(d13) 5.820 4.945 {}
-gilbert_layout::place $dev(d14) 11.260 4.945 {}
-gilbert_layout::rect m2 -12.555 1.100 12.555 1.480
-gilbert_layout::rect m2 -12.555 1.680 12.555 2.060
-gilbert_layout::rect m2 -12.555 2.260 12.555 2.640
-gilbert_layout::rect m2 -12.555 2.840 12.555 3.220
-gilbert_layout::rect m1 -13.515 3.450 -13.195 3.770
-gilbert_layout::rect m2 -13.515 3.450 -13.195 3.770
-gilbert_layout::rect m2 -13.515 3.420 13.515 3.800
-gilbert_layout::rect m2 -12.555 13.470 12.555 13.850
-gilbert_layout::rect m2 -12.555 14.050 12.555 14.430
-gilbert_layout::rect m1 -12.020 12.280 -10.500 12.970
-gilbert_layout::rect m1 10.500 4.700 12.020 5.390
-gilbert_layout::rect m1 -12.035 3.450 -11.775 4.780
-gilbert_layout::rect m1 -12.065 3.450 -11.745 3.770
-gilbert_layout::rect m2 -12.065 3.450 -11.745 3.770
-gilbert_layout::rect m1 -10.095 1.130 -9.835 4.780
-gilbert_layout::rect m1 -10.125 1.130 -9.805 1.450
-gilbert_layout::rect m2 -10.125 1.130 -9.805 1.450
-gilbert_layout::rect m1 -8.805 3.450 -8.545 4.780
-gilbert_layout::rect m1 -8.835 3.450 -8.515 3.770
-gilbert_layout::rect m2 -8.835 3.450 -8.515 3.770
-gilbert_layout::rect m1 -9.450 12.855 -9.190 13.820
-gilbert_layout::rect m1 -9.480 13.500 -9.160 13.820
-gilbert_layout::rect m2 -9.480 13.500 -9.160 13.820
-gilbert_layout::rect m1 -8.155 1.130 -7.895 4.780
-gilbert_layout::rect m1 -8.185 1.130 -7.865 1.450
-gilbert_layout::rect m2 -8.185 1.130 -7.865 1.450
-gilbert_layout::rect m1 -6.865 3.450 -6.605 4.780
-gilbert_layout::rect m1 -6.895 3.450 -6.575 3.770
-gilbert_layout::rect m2 -6.895 3.450 -6.575 3.770
-gilbert_layout::rect m1 -7.510 12.855 -7.250 13.820
-gilbert_layout::rect m1 -7.540 13.500 -7.220 13.820
-gilbert_layout::rect m2 -7.540 13.500 -7.220 13.820
-gilbert_layout::rect m1 -6.215 1.710 -5.955 4.780
-gilbert_layout::rect m1 -6.245 1.710 -5.925 2.030
-gilbert_layout::rect m2 -6.245 1.710 -5.925 2.030
-gilbert_layout::rect m1 -4.925 3.450 -4.665 4.780
-gilbert_layout::rect m1 -4.955 3.450 -4.635 3.770
-gilbert_layout::rect m2 -4.955 3.450 -4.635 3.770
-gilbert_layout::rect m1 -5.570 12.855 -5.310 13.820
-gilbert_layout::rect m1 -5.600 13.500 -5.280 13.820
-gilbert_layout::rect m2 -5.600 13.500 -5.280 13.820
-gilbert_layout::rect m1 -4.275 2.290 -4.015 4.780
-gilbert_layout::rect m1 -4.305 2.290 -3.985 2.610
-gilbert_layout::rect m2 -4.305 2.290 -3.985 2.610
-gilbert_layout::rect m1 -2.985 3.450 -2.725 4.780
-gilbert_layout::rect m1 -3.015 3.450 -2.695 3.770
-gilbert_layout::rect m2 -3.015 3.450 -2.695 3.770
-gilbert_layout::rect m1 -3.630 12.855 -3.370 13.820
-gilbert_layout::rect m1 -3.660 13.500 -3.340 13.820
-gilbert_layout::rect m2 -3.660 13.500 -3.340 13.820
-gilbert_layout::rect m1 -2.335 1.130 -2.075 4.780
-gilbert_layout::rect m1 -2.365 1.130 -2.045 1.450
-gilbert_layout::rect m2 -2.365 1.130 -2.045 1.450
-gilbert_layout::rect m1 -1.045 3.450 -0.785 4.780
-gilbert_layout::rect m1 -1.075 3.450 -0.755 3.770
-gilbert_layout::rect m2 -1.075 3.450 -0.755 3.770
-gilbert_layout::rect m1 -1.690 12.855 -1.430 13.820
-gilbert_layout::rect m1 -1.720 13.500 -1.400 13.820
-gilbert_layout::rect m2 -1.720 13.500 -1.400 13.820
-gilbert_layout::rect m1 -0.395 1.130 -0.135 4.780
-gilbert_layout::rect m1 -0.425 1.130 -0.105 1.450
-gilbert_layout::rect m2 -0.425 1.130 -0.105 1.450
-gilbert_layout::rect m1 0.895 3.450 1.155 4.780
-gilbert_layout::rect m1 0.865 3.450 1.185 3.770
-gilbert_layout::rect m2 0.865 3.450 1.185 3.770
-gilbert_layout::rect m1 0.250 12.855 0.510 13.820
-gilbert_layout::rect m1 0.220 13.500 0.540 13.820
-gilbert_layout::rect m2 0.220 13.500 0.540 13.820
-gilbert_layout::rect m1 1.545 2.870 1.805 4.780
-gilbert_layout::rect m1 1.515 2.870 1.835 3.190
-gilbert_layout::rect m2 1.515 2.870 1.835 3.190
-gilbert_layout::rect m1 9.835 3.450 10.095 4.780
-gilbert_layout::rect m1 9.805 3.450 10.125 3.770
-gilbert_layout::rect m2 9.805 3.450 10.125 3.770
-gilbert_layout::rect m1 5.690 5.275 5.950 14.400
-gilbert_layout::rect m1 5.660 14.080 5.980 14.400
-gilbert_layout::rect m2 5.660 14.080 5.980 14.400
-gilbert_layout::rect m1 10.485 3.450 10.745 4.780
-gilbert_layout::rect m1 10.455 3.450 10.775 3.770
-gilbert_layout::rect m2 10.455 3.450 10.775 3.770
-gilbert_layout::rect nsd -13.655 0.000 13.655 0.600
-gilbert_layout::rect li -13.655 0.000 13.655 0.600
-gilbert_layout::rect nsd -13.655 14.930 13.655 15.530
-gilbert_layout::rect li -13.655 14.930 13.655 15.530
-gilbert_layout::rect nsd -13.655 0.000 -13.055 15.530
-gilbert_layout::rect li -13.655 0.000 -13.055 15.530
-gilbert_layout::rect nsd 13.055 0.000 13.655 15.530
-gilbert_layout::rect li 13.055 0.000 13.655 15.530
-gilbert_layout::rect nwell -13.955 -0.300 13.955 15.830
-gilbert_layout::rect via1 -13.485 3.480 -13.225 3.740
-gilbert_layout::rect mcon -13.440 3.525 -13.270 3.695
-gilbert_layout::rect via1 -12.035 3.480 -11.775 3.740
-gilbert_layout::rect via1 -10.095 1.160 -9.835 1.420
-gilbert_layout::rect via1 -8.805 3.480 -8.545 3.740
-gilbert_layout::rect via1 -9.450 13.530 -9.190 13.790
-gilbert_layout::rect via1 -8.155 1.160 -7.895 1.420
-gilbert_layout::rect via1 -6.865 3.480 -6.605 3.740
-gilbert_layout::rect via1 -7.510 13.530 -7.250 13.790
-gilbert_layout::rect via1 -6.215 1.740 -5.955 2.000
-gilbert_layout::rect via1 -4.925 3.480 -4.665 3.740
-gilbert_layout::rect via1 -5.570 13.530 -5.310 13.790
-gilbert_layout::rect via1 -4.275 2.320 -4.015 2.580
-gilbert_layout::rect via1 -2.985 3.480 -2.725 3.740
-gilbert_layout::rect via1 -3.630 13.530 -3.370 13.790
-gilbert_layout::rect via1 -2.335 1.160 -2.075 1.420
-gilbert_layout::rect via1 -1.045 3.480 -0.785 3.740
-gilbert_layout::rect via1 -1.690 13.530 -1.430 13.790
-gilbert_layout::rect via1 -0.395 1.160 -0.135 1.420
-gilbert_layout::rect via1 0.895 3.480 1.155 3.740
-gilbert_layout::rect via1 0.250 13.530 0.510 13.790
-gilbert_layout::rect via1 1.545 2.900 1.805 3.160
-gilbert_layout::rect via1 9.835 3.480 10.095 3.740
-gilbert_layout::rect via1 5.690 14.110 5.950 14.370
-gilbert_layout::rect via1 10.485 3.480 10.745 3.740
-gilbert_layout::rect nsc -13.440 0.215 -13.270 0.385
-gilbert_layout::rect nsc -13.440 15.145 -13.270 15.315
-gilbert_layout::rect nsc -4.540 0.215 -4.370 0.385
-gilbert_layout::rect nsc -4.540 15.145 -4.370 15.315
-gilbert_layout::rect nsc 4.365 0.215 4.535 0.385
-gilbert_layout::rect nsc 4.365 15.145 4.535 15.315
-gilbert_layout::rect nsc 13.270 0.215 13.440 0.385
-gilbert_layout::rect nsc 13.270 15.145 13.440 15.315
-gilbert_layout::rect nsc -13.440 7.680 -13.270 7.850
-gilbert_layout::rect nsc 13.270 7.680 13.440 7.850
+cellname create arr_amp
+load arr_amp
+gilbert_layout::place $dev(d01) -5.820 6.155 {}
+gilbert_layout::place $dev(d02) -3.880 6.155 {}
+gilbert_layout::place $dev(d02) -1.940 6.155 {}
+gilbert_layout::place $dev(d01) 0.000 6.155 {}
+gilbert_layout::place $dev(d01) 1.940 6.155 {}
+gilbert_layout::place $dev(d02) 3.880 6.155 {}
+gilbert_layout::place $dev(d01) 5.820 6.155 {}
+gilbert_layout::rect m2 -9.055 1.100 9.055 1.480
+gilbert_layout::rect m2 -9.055 1.680 9.055 2.060
+gilbert_layout::rect m2 -9.055 2.260 9.055 2.640
+gilbert_layout::rect m1 -10.015 2.870 -9.695 3.190
+gilbert_layout::rect m2 -10.015 2.870 -9.695 3.190
+gilbert_layout::rect m2 -10.015 2.840 10.015 3.220
+gilbert_layout::rect m2 -9.055 8.890 9.055 9.270
+gilbert_layout::rect m2 -9.055 9.470 9.055 9.850
+gilbert_layout::rect m2 -9.055 10.050 9.055 10.430
+gilbert_layout::rect m1 -6.580 7.700 -5.060 8.390
+gilbert_layout::rect m1 -0.760 7.700 0.760 8.390
+gilbert_layout::rect m1 1.180 7.700 2.700 8.390
+gilbert_layout::rect m1 5.060 7.700 6.580 8.390
+gilbert_layout::rect m1 -6.595 2.870 -6.335 4.200
+gilbert_layout::rect m1 -6.625 2.870 -6.305 3.190
+gilbert_layout::rect m2 -6.625 2.870 -6.305 3.190
+gilbert_layout::rect m1 -4.655 1.130 -4.395 4.200
+gilbert_layout::rect m1 -4.685 1.130 -4.365 1.450
+gilbert_layout::rect m2 -4.685 1.130 -4.365 1.450
+gilbert_layout::rect m1 -3.365 1.710 -3.105 4.200
+gilbert_layout::rect m1 -3.395 1.710 -3.075 2.030
+gilbert_layout::rect m2 -3.395 1.710 -3.075 2.030
+gilbert_layout::rect m1 -4.010 8.275 -3.750 9.240
+gilbert_layout::rect m1 -4.040 8.920 -3.720 9.240
+gilbert_layout::rect m2 -4.040 8.920 -3.720 9.240
+gilbert_layout::rect m1 -2.715 2.290 -2.455 4.200
+gilbert_layout::rect m1 -2.745 2.290 -2.425 2.610
+gilbert_layout::rect m2 -2.745 2.290 -2.425 2.610
+gilbert_layout::rect m1 -1.425 1.710 -1.165 4.200
+gilbert_layout::rect m1 -1.455 1.710 -1.135 2.030
+gilbert_layout::rect m2 -1.455 1.710 -1.135 2.030
+gilbert_layout::rect m1 -2.070 8.275 -1.810 9.820
+gilbert_layout::rect m1 -2.100 9.500 -1.780 9.820
+gilbert_layout::rect m2 -2.100 9.500 -1.780 9.820
+gilbert_layout::rect m1 -0.775 2.870 -0.515 4.200
+gilbert_layout::rect m1 -0.805 2.870 -0.485 3.190
+gilbert_layout::rect m2 -0.805 2.870 -0.485 3.190
+gilbert_layout::rect m1 1.165 2.870 1.425 4.200
+gilbert_layout::rect m1 1.135 2.870 1.455 3.190
+gilbert_layout::rect m2 1.135 2.870 1.455 3.190
+gilbert_layout::rect m1 3.105 1.710 3.365 4.200
+gilbert_layout::rect m1 3.075 1.710 3.395 2.030
+gilbert_layout::rect m2 3.075 1.710 3.395 2.030
+gilbert_layout::rect m1 4.395 2.870 4.655 4.200
+gilbert_layout::rect m1 4.365 2.870 4.685 3.190
+gilbert_layout::rect m2 4.365 2.870 4.685 3.190
+gilbert_layout::rect m1 3.750 8.275 4.010 10.400
+gilbert_layout::rect m1 3.720 10.080 4.040 10.400
+gilbert_layout::rect m2 3.720 10.080 4.040 10.400
+gilbert_layout::rect m1 5.045 2.870 5.305 4.200
+gilbert_layout::rect m1 5.015 2.870 5.335 3.190
+gilbert_layout::rect m2 5.015 2.870 5.335 3.190
+gilbert_layout::rect psd -10.155 0.000 10.155 0.600
+gilbert_layout::rect li -10.155 0.000 10.155 0.600
+gilbert_layout::rect psd -10.155 10.930 10.155 11.530
+gilbert_layout::rect li -10.155 10.930 10.155 11.530
+gilbert_layout::rect psd -10.155 0.000 -9.555 11.530
+gilbert_layout::rect li -10.155 0.000 -9.555 11.530
+gilbert_layout::rect psd 9.555 0.000 10.155 11.530
+gilbert_layout::rect li 9.555 0.000 10.155 11.530
+gilbert_layout::rect via1 -9.985 2.900 -9.725 3.160
+gilbert_layout::rect mcon -9.940 2.945 -9.770 3.115
+gilbert_layout::rect via1 -6.595 2.900 -6.335 3.160
+gilbert_layout::rect via1 -4.655 1.160 -4.395 1.420
+gilbert_layout::rect via1 -3.365 1.740 -3.105 2.000
+gilbert_layout::rect via1 -4.010 8.950 -3.750 9.210
+gilbert_layout::rect via1 -2.715 2.320 -2.455 2.580
+gilbert_layout::rect via1 -1.425 1.740 -1.165 2.000
+gilbert_layout::rect via1 -2.070 9.530 -1.810 9.790
+gilbert_layout::rect via1 -0.775 2.900 -0.515 3.160
+gilbert_layout::rect via1 1.165 2.900 1.425 3.160
+gilbert_layout::rect via1 3.105 1.740 3.365 2.000
+gilbert_layout::rect via1 4.395 2.900 4.655 3.160
+gilbert_layout::rect via1 3.750 10.110 4.010 10.370
+gilbert_layout::rect via1 5.045 2.900 5.305 3.160
+gilbert_layout::rect psc -9.940 0.215 -9.770 0.385
+gilbert_layout::rect psc -9.940 11.145 -9.770 11.315
+gilbert_layout::rect psc -0.085 0.215 0.085 0.385
+gilbert_layout::rect psc -0.085 11.145 0.085 11.315
+gilbert_layout::rect psc 9.770 0.215 9.940 0.385
+gilbert_layout::rect psc 9.770 11.145 9.940 11.315
+gilbert_layout::rect psc -9.940 5.680 -9.770 5.850
+gilbert_layout::rect psc 9.770 5.680 9.940 5.850
+
+cellname create arr_rcm
+load arr_rcm
+gilbert_layout::place $dev(d06) -3.800 12.165 {}
+gilbert_layout::place $dev(d06) -2.850 12.165 {}
+gilbert_layout::place $dev(d06) -1.900 12.165 {}
+gilbert_layout::place $dev(d06) -0.950 12.165 {}
+gilbert_layout::place $dev(d07) 0.000 13.005 {}
+gilbert_layout::place $dev(d07) 0.950 13.005 {}
+gilbert_layout::place $dev(d07) 1.900 13.005 {}
+gilbert_layout::place $dev(d07) 2.850 13.005 {}
+gilbert_layout::place $dev(d07) 3.800 13.005 {}
+gilbert_layout::rect m2 -9.055 1.100 9.055 1.480
+gilbert_layout::rect m2 -9.055 1.680 9.055 2.060
+gilbert_layout::rect m2 -9.055 2.260 9.055 2.640
+gilbert_layout::rect m1 -10.015 2.870 -9.695 3.190
+gilbert_layout::rect m2 -10.015 2.870 -9.695 3.190
+gilbert_layout::rect m2 -10.015 2.840 10.015 3.220
+gilbert_layout::rect m2 -9.055 22.590 9.055 22.970
+gilbert_layout::rect m2 -9.055 23.170 9.055 23.550
+gilbert_layout::rect m2 -9.055 23.750 9.055 24.130
+gilbert_layout::rect m2 -9.055 24.330 9.055 24.710
+gilbert_layout::rect m1 -3.925 4.550 -3.675 19.780
+gilbert_layout::rect m1 3.675 4.550 3.925 21.460
+gilbert_layout::rect m1 -3.930 2.870 -3.670 4.950
+gilbert_layout::rect m1 -3.960 2.870 -3.640 3.190
+gilbert_layout::rect m2 -3.960 2.870 -3.640 3.190
+gilbert_layout::rect m1 -2.980 19.380 -2.720 22.940
+gilbert_layout::rect m1 -3.010 22.620 -2.690 22.940
+gilbert_layout::rect m2 -3.010 22.620 -2.690 22.940
+gilbert_layout::rect m1 -2.980 1.130 -2.720 4.950
+gilbert_layout::rect m1 -3.010 1.130 -2.690 1.450
+gilbert_layout::rect m2 -3.010 1.130 -2.690 1.450
+gilbert_layout::rect m1 -2.030 1.130 -1.770 4.950
+gilbert_layout::rect m1 -2.060 1.130 -1.740 1.450
+gilbert_layout::rect m2 -2.060 1.130 -1.740 1.450
+gilbert_layout::rect m1 -2.030 19.380 -1.770 23.520
+gilbert_layout::rect m1 -2.060 23.200 -1.740 23.520
+gilbert_layout::rect m2 -2.060 23.200 -1.740 23.520
+gilbert_layout::rect m1 -1.080 19.380 -0.820 23.520
+gilbert_layout::rect m1 -1.110 23.200 -0.790 23.520
+gilbert_layout::rect m2 -1.110 23.200 -0.790 23.520
+gilbert_layout::rect m1 -1.080 1.710 -0.820 4.950
+gilbert_layout::rect m1 -1.110 1.710 -0.790 2.030
+gilbert_layout::rect m2 -1.110 1.710 -0.790 2.030
+gilbert_layout::rect m1 -0.130 1.710 0.130 4.950
+gilbert_layout::rect m1 -0.160 1.710 0.160 2.030
+gilbert_layout::rect m2 -0.160 1.710 0.160 2.030
+gilbert_layout::rect m1 -0.130 21.060 0.130 24.100
+gilbert_layout::rect m1 -0.160 23.780 0.160 24.100
+gilbert_layout::rect m2 -0.160 23.780 0.160 24.100
+gilbert_layout::rect m1 0.820 21.060 1.080 24.100
+gilbert_layout::rect m1 0.790 23.780 1.110 24.100
+gilbert_layout::rect m2 0.790 23.780 1.110 24.100
+gilbert_layout::rect m1 0.820 2.290 1.080 4.950
+gilbert_layout::rect m1 0.790 2.290 1.110 2.610
+gilbert_layout::rect m2 0.790 2.290 1.110 2.610
+gilbert_layout::rect m1 1.770 2.290 2.030 4.950
+gilbert_layout::rect m1 1.740 2.290 2.060 2.610
+gilbert_layout::rect m2 1.740 2.290 2.060 2.610
+gilbert_layout::rect m1 1.770 21.060 2.030 24.680
+gilbert_layout::rect m1 1.740 24.360 2.060 24.680
+gilbert_layout::rect m2 1.740 24.360 2.060 24.680
+gilbert_layout::rect m1 2.720 21.060 2.980 24.680
+gilbert_layout::rect m1 2.690 24.360 3.010 24.680
+gilbert_layout::rect m2 2.690 24.360 3.010 24.680
+gilbert_layout::rect m1 2.720 2.870 2.980 4.950
+gilbert_layout::rect m1 2.690 2.870 3.010 3.190
+gilbert_layout::rect m2 2.690 2.870 3.010 3.190
+gilbert_layout::rect m1 3.670 2.870 3.930 4.950
+gilbert_layout::rect m1 3.640 2.870 3.960 3.190
+gilbert_layout::rect m2 3.640 2.870 3.960 3.190
+gilbert_layout::rect psd -10.155 0.000 10.155 0.600
+gilbert_layout::rect li -10.155 0.000 10.155 0.600
+gilbert_layout::rect psd -10.155 25.210 10.155 25.810
+gilbert_layout::rect li -10.155 25.210 10.155 25.810
+gilbert_layout::rect psd -10.155 0.000 -9.555 25.810
+gilbert_layout::rect li -10.155 0.000 -9.555 25.810
+gilbert_layout::rect psd 9.555 0.000 10.155 25.810
+gilbert_layout::rect li 9.555 0.000 10.155 25.810
+gilbert_layout::rect via1 -9.985 2.900 -9.725 3.160
+gilbert_layout::rect mcon -9.940 2.945 -9.770 3.115
+gilbert_layout::rect via1 -3.930 2.900 -3.670 3.160
+gilbert_layout::rect via1 -2.980 22.650 -2.720 22.910
+gilbert_layout::rect via1 -2.980 1.160 -2.720 1.420
+gilbert_layout::rect via1 -2.030 1.160 -1.770 1.420
+gilbert_layout::rect via1 -2.030 23.230 -1.770 23.490
+gilbert_layout::rect via1 -1.080 23.230 -0.820 23.490
+gilbert_layout::rect via1 -1.080 1.740 -0.820 2.000
+gilbert_layout::rect via1 -0.130 1.740 0.130 2.000
+gilbert_layout::rect via1 -0.130 23.810 0.130 24.070
+gilbert_layout::rect via1 0.820 23.810 1.080 24.070
+gilbert_layout::rect via1 0.820 2.320 1.080 2.580
+gilbert_layout::rect via1 1.770 2.320 2.030 2.580
+gilbert_layout::rect via1 1.770 24.390 2.030 24.650
+gilbert_layout::rect via1 2.720 24.390 2.980 24.650
+gilbert_layout::rect via1 2.720 2.900 2.980 3.160
+gilbert_layout::rect via1 3.670 2.900 3.930 3.160
+gilbert_layout::rect psc -9.940 0.215 -9.770 0.385
+gilbert_layout::rect psc -9.940 25.425 -9.770 25.595
+gilbert_layout::rect psc 9.770 0.215 9.940 0.385
+gilbert_layout::rect psc 9.770 25.425 9.940 25.595
 
 cellname create arr_replica
 load arr_replica
-gilbert_layout::place $dev(d01) -1.090 6.075 {}
-gilbert_layout::place $dev(d02) 0.000 6.075 {}
-gilbert_layout::place $dev(d01) 1.090 6.075 {}
-gilbert_layout::place $dev(d00) -9.495 13.835 v
-gilbert_layout::place $dev(d00) -3.165 13.835 v
-gilbert_layout::place $dev(d00) 3.165 13.835 v
-gilbert_layout::place $dev(d00) 9.495 13.835 v
+gilbert_layout::place $dev(d08) -1.090 6.075 {}
+gilbert_layout::place $dev(d09) 0.000 6.075 {}
+gilbert_layout::place $dev(d08) 1.090 6.075 {}
+gilbert_layout::place $dev(d10) -9.495 13.835 v
+gilbert_layout::place $dev(d10) -3.165 13.835 v
+gilbert_layout::place $dev(d10) 3.165 13.835 v
+gilbert_layout::place $dev(d10) 9.495 13.835 v
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
@@ -1542,13 +1948,13 @@ gilbert_layout::rect psc 13.580 9.255 13.750 9.425
 
 cellname create arr_rdiv
 load arr_rdiv
-gilbert_layout::place $dev(d15) -2.850 8.880 {}
-gilbert_layout::place $dev(d15) -1.900 8.880 {}
-gilbert_layout::place $dev(d15) -0.950 8.880 {}
-gilbert_layout::place $dev(d16) 0.000 12.275 {}
-gilbert_layout::place $dev(d16) 0.950 12.275 {}
-gilbert_layout::place $dev(d16) 1.900 12.275 {}
-gilbert_layout::place $dev(d16) 2.850 12.275 {}
+gilbert_layout::place $dev(d11) -2.850 8.880 {}
+gilbert_layout::place $dev(d11) -1.900 8.880 {}
+gilbert_layout::place $dev(d11) -0.950 8.880 {}
+gilbert_layout::place $dev(d12) 0.000 12.275 {}
+gilbert_layout::place $dev(d12) 0.950 12.275 {}
+gilbert_layout::place $dev(d12) 1.900 12.275 {}
+gilbert_layout::place $dev(d12) 2.850 12.275 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
@@ -1624,39 +2030,41 @@ gilbert_layout::rect psc 13.580 23.965 13.750 24.135
 
 cellname create gilbert_mixer
 load gilbert_mixer
-gilbert_layout::place arr_rdeg 56.790 1.600 {}
-gilbert_layout::place arr_rfpair 56.790 21.740 {}
-gilbert_layout::place arr_quad 56.790 47.120 {}
-gilbert_layout::place arr_rload 56.790 70.020 {}
-gilbert_layout::place arr_rblo 56.790 82.630 {}
-gilbert_layout::place arr_rbrf 56.790 98.060 {}
-gilbert_layout::place arr_rref 30.615 21.740 {}
-gilbert_layout::place arr_refn 30.615 38.280 {}
-gilbert_layout::place arr_refp 30.315 51.110 {}
-gilbert_layout::place arr_replica 83.275 21.740 {}
-gilbert_layout::place arr_rdiv 83.275 41.420 {}
-gilbert_layout::place $dev(d17) 16.095 14.365 h
-gilbert_layout::place $dev(d18) 13.150 38.950 h
-gilbert_layout::place $dev(d19) 16.840 64.280 h
-gilbert_layout::place $dev(d19) 16.840 93.300 h
-gilbert_layout::place $dev(d17) 97.485 14.365 {}
-gilbert_layout::place $dev(d18) 100.430 38.950 {}
-gilbert_layout::place $dev(d20) 82.725 34.255 h
-gilbert_layout::place $dev(d19) 96.740 64.280 {}
-gilbert_layout::place $dev(d19) 96.740 93.300 {}
-gilbert_layout::rect psd 0.000 0.000 113.580 0.600
-gilbert_layout::rect li 0.000 0.000 113.580 0.600
-gilbert_layout::rect psd 0.000 115.490 113.580 116.090
-gilbert_layout::rect li 0.000 115.490 113.580 116.090
-gilbert_layout::rect psd 0.000 0.000 0.600 116.090
-gilbert_layout::rect li 0.000 0.000 0.600 116.090
-gilbert_layout::rect psd 112.980 0.000 113.580 116.090
-gilbert_layout::rect li 112.980 0.000 113.580 116.090
-gilbert_layout::rect m1 0.000 0.000 113.580 0.600
-gilbert_layout::rect m1 0.000 115.490 113.580 116.090
-gilbert_layout::rect m1 0.000 0.000 0.600 116.090
-gilbert_layout::rect m1 112.980 0.000 113.580 116.090
-gilbert_layout::rect m4 1.100 113.490 112.480 114.490
+gilbert_layout::place arr_rdeg 57.790 1.600 {}
+gilbert_layout::place arr_rfpair 57.790 21.740 {}
+gilbert_layout::place arr_quad 57.790 47.120 {}
+gilbert_layout::place arr_rload 57.790 70.020 {}
+gilbert_layout::place arr_rbias 57.790 89.200 {}
+gilbert_layout::place arr_pmos 57.790 106.670 {}
+gilbert_layout::place arr_rref 34.115 21.740 {}
+gilbert_layout::place arr_refn 34.115 38.280 {}
+gilbert_layout::place arr_amp 34.115 50.810 {}
+gilbert_layout::place arr_rcm 34.115 63.340 {}
+gilbert_layout::place arr_replica 85.275 21.740 {}
+gilbert_layout::place arr_rdiv 85.275 41.420 {}
+gilbert_layout::place $dev(d24) 16.095 14.365 h
+gilbert_layout::place $dev(d25) 13.150 38.950 h
+gilbert_layout::place $dev(d26) 16.840 64.280 h
+gilbert_layout::place $dev(d26) 16.840 93.300 h
+gilbert_layout::place $dev(d27) 13.530 119.010 h
+gilbert_layout::place $dev(d24) 99.485 14.365 {}
+gilbert_layout::place $dev(d25) 102.430 38.950 {}
+gilbert_layout::place $dev(d28) 84.725 34.255 h
+gilbert_layout::place $dev(d26) 98.740 64.280 {}
+gilbert_layout::place $dev(d26) 98.740 93.300 {}
+gilbert_layout::rect psd 0.000 0.000 115.580 0.600
+gilbert_layout::rect li 0.000 0.000 115.580 0.600
+gilbert_layout::rect psd 0.000 132.210 115.580 132.810
+gilbert_layout::rect li 0.000 132.210 115.580 132.810
+gilbert_layout::rect psd 0.000 0.000 0.600 132.810
+gilbert_layout::rect li 0.000 0.000 0.600 132.810
+gilbert_layout::rect psd 114.980 0.000 115.580 132.810
+gilbert_layout::rect li 114.980 0.000 115.580 132.810
+gilbert_layout::rect m1 0.000 0.000 115.580 0.600
+gilbert_layout::rect m1 0.000 132.210 115.580 132.810
+gilbert_layout::rect m1 0.000 0.000 0.600 132.810
+gilbert_layout::rect m1 114.980 0.000 115.580 132.810
+gilbert_layout::rect m4 1.100 130.210 114.480 131.210
 gilbert_layout::rect m4 0.000 13.865 2.860 14.865
 gilbert_layout::rect m4 0.000 38.450 2.860 39.450
 gilbert_layout::rect m1 0.140 64.120 0.460 64.440
@@ -1675,286 +2083,338 @@ gilbert_layout::rect m3 0.000 93.000 0.600 93.600
 gilbert_layout::rect m3 0.090 93.090 0.510 93.510
 gilbert_layout::rect m4 0.090 93.090 0.510 93.510
 gilbert_layout::rect m4 0.300 93.050 2.860 93.550
-gilbert_layout::rect m4 110.720 13.865 113.580 14.865
-gilbert_layout::rect m4 110.720 38.450 113.580 39.450
-gilbert_layout::rect m1 113.120 64.120 113.440 64.440
-gilbert_layout::rect m2 113.120 64.120 113.440 64.440
-gilbert_layout::rect m2 113.090 64.090 113.470 64.470
-gilbert_layout::rect m3 113.090 64.090 113.470 64.470
-gilbert_layout::rect m3 112.980 63.980 113.580 64.580
-gilbert_layout::rect m3 113.070 64.070 113.490 64.490
-gilbert_layout::rect m4 113.070 64.070 113.490 64.490
-gilbert_layout::rect m4 110.720 64.030 113.280 64.530
-gilbert_layout::rect m1 113.120 93.140 113.440 93.460
-gilbert_layout::rect m2 113.120 93.140 113.440 93.460
-gilbert_layout::rect m2 113.090 93.110 113.470 93.490
-gilbert_layout::rect m3 113.090 93.110 113.470 93.490
-gilbert_layout::rect m3 112.980 93.000 113.580 93.600
-gilbert_layout::rect m3 113.070 93.090 113.490 93.510
-gilbert_layout::rect m4 113.070 93.090 113.490 93.510
-gilbert_layout::rect m4 110.720 93.050 113.280 93.550
-gilbert_layout::rect m4 40.250 39.935 83.665 40.435
-gilbert_layout::rect m4 83.205 37.985 83.705 40.435
-gilbert_layout::rect m4 27.985 14.115 48.590 14.615
-gilbert_layout::rect m4 22.095 40.900 49.590 41.400
-gilbert_layout::rect m4 29.475 64.030 50.780 64.530
-gilbert_layout::rect m4 29.475 93.050 50.780 93.550
-gilbert_layout::rect m4 64.990 14.115 85.595 14.615
-gilbert_layout::rect m4 63.990 40.900 91.485 41.400
-gilbert_layout::rect m4 74.910 34.005 78.100 34.505
-gilbert_layout::rect m4 62.800 64.030 84.105 64.530
-gilbert_layout::rect m4 62.800 93.050 84.105 93.550
-gilbert_layout::rect m4 47.170 79.005 72.330 79.505
-gilbert_layout::rect m3 56.290 80.130 57.290 114.490
-gilbert_layout::rect m2 54.710 0.000 55.710 0.600
-gilbert_layout::rect m3 54.710 0.000 55.710 99.560
-gilbert_layout::rect m2 57.870 0.000 58.870 0.600
-gilbert_layout::rect m3 57.870 0.000 58.870 99.560
-gilbert_layout::rect m3 52.930 9.470 54.130 44.440
-gilbert_layout::rect m3 59.450 9.470 60.650 44.440
-gilbert_layout::rect m3 51.550 22.820 52.350 67.360
-gilbert_layout::rect m3 61.230 22.820 62.030 67.360
-gilbert_layout::rect m3 50.170 48.200 50.970 93.550
-gilbert_layout::rect m3 62.610 48.200 63.410 93.550
-gilbert_layout::rect m2 49.190 57.590 49.570 57.970
-gilbert_layout::rect m3 49.190 57.590 49.570 57.970
-gilbert_layout::rect m2 49.190 95.000 49.570 95.380
-gilbert_layout::rect m3 49.190 95.000 49.570 95.380
-gilbert_layout::rect m3 49.170 40.940 49.590 41.360
-gilbert_layout::rect m4 49.170 40.940 49.590 41.360
-gilbert_layout::rect m3 49.170 40.940 49.590 95.980
-gilbert_layout::rect m2 64.010 58.170 64.390 58.550
-gilbert_layout::rect m3 64.010 58.170 64.390 58.550
-gilbert_layout::rect m2 64.010 95.580 64.390 95.960
-gilbert_layout::rect m3 64.010 95.580 64.390 95.960
-gilbert_layout::rect m3 63.990 40.940 64.410 41.360
-gilbert_layout::rect m4 63.990 40.940 64.410 41.360
-gilbert_layout::rect m3 63.990 40.940 64.410 95.980
-gilbert_layout::rect m2 48.190 33.450 48.570 33.830
-gilbert_layout::rect m3 48.190 33.450 48.570 33.830
-gilbert_layout::rect m2 48.190 110.430 48.570 110.810
-gilbert_layout::rect m3 48.190 110.430 48.570 110.810
-gilbert_layout::rect m3 48.170 14.155 48.590 14.575
-gilbert_layout::rect m4 48.170 14.155 48.590 14.575
-gilbert_layout::rect m3 48.170 14.155 48.590 111.410
-gilbert_layout::rect m2 65.010 34.030 65.390 34.410
-gilbert_layout::rect m3 65.010 34.030 65.390 34.410
-gilbert_layout::rect m2 65.010 111.010 65.390 111.390
-gilbert_layout::rect m3 65.010 111.010 65.390 111.390
-gilbert_layout::rect m3 64.990 14.155 65.410 14.575
-gilbert_layout::rect m4 64.990 14.155 65.410 14.575
-gilbert_layout::rect m3 64.990 14.155 65.410 111.410
-gilbert_layout::rect m2 47.190 94.420 47.570 94.800
-gilbert_layout::rect m3 47.190 94.420 47.570 94.800
-gilbert_layout::rect m3 47.170 79.045 47.590 79.465
-gilbert_layout::rect m4 47.170 79.045 47.590 79.465
-gilbert_layout::rect m3 47.170 79.045 47.590 94.820
-gilbert_layout::rect m2 66.010 109.850 66.390 110.230
-gilbert_layout::rect m3 66.010 109.850 66.390 110.230
-gilbert_layout::rect m3 65.990 39.975 66.410 40.395
-gilbert_layout::rect m4 65.990 39.975 66.410 40.395
-gilbert_layout::rect m3 65.990 39.975 66.410 110.250
-gilbert_layout::rect m2 42.270 35.800 42.650 36.180
-gilbert_layout::rect m3 42.270 35.800 42.650 36.180
-gilbert_layout::rect m2 42.270 39.960 42.650 40.340
-gilbert_layout::rect m3 42.270 39.960 42.650 40.340
-gilbert_layout::rect m3 42.250 35.780 42.670 40.360
-gilbert_layout::rect m2 41.270 41.120 41.650 41.500
-gilbert_layout::rect m3 41.270 41.120 41.650 41.500
-gilbert_layout::rect m2 41.270 48.330 41.650 48.710
-gilbert_layout::rect m3 41.270 48.330 41.650 48.710
-gilbert_layout::rect m2 41.270 53.950 41.650 54.330
-gilbert_layout::rect m3 41.270 53.950 41.650 54.330
-gilbert_layout::rect m3 41.250 41.100 41.670 54.350
-gilbert_layout::rect m2 40.270 52.210 40.650 52.590
-gilbert_layout::rect m3 40.270 52.210 40.650 52.590
-gilbert_layout::rect m3 40.250 39.975 40.670 40.395
-gilbert_layout::rect m4 40.250 39.975 40.670 40.395
-gilbert_layout::rect m3 40.250 39.975 40.670 52.610
-gilbert_layout::rect m2 39.270 54.530 39.650 54.910
-gilbert_layout::rect m3 39.270 54.530 39.650 54.910
-gilbert_layout::rect m3 39.250 113.780 39.670 114.200
-gilbert_layout::rect m4 39.250 113.780 39.670 114.200
-gilbert_layout::rect m3 39.250 54.510 39.670 114.200
-gilbert_layout::rect m2 38.270 40.540 38.650 40.920
-gilbert_layout::rect m3 38.270 40.540 38.650 40.920
-gilbert_layout::rect m2 38.270 47.750 38.650 48.130
-gilbert_layout::rect m3 38.270 47.750 38.650 48.130
-gilbert_layout::rect m2 38.270 52.790 38.650 53.170
-gilbert_layout::rect m3 38.270 52.790 38.650 53.170
-gilbert_layout::rect m3 38.250 40.520 38.670 53.190
-gilbert_layout::rect m2 37.270 39.380 37.650 39.760
-gilbert_layout::rect m3 37.270 39.380 37.650 39.760
-gilbert_layout::rect m2 37.270 53.370 37.650 53.750
-gilbert_layout::rect m3 37.270 53.370 37.650 53.750
-gilbert_layout::rect m2 37.270 64.580 37.650 64.960
-gilbert_layout::rect m3 37.270 64.580 37.650 64.960
-gilbert_layout::rect m3 37.250 39.360 37.670 64.980
-gilbert_layout::rect m2 36.270 22.840 36.650 23.220
-gilbert_layout::rect m3 36.270 22.840 36.650 23.220
-gilbert_layout::rect m2 36.270 41.700 36.650 42.080
-gilbert_layout::rect m3 36.270 41.700 36.650 42.080
-gilbert_layout::rect m2 36.270 65.160 36.650 65.540
-gilbert_layout::rect m3 36.270 65.160 36.650 65.540
-gilbert_layout::rect m2 36.270 0.110 36.650 0.490
-gilbert_layout::rect m3 36.270 0.110 36.650 0.490
-gilbert_layout::rect m1 36.300 0.140 36.620 0.460
-gilbert_layout::rect m2 36.300 0.140 36.620 0.460
-gilbert_layout::rect m3 36.250 0.090 36.670 65.560
-gilbert_layout::rect m2 70.930 23.420 71.310 23.800
-gilbert_layout::rect m3 70.930 23.420 71.310 23.800
-gilbert_layout::rect m2 70.930 31.630 71.310 32.010
-gilbert_layout::rect m3 70.930 31.630 71.310 32.010
-gilbert_layout::rect m3 70.910 23.400 71.330 32.030
-gilbert_layout::rect m2 71.930 63.710 72.310 64.090
-gilbert_layout::rect m3 71.930 63.710 72.310 64.090
-gilbert_layout::rect m3 71.910 79.045 72.330 79.465
-gilbert_layout::rect m4 71.910 79.045 72.330 79.465
-gilbert_layout::rect m3 71.910 63.690 72.330 79.465
-gilbert_layout::rect m2 72.930 22.840 73.310 23.220
-gilbert_layout::rect m3 72.930 22.840 73.310 23.220
-gilbert_layout::rect m2 72.930 31.050 73.310 31.430
-gilbert_layout::rect m3 72.930 31.050 73.310 31.430
-gilbert_layout::rect m3 72.910 39.975 73.330 40.395
-gilbert_layout::rect m4 72.910 39.975 73.330 40.395
-gilbert_layout::rect m3 72.910 22.820 73.330 40.395
-gilbert_layout::rect m2 73.930 63.130 74.310 63.510
-gilbert_layout::rect m3 73.930 63.130 74.310 63.510
-gilbert_layout::rect m3 73.910 113.780 74.330 114.200
-gilbert_layout::rect m4 73.910 113.780 74.330 114.200
-gilbert_layout::rect m3 73.910 63.110 74.330 114.200
-gilbert_layout::rect m2 74.930 32.210 75.310 32.590
-gilbert_layout::rect m3 74.930 32.210 75.310 32.590
-gilbert_layout::rect m2 74.930 43.680 75.310 44.060
-gilbert_layout::rect m3 74.930 43.680 75.310 44.060
-gilbert_layout::rect m2 74.930 0.110 75.310 0.490
-gilbert_layout::rect m3 74.930 0.110 75.310 0.490
-gilbert_layout::rect m1 74.960 0.140 75.280 0.460
-gilbert_layout::rect m2 74.960 0.140 75.280 0.460
-gilbert_layout::rect m3 74.910 34.045 75.330 34.465
-gilbert_layout::rect m4 74.910 34.045 75.330 34.465
-gilbert_layout::rect m3 74.910 0.090 75.330 44.080
+gilbert_layout::rect m4 2.620 128.650 3.100 131.210
+gilbert_layout::rect m4 112.720 13.865 115.580 14.865
+gilbert_layout::rect m4 112.720 38.450 115.580 39.450
+gilbert_layout::rect m1 115.120 64.120 115.440 64.440
+gilbert_layout::rect m2 115.120 64.120 115.440 64.440
+gilbert_layout::rect m2 115.090 64.090 115.470 64.470
+gilbert_layout::rect m3 115.090 64.090 115.470 64.470
+gilbert_layout::rect m3 114.980 63.980 115.580 64.580
+gilbert_layout::rect m3 115.070 64.070 115.490 64.490
+gilbert_layout::rect m4 115.070 64.070 115.490 64.490
+gilbert_layout::rect m4 112.720 64.030 115.280 64.530
+gilbert_layout::rect m1 115.120 93.140 115.440 93.460
+gilbert_layout::rect m2 115.120 93.140 115.440 93.460
+gilbert_layout::rect m2 115.090 93.110 115.470 93.490
+gilbert_layout::rect m3 115.090 93.110 115.470 93.490
+gilbert_layout::rect m3 114.980 93.000 115.580 93.600
+gilbert_layout::rect m3 115.070 93.090 115.490 93.510
+gilbert_layout::rect m4 115.070 93.090 115.490 93.510
+gilbert_layout::rect m4 112.720 93.050 115.280 93.550
+gilbert_layout::rect m4 47.170 39.935 85.665 40.435
+gilbert_layout::rect m4 85.205 37.985 85.705 40.435
+gilbert_layout::rect m4 27.985 14.115 49.590 14.615
+gilbert_layout::rect m4 22.095 40.900 50.590 41.400
+gilbert_layout::rect m4 29.475 64.030 51.780 64.530
+gilbert_layout::rect m4 29.475 93.050 51.780 93.550
+gilbert_layout::rect m4 22.855 118.760 41.670 119.260
+gilbert_layout::rect m4 65.990 14.115 87.595 14.615
+gilbert_layout::rect m4 64.990 40.900 93.485 41.400
+gilbert_layout::rect m4 76.910 34.005 80.100 34.505
+gilbert_layout::rect m4 63.800 64.030 86.105 64.530
+gilbert_layout::rect m4 63.800 93.050 86.105 93.550
+gilbert_layout::rect m4 39.250 66.220 48.590 66.720
+gilbert_layout::rect m4 66.990 82.290 74.330 82.790
+gilbert_layout::rect m3 57.290 86.700 58.290 131.210
+gilbert_layout::rect m2 55.710 0.000 56.710 0.600
+gilbert_layout::rect m3 55.710 0.000 56.710 123.440
+gilbert_layout::rect m2 58.870 0.000 59.870 0.600
+gilbert_layout::rect m3 58.870 0.000 59.870 123.440
+gilbert_layout::rect m3 53.930 9.470 55.130 44.440
+gilbert_layout::rect m3 60.450 9.470 61.650 44.440
+gilbert_layout::rect m3 52.550 22.820 53.350 67.360
+gilbert_layout::rect m3 62.230 22.820 63.030 67.360
+gilbert_layout::rect m3 51.170 48.200 51.970 111.070
+gilbert_layout::rect m3 63.610 48.200 64.410 111.070
+gilbert_layout::rect m2 50.190 57.590 50.570 57.970
+gilbert_layout::rect m3 50.190 57.590 50.570 57.970
+gilbert_layout::rect m2 50.190 101.570 50.570 101.950
+gilbert_layout::rect m3 50.190 101.570 50.570 101.950
+gilbert_layout::rect m3 50.170 40.940 50.590 41.360
+gilbert_layout::rect m4 50.170 40.940 50.590 41.360
+gilbert_layout::rect m3 50.170 40.940 50.590 102.550
+gilbert_layout::rect m2 65.010 58.170 65.390 58.550
+gilbert_layout::rect m3 65.010 58.170 65.390 58.550
+gilbert_layout::rect m2 65.010 102.150 65.390 102.530
+gilbert_layout::rect m3 65.010 102.150 65.390 102.530
+gilbert_layout::rect m3 64.990 40.940 65.410 41.360
+gilbert_layout::rect m4 64.990 40.940 65.410 41.360
+gilbert_layout::rect m3 64.990 40.940 65.410 102.550
+gilbert_layout::rect m2 49.190 33.450 49.570 33.830
+gilbert_layout::rect m3 49.190 33.450 49.570 33.830
+gilbert_layout::rect m2 49.190 103.310 49.570 103.690
+gilbert_layout::rect m3 49.190 103.310 49.570 103.690
+gilbert_layout::rect m3 49.170 14.155 49.590 14.575
+gilbert_layout::rect m4 49.170 14.155 49.590 14.575
+gilbert_layout::rect m3 49.170 14.155 49.590 104.290
+gilbert_layout::rect m2 66.010 34.030 66.390 34.410
+gilbert_layout::rect m3 66.010 34.030 66.390 34.410
+gilbert_layout::rect m2 66.010 103.890 66.390 104.270
+gilbert_layout::rect m3 66.010 103.890 66.390 104.270
+gilbert_layout::rect m3 65.990 14.155 66.410 14.575
+gilbert_layout::rect m4 65.990 14.155 66.410 14.575
+gilbert_layout::rect m3 65.990 14.155 66.410 104.290
+gilbert_layout::rect m2 48.190 72.860 48.570 73.240
+gilbert_layout::rect m3 48.190 72.860 48.570 73.240
+gilbert_layout::rect m3 48.170 66.260 48.590 66.680
+gilbert_layout::rect m4 48.170 66.260 48.590 66.680
+gilbert_layout::rect m3 48.170 66.260 48.590 73.260
+gilbert_layout::rect m2 67.010 100.990 67.390 101.370
+gilbert_layout::rect m3 67.010 100.990 67.390 101.370
+gilbert_layout::rect m3 66.990 82.330 67.410 82.750
+gilbert_layout::rect m4 66.990 82.330 67.410 82.750
+gilbert_layout::rect m3 66.990 82.330 67.410 101.390
+gilbert_layout::rect m2 47.190 102.730 47.570 103.110
+gilbert_layout::rect m3 47.190 102.730 47.570 103.110
+gilbert_layout::rect m2 47.190 107.770 47.570 108.150
+gilbert_layout::rect m3 47.190 107.770 47.570 108.150
+gilbert_layout::rect m3 47.170 39.975 47.590 40.395
+gilbert_layout::rect m4 47.170 39.975 47.590 40.395
+gilbert_layout::rect m3 47.170 39.975 47.590 108.170
+gilbert_layout::rect m2 42.270 51.910 42.650 52.290
+gilbert_layout::rect m3 42.270 51.910 42.650 52.290
+gilbert_layout::rect m2 42.270 111.250 42.650 111.630
+gilbert_layout::rect m3 42.270 111.250 42.650 111.630
+gilbert_layout::rect m2 42.270 124.200 42.650 124.580
+gilbert_layout::rect m3 42.270 124.200 42.650 124.580
+gilbert_layout::rect m3 42.250 51.890 42.670 124.600
+gilbert_layout::rect m2 41.270 53.070 41.650 53.450
+gilbert_layout::rect m3 41.270 53.070 41.650 53.450
+gilbert_layout::rect m2 41.270 111.830 41.650 112.210
+gilbert_layout::rect m3 41.270 111.830 41.650 112.210
+gilbert_layout::rect m2 41.270 123.620 41.650 124.000
+gilbert_layout::rect m3 41.270 123.620 41.650 124.000
+gilbert_layout::rect m3 41.250 118.800 41.670 119.220
+gilbert_layout::rect m4 41.250 118.800 41.670 119.220
+gilbert_layout::rect m3 41.250 53.050 41.670 124.020
+gilbert_layout::rect m2 40.270 60.280 40.650 60.660
+gilbert_layout::rect m3 40.270 60.280 40.650 60.660
+gilbert_layout::rect m2 40.270 65.020 40.650 65.400
+gilbert_layout::rect m3 40.270 65.020 40.650 65.400
+gilbert_layout::rect m3 40.250 60.260 40.670 65.420
+gilbert_layout::rect m2 39.270 59.700 39.650 60.080
+gilbert_layout::rect m3 39.270 59.700 39.650 60.080
+gilbert_layout::rect m3 39.250 66.260 39.670 66.680
+gilbert_layout::rect m4 39.250 66.260 39.670 66.680
+gilbert_layout::rect m3 39.250 59.680 39.670 66.680
+gilbert_layout::rect m2 38.270 35.800 38.650 36.180
+gilbert_layout::rect m3 38.270 35.800 38.650 36.180
+gilbert_layout::rect m2 38.270 39.960 38.650 40.340
+gilbert_layout::rect m3 38.270 39.960 38.650 40.340
+gilbert_layout::rect m3 38.250 35.780 38.670 40.360
+gilbert_layout::rect m2 37.270 41.120 37.650 41.500
+gilbert_layout::rect m3 37.270 41.120 37.650 41.500
+gilbert_layout::rect m2 37.270 48.330 37.650 48.710
+gilbert_layout::rect m3 37.270 48.330 37.650 48.710
+gilbert_layout::rect m2 37.270 109.510 37.650 109.890
+gilbert_layout::rect m3 37.270 109.510 37.650 109.890
+gilbert_layout::rect m3 37.250 41.100 37.670 109.910
+gilbert_layout::rect m2 36.270 85.930 36.650 86.310
+gilbert_layout::rect m3 36.270 85.930 36.650 86.310
+gilbert_layout::rect m3 36.250 130.500 36.670 130.920
+gilbert_layout::rect m4 36.250 130.500 36.670 130.920
+gilbert_layout::rect m3 36.250 85.910 36.670 130.920
+gilbert_layout::rect m2 35.270 40.540 35.650 40.920
+gilbert_layout::rect m3 35.270 40.540 35.650 40.920
+gilbert_layout::rect m2 35.270 47.750 35.650 48.130
+gilbert_layout::rect m3 35.270 47.750 35.650 48.130
+gilbert_layout::rect m2 35.270 60.860 35.650 61.240
+gilbert_layout::rect m3 35.270 60.860 35.650 61.240
+gilbert_layout::rect m2 35.270 108.350 35.650 108.730
+gilbert_layout::rect m3 35.270 108.350 35.650 108.730
+gilbert_layout::rect m3 35.250 40.520 35.670 108.750
+gilbert_layout::rect m2 34.270 39.380 34.650 39.760
+gilbert_layout::rect m3 34.270 39.380 34.650 39.760
+gilbert_layout::rect m2 34.270 108.930 34.650 109.310
+gilbert_layout::rect m3 34.270 108.930 34.650 109.310
+gilbert_layout::rect m2 34.270 122.460 34.650 122.840
+gilbert_layout::rect m3 34.270 122.460 34.650 122.840
+gilbert_layout::rect m3 34.250 39.360 34.670 122.860
+gilbert_layout::rect m2 33.270 22.840 33.650 23.220
+gilbert_layout::rect m3 33.270 22.840 33.650 23.220
+gilbert_layout::rect m2 33.270 41.700 33.650 42.080
+gilbert_layout::rect m3 33.270 41.700 33.650 42.080
+gilbert_layout::rect m2 33.270 53.650 33.650 54.030
+gilbert_layout::rect m3 33.270 53.650 33.650 54.030
+gilbert_layout::rect m2 33.270 66.180 33.650 66.560
+gilbert_layout::rect m3 33.270 66.180 33.650 66.560
+gilbert_layout::rect m2 33.270 0.110 33.650 0.490
+gilbert_layout::rect m3 33.270 0.110 33.650 0.490
+gilbert_layout::rect m1 33.300 0.140 33.620 0.460
+gilbert_layout::rect m2 33.300 0.140 33.620 0.460
+gilbert_layout::rect m3 33.250 0.090 33.670 66.580
+gilbert_layout::rect m2 72.930 23.420 73.310 23.800
+gilbert_layout::rect m3 72.930 23.420 73.310 23.800
+gilbert_layout::rect m2 72.930 31.630 73.310 32.010
+gilbert_layout::rect m3 72.930 31.630 73.310 32.010
+gilbert_layout::rect m3 72.910 23.400 73.330 32.030
+gilbert_layout::rect m2 73.930 63.710 74.310 64.090
+gilbert_layout::rect m3 73.930 63.710 74.310 64.090
+gilbert_layout::rect m3 73.910 82.330 74.330 82.750
+gilbert_layout::rect m4 73.910 82.330 74.330 82.750
+gilbert_layout::rect m3 73.910 63.690 74.330 82.750
+gilbert_layout::rect m2 74.930 22.840 75.310 23.220
+gilbert_layout::rect m3 74.930 22.840 75.310 23.220
+gilbert_layout::rect m2 74.930 31.050 75.310 31.430
+gilbert_layout::rect m3 74.930 31.050 75.310 31.430
+gilbert_layout::rect m3 74.910 39.975 75.330 40.395
+gilbert_layout::rect m4 74.910 39.975 75.330 40.395
+gilbert_layout::rect m3 74.910 22.820 75.330 40.395
+gilbert_layout::rect m2 75.930 63.130 76.310 63.510
+gilbert_layout::rect m3 75.930 63.130 76.310 63.510
+gilbert_layout::rect m3 75.910 130.500 76.330 130.920
+gilbert_layout::rect m4 75.910 130.500 76.330 130.920
+gilbert_layout::rect m3 75.910 63.110 76.330 130.920
+gilbert_layout::rect m2 76.930 32.210 77.310 32.590
+gilbert_layout::rect m3 76.930 32.210 77.310 32.590
+gilbert_layout::rect m2 76.930 43.680 77.310 44.060
+gilbert_layout::rect m3 76.930 43.680 77.310 44.060
+gilbert_layout::rect m2 76.930 0.110 77.310 0.490
+gilbert_layout::rect m3 76.930 0.110 77.310 0.490
+gilbert_layout::rect m1 76.960 0.140 77.280 0.460
+gilbert_layout::rect m2 76.960 0.140 77.280 0.460
+gilbert_layout::rect m3 76.910 34.045 77.330 34.465
+gilbert_layout::rect m4 76.910 34.045 77.330 34.465
+gilbert_layout::rect m3 76.910 0.090 77.330 44.080
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
-gilbert_layout::rect psc 0.215 115.705 0.385 115.875
-gilbert_layout::rect psc 113.195 0.215 113.365 0.385
-gilbert_layout::rect psc 113.195 115.705 113.365 115.875
-gilbert_layout::rect mcon 56.705 0.215 56.875 0.385
+gilbert_layout::rect psc 0.215 132.425 0.385 132.595
+gilbert_layout::rect psc 115.195 0.215 115.365 0.385
+gilbert_layout::rect psc 115.195 132.425 115.365 132.595
+gilbert_layout::rect mcon 57.705 0.215 57.875 0.385
 gilbert_layout::rect via1 0.170 64.150 0.430 64.410
 gilbert_layout::rect via2 0.160 64.140 0.440 64.420
 gilbert_layout::rect via3 0.140 64.120 0.460 64.440
 gilbert_layout::rect via1 0.170 93.170 0.430 93.430
 gilbert_layout::rect via2 0.160 93.160 0.440 93.440
 gilbert_layout::rect via3 0.140 93.140 0.460 93.460
-gilbert_layout::rect via1 113.150 64.150 113.410 64.410
-gilbert_layout::rect via2 113.140 64.140 113.420 64.420
-gilbert_layout::rect via3 113.120 64.120 113.440 64.440
-gilbert_layout::rect via1 113.150 93.170 113.410 93.430
-gilbert_layout::rect via2 113.140 93.160 113.420 93.440
-gilbert_layout::rect via3 113.120 93.140 113.440 93.460
-gilbert_layout::rect via2 56.350 80.200 57.230 80.480
-gilbert_layout::rect via3 56.350 113.550 57.230 114.430
-gilbert_layout::rect via2 54.770 2.760 55.650 3.640
-gilbert_layout::rect via2 54.770 18.700 55.650 19.580
-gilbert_layout::rect via2 54.770 26.450 55.650 26.730
-gilbert_layout::rect via2 54.770 50.590 55.650 50.870
-gilbert_layout::rect via2 54.770 72.330 55.650 72.610
-gilbert_layout::rect via2 54.770 83.780 55.650 84.060
-gilbert_layout::rect via2 54.770 99.210 55.650 99.490
-gilbert_layout::rect via2 54.770 0.060 55.650 0.540
-gilbert_layout::rect via1 54.770 0.060 55.650 0.540
-gilbert_layout::rect via2 57.930 2.760 58.810 3.640
-gilbert_layout::rect via2 57.930 18.700 58.810 19.580
-gilbert_layout::rect via2 57.930 26.450 58.810 26.730
-gilbert_layout::rect via2 57.930 50.590 58.810 50.870
-gilbert_layout::rect via2 57.930 72.330 58.810 72.610
-gilbert_layout::rect via2 57.930 83.780 58.810 84.060
-gilbert_layout::rect via2 57.930 99.210 58.810 99.490
-gilbert_layout::rect via2 57.930 0.060 58.810 0.540
-gilbert_layout::rect via1 57.930 0.060 58.810 0.540
-gilbert_layout::rect via2 52.990 9.530 54.070 11.010
-gilbert_layout::rect via2 52.990 23.480 54.070 24.360
-gilbert_layout::rect via2 52.990 43.500 54.070 44.380
-gilbert_layout::rect via2 59.510 11.330 60.590 12.810
-gilbert_layout::rect via2 59.510 25.260 60.590 26.140
-gilbert_layout::rect via2 59.510 41.720 60.590 42.600
-gilbert_layout::rect via2 51.610 22.890 52.290 23.170
-gilbert_layout::rect via2 51.610 42.910 52.290 43.190
-gilbert_layout::rect via2 51.610 48.850 52.290 49.130
-gilbert_layout::rect via2 51.610 67.010 52.290 67.290
-gilbert_layout::rect via2 61.290 24.670 61.970 24.950
-gilbert_layout::rect via2 61.290 41.130 61.970 41.410
-gilbert_layout::rect via2 61.290 50.010 61.970 50.290
-gilbert_layout::rect via2 61.290 65.850 61.970 66.130
-gilbert_layout::rect via2 50.230 48.270 50.910 48.550
-gilbert_layout::rect via2 50.230 65.270 50.910 65.550
-gilbert_layout::rect via2 50.230 71.170 50.910 71.450
-gilbert_layout::rect via3 50.230 64.090 50.910 64.470
-gilbert_layout::rect via3 50.230 93.110 50.910 93.490
-gilbert_layout::rect via2 62.670 49.430 63.350 49.710
-gilbert_layout::rect via2 62.670 66.430 63.350 66.710
-gilbert_layout::rect via2 62.670 71.750 63.350 72.030
-gilbert_layout::rect via3 62.670 64.090 63.350 64.470
-gilbert_layout::rect via3 62.670 93.110 63.350 93.490
-gilbert_layout::rect via2 49.240 57.640 49.520 57.920
-gilbert_layout::rect via2 49.240 95.050 49.520 95.330
-gilbert_layout::rect via3 49.220 40.990 49.540 41.310
-gilbert_layout::rect via2 64.060 58.220 64.340 58.500
-gilbert_layout::rect via2 64.060 95.630 64.340 95.910
-gilbert_layout::rect via3 64.040 40.990 64.360 41.310
-gilbert_layout::rect via2 48.240 33.500 48.520 33.780
-gilbert_layout::rect via2 48.240 110.480 48.520 110.760
-gilbert_layout::rect via3 48.220 14.205 48.540 14.525
-gilbert_layout::rect via2 65.060 34.080 65.340 34.360
-gilbert_layout::rect via2 65.060 111.060 65.340 111.340
-gilbert_layout::rect via3 65.040 14.205 65.360 14.525
-gilbert_layout::rect via2 47.240 94.470 47.520 94.750
-gilbert_layout::rect via3 47.220 79.095 47.540 79.415
-gilbert_layout::rect via2 66.060 109.900 66.340 110.180
-gilbert_layout::rect via3 66.040 40.025 66.360 40.345
-gilbert_layout::rect via2 42.320 35.850 42.600 36.130
-gilbert_layout::rect via2 42.320 40.010 42.600 40.290
-gilbert_layout::rect via2 41.320 41.170 41.600 41.450
-gilbert_layout::rect via2 41.320 48.380 41.600 48.660
-gilbert_layout::rect via2 41.320 54.000 41.600 54.280
-gilbert_layout::rect via2 40.320 52.260 40.600 52.540
-gilbert_layout::rect via3 40.300 40.025 40.620 40.345
-gilbert_layout::rect via2 39.320 54.580 39.600 54.860
-gilbert_layout::rect via3 39.300 113.830 39.620 114.150
-gilbert_layout::rect via2 38.320 40.590 38.600 40.870
-gilbert_layout::rect via2 38.320 47.800 38.600 48.080
-gilbert_layout::rect via2 38.320 52.840 38.600 53.120
-gilbert_layout::rect via2 37.320 39.430 37.600 39.710
-gilbert_layout::rect via2 37.320 53.420 37.600 53.700
-gilbert_layout::rect via2 37.320 64.630 37.600 64.910
-gilbert_layout::rect via2 36.320 22.890 36.600 23.170
-gilbert_layout::rect via2 36.320 41.750 36.600 42.030
-gilbert_layout::rect via2 36.320 65.210 36.600 65.490
-gilbert_layout::rect via2 36.320 0.160 36.600 0.440
-gilbert_layout::rect via1 36.330 0.170 36.590 0.430
-gilbert_layout::rect via2 70.980 23.470 71.260 23.750
-gilbert_layout::rect via2 70.980 31.680 71.260 31.960
-gilbert_layout::rect via2 71.980 63.760 72.260 64.040
-gilbert_layout::rect via3 71.960 79.095 72.280 79.415
-gilbert_layout::rect via2 72.980 22.890 73.260 23.170
-gilbert_layout::rect via2 72.980 31.100 73.260 31.380
-gilbert_layout::rect via3 72.960 40.025 73.280 40.345
-gilbert_layout::rect via2 73.980 63.180 74.260 63.460
-gilbert_layout::rect via3 73.960 113.830 74.280 114.150
-gilbert_layout::rect via2 74.980 32.260 75.260 32.540
-gilbert_layout::rect via2 74.980 43.730 75.260 44.010
-gilbert_layout::rect via2 74.980 0.160 75.260 0.440
-gilbert_layout::rect via1 74.990 0.170 75.250 0.430
-gilbert_layout::rect via3 74.960 34.095 75.280 34.415
-gilbert_layout::pin VDD 1 m4 56.290 113.490 57.290 114.490
-gilbert_layout::pin VSS 2 m1 56.490 0.000 57.090 0.600
+gilbert_layout::rect via1 115.150 64.150 115.410 64.410
+gilbert_layout::rect via2 115.140 64.140 115.420 64.420
+gilbert_layout::rect via3 115.120 64.120 115.440 64.440
+gilbert_layout::rect via1 115.150 93.170 115.410 93.430
+gilbert_layout::rect via2 115.140 93.160 115.420 93.440
+gilbert_layout::rect via3 115.120 93.140 115.440 93.460
+gilbert_layout::rect via2 57.350 86.770 58.230 87.050
+gilbert_layout::rect via2 57.350 112.460 58.230 112.740
+gilbert_layout::rect via3 57.350 130.270 58.230 131.150
+gilbert_layout::rect via2 55.770 2.760 56.650 3.640
+gilbert_layout::rect via2 55.770 18.700 56.650 19.580
+gilbert_layout::rect via2 55.770 26.450 56.650 26.730
+gilbert_layout::rect via2 55.770 50.590 56.650 50.870
+gilbert_layout::rect via2 55.770 74.070 56.650 74.350
+gilbert_layout::rect via2 55.770 90.350 56.650 90.630
+gilbert_layout::rect via2 55.770 123.090 56.650 123.370
+gilbert_layout::rect via2 55.770 0.060 56.650 0.540
+gilbert_layout::rect via1 55.770 0.060 56.650 0.540
+gilbert_layout::rect via2 58.930 2.760 59.810 3.640
+gilbert_layout::rect via2 58.930 18.700 59.810 19.580
+gilbert_layout::rect via2 58.930 26.450 59.810 26.730
+gilbert_layout::rect via2 58.930 50.590 59.810 50.870
+gilbert_layout::rect via2 58.930 74.070 59.810 74.350
+gilbert_layout::rect via2 58.930 90.350 59.810 90.630
+gilbert_layout::rect via2 58.930 123.090 59.810 123.370
+gilbert_layout::rect via2 58.930 0.060 59.810 0.540
+gilbert_layout::rect via1 58.930 0.060 59.810 0.540
+gilbert_layout::rect via2 53.990 9.530 55.070 11.010
+gilbert_layout::rect via2 53.990 23.480 55.070 24.360
+gilbert_layout::rect via2 53.990 43.500 55.070 44.380
+gilbert_layout::rect via2 60.510 11.330 61.590 12.810
+gilbert_layout::rect via2 60.510 25.260 61.590 26.140
+gilbert_layout::rect via2 60.510 41.720 61.590 42.600
+gilbert_layout::rect via2 52.610 22.890 53.290 23.170
+gilbert_layout::rect via2 52.610 42.910 53.290 43.190
+gilbert_layout::rect via2 52.610 48.850 53.290 49.130
+gilbert_layout::rect via2 52.610 67.010 53.290 67.290
+gilbert_layout::rect via2 62.290 24.670 62.970 24.950
+gilbert_layout::rect via2 62.290 41.130 62.970 41.410
+gilbert_layout::rect via2 62.290 50.010 62.970 50.290
+gilbert_layout::rect via2 62.290 65.850 62.970 66.130
+gilbert_layout::rect via2 51.230 48.270 51.910 48.550
+gilbert_layout::rect via2 51.230 65.270 51.910 65.550
+gilbert_layout::rect via2 51.230 71.170 51.910 71.450
+gilbert_layout::rect via2 51.230 110.140 51.910 110.420
+gilbert_layout::rect via3 51.230 64.090 51.910 64.470
+gilbert_layout::rect via3 51.230 93.110 51.910 93.490
+gilbert_layout::rect via2 63.670 49.430 64.350 49.710
+gilbert_layout::rect via2 63.670 66.430 64.350 66.710
+gilbert_layout::rect via2 63.670 71.750 64.350 72.030
+gilbert_layout::rect via2 63.670 110.720 64.350 111.000
+gilbert_layout::rect via3 63.670 64.090 64.350 64.470
+gilbert_layout::rect via3 63.670 93.110 64.350 93.490
+gilbert_layout::rect via2 50.240 57.640 50.520 57.920
+gilbert_layout::rect via2 50.240 101.620 50.520 101.900
+gilbert_layout::rect via3 50.220 40.990 50.540 41.310
+gilbert_layout::rect via2 65.060 58.220 65.340 58.500
+gilbert_layout::rect via2 65.060 102.200 65.340 102.480
+gilbert_layout::rect via3 65.040 40.990 65.360 41.310
+gilbert_layout::rect via2 49.240 33.500 49.520 33.780
+gilbert_layout::rect via2 49.240 103.360 49.520 103.640
+gilbert_layout::rect via3 49.220 14.205 49.540 14.525
+gilbert_layout::rect via2 66.060 34.080 66.340 34.360
+gilbert_layout::rect via2 66.060 103.940 66.340 104.220
+gilbert_layout::rect via3 66.040 14.205 66.360 14.525
+gilbert_layout::rect via2 48.240 72.910 48.520 73.190
+gilbert_layout::rect via3 48.220 66.310 48.540 66.630
+gilbert_layout::rect via2 67.060 101.040 67.340 101.320
+gilbert_layout::rect via3 67.040 82.380 67.360 82.700
+gilbert_layout::rect via2 47.240 102.780 47.520 103.060
+gilbert_layout::rect via2 47.240 107.820 47.520 108.100
+gilbert_layout::rect via3 47.220 40.025 47.540 40.345
+gilbert_layout::rect via2 42.320 51.960 42.600 52.240
+gilbert_layout::rect via2 42.320 111.300 42.600 111.580
+gilbert_layout::rect via2 42.320 124.250 42.600 124.530
+gilbert_layout::rect via2 41.320 53.120 41.600 53.400
+gilbert_layout::rect via2 41.320 111.880 41.600 112.160
+gilbert_layout::rect via2 41.320 123.670 41.600 123.950
+gilbert_layout::rect via3 41.300 118.850 41.620 119.170
+gilbert_layout::rect via2 40.320 60.330 40.600 60.610
+gilbert_layout::rect via2 40.320 65.070 40.600 65.350
+gilbert_layout::rect via2 39.320 59.750 39.600 60.030
+gilbert_layout::rect via3 39.300 66.310 39.620 66.630
+gilbert_layout::rect via2 38.320 35.850 38.600 36.130
+gilbert_layout::rect via2 38.320 40.010 38.600 40.290
+gilbert_layout::rect via2 37.320 41.170 37.600 41.450
+gilbert_layout::rect via2 37.320 48.380 37.600 48.660
+gilbert_layout::rect via2 37.320 109.560 37.600 109.840
+gilbert_layout::rect via2 36.320 85.980 36.600 86.260
+gilbert_layout::rect via3 36.300 130.550 36.620 130.870
+gilbert_layout::rect via2 35.320 40.590 35.600 40.870
+gilbert_layout::rect via2 35.320 47.800 35.600 48.080
+gilbert_layout::rect via2 35.320 60.910 35.600 61.190
+gilbert_layout::rect via2 35.320 108.400 35.600 108.680
+gilbert_layout::rect via2 34.320 39.430 34.600 39.710
+gilbert_layout::rect via2 34.320 108.980 34.600 109.260
+gilbert_layout::rect via2 34.320 122.510 34.600 122.790
+gilbert_layout::rect via2 33.320 22.890 33.600 23.170
+gilbert_layout::rect via2 33.320 41.750 33.600 42.030
+gilbert_layout::rect via2 33.320 53.700 33.600 53.980
+gilbert_layout::rect via2 33.320 66.230 33.600 66.510
+gilbert_layout::rect via2 33.320 0.160 33.600 0.440
+gilbert_layout::rect via1 33.330 0.170 33.590 0.430
+gilbert_layout::rect via2 72.980 23.470 73.260 23.750
+gilbert_layout::rect via2 72.980 31.680 73.260 31.960
+gilbert_layout::rect via2 73.980 63.760 74.260 64.040
+gilbert_layout::rect via3 73.960 82.380 74.280 82.700
+gilbert_layout::rect via2 74.980 22.890 75.260 23.170
+gilbert_layout::rect via2 74.980 31.100 75.260 31.380
+gilbert_layout::rect via3 74.960 40.025 75.280 40.345
+gilbert_layout::rect via2 75.980 63.180 76.260 63.460
+gilbert_layout::rect via3 75.960 130.550 76.280 130.870
+gilbert_layout::rect via2 76.980 32.260 77.260 32.540
+gilbert_layout::rect via2 76.980 43.730 77.260 44.010
+gilbert_layout::rect via2 76.980 0.160 77.260 0.440
+gilbert_layout::rect via1 76.990 0.170 77.250 0.430
+gilbert_layout::rect via3 76.960 34.095 77.280 34.415
+gilbert_layout::pin VDD 1 m4 57.290 130.210 58.290 131.210
+gilbert_layout::pin VSS 2 m1 57.490 0.000 58.090 0.600
 gilbert_layout::pin RFP 3 m4 0.000 13.865 1.000 14.865
-gilbert_layout::pin RFN 4 m4 112.580 13.865 113.580 14.865
+gilbert_layout::pin RFN 4 m4 114.580 13.865 115.580 14.865
 gilbert_layout::pin LOP 5 m4 0.000 38.450 1.000 39.450
-gilbert_layout::pin LON 6 m4 112.580 38.450 113.580 39.450
-gilbert_layout::pin IFP 7 m4 39.875 64.030 40.375 64.530
-gilbert_layout::pin IFP 7 m4 39.875 93.050 40.375 93.550
-gilbert_layout::pin IFN 8 m4 73.200 64.030 73.700 64.530
-gilbert_layout::pin IFN 8 m4 73.200 93.050 73.700 93.550
+gilbert_layout::pin LON 6 m4 114.580 38.450 115.580 39.450
+gilbert_layout::pin IFP 7 m4 40.375 64.030 40.875 64.530
+gilbert_layout::pin IFP 7 m4 40.375 93.050 40.875 93.550
+gilbert_layout::pin IFN 8 m4 74.700 64.030 75.200 64.530
+gilbert_layout::pin IFN 8 m4 74.700 93.050 75.200 93.550
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

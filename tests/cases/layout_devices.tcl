@@ -52,6 +52,20 @@ proc layout_case_devices {} {
         MREP nfet_01v8 {VBRF VBRF SREP VSS} 5 0.15 replica
         RREP res_high_po_5p73 {SREP VSS VSS} 5.73 0.75 replica
         CB cap_mim_m3_1 {VBRF VSS} 8 8 cdec
+        MP1a pfet_01v8 {IFP CMG VDD VDD} 5 0.5 csrc
+        MP1b pfet_01v8 {IFP CMG VDD VDD} 5 0.5 csrc
+        MP2a pfet_01v8 {IFN CMG VDD VDD} 5 0.5 csrc
+        MP2b pfet_01v8 {IFN CMG VDD VDD} 5 0.5 csrc
+        MA1 nfet_01v8 {CMD CMS CMT VSS} 4 1 cmpair
+        MA2 nfet_01v8 {CMG CMR CMT VSS} 4 1 cmpair
+        MA3 pfet_01v8 {CMD CMD VDD VDD} 4 1 cmload
+        MA4 pfet_01v8 {CMG CMD VDD VDD} 4 1 cmload
+        MA5 nfet_01v8 {CMT VN VSS VSS} 4 1 cmtail
+        RC1 res_high_po_0p35 {IFP CMS VSS} 0.35 10.0 rsense
+        RC2 res_high_po_0p35 {IFN CMS VSS} 0.35 10.0 rsense
+        RM1 res_high_po_0p35 {VDD CMR VSS} 0.35 8.0 rcm
+        RM2 res_high_po_0p35 {CMR VSS VSS} 0.35 12.0 rcm
+        CC cap_mim_m3_1 {CMG VDD} 10 10 ccomp
     } {
         lappend list [dict create name $name model $model pins $pins w $w l $l group $group]
     }

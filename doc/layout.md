@@ -20,7 +20,7 @@ layout.tcl is only a loader. It sources the four shared parts and then each bloc
 | layout_arrays.tcl | matched arrays: unit slots, rows with end dummies, centroid patterns, tracks and the array's tap ring | `mosSlot`, `resSlot`, `withDummies`, `centroidRows`, `pairRows`, `blockRows`, `resistorRow`, `packedRows`, `mixedRows`, `arrangeRows`, `buildArray`, `naturalHalf`, `pinOf` |
 | layout_routing.tcl | array columns, metal3 verticals, metal4 jogs, the spacing and symmetry checks | `stackColumn`, `placedTracks`, `addVertical`, `addPoint`, `landTracks`, `wire`, `freeJogY`, `matchExtents`, `finishVerticals`, `checkRouting` |
 | layout_script.tcl | the Magic script | `script`, `cellScript` |
-| layout_gilbert.tcl | the Gilbert mixer's floorplan, in `jarsize::layout::gilbert` | `validate`, `quadRows`, `rowsOf`, `plan`, `emit` |
+| layout_gilbert.tcl | the Gilbert mixer's floorplan, in `jarsize::layout::gilbert` | `validate`, `quadRows`, `rowsOf`, `senseRow`, `shareRows`, `plan`, `emit` |
 
 A device entry is a dict with `name`, `model`, `pins`, `w`, `l` and `group`. A device drawn as several units has one entry per unit, named by its base name and a lower-case letter (MR1a, MR1b), and `units` collects them by base name. `checkDevices` takes the floorplan's map of groups to the device kinds each may hold, and `checkMatched` asks every device of a matched group for the same even number of identical units.
 
@@ -35,18 +35,22 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 | `netPairs`: symmetric net pairs, core pairs from the centre outwards, then the coupling capacitors' tops | devices | pairs |
 | `currentPaths`: track and vertical widths of the nets that carry the core's current | pairs | trackWidths, verticalWidths |
 | `arrayRows`: the rows of every array, the core as wide as a quad row | devices | rows |
-| `coreOffsets`: each core net's vertical as an offset from the axis in grid units, VDD on it and VSS either side, each as wide as its width | rows, pairs, verticalWidths | coreNets, offsets, reach |
-| `columnNets`: nets of each bias column that leave it and need a vertical in its band | devices, rows, coreNets | bandNets |
-| `columnWidths`: half widths of the columns, measured from the axis | rows, reach, bandNets | coreHalf, rdegHalf, band, inset, columnEdge, plateGap, biasInner, bandOuter, need |
-| `capacitorRows`: one capacitor a row, the decoupling capacitor beside the row that leaves most room, and so the block's width and axis | devices, bandOuter, plateGap, band, need | capRows, centre, width |
+| `coreOffsets`: each core net's vertical as an offset from the axis in grid units, VDD on it and VSS either side, each as wide as its width | devices, rows, pairs, verticalWidths | coreNets, topNets, offsets, reach |
+| `columnNets`: nets of each bias column that leave it and need a vertical in its band | devices, rows, coreNets, topNets | bandNets |
+| `columnWidths`: half widths of the columns, measured from the axis, and the rows of the core arrays that two groups share, joined to the core's width | devices, rows, reach, bandNets | rows, coreHalf, rdegHalf, pmosHalf, band, inset, columnEdge, plateGap, biasInner, bandOuter, need |
+| `capacitorRows`: one capacitor a row, the decoupling capacitor beside the row that leaves most room, the compensation capacitor on top of the lower side, and so the block's width and axis | devices, bandOuter, plateGap, band, need | capRows, centre, width |
 | `newCell gilbert_mixer`: the top cell | | |
-| `placeArrays`: the core column on the axis, a bias column either side above the degeneration array | rows, band, coreHalf, rdegHalf, biasInner, centre, columnEdge, trackWidths, pairs | base, columns, tops |
+| `placeArrays`: the core column on the axis, a bias column either side above the degeneration array | rows, band, coreHalf, rdegHalf, pmosHalf, biasInner, centre, columnEdge, trackWidths, pairs | base, columns, tops |
 | `placeCapacitors`: capacitors over the bias columns, with the way each terminal is entered | devices, capRows, band, width, base, tops | capTerms, tops |
 | `drawFrame`: the VDD rail in metal4, the block's VSS ring and the supply pins | tops, band, width, centre | railY, height, ringY |
-| `placeVerticals`: a vertical for each core net and band net, landed on its tracks | columns, offsets, centre, bandNets, columnEdge, inset, verticalWidths | members, coreVertical |
-| `edgeTerminals`: supplies to the rail and ring, capacitor terminals that face the edge | members, railY, ringY, capTerms, band, width | |
+| `placeVerticals`: a vertical for each core net and band net, landed on its tracks | columns, offsets, centre, bandNets, columnEdge, inset, verticalWidths, topNets | members, coreVertical |
+| `edgeTerminals`: supplies to the rail and ring, capacitor terminals that face the edge, a VDD plate in a top row up to the rail | members, railY, ringY, capTerms, band, width | |
 | `jogJobs`, then `drawJog` for each job: metal4 jogs for capacitor terminals and for nets that join columns | capTerms, members, base, railY, pairs, centre | jogY, done |
 | `matchExtents`, `finishVerticals`, `checkRouting` (shared) | pairs, coreVertical, centre | |
+
+The core column holds, from the bottom up, the degeneration, the RF pair, the quad, the loads, the LO and RF bias resistors and the PMOS array. Some arrays hold two or three groups, and `shareRows` joins their rows side by side while they fit, each group keeping its own dummies. The loads share their array with the IF common-mode loop's sense strings (RC1, RC2), which `senseRow` folds into an even number of strips a unit and turns over, so that both ends of every unit land on the tracks below the row, beside the loads' IF ends, and the string's inner nodes (RC1_1) need no vertical. Every extra strip adds a pair of heads, so a folded unit measures more than its netlist value. By the tool's resistor model at tt, a 15 kohm unit (L = 14.11 um) drawn as two strips of 7.06 um gives 15.98 kohm, 6.5 percent over, and the bias resistors, folded the same way, carry the same kind of offset. The LO and RF bias resistors share one array (rbias).
+
+Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair) and the loop amplifier's mirror (MA3, MA4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is centred on the axis and spans the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The compensation capacitor CC takes the top row of the lower capacitor column, and the strip of its VDD plate faces the edge and runs up to the rail in metal4.
 
 No cell is made before `newCell gilbert_mixer`. The earlier steps only size rows and widths, which `arrangeRows` and `naturalHalf` do without making a cell, so the mixer's cell is the first and becomes the top cell. `plan` returns the block's width, height, axis and net pairs.
 
@@ -60,7 +64,7 @@ The patterns fill the rows.
 
 - `centroidRows` interdigitates a matched pair about a common centroid. It takes the fewest rows, each holding an equal share of the units, whose width fits the width it is given. One row runs ABAB on its left half and the mirror image on its right. An even number of rows alternates ABAB and BABA, and an odd number of rows uses the mirrored pattern in each row, so each row must then hold an even number of units a side. `pairRows` calls it for a pair group.
 - `blockRows` places two blocks of two devices each, such as the quad's two pairs that share a source. The first row runs ABBA, the second BAAB, and each block's two devices swap order in the right half, so every device has its centroid at the array centre.
-- `resistorRow` puts resistor units in one row. A single-strip unit that continues the previous unit's node is turned over, so series strips meet on one track.
+- `resistorRow` puts resistor units in one row. A single-strip unit that continues the previous unit's node is turned over, so series strips meet on one track. A turned-over unit of several strips starts at the bottom and has its bridges the other way up, so a unit of an even number of strips has both ends below the row.
 - `packedRows` packs unmatched transistors. The device with the most units is split around the others, devices whose base name matches a pattern go last (the mixer passes `MS*` for its start-up devices), and rows are filled up to a width. `mixedRows` puts transistors in one row and resistors in another.
 
 `buildArray` draws the rows into their own cell. Rows alternate upright and mirrored (Magic's `v` orientation), so neighbouring rows face each other and share one group of metal2 tracks. Group 0 lies below the first row and the last group above the last row. An upright transistor row takes its drains and sources down to the group below and its gates up to the group above. The next row, mirrored, takes its gates down into that same group. Within a group the tie net's track comes last.

@@ -29,6 +29,7 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 | constant-gm reference | MB1, MB2a-d, RREF, MB3, MB4 | nfet W=4 L=1 (1:4), res_high_po_0p69 L=7.32, pfet W=8 L=1 |
 | start-up | MS1, MS2, MS3 | MS3 is a weak pull-up (pfet W=0.42 L=8), MS2 pulls its node down once the reference runs, MS1 kicks VP while it does not |
 | replica | MB5a-d, MREP, RREPa-b, CB | 4 pfet units mirror 96 uA into one RF unit and two degeneration strips in series |
+| IF common-mode loop (placeholder sizes) | MP1a-d, MP2a-d, MA1-MA5, RC1a-b, RC2a-b, RM1a-c, RM2a-d, CC | pfet W=5 L=0.5 current sources on IFP and IFN, nfet pair and pfet mirror W=4 L=1 with an nref tail, res_high_po_0p35 sense strings of 30 k a side to CMS, a 40 k over 60 k divider for CMR, cap_mim_m3_1 20 um from CMG to VDD |
 
 The replica is one RF unit with two strips in series, and each RF device is 12 units over 6 parallel strips, so the replica carries exactly 1/12 of a device's current at the same gate voltage. The RF units sit at a lower VDS than the diode-connected replica, and at L = 0.15 um channel-length modulation is strong, so each RF device carries less than 12 times the replica's current. The sizing reads this from the tables.
 

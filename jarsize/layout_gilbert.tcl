@@ -268,8 +268,23 @@ proc jarsize::layout::gilbert::arrayRows {} {
 # strings, and the LO and RF bias resistors
 proc jarsize::layout::gilbert::sharedCoreRows {devices width} {
     dict create \
-        rload [shareRows [list [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]]] $width] \
-        rbias [shareRows [lmap group {rblo rbrf} {rowsOf $devices $group [G 6.0]}] $width]
+        rload [nestRows [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]] $width] \
+        rbias [nestRows [rowsOf $devices rblo [G 6.0]] [rowsOf $devices rbrf [G 6.0]] $width]
+}
+
+# Two pair groups in one row, the inner one in the middle and the outer one
+# split about it, so that each keeps its pair mirrored about the axis. Rows
+# that do not fit the width are stacked instead.
+proc jarsize::layout::gilbert::nestRows {inner outer width} {
+    if {[llength $inner] == 1 && [llength $outer] == 1} {
+        set slots [lindex $outer 0]
+        set half [expr {[llength $slots] / 2}]
+        set row [concat [lrange $slots 0 $half-1] [lindex $inner 0] [lrange $slots $half end]]
+        if {[rowWidth $row] <= $width} {
+            return [list $row]
+        }
+    }
+    concat $inner $outer
 }
 
 # Core nets that need a vertical, and the PMOS array's nets that a bias
@@ -429,7 +444,9 @@ proc jarsize::layout::gilbert::columnWidths {} {
     }
     set coreOuter [expr {$coreHalf + [R ringBand]}]
     set rdegHalf [expr {max($reach, [naturalHalf [dict get $rows rdeg]])}]
-    set pmosHalf [expr {max($reach, [naturalHalf [dict get $rows pmos] VDD])}]
+    # the PMOS array moves along so that the IF sources centre on the axis
+    set pmosShift [unitsCentre [dict get $rows pmos] [groupUnits $devices csrc]]
+    set pmosHalf [expr {max($reach + abs($pmosShift), [naturalHalf [dict get $rows pmos] VDD])}]
     set rdegOuter [expr {$rdegHalf + [R ringBand]}]
     set band [R ringBand]
     set inset [expr {[R wellGrow] + $band + [R trackEnd] + [R vertical] / 2 + [G 0.2]}]
@@ -450,11 +467,24 @@ proc jarsize::layout::gilbert::columnWidths {} {
         set need [expr {max($need, $columnEdge + 2 * $outer + [R edgeMargin] + $band)}]
     }
     # the PMOS array's tracks reach under every band vertical
-    foreach side $sides {
-        set pmosHalf [expr {max($pmosHalf, [dict get $bandOuter $side] + [R trackEnd])}]
+    foreach side $sides sign {1 -1} {
+        set pmosHalf [expr {max($pmosHalf, [dict get $bandOuter $side] + [R trackEnd] + $sign * $pmosShift)}]
     }
-    set need [expr {max($need, $pmosHalf + $band + [R wellGrow] + [R edgeMargin] + $band)}]
-    keep rows coreHalf rdegHalf pmosHalf band inset columnEdge plateGap biasInner bandOuter need
+    set need [expr {max($need, $pmosHalf + abs($pmosShift) + $band + [R wellGrow] + [R edgeMargin] + $band)}]
+    keep rows coreHalf rdegHalf pmosHalf pmosShift band inset columnEdge plateGap biasInner bandOuter need
+}
+
+# Offset that brings the centre of these units, as the rows are arranged,
+# to the array's centre
+proc jarsize::layout::gilbert::unitsCentre {rows units} {
+    set names [lmap unit $units {dict get $unit name}]
+    set xs {}
+    foreach slots $rows content [dict get [arrangeRows $rows VDD] contents] {
+        foreach slot $slots inst [dict get $content insts] {
+            if {[dict get $slot name] in $names} { lappend xs [lindex $inst 1] }
+        }
+    }
+    expr {-([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}
 }
 
 # Width of one capacitor row, plates and the gaps between them
@@ -527,11 +557,12 @@ proc jarsize::layout::gilbert::placeArrays {} {
     variable coreArrays
     variable biasArrays
     variable sides
-    take {rows band coreHalf rdegHalf pmosHalf biasInner centre columnEdge trackWidths pairs}
+    take {rows band coreHalf rdegHalf pmosHalf pmosShift biasInner centre columnEdge trackWidths pairs}
     set base [expr {$band + [R edgeMargin]}]
     set specs {}
     foreach array $coreArrays {
-        set half [expr {$array eq "rdeg" ? $rdegHalf : $array eq "pmos" ? $pmosHalf : $coreHalf}]
+        if {$array eq "pmos"} continue
+        set half [expr {$array eq "rdeg" ? $rdegHalf : $coreHalf}]
         set widths $trackWidths
         if {$array eq "rdeg"} {
             # the strips spread over the widest array, and their VSS ends
@@ -544,6 +575,10 @@ proc jarsize::layout::gilbert::placeArrays {} {
         lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] $half $widths]
     }
     lassign [stackColumn $specs [list apply {{x half} {return $x}} $centre] $base] corePlaced coreTop
+    set spec [list arr_pmos [dict get $rows pmos] VDD n $pmosHalf $trackWidths]
+    lassign [stackColumn [list $spec] [list apply {{x half} {return $x}} [expr {$centre + $pmosShift}]] \
+        [expr {$coreTop + [R arrayGap]}]] pmosPlaced coreTop
+    lappend corePlaced {*}$pmosPlaced
     set rdegTop [expr {[lindex [dict get [lindex $corePlaced 0] origin] 1] + [dict get [lindex $corePlaced 0] top]}]
     set columns [dict create core $corePlaced]
     set tops [list $coreTop]

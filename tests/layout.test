@@ -373,7 +373,24 @@ test layout-loop-3 {every PMOS sits in the one n-well array, the sense strings b
         dict get $device name
     }]
     list [expr {[lsort $pmos] eq [lsort $expected]}] [llength [dict get $rows rload]] $load
-} -result {1 1 {dummy RD1 RD2 dummy dummy RC1 RC2 dummy}}
+} -result {1 1 {dummy RC1 dummy RD1 RD2 dummy RC2 dummy}}
+
+test layout-loop-6 {the IF current sources centre on the block's axis} -body {
+    jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
+    set fp $jarsize::layout::gilbert::fp
+    set rows [dict get $fp rows pmos]
+    foreach array [dict get $fp columns core] {
+        if {[dict get $array cell] eq "arr_pmos"} { set x [lindex [dict get $array origin] 0] }
+    }
+    set xs {}
+    foreach slots $rows content [dict get [jarsize::layout::arrangeRows $rows VDD] contents] {
+        foreach slot $slots inst [dict get $content insts] {
+            if {[string match MP* [dict get $slot name]]} { lappend xs [expr {$x + [lindex $inst 1]}] }
+        }
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    expr {abs($middle - [dict get $fp centre]) <= 1}
+} -result 1
 
 test layout-loop-4 {the compensation capacitor's VDD strip rises from the top row to the rail} -body {
     jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test

@@ -958,15 +958,15 @@ gilbert_layout::rect psc 11.635 14.415 11.805 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d13) -7.765 8.225 {}
-gilbert_layout::place $dev(d13) -5.755 8.225 {}
-gilbert_layout::place $dev(d13) -3.745 8.225 {}
-gilbert_layout::place $dev(d13) -1.735 8.225 {}
-gilbert_layout::place $dev(d14) -0.255 10.640 {}
-gilbert_layout::place $dev(d14) 0.695 10.640 {}
-gilbert_layout::place $dev(d14) 1.645 10.640 {}
-gilbert_layout::place $dev(d14) 2.595 10.640 {}
-gilbert_layout::place $dev(d14) 3.545 10.640 {}
+gilbert_layout::place $dev(d14) -8.295 10.640 {}
+gilbert_layout::place $dev(d14) -7.345 10.640 {}
+gilbert_layout::place $dev(d14) -6.395 10.640 {}
+gilbert_layout::place $dev(d14) -5.445 10.640 {}
+gilbert_layout::place $dev(d14) -4.495 10.640 {}
+gilbert_layout::place $dev(d13) -3.015 8.225 {}
+gilbert_layout::place $dev(d13) -1.005 8.225 {}
+gilbert_layout::place $dev(d13) 1.005 8.225 {}
+gilbert_layout::place $dev(d13) 3.015 8.225 {}
 gilbert_layout::place $dev(d14) 4.495 10.640 {}
 gilbert_layout::place $dev(d14) 5.445 10.640 {}
 gilbert_layout::place $dev(d14) 6.395 10.640 {}
@@ -981,56 +981,56 @@ gilbert_layout::rect m1 -11.880 4.030 -11.560 4.350
 gilbert_layout::rect m2 -11.880 4.030 -11.560 4.350
 gilbert_layout::rect m2 -11.880 4.000 11.880 4.380
 gilbert_layout::rect m2 -10.920 16.700 10.920 17.080
-gilbert_layout::rect m1 -8.265 5.710 -7.265 10.740
-gilbert_layout::rect m1 -2.235 5.710 -1.235 10.740
-gilbert_layout::rect m1 -0.380 5.710 -0.130 15.570
-gilbert_layout::rect m1 0.570 14.770 1.770 15.570
-gilbert_layout::rect m1 2.470 14.770 3.670 15.570
+gilbert_layout::rect m1 -8.420 5.710 -8.170 15.570
+gilbert_layout::rect m1 -7.470 14.770 -6.270 15.570
+gilbert_layout::rect m1 -5.570 14.770 -4.370 15.570
+gilbert_layout::rect m1 -3.515 5.710 -2.515 10.740
+gilbert_layout::rect m1 2.515 5.710 3.515 10.740
 gilbert_layout::rect m1 4.370 14.770 5.570 15.570
 gilbert_layout::rect m1 6.270 14.770 7.470 15.570
 gilbert_layout::rect m1 8.170 5.710 8.420 15.570
-gilbert_layout::rect m1 -7.895 4.030 -7.635 6.110
-gilbert_layout::rect m1 -7.925 4.030 -7.605 4.350
-gilbert_layout::rect m2 -7.925 4.030 -7.605 4.350
-gilbert_layout::rect m1 -5.885 10.340 -5.625 17.050
-gilbert_layout::rect m1 -5.915 16.730 -5.595 17.050
-gilbert_layout::rect m2 -5.915 16.730 -5.595 17.050
-gilbert_layout::rect m1 -5.885 1.130 -5.625 6.110
-gilbert_layout::rect m1 -5.915 1.130 -5.595 1.450
-gilbert_layout::rect m2 -5.915 1.130 -5.595 1.450
-gilbert_layout::rect m1 -3.875 10.340 -3.615 17.050
-gilbert_layout::rect m1 -3.905 16.730 -3.585 17.050
-gilbert_layout::rect m2 -3.905 16.730 -3.585 17.050
-gilbert_layout::rect m1 -3.875 1.710 -3.615 6.110
-gilbert_layout::rect m1 -3.905 1.710 -3.585 2.030
-gilbert_layout::rect m2 -3.905 1.710 -3.585 2.030
-gilbert_layout::rect m1 -1.865 4.030 -1.605 6.110
-gilbert_layout::rect m1 -1.895 4.030 -1.575 4.350
-gilbert_layout::rect m2 -1.895 4.030 -1.575 4.350
-gilbert_layout::rect m1 -0.385 4.030 -0.125 6.110
-gilbert_layout::rect m1 -0.415 4.030 -0.095 4.350
-gilbert_layout::rect m2 -0.415 4.030 -0.095 4.350
-gilbert_layout::rect m1 0.565 1.130 0.825 6.110
-gilbert_layout::rect m1 0.535 1.130 0.855 1.450
-gilbert_layout::rect m2 0.535 1.130 0.855 1.450
-gilbert_layout::rect m1 1.515 2.290 1.775 6.110
-gilbert_layout::rect m1 1.485 2.290 1.805 2.610
-gilbert_layout::rect m2 1.485 2.290 1.805 2.610
-gilbert_layout::rect m1 2.465 2.290 2.725 6.110
-gilbert_layout::rect m1 2.435 2.290 2.755 2.610
-gilbert_layout::rect m2 2.435 2.290 2.755 2.610
-gilbert_layout::rect m1 3.415 2.870 3.675 6.110
-gilbert_layout::rect m1 3.385 2.870 3.705 3.190
-gilbert_layout::rect m2 3.385 2.870 3.705 3.190
+gilbert_layout::rect m1 -8.425 4.030 -8.165 6.110
+gilbert_layout::rect m1 -8.455 4.030 -8.135 4.350
+gilbert_layout::rect m2 -8.455 4.030 -8.135 4.350
+gilbert_layout::rect m1 -7.475 1.130 -7.215 6.110
+gilbert_layout::rect m1 -7.505 1.130 -7.185 1.450
+gilbert_layout::rect m2 -7.505 1.130 -7.185 1.450
+gilbert_layout::rect m1 -6.525 1.710 -6.265 6.110
+gilbert_layout::rect m1 -6.555 1.710 -6.235 2.030
+gilbert_layout::rect m2 -6.555 1.710 -6.235 2.030
+gilbert_layout::rect m1 -5.575 1.710 -5.315 6.110
+gilbert_layout::rect m1 -5.605 1.710 -5.285 2.030
+gilbert_layout::rect m2 -5.605 1.710 -5.285 2.030
+gilbert_layout::rect m1 -4.625 2.290 -4.365 6.110
+gilbert_layout::rect m1 -4.655 2.290 -4.335 2.610
+gilbert_layout::rect m2 -4.655 2.290 -4.335 2.610
+gilbert_layout::rect m1 -3.145 4.030 -2.885 6.110
+gilbert_layout::rect m1 -3.175 4.030 -2.855 4.350
+gilbert_layout::rect m2 -3.175 4.030 -2.855 4.350
+gilbert_layout::rect m1 -1.135 10.340 -0.875 17.050
+gilbert_layout::rect m1 -1.165 16.730 -0.845 17.050
+gilbert_layout::rect m2 -1.165 16.730 -0.845 17.050
+gilbert_layout::rect m1 -1.135 1.130 -0.875 6.110
+gilbert_layout::rect m1 -1.165 1.130 -0.845 1.450
+gilbert_layout::rect m2 -1.165 1.130 -0.845 1.450
+gilbert_layout::rect m1 0.875 10.340 1.135 17.050
+gilbert_layout::rect m1 0.845 16.730 1.165 17.050
+gilbert_layout::rect m2 0.845 16.730 1.165 17.050
+gilbert_layout::rect m1 0.875 2.870 1.135 6.110
+gilbert_layout::rect m1 0.845 2.870 1.165 3.190
+gilbert_layout::rect m2 0.845 2.870 1.165 3.190
+gilbert_layout::rect m1 2.885 4.030 3.145 6.110
+gilbert_layout::rect m1 2.855 4.030 3.175 4.350
+gilbert_layout::rect m2 2.855 4.030 3.175 4.350
 gilbert_layout::rect m1 4.365 3.450 4.625 6.110
 gilbert_layout::rect m1 4.335 3.450 4.655 3.770
 gilbert_layout::rect m2 4.335 3.450 4.655 3.770
-gilbert_layout::rect m1 5.315 2.870 5.575 6.110
-gilbert_layout::rect m1 5.285 2.870 5.605 3.190
-gilbert_layout::rect m2 5.285 2.870 5.605 3.190
-gilbert_layout::rect m1 6.265 1.710 6.525 6.110
-gilbert_layout::rect m1 6.235 1.710 6.555 2.030
-gilbert_layout::rect m2 6.235 1.710 6.555 2.030
+gilbert_layout::rect m1 5.315 2.290 5.575 6.110
+gilbert_layout::rect m1 5.285 2.290 5.605 2.610
+gilbert_layout::rect m2 5.285 2.290 5.605 2.610
+gilbert_layout::rect m1 6.265 2.870 6.525 6.110
+gilbert_layout::rect m1 6.235 2.870 6.555 3.190
+gilbert_layout::rect m2 6.235 2.870 6.555 3.190
 gilbert_layout::rect m1 7.215 3.450 7.475 6.110
 gilbert_layout::rect m1 7.185 3.450 7.505 3.770
 gilbert_layout::rect m2 7.185 3.450 7.505 3.770
@@ -1047,20 +1047,20 @@ gilbert_layout::rect psd 11.420 0.000 12.020 18.180
 gilbert_layout::rect li 11.420 0.000 12.020 18.180
 gilbert_layout::rect via1 -11.850 4.060 -11.590 4.320
 gilbert_layout::rect mcon -11.805 4.105 -11.635 4.275
-gilbert_layout::rect via1 -7.895 4.060 -7.635 4.320
-gilbert_layout::rect via1 -5.885 16.760 -5.625 17.020
-gilbert_layout::rect via1 -5.885 1.160 -5.625 1.420
-gilbert_layout::rect via1 -3.875 16.760 -3.615 17.020
-gilbert_layout::rect via1 -3.875 1.740 -3.615 2.000
-gilbert_layout::rect via1 -1.865 4.060 -1.605 4.320
-gilbert_layout::rect via1 -0.385 4.060 -0.125 4.320
-gilbert_layout::rect via1 0.565 1.160 0.825 1.420
-gilbert_layout::rect via1 1.515 2.320 1.775 2.580
-gilbert_layout::rect via1 2.465 2.320 2.725 2.580
-gilbert_layout::rect via1 3.415 2.900 3.675 3.160
+gilbert_layout::rect via1 -8.425 4.060 -8.165 4.320
+gilbert_layout::rect via1 -7.475 1.160 -7.215 1.420
+gilbert_layout::rect via1 -6.525 1.740 -6.265 2.000
+gilbert_layout::rect via1 -5.575 1.740 -5.315 2.000
+gilbert_layout::rect via1 -4.625 2.320 -4.365 2.580
+gilbert_layout::rect via1 -3.145 4.060 -2.885 4.320
+gilbert_layout::rect via1 -1.135 16.760 -0.875 17.020
+gilbert_layout::rect via1 -1.135 1.160 -0.875 1.420
+gilbert_layout::rect via1 0.875 16.760 1.135 17.020
+gilbert_layout::rect via1 0.875 2.900 1.135 3.160
+gilbert_layout::rect via1 2.885 4.060 3.145 4.320
 gilbert_layout::rect via1 4.365 3.480 4.625 3.740
-gilbert_layout::rect via1 5.315 2.900 5.575 3.160
-gilbert_layout::rect via1 6.265 1.740 6.525 2.000
+gilbert_layout::rect via1 5.315 2.320 5.575 2.580
+gilbert_layout::rect via1 6.265 2.900 6.525 3.160
 gilbert_layout::rect via1 7.215 3.480 7.475 3.740
 gilbert_layout::rect via1 8.165 4.060 8.425 4.320
 gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
@@ -1093,10 +1093,10 @@ gilbert_layout::rect m2 -10.920 14.110 10.920 14.490
 gilbert_layout::rect m2 -10.920 14.690 10.920 15.070
 gilbert_layout::rect m1 -5.350 2.810 -5.100 10.660
 gilbert_layout::rect m1 -4.400 2.810 -3.200 3.610
-gilbert_layout::rect m1 -2.500 2.810 -1.300 3.610
-gilbert_layout::rect m1 -0.600 2.810 -0.350 10.660
-gilbert_layout::rect m1 0.350 2.810 0.600 10.660
-gilbert_layout::rect m1 1.300 2.810 2.500 3.610
+gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
+gilbert_layout::rect m1 -1.550 2.810 -0.350 3.610
+gilbert_layout::rect m1 0.350 2.810 1.550 3.610
+gilbert_layout::rect m1 2.250 2.810 2.500 10.660
 gilbert_layout::rect m1 3.200 2.810 4.400 3.610
 gilbert_layout::rect m1 5.100 2.810 5.350 10.660
 gilbert_layout::rect m1 -5.355 1.130 -5.095 3.210
@@ -1108,27 +1108,27 @@ gilbert_layout::rect m2 -4.435 11.820 -4.115 12.140
 gilbert_layout::rect m1 -3.455 10.260 -3.195 12.720
 gilbert_layout::rect m1 -3.485 12.400 -3.165 12.720
 gilbert_layout::rect m2 -3.485 12.400 -3.165 12.720
-gilbert_layout::rect m1 -2.505 10.260 -2.245 12.140
-gilbert_layout::rect m1 -2.535 11.820 -2.215 12.140
-gilbert_layout::rect m2 -2.535 11.820 -2.215 12.140
+gilbert_layout::rect m1 -2.505 1.130 -2.245 3.210
+gilbert_layout::rect m1 -2.535 1.130 -2.215 1.450
+gilbert_layout::rect m2 -2.535 1.130 -2.215 1.450
 gilbert_layout::rect m1 -1.555 10.260 -1.295 13.300
 gilbert_layout::rect m1 -1.585 12.980 -1.265 13.300
 gilbert_layout::rect m2 -1.585 12.980 -1.265 13.300
-gilbert_layout::rect m1 -0.605 1.130 -0.345 3.210
-gilbert_layout::rect m1 -0.635 1.130 -0.315 1.450
-gilbert_layout::rect m2 -0.635 1.130 -0.315 1.450
-gilbert_layout::rect m1 0.345 1.130 0.605 3.210
-gilbert_layout::rect m1 0.315 1.130 0.635 1.450
-gilbert_layout::rect m2 0.315 1.130 0.635 1.450
-gilbert_layout::rect m1 1.295 10.260 1.555 13.880
-gilbert_layout::rect m1 1.265 13.560 1.585 13.880
-gilbert_layout::rect m2 1.265 13.560 1.585 13.880
-gilbert_layout::rect m1 2.245 10.260 2.505 14.460
-gilbert_layout::rect m1 2.215 14.140 2.535 14.460
-gilbert_layout::rect m2 2.215 14.140 2.535 14.460
-gilbert_layout::rect m1 3.195 10.260 3.455 13.880
-gilbert_layout::rect m1 3.165 13.560 3.485 13.880
-gilbert_layout::rect m2 3.165 13.560 3.485 13.880
+gilbert_layout::rect m1 -0.605 10.260 -0.345 13.880
+gilbert_layout::rect m1 -0.635 13.560 -0.315 13.880
+gilbert_layout::rect m2 -0.635 13.560 -0.315 13.880
+gilbert_layout::rect m1 0.345 10.260 0.605 13.300
+gilbert_layout::rect m1 0.315 12.980 0.635 13.300
+gilbert_layout::rect m2 0.315 12.980 0.635 13.300
+gilbert_layout::rect m1 1.295 10.260 1.555 14.460
+gilbert_layout::rect m1 1.265 14.140 1.585 14.460
+gilbert_layout::rect m2 1.265 14.140 1.585 14.460
+gilbert_layout::rect m1 2.245 1.130 2.505 3.210
+gilbert_layout::rect m1 2.215 1.130 2.535 1.450
+gilbert_layout::rect m2 2.215 1.130 2.535 1.450
+gilbert_layout::rect m1 3.195 10.260 3.455 12.140
+gilbert_layout::rect m1 3.165 11.820 3.485 12.140
+gilbert_layout::rect m2 3.165 11.820 3.485 12.140
 gilbert_layout::rect m1 4.145 10.260 4.405 15.040
 gilbert_layout::rect m1 4.115 14.720 4.435 15.040
 gilbert_layout::rect m2 4.115 14.720 4.435 15.040
@@ -1148,13 +1148,13 @@ gilbert_layout::rect mcon -11.805 1.205 -11.635 1.375
 gilbert_layout::rect via1 -5.355 1.160 -5.095 1.420
 gilbert_layout::rect via1 -4.405 11.850 -4.145 12.110
 gilbert_layout::rect via1 -3.455 12.430 -3.195 12.690
-gilbert_layout::rect via1 -2.505 11.850 -2.245 12.110
+gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
 gilbert_layout::rect via1 -1.555 13.010 -1.295 13.270
-gilbert_layout::rect via1 -0.605 1.160 -0.345 1.420
-gilbert_layout::rect via1 0.345 1.160 0.605 1.420
-gilbert_layout::rect via1 1.295 13.590 1.555 13.850
-gilbert_layout::rect via1 2.245 14.170 2.505 14.430
-gilbert_layout::rect via1 3.195 13.590 3.455 13.850
+gilbert_layout::rect via1 -0.605 13.590 -0.345 13.850
+gilbert_layout::rect via1 0.345 13.010 0.605 13.270
+gilbert_layout::rect via1 1.295 14.170 1.555 14.430
+gilbert_layout::rect via1 2.245 1.160 2.505 1.420
+gilbert_layout::rect via1 3.195 11.850 3.455 12.110
 gilbert_layout::rect via1 4.145 14.750 4.405 15.010
 gilbert_layout::rect via1 5.095 1.160 5.355 1.420
 gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
@@ -1187,21 +1187,21 @@ gilbert_layout::place $dev(d22) 16.520 9.055 {}
 gilbert_layout::place $dev(d23) 18.460 9.055 {}
 gilbert_layout::place $dev(d23) 20.400 9.055 {}
 gilbert_layout::place $dev(d22) 22.340 9.055 {}
-gilbert_layout::rect m2 -24.540 1.100 24.540 1.480
-gilbert_layout::rect m2 -24.540 1.680 24.540 2.060
-gilbert_layout::rect m2 -24.540 2.260 24.540 2.640
-gilbert_layout::rect m2 -24.540 2.840 24.540 3.220
-gilbert_layout::rect m2 -24.540 3.420 24.540 3.800
-gilbert_layout::rect m2 -24.540 4.000 24.540 4.380
-gilbert_layout::rect m2 -24.540 4.580 24.540 4.960
-gilbert_layout::rect m2 -24.540 5.160 24.540 5.540
-gilbert_layout::rect m1 -25.500 5.770 -25.180 6.090
-gilbert_layout::rect m2 -25.500 5.770 -25.180 6.090
-gilbert_layout::rect m2 -25.500 5.740 25.500 6.120
-gilbert_layout::rect m2 -24.540 15.790 24.540 16.170
-gilbert_layout::rect m2 -24.540 16.370 24.540 16.750
-gilbert_layout::rect m2 -24.540 16.950 24.540 17.330
-gilbert_layout::rect m2 -24.540 17.530 24.540 17.910
+gilbert_layout::rect m2 -27.890 1.100 27.890 1.480
+gilbert_layout::rect m2 -27.890 1.680 27.890 2.060
+gilbert_layout::rect m2 -27.890 2.260 27.890 2.640
+gilbert_layout::rect m2 -27.890 2.840 27.890 3.220
+gilbert_layout::rect m2 -27.890 3.420 27.890 3.800
+gilbert_layout::rect m2 -27.890 4.000 27.890 4.380
+gilbert_layout::rect m2 -27.890 4.580 27.890 4.960
+gilbert_layout::rect m2 -27.890 5.160 27.890 5.540
+gilbert_layout::rect m1 -28.850 5.770 -28.530 6.090
+gilbert_layout::rect m2 -28.850 5.770 -28.530 6.090
+gilbert_layout::rect m2 -28.850 5.740 28.850 6.120
+gilbert_layout::rect m2 -27.890 15.790 27.890 16.170
+gilbert_layout::rect m2 -27.890 16.370 27.890 16.750
+gilbert_layout::rect m2 -27.890 16.950 27.890 17.330
+gilbert_layout::rect m2 -27.890 17.530 27.890 17.910
 gilbert_layout::rect m1 -23.100 14.600 -21.580 15.290
 gilbert_layout::rect m1 -0.580 7.020 0.940 7.710
 gilbert_layout::rect m1 1.360 11.600 2.380 12.290
@@ -1379,17 +1379,17 @@ gilbert_layout::rect m2 20.240 17.560 20.560 17.880
 gilbert_layout::rect m1 21.565 5.770 21.825 7.100
 gilbert_layout::rect m1 21.535 5.770 21.855 6.090
 gilbert_layout::rect m2 21.535 5.770 21.855 6.090
-gilbert_layout::rect nsd -25.640 0.000 25.640 0.600
-gilbert_layout::rect li -25.640 0.000 25.640 0.600
-gilbert_layout::rect nsd -25.640 18.410 25.640 19.010
-gilbert_layout::rect li -25.640 18.410 25.640 19.010
-gilbert_layout::rect nsd -25.640 0.000 -25.040 19.010
-gilbert_layout::rect li -25.640 0.000 -25.040 19.010
-gilbert_layout::rect nsd 25.040 0.000 25.640 19.010
-gilbert_layout::rect li 25.040 0.000 25.640 19.010
-gilbert_layout::rect nwell -25.940 -0.300 25.940 19.310
-gilbert_layout::rect via1 -25.470 5.800 -25.210 6.060
-gilbert_layout::rect mcon -25.425 5.845 -25.255 6.015
+gilbert_layout::rect nsd -28.990 0.000 28.990 0.600
+gilbert_layout::rect li -28.990 0.000 28.990 0.600
+gilbert_layout::rect nsd -28.990 18.410 28.990 19.010
+gilbert_layout::rect li -28.990 18.410 28.990 19.010
+gilbert_layout::rect nsd -28.990 0.000 -28.390 19.010
+gilbert_layout::rect li -28.990 0.000 -28.390 19.010
+gilbert_layout::rect nsd 28.390 0.000 28.990 19.010
+gilbert_layout::rect li 28.390 0.000 28.990 19.010
+gilbert_layout::rect nwell -29.290 -0.300 29.290 19.310
+gilbert_layout::rect via1 -28.820 5.800 -28.560 6.060
+gilbert_layout::rect mcon -28.775 5.845 -28.605 6.015
 gilbert_layout::rect via1 -23.115 5.800 -22.855 6.060
 gilbert_layout::rect via1 -21.175 1.160 -20.915 1.420
 gilbert_layout::rect via1 -19.885 5.800 -19.625 6.060
@@ -1447,22 +1447,22 @@ gilbert_layout::rect via1 19.625 5.220 19.885 5.480
 gilbert_layout::rect via1 20.915 5.800 21.175 6.060
 gilbert_layout::rect via1 20.270 17.590 20.530 17.850
 gilbert_layout::rect via1 21.565 5.800 21.825 6.060
-gilbert_layout::rect nsc -25.425 0.215 -25.255 0.385
-gilbert_layout::rect nsc -25.425 18.625 -25.255 18.795
-gilbert_layout::rect nsc -16.980 0.215 -16.810 0.385
-gilbert_layout::rect nsc -16.980 18.625 -16.810 18.795
-gilbert_layout::rect nsc -8.535 0.215 -8.365 0.385
-gilbert_layout::rect nsc -8.535 18.625 -8.365 18.795
+gilbert_layout::rect nsc -28.775 0.215 -28.605 0.385
+gilbert_layout::rect nsc -28.775 18.625 -28.605 18.795
+gilbert_layout::rect nsc -19.215 0.215 -19.045 0.385
+gilbert_layout::rect nsc -19.215 18.625 -19.045 18.795
+gilbert_layout::rect nsc -9.650 0.215 -9.480 0.385
+gilbert_layout::rect nsc -9.650 18.625 -9.480 18.795
 gilbert_layout::rect nsc -0.085 0.215 0.085 0.385
 gilbert_layout::rect nsc -0.085 18.625 0.085 18.795
-gilbert_layout::rect nsc 8.360 0.215 8.530 0.385
-gilbert_layout::rect nsc 8.360 18.625 8.530 18.795
-gilbert_layout::rect nsc 16.805 0.215 16.975 0.385
-gilbert_layout::rect nsc 16.805 18.625 16.975 18.795
-gilbert_layout::rect nsc 25.255 0.215 25.425 0.385
-gilbert_layout::rect nsc 25.255 18.625 25.425 18.795
-gilbert_layout::rect nsc -25.425 9.420 -25.255 9.590
-gilbert_layout::rect nsc 25.255 9.420 25.425 9.590
+gilbert_layout::rect nsc 9.475 0.215 9.645 0.385
+gilbert_layout::rect nsc 9.475 18.625 9.645 18.795
+gilbert_layout::rect nsc 19.040 0.215 19.210 0.385
+gilbert_layout::rect nsc 19.040 18.625 19.210 18.795
+gilbert_layout::rect nsc 28.605 0.215 28.775 0.385
+gilbert_layout::rect nsc 28.605 18.625 28.775 18.795
+gilbert_layout::rect nsc -28.775 9.420 -28.605 9.590
+gilbert_layout::rect nsc 28.605 9.420 28.775 9.590
 
 cellname create arr_rref
 load arr_rref
@@ -2035,7 +2035,7 @@ gilbert_layout::place arr_rfpair 57.790 21.740 {}
 gilbert_layout::place arr_quad 57.790 47.120 {}
 gilbert_layout::place arr_rload 57.790 70.020 {}
 gilbert_layout::place arr_rbias 57.790 89.200 {}
-gilbert_layout::place arr_pmos 57.790 106.670 {}
+gilbert_layout::place arr_pmos 49.440 106.670 {}
 gilbert_layout::place arr_rref 34.115 21.740 {}
 gilbert_layout::place arr_refn 34.115 38.280 {}
 gilbert_layout::place arr_amp 34.115 50.810 {}
@@ -2114,8 +2114,8 @@ gilbert_layout::rect m4 64.990 40.900 93.485 41.400
 gilbert_layout::rect m4 76.910 34.005 80.100 34.505
 gilbert_layout::rect m4 63.800 64.030 86.105 64.530
 gilbert_layout::rect m4 63.800 93.050 86.105 93.550
-gilbert_layout::rect m4 39.250 66.220 48.590 66.720
-gilbert_layout::rect m4 66.990 82.290 74.330 82.790
+gilbert_layout::rect m4 39.250 65.930 48.590 66.430
+gilbert_layout::rect m4 66.990 82.870 74.330 83.370
 gilbert_layout::rect m3 57.290 86.700 58.290 131.210
 gilbert_layout::rect m2 55.710 0.000 56.710 0.600
 gilbert_layout::rect m3 55.710 0.000 56.710 123.440
@@ -2129,22 +2129,22 @@ gilbert_layout::rect m3 51.170 48.200 51.970 111.070
 gilbert_layout::rect m3 63.610 48.200 64.410 111.070
 gilbert_layout::rect m2 50.190 57.590 50.570 57.970
 gilbert_layout::rect m3 50.190 57.590 50.570 57.970
-gilbert_layout::rect m2 50.190 101.570 50.570 101.950
-gilbert_layout::rect m3 50.190 101.570 50.570 101.950
+gilbert_layout::rect m2 50.190 102.730 50.570 103.110
+gilbert_layout::rect m3 50.190 102.730 50.570 103.110
 gilbert_layout::rect m3 50.170 40.940 50.590 41.360
 gilbert_layout::rect m4 50.170 40.940 50.590 41.360
-gilbert_layout::rect m3 50.170 40.940 50.590 102.550
+gilbert_layout::rect m3 50.170 40.940 50.590 103.710
 gilbert_layout::rect m2 65.010 58.170 65.390 58.550
 gilbert_layout::rect m3 65.010 58.170 65.390 58.550
-gilbert_layout::rect m2 65.010 102.150 65.390 102.530
-gilbert_layout::rect m3 65.010 102.150 65.390 102.530
+gilbert_layout::rect m2 65.010 103.310 65.390 103.690
+gilbert_layout::rect m3 65.010 103.310 65.390 103.690
 gilbert_layout::rect m3 64.990 40.940 65.410 41.360
 gilbert_layout::rect m4 64.990 40.940 65.410 41.360
-gilbert_layout::rect m3 64.990 40.940 65.410 102.550
+gilbert_layout::rect m3 64.990 40.940 65.410 103.710
 gilbert_layout::rect m2 49.190 33.450 49.570 33.830
 gilbert_layout::rect m3 49.190 33.450 49.570 33.830
-gilbert_layout::rect m2 49.190 103.310 49.570 103.690
-gilbert_layout::rect m3 49.190 103.310 49.570 103.690
+gilbert_layout::rect m2 49.190 101.570 49.570 101.950
+gilbert_layout::rect m3 49.190 101.570 49.570 101.950
 gilbert_layout::rect m3 49.170 14.155 49.590 14.575
 gilbert_layout::rect m4 49.170 14.155 49.590 14.575
 gilbert_layout::rect m3 49.170 14.155 49.590 104.290
@@ -2155,18 +2155,18 @@ gilbert_layout::rect m3 66.010 103.890 66.390 104.270
 gilbert_layout::rect m3 65.990 14.155 66.410 14.575
 gilbert_layout::rect m4 65.990 14.155 66.410 14.575
 gilbert_layout::rect m3 65.990 14.155 66.410 104.290
-gilbert_layout::rect m2 48.190 72.860 48.570 73.240
-gilbert_layout::rect m3 48.190 72.860 48.570 73.240
-gilbert_layout::rect m3 48.170 66.260 48.590 66.680
-gilbert_layout::rect m4 48.170 66.260 48.590 66.680
-gilbert_layout::rect m3 48.170 66.260 48.590 73.260
-gilbert_layout::rect m2 67.010 100.990 67.390 101.370
-gilbert_layout::rect m3 67.010 100.990 67.390 101.370
-gilbert_layout::rect m3 66.990 82.330 67.410 82.750
-gilbert_layout::rect m4 66.990 82.330 67.410 82.750
-gilbert_layout::rect m3 66.990 82.330 67.410 101.390
-gilbert_layout::rect m2 47.190 102.730 47.570 103.110
-gilbert_layout::rect m3 47.190 102.730 47.570 103.110
+gilbert_layout::rect m2 48.190 72.280 48.570 72.660
+gilbert_layout::rect m3 48.190 72.280 48.570 72.660
+gilbert_layout::rect m3 48.170 65.970 48.590 66.390
+gilbert_layout::rect m4 48.170 65.970 48.590 66.390
+gilbert_layout::rect m3 48.170 65.970 48.590 72.680
+gilbert_layout::rect m2 67.010 102.150 67.390 102.530
+gilbert_layout::rect m3 67.010 102.150 67.390 102.530
+gilbert_layout::rect m3 66.990 82.910 67.410 83.330
+gilbert_layout::rect m4 66.990 82.910 67.410 83.330
+gilbert_layout::rect m3 66.990 82.910 67.410 102.550
+gilbert_layout::rect m2 47.190 100.990 47.570 101.370
+gilbert_layout::rect m3 47.190 100.990 47.570 101.370
 gilbert_layout::rect m2 47.190 107.770 47.570 108.150
 gilbert_layout::rect m3 47.190 107.770 47.570 108.150
 gilbert_layout::rect m3 47.170 39.975 47.590 40.395
@@ -2195,9 +2195,9 @@ gilbert_layout::rect m3 40.270 65.020 40.650 65.400
 gilbert_layout::rect m3 40.250 60.260 40.670 65.420
 gilbert_layout::rect m2 39.270 59.700 39.650 60.080
 gilbert_layout::rect m3 39.270 59.700 39.650 60.080
-gilbert_layout::rect m3 39.250 66.260 39.670 66.680
-gilbert_layout::rect m4 39.250 66.260 39.670 66.680
-gilbert_layout::rect m3 39.250 59.680 39.670 66.680
+gilbert_layout::rect m3 39.250 65.970 39.670 66.390
+gilbert_layout::rect m4 39.250 65.970 39.670 66.390
+gilbert_layout::rect m3 39.250 59.680 39.670 66.390
 gilbert_layout::rect m2 38.270 35.800 38.650 36.180
 gilbert_layout::rect m3 38.270 35.800 38.650 36.180
 gilbert_layout::rect m2 38.270 39.960 38.650 40.340
@@ -2251,9 +2251,9 @@ gilbert_layout::rect m3 72.930 31.630 73.310 32.010
 gilbert_layout::rect m3 72.910 23.400 73.330 32.030
 gilbert_layout::rect m2 73.930 63.710 74.310 64.090
 gilbert_layout::rect m3 73.930 63.710 74.310 64.090
-gilbert_layout::rect m3 73.910 82.330 74.330 82.750
-gilbert_layout::rect m4 73.910 82.330 74.330 82.750
-gilbert_layout::rect m3 73.910 63.690 74.330 82.750
+gilbert_layout::rect m3 73.910 82.910 74.330 83.330
+gilbert_layout::rect m4 73.910 82.910 74.330 83.330
+gilbert_layout::rect m3 73.910 63.690 74.330 83.330
 gilbert_layout::rect m2 74.930 22.840 75.310 23.220
 gilbert_layout::rect m3 74.930 22.840 75.310 23.220
 gilbert_layout::rect m2 74.930 31.050 75.310 31.430
@@ -2337,27 +2337,27 @@ gilbert_layout::rect via3 51.230 64.090 51.910 64.470
 gilbert_layout::rect via3 51.230 93.110 51.910 93.490
 gilbert_layout::rect via2 63.670 49.430 64.350 49.710
 gilbert_layout::rect via2 63.670 66.430 64.350 66.710
-gilbert_layout::rect via2 63.670 71.750 64.350 72.030
+gilbert_layout::rect via2 63.670 72.910 64.350 73.190
 gilbert_layout::rect via2 63.670 110.720 64.350 111.000
 gilbert_layout::rect via3 63.670 64.090 64.350 64.470
 gilbert_layout::rect via3 63.670 93.110 64.350 93.490
 gilbert_layout::rect via2 50.240 57.640 50.520 57.920
-gilbert_layout::rect via2 50.240 101.620 50.520 101.900
+gilbert_layout::rect via2 50.240 102.780 50.520 103.060
 gilbert_layout::rect via3 50.220 40.990 50.540 41.310
 gilbert_layout::rect via2 65.060 58.220 65.340 58.500
-gilbert_layout::rect via2 65.060 102.200 65.340 102.480
+gilbert_layout::rect via2 65.060 103.360 65.340 103.640
 gilbert_layout::rect via3 65.040 40.990 65.360 41.310
 gilbert_layout::rect via2 49.240 33.500 49.520 33.780
-gilbert_layout::rect via2 49.240 103.360 49.520 103.640
+gilbert_layout::rect via2 49.240 101.620 49.520 101.900
 gilbert_layout::rect via3 49.220 14.205 49.540 14.525
 gilbert_layout::rect via2 66.060 34.080 66.340 34.360
 gilbert_layout::rect via2 66.060 103.940 66.340 104.220
 gilbert_layout::rect via3 66.040 14.205 66.360 14.525
-gilbert_layout::rect via2 48.240 72.910 48.520 73.190
-gilbert_layout::rect via3 48.220 66.310 48.540 66.630
-gilbert_layout::rect via2 67.060 101.040 67.340 101.320
-gilbert_layout::rect via3 67.040 82.380 67.360 82.700
-gilbert_layout::rect via2 47.240 102.780 47.520 103.060
+gilbert_layout::rect via2 48.240 72.330 48.520 72.610
+gilbert_layout::rect via3 48.220 66.020 48.540 66.340
+gilbert_layout::rect via2 67.060 102.200 67.340 102.480
+gilbert_layout::rect via3 67.040 82.960 67.360 83.280
+gilbert_layout::rect via2 47.240 101.040 47.520 101.320
 gilbert_layout::rect via2 47.240 107.820 47.520 108.100
 gilbert_layout::rect via3 47.220 40.025 47.540 40.345
 gilbert_layout::rect via2 42.320 51.960 42.600 52.240
@@ -2370,7 +2370,7 @@ gilbert_layout::rect via3 41.300 118.850 41.620 119.170
 gilbert_layout::rect via2 40.320 60.330 40.600 60.610
 gilbert_layout::rect via2 40.320 65.070 40.600 65.350
 gilbert_layout::rect via2 39.320 59.750 39.600 60.030
-gilbert_layout::rect via3 39.300 66.310 39.620 66.630
+gilbert_layout::rect via3 39.300 66.020 39.620 66.340
 gilbert_layout::rect via2 38.320 35.850 38.600 36.130
 gilbert_layout::rect via2 38.320 40.010 38.600 40.290
 gilbert_layout::rect via2 37.320 41.170 37.600 41.450
@@ -2394,7 +2394,7 @@ gilbert_layout::rect via1 33.330 0.170 33.590 0.430
 gilbert_layout::rect via2 72.980 23.470 73.260 23.750
 gilbert_layout::rect via2 72.980 31.680 73.260 31.960
 gilbert_layout::rect via2 73.980 63.760 74.260 64.040
-gilbert_layout::rect via3 73.960 82.380 74.280 82.700
+gilbert_layout::rect via3 73.960 82.960 74.280 83.280
 gilbert_layout::rect via2 74.980 22.890 75.260 23.170
 gilbert_layout::rect via2 74.980 31.100 75.260 31.380
 gilbert_layout::rect via3 74.960 40.025 75.280 40.345

@@ -20,7 +20,7 @@ layout.tcl is only a loader. It sources the four shared parts and then each bloc
 | layout_arrays.tcl | matched arrays: unit slots, rows with end dummies, centroid patterns, tracks and the array's tap ring | `mosSlot`, `resSlot`, `withDummies`, `centroidRows`, `pairRows`, `blockRows`, `resistorRow`, `packedRows`, `mixedRows`, `arrangeRows`, `buildArray`, `naturalHalf`, `pinOf` |
 | layout_routing.tcl | array columns, metal3 verticals, metal4 jogs, the spacing and symmetry checks | `stackColumn`, `placedTracks`, `addVertical`, `addPoint`, `landTracks`, `wire`, `freeJogY`, `matchExtents`, `finishVerticals`, `checkRouting` |
 | layout_script.tcl | the Magic script | `script`, `cellScript` |
-| layout_gilbert.tcl | the Gilbert mixer's floorplan, in `jarsize::layout::gilbert` | `validate`, `quadRows`, `rowsOf`, `senseRow`, `shareRows`, `plan`, `emit` |
+| layout_gilbert.tcl | the Gilbert mixer's floorplan, in `jarsize::layout::gilbert` | `validate`, `quadRows`, `rowsOf`, `senseRow`, `nestRows`, `shareRows`, `plan`, `emit` |
 
 A device entry is a dict with `name`, `model`, `pins`, `w`, `l` and `group`. A device drawn as several units has one entry per unit, named by its base name and a lower-case letter (MR1a, MR1b), and `units` collects them by base name. `checkDevices` takes the floorplan's map of groups to the device kinds each may hold, and `checkMatched` asks every device of a matched group for the same even number of identical units.
 
@@ -37,10 +37,10 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 | `arrayRows`: the rows of every array, the core as wide as a quad row | devices | rows |
 | `coreOffsets`: each core net's vertical as an offset from the axis in grid units, VDD on it and VSS either side, each as wide as its width | devices, rows, pairs, verticalWidths | coreNets, topNets, offsets, reach |
 | `columnNets`: nets of each bias column that leave it and need a vertical in its band | devices, rows, coreNets, topNets | bandNets |
-| `columnWidths`: half widths of the columns, measured from the axis, and the rows of the core arrays that two groups share, joined to the core's width | devices, rows, reach, bandNets | rows, coreHalf, rdegHalf, pmosHalf, band, inset, columnEdge, plateGap, biasInner, bandOuter, need |
+| `columnWidths`: half widths of the columns, measured from the axis, the rows of the core arrays that two groups share, joined to the core's width, and the PMOS array's offset | devices, rows, reach, bandNets | rows, coreHalf, rdegHalf, pmosHalf, pmosShift, band, inset, columnEdge, plateGap, biasInner, bandOuter, need |
 | `capacitorRows`: one capacitor a row, the decoupling capacitor beside the row that leaves most room, the compensation capacitor on top of the lower side, and so the block's width and axis | devices, bandOuter, plateGap, band, need | capRows, centre, width |
 | `newCell gilbert_mixer`: the top cell | | |
-| `placeArrays`: the core column on the axis, a bias column either side above the degeneration array | rows, band, coreHalf, rdegHalf, pmosHalf, biasInner, centre, columnEdge, trackWidths, pairs | base, columns, tops |
+| `placeArrays`: the core column on the axis with the PMOS array on top at its offset, a bias column either side above the degeneration array | rows, band, coreHalf, rdegHalf, pmosHalf, pmosShift, biasInner, centre, columnEdge, trackWidths, pairs | base, columns, tops |
 | `placeCapacitors`: capacitors over the bias columns, with the way each terminal is entered | devices, capRows, band, width, base, tops | capTerms, tops |
 | `drawFrame`: the VDD rail in metal4, the block's VSS ring and the supply pins | tops, band, width, centre | railY, height, ringY |
 | `placeVerticals`: a vertical for each core net and band net, landed on its tracks | columns, offsets, centre, bandNets, columnEdge, inset, verticalWidths, topNets | members, coreVertical |
@@ -48,9 +48,9 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 | `jogJobs`, then `drawJog` for each job: metal4 jogs for capacitor terminals and for nets that join columns | capTerms, members, base, railY, pairs, centre | jogY, done |
 | `matchExtents`, `finishVerticals`, `checkRouting` (shared) | pairs, coreVertical, centre | |
 
-The core column holds, from the bottom up, the degeneration, the RF pair, the quad, the loads, the LO and RF bias resistors and the PMOS array. Some arrays hold two or three groups, and `shareRows` joins their rows side by side while they fit, each group keeping its own dummies. The loads share their array with the IF common-mode loop's sense strings (RC1, RC2), which `senseRow` folds into an even number of strips a unit and turns over, so that both ends of every unit land on the tracks below the row, beside the loads' IF ends, and the string's inner nodes (RC1_1) need no vertical. Every extra strip adds a pair of heads, so a folded unit measures more than its netlist value. By the tool's resistor model at tt, a 15 kohm unit (L = 14.11 um) drawn as two strips of 7.06 um gives 15.98 kohm, 6.5 percent over, and the bias resistors, folded the same way, carry the same kind of offset. The LO and RF bias resistors share one array (rbias).
+The core column holds, from the bottom up, the degeneration, the RF pair, the quad, the loads, the LO and RF bias resistors and the PMOS array. Some arrays hold two or three groups, each group keeping its own dummies. In the core, `nestRows` puts two pair groups in one row when it fits, one in the middle and the other split about it, so that both pairs stay mirrored about the axis (RC1, then the loads RD1 and RD2, then RC2, and likewise RB1, RL1, RL2, RB2). Elsewhere `shareRows` joins the groups' rows side by side while they fit. The loads share their array with the IF common-mode loop's sense strings (RC1, RC2), which `senseRow` folds into an even number of strips a unit and turns over, so that both ends of every unit land on the tracks below the row, beside the loads' IF ends, and the string's inner nodes (RC1_1) need no vertical. Every extra strip adds a pair of heads, so a folded unit measures more than its netlist value. By the tool's resistor model at tt, a 15 kohm unit (L = 14.11 um) drawn as two strips of 7.06 um gives 15.98 kohm, 6.5 percent over, and the bias resistors, folded the same way, carry the same kind of offset. The LO and RF bias resistors share one array (rbias).
 
-Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair) and the loop amplifier's mirror (MA3, MA4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is centred on the axis and spans the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The compensation capacitor CC takes the top row of the lower capacitor column, and the strip of its VDD plate faces the edge and runs up to the rail in metal4.
+Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair) and the loop amplifier's mirror (MA3, MA4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is moved along until the sources' centre lies on the axis, and it is made wide enough to span the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The compensation capacitor CC takes the top row of the lower capacitor column, and the strip of its VDD plate faces the edge and runs up to the rail in metal4.
 
 No cell is made before `newCell gilbert_mixer`. The earlier steps only size rows and widths, which `arrangeRows` and `naturalHalf` do without making a cell, so the mixer's cell is the first and becomes the top cell. `plan` returns the block's width, height, axis and net pairs.
 

@@ -30,7 +30,7 @@ namespace eval jarsize::layout::gilbert {
 proc jarsize::layout::gilbert::validate {devices} {
     variable groupKinds
     checkDevices $devices $groupKinds
-    foreach group {rfpair rdeg rload rbrf rblo cif crf clo csrc cmpair cmload rsense rcm} {
+    foreach group {rfpair rdeg rload rbrf rblo cif crf clo ccomp csrc cmpair cmload rsense rcm} {
         set bases [dict keys [units $devices $group]]
         if {[llength $bases] != 2} {
             error "layout: group '$group' must hold two devices, it holds [llength $bases] ([join $bases {, }])"
@@ -39,7 +39,7 @@ proc jarsize::layout::gilbert::validate {devices} {
     if {[llength [dict keys [units $devices quad]]] != 4} {
         error "layout: group 'quad' must hold four devices"
     }
-    foreach group {cdec ccomp} {
+    foreach group {cdec} {
         if {[llength [dict keys [units $devices $group]]] != 1} {
             error "layout: group '$group' must hold one capacitor"
         }
@@ -501,7 +501,7 @@ proc jarsize::layout::gilbert::capacitorRows {} {
     variable sides
     take {devices bandOuter plateGap band need}
     set capRows [dict create left {} right {}]
-    foreach group {crf clo cif} {
+    foreach group {crf clo cif ccomp} {
         lassign [pairBases $devices $group] a b
         foreach side $sides base [list $a $b] {
             foreach device [dict get [units $devices $group] $base] {
@@ -525,21 +525,6 @@ proc jarsize::layout::gilbert::capacitorRows {} {
         set list [dict get $capRows $side]
         lset list $index [concat [lindex $list $index] [list $device]]
         dict set capRows $side $list
-    }
-    # The compensation capacitor takes the top row of the lower side, where
-    # its VDD plate can rise straight to the rail.
-    foreach device [groupDevices $devices ccomp] {
-        set best ""
-        foreach side $sides {
-            set height 0
-            foreach row [dict get $capRows $side] {
-                incr height [expr {[G [expr {[tcl::mathfunc::max {*}[lmap unit $row {dict get $unit l}]] + 0.4}]] + [R capMargin]}]
-            }
-            if {$best eq "" || $height < [lindex $best 0]} {
-                set best [list $height $side]
-            }
-        }
-        dict lappend capRows [lindex $best 1] [list $device]
     }
     foreach side $sides {
         foreach row [dict get $capRows $side] {

@@ -260,7 +260,7 @@ proc jarsize::layout::gilbert::arrayRows {} {
     dict set rows refn [rowsOf $devices refn $target]
     dict set rows amp [shareRows [list [rowsOf $devices cmpair $target] [rowsOf $devices cmtail 0]] $target]
     set wide [G 56]
-    dict set rows pmos [shareRows [lmap group {refp csrc cmload} {rowsOf $devices $group $wide}] $wide]
+    dict set rows pmos [shareRows [lmap group {refp cmload csrc} {rowsOf $devices $group $wide}] $wide]
     keep rows
 }
 
@@ -603,9 +603,14 @@ proc jarsize::layout::gilbert::placeCapacitors {} {
         set list [dict get $capRows $side]
         foreach row $list {
             set topRow [expr {$row eq [lindex $list end]}]
+            # a capacitor beside the row's first one leaves its top plate
+            # by a metal4 jog above it, inside the row
             set rowHeight 0
+            set first 1
             foreach device $row {
-                set rowHeight [expr {max($rowHeight, [G [expr {[dict get $device l] + 0.4}]])}]
+                set room [expr {$first && ![inward $device $netUse] ? 0.4 : 2.4}]
+                set rowHeight [expr {max($rowHeight, [G [expr {[dict get $device l] + $room}]])}]
+                set first 0
             }
             set x $edge
             set main 1
@@ -615,7 +620,8 @@ proc jarsize::layout::gilbert::placeCapacitors {} {
                 set l [dict get $device l]
                 set plate [G [expr {$w + 1.86}]]
                 set cx [expr {$x + $sign * $plate / 2}]
-                set cy [expr {$main ? $y + $rowHeight / 2 : $y + [G [expr {$l + 0.4}]] / 2}]
+                set low [expr {!$main || [inward $device $netUse]}]
+                set cy [expr {$low ? $y + [G [expr {$l + 0.4}]] / 2 : $y + $rowHeight / 2}]
                 set topOuter [expr {$topNet in $ports && [dict get $netUse $topNet] == 1}]
                 set bottomOuter [expr {$bottomNet eq "VSS" || ($bottomNet eq "VDD" && $topRow)
                     || ($bottomNet in $ports && [dict get $netUse $bottomNet] == 1)}]
@@ -626,11 +632,11 @@ proc jarsize::layout::gilbert::placeCapacitors {} {
                 } elseif {$topOuter} {
                     set stripOuter 0
                 } else {
-                    error "layout: capacitor [dict get $device name] has no terminal that can face the edge"
+                    set stripOuter 0
                 }
                 set flip [expr {($side eq "left") == $stripOuter}]
                 set shapes [placeCapacitor $device $cx $cy $flip]
-                if {$main} {
+                if {$main && ![inward $device $netUse]} {
                     set topEntry [expr {$stripOuter ? "inner" : "outer"}]
                 } else {
                     set topEntry above
@@ -647,6 +653,19 @@ proc jarsize::layout::gilbert::placeCapacitors {} {
         lappend tops [expr {$y - [R capMargin]}]
     }
     keep capTerms tops
+}
+
+# A capacitor with neither plate on VSS or on a port of its own, such as a
+# Miller capacitor between two inner nets, turns both plates to the axis:
+# its strip faces inward and its top plate leaves by a jog above it.
+proc jarsize::layout::gilbert::inward {device netUse} {
+    variable ports
+    lassign [dict get $device pins] topNet bottomNet
+    set own [expr {$bottomNet eq "VSS" || $bottomNet eq "VDD"}]
+    foreach net [list $topNet $bottomNet] {
+        if {$net in $ports && [dict get $netUse $net] == 1} { set own 1 }
+    }
+    expr {!$own}
 }
 
 # VDD rail over everything, the block's VSS ring, whose metal1 carries the

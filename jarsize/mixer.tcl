@@ -59,7 +59,7 @@ namespace eval jarsize::mixer {
         load_share      0.35
         source_width    10.0
         source_length   0.5
-        source_level    8.0
+        source_level    7.0
         amp_pair        {4.0 1.0}
         amp_load        {4.0 1.0}
         sense_ohms      30e3

@@ -17,569 +17,554 @@ proc gilbert_layout::pin {name index layer x1 y1 x2 y2} {
 }
 
 # device generators
-set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 7.32 guard 0]
+set dev(d00) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 6.54 guard 0]
 set dev(d01) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
 set dev(d02) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
 set dev(d03) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1.0 nf 1 guard 0 botc 0]
 set dev(d04) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0]
 set dev(d05) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.43 guard 0]
-set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 14.11 guard 0]
+set dev(d06) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 11.09 guard 0]
+set dev(d07) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.6 guard 0]
 set dev(d08) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0 diffcov 20]
 set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.15 nf 1 guard 0 botc 0]
-set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.51 guard 0]
-set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.02 guard 0]
-set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.81 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.23 guard 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
+set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.58 guard 0]
+set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.71 guard 0]
+set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.35 guard 0]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
 set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
 set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
 set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
 set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
 set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.0 l 0.5 nf 1 guard 0 botc 0]
-set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.13 l 25.13]
-set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.24 l 19.24]
-set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26.62 l 26.62]
-set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20.0 l 20.0]
+set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
+set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
+set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
+set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.77 l 21.77]
+set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
 set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
 cellname create arr_rdeg
 load arr_rdeg
-gilbert_layout::place $dev(d10) -22.385 5.085 {}
-gilbert_layout::place $dev(d10) -16.055 5.085 {}
-gilbert_layout::place $dev(d10) -9.725 5.085 {}
-gilbert_layout::place $dev(d10) -3.395 5.085 {}
-gilbert_layout::place $dev(d10) 2.935 5.085 {}
-gilbert_layout::place $dev(d10) 9.265 5.085 {}
-gilbert_layout::place $dev(d10) 15.595 5.085 {}
-gilbert_layout::place $dev(d10) 21.925 5.085 {}
-gilbert_layout::place $dev(d10) -21.935 14.255 v
-gilbert_layout::place $dev(d10) -15.605 14.255 v
-gilbert_layout::place $dev(d10) -9.275 14.255 v
-gilbert_layout::place $dev(d10) -2.945 14.255 v
-gilbert_layout::place $dev(d10) 3.385 14.255 v
-gilbert_layout::place $dev(d10) 9.715 14.255 v
-gilbert_layout::place $dev(d10) 16.045 14.255 v
-gilbert_layout::place $dev(d10) 22.375 14.255 v
+gilbert_layout::place $dev(d10) -22.385 5.120 {}
+gilbert_layout::place $dev(d10) -16.055 5.120 {}
+gilbert_layout::place $dev(d10) -9.725 5.120 {}
+gilbert_layout::place $dev(d10) -3.395 5.120 {}
+gilbert_layout::place $dev(d10) 2.935 5.120 {}
+gilbert_layout::place $dev(d10) 9.265 5.120 {}
+gilbert_layout::place $dev(d10) 15.595 5.120 {}
+gilbert_layout::place $dev(d10) 21.925 5.120 {}
+gilbert_layout::place $dev(d10) -21.935 14.360 v
+gilbert_layout::place $dev(d10) -15.605 14.360 v
+gilbert_layout::place $dev(d10) -9.275 14.360 v
+gilbert_layout::place $dev(d10) -2.945 14.360 v
+gilbert_layout::place $dev(d10) 3.385 14.360 v
+gilbert_layout::place $dev(d10) 9.715 14.360 v
+gilbert_layout::place $dev(d10) 16.045 14.360 v
+gilbert_layout::place $dev(d10) 22.375 14.360 v
 gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
-gilbert_layout::rect m2 -25.750 7.870 25.750 9.470
-gilbert_layout::rect m2 -25.750 9.670 25.750 11.270
-gilbert_layout::rect m1 -26.710 17.380 -26.390 17.700
-gilbert_layout::rect m2 -26.710 17.380 -26.390 17.700
-gilbert_layout::rect m2 -26.710 17.040 26.710 18.040
-gilbert_layout::rect m1 -22.885 3.430 -21.885 6.740
-gilbert_layout::rect m1 21.425 3.430 22.425 6.740
+gilbert_layout::rect m2 -25.750 7.940 25.750 9.540
+gilbert_layout::rect m2 -25.750 9.740 25.750 11.340
+gilbert_layout::rect m1 -26.710 17.520 -26.390 17.840
+gilbert_layout::rect m2 -26.710 17.520 -26.390 17.840
+gilbert_layout::rect m2 -26.710 17.180 26.710 18.180
+gilbert_layout::rect m1 -22.885 3.430 -21.885 6.810
+gilbert_layout::rect m1 21.425 3.430 22.425 6.810
 gilbert_layout::rect m1 -22.515 1.100 -22.255 3.830
-gilbert_layout::rect m1 -18.450 6.340 -18.190 9.470
+gilbert_layout::rect m1 -18.450 6.410 -18.190 9.540
 gilbert_layout::rect m1 -18.450 1.100 -18.190 3.830
-gilbert_layout::rect m1 -16.185 6.340 -15.925 9.470
+gilbert_layout::rect m1 -16.185 6.410 -15.925 9.540
 gilbert_layout::rect m1 -16.185 1.100 -15.925 3.830
-gilbert_layout::rect m1 -13.920 6.340 -13.660 9.470
+gilbert_layout::rect m1 -13.920 6.410 -13.660 9.540
 gilbert_layout::rect m1 -13.920 1.100 -13.660 3.830
-gilbert_layout::rect m1 -12.120 6.340 -11.860 11.270
+gilbert_layout::rect m1 -12.120 6.410 -11.860 11.340
 gilbert_layout::rect m1 -12.120 1.100 -11.860 3.830
-gilbert_layout::rect m1 -9.855 6.340 -9.595 11.270
+gilbert_layout::rect m1 -9.855 6.410 -9.595 11.340
 gilbert_layout::rect m1 -9.855 1.100 -9.595 3.830
-gilbert_layout::rect m1 -7.590 6.340 -7.330 11.270
+gilbert_layout::rect m1 -7.590 6.410 -7.330 11.340
 gilbert_layout::rect m1 -7.590 1.100 -7.330 3.830
-gilbert_layout::rect m1 -5.790 6.340 -5.530 9.470
+gilbert_layout::rect m1 -5.790 6.410 -5.530 9.540
 gilbert_layout::rect m1 -5.790 1.100 -5.530 3.830
-gilbert_layout::rect m1 -3.525 6.340 -3.265 9.470
+gilbert_layout::rect m1 -3.525 6.410 -3.265 9.540
 gilbert_layout::rect m1 -3.525 1.100 -3.265 3.830
-gilbert_layout::rect m1 -1.260 6.340 -1.000 9.470
+gilbert_layout::rect m1 -1.260 6.410 -1.000 9.540
 gilbert_layout::rect m1 -1.260 1.100 -1.000 3.830
-gilbert_layout::rect m1 0.540 6.340 0.800 11.270
+gilbert_layout::rect m1 0.540 6.410 0.800 11.340
 gilbert_layout::rect m1 0.540 1.100 0.800 3.830
-gilbert_layout::rect m1 2.805 6.340 3.065 11.270
+gilbert_layout::rect m1 2.805 6.410 3.065 11.340
 gilbert_layout::rect m1 2.805 1.100 3.065 3.830
-gilbert_layout::rect m1 5.070 6.340 5.330 11.270
+gilbert_layout::rect m1 5.070 6.410 5.330 11.340
 gilbert_layout::rect m1 5.070 1.100 5.330 3.830
-gilbert_layout::rect m1 6.870 6.340 7.130 9.470
+gilbert_layout::rect m1 6.870 6.410 7.130 9.540
 gilbert_layout::rect m1 6.870 1.100 7.130 3.830
-gilbert_layout::rect m1 9.135 6.340 9.395 9.470
+gilbert_layout::rect m1 9.135 6.410 9.395 9.540
 gilbert_layout::rect m1 9.135 1.100 9.395 3.830
-gilbert_layout::rect m1 11.400 6.340 11.660 9.470
+gilbert_layout::rect m1 11.400 6.410 11.660 9.540
 gilbert_layout::rect m1 11.400 1.100 11.660 3.830
-gilbert_layout::rect m1 13.200 6.340 13.460 11.270
+gilbert_layout::rect m1 13.200 6.410 13.460 11.340
 gilbert_layout::rect m1 13.200 1.100 13.460 3.830
-gilbert_layout::rect m1 15.465 6.340 15.725 11.270
+gilbert_layout::rect m1 15.465 6.410 15.725 11.340
 gilbert_layout::rect m1 15.465 1.100 15.725 3.830
-gilbert_layout::rect m1 17.730 6.340 17.990 11.270
+gilbert_layout::rect m1 17.730 6.410 17.990 11.340
 gilbert_layout::rect m1 17.730 1.100 17.990 3.830
 gilbert_layout::rect m1 21.795 1.100 22.055 3.830
-gilbert_layout::rect m1 -22.435 12.600 -21.435 15.910
-gilbert_layout::rect m1 21.875 12.600 22.875 15.910
-gilbert_layout::rect m1 -22.065 15.510 -21.805 18.040
-gilbert_layout::rect m1 -18.000 9.670 -17.740 13.000
-gilbert_layout::rect m1 -18.000 15.510 -17.740 18.040
-gilbert_layout::rect m1 -15.735 9.670 -15.475 13.000
-gilbert_layout::rect m1 -15.735 15.510 -15.475 18.040
-gilbert_layout::rect m1 -13.470 9.670 -13.210 13.000
-gilbert_layout::rect m1 -13.470 15.510 -13.210 18.040
-gilbert_layout::rect m1 -11.670 7.870 -11.410 13.000
-gilbert_layout::rect m1 -11.670 15.510 -11.410 18.040
-gilbert_layout::rect m1 -9.405 7.870 -9.145 13.000
-gilbert_layout::rect m1 -9.405 15.510 -9.145 18.040
-gilbert_layout::rect m1 -7.140 7.870 -6.880 13.000
-gilbert_layout::rect m1 -7.140 15.510 -6.880 18.040
-gilbert_layout::rect m1 -5.340 9.670 -5.080 13.000
-gilbert_layout::rect m1 -5.340 15.510 -5.080 18.040
-gilbert_layout::rect m1 -3.075 9.670 -2.815 13.000
-gilbert_layout::rect m1 -3.075 15.510 -2.815 18.040
-gilbert_layout::rect m1 -0.810 9.670 -0.550 13.000
-gilbert_layout::rect m1 -0.810 15.510 -0.550 18.040
-gilbert_layout::rect m1 0.990 7.870 1.250 13.000
-gilbert_layout::rect m1 0.990 15.510 1.250 18.040
-gilbert_layout::rect m1 3.255 7.870 3.515 13.000
-gilbert_layout::rect m1 3.255 15.510 3.515 18.040
-gilbert_layout::rect m1 5.520 7.870 5.780 13.000
-gilbert_layout::rect m1 5.520 15.510 5.780 18.040
-gilbert_layout::rect m1 7.320 9.670 7.580 13.000
-gilbert_layout::rect m1 7.320 15.510 7.580 18.040
-gilbert_layout::rect m1 9.585 9.670 9.845 13.000
-gilbert_layout::rect m1 9.585 15.510 9.845 18.040
-gilbert_layout::rect m1 11.850 9.670 12.110 13.000
-gilbert_layout::rect m1 11.850 15.510 12.110 18.040
-gilbert_layout::rect m1 13.650 7.870 13.910 13.000
-gilbert_layout::rect m1 13.650 15.510 13.910 18.040
-gilbert_layout::rect m1 15.915 7.870 16.175 13.000
-gilbert_layout::rect m1 15.915 15.510 16.175 18.040
-gilbert_layout::rect m1 18.180 7.870 18.440 13.000
-gilbert_layout::rect m1 18.180 15.510 18.440 18.040
-gilbert_layout::rect m1 22.245 15.510 22.505 18.040
+gilbert_layout::rect m1 -22.435 12.670 -21.435 16.050
+gilbert_layout::rect m1 21.875 12.670 22.875 16.050
+gilbert_layout::rect m1 -22.065 15.650 -21.805 18.180
+gilbert_layout::rect m1 -18.000 9.740 -17.740 13.070
+gilbert_layout::rect m1 -18.000 15.650 -17.740 18.180
+gilbert_layout::rect m1 -15.735 9.740 -15.475 13.070
+gilbert_layout::rect m1 -15.735 15.650 -15.475 18.180
+gilbert_layout::rect m1 -13.470 9.740 -13.210 13.070
+gilbert_layout::rect m1 -13.470 15.650 -13.210 18.180
+gilbert_layout::rect m1 -11.670 7.940 -11.410 13.070
+gilbert_layout::rect m1 -11.670 15.650 -11.410 18.180
+gilbert_layout::rect m1 -9.405 7.940 -9.145 13.070
+gilbert_layout::rect m1 -9.405 15.650 -9.145 18.180
+gilbert_layout::rect m1 -7.140 7.940 -6.880 13.070
+gilbert_layout::rect m1 -7.140 15.650 -6.880 18.180
+gilbert_layout::rect m1 -5.340 9.740 -5.080 13.070
+gilbert_layout::rect m1 -5.340 15.650 -5.080 18.180
+gilbert_layout::rect m1 -3.075 9.740 -2.815 13.070
+gilbert_layout::rect m1 -3.075 15.650 -2.815 18.180
+gilbert_layout::rect m1 -0.810 9.740 -0.550 13.070
+gilbert_layout::rect m1 -0.810 15.650 -0.550 18.180
+gilbert_layout::rect m1 0.990 7.940 1.250 13.070
+gilbert_layout::rect m1 0.990 15.650 1.250 18.180
+gilbert_layout::rect m1 3.255 7.940 3.515 13.070
+gilbert_layout::rect m1 3.255 15.650 3.515 18.180
+gilbert_layout::rect m1 5.520 7.940 5.780 13.070
+gilbert_layout::rect m1 5.520 15.650 5.780 18.180
+gilbert_layout::rect m1 7.320 9.740 7.580 13.070
+gilbert_layout::rect m1 7.320 15.650 7.580 18.180
+gilbert_layout::rect m1 9.585 9.740 9.845 13.070
+gilbert_layout::rect m1 9.585 15.650 9.845 18.180
+gilbert_layout::rect m1 11.850 9.740 12.110 13.070
+gilbert_layout::rect m1 11.850 15.650 12.110 18.180
+gilbert_layout::rect m1 13.650 7.940 13.910 13.070
+gilbert_layout::rect m1 13.650 15.650 13.910 18.180
+gilbert_layout::rect m1 15.915 7.940 16.175 13.070
+gilbert_layout::rect m1 15.915 15.650 16.175 18.180
+gilbert_layout::rect m1 18.180 7.940 18.440 13.070
+gilbert_layout::rect m1 18.180 15.650 18.440 18.180
+gilbert_layout::rect m1 22.245 15.650 22.505 18.180
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 18.540 26.850 19.140
-gilbert_layout::rect li -26.850 18.540 26.850 19.140
-gilbert_layout::rect psd -26.850 0.000 -26.250 19.140
-gilbert_layout::rect li -26.850 0.000 -26.250 19.140
-gilbert_layout::rect psd 26.250 0.000 26.850 19.140
-gilbert_layout::rect li 26.250 0.000 26.850 19.140
+gilbert_layout::rect psd -26.850 18.680 26.850 19.280
+gilbert_layout::rect li -26.850 18.680 26.850 19.280
+gilbert_layout::rect psd -26.850 0.000 -26.250 19.280
+gilbert_layout::rect li -26.850 0.000 -26.250 19.280
+gilbert_layout::rect psd 26.250 0.000 26.850 19.280
+gilbert_layout::rect li 26.250 0.000 26.850 19.280
 gilbert_layout::rect via1 -26.680 1.470 -26.420 1.730
 gilbert_layout::rect mcon -26.635 1.515 -26.465 1.685
-gilbert_layout::rect via1 -26.680 17.410 -26.420 17.670
-gilbert_layout::rect mcon -26.635 17.455 -26.465 17.625
+gilbert_layout::rect via1 -26.680 17.550 -26.420 17.810
+gilbert_layout::rect mcon -26.635 17.595 -26.465 17.765
 gilbert_layout::rect via1 -22.515 1.160 -22.255 2.040
-gilbert_layout::rect via1 -18.450 7.930 -18.190 9.410
+gilbert_layout::rect via1 -18.450 8.000 -18.190 9.480
 gilbert_layout::rect via1 -18.450 1.160 -18.190 2.040
-gilbert_layout::rect via1 -16.185 7.930 -15.925 9.410
+gilbert_layout::rect via1 -16.185 8.000 -15.925 9.480
 gilbert_layout::rect via1 -16.185 1.160 -15.925 2.040
-gilbert_layout::rect via1 -13.920 7.930 -13.660 9.410
+gilbert_layout::rect via1 -13.920 8.000 -13.660 9.480
 gilbert_layout::rect via1 -13.920 1.160 -13.660 2.040
-gilbert_layout::rect via1 -12.120 9.730 -11.860 11.210
+gilbert_layout::rect via1 -12.120 9.800 -11.860 11.280
 gilbert_layout::rect via1 -12.120 1.160 -11.860 2.040
-gilbert_layout::rect via1 -9.855 9.730 -9.595 11.210
+gilbert_layout::rect via1 -9.855 9.800 -9.595 11.280
 gilbert_layout::rect via1 -9.855 1.160 -9.595 2.040
-gilbert_layout::rect via1 -7.590 9.730 -7.330 11.210
+gilbert_layout::rect via1 -7.590 9.800 -7.330 11.280
 gilbert_layout::rect via1 -7.590 1.160 -7.330 2.040
-gilbert_layout::rect via1 -5.790 7.930 -5.530 9.410
+gilbert_layout::rect via1 -5.790 8.000 -5.530 9.480
 gilbert_layout::rect via1 -5.790 1.160 -5.530 2.040
-gilbert_layout::rect via1 -3.525 7.930 -3.265 9.410
+gilbert_layout::rect via1 -3.525 8.000 -3.265 9.480
 gilbert_layout::rect via1 -3.525 1.160 -3.265 2.040
-gilbert_layout::rect via1 -1.260 7.930 -1.000 9.410
+gilbert_layout::rect via1 -1.260 8.000 -1.000 9.480
 gilbert_layout::rect via1 -1.260 1.160 -1.000 2.040
-gilbert_layout::rect via1 0.540 9.730 0.800 11.210
+gilbert_layout::rect via1 0.540 9.800 0.800 11.280
 gilbert_layout::rect via1 0.540 1.160 0.800 2.040
-gilbert_layout::rect via1 2.805 9.730 3.065 11.210
+gilbert_layout::rect via1 2.805 9.800 3.065 11.280
 gilbert_layout::rect via1 2.805 1.160 3.065 2.040
-gilbert_layout::rect via1 5.070 9.730 5.330 11.210
+gilbert_layout::rect via1 5.070 9.800 5.330 11.280
 gilbert_layout::rect via1 5.070 1.160 5.330 2.040
-gilbert_layout::rect via1 6.870 7.930 7.130 9.410
+gilbert_layout::rect via1 6.870 8.000 7.130 9.480
 gilbert_layout::rect via1 6.870 1.160 7.130 2.040
-gilbert_layout::rect via1 9.135 7.930 9.395 9.410
+gilbert_layout::rect via1 9.135 8.000 9.395 9.480
 gilbert_layout::rect via1 9.135 1.160 9.395 2.040
-gilbert_layout::rect via1 11.400 7.930 11.660 9.410
+gilbert_layout::rect via1 11.400 8.000 11.660 9.480
 gilbert_layout::rect via1 11.400 1.160 11.660 2.040
-gilbert_layout::rect via1 13.200 9.730 13.460 11.210
+gilbert_layout::rect via1 13.200 9.800 13.460 11.280
 gilbert_layout::rect via1 13.200 1.160 13.460 2.040
-gilbert_layout::rect via1 15.465 9.730 15.725 11.210
+gilbert_layout::rect via1 15.465 9.800 15.725 11.280
 gilbert_layout::rect via1 15.465 1.160 15.725 2.040
-gilbert_layout::rect via1 17.730 9.730 17.990 11.210
+gilbert_layout::rect via1 17.730 9.800 17.990 11.280
 gilbert_layout::rect via1 17.730 1.160 17.990 2.040
 gilbert_layout::rect via1 21.795 1.160 22.055 2.040
-gilbert_layout::rect via1 -22.065 17.100 -21.805 17.980
-gilbert_layout::rect via1 -18.000 9.730 -17.740 11.210
-gilbert_layout::rect via1 -18.000 17.100 -17.740 17.980
-gilbert_layout::rect via1 -15.735 9.730 -15.475 11.210
-gilbert_layout::rect via1 -15.735 17.100 -15.475 17.980
-gilbert_layout::rect via1 -13.470 9.730 -13.210 11.210
-gilbert_layout::rect via1 -13.470 17.100 -13.210 17.980
-gilbert_layout::rect via1 -11.670 7.930 -11.410 9.410
-gilbert_layout::rect via1 -11.670 17.100 -11.410 17.980
-gilbert_layout::rect via1 -9.405 7.930 -9.145 9.410
-gilbert_layout::rect via1 -9.405 17.100 -9.145 17.980
-gilbert_layout::rect via1 -7.140 7.930 -6.880 9.410
-gilbert_layout::rect via1 -7.140 17.100 -6.880 17.980
-gilbert_layout::rect via1 -5.340 9.730 -5.080 11.210
-gilbert_layout::rect via1 -5.340 17.100 -5.080 17.980
-gilbert_layout::rect via1 -3.075 9.730 -2.815 11.210
-gilbert_layout::rect via1 -3.075 17.100 -2.815 17.980
-gilbert_layout::rect via1 -0.810 9.730 -0.550 11.210
-gilbert_layout::rect via1 -0.810 17.100 -0.550 17.980
-gilbert_layout::rect via1 0.990 7.930 1.250 9.410
-gilbert_layout::rect via1 0.990 17.100 1.250 17.980
-gilbert_layout::rect via1 3.255 7.930 3.515 9.410
-gilbert_layout::rect via1 3.255 17.100 3.515 17.980
-gilbert_layout::rect via1 5.520 7.930 5.780 9.410
-gilbert_layout::rect via1 5.520 17.100 5.780 17.980
-gilbert_layout::rect via1 7.320 9.730 7.580 11.210
-gilbert_layout::rect via1 7.320 17.100 7.580 17.980
-gilbert_layout::rect via1 9.585 9.730 9.845 11.210
-gilbert_layout::rect via1 9.585 17.100 9.845 17.980
-gilbert_layout::rect via1 11.850 9.730 12.110 11.210
-gilbert_layout::rect via1 11.850 17.100 12.110 17.980
-gilbert_layout::rect via1 13.650 7.930 13.910 9.410
-gilbert_layout::rect via1 13.650 17.100 13.910 17.980
-gilbert_layout::rect via1 15.915 7.930 16.175 9.410
-gilbert_layout::rect via1 15.915 17.100 16.175 17.980
-gilbert_layout::rect via1 18.180 7.930 18.440 9.410
-gilbert_layout::rect via1 18.180 17.100 18.440 17.980
-gilbert_layout::rect via1 22.245 17.100 22.505 17.980
+gilbert_layout::rect via1 -22.065 17.240 -21.805 18.120
+gilbert_layout::rect via1 -18.000 9.800 -17.740 11.280
+gilbert_layout::rect via1 -18.000 17.240 -17.740 18.120
+gilbert_layout::rect via1 -15.735 9.800 -15.475 11.280
+gilbert_layout::rect via1 -15.735 17.240 -15.475 18.120
+gilbert_layout::rect via1 -13.470 9.800 -13.210 11.280
+gilbert_layout::rect via1 -13.470 17.240 -13.210 18.120
+gilbert_layout::rect via1 -11.670 8.000 -11.410 9.480
+gilbert_layout::rect via1 -11.670 17.240 -11.410 18.120
+gilbert_layout::rect via1 -9.405 8.000 -9.145 9.480
+gilbert_layout::rect via1 -9.405 17.240 -9.145 18.120
+gilbert_layout::rect via1 -7.140 8.000 -6.880 9.480
+gilbert_layout::rect via1 -7.140 17.240 -6.880 18.120
+gilbert_layout::rect via1 -5.340 9.800 -5.080 11.280
+gilbert_layout::rect via1 -5.340 17.240 -5.080 18.120
+gilbert_layout::rect via1 -3.075 9.800 -2.815 11.280
+gilbert_layout::rect via1 -3.075 17.240 -2.815 18.120
+gilbert_layout::rect via1 -0.810 9.800 -0.550 11.280
+gilbert_layout::rect via1 -0.810 17.240 -0.550 18.120
+gilbert_layout::rect via1 0.990 8.000 1.250 9.480
+gilbert_layout::rect via1 0.990 17.240 1.250 18.120
+gilbert_layout::rect via1 3.255 8.000 3.515 9.480
+gilbert_layout::rect via1 3.255 17.240 3.515 18.120
+gilbert_layout::rect via1 5.520 8.000 5.780 9.480
+gilbert_layout::rect via1 5.520 17.240 5.780 18.120
+gilbert_layout::rect via1 7.320 9.800 7.580 11.280
+gilbert_layout::rect via1 7.320 17.240 7.580 18.120
+gilbert_layout::rect via1 9.585 9.800 9.845 11.280
+gilbert_layout::rect via1 9.585 17.240 9.845 18.120
+gilbert_layout::rect via1 11.850 9.800 12.110 11.280
+gilbert_layout::rect via1 11.850 17.240 12.110 18.120
+gilbert_layout::rect via1 13.650 8.000 13.910 9.480
+gilbert_layout::rect via1 13.650 17.240 13.910 18.120
+gilbert_layout::rect via1 15.915 8.000 16.175 9.480
+gilbert_layout::rect via1 15.915 17.240 16.175 18.120
+gilbert_layout::rect via1 18.180 8.000 18.440 9.480
+gilbert_layout::rect via1 18.180 17.240 18.440 18.120
+gilbert_layout::rect via1 22.245 17.240 22.505 18.120
 gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
-gilbert_layout::rect psc -26.635 18.755 -26.465 18.925
+gilbert_layout::rect psc -26.635 18.895 -26.465 19.065
 gilbert_layout::rect psc 26.465 0.215 26.635 0.385
-gilbert_layout::rect psc 26.465 18.755 26.635 18.925
+gilbert_layout::rect psc 26.465 18.895 26.635 19.065
 
 cellname create arr_rfpair
 load arr_rfpair
-gilbert_layout::place $dev(d08) -7.315 8.475 {}
-gilbert_layout::place $dev(d09) -6.225 8.475 {}
-gilbert_layout::place $dev(d09) -5.135 8.475 {}
-gilbert_layout::place $dev(d09) -4.045 8.475 {}
-gilbert_layout::place $dev(d09) -2.955 8.475 {}
-gilbert_layout::place $dev(d09) -1.865 8.475 {}
-gilbert_layout::place $dev(d09) -0.775 8.475 {}
-gilbert_layout::place $dev(d09) 0.315 8.475 {}
-gilbert_layout::place $dev(d09) 1.405 8.475 {}
-gilbert_layout::place $dev(d09) 2.495 8.475 {}
-gilbert_layout::place $dev(d09) 3.585 8.475 {}
-gilbert_layout::place $dev(d09) 4.675 8.475 {}
-gilbert_layout::place $dev(d09) 5.765 8.475 {}
-gilbert_layout::place $dev(d08) 6.855 8.475 {}
-gilbert_layout::place $dev(d08) -6.865 16.105 v
-gilbert_layout::place $dev(d09) -5.775 16.105 v
-gilbert_layout::place $dev(d09) -4.685 16.105 v
-gilbert_layout::place $dev(d09) -3.595 16.105 v
-gilbert_layout::place $dev(d09) -2.505 16.105 v
-gilbert_layout::place $dev(d09) -1.415 16.105 v
-gilbert_layout::place $dev(d09) -0.325 16.105 v
-gilbert_layout::place $dev(d09) 0.765 16.105 v
-gilbert_layout::place $dev(d09) 1.855 16.105 v
-gilbert_layout::place $dev(d09) 2.945 16.105 v
-gilbert_layout::place $dev(d09) 4.035 16.105 v
-gilbert_layout::place $dev(d09) 5.125 16.105 v
-gilbert_layout::place $dev(d09) 6.215 16.105 v
-gilbert_layout::place $dev(d08) 7.305 16.105 v
-gilbert_layout::rect m2 -10.920 1.100 10.920 1.480
-gilbert_layout::rect m2 -10.920 1.680 10.920 2.680
-gilbert_layout::rect m2 -10.920 2.880 10.920 3.260
-gilbert_layout::rect m2 -10.920 3.460 10.920 4.460
-gilbert_layout::rect m1 -11.880 4.690 -11.560 5.010
-gilbert_layout::rect m2 -11.880 4.690 -11.560 5.010
-gilbert_layout::rect m2 -11.880 4.660 11.880 5.040
-gilbert_layout::rect m2 -10.920 11.710 10.920 12.090
-gilbert_layout::rect m2 -10.920 12.290 10.920 12.670
-gilbert_layout::rect m2 -10.920 19.340 10.920 19.720
-gilbert_layout::rect m2 -10.920 19.920 10.920 20.920
-gilbert_layout::rect m2 -10.920 21.120 10.920 21.500
-gilbert_layout::rect m2 -10.920 21.700 10.920 22.700
-gilbert_layout::rect m1 -11.880 22.930 -11.560 23.250
-gilbert_layout::rect m2 -11.880 22.930 -11.560 23.250
-gilbert_layout::rect m2 -11.880 22.900 11.880 23.280
-gilbert_layout::rect m1 -7.650 10.520 -6.980 11.210
-gilbert_layout::rect m1 6.520 10.520 7.190 11.210
-gilbert_layout::rect m1 -7.665 4.690 -7.405 6.020
-gilbert_layout::rect m1 -7.695 4.690 -7.375 5.010
-gilbert_layout::rect m2 -7.695 4.690 -7.375 5.010
-gilbert_layout::rect m1 -6.575 1.130 -6.315 6.020
-gilbert_layout::rect m1 -6.605 1.130 -6.285 1.450
-gilbert_layout::rect m2 -6.605 1.130 -6.285 1.450
-gilbert_layout::rect m1 -6.135 1.680 -5.875 6.020
-gilbert_layout::rect m1 -6.355 11.095 -6.095 12.060
-gilbert_layout::rect m1 -6.385 11.740 -6.065 12.060
-gilbert_layout::rect m2 -6.385 11.740 -6.065 12.060
-gilbert_layout::rect m1 -5.485 2.910 -5.225 6.020
-gilbert_layout::rect m1 -5.515 2.910 -5.195 3.230
-gilbert_layout::rect m2 -5.515 2.910 -5.195 3.230
-gilbert_layout::rect m1 -5.045 3.460 -4.785 6.020
-gilbert_layout::rect m1 -5.265 11.095 -5.005 12.640
-gilbert_layout::rect m1 -5.295 12.320 -4.975 12.640
-gilbert_layout::rect m2 -5.295 12.320 -4.975 12.640
-gilbert_layout::rect m1 -4.395 1.130 -4.135 6.020
-gilbert_layout::rect m1 -4.425 1.130 -4.105 1.450
-gilbert_layout::rect m2 -4.425 1.130 -4.105 1.450
-gilbert_layout::rect m1 -3.955 1.680 -3.695 6.020
-gilbert_layout::rect m1 -4.175 11.095 -3.915 12.060
-gilbert_layout::rect m1 -4.205 11.740 -3.885 12.060
-gilbert_layout::rect m2 -4.205 11.740 -3.885 12.060
-gilbert_layout::rect m1 -3.305 2.910 -3.045 6.020
-gilbert_layout::rect m1 -3.335 2.910 -3.015 3.230
-gilbert_layout::rect m2 -3.335 2.910 -3.015 3.230
-gilbert_layout::rect m1 -2.865 3.460 -2.605 6.020
-gilbert_layout::rect m1 -3.085 11.095 -2.825 12.640
-gilbert_layout::rect m1 -3.115 12.320 -2.795 12.640
-gilbert_layout::rect m2 -3.115 12.320 -2.795 12.640
-gilbert_layout::rect m1 -2.215 1.130 -1.955 6.020
-gilbert_layout::rect m1 -2.245 1.130 -1.925 1.450
-gilbert_layout::rect m2 -2.245 1.130 -1.925 1.450
-gilbert_layout::rect m1 -1.775 1.680 -1.515 6.020
-gilbert_layout::rect m1 -1.995 11.095 -1.735 12.060
-gilbert_layout::rect m1 -2.025 11.740 -1.705 12.060
-gilbert_layout::rect m2 -2.025 11.740 -1.705 12.060
-gilbert_layout::rect m1 -1.125 2.910 -0.865 6.020
-gilbert_layout::rect m1 -1.155 2.910 -0.835 3.230
-gilbert_layout::rect m2 -1.155 2.910 -0.835 3.230
-gilbert_layout::rect m1 -0.685 3.460 -0.425 6.020
-gilbert_layout::rect m1 -0.905 11.095 -0.645 12.640
-gilbert_layout::rect m1 -0.935 12.320 -0.615 12.640
-gilbert_layout::rect m2 -0.935 12.320 -0.615 12.640
-gilbert_layout::rect m1 -0.035 1.130 0.225 6.020
-gilbert_layout::rect m1 -0.065 1.130 0.255 1.450
-gilbert_layout::rect m2 -0.065 1.130 0.255 1.450
-gilbert_layout::rect m1 0.405 1.680 0.665 6.020
-gilbert_layout::rect m1 0.185 11.095 0.445 12.060
-gilbert_layout::rect m1 0.155 11.740 0.475 12.060
-gilbert_layout::rect m2 0.155 11.740 0.475 12.060
-gilbert_layout::rect m1 1.055 2.910 1.315 6.020
-gilbert_layout::rect m1 1.025 2.910 1.345 3.230
-gilbert_layout::rect m2 1.025 2.910 1.345 3.230
-gilbert_layout::rect m1 1.495 3.460 1.755 6.020
-gilbert_layout::rect m1 1.275 11.095 1.535 12.640
-gilbert_layout::rect m1 1.245 12.320 1.565 12.640
-gilbert_layout::rect m2 1.245 12.320 1.565 12.640
-gilbert_layout::rect m1 2.145 1.130 2.405 6.020
-gilbert_layout::rect m1 2.115 1.130 2.435 1.450
-gilbert_layout::rect m2 2.115 1.130 2.435 1.450
-gilbert_layout::rect m1 2.585 1.680 2.845 6.020
-gilbert_layout::rect m1 2.365 11.095 2.625 12.060
-gilbert_layout::rect m1 2.335 11.740 2.655 12.060
-gilbert_layout::rect m2 2.335 11.740 2.655 12.060
-gilbert_layout::rect m1 3.235 2.910 3.495 6.020
-gilbert_layout::rect m1 3.205 2.910 3.525 3.230
-gilbert_layout::rect m2 3.205 2.910 3.525 3.230
-gilbert_layout::rect m1 3.675 3.460 3.935 6.020
-gilbert_layout::rect m1 3.455 11.095 3.715 12.640
-gilbert_layout::rect m1 3.425 12.320 3.745 12.640
-gilbert_layout::rect m2 3.425 12.320 3.745 12.640
-gilbert_layout::rect m1 4.325 1.130 4.585 6.020
-gilbert_layout::rect m1 4.295 1.130 4.615 1.450
-gilbert_layout::rect m2 4.295 1.130 4.615 1.450
-gilbert_layout::rect m1 4.765 1.680 5.025 6.020
-gilbert_layout::rect m1 4.545 11.095 4.805 12.060
-gilbert_layout::rect m1 4.515 11.740 4.835 12.060
-gilbert_layout::rect m2 4.515 11.740 4.835 12.060
-gilbert_layout::rect m1 5.415 2.910 5.675 6.020
-gilbert_layout::rect m1 5.385 2.910 5.705 3.230
-gilbert_layout::rect m2 5.385 2.910 5.705 3.230
-gilbert_layout::rect m1 5.855 3.460 6.115 6.020
-gilbert_layout::rect m1 5.635 11.095 5.895 12.640
-gilbert_layout::rect m1 5.605 12.320 5.925 12.640
-gilbert_layout::rect m2 5.605 12.320 5.925 12.640
-gilbert_layout::rect m1 6.505 4.690 6.765 6.020
-gilbert_layout::rect m1 6.475 4.690 6.795 5.010
-gilbert_layout::rect m2 6.475 4.690 6.795 5.010
-gilbert_layout::rect m1 -7.200 13.370 -6.530 14.060
-gilbert_layout::rect m1 6.970 13.370 7.640 14.060
-gilbert_layout::rect m1 -7.215 18.560 -6.955 23.250
-gilbert_layout::rect m1 -7.245 22.930 -6.925 23.250
-gilbert_layout::rect m2 -7.245 22.930 -6.925 23.250
-gilbert_layout::rect m1 -6.125 18.560 -5.865 19.690
-gilbert_layout::rect m1 -6.155 19.370 -5.835 19.690
-gilbert_layout::rect m2 -6.155 19.370 -5.835 19.690
-gilbert_layout::rect m1 -5.685 18.560 -5.425 20.920
-gilbert_layout::rect m1 -5.905 12.320 -5.645 13.485
-gilbert_layout::rect m1 -5.935 12.320 -5.615 12.640
-gilbert_layout::rect m2 -5.935 12.320 -5.615 12.640
-gilbert_layout::rect m1 -5.035 18.560 -4.775 21.470
-gilbert_layout::rect m1 -5.065 21.150 -4.745 21.470
-gilbert_layout::rect m2 -5.065 21.150 -4.745 21.470
-gilbert_layout::rect m1 -4.595 18.560 -4.335 22.700
-gilbert_layout::rect m1 -4.815 11.740 -4.555 13.485
-gilbert_layout::rect m1 -4.845 11.740 -4.525 12.060
-gilbert_layout::rect m2 -4.845 11.740 -4.525 12.060
-gilbert_layout::rect m1 -3.945 18.560 -3.685 19.690
-gilbert_layout::rect m1 -3.975 19.370 -3.655 19.690
-gilbert_layout::rect m2 -3.975 19.370 -3.655 19.690
-gilbert_layout::rect m1 -3.505 18.560 -3.245 20.920
-gilbert_layout::rect m1 -3.725 12.320 -3.465 13.485
-gilbert_layout::rect m1 -3.755 12.320 -3.435 12.640
-gilbert_layout::rect m2 -3.755 12.320 -3.435 12.640
-gilbert_layout::rect m1 -2.855 18.560 -2.595 21.470
-gilbert_layout::rect m1 -2.885 21.150 -2.565 21.470
-gilbert_layout::rect m2 -2.885 21.150 -2.565 21.470
-gilbert_layout::rect m1 -2.415 18.560 -2.155 22.700
-gilbert_layout::rect m1 -2.635 11.740 -2.375 13.485
-gilbert_layout::rect m1 -2.665 11.740 -2.345 12.060
-gilbert_layout::rect m2 -2.665 11.740 -2.345 12.060
-gilbert_layout::rect m1 -1.765 18.560 -1.505 19.690
-gilbert_layout::rect m1 -1.795 19.370 -1.475 19.690
-gilbert_layout::rect m2 -1.795 19.370 -1.475 19.690
-gilbert_layout::rect m1 -1.325 18.560 -1.065 20.920
-gilbert_layout::rect m1 -1.545 12.320 -1.285 13.485
-gilbert_layout::rect m1 -1.575 12.320 -1.255 12.640
-gilbert_layout::rect m2 -1.575 12.320 -1.255 12.640
-gilbert_layout::rect m1 -0.675 18.560 -0.415 21.470
-gilbert_layout::rect m1 -0.705 21.150 -0.385 21.470
-gilbert_layout::rect m2 -0.705 21.150 -0.385 21.470
-gilbert_layout::rect m1 -0.235 18.560 0.025 22.700
-gilbert_layout::rect m1 -0.455 11.740 -0.195 13.485
-gilbert_layout::rect m1 -0.485 11.740 -0.165 12.060
-gilbert_layout::rect m2 -0.485 11.740 -0.165 12.060
-gilbert_layout::rect m1 0.415 18.560 0.675 19.690
-gilbert_layout::rect m1 0.385 19.370 0.705 19.690
-gilbert_layout::rect m2 0.385 19.370 0.705 19.690
-gilbert_layout::rect m1 0.855 18.560 1.115 20.920
-gilbert_layout::rect m1 0.635 12.320 0.895 13.485
-gilbert_layout::rect m1 0.605 12.320 0.925 12.640
-gilbert_layout::rect m2 0.605 12.320 0.925 12.640
-gilbert_layout::rect m1 1.505 18.560 1.765 21.470
-gilbert_layout::rect m1 1.475 21.150 1.795 21.470
-gilbert_layout::rect m2 1.475 21.150 1.795 21.470
-gilbert_layout::rect m1 1.945 18.560 2.205 22.700
-gilbert_layout::rect m1 1.725 11.740 1.985 13.485
-gilbert_layout::rect m1 1.695 11.740 2.015 12.060
-gilbert_layout::rect m2 1.695 11.740 2.015 12.060
-gilbert_layout::rect m1 2.595 18.560 2.855 19.690
-gilbert_layout::rect m1 2.565 19.370 2.885 19.690
-gilbert_layout::rect m2 2.565 19.370 2.885 19.690
-gilbert_layout::rect m1 3.035 18.560 3.295 20.920
-gilbert_layout::rect m1 2.815 12.320 3.075 13.485
-gilbert_layout::rect m1 2.785 12.320 3.105 12.640
-gilbert_layout::rect m2 2.785 12.320 3.105 12.640
-gilbert_layout::rect m1 3.685 18.560 3.945 21.470
-gilbert_layout::rect m1 3.655 21.150 3.975 21.470
-gilbert_layout::rect m2 3.655 21.150 3.975 21.470
-gilbert_layout::rect m1 4.125 18.560 4.385 22.700
-gilbert_layout::rect m1 3.905 11.740 4.165 13.485
-gilbert_layout::rect m1 3.875 11.740 4.195 12.060
-gilbert_layout::rect m2 3.875 11.740 4.195 12.060
-gilbert_layout::rect m1 4.775 18.560 5.035 19.690
-gilbert_layout::rect m1 4.745 19.370 5.065 19.690
-gilbert_layout::rect m2 4.745 19.370 5.065 19.690
-gilbert_layout::rect m1 5.215 18.560 5.475 20.920
-gilbert_layout::rect m1 4.995 12.320 5.255 13.485
-gilbert_layout::rect m1 4.965 12.320 5.285 12.640
-gilbert_layout::rect m2 4.965 12.320 5.285 12.640
-gilbert_layout::rect m1 5.865 18.560 6.125 21.470
-gilbert_layout::rect m1 5.835 21.150 6.155 21.470
-gilbert_layout::rect m2 5.835 21.150 6.155 21.470
-gilbert_layout::rect m1 6.305 18.560 6.565 22.700
-gilbert_layout::rect m1 6.085 11.740 6.345 13.485
-gilbert_layout::rect m1 6.055 11.740 6.375 12.060
-gilbert_layout::rect m2 6.055 11.740 6.375 12.060
-gilbert_layout::rect m1 6.955 18.560 7.215 23.250
-gilbert_layout::rect m1 6.925 22.930 7.245 23.250
-gilbert_layout::rect m2 6.925 22.930 7.245 23.250
-gilbert_layout::rect psd -12.020 0.000 12.020 0.600
-gilbert_layout::rect li -12.020 0.000 12.020 0.600
-gilbert_layout::rect psd -12.020 23.780 12.020 24.380
-gilbert_layout::rect li -12.020 23.780 12.020 24.380
-gilbert_layout::rect psd -12.020 0.000 -11.420 24.380
-gilbert_layout::rect li -12.020 0.000 -11.420 24.380
-gilbert_layout::rect psd 11.420 0.000 12.020 24.380
-gilbert_layout::rect li 11.420 0.000 12.020 24.380
-gilbert_layout::rect via1 -11.850 4.720 -11.590 4.980
-gilbert_layout::rect mcon -11.805 4.765 -11.635 4.935
-gilbert_layout::rect via1 -11.850 22.960 -11.590 23.220
-gilbert_layout::rect mcon -11.805 23.005 -11.635 23.175
-gilbert_layout::rect via1 -7.665 4.720 -7.405 4.980
-gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
-gilbert_layout::rect via1 -6.135 1.740 -5.875 2.620
-gilbert_layout::rect via1 -6.355 11.770 -6.095 12.030
-gilbert_layout::rect via1 -5.485 2.940 -5.225 3.200
-gilbert_layout::rect via1 -5.045 3.520 -4.785 4.400
-gilbert_layout::rect via1 -5.265 12.350 -5.005 12.610
-gilbert_layout::rect via1 -4.395 1.160 -4.135 1.420
-gilbert_layout::rect via1 -3.955 1.740 -3.695 2.620
-gilbert_layout::rect via1 -4.175 11.770 -3.915 12.030
-gilbert_layout::rect via1 -3.305 2.940 -3.045 3.200
-gilbert_layout::rect via1 -2.865 3.520 -2.605 4.400
-gilbert_layout::rect via1 -3.085 12.350 -2.825 12.610
-gilbert_layout::rect via1 -2.215 1.160 -1.955 1.420
-gilbert_layout::rect via1 -1.775 1.740 -1.515 2.620
-gilbert_layout::rect via1 -1.995 11.770 -1.735 12.030
-gilbert_layout::rect via1 -1.125 2.940 -0.865 3.200
-gilbert_layout::rect via1 -0.685 3.520 -0.425 4.400
-gilbert_layout::rect via1 -0.905 12.350 -0.645 12.610
-gilbert_layout::rect via1 -0.035 1.160 0.225 1.420
-gilbert_layout::rect via1 0.405 1.740 0.665 2.620
-gilbert_layout::rect via1 0.185 11.770 0.445 12.030
-gilbert_layout::rect via1 1.055 2.940 1.315 3.200
-gilbert_layout::rect via1 1.495 3.520 1.755 4.400
-gilbert_layout::rect via1 1.275 12.350 1.535 12.610
-gilbert_layout::rect via1 2.145 1.160 2.405 1.420
-gilbert_layout::rect via1 2.585 1.740 2.845 2.620
-gilbert_layout::rect via1 2.365 11.770 2.625 12.030
-gilbert_layout::rect via1 3.235 2.940 3.495 3.200
-gilbert_layout::rect via1 3.675 3.520 3.935 4.400
-gilbert_layout::rect via1 3.455 12.350 3.715 12.610
-gilbert_layout::rect via1 4.325 1.160 4.585 1.420
-gilbert_layout::rect via1 4.765 1.740 5.025 2.620
-gilbert_layout::rect via1 4.545 11.770 4.805 12.030
-gilbert_layout::rect via1 5.415 2.940 5.675 3.200
-gilbert_layout::rect via1 5.855 3.520 6.115 4.400
-gilbert_layout::rect via1 5.635 12.350 5.895 12.610
-gilbert_layout::rect via1 6.505 4.720 6.765 4.980
-gilbert_layout::rect via1 -7.215 22.960 -6.955 23.220
-gilbert_layout::rect via1 -6.125 19.400 -5.865 19.660
-gilbert_layout::rect via1 -5.685 19.980 -5.425 20.860
-gilbert_layout::rect via1 -5.905 12.350 -5.645 12.610
-gilbert_layout::rect via1 -5.035 21.180 -4.775 21.440
-gilbert_layout::rect via1 -4.595 21.760 -4.335 22.640
-gilbert_layout::rect via1 -4.815 11.770 -4.555 12.030
-gilbert_layout::rect via1 -3.945 19.400 -3.685 19.660
-gilbert_layout::rect via1 -3.505 19.980 -3.245 20.860
-gilbert_layout::rect via1 -3.725 12.350 -3.465 12.610
-gilbert_layout::rect via1 -2.855 21.180 -2.595 21.440
-gilbert_layout::rect via1 -2.415 21.760 -2.155 22.640
-gilbert_layout::rect via1 -2.635 11.770 -2.375 12.030
-gilbert_layout::rect via1 -1.765 19.400 -1.505 19.660
-gilbert_layout::rect via1 -1.325 19.980 -1.065 20.860
-gilbert_layout::rect via1 -1.545 12.350 -1.285 12.610
-gilbert_layout::rect via1 -0.675 21.180 -0.415 21.440
-gilbert_layout::rect via1 -0.235 21.760 0.025 22.640
-gilbert_layout::rect via1 -0.455 11.770 -0.195 12.030
-gilbert_layout::rect via1 0.415 19.400 0.675 19.660
-gilbert_layout::rect via1 0.855 19.980 1.115 20.860
-gilbert_layout::rect via1 0.635 12.350 0.895 12.610
-gilbert_layout::rect via1 1.505 21.180 1.765 21.440
-gilbert_layout::rect via1 1.945 21.760 2.205 22.640
-gilbert_layout::rect via1 1.725 11.770 1.985 12.030
-gilbert_layout::rect via1 2.595 19.400 2.855 19.660
-gilbert_layout::rect via1 3.035 19.980 3.295 20.860
-gilbert_layout::rect via1 2.815 12.350 3.075 12.610
-gilbert_layout::rect via1 3.685 21.180 3.945 21.440
-gilbert_layout::rect via1 4.125 21.760 4.385 22.640
-gilbert_layout::rect via1 3.905 11.770 4.165 12.030
-gilbert_layout::rect via1 4.775 19.400 5.035 19.660
-gilbert_layout::rect via1 5.215 19.980 5.475 20.860
-gilbert_layout::rect via1 4.995 12.350 5.255 12.610
-gilbert_layout::rect via1 5.865 21.180 6.125 21.440
-gilbert_layout::rect via1 6.305 21.760 6.565 22.640
-gilbert_layout::rect via1 6.085 11.770 6.345 12.030
-gilbert_layout::rect via1 6.955 22.960 7.215 23.220
-gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
-gilbert_layout::rect psc -11.805 23.995 -11.635 24.165
-gilbert_layout::rect psc -3.995 0.215 -3.825 0.385
-gilbert_layout::rect psc -3.995 23.995 -3.825 24.165
-gilbert_layout::rect psc 3.820 0.215 3.990 0.385
-gilbert_layout::rect psc 3.820 23.995 3.990 24.165
-gilbert_layout::rect psc 11.635 0.215 11.805 0.385
-gilbert_layout::rect psc 11.635 23.995 11.805 24.165
-gilbert_layout::rect psc -11.805 8.140 -11.635 8.310
-gilbert_layout::rect psc 11.635 8.140 11.805 8.310
-gilbert_layout::rect psc -11.805 16.065 -11.635 16.235
-gilbert_layout::rect psc 11.635 16.065 11.805 16.235
+gilbert_layout::place $dev(d08) -13.625 8.475 {}
+gilbert_layout::place $dev(d09) -12.535 8.475 {}
+gilbert_layout::place $dev(d09) -11.445 8.475 {}
+gilbert_layout::place $dev(d09) -10.355 8.475 {}
+gilbert_layout::place $dev(d09) -9.265 8.475 {}
+gilbert_layout::place $dev(d09) -8.175 8.475 {}
+gilbert_layout::place $dev(d09) -7.085 8.475 {}
+gilbert_layout::place $dev(d09) -5.995 8.475 {}
+gilbert_layout::place $dev(d09) -4.905 8.475 {}
+gilbert_layout::place $dev(d09) -3.815 8.475 {}
+gilbert_layout::place $dev(d09) -2.725 8.475 {}
+gilbert_layout::place $dev(d09) -1.635 8.475 {}
+gilbert_layout::place $dev(d09) -0.545 8.475 {}
+gilbert_layout::place $dev(d09) 0.545 8.475 {}
+gilbert_layout::place $dev(d09) 1.635 8.475 {}
+gilbert_layout::place $dev(d09) 2.725 8.475 {}
+gilbert_layout::place $dev(d09) 3.815 8.475 {}
+gilbert_layout::place $dev(d09) 4.905 8.475 {}
+gilbert_layout::place $dev(d09) 5.995 8.475 {}
+gilbert_layout::place $dev(d09) 7.085 8.475 {}
+gilbert_layout::place $dev(d09) 8.175 8.475 {}
+gilbert_layout::place $dev(d09) 9.265 8.475 {}
+gilbert_layout::place $dev(d09) 10.355 8.475 {}
+gilbert_layout::place $dev(d09) 11.445 8.475 {}
+gilbert_layout::place $dev(d09) 12.535 8.475 {}
+gilbert_layout::place $dev(d08) 13.625 8.475 {}
+gilbert_layout::rect m2 -14.720 1.100 14.720 1.480
+gilbert_layout::rect m2 -14.720 1.680 14.720 2.680
+gilbert_layout::rect m2 -14.720 2.880 14.720 3.260
+gilbert_layout::rect m2 -14.720 3.460 14.720 4.460
+gilbert_layout::rect m1 -15.680 4.690 -15.360 5.010
+gilbert_layout::rect m2 -15.680 4.690 -15.360 5.010
+gilbert_layout::rect m2 -15.680 4.660 15.680 5.040
+gilbert_layout::rect m2 -14.720 11.710 14.720 12.090
+gilbert_layout::rect m2 -14.720 12.290 14.720 12.670
+gilbert_layout::rect m1 -13.960 10.520 -13.290 11.210
+gilbert_layout::rect m1 13.290 10.520 13.960 11.210
+gilbert_layout::rect m1 -13.975 4.690 -13.715 6.020
+gilbert_layout::rect m1 -14.005 4.690 -13.685 5.010
+gilbert_layout::rect m2 -14.005 4.690 -13.685 5.010
+gilbert_layout::rect m1 -12.885 1.130 -12.625 6.020
+gilbert_layout::rect m1 -12.915 1.130 -12.595 1.450
+gilbert_layout::rect m2 -12.915 1.130 -12.595 1.450
+gilbert_layout::rect m1 -12.445 1.680 -12.185 6.020
+gilbert_layout::rect m1 -12.665 11.095 -12.405 12.060
+gilbert_layout::rect m1 -12.695 11.740 -12.375 12.060
+gilbert_layout::rect m2 -12.695 11.740 -12.375 12.060
+gilbert_layout::rect m1 -11.795 2.910 -11.535 6.020
+gilbert_layout::rect m1 -11.825 2.910 -11.505 3.230
+gilbert_layout::rect m2 -11.825 2.910 -11.505 3.230
+gilbert_layout::rect m1 -11.355 3.460 -11.095 6.020
+gilbert_layout::rect m1 -11.575 11.095 -11.315 12.640
+gilbert_layout::rect m1 -11.605 12.320 -11.285 12.640
+gilbert_layout::rect m2 -11.605 12.320 -11.285 12.640
+gilbert_layout::rect m1 -10.705 1.130 -10.445 6.020
+gilbert_layout::rect m1 -10.735 1.130 -10.415 1.450
+gilbert_layout::rect m2 -10.735 1.130 -10.415 1.450
+gilbert_layout::rect m1 -10.265 1.680 -10.005 6.020
+gilbert_layout::rect m1 -10.485 11.095 -10.225 12.060
+gilbert_layout::rect m1 -10.515 11.740 -10.195 12.060
+gilbert_layout::rect m2 -10.515 11.740 -10.195 12.060
+gilbert_layout::rect m1 -9.615 2.910 -9.355 6.020
+gilbert_layout::rect m1 -9.645 2.910 -9.325 3.230
+gilbert_layout::rect m2 -9.645 2.910 -9.325 3.230
+gilbert_layout::rect m1 -9.175 3.460 -8.915 6.020
+gilbert_layout::rect m1 -9.395 11.095 -9.135 12.640
+gilbert_layout::rect m1 -9.425 12.320 -9.105 12.640
+gilbert_layout::rect m2 -9.425 12.320 -9.105 12.640
+gilbert_layout::rect m1 -8.525 1.130 -8.265 6.020
+gilbert_layout::rect m1 -8.555 1.130 -8.235 1.450
+gilbert_layout::rect m2 -8.555 1.130 -8.235 1.450
+gilbert_layout::rect m1 -8.085 1.680 -7.825 6.020
+gilbert_layout::rect m1 -8.305 11.095 -8.045 12.060
+gilbert_layout::rect m1 -8.335 11.740 -8.015 12.060
+gilbert_layout::rect m2 -8.335 11.740 -8.015 12.060
+gilbert_layout::rect m1 -7.435 2.910 -7.175 6.020
+gilbert_layout::rect m1 -7.465 2.910 -7.145 3.230
+gilbert_layout::rect m2 -7.465 2.910 -7.145 3.230
+gilbert_layout::rect m1 -6.995 3.460 -6.735 6.020
+gilbert_layout::rect m1 -7.215 11.095 -6.955 12.640
+gilbert_layout::rect m1 -7.245 12.320 -6.925 12.640
+gilbert_layout::rect m2 -7.245 12.320 -6.925 12.640
+gilbert_layout::rect m1 -6.345 1.130 -6.085 6.020
+gilbert_layout::rect m1 -6.375 1.130 -6.055 1.450
+gilbert_layout::rect m2 -6.375 1.130 -6.055 1.450
+gilbert_layout::rect m1 -5.905 1.680 -5.645 6.020
+gilbert_layout::rect m1 -6.125 11.095 -5.865 12.060
+gilbert_layout::rect m1 -6.155 11.740 -5.835 12.060
+gilbert_layout::rect m2 -6.155 11.740 -5.835 12.060
+gilbert_layout::rect m1 -5.255 2.910 -4.995 6.020
+gilbert_layout::rect m1 -5.285 2.910 -4.965 3.230
+gilbert_layout::rect m2 -5.285 2.910 -4.965 3.230
+gilbert_layout::rect m1 -4.815 3.460 -4.555 6.020
+gilbert_layout::rect m1 -5.035 11.095 -4.775 12.640
+gilbert_layout::rect m1 -5.065 12.320 -4.745 12.640
+gilbert_layout::rect m2 -5.065 12.320 -4.745 12.640
+gilbert_layout::rect m1 -4.165 1.130 -3.905 6.020
+gilbert_layout::rect m1 -4.195 1.130 -3.875 1.450
+gilbert_layout::rect m2 -4.195 1.130 -3.875 1.450
+gilbert_layout::rect m1 -3.725 1.680 -3.465 6.020
+gilbert_layout::rect m1 -3.945 11.095 -3.685 12.060
+gilbert_layout::rect m1 -3.975 11.740 -3.655 12.060
+gilbert_layout::rect m2 -3.975 11.740 -3.655 12.060
+gilbert_layout::rect m1 -3.075 2.910 -2.815 6.020
+gilbert_layout::rect m1 -3.105 2.910 -2.785 3.230
+gilbert_layout::rect m2 -3.105 2.910 -2.785 3.230
+gilbert_layout::rect m1 -2.635 3.460 -2.375 6.020
+gilbert_layout::rect m1 -2.855 11.095 -2.595 12.640
+gilbert_layout::rect m1 -2.885 12.320 -2.565 12.640
+gilbert_layout::rect m2 -2.885 12.320 -2.565 12.640
+gilbert_layout::rect m1 -1.985 1.130 -1.725 6.020
+gilbert_layout::rect m1 -2.015 1.130 -1.695 1.450
+gilbert_layout::rect m2 -2.015 1.130 -1.695 1.450
+gilbert_layout::rect m1 -1.545 1.680 -1.285 6.020
+gilbert_layout::rect m1 -1.765 11.095 -1.505 12.060
+gilbert_layout::rect m1 -1.795 11.740 -1.475 12.060
+gilbert_layout::rect m2 -1.795 11.740 -1.475 12.060
+gilbert_layout::rect m1 -0.895 2.910 -0.635 6.020
+gilbert_layout::rect m1 -0.925 2.910 -0.605 3.230
+gilbert_layout::rect m2 -0.925 2.910 -0.605 3.230
+gilbert_layout::rect m1 -0.455 3.460 -0.195 6.020
+gilbert_layout::rect m1 -0.675 11.095 -0.415 12.640
+gilbert_layout::rect m1 -0.705 12.320 -0.385 12.640
+gilbert_layout::rect m2 -0.705 12.320 -0.385 12.640
+gilbert_layout::rect m1 0.195 2.910 0.455 6.020
+gilbert_layout::rect m1 0.165 2.910 0.485 3.230
+gilbert_layout::rect m2 0.165 2.910 0.485 3.230
+gilbert_layout::rect m1 0.635 3.460 0.895 6.020
+gilbert_layout::rect m1 0.415 11.095 0.675 12.640
+gilbert_layout::rect m1 0.385 12.320 0.705 12.640
+gilbert_layout::rect m2 0.385 12.320 0.705 12.640
+gilbert_layout::rect m1 1.285 1.130 1.545 6.020
+gilbert_layout::rect m1 1.255 1.130 1.575 1.450
+gilbert_layout::rect m2 1.255 1.130 1.575 1.450
+gilbert_layout::rect m1 1.725 1.680 1.985 6.020
+gilbert_layout::rect m1 1.505 11.095 1.765 12.060
+gilbert_layout::rect m1 1.475 11.740 1.795 12.060
+gilbert_layout::rect m2 1.475 11.740 1.795 12.060
+gilbert_layout::rect m1 2.375 2.910 2.635 6.020
+gilbert_layout::rect m1 2.345 2.910 2.665 3.230
+gilbert_layout::rect m2 2.345 2.910 2.665 3.230
+gilbert_layout::rect m1 2.815 3.460 3.075 6.020
+gilbert_layout::rect m1 2.595 11.095 2.855 12.640
+gilbert_layout::rect m1 2.565 12.320 2.885 12.640
+gilbert_layout::rect m2 2.565 12.320 2.885 12.640
+gilbert_layout::rect m1 3.465 1.130 3.725 6.020
+gilbert_layout::rect m1 3.435 1.130 3.755 1.450
+gilbert_layout::rect m2 3.435 1.130 3.755 1.450
+gilbert_layout::rect m1 3.905 1.680 4.165 6.020
+gilbert_layout::rect m1 3.685 11.095 3.945 12.060
+gilbert_layout::rect m1 3.655 11.740 3.975 12.060
+gilbert_layout::rect m2 3.655 11.740 3.975 12.060
+gilbert_layout::rect m1 4.555 2.910 4.815 6.020
+gilbert_layout::rect m1 4.525 2.910 4.845 3.230
+gilbert_layout::rect m2 4.525 2.910 4.845 3.230
+gilbert_layout::rect m1 4.995 3.460 5.255 6.020
+gilbert_layout::rect m1 4.775 11.095 5.035 12.640
+gilbert_layout::rect m1 4.745 12.320 5.065 12.640
+gilbert_layout::rect m2 4.745 12.320 5.065 12.640
+gilbert_layout::rect m1 5.645 1.130 5.905 6.020
+gilbert_layout::rect m1 5.615 1.130 5.935 1.450
+gilbert_layout::rect m2 5.615 1.130 5.935 1.450
+gilbert_layout::rect m1 6.085 1.680 6.345 6.020
+gilbert_layout::rect m1 5.865 11.095 6.125 12.060
+gilbert_layout::rect m1 5.835 11.740 6.155 12.060
+gilbert_layout::rect m2 5.835 11.740 6.155 12.060
+gilbert_layout::rect m1 6.735 2.910 6.995 6.020
+gilbert_layout::rect m1 6.705 2.910 7.025 3.230
+gilbert_layout::rect m2 6.705 2.910 7.025 3.230
+gilbert_layout::rect m1 7.175 3.460 7.435 6.020
+gilbert_layout::rect m1 6.955 11.095 7.215 12.640
+gilbert_layout::rect m1 6.925 12.320 7.245 12.640
+gilbert_layout::rect m2 6.925 12.320 7.245 12.640
+gilbert_layout::rect m1 7.825 1.130 8.085 6.020
+gilbert_layout::rect m1 7.795 1.130 8.115 1.450
+gilbert_layout::rect m2 7.795 1.130 8.115 1.450
+gilbert_layout::rect m1 8.265 1.680 8.525 6.020
+gilbert_layout::rect m1 8.045 11.095 8.305 12.060
+gilbert_layout::rect m1 8.015 11.740 8.335 12.060
+gilbert_layout::rect m2 8.015 11.740 8.335 12.060
+gilbert_layout::rect m1 8.915 2.910 9.175 6.020
+gilbert_layout::rect m1 8.885 2.910 9.205 3.230
+gilbert_layout::rect m2 8.885 2.910 9.205 3.230
+gilbert_layout::rect m1 9.355 3.460 9.615 6.020
+gilbert_layout::rect m1 9.135 11.095 9.395 12.640
+gilbert_layout::rect m1 9.105 12.320 9.425 12.640
+gilbert_layout::rect m2 9.105 12.320 9.425 12.640
+gilbert_layout::rect m1 10.005 1.130 10.265 6.020
+gilbert_layout::rect m1 9.975 1.130 10.295 1.450
+gilbert_layout::rect m2 9.975 1.130 10.295 1.450
+gilbert_layout::rect m1 10.445 1.680 10.705 6.020
+gilbert_layout::rect m1 10.225 11.095 10.485 12.060
+gilbert_layout::rect m1 10.195 11.740 10.515 12.060
+gilbert_layout::rect m2 10.195 11.740 10.515 12.060
+gilbert_layout::rect m1 11.095 2.910 11.355 6.020
+gilbert_layout::rect m1 11.065 2.910 11.385 3.230
+gilbert_layout::rect m2 11.065 2.910 11.385 3.230
+gilbert_layout::rect m1 11.535 3.460 11.795 6.020
+gilbert_layout::rect m1 11.315 11.095 11.575 12.640
+gilbert_layout::rect m1 11.285 12.320 11.605 12.640
+gilbert_layout::rect m2 11.285 12.320 11.605 12.640
+gilbert_layout::rect m1 12.185 1.130 12.445 6.020
+gilbert_layout::rect m1 12.155 1.130 12.475 1.450
+gilbert_layout::rect m2 12.155 1.130 12.475 1.450
+gilbert_layout::rect m1 12.625 1.680 12.885 6.020
+gilbert_layout::rect m1 12.405 11.095 12.665 12.060
+gilbert_layout::rect m1 12.375 11.740 12.695 12.060
+gilbert_layout::rect m2 12.375 11.740 12.695 12.060
+gilbert_layout::rect m1 13.275 4.690 13.535 6.020
+gilbert_layout::rect m1 13.245 4.690 13.565 5.010
+gilbert_layout::rect m2 13.245 4.690 13.565 5.010
+gilbert_layout::rect psd -15.820 0.000 15.820 0.600
+gilbert_layout::rect li -15.820 0.000 15.820 0.600
+gilbert_layout::rect psd -15.820 13.170 15.820 13.770
+gilbert_layout::rect li -15.820 13.170 15.820 13.770
+gilbert_layout::rect psd -15.820 0.000 -15.220 13.770
+gilbert_layout::rect li -15.820 0.000 -15.220 13.770
+gilbert_layout::rect psd 15.220 0.000 15.820 13.770
+gilbert_layout::rect li 15.220 0.000 15.820 13.770
+gilbert_layout::rect via1 -15.650 4.720 -15.390 4.980
+gilbert_layout::rect mcon -15.605 4.765 -15.435 4.935
+gilbert_layout::rect via1 -13.975 4.720 -13.715 4.980
+gilbert_layout::rect via1 -12.885 1.160 -12.625 1.420
+gilbert_layout::rect via1 -12.445 1.740 -12.185 2.620
+gilbert_layout::rect via1 -12.665 11.770 -12.405 12.030
+gilbert_layout::rect via1 -11.795 2.940 -11.535 3.200
+gilbert_layout::rect via1 -11.355 3.520 -11.095 4.400
+gilbert_layout::rect via1 -11.575 12.350 -11.315 12.610
+gilbert_layout::rect via1 -10.705 1.160 -10.445 1.420
+gilbert_layout::rect via1 -10.265 1.740 -10.005 2.620
+gilbert_layout::rect via1 -10.485 11.770 -10.225 12.030
+gilbert_layout::rect via1 -9.615 2.940 -9.355 3.200
+gilbert_layout::rect via1 -9.175 3.520 -8.915 4.400
+gilbert_layout::rect via1 -9.395 12.350 -9.135 12.610
+gilbert_layout::rect via1 -8.525 1.160 -8.265 1.420
+gilbert_layout::rect via1 -8.085 1.740 -7.825 2.620
+gilbert_layout::rect via1 -8.305 11.770 -8.045 12.030
+gilbert_layout::rect via1 -7.435 2.940 -7.175 3.200
+gilbert_layout::rect via1 -6.995 3.520 -6.735 4.400
+gilbert_layout::rect via1 -7.215 12.350 -6.955 12.610
+gilbert_layout::rect via1 -6.345 1.160 -6.085 1.420
+gilbert_layout::rect via1 -5.905 1.740 -5.645 2.620
+gilbert_layout::rect via1 -6.125 11.770 -5.865 12.030
+gilbert_layout::rect via1 -5.255 2.940 -4.995 3.200
+gilbert_layout::rect via1 -4.815 3.520 -4.555 4.400
+gilbert_layout::rect via1 -5.035 12.350 -4.775 12.610
+gilbert_layout::rect via1 -4.165 1.160 -3.905 1.420
+gilbert_layout::rect via1 -3.725 1.740 -3.465 2.620
+gilbert_layout::rect via1 -3.945 11.770 -3.685 12.030
+gilbert_layout::rect via1 -3.075 2.940 -2.815 3.200
+gilbert_layout::rect via1 -2.635 3.520 -2.375 4.400
+gilbert_layout::rect via1 -2.855 12.350 -2.595 12.610
+gilbert_layout::rect via1 -1.985 1.160 -1.725 1.420
+gilbert_layout::rect via1 -1.545 1.740 -1.285 2.620
+gilbert_layout::rect via1 -1.765 11.770 -1.505 12.030
+gilbert_layout::rect via1 -0.895 2.940 -0.635 3.200
+gilbert_layout::rect via1 -0.455 3.520 -0.195 4.400
+gilbert_layout::rect via1 -0.675 12.350 -0.415 12.610
+gilbert_layout::rect via1 0.195 2.940 0.455 3.200
+gilbert_layout::rect via1 0.635 3.520 0.895 4.400
+gilbert_layout::rect via1 0.415 12.350 0.675 12.610
+gilbert_layout::rect via1 1.285 1.160 1.545 1.420
+gilbert_layout::rect via1 1.725 1.740 1.985 2.620
+gilbert_layout::rect via1 1.505 11.770 1.765 12.030
+gilbert_layout::rect via1 2.375 2.940 2.635 3.200
+gilbert_layout::rect via1 2.815 3.520 3.075 4.400
+gilbert_layout::rect via1 2.595 12.350 2.855 12.610
+gilbert_layout::rect via1 3.465 1.160 3.725 1.420
+gilbert_layout::rect via1 3.905 1.740 4.165 2.620
+gilbert_layout::rect via1 3.685 11.770 3.945 12.030
+gilbert_layout::rect via1 4.555 2.940 4.815 3.200
+gilbert_layout::rect via1 4.995 3.520 5.255 4.400
+gilbert_layout::rect via1 4.775 12.350 5.035 12.610
+gilbert_layout::rect via1 5.645 1.160 5.905 1.420
+gilbert_layout::rect via1 6.085 1.740 6.345 2.620
+gilbert_layout::rect via1 5.865 11.770 6.125 12.030
+gilbert_layout::rect via1 6.735 2.940 6.995 3.200
+gilbert_layout::rect via1 7.175 3.520 7.435 4.400
+gilbert_layout::rect via1 6.955 12.350 7.215 12.610
+gilbert_layout::rect via1 7.825 1.160 8.085 1.420
+gilbert_layout::rect via1 8.265 1.740 8.525 2.620
+gilbert_layout::rect via1 8.045 11.770 8.305 12.030
+gilbert_layout::rect via1 8.915 2.940 9.175 3.200
+gilbert_layout::rect via1 9.355 3.520 9.615 4.400
+gilbert_layout::rect via1 9.135 12.350 9.395 12.610
+gilbert_layout::rect via1 10.005 1.160 10.265 1.420
+gilbert_layout::rect via1 10.445 1.740 10.705 2.620
+gilbert_layout::rect via1 10.225 11.770 10.485 12.030
+gilbert_layout::rect via1 11.095 2.940 11.355 3.200
+gilbert_layout::rect via1 11.535 3.520 11.795 4.400
+gilbert_layout::rect via1 11.315 12.350 11.575 12.610
+gilbert_layout::rect via1 12.185 1.160 12.445 1.420
+gilbert_layout::rect via1 12.625 1.740 12.885 2.620
+gilbert_layout::rect via1 12.405 11.770 12.665 12.030
+gilbert_layout::rect via1 13.275 4.720 13.535 4.980
+gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
+gilbert_layout::rect psc -15.605 13.385 -15.435 13.555
+gilbert_layout::rect psc -7.845 0.215 -7.675 0.385
+gilbert_layout::rect psc -7.845 13.385 -7.675 13.555
+gilbert_layout::rect psc -0.085 0.215 0.085 0.385
+gilbert_layout::rect psc -0.085 13.385 0.085 13.555
+gilbert_layout::rect psc 7.675 0.215 7.845 0.385
+gilbert_layout::rect psc 7.675 13.385 7.845 13.555
+gilbert_layout::rect psc 15.435 0.215 15.605 0.385
+gilbert_layout::rect psc 15.435 13.385 15.605 13.555
+gilbert_layout::rect psc -15.605 6.800 -15.435 6.970
+gilbert_layout::rect psc 15.435 6.800 15.605 6.970
 
 cellname create arr_quad
 load arr_quad
-gilbert_layout::place $dev(d08) -7.315 7.235 {}
+gilbert_layout::place $dev(d08) -13.855 7.235 {}
+gilbert_layout::place $dev(d09) -12.765 7.235 {}
+gilbert_layout::place $dev(d09) -11.675 7.235 {}
+gilbert_layout::place $dev(d09) -10.585 7.235 {}
+gilbert_layout::place $dev(d09) -9.495 7.235 {}
+gilbert_layout::place $dev(d09) -8.405 7.235 {}
+gilbert_layout::place $dev(d09) -7.315 7.235 {}
 gilbert_layout::place $dev(d09) -6.225 7.235 {}
 gilbert_layout::place $dev(d09) -5.135 7.235 {}
 gilbert_layout::place $dev(d09) -4.045 7.235 {}
@@ -592,8 +577,20 @@ gilbert_layout::place $dev(d09) 2.495 7.235 {}
 gilbert_layout::place $dev(d09) 3.585 7.235 {}
 gilbert_layout::place $dev(d09) 4.675 7.235 {}
 gilbert_layout::place $dev(d09) 5.765 7.235 {}
-gilbert_layout::place $dev(d08) 6.855 7.235 {}
-gilbert_layout::place $dev(d08) -6.865 14.865 v
+gilbert_layout::place $dev(d09) 6.855 7.235 {}
+gilbert_layout::place $dev(d09) 7.945 7.235 {}
+gilbert_layout::place $dev(d09) 9.035 7.235 {}
+gilbert_layout::place $dev(d09) 10.125 7.235 {}
+gilbert_layout::place $dev(d09) 11.215 7.235 {}
+gilbert_layout::place $dev(d09) 12.305 7.235 {}
+gilbert_layout::place $dev(d08) 13.395 7.235 {}
+gilbert_layout::place $dev(d08) -13.405 14.865 v
+gilbert_layout::place $dev(d09) -12.315 14.865 v
+gilbert_layout::place $dev(d09) -11.225 14.865 v
+gilbert_layout::place $dev(d09) -10.135 14.865 v
+gilbert_layout::place $dev(d09) -9.045 14.865 v
+gilbert_layout::place $dev(d09) -7.955 14.865 v
+gilbert_layout::place $dev(d09) -6.865 14.865 v
 gilbert_layout::place $dev(d09) -5.775 14.865 v
 gilbert_layout::place $dev(d09) -4.685 14.865 v
 gilbert_layout::place $dev(d09) -3.595 14.865 v
@@ -606,28 +603,88 @@ gilbert_layout::place $dev(d09) 2.945 14.865 v
 gilbert_layout::place $dev(d09) 4.035 14.865 v
 gilbert_layout::place $dev(d09) 5.125 14.865 v
 gilbert_layout::place $dev(d09) 6.215 14.865 v
-gilbert_layout::place $dev(d08) 7.305 14.865 v
-gilbert_layout::rect m2 -10.920 1.100 10.920 1.480
-gilbert_layout::rect m2 -10.920 1.680 10.920 2.060
-gilbert_layout::rect m2 -10.920 2.260 10.920 2.640
-gilbert_layout::rect m2 -10.920 2.840 10.920 3.220
-gilbert_layout::rect m1 -11.880 3.450 -11.560 3.770
-gilbert_layout::rect m2 -11.880 3.450 -11.560 3.770
-gilbert_layout::rect m2 -11.880 3.420 11.880 3.800
-gilbert_layout::rect m2 -10.920 10.470 10.920 10.850
-gilbert_layout::rect m2 -10.920 11.050 10.920 11.430
-gilbert_layout::rect m2 -10.920 18.100 10.920 18.480
-gilbert_layout::rect m2 -10.920 18.680 10.920 19.060
-gilbert_layout::rect m2 -10.920 19.260 10.920 19.640
-gilbert_layout::rect m2 -10.920 19.840 10.920 20.220
-gilbert_layout::rect m1 -11.880 20.450 -11.560 20.770
-gilbert_layout::rect m2 -11.880 20.450 -11.560 20.770
-gilbert_layout::rect m2 -11.880 20.420 11.880 20.800
-gilbert_layout::rect m1 -7.650 9.280 -6.980 9.970
-gilbert_layout::rect m1 6.520 9.280 7.190 9.970
-gilbert_layout::rect m1 -7.665 3.450 -7.405 4.780
-gilbert_layout::rect m1 -7.695 3.450 -7.375 3.770
-gilbert_layout::rect m2 -7.695 3.450 -7.375 3.770
+gilbert_layout::place $dev(d09) 7.305 14.865 v
+gilbert_layout::place $dev(d09) 8.395 14.865 v
+gilbert_layout::place $dev(d09) 9.485 14.865 v
+gilbert_layout::place $dev(d09) 10.575 14.865 v
+gilbert_layout::place $dev(d09) 11.665 14.865 v
+gilbert_layout::place $dev(d09) 12.755 14.865 v
+gilbert_layout::place $dev(d08) 13.845 14.865 v
+gilbert_layout::rect m2 -14.720 1.100 14.720 1.480
+gilbert_layout::rect m2 -14.720 1.680 14.720 2.060
+gilbert_layout::rect m2 -14.720 2.260 14.720 2.640
+gilbert_layout::rect m2 -14.720 2.840 14.720 3.220
+gilbert_layout::rect m1 -15.680 3.450 -15.360 3.770
+gilbert_layout::rect m2 -15.680 3.450 -15.360 3.770
+gilbert_layout::rect m2 -15.680 3.420 15.680 3.800
+gilbert_layout::rect m2 -14.720 10.470 14.720 10.850
+gilbert_layout::rect m2 -14.720 11.050 14.720 11.430
+gilbert_layout::rect m2 -14.720 18.100 14.720 18.480
+gilbert_layout::rect m2 -14.720 18.680 14.720 19.060
+gilbert_layout::rect m2 -14.720 19.260 14.720 19.640
+gilbert_layout::rect m2 -14.720 19.840 14.720 20.220
+gilbert_layout::rect m1 -15.680 20.450 -15.360 20.770
+gilbert_layout::rect m2 -15.680 20.450 -15.360 20.770
+gilbert_layout::rect m2 -15.680 20.420 15.680 20.800
+gilbert_layout::rect m1 -14.190 9.280 -13.520 9.970
+gilbert_layout::rect m1 13.060 9.280 13.730 9.970
+gilbert_layout::rect m1 -14.205 3.450 -13.945 4.780
+gilbert_layout::rect m1 -14.235 3.450 -13.915 3.770
+gilbert_layout::rect m2 -14.235 3.450 -13.915 3.770
+gilbert_layout::rect m1 -13.115 1.130 -12.855 4.780
+gilbert_layout::rect m1 -13.145 1.130 -12.825 1.450
+gilbert_layout::rect m2 -13.145 1.130 -12.825 1.450
+gilbert_layout::rect m1 -12.675 1.710 -12.415 4.780
+gilbert_layout::rect m1 -12.705 1.710 -12.385 2.030
+gilbert_layout::rect m2 -12.705 1.710 -12.385 2.030
+gilbert_layout::rect m1 -12.895 9.855 -12.635 10.820
+gilbert_layout::rect m1 -12.925 10.500 -12.605 10.820
+gilbert_layout::rect m2 -12.925 10.500 -12.605 10.820
+gilbert_layout::rect m1 -12.025 2.290 -11.765 4.780
+gilbert_layout::rect m1 -12.055 2.290 -11.735 2.610
+gilbert_layout::rect m2 -12.055 2.290 -11.735 2.610
+gilbert_layout::rect m1 -11.585 1.710 -11.325 4.780
+gilbert_layout::rect m1 -11.615 1.710 -11.295 2.030
+gilbert_layout::rect m2 -11.615 1.710 -11.295 2.030
+gilbert_layout::rect m1 -11.805 9.855 -11.545 11.400
+gilbert_layout::rect m1 -11.835 11.080 -11.515 11.400
+gilbert_layout::rect m2 -11.835 11.080 -11.515 11.400
+gilbert_layout::rect m1 -10.935 1.130 -10.675 4.780
+gilbert_layout::rect m1 -10.965 1.130 -10.645 1.450
+gilbert_layout::rect m2 -10.965 1.130 -10.645 1.450
+gilbert_layout::rect m1 -10.495 2.870 -10.235 4.780
+gilbert_layout::rect m1 -10.525 2.870 -10.205 3.190
+gilbert_layout::rect m2 -10.525 2.870 -10.205 3.190
+gilbert_layout::rect m1 -10.715 9.855 -10.455 11.400
+gilbert_layout::rect m1 -10.745 11.080 -10.425 11.400
+gilbert_layout::rect m2 -10.745 11.080 -10.425 11.400
+gilbert_layout::rect m1 -9.845 2.290 -9.585 4.780
+gilbert_layout::rect m1 -9.875 2.290 -9.555 2.610
+gilbert_layout::rect m2 -9.875 2.290 -9.555 2.610
+gilbert_layout::rect m1 -9.405 2.870 -9.145 4.780
+gilbert_layout::rect m1 -9.435 2.870 -9.115 3.190
+gilbert_layout::rect m2 -9.435 2.870 -9.115 3.190
+gilbert_layout::rect m1 -9.625 9.855 -9.365 10.820
+gilbert_layout::rect m1 -9.655 10.500 -9.335 10.820
+gilbert_layout::rect m2 -9.655 10.500 -9.335 10.820
+gilbert_layout::rect m1 -8.755 1.130 -8.495 4.780
+gilbert_layout::rect m1 -8.785 1.130 -8.465 1.450
+gilbert_layout::rect m2 -8.785 1.130 -8.465 1.450
+gilbert_layout::rect m1 -8.315 2.870 -8.055 4.780
+gilbert_layout::rect m1 -8.345 2.870 -8.025 3.190
+gilbert_layout::rect m2 -8.345 2.870 -8.025 3.190
+gilbert_layout::rect m1 -8.535 9.855 -8.275 11.400
+gilbert_layout::rect m1 -8.565 11.080 -8.245 11.400
+gilbert_layout::rect m2 -8.565 11.080 -8.245 11.400
+gilbert_layout::rect m1 -7.665 2.290 -7.405 4.780
+gilbert_layout::rect m1 -7.695 2.290 -7.375 2.610
+gilbert_layout::rect m2 -7.695 2.290 -7.375 2.610
+gilbert_layout::rect m1 -7.225 2.870 -6.965 4.780
+gilbert_layout::rect m1 -7.255 2.870 -6.935 3.190
+gilbert_layout::rect m2 -7.255 2.870 -6.935 3.190
+gilbert_layout::rect m1 -7.445 9.855 -7.185 10.820
+gilbert_layout::rect m1 -7.475 10.500 -7.155 10.820
+gilbert_layout::rect m2 -7.475 10.500 -7.155 10.820
 gilbert_layout::rect m1 -6.575 1.130 -6.315 4.780
 gilbert_layout::rect m1 -6.605 1.130 -6.285 1.450
 gilbert_layout::rect m2 -6.605 1.130 -6.285 1.450
@@ -649,21 +706,21 @@ gilbert_layout::rect m2 -5.295 11.080 -4.975 11.400
 gilbert_layout::rect m1 -4.395 1.130 -4.135 4.780
 gilbert_layout::rect m1 -4.425 1.130 -4.105 1.450
 gilbert_layout::rect m2 -4.425 1.130 -4.105 1.450
-gilbert_layout::rect m1 -3.955 2.870 -3.695 4.780
-gilbert_layout::rect m1 -3.985 2.870 -3.665 3.190
-gilbert_layout::rect m2 -3.985 2.870 -3.665 3.190
-gilbert_layout::rect m1 -4.175 9.855 -3.915 11.400
-gilbert_layout::rect m1 -4.205 11.080 -3.885 11.400
-gilbert_layout::rect m2 -4.205 11.080 -3.885 11.400
+gilbert_layout::rect m1 -3.955 1.710 -3.695 4.780
+gilbert_layout::rect m1 -3.985 1.710 -3.665 2.030
+gilbert_layout::rect m2 -3.985 1.710 -3.665 2.030
+gilbert_layout::rect m1 -4.175 9.855 -3.915 10.820
+gilbert_layout::rect m1 -4.205 10.500 -3.885 10.820
+gilbert_layout::rect m2 -4.205 10.500 -3.885 10.820
 gilbert_layout::rect m1 -3.305 2.290 -3.045 4.780
 gilbert_layout::rect m1 -3.335 2.290 -3.015 2.610
 gilbert_layout::rect m2 -3.335 2.290 -3.015 2.610
-gilbert_layout::rect m1 -2.865 2.870 -2.605 4.780
-gilbert_layout::rect m1 -2.895 2.870 -2.575 3.190
-gilbert_layout::rect m2 -2.895 2.870 -2.575 3.190
-gilbert_layout::rect m1 -3.085 9.855 -2.825 10.820
-gilbert_layout::rect m1 -3.115 10.500 -2.795 10.820
-gilbert_layout::rect m2 -3.115 10.500 -2.795 10.820
+gilbert_layout::rect m1 -2.865 1.710 -2.605 4.780
+gilbert_layout::rect m1 -2.895 1.710 -2.575 2.030
+gilbert_layout::rect m2 -2.895 1.710 -2.575 2.030
+gilbert_layout::rect m1 -3.085 9.855 -2.825 11.400
+gilbert_layout::rect m1 -3.115 11.080 -2.795 11.400
+gilbert_layout::rect m2 -3.115 11.080 -2.795 11.400
 gilbert_layout::rect m1 -2.215 1.130 -1.955 4.780
 gilbert_layout::rect m1 -2.245 1.130 -1.925 1.450
 gilbert_layout::rect m2 -2.245 1.130 -1.925 1.450
@@ -685,21 +742,21 @@ gilbert_layout::rect m2 -0.935 10.500 -0.615 10.820
 gilbert_layout::rect m1 -0.035 2.290 0.225 4.780
 gilbert_layout::rect m1 -0.065 2.290 0.255 2.610
 gilbert_layout::rect m2 -0.065 2.290 0.255 2.610
-gilbert_layout::rect m1 0.405 1.710 0.665 4.780
-gilbert_layout::rect m1 0.375 1.710 0.695 2.030
-gilbert_layout::rect m2 0.375 1.710 0.695 2.030
-gilbert_layout::rect m1 0.185 9.855 0.445 11.400
-gilbert_layout::rect m1 0.155 11.080 0.475 11.400
-gilbert_layout::rect m2 0.155 11.080 0.475 11.400
+gilbert_layout::rect m1 0.405 2.870 0.665 4.780
+gilbert_layout::rect m1 0.375 2.870 0.695 3.190
+gilbert_layout::rect m2 0.375 2.870 0.695 3.190
+gilbert_layout::rect m1 0.185 9.855 0.445 10.820
+gilbert_layout::rect m1 0.155 10.500 0.475 10.820
+gilbert_layout::rect m2 0.155 10.500 0.475 10.820
 gilbert_layout::rect m1 1.055 1.130 1.315 4.780
 gilbert_layout::rect m1 1.025 1.130 1.345 1.450
 gilbert_layout::rect m2 1.025 1.130 1.345 1.450
-gilbert_layout::rect m1 1.495 1.710 1.755 4.780
-gilbert_layout::rect m1 1.465 1.710 1.785 2.030
-gilbert_layout::rect m2 1.465 1.710 1.785 2.030
-gilbert_layout::rect m1 1.275 9.855 1.535 10.820
-gilbert_layout::rect m1 1.245 10.500 1.565 10.820
-gilbert_layout::rect m2 1.245 10.500 1.565 10.820
+gilbert_layout::rect m1 1.495 2.870 1.755 4.780
+gilbert_layout::rect m1 1.465 2.870 1.785 3.190
+gilbert_layout::rect m2 1.465 2.870 1.785 3.190
+gilbert_layout::rect m1 1.275 9.855 1.535 11.400
+gilbert_layout::rect m1 1.245 11.080 1.565 11.400
+gilbert_layout::rect m2 1.245 11.080 1.565 11.400
 gilbert_layout::rect m1 2.145 2.290 2.405 4.780
 gilbert_layout::rect m1 2.115 2.290 2.435 2.610
 gilbert_layout::rect m2 2.115 2.290 2.435 2.610
@@ -721,29 +778,137 @@ gilbert_layout::rect m2 3.425 10.500 3.745 10.820
 gilbert_layout::rect m1 4.325 2.290 4.585 4.780
 gilbert_layout::rect m1 4.295 2.290 4.615 2.610
 gilbert_layout::rect m2 4.295 2.290 4.615 2.610
-gilbert_layout::rect m1 4.765 2.870 5.025 4.780
-gilbert_layout::rect m1 4.735 2.870 5.055 3.190
-gilbert_layout::rect m2 4.735 2.870 5.055 3.190
-gilbert_layout::rect m1 4.545 9.855 4.805 10.820
-gilbert_layout::rect m1 4.515 10.500 4.835 10.820
-gilbert_layout::rect m2 4.515 10.500 4.835 10.820
+gilbert_layout::rect m1 4.765 1.710 5.025 4.780
+gilbert_layout::rect m1 4.735 1.710 5.055 2.030
+gilbert_layout::rect m2 4.735 1.710 5.055 2.030
+gilbert_layout::rect m1 4.545 9.855 4.805 11.400
+gilbert_layout::rect m1 4.515 11.080 4.835 11.400
+gilbert_layout::rect m2 4.515 11.080 4.835 11.400
 gilbert_layout::rect m1 5.415 1.130 5.675 4.780
 gilbert_layout::rect m1 5.385 1.130 5.705 1.450
 gilbert_layout::rect m2 5.385 1.130 5.705 1.450
-gilbert_layout::rect m1 5.855 2.870 6.115 4.780
-gilbert_layout::rect m1 5.825 2.870 6.145 3.190
-gilbert_layout::rect m2 5.825 2.870 6.145 3.190
-gilbert_layout::rect m1 5.635 9.855 5.895 11.400
-gilbert_layout::rect m1 5.605 11.080 5.925 11.400
-gilbert_layout::rect m2 5.605 11.080 5.925 11.400
-gilbert_layout::rect m1 6.505 3.450 6.765 4.780
-gilbert_layout::rect m1 6.475 3.450 6.795 3.770
-gilbert_layout::rect m2 6.475 3.450 6.795 3.770
-gilbert_layout::rect m1 -7.200 12.130 -6.530 12.820
-gilbert_layout::rect m1 6.970 12.130 7.640 12.820
-gilbert_layout::rect m1 -7.215 17.320 -6.955 20.770
-gilbert_layout::rect m1 -7.245 20.450 -6.925 20.770
-gilbert_layout::rect m2 -7.245 20.450 -6.925 20.770
+gilbert_layout::rect m1 5.855 1.710 6.115 4.780
+gilbert_layout::rect m1 5.825 1.710 6.145 2.030
+gilbert_layout::rect m2 5.825 1.710 6.145 2.030
+gilbert_layout::rect m1 5.635 9.855 5.895 10.820
+gilbert_layout::rect m1 5.605 10.500 5.925 10.820
+gilbert_layout::rect m2 5.605 10.500 5.925 10.820
+gilbert_layout::rect m1 6.505 2.290 6.765 4.780
+gilbert_layout::rect m1 6.475 2.290 6.795 2.610
+gilbert_layout::rect m2 6.475 2.290 6.795 2.610
+gilbert_layout::rect m1 6.945 2.870 7.205 4.780
+gilbert_layout::rect m1 6.915 2.870 7.235 3.190
+gilbert_layout::rect m2 6.915 2.870 7.235 3.190
+gilbert_layout::rect m1 6.725 9.855 6.985 10.820
+gilbert_layout::rect m1 6.695 10.500 7.015 10.820
+gilbert_layout::rect m2 6.695 10.500 7.015 10.820
+gilbert_layout::rect m1 7.595 1.130 7.855 4.780
+gilbert_layout::rect m1 7.565 1.130 7.885 1.450
+gilbert_layout::rect m2 7.565 1.130 7.885 1.450
+gilbert_layout::rect m1 8.035 2.870 8.295 4.780
+gilbert_layout::rect m1 8.005 2.870 8.325 3.190
+gilbert_layout::rect m2 8.005 2.870 8.325 3.190
+gilbert_layout::rect m1 7.815 9.855 8.075 11.400
+gilbert_layout::rect m1 7.785 11.080 8.105 11.400
+gilbert_layout::rect m2 7.785 11.080 8.105 11.400
+gilbert_layout::rect m1 8.685 2.290 8.945 4.780
+gilbert_layout::rect m1 8.655 2.290 8.975 2.610
+gilbert_layout::rect m2 8.655 2.290 8.975 2.610
+gilbert_layout::rect m1 9.125 2.870 9.385 4.780
+gilbert_layout::rect m1 9.095 2.870 9.415 3.190
+gilbert_layout::rect m2 9.095 2.870 9.415 3.190
+gilbert_layout::rect m1 8.905 9.855 9.165 10.820
+gilbert_layout::rect m1 8.875 10.500 9.195 10.820
+gilbert_layout::rect m2 8.875 10.500 9.195 10.820
+gilbert_layout::rect m1 9.775 1.130 10.035 4.780
+gilbert_layout::rect m1 9.745 1.130 10.065 1.450
+gilbert_layout::rect m2 9.745 1.130 10.065 1.450
+gilbert_layout::rect m1 10.215 2.870 10.475 4.780
+gilbert_layout::rect m1 10.185 2.870 10.505 3.190
+gilbert_layout::rect m2 10.185 2.870 10.505 3.190
+gilbert_layout::rect m1 9.995 9.855 10.255 11.400
+gilbert_layout::rect m1 9.965 11.080 10.285 11.400
+gilbert_layout::rect m2 9.965 11.080 10.285 11.400
+gilbert_layout::rect m1 10.865 2.290 11.125 4.780
+gilbert_layout::rect m1 10.835 2.290 11.155 2.610
+gilbert_layout::rect m2 10.835 2.290 11.155 2.610
+gilbert_layout::rect m1 11.305 1.710 11.565 4.780
+gilbert_layout::rect m1 11.275 1.710 11.595 2.030
+gilbert_layout::rect m2 11.275 1.710 11.595 2.030
+gilbert_layout::rect m1 11.085 9.855 11.345 11.400
+gilbert_layout::rect m1 11.055 11.080 11.375 11.400
+gilbert_layout::rect m2 11.055 11.080 11.375 11.400
+gilbert_layout::rect m1 11.955 1.130 12.215 4.780
+gilbert_layout::rect m1 11.925 1.130 12.245 1.450
+gilbert_layout::rect m2 11.925 1.130 12.245 1.450
+gilbert_layout::rect m1 12.395 1.710 12.655 4.780
+gilbert_layout::rect m1 12.365 1.710 12.685 2.030
+gilbert_layout::rect m2 12.365 1.710 12.685 2.030
+gilbert_layout::rect m1 12.175 9.855 12.435 10.820
+gilbert_layout::rect m1 12.145 10.500 12.465 10.820
+gilbert_layout::rect m2 12.145 10.500 12.465 10.820
+gilbert_layout::rect m1 13.045 3.450 13.305 4.780
+gilbert_layout::rect m1 13.015 3.450 13.335 3.770
+gilbert_layout::rect m2 13.015 3.450 13.335 3.770
+gilbert_layout::rect m1 -13.740 12.130 -13.070 12.820
+gilbert_layout::rect m1 13.510 12.130 14.180 12.820
+gilbert_layout::rect m1 -13.755 17.320 -13.495 20.770
+gilbert_layout::rect m1 -13.785 20.450 -13.465 20.770
+gilbert_layout::rect m2 -13.785 20.450 -13.465 20.770
+gilbert_layout::rect m1 -12.665 17.320 -12.405 18.450
+gilbert_layout::rect m1 -12.695 18.130 -12.375 18.450
+gilbert_layout::rect m2 -12.695 18.130 -12.375 18.450
+gilbert_layout::rect m1 -12.225 17.320 -11.965 19.030
+gilbert_layout::rect m1 -12.255 18.710 -11.935 19.030
+gilbert_layout::rect m2 -12.255 18.710 -11.935 19.030
+gilbert_layout::rect m1 -12.445 11.080 -12.185 12.245
+gilbert_layout::rect m1 -12.475 11.080 -12.155 11.400
+gilbert_layout::rect m2 -12.475 11.080 -12.155 11.400
+gilbert_layout::rect m1 -11.575 17.320 -11.315 19.610
+gilbert_layout::rect m1 -11.605 19.290 -11.285 19.610
+gilbert_layout::rect m2 -11.605 19.290 -11.285 19.610
+gilbert_layout::rect m1 -11.135 17.320 -10.875 19.030
+gilbert_layout::rect m1 -11.165 18.710 -10.845 19.030
+gilbert_layout::rect m2 -11.165 18.710 -10.845 19.030
+gilbert_layout::rect m1 -11.355 10.500 -11.095 12.245
+gilbert_layout::rect m1 -11.385 10.500 -11.065 10.820
+gilbert_layout::rect m2 -11.385 10.500 -11.065 10.820
+gilbert_layout::rect m1 -10.485 17.320 -10.225 18.450
+gilbert_layout::rect m1 -10.515 18.130 -10.195 18.450
+gilbert_layout::rect m2 -10.515 18.130 -10.195 18.450
+gilbert_layout::rect m1 -10.045 17.320 -9.785 20.190
+gilbert_layout::rect m1 -10.075 19.870 -9.755 20.190
+gilbert_layout::rect m2 -10.075 19.870 -9.755 20.190
+gilbert_layout::rect m1 -10.265 10.500 -10.005 12.245
+gilbert_layout::rect m1 -10.295 10.500 -9.975 10.820
+gilbert_layout::rect m2 -10.295 10.500 -9.975 10.820
+gilbert_layout::rect m1 -9.395 17.320 -9.135 19.610
+gilbert_layout::rect m1 -9.425 19.290 -9.105 19.610
+gilbert_layout::rect m2 -9.425 19.290 -9.105 19.610
+gilbert_layout::rect m1 -8.955 17.320 -8.695 20.190
+gilbert_layout::rect m1 -8.985 19.870 -8.665 20.190
+gilbert_layout::rect m2 -8.985 19.870 -8.665 20.190
+gilbert_layout::rect m1 -9.175 11.080 -8.915 12.245
+gilbert_layout::rect m1 -9.205 11.080 -8.885 11.400
+gilbert_layout::rect m2 -9.205 11.080 -8.885 11.400
+gilbert_layout::rect m1 -8.305 17.320 -8.045 18.450
+gilbert_layout::rect m1 -8.335 18.130 -8.015 18.450
+gilbert_layout::rect m2 -8.335 18.130 -8.015 18.450
+gilbert_layout::rect m1 -7.865 17.320 -7.605 20.190
+gilbert_layout::rect m1 -7.895 19.870 -7.575 20.190
+gilbert_layout::rect m2 -7.895 19.870 -7.575 20.190
+gilbert_layout::rect m1 -8.085 10.500 -7.825 12.245
+gilbert_layout::rect m1 -8.115 10.500 -7.795 10.820
+gilbert_layout::rect m2 -8.115 10.500 -7.795 10.820
+gilbert_layout::rect m1 -7.215 17.320 -6.955 19.610
+gilbert_layout::rect m1 -7.245 19.290 -6.925 19.610
+gilbert_layout::rect m2 -7.245 19.290 -6.925 19.610
+gilbert_layout::rect m1 -6.775 17.320 -6.515 20.190
+gilbert_layout::rect m1 -6.805 19.870 -6.485 20.190
+gilbert_layout::rect m2 -6.805 19.870 -6.485 20.190
+gilbert_layout::rect m1 -6.995 11.080 -6.735 12.245
+gilbert_layout::rect m1 -7.025 11.080 -6.705 11.400
+gilbert_layout::rect m2 -7.025 11.080 -6.705 11.400
 gilbert_layout::rect m1 -6.125 17.320 -5.865 18.450
 gilbert_layout::rect m1 -6.155 18.130 -5.835 18.450
 gilbert_layout::rect m2 -6.155 18.130 -5.835 18.450
@@ -765,21 +930,21 @@ gilbert_layout::rect m2 -4.845 10.500 -4.525 10.820
 gilbert_layout::rect m1 -3.945 17.320 -3.685 18.450
 gilbert_layout::rect m1 -3.975 18.130 -3.655 18.450
 gilbert_layout::rect m2 -3.975 18.130 -3.655 18.450
-gilbert_layout::rect m1 -3.505 17.320 -3.245 20.190
-gilbert_layout::rect m1 -3.535 19.870 -3.215 20.190
-gilbert_layout::rect m2 -3.535 19.870 -3.215 20.190
-gilbert_layout::rect m1 -3.725 10.500 -3.465 12.245
-gilbert_layout::rect m1 -3.755 10.500 -3.435 10.820
-gilbert_layout::rect m2 -3.755 10.500 -3.435 10.820
+gilbert_layout::rect m1 -3.505 17.320 -3.245 19.030
+gilbert_layout::rect m1 -3.535 18.710 -3.215 19.030
+gilbert_layout::rect m2 -3.535 18.710 -3.215 19.030
+gilbert_layout::rect m1 -3.725 11.080 -3.465 12.245
+gilbert_layout::rect m1 -3.755 11.080 -3.435 11.400
+gilbert_layout::rect m2 -3.755 11.080 -3.435 11.400
 gilbert_layout::rect m1 -2.855 17.320 -2.595 19.610
 gilbert_layout::rect m1 -2.885 19.290 -2.565 19.610
 gilbert_layout::rect m2 -2.885 19.290 -2.565 19.610
-gilbert_layout::rect m1 -2.415 17.320 -2.155 20.190
-gilbert_layout::rect m1 -2.445 19.870 -2.125 20.190
-gilbert_layout::rect m2 -2.445 19.870 -2.125 20.190
-gilbert_layout::rect m1 -2.635 11.080 -2.375 12.245
-gilbert_layout::rect m1 -2.665 11.080 -2.345 11.400
-gilbert_layout::rect m2 -2.665 11.080 -2.345 11.400
+gilbert_layout::rect m1 -2.415 17.320 -2.155 19.030
+gilbert_layout::rect m1 -2.445 18.710 -2.125 19.030
+gilbert_layout::rect m2 -2.445 18.710 -2.125 19.030
+gilbert_layout::rect m1 -2.635 10.500 -2.375 12.245
+gilbert_layout::rect m1 -2.665 10.500 -2.345 10.820
+gilbert_layout::rect m2 -2.665 10.500 -2.345 10.820
 gilbert_layout::rect m1 -1.765 17.320 -1.505 18.450
 gilbert_layout::rect m1 -1.795 18.130 -1.475 18.450
 gilbert_layout::rect m2 -1.795 18.130 -1.475 18.450
@@ -801,21 +966,21 @@ gilbert_layout::rect m2 -0.485 11.080 -0.165 11.400
 gilbert_layout::rect m1 0.415 17.320 0.675 19.610
 gilbert_layout::rect m1 0.385 19.290 0.705 19.610
 gilbert_layout::rect m2 0.385 19.290 0.705 19.610
-gilbert_layout::rect m1 0.855 17.320 1.115 19.030
-gilbert_layout::rect m1 0.825 18.710 1.145 19.030
-gilbert_layout::rect m2 0.825 18.710 1.145 19.030
-gilbert_layout::rect m1 0.635 10.500 0.895 12.245
-gilbert_layout::rect m1 0.605 10.500 0.925 10.820
-gilbert_layout::rect m2 0.605 10.500 0.925 10.820
+gilbert_layout::rect m1 0.855 17.320 1.115 20.190
+gilbert_layout::rect m1 0.825 19.870 1.145 20.190
+gilbert_layout::rect m2 0.825 19.870 1.145 20.190
+gilbert_layout::rect m1 0.635 11.080 0.895 12.245
+gilbert_layout::rect m1 0.605 11.080 0.925 11.400
+gilbert_layout::rect m2 0.605 11.080 0.925 11.400
 gilbert_layout::rect m1 1.505 17.320 1.765 18.450
 gilbert_layout::rect m1 1.475 18.130 1.795 18.450
 gilbert_layout::rect m2 1.475 18.130 1.795 18.450
-gilbert_layout::rect m1 1.945 17.320 2.205 19.030
-gilbert_layout::rect m1 1.915 18.710 2.235 19.030
-gilbert_layout::rect m2 1.915 18.710 2.235 19.030
-gilbert_layout::rect m1 1.725 11.080 1.985 12.245
-gilbert_layout::rect m1 1.695 11.080 2.015 11.400
-gilbert_layout::rect m2 1.695 11.080 2.015 11.400
+gilbert_layout::rect m1 1.945 17.320 2.205 20.190
+gilbert_layout::rect m1 1.915 19.870 2.235 20.190
+gilbert_layout::rect m2 1.915 19.870 2.235 20.190
+gilbert_layout::rect m1 1.725 10.500 1.985 12.245
+gilbert_layout::rect m1 1.695 10.500 2.015 10.820
+gilbert_layout::rect m2 1.695 10.500 2.015 10.820
 gilbert_layout::rect m1 2.595 17.320 2.855 19.610
 gilbert_layout::rect m1 2.565 19.290 2.885 19.610
 gilbert_layout::rect m2 2.565 19.290 2.885 19.610
@@ -837,37 +1002,109 @@ gilbert_layout::rect m2 3.875 11.080 4.195 11.400
 gilbert_layout::rect m1 4.775 17.320 5.035 19.610
 gilbert_layout::rect m1 4.745 19.290 5.065 19.610
 gilbert_layout::rect m2 4.745 19.290 5.065 19.610
-gilbert_layout::rect m1 5.215 17.320 5.475 20.190
-gilbert_layout::rect m1 5.185 19.870 5.505 20.190
-gilbert_layout::rect m2 5.185 19.870 5.505 20.190
-gilbert_layout::rect m1 4.995 11.080 5.255 12.245
-gilbert_layout::rect m1 4.965 11.080 5.285 11.400
-gilbert_layout::rect m2 4.965 11.080 5.285 11.400
+gilbert_layout::rect m1 5.215 17.320 5.475 19.030
+gilbert_layout::rect m1 5.185 18.710 5.505 19.030
+gilbert_layout::rect m2 5.185 18.710 5.505 19.030
+gilbert_layout::rect m1 4.995 10.500 5.255 12.245
+gilbert_layout::rect m1 4.965 10.500 5.285 10.820
+gilbert_layout::rect m2 4.965 10.500 5.285 10.820
 gilbert_layout::rect m1 5.865 17.320 6.125 18.450
 gilbert_layout::rect m1 5.835 18.130 6.155 18.450
 gilbert_layout::rect m2 5.835 18.130 6.155 18.450
-gilbert_layout::rect m1 6.305 17.320 6.565 20.190
-gilbert_layout::rect m1 6.275 19.870 6.595 20.190
-gilbert_layout::rect m2 6.275 19.870 6.595 20.190
-gilbert_layout::rect m1 6.085 10.500 6.345 12.245
-gilbert_layout::rect m1 6.055 10.500 6.375 10.820
-gilbert_layout::rect m2 6.055 10.500 6.375 10.820
-gilbert_layout::rect m1 6.955 17.320 7.215 20.770
-gilbert_layout::rect m1 6.925 20.450 7.245 20.770
-gilbert_layout::rect m2 6.925 20.450 7.245 20.770
-gilbert_layout::rect psd -12.020 0.000 12.020 0.600
-gilbert_layout::rect li -12.020 0.000 12.020 0.600
-gilbert_layout::rect psd -12.020 21.300 12.020 21.900
-gilbert_layout::rect li -12.020 21.300 12.020 21.900
-gilbert_layout::rect psd -12.020 0.000 -11.420 21.900
-gilbert_layout::rect li -12.020 0.000 -11.420 21.900
-gilbert_layout::rect psd 11.420 0.000 12.020 21.900
-gilbert_layout::rect li 11.420 0.000 12.020 21.900
-gilbert_layout::rect via1 -11.850 3.480 -11.590 3.740
-gilbert_layout::rect mcon -11.805 3.525 -11.635 3.695
-gilbert_layout::rect via1 -11.850 20.480 -11.590 20.740
-gilbert_layout::rect mcon -11.805 20.525 -11.635 20.695
-gilbert_layout::rect via1 -7.665 3.480 -7.405 3.740
+gilbert_layout::rect m1 6.305 17.320 6.565 19.030
+gilbert_layout::rect m1 6.275 18.710 6.595 19.030
+gilbert_layout::rect m2 6.275 18.710 6.595 19.030
+gilbert_layout::rect m1 6.085 11.080 6.345 12.245
+gilbert_layout::rect m1 6.055 11.080 6.375 11.400
+gilbert_layout::rect m2 6.055 11.080 6.375 11.400
+gilbert_layout::rect m1 6.955 17.320 7.215 19.610
+gilbert_layout::rect m1 6.925 19.290 7.245 19.610
+gilbert_layout::rect m2 6.925 19.290 7.245 19.610
+gilbert_layout::rect m1 7.395 17.320 7.655 20.190
+gilbert_layout::rect m1 7.365 19.870 7.685 20.190
+gilbert_layout::rect m2 7.365 19.870 7.685 20.190
+gilbert_layout::rect m1 7.175 11.080 7.435 12.245
+gilbert_layout::rect m1 7.145 11.080 7.465 11.400
+gilbert_layout::rect m2 7.145 11.080 7.465 11.400
+gilbert_layout::rect m1 8.045 17.320 8.305 18.450
+gilbert_layout::rect m1 8.015 18.130 8.335 18.450
+gilbert_layout::rect m2 8.015 18.130 8.335 18.450
+gilbert_layout::rect m1 8.485 17.320 8.745 20.190
+gilbert_layout::rect m1 8.455 19.870 8.775 20.190
+gilbert_layout::rect m2 8.455 19.870 8.775 20.190
+gilbert_layout::rect m1 8.265 10.500 8.525 12.245
+gilbert_layout::rect m1 8.235 10.500 8.555 10.820
+gilbert_layout::rect m2 8.235 10.500 8.555 10.820
+gilbert_layout::rect m1 9.135 17.320 9.395 19.610
+gilbert_layout::rect m1 9.105 19.290 9.425 19.610
+gilbert_layout::rect m2 9.105 19.290 9.425 19.610
+gilbert_layout::rect m1 9.575 17.320 9.835 20.190
+gilbert_layout::rect m1 9.545 19.870 9.865 20.190
+gilbert_layout::rect m2 9.545 19.870 9.865 20.190
+gilbert_layout::rect m1 9.355 11.080 9.615 12.245
+gilbert_layout::rect m1 9.325 11.080 9.645 11.400
+gilbert_layout::rect m2 9.325 11.080 9.645 11.400
+gilbert_layout::rect m1 10.225 17.320 10.485 18.450
+gilbert_layout::rect m1 10.195 18.130 10.515 18.450
+gilbert_layout::rect m2 10.195 18.130 10.515 18.450
+gilbert_layout::rect m1 10.665 17.320 10.925 20.190
+gilbert_layout::rect m1 10.635 19.870 10.955 20.190
+gilbert_layout::rect m2 10.635 19.870 10.955 20.190
+gilbert_layout::rect m1 10.445 10.500 10.705 12.245
+gilbert_layout::rect m1 10.415 10.500 10.735 10.820
+gilbert_layout::rect m2 10.415 10.500 10.735 10.820
+gilbert_layout::rect m1 11.315 17.320 11.575 19.610
+gilbert_layout::rect m1 11.285 19.290 11.605 19.610
+gilbert_layout::rect m2 11.285 19.290 11.605 19.610
+gilbert_layout::rect m1 11.755 17.320 12.015 19.030
+gilbert_layout::rect m1 11.725 18.710 12.045 19.030
+gilbert_layout::rect m2 11.725 18.710 12.045 19.030
+gilbert_layout::rect m1 11.535 10.500 11.795 12.245
+gilbert_layout::rect m1 11.505 10.500 11.825 10.820
+gilbert_layout::rect m2 11.505 10.500 11.825 10.820
+gilbert_layout::rect m1 12.405 17.320 12.665 18.450
+gilbert_layout::rect m1 12.375 18.130 12.695 18.450
+gilbert_layout::rect m2 12.375 18.130 12.695 18.450
+gilbert_layout::rect m1 12.845 17.320 13.105 19.030
+gilbert_layout::rect m1 12.815 18.710 13.135 19.030
+gilbert_layout::rect m2 12.815 18.710 13.135 19.030
+gilbert_layout::rect m1 12.625 11.080 12.885 12.245
+gilbert_layout::rect m1 12.595 11.080 12.915 11.400
+gilbert_layout::rect m2 12.595 11.080 12.915 11.400
+gilbert_layout::rect m1 13.495 17.320 13.755 20.770
+gilbert_layout::rect m1 13.465 20.450 13.785 20.770
+gilbert_layout::rect m2 13.465 20.450 13.785 20.770
+gilbert_layout::rect psd -15.820 0.000 15.820 0.600
+gilbert_layout::rect li -15.820 0.000 15.820 0.600
+gilbert_layout::rect psd -15.820 21.300 15.820 21.900
+gilbert_layout::rect li -15.820 21.300 15.820 21.900
+gilbert_layout::rect psd -15.820 0.000 -15.220 21.900
+gilbert_layout::rect li -15.820 0.000 -15.220 21.900
+gilbert_layout::rect psd 15.220 0.000 15.820 21.900
+gilbert_layout::rect li 15.220 0.000 15.820 21.900
+gilbert_layout::rect via1 -15.650 3.480 -15.390 3.740
+gilbert_layout::rect mcon -15.605 3.525 -15.435 3.695
+gilbert_layout::rect via1 -15.650 20.480 -15.390 20.740
+gilbert_layout::rect mcon -15.605 20.525 -15.435 20.695
+gilbert_layout::rect via1 -14.205 3.480 -13.945 3.740
+gilbert_layout::rect via1 -13.115 1.160 -12.855 1.420
+gilbert_layout::rect via1 -12.675 1.740 -12.415 2.000
+gilbert_layout::rect via1 -12.895 10.530 -12.635 10.790
+gilbert_layout::rect via1 -12.025 2.320 -11.765 2.580
+gilbert_layout::rect via1 -11.585 1.740 -11.325 2.000
+gilbert_layout::rect via1 -11.805 11.110 -11.545 11.370
+gilbert_layout::rect via1 -10.935 1.160 -10.675 1.420
+gilbert_layout::rect via1 -10.495 2.900 -10.235 3.160
+gilbert_layout::rect via1 -10.715 11.110 -10.455 11.370
+gilbert_layout::rect via1 -9.845 2.320 -9.585 2.580
+gilbert_layout::rect via1 -9.405 2.900 -9.145 3.160
+gilbert_layout::rect via1 -9.625 10.530 -9.365 10.790
+gilbert_layout::rect via1 -8.755 1.160 -8.495 1.420
+gilbert_layout::rect via1 -8.315 2.900 -8.055 3.160
+gilbert_layout::rect via1 -8.535 11.110 -8.275 11.370
+gilbert_layout::rect via1 -7.665 2.320 -7.405 2.580
+gilbert_layout::rect via1 -7.225 2.900 -6.965 3.160
+gilbert_layout::rect via1 -7.445 10.530 -7.185 10.790
 gilbert_layout::rect via1 -6.575 1.160 -6.315 1.420
 gilbert_layout::rect via1 -6.135 1.740 -5.875 2.000
 gilbert_layout::rect via1 -6.355 10.530 -6.095 10.790
@@ -875,11 +1112,11 @@ gilbert_layout::rect via1 -5.485 2.320 -5.225 2.580
 gilbert_layout::rect via1 -5.045 1.740 -4.785 2.000
 gilbert_layout::rect via1 -5.265 11.110 -5.005 11.370
 gilbert_layout::rect via1 -4.395 1.160 -4.135 1.420
-gilbert_layout::rect via1 -3.955 2.900 -3.695 3.160
-gilbert_layout::rect via1 -4.175 11.110 -3.915 11.370
+gilbert_layout::rect via1 -3.955 1.740 -3.695 2.000
+gilbert_layout::rect via1 -4.175 10.530 -3.915 10.790
 gilbert_layout::rect via1 -3.305 2.320 -3.045 2.580
-gilbert_layout::rect via1 -2.865 2.900 -2.605 3.160
-gilbert_layout::rect via1 -3.085 10.530 -2.825 10.790
+gilbert_layout::rect via1 -2.865 1.740 -2.605 2.000
+gilbert_layout::rect via1 -3.085 11.110 -2.825 11.370
 gilbert_layout::rect via1 -2.215 1.160 -1.955 1.420
 gilbert_layout::rect via1 -1.775 2.900 -1.515 3.160
 gilbert_layout::rect via1 -1.995 11.110 -1.735 11.370
@@ -887,11 +1124,11 @@ gilbert_layout::rect via1 -1.125 2.320 -0.865 2.580
 gilbert_layout::rect via1 -0.685 2.900 -0.425 3.160
 gilbert_layout::rect via1 -0.905 10.530 -0.645 10.790
 gilbert_layout::rect via1 -0.035 2.320 0.225 2.580
-gilbert_layout::rect via1 0.405 1.740 0.665 2.000
-gilbert_layout::rect via1 0.185 11.110 0.445 11.370
+gilbert_layout::rect via1 0.405 2.900 0.665 3.160
+gilbert_layout::rect via1 0.185 10.530 0.445 10.790
 gilbert_layout::rect via1 1.055 1.160 1.315 1.420
-gilbert_layout::rect via1 1.495 1.740 1.755 2.000
-gilbert_layout::rect via1 1.275 10.530 1.535 10.790
+gilbert_layout::rect via1 1.495 2.900 1.755 3.160
+gilbert_layout::rect via1 1.275 11.110 1.535 11.370
 gilbert_layout::rect via1 2.145 2.320 2.405 2.580
 gilbert_layout::rect via1 2.585 1.740 2.845 2.000
 gilbert_layout::rect via1 2.365 11.110 2.625 11.370
@@ -899,13 +1136,49 @@ gilbert_layout::rect via1 3.235 1.160 3.495 1.420
 gilbert_layout::rect via1 3.675 1.740 3.935 2.000
 gilbert_layout::rect via1 3.455 10.530 3.715 10.790
 gilbert_layout::rect via1 4.325 2.320 4.585 2.580
-gilbert_layout::rect via1 4.765 2.900 5.025 3.160
-gilbert_layout::rect via1 4.545 10.530 4.805 10.790
+gilbert_layout::rect via1 4.765 1.740 5.025 2.000
+gilbert_layout::rect via1 4.545 11.110 4.805 11.370
 gilbert_layout::rect via1 5.415 1.160 5.675 1.420
-gilbert_layout::rect via1 5.855 2.900 6.115 3.160
-gilbert_layout::rect via1 5.635 11.110 5.895 11.370
-gilbert_layout::rect via1 6.505 3.480 6.765 3.740
-gilbert_layout::rect via1 -7.215 20.480 -6.955 20.740
+gilbert_layout::rect via1 5.855 1.740 6.115 2.000
+gilbert_layout::rect via1 5.635 10.530 5.895 10.790
+gilbert_layout::rect via1 6.505 2.320 6.765 2.580
+gilbert_layout::rect via1 6.945 2.900 7.205 3.160
+gilbert_layout::rect via1 6.725 10.530 6.985 10.790
+gilbert_layout::rect via1 7.595 1.160 7.855 1.420
+gilbert_layout::rect via1 8.035 2.900 8.295 3.160
+gilbert_layout::rect via1 7.815 11.110 8.075 11.370
+gilbert_layout::rect via1 8.685 2.320 8.945 2.580
+gilbert_layout::rect via1 9.125 2.900 9.385 3.160
+gilbert_layout::rect via1 8.905 10.530 9.165 10.790
+gilbert_layout::rect via1 9.775 1.160 10.035 1.420
+gilbert_layout::rect via1 10.215 2.900 10.475 3.160
+gilbert_layout::rect via1 9.995 11.110 10.255 11.370
+gilbert_layout::rect via1 10.865 2.320 11.125 2.580
+gilbert_layout::rect via1 11.305 1.740 11.565 2.000
+gilbert_layout::rect via1 11.085 11.110 11.345 11.370
+gilbert_layout::rect via1 11.955 1.160 12.215 1.420
+gilbert_layout::rect via1 12.395 1.740 12.655 2.000
+gilbert_layout::rect via1 12.175 10.530 12.435 10.790
+gilbert_layout::rect via1 13.045 3.480 13.305 3.740
+gilbert_layout::rect via1 -13.755 20.480 -13.495 20.740
+gilbert_layout::rect via1 -12.665 18.160 -12.405 18.420
+gilbert_layout::rect via1 -12.225 18.740 -11.965 19.000
+gilbert_layout::rect via1 -12.445 11.110 -12.185 11.370
+gilbert_layout::rect via1 -11.575 19.320 -11.315 19.580
+gilbert_layout::rect via1 -11.135 18.740 -10.875 19.000
+gilbert_layout::rect via1 -11.355 10.530 -11.095 10.790
+gilbert_layout::rect via1 -10.485 18.160 -10.225 18.420
+gilbert_layout::rect via1 -10.045 19.900 -9.785 20.160
+gilbert_layout::rect via1 -10.265 10.530 -10.005 10.790
+gilbert_layout::rect via1 -9.395 19.320 -9.135 19.580
+gilbert_layout::rect via1 -8.955 19.900 -8.695 20.160
+gilbert_layout::rect via1 -9.175 11.110 -8.915 11.370
+gilbert_layout::rect via1 -8.305 18.160 -8.045 18.420
+gilbert_layout::rect via1 -7.865 19.900 -7.605 20.160
+gilbert_layout::rect via1 -8.085 10.530 -7.825 10.790
+gilbert_layout::rect via1 -7.215 19.320 -6.955 19.580
+gilbert_layout::rect via1 -6.775 19.900 -6.515 20.160
+gilbert_layout::rect via1 -6.995 11.110 -6.735 11.370
 gilbert_layout::rect via1 -6.125 18.160 -5.865 18.420
 gilbert_layout::rect via1 -5.685 18.740 -5.425 19.000
 gilbert_layout::rect via1 -5.905 11.110 -5.645 11.370
@@ -913,11 +1186,11 @@ gilbert_layout::rect via1 -5.035 19.320 -4.775 19.580
 gilbert_layout::rect via1 -4.595 18.740 -4.335 19.000
 gilbert_layout::rect via1 -4.815 10.530 -4.555 10.790
 gilbert_layout::rect via1 -3.945 18.160 -3.685 18.420
-gilbert_layout::rect via1 -3.505 19.900 -3.245 20.160
-gilbert_layout::rect via1 -3.725 10.530 -3.465 10.790
+gilbert_layout::rect via1 -3.505 18.740 -3.245 19.000
+gilbert_layout::rect via1 -3.725 11.110 -3.465 11.370
 gilbert_layout::rect via1 -2.855 19.320 -2.595 19.580
-gilbert_layout::rect via1 -2.415 19.900 -2.155 20.160
-gilbert_layout::rect via1 -2.635 11.110 -2.375 11.370
+gilbert_layout::rect via1 -2.415 18.740 -2.155 19.000
+gilbert_layout::rect via1 -2.635 10.530 -2.375 10.790
 gilbert_layout::rect via1 -1.765 18.160 -1.505 18.420
 gilbert_layout::rect via1 -1.325 19.900 -1.065 20.160
 gilbert_layout::rect via1 -1.545 10.530 -1.285 10.790
@@ -925,11 +1198,11 @@ gilbert_layout::rect via1 -0.675 19.320 -0.415 19.580
 gilbert_layout::rect via1 -0.235 19.900 0.025 20.160
 gilbert_layout::rect via1 -0.455 11.110 -0.195 11.370
 gilbert_layout::rect via1 0.415 19.320 0.675 19.580
-gilbert_layout::rect via1 0.855 18.740 1.115 19.000
-gilbert_layout::rect via1 0.635 10.530 0.895 10.790
+gilbert_layout::rect via1 0.855 19.900 1.115 20.160
+gilbert_layout::rect via1 0.635 11.110 0.895 11.370
 gilbert_layout::rect via1 1.505 18.160 1.765 18.420
-gilbert_layout::rect via1 1.945 18.740 2.205 19.000
-gilbert_layout::rect via1 1.725 11.110 1.985 11.370
+gilbert_layout::rect via1 1.945 19.900 2.205 20.160
+gilbert_layout::rect via1 1.725 10.530 1.985 10.790
 gilbert_layout::rect via1 2.595 19.320 2.855 19.580
 gilbert_layout::rect via1 3.035 18.740 3.295 19.000
 gilbert_layout::rect via1 2.815 10.530 3.075 10.790
@@ -937,55 +1210,75 @@ gilbert_layout::rect via1 3.685 18.160 3.945 18.420
 gilbert_layout::rect via1 4.125 18.740 4.385 19.000
 gilbert_layout::rect via1 3.905 11.110 4.165 11.370
 gilbert_layout::rect via1 4.775 19.320 5.035 19.580
-gilbert_layout::rect via1 5.215 19.900 5.475 20.160
-gilbert_layout::rect via1 4.995 11.110 5.255 11.370
+gilbert_layout::rect via1 5.215 18.740 5.475 19.000
+gilbert_layout::rect via1 4.995 10.530 5.255 10.790
 gilbert_layout::rect via1 5.865 18.160 6.125 18.420
-gilbert_layout::rect via1 6.305 19.900 6.565 20.160
-gilbert_layout::rect via1 6.085 10.530 6.345 10.790
-gilbert_layout::rect via1 6.955 20.480 7.215 20.740
-gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
-gilbert_layout::rect psc -11.805 21.515 -11.635 21.685
-gilbert_layout::rect psc -3.995 0.215 -3.825 0.385
-gilbert_layout::rect psc -3.995 21.515 -3.825 21.685
-gilbert_layout::rect psc 3.820 0.215 3.990 0.385
-gilbert_layout::rect psc 3.820 21.515 3.990 21.685
-gilbert_layout::rect psc 11.635 0.215 11.805 0.385
-gilbert_layout::rect psc 11.635 21.515 11.805 21.685
-gilbert_layout::rect psc -11.805 7.315 -11.635 7.485
-gilbert_layout::rect psc 11.635 7.315 11.805 7.485
-gilbert_layout::rect psc -11.805 14.415 -11.635 14.585
-gilbert_layout::rect psc 11.635 14.415 11.805 14.585
+gilbert_layout::rect via1 6.305 18.740 6.565 19.000
+gilbert_layout::rect via1 6.085 11.110 6.345 11.370
+gilbert_layout::rect via1 6.955 19.320 7.215 19.580
+gilbert_layout::rect via1 7.395 19.900 7.655 20.160
+gilbert_layout::rect via1 7.175 11.110 7.435 11.370
+gilbert_layout::rect via1 8.045 18.160 8.305 18.420
+gilbert_layout::rect via1 8.485 19.900 8.745 20.160
+gilbert_layout::rect via1 8.265 10.530 8.525 10.790
+gilbert_layout::rect via1 9.135 19.320 9.395 19.580
+gilbert_layout::rect via1 9.575 19.900 9.835 20.160
+gilbert_layout::rect via1 9.355 11.110 9.615 11.370
+gilbert_layout::rect via1 10.225 18.160 10.485 18.420
+gilbert_layout::rect via1 10.665 19.900 10.925 20.160
+gilbert_layout::rect via1 10.445 10.530 10.705 10.790
+gilbert_layout::rect via1 11.315 19.320 11.575 19.580
+gilbert_layout::rect via1 11.755 18.740 12.015 19.000
+gilbert_layout::rect via1 11.535 10.530 11.795 10.790
+gilbert_layout::rect via1 12.405 18.160 12.665 18.420
+gilbert_layout::rect via1 12.845 18.740 13.105 19.000
+gilbert_layout::rect via1 12.625 11.110 12.885 11.370
+gilbert_layout::rect via1 13.495 20.480 13.755 20.740
+gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
+gilbert_layout::rect psc -15.605 21.515 -15.435 21.685
+gilbert_layout::rect psc -7.845 0.215 -7.675 0.385
+gilbert_layout::rect psc -7.845 21.515 -7.675 21.685
+gilbert_layout::rect psc -0.085 0.215 0.085 0.385
+gilbert_layout::rect psc -0.085 21.515 0.085 21.685
+gilbert_layout::rect psc 7.675 0.215 7.845 0.385
+gilbert_layout::rect psc 7.675 21.515 7.845 21.685
+gilbert_layout::rect psc 15.435 0.215 15.605 0.385
+gilbert_layout::rect psc 15.435 21.515 15.605 21.685
+gilbert_layout::rect psc -15.605 7.315 -15.435 7.485
+gilbert_layout::rect psc 15.435 7.315 15.605 7.485
+gilbert_layout::rect psc -15.605 14.415 -15.435 14.585
+gilbert_layout::rect psc 15.435 14.415 15.605 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d14) -8.295 10.640 {}
-gilbert_layout::place $dev(d14) -7.345 10.640 {}
-gilbert_layout::place $dev(d14) -6.395 10.640 {}
-gilbert_layout::place $dev(d14) -5.445 10.640 {}
-gilbert_layout::place $dev(d14) -4.495 10.640 {}
-gilbert_layout::place $dev(d13) -3.015 8.225 {}
-gilbert_layout::place $dev(d13) -1.005 8.225 {}
-gilbert_layout::place $dev(d13) 1.005 8.225 {}
-gilbert_layout::place $dev(d13) 3.015 8.225 {}
-gilbert_layout::place $dev(d14) 4.495 10.640 {}
-gilbert_layout::place $dev(d14) 5.445 10.640 {}
-gilbert_layout::place $dev(d14) 6.395 10.640 {}
-gilbert_layout::place $dev(d14) 7.345 10.640 {}
-gilbert_layout::place $dev(d14) 8.295 10.640 {}
-gilbert_layout::rect m2 -10.920 1.100 10.920 1.480
-gilbert_layout::rect m2 -10.920 1.680 10.920 2.060
-gilbert_layout::rect m2 -10.920 2.260 10.920 2.640
-gilbert_layout::rect m2 -10.920 2.840 10.920 3.220
-gilbert_layout::rect m2 -10.920 3.420 10.920 3.800
-gilbert_layout::rect m1 -11.880 4.030 -11.560 4.350
-gilbert_layout::rect m2 -11.880 4.030 -11.560 4.350
-gilbert_layout::rect m2 -11.880 4.000 11.880 4.380
-gilbert_layout::rect m2 -10.920 16.700 10.920 17.080
+gilbert_layout::place $dev(d13) -8.295 10.640 {}
+gilbert_layout::place $dev(d13) -7.345 10.640 {}
+gilbert_layout::place $dev(d13) -6.395 10.640 {}
+gilbert_layout::place $dev(d13) -5.445 10.640 {}
+gilbert_layout::place $dev(d13) -4.495 10.640 {}
+gilbert_layout::place $dev(d14) -3.015 10.300 {}
+gilbert_layout::place $dev(d14) -1.005 10.300 {}
+gilbert_layout::place $dev(d14) 1.005 10.300 {}
+gilbert_layout::place $dev(d14) 3.015 10.300 {}
+gilbert_layout::place $dev(d13) 4.495 10.640 {}
+gilbert_layout::place $dev(d13) 5.445 10.640 {}
+gilbert_layout::place $dev(d13) 6.395 10.640 {}
+gilbert_layout::place $dev(d13) 7.345 10.640 {}
+gilbert_layout::place $dev(d13) 8.295 10.640 {}
+gilbert_layout::rect m2 -14.720 1.100 14.720 1.480
+gilbert_layout::rect m2 -14.720 1.680 14.720 2.060
+gilbert_layout::rect m2 -14.720 2.260 14.720 2.640
+gilbert_layout::rect m2 -14.720 2.840 14.720 3.220
+gilbert_layout::rect m2 -14.720 3.420 14.720 3.800
+gilbert_layout::rect m1 -15.680 4.030 -15.360 4.350
+gilbert_layout::rect m2 -15.680 4.030 -15.360 4.350
+gilbert_layout::rect m2 -15.680 4.000 15.680 4.380
+gilbert_layout::rect m2 -14.720 16.700 14.720 17.080
 gilbert_layout::rect m1 -8.420 5.710 -8.170 15.570
 gilbert_layout::rect m1 -7.470 14.770 -6.270 15.570
 gilbert_layout::rect m1 -5.570 14.770 -4.370 15.570
-gilbert_layout::rect m1 -3.515 5.710 -2.515 10.740
-gilbert_layout::rect m1 2.515 5.710 3.515 10.740
+gilbert_layout::rect m1 -3.515 5.710 -2.515 14.890
+gilbert_layout::rect m1 2.515 5.710 3.515 14.890
 gilbert_layout::rect m1 4.370 14.770 5.570 15.570
 gilbert_layout::rect m1 6.270 14.770 7.470 15.570
 gilbert_layout::rect m1 8.170 5.710 8.420 15.570
@@ -1007,13 +1300,13 @@ gilbert_layout::rect m2 -4.655 2.290 -4.335 2.610
 gilbert_layout::rect m1 -3.145 4.030 -2.885 6.110
 gilbert_layout::rect m1 -3.175 4.030 -2.855 4.350
 gilbert_layout::rect m2 -3.175 4.030 -2.855 4.350
-gilbert_layout::rect m1 -1.135 10.340 -0.875 17.050
+gilbert_layout::rect m1 -1.135 14.490 -0.875 17.050
 gilbert_layout::rect m1 -1.165 16.730 -0.845 17.050
 gilbert_layout::rect m2 -1.165 16.730 -0.845 17.050
 gilbert_layout::rect m1 -1.135 1.130 -0.875 6.110
 gilbert_layout::rect m1 -1.165 1.130 -0.845 1.450
 gilbert_layout::rect m2 -1.165 1.130 -0.845 1.450
-gilbert_layout::rect m1 0.875 10.340 1.135 17.050
+gilbert_layout::rect m1 0.875 14.490 1.135 17.050
 gilbert_layout::rect m1 0.845 16.730 1.165 17.050
 gilbert_layout::rect m2 0.845 16.730 1.165 17.050
 gilbert_layout::rect m1 0.875 2.870 1.135 6.110
@@ -1037,16 +1330,16 @@ gilbert_layout::rect m2 7.185 3.450 7.505 3.770
 gilbert_layout::rect m1 8.165 4.030 8.425 6.110
 gilbert_layout::rect m1 8.135 4.030 8.455 4.350
 gilbert_layout::rect m2 8.135 4.030 8.455 4.350
-gilbert_layout::rect psd -12.020 0.000 12.020 0.600
-gilbert_layout::rect li -12.020 0.000 12.020 0.600
-gilbert_layout::rect psd -12.020 17.580 12.020 18.180
-gilbert_layout::rect li -12.020 17.580 12.020 18.180
-gilbert_layout::rect psd -12.020 0.000 -11.420 18.180
-gilbert_layout::rect li -12.020 0.000 -11.420 18.180
-gilbert_layout::rect psd 11.420 0.000 12.020 18.180
-gilbert_layout::rect li 11.420 0.000 12.020 18.180
-gilbert_layout::rect via1 -11.850 4.060 -11.590 4.320
-gilbert_layout::rect mcon -11.805 4.105 -11.635 4.275
+gilbert_layout::rect psd -15.820 0.000 15.820 0.600
+gilbert_layout::rect li -15.820 0.000 15.820 0.600
+gilbert_layout::rect psd -15.820 17.580 15.820 18.180
+gilbert_layout::rect li -15.820 17.580 15.820 18.180
+gilbert_layout::rect psd -15.820 0.000 -15.220 18.180
+gilbert_layout::rect li -15.820 0.000 -15.220 18.180
+gilbert_layout::rect psd 15.220 0.000 15.820 18.180
+gilbert_layout::rect li 15.220 0.000 15.820 18.180
+gilbert_layout::rect via1 -15.650 4.060 -15.390 4.320
+gilbert_layout::rect mcon -15.605 4.105 -15.435 4.275
 gilbert_layout::rect via1 -8.425 4.060 -8.165 4.320
 gilbert_layout::rect via1 -7.475 1.160 -7.215 1.420
 gilbert_layout::rect via1 -6.525 1.740 -6.265 2.000
@@ -1063,10 +1356,10 @@ gilbert_layout::rect via1 5.315 2.320 5.575 2.580
 gilbert_layout::rect via1 6.265 2.900 6.525 3.160
 gilbert_layout::rect via1 7.215 3.480 7.475 3.740
 gilbert_layout::rect via1 8.165 4.060 8.425 4.320
-gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
-gilbert_layout::rect psc -11.805 17.795 -11.635 17.965
-gilbert_layout::rect psc 11.635 0.215 11.805 0.385
-gilbert_layout::rect psc 11.635 17.795 11.805 17.965
+gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
+gilbert_layout::rect psc -15.605 17.795 -15.435 17.965
+gilbert_layout::rect psc 15.435 0.215 15.605 0.385
+gilbert_layout::rect psc 15.435 17.795 15.605 17.965
 
 cellname create arr_rbias
 load arr_rbias
@@ -1082,15 +1375,15 @@ gilbert_layout::place $dev(d15) 2.375 6.735 {}
 gilbert_layout::place $dev(d15) 3.325 6.735 {}
 gilbert_layout::place $dev(d15) 4.275 6.735 {}
 gilbert_layout::place $dev(d15) 5.225 6.735 {}
-gilbert_layout::rect m1 -11.880 1.130 -11.560 1.450
-gilbert_layout::rect m2 -11.880 1.130 -11.560 1.450
-gilbert_layout::rect m2 -11.880 1.100 11.880 1.480
-gilbert_layout::rect m2 -10.920 11.790 10.920 12.170
-gilbert_layout::rect m2 -10.920 12.370 10.920 12.750
-gilbert_layout::rect m2 -10.920 12.950 10.920 13.330
-gilbert_layout::rect m2 -10.920 13.530 10.920 13.910
-gilbert_layout::rect m2 -10.920 14.110 10.920 14.490
-gilbert_layout::rect m2 -10.920 14.690 10.920 15.070
+gilbert_layout::rect m1 -15.680 1.130 -15.360 1.450
+gilbert_layout::rect m2 -15.680 1.130 -15.360 1.450
+gilbert_layout::rect m2 -15.680 1.100 15.680 1.480
+gilbert_layout::rect m2 -14.720 11.790 14.720 12.170
+gilbert_layout::rect m2 -14.720 12.370 14.720 12.750
+gilbert_layout::rect m2 -14.720 12.950 14.720 13.330
+gilbert_layout::rect m2 -14.720 13.530 14.720 13.910
+gilbert_layout::rect m2 -14.720 14.110 14.720 14.490
+gilbert_layout::rect m2 -14.720 14.690 14.720 15.070
 gilbert_layout::rect m1 -5.350 2.810 -5.100 10.660
 gilbert_layout::rect m1 -4.400 2.810 -3.200 3.610
 gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
@@ -1135,16 +1428,16 @@ gilbert_layout::rect m2 4.115 14.720 4.435 15.040
 gilbert_layout::rect m1 5.095 1.130 5.355 3.210
 gilbert_layout::rect m1 5.065 1.130 5.385 1.450
 gilbert_layout::rect m2 5.065 1.130 5.385 1.450
-gilbert_layout::rect psd -12.020 0.000 12.020 0.600
-gilbert_layout::rect li -12.020 0.000 12.020 0.600
-gilbert_layout::rect psd -12.020 15.570 12.020 16.170
-gilbert_layout::rect li -12.020 15.570 12.020 16.170
-gilbert_layout::rect psd -12.020 0.000 -11.420 16.170
-gilbert_layout::rect li -12.020 0.000 -11.420 16.170
-gilbert_layout::rect psd 11.420 0.000 12.020 16.170
-gilbert_layout::rect li 11.420 0.000 12.020 16.170
-gilbert_layout::rect via1 -11.850 1.160 -11.590 1.420
-gilbert_layout::rect mcon -11.805 1.205 -11.635 1.375
+gilbert_layout::rect psd -15.820 0.000 15.820 0.600
+gilbert_layout::rect li -15.820 0.000 15.820 0.600
+gilbert_layout::rect psd -15.820 15.570 15.820 16.170
+gilbert_layout::rect li -15.820 15.570 15.820 16.170
+gilbert_layout::rect psd -15.820 0.000 -15.220 16.170
+gilbert_layout::rect li -15.820 0.000 -15.220 16.170
+gilbert_layout::rect psd 15.220 0.000 15.820 16.170
+gilbert_layout::rect li 15.220 0.000 15.820 16.170
+gilbert_layout::rect via1 -15.650 1.160 -15.390 1.420
+gilbert_layout::rect mcon -15.605 1.205 -15.435 1.375
 gilbert_layout::rect via1 -5.355 1.160 -5.095 1.420
 gilbert_layout::rect via1 -4.405 11.850 -4.145 12.110
 gilbert_layout::rect via1 -3.455 12.430 -3.195 12.690
@@ -1157,330 +1450,651 @@ gilbert_layout::rect via1 2.245 1.160 2.505 1.420
 gilbert_layout::rect via1 3.195 11.850 3.455 12.110
 gilbert_layout::rect via1 4.145 14.750 4.405 15.010
 gilbert_layout::rect via1 5.095 1.160 5.355 1.420
-gilbert_layout::rect psc -11.805 0.215 -11.635 0.385
-gilbert_layout::rect psc -11.805 15.785 -11.635 15.955
-gilbert_layout::rect psc 11.635 0.215 11.805 0.385
-gilbert_layout::rect psc 11.635 15.785 11.805 15.955
+gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
+gilbert_layout::rect psc -15.605 15.785 -15.435 15.955
+gilbert_layout::rect psc 15.435 0.215 15.605 0.385
+gilbert_layout::rect psc 15.435 15.785 15.605 15.955
 
 cellname create arr_pmos
 load arr_pmos
-gilbert_layout::place $dev(d16) -22.340 11.055 {}
-gilbert_layout::place $dev(d17) -20.400 11.055 {}
-gilbert_layout::place $dev(d17) -18.460 11.055 {}
-gilbert_layout::place $dev(d17) -16.520 11.055 {}
-gilbert_layout::place $dev(d17) -14.580 11.055 {}
-gilbert_layout::place $dev(d17) -12.640 11.055 {}
-gilbert_layout::place $dev(d17) -10.700 11.055 {}
-gilbert_layout::place $dev(d18) -5.260 7.265 {}
-gilbert_layout::place $dev(d19) 0.180 7.265 {}
-gilbert_layout::place $dev(d20) 1.870 9.555 {}
-gilbert_layout::place $dev(d21) 3.310 9.555 {}
-gilbert_layout::place $dev(d21) 4.750 9.555 {}
-gilbert_layout::place $dev(d21) 6.190 9.555 {}
-gilbert_layout::place $dev(d21) 7.630 9.555 {}
-gilbert_layout::place $dev(d21) 9.070 9.555 {}
-gilbert_layout::place $dev(d21) 10.510 9.555 {}
-gilbert_layout::place $dev(d21) 11.950 9.555 {}
-gilbert_layout::place $dev(d21) 13.390 9.555 {}
-gilbert_layout::place $dev(d20) 14.830 9.555 {}
-gilbert_layout::place $dev(d22) 16.520 9.055 {}
-gilbert_layout::place $dev(d23) 18.460 9.055 {}
-gilbert_layout::place $dev(d23) 20.400 9.055 {}
-gilbert_layout::place $dev(d22) 22.340 9.055 {}
-gilbert_layout::rect m2 -27.890 1.100 27.890 1.480
-gilbert_layout::rect m2 -27.890 1.680 27.890 2.060
-gilbert_layout::rect m2 -27.890 2.260 27.890 2.640
-gilbert_layout::rect m2 -27.890 2.840 27.890 3.220
-gilbert_layout::rect m2 -27.890 3.420 27.890 3.800
-gilbert_layout::rect m2 -27.890 4.000 27.890 4.380
-gilbert_layout::rect m2 -27.890 4.580 27.890 4.960
-gilbert_layout::rect m2 -27.890 5.160 27.890 5.540
-gilbert_layout::rect m1 -28.850 5.770 -28.530 6.090
-gilbert_layout::rect m2 -28.850 5.770 -28.530 6.090
-gilbert_layout::rect m2 -28.850 5.740 28.850 6.120
-gilbert_layout::rect m2 -27.890 15.790 27.890 16.170
-gilbert_layout::rect m2 -27.890 16.370 27.890 16.750
-gilbert_layout::rect m2 -27.890 16.950 27.890 17.330
-gilbert_layout::rect m2 -27.890 17.530 27.890 17.910
-gilbert_layout::rect m1 -23.100 14.600 -21.580 15.290
-gilbert_layout::rect m1 -0.580 7.020 0.940 7.710
-gilbert_layout::rect m1 1.360 11.600 2.380 12.290
-gilbert_layout::rect m1 14.320 11.600 15.340 12.290
-gilbert_layout::rect m1 15.760 10.600 17.280 11.290
-gilbert_layout::rect m1 21.580 10.600 23.100 11.290
-gilbert_layout::rect m1 -23.115 5.770 -22.855 7.100
-gilbert_layout::rect m1 -23.145 5.770 -22.825 6.090
-gilbert_layout::rect m2 -23.145 5.770 -22.825 6.090
-gilbert_layout::rect m1 -21.175 1.130 -20.915 7.100
-gilbert_layout::rect m1 -21.205 1.130 -20.885 1.450
-gilbert_layout::rect m2 -21.205 1.130 -20.885 1.450
-gilbert_layout::rect m1 -19.885 5.770 -19.625 7.100
-gilbert_layout::rect m1 -19.915 5.770 -19.595 6.090
-gilbert_layout::rect m2 -19.915 5.770 -19.595 6.090
-gilbert_layout::rect m1 -20.530 15.175 -20.270 16.140
-gilbert_layout::rect m1 -20.560 15.820 -20.240 16.140
-gilbert_layout::rect m2 -20.560 15.820 -20.240 16.140
-gilbert_layout::rect m1 -19.235 1.130 -18.975 7.100
-gilbert_layout::rect m1 -19.265 1.130 -18.945 1.450
-gilbert_layout::rect m2 -19.265 1.130 -18.945 1.450
-gilbert_layout::rect m1 -17.945 5.770 -17.685 7.100
-gilbert_layout::rect m1 -17.975 5.770 -17.655 6.090
-gilbert_layout::rect m2 -17.975 5.770 -17.655 6.090
-gilbert_layout::rect m1 -18.590 15.175 -18.330 16.140
-gilbert_layout::rect m1 -18.620 15.820 -18.300 16.140
-gilbert_layout::rect m2 -18.620 15.820 -18.300 16.140
-gilbert_layout::rect m1 -17.295 1.710 -17.035 7.100
-gilbert_layout::rect m1 -17.325 1.710 -17.005 2.030
-gilbert_layout::rect m2 -17.325 1.710 -17.005 2.030
-gilbert_layout::rect m1 -16.005 5.770 -15.745 7.100
-gilbert_layout::rect m1 -16.035 5.770 -15.715 6.090
-gilbert_layout::rect m2 -16.035 5.770 -15.715 6.090
-gilbert_layout::rect m1 -16.650 15.175 -16.390 16.140
-gilbert_layout::rect m1 -16.680 15.820 -16.360 16.140
-gilbert_layout::rect m2 -16.680 15.820 -16.360 16.140
-gilbert_layout::rect m1 -15.355 2.290 -15.095 7.100
-gilbert_layout::rect m1 -15.385 2.290 -15.065 2.610
-gilbert_layout::rect m2 -15.385 2.290 -15.065 2.610
-gilbert_layout::rect m1 -14.065 5.770 -13.805 7.100
-gilbert_layout::rect m1 -14.095 5.770 -13.775 6.090
-gilbert_layout::rect m2 -14.095 5.770 -13.775 6.090
-gilbert_layout::rect m1 -14.710 15.175 -14.450 16.140
-gilbert_layout::rect m1 -14.740 15.820 -14.420 16.140
-gilbert_layout::rect m2 -14.740 15.820 -14.420 16.140
-gilbert_layout::rect m1 -13.415 1.130 -13.155 7.100
-gilbert_layout::rect m1 -13.445 1.130 -13.125 1.450
-gilbert_layout::rect m2 -13.445 1.130 -13.125 1.450
-gilbert_layout::rect m1 -12.125 5.770 -11.865 7.100
-gilbert_layout::rect m1 -12.155 5.770 -11.835 6.090
-gilbert_layout::rect m2 -12.155 5.770 -11.835 6.090
-gilbert_layout::rect m1 -12.770 15.175 -12.510 16.140
-gilbert_layout::rect m1 -12.800 15.820 -12.480 16.140
-gilbert_layout::rect m2 -12.800 15.820 -12.480 16.140
-gilbert_layout::rect m1 -11.475 1.130 -11.215 7.100
-gilbert_layout::rect m1 -11.505 1.130 -11.185 1.450
-gilbert_layout::rect m2 -11.505 1.130 -11.185 1.450
-gilbert_layout::rect m1 -10.185 5.770 -9.925 7.100
-gilbert_layout::rect m1 -10.215 5.770 -9.895 6.090
-gilbert_layout::rect m2 -10.215 5.770 -9.895 6.090
-gilbert_layout::rect m1 -10.830 15.175 -10.570 16.140
-gilbert_layout::rect m1 -10.860 15.820 -10.540 16.140
-gilbert_layout::rect m2 -10.860 15.820 -10.540 16.140
-gilbert_layout::rect m1 -9.535 2.870 -9.275 7.100
-gilbert_layout::rect m1 -9.565 2.870 -9.245 3.190
-gilbert_layout::rect m2 -9.565 2.870 -9.245 3.190
-gilbert_layout::rect m1 -1.245 5.770 -0.985 7.100
-gilbert_layout::rect m1 -1.275 5.770 -0.955 6.090
-gilbert_layout::rect m2 -1.275 5.770 -0.955 6.090
-gilbert_layout::rect m1 -5.390 7.595 -5.130 16.720
-gilbert_layout::rect m1 -5.420 16.400 -5.100 16.720
-gilbert_layout::rect m2 -5.420 16.400 -5.100 16.720
-gilbert_layout::rect m1 -0.595 5.770 -0.335 7.100
-gilbert_layout::rect m1 -0.625 5.770 -0.305 6.090
-gilbert_layout::rect m2 -0.625 5.770 -0.305 6.090
-gilbert_layout::rect m1 1.345 5.770 1.605 7.100
-gilbert_layout::rect m1 1.315 5.770 1.635 6.090
-gilbert_layout::rect m2 1.315 5.770 1.635 6.090
-gilbert_layout::rect m1 2.785 3.450 3.045 7.100
-gilbert_layout::rect m1 2.755 3.450 3.075 3.770
-gilbert_layout::rect m2 2.755 3.450 3.075 3.770
-gilbert_layout::rect m1 3.575 5.770 3.835 7.100
-gilbert_layout::rect m1 3.545 5.770 3.865 6.090
-gilbert_layout::rect m2 3.545 5.770 3.865 6.090
-gilbert_layout::rect m1 3.180 12.175 3.440 17.300
-gilbert_layout::rect m1 3.150 16.980 3.470 17.300
-gilbert_layout::rect m2 3.150 16.980 3.470 17.300
-gilbert_layout::rect m1 4.225 4.030 4.485 7.100
-gilbert_layout::rect m1 4.195 4.030 4.515 4.350
-gilbert_layout::rect m2 4.195 4.030 4.515 4.350
-gilbert_layout::rect m1 5.015 5.770 5.275 7.100
-gilbert_layout::rect m1 4.985 5.770 5.305 6.090
-gilbert_layout::rect m2 4.985 5.770 5.305 6.090
-gilbert_layout::rect m1 4.620 12.175 4.880 17.300
-gilbert_layout::rect m1 4.590 16.980 4.910 17.300
-gilbert_layout::rect m2 4.590 16.980 4.910 17.300
-gilbert_layout::rect m1 5.665 3.450 5.925 7.100
-gilbert_layout::rect m1 5.635 3.450 5.955 3.770
-gilbert_layout::rect m2 5.635 3.450 5.955 3.770
-gilbert_layout::rect m1 6.455 5.770 6.715 7.100
-gilbert_layout::rect m1 6.425 5.770 6.745 6.090
-gilbert_layout::rect m2 6.425 5.770 6.745 6.090
-gilbert_layout::rect m1 6.060 12.175 6.320 17.300
-gilbert_layout::rect m1 6.030 16.980 6.350 17.300
-gilbert_layout::rect m2 6.030 16.980 6.350 17.300
-gilbert_layout::rect m1 7.105 4.030 7.365 7.100
-gilbert_layout::rect m1 7.075 4.030 7.395 4.350
-gilbert_layout::rect m2 7.075 4.030 7.395 4.350
-gilbert_layout::rect m1 7.895 5.770 8.155 7.100
-gilbert_layout::rect m1 7.865 5.770 8.185 6.090
-gilbert_layout::rect m2 7.865 5.770 8.185 6.090
-gilbert_layout::rect m1 7.500 12.175 7.760 17.300
-gilbert_layout::rect m1 7.470 16.980 7.790 17.300
-gilbert_layout::rect m2 7.470 16.980 7.790 17.300
-gilbert_layout::rect m1 8.545 4.030 8.805 7.100
-gilbert_layout::rect m1 8.515 4.030 8.835 4.350
-gilbert_layout::rect m2 8.515 4.030 8.835 4.350
-gilbert_layout::rect m1 9.335 5.770 9.595 7.100
-gilbert_layout::rect m1 9.305 5.770 9.625 6.090
-gilbert_layout::rect m2 9.305 5.770 9.625 6.090
-gilbert_layout::rect m1 8.940 12.175 9.200 17.300
-gilbert_layout::rect m1 8.910 16.980 9.230 17.300
-gilbert_layout::rect m2 8.910 16.980 9.230 17.300
-gilbert_layout::rect m1 9.985 3.450 10.245 7.100
-gilbert_layout::rect m1 9.955 3.450 10.275 3.770
-gilbert_layout::rect m2 9.955 3.450 10.275 3.770
-gilbert_layout::rect m1 10.775 5.770 11.035 7.100
-gilbert_layout::rect m1 10.745 5.770 11.065 6.090
-gilbert_layout::rect m2 10.745 5.770 11.065 6.090
-gilbert_layout::rect m1 10.380 12.175 10.640 17.300
-gilbert_layout::rect m1 10.350 16.980 10.670 17.300
-gilbert_layout::rect m2 10.350 16.980 10.670 17.300
-gilbert_layout::rect m1 11.425 4.030 11.685 7.100
-gilbert_layout::rect m1 11.395 4.030 11.715 4.350
-gilbert_layout::rect m2 11.395 4.030 11.715 4.350
-gilbert_layout::rect m1 12.215 5.770 12.475 7.100
-gilbert_layout::rect m1 12.185 5.770 12.505 6.090
-gilbert_layout::rect m2 12.185 5.770 12.505 6.090
-gilbert_layout::rect m1 11.820 12.175 12.080 17.300
-gilbert_layout::rect m1 11.790 16.980 12.110 17.300
-gilbert_layout::rect m2 11.790 16.980 12.110 17.300
-gilbert_layout::rect m1 12.865 3.450 13.125 7.100
-gilbert_layout::rect m1 12.835 3.450 13.155 3.770
-gilbert_layout::rect m2 12.835 3.450 13.155 3.770
-gilbert_layout::rect m1 13.655 5.770 13.915 7.100
-gilbert_layout::rect m1 13.625 5.770 13.945 6.090
-gilbert_layout::rect m2 13.625 5.770 13.945 6.090
-gilbert_layout::rect m1 13.260 12.175 13.520 17.300
-gilbert_layout::rect m1 13.230 16.980 13.550 17.300
-gilbert_layout::rect m2 13.230 16.980 13.550 17.300
-gilbert_layout::rect m1 14.305 5.770 14.565 7.100
-gilbert_layout::rect m1 14.275 5.770 14.595 6.090
-gilbert_layout::rect m2 14.275 5.770 14.595 6.090
-gilbert_layout::rect m1 15.745 5.770 16.005 7.100
-gilbert_layout::rect m1 15.715 5.770 16.035 6.090
-gilbert_layout::rect m2 15.715 5.770 16.035 6.090
-gilbert_layout::rect m1 17.685 4.610 17.945 7.100
-gilbert_layout::rect m1 17.655 4.610 17.975 4.930
-gilbert_layout::rect m2 17.655 4.610 17.975 4.930
-gilbert_layout::rect m1 18.975 5.770 19.235 7.100
-gilbert_layout::rect m1 18.945 5.770 19.265 6.090
-gilbert_layout::rect m2 18.945 5.770 19.265 6.090
-gilbert_layout::rect m1 18.330 11.175 18.590 17.880
-gilbert_layout::rect m1 18.300 17.560 18.620 17.880
-gilbert_layout::rect m2 18.300 17.560 18.620 17.880
-gilbert_layout::rect m1 19.625 5.190 19.885 7.100
-gilbert_layout::rect m1 19.595 5.190 19.915 5.510
-gilbert_layout::rect m2 19.595 5.190 19.915 5.510
-gilbert_layout::rect m1 20.915 5.770 21.175 7.100
-gilbert_layout::rect m1 20.885 5.770 21.205 6.090
-gilbert_layout::rect m2 20.885 5.770 21.205 6.090
-gilbert_layout::rect m1 20.270 11.175 20.530 17.880
-gilbert_layout::rect m1 20.240 17.560 20.560 17.880
-gilbert_layout::rect m2 20.240 17.560 20.560 17.880
-gilbert_layout::rect m1 21.565 5.770 21.825 7.100
-gilbert_layout::rect m1 21.535 5.770 21.855 6.090
-gilbert_layout::rect m2 21.535 5.770 21.855 6.090
-gilbert_layout::rect nsd -28.990 0.000 28.990 0.600
-gilbert_layout::rect li -28.990 0.000 28.990 0.600
-gilbert_layout::rect nsd -28.990 18.410 28.990 19.010
-gilbert_layout::rect li -28.990 18.410 28.990 19.010
-gilbert_layout::rect nsd -28.990 0.000 -28.390 19.010
-gilbert_layout::rect li -28.990 0.000 -28.390 19.010
-gilbert_layout::rect nsd 28.390 0.000 28.990 19.010
-gilbert_layout::rect li 28.390 0.000 28.990 19.010
-gilbert_layout::rect nwell -29.290 -0.300 29.290 19.310
-gilbert_layout::rect via1 -28.820 5.800 -28.560 6.060
-gilbert_layout::rect mcon -28.775 5.845 -28.605 6.015
-gilbert_layout::rect via1 -23.115 5.800 -22.855 6.060
-gilbert_layout::rect via1 -21.175 1.160 -20.915 1.420
-gilbert_layout::rect via1 -19.885 5.800 -19.625 6.060
-gilbert_layout::rect via1 -20.530 15.850 -20.270 16.110
-gilbert_layout::rect via1 -19.235 1.160 -18.975 1.420
-gilbert_layout::rect via1 -17.945 5.800 -17.685 6.060
-gilbert_layout::rect via1 -18.590 15.850 -18.330 16.110
-gilbert_layout::rect via1 -17.295 1.740 -17.035 2.000
-gilbert_layout::rect via1 -16.005 5.800 -15.745 6.060
-gilbert_layout::rect via1 -16.650 15.850 -16.390 16.110
-gilbert_layout::rect via1 -15.355 2.320 -15.095 2.580
-gilbert_layout::rect via1 -14.065 5.800 -13.805 6.060
-gilbert_layout::rect via1 -14.710 15.850 -14.450 16.110
-gilbert_layout::rect via1 -13.415 1.160 -13.155 1.420
-gilbert_layout::rect via1 -12.125 5.800 -11.865 6.060
-gilbert_layout::rect via1 -12.770 15.850 -12.510 16.110
-gilbert_layout::rect via1 -11.475 1.160 -11.215 1.420
-gilbert_layout::rect via1 -10.185 5.800 -9.925 6.060
-gilbert_layout::rect via1 -10.830 15.850 -10.570 16.110
-gilbert_layout::rect via1 -9.535 2.900 -9.275 3.160
-gilbert_layout::rect via1 -1.245 5.800 -0.985 6.060
-gilbert_layout::rect via1 -5.390 16.430 -5.130 16.690
-gilbert_layout::rect via1 -0.595 5.800 -0.335 6.060
-gilbert_layout::rect via1 1.345 5.800 1.605 6.060
-gilbert_layout::rect via1 2.785 3.480 3.045 3.740
-gilbert_layout::rect via1 3.575 5.800 3.835 6.060
-gilbert_layout::rect via1 3.180 17.010 3.440 17.270
-gilbert_layout::rect via1 4.225 4.060 4.485 4.320
-gilbert_layout::rect via1 5.015 5.800 5.275 6.060
-gilbert_layout::rect via1 4.620 17.010 4.880 17.270
-gilbert_layout::rect via1 5.665 3.480 5.925 3.740
-gilbert_layout::rect via1 6.455 5.800 6.715 6.060
-gilbert_layout::rect via1 6.060 17.010 6.320 17.270
-gilbert_layout::rect via1 7.105 4.060 7.365 4.320
-gilbert_layout::rect via1 7.895 5.800 8.155 6.060
-gilbert_layout::rect via1 7.500 17.010 7.760 17.270
-gilbert_layout::rect via1 8.545 4.060 8.805 4.320
-gilbert_layout::rect via1 9.335 5.800 9.595 6.060
-gilbert_layout::rect via1 8.940 17.010 9.200 17.270
-gilbert_layout::rect via1 9.985 3.480 10.245 3.740
-gilbert_layout::rect via1 10.775 5.800 11.035 6.060
-gilbert_layout::rect via1 10.380 17.010 10.640 17.270
-gilbert_layout::rect via1 11.425 4.060 11.685 4.320
-gilbert_layout::rect via1 12.215 5.800 12.475 6.060
-gilbert_layout::rect via1 11.820 17.010 12.080 17.270
-gilbert_layout::rect via1 12.865 3.480 13.125 3.740
-gilbert_layout::rect via1 13.655 5.800 13.915 6.060
-gilbert_layout::rect via1 13.260 17.010 13.520 17.270
-gilbert_layout::rect via1 14.305 5.800 14.565 6.060
-gilbert_layout::rect via1 15.745 5.800 16.005 6.060
-gilbert_layout::rect via1 17.685 4.640 17.945 4.900
-gilbert_layout::rect via1 18.975 5.800 19.235 6.060
-gilbert_layout::rect via1 18.330 17.590 18.590 17.850
-gilbert_layout::rect via1 19.625 5.220 19.885 5.480
-gilbert_layout::rect via1 20.915 5.800 21.175 6.060
-gilbert_layout::rect via1 20.270 17.590 20.530 17.850
-gilbert_layout::rect via1 21.565 5.800 21.825 6.060
-gilbert_layout::rect nsc -28.775 0.215 -28.605 0.385
-gilbert_layout::rect nsc -28.775 18.625 -28.605 18.795
-gilbert_layout::rect nsc -19.215 0.215 -19.045 0.385
-gilbert_layout::rect nsc -19.215 18.625 -19.045 18.795
-gilbert_layout::rect nsc -9.650 0.215 -9.480 0.385
-gilbert_layout::rect nsc -9.650 18.625 -9.480 18.795
+gilbert_layout::place $dev(d16) -15.140 9.895 {}
+gilbert_layout::place $dev(d17) -13.200 9.895 {}
+gilbert_layout::place $dev(d17) -11.260 9.895 {}
+gilbert_layout::place $dev(d17) -9.320 9.895 {}
+gilbert_layout::place $dev(d17) -7.380 9.895 {}
+gilbert_layout::place $dev(d17) -5.440 9.895 {}
+gilbert_layout::place $dev(d17) -3.500 9.895 {}
+gilbert_layout::place $dev(d18) 1.940 6.105 {}
+gilbert_layout::place $dev(d19) 7.380 6.105 {}
+gilbert_layout::place $dev(d20) 9.320 7.895 {}
+gilbert_layout::place $dev(d21) 11.260 7.895 {}
+gilbert_layout::place $dev(d21) 13.200 7.895 {}
+gilbert_layout::place $dev(d20) 15.140 7.895 {}
+gilbert_layout::place $dev(d22) -23.760 22.685 v
+gilbert_layout::place $dev(d23) -22.320 22.685 v
+gilbert_layout::place $dev(d23) -20.880 22.685 v
+gilbert_layout::place $dev(d23) -19.440 22.685 v
+gilbert_layout::place $dev(d23) -18.000 22.685 v
+gilbert_layout::place $dev(d23) -16.560 22.685 v
+gilbert_layout::place $dev(d23) -15.120 22.685 v
+gilbert_layout::place $dev(d23) -13.680 22.685 v
+gilbert_layout::place $dev(d23) -12.240 22.685 v
+gilbert_layout::place $dev(d23) -10.800 22.685 v
+gilbert_layout::place $dev(d23) -9.360 22.685 v
+gilbert_layout::place $dev(d23) -7.920 22.685 v
+gilbert_layout::place $dev(d23) -6.480 22.685 v
+gilbert_layout::place $dev(d23) -5.040 22.685 v
+gilbert_layout::place $dev(d23) -3.600 22.685 v
+gilbert_layout::place $dev(d23) -2.160 22.685 v
+gilbert_layout::place $dev(d23) -0.720 22.685 v
+gilbert_layout::place $dev(d23) 0.720 22.685 v
+gilbert_layout::place $dev(d23) 2.160 22.685 v
+gilbert_layout::place $dev(d23) 3.600 22.685 v
+gilbert_layout::place $dev(d23) 5.040 22.685 v
+gilbert_layout::place $dev(d23) 6.480 22.685 v
+gilbert_layout::place $dev(d23) 7.920 22.685 v
+gilbert_layout::place $dev(d23) 9.360 22.685 v
+gilbert_layout::place $dev(d23) 10.800 22.685 v
+gilbert_layout::place $dev(d23) 12.240 22.685 v
+gilbert_layout::place $dev(d23) 13.680 22.685 v
+gilbert_layout::place $dev(d23) 15.120 22.685 v
+gilbert_layout::place $dev(d23) 16.560 22.685 v
+gilbert_layout::place $dev(d23) 18.000 22.685 v
+gilbert_layout::place $dev(d23) 19.440 22.685 v
+gilbert_layout::place $dev(d23) 20.880 22.685 v
+gilbert_layout::place $dev(d23) 22.320 22.685 v
+gilbert_layout::place $dev(d22) 23.760 22.685 v
+gilbert_layout::rect m2 -28.340 1.100 28.340 1.480
+gilbert_layout::rect m2 -28.340 1.680 28.340 2.060
+gilbert_layout::rect m2 -28.340 2.260 28.340 2.640
+gilbert_layout::rect m2 -28.340 2.840 28.340 3.220
+gilbert_layout::rect m2 -28.340 3.420 28.340 3.800
+gilbert_layout::rect m2 -28.340 4.000 28.340 4.380
+gilbert_layout::rect m1 -29.300 4.610 -28.980 4.930
+gilbert_layout::rect m2 -29.300 4.610 -28.980 4.930
+gilbert_layout::rect m2 -29.300 4.580 29.300 4.960
+gilbert_layout::rect m2 -28.340 14.630 28.340 15.010
+gilbert_layout::rect m2 -28.340 15.210 28.340 15.590
+gilbert_layout::rect m2 -28.340 15.790 28.340 16.170
+gilbert_layout::rect m2 -28.340 16.370 28.340 16.750
+gilbert_layout::rect m2 -28.340 28.420 28.340 28.800
+gilbert_layout::rect m2 -28.340 29.000 28.340 29.380
+gilbert_layout::rect m1 -29.300 29.610 -28.980 29.930
+gilbert_layout::rect m2 -29.300 29.610 -28.980 29.930
+gilbert_layout::rect m2 -29.300 29.580 29.300 29.960
+gilbert_layout::rect m1 -15.900 13.440 -14.380 14.130
+gilbert_layout::rect m1 6.620 5.860 8.140 6.550
+gilbert_layout::rect m1 8.560 9.440 10.080 10.130
+gilbert_layout::rect m1 14.380 9.440 15.900 10.130
+gilbert_layout::rect m1 -15.915 4.610 -15.655 5.940
+gilbert_layout::rect m1 -15.945 4.610 -15.625 4.930
+gilbert_layout::rect m2 -15.945 4.610 -15.625 4.930
+gilbert_layout::rect m1 -13.975 1.130 -13.715 5.940
+gilbert_layout::rect m1 -14.005 1.130 -13.685 1.450
+gilbert_layout::rect m2 -14.005 1.130 -13.685 1.450
+gilbert_layout::rect m1 -12.685 4.610 -12.425 5.940
+gilbert_layout::rect m1 -12.715 4.610 -12.395 4.930
+gilbert_layout::rect m2 -12.715 4.610 -12.395 4.930
+gilbert_layout::rect m1 -13.330 14.015 -13.070 14.980
+gilbert_layout::rect m1 -13.360 14.660 -13.040 14.980
+gilbert_layout::rect m2 -13.360 14.660 -13.040 14.980
+gilbert_layout::rect m1 -12.035 1.130 -11.775 5.940
+gilbert_layout::rect m1 -12.065 1.130 -11.745 1.450
+gilbert_layout::rect m2 -12.065 1.130 -11.745 1.450
+gilbert_layout::rect m1 -10.745 4.610 -10.485 5.940
+gilbert_layout::rect m1 -10.775 4.610 -10.455 4.930
+gilbert_layout::rect m2 -10.775 4.610 -10.455 4.930
+gilbert_layout::rect m1 -11.390 14.015 -11.130 14.980
+gilbert_layout::rect m1 -11.420 14.660 -11.100 14.980
+gilbert_layout::rect m2 -11.420 14.660 -11.100 14.980
+gilbert_layout::rect m1 -10.095 1.710 -9.835 5.940
+gilbert_layout::rect m1 -10.125 1.710 -9.805 2.030
+gilbert_layout::rect m2 -10.125 1.710 -9.805 2.030
+gilbert_layout::rect m1 -8.805 4.610 -8.545 5.940
+gilbert_layout::rect m1 -8.835 4.610 -8.515 4.930
+gilbert_layout::rect m2 -8.835 4.610 -8.515 4.930
+gilbert_layout::rect m1 -9.450 14.015 -9.190 14.980
+gilbert_layout::rect m1 -9.480 14.660 -9.160 14.980
+gilbert_layout::rect m2 -9.480 14.660 -9.160 14.980
+gilbert_layout::rect m1 -8.155 2.290 -7.895 5.940
+gilbert_layout::rect m1 -8.185 2.290 -7.865 2.610
+gilbert_layout::rect m2 -8.185 2.290 -7.865 2.610
+gilbert_layout::rect m1 -6.865 4.610 -6.605 5.940
+gilbert_layout::rect m1 -6.895 4.610 -6.575 4.930
+gilbert_layout::rect m2 -6.895 4.610 -6.575 4.930
+gilbert_layout::rect m1 -7.510 14.015 -7.250 14.980
+gilbert_layout::rect m1 -7.540 14.660 -7.220 14.980
+gilbert_layout::rect m2 -7.540 14.660 -7.220 14.980
+gilbert_layout::rect m1 -6.215 1.130 -5.955 5.940
+gilbert_layout::rect m1 -6.245 1.130 -5.925 1.450
+gilbert_layout::rect m2 -6.245 1.130 -5.925 1.450
+gilbert_layout::rect m1 -4.925 4.610 -4.665 5.940
+gilbert_layout::rect m1 -4.955 4.610 -4.635 4.930
+gilbert_layout::rect m2 -4.955 4.610 -4.635 4.930
+gilbert_layout::rect m1 -5.570 14.015 -5.310 14.980
+gilbert_layout::rect m1 -5.600 14.660 -5.280 14.980
+gilbert_layout::rect m2 -5.600 14.660 -5.280 14.980
+gilbert_layout::rect m1 -4.275 1.130 -4.015 5.940
+gilbert_layout::rect m1 -4.305 1.130 -3.985 1.450
+gilbert_layout::rect m2 -4.305 1.130 -3.985 1.450
+gilbert_layout::rect m1 -2.985 4.610 -2.725 5.940
+gilbert_layout::rect m1 -3.015 4.610 -2.695 4.930
+gilbert_layout::rect m2 -3.015 4.610 -2.695 4.930
+gilbert_layout::rect m1 -3.630 14.015 -3.370 14.980
+gilbert_layout::rect m1 -3.660 14.660 -3.340 14.980
+gilbert_layout::rect m2 -3.660 14.660 -3.340 14.980
+gilbert_layout::rect m1 -2.335 2.870 -2.075 5.940
+gilbert_layout::rect m1 -2.365 2.870 -2.045 3.190
+gilbert_layout::rect m2 -2.365 2.870 -2.045 3.190
+gilbert_layout::rect m1 5.955 4.610 6.215 5.940
+gilbert_layout::rect m1 5.925 4.610 6.245 4.930
+gilbert_layout::rect m2 5.925 4.610 6.245 4.930
+gilbert_layout::rect m1 1.810 6.435 2.070 15.560
+gilbert_layout::rect m1 1.780 15.240 2.100 15.560
+gilbert_layout::rect m2 1.780 15.240 2.100 15.560
+gilbert_layout::rect m1 6.605 4.610 6.865 5.940
+gilbert_layout::rect m1 6.575 4.610 6.895 4.930
+gilbert_layout::rect m2 6.575 4.610 6.895 4.930
+gilbert_layout::rect m1 8.545 4.610 8.805 5.940
+gilbert_layout::rect m1 8.515 4.610 8.835 4.930
+gilbert_layout::rect m2 8.515 4.610 8.835 4.930
+gilbert_layout::rect m1 10.485 3.450 10.745 5.940
+gilbert_layout::rect m1 10.455 3.450 10.775 3.770
+gilbert_layout::rect m2 10.455 3.450 10.775 3.770
+gilbert_layout::rect m1 11.775 4.610 12.035 5.940
+gilbert_layout::rect m1 11.745 4.610 12.065 4.930
+gilbert_layout::rect m2 11.745 4.610 12.065 4.930
+gilbert_layout::rect m1 11.130 10.015 11.390 16.140
+gilbert_layout::rect m1 11.100 15.820 11.420 16.140
+gilbert_layout::rect m2 11.100 15.820 11.420 16.140
+gilbert_layout::rect m1 12.425 4.030 12.685 5.940
+gilbert_layout::rect m1 12.395 4.030 12.715 4.350
+gilbert_layout::rect m2 12.395 4.030 12.715 4.350
+gilbert_layout::rect m1 13.715 4.610 13.975 5.940
+gilbert_layout::rect m1 13.685 4.610 14.005 4.930
+gilbert_layout::rect m2 13.685 4.610 14.005 4.930
+gilbert_layout::rect m1 13.070 10.015 13.330 16.140
+gilbert_layout::rect m1 13.040 15.820 13.360 16.140
+gilbert_layout::rect m2 13.040 15.820 13.360 16.140
+gilbert_layout::rect m1 14.365 4.610 14.625 5.940
+gilbert_layout::rect m1 14.335 4.610 14.655 4.930
+gilbert_layout::rect m2 14.335 4.610 14.655 4.930
+gilbert_layout::rect m1 -24.270 17.450 -23.250 18.140
+gilbert_layout::rect m1 23.250 17.450 24.270 18.140
+gilbert_layout::rect m1 -24.285 27.640 -24.025 29.930
+gilbert_layout::rect m1 -24.315 29.610 -23.995 29.930
+gilbert_layout::rect m2 -24.315 29.610 -23.995 29.930
+gilbert_layout::rect m1 -22.845 27.640 -22.585 28.770
+gilbert_layout::rect m1 -22.875 28.450 -22.555 28.770
+gilbert_layout::rect m2 -22.875 28.450 -22.555 28.770
+gilbert_layout::rect m1 -22.055 27.640 -21.795 29.930
+gilbert_layout::rect m1 -22.085 29.610 -21.765 29.930
+gilbert_layout::rect m2 -22.085 29.610 -21.765 29.930
+gilbert_layout::rect m1 -22.450 16.400 -22.190 17.565
+gilbert_layout::rect m1 -22.480 16.400 -22.160 16.720
+gilbert_layout::rect m2 -22.480 16.400 -22.160 16.720
+gilbert_layout::rect m1 -21.405 27.640 -21.145 29.350
+gilbert_layout::rect m1 -21.435 29.030 -21.115 29.350
+gilbert_layout::rect m2 -21.435 29.030 -21.115 29.350
+gilbert_layout::rect m1 -20.615 27.640 -20.355 29.930
+gilbert_layout::rect m1 -20.645 29.610 -20.325 29.930
+gilbert_layout::rect m2 -20.645 29.610 -20.325 29.930
+gilbert_layout::rect m1 -21.010 16.400 -20.750 17.565
+gilbert_layout::rect m1 -21.040 16.400 -20.720 16.720
+gilbert_layout::rect m2 -21.040 16.400 -20.720 16.720
+gilbert_layout::rect m1 -19.965 27.640 -19.705 28.770
+gilbert_layout::rect m1 -19.995 28.450 -19.675 28.770
+gilbert_layout::rect m2 -19.995 28.450 -19.675 28.770
+gilbert_layout::rect m1 -19.175 27.640 -18.915 29.930
+gilbert_layout::rect m1 -19.205 29.610 -18.885 29.930
+gilbert_layout::rect m2 -19.205 29.610 -18.885 29.930
+gilbert_layout::rect m1 -19.570 16.400 -19.310 17.565
+gilbert_layout::rect m1 -19.600 16.400 -19.280 16.720
+gilbert_layout::rect m2 -19.600 16.400 -19.280 16.720
+gilbert_layout::rect m1 -18.525 27.640 -18.265 29.350
+gilbert_layout::rect m1 -18.555 29.030 -18.235 29.350
+gilbert_layout::rect m2 -18.555 29.030 -18.235 29.350
+gilbert_layout::rect m1 -17.735 27.640 -17.475 29.930
+gilbert_layout::rect m1 -17.765 29.610 -17.445 29.930
+gilbert_layout::rect m2 -17.765 29.610 -17.445 29.930
+gilbert_layout::rect m1 -18.130 16.400 -17.870 17.565
+gilbert_layout::rect m1 -18.160 16.400 -17.840 16.720
+gilbert_layout::rect m2 -18.160 16.400 -17.840 16.720
+gilbert_layout::rect m1 -17.085 27.640 -16.825 28.770
+gilbert_layout::rect m1 -17.115 28.450 -16.795 28.770
+gilbert_layout::rect m2 -17.115 28.450 -16.795 28.770
+gilbert_layout::rect m1 -16.295 27.640 -16.035 29.930
+gilbert_layout::rect m1 -16.325 29.610 -16.005 29.930
+gilbert_layout::rect m2 -16.325 29.610 -16.005 29.930
+gilbert_layout::rect m1 -16.690 16.400 -16.430 17.565
+gilbert_layout::rect m1 -16.720 16.400 -16.400 16.720
+gilbert_layout::rect m2 -16.720 16.400 -16.400 16.720
+gilbert_layout::rect m1 -15.645 27.640 -15.385 29.350
+gilbert_layout::rect m1 -15.675 29.030 -15.355 29.350
+gilbert_layout::rect m2 -15.675 29.030 -15.355 29.350
+gilbert_layout::rect m1 -14.855 27.640 -14.595 29.930
+gilbert_layout::rect m1 -14.885 29.610 -14.565 29.930
+gilbert_layout::rect m2 -14.885 29.610 -14.565 29.930
+gilbert_layout::rect m1 -15.250 16.400 -14.990 17.565
+gilbert_layout::rect m1 -15.280 16.400 -14.960 16.720
+gilbert_layout::rect m2 -15.280 16.400 -14.960 16.720
+gilbert_layout::rect m1 -14.205 27.640 -13.945 28.770
+gilbert_layout::rect m1 -14.235 28.450 -13.915 28.770
+gilbert_layout::rect m2 -14.235 28.450 -13.915 28.770
+gilbert_layout::rect m1 -13.415 27.640 -13.155 29.930
+gilbert_layout::rect m1 -13.445 29.610 -13.125 29.930
+gilbert_layout::rect m2 -13.445 29.610 -13.125 29.930
+gilbert_layout::rect m1 -13.810 16.400 -13.550 17.565
+gilbert_layout::rect m1 -13.840 16.400 -13.520 16.720
+gilbert_layout::rect m2 -13.840 16.400 -13.520 16.720
+gilbert_layout::rect m1 -12.765 27.640 -12.505 29.350
+gilbert_layout::rect m1 -12.795 29.030 -12.475 29.350
+gilbert_layout::rect m2 -12.795 29.030 -12.475 29.350
+gilbert_layout::rect m1 -11.975 27.640 -11.715 29.930
+gilbert_layout::rect m1 -12.005 29.610 -11.685 29.930
+gilbert_layout::rect m2 -12.005 29.610 -11.685 29.930
+gilbert_layout::rect m1 -12.370 16.400 -12.110 17.565
+gilbert_layout::rect m1 -12.400 16.400 -12.080 16.720
+gilbert_layout::rect m2 -12.400 16.400 -12.080 16.720
+gilbert_layout::rect m1 -11.325 27.640 -11.065 28.770
+gilbert_layout::rect m1 -11.355 28.450 -11.035 28.770
+gilbert_layout::rect m2 -11.355 28.450 -11.035 28.770
+gilbert_layout::rect m1 -10.535 27.640 -10.275 29.930
+gilbert_layout::rect m1 -10.565 29.610 -10.245 29.930
+gilbert_layout::rect m2 -10.565 29.610 -10.245 29.930
+gilbert_layout::rect m1 -10.930 16.400 -10.670 17.565
+gilbert_layout::rect m1 -10.960 16.400 -10.640 16.720
+gilbert_layout::rect m2 -10.960 16.400 -10.640 16.720
+gilbert_layout::rect m1 -9.885 27.640 -9.625 29.350
+gilbert_layout::rect m1 -9.915 29.030 -9.595 29.350
+gilbert_layout::rect m2 -9.915 29.030 -9.595 29.350
+gilbert_layout::rect m1 -9.095 27.640 -8.835 29.930
+gilbert_layout::rect m1 -9.125 29.610 -8.805 29.930
+gilbert_layout::rect m2 -9.125 29.610 -8.805 29.930
+gilbert_layout::rect m1 -9.490 16.400 -9.230 17.565
+gilbert_layout::rect m1 -9.520 16.400 -9.200 16.720
+gilbert_layout::rect m2 -9.520 16.400 -9.200 16.720
+gilbert_layout::rect m1 -8.445 27.640 -8.185 28.770
+gilbert_layout::rect m1 -8.475 28.450 -8.155 28.770
+gilbert_layout::rect m2 -8.475 28.450 -8.155 28.770
+gilbert_layout::rect m1 -7.655 27.640 -7.395 29.930
+gilbert_layout::rect m1 -7.685 29.610 -7.365 29.930
+gilbert_layout::rect m2 -7.685 29.610 -7.365 29.930
+gilbert_layout::rect m1 -8.050 16.400 -7.790 17.565
+gilbert_layout::rect m1 -8.080 16.400 -7.760 16.720
+gilbert_layout::rect m2 -8.080 16.400 -7.760 16.720
+gilbert_layout::rect m1 -7.005 27.640 -6.745 29.350
+gilbert_layout::rect m1 -7.035 29.030 -6.715 29.350
+gilbert_layout::rect m2 -7.035 29.030 -6.715 29.350
+gilbert_layout::rect m1 -6.215 27.640 -5.955 29.930
+gilbert_layout::rect m1 -6.245 29.610 -5.925 29.930
+gilbert_layout::rect m2 -6.245 29.610 -5.925 29.930
+gilbert_layout::rect m1 -6.610 16.400 -6.350 17.565
+gilbert_layout::rect m1 -6.640 16.400 -6.320 16.720
+gilbert_layout::rect m2 -6.640 16.400 -6.320 16.720
+gilbert_layout::rect m1 -5.565 27.640 -5.305 28.770
+gilbert_layout::rect m1 -5.595 28.450 -5.275 28.770
+gilbert_layout::rect m2 -5.595 28.450 -5.275 28.770
+gilbert_layout::rect m1 -4.775 27.640 -4.515 29.930
+gilbert_layout::rect m1 -4.805 29.610 -4.485 29.930
+gilbert_layout::rect m2 -4.805 29.610 -4.485 29.930
+gilbert_layout::rect m1 -5.170 16.400 -4.910 17.565
+gilbert_layout::rect m1 -5.200 16.400 -4.880 16.720
+gilbert_layout::rect m2 -5.200 16.400 -4.880 16.720
+gilbert_layout::rect m1 -4.125 27.640 -3.865 29.350
+gilbert_layout::rect m1 -4.155 29.030 -3.835 29.350
+gilbert_layout::rect m2 -4.155 29.030 -3.835 29.350
+gilbert_layout::rect m1 -3.335 27.640 -3.075 29.930
+gilbert_layout::rect m1 -3.365 29.610 -3.045 29.930
+gilbert_layout::rect m2 -3.365 29.610 -3.045 29.930
+gilbert_layout::rect m1 -3.730 16.400 -3.470 17.565
+gilbert_layout::rect m1 -3.760 16.400 -3.440 16.720
+gilbert_layout::rect m2 -3.760 16.400 -3.440 16.720
+gilbert_layout::rect m1 -2.685 27.640 -2.425 28.770
+gilbert_layout::rect m1 -2.715 28.450 -2.395 28.770
+gilbert_layout::rect m2 -2.715 28.450 -2.395 28.770
+gilbert_layout::rect m1 -1.895 27.640 -1.635 29.930
+gilbert_layout::rect m1 -1.925 29.610 -1.605 29.930
+gilbert_layout::rect m2 -1.925 29.610 -1.605 29.930
+gilbert_layout::rect m1 -2.290 16.400 -2.030 17.565
+gilbert_layout::rect m1 -2.320 16.400 -2.000 16.720
+gilbert_layout::rect m2 -2.320 16.400 -2.000 16.720
+gilbert_layout::rect m1 -1.245 27.640 -0.985 29.350
+gilbert_layout::rect m1 -1.275 29.030 -0.955 29.350
+gilbert_layout::rect m2 -1.275 29.030 -0.955 29.350
+gilbert_layout::rect m1 -0.455 27.640 -0.195 29.930
+gilbert_layout::rect m1 -0.485 29.610 -0.165 29.930
+gilbert_layout::rect m2 -0.485 29.610 -0.165 29.930
+gilbert_layout::rect m1 -0.850 16.400 -0.590 17.565
+gilbert_layout::rect m1 -0.880 16.400 -0.560 16.720
+gilbert_layout::rect m2 -0.880 16.400 -0.560 16.720
+gilbert_layout::rect m1 0.195 27.640 0.455 29.350
+gilbert_layout::rect m1 0.165 29.030 0.485 29.350
+gilbert_layout::rect m2 0.165 29.030 0.485 29.350
+gilbert_layout::rect m1 0.985 27.640 1.245 29.930
+gilbert_layout::rect m1 0.955 29.610 1.275 29.930
+gilbert_layout::rect m2 0.955 29.610 1.275 29.930
+gilbert_layout::rect m1 0.590 16.400 0.850 17.565
+gilbert_layout::rect m1 0.560 16.400 0.880 16.720
+gilbert_layout::rect m2 0.560 16.400 0.880 16.720
+gilbert_layout::rect m1 1.635 27.640 1.895 28.770
+gilbert_layout::rect m1 1.605 28.450 1.925 28.770
+gilbert_layout::rect m2 1.605 28.450 1.925 28.770
+gilbert_layout::rect m1 2.425 27.640 2.685 29.930
+gilbert_layout::rect m1 2.395 29.610 2.715 29.930
+gilbert_layout::rect m2 2.395 29.610 2.715 29.930
+gilbert_layout::rect m1 2.030 16.400 2.290 17.565
+gilbert_layout::rect m1 2.000 16.400 2.320 16.720
+gilbert_layout::rect m2 2.000 16.400 2.320 16.720
+gilbert_layout::rect m1 3.075 27.640 3.335 29.350
+gilbert_layout::rect m1 3.045 29.030 3.365 29.350
+gilbert_layout::rect m2 3.045 29.030 3.365 29.350
+gilbert_layout::rect m1 3.865 27.640 4.125 29.930
+gilbert_layout::rect m1 3.835 29.610 4.155 29.930
+gilbert_layout::rect m2 3.835 29.610 4.155 29.930
+gilbert_layout::rect m1 3.470 16.400 3.730 17.565
+gilbert_layout::rect m1 3.440 16.400 3.760 16.720
+gilbert_layout::rect m2 3.440 16.400 3.760 16.720
+gilbert_layout::rect m1 4.515 27.640 4.775 28.770
+gilbert_layout::rect m1 4.485 28.450 4.805 28.770
+gilbert_layout::rect m2 4.485 28.450 4.805 28.770
+gilbert_layout::rect m1 5.305 27.640 5.565 29.930
+gilbert_layout::rect m1 5.275 29.610 5.595 29.930
+gilbert_layout::rect m2 5.275 29.610 5.595 29.930
+gilbert_layout::rect m1 4.910 16.400 5.170 17.565
+gilbert_layout::rect m1 4.880 16.400 5.200 16.720
+gilbert_layout::rect m2 4.880 16.400 5.200 16.720
+gilbert_layout::rect m1 5.955 27.640 6.215 29.350
+gilbert_layout::rect m1 5.925 29.030 6.245 29.350
+gilbert_layout::rect m2 5.925 29.030 6.245 29.350
+gilbert_layout::rect m1 6.745 27.640 7.005 29.930
+gilbert_layout::rect m1 6.715 29.610 7.035 29.930
+gilbert_layout::rect m2 6.715 29.610 7.035 29.930
+gilbert_layout::rect m1 6.350 16.400 6.610 17.565
+gilbert_layout::rect m1 6.320 16.400 6.640 16.720
+gilbert_layout::rect m2 6.320 16.400 6.640 16.720
+gilbert_layout::rect m1 7.395 27.640 7.655 28.770
+gilbert_layout::rect m1 7.365 28.450 7.685 28.770
+gilbert_layout::rect m2 7.365 28.450 7.685 28.770
+gilbert_layout::rect m1 8.185 27.640 8.445 29.930
+gilbert_layout::rect m1 8.155 29.610 8.475 29.930
+gilbert_layout::rect m2 8.155 29.610 8.475 29.930
+gilbert_layout::rect m1 7.790 16.400 8.050 17.565
+gilbert_layout::rect m1 7.760 16.400 8.080 16.720
+gilbert_layout::rect m2 7.760 16.400 8.080 16.720
+gilbert_layout::rect m1 8.835 27.640 9.095 29.350
+gilbert_layout::rect m1 8.805 29.030 9.125 29.350
+gilbert_layout::rect m2 8.805 29.030 9.125 29.350
+gilbert_layout::rect m1 9.625 27.640 9.885 29.930
+gilbert_layout::rect m1 9.595 29.610 9.915 29.930
+gilbert_layout::rect m2 9.595 29.610 9.915 29.930
+gilbert_layout::rect m1 9.230 16.400 9.490 17.565
+gilbert_layout::rect m1 9.200 16.400 9.520 16.720
+gilbert_layout::rect m2 9.200 16.400 9.520 16.720
+gilbert_layout::rect m1 10.275 27.640 10.535 28.770
+gilbert_layout::rect m1 10.245 28.450 10.565 28.770
+gilbert_layout::rect m2 10.245 28.450 10.565 28.770
+gilbert_layout::rect m1 11.065 27.640 11.325 29.930
+gilbert_layout::rect m1 11.035 29.610 11.355 29.930
+gilbert_layout::rect m2 11.035 29.610 11.355 29.930
+gilbert_layout::rect m1 10.670 16.400 10.930 17.565
+gilbert_layout::rect m1 10.640 16.400 10.960 16.720
+gilbert_layout::rect m2 10.640 16.400 10.960 16.720
+gilbert_layout::rect m1 11.715 27.640 11.975 29.350
+gilbert_layout::rect m1 11.685 29.030 12.005 29.350
+gilbert_layout::rect m2 11.685 29.030 12.005 29.350
+gilbert_layout::rect m1 12.505 27.640 12.765 29.930
+gilbert_layout::rect m1 12.475 29.610 12.795 29.930
+gilbert_layout::rect m2 12.475 29.610 12.795 29.930
+gilbert_layout::rect m1 12.110 16.400 12.370 17.565
+gilbert_layout::rect m1 12.080 16.400 12.400 16.720
+gilbert_layout::rect m2 12.080 16.400 12.400 16.720
+gilbert_layout::rect m1 13.155 27.640 13.415 28.770
+gilbert_layout::rect m1 13.125 28.450 13.445 28.770
+gilbert_layout::rect m2 13.125 28.450 13.445 28.770
+gilbert_layout::rect m1 13.945 27.640 14.205 29.930
+gilbert_layout::rect m1 13.915 29.610 14.235 29.930
+gilbert_layout::rect m2 13.915 29.610 14.235 29.930
+gilbert_layout::rect m1 13.550 16.400 13.810 17.565
+gilbert_layout::rect m1 13.520 16.400 13.840 16.720
+gilbert_layout::rect m2 13.520 16.400 13.840 16.720
+gilbert_layout::rect m1 14.595 27.640 14.855 29.350
+gilbert_layout::rect m1 14.565 29.030 14.885 29.350
+gilbert_layout::rect m2 14.565 29.030 14.885 29.350
+gilbert_layout::rect m1 15.385 27.640 15.645 29.930
+gilbert_layout::rect m1 15.355 29.610 15.675 29.930
+gilbert_layout::rect m2 15.355 29.610 15.675 29.930
+gilbert_layout::rect m1 14.990 16.400 15.250 17.565
+gilbert_layout::rect m1 14.960 16.400 15.280 16.720
+gilbert_layout::rect m2 14.960 16.400 15.280 16.720
+gilbert_layout::rect m1 16.035 27.640 16.295 28.770
+gilbert_layout::rect m1 16.005 28.450 16.325 28.770
+gilbert_layout::rect m2 16.005 28.450 16.325 28.770
+gilbert_layout::rect m1 16.825 27.640 17.085 29.930
+gilbert_layout::rect m1 16.795 29.610 17.115 29.930
+gilbert_layout::rect m2 16.795 29.610 17.115 29.930
+gilbert_layout::rect m1 16.430 16.400 16.690 17.565
+gilbert_layout::rect m1 16.400 16.400 16.720 16.720
+gilbert_layout::rect m2 16.400 16.400 16.720 16.720
+gilbert_layout::rect m1 17.475 27.640 17.735 29.350
+gilbert_layout::rect m1 17.445 29.030 17.765 29.350
+gilbert_layout::rect m2 17.445 29.030 17.765 29.350
+gilbert_layout::rect m1 18.265 27.640 18.525 29.930
+gilbert_layout::rect m1 18.235 29.610 18.555 29.930
+gilbert_layout::rect m2 18.235 29.610 18.555 29.930
+gilbert_layout::rect m1 17.870 16.400 18.130 17.565
+gilbert_layout::rect m1 17.840 16.400 18.160 16.720
+gilbert_layout::rect m2 17.840 16.400 18.160 16.720
+gilbert_layout::rect m1 18.915 27.640 19.175 28.770
+gilbert_layout::rect m1 18.885 28.450 19.205 28.770
+gilbert_layout::rect m2 18.885 28.450 19.205 28.770
+gilbert_layout::rect m1 19.705 27.640 19.965 29.930
+gilbert_layout::rect m1 19.675 29.610 19.995 29.930
+gilbert_layout::rect m2 19.675 29.610 19.995 29.930
+gilbert_layout::rect m1 19.310 16.400 19.570 17.565
+gilbert_layout::rect m1 19.280 16.400 19.600 16.720
+gilbert_layout::rect m2 19.280 16.400 19.600 16.720
+gilbert_layout::rect m1 20.355 27.640 20.615 29.350
+gilbert_layout::rect m1 20.325 29.030 20.645 29.350
+gilbert_layout::rect m2 20.325 29.030 20.645 29.350
+gilbert_layout::rect m1 21.145 27.640 21.405 29.930
+gilbert_layout::rect m1 21.115 29.610 21.435 29.930
+gilbert_layout::rect m2 21.115 29.610 21.435 29.930
+gilbert_layout::rect m1 20.750 16.400 21.010 17.565
+gilbert_layout::rect m1 20.720 16.400 21.040 16.720
+gilbert_layout::rect m2 20.720 16.400 21.040 16.720
+gilbert_layout::rect m1 21.795 27.640 22.055 28.770
+gilbert_layout::rect m1 21.765 28.450 22.085 28.770
+gilbert_layout::rect m2 21.765 28.450 22.085 28.770
+gilbert_layout::rect m1 22.585 27.640 22.845 29.930
+gilbert_layout::rect m1 22.555 29.610 22.875 29.930
+gilbert_layout::rect m2 22.555 29.610 22.875 29.930
+gilbert_layout::rect m1 22.190 16.400 22.450 17.565
+gilbert_layout::rect m1 22.160 16.400 22.480 16.720
+gilbert_layout::rect m2 22.160 16.400 22.480 16.720
+gilbert_layout::rect m1 23.235 27.640 23.495 29.930
+gilbert_layout::rect m1 23.205 29.610 23.525 29.930
+gilbert_layout::rect m2 23.205 29.610 23.525 29.930
+gilbert_layout::rect nsd -29.440 0.000 29.440 0.600
+gilbert_layout::rect li -29.440 0.000 29.440 0.600
+gilbert_layout::rect nsd -29.440 30.460 29.440 31.060
+gilbert_layout::rect li -29.440 30.460 29.440 31.060
+gilbert_layout::rect nsd -29.440 0.000 -28.840 31.060
+gilbert_layout::rect li -29.440 0.000 -28.840 31.060
+gilbert_layout::rect nsd 28.840 0.000 29.440 31.060
+gilbert_layout::rect li 28.840 0.000 29.440 31.060
+gilbert_layout::rect nwell -29.740 -0.300 29.740 31.360
+gilbert_layout::rect via1 -29.270 4.640 -29.010 4.900
+gilbert_layout::rect mcon -29.225 4.685 -29.055 4.855
+gilbert_layout::rect via1 -29.270 29.640 -29.010 29.900
+gilbert_layout::rect mcon -29.225 29.685 -29.055 29.855
+gilbert_layout::rect via1 -15.915 4.640 -15.655 4.900
+gilbert_layout::rect via1 -13.975 1.160 -13.715 1.420
+gilbert_layout::rect via1 -12.685 4.640 -12.425 4.900
+gilbert_layout::rect via1 -13.330 14.690 -13.070 14.950
+gilbert_layout::rect via1 -12.035 1.160 -11.775 1.420
+gilbert_layout::rect via1 -10.745 4.640 -10.485 4.900
+gilbert_layout::rect via1 -11.390 14.690 -11.130 14.950
+gilbert_layout::rect via1 -10.095 1.740 -9.835 2.000
+gilbert_layout::rect via1 -8.805 4.640 -8.545 4.900
+gilbert_layout::rect via1 -9.450 14.690 -9.190 14.950
+gilbert_layout::rect via1 -8.155 2.320 -7.895 2.580
+gilbert_layout::rect via1 -6.865 4.640 -6.605 4.900
+gilbert_layout::rect via1 -7.510 14.690 -7.250 14.950
+gilbert_layout::rect via1 -6.215 1.160 -5.955 1.420
+gilbert_layout::rect via1 -4.925 4.640 -4.665 4.900
+gilbert_layout::rect via1 -5.570 14.690 -5.310 14.950
+gilbert_layout::rect via1 -4.275 1.160 -4.015 1.420
+gilbert_layout::rect via1 -2.985 4.640 -2.725 4.900
+gilbert_layout::rect via1 -3.630 14.690 -3.370 14.950
+gilbert_layout::rect via1 -2.335 2.900 -2.075 3.160
+gilbert_layout::rect via1 5.955 4.640 6.215 4.900
+gilbert_layout::rect via1 1.810 15.270 2.070 15.530
+gilbert_layout::rect via1 6.605 4.640 6.865 4.900
+gilbert_layout::rect via1 8.545 4.640 8.805 4.900
+gilbert_layout::rect via1 10.485 3.480 10.745 3.740
+gilbert_layout::rect via1 11.775 4.640 12.035 4.900
+gilbert_layout::rect via1 11.130 15.850 11.390 16.110
+gilbert_layout::rect via1 12.425 4.060 12.685 4.320
+gilbert_layout::rect via1 13.715 4.640 13.975 4.900
+gilbert_layout::rect via1 13.070 15.850 13.330 16.110
+gilbert_layout::rect via1 14.365 4.640 14.625 4.900
+gilbert_layout::rect via1 -24.285 29.640 -24.025 29.900
+gilbert_layout::rect via1 -22.845 28.480 -22.585 28.740
+gilbert_layout::rect via1 -22.055 29.640 -21.795 29.900
+gilbert_layout::rect via1 -22.450 16.430 -22.190 16.690
+gilbert_layout::rect via1 -21.405 29.060 -21.145 29.320
+gilbert_layout::rect via1 -20.615 29.640 -20.355 29.900
+gilbert_layout::rect via1 -21.010 16.430 -20.750 16.690
+gilbert_layout::rect via1 -19.965 28.480 -19.705 28.740
+gilbert_layout::rect via1 -19.175 29.640 -18.915 29.900
+gilbert_layout::rect via1 -19.570 16.430 -19.310 16.690
+gilbert_layout::rect via1 -18.525 29.060 -18.265 29.320
+gilbert_layout::rect via1 -17.735 29.640 -17.475 29.900
+gilbert_layout::rect via1 -18.130 16.430 -17.870 16.690
+gilbert_layout::rect via1 -17.085 28.480 -16.825 28.740
+gilbert_layout::rect via1 -16.295 29.640 -16.035 29.900
+gilbert_layout::rect via1 -16.690 16.430 -16.430 16.690
+gilbert_layout::rect via1 -15.645 29.060 -15.385 29.320
+gilbert_layout::rect via1 -14.855 29.640 -14.595 29.900
+gilbert_layout::rect via1 -15.250 16.430 -14.990 16.690
+gilbert_layout::rect via1 -14.205 28.480 -13.945 28.740
+gilbert_layout::rect via1 -13.415 29.640 -13.155 29.900
+gilbert_layout::rect via1 -13.810 16.430 -13.550 16.690
+gilbert_layout::rect via1 -12.765 29.060 -12.505 29.320
+gilbert_layout::rect via1 -11.975 29.640 -11.715 29.900
+gilbert_layout::rect via1 -12.370 16.430 -12.110 16.690
+gilbert_layout::rect via1 -11.325 28.480 -11.065 28.740
+gilbert_layout::rect via1 -10.535 29.640 -10.275 29.900
+gilbert_layout::rect via1 -10.930 16.430 -10.670 16.690
+gilbert_layout::rect via1 -9.885 29.060 -9.625 29.320
+gilbert_layout::rect via1 -9.095 29.640 -8.835 29.900
+gilbert_layout::rect via1 -9.490 16.430 -9.230 16.690
+gilbert_layout::rect via1 -8.445 28.480 -8.185 28.740
+gilbert_layout::rect via1 -7.655 29.640 -7.395 29.900
+gilbert_layout::rect via1 -8.050 16.430 -7.790 16.690
+gilbert_layout::rect via1 -7.005 29.060 -6.745 29.320
+gilbert_layout::rect via1 -6.215 29.640 -5.955 29.900
+gilbert_layout::rect via1 -6.610 16.430 -6.350 16.690
+gilbert_layout::rect via1 -5.565 28.480 -5.305 28.740
+gilbert_layout::rect via1 -4.775 29.640 -4.515 29.900
+gilbert_layout::rect via1 -5.170 16.430 -4.910 16.690
+gilbert_layout::rect via1 -4.125 29.060 -3.865 29.320
+gilbert_layout::rect via1 -3.335 29.640 -3.075 29.900
+gilbert_layout::rect via1 -3.730 16.430 -3.470 16.690
+gilbert_layout::rect via1 -2.685 28.480 -2.425 28.740
+gilbert_layout::rect via1 -1.895 29.640 -1.635 29.900
+gilbert_layout::rect via1 -2.290 16.430 -2.030 16.690
+gilbert_layout::rect via1 -1.245 29.060 -0.985 29.320
+gilbert_layout::rect via1 -0.455 29.640 -0.195 29.900
+gilbert_layout::rect via1 -0.850 16.430 -0.590 16.690
+gilbert_layout::rect via1 0.195 29.060 0.455 29.320
+gilbert_layout::rect via1 0.985 29.640 1.245 29.900
+gilbert_layout::rect via1 0.590 16.430 0.850 16.690
+gilbert_layout::rect via1 1.635 28.480 1.895 28.740
+gilbert_layout::rect via1 2.425 29.640 2.685 29.900
+gilbert_layout::rect via1 2.030 16.430 2.290 16.690
+gilbert_layout::rect via1 3.075 29.060 3.335 29.320
+gilbert_layout::rect via1 3.865 29.640 4.125 29.900
+gilbert_layout::rect via1 3.470 16.430 3.730 16.690
+gilbert_layout::rect via1 4.515 28.480 4.775 28.740
+gilbert_layout::rect via1 5.305 29.640 5.565 29.900
+gilbert_layout::rect via1 4.910 16.430 5.170 16.690
+gilbert_layout::rect via1 5.955 29.060 6.215 29.320
+gilbert_layout::rect via1 6.745 29.640 7.005 29.900
+gilbert_layout::rect via1 6.350 16.430 6.610 16.690
+gilbert_layout::rect via1 7.395 28.480 7.655 28.740
+gilbert_layout::rect via1 8.185 29.640 8.445 29.900
+gilbert_layout::rect via1 7.790 16.430 8.050 16.690
+gilbert_layout::rect via1 8.835 29.060 9.095 29.320
+gilbert_layout::rect via1 9.625 29.640 9.885 29.900
+gilbert_layout::rect via1 9.230 16.430 9.490 16.690
+gilbert_layout::rect via1 10.275 28.480 10.535 28.740
+gilbert_layout::rect via1 11.065 29.640 11.325 29.900
+gilbert_layout::rect via1 10.670 16.430 10.930 16.690
+gilbert_layout::rect via1 11.715 29.060 11.975 29.320
+gilbert_layout::rect via1 12.505 29.640 12.765 29.900
+gilbert_layout::rect via1 12.110 16.430 12.370 16.690
+gilbert_layout::rect via1 13.155 28.480 13.415 28.740
+gilbert_layout::rect via1 13.945 29.640 14.205 29.900
+gilbert_layout::rect via1 13.550 16.430 13.810 16.690
+gilbert_layout::rect via1 14.595 29.060 14.855 29.320
+gilbert_layout::rect via1 15.385 29.640 15.645 29.900
+gilbert_layout::rect via1 14.990 16.430 15.250 16.690
+gilbert_layout::rect via1 16.035 28.480 16.295 28.740
+gilbert_layout::rect via1 16.825 29.640 17.085 29.900
+gilbert_layout::rect via1 16.430 16.430 16.690 16.690
+gilbert_layout::rect via1 17.475 29.060 17.735 29.320
+gilbert_layout::rect via1 18.265 29.640 18.525 29.900
+gilbert_layout::rect via1 17.870 16.430 18.130 16.690
+gilbert_layout::rect via1 18.915 28.480 19.175 28.740
+gilbert_layout::rect via1 19.705 29.640 19.965 29.900
+gilbert_layout::rect via1 19.310 16.430 19.570 16.690
+gilbert_layout::rect via1 20.355 29.060 20.615 29.320
+gilbert_layout::rect via1 21.145 29.640 21.405 29.900
+gilbert_layout::rect via1 20.750 16.430 21.010 16.690
+gilbert_layout::rect via1 21.795 28.480 22.055 28.740
+gilbert_layout::rect via1 22.585 29.640 22.845 29.900
+gilbert_layout::rect via1 22.190 16.430 22.450 16.690
+gilbert_layout::rect via1 23.235 29.640 23.495 29.900
+gilbert_layout::rect nsc -29.225 0.215 -29.055 0.385
+gilbert_layout::rect nsc -29.225 30.675 -29.055 30.845
+gilbert_layout::rect nsc -19.515 0.215 -19.345 0.385
+gilbert_layout::rect nsc -19.515 30.675 -19.345 30.845
+gilbert_layout::rect nsc -9.800 0.215 -9.630 0.385
+gilbert_layout::rect nsc -9.800 30.675 -9.630 30.845
 gilbert_layout::rect nsc -0.085 0.215 0.085 0.385
-gilbert_layout::rect nsc -0.085 18.625 0.085 18.795
-gilbert_layout::rect nsc 9.475 0.215 9.645 0.385
-gilbert_layout::rect nsc 9.475 18.625 9.645 18.795
-gilbert_layout::rect nsc 19.040 0.215 19.210 0.385
-gilbert_layout::rect nsc 19.040 18.625 19.210 18.795
-gilbert_layout::rect nsc 28.605 0.215 28.775 0.385
-gilbert_layout::rect nsc 28.605 18.625 28.775 18.795
-gilbert_layout::rect nsc -28.775 9.420 -28.605 9.590
-gilbert_layout::rect nsc 28.605 9.420 28.775 9.590
+gilbert_layout::rect nsc -0.085 30.675 0.085 30.845
+gilbert_layout::rect nsc 9.625 0.215 9.795 0.385
+gilbert_layout::rect nsc 9.625 30.675 9.795 30.845
+gilbert_layout::rect nsc 19.340 0.215 19.510 0.385
+gilbert_layout::rect nsc 19.340 30.675 19.510 30.845
+gilbert_layout::rect nsc 29.055 0.215 29.225 0.385
+gilbert_layout::rect nsc 29.055 30.675 29.225 30.845
+gilbert_layout::rect nsc -29.225 7.830 -29.055 8.000
+gilbert_layout::rect nsc 29.055 7.830 29.225 8.000
+gilbert_layout::rect nsc -29.225 15.445 -29.055 15.615
+gilbert_layout::rect nsc 29.055 15.445 29.225 15.615
+gilbert_layout::rect nsc -29.225 23.060 -29.055 23.230
+gilbert_layout::rect nsc 29.055 23.060 29.225 23.230
 
 cellname create arr_rref
 load arr_rref
-gilbert_layout::place $dev(d00) -1.290 7.870 {}
-gilbert_layout::place $dev(d00) 0.000 7.870 {}
-gilbert_layout::place $dev(d00) 1.290 7.870 {}
+gilbert_layout::place $dev(d00) -1.290 7.480 {}
+gilbert_layout::place $dev(d00) 0.000 7.480 {}
+gilbert_layout::place $dev(d00) 1.290 7.480 {}
 gilbert_layout::rect m1 -10.015 1.130 -9.695 1.450
 gilbert_layout::rect m2 -10.015 1.130 -9.695 1.450
 gilbert_layout::rect m2 -10.015 1.100 10.015 1.480
-gilbert_layout::rect m2 -9.055 14.060 9.055 14.440
-gilbert_layout::rect m1 -1.585 2.810 -0.995 12.930
-gilbert_layout::rect m1 0.995 2.810 1.585 12.930
+gilbert_layout::rect m2 -9.055 13.280 9.055 13.660
+gilbert_layout::rect m1 -1.585 2.810 -0.995 12.150
+gilbert_layout::rect m1 0.995 2.810 1.585 12.150
 gilbert_layout::rect m1 -1.420 1.130 -1.160 3.210
 gilbert_layout::rect m1 -1.450 1.130 -1.130 1.450
 gilbert_layout::rect m2 -1.450 1.130 -1.130 1.450
-gilbert_layout::rect m1 -0.130 12.530 0.130 14.410
-gilbert_layout::rect m1 -0.160 14.090 0.160 14.410
-gilbert_layout::rect m2 -0.160 14.090 0.160 14.410
+gilbert_layout::rect m1 -0.130 11.750 0.130 13.630
+gilbert_layout::rect m1 -0.160 13.310 0.160 13.630
+gilbert_layout::rect m2 -0.160 13.310 0.160 13.630
 gilbert_layout::rect m1 -0.130 1.130 0.130 3.210
 gilbert_layout::rect m1 -0.160 1.130 0.160 1.450
 gilbert_layout::rect m2 -0.160 1.130 0.160 1.450
@@ -1489,22 +2103,22 @@ gilbert_layout::rect m1 1.130 1.130 1.450 1.450
 gilbert_layout::rect m2 1.130 1.130 1.450 1.450
 gilbert_layout::rect psd -10.155 0.000 10.155 0.600
 gilbert_layout::rect li -10.155 0.000 10.155 0.600
-gilbert_layout::rect psd -10.155 14.940 10.155 15.540
-gilbert_layout::rect li -10.155 14.940 10.155 15.540
-gilbert_layout::rect psd -10.155 0.000 -9.555 15.540
-gilbert_layout::rect li -10.155 0.000 -9.555 15.540
-gilbert_layout::rect psd 9.555 0.000 10.155 15.540
-gilbert_layout::rect li 9.555 0.000 10.155 15.540
+gilbert_layout::rect psd -10.155 14.160 10.155 14.760
+gilbert_layout::rect li -10.155 14.160 10.155 14.760
+gilbert_layout::rect psd -10.155 0.000 -9.555 14.760
+gilbert_layout::rect li -10.155 0.000 -9.555 14.760
+gilbert_layout::rect psd 9.555 0.000 10.155 14.760
+gilbert_layout::rect li 9.555 0.000 10.155 14.760
 gilbert_layout::rect via1 -9.985 1.160 -9.725 1.420
 gilbert_layout::rect mcon -9.940 1.205 -9.770 1.375
 gilbert_layout::rect via1 -1.420 1.160 -1.160 1.420
-gilbert_layout::rect via1 -0.130 14.120 0.130 14.380
+gilbert_layout::rect via1 -0.130 13.340 0.130 13.600
 gilbert_layout::rect via1 -0.130 1.160 0.130 1.420
 gilbert_layout::rect via1 1.160 1.160 1.420 1.420
 gilbert_layout::rect psc -9.940 0.215 -9.770 0.385
-gilbert_layout::rect psc -9.940 15.155 -9.770 15.325
+gilbert_layout::rect psc -9.940 14.375 -9.770 14.545
 gilbert_layout::rect psc 9.770 0.215 9.940 0.385
-gilbert_layout::rect psc 9.770 15.155 9.940 15.325
+gilbert_layout::rect psc 9.770 14.375 9.940 14.545
 
 cellname create arr_refn
 load arr_refn
@@ -1734,69 +2348,69 @@ gilbert_layout::rect psc 9.770 5.680 9.940 5.850
 
 cellname create arr_rcm
 load arr_rcm
-gilbert_layout::place $dev(d06) -3.800 12.165 {}
-gilbert_layout::place $dev(d06) -2.850 12.165 {}
-gilbert_layout::place $dev(d06) -1.900 12.165 {}
-gilbert_layout::place $dev(d06) -0.950 12.165 {}
-gilbert_layout::place $dev(d07) 0.000 13.005 {}
-gilbert_layout::place $dev(d07) 0.950 13.005 {}
-gilbert_layout::place $dev(d07) 1.900 13.005 {}
-gilbert_layout::place $dev(d07) 2.850 13.005 {}
-gilbert_layout::place $dev(d07) 3.800 13.005 {}
+gilbert_layout::place $dev(d06) -3.800 11.495 {}
+gilbert_layout::place $dev(d06) -2.850 11.495 {}
+gilbert_layout::place $dev(d06) -1.900 11.495 {}
+gilbert_layout::place $dev(d06) -0.950 11.495 {}
+gilbert_layout::place $dev(d07) 0.000 12.250 {}
+gilbert_layout::place $dev(d07) 0.950 12.250 {}
+gilbert_layout::place $dev(d07) 1.900 12.250 {}
+gilbert_layout::place $dev(d07) 2.850 12.250 {}
+gilbert_layout::place $dev(d07) 3.800 12.250 {}
 gilbert_layout::rect m2 -9.055 1.100 9.055 1.480
 gilbert_layout::rect m2 -9.055 1.680 9.055 2.060
 gilbert_layout::rect m2 -9.055 2.260 9.055 2.640
 gilbert_layout::rect m1 -10.015 2.870 -9.695 3.190
 gilbert_layout::rect m2 -10.015 2.870 -9.695 3.190
 gilbert_layout::rect m2 -10.015 2.840 10.015 3.220
-gilbert_layout::rect m2 -9.055 22.590 9.055 22.970
-gilbert_layout::rect m2 -9.055 23.170 9.055 23.550
-gilbert_layout::rect m2 -9.055 23.750 9.055 24.130
-gilbert_layout::rect m2 -9.055 24.330 9.055 24.710
-gilbert_layout::rect m1 -3.925 4.550 -3.675 19.780
-gilbert_layout::rect m1 3.675 4.550 3.925 21.460
+gilbert_layout::rect m2 -9.055 21.080 9.055 21.460
+gilbert_layout::rect m2 -9.055 21.660 9.055 22.040
+gilbert_layout::rect m2 -9.055 22.240 9.055 22.620
+gilbert_layout::rect m2 -9.055 22.820 9.055 23.200
+gilbert_layout::rect m1 -3.925 4.550 -3.675 18.440
+gilbert_layout::rect m1 3.675 4.550 3.925 19.950
 gilbert_layout::rect m1 -3.930 2.870 -3.670 4.950
 gilbert_layout::rect m1 -3.960 2.870 -3.640 3.190
 gilbert_layout::rect m2 -3.960 2.870 -3.640 3.190
-gilbert_layout::rect m1 -2.980 19.380 -2.720 22.940
-gilbert_layout::rect m1 -3.010 22.620 -2.690 22.940
-gilbert_layout::rect m2 -3.010 22.620 -2.690 22.940
+gilbert_layout::rect m1 -2.980 18.040 -2.720 21.430
+gilbert_layout::rect m1 -3.010 21.110 -2.690 21.430
+gilbert_layout::rect m2 -3.010 21.110 -2.690 21.430
 gilbert_layout::rect m1 -2.980 1.130 -2.720 4.950
 gilbert_layout::rect m1 -3.010 1.130 -2.690 1.450
 gilbert_layout::rect m2 -3.010 1.130 -2.690 1.450
 gilbert_layout::rect m1 -2.030 1.130 -1.770 4.950
 gilbert_layout::rect m1 -2.060 1.130 -1.740 1.450
 gilbert_layout::rect m2 -2.060 1.130 -1.740 1.450
-gilbert_layout::rect m1 -2.030 19.380 -1.770 23.520
-gilbert_layout::rect m1 -2.060 23.200 -1.740 23.520
-gilbert_layout::rect m2 -2.060 23.200 -1.740 23.520
-gilbert_layout::rect m1 -1.080 19.380 -0.820 23.520
-gilbert_layout::rect m1 -1.110 23.200 -0.790 23.520
-gilbert_layout::rect m2 -1.110 23.200 -0.790 23.520
+gilbert_layout::rect m1 -2.030 18.040 -1.770 22.010
+gilbert_layout::rect m1 -2.060 21.690 -1.740 22.010
+gilbert_layout::rect m2 -2.060 21.690 -1.740 22.010
+gilbert_layout::rect m1 -1.080 18.040 -0.820 22.010
+gilbert_layout::rect m1 -1.110 21.690 -0.790 22.010
+gilbert_layout::rect m2 -1.110 21.690 -0.790 22.010
 gilbert_layout::rect m1 -1.080 1.710 -0.820 4.950
 gilbert_layout::rect m1 -1.110 1.710 -0.790 2.030
 gilbert_layout::rect m2 -1.110 1.710 -0.790 2.030
 gilbert_layout::rect m1 -0.130 1.710 0.130 4.950
 gilbert_layout::rect m1 -0.160 1.710 0.160 2.030
 gilbert_layout::rect m2 -0.160 1.710 0.160 2.030
-gilbert_layout::rect m1 -0.130 21.060 0.130 24.100
-gilbert_layout::rect m1 -0.160 23.780 0.160 24.100
-gilbert_layout::rect m2 -0.160 23.780 0.160 24.100
-gilbert_layout::rect m1 0.820 21.060 1.080 24.100
-gilbert_layout::rect m1 0.790 23.780 1.110 24.100
-gilbert_layout::rect m2 0.790 23.780 1.110 24.100
+gilbert_layout::rect m1 -0.130 19.550 0.130 22.590
+gilbert_layout::rect m1 -0.160 22.270 0.160 22.590
+gilbert_layout::rect m2 -0.160 22.270 0.160 22.590
+gilbert_layout::rect m1 0.820 19.550 1.080 22.590
+gilbert_layout::rect m1 0.790 22.270 1.110 22.590
+gilbert_layout::rect m2 0.790 22.270 1.110 22.590
 gilbert_layout::rect m1 0.820 2.290 1.080 4.950
 gilbert_layout::rect m1 0.790 2.290 1.110 2.610
 gilbert_layout::rect m2 0.790 2.290 1.110 2.610
 gilbert_layout::rect m1 1.770 2.290 2.030 4.950
 gilbert_layout::rect m1 1.740 2.290 2.060 2.610
 gilbert_layout::rect m2 1.740 2.290 2.060 2.610
-gilbert_layout::rect m1 1.770 21.060 2.030 24.680
-gilbert_layout::rect m1 1.740 24.360 2.060 24.680
-gilbert_layout::rect m2 1.740 24.360 2.060 24.680
-gilbert_layout::rect m1 2.720 21.060 2.980 24.680
-gilbert_layout::rect m1 2.690 24.360 3.010 24.680
-gilbert_layout::rect m2 2.690 24.360 3.010 24.680
+gilbert_layout::rect m1 1.770 19.550 2.030 23.170
+gilbert_layout::rect m1 1.740 22.850 2.060 23.170
+gilbert_layout::rect m2 1.740 22.850 2.060 23.170
+gilbert_layout::rect m1 2.720 19.550 2.980 23.170
+gilbert_layout::rect m1 2.690 22.850 3.010 23.170
+gilbert_layout::rect m2 2.690 22.850 3.010 23.170
 gilbert_layout::rect m1 2.720 2.870 2.980 4.950
 gilbert_layout::rect m1 2.690 2.870 3.010 3.190
 gilbert_layout::rect m2 2.690 2.870 3.010 3.190
@@ -1805,44 +2419,44 @@ gilbert_layout::rect m1 3.640 2.870 3.960 3.190
 gilbert_layout::rect m2 3.640 2.870 3.960 3.190
 gilbert_layout::rect psd -10.155 0.000 10.155 0.600
 gilbert_layout::rect li -10.155 0.000 10.155 0.600
-gilbert_layout::rect psd -10.155 25.210 10.155 25.810
-gilbert_layout::rect li -10.155 25.210 10.155 25.810
-gilbert_layout::rect psd -10.155 0.000 -9.555 25.810
-gilbert_layout::rect li -10.155 0.000 -9.555 25.810
-gilbert_layout::rect psd 9.555 0.000 10.155 25.810
-gilbert_layout::rect li 9.555 0.000 10.155 25.810
+gilbert_layout::rect psd -10.155 23.700 10.155 24.300
+gilbert_layout::rect li -10.155 23.700 10.155 24.300
+gilbert_layout::rect psd -10.155 0.000 -9.555 24.300
+gilbert_layout::rect li -10.155 0.000 -9.555 24.300
+gilbert_layout::rect psd 9.555 0.000 10.155 24.300
+gilbert_layout::rect li 9.555 0.000 10.155 24.300
 gilbert_layout::rect via1 -9.985 2.900 -9.725 3.160
 gilbert_layout::rect mcon -9.940 2.945 -9.770 3.115
 gilbert_layout::rect via1 -3.930 2.900 -3.670 3.160
-gilbert_layout::rect via1 -2.980 22.650 -2.720 22.910
+gilbert_layout::rect via1 -2.980 21.140 -2.720 21.400
 gilbert_layout::rect via1 -2.980 1.160 -2.720 1.420
 gilbert_layout::rect via1 -2.030 1.160 -1.770 1.420
-gilbert_layout::rect via1 -2.030 23.230 -1.770 23.490
-gilbert_layout::rect via1 -1.080 23.230 -0.820 23.490
+gilbert_layout::rect via1 -2.030 21.720 -1.770 21.980
+gilbert_layout::rect via1 -1.080 21.720 -0.820 21.980
 gilbert_layout::rect via1 -1.080 1.740 -0.820 2.000
 gilbert_layout::rect via1 -0.130 1.740 0.130 2.000
-gilbert_layout::rect via1 -0.130 23.810 0.130 24.070
-gilbert_layout::rect via1 0.820 23.810 1.080 24.070
+gilbert_layout::rect via1 -0.130 22.300 0.130 22.560
+gilbert_layout::rect via1 0.820 22.300 1.080 22.560
 gilbert_layout::rect via1 0.820 2.320 1.080 2.580
 gilbert_layout::rect via1 1.770 2.320 2.030 2.580
-gilbert_layout::rect via1 1.770 24.390 2.030 24.650
-gilbert_layout::rect via1 2.720 24.390 2.980 24.650
+gilbert_layout::rect via1 1.770 22.880 2.030 23.140
+gilbert_layout::rect via1 2.720 22.880 2.980 23.140
 gilbert_layout::rect via1 2.720 2.900 2.980 3.160
 gilbert_layout::rect via1 3.670 2.900 3.930 3.160
 gilbert_layout::rect psc -9.940 0.215 -9.770 0.385
-gilbert_layout::rect psc -9.940 25.425 -9.770 25.595
+gilbert_layout::rect psc -9.940 23.915 -9.770 24.085
 gilbert_layout::rect psc 9.770 0.215 9.940 0.385
-gilbert_layout::rect psc 9.770 25.425 9.940 25.595
+gilbert_layout::rect psc 9.770 23.915 9.940 24.085
 
 cellname create arr_replica
 load arr_replica
 gilbert_layout::place $dev(d08) -1.090 6.075 {}
 gilbert_layout::place $dev(d09) 0.000 6.075 {}
 gilbert_layout::place $dev(d08) 1.090 6.075 {}
-gilbert_layout::place $dev(d10) -9.495 13.835 v
-gilbert_layout::place $dev(d10) -3.165 13.835 v
-gilbert_layout::place $dev(d10) 3.165 13.835 v
-gilbert_layout::place $dev(d10) 9.495 13.835 v
+gilbert_layout::place $dev(d10) -9.495 13.870 v
+gilbert_layout::place $dev(d10) -3.165 13.870 v
+gilbert_layout::place $dev(d10) 3.165 13.870 v
+gilbert_layout::place $dev(d10) 9.495 13.870 v
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
@@ -1853,10 +2467,10 @@ gilbert_layout::rect m2 -12.865 9.890 12.865 10.270
 gilbert_layout::rect m1 -13.825 10.500 -13.505 10.820
 gilbert_layout::rect m2 -13.825 10.500 -13.505 10.820
 gilbert_layout::rect m2 -13.825 10.470 13.825 10.850
-gilbert_layout::rect m2 -12.865 16.620 12.865 17.000
-gilbert_layout::rect m1 -13.825 17.230 -13.505 17.550
-gilbert_layout::rect m2 -13.825 17.230 -13.505 17.550
-gilbert_layout::rect m2 -13.825 17.200 13.825 17.580
+gilbert_layout::rect m2 -12.865 16.690 12.865 17.070
+gilbert_layout::rect m1 -13.825 17.300 -13.505 17.620
+gilbert_layout::rect m2 -13.825 17.300 -13.505 17.620
+gilbert_layout::rect m2 -13.825 17.270 13.825 17.650
 gilbert_layout::rect m1 -1.425 8.120 -0.755 8.810
 gilbert_layout::rect m1 0.755 8.120 1.425 8.810
 gilbert_layout::rect m1 -1.440 2.290 -1.180 3.620
@@ -1874,127 +2488,127 @@ gilbert_layout::rect m2 -0.160 9.340 0.160 9.660
 gilbert_layout::rect m1 0.740 2.290 1.000 3.620
 gilbert_layout::rect m1 0.710 2.290 1.030 2.610
 gilbert_layout::rect m2 0.710 2.290 1.030 2.610
-gilbert_layout::rect m1 -9.995 12.180 -8.995 15.490
-gilbert_layout::rect m1 8.995 12.180 9.995 15.490
-gilbert_layout::rect m1 -9.625 15.090 -9.365 17.550
-gilbert_layout::rect m1 -9.655 17.230 -9.335 17.550
-gilbert_layout::rect m2 -9.655 17.230 -9.335 17.550
+gilbert_layout::rect m1 -9.995 12.180 -8.995 15.560
+gilbert_layout::rect m1 8.995 12.180 9.995 15.560
+gilbert_layout::rect m1 -9.625 15.160 -9.365 17.620
+gilbert_layout::rect m1 -9.655 17.300 -9.335 17.620
+gilbert_layout::rect m2 -9.655 17.300 -9.335 17.620
 gilbert_layout::rect m1 -5.560 9.920 -5.300 12.580
 gilbert_layout::rect m1 -5.590 9.920 -5.270 10.240
 gilbert_layout::rect m2 -5.590 9.920 -5.270 10.240
-gilbert_layout::rect m1 -5.560 15.090 -5.300 16.970
-gilbert_layout::rect m1 -5.590 16.650 -5.270 16.970
-gilbert_layout::rect m2 -5.590 16.650 -5.270 16.970
+gilbert_layout::rect m1 -5.560 15.160 -5.300 17.040
+gilbert_layout::rect m1 -5.590 16.720 -5.270 17.040
+gilbert_layout::rect m2 -5.590 16.720 -5.270 17.040
 gilbert_layout::rect m1 -3.295 9.920 -3.035 12.580
 gilbert_layout::rect m1 -3.325 9.920 -3.005 10.240
 gilbert_layout::rect m2 -3.325 9.920 -3.005 10.240
-gilbert_layout::rect m1 -3.295 15.090 -3.035 16.970
-gilbert_layout::rect m1 -3.325 16.650 -3.005 16.970
-gilbert_layout::rect m2 -3.325 16.650 -3.005 16.970
+gilbert_layout::rect m1 -3.295 15.160 -3.035 17.040
+gilbert_layout::rect m1 -3.325 16.720 -3.005 17.040
+gilbert_layout::rect m2 -3.325 16.720 -3.005 17.040
 gilbert_layout::rect m1 -1.030 9.920 -0.770 12.580
 gilbert_layout::rect m1 -1.060 9.920 -0.740 10.240
 gilbert_layout::rect m2 -1.060 9.920 -0.740 10.240
-gilbert_layout::rect m1 -1.030 15.090 -0.770 16.970
-gilbert_layout::rect m1 -1.060 16.650 -0.740 16.970
-gilbert_layout::rect m2 -1.060 16.650 -0.740 16.970
-gilbert_layout::rect m1 3.035 15.090 3.295 16.970
-gilbert_layout::rect m1 3.005 16.650 3.325 16.970
-gilbert_layout::rect m2 3.005 16.650 3.325 16.970
+gilbert_layout::rect m1 -1.030 15.160 -0.770 17.040
+gilbert_layout::rect m1 -1.060 16.720 -0.740 17.040
+gilbert_layout::rect m2 -1.060 16.720 -0.740 17.040
+gilbert_layout::rect m1 3.035 15.160 3.295 17.040
+gilbert_layout::rect m1 3.005 16.720 3.325 17.040
+gilbert_layout::rect m2 3.005 16.720 3.325 17.040
 gilbert_layout::rect m1 3.035 10.500 3.295 12.580
 gilbert_layout::rect m1 3.005 10.500 3.325 10.820
 gilbert_layout::rect m2 3.005 10.500 3.325 10.820
-gilbert_layout::rect m1 9.365 15.090 9.625 17.550
-gilbert_layout::rect m1 9.335 17.230 9.655 17.550
-gilbert_layout::rect m2 9.335 17.230 9.655 17.550
+gilbert_layout::rect m1 9.365 15.160 9.625 17.620
+gilbert_layout::rect m1 9.335 17.300 9.655 17.620
+gilbert_layout::rect m2 9.335 17.300 9.655 17.620
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 18.080 13.965 18.680
-gilbert_layout::rect li -13.965 18.080 13.965 18.680
-gilbert_layout::rect psd -13.965 0.000 -13.365 18.680
-gilbert_layout::rect li -13.965 0.000 -13.365 18.680
-gilbert_layout::rect psd 13.365 0.000 13.965 18.680
-gilbert_layout::rect li 13.365 0.000 13.965 18.680
+gilbert_layout::rect psd -13.965 18.150 13.965 18.750
+gilbert_layout::rect li -13.965 18.150 13.965 18.750
+gilbert_layout::rect psd -13.965 0.000 -13.365 18.750
+gilbert_layout::rect li -13.965 0.000 -13.365 18.750
+gilbert_layout::rect psd 13.365 0.000 13.965 18.750
+gilbert_layout::rect li 13.365 0.000 13.965 18.750
 gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
 gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
 gilbert_layout::rect via1 -13.795 10.530 -13.535 10.790
 gilbert_layout::rect mcon -13.750 10.575 -13.580 10.745
-gilbert_layout::rect via1 -13.795 17.260 -13.535 17.520
-gilbert_layout::rect mcon -13.750 17.305 -13.580 17.475
+gilbert_layout::rect via1 -13.795 17.330 -13.535 17.590
+gilbert_layout::rect mcon -13.750 17.375 -13.580 17.545
 gilbert_layout::rect via1 -1.440 2.320 -1.180 2.580
 gilbert_layout::rect via1 -0.350 1.160 -0.090 1.420
 gilbert_layout::rect via1 0.090 1.740 0.350 2.000
 gilbert_layout::rect via1 -0.130 9.370 0.130 9.630
 gilbert_layout::rect via1 0.740 2.320 1.000 2.580
-gilbert_layout::rect via1 -9.625 17.260 -9.365 17.520
+gilbert_layout::rect via1 -9.625 17.330 -9.365 17.590
 gilbert_layout::rect via1 -5.560 9.950 -5.300 10.210
-gilbert_layout::rect via1 -5.560 16.680 -5.300 16.940
+gilbert_layout::rect via1 -5.560 16.750 -5.300 17.010
 gilbert_layout::rect via1 -3.295 9.950 -3.035 10.210
-gilbert_layout::rect via1 -3.295 16.680 -3.035 16.940
+gilbert_layout::rect via1 -3.295 16.750 -3.035 17.010
 gilbert_layout::rect via1 -1.030 9.950 -0.770 10.210
-gilbert_layout::rect via1 -1.030 16.680 -0.770 16.940
-gilbert_layout::rect via1 3.035 16.680 3.295 16.940
+gilbert_layout::rect via1 -1.030 16.750 -0.770 17.010
+gilbert_layout::rect via1 3.035 16.750 3.295 17.010
 gilbert_layout::rect via1 3.035 10.530 3.295 10.790
-gilbert_layout::rect via1 9.365 17.260 9.625 17.520
+gilbert_layout::rect via1 9.365 17.330 9.625 17.590
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 18.295 -13.580 18.465
+gilbert_layout::rect psc -13.750 18.365 -13.580 18.535
 gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
-gilbert_layout::rect psc -4.640 18.295 -4.470 18.465
+gilbert_layout::rect psc -4.640 18.365 -4.470 18.535
 gilbert_layout::rect psc 4.470 0.215 4.640 0.385
-gilbert_layout::rect psc 4.470 18.295 4.640 18.465
+gilbert_layout::rect psc 4.470 18.365 4.640 18.535
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 18.295 13.750 18.465
-gilbert_layout::rect psc -13.750 9.255 -13.580 9.425
-gilbert_layout::rect psc 13.580 9.255 13.750 9.425
+gilbert_layout::rect psc 13.580 18.365 13.750 18.535
+gilbert_layout::rect psc -13.750 9.290 -13.580 9.460
+gilbert_layout::rect psc 13.580 9.290 13.750 9.460
 
 cellname create arr_rdiv
 load arr_rdiv
-gilbert_layout::place $dev(d11) -2.850 8.880 {}
-gilbert_layout::place $dev(d11) -1.900 8.880 {}
-gilbert_layout::place $dev(d11) -0.950 8.880 {}
-gilbert_layout::place $dev(d12) 0.000 12.275 {}
-gilbert_layout::place $dev(d12) 0.950 12.275 {}
-gilbert_layout::place $dev(d12) 1.900 12.275 {}
-gilbert_layout::place $dev(d12) 2.850 12.275 {}
+gilbert_layout::place $dev(d11) -2.850 9.225 {}
+gilbert_layout::place $dev(d11) -1.900 9.225 {}
+gilbert_layout::place $dev(d11) -0.950 9.225 {}
+gilbert_layout::place $dev(d12) 0.000 12.045 {}
+gilbert_layout::place $dev(d12) 0.950 12.045 {}
+gilbert_layout::place $dev(d12) 1.900 12.045 {}
+gilbert_layout::place $dev(d12) 2.850 12.045 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
 gilbert_layout::rect m2 -13.825 2.290 -13.505 2.610
 gilbert_layout::rect m2 -13.825 2.260 13.825 2.640
-gilbert_layout::rect m2 -12.865 21.710 12.865 22.090
-gilbert_layout::rect m2 -12.865 22.290 12.865 22.670
-gilbert_layout::rect m2 -12.865 22.870 12.865 23.250
-gilbert_layout::rect m1 -2.975 3.970 -2.725 13.790
-gilbert_layout::rect m1 2.725 3.970 2.975 20.580
+gilbert_layout::rect m2 -12.865 21.250 12.865 21.630
+gilbert_layout::rect m2 -12.865 21.830 12.865 22.210
+gilbert_layout::rect m2 -12.865 22.410 12.865 22.790
+gilbert_layout::rect m1 -2.975 3.970 -2.725 14.480
+gilbert_layout::rect m1 2.725 3.970 2.975 20.120
 gilbert_layout::rect m1 -2.980 2.290 -2.720 4.370
 gilbert_layout::rect m1 -3.010 2.290 -2.690 2.610
 gilbert_layout::rect m2 -3.010 2.290 -2.690 2.610
-gilbert_layout::rect m1 -2.030 13.390 -1.770 22.060
-gilbert_layout::rect m1 -2.060 21.740 -1.740 22.060
-gilbert_layout::rect m2 -2.060 21.740 -1.740 22.060
+gilbert_layout::rect m1 -2.030 14.080 -1.770 21.600
+gilbert_layout::rect m1 -2.060 21.280 -1.740 21.600
+gilbert_layout::rect m2 -2.060 21.280 -1.740 21.600
 gilbert_layout::rect m1 -2.030 1.130 -1.770 4.370
 gilbert_layout::rect m1 -2.060 1.130 -1.740 1.450
 gilbert_layout::rect m2 -2.060 1.130 -1.740 1.450
 gilbert_layout::rect m1 -1.080 1.130 -0.820 4.370
 gilbert_layout::rect m1 -1.110 1.130 -0.790 1.450
 gilbert_layout::rect m2 -1.110 1.130 -0.790 1.450
-gilbert_layout::rect m1 -1.080 13.390 -0.820 22.640
-gilbert_layout::rect m1 -1.110 22.320 -0.790 22.640
-gilbert_layout::rect m2 -1.110 22.320 -0.790 22.640
-gilbert_layout::rect m1 -0.130 20.180 0.130 22.640
-gilbert_layout::rect m1 -0.160 22.320 0.160 22.640
-gilbert_layout::rect m2 -0.160 22.320 0.160 22.640
+gilbert_layout::rect m1 -1.080 14.080 -0.820 22.180
+gilbert_layout::rect m1 -1.110 21.860 -0.790 22.180
+gilbert_layout::rect m2 -1.110 21.860 -0.790 22.180
+gilbert_layout::rect m1 -0.130 19.720 0.130 22.180
+gilbert_layout::rect m1 -0.160 21.860 0.160 22.180
+gilbert_layout::rect m2 -0.160 21.860 0.160 22.180
 gilbert_layout::rect m1 -0.130 1.710 0.130 4.370
 gilbert_layout::rect m1 -0.160 1.710 0.160 2.030
 gilbert_layout::rect m2 -0.160 1.710 0.160 2.030
 gilbert_layout::rect m1 0.820 1.710 1.080 4.370
 gilbert_layout::rect m1 0.790 1.710 1.110 2.030
 gilbert_layout::rect m2 0.790 1.710 1.110 2.030
-gilbert_layout::rect m1 0.820 20.180 1.080 23.220
-gilbert_layout::rect m1 0.790 22.900 1.110 23.220
-gilbert_layout::rect m2 0.790 22.900 1.110 23.220
-gilbert_layout::rect m1 1.770 20.180 2.030 23.220
-gilbert_layout::rect m1 1.740 22.900 2.060 23.220
-gilbert_layout::rect m2 1.740 22.900 2.060 23.220
+gilbert_layout::rect m1 0.820 19.720 1.080 22.760
+gilbert_layout::rect m1 0.790 22.440 1.110 22.760
+gilbert_layout::rect m2 0.790 22.440 1.110 22.760
+gilbert_layout::rect m1 1.770 19.720 2.030 22.760
+gilbert_layout::rect m1 1.740 22.440 2.060 22.760
+gilbert_layout::rect m2 1.740 22.440 2.060 22.760
 gilbert_layout::rect m1 1.770 2.290 2.030 4.370
 gilbert_layout::rect m1 1.740 2.290 2.060 2.610
 gilbert_layout::rect m2 1.740 2.290 2.060 2.610
@@ -2003,418 +2617,397 @@ gilbert_layout::rect m1 2.690 2.290 3.010 2.610
 gilbert_layout::rect m2 2.690 2.290 3.010 2.610
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 23.750 13.965 24.350
-gilbert_layout::rect li -13.965 23.750 13.965 24.350
-gilbert_layout::rect psd -13.965 0.000 -13.365 24.350
-gilbert_layout::rect li -13.965 0.000 -13.365 24.350
-gilbert_layout::rect psd 13.365 0.000 13.965 24.350
-gilbert_layout::rect li 13.365 0.000 13.965 24.350
+gilbert_layout::rect psd -13.965 23.290 13.965 23.890
+gilbert_layout::rect li -13.965 23.290 13.965 23.890
+gilbert_layout::rect psd -13.965 0.000 -13.365 23.890
+gilbert_layout::rect li -13.965 0.000 -13.365 23.890
+gilbert_layout::rect psd 13.365 0.000 13.965 23.890
+gilbert_layout::rect li 13.365 0.000 13.965 23.890
 gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
 gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
 gilbert_layout::rect via1 -2.980 2.320 -2.720 2.580
-gilbert_layout::rect via1 -2.030 21.770 -1.770 22.030
+gilbert_layout::rect via1 -2.030 21.310 -1.770 21.570
 gilbert_layout::rect via1 -2.030 1.160 -1.770 1.420
 gilbert_layout::rect via1 -1.080 1.160 -0.820 1.420
-gilbert_layout::rect via1 -1.080 22.350 -0.820 22.610
-gilbert_layout::rect via1 -0.130 22.350 0.130 22.610
+gilbert_layout::rect via1 -1.080 21.890 -0.820 22.150
+gilbert_layout::rect via1 -0.130 21.890 0.130 22.150
 gilbert_layout::rect via1 -0.130 1.740 0.130 2.000
 gilbert_layout::rect via1 0.820 1.740 1.080 2.000
-gilbert_layout::rect via1 0.820 22.930 1.080 23.190
-gilbert_layout::rect via1 1.770 22.930 2.030 23.190
+gilbert_layout::rect via1 0.820 22.470 1.080 22.730
+gilbert_layout::rect via1 1.770 22.470 2.030 22.730
 gilbert_layout::rect via1 1.770 2.320 2.030 2.580
 gilbert_layout::rect via1 2.720 2.320 2.980 2.580
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 23.965 -13.580 24.135
+gilbert_layout::rect psc -13.750 23.505 -13.580 23.675
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 23.965 13.750 24.135
+gilbert_layout::rect psc 13.580 23.505 13.750 23.675
 
 cellname create gilbert_mixer
 load gilbert_mixer
-gilbert_layout::place arr_rdeg 57.790 1.600 {}
-gilbert_layout::place arr_rfpair 57.790 21.740 {}
-gilbert_layout::place arr_quad 57.790 47.120 {}
-gilbert_layout::place arr_rload 57.790 70.020 {}
-gilbert_layout::place arr_rbias 57.790 89.200 {}
-gilbert_layout::place arr_pmos 49.440 106.670 {}
-gilbert_layout::place arr_rref 34.115 21.740 {}
-gilbert_layout::place arr_refn 34.115 38.280 {}
-gilbert_layout::place arr_amp 34.115 50.810 {}
-gilbert_layout::place arr_rcm 34.115 63.340 {}
-gilbert_layout::place arr_replica 85.275 21.740 {}
-gilbert_layout::place arr_rdiv 85.275 41.420 {}
-gilbert_layout::place $dev(d24) 16.095 14.365 h
-gilbert_layout::place $dev(d25) 13.150 38.950 h
-gilbert_layout::place $dev(d26) 16.840 64.280 h
-gilbert_layout::place $dev(d26) 16.840 93.300 h
-gilbert_layout::place $dev(d27) 13.530 119.010 h
-gilbert_layout::place $dev(d24) 99.485 14.365 {}
-gilbert_layout::place $dev(d25) 102.430 38.950 {}
-gilbert_layout::place $dev(d28) 84.725 34.255 h
-gilbert_layout::place $dev(d26) 98.740 64.280 {}
-gilbert_layout::place $dev(d26) 98.740 93.300 {}
-gilbert_layout::rect psd 0.000 0.000 115.580 0.600
-gilbert_layout::rect li 0.000 0.000 115.580 0.600
-gilbert_layout::rect psd 0.000 132.210 115.580 132.810
-gilbert_layout::rect li 0.000 132.210 115.580 132.810
-gilbert_layout::rect psd 0.000 0.000 0.600 132.810
-gilbert_layout::rect li 0.000 0.000 0.600 132.810
-gilbert_layout::rect psd 114.980 0.000 115.580 132.810
-gilbert_layout::rect li 114.980 0.000 115.580 132.810
-gilbert_layout::rect m1 0.000 0.000 115.580 0.600
-gilbert_layout::rect m1 0.000 132.210 115.580 132.810
-gilbert_layout::rect m1 0.000 0.000 0.600 132.810
-gilbert_layout::rect m1 114.980 0.000 115.580 132.810
-gilbert_layout::rect m4 1.100 130.210 114.480 131.210
-gilbert_layout::rect m4 0.000 13.865 2.860 14.865
-gilbert_layout::rect m4 0.000 38.450 2.860 39.450
-gilbert_layout::rect m1 0.140 64.120 0.460 64.440
-gilbert_layout::rect m2 0.140 64.120 0.460 64.440
-gilbert_layout::rect m2 0.110 64.090 0.490 64.470
-gilbert_layout::rect m3 0.110 64.090 0.490 64.470
-gilbert_layout::rect m3 0.000 63.980 0.600 64.580
-gilbert_layout::rect m3 0.090 64.070 0.510 64.490
-gilbert_layout::rect m4 0.090 64.070 0.510 64.490
-gilbert_layout::rect m4 0.300 64.030 2.860 64.530
-gilbert_layout::rect m1 0.140 93.140 0.460 93.460
-gilbert_layout::rect m2 0.140 93.140 0.460 93.460
-gilbert_layout::rect m2 0.110 93.110 0.490 93.490
-gilbert_layout::rect m3 0.110 93.110 0.490 93.490
-gilbert_layout::rect m3 0.000 93.000 0.600 93.600
-gilbert_layout::rect m3 0.090 93.090 0.510 93.510
-gilbert_layout::rect m4 0.090 93.090 0.510 93.510
-gilbert_layout::rect m4 0.300 93.050 2.860 93.550
-gilbert_layout::rect m4 2.620 128.650 3.100 131.210
-gilbert_layout::rect m4 112.720 13.865 115.580 14.865
-gilbert_layout::rect m4 112.720 38.450 115.580 39.450
-gilbert_layout::rect m1 115.120 64.120 115.440 64.440
-gilbert_layout::rect m2 115.120 64.120 115.440 64.440
-gilbert_layout::rect m2 115.090 64.090 115.470 64.470
-gilbert_layout::rect m3 115.090 64.090 115.470 64.470
-gilbert_layout::rect m3 114.980 63.980 115.580 64.580
-gilbert_layout::rect m3 115.070 64.070 115.490 64.490
-gilbert_layout::rect m4 115.070 64.070 115.490 64.490
-gilbert_layout::rect m4 112.720 64.030 115.280 64.530
-gilbert_layout::rect m1 115.120 93.140 115.440 93.460
-gilbert_layout::rect m2 115.120 93.140 115.440 93.460
-gilbert_layout::rect m2 115.090 93.110 115.470 93.490
-gilbert_layout::rect m3 115.090 93.110 115.470 93.490
-gilbert_layout::rect m3 114.980 93.000 115.580 93.600
-gilbert_layout::rect m3 115.070 93.090 115.490 93.510
-gilbert_layout::rect m4 115.070 93.090 115.490 93.510
-gilbert_layout::rect m4 112.720 93.050 115.280 93.550
-gilbert_layout::rect m4 47.170 39.935 85.665 40.435
-gilbert_layout::rect m4 85.205 37.985 85.705 40.435
-gilbert_layout::rect m4 27.985 14.115 49.590 14.615
-gilbert_layout::rect m4 22.095 40.900 50.590 41.400
-gilbert_layout::rect m4 29.475 64.030 51.780 64.530
-gilbert_layout::rect m4 29.475 93.050 51.780 93.550
-gilbert_layout::rect m4 22.855 118.760 41.670 119.260
-gilbert_layout::rect m4 65.990 14.115 87.595 14.615
-gilbert_layout::rect m4 64.990 40.900 93.485 41.400
-gilbert_layout::rect m4 76.910 34.005 80.100 34.505
-gilbert_layout::rect m4 63.800 64.030 86.105 64.530
-gilbert_layout::rect m4 63.800 93.050 86.105 93.550
-gilbert_layout::rect m4 39.250 65.930 48.590 66.430
-gilbert_layout::rect m4 66.990 82.870 74.330 83.370
-gilbert_layout::rect m3 57.290 86.700 58.290 131.210
-gilbert_layout::rect m2 55.710 0.000 56.710 0.600
-gilbert_layout::rect m3 55.710 0.000 56.710 123.440
-gilbert_layout::rect m2 58.870 0.000 59.870 0.600
-gilbert_layout::rect m3 58.870 0.000 59.870 123.440
-gilbert_layout::rect m3 53.930 9.470 55.130 44.440
-gilbert_layout::rect m3 60.450 9.470 61.650 44.440
-gilbert_layout::rect m3 52.550 22.820 53.350 67.360
-gilbert_layout::rect m3 62.230 22.820 63.030 67.360
-gilbert_layout::rect m3 51.170 48.200 51.970 111.070
-gilbert_layout::rect m3 63.610 48.200 64.410 111.070
-gilbert_layout::rect m2 50.190 57.590 50.570 57.970
-gilbert_layout::rect m3 50.190 57.590 50.570 57.970
-gilbert_layout::rect m2 50.190 102.730 50.570 103.110
-gilbert_layout::rect m3 50.190 102.730 50.570 103.110
-gilbert_layout::rect m3 50.170 40.940 50.590 41.360
-gilbert_layout::rect m4 50.170 40.940 50.590 41.360
-gilbert_layout::rect m3 50.170 40.940 50.590 103.710
-gilbert_layout::rect m2 65.010 58.170 65.390 58.550
-gilbert_layout::rect m3 65.010 58.170 65.390 58.550
-gilbert_layout::rect m2 65.010 103.310 65.390 103.690
-gilbert_layout::rect m3 65.010 103.310 65.390 103.690
-gilbert_layout::rect m3 64.990 40.940 65.410 41.360
-gilbert_layout::rect m4 64.990 40.940 65.410 41.360
-gilbert_layout::rect m3 64.990 40.940 65.410 103.710
-gilbert_layout::rect m2 49.190 33.450 49.570 33.830
-gilbert_layout::rect m3 49.190 33.450 49.570 33.830
-gilbert_layout::rect m2 49.190 101.570 49.570 101.950
-gilbert_layout::rect m3 49.190 101.570 49.570 101.950
-gilbert_layout::rect m3 49.170 14.155 49.590 14.575
-gilbert_layout::rect m4 49.170 14.155 49.590 14.575
-gilbert_layout::rect m3 49.170 14.155 49.590 104.290
-gilbert_layout::rect m2 66.010 34.030 66.390 34.410
-gilbert_layout::rect m3 66.010 34.030 66.390 34.410
-gilbert_layout::rect m2 66.010 103.890 66.390 104.270
-gilbert_layout::rect m3 66.010 103.890 66.390 104.270
-gilbert_layout::rect m3 65.990 14.155 66.410 14.575
-gilbert_layout::rect m4 65.990 14.155 66.410 14.575
-gilbert_layout::rect m3 65.990 14.155 66.410 104.290
-gilbert_layout::rect m2 48.190 72.280 48.570 72.660
-gilbert_layout::rect m3 48.190 72.280 48.570 72.660
-gilbert_layout::rect m3 48.170 65.970 48.590 66.390
-gilbert_layout::rect m4 48.170 65.970 48.590 66.390
-gilbert_layout::rect m3 48.170 65.970 48.590 72.680
-gilbert_layout::rect m2 67.010 102.150 67.390 102.530
-gilbert_layout::rect m3 67.010 102.150 67.390 102.530
-gilbert_layout::rect m3 66.990 82.910 67.410 83.330
-gilbert_layout::rect m4 66.990 82.910 67.410 83.330
-gilbert_layout::rect m3 66.990 82.910 67.410 102.550
-gilbert_layout::rect m2 47.190 100.990 47.570 101.370
-gilbert_layout::rect m3 47.190 100.990 47.570 101.370
-gilbert_layout::rect m2 47.190 107.770 47.570 108.150
-gilbert_layout::rect m3 47.190 107.770 47.570 108.150
-gilbert_layout::rect m3 47.170 39.975 47.590 40.395
-gilbert_layout::rect m4 47.170 39.975 47.590 40.395
-gilbert_layout::rect m3 47.170 39.975 47.590 108.170
-gilbert_layout::rect m2 42.270 51.910 42.650 52.290
-gilbert_layout::rect m3 42.270 51.910 42.650 52.290
-gilbert_layout::rect m2 42.270 111.250 42.650 111.630
-gilbert_layout::rect m3 42.270 111.250 42.650 111.630
-gilbert_layout::rect m2 42.270 124.200 42.650 124.580
-gilbert_layout::rect m3 42.270 124.200 42.650 124.580
-gilbert_layout::rect m3 42.250 51.890 42.670 124.600
-gilbert_layout::rect m2 41.270 53.070 41.650 53.450
-gilbert_layout::rect m3 41.270 53.070 41.650 53.450
-gilbert_layout::rect m2 41.270 111.830 41.650 112.210
-gilbert_layout::rect m3 41.270 111.830 41.650 112.210
-gilbert_layout::rect m2 41.270 123.620 41.650 124.000
-gilbert_layout::rect m3 41.270 123.620 41.650 124.000
-gilbert_layout::rect m3 41.250 118.800 41.670 119.220
-gilbert_layout::rect m4 41.250 118.800 41.670 119.220
-gilbert_layout::rect m3 41.250 53.050 41.670 124.020
-gilbert_layout::rect m2 40.270 60.280 40.650 60.660
-gilbert_layout::rect m3 40.270 60.280 40.650 60.660
-gilbert_layout::rect m2 40.270 65.020 40.650 65.400
-gilbert_layout::rect m3 40.270 65.020 40.650 65.400
-gilbert_layout::rect m3 40.250 60.260 40.670 65.420
-gilbert_layout::rect m2 39.270 59.700 39.650 60.080
-gilbert_layout::rect m3 39.270 59.700 39.650 60.080
-gilbert_layout::rect m3 39.250 65.970 39.670 66.390
-gilbert_layout::rect m4 39.250 65.970 39.670 66.390
-gilbert_layout::rect m3 39.250 59.680 39.670 66.390
-gilbert_layout::rect m2 38.270 35.800 38.650 36.180
-gilbert_layout::rect m3 38.270 35.800 38.650 36.180
-gilbert_layout::rect m2 38.270 39.960 38.650 40.340
-gilbert_layout::rect m3 38.270 39.960 38.650 40.340
-gilbert_layout::rect m3 38.250 35.780 38.670 40.360
-gilbert_layout::rect m2 37.270 41.120 37.650 41.500
-gilbert_layout::rect m3 37.270 41.120 37.650 41.500
-gilbert_layout::rect m2 37.270 48.330 37.650 48.710
-gilbert_layout::rect m3 37.270 48.330 37.650 48.710
-gilbert_layout::rect m2 37.270 109.510 37.650 109.890
-gilbert_layout::rect m3 37.270 109.510 37.650 109.890
-gilbert_layout::rect m3 37.250 41.100 37.670 109.910
-gilbert_layout::rect m2 36.270 85.930 36.650 86.310
-gilbert_layout::rect m3 36.270 85.930 36.650 86.310
-gilbert_layout::rect m3 36.250 130.500 36.670 130.920
-gilbert_layout::rect m4 36.250 130.500 36.670 130.920
-gilbert_layout::rect m3 36.250 85.910 36.670 130.920
-gilbert_layout::rect m2 35.270 40.540 35.650 40.920
-gilbert_layout::rect m3 35.270 40.540 35.650 40.920
-gilbert_layout::rect m2 35.270 47.750 35.650 48.130
-gilbert_layout::rect m3 35.270 47.750 35.650 48.130
-gilbert_layout::rect m2 35.270 60.860 35.650 61.240
-gilbert_layout::rect m3 35.270 60.860 35.650 61.240
-gilbert_layout::rect m2 35.270 108.350 35.650 108.730
-gilbert_layout::rect m3 35.270 108.350 35.650 108.730
-gilbert_layout::rect m3 35.250 40.520 35.670 108.750
-gilbert_layout::rect m2 34.270 39.380 34.650 39.760
-gilbert_layout::rect m3 34.270 39.380 34.650 39.760
-gilbert_layout::rect m2 34.270 108.930 34.650 109.310
-gilbert_layout::rect m3 34.270 108.930 34.650 109.310
-gilbert_layout::rect m2 34.270 122.460 34.650 122.840
-gilbert_layout::rect m3 34.270 122.460 34.650 122.840
-gilbert_layout::rect m3 34.250 39.360 34.670 122.860
-gilbert_layout::rect m2 33.270 22.840 33.650 23.220
-gilbert_layout::rect m3 33.270 22.840 33.650 23.220
-gilbert_layout::rect m2 33.270 41.700 33.650 42.080
-gilbert_layout::rect m3 33.270 41.700 33.650 42.080
-gilbert_layout::rect m2 33.270 53.650 33.650 54.030
-gilbert_layout::rect m3 33.270 53.650 33.650 54.030
-gilbert_layout::rect m2 33.270 66.180 33.650 66.560
-gilbert_layout::rect m3 33.270 66.180 33.650 66.560
-gilbert_layout::rect m2 33.270 0.110 33.650 0.490
-gilbert_layout::rect m3 33.270 0.110 33.650 0.490
-gilbert_layout::rect m1 33.300 0.140 33.620 0.460
-gilbert_layout::rect m2 33.300 0.140 33.620 0.460
-gilbert_layout::rect m3 33.250 0.090 33.670 66.580
-gilbert_layout::rect m2 72.930 23.420 73.310 23.800
-gilbert_layout::rect m3 72.930 23.420 73.310 23.800
-gilbert_layout::rect m2 72.930 31.630 73.310 32.010
-gilbert_layout::rect m3 72.930 31.630 73.310 32.010
-gilbert_layout::rect m3 72.910 23.400 73.330 32.030
-gilbert_layout::rect m2 73.930 63.710 74.310 64.090
-gilbert_layout::rect m3 73.930 63.710 74.310 64.090
-gilbert_layout::rect m3 73.910 82.910 74.330 83.330
-gilbert_layout::rect m4 73.910 82.910 74.330 83.330
-gilbert_layout::rect m3 73.910 63.690 74.330 83.330
-gilbert_layout::rect m2 74.930 22.840 75.310 23.220
-gilbert_layout::rect m3 74.930 22.840 75.310 23.220
-gilbert_layout::rect m2 74.930 31.050 75.310 31.430
-gilbert_layout::rect m3 74.930 31.050 75.310 31.430
-gilbert_layout::rect m3 74.910 39.975 75.330 40.395
-gilbert_layout::rect m4 74.910 39.975 75.330 40.395
-gilbert_layout::rect m3 74.910 22.820 75.330 40.395
-gilbert_layout::rect m2 75.930 63.130 76.310 63.510
-gilbert_layout::rect m3 75.930 63.130 76.310 63.510
-gilbert_layout::rect m3 75.910 130.500 76.330 130.920
-gilbert_layout::rect m4 75.910 130.500 76.330 130.920
-gilbert_layout::rect m3 75.910 63.110 76.330 130.920
-gilbert_layout::rect m2 76.930 32.210 77.310 32.590
-gilbert_layout::rect m3 76.930 32.210 77.310 32.590
-gilbert_layout::rect m2 76.930 43.680 77.310 44.060
-gilbert_layout::rect m3 76.930 43.680 77.310 44.060
-gilbert_layout::rect m2 76.930 0.110 77.310 0.490
-gilbert_layout::rect m3 76.930 0.110 77.310 0.490
-gilbert_layout::rect m1 76.960 0.140 77.280 0.460
-gilbert_layout::rect m2 76.960 0.140 77.280 0.460
-gilbert_layout::rect m3 76.910 34.045 77.330 34.465
-gilbert_layout::rect m4 76.910 34.045 77.330 34.465
-gilbert_layout::rect m3 76.910 0.090 77.330 44.080
+gilbert_layout::place arr_rdeg 64.120 1.600 {}
+gilbert_layout::place arr_rfpair 64.120 21.880 {}
+gilbert_layout::place arr_quad 64.120 36.650 {}
+gilbert_layout::place arr_rload 64.120 59.550 {}
+gilbert_layout::place arr_rbias 64.120 78.730 {}
+gilbert_layout::place arr_pmos 64.120 96.200 {}
+gilbert_layout::place arr_rref 36.645 21.880 {}
+gilbert_layout::place arr_refn 36.645 37.640 {}
+gilbert_layout::place arr_amp 36.645 50.170 {}
+gilbert_layout::place arr_rcm 36.645 62.700 {}
+gilbert_layout::place arr_replica 95.405 21.880 {}
+gilbert_layout::place arr_rdiv 95.405 41.630 {}
+gilbert_layout::place $dev(d24) 16.160 14.430 h
+gilbert_layout::place $dev(d25) 17.055 42.985 h
+gilbert_layout::place $dev(d26) 14.415 69.795 h
+gilbert_layout::place $dev(d27) 15.535 95.085 {}
+gilbert_layout::place $dev(d24) 112.080 14.430 {}
+gilbert_layout::place $dev(d25) 111.185 42.985 {}
+gilbert_layout::place $dev(d26) 113.825 69.795 {}
+gilbert_layout::place $dev(d28) 94.855 63.835 h
+gilbert_layout::place $dev(d27) 112.705 95.085 h
+gilbert_layout::rect psd 0.000 0.000 128.240 0.600
+gilbert_layout::rect li 0.000 0.000 128.240 0.600
+gilbert_layout::rect psd 0.000 130.560 128.240 131.160
+gilbert_layout::rect li 0.000 130.560 128.240 131.160
+gilbert_layout::rect psd 0.000 0.000 0.600 131.160
+gilbert_layout::rect li 0.000 0.000 0.600 131.160
+gilbert_layout::rect psd 127.640 0.000 128.240 131.160
+gilbert_layout::rect li 127.640 0.000 128.240 131.160
+gilbert_layout::rect m1 0.000 0.000 128.240 0.600
+gilbert_layout::rect m1 0.000 130.560 128.240 131.160
+gilbert_layout::rect m1 0.000 0.000 0.600 131.160
+gilbert_layout::rect m1 127.640 0.000 128.240 131.160
+gilbert_layout::rect m4 1.100 128.560 127.140 129.560
+gilbert_layout::rect m4 0.000 13.930 2.860 14.930
+gilbert_layout::rect m4 0.000 42.485 2.860 43.485
+gilbert_layout::rect m1 0.140 69.635 0.460 69.955
+gilbert_layout::rect m2 0.140 69.635 0.460 69.955
+gilbert_layout::rect m2 0.110 69.605 0.490 69.985
+gilbert_layout::rect m3 0.110 69.605 0.490 69.985
+gilbert_layout::rect m3 0.000 69.495 0.600 70.095
+gilbert_layout::rect m3 0.090 69.585 0.510 70.005
+gilbert_layout::rect m4 0.090 69.585 0.510 70.005
+gilbert_layout::rect m4 0.300 69.545 2.860 70.045
+gilbert_layout::rect m4 125.380 13.930 128.240 14.930
+gilbert_layout::rect m4 125.380 42.485 128.240 43.485
+gilbert_layout::rect m1 127.780 69.635 128.100 69.955
+gilbert_layout::rect m2 127.780 69.635 128.100 69.955
+gilbert_layout::rect m2 127.750 69.605 128.130 69.985
+gilbert_layout::rect m3 127.750 69.605 128.130 69.985
+gilbert_layout::rect m3 127.640 69.495 128.240 70.095
+gilbert_layout::rect m3 127.730 69.585 128.150 70.005
+gilbert_layout::rect m4 127.730 69.585 128.150 70.005
+gilbert_layout::rect m4 125.380 69.545 127.940 70.045
+gilbert_layout::rect m4 14.595 107.845 44.200 108.345
+gilbert_layout::rect m4 14.555 105.895 15.055 108.345
+gilbert_layout::rect m4 53.500 69.515 95.795 70.015
+gilbert_layout::rect m4 95.335 67.565 95.835 70.015
+gilbert_layout::rect m4 43.780 107.845 113.645 108.345
+gilbert_layout::rect m4 113.185 105.895 113.685 108.345
+gilbert_layout::rect m4 28.115 14.180 55.920 14.680
+gilbert_layout::rect m4 29.905 42.735 56.920 43.235
+gilbert_layout::rect m4 24.625 70.545 58.110 71.045
+gilbert_layout::rect m4 27.240 94.835 58.110 95.335
+gilbert_layout::rect m4 72.320 14.180 100.125 14.680
+gilbert_layout::rect m4 71.320 42.735 98.335 43.235
+gilbert_layout::rect m4 70.130 70.545 103.615 71.045
+gilbert_layout::rect m4 87.040 63.585 90.230 64.085
+gilbert_layout::rect m4 70.130 94.835 101.000 95.335
+gilbert_layout::rect m4 41.780 60.375 54.920 60.875
+gilbert_layout::rect m4 73.320 77.510 84.460 78.010
+gilbert_layout::rect m3 63.620 76.230 64.620 129.560
+gilbert_layout::rect m2 62.040 0.000 63.040 0.600
+gilbert_layout::rect m3 62.040 0.000 63.040 111.810
+gilbert_layout::rect m2 65.200 0.000 66.200 0.600
+gilbert_layout::rect m3 65.200 0.000 66.200 111.810
+gilbert_layout::rect m3 60.260 9.540 61.460 26.340
+gilbert_layout::rect m3 66.780 9.540 67.980 26.340
+gilbert_layout::rect m3 58.880 22.960 59.680 56.890
+gilbert_layout::rect m3 68.560 22.960 69.360 56.890
+gilbert_layout::rect m3 57.500 37.730 58.300 125.600
+gilbert_layout::rect m3 69.940 37.730 70.740 125.600
+gilbert_layout::rect m2 56.520 47.120 56.900 47.500
+gilbert_layout::rect m3 56.520 47.120 56.900 47.500
+gilbert_layout::rect m2 56.520 92.260 56.900 92.640
+gilbert_layout::rect m3 56.520 92.260 56.900 92.640
+gilbert_layout::rect m3 56.500 42.775 56.920 43.195
+gilbert_layout::rect m4 56.500 42.775 56.920 43.195
+gilbert_layout::rect m3 56.500 42.775 56.920 93.240
+gilbert_layout::rect m2 71.340 47.700 71.720 48.080
+gilbert_layout::rect m3 71.340 47.700 71.720 48.080
+gilbert_layout::rect m2 71.340 92.840 71.720 93.220
+gilbert_layout::rect m3 71.340 92.840 71.720 93.220
+gilbert_layout::rect m3 71.320 42.775 71.740 43.195
+gilbert_layout::rect m4 71.320 42.775 71.740 43.195
+gilbert_layout::rect m3 71.320 42.775 71.740 93.240
+gilbert_layout::rect m2 55.520 33.590 55.900 33.970
+gilbert_layout::rect m3 55.520 33.590 55.900 33.970
+gilbert_layout::rect m2 55.520 91.100 55.900 91.480
+gilbert_layout::rect m3 55.520 91.100 55.900 91.480
+gilbert_layout::rect m3 55.500 14.220 55.920 14.640
+gilbert_layout::rect m4 55.500 14.220 55.920 14.640
+gilbert_layout::rect m3 55.500 14.220 55.920 93.820
+gilbert_layout::rect m2 72.340 34.170 72.720 34.550
+gilbert_layout::rect m3 72.340 34.170 72.720 34.550
+gilbert_layout::rect m2 72.340 93.420 72.720 93.800
+gilbert_layout::rect m3 72.340 93.420 72.720 93.800
+gilbert_layout::rect m3 72.320 14.220 72.740 14.640
+gilbert_layout::rect m4 72.320 14.220 72.740 14.640
+gilbert_layout::rect m3 72.320 14.220 72.740 93.820
+gilbert_layout::rect m2 54.520 61.810 54.900 62.190
+gilbert_layout::rect m3 54.520 61.810 54.900 62.190
+gilbert_layout::rect m3 54.500 60.415 54.920 60.835
+gilbert_layout::rect m4 54.500 60.415 54.920 60.835
+gilbert_layout::rect m3 54.500 60.415 54.920 62.210
+gilbert_layout::rect m2 73.340 91.680 73.720 92.060
+gilbert_layout::rect m3 73.340 91.680 73.720 92.060
+gilbert_layout::rect m3 73.320 77.550 73.740 77.970
+gilbert_layout::rect m4 73.320 77.550 73.740 77.970
+gilbert_layout::rect m3 73.320 77.550 73.740 92.080
+gilbert_layout::rect m2 53.520 90.520 53.900 90.900
+gilbert_layout::rect m3 53.520 90.520 53.900 90.900
+gilbert_layout::rect m2 53.520 97.300 53.900 97.680
+gilbert_layout::rect m3 53.520 97.300 53.900 97.680
+gilbert_layout::rect m3 53.500 69.555 53.920 69.975
+gilbert_layout::rect m4 53.500 69.555 53.920 69.975
+gilbert_layout::rect m3 53.500 69.555 53.920 97.700
+gilbert_layout::rect m2 44.800 51.270 45.180 51.650
+gilbert_layout::rect m3 44.800 51.270 45.180 51.650
+gilbert_layout::rect m2 44.800 99.620 45.180 100.000
+gilbert_layout::rect m3 44.800 99.620 45.180 100.000
+gilbert_layout::rect m2 44.800 111.990 45.180 112.370
+gilbert_layout::rect m3 44.800 111.990 45.180 112.370
+gilbert_layout::rect m3 44.780 51.250 45.200 112.390
+gilbert_layout::rect m2 43.800 52.430 44.180 52.810
+gilbert_layout::rect m3 43.800 52.430 44.180 52.810
+gilbert_layout::rect m2 43.800 100.200 44.180 100.580
+gilbert_layout::rect m3 43.800 100.200 44.180 100.580
+gilbert_layout::rect m2 43.800 112.570 44.180 112.950
+gilbert_layout::rect m3 43.800 112.570 44.180 112.950
+gilbert_layout::rect m3 43.780 107.885 44.200 108.305
+gilbert_layout::rect m4 43.780 107.885 44.200 108.305
+gilbert_layout::rect m3 43.780 107.885 44.200 108.305
+gilbert_layout::rect m4 43.780 107.885 44.200 108.305
+gilbert_layout::rect m3 43.780 52.410 44.200 112.970
+gilbert_layout::rect m2 42.800 59.640 43.180 60.020
+gilbert_layout::rect m3 42.800 59.640 43.180 60.020
+gilbert_layout::rect m2 42.800 64.380 43.180 64.760
+gilbert_layout::rect m3 42.800 64.380 43.180 64.760
+gilbert_layout::rect m3 42.780 59.620 43.200 64.780
+gilbert_layout::rect m2 41.800 59.060 42.180 59.440
+gilbert_layout::rect m3 41.800 59.060 42.180 59.440
+gilbert_layout::rect m3 41.780 60.415 42.200 60.835
+gilbert_layout::rect m4 41.780 60.415 42.200 60.835
+gilbert_layout::rect m3 41.780 59.040 42.200 60.835
+gilbert_layout::rect m2 40.800 35.160 41.180 35.540
+gilbert_layout::rect m3 40.800 35.160 41.180 35.540
+gilbert_layout::rect m2 40.800 39.320 41.180 39.700
+gilbert_layout::rect m3 40.800 39.320 41.180 39.700
+gilbert_layout::rect m3 40.780 35.140 41.200 39.720
+gilbert_layout::rect m2 39.800 40.480 40.180 40.860
+gilbert_layout::rect m3 39.800 40.480 40.180 40.860
+gilbert_layout::rect m2 39.800 47.690 40.180 48.070
+gilbert_layout::rect m3 39.800 47.690 40.180 48.070
+gilbert_layout::rect m2 39.800 99.040 40.180 99.420
+gilbert_layout::rect m3 39.800 99.040 40.180 99.420
+gilbert_layout::rect m3 39.780 40.460 40.200 99.440
+gilbert_layout::rect m2 38.800 83.780 39.180 84.160
+gilbert_layout::rect m3 38.800 83.780 39.180 84.160
+gilbert_layout::rect m3 38.780 128.850 39.200 129.270
+gilbert_layout::rect m4 38.780 128.850 39.200 129.270
+gilbert_layout::rect m3 38.780 83.760 39.200 129.270
+gilbert_layout::rect m2 37.800 39.900 38.180 40.280
+gilbert_layout::rect m3 37.800 39.900 38.180 40.280
+gilbert_layout::rect m2 37.800 47.110 38.180 47.490
+gilbert_layout::rect m3 37.800 47.110 38.180 47.490
+gilbert_layout::rect m2 37.800 60.220 38.180 60.600
+gilbert_layout::rect m3 37.800 60.220 38.180 60.600
+gilbert_layout::rect m2 37.800 97.880 38.180 98.260
+gilbert_layout::rect m3 37.800 97.880 38.180 98.260
+gilbert_layout::rect m3 37.780 39.880 38.200 98.280
+gilbert_layout::rect m2 36.800 38.740 37.180 39.120
+gilbert_layout::rect m3 36.800 38.740 37.180 39.120
+gilbert_layout::rect m2 36.800 98.460 37.180 98.840
+gilbert_layout::rect m3 36.800 98.460 37.180 98.840
+gilbert_layout::rect m2 36.800 110.830 37.180 111.210
+gilbert_layout::rect m3 36.800 110.830 37.180 111.210
+gilbert_layout::rect m3 36.780 38.720 37.200 111.230
+gilbert_layout::rect m2 35.800 22.980 36.180 23.360
+gilbert_layout::rect m3 35.800 22.980 36.180 23.360
+gilbert_layout::rect m2 35.800 41.060 36.180 41.440
+gilbert_layout::rect m3 35.800 41.060 36.180 41.440
+gilbert_layout::rect m2 35.800 53.010 36.180 53.390
+gilbert_layout::rect m3 35.800 53.010 36.180 53.390
+gilbert_layout::rect m2 35.800 65.540 36.180 65.920
+gilbert_layout::rect m3 35.800 65.540 36.180 65.920
+gilbert_layout::rect m2 35.800 0.110 36.180 0.490
+gilbert_layout::rect m3 35.800 0.110 36.180 0.490
+gilbert_layout::rect m1 35.830 0.140 36.150 0.460
+gilbert_layout::rect m2 35.830 0.140 36.150 0.460
+gilbert_layout::rect m3 35.780 0.090 36.200 65.940
+gilbert_layout::rect m2 83.060 23.560 83.440 23.940
+gilbert_layout::rect m3 83.060 23.560 83.440 23.940
+gilbert_layout::rect m2 83.060 31.770 83.440 32.150
+gilbert_layout::rect m3 83.060 31.770 83.440 32.150
+gilbert_layout::rect m3 83.040 23.540 83.460 32.170
+gilbert_layout::rect m2 84.060 63.460 84.440 63.840
+gilbert_layout::rect m3 84.060 63.460 84.440 63.840
+gilbert_layout::rect m3 84.040 77.550 84.460 77.970
+gilbert_layout::rect m4 84.040 77.550 84.460 77.970
+gilbert_layout::rect m3 84.040 63.440 84.460 77.970
+gilbert_layout::rect m2 85.060 22.980 85.440 23.360
+gilbert_layout::rect m3 85.060 22.980 85.440 23.360
+gilbert_layout::rect m2 85.060 31.190 85.440 31.570
+gilbert_layout::rect m3 85.060 31.190 85.440 31.570
+gilbert_layout::rect m3 85.040 69.555 85.460 69.975
+gilbert_layout::rect m4 85.040 69.555 85.460 69.975
+gilbert_layout::rect m3 85.040 22.960 85.460 69.975
+gilbert_layout::rect m2 86.060 62.880 86.440 63.260
+gilbert_layout::rect m3 86.060 62.880 86.440 63.260
+gilbert_layout::rect m3 86.040 128.850 86.460 129.270
+gilbert_layout::rect m4 86.040 128.850 86.460 129.270
+gilbert_layout::rect m3 86.040 62.860 86.460 129.270
+gilbert_layout::rect m2 87.060 32.350 87.440 32.730
+gilbert_layout::rect m3 87.060 32.350 87.440 32.730
+gilbert_layout::rect m2 87.060 43.890 87.440 44.270
+gilbert_layout::rect m3 87.060 43.890 87.440 44.270
+gilbert_layout::rect m2 87.060 0.110 87.440 0.490
+gilbert_layout::rect m3 87.060 0.110 87.440 0.490
+gilbert_layout::rect m1 87.090 0.140 87.410 0.460
+gilbert_layout::rect m2 87.090 0.140 87.410 0.460
+gilbert_layout::rect m3 87.040 63.625 87.460 64.045
+gilbert_layout::rect m4 87.040 63.625 87.460 64.045
+gilbert_layout::rect m3 87.040 0.090 87.460 64.045
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
-gilbert_layout::rect psc 0.215 132.425 0.385 132.595
-gilbert_layout::rect psc 115.195 0.215 115.365 0.385
-gilbert_layout::rect psc 115.195 132.425 115.365 132.595
-gilbert_layout::rect mcon 57.705 0.215 57.875 0.385
-gilbert_layout::rect via1 0.170 64.150 0.430 64.410
-gilbert_layout::rect via2 0.160 64.140 0.440 64.420
-gilbert_layout::rect via3 0.140 64.120 0.460 64.440
-gilbert_layout::rect via1 0.170 93.170 0.430 93.430
-gilbert_layout::rect via2 0.160 93.160 0.440 93.440
-gilbert_layout::rect via3 0.140 93.140 0.460 93.460
-gilbert_layout::rect via1 115.150 64.150 115.410 64.410
-gilbert_layout::rect via2 115.140 64.140 115.420 64.420
-gilbert_layout::rect via3 115.120 64.120 115.440 64.440
-gilbert_layout::rect via1 115.150 93.170 115.410 93.430
-gilbert_layout::rect via2 115.140 93.160 115.420 93.440
-gilbert_layout::rect via3 115.120 93.140 115.440 93.460
-gilbert_layout::rect via2 57.350 86.770 58.230 87.050
-gilbert_layout::rect via2 57.350 112.460 58.230 112.740
-gilbert_layout::rect via3 57.350 130.270 58.230 131.150
-gilbert_layout::rect via2 55.770 2.760 56.650 3.640
-gilbert_layout::rect via2 55.770 18.700 56.650 19.580
-gilbert_layout::rect via2 55.770 26.450 56.650 26.730
-gilbert_layout::rect via2 55.770 50.590 56.650 50.870
-gilbert_layout::rect via2 55.770 74.070 56.650 74.350
-gilbert_layout::rect via2 55.770 90.350 56.650 90.630
-gilbert_layout::rect via2 55.770 123.090 56.650 123.370
-gilbert_layout::rect via2 55.770 0.060 56.650 0.540
-gilbert_layout::rect via1 55.770 0.060 56.650 0.540
-gilbert_layout::rect via2 58.930 2.760 59.810 3.640
-gilbert_layout::rect via2 58.930 18.700 59.810 19.580
-gilbert_layout::rect via2 58.930 26.450 59.810 26.730
-gilbert_layout::rect via2 58.930 50.590 59.810 50.870
-gilbert_layout::rect via2 58.930 74.070 59.810 74.350
-gilbert_layout::rect via2 58.930 90.350 59.810 90.630
-gilbert_layout::rect via2 58.930 123.090 59.810 123.370
-gilbert_layout::rect via2 58.930 0.060 59.810 0.540
-gilbert_layout::rect via1 58.930 0.060 59.810 0.540
-gilbert_layout::rect via2 53.990 9.530 55.070 11.010
-gilbert_layout::rect via2 53.990 23.480 55.070 24.360
-gilbert_layout::rect via2 53.990 43.500 55.070 44.380
-gilbert_layout::rect via2 60.510 11.330 61.590 12.810
-gilbert_layout::rect via2 60.510 25.260 61.590 26.140
-gilbert_layout::rect via2 60.510 41.720 61.590 42.600
-gilbert_layout::rect via2 52.610 22.890 53.290 23.170
-gilbert_layout::rect via2 52.610 42.910 53.290 43.190
-gilbert_layout::rect via2 52.610 48.850 53.290 49.130
-gilbert_layout::rect via2 52.610 67.010 53.290 67.290
-gilbert_layout::rect via2 62.290 24.670 62.970 24.950
-gilbert_layout::rect via2 62.290 41.130 62.970 41.410
-gilbert_layout::rect via2 62.290 50.010 62.970 50.290
-gilbert_layout::rect via2 62.290 65.850 62.970 66.130
-gilbert_layout::rect via2 51.230 48.270 51.910 48.550
-gilbert_layout::rect via2 51.230 65.270 51.910 65.550
-gilbert_layout::rect via2 51.230 71.170 51.910 71.450
-gilbert_layout::rect via2 51.230 110.140 51.910 110.420
-gilbert_layout::rect via3 51.230 64.090 51.910 64.470
-gilbert_layout::rect via3 51.230 93.110 51.910 93.490
-gilbert_layout::rect via2 63.670 49.430 64.350 49.710
-gilbert_layout::rect via2 63.670 66.430 64.350 66.710
-gilbert_layout::rect via2 63.670 72.910 64.350 73.190
-gilbert_layout::rect via2 63.670 110.720 64.350 111.000
-gilbert_layout::rect via3 63.670 64.090 64.350 64.470
-gilbert_layout::rect via3 63.670 93.110 64.350 93.490
-gilbert_layout::rect via2 50.240 57.640 50.520 57.920
-gilbert_layout::rect via2 50.240 102.780 50.520 103.060
-gilbert_layout::rect via3 50.220 40.990 50.540 41.310
-gilbert_layout::rect via2 65.060 58.220 65.340 58.500
-gilbert_layout::rect via2 65.060 103.360 65.340 103.640
-gilbert_layout::rect via3 65.040 40.990 65.360 41.310
-gilbert_layout::rect via2 49.240 33.500 49.520 33.780
-gilbert_layout::rect via2 49.240 101.620 49.520 101.900
-gilbert_layout::rect via3 49.220 14.205 49.540 14.525
-gilbert_layout::rect via2 66.060 34.080 66.340 34.360
-gilbert_layout::rect via2 66.060 103.940 66.340 104.220
-gilbert_layout::rect via3 66.040 14.205 66.360 14.525
-gilbert_layout::rect via2 48.240 72.330 48.520 72.610
-gilbert_layout::rect via3 48.220 66.020 48.540 66.340
-gilbert_layout::rect via2 67.060 102.200 67.340 102.480
-gilbert_layout::rect via3 67.040 82.960 67.360 83.280
-gilbert_layout::rect via2 47.240 101.040 47.520 101.320
-gilbert_layout::rect via2 47.240 107.820 47.520 108.100
-gilbert_layout::rect via3 47.220 40.025 47.540 40.345
-gilbert_layout::rect via2 42.320 51.960 42.600 52.240
-gilbert_layout::rect via2 42.320 111.300 42.600 111.580
-gilbert_layout::rect via2 42.320 124.250 42.600 124.530
-gilbert_layout::rect via2 41.320 53.120 41.600 53.400
-gilbert_layout::rect via2 41.320 111.880 41.600 112.160
-gilbert_layout::rect via2 41.320 123.670 41.600 123.950
-gilbert_layout::rect via3 41.300 118.850 41.620 119.170
-gilbert_layout::rect via2 40.320 60.330 40.600 60.610
-gilbert_layout::rect via2 40.320 65.070 40.600 65.350
-gilbert_layout::rect via2 39.320 59.750 39.600 60.030
-gilbert_layout::rect via3 39.300 66.020 39.620 66.340
-gilbert_layout::rect via2 38.320 35.850 38.600 36.130
-gilbert_layout::rect via2 38.320 40.010 38.600 40.290
-gilbert_layout::rect via2 37.320 41.170 37.600 41.450
-gilbert_layout::rect via2 37.320 48.380 37.600 48.660
-gilbert_layout::rect via2 37.320 109.560 37.600 109.840
-gilbert_layout::rect via2 36.320 85.980 36.600 86.260
-gilbert_layout::rect via3 36.300 130.550 36.620 130.870
-gilbert_layout::rect via2 35.320 40.590 35.600 40.870
-gilbert_layout::rect via2 35.320 47.800 35.600 48.080
-gilbert_layout::rect via2 35.320 60.910 35.600 61.190
-gilbert_layout::rect via2 35.320 108.400 35.600 108.680
-gilbert_layout::rect via2 34.320 39.430 34.600 39.710
-gilbert_layout::rect via2 34.320 108.980 34.600 109.260
-gilbert_layout::rect via2 34.320 122.510 34.600 122.790
-gilbert_layout::rect via2 33.320 22.890 33.600 23.170
-gilbert_layout::rect via2 33.320 41.750 33.600 42.030
-gilbert_layout::rect via2 33.320 53.700 33.600 53.980
-gilbert_layout::rect via2 33.320 66.230 33.600 66.510
-gilbert_layout::rect via2 33.320 0.160 33.600 0.440
-gilbert_layout::rect via1 33.330 0.170 33.590 0.430
-gilbert_layout::rect via2 72.980 23.470 73.260 23.750
-gilbert_layout::rect via2 72.980 31.680 73.260 31.960
-gilbert_layout::rect via2 73.980 63.760 74.260 64.040
-gilbert_layout::rect via3 73.960 82.960 74.280 83.280
-gilbert_layout::rect via2 74.980 22.890 75.260 23.170
-gilbert_layout::rect via2 74.980 31.100 75.260 31.380
-gilbert_layout::rect via3 74.960 40.025 75.280 40.345
-gilbert_layout::rect via2 75.980 63.180 76.260 63.460
-gilbert_layout::rect via3 75.960 130.550 76.280 130.870
-gilbert_layout::rect via2 76.980 32.260 77.260 32.540
-gilbert_layout::rect via2 76.980 43.730 77.260 44.010
-gilbert_layout::rect via2 76.980 0.160 77.260 0.440
-gilbert_layout::rect via1 76.990 0.170 77.250 0.430
-gilbert_layout::rect via3 76.960 34.095 77.280 34.415
-gilbert_layout::pin VDD 1 m4 57.290 130.210 58.290 131.210
-gilbert_layout::pin VSS 2 m1 57.490 0.000 58.090 0.600
-gilbert_layout::pin RFP 3 m4 0.000 13.865 1.000 14.865
-gilbert_layout::pin RFN 4 m4 114.580 13.865 115.580 14.865
-gilbert_layout::pin LOP 5 m4 0.000 38.450 1.000 39.450
-gilbert_layout::pin LON 6 m4 114.580 38.450 115.580 39.450
-gilbert_layout::pin IFP 7 m4 40.375 64.030 40.875 64.530
-gilbert_layout::pin IFP 7 m4 40.375 93.050 40.875 93.550
-gilbert_layout::pin IFN 8 m4 74.700 64.030 75.200 64.530
-gilbert_layout::pin IFN 8 m4 74.700 93.050 75.200 93.550
+gilbert_layout::rect psc 0.215 130.775 0.385 130.945
+gilbert_layout::rect psc 127.855 0.215 128.025 0.385
+gilbert_layout::rect psc 127.855 130.775 128.025 130.945
+gilbert_layout::rect mcon 64.035 0.215 64.205 0.385
+gilbert_layout::rect via1 0.170 69.665 0.430 69.925
+gilbert_layout::rect via2 0.160 69.655 0.440 69.935
+gilbert_layout::rect via3 0.140 69.635 0.460 69.955
+gilbert_layout::rect via1 127.810 69.665 128.070 69.925
+gilbert_layout::rect via2 127.800 69.655 128.080 69.935
+gilbert_layout::rect via3 127.780 69.635 128.100 69.955
+gilbert_layout::rect via2 63.680 76.300 64.560 76.580
+gilbert_layout::rect via2 63.680 100.830 64.560 101.110
+gilbert_layout::rect via2 63.680 125.830 64.560 126.110
+gilbert_layout::rect via3 63.680 128.620 64.560 129.500
+gilbert_layout::rect via2 62.100 2.760 62.980 3.640
+gilbert_layout::rect via2 62.100 18.840 62.980 19.720
+gilbert_layout::rect via2 62.100 26.590 62.980 26.870
+gilbert_layout::rect via2 62.100 40.120 62.980 40.400
+gilbert_layout::rect via2 62.100 63.600 62.980 63.880
+gilbert_layout::rect via2 62.100 79.880 62.980 80.160
+gilbert_layout::rect via2 62.100 111.460 62.980 111.740
+gilbert_layout::rect via2 62.100 0.060 62.980 0.540
+gilbert_layout::rect via1 62.100 0.060 62.980 0.540
+gilbert_layout::rect via2 65.260 2.760 66.140 3.640
+gilbert_layout::rect via2 65.260 18.840 66.140 19.720
+gilbert_layout::rect via2 65.260 26.590 66.140 26.870
+gilbert_layout::rect via2 65.260 40.120 66.140 40.400
+gilbert_layout::rect via2 65.260 63.600 66.140 63.880
+gilbert_layout::rect via2 65.260 79.880 66.140 80.160
+gilbert_layout::rect via2 65.260 111.460 66.140 111.740
+gilbert_layout::rect via2 65.260 0.060 66.140 0.540
+gilbert_layout::rect via1 65.260 0.060 66.140 0.540
+gilbert_layout::rect via2 60.320 9.600 61.400 11.080
+gilbert_layout::rect via2 60.320 23.620 61.400 24.500
+gilbert_layout::rect via2 66.840 11.400 67.920 12.880
+gilbert_layout::rect via2 66.840 25.400 67.920 26.280
+gilbert_layout::rect via2 58.940 23.030 59.620 23.310
+gilbert_layout::rect via2 58.940 38.380 59.620 38.660
+gilbert_layout::rect via2 58.940 56.540 59.620 56.820
+gilbert_layout::rect via2 68.620 24.810 69.300 25.090
+gilbert_layout::rect via2 68.620 39.540 69.300 39.820
+gilbert_layout::rect via2 68.620 55.380 69.300 55.660
+gilbert_layout::rect via2 57.560 37.800 58.240 38.080
+gilbert_layout::rect via2 57.560 54.800 58.240 55.080
+gilbert_layout::rect via2 57.560 60.700 58.240 60.980
+gilbert_layout::rect via2 57.560 124.670 58.240 124.950
+gilbert_layout::rect via3 57.560 70.605 58.240 70.985
+gilbert_layout::rect via3 57.560 94.895 58.240 95.275
+gilbert_layout::rect via2 70.000 38.960 70.680 39.240
+gilbert_layout::rect via2 70.000 55.960 70.680 56.240
+gilbert_layout::rect via2 70.000 62.440 70.680 62.720
+gilbert_layout::rect via2 70.000 125.250 70.680 125.530
+gilbert_layout::rect via3 70.000 70.605 70.680 70.985
+gilbert_layout::rect via3 70.000 94.895 70.680 95.275
+gilbert_layout::rect via2 56.570 47.170 56.850 47.450
+gilbert_layout::rect via2 56.570 92.310 56.850 92.590
+gilbert_layout::rect via3 56.550 42.825 56.870 43.145
+gilbert_layout::rect via2 71.390 47.750 71.670 48.030
+gilbert_layout::rect via2 71.390 92.890 71.670 93.170
+gilbert_layout::rect via3 71.370 42.825 71.690 43.145
+gilbert_layout::rect via2 55.570 33.640 55.850 33.920
+gilbert_layout::rect via2 55.570 91.150 55.850 91.430
+gilbert_layout::rect via3 55.550 14.270 55.870 14.590
+gilbert_layout::rect via2 72.390 34.220 72.670 34.500
+gilbert_layout::rect via2 72.390 93.470 72.670 93.750
+gilbert_layout::rect via3 72.370 14.270 72.690 14.590
+gilbert_layout::rect via2 54.570 61.860 54.850 62.140
+gilbert_layout::rect via3 54.550 60.465 54.870 60.785
+gilbert_layout::rect via2 73.390 91.730 73.670 92.010
+gilbert_layout::rect via3 73.370 77.600 73.690 77.920
+gilbert_layout::rect via2 53.570 90.570 53.850 90.850
+gilbert_layout::rect via2 53.570 97.350 53.850 97.630
+gilbert_layout::rect via3 53.550 69.605 53.870 69.925
+gilbert_layout::rect via2 44.850 51.320 45.130 51.600
+gilbert_layout::rect via2 44.850 99.670 45.130 99.950
+gilbert_layout::rect via2 44.850 112.040 45.130 112.320
+gilbert_layout::rect via2 43.850 52.480 44.130 52.760
+gilbert_layout::rect via2 43.850 100.250 44.130 100.530
+gilbert_layout::rect via2 43.850 112.620 44.130 112.900
+gilbert_layout::rect via3 43.830 107.935 44.150 108.255
+gilbert_layout::rect via3 43.830 107.935 44.150 108.255
+gilbert_layout::rect via2 42.850 59.690 43.130 59.970
+gilbert_layout::rect via2 42.850 64.430 43.130 64.710
+gilbert_layout::rect via2 41.850 59.110 42.130 59.390
+gilbert_layout::rect via3 41.830 60.465 42.150 60.785
+gilbert_layout::rect via2 40.850 35.210 41.130 35.490
+gilbert_layout::rect via2 40.850 39.370 41.130 39.650
+gilbert_layout::rect via2 39.850 40.530 40.130 40.810
+gilbert_layout::rect via2 39.850 47.740 40.130 48.020
+gilbert_layout::rect via2 39.850 99.090 40.130 99.370
+gilbert_layout::rect via2 38.850 83.830 39.130 84.110
+gilbert_layout::rect via3 38.830 128.900 39.150 129.220
+gilbert_layout::rect via2 37.850 39.950 38.130 40.230
+gilbert_layout::rect via2 37.850 47.160 38.130 47.440
+gilbert_layout::rect via2 37.850 60.270 38.130 60.550
+gilbert_layout::rect via2 37.850 97.930 38.130 98.210
+gilbert_layout::rect via2 36.850 38.790 37.130 39.070
+gilbert_layout::rect via2 36.850 98.510 37.130 98.790
+gilbert_layout::rect via2 36.850 110.880 37.130 111.160
+gilbert_layout::rect via2 35.850 23.030 36.130 23.310
+gilbert_layout::rect via2 35.850 41.110 36.130 41.390
+gilbert_layout::rect via2 35.850 53.060 36.130 53.340
+gilbert_layout::rect via2 35.850 65.590 36.130 65.870
+gilbert_layout::rect via2 35.850 0.160 36.130 0.440
+gilbert_layout::rect via1 35.860 0.170 36.120 0.430
+gilbert_layout::rect via2 83.110 23.610 83.390 23.890
+gilbert_layout::rect via2 83.110 31.820 83.390 32.100
+gilbert_layout::rect via2 84.110 63.510 84.390 63.790
+gilbert_layout::rect via3 84.090 77.600 84.410 77.920
+gilbert_layout::rect via2 85.110 23.030 85.390 23.310
+gilbert_layout::rect via2 85.110 31.240 85.390 31.520
+gilbert_layout::rect via3 85.090 69.605 85.410 69.925
+gilbert_layout::rect via2 86.110 62.930 86.390 63.210
+gilbert_layout::rect via3 86.090 128.900 86.410 129.220
+gilbert_layout::rect via2 87.110 32.400 87.390 32.680
+gilbert_layout::rect via2 87.110 43.940 87.390 44.220
+gilbert_layout::rect via2 87.110 0.160 87.390 0.440
+gilbert_layout::rect via1 87.120 0.170 87.380 0.430
+gilbert_layout::rect via3 87.090 63.675 87.410 63.995
+gilbert_layout::pin VDD 1 m4 63.620 128.560 64.620 129.560
+gilbert_layout::pin VSS 2 m1 63.820 0.000 64.420 0.600
+gilbert_layout::pin RFP 3 m4 0.000 13.930 1.000 14.930
+gilbert_layout::pin RFN 4 m4 127.240 13.930 128.240 14.930
+gilbert_layout::pin LOP 5 m4 0.000 42.485 1.000 43.485
+gilbert_layout::pin LON 6 m4 127.240 42.485 128.240 43.485
+gilbert_layout::pin IFP 7 m4 41.115 70.545 41.615 71.045
+gilbert_layout::pin IFP 7 m4 42.425 94.835 42.925 95.335
+gilbert_layout::pin IFN 8 m4 86.620 70.545 87.120 71.045
+gilbert_layout::pin IFN 8 m4 85.315 94.835 85.815 95.335
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

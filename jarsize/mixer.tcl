@@ -62,6 +62,7 @@ namespace eval jarsize::mixer {
         source_level    7.0
         amp_pair        {4.0 1.0}
         amp_load        {4.0 1.0}
+        amp_units       1
         sense_ohms      30e3
         cm_divider_current 20e-6
         cm_ugf          10e6
@@ -368,6 +369,8 @@ proc jarsize::mixer::predict {design corner} {
     # CM amplifier: MA5 copies MB1, so the tail carries the reference current
     lassign [rule amp_pair] aw al
     lassign [rule amp_load] lw ll
+    set aw [expr {$aw * [rule amp_units]}]
+    set lw [expr {$lw * [rule amp_units]}]
     # The input pair is taken on MA1's side, whose drain the diode holds.
     set cmr [expr {$vdd * $cm_lower / ($cm_upper + $cm_lower)}]
     set vsgl [jarsize::mos::diode pfet_01v8 $corner $ll $lw [expr {$iref / 2.0}] 0.0]
@@ -383,6 +386,9 @@ proc jarsize::mixer::predict {design corner} {
     set vstar_amp [expr {2.0 / [dict get $apoint gm_id]}]
     set vstar_load [expr {2.0 / [dict get $lpoint gm_id]}]
     set mirror_pole [expr {$iref / 2.0 * [dict get $lpoint gm_id] / (2.0 * acos(-1) * 2.0 * $lw * [dict get $lpoint cgg_w])}]
+    lassign [rule nref] nw nl
+    set tpoint [jarsize::mos::at nfet_01v8 $corner $nl [dict get $reference vn] [expr {max(0.05, $cmt)}] 0.0]
+    set vstar_tail [expr {2.0 / [dict get $tpoint gm_id]}]
 
     # RF device at its bias
     set vgs_rf [expr {$vbrf - $vsr}]
@@ -462,7 +468,7 @@ proc jarsize::mixer::predict {design corner} {
         vstar_quad $vstar_quad v_blo $vblo v_qs $vqs_balanced v_qs_mean $vqs_mean \
         r_load $rd r_o $r_o r_out $rout v_if $vif v_cm $vcm \
         load_current $iload source_current $isource v_sd $vsd vstar_source $vstar_source r_source $r_source \
-        cmg $cmg cmt $cmt vstar_amp $vstar_amp vstar_amp_load $vstar_load amp_gm $amp_gm \
+        cmg $cmg cmd $cmd cmt $cmt vstar_amp $vstar_amp vstar_amp_load $vstar_load vstar_tail $vstar_tail amp_gm $amp_gm \
         miller $miller ugf $ugf if_node_pole $if_node_pole mirror_pole $mirror_pole cm_phase $cm_phase swing $swing gain $gain iip3 $iip3 p1db $p1db \
         c_par $cpar c_if $cif pole $pole \
         gate_available $available gate_needed $needed \
@@ -607,7 +613,7 @@ proc jarsize::mixer::refusals {at lo_frequency} {
     lappend found [check_sources $corner [dict get $at source_current] [dict get $at load_current]]
     lappend found [check_saturation $corner "IF source" \
         [expr {[dict get $at v_sd] - [dict get $at swing]}] [dict get $at vstar_source] [rule margin]]
-    lappend found [check_saturation $corner "CM amplifier input" \
+    lappend found [check_saturation $corner "CM amplifier input MA2" \
         [expr {[dict get $at cmg] - [dict get $at cmt]}] [dict get $at vstar_amp] [rule margin]]
     lappend found [check_phase $corner [dict get $at cm_phase] [rule cm_phase]]
     lappend found [check_pole $corner [dict get $at pole] $lo_frequency [rule bw_min] [rule lo_attenuation]]
@@ -833,10 +839,15 @@ proc jarsize::mixer::devices {design} {
                 [rule source_width] $source_length csrc]
         }
     }
-    lappend list [Device MA1 nfet_01v8 {CMD CMS CMT VSS} {*}[rule amp_pair] cmpair]
-    lappend list [Device MA2 nfet_01v8 {CMG CMR CMT VSS} {*}[rule amp_pair] cmpair]
-    lappend list [Device MA3 pfet_01v8 {CMD CMD VDD VDD} {*}[rule amp_load] cmload]
-    lappend list [Device MA4 pfet_01v8 {CMG CMD VDD VDD} {*}[rule amp_load] cmload]
+    foreach name {MA1 MA2 MA3 MA4} model {nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8} \
+            pins {{CMD CMS CMT VSS} {CMG CMR CMT VSS} {CMD CMD VDD VDD} {CMG CMD VDD VDD}} \
+            size [list [rule amp_pair] [rule amp_pair] [rule amp_load] [rule amp_load]] \
+            group {cmpair cmpair cmload cmload} {
+        for {set i 0} {$i < [rule amp_units]} {incr i} {
+            set unit [expr {[rule amp_units] > 1 ? "$name[Suffix $i]" : $name}]
+            lappend list [Device $unit $model $pins {*}$size $group]
+        }
+    }
     lappend list [Device MA5 nfet_01v8 {CMT VN VSS VSS} $nw $nl cmtail]
     set sense [dict get $design sense_ohms]
     lappend list {*}[Series RC1 res_high_po_0p35 IFP CMS $sense rsense]
@@ -854,11 +865,15 @@ proc jarsize::mixer::devices {design} {
 
 proc jarsize::mixer::Suffix {index} {
     set letters abcdefghijklmnopqrstuvwxyz
-    if {$index >= 26} {
-        error "more than 26 units"
+    if {$index >= 26 * 27} {
+        error "more than [expr {26 * 27}] units"
     }
-    return [string index $letters $index]
+    if {$index < 26} {
+        return [string index $letters $index]
+    }
+    return [string index $letters [expr {$index / 26 - 1}]][string index $letters [expr {$index % 26}]]
 }
+
 
 proc jarsize::mixer::Device {name model pins w l group} {
     return [dict create name $name model $model pins $pins w $w l $l group $group]
@@ -926,15 +941,19 @@ proc jarsize::mixer::report {design} {
         [dict get $design source_units] [rule source_width] [dict get $design source_length] \
         [expr {[dict get $design sense_ohms] / 1e3}] {*}[lmap r [dict get $design cm_divider] {expr {$r / 1e3}}] \
         [dict get $design comp_side]]
-    lappend lines [format "%-8s %6s %9s %9s %6s %6s %7s %7s %9s %7s" \
-        corner V_cm I_load/mA I_src/mA V_sd V_g R_out UGF/MHz p_if/MHz PM/deg]
+    lappend lines "mrg is VDS - VDSAT of the amplifier's devices; only MA2 is refused under the margin, MA1 and the tail MA5 are printed (signoff/pending, jarsize:loop:amp_headroom)"
+    lappend lines [format "%-8s %6s %9s %9s %6s %6s %7s %7s %9s %7s %8s %8s %8s" \
+        corner V_cm I_load/mA I_src/mA V_sd V_g R_out UGF/MHz p_if/MHz PM/deg mrg_MA1 mrg_MA2 mrg_MA5]
     foreach corner [jarsize::corners::names] {
         set at [dict get $design predicted $corner]
-        lappend lines [format "%-8s %6.3f %9.3f %9.3f %6.3f %6.3f %7.0f %7.1f %9.0f %7.1f" \
+        lappend lines [format "%-8s %6.3f %9.3f %9.3f %6.3f %6.3f %7.0f %7.1f %9.0f %7.1f %8.3f %8.3f %8.3f" \
             $corner [dict get $at v_cm] [expr {[dict get $at load_current] * 1e3}] \
             [expr {[dict get $at source_current] * 1e3}] [dict get $at v_sd] [dict get $at cmg] \
             [dict get $at r_out] [expr {[dict get $at ugf] / 1e6}] [expr {[dict get $at if_node_pole] / 1e6}] \
-            [dict get $at cm_phase]]
+            [dict get $at cm_phase] \
+            [expr {[dict get $at cmd] - [dict get $at cmt] - [dict get $at vstar_amp]}] \
+            [expr {[dict get $at cmg] - [dict get $at cmt] - [dict get $at vstar_amp]}] \
+            [expr {[dict get $at cmt] - [dict get $at vstar_tail]}]]
     }
 
     # the core against its share of the targets

@@ -342,9 +342,13 @@ test layout-emit-6 {coupling capacitors with their bottom plate on the port reac
     list [lsort -unique $edges] [expr {{RFP RFN} in [dict get $floorplan pairs]}]
 } -result {{LON LOP RFN RFP} 1}
 
-test layout-emit-7 {a coupling capacitor with no port or VSS terminal cannot face the edge} -body {
+test layout-emit-7 {a capacitor with no port or VSS terminal turns both plates to the axis} -body {
     jarsize::layout::emit [layout_case_with CR1 pins {GRF1 VBRF}] [file join $scratch case_layout.tcl] test
-} -returnCodes error -result {layout: capacitor CR1 has no terminal that can face the edge}
+    lsort [lmap term [dict get $jarsize::layout::gilbert::fp capTerms] {
+        if {[dict get $term name] ne "CR1"} continue
+        list [dict get $term part] [dict get $term entry]
+    }]
+} -result {{strip inner} {top above}}
 
 # the IF common-mode loop
 
@@ -392,29 +396,44 @@ test layout-loop-6 {the IF current sources centre on the block's axis} -body {
     expr {abs($middle - [dict get $fp centre]) <= 1}
 } -result 1
 
-test layout-loop-4 {the compensation capacitor's VDD strip rises from the top row to the rail} -body {
+test layout-loop-4 {the Miller capacitors turn both plates to the axis, mirror-symmetric} -body {
     jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
     set fp $jarsize::layout::gilbert::fp
-    set railTop [expr {[dict get $fp railY] + [um 0.5]}]
     set found {}
     foreach term [dict get $fp capTerms] {
-        if {[dict get $term name] ne "CC" || [dict get $term part] ne "strip"} continue
+        if {[dict get $term name] ni {CC1 CC2}} continue
         lassign [dict get $term box] x1 y1 x2 y2
-        foreach wire $jarsize::layout::wires {
-            lassign $wire net layer wx1 wy1 wx2 wy2
-            if {$net eq "VDD" && $layer eq "m4" && $wx1 == $x1 && $wx2 == $x2 && $wy1 < $y2 && $wy2 == $railTop} {
-                lappend found [dict get $term entry]
-            }
-        }
+        lappend found [list [dict get $term name] [dict get $term part] [dict get $term entry] [dict get $term side] \
+            [expr {$x1 + $x2}] $y1]
     }
-    set found
-} -result outer
+    set found [lsort $found]
+    # the two sides' boxes mirror about the block's centre
+    set width [dict get $fp width]
+    set cc1 [lsearch -all -inline -index 0 $found CC1]
+    set cc2 [lsearch -all -inline -index 0 $found CC2]
+    set mirrored [expr {[lmap a $cc1 {list [lindex $a 4] [lindex $a 5]}]
+        eq [lmap a $cc2 {list [expr {2 * $width - [lindex $a 4]}] [lindex $a 5]}]}]
+    list [lmap a $found {lrange $a 0 3}] $mirrored
+} -result {{{CC1 strip inner left} {CC1 top above left} {CC2 strip inner right} {CC2 top above right}} 1}
 
-test layout-loop-5 {a second compensation capacitor is refused} -body {
+test layout-loop-5 {a third Miller capacitor is refused} -body {
     set devices [layout_case_devices]
-    lappend devices [dict create name CC2 model cap_mim_m3_1 pins {CMG VDD} w 10 l 10 group ccomp]
+    lappend devices [dict create name CC3 model cap_mim_m3_1 pins {CMG VDD} w 10 l 10 group ccomp]
     validation_error $devices
-} -result {layout: group 'ccomp' must hold one capacitor}
+} -result {layout: group 'ccomp' must hold two devices, it holds 3 (CC1, CC2, CC3)}
+
+test layout-loop-7 {Miller capacitors smaller than the IF capacitors are drawn too} -body {
+    set devices {}
+    foreach device [layout_case_devices] {
+        if {[dict get $device group] eq "ccomp"} {
+            dict set device w 10
+            dict set device l 10
+        }
+        lappend devices $device
+    }
+    jarsize::layout::emit $devices [file join $scratch case_layout.tcl] test
+    file exists [file join $scratch case_layout.tcl]
+} -result 1
 
 file delete -force $scratch
 cleanupTests

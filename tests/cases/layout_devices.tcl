@@ -65,7 +65,8 @@ proc layout_case_devices {} {
         RC2 res_high_po_0p35 {IFN CMS VSS} 0.35 10.0 rsense
         RM1 res_high_po_0p35 {VDD CMR VSS} 0.35 8.0 rcm
         RM2 res_high_po_0p35 {CMR VSS VSS} 0.35 12.0 rcm
-        CC cap_mim_m3_1 {CMG VDD} 10 10 ccomp
+        CC1 cap_mim_m3_1 {CMG IFP} 14 14 ccomp
+        CC2 cap_mim_m3_1 {CMG IFN} 14 14 ccomp
     } {
         lappend list [dict create name $name model $model pins $pins w $w l $l group $group]
     }

@@ -141,27 +141,22 @@ proc cmloop::margins {points} {
     return [list $dc $ugf [expr {180.0 + $at}]]
 }
 
-proc cmloop::main {} {
+# {dc_gain_db ugf_hz phase_margin_deg} of the netlist, with the deck and
+# its log in folder; header is the file with the models and options
+proc cmloop::run {folder header netlist vdd r_source r_load} {
     variable root
-    global env
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_R_SRC SIGNOFF_R_LOAD} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
+    variable gate
 
-    lassign [broken [slurp $env(SIGNOFF_NETLIST)]] netlist return
+    lassign [broken [slurp $netlist]] text return
     set cells [file join $folder cmloop_cells.spice]
     set data [file join $folder cmloop.data]
     set deck [file join $folder cmloop.sp]
-    spit $cells $netlist\n
+    spit $cells $text\n
     set template [slurp [file join $root benches cmloop.sp]]
     spit $deck [string map [list \
-        @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $cells @DATA@ $data \
-        @VDD@ $env(SIGNOFF_VDD) @RHALF@ [expr {$env(SIGNOFF_R_SRC) / 2.0}] \
-        @RLOAD@ $env(SIGNOFF_R_LOAD) \
-        @RETURN@ [string tolower $return] @GATE@ [string tolower $cmloop::gate]] $template]
+        @HEADER@ $header @NETLIST@ $cells @DATA@ $data \
+        @VDD@ $vdd @RHALF@ [expr {$r_source / 2.0}] @RLOAD@ $r_load \
+        @RETURN@ [string tolower $return] @GATE@ [string tolower $gate]] $template]
 
     # The kit's models need ngspice's hsa mode; one thread a run.
     spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -169,13 +164,23 @@ proc cmloop::main {} {
     file delete $data
     set log [file join $folder cmloop.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b cmloop.sp" > $log 2>@1} message]
-    set text [slurp $log]
-    set bad [regexp -all -inline -line {^.*(?:[Ee]rror|Timestep too small|aborted|not found).*$} $text]
+    set output [slurp $log]
+    set bad [regexp -all -inline -line {^.*(?:[Ee]rror|Timestep too small|aborted|not found).*$} $output]
     if {$status || [llength $bad] || ![file exists $data]} {
         error "ngspice failed ([join [lrange $bad 0 2] {; }]), see $log"
     }
+    return [margins [points [slurp $data]]]
+}
 
-    lassign [margins [points [slurp $data]]] dc ugf margin
+proc cmloop::main {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_R_SRC SIGNOFF_R_LOAD} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    lassign [run $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        $env(SIGNOFF_VDD) $env(SIGNOFF_R_SRC) $env(SIGNOFF_R_LOAD)] dc ugf margin
     puts [format "cm_dc_gain_db = %.3f" $dc]
     puts [format "cm_ugf_mhz = %.4f" [expr {$ugf / 1e6}]]
     puts [format "cm_pm_deg = %.2f" $margin]

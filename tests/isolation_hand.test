@@ -9,17 +9,21 @@ set bench [file join $root benches isolation.sp]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] isolation_hand.[pid]]
 set planted_volts 5e-3
 
-# netlist copy: offset on the RF gates, IF MIMs out
+# netlist copy: offset on the RF gates, IF and Miller MIMs out, CMG held
 # Devices are found by their nets, so the copy follows resizing. RB2 is the
 # res_high_po between VBRF and GRF2, and hangs from VBRF through an ideal
-# source; every MIM from IFP or IFN to VSS is dropped.
-proc copy_netlist {source target volts} {
+# source; every MIM from IFP or IFN to VSS is dropped, and so are the Miller
+# MIMs from CMG to IFP and IFN. With hold set, an ideal source keeps CMG at
+# that voltage, so the common-mode loop cannot act on the line.
+proc copy_netlist {source target volts {hold {}}} {
     set channel [open $source]
     set lines [split [read $channel] \n]
     close $channel
     set kept {}
     set planted 0
     set dropped 0
+    set miller 0
+    set ends 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string toupper $line]]
         set model [lsearch -inline -glob $words SKY130_FD_PR__*]
@@ -37,35 +41,80 @@ proc copy_netlist {source target volts} {
             incr dropped
             continue
         }
+        if {[string match *CAP_MIM* $model] && [lsort [lrange $words 1 2]] in {{CMG IFP} {CMG IFN}}} {
+            incr miller
+            continue
+        }
+        if {[lindex $words 0] eq ".ENDS" && $hold ne ""} {
+            lappend kept "Vhold CMG VSS $hold"
+            incr ends
+        }
         lappend kept $line
     }
-    if {$planted != 1 || $dropped < 2} {
-        error "$source: found $planted resistors from VBRF to GRF2 and $dropped IF MIMs"
+    if {$planted != 1 || $dropped < 2 || $miller != 2 || ($hold ne "" && $ends != 1)} {
+        error "$source: found $planted resistors from VBRF to GRF2, $dropped IF MIMs and $miller Miller MIMs"
     }
     set channel [open $target w]
     puts $channel [join $kept \n]
     close $channel
 }
 
-# nfet units of the copy, {instance {drain gate source} ...}
-proc nfet_units {netlist} {
+# fet units of the copy, {instance {drain gate source} ...}
+proc fet_units {netlist device} {
     set channel [open $netlist]
     set text [read $channel]
     close $channel
     set units {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]] && [string match -nocase *__nfet_01v8 [lindex $words 5]]} {
+        if {[string match -nocase x* [lindex $words 0]] && [string match -nocase *__$device [lindex $words 5]]} {
             lappend units [string tolower [lindex $words 0]] [string toupper [lrange $words 1 3]]
         }
     }
     return $units
 }
 
+# sense strings of the copy, IFP and IFN each to its list of instance lines
+# Each string is followed from its IF node through res_high_po to CMS; the
+# load from VDD is passed over.
+proc sense_strings {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set resistors {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string toupper $line]]
+        if {[string match X* [lindex $words 0]] && [string match *RES_HIGH_PO* [lindex $words 4]]} {
+            lappend resistors [lrange $words 1 2] $line
+        }
+    }
+    set strings {}
+    foreach node {IFP IFN} {
+        set at $node
+        set chain {}
+        while {$at ne "CMS"} {
+            set next {}
+            foreach {nets line} $resistors {
+                if {$at in $nets && "VDD" ni $nets && $line ni $chain} {
+                    lappend next [lindex $nets [expr {1 - [lsearch $nets $at]}]] $line
+                }
+            }
+            if {[llength $next] != 2 || [llength $chain] > 16} {
+                error "$netlist: no single res_high_po string from $node to CMS (at $at)"
+            }
+            lassign $next at line
+            lappend chain $line
+        }
+        dict set strings $node $chain
+    }
+    return $strings
+}
+
 # operating point of the isolation bench's circuit, LO at its 0 V offset
 # The bench's own elements are kept and its analysis is replaced by an op
-# that echoes each nfet unit's gm, gds and id and the nodes we need.
-proc op_deck {bench target units} {
+# that echoes each fet unit's gm, gds and id and the nodes we need. A copy of
+# each sense string, outside the DUT with 1 mV across it, gives its resistance.
+proc op_deck {bench target nfets pfets strings} {
     set channel [open $bench]
     set lines [split [read $channel] \n]
     close $channel
@@ -75,17 +124,37 @@ proc op_deck {bench target units} {
             lappend kept $line
         }
     }
+
+    # sense string probes
+    lappend kept "Vsense_cms sense_CMS 0 0" "Vsense_vss sense_VSS 0 0"
+    dict for {node chain} $strings {
+        foreach line $chain {
+            set words [regexp -all -inline {\S+} $line]
+            foreach index {1 2 3} {
+                lset words $index sense_[lindex $words $index]
+            }
+            lappend kept [join $words]
+        }
+        lappend kept "Vsense_$node sense_$node 0 1e-3"
+    }
     set kept [join $kept \n]
+
     set control {.control "set num_threads=1" op}
-    foreach {unit nodes} $units {
-        foreach quantity {gm gds id} {
-            set name ${unit}_$quantity
-            lappend control "let $name = @m.xdut.$unit.msky130_fd_pr__nfet_01v8\[$quantity\]" "echo \"$name = \$&$name\""
+    foreach {device units} [list nfet_01v8 $nfets pfet_01v8 $pfets] {
+        foreach {unit nodes} $units {
+            foreach quantity {gm gds id} {
+                set name ${unit}_$quantity
+                lappend control "let $name = @m.xdut.$unit.msky130_fd_pr__$device\[$quantity\]" "echo \"$name = \$&$name\""
+            }
         }
     }
-    foreach node {vdd ifp ifn xdut.sr1 xdut.sr2} {
+    foreach node {vdd ifp ifn xdut.sr1 xdut.sr2 xdut.cms xdut.cmg} {
         set name v_[string map {. _} $node]
         lappend control "let $name = v($node)" "echo \"$name = \$&$name\""
+    }
+    foreach node [dict keys $strings] {
+        set name r_sense_[string tolower $node]
+        lappend control "let $name = -1e-3/i(vsense_$node)" "echo \"$name = \$&$name\""
     }
     lappend control .endc
     set channel [open $target w]
@@ -103,31 +172,59 @@ proc total {figures units pattern quantity} {
     return $sum
 }
 
+# copy with CMG held at the op value of the free copy; returns the held op
+proc held_copy {schematic bench copy volts conditions folder name} {
+    copy_netlist $schematic $copy $volts
+    set nfets [fet_units $copy nfet_01v8]
+    set pfets [fet_units $copy pfet_01v8]
+    foreach node {IFP IFN} {
+        if {"$node CMG VDD" ni [dict values $pfets]} {
+            error "$schematic: no pfet units from VDD into $node with gates on CMG"
+        }
+    }
+    set strings [sense_strings $copy]
+    set deck [file join $folder ${name}_op_deck.sp]
+    op_deck $bench $deck $nfets $pfets $strings
+    set free [handrun::run [handrun::assemble $deck $copy $conditions] $folder ${name}_free]
+    copy_netlist $schematic $copy $volts [dict get $free v_xdut_cmg]
+    return [handrun::run [handrun::assemble $deck $copy $conditions] $folder ${name}_held]
+}
+
 # lo_if_db from the formula, with everything taken from the op
 # Gm = gm/(1 + gm Rs) of each RF device, averaged over the two;
 # R_out is the differential output resistance, IFP to IFN: the sum over the
-# two nodes of R_D || (r_load/2) || r_o, with r_o = 1/gds of the quad units
-# on that node. (The first version of this case averaged the two nodes,
-# which is half the formula's R_out, and read 6.8 dB off the bench.)
-proc formula_db {figures units conditions volts} {
+# two nodes of R_D || (r_load/2) || r_o || r_p || R_sense. R_D is the load
+# over its own current, which is the quad's less the IF source's; r_o and
+# r_p are 1/gds of the quad and source units on that node, and R_sense is
+# the string to CMS, a virtual ground for the difference. (The first version
+# of this case averaged the two nodes, which is half the formula's R_out,
+# and read 6.8 dB off the bench.)
+proc formula_db {figures nfets pfets conditions volts} {
     set r_load [dict get $conditions params r_load]
     set v_lo [dict get $conditions params v_lo]
     set transconductance 0.0
     foreach side {1 2} {
-        set gm [total $figures $units "* GRF$side *" gm]
-        set rs [expr {[dict get $figures v_xdut_sr$side] / [total $figures $units "* GRF$side *" id]}]
+        set gm [total $figures $nfets "* GRF$side *" gm]
+        set rs [expr {[dict get $figures v_xdut_sr$side] / [total $figures $nfets "* GRF$side *" id]}]
         set transconductance [expr {$transconductance + 0.5 * $gm / (1 + $gm * $rs)}]
     }
     set vdd [dict get $figures v_vdd]
     set across [expr {([dict get $figures v_ifp] - [dict get $figures v_ifn]) / $r_load}]
     set output 0.0
     foreach {node sign} {IFP 1 IFN -1} {
-        set load_current [expr {[total $figures $units "$node *" id] + $sign * $across}]
-        set rd [expr {($vdd - [dict get $figures v_[string tolower $node]]) / $load_current}]
-        set ro [expr {1.0 / [total $figures $units "$node *" gds]}]
-        set output [expr {$output + 1.0 / (1.0 / $rd + 2.0 / $r_load + 1.0 / $ro)}]
+        set v_node [dict get $figures v_[string tolower $node]]
+        set r_sense [dict get $figures r_sense_[string tolower $node]]
+        set sensed [expr {($v_node - [dict get $figures v_xdut_cms]) / $r_sense}]
+        set source [total $figures $pfets "$node CMG *" id]
+        set load_current [expr {[total $figures $nfets "$node *" id] - $source + $sign * $across + $sensed}]
+        set rd [expr {($vdd - $v_node) / $load_current}]
+        set ro [expr {1.0 / [total $figures $nfets "$node *" gds]}]
+        set rp [expr {1.0 / [total $figures $pfets "$node CMG *" gds]}]
+        set output [expr {$output + 1.0 / (1.0 / $rd + 2.0 / $r_load + 1.0 / $ro + 1.0 / $rp + 1.0 / $r_sense)}]
         dict set parts rd_$node $rd
         dict set parts ro_$node $ro
+        dict set parts rp_$node $rp
+        dict set parts rs_$node $r_sense
     }
     set line [expr {2 / acos(-1) * $transconductance * $volts * $output}]
     dict set parts Gm $transconductance
@@ -140,26 +237,26 @@ proc formula_db {figures units conditions volts} {
 file mkdir $scratch
 set conditions [handrun::corner tt]
 
-test isolation_hand-formula {5 mV between the RF gates, no IF pole: the bench reads the formula within 1 dB} -body {
+test isolation_hand-formula {5 mV between the RF gates, no IF pole, CMG held: the bench reads the formula within 1 dB} -body {
     set copy [file join $scratch planted.spice]
-    copy_netlist $schematic $copy $planted_volts
-    set units [nfet_units $copy]
-    op_deck $bench [file join $scratch op.sp] $units
-    set op [handrun::run [handrun::assemble [file join $scratch op.sp] $copy $conditions] $scratch op]
+    set op [held_copy $schematic $bench $copy $planted_volts $conditions $scratch planted]
     set read [handrun::run [handrun::assemble $bench $copy $conditions] $scratch isolation]
-    set hand [formula_db $op $units $conditions $planted_volts]
+    set hand [formula_db $op [fet_units $copy nfet_01v8] [fet_units $copy pfet_01v8] $conditions $planted_volts]
     set bench_db [dict get $read lo_if_db]
     puts [format "bench %.2f dB (line %.3f mV), formula %.2f dB (line %.3f mV):\
-        Gm %.3f mS, R_out %.1f ohm, R_D %.1f/%.1f ohm, r_o %.0f/%.0f ohm" \
+        Gm %.3f mS, R_out %.1f ohm, R_D %.1f/%.1f ohm, r_o %.0f/%.0f ohm, r_p %.0f/%.0f ohm,\
+        R_sense %.0f/%.0f ohm, CMG held at %.4f V" \
         $bench_db [dict get $read if_lo_mv] [dict get $hand db] [dict get $hand line_mv] \
         [expr {1e3 * [dict get $hand Gm]}] [dict get $hand R_out] [dict get $hand rd_IFP] \
-        [dict get $hand rd_IFN] [dict get $hand ro_IFP] [dict get $hand ro_IFN]]
+        [dict get $hand rd_IFN] [dict get $hand ro_IFP] [dict get $hand ro_IFN] \
+        [dict get $hand rp_IFP] [dict get $hand rp_IFN] [dict get $hand rs_IFP] \
+        [dict get $hand rs_IFN] [dict get $op v_xdut_cmg]]
     expr {abs($bench_db - [dict get $hand db]) <= 1.0}
 } -result 1
 
 test isolation_hand-clean {the same copy with no offset leaves no line at f_lo} -body {
     set copy [file join $scratch clean.spice]
-    copy_netlist $schematic $copy 0
+    held_copy $schematic $bench $copy 0 $conditions $scratch clean
     set read [handrun::run [handrun::assemble $bench $copy $conditions] $scratch clean]
     expr {[dict get $read lo_if_db] > 100}
 } -result 1

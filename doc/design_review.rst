@@ -41,7 +41,7 @@ These are the faults that reviews of the plan found before design work, with the
      - The f_lo line at IF comes from the RF pair's DC offset, and the IF pole that guards it was not budgeted.
      - serious
      - AC-coupled RF gates, common-centroid RF pair and degeneration, IF pole placed on purpose (180 MHz at tt, at least 6 dB at 880 MHz).
-     - First cut: isolation bench, 30 samples at each corner. ``tests/isolation_hand.test`` holds the bench to the hand formula with 5 mV planted and no pole.
+     - First cut: isolation bench, 30 samples at each corner. ``tests/isolation_hand.test`` holds the bench to the hand formula with 5 mV planted and no pole. Since the IF common-mode loop it misses by 1.38 dB against 1 dB and is a listed miss (doc/mixer.md, Isolation against the hand formula).
    * - DR7
      - A half-width quad device leaks about 40 uA at f_lo, which the IF pole may bring under the line, so the fault may not fail the row.
      - serious
@@ -57,6 +57,17 @@ These are the faults that reviews of the plan found before design work, with the
      - serious
      - Isolation window of 10 LO periods, every deck states tstep and tmax.
      - First cut: doc/runtime.md records each step and bench. The whole CI run, with 189 ngspice runs on the extracted netlist (90 of them for the quad fault), took 16 minutes on 2 cores.
+
+   * - DR10
+     - The quad check takes the signal through the core's gain alone, while the S2D's gain also reaches the quad, so a core that passes may starve its quad once the S2D is in front.
+     - blocking
+     - The signal peaks at -10 dBm and at the two-tone peak, and the IF swing, go through the planned S2D gain (rule s2d_gain_db) and the core's. The core takes more of the gain from R_out through the IF common-mode loop, and the S2D is planned at 4 dB.
+     - Unit cases ``quad-s2d-8db`` (the first-cut core behind an 8 dB S2D is refused at every corner), ``quad-s2d-none``, ``quad-chain-scaling`` and ``refuse-quad-worst``. The sizing prints the quad ratio through the S2D at each corner (1.31 at ff_cold, the least). The p1db bench with the S2D in place is waiting for the S2D stage.
+   * - DR11
+     - A diode-loaded S2D of 7 to 8 dB leaves its tail no headroom at ss_hot.
+     - blocking
+     - res_high_po loads for the S2D, planned at 4 dB.
+     - Waiting for the S2D stage (pending row ``jarsize:s2d``). The plan's 4 dB is what the sizing counts in the quad check and in the IIP3 the core needs.
 
 Cases from the second review
 ----------------------------
@@ -85,3 +96,49 @@ Cases from the second review
      - A frozen-LO .noise at the 20 MHz IF sees the RF path at 20 MHz, where the gate bias resistors look large, and reports a noise figure several dB high.
      - The noise model to build takes the stages before the quad at 860 and 900 MHz as current into the quad, weighted by the LO phases, and only the quad and load noise at 20 MHz.
      - Not built yet (the noise bench). Pending row ``mixer:spec:noise_figure_dsb``.
+
+Review of the IF common-mode loop
+---------------------------------
+
+The loop was read by a reviewer with no part in it, on commit a0adb2b, with its benches run on the schematic. The sizing has moved since (sources at gm/ID 7, a 12-unit quad), and the figures below say which sizing they come from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - case
+     - failing case
+     - what we did
+     - status
+   * - L1
+     - At DR12's worst crossing (ss, 125 C, 1.71 V, low passives) the constant-gm reference rises to about 46 uA and the core current with it, because the loop now lets the core carry 1.2 mA a device. The reviewer read 4.36 mA for the core alone at commit a0adb2b.
+     - Op bench at that crossing on the committed schematic (ngspice outside signoff, 2026-12-25): idd 4.21 mA, core 3.84 mA, reference 46.3 uA, with the IF common mode held at 1.027 V. At ff, 125 C, 1.71 V with high passives: 2.34 mA.
+     - Open, pending row ``jarsize:crossings:current``. The supply_current row is judged at the locked corners only, where the block draws 2.5 to 2.6 mA, but with the planned S2D and D2S the crossing would be near 5 mA.
+   * - L2
+     - The amplifier's tail MA5 and input MA1 have little VDS over VDSAT at ss_hot. The reviewer simulated 0.019 V for the tail there, and the tail is in triode at the crossing of L1. Widening MA1 to MA4 to W=16 gave at least 0.111 V in simulation, but the sizing's own model then refuses the point, and the layout's IFP/IFN jog does not fit at those sizes.
+     - The sizing prints the margins of MA1, MA2 and MA5 at every corner and refuses MA2 under 0.1 V (unit case ``refuse-loop-devices``). At the committed sizing it predicts 0.008 V for MA1 and -0.116 V for MA5 at ss_hot.
+     - Open, pending row ``jarsize:loop:amp_headroom``. The loop still settles and keeps its phase margin at the three corners, so the effect is a lower loop gain, not a failed loop.
+   * - L3
+     - The cmloop unit cases did not reach the phase unwrap, so a wrapped reading (+323 degrees for an unstable loop) could pass.
+     - Unit case ``cmloop-unwrap``: 60 dB with poles at 1 kHz, 100 kHz and 100 kHz must read -36.6 degrees at 200 kHz. A copy of the margin routine without the unwrap reads 323.4 degrees and fails it.
+     - Fixed. No gain margin is read by the bench.
+   * - L4
+     - Voltage injection at MA1's gate is exact only while the gate's impedance is far above the sense node's, which holds below about 100 MHz, and the bench reports no gain margin.
+     - The reviewer's Middlebrook run at commit a0adb2b read 86.2, 86.8 and 85.5 degrees at tt, ss_hot and ff_cold, against 87.0, 87.5 and 86.5 from the bench, and gain margins of 31.8, 33.2 and 30.3 dB.
+     - Recorded. The crossing lies near 8 MHz, where the injection holds.
+   * - L5
+     - The PMOS sources add noise at the IF nodes. The reviewer estimated about 32 percent of the white output noise from them at gm/ID of about 8.6.
+     - None yet. The noise bench does not exist.
+     - Open, part of pending row ``jarsize:noise``.
+   * - L6
+     - The tool's unity-gain frequency is about 30 percent above the bench, because it leaves out CMG's own capacitance (the source gates) and the sense strings' load on CMS.
+     - ``tests/cmloop_hand.test`` holds the tool's prediction at tt to the bench within a factor of 1.5, with its ratio check tested just past 1.5 in both orders. At the committed sizing: 10.0 MHz predicted, 7.71 MHz on the bench, 1.30 times.
+     - Within its bound. The estimate stays as it is.
+   * - L7
+     - ``loop-hold`` checks that the predicted IF common mode is the divider's share of VDD, which the prediction sets by construction, so the case cannot fail. The ``if_cm_ramp`` row reads the IF common mode after a ramp with the LO off only.
+     - ``tests/cmloop.test`` and the op bench's ``v_if_cm`` and ``vcmr_v`` give the simulated IF common mode at each corner; the start-up bench's error is about 2 mV.
+     - Open. ``loop-hold`` stays as a check of the prediction's arithmetic only. A row on the IF common mode with the LO running is not written yet.
+   * - L8
+     - The MIM area of the block grew to about 5100 um2, and the conv gain of the core alone at ss_hot on the schematic (5.58 dB at commit a0adb2b) is under the 6 dB row.
+     - The gain row waits for the S2D stage, which the plan gives 4 dB.
+     - Open under ``mixer:spec:conversion_gain``.

@@ -522,6 +522,6 @@ test real-tables {the built kit tables pass their check} -body {
         }
     }
     lsort -unique $found
-} -result {{0.15 1} 1}
+} -result {{0.15 1} {0.5 1}}
 
 cleanupTests

@@ -239,7 +239,7 @@ test refuse-loop-devices {the sources and the amplifier 1 mV past their margins}
     list [refusals_with 0.10 0.10 [corner_point v_sd 0.421 swing 0.07]] \
         [refusals_with 0.10 0.10 [corner_point v_sd 0.419 swing 0.07]] \
         [refusals_with 0.10 0.10 [corner_point cmg 0.551]] [refusals_with 0.10 0.10 [corner_point cmg 0.549]]
-} -result {{} {{ss_hot: IF source has VDS 0.349 V and VDSAT 0.250 V, a margin of 0.099 V under 0.100 V}} {} {{ss_hot: CM amplifier input has VDS 0.249 V and VDSAT 0.150 V, a margin of 0.099 V under 0.100 V}}}
+} -result {{} {{ss_hot: IF source has VDS 0.349 V and VDSAT 0.250 V, a margin of 0.099 V under 0.100 V}} {} {{ss_hot: CM amplifier input MA2 has VDS 0.249 V and VDSAT 0.150 V, a margin of 0.099 V under 0.100 V}}}
 
 test refuse-phase-rule {the phase rule refuses a sizing at every corner once it is over the predicted margins} -setup {
     set saved $jarsize::mixer::rules

@@ -117,7 +117,7 @@ The loop was read by a reviewer with no part in it, on commit a0adb2b, with its 
    * - L2
      - The amplifier's tail MA5 and input MA1 have little VDS over VDSAT at ss_hot. The reviewer simulated 0.019 V for the tail there, and the tail is in triode at the crossing of L1. Widening MA1 to MA4 to W=16 gave at least 0.111 V in simulation, but the sizing's own model then refuses the point, and the layout's IFP/IFN jog does not fit at those sizes.
      - The sizing prints the margins of MA1, MA2 and MA5 at every corner and refuses MA2 under 0.1 V (unit case ``refuse-loop-devices``). At the committed sizing it predicts 0.008 V for MA1 and -0.116 V for MA5 at ss_hot.
-     - Open, pending row ``jarsize:loop:amp_headroom``. The loop still settles and keeps its phase margin at the three corners, so the effect is a lower loop gain, not a failed loop.
+     - Open, pending row ``jarsize:loop:amp_headroom``. The loop still settles and keeps its phase margin at the three corners, so the effect is a lower loop gain, not a failed loop. The amplifier sits between CMG, held near 0.57 V by the sources' VSG, and ground, so the IF common mode only moves the squeeze. With cm_fraction at 0.64 in place of 0.60 the sizing predicts 0.070 V for the tail at tt and -0.041 V at ss_hot, and MA2 falls to 0.023 V and is refused (sizing report, 2026-12-25). A fix needs a higher CMG (sources at a higher gm/ID, against L5) or another amplifier.
    * - L3
      - The cmloop unit cases did not reach the phase unwrap, so a wrapped reading (+323 degrees for an unstable loop) could pass.
      - Unit case ``cmloop-unwrap``: 60 dB with poles at 1 kHz, 100 kHz and 100 kHz must read -36.6 degrees at 200 kHz. A copy of the margin routine without the unwrap reads 323.4 degrees and fails it.

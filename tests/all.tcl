@@ -11,7 +11,7 @@ if {[file exists $listing]} {
     foreach line [split [read $channel] \n] {
         set line [string trim $line]
         if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend misses [lindex $line 0]
+            lappend misses [lindex [split $line] 0]
         }
     }
     close $channel

@@ -19,21 +19,21 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 | group | devices | size |
 |---|---|---|
 | RF pair | MR1a-l, MR2a-l | 12 units of nfet_01v8 W=5 L=0.15 a side (60 um) |
-| degeneration | RS1a-f, RS2a-f | 6 strips of res_high_po_5p73 L=0.55 in parallel a side |
-| LO quad | MQ1-MQ4, units a-n | 14 units of W=5 L=0.15 a device (70 um) |
-| loads | RD1, RD2 | res_high_po_1p41 L=6.10 to VDD |
-| IF sources | MP1a-v, MP2a-v | 22 units of pfet_01v8 W=10 L=0.5 a side, from VDD into IFP and IFN, gates on CMG |
+| degeneration | RS1a-f, RS2a-f | 6 strips of res_high_po_5p73 L=0.58 in parallel a side |
+| LO quad | MQ1-MQ4, units a-l | 12 units of W=5 L=0.15 a device (60 um) |
+| loads | RD1, RD2 | res_high_po_1p41 L=6.38 to VDD |
+| IF sources | MP1a-p, MP2a-p | 16 units of pfet_01v8 W=10 L=0.5 a side, from VDD into IFP and IFN, gates on CMG |
 | CM amplifier | MA1, MA2, MA3, MA4, MA5 | nfet W=4 L=1 input pair (CMS against CMR), pfet W=4 L=1 mirror, tail MA5 a copy of MB1 |
 | CM sense | RC1a-b, RC2a-b | res_high_po_0p35, 30 k a side from IFP and IFN to CMS |
 | CM reference divider | RM1a-c, RM2a-d | res_high_po_0p35, 36 k over 54 k, so CMR is 0.6 VDD |
-| Miller capacitors | CC1, CC2 | cap_mim_m3_1 23.03 um from CMG to IFP and to IFN |
-| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 22.17 um a node |
-| RF coupling and bias | CR1, CR2, RB1, RB2 | cap_mim_m3_1 25.28 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBRF |
-| LO coupling and bias | CL1, CL2, RL1, RL2 | cap_mim_m3_1 29.17 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBLO |
-| LO bias divider | RV1a-b, RV2a-c | res_high_po_0p35 strips, 17.4 k over 42.6 k |
-| constant-gm reference | MB1, MB2a-d, RREF, MB3, MB4 | nfet W=4 L=1 (1:4), res_high_po_0p69 L=7.44, pfet W=8 L=1 |
+| Miller capacitors | CC1, CC2 | cap_mim_m3_1 24.01 um from CMG to IFP and to IFN |
+| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 21.77 um a node |
+| RF coupling and bias | CR1, CR2, RB1, RB2 | cap_mim_m3_1 25.26 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBRF |
+| LO coupling and bias | CL1, CL2, RL1, RL2 | cap_mim_m3_1 27.05 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBLO |
+| LO bias divider | RV1a-b, RV2a-c | res_high_po_0p35 strips, 17.3 k over 42.7 k |
+| constant-gm reference | MB1, MB2a-d, RREF, MB3, MB4 | nfet W=4 L=1 (1:4), res_high_po_0p69 L=6.54, pfet W=8 L=1 |
 | start-up | MS1, MS2, MS3 | MS3 is a weak pull-up (pfet W=0.42 L=8), MS2 pulls its node down once the reference runs, MS1 kicks VP while it does not |
-| replica | MB5a-e, MREP, RREPa-b, CB | 5 pfet units mirror about 117 uA into one RF unit and two degeneration strips in series |
+| replica | MB5a-d, MREP, RREPa-b, CB | 4 pfet units mirror about 112 uA into one RF unit and two degeneration strips in series |
 
 The replica is one RF unit with two strips in series, and each RF device is 12 units over 6 parallel strips, so the replica carries exactly 1/12 of a device's current at the same gate voltage. The RF units sit at a lower VDS than the diode-connected replica, and at L = 0.15 um channel-length modulation is strong, so each RF device carries less than 12 times the replica's current. The sizing reads this from the tables.
 
@@ -44,13 +44,13 @@ The sizing follows the resistive approach of the reference thesis (CMOS Mixer Ci
 1. RF pair. A square-law fit of the kit's nfet_01v8 at an overdrive of 0.25 V gives the first width and the inversion level, gm/ID = 2/0.25 V. The table's device at that gm/ID (L = 0.15, VDS = 0.4 V) then sets the width, rounded up to an even number of 5 um units for the common-centroid pattern.
 2. Degeneration. Rs is stepped up in steps of 0.05 in gm Rs until the predicted IIP3 meets what the target needs at every corner (below). gm Rs is never allowed under 0.2, so the RF current stays a ratio of the reference current and the degeneration fault has something to remove. Rs is drawn as an even number of 5.73 um strips in parallel, each at least 0.5 um long, and the unit count is rounded up to a multiple of the strip count.
 3. Current. The replica's pfet mirror sets the RF current in steps of one reference current a unit. The reference current (20 to 30 uA) closes the gap, and RREF is solved for it at tt from the tables.
-4. Quad. Each quad device carries half the RF current at its own overdrive of 0.15 V. A quad at the RF device's 0.25 V switched less fully on the 0.3 V LO: on the schematic at tt the conv gain was 5.25 dB with 4 units a device, 5.73 dB with 6 (0.20 V) and 6.19 dB with 14 (0.15 V), at the same RF current.
+4. Quad. Each quad device carries half the RF current at its own overdrive of 0.15 V. A quad at the RF device's 0.25 V switched less fully on the 0.3 V LO: on the schematic at tt the conv gain was 5.25 dB with 4 units a device, 5.73 dB with 6 (0.20 V) and 6.19 dB with 14 (0.15 V), at the same RF current, on the sizing of commit a0adb2b. The committed sizing has 12 units a device.
 5. Stack and loads. At ss_hot the RF device gets V* plus rf_margin (0.1 V) plus 50 mV, with V* = 2/(gm/ID), which sets the quad's source and so the LO bias from its res_high_po divider. The IF common-mode loop holds the IF nodes at 0.6 VDD, so the loads no longer set the headroom. Each load is sized to carry 35 percent of the RF current at tt (rounded down), and the PMOS sources carry the rest.
-6. IF common-mode loop. The sources are sized at gm/ID = 8 at L = 0.5 for their current at tt. The Miller capacitors from CMG to each IF node are set for a loop unity-gain frequency of 10 MHz at tt from the amplifier's gm, and they count in the IF pole. The sense strings are 30 k a side and the reference divider draws 20 uA.
+6. IF common-mode loop. The sources are sized at gm/ID = 7 at L = 0.5 for their current at tt. The Miller capacitors from CMG to each IF node are set for a loop unity-gain frequency of 10 MHz at tt from the amplifier's gm, and they count in the IF pole. The sense strings are 30 k a side and the reference divider draws 20 uA.
 7. IF pole. The IF capacitors, with the Miller capacitors and the drains, place the pole at 180 MHz at tt. The tool checks at every corner that the pole stays above 110 MHz and takes at least 6 dB off the f_lo line.
 8. Checks. At each locked corner it predicts the currents, the stack, the loop, the gain, IIP3 and P1dB, and refuses a point that leaves the quad, the RF device, the IF sources or the amplifier's input pair too little margin over VDSAT, leaves the sources no current, gives the loop under 65 degrees of phase margin, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the planned S2D's gain (rule s2d_gain_db) and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to 1.3 mA a device. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 4 dB S2D, plus 1 dB), or else the most worst-corner gain.
 
-The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S reserve, is 3.63 to 3.86 mA, against the 3.9 mA refusal.
+The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S reserve, is 3.55 to 3.76 mA, against the 3.9 mA refusal.
 
 The prediction solves each corner from the tables rather than from fitted constants:
 
@@ -63,21 +63,23 @@ The prediction solves each corner from the tables rather than from fitted consta
 
 The IIP3 that the core needs follows from the chain: with the planned S2D stage of 4 dB and its own IIP3 6 dB above the target, 1/A^2 = 1/A_s2d^2 + G_s2d^2/A_core^2 asks the core for 7.26 dBm at its input for the +2 dBm target.
 
-Predicted by the tool at each locked corner (core alone, `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` at commit a0adb2b). VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the planned 4 dB S2D:
+Predicted by the tool at each locked corner (core alone, `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` on 2026-12-25, whose output is the committed netlist). VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the planned 4 dB S2D:
 
 | corner | VDD (V) | RF device (mA) | block plus reserve (mA) | IF common mode (V) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 | 1.222 | 3.629 | 1.080 | 0.438 | 0.466 | 5.79 | 12.37 | -2.24 | 180 | 1.54 |
-| ss_hot | 1.710 | 1.290 | 3.857 | 1.026 | 0.367 | 0.490 | 5.11 | 13.07 | -0.77 | 158 | 1.83 |
-| ff_cold | 1.890 | 1.263 | 3.821 | 1.134 | 0.532 | 0.412 | 6.67 | 11.10 | -3.46 | 214 | 1.34 |
+| tt | 1.800 | 1.177 | 3.550 | 1.080 | 0.435 | 0.471 | 5.70 | 12.34 | -2.38 | 180 | 1.52 |
+| ss_hot | 1.710 | 1.237 | 3.761 | 1.026 | 0.364 | 0.496 | 4.97 | 13.23 | -0.92 | 158 | 1.80 |
+| ff_cold | 1.890 | 1.205 | 3.713 | 1.134 | 0.531 | 0.416 | 6.57 | 11.05 | -3.66 | 214 | 1.31 |
 
-and for the loop:
+and for the loop, with the margin VDS - VDSAT of the amplifier's input devices and its tail:
 
-| corner | load current (mA) | source current (mA) | source VSD (V) | CMG (V) | R_out (ohm) | unity gain (MHz) | IF node pole (MHz) | phase margin (deg) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.428 | 0.794 | 0.720 | 0.605 | 364 | 10.0 | 616 | 88.0 |
-| ss_hot | 0.347 | 0.943 | 0.684 | 0.613 | 377 | 7.6 | 543 | 88.3 |
-| ff_cold | 0.529 | 0.735 | 0.756 | 0.627 | 338 | 13.4 | 725 | 87.7 |
+| corner | load current (mA) | source current (mA) | source VSD (V) | CMG (V) | R_out (ohm) | unity gain (MHz) | IF node pole (MHz) | phase margin (deg) | MA1 margin (V) | MA2 margin (V) | MA5 margin (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.412 | 0.765 | 0.720 | 0.568 | 367 | 10.0 | 590 | 88.1 | 0.017 | 0.108 | 0.011 |
+| ss_hot | 0.334 | 0.903 | 0.684 | 0.567 | 380 | 7.5 | 512 | 88.3 | 0.008 | 0.100 | -0.116 |
+| ff_cold | 0.509 | 0.696 | 0.756 | 0.598 | 342 | 13.7 | 693 | 87.7 | 0.048 | 0.133 | 0.097 |
+
+Only MA2, whose drain is CMG, is refused under 0.1 V. MA1's drain is the mirror's diode and the tail's is CMT, and both have less than the margin at ss_hot. In the predicted figures the tail is out of saturation there, which lowers its current and the loop gain but leaves the loop stable (cmloop bench below). Widening the amplifier moves CMT up, but the layout's IF jog does not fit at those sizes yet, so this stands in signoff/pending (jarsize:loop:amp_headroom).
 
 The IIP3 prediction holds the RF device's own distortion only. With the loop the quad keeps 0.4 to 0.5 V of VDS at every corner, where the first cut left it 0.30 V at ss_hot, and the prediction now comes within 2.2 dB of the two-tone bench at all three corners (see Prediction against simulation).
 
@@ -85,23 +87,23 @@ The IIP3 prediction holds the RF device's own distortion only. With the loop the
 
 In the first cut the loads carried the whole core current. The constant-gm reference raises that current as mobility falls, so the load drop grew from 0.69 V at ff_cold to 1.03 V at ss_hot, the IF nodes sat at 0.68 V there and the quad was at the edge of triode. The core's gain-plus-IIP3 sum was 11.51 at tt and 8.45 at ss_hot after extraction.
 
-The loop takes the IF common mode away from the loads. PMOS sources MP1 and MP2 feed IFP and IFN from VDD. The sense strings RC1 and RC2 give the IF common mode at CMS, and the amplifier (MA1 to MA5) compares it with CMR, 0.6 VDD from the divider RM1/RM2, and drives the sources' gates (CMG). A rise at CMS raises CMG and cuts the sources' current, so the loop is negative. The loads now carry about a third of the RF current and can be 2.1 times longer (1.68 k against 0.79 k), so R_out rises toward the 500 ohm half load while the quad keeps its whole DC current and about 0.5 V of VDS at every corner. The amplifier's tail MA5 copies the reference's MB1. Until the reference runs, the mirror pulls CMG to VDD, the sources are off and the loads hold the IF nodes at VDD.
+The loop takes the IF common mode away from the loads. PMOS sources MP1 and MP2 feed IFP and IFN from VDD. The sense strings RC1 and RC2 give the IF common mode at CMS, and the amplifier (MA1 to MA5) compares it with CMR, 0.6 VDD from the divider RM1/RM2, and drives the sources' gates (CMG). A rise at CMS raises CMG and cuts the sources' current, so the loop is negative. The loads now carry about a third of the RF current and can be 2.2 times longer (1.75 k against 0.79 k), so R_out rises toward the 500 ohm half load while the quad keeps its whole DC current and about 0.5 V of VDS at every corner. The amplifier's tail MA5 copies the reference's MB1. Until the reference runs, the mirror pulls CMG to VDD, the sources are off and the loads hold the IF nodes at VDD.
 
-The compensation is a Miller capacitor from CMG to each IF node (CC1, CC2). For the difference CMG is a virtual ground, so the two capacitors are part of the IF pole and the IF capacitors shrink to one 22.17 um plate a node. For the common mode they put the dominant pole at CMG and push the IF node's pole out to several hundred MHz. The loop's unity-gain frequency is then gm_MA1/(2 pi 2 C_M). A first version with one capacitor from CMG to VDD needed 3.2 pF (a 40 um plate) for 74 degrees of margin, where the Miller pair is two 1.08 pF plates.
+The compensation is a Miller capacitor from CMG to each IF node (CC1, CC2). For the difference CMG is a virtual ground, so the two capacitors are part of the IF pole and the IF capacitors shrink to one 21.77 um plate a node. For the common mode they put the dominant pole at CMG and push the IF node's pole out to several hundred MHz. The loop's unity-gain frequency is then gm_MA1/(2 pi 2 C_M). A first version with one capacitor from CMG to VDD needed 3.2 pF (a 40 um plate) for 74 degrees of margin, where the Miller pair is two 1.17 pF plates.
 
 ### Loop-gain bench
 
 A deck cannot put a series source inside the cell, so the cmloop bench is a command (benches/cmloop.tcl with the deck benches/cmloop.sp). It copies the netlist it is given, finds the nfet whose gate is on CMS and whose channel reaches CMT (MA1, by its nets, since extraction renumbers devices and may swap drain and source), moves that gate to a node of its own and puts an AC source between it and CMS. With the LO pins at 0 V, so the quad sits balanced on VBLO, an .ac sweep from 10 Hz to 1 GHz gives T = -V(CMS)/V(gate), and the script reports the DC loop gain, the unity-gain frequency and the phase margin. Voltage injection is exact here as long as the gate's impedance is far above the sense node's 15 k, which holds up to a few hundred MHz. A first sweep to 10 GHz read |T| above 1 at the top end, where it no longer does, so the sweep stops at 1 GHz. The script fails when it finds no such device, when ngspice fails, or when the gain has no crossing. The row cm_phase_margin holds the margin to 60 degrees at every corner, and if_cm_ramp holds the IF common mode within 20 mV of CMR after the startup bench's 10 ms ramp.
 
-On the schematic (`signoff sim signoff/mixer.toml cmloop --schematic`, commit a0adb2b's sizing, 2026-12-25):
+On the schematic of the committed sizing (`signoff sim signoff/mixer.toml cmloop --schematic` and the same for startup, 2026-12-25):
 
 | corner | DC loop gain (dB) | unity gain (MHz) | phase margin (deg) | IF common mode less CMR after the ramp (mV) |
 |---|---|---|---|---|
-| tt | 53.8 | 7.73 | 87.0 | 1.9 |
-| ss_hot | 53.6 | 5.84 | 87.5 | 2.0 |
-| ff_cold | 54.0 | 10.17 | 86.5 | 1.6 |
+| tt | 50.7 | 7.71 | 87.1 | 2.3 |
+| ss_hot | 49.8 | 5.74 | 87.6 | 2.1 |
+| ff_cold | 51.6 | 10.31 | 86.4 | 1.9 |
 
-The tool predicts 10.0 MHz and 88.0 degrees at tt from MA1's gm (135 uS from the tables at half the 23.3 uA tail) and C_M = 1.08 pF, 1.29 times the bench's unity-gain frequency, inside the factor of 1.5 that the hand estimate is held to. The estimate leaves out CMG's own capacitance (the 44 source gates) and the load that the sense strings put on CMS.
+The tool predicts 10.0 MHz and 88.1 degrees at tt from MA1's gm (147 uS from the tables at half the tail current) and C_M = 1.17 pF, 1.30 times the bench's unity-gain frequency, inside the factor of 1.5 that the hand estimate is held to (`tests/cmloop_hand.test`, which runs the same bench outside signoff and reads 7.71 MHz). The estimate leaves out CMG's own capacitance (the 32 source gates) and the load that the sense strings put on CMS. The unit case `cmloop-unwrap` holds the margin routine to a loop that is unstable, 60 dB with poles at 1 kHz, 100 kHz and 100 kHz, which must read -36.6 degrees.
 
 ### Attempts
 
@@ -114,9 +116,10 @@ All on the schematic, two-tone at -35 and -30 dBm a tone, gain from the conv ben
 | loads L=0.78, 1.74 times the RF current | tt / ss_hot / ff_cold | 2.90 / 1.94 / 3.13 | 10.35 / 8.52 / 9.85 | 13.25 / 10.46 / 12.97 | 3.58 / 3.72 / 3.60 | 1.036 / 0.786 / 1.234 |
 | loop, capacitor to VDD, first-cut RF pair | tt / ss_hot / ff_cold | 5.08 / 4.42 / 5.82 | 9.85 / 9.87 / 8.15 | 14.92 / 14.28 / 13.96 | 2.17 / 2.27 / 2.26 | 1.083 / 1.023 / 1.137 |
 | loop, Miller, 0.95 mA a device, 4-unit quad | tt / ss_hot / ff_cold | 5.03 / 4.31 / 5.81 | 10.09 / 10.21 / 8.36 | 15.12 / 14.52 / 14.17 | 2.10 / 2.18 / 2.17 | 1.082 / 1.028 / 1.135 |
-| loop, Miller, 1.2 mA a device, 14-unit quad (as built) | tt / ss_hot / ff_cold | 6.19 / 5.58 / 6.92 | 10.42 / 10.45 / 8.85 | 16.62 / 16.03 / 15.77 | 2.65 / 2.76 / 2.72 | 1.082 / 1.028 / 1.135 |
+| loop, Miller, 1.2 mA a device, 14-unit quad, sources at gm/ID 8 (commit a0adb2b) | tt / ss_hot / ff_cold | 6.19 / 5.58 / 6.92 | 10.42 / 10.45 / 8.85 | 16.62 / 16.03 / 15.77 | 2.65 / 2.76 / 2.72 | 1.082 / 1.028 / 1.135 |
+| loop, Miller, 1.18 mA a device, 12-unit quad, sources at gm/ID 7 (as built) | tt / ss_hot / ff_cold | 6.05 / 5.42 / 6.78 | 10.43 / 10.54 / 8.78 | 16.48 / 15.96 / 15.55 | 2.55 / 2.66 / 2.61 | 1.082 / 1.028 / 1.136 |
 
-Resized loads lose: more RF current raised the effective Gm only 1.21 and 1.28 times, the gain fell with the shorter loads, and the ss_hot sum stayed near 10.5. The loop gains 3.5 to 5.3 dB of sum at ss_hot. On the schematic the built core's sum at ss_hot is 0.59 dB under its sum at tt, inside the 2 dB that the headroom rule asks, with the margins at 0.1 V on both devices. The extracted figures are under Sign-off figures.
+Resized loads lose: more RF current raised the effective Gm only 1.21 and 1.28 times, the gain fell with the shorter loads, and the ss_hot sum stayed near 10.5. The loop gains 3.5 to 5.3 dB of sum at ss_hot. On the schematic the built core's sum at ss_hot is 0.52 dB under its sum at tt, inside the 2 dB that the headroom rule asks, with the margins at 0.1 V on both devices. The as-built row comes from `tests/predict.test` in `make test` and the op bench on the schematic (`signoff sim`), both 2026-12-25. The extracted figures are under Sign-off figures.
 
 ## Start-up and the corner crossings
 
@@ -152,7 +155,9 @@ The noise bench will use a frozen-LO model. With the LO frozen the circuit does 
 
 ## Isolation against the hand formula
 
-`tests/isolation_hand.test` plants 5 mV between the RF gates of a copy of the schematic, removes the IF capacitors and runs the isolation bench at tt. On the gm/ID-sized mixer the bench reads 31.09 dB (a 16.7 mV line at f_lo) and 20 log(v_lo,diff / ((2/pi) Gm x 5 mV x R_out)) gives 31.83 dB, with Gm = 9.70 mS from the bench's own operating point and R_out = 498 ohm, the differential output resistance of R_D (792 ohm), r_o (1.32 kohm) and the 1 kohm load. The bound is 1 dB. The first version of the test took R_out per node, half the differential value, and read 6.8 dB apart. The formula's R_out was corrected and the bound stayed at 1 dB.
+`tests/isolation_hand.test` plants 5 mV between the RF gates of a copy of the schematic, removes the IF capacitors and runs the isolation bench at tt. The line at f_lo should then be (2/pi) Gm x 5 mV x R_out, with R_out the differential output resistance. The bound is 1 dB.
+
+On the first gm/ID-sized mixer, before the loop, the bench read 31.09 dB and the formula 31.83 dB. The loop added three things that the formula did not hold, so the copy now also removes the Miller capacitors (for the difference they are part of the IF pole) and holds CMG with a source at its op value, and R_out per node takes the load R_D from its own current, the IF sources' output resistance and the sense string as well as the quad. With the quad's r_o from an op at the LO zero, where all four quad devices are half on, the formula read 30.37 dB against the bench's 28.65 dB. In the bench the quad is switched, so each node sees one device cascoded by the degenerated RF device and one device off. Taking those terms, and Gm, from an op with the LO gates split by v_lo gives R_out = 733 ohm, Gm = 11.14 mS and 27.27 dB, now 1.38 dB the other way. The case stays in as a listed miss (tests/misses.txt) with these figures. Its Gm leaves out the body effect in the degeneration, which would bring it to 1.12 dB, and the static op leaves out the soft switching near the LO's zero crossings. The test runs with ngspice outside signoff (2026-12-25).
 
 ## Extraction
 
@@ -218,17 +223,19 @@ The settle and the step were chosen by measurement (one-mixer deck, 2026-12-25, 
 
 ## Prediction against simulation
 
-`tests/predict.test` sizes the mixer, and the bare core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, and runs the conv and twotone benches on each schematic at tt. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run on 2026-12-25 on the gm/ID-sized mixer:
+`tests/predict.test` sizes the mixer, and the bare core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, and runs the conv and twotone benches on each schematic at tt, and on the sized mixer at ss_hot and ff_cold too. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run in `make test` on 2026-12-25, at the committed sizing:
 
 | case | gain predicted (dB) | gain simulated (dB) | IIP3 predicted (dBm) | IIP3 simulated (dBm) | sum predicted | sum simulated | current predicted (mA) | current simulated (mA) |
 |---|---|---|---|---|---|---|---|---|
-| sized mixer | 3.31 | 3.54 | 12.79 | 9.73 | 16.10 | 13.27 | 2.165 | 2.128 |
-| core, 0.7 mA, gm Rs 0.2 | 0.83 | 1.22 | 12.75 | 9.91 | 13.58 | 11.12 | 1.372 | 1.363 |
-| core, 0.7 mA, gm Rs 0.6 | -2.52 | -2.12 | 13.34 | 12.60 | 10.83 | 10.48 | 1.456 | 1.443 |
-| core, 1.0 mA, gm Rs 0.2 | 3.09 | 3.38 | 12.95 | 9.85 | 16.04 | 13.22 | 1.893 | 1.855 |
-| core, 1.0 mA, gm Rs 0.6 | -0.04 | 0.29 | 13.08 | 12.19 | 13.03 | 12.48 | 1.974 | 1.950 |
+| sized mixer, tt | 5.70 | 6.05 | 12.34 | 10.43 | 18.04 | 16.48 | 2.600 | 2.555 |
+| sized mixer, ss_hot | 4.97 | 5.42 | 13.23 | 10.54 | 18.20 | 15.96 | 2.716 | 2.666 |
+| sized mixer, ff_cold | 6.57 | 6.78 | 11.05 | 8.78 | 17.62 | 15.55 | 2.668 | 2.613 |
+| core, 0.7 mA, gm Rs 0.2 | 0.04 | 0.66 | 12.35 | 11.61 | 12.39 | 12.26 | 1.539 | 1.518 |
+| core, 0.7 mA, gm Rs 0.6 | -2.60 | -2.03 | 14.57 | 14.52 | 11.97 | 12.49 | 1.579 | 1.559 |
+| core, 1.0 mA, gm Rs 0.2 | 2.69 | 3.19 | 12.36 | 11.29 | 15.05 | 14.48 | 2.054 | 2.026 |
+| core, 1.0 mA, gm Rs 0.6 | 0.05 | 0.50 | 14.49 | 14.18 | 14.54 | 14.69 | 2.108 | 2.086 |
 
-Gain and current come within 0.4 dB and 2 percent. The predicted IIP3 is 0.7 to 0.9 dB high with gm Rs of 0.6 but about 3 dB high with 0.2, where the sized mixer and the 1.0 mA core miss the 3 dB aim by 0.06 and 0.10 dB. The simulated IIP3 barely moves between 0.7 and 1.0 mA at gm Rs 0.2 (9.91 and 9.85 dBm), which points at a second source of third-order distortion besides the RF device, most likely the quad, that the prediction leaves out. Both misses stay listed (tests/misses.txt and signoff/pending, jarsize:predict:iip3).
+Gain comes within 0.6 dB and current within 2 percent. The predicted IIP3 is 0.05 to 2.7 dB high, and the sum 1.6 to 2.2 dB high on the sized mixer at the three corners, inside the 3 dB aim, so no `jarsize:predict:sum` row is needed. The prediction holds the RF device's distortion only, and the gap grows where the quad's VDS is least (ff_cold). Before the loop, with the quad at 0.30 V of VDS at ss_hot, the sized mixer missed the IIP3 aim at tt by 0.06 dB and the 1.0 mA core by 0.10 dB. Those misses are gone at the loop's sizing.
 
 ## Sign-off figures
 

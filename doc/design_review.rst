@@ -21,7 +21,7 @@ These are the faults that reviews of the plan found before design work, with the
      - Gain plus IIP3 is fixed by the core's output intercept, so S2D gain cannot close both rows, and the tailed-pair IIP3 formula is 3 to 7 dB off.
      - blocking
      - Budget written as the core's sum (11 at tt, 6 at ss_hot). g1 and g3 of one degenerated device from ID(VGS).
-     - The sizing takes g1 and g3 of one degenerated device from the gm/ID tables, steps the degeneration up until the core's IIP3 meets what the target needs behind the planned S2D, and prints the chain's gain and IIP3 with that S2D. ``tests/predict.test`` holds gain, IIP3, their sum and the current to ngspice on the schematic at tt, for the sized mixer and the bare core at two currents and two degenerations: gain within 0.4 dB, IIP3 within 0.7 to 3.1 dB (two cases past the 3 dB aim, listed). The two-tone bench gives the extracted core's sum: 10.95 at tt and 9.59 at ss_hot.
+     - The sizing takes g1 and g3 of one degenerated device from the gm/ID tables, steps the degeneration up until the core's IIP3 meets what the target needs behind the planned S2D, and prints the chain's gain and IIP3 with that S2D. ``tests/predict.test`` holds gain, IIP3, their sum and the current to ngspice on the schematic at tt, for the sized mixer and the bare core at two currents and two degenerations: gain within 0.4 dB, IIP3 within 0.7 to 3.1 dB (two cases past the 3 dB aim, listed). The two-tone bench gives the extracted core's sum: 15.02 at tt and 14.20 at ss_hot with the IF common-mode loop (11.51 and 8.46 on the first cut).
    * - DR3
      - A large load with a deep bleed leaves the quad less DC current than the signal peak, and the IF clips near -25 dBm.
      - blocking

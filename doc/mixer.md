@@ -1,6 +1,6 @@
 # Gilbert mixer
 
-The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. This first cut holds the core of the block: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The S2D input stage and the D2S output stage come later, so the RF input is the differential port pair RFP/RFN for now.
+The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The S2D input stage and the D2S output stage come later, so the RF input is the differential port pair RFP/RFN for now.
 
 Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` (`make emit`): the netlist design/gilbert_mixer/gilbert_mixer.spice and the Magic script design/gilbert_mixer/gilbert_mixer_layout.tcl.
 
@@ -85,7 +85,7 @@ The IIP3 prediction holds the RF device's own distortion only. With the loop the
 
 ## IF common-mode loop
 
-In the first cut the loads carried the whole core current. The constant-gm reference raises that current as mobility falls, so the load drop grew from 0.69 V at ff_cold to 1.03 V at ss_hot, the IF nodes sat at 0.68 V there and the quad was at the edge of triode. The core's gain-plus-IIP3 sum was 11.51 at tt and 8.45 at ss_hot after extraction.
+In the first cut the loads carried the whole core current. The constant-gm reference raises that current as mobility falls, so the load drop grew from 0.69 V at ff_cold to 1.03 V at ss_hot, the IF nodes sat at 0.68 V there and the quad was at the edge of triode. The core's gain-plus-IIP3 sum was 11.51 at tt and 8.46 at ss_hot after extraction.
 
 The loop takes the IF common mode away from the loads. PMOS sources MP1 and MP2 feed IFP and IFN from VDD. The sense strings RC1 and RC2 give the IF common mode at CMS, and the amplifier (MA1 to MA5) compares it with CMR, 0.6 VDD from the divider RM1/RM2, and drives the sources' gates (CMG). A rise at CMS raises CMG and cuts the sources' current, so the loop is negative. The loads now carry about a third of the RF current and can be 2.2 times longer (1.75 k against 0.79 k), so R_out rises toward the 500 ohm half load while the quad keeps its whole DC current and about 0.5 V of VDS at every corner. The amplifier's tail MA5 copies the reference's MB1. Until the reference runs, the mirror pulls CMG to VDD, the sources are off and the loads hold the IF nodes at VDD.
 
@@ -163,7 +163,7 @@ On the first gm/ID-sized mixer, before the loop, the bench read 31.09 dB and the
 
 Commits d259e09 and 102fb51 named in this document were made on 2026-12-25 and are not in the repository's history, which was rebuilt that day from the working tree (Run times, section Commit names); their figures stand as those runs gave them.
 
-The cell is signed off with parasitics = "rc". Magic's resistance extraction runs on the whole cell and gives about 1370 resistors and 560 capacitors of wiring.
+The cell is signed off with parasitics = "rc". Magic's resistance extraction runs on the whole cell and gave about 1370 resistors and 560 capacitors of wiring on the first cut, and about 9400 and 5600 on the loop's layout. The wiring study below was made on the first cut and has not been repeated on the loop's layout.
 
 ### Wiring that carries the core current
 
@@ -239,28 +239,47 @@ Gain comes within 0.6 dB and current within 2 percent. The predicted IIP3 is 0.0
 
 ## Sign-off figures
 
-From `signoff run signoff/mixer.toml` on the mixer with the wider core wiring and the coupling capacitors turned over, 2026-12-25 (signoff 1.6c, RC-extracted netlist, the corners of the specification, run in the working tree before the commit that brought them):
+From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone of commit e2df314, whose views are the committed ones, 2026-12-25 (signoff 1.6c, RC-extracted netlist, the corners of the specification):
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| conversion_gain (dB) | at least 6 | 1.94 | 1.21 | 2.34 | missed, pending |
-| iip3 (dBm) | at least 0 | 9.57 | 7.25 | 8.48 | met |
-| supply_current (mA) | at most 4 | 2.06 | 2.14 | 2.11 | met |
-| lo_if_isolation (dB), worst of 30 samples | at least 35 | | | 45.43 (sample 2) | met |
+| conversion_gain (dB) | at least 6 | 4.42 | 3.88 | 4.77 | missed, pending |
+| iip3 (dBm) | at least 0 | 10.60 | 10.32 | 9.72 | met |
+| supply_current (mA) | at most 4 | 2.49 | 2.60 | 2.51 | met |
+| lo_if_isolation (dB), worst of 30 samples | at least 35 | 44.06 (sample 9) | 45.61 (sample 9) | 42.28 (sample 9) | met |
+| cm_phase_margin (deg), our own row | at least 60 | 85.39 | 86.02 | 84.51 | met |
+| if_cm_ramp (mV), our own row | -20 to 20 | 2.95 | 3.10 | 2.16 | met |
 | input_p1db, if_bandwidth | | | | | no bench yet, pending |
 | noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
-| width and height (stretch) | at most 120 um | 113.83 x 116.34 um | | | met |
-| reference after a 10 ms ramp (uA), goal 12 to 37 | | 23.51 | | | met, 23.51 to 23.98 over the corners |
-| reference after a forced zero start (uA), goal 12 to 37 | | 23.10 | | | met, 23.10 to 24.23 over the corners |
+| width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed, pending |
+| reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.86 | 28.42 | 27.97 | met |
+| reference after a forced zero start (uA), goal 12 to 37 | | 27.60 | 28.68 | 27.94 | met |
+
+On the extracted netlist the cmloop bench reads unity gain at 7.16, 5.36 and 9.50 MHz and a DC loop gain of 49.9, 48.9 and 51.1 dB at tt, ss_hot and ff_cold, a little under the schematic's.
 
 The op bench on the same run:
 
-| corner | idd (mA) | RF gates (V) | core current from the loads (mA) | reference (uA) | replica (uA) | QS1 (V) | IFP (V) |
+| corner | idd (mA) | RF gates (V) | core current (mA) | IF sources (mA) | loads (mA) | reference (uA) | replica (uA) | QS1 (V) | IF common mode (V) | CMR (V) | CMG (V) | CMT (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.490 | 0.869 | 2.248 | 1.452 | 0.796 | 27.8 | 109.8 | 0.556 | 1.084 | 1.081 | 0.565 | 0.278 |
+| ss_hot | 2.602 | 0.890 | 2.364 | 1.725 | 0.639 | 28.4 | 111.8 | 0.487 | 1.030 | 1.027 | 0.563 | 0.248 |
+| ff_cold | 2.513 | 0.815 | 2.258 | 1.268 | 0.991 | 27.9 | 110.5 | 0.647 | 1.137 | 1.135 | 0.599 | 0.315 |
+
+The core's figures on the extracted netlist, before the loop (the clean-clone CI run of commit dd61591) and after (the run above):
+
+| core | corner | gain (dB) | IIP3 (dBm) | sum | idd (mA) | IF common mode (V) | quad DC over signal peak |
 |---|---|---|---|---|---|---|---|
-| tt | 2.056 | 0.847 | 1.871 | 23.5 | 96.1 | 0.540 | 1.011 |
-| ss_hot | 2.143 | 0.863 | 1.962 | 24.0 | 97.3 | 0.449 | 0.746 |
-| ff_cold | 2.110 | 0.796 | 1.912 | 23.7 | 97.7 | 0.646 | 1.199 |
+| first cut, before | tt | 1.94 | 9.57 | 11.51 | 2.06 | 1.011 | 1.29 |
+| first cut, before | ss_hot | 1.21 | 7.25 | 8.46 | 2.14 | 0.746 | 1.48 |
+| first cut, before | ff_cold | 2.34 | 8.48 | 10.82 | 2.11 | 1.199 | 1.20 |
+| loop, after | tt | 4.42 | 10.60 | 15.02 | 2.49 | 1.084 | 1.45 |
+| loop, after | ss_hot | 3.88 | 10.32 | 14.20 | 2.60 | 1.030 | 1.72 |
+| loop, after | ff_cold | 4.77 | 9.72 | 14.49 | 2.51 | 1.137 | 1.23 |
 
-Against the sign-off of commit d259e09 (0.91 / 0.46 / 1.32 dB, 10.04 / 9.13 / 8.98 dBm, 1.86 / 1.95 / 1.89 mA, 110.35 x 110.66 um) the wider wiring and the turned capacitors gave back 0.75 to 1.0 dB of gain and 0.2 mA of current, because less of the RF current's path is in series with the degeneration. The IIP3 fell by 0.5 to 1.9 dB, most at ss_hot, where the larger current leaves the quad less VDS (IFP 0.75 V against 0.83 V). The core's gain-plus-IIP3 sum is 11.51 at tt and 8.45 at ss_hot, 3.1 dB apart, where it was 1.4 dB apart before; the IF common-mode loop that the architecture plans is aimed at that corner. The gain row is far from its limit because there is no S2D stage yet.
+The IF common mode before is IFP from the op bench. The quad ratio takes the signal peak at -10 dBm through the planned 4 dB S2D as the tool predicts it. Before, it is the tool's own figure for the first cut (design review DR10 gives 2.04, 2.35 and 1.90 for the core alone, which the 4 dB S2D divides by 1.58). After, the tool's figure is scaled by the extracted core current over the predicted one (1.124 against 1.177 mA a device at tt). The extracted gain is 1.3 to 1.8 dB under the prediction, and if all of that were lost transconductance the signal peak would fall with it, so the ratio at ff_cold lies between 1.23 and 1.51. The p1db bench, which will settle it, is not built yet.
 
-DRC and LVS are clean and the cell is 13243 um2. The planted faults were last judged by a full sign-off on commit 102fb51, before the capacitors were turned over: the two layout faults fail LVS, the start-up fault fails its test, and the IP3 routine dividing by 3 fails both its unit test and the iip3 row. Two faults meet the rows they were planted for and stand in signoff/pending with their figures from that run: the quad device at half width meets the isolation row (worst 38.65 dB, ff_cold sample 5, against 35), as design review DR7 expected, and the degeneration at a quarter meets the iip3 row (8.02, 2.57 and 7.56 dBm at tt, ss_hot and ff_cold).
+The sum at ss_hot is now 0.82 dB under tt's, where it was 3.05 dB under before, so the headroom rule holds after extraction as well as on the schematic (0.52 dB). The loop gave 2.5 dB of gain at tt and 2.7 dB at ss_hot, and 1.0 to 3.1 dB of IIP3, for 0.40 to 0.46 mA more current, most of it the larger RF pair's. The extracted gain at tt is 1.63 dB under the schematic's 6.05 dB, against an aim of 1.5 dB (pending row jarsize:wiring:gain_gap). The gain row misses its 6 dB because the S2D stage is not built yet.
+
+DRC and LVS are clean, and the layout check passes. The block is 128.49 x 131.41 um, over the 120 um stretch rows, because the PMOS array, the amplifier and the two Miller capacitors (24 um plates) were added on two sides. That stands in signoff/pending (jarsize:layout:size).
+
+The planted faults are judged by the whole sign-off in CI, and their figures are in signoff/pending.

@@ -41,6 +41,20 @@ Each run is one ngspice process with one thread. The table gives the sum of ngsp
 
 The two-tone bench is now the longest. Each run covers 2.4 us at a 20 ps step (two 1 us windows, each after 200 ns of settling), and the degeneration fault repeats its three runs. The tt run alone was measured on 2026-12-25 on the run folder of the CI run above, under `taskset -c 5`.
 
+## The loop's layout
+
+The IF common-mode loop made the block larger, and the RC extraction grew with it, to about 9400 resistors and 5600 capacitors (about 1370 and 560 before). The quad sources alone take about 3000 resistor ends each, since each of the 60 unit terminals on a QS net gets its own diffusion ladder (tool row jarsize:extraction). Each run slowed down in proportion. From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone of commit e2df314 under `taskset -c 2,3,4`, 2026-12-25, with other runs on the machine's other cores, ngspice's elapsed time a run:
+
+| bench | runs | elapsed a run (s) |
+|---|---|---|
+| op | 3 | 224 to 229 |
+| conv | 3 | 91 to 158 |
+| startup | 3 | 22 to 35 |
+| twotone | 3 | 1516 to 1579 |
+| isolation | 90 | 24 to 45, 2781 in all |
+
+The spec group took 2870 s. The two-tone runs came near signoff's default of 30 minutes a run, so the bench now has 60. The faults repeat the two-tone runs twice (ip3_divide_row and degeneration_quarter) and the isolation runs once, so a 2-core CI now takes well over the 60-minute plan. That stands in signoff/pending (jarsize:runtime).
+
 ## gm/ID tables
 
 `jarsize::gmid build` for nfet_01v8 and pfet_01v8 at L of 0.15, 0.3 and 0.5 um and the corners tt, ss and ff, with `-jobs 2` under `taskset -c 2,3`, took 127.6 s of wall time (2026-12-25, while the CI run above used cores 0 and 1). Each of the six corner runs took 28 to 33 s. The set that `make` builds (nfet_01v8 at two lengths, pfet_01v8 at one, four VSB values) took 20 to 21 s a corner for nfet_01v8 and 9 to 11 s for pfet_01v8 in the CI run.

@@ -7,7 +7,7 @@ namespace eval jarsize {
     variable version 0.1
 }
 
-foreach part {options corners netlist gmid mos mixer layout ip3} {
+foreach part {options corners netlist gmid mos mixer layout ip3 crossing} {
     source [file join $jarsize::root $part.tcl]
 }
 

@@ -1,0 +1,59 @@
+# Input 1 dB compression from the p1db deck's log, through jarsize::crossing
+
+source [file join [file dirname [file normalize [info script]]] stepped.tcl]
+
+namespace eval p1db {
+    variable steps {s1 s2 s3 s4 s5 s6 s7 s8}
+    variable names {pin_%s_mv if_%s_mv}
+    variable drop 1.0
+}
+
+# "name = value" lines for signoff
+# The reference is the gain at the lowest level, so an early rise in gain
+# (expansion) never counts as compression. With no level 1 dB under it
+# there is no figure, and the row fails.
+proc p1db::report {values} {
+    variable steps
+    variable drop
+    set pins [lmap step $steps {stepped::dbm [dict get $values $step pin_%s_mv]}]
+    set gains [stepped::gains $values $steps]
+    set crossing [jarsize::crossing -x $pins -y $gains -drop $drop]
+
+    set lines {}
+    foreach step $steps pin $pins gain $gains {
+        lappend lines [format "pin_%s_dbm = %.4f" $step $pin] [format "gain_%s_db = %.4f" $step $gain]
+    }
+    if {![dict get $crossing found]} {
+        set most 0.0
+        foreach pin $pins gain $gains {
+            if {[dict get $crossing reference] - $gain > $most} {
+                set most [expr {[dict get $crossing reference] - $gain}]
+                set where $pin
+            }
+        }
+        set message [format "no level fell %.1f dB under the gain at the lowest level (%.4f dB at %.2f dBm)" \
+            $drop [dict get $crossing reference] [lindex $pins 0]]
+        if {$most > 0} {
+            append message [format ", the most was %.4f dB at %.2f dBm" $most $where]
+        }
+        append message [format ", so the input P1dB lies above %.2f dBm and no figure is given" [lindex $pins end]]
+        error $message
+    }
+    lappend lines [format "ip1db_dbm = %.4f" [dict get $crossing x]]
+    join $lines \n
+}
+
+proc p1db::main {} {
+    variable steps
+    variable names
+    set values [stepped::values [stepped::log] $steps $names]
+    stepped::load
+    puts [report $values]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {p1db::main} message]} {
+        puts stderr "p1db_post: $message"
+        exit 1
+    }
+}

@@ -11,6 +11,8 @@ gilbert_mixer IF bandwidth, LO at f_lo, one tone at -30 dBm stepped for IF of 20
 .param f_rf_s4={f_lo+f_if_s4} f_rf_s5={f_lo+f_if_s5}
 
 * each step: settle, then a window of whole periods of every tone (20 MHz bin)
+* On the schematic 100 ns of settling (tt, ss_hot) and a 10 ps step (tt)
+* moved each step's gain by 0.002 dB or less.
 .param t_step=20p t_settle=50n t_ramp=10n t_window=50n
 .param t_level={t_settle+t_window}
 .param t_start_s1={t_settle} t_stop_s1={t_level}

@@ -13,6 +13,9 @@ gilbert_mixer input 1 dB compression, one tone at f_rf stepped from -22 to -2 dB
 .param v_s7={sqrt(2*50*1e-3*10**(p_s7_dbm/10))} v_s8={sqrt(2*50*1e-3*10**(p_s8_dbm/10))}
 
 * each level: settle, then a window of whole IF periods
+* On the schematic at every corner, 100 and 200 ns of settling moved each
+* level's gain by 0.002 dB or less against 50 ns, and so did a 100 ns window
+* or a 10 ps step at tt.
 .param t_step=20p t_settle=50n t_ramp=10n t_window={1/f_if}
 .param t_level={t_settle+t_window}
 .param t_start_s1={t_settle} t_stop_s1={t_level}

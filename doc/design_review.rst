@@ -51,7 +51,7 @@ These are the faults that reviews of the plan found before design work, with the
      - With the pole above 3 GHz no IF point falls 3 dB, and interpolation finds nothing.
      - serious
      - Pole placed on purpose. The ifbw bench prints the highest IF as a lower bound where nothing falls 3 dB.
-     - Waiting for the ifbw bench and its interpolation unit cases.
+     - The ifbw bench reads 173.6, 150.7 and 207.4 MHz at tt, ss_hot and ff_cold on the extracted netlist, each a crossing and none a lower bound. ``tests/crossing.test`` covers ``jarsize::crossing`` with no crossing, a step exactly at the drop and 1e-6 dB short of it, and ``tests/stepped_post.test`` the lower-bound line of the post script (doc/mixer.md, IF bandwidth bench).
    * - DR9
      - About 200 ngspice runs on the extracted netlist take 75 to 90 minutes on 2 cores.
      - serious

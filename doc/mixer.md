@@ -221,6 +221,43 @@ The settle and the step were chosen by measurement (one-mixer deck, 2026-12-25, 
 
 `tests/twotone.test` runs the deck on an ideal stand-in (tests/cases/ideal_mixer.spice) whose IF output is (k1 v + k3 v^3) times the normalized LO, with k1 = 4 and k3 = -16/3. Two tones of amplitude a give a fundamental of (k1 a + 9/4 k3 a^3)/2 and an IM3 of (3/4) |k3| a^3/2, so IIP3 is sqrt(4 k1/(3 |k3|)) = 1 V peak, +10 dBm, and OIP3 less IIP3 is 20 log(k1/2) = 6.02 dB. The deck and post script give both within 0.1 dB. Each IM3 tone on its own reads up to 0.17 dB off its hand value at the 20 ps step, which is a listed miss (signoff/pending, jarsize:twotone:ideal_tones).
 
+## Compression bench
+
+benches/p1db.sp drives one tone at f_rf through the 50 ohm source and the ideal balun of the conv bench, with the LO at 880 MHz, and steps it through eight levels in time: -22, -18, -14, -10, -8, -6, -4 and -2 dBm, finer where compression is expected. Each level settles for 50 ns (the first from t = 0, the others after a 10 ns ramp from the level before) and is measured over one IF period of 50 ns, with single-bin DFT integrals of the pin at 900 MHz and of the differential IF at 20 MHz. The step is 20 ps. On the schematic, 100 and 200 ns of settling at each corner, a 100 ns window at tt and a 10 ps step at tt all moved every level's gain by 0.002 dB or less.
+
+The post script, benches/p1db_post.tcl, takes the gain at each level against the measured pin power and passes them to `jarsize::crossing` with a drop of 1 dB. The reference is the gain at the lowest level, so a gain that rises first (expansion) must still fall the whole 1 dB under the small-signal gain, not under its peak. The crossing is interpolated linearly in dB between the two levels around it. If no level falls 1 dB, the script says how far the highest level fell and gives no figure, so the row fails rather than carry an invented crossing.
+
+Without the S2D stage no level reaches 1 dB of compression. From `signoff sim signoff/mixer.toml p1db` on commit 29a5261, whose views are those of commit e2df314, under `taskset -c 6,7` (2026-12-25):
+
+| netlist | corner | gain at -22 dBm (dB) | compression at -2 dBm (dB) | figure |
+|---|---|---|---|---|
+| schematic | tt | 6.05 | 0.44 | none |
+| schematic | ss_hot | 5.42 | 0.43 | none |
+| schematic | ff_cold | 6.77 | 0.66 | none |
+| RC-extracted | tt | 4.41 | 0.44 | none |
+| RC-extracted | ss_hot | 3.88 | 0.44 | none |
+| RC-extracted | ff_cold | 4.76 | 0.56 | none |
+
+A copy of the deck with the levels moved to -22, -10, -4, -2, 0, 2, 4 and 6 dBm, run by hand on the schematic, crosses 1 dB at +1.73, +1.64 and -0.06 dBm at tt, ss_hot and ff_cold. The third-order rule (IIP3 less 9.6 dB, from the twotone figures in Prediction against simulation) gives +0.83, +0.94 and -0.82 dBm, 0.7 to 0.9 dB under the simulation. The sizing predicts -2.38, -0.92 and -3.66 dBm, 2.6 to 4.1 dB low. So the core alone meets the -10 dBm row by about 10 dB. The eight levels are set for the whole chain, where the S2D's 4 to 6 dB of gain moves compression down by as much. The quad is not starved either. Through a 4 dB S2D the core would see about -6 dBm for -10 dBm at the pin, where it compresses 0.27 dB at ff_cold on the schematic and 0.22 dB after extraction.
+
+## IF bandwidth bench
+
+benches/ifbw.sp keeps the LO at f_lo and steps one tone at -30 dBm to 900, 980, 1080, 1180 and 1280 MHz, for an IF of 20, 100, 200, 300 and 400 MHz. At the end of each window the tone fades into the next over 10 ns. Every tone lies on the 20 MHz grid, so each step settles 50 ns and is measured over 50 ns as in the compression bench. On the schematic 100 ns of settling (tt and ss_hot) and a 10 ps step (tt) moved every gain by 0.002 dB or less. The deck prints the IF of each step with the amplitudes.
+
+The post script, benches/ifbw_post.tcl, finds where the gain falls 3 dB under the 20 MHz gain with `jarsize::crossing`, linear in dB against frequency. Where no step falls 3 dB it prints the highest IF stepped, 400 MHz, as bw_mhz and says on the next line that the figure is a lower bound.
+
+From `signoff sim signoff/mixer.toml ifbw` in the same way, with the sizing's IF pole beside it:
+
+| corner | schematic (MHz) | RC-extracted (MHz) | predicted pole (MHz) |
+|---|---|---|---|
+| tt | 207.4 | 173.6 | 180 |
+| ss_hot | 176.0 | 150.7 | 158 |
+| ff_cold | 251.9 | 207.4 | 214 |
+
+On the schematic the -3 dB point lies 11 to 18 percent above the sizing's single pole, and after extraction 3 to 5 percent under it, because the wiring adds capacitance at the IF nodes. The row's 100 MHz is met at every corner with at least 50 percent to spare, and no figure is a lower bound.
+
+`tests/crossing.test` holds the interpolation's cases and `tests/stepped_post.test` the post scripts' reading of the fake logs in tests/cases/stepped (written by tests/cases/make_stepped_logs.tcl).
+
 ## Prediction against simulation
 
 `tests/predict.test` sizes the mixer, and the bare core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, and runs the conv and twotone benches on each schematic at tt, and on the sized mixer at ss_hot and ff_cold too. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run in `make test` on 2026-12-25, at the committed sizing:
@@ -249,7 +286,8 @@ From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone o
 | lo_if_isolation (dB), worst of 30 samples | at least 35 | 44.06 (sample 9) | 45.61 (sample 9) | 42.28 (sample 9) | met |
 | cm_phase_margin (deg), our own row | at least 60 | 85.39 | 86.02 | 84.51 | met |
 | if_cm_ramp (mV), our own row | -20 to 20 | 2.95 | 3.10 | 2.16 | met |
-| input_p1db, if_bandwidth | | | | | no bench yet, pending |
+| input_p1db (dBm), signoff sim on commit 29a5261 | at least -10 | none | none | none | no level falls 1 dB, pending (Compression bench) |
+| if_bandwidth (MHz), signoff sim on commit 29a5261 | at least 100 | 173.6 | 150.7 | 207.4 | met (IF bandwidth bench) |
 | noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
 | width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed, pending |
 | reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.86 | 28.42 | 27.97 | met |
@@ -276,7 +314,7 @@ The core's figures on the extracted netlist, before the loop (the clean-clone CI
 | loop, after | ss_hot | 3.88 | 10.32 | 14.20 | 2.60 | 1.030 | 1.72 |
 | loop, after | ff_cold | 4.77 | 9.72 | 14.49 | 2.51 | 1.137 | 1.23 |
 
-The IF common mode before is IFP from the op bench. The quad ratio takes the signal peak at -10 dBm through the planned 4 dB S2D as the tool predicts it. Before, it is the tool's own figure for the first cut (design review DR10 gives 2.04, 2.35 and 1.90 for the core alone, which the 4 dB S2D divides by 1.58). After, the tool's figure is scaled by the extracted core current over the predicted one (1.124 against 1.177 mA a device at tt). The extracted gain is 1.3 to 1.8 dB under the prediction, and if all of that were lost transconductance the signal peak would fall with it, so the ratio at ff_cold lies between 1.23 and 1.51. The p1db bench, which will settle it, is not built yet.
+The IF common mode before is IFP from the op bench. The quad ratio takes the signal peak at -10 dBm through the planned 4 dB S2D as the tool predicts it. Before, it is the tool's own figure for the first cut (design review DR10 gives 2.04, 2.35 and 1.90 for the core alone, which the 4 dB S2D divides by 1.58). After, the tool's figure is scaled by the extracted core current over the predicted one (1.124 against 1.177 mA a device at tt). The extracted gain is 1.3 to 1.8 dB under the prediction, and if all of that were lost transconductance the signal peak would fall with it, so the ratio at ff_cold lies between 1.23 and 1.51. The compression bench shows the quad is not starved there. At -6 dBm, which a 4 dB S2D would give the core for -10 dBm at the pin, the extracted core compresses 0.22 dB at ff_cold.
 
 The sum at ss_hot is now 0.82 dB under tt's, where it was 3.05 dB under before, so the headroom rule holds after extraction as well as on the schematic (0.52 dB). The loop gave 2.5 dB of gain at tt and 2.7 dB at ss_hot, and 1.0 to 3.1 dB of IIP3, for 0.40 to 0.46 mA more current, most of it the larger RF pair's. The extracted gain at tt is 1.63 dB under the schematic's 6.05 dB, against an aim of 1.5 dB (pending row jarsize:wiring:gain_gap). The gain row misses its 6 dB because the S2D stage is not built yet.
 

@@ -55,6 +55,17 @@ The IF common-mode loop made the block larger, and the RC extraction grew with i
 
 The spec group took 2870 s. The two-tone runs came near signoff's default of 30 minutes a run, so the bench now has 60. The faults repeat the two-tone runs twice (ip3_divide_row and degeneration_quarter) and the isolation runs once, so a 2-core CI now takes well over the 60-minute plan. That stands in signoff/pending (jarsize:runtime).
 
+## Compression and IF bandwidth benches
+
+`signoff sim signoff/mixer.toml p1db` and `ifbw`, on commit 29a5261 (views of commit e2df314) under `taskset -c 6,7`, 2026-12-25, two runs at a time, gave these ngspice elapsed times a run:
+
+| bench | simulated time (ns) | schematic (s) | RC-extracted (s) | RC-extracted, three corners, wall (min) |
+|---|---|---|---|---|
+| p1db | 800 | 43 to 79 | 403 to 450 | 13.9 |
+| ifbw | 500 | 32 to 38 | 218 to 233 | 7.6 |
+
+Both stay well under signoff's default of 30 minutes a run, so neither bench sets `minutes`. On the extracted netlist the six runs add about 33 minutes of ngspice time to the spec group, about 17 minutes on 2 cores, which adds to the CI time of jarsize:runtime.
+
 ## gm/ID tables
 
 `jarsize::gmid build` for nfet_01v8 and pfet_01v8 at L of 0.15, 0.3 and 0.5 um and the corners tt, ss and ff, with `-jobs 2` under `taskset -c 2,3`, took 127.6 s of wall time (2026-12-25, while the CI run above used cores 0 and 1). Each of the six corner runs took 28 to 33 s. The set that `make` builds (nfet_01v8 at two lengths, pfet_01v8 at one, four VSB values) took 20 to 21 s a corner for nfet_01v8 and 9 to 11 s for pfet_01v8 in the CI run.

@@ -12,7 +12,7 @@ file mkdir $scratch
 
 proc case_log {name} {
     global cases
-    set channel [open [file join $cases $name.log]]
+    set channel [open [file join $cases $name.txt]]
     set text [read $channel]
     close $channel
     return $text

@@ -227,7 +227,7 @@ benches/p1db.sp drives one tone at f_rf through the 50 ohm source and the ideal 
 
 The post script, benches/p1db_post.tcl, takes the gain at each level against the measured pin power and passes them to `jarsize::crossing` with a drop of 1 dB. The reference is the gain at the lowest level, so a gain that rises first (expansion) must still fall the whole 1 dB under the small-signal gain, not under its peak. The crossing is interpolated linearly in dB between the two levels around it. If no level falls 1 dB, the script says how far the highest level fell and gives no figure, so the row fails rather than carry an invented crossing.
 
-Without the S2D stage no level reaches 1 dB of compression. From `signoff sim signoff/mixer.toml p1db` on the benches of commit 77cc127 (the same decks as the run's commit, which a rebase renamed), with the views of commit e2df314, under `taskset -c 6,7` (2026-12-25):
+Without the S2D stage no level reaches 1 dB of compression. From `signoff sim signoff/mixer.toml p1db` on the benches of commit 95ee780 (the same decks as the run's commit, which rebases renamed), with the views of commit e2df314, under `taskset -c 6,7` (2026-12-25):
 
 | netlist | corner | gain at -22 dBm (dB) | compression at -2 dBm (dB) | figure |
 |---|---|---|---|---|
@@ -286,8 +286,8 @@ From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone o
 | lo_if_isolation (dB), worst of 30 samples | at least 35 | 44.06 (sample 9) | 45.61 (sample 9) | 42.28 (sample 9) | met |
 | cm_phase_margin (deg), our own row | at least 60 | 85.39 | 86.02 | 84.51 | met |
 | if_cm_ramp (mV), our own row | -20 to 20 | 2.95 | 3.10 | 2.16 | met |
-| input_p1db (dBm), signoff sim, benches of commit 77cc127 | at least -10 | none | none | none | no level falls 1 dB, pending (Compression bench) |
-| if_bandwidth (MHz), signoff sim, benches of commit 77cc127 | at least 100 | 173.6 | 150.7 | 207.4 | met (IF bandwidth bench) |
+| input_p1db (dBm), signoff sim, benches of commit 95ee780 | at least -10 | none | none | none | no level falls 1 dB, pending (Compression bench) |
+| if_bandwidth (MHz), signoff sim, benches of commit 95ee780 | at least 100 | 173.6 | 150.7 | 207.4 | met (IF bandwidth bench) |
 | noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
 | width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed, pending |
 | reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.86 | 28.42 | 27.97 | met |

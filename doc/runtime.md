@@ -57,7 +57,7 @@ The spec group took 2870 s. The two-tone runs came near signoff's default of 30 
 
 ## Compression and IF bandwidth benches
 
-`signoff sim signoff/mixer.toml p1db` and `ifbw`, on the benches of commit 77cc127 (views of commit e2df314) under `taskset -c 6,7`, 2026-12-25, two runs at a time, gave these ngspice elapsed times a run:
+`signoff sim signoff/mixer.toml p1db` and `ifbw`, on the benches of commit 95ee780 (views of commit e2df314) under `taskset -c 6,7`, 2026-12-25, two runs at a time, gave these ngspice elapsed times a run:
 
 | bench | simulated time (ns) | schematic (s) | RC-extracted (s) | RC-extracted, three corners, wall (min) |
 |---|---|---|---|---|

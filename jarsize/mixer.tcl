@@ -4,7 +4,7 @@ namespace eval jarsize::mixer {
     namespace ensemble create
 
     variable cell gilbert_mixer
-    variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
+    variable ports {VDD VSS RF LOP LON IFP IFN IFO}
 
     # design rules
     variable rules {
@@ -281,6 +281,23 @@ proc jarsize::mixer::size {params current gm_rs} {
     set count [expr {max(1, int(ceil($cif / $most)))}]
     dict set design if_units $count
     dict set design if_side [jarsize::corners::mim_side [expr {$cif / $count}]]
+    return [stages $design]
+}
+
+# S2D and D2S stages
+# Fixed from a schematic sweep (conv and twotone at the three corners) until
+# the tables size them.
+proc jarsize::mixer::stages {design} {
+    dict set design s2d_units 1
+    dict set design s2d_strips 1
+    dict set design s2d_strip_length 0.58
+    dict set design s2d_tail_units 24
+    dict set design s2d_load_length 4.8
+    dict set design s2d_divider {16000.0 40000.0}
+    dict set design d2s_units 1
+    dict set design d2s_width 4.0
+    dict set design d2s_tail_units 6
+    dict set design d2s_load {4.0 0.5}
     return $design
 }
 
@@ -855,6 +872,48 @@ proc jarsize::mixer::devices {design} {
     lassign [dict get $design cm_divider] upper lower
     lappend list {*}[Series RM1 res_high_po_0p35 VDD CMR $upper rcm]
     lappend list {*}[Series RM2 res_high_po_0p35 CMR VSS $lower rcm]
+
+    # S2D: RF into one gate, the other decoupled, outputs onto the RF pair's couplings
+    lassign [rule nref] nw nl
+    foreach side {1 2} drain {RFP RFN} gate {GI1 GI2} source {SI1 SI2} {
+        for {set i 0} {$i < [dict get $design s2d_units]} {incr i} {
+            lappend list [Device MI$side[Suffix $i] nfet_01v8 [list $drain $gate $source VSS] [rule unit_width] [rule rf_length] s2dpair]
+        }
+    }
+    foreach side {1 2} source {SI1 SI2} {
+        for {set i 0} {$i < [dict get $design s2d_strips]} {incr i} {
+            lappend list [Device RI$side[Suffix $i] res_high_po_5p73 [list $source TI VSS] 5.73 [dict get $design s2d_strip_length] rs2d]
+        }
+    }
+    for {set i 0} {$i < [dict get $design s2d_tail_units]} {incr i} {
+        lappend list [Device MIT[Suffix $i] nfet_01v8 {TI VN VSS VSS} $nw $nl s2dtail]
+    }
+    lappend list [Device RDI1 res_high_po_1p41 {VDD RFP VSS} 1.41 [dict get $design s2d_load_length] rs2dload]
+    lappend list [Device RDI2 res_high_po_1p41 {VDD RFN VSS} 1.41 [dict get $design s2d_load_length] rs2dload]
+    set side [dict get $design rf_coupling]
+    lappend list [Device CI1 cap_mim_m3_1 {GI1 RF} $side $side cs2d]
+    lappend list [Device CI2 cap_mim_m3_1 {GI2 VSS} $side $side cs2d]
+    lappend list [Device RGI1 res_high_po_0p35 {VBS GI1 VSS} 0.35 $bias rbs2d]
+    lappend list [Device RGI2 res_high_po_0p35 {VBS GI2 VSS} 0.35 $bias rbs2d]
+    lassign [dict get $design s2d_divider] upper lower
+    lappend list {*}[Series RV3 res_high_po_0p35 VDD VBS $upper rdiv]
+    lappend list {*}[Series RV4 res_high_po_0p35 VBS VSS $lower rdiv]
+    set side [dict get $design decouple]
+    lappend list [Device CBS cap_mim_m3_1 {VBS VSS} $side $side cdec]
+
+    # D2S: pair on the IF nodes, PMOS mirror load, IFO on the mirror's output
+    set width [dict get $design d2s_width]
+    foreach side {1 2} drain {DO IFO} gate {IFP IFN} {
+        for {set i 0} {$i < [dict get $design d2s_units]} {incr i} {
+            lappend list [Device MO$side[Suffix $i] nfet_01v8 [list $drain $gate TO VSS] $width [rule rf_length] d2spair]
+        }
+    }
+    lassign [dict get $design d2s_load] pw pl
+    lappend list [Device MO3 pfet_01v8 {DO DO VDD VDD} $pw $pl d2sload]
+    lappend list [Device MO4 pfet_01v8 {IFO DO VDD VDD} $pw $pl d2sload]
+    for {set i 0} {$i < [dict get $design d2s_tail_units]} {incr i} {
+        lappend list [Device MOT[Suffix $i] nfet_01v8 {TO VN VSS VSS} $nw $nl d2stail]
+    }
 
     # Miller capacitors, top plate on the source gates
     set side [dict get $design comp_side]

@@ -44,8 +44,6 @@ namespace eval jarsize::mixer {
         quad_ratio      1.3
         current_limit   3.9e-3
         core_plan       1.3e-3
-        reserve         0.95e-3
-        reserve_spread  1.10
         gain_margin     1.0
         drain_cap       1.0e-15
         r_load          1000.0
@@ -67,6 +65,15 @@ namespace eval jarsize::mixer {
         cm_divider_current 20e-6
         cm_ugf          10e6
         cm_phase        65.0
+        s2d_current     0.65e-3
+        s2d_overdrive   0.20
+        s2d_gm_rs       {0.20 0.05 1.0}
+        s2d_margin      0.10
+        s2d_node_cap    30e-15
+        d2s_current     0.35e-3
+        d2s_level       12.0
+        d2s_load_level  5.0
+        d2s_load_length 0.5
     }
 }
 
@@ -123,10 +130,22 @@ proc jarsize::mixer::check_quad {corner dc signal ratio} {
     return ""
 }
 
-proc jarsize::mixer::check_current {corner total limit} {
+# parts: the stages' own currents, named in the reason
+proc jarsize::mixer::check_current {corner total limit {parts {}}} {
     if {$total > $limit * (1.0 + 1e-9)} {
-        return [format "%s: supply current %.3f mA is over %.2f mA" \
+        set reason [format "%s: supply current %.3f mA is over %.2f mA" \
             $corner [expr {$total * 1e3}] [expr {$limit * 1e3}]]
+        if {$parts ne ""} {
+            append reason " (" [join [lmap {name current} $parts {format "%s %.3f mA" $name [expr {$current * 1e3}]}] ", "] ")"
+        }
+        return $reason
+    }
+    return ""
+}
+
+proc jarsize::mixer::check_s2d_iip3 {corner iip3 need} {
+    if {$iip3 < $need - 1e-9} {
+        return [format "%s: S2D pair MI1/MI2 has its own IIP3 at %.2f dBm, under %.2f dBm" $corner $iip3 $need]
     }
     return ""
 }
@@ -232,6 +251,7 @@ proc jarsize::mixer::size {params current gm_rs} {
     dict set design lo_coupling [jarsize::corners::mim_side [expr {max(0.5e-12, [rule lo_rcoupling] * $cquad)}]]
     dict set design bias_length [expr {round([jarsize::corners::resistor_length res_high_po_0p35 [rule bias_resistor]] * 100.0) / 100.0}]
     dict set design decouple [jarsize::corners::mim_side [rule decouple]]
+    set design [stages $design $cgg]
 
     # node voltages at ss_hot, the corner with least headroom, and the IF
     # common-mode loop: the loads carry their share of the RF current at
@@ -281,24 +301,278 @@ proc jarsize::mixer::size {params current gm_rs} {
     set count [expr {max(1, int(ceil($cif / $most)))}]
     dict set design if_units $count
     dict set design if_side [jarsize::corners::mim_side [expr {$cif / $count}]]
-    return [stages $design]
+    return $design
 }
 
-# S2D and D2S stages
-# Fixed from a schematic sweep (conv and twotone at the three corners) until
-# the tables size them.
-proc jarsize::mixer::stages {design} {
-    dict set design s2d_units 1
-    dict set design s2d_strips 1
-    dict set design s2d_strip_length 0.58
-    dict set design s2d_tail_units 24
-    dict set design s2d_load_length 4.8
-    dict set design s2d_divider {16000.0 40000.0}
-    dict set design d2s_units 1
-    dict set design d2s_width 4.0
-    dict set design d2s_tail_units 6
-    dict set design d2s_load {4.0 0.5}
-    return $design
+# S2D and D2S stages, with cgg the RF device's gate capacitance at tt.
+# The S2D takes the fewest pair units and the least degeneration that meet
+# its own IIP3 and margins at every corner.
+proc jarsize::mixer::stages {design cgg} {
+    variable staged
+    variable rules
+    set params [dict get $design params]
+    set key [list [dict get $params vdd] [dict get $params rf] [dict get $params iip3] \
+        [dict get $design ref_length] [dict get $design rf_coupling] [dict get $design bias_length] \
+        $cgg $rules $jarsize::corners::passive [TableKey]]
+    if {[info exists staged] && [dict exists $staged $key]} {
+        return [dict merge $design [dict get $staged $key]]
+    }
+    set unit [rule unit_width]
+    set length [rule rf_length]
+    lassign [rule nref] nw nl
+    set vdd [dict get $params vdd]
+
+    # tails: whole reference units for the planned currents at tt
+    set reference [Reference tt [jarsize::corners::resistance res_high_po_0p69 [dict get $design ref_length] tt] $vdd]
+    set per_unit [jarsize::mos::current nfet_01v8 tt $nl $nw [dict get $reference vn] 0.4 0.0]
+    set tail [expr {int(ceil([rule s2d_current] / $per_unit - 1e-9))}]
+    set stage [dict create s2d_tail_units $tail \
+        d2s_tail_units [expr {int(ceil([rule d2s_current] / $per_unit - 1e-9))}]]
+
+    # pair units, up to the most that keep the overdrive at tt
+    set half [expr {$tail * $per_unit / 2.0}]
+    set widest [LevelWidth $length $half [expr {2.0 / [rule s2d_overdrive]}] 0.6]
+    set most [expr {max(1, int(floor($widest / $unit + 1e-9)))}]
+    set need [expr {[dict get $params iip3] + [rule s2d_iip3_margin]}]
+    lassign [rule s2d_gm_rs] first step last
+
+    # a first guess that the placing replaces
+    set total [expr {$vdd / [rule divider_current]}]
+    dict set stage s2d_divider [list [expr {$total / 6.0}] [expr {$total * 5.0 / 6.0}]]
+    dict set stage s2d_load_length 4.0
+    dict set stage s2d_strips 1
+    dict set stage s2d_strip_length 0.5
+    set shortest [jarsize::corners::resistance res_high_po_5p73 0.5 tt]
+    set best {}
+    for {set units 1} {$units <= $most} {incr units} {
+        dict set stage s2d_units $units
+        for {set gm_rs $first} {$gm_rs <= $last + 1e-9} {set gm_rs [expr {$gm_rs + $step}]} {
+            set trial [dict merge $design $stage]
+            set bias [S2dBias $trial tt]
+            set gm [expr {$half * [dict get $bias pair gm_id]}]
+            set rs [expr {$gm_rs / $gm}]
+            set strips [expr {max(1, int(ceil($shortest / $rs - 1e-6)))}]
+            dict set stage s2d_strips $strips
+            dict set stage s2d_strip_length [expr {round([jarsize::corners::resistor_length res_high_po_5p73 \
+                [expr {$strips * $rs}]] * 100.0) / 100.0}]
+            set stage [S2dPlace [dict merge $design $stage] $stage $cgg]
+
+            # Shortfalls at the worst corner, in dB of IIP3 and in volts of
+            # margin. More degeneration mends only IIP3, so a margin short
+            # moves on to more units.
+            set trial [dict merge $design $stage]
+            set linear 0.0
+            set room 0.0
+            foreach corner [jarsize::corners::names] {
+                set at [S2dPredict $trial $corner $cgg]
+                set linear [expr {max($linear, $need - [dict get $at iip3])}]
+                set room [expr {max($room, [rule s2d_margin] - [dict get $at tail_vds] + [dict get $at tail_vdsat],
+                    [rule s2d_margin] - [dict get $at pair_vds] + [dict get $at pair_vdsat])}]
+            }
+            set short [expr {max($linear, $room)}]
+            if {$best eq "" || $short < [lindex $best 0]} {
+                set best [list $short $stage]
+            }
+            if {$short <= 1e-9 || $room > 1e-9} {
+                break
+            }
+        }
+        if {[lindex $best 0] <= 1e-9} {
+            break
+        }
+    }
+    set stage [lindex $best 1]
+
+    # D2S: pair and mirror at their inversion levels for half the tail
+    set half [expr {[dict get $stage d2s_tail_units] * $per_unit / 2.0}]
+    dict set stage d2s_units 1
+    dict set stage d2s_width [expr {max(1.0, ceil([LevelWidth $length $half [rule d2s_level] 0.5] * 2.0) / 2.0)}]
+    set width [LevelWidth [rule d2s_load_length] $half [rule d2s_load_level] 0.5 pfet_01v8]
+    dict set stage d2s_load [list [expr {max(1.0, ceil($width * 2.0) / 2.0)}] [rule d2s_load_length]]
+
+    dict set staged $key $stage
+    return [dict merge $design $stage]
+}
+
+# VBS divider for the tail's margin at ss_hot on the trough at -10 dBm,
+# then the load for the planned gain, three times over since each moves
+# the other's bias
+proc jarsize::mixer::S2dPlace {design stage cgg} {
+    set total [expr {[dict get $design params vdd] / [rule divider_current]}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set design [dict merge $design $stage]
+        set at [S2dPredict $design ss_hot $cgg]
+        set vbs [expr {[dict get $at vbs] + [rule s2d_margin] - [dict get $at tail_vds] + [dict get $at tail_vdsat]}]
+        set vdd [jarsize::corners::supply ss_hot [dict get $design params vdd]]
+        set upper [jarsize::corners::resistance res_high_po_0p35 0.5 tt]
+        set lower [expr {min($total - $upper, ceil($total * $vbs / $vdd / 100.0) * 100.0)}]
+        dict set stage s2d_divider [list [expr {$total - $lower}] $lower]
+
+        # Load for the gain at f_rf at the corner of most gain, since the
+        # quad's ratio is held to the whole chain's gain there. With the
+        # pair's gm, its own output and the node capacitance held from the
+        # last pass, |G| = g1 R_L in / sqrt(1 + (w R_L C)^2) is solved for
+        # R_L. Past the reach of the pole the longest strip serves.
+        set design [dict merge $design $stage]
+        set goal [s2d_gain]
+        set length [rule strip_max]
+        foreach corner [jarsize::corners::names] {
+            set at [S2dPredict $design $corner $cgg]
+            set res [dict get $jarsize::corners::passive $corner res]
+
+            # no longer than leaves the pair its margin at DC
+            set bias [S2dBias $design $corner]
+            set room [expr {([dict get $bias vdd] - [dict get $bias v_si] - [dict get $bias vdsat_pair] - [rule s2d_margin])
+                / ([dict get $bias current] / 2.0) / $res}]
+            set room [expr {max([jarsize::corners::resistance res_high_po_1p41 0.5 tt], $room)}]
+            set length [expr {min($length, [jarsize::corners::resistor_length res_high_po_1p41 $room])}]
+
+            set omega [expr {2.0 * acos(-1) * [dict get $design params rf] * [dict get $at c_load]}]
+            set reach [expr {pow([dict get $at g1] * [dict get $at input], 2) - pow($goal * $omega, 2)}]
+            if {$reach <= 0.0} {
+                continue
+            }
+            set rl [expr {$goal / sqrt($reach)}]
+            if {$rl >= [dict get $at r_other]} {
+                continue
+            }
+            set nominal [expr {1.0 / (1.0 / $rl - 1.0 / [dict get $at r_other]) / $res}]
+            set rd [expr {max([jarsize::corners::resistance res_high_po_1p41 0.5 tt], $nominal)}]
+            set length [expr {min($length, [jarsize::corners::resistor_length res_high_po_1p41 $rd])}]
+        }
+        dict set stage s2d_load_length [expr {round($length * 100.0) / 100.0}]
+    }
+    return $stage
+}
+
+# DC point of the S2D at a corner: the tail mirrors MB1, and the tail node
+# settles where the pair's gate-source drop and degeneration leave it
+proc jarsize::mixer::S2dBias {design corner} {
+    set params [dict get $design params]
+    set vdd [jarsize::corners::supply $corner [dict get $params vdd]]
+    lassign [rule nref] nw nl
+    set reference [Reference $corner [jarsize::corners::resistance res_high_po_0p69 \
+        [dict get $design ref_length] $corner] $vdd]
+    set vn [dict get $reference vn]
+    lassign [dict get $design s2d_divider] upper lower
+    if {![string is double -strict $upper] || ![string is double -strict $lower] || $upper <= 0.0 || $lower <= 0.0} {
+        error "jarsize::mixer: the S2D divider \"[dict get $design s2d_divider]\" is not two resistances in ohms"
+    }
+    set vbs [expr {$vdd * $lower / ($upper + $lower)}]
+    set rs [expr {[jarsize::corners::resistance res_high_po_5p73 [dict get $design s2d_strip_length] $corner]
+        / [dict get $design s2d_strips]}]
+    set rd [jarsize::corners::resistance res_high_po_1p41 [dict get $design s2d_load_length] $corner]
+    set width [expr {[dict get $design s2d_units] * [rule unit_width]}]
+    set tail [expr {[dict get $design s2d_tail_units] * $nw}]
+    set edge [jarsize::mos::vsb_max nfet_01v8 $corner]
+    set command [list jarsize::mixer::S2dExcess $corner $vn $tail $width $vbs $rs $rd $vdd]
+    set low [expr {max(0.2, $vbs - $edge)}]
+    if {[{*}$command $low] > 0.0} {
+        error [format "jarsize::mixer: the S2D pair's source at %s lies above the tables' VSB of %g V (VBS %.3f V)" $corner $edge $vbs]
+    }
+    set vgs [jarsize::mos::root $command $low [expr {$vbs - 0.005}] 1e-7]
+    lassign [S2dLegs $corner $width $vbs $rs $rd $vdd $vgs] current vsi vd vti
+    set pair [jarsize::mos::at nfet_01v8 $corner [rule rf_length] $vgs [expr {$vd - $vsi}] $vsi]
+    set unit [jarsize::mos::at nfet_01v8 $corner $nl $vn $vn 0.0]
+    return [dict create vdd $vdd vn $vn vbs $vbs rs $rs rd $rd current $current v_ti $vti v_si $vsi v_d $vd \
+        vgs $vgs width $width pair $pair vdsat_pair [expr {2.0 / [dict get $pair gm_id]}] \
+        vdsat_tail [expr {2.0 / [dict get $unit gm_id]}]]
+}
+
+# {pair current, source, drain, tail node} with the pair's gate-source at vgs
+proc jarsize::mixer::S2dLegs {corner width vbs rs rd vdd vgs} {
+    set vsi [expr {$vbs - $vgs}]
+    set vd [jarsize::mos::root [list jarsize::mixer::S2dDrain $corner $width $vgs $vsi $rd $vdd] $vsi $vdd 1e-7]
+    set half [expr {($vdd - $vd) / $rd}]
+    return [list [expr {2.0 * $half}] $vsi $vd [expr {$vsi - $half * $rs}]]
+}
+
+# the load's drop less the pair's, falling with the drain voltage
+proc jarsize::mixer::S2dDrain {corner width vgs vsi rd vdd vd} {
+    set current [jarsize::mos::current nfet_01v8 $corner [rule rf_length] $width $vgs [expr {$vd - $vsi}] $vsi]
+    return [expr {$vdd - $rd * $current - $vd}]
+}
+
+# what the pair carries less what the tail takes, rising with vgs
+proc jarsize::mixer::S2dExcess {corner vn tail width vbs rs rd vdd vgs} {
+    lassign [rule nref] nw nl
+    lassign [S2dLegs $corner $width $vbs $rs $rd $vdd $vgs] current vsi vd vti
+    set sink [expr {$vti > 0.0 ? [jarsize::mos::current nfet_01v8 $corner $nl $tail $vn $vti 0.0] : 0.0}]
+    return [expr {$current - $sink}]
+}
+
+# The S2D at a corner: current, gain at f_rf with the output pole, own
+# IIP3 at the pin, and the margins on the trough at -10 dBm. The pair's
+# g1 and g3 come from one degenerated device's b1, b2 and b3: with the
+# tail holding the sum, the tail node moves by -b2 v^2/(4 b1), which gives
+# g3 = b3/4 - b2^2/(2 b1) for a differential input v.
+proc jarsize::mixer::S2dPredict {design corner cgg} {
+    set bias [S2dBias $design $corner]
+    set rs [dict get $bias rs]
+    set half [expr {[dict get $bias current] / 2.0}]
+    set width [dict get $bias width]
+    set vsi [dict get $bias v_si]
+    lassign [jarsize::mos::taylor nfet_01v8 $corner [rule rf_length] $width [dict get $bias vgs] \
+        [expr {[dict get $bias v_d] - $vsi}] $vsi] a1 a2 a3 gmb
+    lassign [jarsize::mos::degenerate $a1 $a2 $a3 $gmb $rs] b1 b2 b3
+    set g3 [expr {$b3 / 4.0 - $b2 * $b2 / (2.0 * $b1)}]
+
+    # load: R_D, the pair's own output and the RF gate's bias resistor,
+    # against the RF gate through its coupling, the drain and the node cap
+    set gds [expr {[dict get $bias pair gds_id] * $half}]
+    set r_pair [expr {(1.0 + ($a1 + $gmb) * $rs) / $gds + $rs}]
+    set rb [jarsize::corners::resistance res_high_po_0p35 [dict get $design bias_length] $corner]
+    set rl [parallel [dict get $bias rd] $r_pair $rb]
+    set side [dict get $design rf_coupling]
+    set coupling [jarsize::corners::mim $side $side $corner]
+    set load [expr {$coupling * $cgg / ($coupling + $cgg) + $width * [rule drain_cap] + [rule s2d_node_cap]}]
+    set pole [expr {1.0 / (2.0 * acos(-1) * $rl * $load)}]
+    set frequency [dict get $design params rf]
+    set input [expr {$coupling / ($coupling + $width * [dict get $bias pair cgg_w])}]
+    set gain [expr {$b1 * $rl * $input / sqrt(1.0 + pow($frequency / $pole, 2))}]
+
+    set intercept [expr {$g3 == 0.0 ? Inf : [jarsize::mos::intercept $b1 $g3] / $input}]
+    set iip3 [expr {$intercept == Inf ? Inf : 10.0 * log10(pow($intercept, 2) / (2.0 * 50.0) / 1e-3)}]
+
+    # The tail node follows half the gate's swing, and the driven side's
+    # source its own current through Rs on top.
+    set swing [expr {[peak [rule pin_p1]] * $input}]
+    set tail_vds [expr {[dict get $bias v_ti] - $swing / 2.0}]
+    set pair_vds [expr {[dict get $bias v_d] - $gain * [peak [rule pin_p1]] / 2.0
+        - ($vsi + $swing / 2.0 * (1.0 + $b1 * $rs))}]
+    lassign [dict get $design s2d_divider] upper lower
+    set res [dict get $jarsize::corners::passive $corner res]
+    return [dict create current [dict get $bias current] gain $gain pole $pole g1 $b1 g3 $g3 iip3 $iip3 \
+        iip3_need [expr {[dict get $design params iip3] + [rule s2d_iip3_margin]}] \
+        r_load $rl r_other [parallel $r_pair $rb] input $input c_load $load vbs [dict get $bias vbs] v_ti [dict get $bias v_ti] v_si $vsi v_d [dict get $bias v_d] \
+        tail_vds $tail_vds tail_vdsat [dict get $bias vdsat_tail] \
+        pair_vds $pair_vds pair_vdsat [dict get $bias vdsat_pair] \
+        divider_current [expr {[dict get $bias vdd] / (($upper + $lower) * $res)}]]
+}
+
+# D2S at a corner: its tail mirrors MB1 and sits under the IF common mode
+proc jarsize::mixer::D2sPredict {design corner vn vcm} {
+    lassign [rule nref] nw nl
+    set vdd [jarsize::corners::supply $corner [dict get $design params vdd]]
+    set width [expr {[dict get $design d2s_units] * [dict get $design d2s_width]}]
+    lassign [dict get $design d2s_load] pw pl
+    set tail [expr {[dict get $design d2s_tail_units] * $nw}]
+    set vto [expr {$vcm / 2.0}]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set current [jarsize::mos::current nfet_01v8 $corner $nl $tail $vn [expr {max(0.01, $vto)}] 0.0]
+        set vdo [expr {$vdd - [jarsize::mos::diode pfet_01v8 $corner $pl $pw [expr {$current / 2.0}] 0.0]}]
+        set vgs [jarsize::mos::vgs nfet_01v8 $corner [rule rf_length] $width [expr {$current / 2.0}] \
+            [expr {max(0.05, $vdo - $vto)}] [expr {max(0.0, $vto)}]]
+        set next [expr {$vcm - $vgs}]
+        if {abs($next - $vto) < 1e-5} {
+            break
+        }
+        set vto [expr {($vto + $next) / 2.0}]
+    }
+    set pair [jarsize::mos::at nfet_01v8 $corner [rule rf_length] $vgs [expr {max(0.05, $vdo - $vto)}] [expr {max(0.0, $vto)}]]
+    set unit [jarsize::mos::at nfet_01v8 $corner $nl $vn $vn 0.0]
+    return [dict create current $current v_to $vto tail_margin [expr {$vto - 2.0 / [dict get $unit gm_id]}] \
+        c_gate [expr {$width * [dict get $pair cgg_w]}]]
 }
 
 # width of a device at L that carries a current at a gm/ID, VSB = 0
@@ -438,7 +712,9 @@ proc jarsize::mixer::predict {design corner} {
     set divider [expr {$coupling / ($coupling + $cgg)}]
     set lo_loss [expr {pow(10.0, -[rule lo_loss_db] / 20.0)}]
     set gain [expr {2.0 / acos(-1) * $big_gm * $rout * $divider * $lo_loss}]
-    set swing [expr {[s2d_gain] * $gain * [peak [rule pin_p1]] / 2.0}]
+    set s2d [S2dPredict $design $corner $cgg]
+    set s2d_gain [dict get $s2d gain]
+    set swing [expr {$s2d_gain * $gain * [peak [rule pin_p1]] / 2.0}]
 
     # IIP3 at the differential pins: each device sees half the input
     set intercept [expr {2.0 * [jarsize::mos::intercept $big_gm $b3] / $divider}]
@@ -447,7 +723,8 @@ proc jarsize::mixer::predict {design corner} {
     # IF pole
     set side [dict get $design comp_side]
     set miller [jarsize::corners::mim $side $side $corner]
-    set cpar [expr {(2.0 * $wq + $wp) * [rule drain_cap] + $miller}]
+    set d2s [D2sPredict $design $corner [dict get $reference vn] $vcm]
+    set cpar [expr {(2.0 * $wq + $wp) * [rule drain_cap] + $miller + [dict get $d2s c_gate]}]
     set side [dict get $design if_side]
     set cif [expr {[dict get $design if_units] * [jarsize::corners::mim $side $side $corner] + $cpar}]
     set pole [expr {1.0 / (2.0 * acos(-1) * $rout * $cif)}]
@@ -466,18 +743,15 @@ proc jarsize::mixer::predict {design corner} {
 
     # signal current in one RF device through the S2D and the core, and the
     # core input where it equals the quad's
-    set signal_p1 [expr {[s2d_gain] * $big_gm * [peak [rule pin_p1]] / 2.0 * $divider}]
-    set signal_two [expr {[s2d_gain] * $big_gm * 2.0 * [peak [rule pin_twotone]] / 2.0 * $divider}]
-    set clip [expr {[rule pin_p1] + [db [expr {[s2d_gain] * $irf / $signal_p1}]]}]
+    set signal_p1 [expr {$s2d_gain * $big_gm * [peak [rule pin_p1]] / 2.0 * $divider}]
+    set signal_two [expr {$s2d_gain * $big_gm * 2.0 * [peak [rule pin_twotone]] / 2.0 * $divider}]
+    set clip [expr {[rule pin_p1] + [db [expr {$s2d_gain * $irf / $signal_p1}]]}]
     set p1db [expr {min($iip3 - [rule p1db_backoff], $clip)}]
 
     # supply current
     set idiv [expr {$vdd / (($upper + $lower) * $res_factor) + $vdd / (($cm_upper + $cm_lower) * $res_factor)}]
     set total [expr {2.0 * $irf + 3.0 * $iref + $irep + $idiv}]
-
-    # S2D and D2S at their planned current until they are built
-    set spread [expr {$corner eq "tt" ? 1.0 : [rule reserve_spread]}]
-    set reserve [expr {[rule reserve] * $spread}]
+    set stages [expr {[dict get $s2d current] + [dict get $s2d divider_current] + [dict get $d2s current]}]
 
     return [dict create corner $corner vdd $vdd res $res_factor \
         ref_current $iref replica_current $irep rf_current $irf \
@@ -490,8 +764,8 @@ proc jarsize::mixer::predict {design corner} {
         c_par $cpar c_if $cif pole $pole \
         gate_available $available gate_needed $needed \
         signal_p1 $signal_p1 signal_twotone $signal_two \
-        divider_current $idiv block_current $total reserve $reserve \
-        total_current [expr {$total + $reserve}]]
+        divider_current $idiv block_current $total s2d $s2d d2s $d2s \
+        total_current [expr {$total + $stages}]]
 }
 
 # Quad source node for an RF current, {at the LO zero crossing, mean over
@@ -626,7 +900,12 @@ proc jarsize::mixer::refusals {at lo_frequency} {
     }
     set signal [expr {max([dict get $at signal_p1], [dict get $at signal_twotone])}]
     lappend found [check_quad $corner [dict get $at rf_current] $signal [rule quad_ratio]]
-    lappend found [check_current $corner [dict get $at total_current] [rule current_limit]]
+    set s2d [dict get $at s2d]
+    lappend found [check_current $corner [dict get $at total_current] [rule current_limit] \
+        [list S2D [expr {[dict get $s2d current] + [dict get $s2d divider_current]}] D2S [dict get $at d2s current]]]
+    lappend found [check_saturation $corner "S2D tail MIT" [dict get $s2d tail_vds] [dict get $s2d tail_vdsat] [rule s2d_margin]]
+    lappend found [check_saturation $corner "S2D pair MI1" [dict get $s2d pair_vds] [dict get $s2d pair_vdsat] [rule s2d_margin]]
+    lappend found [check_s2d_iip3 $corner [dict get $s2d iip3] [dict get $s2d iip3_need]]
     lappend found [check_sources $corner [dict get $at source_current] [dict get $at load_current]]
     lappend found [check_saturation $corner "IF source" \
         [expr {[dict get $at v_sd] - [dict get $at swing]}] [dict get $at vstar_source] [rule margin]]
@@ -643,6 +922,15 @@ proc jarsize::mixer::core_iip3 {params} {
     set target [expr {pow(10.0, [dict get $params iip3] / 10.0)}]
     set s2d [expr {pow(10.0, ([dict get $params iip3] + [rule s2d_iip3_margin]) / 10.0)}]
     return [expr {10.0 * log10(1.0 / (1.0 / $target - 1.0 / $s2d)) + [rule s2d_gain_db]}]
+}
+
+# IIP3 of the S2D and the core in cascade at one corner, in dBm at the RF
+# pin, with the third-order terms taken in phase
+proc jarsize::mixer::chain_iip3 {at} {
+    set s2d [dict get $at s2d]
+    set own [expr {pow(10.0, [dict get $s2d iip3] / 10.0)}]
+    set core [expr {pow(10.0, [dict get $at iip3] / 10.0)}]
+    return [expr {10.0 * log10(1.0 / (1.0 / $own + pow([dict get $s2d gain], 2) / $core))}]
 }
 
 # One sizing with its predictions and refusals at every corner.
@@ -979,9 +1267,33 @@ proc jarsize::mixer::report {design} {
             [db [dict get $at gain]] [dict get $at iip3] [dict get $at p1db] \
             [expr {[dict get $at pole] / 1e6}] [expr {[dict get $at rf_current] / $signal}]]
     }
-    lappend lines "IIP3 and P1dB in dBm at the core's differential RF pins. V_qs is the quad source at the LO zero crossing."
-    lappend lines [format "quad_x is the quad pair's DC current over the larger RF signal peak (-10 dBm or the two-tone peak) through the planned %.1f dB S2D and the core." \
-        [rule s2d_gain_db]]
+    lappend lines "IIP3 and P1dB in dBm at the core's differential RF pins. V_qs is the quad source at the LO zero crossing. I_tot holds the S2D and D2S."
+    lappend lines "quad_x is the quad pair's DC current over the larger RF signal peak (-10 dBm or the two-tone peak) through the predicted S2D and the core."
+
+    # S2D and D2S at each corner
+    lassign [dict get $design s2d_divider] upper lower
+    lassign [dict get $design d2s_load] load_width load_length
+    lappend lines [format "S2D: pair %d x %.1f um L %.2f a side, degeneration %d strip(s) of res_high_po_5p73 L=%.2f, tail %d x MIT (W=4 L=1), loads res_high_po_1p41 L=%.2f, VBS divider %.1f k / %.1f k" \
+        [dict get $design s2d_units] [rule unit_width] [rule rf_length] [dict get $design s2d_strips] \
+        [dict get $design s2d_strip_length] [dict get $design s2d_tail_units] [dict get $design s2d_load_length] \
+        [expr {$upper / 1e3}] [expr {$lower / 1e3}]]
+    lappend lines [format "D2S: pair %d x %.1f um L %.2f, mirror pfet W=%.1f L=%.2f, tail %d x MOT (W=4 L=1)" \
+        [dict get $design d2s_units] [dict get $design d2s_width] [rule rf_length] $load_width $load_length \
+        [dict get $design d2s_tail_units]]
+    lappend lines [format "%-8s %9s %7s %8s %7s %8s %8s %6s %9s %8s %9s %9s" \
+        corner I_s2d/mA gain/dB pole/MHz IIP3 mrg_tail mrg_pair VBS I_d2s/mA mrg_MOT chain/dB chain_IIP3]
+    foreach corner [jarsize::corners::names] {
+        set at [dict get $design predicted $corner]
+        set s2d [dict get $at s2d]
+        lappend lines [format "%-8s %9.3f %7.2f %8.0f %7.2f %8.3f %8.3f %6.3f %9.3f %8.3f %9.2f %9.2f" \
+            $corner [expr {[dict get $s2d current] * 1e3}] [db [dict get $s2d gain]] [expr {[dict get $s2d pole] / 1e6}] \
+            [dict get $s2d iip3] [expr {[dict get $s2d tail_vds] - [dict get $s2d tail_vdsat]}] \
+            [expr {[dict get $s2d pair_vds] - [dict get $s2d pair_vdsat]}] [dict get $s2d vbs] \
+            [expr {[dict get $at d2s current] * 1e3}] [dict get $at d2s tail_margin] \
+            [expr {[db [dict get $s2d gain]] + [db [dict get $at gain]]}] [chain_iip3 $at]]
+    }
+    lappend lines [format "S2D gain at %.0f MHz with its output pole, own IIP3 in dBm at the RF pin; a tail or pair margin under %.3f V on the trough at %.0f dBm, or an own IIP3 under %.2f dBm, is refused. The D2S tail margin is printed only." \
+        [expr {[dict get $params rf] / 1e6}] [rule s2d_margin] [rule pin_p1] [expr {[dict get $params iip3] + [rule s2d_iip3_margin]}]]
 
     # stack at each corner
     lappend lines [format "%-8s %6s %6s %8s %8s %6s %8s %9s" \
@@ -1024,13 +1336,10 @@ proc jarsize::mixer::report {design} {
         [dict get $design worst_iip3] $need [dict get $params iip3] \
         [expr {[dict get $design worst_iip3] >= $need ? "met" : "not met"}]]
 
-    # whole chain with the planned S2D stage
+    # whole chain with the predicted S2D
     set tt [dict get $design predicted tt]
-    set s2d [expr {pow(10.0, ([dict get $params iip3] + [rule s2d_iip3_margin]) / 10.0)}]
-    set power [expr {pow(10.0, [rule s2d_gain_db] / 10.0)}]
-    set chain [expr {10.0 * log10(1.0 / (1.0 / $s2d + $power / pow(10.0, [dict get $tt iip3] / 10.0)))}]
-    lappend lines [format "at tt with the planned %.1f dB S2D stage (not built): gain %.2f dB and IIP3 %.2f dBm against %.1f dB and %+.1f dBm" \
-        [rule s2d_gain_db] [expr {[db [dict get $tt gain]] + [rule s2d_gain_db]}] $chain \
+    lappend lines [format "whole chain at tt with the predicted S2D: gain %.2f dB and IIP3 %.2f dBm against %.1f dB and %+.1f dBm" \
+        [expr {[db [dict get $tt s2d gain]] + [db [dict get $tt gain]]}] [chain_iip3 $tt] \
         [dict get $params gain] [dict get $params iip3]]
 
     if {[dict exists $design undegenerated]} {

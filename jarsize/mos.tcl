@@ -148,7 +148,7 @@ proc jarsize::mos::taylor {device corner length width vgs vds vsb} {
     set a3 [expr {[lindex $coefficients 3] / pow($span, 3)}]
 
     # body: slope of ID over VSB, 50 mV a side, inside the swept VSB
-    set low [expr {max(0.0, $vsb - 0.05)}]
+    set low [expr {min(max(0.0, $vsb - 0.05), [vsb_max $device $corner] - 0.1)}]
     set high [expr {$low + 0.1}]
     set gmb [expr {([current $device $corner $length $width $vgs $vds $low]
         - [current $device $corner $length $width $vgs $vds $high]) / ($high - $low)}]

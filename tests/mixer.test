@@ -103,7 +103,14 @@ proc corner_point {args} {
         v_sr 0.02 v_qs 0.40 vstar_rf 0.20 v_if 0.90 swing 0.07 vstar_quad 0.20 \
         rf_current 1.0e-3 signal_p1 0.5e-3 signal_twotone 0.1e-3 total_current 3.0e-3 pole 180e6 \
         source_current 0.6e-3 load_current 0.4e-3 v_sd 0.70 vstar_source 0.25 \
-        cmg 0.60 cmt 0.30 vstar_amp 0.15 cm_phase 85.0] $args]
+        cmg 0.60 cmt 0.30 vstar_amp 0.15 cm_phase 85.0 \
+        s2d [s2d_point] d2s [dict create current 0.35e-3]] $args]
+}
+
+# S2D figures that pass: tail and pair margins 0.15 V, own IIP3 2 dB over its need
+proc s2d_point {args} {
+    return [dict merge [dict create current 0.65e-3 divider_current 0.03e-3 gain 1.5 \
+        tail_vds 0.45 tail_vdsat 0.30 pair_vds 0.55 pair_vdsat 0.40 iip3 10.0 iip3_need 8.0] $args]
 }
 
 # refusals of a corner with the two margins set, the rules restored after
@@ -164,22 +171,22 @@ proc evaluate_with {rule value} {
     return -code $code $design
 }
 
-test quad-chain-scaling {the signal peaks and the IF swing take the S2D gain exactly} -body {
+# The S2D's predicted gain at each corner scales them, so a longer S2D
+# load changes them by its gain's ratio and leaves the core's P1dB alone.
+test quad-chain-scaling {the signal peaks and the IF swing take the predicted S2D gain exactly} -body {
     set jarsize::mos::folder [file join $root build gmid]
     set design [jarsize::mixer::size $params {*}$first_cut]
-    set saved [dict get $jarsize::mixer::rules s2d_gain_db]
+    set longer [dict merge $design [dict create s2d_load_length [expr {1.5 * [dict get $design s2d_load_length]}]]]
     set found {}
     foreach corner {tt ss_hot ff_cold} {
-        dict set jarsize::mixer::rules s2d_gain_db 0.0
-        set bare [jarsize::mixer::predict $design $corner]
-        dict set jarsize::mixer::rules s2d_gain_db 8.0
-        set chain [jarsize::mixer::predict $design $corner]
+        set short [jarsize::mixer::predict $design $corner]
+        set long [jarsize::mixer::predict $longer $corner]
+        set ratio [expr {[dict get $long s2d gain] / [dict get $short s2d gain]}]
         foreach key {signal_p1 signal_twotone swing} {
-            lappend found [expr {abs([dict get $chain $key] / [dict get $bare $key] / pow(10.0, 0.4) - 1.0) < 1e-9}]
+            lappend found [expr {abs([dict get $long $key] / [dict get $short $key] / $ratio - 1.0) < 1e-9}]
         }
-        lappend found [expr {abs([dict get $chain p1db] - [dict get $bare p1db]) < 1e-9}]
+        lappend found [expr {abs([dict get $long p1db] - [dict get $short p1db]) < 1e-9 && $ratio > 1.05}]
     }
-    dict set jarsize::mixer::rules s2d_gain_db $saved
     set found
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
@@ -342,7 +349,7 @@ test peak-dbm {-10 dBm is 100 mV peak at 50 ohm, -30 dBm 10 mV} -body {
 test netlist-ports {the netlist holds the ports in order and no m=} -body {
     set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
     set text [jarsize::netlist::subckt gilbert_mixer $jarsize::mixer::ports [jarsize::mixer::devices $design] {}]
-    list [regexp -line {^\.subckt gilbert_mixer VDD VSS RFP RFN LOP LON IFP IFN$} $text] \
+    list [regexp -line {^\.subckt gilbert_mixer VDD VSS RF LOP LON IFP IFN IFO$} $text] \
         [regexp -nocase {\sm=} $text]
 } -result {1 0}
 
@@ -374,6 +381,112 @@ test netlist-committed {the committed netlist is what the tool emits now} -body 
     close $channel
     expr {$fresh eq $committed}
 } -result 1
+
+# S2D and D2S
+test refuse-s2d-tail {an S2D tail 1 mV past its margin passes on one side and is refused on the other} -body {
+    list [refusals_with 0.10 0.10 [corner_point s2d [s2d_point tail_vds 0.401]]] \
+        [refusals_with 0.10 0.10 [corner_point s2d [s2d_point tail_vds 0.399]]]
+} -result {{} {{ss_hot: S2D tail MIT has VDS 0.399 V and VDSAT 0.300 V, a margin of 0.099 V under 0.100 V}}}
+
+test refuse-s2d-pair {an S2D pair 1 mV past its margin passes on one side and is refused on the other} -body {
+    list [refusals_with 0.10 0.10 [corner_point s2d [s2d_point pair_vds 0.501]]] \
+        [refusals_with 0.10 0.10 [corner_point s2d [s2d_point pair_vds 0.499]]]
+} -result {{} {{ss_hot: S2D pair MI1 has VDS 0.499 V and VDSAT 0.400 V, a margin of 0.099 V under 0.100 V}}}
+
+test refuse-s2d-iip3 {an S2D own IIP3 0.01 dB under the target plus margin is refused} -body {
+    list [refusals_with 0.10 0.10 [corner_point corner tt s2d [s2d_point iip3 8.01]]] \
+        [refusals_with 0.10 0.10 [corner_point corner tt s2d [s2d_point iip3 7.99]]]
+} -result {{} {{tt: S2D pair MI1/MI2 has its own IIP3 at 7.99 dBm, under 8.00 dBm}}}
+
+test refuse-current-stages {the total with the stages just past 3.9 mA is refused and names their currents} -body {
+    list [refusals_with 0.10 0.10 [corner_point corner ff_cold total_current 3.899e-3]] \
+        [refusals_with 0.10 0.10 [corner_point corner ff_cold total_current 3.901e-3]]
+} -result {{} {{ff_cold: supply current 3.901 mA is over 3.90 mA (S2D 0.680 mA, D2S 0.350 mA)}}}
+
+# the same shortfall at one corner and not the other, in both orders
+test refuse-s2d-corners {an S2D tail short at either corner is refused there only} -body {
+    set found {}
+    foreach short {tt ss_hot} {
+        foreach corner {tt ss_hot} {
+            set vds [expr {$corner eq $short ? 0.39 : 0.41}]
+            lappend found {*}[refusals_with 0.10 0.10 [corner_point corner $corner s2d [s2d_point tail_vds $vds]]]
+        }
+    }
+    set found
+} -result {{tt: S2D tail MIT has VDS 0.390 V and VDSAT 0.300 V, a margin of 0.090 V under 0.100 V} {ss_hot: S2D tail MIT has VDS 0.390 V and VDSAT 0.300 V, a margin of 0.090 V under 0.100 V}}
+
+# The sizing and its predictions. The S2D load is sized at the corner of
+# most gain, so that corner's gain is the plan whichever order the corners
+# are taken in.
+proc s2d_sized {} {
+    global root params first_cut
+    set jarsize::mos::folder [file join $root build gmid]
+    unset -nocomplain jarsize::mixer::staged
+    set design [jarsize::mixer::size $params {*}$first_cut]
+    return [list [dict get $design s2d_load_length] [dict create {*}[concat {*}[lmap corner {tt ss_hot ff_cold} {
+        list $corner [jarsize::mixer::db [dict get [jarsize::mixer::predict $design $corner] s2d gain]]
+    }]]]]
+}
+
+test s2d-gain-corner {the highest S2D corner gain is the planned 4 dB, with the corners in either order} -body {
+    set forward [s2d_sized]
+    set saved $jarsize::corners::locked
+    set reversed {}
+    foreach corner [lreverse [dict keys $saved]] {
+        dict set reversed $corner [dict get $saved $corner]
+    }
+    set jarsize::corners::locked $reversed
+    set code [catch {s2d_sized} backward]
+    set jarsize::corners::locked $saved
+    unset -nocomplain jarsize::mixer::staged
+    set found [list $code [expr {[lindex $forward 0] == [lindex $backward 0]}]]
+    foreach gains [list [lindex $forward 1] [lindex $backward 1]] {
+        set most [tcl::mathfunc::max {*}[dict values $gains]]
+        lappend found [expr {abs($most - 4.0) < 0.05}]
+    }
+    set found
+} -result {0 1 1 1}
+
+test s2d-sizing {the sized S2D keeps 0.2 V of overdrive at tt, its tail at least one unit, and passes at every corner} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set tt [dict get $design predicted tt s2d]
+    list [expr {[dict get $tt pair_vdsat] >= 0.2}] [expr {[dict get $design s2d_tail_units] >= 1}] \
+        [lsearch -all -inline -glob [dict get $design failed] "*S2D*"]
+} -result {1 1 {}}
+
+test s2d-currents {the stages carry their planned currents at tt within one reference unit} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set at [dict get $design predicted tt]
+    set unit [dict get $design ref_current]
+    list [expr {abs([dict get $at s2d current] - 0.65e-3) < $unit}] [expr {abs([dict get $at d2s current] - 0.35e-3) < $unit}]
+} -result {1 1}
+
+test s2d-if-pole {the IF MIM takes the D2S gates in and keeps the pole at 180 MHz at tt} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set at [dict get $design predicted tt]
+    list [expr {[dict get $at d2s c_gate] > 0.0}] [expr {abs([dict get $at pole] / 180e6 - 1.0) < 0.01}]
+} -result {1 1}
+
+test s2d-report {the report prints the S2D and D2S at every corner} -body {
+    set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
+    set text [jarsize::mixer::report $design]
+    set found [regexp -line {^corner\s+I_s2d/mA\s+gain/dB\s+pole/MHz\s+IIP3\s+mrg_tail\s+mrg_pair\s+VBS\s+I_d2s/mA\s+mrg_MOT\s+chain/dB\s+chain_IIP3$} $text]
+    foreach corner {tt ss_hot ff_cold} {
+        set s2d [dict get $design predicted $corner s2d]
+        lappend found [regexp -line "^$corner\\s+[format %.3f [expr {[dict get $s2d current] * 1e3}]]\\s+[format %.2f [jarsize::mixer::db [dict get $s2d gain]]]\\s" $text]
+    }
+    set found
+} -result {1 1 1 1}
+
+test s2d-garbled-rf {a garbled RF frequency, which sets the S2D's pole, is named} -body {
+    jarsize::mixer gilbert -rf 900MHz -lo 880e6 -vdd 1.8 -gain 8 -iip3 2 -emit 0 -quiet 1
+} -returnCodes error -match glob -result {*option -rf takes a number*}
+
+test s2d-garbled-divider {a garbled S2D divider in a design is an error, not a figure} -body {
+    set jarsize::mos::folder [file join $root build gmid]
+    set design [jarsize::mixer::size $params {*}$first_cut]
+    jarsize::mixer::predict [dict merge $design [dict create s2d_divider {16k 40k}]] tt
+} -returnCodes error -match glob -result {*16k*}
 
 test notbuilt {a part not built yet says so and names its pending row} -body {
     jarsize::cace emit mixer

@@ -1,6 +1,6 @@
 # Gilbert mixer
 
-The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The S2D input stage and the D2S output stage come later, so the RF input is the differential port pair RFP/RFN for now.
+The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The tool now also sizes the S2D input stage, which takes the single-ended RF port, and the D2S output stage, which drives IFO (see S2D and D2S stages). The layout emitter does not take their groups yet, so the committed netlist and layout are still those of the core alone with RFP/RFN as its RF ports.
 
 Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` (`make emit`): the netlist design/gilbert_mixer/gilbert_mixer.spice and the Magic script design/gilbert_mixer/gilbert_mixer_layout.tcl.
 
@@ -10,9 +10,10 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 |---|---|---|
 | VDD | supply | 1.8 V nominal (1.71 V to 1.89 V) |
 | VSS | supply | ground and substrate |
-| RFP, RFN | input | differential RF, MIM coupled to the RF gates (until the S2D stage exists) |
+| RF | input | single-ended RF, MIM coupled to the S2D's gate |
 | LOP, LON | input | differential LO, MIM coupled, biased on chip |
 | IFP, IFN | output | differential IF, where the specification's rows are measured |
+| IFO | output | single-ended IF from the D2S stage, for a high-impedance probe |
 
 ## Cells as built
 
@@ -48,9 +49,9 @@ The sizing follows the resistive approach of the reference thesis (CMOS Mixer Ci
 5. Stack and loads. At ss_hot the RF device gets V* plus rf_margin (0.1 V) plus 50 mV, with V* = 2/(gm/ID), which sets the quad's source and so the LO bias from its res_high_po divider. The IF common-mode loop holds the IF nodes at 0.6 VDD, so the loads no longer set the headroom. Each load is sized to carry 35 percent of the RF current at tt (rounded down), and the PMOS sources carry the rest.
 6. IF common-mode loop. The sources are sized at gm/ID = 7 at L = 0.5 for their current at tt. The Miller capacitors from CMG to each IF node are set for a loop unity-gain frequency of 10 MHz at tt from the amplifier's gm, and they count in the IF pole. The sense strings are 30 k a side and the reference divider draws 20 uA.
 7. IF pole. The IF capacitors, with the Miller capacitors and the drains, place the pole at 180 MHz at tt. The tool checks at every corner that the pole stays above 110 MHz and takes at least 6 dB off the f_lo line.
-8. Checks. At each locked corner it predicts the currents, the stack, the loop, the gain, IIP3 and P1dB, and refuses a point that leaves the quad, the RF device, the IF sources or the amplifier's input pair too little margin over VDSAT, leaves the sources no current, gives the loop under 65 degrees of phase margin, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the planned S2D's gain (rule s2d_gain_db) and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to 1.3 mA a device. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 4 dB S2D, plus 1 dB), or else the most worst-corner gain.
+8. Checks. At each locked corner it predicts the currents, the stack, the loop, the gain, IIP3 and P1dB, and refuses a point that leaves the quad, the RF device, the IF sources or the amplifier's input pair too little margin over VDSAT, leaves the sources no current, gives the loop under 65 degrees of phase margin, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the S2D's predicted gain at that corner and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The S2D and D2S currents, and the S2D's bias divider, are predicted at each corner and counted in that limit. It searches the RF current up to 1.3 mA a device. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 4 dB S2D, plus 1 dB), or else the most worst-corner gain.
 
-The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S reserve, is 3.55 to 3.76 mA, against the 3.9 mA refusal.
+The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S, is 3.63 to 3.72 mA, against the 3.9 mA refusal.
 
 The prediction solves each corner from the tables rather than from fitted constants:
 
@@ -63,13 +64,13 @@ The prediction solves each corner from the tables rather than from fitted consta
 
 The IIP3 that the core needs follows from the chain: with the planned S2D stage of 4 dB and its own IIP3 6 dB above the target, 1/A^2 = 1/A_s2d^2 + G_s2d^2/A_core^2 asks the core for 7.26 dBm at its input for the +2 dBm target.
 
-Predicted by the tool at each locked corner (core alone, `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` on 2026-12-25, whose output is the committed netlist). VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the planned 4 dB S2D:
+Predicted by the tool at each locked corner (`jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` on 2026-12-25, with the S2D and D2S sized). Gain, IIP3 and P1dB are the core's, at its differential RF pins. VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the S2D's predicted gain at each corner:
 
-| corner | VDD (V) | RF device (mA) | block plus reserve (mA) | IF common mode (V) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
+| corner | VDD (V) | RF device (mA) | block with S2D and D2S (mA) | IF common mode (V) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 | 1.177 | 3.550 | 1.080 | 0.435 | 0.471 | 5.70 | 12.34 | -2.38 | 180 | 1.52 |
-| ss_hot | 1.710 | 1.237 | 3.761 | 1.026 | 0.364 | 0.496 | 4.97 | 13.23 | -0.92 | 158 | 1.80 |
-| ff_cold | 1.890 | 1.205 | 3.713 | 1.134 | 0.531 | 0.416 | 6.57 | 11.05 | -3.66 | 214 | 1.31 |
+| tt | 1.800 | 1.177 | 3.628 | 1.080 | 0.435 | 0.478 | 5.70 | 12.34 | -2.38 | 180 | 1.58 |
+| ss_hot | 1.710 | 1.237 | 3.717 | 1.026 | 0.364 | 0.502 | 4.97 | 13.23 | -0.92 | 158 | 1.87 |
+| ff_cold | 1.890 | 1.205 | 3.717 | 1.134 | 0.531 | 0.416 | 6.57 | 11.05 | -3.66 | 214 | 1.31 |
 
 and for the loop, with the margin VDS - VDSAT of the amplifier's input devices and its tail:
 
@@ -82,6 +83,58 @@ and for the loop, with the margin VDS - VDSAT of the amplifier's input devices a
 Only MA2, whose drain is CMG, is refused under 0.1 V. MA1's drain is the mirror's diode and the tail's is CMT, and both have less than the margin at ss_hot. In the predicted figures the tail is out of saturation there, which lowers its current and the loop gain but leaves the loop stable (cmloop bench below). Widening the amplifier moves CMT up, but the layout's IF jog does not fit at those sizes yet, so this stands in signoff/pending (jarsize:loop:amp_headroom).
 
 The IIP3 prediction holds the RF device's own distortion only. With the loop the quad keeps 0.4 to 0.5 V of VDS at every corner, where the first cut left it 0.30 V at ss_hot, and the prediction now comes within 2.2 dB of the two-tone bench at all three corners (see Prediction against simulation).
+
+## S2D and D2S stages
+
+The S2D is a degenerated differential pair of nfet_01v8 units (MI1, MI2, W=5 L=0.15) over a tail of reference units (MIT, W=4 L=1, each a copy of MB1). RF drives MI1's gate through CI1, and CI2 decouples MI2's gate, so the pair sees the whole pin amplitude as its differential input. Both gates sit on VBS, which a res_high_po divider (RV3, RV4) sets and CBS decouples. The res_high_po loads RDI1 and RDI2 give RFP and RFN, which CR1 and CR2 carry to the RF pair's gates. The D2S is a pair (MO1, MO2) on IFP and IFN with a pfet mirror load (MO3, MO4), whose output is IFO, over its own tail of reference units (MOT).
+
+| group | devices | size |
+|---|---|---|
+| S2D pair | MI1a-b, MI2a-b | 2 units of nfet_01v8 W=5 L=0.15 a side |
+| S2D degeneration | RI1a, RI2a | one res_high_po_5p73 strip L=0.78 a side, to the tail node TI |
+| S2D tail | MITa-x | 24 units of nfet W=4 L=1 on VN |
+| S2D loads | RDI1, RDI2 | res_high_po_1p41 L=2.88 to VDD |
+| S2D coupling and bias | CI1, CI2, RGI1, RGI2 | cap_mim_m3_1 25.26 um; res_high_po_0p35 L=10.09 from VBS |
+| S2D bias divider | RV3, RV4a-d, CBS | res_high_po_0p35, 8.8 k over 51.2 k, so VBS is 0.853 VDD |
+| D2S pair | MO1a, MO2a | nfet W=11.5 L=0.15 |
+| D2S mirror | MO3, MO4 | pfet W=19.5 L=0.5 |
+| D2S tail | MOTa-m | 13 units of nfet W=4 L=1 on VN |
+
+`jarsize::mixer::stages` sizes both from the tables, inside the search, so every point's checks and current hold them:
+
+1. Tails. Each tail takes whole reference units for its planned current at tt, 0.65 mA for the S2D and 0.35 mA for the D2S (rules s2d_current and d2s_current). With 28.1 uA a unit that is 24 and 13 units.
+2. S2D pair and degeneration. The pair starts at one unit and the degeneration at gm Rs = 0.2, drawn as res_high_po_5p73 strips in parallel. Rs steps up by 0.05 in gm Rs while the pair's own IIP3 is short of the target plus 6 dB at any corner. A margin that falls short moves the pair to one more unit, up to the most that keep 0.2 V of overdrive (2/(gm/ID)) at tt. One unit at 0.33 mA leaves the pair 0.39 V of VDSAT at ss_hot, and with the tail's need below it no load is short enough for both, so the tool takes two units.
+3. VBS. The divider is placed so that the tail keeps VDSAT plus 0.1 V at ss_hot on the trough of a -10 dBm signal, where the tail node falls by half the input amplitude. The tail's VDSAT is 2/(gm/ID) of a unit at MB1's own bias, 0.31 V at ss_hot, so VBS sits higher than the 0.83 VDD of the first sweep.
+4. Load. The load gives the planned 4 dB (rule s2d_gain_db) at f_rf with the output pole, at the corner of most gain. The quad's ratio is held to the whole chain's gain, and with the load set for 4 dB at tt the S2D gave 4.4 dB at ff_cold, which took the ratio there under 1.3 and moved the search to a smaller core with 2.4 dB at ss_hot. The load is never longer than leaves the pair its margin at DC.
+5. D2S. The pair is at gm/ID 12 and the mirror at gm/ID 5 (L=0.5), each for half the tail. The pair's gates count in the IF node's capacitance, so the IF MIMs shrink from 21.77 to 21.61 um to keep the pole at 180 MHz at tt.
+
+The prediction at each corner solves the S2D's DC point from the tables: the tail carries what its units give at VN and the tail node's voltage, and the tail node settles where the pair's VGS and the drop on Rs leave it below VBS. The gain is g1 R_L/sqrt(1 + (f_rf/f_p)^2), with R_L the load beside the pair's degenerated output resistance and the RF gate's bias resistor. The output node holds the RF pair's gate through CR1 (about 72 fF), the pair's drain (rule drain_cap) and 30 fF for the coupling plate's bottom plate and the wiring (rule s2d_node_cap), which the schematic does not have. For IIP3 we take b1, b2 and b3 of one degenerated device (as for the RF pair). The tail holds the pair's sum, so its node moves by -b2 v^2/(4 b1), and a differential input v gives g1 = b1 and g3 = b3/4 - b2^2/(2 b1). For a square-law pair this is the familiar sqrt(32/3) Vov. The chain's IIP3 takes the S2D's and the core's third-order terms in phase. The S2D's margins are taken on the trough at -10 dBm. The tail's VDS is the tail node less half the input amplitude, and the pair's is its drain less half the output swing, less its source raised by half the input and its own signal current through Rs. The D2S's current and its tail's margin are printed but not refused.
+
+Predicted by the tool, in the same run as the core's table above:
+
+| corner | S2D current (mA) | S2D gain (dB) | output pole (MHz) | S2D own IIP3 (dBm) | tail margin (V) | pair margin (V) | VBS (V) | D2S current (mA) | D2S tail margin (V) | chain gain (dB) | chain IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.664 | 3.63 | 1853 | 9.84 | 0.262 | 0.530 | 1.536 | 0.334 | -0.026 | 9.32 | 6.23 |
+| ss_hot | 0.674 | 3.63 | 1536 | 11.05 | 0.101 | 0.442 | 1.459 | 0.302 | -0.116 | 8.60 | 7.25 |
+| ff_cold | 0.667 | 4.01 | 2295 | 8.26 | 0.442 | 0.572 | 1.613 | 0.345 | 0.075 | 10.58 | 4.60 |
+
+The D2S tail has no margin at tt and ss_hot. Its gates sit at the IF common mode, 1.03 V at ss_hot, and the pair's VGS leaves the tail node at 0.19 V, so it carries 0.30 mA there against 0.33 mA at tt. IFO is a test output, so this is printed rather than refused.
+
+The tool refuses a sizing whose S2D tail (MIT) or pair (MI1) has less than 0.1 V over VDSAT at any corner, whose S2D own IIP3 is under the target plus 6 dB at any corner, or whose total current passes 3.9 mA, and names the corner, the stage's device and, for the current, the S2D's and D2S's share.
+
+### S2D prediction against simulation
+
+The schematic runs are `signoff sim signoff/mixer.toml op|conv|twotone --schematic --corner CORNER` (with the twotone post script) in a copy of this worktree, with the tool's netlist of the sizing above and single-ended copies of the benches (50 ohm source into RF, the DFT on v(rf), IFO left open), 2026-12-25. The core alone is the sized mixer of Prediction against simulation. The S2D's gain is the chain's conv gain less the core's. Its own IIP3 is what the cascade leaves once the core's IIP3, referred to the pin through the simulated S2D gain, is taken out of the chain's, with the terms in phase as in the prediction.
+
+| corner | S2D gain predicted (dB) | S2D gain simulated (dB) | S2D own IIP3 predicted (dBm) | S2D own IIP3 from simulation (dBm) | chain gain predicted / simulated (dB) | chain IIP3 predicted / simulated (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 3.63 | 4.02 (10.07 less 6.05) | 9.84 | 10.06 (chain 4.85, core 10.43) | 9.32 / 10.07 | 6.23 / 4.85 |
+| ss_hot | 3.63 | 4.26 (9.68 less 5.42) | 11.05 | 9.66 (chain 4.64, core 10.54) | 8.60 / 9.68 | 7.25 / 4.64 |
+| ff_cold | 4.01 | 4.18 (10.96 less 6.78) | 8.26 | 10.40 (chain 3.59, core 8.78) | 10.58 / 10.96 | 4.60 / 3.59 |
+
+At tt the gain is predicted 0.39 dB low and the own IIP3 0.22 dB low, inside the aims of 1.5 dB and 3 dB, so no `jarsize:predict` row is needed. The gap is the 30 fF of plate and wiring that the schematic lacks, worth 0.41 dB at tt through the pole (1853 MHz, 2548 MHz without it). At the other corners the gain is 0.17 to 0.63 dB low and the own IIP3 1.39 dB high at ss_hot and 2.14 dB low at ff_cold. The simulated S2D gain does not rise at ff_cold as the prediction does. The chain meets its +2 dBm and 8 dB at all three corners on the schematic, with the least IIP3 at ff_cold.
+
+The op bench gives the S2D's nodes within 10 mV of the prediction (tail node 0.565, 0.460 and 0.702 V against 0.563, 0.455 and 0.702 V at tt, ss_hot and ff_cold, sources 0.603, 0.505 and 0.735 V, outputs 1.494, 1.347 and 1.627 V). The block draws 3.564, 3.651 and 3.652 mA against 3.628, 3.717 and 3.717 mA predicted, 1.8 percent under. These runs are on the schematic only. The extracted netlist waits for the layout of the new groups.
 
 ## IF common-mode loop
 
@@ -149,7 +202,7 @@ The startup bench holds the reference to its range after a 10 ms VDD ramp and af
 
 ## Stages still to come
 
-The S2D stage will take the single-ended RF port, and the D2S stage will drive IFO from IFP and IFN. IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit near 0.8 V, which leaves the D2S pair's tail little headroom, so the D2S comes with an ifo bench that reads its gain from IFP/IFN and its swing at all three corners after extraction.
+IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S pair's tail no margin (S2D and D2S stages), so the D2S comes with an ifo bench that reads its gain from IFP/IFN and its swing at all three corners after extraction.
 
 The noise bench will use a frozen-LO model. With the LO frozen the circuit does not convert, so a .noise run at the 20 MHz IF would see the RF gate bias resistors at 20 MHz, where each looks like 3.9 kohm at the gate instead of 3 ohm at 900 MHz, and report a noise figure above 16 dB. The model therefore takes the noise of the stages before the quad at 860 and 900 MHz, as current into the quad weighted by the LO phases, and only the quad and load noise at 20 MHz.
 

@@ -259,6 +259,10 @@ proc jarsize::layout::arrangeRows {rows tie} {
     }
     set groups [trackGroups $contents $tie]
     set limit [expr {[R extWidth] / 2 + [R via1Pad] / 2 + [G 0.16]}]
+    # Two drops of one net onto its track must share a pad or keep the
+    # metal1 space between their pads.
+    set merge [R via1Pad]
+    set apart [expr {[R via1Pad] + [G 0.14]}]
     set step [G 0.05]
     for {set index 1} {$index < [llength $contents]} {incr index} {
         set nets [lindex $groups $index]
@@ -272,7 +276,9 @@ proc jarsize::layout::arrangeRows {rows tie} {
                 lassign $upper ux urank unet
                 foreach lower $below {
                     lassign $lower lx lrank lnet
-                    if {$unet ne $lnet && $lrank >= $urank && abs($ux - $lx) < $limit} {
+                    set gap [expr {abs($ux - $lx)}]
+                    if {$unet ne $lnet && $lrank >= $urank && $gap < $limit
+                            || $unet eq $lnet && $gap >= $merge && $gap < $apart} {
                         set clash 1
                         break
                     }

@@ -10,15 +10,23 @@ namespace eval jarsize::layout::gilbert {
         rdeg res rload res rbrf res rblo res rdiv res rref res
         cif mim crf mim clo mim cdec mim
         csrc mos cmload mos cmpair mos cmtail mos rsense res rcm res ccomp mim
+        s2dpair mos rs2d res s2dtail mos rs2dload res cs2d mim rbs2d res
+        d2spair mos d2sload mos d2stail mos
     }
-    variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
+    variable ports {VDD VSS RF LOP LON IFP IFN IFO}
     variable sides {left right}
     # The core column's arrays from the bottom up, and the bias columns
-    # beside it. An array holds the group of its name, except rload (the
-    # loads and the sense strings), rbias (rblo and rbrf), pmos (every PMOS:
-    # refp, csrc and cmload) and amp (cmpair and cmtail).
+    # beside it. An array holds the group of its name, except rdeg (with
+    # the S2D degeneration), rfpair (with the S2D and D2S pairs about it),
+    # rload (the loads, the sense strings and the S2D loads), rbias (rblo,
+    # rbrf and rbs2d), pmos (every PMOS: refp, csrc, cmload and d2sload),
+    # amp (cmpair and cmtail) and tails (s2dtail and d2stail).
     variable coreArrays {rdeg rfpair quad rload rbias pmos}
-    variable biasArrays {left {rref refn amp rcm} right {replica rdiv}}
+    variable biasArrays {left {rref refn amp rcm} right {replica rdiv tails}}
+    # core pairs, centre outwards, each a group and pin of its left and right device
+    variable corePins {rfpair s rfpair d rload b rblo b rfpair g s2dpair d s2dpair g s2dpair s}
+    # capacitor groups, in the order of their rows from the bottom up
+    variable capGroups {crf clo cif ccomp cs2d}
     # arrays in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
     variable ringOf {pmos n}
     # the plan's working state, read and written by its steps
@@ -30,7 +38,8 @@ namespace eval jarsize::layout::gilbert {
 proc jarsize::layout::gilbert::validate {devices} {
     variable groupKinds
     checkDevices $devices $groupKinds
-    foreach group {rfpair rdeg rload rbrf rblo cif crf clo ccomp csrc cmpair cmload rsense rcm} {
+    foreach group {rfpair rdeg rload rbrf rblo cif crf clo ccomp csrc cmpair cmload rsense rcm
+            s2dpair rs2d rs2dload cs2d rbs2d d2spair d2sload} {
         set bases [dict keys [units $devices $group]]
         if {[llength $bases] != 2} {
             error "layout: group '$group' must hold two devices, it holds [llength $bases] ([join $bases {, }])"
@@ -39,10 +48,8 @@ proc jarsize::layout::gilbert::validate {devices} {
     if {[llength [dict keys [units $devices quad]]] != 4} {
         error "layout: group 'quad' must hold four devices"
     }
-    foreach group {cdec} {
-        if {[llength [dict keys [units $devices $group]]] != 1} {
-            error "layout: group '$group' must hold one capacitor"
-        }
+    if {[llength [dict keys [units $devices cdec]]] ni {1 2}} {
+        error "layout: group 'cdec' must hold one or two capacitors"
     }
     checkMatched $devices {rfpair rdeg quad csrc}
 }
@@ -66,12 +73,12 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
         quad { quadRows $devices }
         rfpair { pairRows $devices rfpair jarsize::layout::mosSlot $width }
         rdeg { pairRows $devices rdeg jarsize::layout::resSlot $width }
-        rload - rbrf - rblo {
+        rload - rbrf - rblo - rs2d - rs2dload - rbs2d {
             set map [units $devices $group]
             lassign [pairBases $devices $group] a b
             if {[llength [dict get $map $a]] == 1} {
                 # bias resistors carry no current, so they fold freely
-                set fold [expr {$group eq "rload" ? 0 : [U $width]}]
+                set fold [expr {$group in {rload rs2d rs2dload} ? 0 : [U $width]}]
                 list [resistorRow [concat [dict get $map $a] [dict get $map $b]] $fold]
             } else {
                 pairRows $devices $group jarsize::layout::resSlot $width
@@ -81,7 +88,7 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
         replica { mixedRows [groupUnits $devices replica] }
         refn - refp { packedRows [units $devices $group] $width MS* }
         csrc { pairRows $devices csrc jarsize::layout::mosSlot $width }
-        cmpair - cmload {
+        cmpair - cmload - s2dpair - d2spair - d2sload {
             set map [units $devices $group]
             lassign [pairBases $devices $group] a b
             if {[llength [dict get $map $a]] == 1} {
@@ -91,6 +98,8 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
             }
         }
         cmtail { list [withDummies [lmap unit [groupUnits $devices cmtail] {mosSlot $unit}]] }
+        s2dtail - d2stail { packedRows [units $devices $group] $width }
+        tails { packedRows [dict merge [units $devices s2dtail] [units $devices d2stail]] $width }
         rsense { senseRow $devices [U $width] }
         default { error "layout: group '$group' is not an array" }
     }
@@ -182,6 +191,7 @@ proc jarsize::layout::gilbert::plan {devices} {
     foreach job [jogJobs] {
         drawJog $job
     }
+    portLabels
     matchExtents [dict get $fp pairs] [dict get $fp coreVertical]
     finishVerticals
     checkRouting [dict get $fp pairs] [dict get $fp centre]
@@ -207,9 +217,10 @@ proc jarsize::layout::gilbert::keep {args} {
 
 # Symmetric net pairs, core pairs centre outwards, then the capacitors' tops
 proc jarsize::layout::gilbert::netPairs {} {
+    variable corePins
     take devices
     set pairs {}
-    foreach {group pin} {rfpair s rfpair d rload b rblo b rfpair g} {
+    foreach {group pin} $corePins {
         lappend pairs [list [pinOf $devices $group left $pin] [pinOf $devices $group right $pin]]
     }
     foreach group {crf clo} {
@@ -247,8 +258,7 @@ proc jarsize::layout::gilbert::arrayRows {} {
     set rows [dict create]
     dict set rows quad [rowsOf $devices quad 0]
     set coreWidth [rowWidth [lindex [dict get $rows quad] 0]]
-    dict set rows rfpair [rowsOf $devices rfpair $coreWidth]
-    dict set rows rdeg [rowsOf $devices rdeg [G 56]]
+    dict set rows rdeg [concat [rowsOf $devices rdeg [G 56]] [rowsOf $devices rs2d 0]]
     set rows [dict merge $rows [sharedCoreRows $devices $coreWidth]]
     set target [G 24]
     foreach group {rref replica rdiv rcm} {
@@ -259,17 +269,25 @@ proc jarsize::layout::gilbert::arrayRows {} {
     }
     dict set rows refn [rowsOf $devices refn $target]
     dict set rows amp [shareRows [list [rowsOf $devices cmpair $target] [rowsOf $devices cmtail 0]] $target]
+    dict set rows tails [rowsOf $devices tails $target]
     set wide [G 56]
-    dict set rows pmos [shareRows [lmap group {refp cmload csrc} {rowsOf $devices $group $wide}] $wide]
+    dict set rows pmos [shareRows [lmap group {refp cmload d2sload csrc} {rowsOf $devices $group $wide}] $wide]
     keep rows
 }
 
-# Rows of the core arrays that hold two groups: the loads with the sense
-# strings, and the LO and RF bias resistors
+# Rows of the core arrays that hold several groups: the RF pair inside the
+# S2D and D2S pairs, the loads with the sense strings and the S2D loads, and
+# the LO, RF and S2D bias resistors. The pairs' row may grow the core to the
+# degeneration's 56 um, since two more rows would cost far more height.
 proc jarsize::layout::gilbert::sharedCoreRows {devices width} {
+    set wide [G 56]
+    set pair [nestRows [rowsOf $devices rfpair $width] [rowsOf $devices s2dpair $width] $wide]
+    set load [nestRows [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]] $width]
+    set bias [nestRows [rowsOf $devices rblo [G 6.0]] [rowsOf $devices rbrf [G 6.0]] $width]
     dict create \
-        rload [nestRows [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]] $width] \
-        rbias [nestRows [rowsOf $devices rblo [G 6.0]] [rowsOf $devices rbrf [G 6.0]] $width]
+        rfpair [nestRows $pair [rowsOf $devices d2spair $width] $wide] \
+        rload [nestRows $load [rowsOf $devices rs2dload 0] $width] \
+        rbias [nestRows $bias [rowsOf $devices rbs2d [G 6.0]] $width]
 }
 
 # Two pair groups in one row, the inner one in the middle and the outer one
@@ -319,7 +337,7 @@ proc jarsize::layout::gilbert::coreNetsOf {} {
     # a net on one core track that goes nowhere else, such as a sense
     # string's inner node, needs no vertical
     set outside [concat $ports $biasNets]
-    foreach group {crf clo cif cdec ccomp} {
+    foreach group {crf clo cif cdec ccomp cs2d} {
         foreach device [groupDevices $devices $group] {
             lappend outside {*}[dict get $device pins]
         }
@@ -335,14 +353,11 @@ proc jarsize::layout::gilbert::coreNetsOf {} {
 # other core nets alternately left and right. Offsets are in grid units from
 # the axis, each vertical as wide as its current asks.
 proc jarsize::layout::gilbert::coreOffsets {} {
+    variable corePins
     take {pairs verticalWidths}
     lassign [coreNetsOf] coreNets topNets
-    set order [list VSS]
-    foreach pair [lrange $pairs 0 4] {
-        lappend order [lindex $pair 0]
-    }
     set sides [list [list VSS]]
-    foreach pair [lrange $pairs 0 4] {
+    foreach pair [lrange $pairs 0 [expr {[llength $corePins] / 2 - 1}]] {
         lappend sides $pair
     }
     set sign -1
@@ -400,7 +415,7 @@ proc jarsize::layout::gilbert::columnNets {} {
         dict set columnNets $side $nets
     }
     set capNets {}
-    foreach group {crf clo cif cdec ccomp} {
+    foreach group {crf clo cif cdec ccomp cs2d} {
         foreach device [groupDevices $devices $group] {
             lappend capNets {*}[dict get $device pins]
         }
@@ -439,7 +454,7 @@ proc jarsize::layout::gilbert::columnWidths {} {
     # Groups that share a core array join their rows as the core's full
     # width allows, and the core takes the widest result.
     set rows [dict merge $rows [sharedCoreRows $devices [expr {2 * ($coreHalf - [R ringMargin])}]]]
-    foreach array {rload rbias} {
+    foreach array {rfpair rload rbias} {
         set coreHalf [expr {max($coreHalf, [naturalHalf [dict get $rows $array]])}]
     }
     set coreOuter [expr {$coreHalf + [R ringBand]}]
@@ -499,9 +514,10 @@ proc jarsize::layout::gilbert::capRowWidth {row} {
 # width and its axis.
 proc jarsize::layout::gilbert::capacitorRows {} {
     variable sides
+    variable capGroups
     take {devices bandOuter plateGap band need}
     set capRows [dict create left {} right {}]
-    foreach group {crf clo cif ccomp} {
+    foreach group $capGroups {
         lassign [pairBases $devices $group] a b
         foreach side $sides base [list $a $b] {
             foreach device [dict get [units $devices $group] $base] {
@@ -792,7 +808,7 @@ proc jarsize::layout::gilbert::edgeTerminals {} {
 # capacitors before their neighbours), then nets that join columns
 proc jarsize::layout::gilbert::jogJobs {} {
     variable fp
-    take {capTerms members}
+    take {capTerms members topNets}
     dict set fp done [dict create]
     dict set fp jogY [dict create]
     set jobs {}
@@ -802,8 +818,9 @@ proc jarsize::layout::gilbert::jogJobs {} {
         if {[dict get $term entry] eq "outer"} continue
         lappend jobs [list cap $term]
     }
+    # A net of the PMOS array's top rows meets both bands on its own track.
     dict for {net list} $members {
-        if {$net in {VDD VSS}} continue
+        if {$net in {VDD VSS} || $net in $topNets} continue
         if {[llength [lsort -unique [lmap member $list {lindex $member 2}]]] > 1} {
             lappend jobs [list net $net]
         }
@@ -927,6 +944,23 @@ proc jarsize::layout::gilbert::drawJog {job} {
     if {$net in $ports && $net ni {VDD VSS}} {
         set mid [expr {($x1 + $x2) / 2}]
         label gilbert_mixer $net m4 [expr {$mid - [G 0.25]}] [expr {$y - [G 0.25]}] [expr {$mid + [G 0.25]}] [expr {$y + [G 0.25]}]
+    }
+}
+
+# A port that no capacitor terminal or jog has labelled, such as the D2S
+# output, is labelled on metal3 at the top of its core vertical.
+proc jarsize::layout::gilbert::portLabels {} {
+    variable ports
+    upvar #0 ::jarsize::layout::cells cells
+    take coreVertical
+    set top [topCell]
+    set labelled [lmap entry $cells($top,labels) {lindex $entry 0}]
+    foreach net $ports {
+        if {$net in $labelled || ![dict exists $coreVertical $net]} continue
+        set id [dict get $coreVertical $net]
+        set x [dict get [lindex $::jarsize::layout::verticals $id] x]
+        set y [tcl::mathfunc::max {*}[verticalYs $id]]
+        label $top $net m3 [expr {$x - [G 0.1]}] [expr {$y - [G 0.1]}] [expr {$x + [G 0.1]}] [expr {$y + [G 0.1]}]
     }
 }
 

@@ -435,5 +435,112 @@ test layout-loop-7 {Miller capacitors smaller than the IF capacitors are drawn t
     file exists [file join $scratch case_layout.tcl]
 } -result 1
 
+# the S2D and D2S stages
+
+proc case_emit {devices} {
+    global scratch
+    jarsize::layout::emit $devices [file join $scratch case_layout.tcl] test
+}
+
+test layout-s2d-1 {the S2D and D2S pairs sit about the RF pair, each mirrored about the block's axis with its own dummies} -body {
+    set floorplan [case_emit [layout_case_devices]]
+    set fp $jarsize::layout::gilbert::fp
+    set rows [dict get $fp rows rfpair]
+    foreach array [dict get $fp columns core] {
+        if {[dict get $array cell] eq "arr_rfpair"} { set origin [lindex [dict get $array origin] 0] }
+    }
+    set xs [dict create]
+    foreach slots $rows content [dict get [jarsize::layout::arrangeRows $rows VSS] contents] {
+        foreach slot $slots inst [dict get $content insts] {
+            dict set xs [dict get $slot name] [expr {$origin + [lindex $inst 1]}]
+        }
+    }
+    set centre [dict get $floorplan centre]
+    set mirrored [expr {abs([dict get $xs MI1a] + [dict get $xs MI2a] - 2 * $centre) <= 2
+        && abs([dict get $xs MO1a] + [dict get $xs MO2a] - 2 * $centre) <= 2}]
+    list [slot_names $rows] $mirrored
+} -result {{{dummy MO1a dummy MI1a dummy MR1a MR2a MR1b MR2b MR2d MR1d MR2c MR1c dummy MI2a dummy MO2a dummy}} 1}
+
+test layout-s2d-2 {two S2D units a side keep the S2D and RF pairs' centroids on the row's centre} -body {
+    set devices [layout_case_devices]
+    foreach device [jarsize::layout::groupDevices $devices s2dpair] {
+        dict set device name [string map {a b} [dict get $device name]]
+        lappend devices $device
+    }
+    case_emit $devices
+    set rows [dict get $jarsize::layout::gilbert::fp rows rfpair]
+    # the D2S pair has one unit a side, so only the S2D and RF pairs share a centroid
+    set matched [lmap slots $rows {
+        lmap slot $slots {
+            if {[string match MO* [dict get $slot name]]} { dict set slot name dummy }
+            set slot
+        }
+    }]
+    list [slot_names $rows] [centroids $matched]
+} -result {{{dummy MO1a dummy MI1a MI2a dummy MR1a MR2a MR1b MR2b MR2d MR1d MR2c MR1c dummy MI2b MI1b dummy MO2a dummy}} {{9.500 0.000}}}
+
+test layout-s2d-3 {RF enters at the block's left edge on the strip of CI1 and is labelled there} -body {
+    case_emit [layout_case_devices]
+    set fp $jarsize::layout::gilbert::fp
+    set entry {}
+    foreach term [dict get $fp capTerms] {
+        if {[dict get $term name] eq "CI1" && [dict get $term part] eq "strip"} {
+            set entry [list [dict get $term side] [dict get $term entry]]
+        }
+    }
+    set edge 0
+    foreach wire $jarsize::layout::wires {
+        lassign $wire net layer x1
+        if {$net eq "RF" && $x1 == 0} { incr edge }
+    }
+    set labels {}
+    foreach entryLabel $jarsize::layout::cells(gilbert_mixer,labels) {
+        lassign $entryLabel net layer x1
+        if {$net eq "RF"} { lappend labels [list $layer $x1] }
+    }
+    list $entry $edge $labels
+} -result {{left outer} 1 {{m4 0}}}
+
+test layout-s2d-4 {the script pins the ports RF and IFO and no longer RFP or RFN} -body {
+    case_emit [layout_case_devices]
+    set channel [open [file join $scratch case_layout.tcl]]
+    set text [read $channel]
+    close $channel
+    lsort -unique [lmap {line name} [regexp -all -inline -line {^gilbert_layout::pin (\S+) } $text] {set name}]
+} -result {IFN IFO IFP LON LOP RF VDD VSS}
+
+test layout-s2d-5 {the S2D's outputs, gates and sources are mirror-symmetric pairs of equal wire length} -body {
+    set floorplan [case_emit [layout_case_devices]]
+    lmap pair {{RFP RFN} {GI1 GI2} {SI1 SI2}} {
+        lassign $pair a b
+        set length [jarsize::layout::wireLength $a]
+        expr {$pair in [dict get $floorplan pairs] && $length > 0 && $length == [jarsize::layout::wireLength $b]}
+    }
+} -result {1 1 1}
+
+test layout-s2d-6 {the D2S mirror sits in the n-well PMOS array and the tails in a p+ array of their own} -body {
+    case_emit [layout_case_devices]
+    set rows [dict get $jarsize::layout::gilbert::fp rows]
+    set names [lambda_names [dict get $rows pmos]]
+    set tails [lambda_names [dict get $rows tails]]
+    list [expr {"MO3" in $names && "MO4" in $names}] [lsort $tails] [jarsize::layout::gilbert::ringTypeOf tails]
+} -setup {
+    proc lambda_names {rows} {
+        set names {}
+        foreach slots $rows {
+            foreach slot $slots {
+                if {![dict get $slot dummy]} { lappend names [dict get $slot name] }
+            }
+        }
+        return $names
+    }
+} -result {1 {MITa MITb MITc MITd MOTa MOTb} p}
+
+test layout-s2d-7 {a third decoupling capacitor is refused} -body {
+    set devices [layout_case_devices]
+    lappend devices [dict create name CX model cap_mim_m3_1 pins {VBS VSS} w 8 l 8 group cdec]
+    validation_error $devices
+} -result {layout: group 'cdec' must hold one or two capacitors}
+
 file delete -force $scratch
 cleanupTests

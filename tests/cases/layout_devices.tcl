@@ -67,6 +67,27 @@ proc layout_case_devices {} {
         RM2 res_high_po_0p35 {CMR VSS VSS} 0.35 12.0 rcm
         CC1 cap_mim_m3_1 {CMG IFP} 14 14 ccomp
         CC2 cap_mim_m3_1 {CMG IFN} 14 14 ccomp
+        MI1a nfet_01v8 {RFP GI1 SI1 VSS} 5 0.15 s2dpair
+        MI2a nfet_01v8 {RFN GI2 SI2 VSS} 5 0.15 s2dpair
+        RI1a res_high_po_5p73 {SI1 TI VSS} 5.73 0.58 rs2d
+        RI2a res_high_po_5p73 {SI2 TI VSS} 5.73 0.58 rs2d
+        MITa nfet_01v8 {TI VN VSS VSS} 4 1 s2dtail
+        MITb nfet_01v8 {TI VN VSS VSS} 4 1 s2dtail
+        MITc nfet_01v8 {TI VN VSS VSS} 4 1 s2dtail
+        MITd nfet_01v8 {TI VN VSS VSS} 4 1 s2dtail
+        RDI1 res_high_po_1p41 {VDD RFP VSS} 1.41 4.8 rs2dload
+        RDI2 res_high_po_1p41 {VDD RFN VSS} 1.41 4.8 rs2dload
+        CI1 cap_mim_m3_1 {GI1 RF} 15 15 cs2d
+        CI2 cap_mim_m3_1 {GI2 VSS} 15 15 cs2d
+        RGI1 res_high_po_0p35 {VBS GI1 VSS} 0.35 10.09 rbs2d
+        RGI2 res_high_po_0p35 {VBS GI2 VSS} 0.35 10.09 rbs2d
+        CBS cap_mim_m3_1 {VBS VSS} 8 8 cdec
+        MO1a nfet_01v8 {DO IFP TO VSS} 4 0.15 d2spair
+        MO2a nfet_01v8 {IFO IFN TO VSS} 4 0.15 d2spair
+        MO3 pfet_01v8 {DO DO VDD VDD} 4 0.5 d2sload
+        MO4 pfet_01v8 {IFO DO VDD VDD} 4 0.5 d2sload
+        MOTa nfet_01v8 {TO VN VSS VSS} 4 1 d2stail
+        MOTb nfet_01v8 {TO VN VSS VSS} 4 1 d2stail
     } {
         lappend list [dict create name $name model $model pins $pins w $w l $l group $group]
     }

@@ -32,7 +32,7 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 
 | step | reads | keeps |
 |---|---|---|
-| `netPairs`: symmetric net pairs, core pairs from the centre outwards, then the coupling capacitors' tops | devices | pairs |
+| `netPairs`: symmetric net pairs, core pairs from the centre outwards (`corePins`), then the coupling capacitors' plates | devices | pairs |
 | `currentPaths`: track and vertical widths of the nets that carry the core's current | pairs | trackWidths, verticalWidths |
 | `arrayRows`: the rows of every array, the core as wide as a quad row | devices | rows |
 | `coreOffsets`: each core net's vertical as an offset from the axis in grid units, VDD on it and VSS either side, each as wide as its width | devices, rows, pairs, verticalWidths | coreNets, topNets, offsets, reach |
@@ -45,12 +45,17 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 | `drawFrame`: the VDD rail in metal4, the block's VSS ring and the supply pins | tops, band, width, centre | railY, height, ringY |
 | `placeVerticals`: a vertical for each core net and band net, landed on its tracks | columns, offsets, centre, bandNets, columnEdge, inset, verticalWidths, topNets | members, coreVertical |
 | `edgeTerminals`: supplies to the rail and ring, capacitor terminals that face the edge, a VDD plate in a top row up to the rail | members, railY, ringY, capTerms, band, width | |
-| `jogJobs`, then `drawJog` for each job: metal4 jogs for capacitor terminals and for nets that join columns | capTerms, members, base, railY, pairs, centre | jogY, done |
+| `jogJobs`, then `drawJog` for each job: metal4 jogs for capacitor terminals and for nets that join columns | capTerms, members, topNets, base, railY, pairs, centre | jogY, done |
+| `portLabels`: a metal3 label at the top of the core vertical of a port that has none yet (IFO) | coreVertical | |
 | `matchExtents`, `finishVerticals`, `checkRouting` (shared) | pairs, coreVertical, centre | |
 
-The core column holds, from the bottom up, the degeneration, the RF pair, the quad, the loads, the LO and RF bias resistors and the PMOS array. Some arrays hold two or three groups, each group keeping its own dummies. In the core, `nestRows` puts two pair groups in one row when it fits, one in the middle and the other split about it, so that both pairs stay mirrored about the axis (RC1, then the loads RD1 and RD2, then RC2, and likewise RB1, RL1, RL2, RB2). Elsewhere `shareRows` joins the groups' rows side by side while they fit. The loads share their array with the IF common-mode loop's sense strings (RC1, RC2), which `senseRow` folds into an even number of strips a unit and turns over, so that both ends of every unit land on the tracks below the row, beside the loads' IF ends, and the string's inner nodes (RC1_1) need no vertical. Every extra strip adds a pair of heads, so a folded unit measures more than its netlist value. By the tool's resistor model at tt, a 15 kohm unit (L = 14.11 um) drawn as two strips of 7.06 um gives 15.98 kohm, 6.5 percent over, and the bias resistors, folded the same way, carry the same kind of offset. The LO and RF bias resistors share one array (rbias).
+The core column holds, from the bottom up, the degeneration, the RF pair, the quad, the loads, the LO and RF bias resistors and the PMOS array. Some arrays hold two or three groups, each group keeping its own dummies. In the core, `nestRows` puts two pair groups in one row when it fits, one in the middle and the other split about it, so that both pairs stay mirrored about the axis (RC1, then the loads RD1 and RD2, then RC2, and likewise RB1, RL1, RL2, RB2). A nested row can be nested again, and this is how the S2D stage joins the core. Its pair and the D2S pair sit about the RF pair (MO1a, MI1a, the RF pair, MI2a, MO2a), its loads outside the sense strings (RDI1 and RDI2) and its gate resistors outside the RF bias resistors (RGI1 and RGI2). The pairs' row may grow the core up to the degeneration's 56 um, because folding it into more rows would cost far more height. The S2D degeneration (RI1a, RI2a) takes a row of its own at the top of the degeneration array. Elsewhere `shareRows` joins the groups' rows side by side while they fit. The loads share their array with the IF common-mode loop's sense strings (RC1, RC2), which `senseRow` folds into an even number of strips a unit and turns over, so that both ends of every unit land on the tracks below the row, beside the loads' IF ends, and the string's inner nodes (RC1_1) need no vertical. Every extra strip adds a pair of heads, so a folded unit measures more than its netlist value. By the tool's resistor model at tt, a 15 kohm unit (L = 14.11 um) drawn as two strips of 7.06 um gives 15.98 kohm, 6.5 percent over, and the bias resistors, folded the same way, carry the same kind of offset. The LO and RF bias resistors share one array (rbias).
 
-Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair) and the loop amplifier's mirror (MA3, MA4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is moved along until the sources' centre lies on the axis, and it is made wide enough to span the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The compensation capacitor CC takes the top row of the lower capacitor column, and the strip of its VDD plate faces the edge and runs up to the rail in metal4.
+Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair), the loop amplifier's mirror (MA3, MA4) and the D2S mirror (MO3, MO4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is moved along until the sources' centre lies on the axis, and it is made wide enough to span the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The right bias column holds the replica, the dividers for the LO and S2D bias (RV1 to RV4 in one row) and the tails of the S2D and D2S stages (array tails), where `packedRows` splits the 24 S2D tail units around the 6 of the D2S. Their drains (TI, TO) reach the core through a band vertical and a jog.
+
+Each capacitor column holds one capacitor a row, from the bottom up CR, CL, CIF, the Miller capacitors CC and the S2D couplings CI, the first of each pair on the left. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. The decoupling capacitors CB and CBS each go beside the row that leaves the block narrowest (CIF2 and CIF1 in the built mixer). IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
+
+At the committed sizing the mixer draws 146.51 x 149.56 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the height grew by the capacitor columns' fifth row and the S2D degeneration row.
 
 No cell is made before `newCell gilbert_mixer`. The earlier steps only size rows and widths, which `arrangeRows` and `naturalHalf` do without making a cell, so the mixer's cell is the first and becomes the top cell. `plan` returns the block's width, height, axis and net pairs.
 
@@ -69,7 +74,7 @@ The patterns fill the rows.
 
 `buildArray` draws the rows into their own cell. Rows alternate upright and mirrored (Magic's `v` orientation), so neighbouring rows face each other and share one group of metal2 tracks. Group 0 lies below the first row and the last group above the last row. An upright transistor row takes its drains and sources down to the group below and its gates up to the group above. The next row, mirrored, takes its gates down into that same group. Within a group the tie net's track comes last.
 
-Two rows that share a group can have metal1 drops at nearly the same x. A drop from the lower row runs up to its track and one from the upper row runs down to its own, so if the lower row's track lies at or beyond the upper row's, the two drops would touch. `arrangeRows` shifts each row against the one below it, in small steps alternately left and right, until no two drops of different nets meet, and then centres the whole arrangement. It stops with an error if no shift is found.
+Two rows that share a group can have metal1 drops at nearly the same x. A drop from the lower row runs up to its track and one from the upper row runs down to its own, so if the lower row's track lies at or beyond the upper row's, the two drops would touch. `arrangeRows` shifts each row against the one below it, in small steps alternately left and right, until no two drops of different nets meet and every two drops of one net onto its track either share their via pad or keep the 0.14 um metal1 space between the pads, and then centres the whole arrangement. It stops with an error if no shift is found.
 
 Every array sits in a closed tap ring. The floorplan names its type and tie net (the mixer uses p+ rings on VSS and one n-tap ring on VDD), and an n-tap ring gets an n-well that grows `wellGrow` beyond it. The tie track runs into the ring and reaches it through a via at one end only, because a second via would close a loop in the extracted network. `tapRing` puts licon cuts at the corners, and along the sides about every `tapPitch` (10 um) for arrays that hold transistors, against latch-up. Arrays of resistors only get the corner cuts. Every cut becomes a node of the extracted resistor network, and continuous cuts made the supply networks too large to simulate.
 

@@ -234,9 +234,10 @@ proc jarsize::layout::gilbert::netPairs {} {
 
 # Widths of the tracks and verticals that carry the core's current: the RF
 # sources with the degeneration, the quad's sources, the IF nodes and the
-# supplies; the rest keep the standard track and vertical
+# supplies, and the verticals of the S2D's outputs, sources and tail; the
+# rest keep the standard track and vertical
 proc jarsize::layout::gilbert::currentPaths {} {
-    take pairs
+    take {devices pairs}
     set trackWidths [dict create]
     set verticalWidths [dict create VDD [G 1.0] VSS [G 1.0]]
     foreach index {0 1 2} track {1.0 0.38 0.38} vertical {1.2 0.8 0.8} {
@@ -246,6 +247,11 @@ proc jarsize::layout::gilbert::currentPaths {} {
         }
     }
     dict set trackWidths VDD [G 0.38]
+    set tail [lindex [dict get [lindex [groupDevices $devices s2dtail] 0] pins] 0]
+    foreach net [list [pinOf $devices s2dpair left d] [pinOf $devices s2dpair right d] \
+            [pinOf $devices s2dpair left s] [pinOf $devices s2dpair right s] $tail] {
+        dict set verticalWidths $net [G 0.8]
+    }
     keep trackWidths verticalWidths
 }
 

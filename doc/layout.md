@@ -82,7 +82,7 @@ Every array sits in a closed tap ring. The floorplan names its type and tie net 
 
 ## Wiring for current
 
-A net that carries a branch's current can be drawn wider. `buildArray` takes a dict of track widths by net (the sixth element of a `stackColumn` spec), and a drop onto a track wider than the standard 0.38 um lands through a column of via1 cuts across it. `addVertical` takes a width, and a vertical wider than the standard 0.42 um lands on each track, jog or ring band with a cut array (`viaArea`) as wide as the vertical and as tall as what it meets, and its metal3 reaches over the whole landing. `viaArea` draws one contact area that Magic fills with cuts, and refuses an area with no room for one. A resistor strip at least 2 um wide drops each end at three places across its head. The mixer gives its RF sources, the degeneration's VSS ends and its supply, quad-source and IF verticals these widths (doc/mixer.md, Extraction).
+A net that carries a branch's current can be drawn wider. `buildArray` takes a dict of track widths by net (the sixth element of a `stackColumn` spec), and a drop onto a track wider than the standard 0.38 um lands through a column of via1 cuts across it. `addVertical` takes a width, and a vertical wider than the standard 0.42 um lands on each track, jog or ring band with a cut array (`viaArea`) as wide as the vertical and as tall as what it meets, and its metal3 reaches over the whole landing. `viaArea` draws one contact area that Magic fills with cuts, and refuses an area with no room for one. A resistor strip at least 2 um wide drops each end at three places across its head. The mixer gives its RF sources, the degeneration's VSS ends and its supply, quad-source and IF verticals these widths (doc/mixer.md, Extraction), and the S2D's outputs (RFP, RFN), sources (SI1, SI2) and tail (TI) 0.8 um verticals on standard tracks.
 
 ## Routing
 

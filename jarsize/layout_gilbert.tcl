@@ -264,7 +264,7 @@ proc jarsize::layout::gilbert::arrayRows {} {
     set rows [dict create]
     dict set rows quad [rowsOf $devices quad 0]
     set coreWidth [rowWidth [lindex [dict get $rows quad] 0]]
-    dict set rows rdeg [concat [rowsOf $devices rdeg [G 56]] [rowsOf $devices rs2d 0]]
+    dict set rows rdeg [concat [rowsOf $devices rdeg [G 56]] [rowsOf $devices rs2d [G 56]]]
     set rows [dict merge $rows [sharedCoreRows $devices $coreWidth]]
     set target [G 24]
     foreach group {rref replica rdiv rcm} {

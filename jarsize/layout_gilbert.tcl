@@ -516,8 +516,9 @@ proc jarsize::layout::gilbert::capRowWidth {row} {
 }
 
 # Capacitor rows: each unit on its own row, a decoupling cap beside the
-# row and side that leave it most room. The widest row sets the block's
-# width and its axis.
+# row and side that leave it most room, or where every place beside would
+# widen the block, in a row of its own on top of the side with fewer rows.
+# The widest row sets the block's width and its axis.
 proc jarsize::layout::gilbert::capacitorRows {} {
     variable sides
     variable capGroups
@@ -531,31 +532,52 @@ proc jarsize::layout::gilbert::capacitorRows {} {
             }
         }
     }
+    set widest $need
+    foreach side $sides {
+        foreach row [dict get $capRows $side] {
+            set widest [expr {max($widest, [capRowHalf $side $row])}]
+        }
+    }
+    set paired [dict create left [llength [dict get $capRows left]] right [llength [dict get $capRows right]]]
     foreach device [groupDevices $devices cdec] {
         set best ""
         foreach side $sides {
             set list [dict get $capRows $side]
-            for {set index 0} {$index < [llength $list]} {incr index} {
-                set row [concat [lindex $list $index] [list $device]]
-                set half [expr {[dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band}]
+            for {set index 0} {$index < [dict get $paired $side]} {incr index} {
+                set half [capRowHalf $side [concat [lindex $list $index] [list $device]]]
                 if {$best eq "" || $half < [lindex $best 0]} {
                     set best [list $half $side $index]
                 }
             }
         }
         lassign $best half side index
+        if {$half > $widest} {
+            # a plate beside the decoupling capacitor would block its
+            # top plate's jog, so each takes a row alone
+            set counts [lmap side $sides {llength [dict get $capRows $side]}]
+            set side [expr {[lindex $counts 1] < [lindex $counts 0]
+                || ([lindex $counts 1] == [lindex $counts 0]
+                    && [dict get $bandOuter right] < [dict get $bandOuter left]) ? "right" : "left"}]
+            set index [llength [dict get $capRows $side]]
+        }
         set list [dict get $capRows $side]
         lset list $index [concat [lindex $list $index] [list $device]]
         dict set capRows $side $list
     }
     foreach side $sides {
         foreach row [dict get $capRows $side] {
-            set need [expr {max($need, [dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band)}]
+            set need [expr {max($need, [capRowHalf $side $row])}]
         }
     }
     set centre $need
     set width [expr {2 * $need}]
     keep capRows centre width
+}
+
+# Half width that a capacitor row on one side takes from the axis
+proc jarsize::layout::gilbert::capRowHalf {side row} {
+    take {bandOuter plateGap band}
+    expr {[dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band}
 }
 
 # The core column on the axis, and a bias column either side above the

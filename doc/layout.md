@@ -38,7 +38,7 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 | `coreOffsets`: each core net's vertical as an offset from the axis in grid units, VDD on it and VSS either side, each as wide as its width | devices, rows, pairs, verticalWidths | coreNets, topNets, offsets, reach |
 | `columnNets`: nets of each bias column that leave it and need a vertical in its band | devices, rows, coreNets, topNets | bandNets |
 | `columnWidths`: half widths of the columns, measured from the axis, the rows of the core arrays that two groups share, joined to the core's width, and the PMOS array's offset | devices, rows, reach, bandNets | rows, coreHalf, rdegHalf, pmosHalf, pmosShift, band, inset, columnEdge, plateGap, biasInner, bandOuter, need |
-| `capacitorRows`: one capacitor a row, the decoupling capacitor beside the row that leaves most room, the compensation capacitor on top of the lower side, and so the block's width and axis | devices, bandOuter, plateGap, band, need | capRows, centre, width |
+| `capacitorRows`: one capacitor a row in the order of `capGroups`, each decoupling capacitor beside the row that leaves most room or in a row of its own where that would widen the block, and so the block's width and axis | devices, bandOuter, plateGap, band, need | capRows, centre, width |
 | `newCell gilbert_mixer`: the top cell | | |
 | `placeArrays`: the core column on the axis with the PMOS array on top at its offset, a bias column either side above the degeneration array | rows, band, coreHalf, rdegHalf, pmosHalf, pmosShift, biasInner, centre, columnEdge, trackWidths, pairs | base, columns, tops |
 | `placeCapacitors`: capacitors over the bias columns, with the way each terminal is entered | devices, capRows, band, width, base, tops | capTerms, tops |
@@ -53,9 +53,9 @@ The core column holds, from the bottom up, the degeneration, the RF pair, the qu
 
 Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair), the loop amplifier's mirror (MA3, MA4) and the D2S mirror (MO3, MO4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is moved along until the sources' centre lies on the axis, and it is made wide enough to span the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The right bias column holds the replica, the dividers for the LO and S2D bias (RV1 to RV4 in one row) and the tails of the S2D and D2S stages (array tails), where `packedRows` splits the 24 S2D tail units around the 6 of the D2S. Their drains (TI, TO) reach the core through a band vertical and a jog.
 
-Each capacitor column holds one capacitor a row, from the bottom up CR, CL, CIF, the Miller capacitors CC and the S2D couplings CI, the first of each pair on the left. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. The decoupling capacitors CB and CBS each go beside the row that leaves the block narrowest (CIF2 and CIF1 in the built mixer). IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
+Each capacitor column holds one capacitor a row, from the bottom up CR, CL, CIF, the Miller capacitors CC and the S2D couplings CI, the first of each pair on the left. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. A decoupling capacitor (CB, CBS) goes beside the row that leaves the block narrowest, as long as that does not widen the block. Otherwise it takes a row of its own on top of the column with fewer rows, because a plate beside it would block its top plate's jog to the axis. In the built mixer every place beside a row would widen the block by about 15 um, so CB takes a sixth row on the right and CBS one on the left. IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
 
-At the committed sizing the mixer draws 146.51 x 149.56 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the height grew by the capacitor columns' fifth row and the S2D degeneration row.
+At the committed sizing the mixer draws 131.05 x 154.80 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the capacitor columns grew by the S2D couplings' row and the decoupling capacitors' rows.
 
 No cell is made before `newCell gilbert_mixer`. The earlier steps only size rows and widths, which `arrangeRows` and `naturalHalf` do without making a cell, so the mixer's cell is the first and becomes the top cell. `plan` returns the block's width, height, axis and net pairs.
 

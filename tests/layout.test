@@ -542,5 +542,20 @@ test layout-s2d-7 {a third decoupling capacitor is refused} -body {
     validation_error $devices
 } -result {layout: group 'cdec' must hold one or two capacitors}
 
+test layout-s2d-8 {a decoupling capacitor too wide to go beside any row takes a row of its own and leaves the width alone} -body {
+    set small [case_emit [layout_case_devices]]
+    set devices [lmap device [layout_case_devices] {
+        if {[dict get $device name] eq "CB"} {
+            dict set device w 16
+            dict set device l 16
+        }
+        set device
+    }]
+    set large [case_emit $devices]
+    set rows [dict get $jarsize::layout::gilbert::fp capRows]
+    list [lmap side {left right} {lmap row [dict get $rows $side] {lmap device $row {dict get $device name}}}] \
+        [expr {[dict get $large width] == [dict get $small width]}]
+} -result {{{CR1 CL1 CIF1 CC1 CI1} {CR2 {CL2 CBS} CIF2 CC2 CI2 CB}} 1}
+
 file delete -force $scratch
 cleanupTests

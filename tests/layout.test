@@ -290,7 +290,7 @@ test layout-emit-2 {the script draws the matched arrays and all eight ports} -bo
     close $channel
     list [regexp -all -line {^cellname create (arr_quad|arr_rfpair|arr_rdeg|arr_rload)$} $text] \
         [lsort -unique [regexp -all -inline -line {^gilbert_layout::pin \S+ \d} $text]]
-} -result {4 {{gilbert_layout::pin IFN 8} {gilbert_layout::pin IFP 7} {gilbert_layout::pin LON 6} {gilbert_layout::pin LOP 5} {gilbert_layout::pin RFN 4} {gilbert_layout::pin RFP 3} {gilbert_layout::pin VDD 1} {gilbert_layout::pin VSS 2}}}
+} -result {4 {{gilbert_layout::pin IFN 7} {gilbert_layout::pin IFO 8} {gilbert_layout::pin IFP 6} {gilbert_layout::pin LON 5} {gilbert_layout::pin LOP 4} {gilbert_layout::pin RF 3} {gilbert_layout::pin VDD 1} {gilbert_layout::pin VSS 2}}}
 
 test layout-emit-3 {IF and LO routes have equal lengths on both sides} -body {
     jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
@@ -320,13 +320,12 @@ test layout-emit-5 {the block stays inside 120 um for the case list} -body {
     expr {[dict get $floorplan width] <= [um 120] && [dict get $floorplan height] <= [um 120]}
 } -result 1
 
-test layout-emit-6 {coupling capacitors with their bottom plate on the port reach the edge from their strip, mirror-symmetric} -body {
+test layout-emit-6 {coupling capacitors with their bottom plate on a port reach the edge from their strip, the LO pair mirror-symmetric} -body {
     set devices [lmap device [layout_case_devices] {
         switch [dict get $device name] {
-            CR1 { dict set device pins {GRF1 RFP} }
-            CR2 { dict set device pins {GRF2 RFN} }
             CL1 { dict set device pins {GLP LOP} }
             CL2 { dict set device pins {GLN LON} }
+            CI1 { dict set device pins {GI1 RF} }
         }
         set device
     }]
@@ -335,12 +334,12 @@ test layout-emit-6 {coupling capacitors with their bottom plate on the port reac
     set edges {}
     foreach wire $jarsize::layout::wires {
         lassign $wire net layer x1 y1 x2 y2
-        if {$net in {RFP RFN LOP LON} && ($x1 == 0 || $x2 == $width)} {
+        if {$net in {RF RFP RFN LOP LON} && ($x1 == 0 || $x2 == $width)} {
             lappend edges $net
         }
     }
-    list [lsort -unique $edges] [expr {{RFP RFN} in [dict get $floorplan pairs]}]
-} -result {{LON LOP RFN RFP} 1}
+    list [lsort -unique $edges] [expr {{GLP GLN} in [dict get $floorplan pairs] || {GLN GLP} in [dict get $floorplan pairs]}]
+} -result {{LON LOP RF} 1}
 
 test layout-emit-7 {a capacitor with no port or VSS terminal turns both plates to the axis} -body {
     jarsize::layout::emit [layout_case_with CR1 pins {GRF1 VBRF}] [file join $scratch case_layout.tcl] test
@@ -362,7 +361,7 @@ test layout-loop-2 {the sense strings share one row, the second mirrored, in an 
     lmap slot $row { list [dict get $slot name] [dict get $slot segments] [dict get $slot l] }
 } -result {{dummy 1 5.0} {RC1 2 5.0} {RC2 2 5.0} {dummy 1 5.0}}
 
-test layout-loop-3 {every PMOS sits in the one n-well array, the sense strings beside the loads} -body {
+test layout-loop-3 {every PMOS sits in the one n-well array, the sense strings beside the loads and the S2D loads outside them} -body {
     jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test
     set rows [dict get $jarsize::layout::gilbert::fp rows]
     set pmos {}
@@ -377,7 +376,7 @@ test layout-loop-3 {every PMOS sits in the one n-well array, the sense strings b
         dict get $device name
     }]
     list [expr {[lsort $pmos] eq [lsort $expected]}] [llength [dict get $rows rload]] $load
-} -result {1 1 {dummy RC1 dummy RD1 RD2 dummy RC2 dummy}}
+} -result {1 1 {dummy RDI1 dummy RC1 dummy RD1 RD2 dummy RC2 dummy RDI2 dummy}}
 
 test layout-loop-6 {the IF current sources centre on the block's axis} -body {
     jarsize::layout::emit [layout_case_devices] [file join $scratch case_layout.tcl] test

@@ -4,11 +4,11 @@ gilbert_mixer IF common-mode loop gain, voltage injection at the gate of MA1
 .include @NETLIST@
 
 * LO frozen at 0 V on both pins, so the quad sits balanced on VBLO
-Xdut vdd 0 rfp rfn 0 0 ifp ifn gilbert_mixer
+Xdut vdd 0 rf 0 0 ifp ifn ifo gilbert_mixer
 Vvdd vdd 0 @VDD@
-Rrfp rfp 0 @RHALF@
-Rrfn rfn 0 @RHALF@
+Rrf rf 0 @RSRC@
 Rload ifp ifn @RLOAD@
+Rprobe ifo 0 1meg
 
 .ac dec 40 10 1g
 

@@ -155,7 +155,7 @@ proc cmloop::run {folder header netlist vdd r_source r_load} {
     set template [slurp [file join $root benches cmloop.sp]]
     spit $deck [string map [list \
         @HEADER@ $header @NETLIST@ $cells @DATA@ $data \
-        @VDD@ $vdd @RHALF@ [expr {$r_source / 2.0}] @RLOAD@ $r_load \
+        @VDD@ $vdd @RSRC@ $r_source @RLOAD@ $r_load \
         @RETURN@ [string tolower $return] @GATE@ [string tolower $gate]] $template]
 
     # The kit's models need ngspice's hsa mode; one thread a run.

@@ -8,24 +8,18 @@ gilbert_mixer conversion gain, one tone at f_rf and -30 dBm
 .param t_settle=50n t_window={1/f_if}
 .param t_start={t_settle} t_stop={t_settle+t_window}
 
-Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
+Xdut vdd 0 rf lop lon ifp ifn ifo gilbert_mixer
 
 * VDD is on from t = 0, so the operating point at t = 0 is the settled bias
 * and MIM charge; the settle only lets the couplings' response to the tones
 * starting at t = 0 die out.
 Vvdd vdd 0 {vdd}
 
-* RF source of r_src through an ideal balun
+* RF source of r_src
 * The input is high impedance, so the EMF is the -30 dBm pin amplitude;
 * the gain is taken against the pin amplitude measured below.
 Vrf rfsrc 0 SIN(0 {v_rf} {f_rf})
-Rsrc rfsrc rfpri {r_src}
-Ebalp rfpi 0 rfpri 0 0.5
-Ebaln rfni 0 rfpri 0 -0.5
-Vsensp rfpi rfp 0
-Vsensn rfni rfn 0
-Fbalp rfpri 0 Vsensp 0.5
-Fbaln rfpri 0 Vsensn -0.5
+Rsrc rfsrc rf {r_src}
 
 * LO
 Vlop lop 0 SIN(0 {v_lo} {f_lo})
@@ -33,11 +27,16 @@ Vlon lon 0 SIN(0 {-v_lo} {f_lo})
 
 Rload ifp ifn {r_load}
 
+* test probe on IFO: 1 Mohm and 10 pF, AC coupled
+Cifo ifo ifo_probe 100n
+Rprobe ifo_probe 0 1meg
+Cprobe ifo_probe 0 10p
+
 * single-bin DFT products
 Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if}*time)
 Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if}*time)
-Brf_cos dft_rf_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf}*time)
-Brf_sin dft_rf_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf}*time)
+Brf_cos dft_rf_cos 0 V=v(rf)*cos(2*pi*{f_rf}*time)
+Brf_sin dft_rf_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
 
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.

@@ -21,11 +21,11 @@ gilbert_mixer IF bandwidth, LO at f_lo, one tone at -30 dBm stepped for IF of 20
 .param t_start_s4={3*t_level+t_settle} t_stop_s4={4*t_level}
 .param t_start_s5={4*t_level+t_settle} t_stop_s5={5*t_level}
 
-Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
+Xdut vdd 0 rf lop lon ifp ifn ifo gilbert_mixer
 
 Vvdd vdd 0 {vdd}
 
-* RF source of r_src through an ideal balun
+* RF source of r_src
 * The input is high impedance, so the EMF is the pin amplitude; the gain
 * is taken against the pin amplitude measured below. At the end of each
 * window the tone fades into the next step's over t_ramp.
@@ -35,13 +35,7 @@ Brf rfsrc 0 V={v_rf}*(
 + +(min(max((time-{t_stop_s2})/{t_ramp},0),1)-min(max((time-{t_stop_s3})/{t_ramp},0),1))*sin(2*pi*{f_rf_s3}*time)
 + +(min(max((time-{t_stop_s3})/{t_ramp},0),1)-min(max((time-{t_stop_s4})/{t_ramp},0),1))*sin(2*pi*{f_rf_s4}*time)
 + +min(max((time-{t_stop_s4})/{t_ramp},0),1)*sin(2*pi*{f_rf_s5}*time))
-Rsrc rfsrc rfpri {r_src}
-Ebalp rfpi 0 rfpri 0 0.5
-Ebaln rfni 0 rfpri 0 -0.5
-Vsensp rfpi rfp 0
-Vsensn rfni rfn 0
-Fbalp rfpri 0 Vsensp 0.5
-Fbaln rfpri 0 Vsensn -0.5
+Rsrc rfsrc rf {r_src}
 
 * LO
 Vlop lop 0 SIN(0 {v_lo} {f_lo})
@@ -49,25 +43,30 @@ Vlon lon 0 SIN(0 {-v_lo} {f_lo})
 
 Rload ifp ifn {r_load}
 
+* test probe on IFO: 1 Mohm and 10 pF, AC coupled
+Cifo ifo ifo_probe 100n
+Rprobe ifo_probe 0 1meg
+Cprobe ifo_probe 0 10p
+
 * single-bin DFT products of each step
-Bpin_s1_cos dft_pin_s1_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf_s1}*time)
-Bpin_s1_sin dft_pin_s1_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf_s1}*time)
+Bpin_s1_cos dft_pin_s1_cos 0 V=v(rf)*cos(2*pi*{f_rf_s1}*time)
+Bpin_s1_sin dft_pin_s1_sin 0 V=v(rf)*sin(2*pi*{f_rf_s1}*time)
 Bif_s1_cos dft_if_s1_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if_s1}*time)
 Bif_s1_sin dft_if_s1_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if_s1}*time)
-Bpin_s2_cos dft_pin_s2_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf_s2}*time)
-Bpin_s2_sin dft_pin_s2_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf_s2}*time)
+Bpin_s2_cos dft_pin_s2_cos 0 V=v(rf)*cos(2*pi*{f_rf_s2}*time)
+Bpin_s2_sin dft_pin_s2_sin 0 V=v(rf)*sin(2*pi*{f_rf_s2}*time)
 Bif_s2_cos dft_if_s2_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if_s2}*time)
 Bif_s2_sin dft_if_s2_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if_s2}*time)
-Bpin_s3_cos dft_pin_s3_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf_s3}*time)
-Bpin_s3_sin dft_pin_s3_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf_s3}*time)
+Bpin_s3_cos dft_pin_s3_cos 0 V=v(rf)*cos(2*pi*{f_rf_s3}*time)
+Bpin_s3_sin dft_pin_s3_sin 0 V=v(rf)*sin(2*pi*{f_rf_s3}*time)
 Bif_s3_cos dft_if_s3_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if_s3}*time)
 Bif_s3_sin dft_if_s3_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if_s3}*time)
-Bpin_s4_cos dft_pin_s4_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf_s4}*time)
-Bpin_s4_sin dft_pin_s4_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf_s4}*time)
+Bpin_s4_cos dft_pin_s4_cos 0 V=v(rf)*cos(2*pi*{f_rf_s4}*time)
+Bpin_s4_sin dft_pin_s4_sin 0 V=v(rf)*sin(2*pi*{f_rf_s4}*time)
 Bif_s4_cos dft_if_s4_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if_s4}*time)
 Bif_s4_sin dft_if_s4_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if_s4}*time)
-Bpin_s5_cos dft_pin_s5_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf_s5}*time)
-Bpin_s5_sin dft_pin_s5_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf_s5}*time)
+Bpin_s5_cos dft_pin_s5_cos 0 V=v(rf)*cos(2*pi*{f_rf_s5}*time)
+Bpin_s5_sin dft_pin_s5_sin 0 V=v(rf)*sin(2*pi*{f_rf_s5}*time)
 Bif_s5_cos dft_if_s5_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if_s5}*time)
 Bif_s5_sin dft_if_s5_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if_s5}*time)
 

@@ -5,28 +5,27 @@ gilbert_mixer LO to IF isolation, LO only, RF port terminated
 .param t_settle=15n t_window={10/f_lo}
 .param t_start={t_settle} t_stop={t_settle+t_window}
 
-Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
+Xdut vdd 0 rf lop lon ifp ifn ifo gilbert_mixer
 
 * VDD is on from t = 0, so the operating point at t = 0 is the settled bias
 * and MIM charge; the settle only covers the LO couplings' response to the
 * LO starting at t = 0.
 Vvdd vdd 0 {vdd}
 
-* RF port terminated in r_src through an ideal balun
+* RF port terminated in r_src
 Vrf rfsrc 0 0
-Rsrc rfsrc rfpri {r_src}
-Ebalp rfpi 0 rfpri 0 0.5
-Ebaln rfni 0 rfpri 0 -0.5
-Vsensp rfpi rfp 0
-Vsensn rfni rfn 0
-Fbalp rfpri 0 Vsensp 0.5
-Fbaln rfpri 0 Vsensn -0.5
+Rsrc rfsrc rf {r_src}
 
 * LO
 Vlop lop 0 SIN(0 {v_lo} {f_lo})
 Vlon lon 0 SIN(0 {-v_lo} {f_lo})
 
 Rload ifp ifn {r_load}
+
+* test probe on IFO: 1 Mohm and 10 pF, AC coupled
+Cifo ifo ifo_probe 100n
+Rprobe ifo_probe 0 1meg
+Cprobe ifo_probe 0 10p
 
 * single-bin DFT products at f_lo
 Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_lo}*time)

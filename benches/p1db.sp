@@ -27,11 +27,11 @@ gilbert_mixer input 1 dB compression, one tone at f_rf stepped from -22 to -2 dB
 .param t_start_s7={6*t_level+t_settle} t_stop_s7={7*t_level}
 .param t_start_s8={7*t_level+t_settle} t_stop_s8={8*t_level}
 
-Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
+Xdut vdd 0 rf lop lon ifp ifn ifo gilbert_mixer
 
 Vvdd vdd 0 {vdd}
 
-* RF source of r_src through an ideal balun
+* RF source of r_src
 * The input is high impedance, so the EMF is the pin amplitude; the gain
 * is taken against the pin amplitude measured below. Each level ramps to
 * the next at the end of its window.
@@ -44,13 +44,7 @@ Brf rfsrc 0 V=({v_s1}
 + +({v_s7}-{v_s6})*min(max((time-{t_stop_s6})/{t_ramp},0),1)
 + +({v_s8}-{v_s7})*min(max((time-{t_stop_s7})/{t_ramp},0),1))
 + *sin(2*pi*{f_rf}*time)
-Rsrc rfsrc rfpri {r_src}
-Ebalp rfpi 0 rfpri 0 0.5
-Ebaln rfni 0 rfpri 0 -0.5
-Vsensp rfpi rfp 0
-Vsensn rfni rfn 0
-Fbalp rfpri 0 Vsensp 0.5
-Fbaln rfpri 0 Vsensn -0.5
+Rsrc rfsrc rf {r_src}
 
 * LO
 Vlop lop 0 SIN(0 {v_lo} {f_lo})
@@ -58,9 +52,14 @@ Vlon lon 0 SIN(0 {-v_lo} {f_lo})
 
 Rload ifp ifn {r_load}
 
+* test probe on IFO: 1 Mohm and 10 pF, AC coupled
+Cifo ifo ifo_probe 100n
+Rprobe ifo_probe 0 1meg
+Cprobe ifo_probe 0 10p
+
 * single-bin DFT products
-Bpin_cos dft_pin_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf}*time)
-Bpin_sin dft_pin_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf}*time)
+Bpin_cos dft_pin_cos 0 V=v(rf)*cos(2*pi*{f_rf}*time)
+Bpin_sin dft_pin_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
 Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if}*time)
 Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if}*time)
 

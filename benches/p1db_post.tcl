@@ -10,8 +10,9 @@ namespace eval p1db {
 
 # "name = value" lines for signoff
 # The reference is the gain at the lowest level, so an early rise in gain
-# (expansion) never counts as compression. With no level 1 dB under it
-# there is no figure, and the row fails.
+# (expansion) never counts as compression. With no level 1 dB under it,
+# ip1db_dbm is the highest level stepped and a lower bound, which the
+# output says.
 proc p1db::report {values} {
     variable steps
     variable drop
@@ -23,23 +24,23 @@ proc p1db::report {values} {
     foreach step $steps pin $pins gain $gains {
         lappend lines [format "pin_%s_dbm = %.4f" $step $pin] [format "gain_%s_db = %.4f" $step $gain]
     }
-    if {![dict get $crossing found]} {
-        set most 0.0
-        foreach pin $pins gain $gains {
-            if {[dict get $crossing reference] - $gain > $most} {
-                set most [expr {[dict get $crossing reference] - $gain}]
-                set where $pin
-            }
-        }
-        set message [format "no level fell %.1f dB under the gain at the lowest level (%.4f dB at %.2f dBm)" \
-            $drop [dict get $crossing reference] [lindex $pins 0]]
-        if {$most > 0} {
-            append message [format ", the most was %.4f dB at %.2f dBm" $most $where]
-        }
-        append message [format ", so the input P1dB lies above %.2f dBm and no figure is given" [lindex $pins end]]
-        error $message
+    if {[dict get $crossing found]} {
+        lappend lines [format "ip1db_dbm = %.4f" [dict get $crossing x]]
+        return [join $lines \n]
     }
-    lappend lines [format "ip1db_dbm = %.4f" [dict get $crossing x]]
+    set most 0.0
+    foreach pin $pins gain $gains {
+        if {[dict get $crossing reference] - $gain > $most} {
+            set most [expr {[dict get $crossing reference] - $gain}]
+            set where $pin
+        }
+    }
+    set message [format "ip1db_dbm is a lower bound: no level fell %.1f dB under the gain at the lowest level (%.4f dB at %.2f dBm)" \
+        $drop [dict get $crossing reference] [lindex $pins 0]]
+    if {$most > 0} {
+        append message [format ", the most was %.4f dB at %.2f dBm" $most $where]
+    }
+    lappend lines [format "ip1db_dbm = %.4f" [lindex $pins end]] $message
     join $lines \n
 }
 

@@ -7,21 +7,21 @@ gilbert_mixer reference start-up, LO off
 .param i_probe=100u
 
 * (a) slow VDD ramp from 0 V
-Xramp vdd_ramp 0 rfp_ramp rfn_ramp 0 0 ifp_ramp ifn_ramp gilbert_mixer
+Xramp vdd_ramp 0 rf_ramp 0 0 ifp_ramp ifn_ramp ifo_ramp gilbert_mixer
 Vvdd_ramp vdd_ramp 0 PWL(0 0 {t_ramp} {vdd})
-Rrfp_ramp rfp_ramp 0 {r_src/2}
-Rrfn_ramp rfn_ramp 0 {r_src/2}
+Rrf_ramp rf_ramp 0 {r_src}
 Rload_ramp ifp_ramp ifn_ramp {r_load}
+Rprobe_ramp ifo_ramp 0 1meg
 
 * (b) VDD on from t = 0 with the reference held at zero current
 * .ic without uic clamps VN and VP only for the operating point at t = 0,
 * which also reaches the other pieces of an "rc" net; the transient then
 * shows whether the start-up branch pulls the reference out of that state.
-Xforced vdd_forced 0 rfp_forced rfn_forced 0 0 ifp_forced ifn_forced gilbert_mixer
+Xforced vdd_forced 0 rf_forced 0 0 ifp_forced ifn_forced ifo_forced gilbert_mixer
 Vvdd_forced vdd_forced 0 {vdd}
-Rrfp_forced rfp_forced 0 {r_src/2}
-Rrfn_forced rfn_forced 0 {r_src/2}
+Rrf_forced rf_forced 0 {r_src}
 Rload_forced ifp_forced ifn_forced {r_load}
+Rprobe_forced ifo_forced 0 1meg
 .ic v(xforced.vn)=0 v(xforced.vp)={vdd}
 
 * reference resistor probe

@@ -14,7 +14,7 @@ gilbert_mixer two-tone intermodulation, tones at f_rf and f_rf2, -35 dBm a tone 
 * one deck, one at each level, took about five times the Newton iterations
 * a time point under KLU on the RC-extracted netlist (1682 s against 252 s
 * at tt) and read level a 0.8 dB lower.
-Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
+Xdut vdd 0 rf lop lon ifp ifn ifo gilbert_mixer
 
 * VDD is on from t = 0, so the bias starts settled. What settles is the
 * couplings' response to the tones starting at t = 0 and to the ramp, whose
@@ -24,19 +24,13 @@ Xdut vdd 0 rfp rfn lop lon ifp ifn gilbert_mixer
 * and 5.91 dBm with 100, 200 and 400 ns, so we settle 200 ns.
 Vvdd vdd 0 {vdd}
 
-* two-tone RF source of r_src through an ideal balun
+* two-tone RF source of r_src
 * The input is high impedance, so each tone's EMF is its pin amplitude;
 * the intercept is taken against the pin amplitudes measured below. The
 * tones start at level a and ramp to level b after window a.
 Brf rfsrc 0 V=({v_a}+({v_b}-{v_a})*min(max((time-{t_switch})/{t_ramp},0),1))
 + *(sin(2*pi*{f_rf}*time)+sin(2*pi*{f_rf2}*time))
-Rsrc rfsrc rfpri {r_src}
-Ebalp rfpi 0 rfpri 0 0.5
-Ebaln rfni 0 rfpri 0 -0.5
-Vsensp rfpi rfp 0
-Vsensn rfni rfn 0
-Fbalp rfpri 0 Vsensp 0.5
-Fbaln rfpri 0 Vsensn -0.5
+Rsrc rfsrc rf {r_src}
 
 * LO
 Vlop lop 0 SIN(0 {v_lo} {f_lo})
@@ -44,11 +38,16 @@ Vlon lon 0 SIN(0 {-v_lo} {f_lo})
 
 Rload ifp ifn {r_load}
 
+* test probe on IFO: 1 Mohm and 10 pF, AC coupled
+Cifo ifo ifo_probe 100n
+Rprobe ifo_probe 0 1meg
+Cprobe ifo_probe 0 10p
+
 * single-bin DFT products
-Bpin1_cos dft_pin1_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf}*time)
-Bpin1_sin dft_pin1_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf}*time)
-Bpin2_cos dft_pin2_cos 0 V=v(rfp,rfn)*cos(2*pi*{f_rf2}*time)
-Bpin2_sin dft_pin2_sin 0 V=v(rfp,rfn)*sin(2*pi*{f_rf2}*time)
+Bpin1_cos dft_pin1_cos 0 V=v(rf)*cos(2*pi*{f_rf}*time)
+Bpin1_sin dft_pin1_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
+Bpin2_cos dft_pin2_cos 0 V=v(rf)*cos(2*pi*{f_rf2}*time)
+Bpin2_sin dft_pin2_sin 0 V=v(rf)*sin(2*pi*{f_rf2}*time)
 Bfund1_cos dft_fund1_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_fund1}*time)
 Bfund1_sin dft_fund1_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_fund1}*time)
 Bfund2_cos dft_fund2_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_fund2}*time)

@@ -157,19 +157,21 @@ test p1db-last-two {1 dB under between the last two levels} -body {
     dict get [figures [p1db::report [stepped::values [case_log p1db_last_two] $p1db_steps $p1db_names]]] ip1db_dbm
 } -result -3.3333
 
-test p1db-none {no level 1 dB under fails, with no figure} -body {
-    p1db::report [stepped::values [case_log p1db_none] $p1db_steps $p1db_names]
-} -returnCodes error -result {no level fell 1.0 dB under the gain at the lowest level (6.0453 dB at -22.00 dBm), the most was 0.4440 dB at -2.00 dBm, so the input P1dB lies above -2.00 dBm and no figure is given}
+test p1db-none {no level 1 dB under: the highest level, said to be a lower bound} -body {
+    set output [p1db::report [stepped::values [case_log p1db_none] $p1db_steps $p1db_names]]
+    list [dict get [figures $output] ip1db_dbm] [lindex [split $output \n] end]
+} -result {-2.0000 {ip1db_dbm is a lower bound: no level fell 1.0 dB under the gain at the lowest level (6.0453 dB at -22.00 dBm), the most was 0.4440 dB at -2.00 dBm}}
 
-test p1db-just-short {the last level 0.001 dB short of 1 dB under fails} -body {
-    p1db::report [stepped::values [edited p1db_none {if_s8_mv 4.49071e+02}] $p1db_steps $p1db_names]
-} -returnCodes error -match glob -result {no level fell 1.0 dB*the most was 0.9990 dB at -2.00 dBm*}
+test p1db-just-short {the last level 0.001 dB short of 1 dB under is a lower bound} -body {
+    set output [p1db::report [stepped::values [edited p1db_none {if_s8_mv 4.49071e+02}] $p1db_steps $p1db_names]]
+    list [dict get [figures $output] ip1db_dbm] [string match {*lower bound*the most was 0.9990 dB at -2.00 dBm} $output]
+} -result {-2.0000 1}
 
 test p1db-just-past {the last level 0.001 dB past 1 dB under gives a figure just under -2 dBm} -body {
-    set found [figures [p1db::report [stepped::values [edited p1db_none {if_s8_mv 4.48968e+02}] $p1db_steps $p1db_names]]]
-    set figure [dict get $found ip1db_dbm]
-    list [expr {$figure < -2.0 && $figure > -2.01}] $figure
-} -match glob -result {1 *}
+    set output [p1db::report [stepped::values [edited p1db_none {if_s8_mv 4.48968e+02}] $p1db_steps $p1db_names]]
+    set figure [dict get [figures $output] ip1db_dbm]
+    list [expr {$figure < -2.0 && $figure > -2.01}] [string match {*lower bound*} $output] $figure
+} -match glob -result {1 0 *}
 
 test ifbw-middle {3 dB under the 20 MHz gain at 266.67 MHz} -body {
     set output [ifbw::report [stepped::values [case_log ifbw_middle] $ifbw::steps $ifbw::names]]
@@ -203,10 +205,10 @@ test post-p1db {the p1db post script prints the figure} -body {
     list $code [dict get [figures $output] ip1db_dbm] $message
 } -result {0 -7.0000 {}}
 
-test post-p1db-none {with no crossing the p1db post exits non-zero with no figure} -body {
+test post-p1db-none {with no crossing the p1db post prints the highest level as a lower bound} -body {
     lassign [run_post p1db [case_log p1db_none]] code output message
-    list $code [dict size [figures $output]] [string match {p1db_post: no level fell 1.0 dB*} $message]
-} -result {1 0 1}
+    list $code [dict get [figures $output] ip1db_dbm] [string match {*ip1db_dbm is a lower bound*} $output] $message
+} -result {0 -2.0000 1 {}}
 
 test post-p1db-garbled {a garbled log exits non-zero with no figure} -body {
     lassign [run_post p1db [edited p1db_middle {if_s3_mv 1.2x}]] code output message

@@ -385,10 +385,14 @@ proc jarsize::mixer::stages {design cgg} {
 
     # D2S: pair and mirror at their inversion levels for half the tail
     set half [expr {[dict get $stage d2s_tail_units] * $per_unit / 2.0}]
-    dict set stage d2s_units 1
-    dict set stage d2s_width [expr {max(1.0, ceil([LevelWidth $length $half [rule d2s_level] 0.5] * 2.0) / 2.0)}]
+    # in units of the RF device and of the IF sources, so that they share
+    # rows; the pair takes an even count for its centroid row
+    set width [LevelWidth $length $half [rule d2s_level] 0.5]
+    dict set stage d2s_units [expr {max(2, 2 * int(ceil($width / [rule unit_width] / 2.0 - 1e-9)))}]
+    dict set stage d2s_width [rule unit_width]
     set width [LevelWidth [rule d2s_load_length] $half [rule d2s_load_level] 0.5 pfet_01v8]
-    dict set stage d2s_load [list [expr {max(1.0, ceil($width * 2.0) / 2.0)}] [rule d2s_load_length]]
+    dict set stage d2s_load_units [expr {max(1, int(ceil($width / [rule source_width] - 1e-9)))}]
+    dict set stage d2s_load [list [rule source_width] [rule d2s_load_length]]
 
     dict set staged $key $stage
     return [dict merge $design $stage]
@@ -556,6 +560,7 @@ proc jarsize::mixer::D2sPredict {design corner vn vcm} {
     set vdd [jarsize::corners::supply $corner [dict get $design params vdd]]
     set width [expr {[dict get $design d2s_units] * [dict get $design d2s_width]}]
     lassign [dict get $design d2s_load] pw pl
+    set pw [expr {$pw * [dict get $design d2s_load_units]}]
     set tail [expr {[dict get $design d2s_tail_units] * $nw}]
     set vto [expr {$vcm / 2.0}]
     for {set pass 0} {$pass < 8} {incr pass} {
@@ -1197,8 +1202,11 @@ proc jarsize::mixer::devices {design} {
         }
     }
     lassign [dict get $design d2s_load] pw pl
-    lappend list [Device MO3 pfet_01v8 {DO DO VDD VDD} $pw $pl d2sload]
-    lappend list [Device MO4 pfet_01v8 {IFO DO VDD VDD} $pw $pl d2sload]
+    foreach name {MO3 MO4} pins {{DO DO VDD VDD} {IFO DO VDD VDD}} {
+        for {set i 0} {$i < [dict get $design d2s_load_units]} {incr i} {
+            lappend list [Device $name[Suffix $i] pfet_01v8 $pins $pw $pl d2sload]
+        }
+    }
     for {set i 0} {$i < [dict get $design d2s_tail_units]} {incr i} {
         lappend list [Device MOT[Suffix $i] nfet_01v8 {TO VN VSS VSS} $nw $nl d2stail]
     }
@@ -1277,9 +1285,9 @@ proc jarsize::mixer::report {design} {
         [dict get $design s2d_units] [rule unit_width] [rule rf_length] [dict get $design s2d_strips] \
         [dict get $design s2d_strip_length] [dict get $design s2d_tail_units] [dict get $design s2d_load_length] \
         [expr {$upper / 1e3}] [expr {$lower / 1e3}]]
-    lappend lines [format "D2S: pair %d x %.1f um L %.2f, mirror pfet W=%.1f L=%.2f, tail %d x MOT (W=4 L=1)" \
-        [dict get $design d2s_units] [dict get $design d2s_width] [rule rf_length] $load_width $load_length \
-        [dict get $design d2s_tail_units]]
+    lappend lines [format "D2S: pair %d x %.1f um L %.2f a side, mirror pfet %d x %.1f um L %.2f a side, tail %d x MOT (W=4 L=1)" \
+        [dict get $design d2s_units] [dict get $design d2s_width] [rule rf_length] \
+        [dict get $design d2s_load_units] $load_width $load_length [dict get $design d2s_tail_units]]
     lappend lines [format "%-8s %9s %7s %8s %7s %8s %8s %6s %9s %8s %9s %9s" \
         corner I_s2d/mA gain/dB pole/MHz IIP3 mrg_tail mrg_pair VBS I_d2s/mA mrg_MOT chain/dB chain_IIP3]
     foreach corner [jarsize::corners::names] {

@@ -30,29 +30,26 @@ set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.
 set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.58 guard 0]
 set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.71 guard 0]
 set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.35 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.07 guard 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.43 guard 0]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 0.15 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.0 l 0.15 nf 1 guard 0 botc 0]
-set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 4.8 guard 0]
-set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
-set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
-set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
-set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
-set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 0.5 nf 1 guard 0 botc 0]
-set dev(d29) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
-set dev(d31) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
-set dev(d32) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
-set dev(d33) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.77 l 21.77]
-set dev(d34) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
-set dev(d35) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.88 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 11.9 guard 0]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.78 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.88 guard 0]
+set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
+set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
+set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
+set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
+set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
+set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
+set dev(d29) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
+set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.49 l 21.49]
+set dev(d31) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
+set dev(d32) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
 cellname create arr_rdeg
 load arr_rdeg
@@ -72,10 +69,10 @@ gilbert_layout::place $dev(d10) 3.385 14.360 v
 gilbert_layout::place $dev(d10) 9.715 14.360 v
 gilbert_layout::place $dev(d10) 16.045 14.360 v
 gilbert_layout::place $dev(d10) 22.375 14.360 v
-gilbert_layout::place $dev(d10) -9.775 21.780 {}
-gilbert_layout::place $dev(d10) -3.445 21.780 {}
-gilbert_layout::place $dev(d10) 2.885 21.780 {}
-gilbert_layout::place $dev(d10) 9.215 21.780 {}
+gilbert_layout::place $dev(d15) -9.775 21.880 {}
+gilbert_layout::place $dev(d15) -3.445 21.880 {}
+gilbert_layout::place $dev(d15) 2.885 21.880 {}
+gilbert_layout::place $dev(d15) 9.215 21.880 {}
 gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
@@ -85,8 +82,8 @@ gilbert_layout::rect m2 -25.750 17.180 25.750 17.560
 gilbert_layout::rect m1 -26.710 18.100 -26.390 18.420
 gilbert_layout::rect m2 -26.710 18.100 -26.390 18.420
 gilbert_layout::rect m2 -26.710 17.760 26.710 18.760
-gilbert_layout::rect m2 -25.750 24.600 25.750 24.980
-gilbert_layout::rect m2 -25.750 25.180 25.750 25.560
+gilbert_layout::rect m2 -25.750 24.800 25.750 25.180
+gilbert_layout::rect m2 -25.750 25.380 25.750 25.760
 gilbert_layout::rect m1 -22.885 3.430 -21.885 6.810
 gilbert_layout::rect m1 21.425 3.430 22.425 6.810
 gilbert_layout::rect m1 -22.515 1.100 -22.255 3.830
@@ -167,54 +164,54 @@ gilbert_layout::rect m1 15.915 15.650 16.175 18.760
 gilbert_layout::rect m1 18.180 7.940 18.440 13.070
 gilbert_layout::rect m1 18.180 15.650 18.440 18.760
 gilbert_layout::rect m1 22.245 15.650 22.505 18.760
-gilbert_layout::rect m1 -10.275 20.090 -9.275 23.470
-gilbert_layout::rect m1 8.715 20.090 9.715 23.470
+gilbert_layout::rect m1 -10.275 20.090 -9.275 23.670
+gilbert_layout::rect m1 8.715 20.090 9.715 23.670
 gilbert_layout::rect m1 -9.905 17.760 -9.645 20.490
-gilbert_layout::rect m1 -5.840 23.070 -5.580 24.950
-gilbert_layout::rect m1 -5.870 24.630 -5.550 24.950
-gilbert_layout::rect m2 -5.870 24.630 -5.550 24.950
+gilbert_layout::rect m1 -5.840 23.270 -5.580 25.150
+gilbert_layout::rect m1 -5.870 24.830 -5.550 25.150
+gilbert_layout::rect m2 -5.870 24.830 -5.550 25.150
 gilbert_layout::rect m1 -5.840 17.210 -5.580 20.490
 gilbert_layout::rect m1 -5.870 17.210 -5.550 17.530
 gilbert_layout::rect m2 -5.870 17.210 -5.550 17.530
-gilbert_layout::rect m1 -3.575 23.070 -3.315 24.950
-gilbert_layout::rect m1 -3.605 24.630 -3.285 24.950
-gilbert_layout::rect m2 -3.605 24.630 -3.285 24.950
+gilbert_layout::rect m1 -3.575 23.270 -3.315 25.150
+gilbert_layout::rect m1 -3.605 24.830 -3.285 25.150
+gilbert_layout::rect m2 -3.605 24.830 -3.285 25.150
 gilbert_layout::rect m1 -3.575 17.210 -3.315 20.490
 gilbert_layout::rect m1 -3.605 17.210 -3.285 17.530
 gilbert_layout::rect m2 -3.605 17.210 -3.285 17.530
-gilbert_layout::rect m1 -1.310 23.070 -1.050 24.950
-gilbert_layout::rect m1 -1.340 24.630 -1.020 24.950
-gilbert_layout::rect m2 -1.340 24.630 -1.020 24.950
+gilbert_layout::rect m1 -1.310 23.270 -1.050 25.150
+gilbert_layout::rect m1 -1.340 24.830 -1.020 25.150
+gilbert_layout::rect m2 -1.340 24.830 -1.020 25.150
 gilbert_layout::rect m1 -1.310 17.210 -1.050 20.490
 gilbert_layout::rect m1 -1.340 17.210 -1.020 17.530
 gilbert_layout::rect m2 -1.340 17.210 -1.020 17.530
-gilbert_layout::rect m1 0.490 23.070 0.750 25.530
-gilbert_layout::rect m1 0.460 25.210 0.780 25.530
-gilbert_layout::rect m2 0.460 25.210 0.780 25.530
+gilbert_layout::rect m1 0.490 23.270 0.750 25.730
+gilbert_layout::rect m1 0.460 25.410 0.780 25.730
+gilbert_layout::rect m2 0.460 25.410 0.780 25.730
 gilbert_layout::rect m1 0.490 17.210 0.750 20.490
 gilbert_layout::rect m1 0.460 17.210 0.780 17.530
 gilbert_layout::rect m2 0.460 17.210 0.780 17.530
-gilbert_layout::rect m1 2.755 23.070 3.015 25.530
-gilbert_layout::rect m1 2.725 25.210 3.045 25.530
-gilbert_layout::rect m2 2.725 25.210 3.045 25.530
+gilbert_layout::rect m1 2.755 23.270 3.015 25.730
+gilbert_layout::rect m1 2.725 25.410 3.045 25.730
+gilbert_layout::rect m2 2.725 25.410 3.045 25.730
 gilbert_layout::rect m1 2.755 17.210 3.015 20.490
 gilbert_layout::rect m1 2.725 17.210 3.045 17.530
 gilbert_layout::rect m2 2.725 17.210 3.045 17.530
-gilbert_layout::rect m1 5.020 23.070 5.280 25.530
-gilbert_layout::rect m1 4.990 25.210 5.310 25.530
-gilbert_layout::rect m2 4.990 25.210 5.310 25.530
+gilbert_layout::rect m1 5.020 23.270 5.280 25.730
+gilbert_layout::rect m1 4.990 25.410 5.310 25.730
+gilbert_layout::rect m2 4.990 25.410 5.310 25.730
 gilbert_layout::rect m1 5.020 17.210 5.280 20.490
 gilbert_layout::rect m1 4.990 17.210 5.310 17.530
 gilbert_layout::rect m2 4.990 17.210 5.310 17.530
 gilbert_layout::rect m1 9.085 17.760 9.345 20.490
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 26.060 26.850 26.660
-gilbert_layout::rect li -26.850 26.060 26.850 26.660
-gilbert_layout::rect psd -26.850 0.000 -26.250 26.660
-gilbert_layout::rect li -26.850 0.000 -26.250 26.660
-gilbert_layout::rect psd 26.250 0.000 26.850 26.660
-gilbert_layout::rect li 26.250 0.000 26.850 26.660
+gilbert_layout::rect psd -26.850 26.260 26.850 26.860
+gilbert_layout::rect li -26.850 26.260 26.850 26.860
+gilbert_layout::rect psd -26.850 0.000 -26.250 26.860
+gilbert_layout::rect li -26.850 0.000 -26.250 26.860
+gilbert_layout::rect psd 26.250 0.000 26.850 26.860
+gilbert_layout::rect li 26.250 0.000 26.850 26.860
 gilbert_layout::rect via1 -26.680 1.470 -26.420 1.730
 gilbert_layout::rect mcon -26.635 1.515 -26.465 1.685
 gilbert_layout::rect via1 -26.680 18.130 -26.420 18.390
@@ -296,29 +293,33 @@ gilbert_layout::rect via1 18.180 8.000 18.440 9.480
 gilbert_layout::rect via1 18.180 17.820 18.440 18.700
 gilbert_layout::rect via1 22.245 17.820 22.505 18.700
 gilbert_layout::rect via1 -9.905 17.820 -9.645 18.700
-gilbert_layout::rect via1 -5.840 24.660 -5.580 24.920
+gilbert_layout::rect via1 -5.840 24.860 -5.580 25.120
 gilbert_layout::rect via1 -5.840 17.240 -5.580 17.500
-gilbert_layout::rect via1 -3.575 24.660 -3.315 24.920
+gilbert_layout::rect via1 -3.575 24.860 -3.315 25.120
 gilbert_layout::rect via1 -3.575 17.240 -3.315 17.500
-gilbert_layout::rect via1 -1.310 24.660 -1.050 24.920
+gilbert_layout::rect via1 -1.310 24.860 -1.050 25.120
 gilbert_layout::rect via1 -1.310 17.240 -1.050 17.500
-gilbert_layout::rect via1 0.490 25.240 0.750 25.500
+gilbert_layout::rect via1 0.490 25.440 0.750 25.700
 gilbert_layout::rect via1 0.490 17.240 0.750 17.500
-gilbert_layout::rect via1 2.755 25.240 3.015 25.500
+gilbert_layout::rect via1 2.755 25.440 3.015 25.700
 gilbert_layout::rect via1 2.755 17.240 3.015 17.500
-gilbert_layout::rect via1 5.020 25.240 5.280 25.500
+gilbert_layout::rect via1 5.020 25.440 5.280 25.700
 gilbert_layout::rect via1 5.020 17.240 5.280 17.500
 gilbert_layout::rect via1 9.085 17.820 9.345 18.700
 gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
-gilbert_layout::rect psc -26.635 26.275 -26.465 26.445
+gilbert_layout::rect psc -26.635 26.475 -26.465 26.645
 gilbert_layout::rect psc 26.465 0.215 26.635 0.385
-gilbert_layout::rect psc 26.465 26.275 26.635 26.445
+gilbert_layout::rect psc 26.465 26.475 26.635 26.645
 
 cellname create arr_rfpair
 load arr_rfpair
-gilbert_layout::place $dev(d15) -17.985 12.035 {}
-gilbert_layout::place $dev(d16) -16.895 12.035 {}
-gilbert_layout::place $dev(d08) -15.805 12.535 {}
+gilbert_layout::place $dev(d08) -22.345 12.535 {}
+gilbert_layout::place $dev(d09) -21.255 12.535 {}
+gilbert_layout::place $dev(d09) -20.165 12.535 {}
+gilbert_layout::place $dev(d09) -19.075 12.535 {}
+gilbert_layout::place $dev(d09) -17.985 12.535 {}
+gilbert_layout::place $dev(d08) -16.895 12.535 {}
+gilbert_layout::place $dev(d09) -15.805 12.535 {}
 gilbert_layout::place $dev(d09) -14.715 12.535 {}
 gilbert_layout::place $dev(d08) -13.625 12.535 {}
 gilbert_layout::place $dev(d09) -12.535 12.535 {}
@@ -347,369 +348,471 @@ gilbert_layout::place $dev(d09) 11.445 12.535 {}
 gilbert_layout::place $dev(d09) 12.535 12.535 {}
 gilbert_layout::place $dev(d08) 13.625 12.535 {}
 gilbert_layout::place $dev(d09) 14.715 12.535 {}
-gilbert_layout::place $dev(d08) 15.805 12.535 {}
-gilbert_layout::place $dev(d16) 16.895 12.035 {}
-gilbert_layout::place $dev(d15) 17.985 12.035 {}
-gilbert_layout::rect m2 -18.855 1.100 18.855 1.480
-gilbert_layout::rect m2 -18.855 1.680 18.855 2.060
-gilbert_layout::rect m2 -18.855 2.260 18.855 2.640
-gilbert_layout::rect m2 -18.855 2.840 18.855 3.220
-gilbert_layout::rect m2 -18.855 3.420 18.855 3.800
-gilbert_layout::rect m2 -18.855 4.000 18.855 5.000
-gilbert_layout::rect m2 -18.855 5.200 18.855 5.580
-gilbert_layout::rect m2 -18.855 5.780 18.855 6.780
-gilbert_layout::rect m2 -18.855 6.980 18.855 7.360
-gilbert_layout::rect m2 -18.855 7.560 18.855 7.940
-gilbert_layout::rect m2 -18.855 8.140 18.855 8.520
-gilbert_layout::rect m1 -19.815 8.750 -19.495 9.070
-gilbert_layout::rect m2 -19.815 8.750 -19.495 9.070
-gilbert_layout::rect m2 -19.815 8.720 19.815 9.100
-gilbert_layout::rect m2 -18.855 15.770 18.855 16.150
-gilbert_layout::rect m2 -18.855 16.350 18.855 16.730
-gilbert_layout::rect m2 -18.855 16.930 18.855 17.310
-gilbert_layout::rect m2 -18.855 17.510 18.855 17.890
-gilbert_layout::rect m2 -18.855 18.090 18.855 18.470
-gilbert_layout::rect m2 -18.855 18.670 18.855 19.050
-gilbert_layout::rect m1 -18.320 13.580 -17.650 14.270
-gilbert_layout::rect m1 -16.140 14.580 -15.470 15.270
+gilbert_layout::place $dev(d09) 15.805 12.535 {}
+gilbert_layout::place $dev(d08) 16.895 12.535 {}
+gilbert_layout::place $dev(d09) 17.985 12.535 {}
+gilbert_layout::place $dev(d09) 19.075 12.535 {}
+gilbert_layout::place $dev(d09) 20.165 12.535 {}
+gilbert_layout::place $dev(d09) 21.255 12.535 {}
+gilbert_layout::place $dev(d08) 22.345 12.535 {}
+gilbert_layout::rect m2 -23.215 1.100 23.215 1.480
+gilbert_layout::rect m2 -23.215 1.680 23.215 2.060
+gilbert_layout::rect m2 -23.215 2.260 23.215 2.640
+gilbert_layout::rect m2 -23.215 2.840 23.215 3.220
+gilbert_layout::rect m2 -23.215 3.420 23.215 3.800
+gilbert_layout::rect m2 -23.215 4.000 23.215 4.380
+gilbert_layout::rect m2 -23.215 4.580 23.215 4.960
+gilbert_layout::rect m2 -23.215 5.160 23.215 5.540
+gilbert_layout::rect m2 -23.215 5.740 23.215 6.740
+gilbert_layout::rect m2 -23.215 6.940 23.215 7.320
+gilbert_layout::rect m2 -23.215 7.520 23.215 8.520
+gilbert_layout::rect m1 -24.175 8.750 -23.855 9.070
+gilbert_layout::rect m2 -24.175 8.750 -23.855 9.070
+gilbert_layout::rect m2 -24.175 8.720 24.175 9.100
+gilbert_layout::rect m2 -23.215 15.770 23.215 16.150
+gilbert_layout::rect m2 -23.215 16.350 23.215 16.730
+gilbert_layout::rect m2 -23.215 16.930 23.215 17.310
+gilbert_layout::rect m2 -23.215 17.510 23.215 17.890
+gilbert_layout::rect m2 -23.215 18.090 23.215 18.470
+gilbert_layout::rect m2 -23.215 18.670 23.215 19.050
+gilbert_layout::rect m1 -22.680 14.580 -22.010 15.270
+gilbert_layout::rect m1 -17.230 14.580 -16.560 15.270
 gilbert_layout::rect m1 -13.960 14.580 -13.290 15.270
 gilbert_layout::rect m1 13.290 14.580 13.960 15.270
-gilbert_layout::rect m1 15.470 14.580 16.140 15.270
-gilbert_layout::rect m1 17.650 13.580 18.320 14.270
-gilbert_layout::rect m1 -18.335 8.750 -18.075 10.080
-gilbert_layout::rect m1 -18.365 8.750 -18.045 9.070
-gilbert_layout::rect m2 -18.365 8.750 -18.045 9.070
-gilbert_layout::rect m1 -17.245 1.130 -16.985 10.080
-gilbert_layout::rect m1 -17.275 1.130 -16.955 1.450
-gilbert_layout::rect m2 -17.275 1.130 -16.955 1.450
-gilbert_layout::rect m1 -16.805 1.710 -16.545 10.080
-gilbert_layout::rect m1 -16.835 1.710 -16.515 2.030
-gilbert_layout::rect m2 -16.835 1.710 -16.515 2.030
-gilbert_layout::rect m1 -17.025 14.155 -16.765 16.120
-gilbert_layout::rect m1 -17.055 15.800 -16.735 16.120
-gilbert_layout::rect m2 -17.055 15.800 -16.735 16.120
-gilbert_layout::rect m1 -16.155 8.750 -15.895 10.080
-gilbert_layout::rect m1 -16.185 8.750 -15.865 9.070
-gilbert_layout::rect m2 -16.185 8.750 -15.865 9.070
-gilbert_layout::rect m1 -15.065 2.290 -14.805 10.080
-gilbert_layout::rect m1 -15.095 2.290 -14.775 2.610
-gilbert_layout::rect m2 -15.095 2.290 -14.775 2.610
-gilbert_layout::rect m1 -14.625 2.870 -14.365 10.080
-gilbert_layout::rect m1 -14.655 2.870 -14.335 3.190
-gilbert_layout::rect m2 -14.655 2.870 -14.335 3.190
-gilbert_layout::rect m1 -14.845 15.155 -14.585 16.700
-gilbert_layout::rect m1 -14.875 16.380 -14.555 16.700
-gilbert_layout::rect m2 -14.875 16.380 -14.555 16.700
+gilbert_layout::rect m1 16.560 14.580 17.230 15.270
+gilbert_layout::rect m1 22.010 14.580 22.680 15.270
+gilbert_layout::rect m1 -22.695 8.750 -22.435 10.080
+gilbert_layout::rect m1 -22.725 8.750 -22.405 9.070
+gilbert_layout::rect m2 -22.725 8.750 -22.405 9.070
+gilbert_layout::rect m1 -21.605 1.130 -21.345 10.080
+gilbert_layout::rect m1 -21.635 1.130 -21.315 1.450
+gilbert_layout::rect m2 -21.635 1.130 -21.315 1.450
+gilbert_layout::rect m1 -21.165 1.710 -20.905 10.080
+gilbert_layout::rect m1 -21.195 1.710 -20.875 2.030
+gilbert_layout::rect m2 -21.195 1.710 -20.875 2.030
+gilbert_layout::rect m1 -21.385 15.155 -21.125 16.120
+gilbert_layout::rect m1 -21.415 15.800 -21.095 16.120
+gilbert_layout::rect m2 -21.415 15.800 -21.095 16.120
+gilbert_layout::rect m1 -20.515 2.290 -20.255 10.080
+gilbert_layout::rect m1 -20.545 2.290 -20.225 2.610
+gilbert_layout::rect m2 -20.545 2.290 -20.225 2.610
+gilbert_layout::rect m1 -20.075 1.710 -19.815 10.080
+gilbert_layout::rect m1 -20.105 1.710 -19.785 2.030
+gilbert_layout::rect m2 -20.105 1.710 -19.785 2.030
+gilbert_layout::rect m1 -20.295 15.155 -20.035 16.700
+gilbert_layout::rect m1 -20.325 16.380 -20.005 16.700
+gilbert_layout::rect m2 -20.325 16.380 -20.005 16.700
+gilbert_layout::rect m1 -19.425 1.130 -19.165 10.080
+gilbert_layout::rect m1 -19.455 1.130 -19.135 1.450
+gilbert_layout::rect m2 -19.455 1.130 -19.135 1.450
+gilbert_layout::rect m1 -18.985 1.710 -18.725 10.080
+gilbert_layout::rect m1 -19.015 1.710 -18.695 2.030
+gilbert_layout::rect m2 -19.015 1.710 -18.695 2.030
+gilbert_layout::rect m1 -19.205 15.155 -18.945 16.120
+gilbert_layout::rect m1 -19.235 15.800 -18.915 16.120
+gilbert_layout::rect m2 -19.235 15.800 -18.915 16.120
+gilbert_layout::rect m1 -18.335 2.290 -18.075 10.080
+gilbert_layout::rect m1 -18.365 2.290 -18.045 2.610
+gilbert_layout::rect m2 -18.365 2.290 -18.045 2.610
+gilbert_layout::rect m1 -17.895 1.710 -17.635 10.080
+gilbert_layout::rect m1 -17.925 1.710 -17.605 2.030
+gilbert_layout::rect m2 -17.925 1.710 -17.605 2.030
+gilbert_layout::rect m1 -18.115 15.155 -17.855 16.700
+gilbert_layout::rect m1 -18.145 16.380 -17.825 16.700
+gilbert_layout::rect m2 -18.145 16.380 -17.825 16.700
+gilbert_layout::rect m1 -17.245 8.750 -16.985 10.080
+gilbert_layout::rect m1 -17.275 8.750 -16.955 9.070
+gilbert_layout::rect m2 -17.275 8.750 -16.955 9.070
+gilbert_layout::rect m1 -16.155 2.870 -15.895 10.080
+gilbert_layout::rect m1 -16.185 2.870 -15.865 3.190
+gilbert_layout::rect m2 -16.185 2.870 -15.865 3.190
+gilbert_layout::rect m1 -15.715 3.450 -15.455 10.080
+gilbert_layout::rect m1 -15.745 3.450 -15.425 3.770
+gilbert_layout::rect m2 -15.745 3.450 -15.425 3.770
+gilbert_layout::rect m1 -15.935 15.155 -15.675 17.280
+gilbert_layout::rect m1 -15.965 16.960 -15.645 17.280
+gilbert_layout::rect m2 -15.965 16.960 -15.645 17.280
+gilbert_layout::rect m1 -15.065 4.030 -14.805 10.080
+gilbert_layout::rect m1 -15.095 4.030 -14.775 4.350
+gilbert_layout::rect m2 -15.095 4.030 -14.775 4.350
+gilbert_layout::rect m1 -14.625 4.610 -14.365 10.080
+gilbert_layout::rect m1 -14.655 4.610 -14.335 4.930
+gilbert_layout::rect m2 -14.655 4.610 -14.335 4.930
+gilbert_layout::rect m1 -14.845 15.155 -14.585 17.860
+gilbert_layout::rect m1 -14.875 17.540 -14.555 17.860
+gilbert_layout::rect m2 -14.875 17.540 -14.555 17.860
 gilbert_layout::rect m1 -13.975 8.750 -13.715 10.080
 gilbert_layout::rect m1 -14.005 8.750 -13.685 9.070
 gilbert_layout::rect m2 -14.005 8.750 -13.685 9.070
-gilbert_layout::rect m1 -12.885 3.450 -12.625 10.080
-gilbert_layout::rect m1 -12.915 3.450 -12.595 3.770
-gilbert_layout::rect m2 -12.915 3.450 -12.595 3.770
-gilbert_layout::rect m1 -12.445 4.000 -12.185 10.080
-gilbert_layout::rect m1 -12.665 15.155 -12.405 17.280
-gilbert_layout::rect m1 -12.695 16.960 -12.375 17.280
-gilbert_layout::rect m2 -12.695 16.960 -12.375 17.280
-gilbert_layout::rect m1 -11.795 5.230 -11.535 10.080
-gilbert_layout::rect m1 -11.825 5.230 -11.505 5.550
-gilbert_layout::rect m2 -11.825 5.230 -11.505 5.550
-gilbert_layout::rect m1 -11.355 5.780 -11.095 10.080
-gilbert_layout::rect m1 -11.575 15.155 -11.315 17.860
-gilbert_layout::rect m1 -11.605 17.540 -11.285 17.860
-gilbert_layout::rect m2 -11.605 17.540 -11.285 17.860
-gilbert_layout::rect m1 -10.705 3.450 -10.445 10.080
-gilbert_layout::rect m1 -10.735 3.450 -10.415 3.770
-gilbert_layout::rect m2 -10.735 3.450 -10.415 3.770
-gilbert_layout::rect m1 -10.265 4.000 -10.005 10.080
-gilbert_layout::rect m1 -10.485 15.155 -10.225 17.280
-gilbert_layout::rect m1 -10.515 16.960 -10.195 17.280
-gilbert_layout::rect m2 -10.515 16.960 -10.195 17.280
-gilbert_layout::rect m1 -9.615 5.230 -9.355 10.080
-gilbert_layout::rect m1 -9.645 5.230 -9.325 5.550
-gilbert_layout::rect m2 -9.645 5.230 -9.325 5.550
-gilbert_layout::rect m1 -9.175 5.780 -8.915 10.080
-gilbert_layout::rect m1 -9.395 15.155 -9.135 17.860
-gilbert_layout::rect m1 -9.425 17.540 -9.105 17.860
-gilbert_layout::rect m2 -9.425 17.540 -9.105 17.860
-gilbert_layout::rect m1 -8.525 3.450 -8.265 10.080
-gilbert_layout::rect m1 -8.555 3.450 -8.235 3.770
-gilbert_layout::rect m2 -8.555 3.450 -8.235 3.770
-gilbert_layout::rect m1 -8.085 4.000 -7.825 10.080
-gilbert_layout::rect m1 -8.305 15.155 -8.045 17.280
-gilbert_layout::rect m1 -8.335 16.960 -8.015 17.280
-gilbert_layout::rect m2 -8.335 16.960 -8.015 17.280
-gilbert_layout::rect m1 -7.435 5.230 -7.175 10.080
-gilbert_layout::rect m1 -7.465 5.230 -7.145 5.550
-gilbert_layout::rect m2 -7.465 5.230 -7.145 5.550
-gilbert_layout::rect m1 -6.995 5.780 -6.735 10.080
-gilbert_layout::rect m1 -7.215 15.155 -6.955 17.860
-gilbert_layout::rect m1 -7.245 17.540 -6.925 17.860
-gilbert_layout::rect m2 -7.245 17.540 -6.925 17.860
-gilbert_layout::rect m1 -6.345 3.450 -6.085 10.080
-gilbert_layout::rect m1 -6.375 3.450 -6.055 3.770
-gilbert_layout::rect m2 -6.375 3.450 -6.055 3.770
-gilbert_layout::rect m1 -5.905 4.000 -5.645 10.080
-gilbert_layout::rect m1 -6.125 15.155 -5.865 17.280
-gilbert_layout::rect m1 -6.155 16.960 -5.835 17.280
-gilbert_layout::rect m2 -6.155 16.960 -5.835 17.280
-gilbert_layout::rect m1 -5.255 5.230 -4.995 10.080
-gilbert_layout::rect m1 -5.285 5.230 -4.965 5.550
-gilbert_layout::rect m2 -5.285 5.230 -4.965 5.550
-gilbert_layout::rect m1 -4.815 5.780 -4.555 10.080
-gilbert_layout::rect m1 -5.035 15.155 -4.775 17.860
-gilbert_layout::rect m1 -5.065 17.540 -4.745 17.860
-gilbert_layout::rect m2 -5.065 17.540 -4.745 17.860
-gilbert_layout::rect m1 -4.165 3.450 -3.905 10.080
-gilbert_layout::rect m1 -4.195 3.450 -3.875 3.770
-gilbert_layout::rect m2 -4.195 3.450 -3.875 3.770
-gilbert_layout::rect m1 -3.725 4.000 -3.465 10.080
-gilbert_layout::rect m1 -3.945 15.155 -3.685 17.280
-gilbert_layout::rect m1 -3.975 16.960 -3.655 17.280
-gilbert_layout::rect m2 -3.975 16.960 -3.655 17.280
-gilbert_layout::rect m1 -3.075 5.230 -2.815 10.080
-gilbert_layout::rect m1 -3.105 5.230 -2.785 5.550
-gilbert_layout::rect m2 -3.105 5.230 -2.785 5.550
-gilbert_layout::rect m1 -2.635 5.780 -2.375 10.080
-gilbert_layout::rect m1 -2.855 15.155 -2.595 17.860
-gilbert_layout::rect m1 -2.885 17.540 -2.565 17.860
-gilbert_layout::rect m2 -2.885 17.540 -2.565 17.860
-gilbert_layout::rect m1 -1.985 3.450 -1.725 10.080
-gilbert_layout::rect m1 -2.015 3.450 -1.695 3.770
-gilbert_layout::rect m2 -2.015 3.450 -1.695 3.770
-gilbert_layout::rect m1 -1.545 4.000 -1.285 10.080
-gilbert_layout::rect m1 -1.765 15.155 -1.505 17.280
-gilbert_layout::rect m1 -1.795 16.960 -1.475 17.280
-gilbert_layout::rect m2 -1.795 16.960 -1.475 17.280
-gilbert_layout::rect m1 -0.895 5.230 -0.635 10.080
-gilbert_layout::rect m1 -0.925 5.230 -0.605 5.550
-gilbert_layout::rect m2 -0.925 5.230 -0.605 5.550
-gilbert_layout::rect m1 -0.455 5.780 -0.195 10.080
-gilbert_layout::rect m1 -0.675 15.155 -0.415 17.860
-gilbert_layout::rect m1 -0.705 17.540 -0.385 17.860
-gilbert_layout::rect m2 -0.705 17.540 -0.385 17.860
-gilbert_layout::rect m1 0.195 5.230 0.455 10.080
-gilbert_layout::rect m1 0.165 5.230 0.485 5.550
-gilbert_layout::rect m2 0.165 5.230 0.485 5.550
-gilbert_layout::rect m1 0.635 5.780 0.895 10.080
-gilbert_layout::rect m1 0.415 15.155 0.675 17.860
-gilbert_layout::rect m1 0.385 17.540 0.705 17.860
-gilbert_layout::rect m2 0.385 17.540 0.705 17.860
-gilbert_layout::rect m1 1.285 3.450 1.545 10.080
-gilbert_layout::rect m1 1.255 3.450 1.575 3.770
-gilbert_layout::rect m2 1.255 3.450 1.575 3.770
-gilbert_layout::rect m1 1.725 4.000 1.985 10.080
-gilbert_layout::rect m1 1.505 15.155 1.765 17.280
-gilbert_layout::rect m1 1.475 16.960 1.795 17.280
-gilbert_layout::rect m2 1.475 16.960 1.795 17.280
-gilbert_layout::rect m1 2.375 5.230 2.635 10.080
-gilbert_layout::rect m1 2.345 5.230 2.665 5.550
-gilbert_layout::rect m2 2.345 5.230 2.665 5.550
-gilbert_layout::rect m1 2.815 5.780 3.075 10.080
-gilbert_layout::rect m1 2.595 15.155 2.855 17.860
-gilbert_layout::rect m1 2.565 17.540 2.885 17.860
-gilbert_layout::rect m2 2.565 17.540 2.885 17.860
-gilbert_layout::rect m1 3.465 3.450 3.725 10.080
-gilbert_layout::rect m1 3.435 3.450 3.755 3.770
-gilbert_layout::rect m2 3.435 3.450 3.755 3.770
-gilbert_layout::rect m1 3.905 4.000 4.165 10.080
-gilbert_layout::rect m1 3.685 15.155 3.945 17.280
-gilbert_layout::rect m1 3.655 16.960 3.975 17.280
-gilbert_layout::rect m2 3.655 16.960 3.975 17.280
-gilbert_layout::rect m1 4.555 5.230 4.815 10.080
-gilbert_layout::rect m1 4.525 5.230 4.845 5.550
-gilbert_layout::rect m2 4.525 5.230 4.845 5.550
-gilbert_layout::rect m1 4.995 5.780 5.255 10.080
-gilbert_layout::rect m1 4.775 15.155 5.035 17.860
-gilbert_layout::rect m1 4.745 17.540 5.065 17.860
-gilbert_layout::rect m2 4.745 17.540 5.065 17.860
-gilbert_layout::rect m1 5.645 3.450 5.905 10.080
-gilbert_layout::rect m1 5.615 3.450 5.935 3.770
-gilbert_layout::rect m2 5.615 3.450 5.935 3.770
-gilbert_layout::rect m1 6.085 4.000 6.345 10.080
-gilbert_layout::rect m1 5.865 15.155 6.125 17.280
-gilbert_layout::rect m1 5.835 16.960 6.155 17.280
-gilbert_layout::rect m2 5.835 16.960 6.155 17.280
-gilbert_layout::rect m1 6.735 5.230 6.995 10.080
-gilbert_layout::rect m1 6.705 5.230 7.025 5.550
-gilbert_layout::rect m2 6.705 5.230 7.025 5.550
-gilbert_layout::rect m1 7.175 5.780 7.435 10.080
-gilbert_layout::rect m1 6.955 15.155 7.215 17.860
-gilbert_layout::rect m1 6.925 17.540 7.245 17.860
-gilbert_layout::rect m2 6.925 17.540 7.245 17.860
-gilbert_layout::rect m1 7.825 3.450 8.085 10.080
-gilbert_layout::rect m1 7.795 3.450 8.115 3.770
-gilbert_layout::rect m2 7.795 3.450 8.115 3.770
-gilbert_layout::rect m1 8.265 4.000 8.525 10.080
-gilbert_layout::rect m1 8.045 15.155 8.305 17.280
-gilbert_layout::rect m1 8.015 16.960 8.335 17.280
-gilbert_layout::rect m2 8.015 16.960 8.335 17.280
-gilbert_layout::rect m1 8.915 5.230 9.175 10.080
-gilbert_layout::rect m1 8.885 5.230 9.205 5.550
-gilbert_layout::rect m2 8.885 5.230 9.205 5.550
-gilbert_layout::rect m1 9.355 5.780 9.615 10.080
-gilbert_layout::rect m1 9.135 15.155 9.395 17.860
-gilbert_layout::rect m1 9.105 17.540 9.425 17.860
-gilbert_layout::rect m2 9.105 17.540 9.425 17.860
-gilbert_layout::rect m1 10.005 3.450 10.265 10.080
-gilbert_layout::rect m1 9.975 3.450 10.295 3.770
-gilbert_layout::rect m2 9.975 3.450 10.295 3.770
-gilbert_layout::rect m1 10.445 4.000 10.705 10.080
-gilbert_layout::rect m1 10.225 15.155 10.485 17.280
-gilbert_layout::rect m1 10.195 16.960 10.515 17.280
-gilbert_layout::rect m2 10.195 16.960 10.515 17.280
-gilbert_layout::rect m1 11.095 5.230 11.355 10.080
-gilbert_layout::rect m1 11.065 5.230 11.385 5.550
-gilbert_layout::rect m2 11.065 5.230 11.385 5.550
-gilbert_layout::rect m1 11.535 5.780 11.795 10.080
-gilbert_layout::rect m1 11.315 15.155 11.575 17.860
-gilbert_layout::rect m1 11.285 17.540 11.605 17.860
-gilbert_layout::rect m2 11.285 17.540 11.605 17.860
-gilbert_layout::rect m1 12.185 3.450 12.445 10.080
-gilbert_layout::rect m1 12.155 3.450 12.475 3.770
-gilbert_layout::rect m2 12.155 3.450 12.475 3.770
-gilbert_layout::rect m1 12.625 4.000 12.885 10.080
-gilbert_layout::rect m1 12.405 15.155 12.665 17.280
-gilbert_layout::rect m1 12.375 16.960 12.695 17.280
-gilbert_layout::rect m2 12.375 16.960 12.695 17.280
+gilbert_layout::rect m1 -12.885 5.190 -12.625 10.080
+gilbert_layout::rect m1 -12.915 5.190 -12.595 5.510
+gilbert_layout::rect m2 -12.915 5.190 -12.595 5.510
+gilbert_layout::rect m1 -12.445 5.740 -12.185 10.080
+gilbert_layout::rect m1 -12.665 15.155 -12.405 18.440
+gilbert_layout::rect m1 -12.695 18.120 -12.375 18.440
+gilbert_layout::rect m2 -12.695 18.120 -12.375 18.440
+gilbert_layout::rect m1 -11.795 6.970 -11.535 10.080
+gilbert_layout::rect m1 -11.825 6.970 -11.505 7.290
+gilbert_layout::rect m2 -11.825 6.970 -11.505 7.290
+gilbert_layout::rect m1 -11.355 7.520 -11.095 10.080
+gilbert_layout::rect m1 -11.575 15.155 -11.315 19.020
+gilbert_layout::rect m1 -11.605 18.700 -11.285 19.020
+gilbert_layout::rect m2 -11.605 18.700 -11.285 19.020
+gilbert_layout::rect m1 -10.705 5.190 -10.445 10.080
+gilbert_layout::rect m1 -10.735 5.190 -10.415 5.510
+gilbert_layout::rect m2 -10.735 5.190 -10.415 5.510
+gilbert_layout::rect m1 -10.265 5.740 -10.005 10.080
+gilbert_layout::rect m1 -10.485 15.155 -10.225 18.440
+gilbert_layout::rect m1 -10.515 18.120 -10.195 18.440
+gilbert_layout::rect m2 -10.515 18.120 -10.195 18.440
+gilbert_layout::rect m1 -9.615 6.970 -9.355 10.080
+gilbert_layout::rect m1 -9.645 6.970 -9.325 7.290
+gilbert_layout::rect m2 -9.645 6.970 -9.325 7.290
+gilbert_layout::rect m1 -9.175 7.520 -8.915 10.080
+gilbert_layout::rect m1 -9.395 15.155 -9.135 19.020
+gilbert_layout::rect m1 -9.425 18.700 -9.105 19.020
+gilbert_layout::rect m2 -9.425 18.700 -9.105 19.020
+gilbert_layout::rect m1 -8.525 5.190 -8.265 10.080
+gilbert_layout::rect m1 -8.555 5.190 -8.235 5.510
+gilbert_layout::rect m2 -8.555 5.190 -8.235 5.510
+gilbert_layout::rect m1 -8.085 5.740 -7.825 10.080
+gilbert_layout::rect m1 -8.305 15.155 -8.045 18.440
+gilbert_layout::rect m1 -8.335 18.120 -8.015 18.440
+gilbert_layout::rect m2 -8.335 18.120 -8.015 18.440
+gilbert_layout::rect m1 -7.435 6.970 -7.175 10.080
+gilbert_layout::rect m1 -7.465 6.970 -7.145 7.290
+gilbert_layout::rect m2 -7.465 6.970 -7.145 7.290
+gilbert_layout::rect m1 -6.995 7.520 -6.735 10.080
+gilbert_layout::rect m1 -7.215 15.155 -6.955 19.020
+gilbert_layout::rect m1 -7.245 18.700 -6.925 19.020
+gilbert_layout::rect m2 -7.245 18.700 -6.925 19.020
+gilbert_layout::rect m1 -6.345 5.190 -6.085 10.080
+gilbert_layout::rect m1 -6.375 5.190 -6.055 5.510
+gilbert_layout::rect m2 -6.375 5.190 -6.055 5.510
+gilbert_layout::rect m1 -5.905 5.740 -5.645 10.080
+gilbert_layout::rect m1 -6.125 15.155 -5.865 18.440
+gilbert_layout::rect m1 -6.155 18.120 -5.835 18.440
+gilbert_layout::rect m2 -6.155 18.120 -5.835 18.440
+gilbert_layout::rect m1 -5.255 6.970 -4.995 10.080
+gilbert_layout::rect m1 -5.285 6.970 -4.965 7.290
+gilbert_layout::rect m2 -5.285 6.970 -4.965 7.290
+gilbert_layout::rect m1 -4.815 7.520 -4.555 10.080
+gilbert_layout::rect m1 -5.035 15.155 -4.775 19.020
+gilbert_layout::rect m1 -5.065 18.700 -4.745 19.020
+gilbert_layout::rect m2 -5.065 18.700 -4.745 19.020
+gilbert_layout::rect m1 -4.165 5.190 -3.905 10.080
+gilbert_layout::rect m1 -4.195 5.190 -3.875 5.510
+gilbert_layout::rect m2 -4.195 5.190 -3.875 5.510
+gilbert_layout::rect m1 -3.725 5.740 -3.465 10.080
+gilbert_layout::rect m1 -3.945 15.155 -3.685 18.440
+gilbert_layout::rect m1 -3.975 18.120 -3.655 18.440
+gilbert_layout::rect m2 -3.975 18.120 -3.655 18.440
+gilbert_layout::rect m1 -3.075 6.970 -2.815 10.080
+gilbert_layout::rect m1 -3.105 6.970 -2.785 7.290
+gilbert_layout::rect m2 -3.105 6.970 -2.785 7.290
+gilbert_layout::rect m1 -2.635 7.520 -2.375 10.080
+gilbert_layout::rect m1 -2.855 15.155 -2.595 19.020
+gilbert_layout::rect m1 -2.885 18.700 -2.565 19.020
+gilbert_layout::rect m2 -2.885 18.700 -2.565 19.020
+gilbert_layout::rect m1 -1.985 5.190 -1.725 10.080
+gilbert_layout::rect m1 -2.015 5.190 -1.695 5.510
+gilbert_layout::rect m2 -2.015 5.190 -1.695 5.510
+gilbert_layout::rect m1 -1.545 5.740 -1.285 10.080
+gilbert_layout::rect m1 -1.765 15.155 -1.505 18.440
+gilbert_layout::rect m1 -1.795 18.120 -1.475 18.440
+gilbert_layout::rect m2 -1.795 18.120 -1.475 18.440
+gilbert_layout::rect m1 -0.895 6.970 -0.635 10.080
+gilbert_layout::rect m1 -0.925 6.970 -0.605 7.290
+gilbert_layout::rect m2 -0.925 6.970 -0.605 7.290
+gilbert_layout::rect m1 -0.455 7.520 -0.195 10.080
+gilbert_layout::rect m1 -0.675 15.155 -0.415 19.020
+gilbert_layout::rect m1 -0.705 18.700 -0.385 19.020
+gilbert_layout::rect m2 -0.705 18.700 -0.385 19.020
+gilbert_layout::rect m1 0.195 6.970 0.455 10.080
+gilbert_layout::rect m1 0.165 6.970 0.485 7.290
+gilbert_layout::rect m2 0.165 6.970 0.485 7.290
+gilbert_layout::rect m1 0.635 7.520 0.895 10.080
+gilbert_layout::rect m1 0.415 15.155 0.675 19.020
+gilbert_layout::rect m1 0.385 18.700 0.705 19.020
+gilbert_layout::rect m2 0.385 18.700 0.705 19.020
+gilbert_layout::rect m1 1.285 5.190 1.545 10.080
+gilbert_layout::rect m1 1.255 5.190 1.575 5.510
+gilbert_layout::rect m2 1.255 5.190 1.575 5.510
+gilbert_layout::rect m1 1.725 5.740 1.985 10.080
+gilbert_layout::rect m1 1.505 15.155 1.765 18.440
+gilbert_layout::rect m1 1.475 18.120 1.795 18.440
+gilbert_layout::rect m2 1.475 18.120 1.795 18.440
+gilbert_layout::rect m1 2.375 6.970 2.635 10.080
+gilbert_layout::rect m1 2.345 6.970 2.665 7.290
+gilbert_layout::rect m2 2.345 6.970 2.665 7.290
+gilbert_layout::rect m1 2.815 7.520 3.075 10.080
+gilbert_layout::rect m1 2.595 15.155 2.855 19.020
+gilbert_layout::rect m1 2.565 18.700 2.885 19.020
+gilbert_layout::rect m2 2.565 18.700 2.885 19.020
+gilbert_layout::rect m1 3.465 5.190 3.725 10.080
+gilbert_layout::rect m1 3.435 5.190 3.755 5.510
+gilbert_layout::rect m2 3.435 5.190 3.755 5.510
+gilbert_layout::rect m1 3.905 5.740 4.165 10.080
+gilbert_layout::rect m1 3.685 15.155 3.945 18.440
+gilbert_layout::rect m1 3.655 18.120 3.975 18.440
+gilbert_layout::rect m2 3.655 18.120 3.975 18.440
+gilbert_layout::rect m1 4.555 6.970 4.815 10.080
+gilbert_layout::rect m1 4.525 6.970 4.845 7.290
+gilbert_layout::rect m2 4.525 6.970 4.845 7.290
+gilbert_layout::rect m1 4.995 7.520 5.255 10.080
+gilbert_layout::rect m1 4.775 15.155 5.035 19.020
+gilbert_layout::rect m1 4.745 18.700 5.065 19.020
+gilbert_layout::rect m2 4.745 18.700 5.065 19.020
+gilbert_layout::rect m1 5.645 5.190 5.905 10.080
+gilbert_layout::rect m1 5.615 5.190 5.935 5.510
+gilbert_layout::rect m2 5.615 5.190 5.935 5.510
+gilbert_layout::rect m1 6.085 5.740 6.345 10.080
+gilbert_layout::rect m1 5.865 15.155 6.125 18.440
+gilbert_layout::rect m1 5.835 18.120 6.155 18.440
+gilbert_layout::rect m2 5.835 18.120 6.155 18.440
+gilbert_layout::rect m1 6.735 6.970 6.995 10.080
+gilbert_layout::rect m1 6.705 6.970 7.025 7.290
+gilbert_layout::rect m2 6.705 6.970 7.025 7.290
+gilbert_layout::rect m1 7.175 7.520 7.435 10.080
+gilbert_layout::rect m1 6.955 15.155 7.215 19.020
+gilbert_layout::rect m1 6.925 18.700 7.245 19.020
+gilbert_layout::rect m2 6.925 18.700 7.245 19.020
+gilbert_layout::rect m1 7.825 5.190 8.085 10.080
+gilbert_layout::rect m1 7.795 5.190 8.115 5.510
+gilbert_layout::rect m2 7.795 5.190 8.115 5.510
+gilbert_layout::rect m1 8.265 5.740 8.525 10.080
+gilbert_layout::rect m1 8.045 15.155 8.305 18.440
+gilbert_layout::rect m1 8.015 18.120 8.335 18.440
+gilbert_layout::rect m2 8.015 18.120 8.335 18.440
+gilbert_layout::rect m1 8.915 6.970 9.175 10.080
+gilbert_layout::rect m1 8.885 6.970 9.205 7.290
+gilbert_layout::rect m2 8.885 6.970 9.205 7.290
+gilbert_layout::rect m1 9.355 7.520 9.615 10.080
+gilbert_layout::rect m1 9.135 15.155 9.395 19.020
+gilbert_layout::rect m1 9.105 18.700 9.425 19.020
+gilbert_layout::rect m2 9.105 18.700 9.425 19.020
+gilbert_layout::rect m1 10.005 5.190 10.265 10.080
+gilbert_layout::rect m1 9.975 5.190 10.295 5.510
+gilbert_layout::rect m2 9.975 5.190 10.295 5.510
+gilbert_layout::rect m1 10.445 5.740 10.705 10.080
+gilbert_layout::rect m1 10.225 15.155 10.485 18.440
+gilbert_layout::rect m1 10.195 18.120 10.515 18.440
+gilbert_layout::rect m2 10.195 18.120 10.515 18.440
+gilbert_layout::rect m1 11.095 6.970 11.355 10.080
+gilbert_layout::rect m1 11.065 6.970 11.385 7.290
+gilbert_layout::rect m2 11.065 6.970 11.385 7.290
+gilbert_layout::rect m1 11.535 7.520 11.795 10.080
+gilbert_layout::rect m1 11.315 15.155 11.575 19.020
+gilbert_layout::rect m1 11.285 18.700 11.605 19.020
+gilbert_layout::rect m2 11.285 18.700 11.605 19.020
+gilbert_layout::rect m1 12.185 5.190 12.445 10.080
+gilbert_layout::rect m1 12.155 5.190 12.475 5.510
+gilbert_layout::rect m2 12.155 5.190 12.475 5.510
+gilbert_layout::rect m1 12.625 5.740 12.885 10.080
+gilbert_layout::rect m1 12.405 15.155 12.665 18.440
+gilbert_layout::rect m1 12.375 18.120 12.695 18.440
+gilbert_layout::rect m2 12.375 18.120 12.695 18.440
 gilbert_layout::rect m1 13.275 8.750 13.535 10.080
 gilbert_layout::rect m1 13.245 8.750 13.565 9.070
 gilbert_layout::rect m2 13.245 8.750 13.565 9.070
-gilbert_layout::rect m1 14.365 7.010 14.625 10.080
-gilbert_layout::rect m1 14.335 7.010 14.655 7.330
-gilbert_layout::rect m2 14.335 7.010 14.655 7.330
-gilbert_layout::rect m1 14.805 7.590 15.065 10.080
-gilbert_layout::rect m1 14.775 7.590 15.095 7.910
-gilbert_layout::rect m2 14.775 7.590 15.095 7.910
-gilbert_layout::rect m1 14.585 15.155 14.845 18.440
-gilbert_layout::rect m1 14.555 18.120 14.875 18.440
-gilbert_layout::rect m2 14.555 18.120 14.875 18.440
-gilbert_layout::rect m1 15.455 8.750 15.715 10.080
-gilbert_layout::rect m1 15.425 8.750 15.745 9.070
-gilbert_layout::rect m2 15.425 8.750 15.745 9.070
-gilbert_layout::rect m1 16.545 8.170 16.805 10.080
-gilbert_layout::rect m1 16.515 8.170 16.835 8.490
-gilbert_layout::rect m2 16.515 8.170 16.835 8.490
-gilbert_layout::rect m1 16.985 1.710 17.245 10.080
-gilbert_layout::rect m1 16.955 1.710 17.275 2.030
-gilbert_layout::rect m2 16.955 1.710 17.275 2.030
-gilbert_layout::rect m1 16.765 14.155 17.025 19.020
-gilbert_layout::rect m1 16.735 18.700 17.055 19.020
-gilbert_layout::rect m2 16.735 18.700 17.055 19.020
-gilbert_layout::rect m1 17.635 8.750 17.895 10.080
-gilbert_layout::rect m1 17.605 8.750 17.925 9.070
-gilbert_layout::rect m2 17.605 8.750 17.925 9.070
-gilbert_layout::rect psd -19.955 0.000 19.955 0.600
-gilbert_layout::rect li -19.955 0.000 19.955 0.600
-gilbert_layout::rect psd -19.955 19.550 19.955 20.150
-gilbert_layout::rect li -19.955 19.550 19.955 20.150
-gilbert_layout::rect psd -19.955 0.000 -19.355 20.150
-gilbert_layout::rect li -19.955 0.000 -19.355 20.150
-gilbert_layout::rect psd 19.355 0.000 19.955 20.150
-gilbert_layout::rect li 19.355 0.000 19.955 20.150
-gilbert_layout::rect via1 -19.785 8.780 -19.525 9.040
-gilbert_layout::rect mcon -19.740 8.825 -19.570 8.995
-gilbert_layout::rect via1 -18.335 8.780 -18.075 9.040
-gilbert_layout::rect via1 -17.245 1.160 -16.985 1.420
-gilbert_layout::rect via1 -16.805 1.740 -16.545 2.000
-gilbert_layout::rect via1 -17.025 15.830 -16.765 16.090
-gilbert_layout::rect via1 -16.155 8.780 -15.895 9.040
-gilbert_layout::rect via1 -15.065 2.320 -14.805 2.580
-gilbert_layout::rect via1 -14.625 2.900 -14.365 3.160
-gilbert_layout::rect via1 -14.845 16.410 -14.585 16.670
+gilbert_layout::rect m1 14.365 4.030 14.625 10.080
+gilbert_layout::rect m1 14.335 4.030 14.655 4.350
+gilbert_layout::rect m2 14.335 4.030 14.655 4.350
+gilbert_layout::rect m1 14.805 4.610 15.065 10.080
+gilbert_layout::rect m1 14.775 4.610 15.095 4.930
+gilbert_layout::rect m2 14.775 4.610 15.095 4.930
+gilbert_layout::rect m1 14.585 15.155 14.845 17.860
+gilbert_layout::rect m1 14.555 17.540 14.875 17.860
+gilbert_layout::rect m2 14.555 17.540 14.875 17.860
+gilbert_layout::rect m1 15.455 2.870 15.715 10.080
+gilbert_layout::rect m1 15.425 2.870 15.745 3.190
+gilbert_layout::rect m2 15.425 2.870 15.745 3.190
+gilbert_layout::rect m1 15.895 3.450 16.155 10.080
+gilbert_layout::rect m1 15.865 3.450 16.185 3.770
+gilbert_layout::rect m2 15.865 3.450 16.185 3.770
+gilbert_layout::rect m1 15.675 15.155 15.935 17.280
+gilbert_layout::rect m1 15.645 16.960 15.965 17.280
+gilbert_layout::rect m2 15.645 16.960 15.965 17.280
+gilbert_layout::rect m1 16.545 8.750 16.805 10.080
+gilbert_layout::rect m1 16.515 8.750 16.835 9.070
+gilbert_layout::rect m2 16.515 8.750 16.835 9.070
+gilbert_layout::rect m1 17.635 2.290 17.895 10.080
+gilbert_layout::rect m1 17.605 2.290 17.925 2.610
+gilbert_layout::rect m2 17.605 2.290 17.925 2.610
+gilbert_layout::rect m1 18.075 1.710 18.335 10.080
+gilbert_layout::rect m1 18.045 1.710 18.365 2.030
+gilbert_layout::rect m2 18.045 1.710 18.365 2.030
+gilbert_layout::rect m1 17.855 15.155 18.115 16.700
+gilbert_layout::rect m1 17.825 16.380 18.145 16.700
+gilbert_layout::rect m2 17.825 16.380 18.145 16.700
+gilbert_layout::rect m1 18.725 1.130 18.985 10.080
+gilbert_layout::rect m1 18.695 1.130 19.015 1.450
+gilbert_layout::rect m2 18.695 1.130 19.015 1.450
+gilbert_layout::rect m1 19.165 1.710 19.425 10.080
+gilbert_layout::rect m1 19.135 1.710 19.455 2.030
+gilbert_layout::rect m2 19.135 1.710 19.455 2.030
+gilbert_layout::rect m1 18.945 15.155 19.205 16.120
+gilbert_layout::rect m1 18.915 15.800 19.235 16.120
+gilbert_layout::rect m2 18.915 15.800 19.235 16.120
+gilbert_layout::rect m1 19.815 2.290 20.075 10.080
+gilbert_layout::rect m1 19.785 2.290 20.105 2.610
+gilbert_layout::rect m2 19.785 2.290 20.105 2.610
+gilbert_layout::rect m1 20.255 1.710 20.515 10.080
+gilbert_layout::rect m1 20.225 1.710 20.545 2.030
+gilbert_layout::rect m2 20.225 1.710 20.545 2.030
+gilbert_layout::rect m1 20.035 15.155 20.295 16.700
+gilbert_layout::rect m1 20.005 16.380 20.325 16.700
+gilbert_layout::rect m2 20.005 16.380 20.325 16.700
+gilbert_layout::rect m1 20.905 1.130 21.165 10.080
+gilbert_layout::rect m1 20.875 1.130 21.195 1.450
+gilbert_layout::rect m2 20.875 1.130 21.195 1.450
+gilbert_layout::rect m1 21.345 1.710 21.605 10.080
+gilbert_layout::rect m1 21.315 1.710 21.635 2.030
+gilbert_layout::rect m2 21.315 1.710 21.635 2.030
+gilbert_layout::rect m1 21.125 15.155 21.385 16.120
+gilbert_layout::rect m1 21.095 15.800 21.415 16.120
+gilbert_layout::rect m2 21.095 15.800 21.415 16.120
+gilbert_layout::rect m1 21.995 8.750 22.255 10.080
+gilbert_layout::rect m1 21.965 8.750 22.285 9.070
+gilbert_layout::rect m2 21.965 8.750 22.285 9.070
+gilbert_layout::rect psd -24.315 0.000 24.315 0.600
+gilbert_layout::rect li -24.315 0.000 24.315 0.600
+gilbert_layout::rect psd -24.315 19.550 24.315 20.150
+gilbert_layout::rect li -24.315 19.550 24.315 20.150
+gilbert_layout::rect psd -24.315 0.000 -23.715 20.150
+gilbert_layout::rect li -24.315 0.000 -23.715 20.150
+gilbert_layout::rect psd 23.715 0.000 24.315 20.150
+gilbert_layout::rect li 23.715 0.000 24.315 20.150
+gilbert_layout::rect via1 -24.145 8.780 -23.885 9.040
+gilbert_layout::rect mcon -24.100 8.825 -23.930 8.995
+gilbert_layout::rect via1 -22.695 8.780 -22.435 9.040
+gilbert_layout::rect via1 -21.605 1.160 -21.345 1.420
+gilbert_layout::rect via1 -21.165 1.740 -20.905 2.000
+gilbert_layout::rect via1 -21.385 15.830 -21.125 16.090
+gilbert_layout::rect via1 -20.515 2.320 -20.255 2.580
+gilbert_layout::rect via1 -20.075 1.740 -19.815 2.000
+gilbert_layout::rect via1 -20.295 16.410 -20.035 16.670
+gilbert_layout::rect via1 -19.425 1.160 -19.165 1.420
+gilbert_layout::rect via1 -18.985 1.740 -18.725 2.000
+gilbert_layout::rect via1 -19.205 15.830 -18.945 16.090
+gilbert_layout::rect via1 -18.335 2.320 -18.075 2.580
+gilbert_layout::rect via1 -17.895 1.740 -17.635 2.000
+gilbert_layout::rect via1 -18.115 16.410 -17.855 16.670
+gilbert_layout::rect via1 -17.245 8.780 -16.985 9.040
+gilbert_layout::rect via1 -16.155 2.900 -15.895 3.160
+gilbert_layout::rect via1 -15.715 3.480 -15.455 3.740
+gilbert_layout::rect via1 -15.935 16.990 -15.675 17.250
+gilbert_layout::rect via1 -15.065 4.060 -14.805 4.320
+gilbert_layout::rect via1 -14.625 4.640 -14.365 4.900
+gilbert_layout::rect via1 -14.845 17.570 -14.585 17.830
 gilbert_layout::rect via1 -13.975 8.780 -13.715 9.040
-gilbert_layout::rect via1 -12.885 3.480 -12.625 3.740
-gilbert_layout::rect via1 -12.445 4.060 -12.185 4.940
-gilbert_layout::rect via1 -12.665 16.990 -12.405 17.250
-gilbert_layout::rect via1 -11.795 5.260 -11.535 5.520
-gilbert_layout::rect via1 -11.355 5.840 -11.095 6.720
-gilbert_layout::rect via1 -11.575 17.570 -11.315 17.830
-gilbert_layout::rect via1 -10.705 3.480 -10.445 3.740
-gilbert_layout::rect via1 -10.265 4.060 -10.005 4.940
-gilbert_layout::rect via1 -10.485 16.990 -10.225 17.250
-gilbert_layout::rect via1 -9.615 5.260 -9.355 5.520
-gilbert_layout::rect via1 -9.175 5.840 -8.915 6.720
-gilbert_layout::rect via1 -9.395 17.570 -9.135 17.830
-gilbert_layout::rect via1 -8.525 3.480 -8.265 3.740
-gilbert_layout::rect via1 -8.085 4.060 -7.825 4.940
-gilbert_layout::rect via1 -8.305 16.990 -8.045 17.250
-gilbert_layout::rect via1 -7.435 5.260 -7.175 5.520
-gilbert_layout::rect via1 -6.995 5.840 -6.735 6.720
-gilbert_layout::rect via1 -7.215 17.570 -6.955 17.830
-gilbert_layout::rect via1 -6.345 3.480 -6.085 3.740
-gilbert_layout::rect via1 -5.905 4.060 -5.645 4.940
-gilbert_layout::rect via1 -6.125 16.990 -5.865 17.250
-gilbert_layout::rect via1 -5.255 5.260 -4.995 5.520
-gilbert_layout::rect via1 -4.815 5.840 -4.555 6.720
-gilbert_layout::rect via1 -5.035 17.570 -4.775 17.830
-gilbert_layout::rect via1 -4.165 3.480 -3.905 3.740
-gilbert_layout::rect via1 -3.725 4.060 -3.465 4.940
-gilbert_layout::rect via1 -3.945 16.990 -3.685 17.250
-gilbert_layout::rect via1 -3.075 5.260 -2.815 5.520
-gilbert_layout::rect via1 -2.635 5.840 -2.375 6.720
-gilbert_layout::rect via1 -2.855 17.570 -2.595 17.830
-gilbert_layout::rect via1 -1.985 3.480 -1.725 3.740
-gilbert_layout::rect via1 -1.545 4.060 -1.285 4.940
-gilbert_layout::rect via1 -1.765 16.990 -1.505 17.250
-gilbert_layout::rect via1 -0.895 5.260 -0.635 5.520
-gilbert_layout::rect via1 -0.455 5.840 -0.195 6.720
-gilbert_layout::rect via1 -0.675 17.570 -0.415 17.830
-gilbert_layout::rect via1 0.195 5.260 0.455 5.520
-gilbert_layout::rect via1 0.635 5.840 0.895 6.720
-gilbert_layout::rect via1 0.415 17.570 0.675 17.830
-gilbert_layout::rect via1 1.285 3.480 1.545 3.740
-gilbert_layout::rect via1 1.725 4.060 1.985 4.940
-gilbert_layout::rect via1 1.505 16.990 1.765 17.250
-gilbert_layout::rect via1 2.375 5.260 2.635 5.520
-gilbert_layout::rect via1 2.815 5.840 3.075 6.720
-gilbert_layout::rect via1 2.595 17.570 2.855 17.830
-gilbert_layout::rect via1 3.465 3.480 3.725 3.740
-gilbert_layout::rect via1 3.905 4.060 4.165 4.940
-gilbert_layout::rect via1 3.685 16.990 3.945 17.250
-gilbert_layout::rect via1 4.555 5.260 4.815 5.520
-gilbert_layout::rect via1 4.995 5.840 5.255 6.720
-gilbert_layout::rect via1 4.775 17.570 5.035 17.830
-gilbert_layout::rect via1 5.645 3.480 5.905 3.740
-gilbert_layout::rect via1 6.085 4.060 6.345 4.940
-gilbert_layout::rect via1 5.865 16.990 6.125 17.250
-gilbert_layout::rect via1 6.735 5.260 6.995 5.520
-gilbert_layout::rect via1 7.175 5.840 7.435 6.720
-gilbert_layout::rect via1 6.955 17.570 7.215 17.830
-gilbert_layout::rect via1 7.825 3.480 8.085 3.740
-gilbert_layout::rect via1 8.265 4.060 8.525 4.940
-gilbert_layout::rect via1 8.045 16.990 8.305 17.250
-gilbert_layout::rect via1 8.915 5.260 9.175 5.520
-gilbert_layout::rect via1 9.355 5.840 9.615 6.720
-gilbert_layout::rect via1 9.135 17.570 9.395 17.830
-gilbert_layout::rect via1 10.005 3.480 10.265 3.740
-gilbert_layout::rect via1 10.445 4.060 10.705 4.940
-gilbert_layout::rect via1 10.225 16.990 10.485 17.250
-gilbert_layout::rect via1 11.095 5.260 11.355 5.520
-gilbert_layout::rect via1 11.535 5.840 11.795 6.720
-gilbert_layout::rect via1 11.315 17.570 11.575 17.830
-gilbert_layout::rect via1 12.185 3.480 12.445 3.740
-gilbert_layout::rect via1 12.625 4.060 12.885 4.940
-gilbert_layout::rect via1 12.405 16.990 12.665 17.250
+gilbert_layout::rect via1 -12.885 5.220 -12.625 5.480
+gilbert_layout::rect via1 -12.445 5.800 -12.185 6.680
+gilbert_layout::rect via1 -12.665 18.150 -12.405 18.410
+gilbert_layout::rect via1 -11.795 7.000 -11.535 7.260
+gilbert_layout::rect via1 -11.355 7.580 -11.095 8.460
+gilbert_layout::rect via1 -11.575 18.730 -11.315 18.990
+gilbert_layout::rect via1 -10.705 5.220 -10.445 5.480
+gilbert_layout::rect via1 -10.265 5.800 -10.005 6.680
+gilbert_layout::rect via1 -10.485 18.150 -10.225 18.410
+gilbert_layout::rect via1 -9.615 7.000 -9.355 7.260
+gilbert_layout::rect via1 -9.175 7.580 -8.915 8.460
+gilbert_layout::rect via1 -9.395 18.730 -9.135 18.990
+gilbert_layout::rect via1 -8.525 5.220 -8.265 5.480
+gilbert_layout::rect via1 -8.085 5.800 -7.825 6.680
+gilbert_layout::rect via1 -8.305 18.150 -8.045 18.410
+gilbert_layout::rect via1 -7.435 7.000 -7.175 7.260
+gilbert_layout::rect via1 -6.995 7.580 -6.735 8.460
+gilbert_layout::rect via1 -7.215 18.730 -6.955 18.990
+gilbert_layout::rect via1 -6.345 5.220 -6.085 5.480
+gilbert_layout::rect via1 -5.905 5.800 -5.645 6.680
+gilbert_layout::rect via1 -6.125 18.150 -5.865 18.410
+gilbert_layout::rect via1 -5.255 7.000 -4.995 7.260
+gilbert_layout::rect via1 -4.815 7.580 -4.555 8.460
+gilbert_layout::rect via1 -5.035 18.730 -4.775 18.990
+gilbert_layout::rect via1 -4.165 5.220 -3.905 5.480
+gilbert_layout::rect via1 -3.725 5.800 -3.465 6.680
+gilbert_layout::rect via1 -3.945 18.150 -3.685 18.410
+gilbert_layout::rect via1 -3.075 7.000 -2.815 7.260
+gilbert_layout::rect via1 -2.635 7.580 -2.375 8.460
+gilbert_layout::rect via1 -2.855 18.730 -2.595 18.990
+gilbert_layout::rect via1 -1.985 5.220 -1.725 5.480
+gilbert_layout::rect via1 -1.545 5.800 -1.285 6.680
+gilbert_layout::rect via1 -1.765 18.150 -1.505 18.410
+gilbert_layout::rect via1 -0.895 7.000 -0.635 7.260
+gilbert_layout::rect via1 -0.455 7.580 -0.195 8.460
+gilbert_layout::rect via1 -0.675 18.730 -0.415 18.990
+gilbert_layout::rect via1 0.195 7.000 0.455 7.260
+gilbert_layout::rect via1 0.635 7.580 0.895 8.460
+gilbert_layout::rect via1 0.415 18.730 0.675 18.990
+gilbert_layout::rect via1 1.285 5.220 1.545 5.480
+gilbert_layout::rect via1 1.725 5.800 1.985 6.680
+gilbert_layout::rect via1 1.505 18.150 1.765 18.410
+gilbert_layout::rect via1 2.375 7.000 2.635 7.260
+gilbert_layout::rect via1 2.815 7.580 3.075 8.460
+gilbert_layout::rect via1 2.595 18.730 2.855 18.990
+gilbert_layout::rect via1 3.465 5.220 3.725 5.480
+gilbert_layout::rect via1 3.905 5.800 4.165 6.680
+gilbert_layout::rect via1 3.685 18.150 3.945 18.410
+gilbert_layout::rect via1 4.555 7.000 4.815 7.260
+gilbert_layout::rect via1 4.995 7.580 5.255 8.460
+gilbert_layout::rect via1 4.775 18.730 5.035 18.990
+gilbert_layout::rect via1 5.645 5.220 5.905 5.480
+gilbert_layout::rect via1 6.085 5.800 6.345 6.680
+gilbert_layout::rect via1 5.865 18.150 6.125 18.410
+gilbert_layout::rect via1 6.735 7.000 6.995 7.260
+gilbert_layout::rect via1 7.175 7.580 7.435 8.460
+gilbert_layout::rect via1 6.955 18.730 7.215 18.990
+gilbert_layout::rect via1 7.825 5.220 8.085 5.480
+gilbert_layout::rect via1 8.265 5.800 8.525 6.680
+gilbert_layout::rect via1 8.045 18.150 8.305 18.410
+gilbert_layout::rect via1 8.915 7.000 9.175 7.260
+gilbert_layout::rect via1 9.355 7.580 9.615 8.460
+gilbert_layout::rect via1 9.135 18.730 9.395 18.990
+gilbert_layout::rect via1 10.005 5.220 10.265 5.480
+gilbert_layout::rect via1 10.445 5.800 10.705 6.680
+gilbert_layout::rect via1 10.225 18.150 10.485 18.410
+gilbert_layout::rect via1 11.095 7.000 11.355 7.260
+gilbert_layout::rect via1 11.535 7.580 11.795 8.460
+gilbert_layout::rect via1 11.315 18.730 11.575 18.990
+gilbert_layout::rect via1 12.185 5.220 12.445 5.480
+gilbert_layout::rect via1 12.625 5.800 12.885 6.680
+gilbert_layout::rect via1 12.405 18.150 12.665 18.410
 gilbert_layout::rect via1 13.275 8.780 13.535 9.040
-gilbert_layout::rect via1 14.365 7.040 14.625 7.300
-gilbert_layout::rect via1 14.805 7.620 15.065 7.880
-gilbert_layout::rect via1 14.585 18.150 14.845 18.410
-gilbert_layout::rect via1 15.455 8.780 15.715 9.040
-gilbert_layout::rect via1 16.545 8.200 16.805 8.460
-gilbert_layout::rect via1 16.985 1.740 17.245 2.000
-gilbert_layout::rect via1 16.765 18.730 17.025 18.990
-gilbert_layout::rect via1 17.635 8.780 17.895 9.040
-gilbert_layout::rect psc -19.740 0.215 -19.570 0.385
-gilbert_layout::rect psc -19.740 19.765 -19.570 19.935
-gilbert_layout::rect psc -9.915 0.215 -9.745 0.385
-gilbert_layout::rect psc -9.915 19.765 -9.745 19.935
-gilbert_layout::rect psc -0.085 0.215 0.085 0.385
-gilbert_layout::rect psc -0.085 19.765 0.085 19.935
-gilbert_layout::rect psc 9.740 0.215 9.910 0.385
-gilbert_layout::rect psc 9.740 19.765 9.910 19.935
-gilbert_layout::rect psc 19.570 0.215 19.740 0.385
-gilbert_layout::rect psc 19.570 19.765 19.740 19.935
-gilbert_layout::rect psc -19.740 9.990 -19.570 10.160
-gilbert_layout::rect psc 19.570 9.990 19.740 10.160
+gilbert_layout::rect via1 14.365 4.060 14.625 4.320
+gilbert_layout::rect via1 14.805 4.640 15.065 4.900
+gilbert_layout::rect via1 14.585 17.570 14.845 17.830
+gilbert_layout::rect via1 15.455 2.900 15.715 3.160
+gilbert_layout::rect via1 15.895 3.480 16.155 3.740
+gilbert_layout::rect via1 15.675 16.990 15.935 17.250
+gilbert_layout::rect via1 16.545 8.780 16.805 9.040
+gilbert_layout::rect via1 17.635 2.320 17.895 2.580
+gilbert_layout::rect via1 18.075 1.740 18.335 2.000
+gilbert_layout::rect via1 17.855 16.410 18.115 16.670
+gilbert_layout::rect via1 18.725 1.160 18.985 1.420
+gilbert_layout::rect via1 19.165 1.740 19.425 2.000
+gilbert_layout::rect via1 18.945 15.830 19.205 16.090
+gilbert_layout::rect via1 19.815 2.320 20.075 2.580
+gilbert_layout::rect via1 20.255 1.740 20.515 2.000
+gilbert_layout::rect via1 20.035 16.410 20.295 16.670
+gilbert_layout::rect via1 20.905 1.160 21.165 1.420
+gilbert_layout::rect via1 21.345 1.740 21.605 2.000
+gilbert_layout::rect via1 21.125 15.830 21.385 16.090
+gilbert_layout::rect via1 21.995 8.780 22.255 9.040
+gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
+gilbert_layout::rect psc -24.100 19.765 -23.930 19.935
+gilbert_layout::rect psc -14.495 0.215 -14.325 0.385
+gilbert_layout::rect psc -14.495 19.765 -14.325 19.935
+gilbert_layout::rect psc -4.890 0.215 -4.720 0.385
+gilbert_layout::rect psc -4.890 19.765 -4.720 19.935
+gilbert_layout::rect psc 4.715 0.215 4.885 0.385
+gilbert_layout::rect psc 4.715 19.765 4.885 19.935
+gilbert_layout::rect psc 14.320 0.215 14.490 0.385
+gilbert_layout::rect psc 14.320 19.765 14.490 19.935
+gilbert_layout::rect psc 23.930 0.215 24.100 0.385
+gilbert_layout::rect psc 23.930 19.765 24.100 19.935
+gilbert_layout::rect psc -24.100 9.990 -23.930 10.160
+gilbert_layout::rect psc 23.930 9.990 24.100 10.160
 
 cellname create arr_quad
 load arr_quad
@@ -765,22 +868,22 @@ gilbert_layout::place $dev(d09) 10.575 14.865 v
 gilbert_layout::place $dev(d09) 11.665 14.865 v
 gilbert_layout::place $dev(d09) 12.755 14.865 v
 gilbert_layout::place $dev(d08) 13.845 14.865 v
-gilbert_layout::rect m2 -18.855 1.100 18.855 1.480
-gilbert_layout::rect m2 -18.855 1.680 18.855 2.060
-gilbert_layout::rect m2 -18.855 2.260 18.855 2.640
-gilbert_layout::rect m2 -18.855 2.840 18.855 3.220
-gilbert_layout::rect m1 -19.815 3.450 -19.495 3.770
-gilbert_layout::rect m2 -19.815 3.450 -19.495 3.770
-gilbert_layout::rect m2 -19.815 3.420 19.815 3.800
-gilbert_layout::rect m2 -18.855 10.470 18.855 10.850
-gilbert_layout::rect m2 -18.855 11.050 18.855 11.430
-gilbert_layout::rect m2 -18.855 18.100 18.855 18.480
-gilbert_layout::rect m2 -18.855 18.680 18.855 19.060
-gilbert_layout::rect m2 -18.855 19.260 18.855 19.640
-gilbert_layout::rect m2 -18.855 19.840 18.855 20.220
-gilbert_layout::rect m1 -19.815 20.450 -19.495 20.770
-gilbert_layout::rect m2 -19.815 20.450 -19.495 20.770
-gilbert_layout::rect m2 -19.815 20.420 19.815 20.800
+gilbert_layout::rect m2 -23.215 1.100 23.215 1.480
+gilbert_layout::rect m2 -23.215 1.680 23.215 2.060
+gilbert_layout::rect m2 -23.215 2.260 23.215 2.640
+gilbert_layout::rect m2 -23.215 2.840 23.215 3.220
+gilbert_layout::rect m1 -24.175 3.450 -23.855 3.770
+gilbert_layout::rect m2 -24.175 3.450 -23.855 3.770
+gilbert_layout::rect m2 -24.175 3.420 24.175 3.800
+gilbert_layout::rect m2 -23.215 10.470 23.215 10.850
+gilbert_layout::rect m2 -23.215 11.050 23.215 11.430
+gilbert_layout::rect m2 -23.215 18.100 23.215 18.480
+gilbert_layout::rect m2 -23.215 18.680 23.215 19.060
+gilbert_layout::rect m2 -23.215 19.260 23.215 19.640
+gilbert_layout::rect m2 -23.215 19.840 23.215 20.220
+gilbert_layout::rect m1 -24.175 20.450 -23.855 20.770
+gilbert_layout::rect m2 -24.175 20.450 -23.855 20.770
+gilbert_layout::rect m2 -24.175 20.420 24.175 20.800
 gilbert_layout::rect m1 -14.190 9.280 -13.520 9.970
 gilbert_layout::rect m1 13.060 9.280 13.730 9.970
 gilbert_layout::rect m1 -14.205 3.450 -13.945 4.780
@@ -1229,18 +1332,18 @@ gilbert_layout::rect m2 12.595 11.080 12.915 11.400
 gilbert_layout::rect m1 13.495 17.320 13.755 20.770
 gilbert_layout::rect m1 13.465 20.450 13.785 20.770
 gilbert_layout::rect m2 13.465 20.450 13.785 20.770
-gilbert_layout::rect psd -19.955 0.000 19.955 0.600
-gilbert_layout::rect li -19.955 0.000 19.955 0.600
-gilbert_layout::rect psd -19.955 21.300 19.955 21.900
-gilbert_layout::rect li -19.955 21.300 19.955 21.900
-gilbert_layout::rect psd -19.955 0.000 -19.355 21.900
-gilbert_layout::rect li -19.955 0.000 -19.355 21.900
-gilbert_layout::rect psd 19.355 0.000 19.955 21.900
-gilbert_layout::rect li 19.355 0.000 19.955 21.900
-gilbert_layout::rect via1 -19.785 3.480 -19.525 3.740
-gilbert_layout::rect mcon -19.740 3.525 -19.570 3.695
-gilbert_layout::rect via1 -19.785 20.480 -19.525 20.740
-gilbert_layout::rect mcon -19.740 20.525 -19.570 20.695
+gilbert_layout::rect psd -24.315 0.000 24.315 0.600
+gilbert_layout::rect li -24.315 0.000 24.315 0.600
+gilbert_layout::rect psd -24.315 21.300 24.315 21.900
+gilbert_layout::rect li -24.315 21.300 24.315 21.900
+gilbert_layout::rect psd -24.315 0.000 -23.715 21.900
+gilbert_layout::rect li -24.315 0.000 -23.715 21.900
+gilbert_layout::rect psd 23.715 0.000 24.315 21.900
+gilbert_layout::rect li 23.715 0.000 24.315 21.900
+gilbert_layout::rect via1 -24.145 3.480 -23.885 3.740
+gilbert_layout::rect mcon -24.100 3.525 -23.930 3.695
+gilbert_layout::rect via1 -24.145 20.480 -23.885 20.740
+gilbert_layout::rect mcon -24.100 20.525 -23.930 20.695
 gilbert_layout::rect via1 -14.205 3.480 -13.945 3.740
 gilbert_layout::rect via1 -13.115 1.160 -12.855 1.420
 gilbert_layout::rect via1 -12.675 1.740 -12.415 2.000
@@ -1389,53 +1492,55 @@ gilbert_layout::rect via1 12.405 18.160 12.665 18.420
 gilbert_layout::rect via1 12.845 18.740 13.105 19.000
 gilbert_layout::rect via1 12.625 11.110 12.885 11.370
 gilbert_layout::rect via1 13.495 20.480 13.755 20.740
-gilbert_layout::rect psc -19.740 0.215 -19.570 0.385
-gilbert_layout::rect psc -19.740 21.515 -19.570 21.685
-gilbert_layout::rect psc -9.915 0.215 -9.745 0.385
-gilbert_layout::rect psc -9.915 21.515 -9.745 21.685
-gilbert_layout::rect psc -0.085 0.215 0.085 0.385
-gilbert_layout::rect psc -0.085 21.515 0.085 21.685
-gilbert_layout::rect psc 9.740 0.215 9.910 0.385
-gilbert_layout::rect psc 9.740 21.515 9.910 21.685
-gilbert_layout::rect psc 19.570 0.215 19.740 0.385
-gilbert_layout::rect psc 19.570 21.515 19.740 21.685
-gilbert_layout::rect psc -19.740 7.315 -19.570 7.485
-gilbert_layout::rect psc 19.570 7.315 19.740 7.485
-gilbert_layout::rect psc -19.740 14.415 -19.570 14.585
-gilbert_layout::rect psc 19.570 14.415 19.740 14.585
+gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
+gilbert_layout::rect psc -24.100 21.515 -23.930 21.685
+gilbert_layout::rect psc -14.495 0.215 -14.325 0.385
+gilbert_layout::rect psc -14.495 21.515 -14.325 21.685
+gilbert_layout::rect psc -4.890 0.215 -4.720 0.385
+gilbert_layout::rect psc -4.890 21.515 -4.720 21.685
+gilbert_layout::rect psc 4.715 0.215 4.885 0.385
+gilbert_layout::rect psc 4.715 21.515 4.885 21.685
+gilbert_layout::rect psc 14.320 0.215 14.490 0.385
+gilbert_layout::rect psc 14.320 21.515 14.490 21.685
+gilbert_layout::rect psc 23.930 0.215 24.100 0.385
+gilbert_layout::rect psc 23.930 21.515 24.100 21.685
+gilbert_layout::rect psc -24.100 7.315 -23.930 7.485
+gilbert_layout::rect psc 23.930 7.315 24.100 7.485
+gilbert_layout::rect psc -24.100 14.415 -23.930 14.585
+gilbert_layout::rect psc 23.930 14.415 24.100 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d17) -11.785 10.670 {}
-gilbert_layout::place $dev(d17) -9.775 10.670 {}
-gilbert_layout::place $dev(d18) -8.295 11.800 {}
-gilbert_layout::place $dev(d18) -7.345 11.800 {}
-gilbert_layout::place $dev(d18) -6.395 11.800 {}
-gilbert_layout::place $dev(d18) -5.445 11.800 {}
-gilbert_layout::place $dev(d18) -4.495 11.800 {}
-gilbert_layout::place $dev(d19) -3.015 11.460 {}
-gilbert_layout::place $dev(d19) -1.005 11.460 {}
-gilbert_layout::place $dev(d19) 1.005 11.460 {}
-gilbert_layout::place $dev(d19) 3.015 11.460 {}
-gilbert_layout::place $dev(d18) 4.495 11.800 {}
-gilbert_layout::place $dev(d18) 5.445 11.800 {}
-gilbert_layout::place $dev(d18) 6.395 11.800 {}
-gilbert_layout::place $dev(d18) 7.345 11.800 {}
-gilbert_layout::place $dev(d18) 8.295 11.800 {}
-gilbert_layout::place $dev(d17) 9.775 10.670 {}
-gilbert_layout::place $dev(d17) 11.785 10.670 {}
-gilbert_layout::rect m2 -18.855 1.100 18.855 1.480
-gilbert_layout::rect m2 -18.855 1.680 18.855 2.060
-gilbert_layout::rect m2 -18.855 2.260 18.855 2.640
-gilbert_layout::rect m2 -18.855 2.840 18.855 3.220
-gilbert_layout::rect m2 -18.855 3.420 18.855 3.800
-gilbert_layout::rect m2 -18.855 4.000 18.855 4.380
-gilbert_layout::rect m2 -18.855 4.580 18.855 4.960
-gilbert_layout::rect m1 -19.815 5.190 -19.495 5.510
-gilbert_layout::rect m2 -19.815 5.190 -19.495 5.510
-gilbert_layout::rect m2 -19.815 5.160 19.815 5.540
-gilbert_layout::rect m2 -18.855 17.860 18.855 18.240
-gilbert_layout::rect m1 -12.285 6.870 -11.285 14.470
+gilbert_layout::place $dev(d16) -11.785 9.710 {}
+gilbert_layout::place $dev(d16) -9.775 9.710 {}
+gilbert_layout::place $dev(d17) -8.295 11.800 {}
+gilbert_layout::place $dev(d17) -7.345 11.800 {}
+gilbert_layout::place $dev(d17) -6.395 11.800 {}
+gilbert_layout::place $dev(d17) -5.445 11.800 {}
+gilbert_layout::place $dev(d17) -4.495 11.800 {}
+gilbert_layout::place $dev(d18) -3.015 11.460 {}
+gilbert_layout::place $dev(d18) -1.005 11.460 {}
+gilbert_layout::place $dev(d18) 1.005 11.460 {}
+gilbert_layout::place $dev(d18) 3.015 11.460 {}
+gilbert_layout::place $dev(d17) 4.495 11.800 {}
+gilbert_layout::place $dev(d17) 5.445 11.800 {}
+gilbert_layout::place $dev(d17) 6.395 11.800 {}
+gilbert_layout::place $dev(d17) 7.345 11.800 {}
+gilbert_layout::place $dev(d17) 8.295 11.800 {}
+gilbert_layout::place $dev(d16) 9.775 9.710 {}
+gilbert_layout::place $dev(d16) 11.785 9.710 {}
+gilbert_layout::rect m2 -23.215 1.100 23.215 1.480
+gilbert_layout::rect m2 -23.215 1.680 23.215 2.060
+gilbert_layout::rect m2 -23.215 2.260 23.215 2.640
+gilbert_layout::rect m2 -23.215 2.840 23.215 3.220
+gilbert_layout::rect m2 -23.215 3.420 23.215 3.800
+gilbert_layout::rect m2 -23.215 4.000 23.215 4.380
+gilbert_layout::rect m2 -23.215 4.580 23.215 4.960
+gilbert_layout::rect m1 -24.175 5.190 -23.855 5.510
+gilbert_layout::rect m2 -24.175 5.190 -23.855 5.510
+gilbert_layout::rect m2 -24.175 5.160 24.175 5.540
+gilbert_layout::rect m2 -23.215 17.860 23.215 18.240
+gilbert_layout::rect m1 -12.285 6.870 -11.285 12.550
 gilbert_layout::rect m1 -8.420 6.870 -8.170 16.730
 gilbert_layout::rect m1 -7.470 15.930 -6.270 16.730
 gilbert_layout::rect m1 -5.570 15.930 -4.370 16.730
@@ -1444,11 +1549,11 @@ gilbert_layout::rect m1 2.515 6.870 3.515 16.050
 gilbert_layout::rect m1 4.370 15.930 5.570 16.730
 gilbert_layout::rect m1 6.270 15.930 7.470 16.730
 gilbert_layout::rect m1 8.170 6.870 8.420 16.730
-gilbert_layout::rect m1 11.285 6.870 12.285 14.470
+gilbert_layout::rect m1 11.285 6.870 12.285 12.550
 gilbert_layout::rect m1 -11.915 5.190 -11.655 7.270
 gilbert_layout::rect m1 -11.945 5.190 -11.625 5.510
 gilbert_layout::rect m2 -11.945 5.190 -11.625 5.510
-gilbert_layout::rect m1 -9.905 14.070 -9.645 18.210
+gilbert_layout::rect m1 -9.905 12.150 -9.645 18.210
 gilbert_layout::rect m1 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m2 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m1 -9.905 1.130 -9.645 7.270
@@ -1502,7 +1607,7 @@ gilbert_layout::rect m2 7.185 4.030 7.505 4.350
 gilbert_layout::rect m1 8.165 5.190 8.425 7.270
 gilbert_layout::rect m1 8.135 5.190 8.455 5.510
 gilbert_layout::rect m2 8.135 5.190 8.455 5.510
-gilbert_layout::rect m1 9.645 14.070 9.905 18.210
+gilbert_layout::rect m1 9.645 12.150 9.905 18.210
 gilbert_layout::rect m1 9.615 17.890 9.935 18.210
 gilbert_layout::rect m2 9.615 17.890 9.935 18.210
 gilbert_layout::rect m1 9.645 4.610 9.905 7.270
@@ -1511,16 +1616,16 @@ gilbert_layout::rect m2 9.615 4.610 9.935 4.930
 gilbert_layout::rect m1 11.655 5.190 11.915 7.270
 gilbert_layout::rect m1 11.625 5.190 11.945 5.510
 gilbert_layout::rect m2 11.625 5.190 11.945 5.510
-gilbert_layout::rect psd -19.955 0.000 19.955 0.600
-gilbert_layout::rect li -19.955 0.000 19.955 0.600
-gilbert_layout::rect psd -19.955 18.740 19.955 19.340
-gilbert_layout::rect li -19.955 18.740 19.955 19.340
-gilbert_layout::rect psd -19.955 0.000 -19.355 19.340
-gilbert_layout::rect li -19.955 0.000 -19.355 19.340
-gilbert_layout::rect psd 19.355 0.000 19.955 19.340
-gilbert_layout::rect li 19.355 0.000 19.955 19.340
-gilbert_layout::rect via1 -19.785 5.220 -19.525 5.480
-gilbert_layout::rect mcon -19.740 5.265 -19.570 5.435
+gilbert_layout::rect psd -24.315 0.000 24.315 0.600
+gilbert_layout::rect li -24.315 0.000 24.315 0.600
+gilbert_layout::rect psd -24.315 18.740 24.315 19.340
+gilbert_layout::rect li -24.315 18.740 24.315 19.340
+gilbert_layout::rect psd -24.315 0.000 -23.715 19.340
+gilbert_layout::rect li -24.315 0.000 -23.715 19.340
+gilbert_layout::rect psd 23.715 0.000 24.315 19.340
+gilbert_layout::rect li 23.715 0.000 24.315 19.340
+gilbert_layout::rect via1 -24.145 5.220 -23.885 5.480
+gilbert_layout::rect mcon -24.100 5.265 -23.930 5.435
 gilbert_layout::rect via1 -11.915 5.220 -11.655 5.480
 gilbert_layout::rect via1 -9.905 17.920 -9.645 18.180
 gilbert_layout::rect via1 -9.905 1.160 -9.645 1.420
@@ -1543,43 +1648,43 @@ gilbert_layout::rect via1 8.165 5.220 8.425 5.480
 gilbert_layout::rect via1 9.645 17.920 9.905 18.180
 gilbert_layout::rect via1 9.645 4.640 9.905 4.900
 gilbert_layout::rect via1 11.655 5.220 11.915 5.480
-gilbert_layout::rect psc -19.740 0.215 -19.570 0.385
-gilbert_layout::rect psc -19.740 18.955 -19.570 19.125
-gilbert_layout::rect psc 19.570 0.215 19.740 0.385
-gilbert_layout::rect psc 19.570 18.955 19.740 19.125
+gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
+gilbert_layout::rect psc -24.100 18.955 -23.930 19.125
+gilbert_layout::rect psc 23.930 0.215 24.100 0.385
+gilbert_layout::rect psc 23.930 18.955 24.100 19.125
 
 cellname create arr_rbias
 load arr_rbias
-gilbert_layout::place $dev(d20) -8.075 6.735 {}
-gilbert_layout::place $dev(d20) -7.125 6.735 {}
-gilbert_layout::place $dev(d20) -6.175 6.735 {}
-gilbert_layout::place $dev(d20) -5.225 6.735 {}
-gilbert_layout::place $dev(d20) -4.275 6.735 {}
-gilbert_layout::place $dev(d20) -3.325 6.735 {}
-gilbert_layout::place $dev(d20) -2.375 6.735 {}
-gilbert_layout::place $dev(d20) -1.425 6.735 {}
-gilbert_layout::place $dev(d20) -0.475 6.735 {}
-gilbert_layout::place $dev(d20) 0.475 6.735 {}
-gilbert_layout::place $dev(d20) 1.425 6.735 {}
-gilbert_layout::place $dev(d20) 2.375 6.735 {}
-gilbert_layout::place $dev(d20) 3.325 6.735 {}
-gilbert_layout::place $dev(d20) 4.275 6.735 {}
-gilbert_layout::place $dev(d20) 5.225 6.735 {}
-gilbert_layout::place $dev(d20) 6.175 6.735 {}
-gilbert_layout::place $dev(d20) 7.125 6.735 {}
-gilbert_layout::place $dev(d20) 8.075 6.735 {}
-gilbert_layout::rect m1 -19.815 1.130 -19.495 1.450
-gilbert_layout::rect m2 -19.815 1.130 -19.495 1.450
-gilbert_layout::rect m2 -19.815 1.100 19.815 1.480
-gilbert_layout::rect m2 -18.855 11.790 18.855 12.170
-gilbert_layout::rect m2 -18.855 12.370 18.855 12.750
-gilbert_layout::rect m2 -18.855 12.950 18.855 13.330
-gilbert_layout::rect m2 -18.855 13.530 18.855 13.910
-gilbert_layout::rect m2 -18.855 14.110 18.855 14.490
-gilbert_layout::rect m2 -18.855 14.690 18.855 15.070
-gilbert_layout::rect m2 -18.855 15.270 18.855 15.650
-gilbert_layout::rect m2 -18.855 15.850 18.855 16.230
-gilbert_layout::rect m2 -18.855 16.430 18.855 16.810
+gilbert_layout::place $dev(d19) -8.075 6.735 {}
+gilbert_layout::place $dev(d19) -7.125 6.735 {}
+gilbert_layout::place $dev(d19) -6.175 6.735 {}
+gilbert_layout::place $dev(d19) -5.225 6.735 {}
+gilbert_layout::place $dev(d19) -4.275 6.735 {}
+gilbert_layout::place $dev(d19) -3.325 6.735 {}
+gilbert_layout::place $dev(d19) -2.375 6.735 {}
+gilbert_layout::place $dev(d19) -1.425 6.735 {}
+gilbert_layout::place $dev(d19) -0.475 6.735 {}
+gilbert_layout::place $dev(d19) 0.475 6.735 {}
+gilbert_layout::place $dev(d19) 1.425 6.735 {}
+gilbert_layout::place $dev(d19) 2.375 6.735 {}
+gilbert_layout::place $dev(d19) 3.325 6.735 {}
+gilbert_layout::place $dev(d19) 4.275 6.735 {}
+gilbert_layout::place $dev(d19) 5.225 6.735 {}
+gilbert_layout::place $dev(d19) 6.175 6.735 {}
+gilbert_layout::place $dev(d19) 7.125 6.735 {}
+gilbert_layout::place $dev(d19) 8.075 6.735 {}
+gilbert_layout::rect m1 -24.175 1.130 -23.855 1.450
+gilbert_layout::rect m2 -24.175 1.130 -23.855 1.450
+gilbert_layout::rect m2 -24.175 1.100 24.175 1.480
+gilbert_layout::rect m2 -23.215 11.790 23.215 12.170
+gilbert_layout::rect m2 -23.215 12.370 23.215 12.750
+gilbert_layout::rect m2 -23.215 12.950 23.215 13.330
+gilbert_layout::rect m2 -23.215 13.530 23.215 13.910
+gilbert_layout::rect m2 -23.215 14.110 23.215 14.490
+gilbert_layout::rect m2 -23.215 14.690 23.215 15.070
+gilbert_layout::rect m2 -23.215 15.270 23.215 15.650
+gilbert_layout::rect m2 -23.215 15.850 23.215 16.230
+gilbert_layout::rect m2 -23.215 16.430 23.215 16.810
 gilbert_layout::rect m1 -8.200 2.810 -7.950 10.660
 gilbert_layout::rect m1 -7.250 2.810 -6.050 3.610
 gilbert_layout::rect m1 -5.350 2.810 -5.100 10.660
@@ -1646,16 +1751,16 @@ gilbert_layout::rect m2 6.965 16.460 7.285 16.780
 gilbert_layout::rect m1 7.945 1.130 8.205 3.210
 gilbert_layout::rect m1 7.915 1.130 8.235 1.450
 gilbert_layout::rect m2 7.915 1.130 8.235 1.450
-gilbert_layout::rect psd -19.955 0.000 19.955 0.600
-gilbert_layout::rect li -19.955 0.000 19.955 0.600
-gilbert_layout::rect psd -19.955 17.310 19.955 17.910
-gilbert_layout::rect li -19.955 17.310 19.955 17.910
-gilbert_layout::rect psd -19.955 0.000 -19.355 17.910
-gilbert_layout::rect li -19.955 0.000 -19.355 17.910
-gilbert_layout::rect psd 19.355 0.000 19.955 17.910
-gilbert_layout::rect li 19.355 0.000 19.955 17.910
-gilbert_layout::rect via1 -19.785 1.160 -19.525 1.420
-gilbert_layout::rect mcon -19.740 1.205 -19.570 1.375
+gilbert_layout::rect psd -24.315 0.000 24.315 0.600
+gilbert_layout::rect li -24.315 0.000 24.315 0.600
+gilbert_layout::rect psd -24.315 17.310 24.315 17.910
+gilbert_layout::rect li -24.315 17.310 24.315 17.910
+gilbert_layout::rect psd -24.315 0.000 -23.715 17.910
+gilbert_layout::rect li -24.315 0.000 -23.715 17.910
+gilbert_layout::rect psd 23.715 0.000 24.315 17.910
+gilbert_layout::rect li 23.715 0.000 24.315 17.910
+gilbert_layout::rect via1 -24.145 1.160 -23.885 1.420
+gilbert_layout::rect mcon -24.100 1.205 -23.930 1.375
 gilbert_layout::rect via1 -8.205 1.160 -7.945 1.420
 gilbert_layout::rect via1 -7.255 11.850 -6.995 12.110
 gilbert_layout::rect via1 -6.305 12.430 -6.045 12.690
@@ -1674,676 +1779,704 @@ gilbert_layout::rect via1 5.095 1.160 5.355 1.420
 gilbert_layout::rect via1 6.045 11.850 6.305 12.110
 gilbert_layout::rect via1 6.995 16.490 7.255 16.750
 gilbert_layout::rect via1 7.945 1.160 8.205 1.420
-gilbert_layout::rect psc -19.740 0.215 -19.570 0.385
-gilbert_layout::rect psc -19.740 17.525 -19.570 17.695
-gilbert_layout::rect psc 19.570 0.215 19.740 0.385
-gilbert_layout::rect psc 19.570 17.525 19.740 17.695
+gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
+gilbert_layout::rect psc -24.100 17.525 -23.930 17.695
+gilbert_layout::rect psc 23.930 0.215 24.100 0.385
+gilbert_layout::rect psc 23.930 17.525 24.100 17.695
 
 cellname create arr_pmos
 load arr_pmos
-gilbert_layout::place $dev(d21) -18.020 11.055 {}
-gilbert_layout::place $dev(d22) -16.080 11.055 {}
-gilbert_layout::place $dev(d22) -14.140 11.055 {}
-gilbert_layout::place $dev(d22) -12.200 11.055 {}
-gilbert_layout::place $dev(d22) -10.260 11.055 {}
-gilbert_layout::place $dev(d22) -8.320 11.055 {}
-gilbert_layout::place $dev(d22) -6.380 11.055 {}
-gilbert_layout::place $dev(d23) -0.940 7.265 {}
-gilbert_layout::place $dev(d24) 4.500 7.265 {}
-gilbert_layout::place $dev(d25) 6.440 9.055 {}
-gilbert_layout::place $dev(d26) 8.380 9.055 {}
-gilbert_layout::place $dev(d26) 10.320 9.055 {}
-gilbert_layout::place $dev(d25) 12.260 9.055 {}
-gilbert_layout::place $dev(d27) 13.950 9.055 {}
-gilbert_layout::place $dev(d28) 15.390 9.055 {}
-gilbert_layout::place $dev(d28) 16.830 9.055 {}
-gilbert_layout::place $dev(d27) 18.270 9.055 {}
-gilbert_layout::place $dev(d29) -23.760 24.425 v
-gilbert_layout::place $dev(d30) -22.320 24.425 v
-gilbert_layout::place $dev(d30) -20.880 24.425 v
-gilbert_layout::place $dev(d30) -19.440 24.425 v
-gilbert_layout::place $dev(d30) -18.000 24.425 v
-gilbert_layout::place $dev(d30) -16.560 24.425 v
-gilbert_layout::place $dev(d30) -15.120 24.425 v
-gilbert_layout::place $dev(d30) -13.680 24.425 v
-gilbert_layout::place $dev(d30) -12.240 24.425 v
-gilbert_layout::place $dev(d30) -10.800 24.425 v
-gilbert_layout::place $dev(d30) -9.360 24.425 v
-gilbert_layout::place $dev(d30) -7.920 24.425 v
-gilbert_layout::place $dev(d30) -6.480 24.425 v
-gilbert_layout::place $dev(d30) -5.040 24.425 v
-gilbert_layout::place $dev(d30) -3.600 24.425 v
-gilbert_layout::place $dev(d30) -2.160 24.425 v
-gilbert_layout::place $dev(d30) -0.720 24.425 v
-gilbert_layout::place $dev(d30) 0.720 24.425 v
-gilbert_layout::place $dev(d30) 2.160 24.425 v
-gilbert_layout::place $dev(d30) 3.600 24.425 v
-gilbert_layout::place $dev(d30) 5.040 24.425 v
-gilbert_layout::place $dev(d30) 6.480 24.425 v
-gilbert_layout::place $dev(d30) 7.920 24.425 v
-gilbert_layout::place $dev(d30) 9.360 24.425 v
-gilbert_layout::place $dev(d30) 10.800 24.425 v
-gilbert_layout::place $dev(d30) 12.240 24.425 v
-gilbert_layout::place $dev(d30) 13.680 24.425 v
-gilbert_layout::place $dev(d30) 15.120 24.425 v
-gilbert_layout::place $dev(d30) 16.560 24.425 v
-gilbert_layout::place $dev(d30) 18.000 24.425 v
-gilbert_layout::place $dev(d30) 19.440 24.425 v
-gilbert_layout::place $dev(d30) 20.880 24.425 v
-gilbert_layout::place $dev(d30) 22.320 24.425 v
-gilbert_layout::place $dev(d29) 23.760 24.425 v
-gilbert_layout::rect m2 -32.475 1.100 32.475 1.480
-gilbert_layout::rect m2 -32.475 1.680 32.475 2.060
-gilbert_layout::rect m2 -32.475 2.260 32.475 2.640
-gilbert_layout::rect m2 -32.475 2.840 32.475 3.220
-gilbert_layout::rect m2 -32.475 3.420 32.475 3.800
-gilbert_layout::rect m2 -32.475 4.000 32.475 4.380
-gilbert_layout::rect m2 -32.475 4.580 32.475 4.960
-gilbert_layout::rect m2 -32.475 5.160 32.475 5.540
-gilbert_layout::rect m1 -33.435 5.770 -33.115 6.090
-gilbert_layout::rect m2 -33.435 5.770 -33.115 6.090
-gilbert_layout::rect m2 -33.435 5.740 33.435 6.120
-gilbert_layout::rect m2 -32.475 15.790 32.475 16.170
-gilbert_layout::rect m2 -32.475 16.370 32.475 16.750
-gilbert_layout::rect m2 -32.475 16.950 32.475 17.330
-gilbert_layout::rect m2 -32.475 17.530 32.475 17.910
-gilbert_layout::rect m2 -32.475 18.110 32.475 18.490
-gilbert_layout::rect m2 -32.475 30.160 32.475 30.540
-gilbert_layout::rect m2 -32.475 30.740 32.475 31.120
-gilbert_layout::rect m1 -33.435 31.350 -33.115 31.670
-gilbert_layout::rect m2 -33.435 31.350 -33.115 31.670
-gilbert_layout::rect m2 -33.435 31.320 33.435 31.700
-gilbert_layout::rect m1 -18.780 14.600 -17.260 15.290
-gilbert_layout::rect m1 3.740 7.020 5.260 7.710
-gilbert_layout::rect m1 5.680 10.600 7.200 11.290
-gilbert_layout::rect m1 11.500 10.600 13.020 11.290
-gilbert_layout::rect m1 13.440 10.600 14.460 11.290
-gilbert_layout::rect m1 17.760 10.600 18.780 11.290
-gilbert_layout::rect m1 -18.795 5.770 -18.535 7.100
-gilbert_layout::rect m1 -18.825 5.770 -18.505 6.090
-gilbert_layout::rect m2 -18.825 5.770 -18.505 6.090
-gilbert_layout::rect m1 -16.855 1.130 -16.595 7.100
-gilbert_layout::rect m1 -16.885 1.130 -16.565 1.450
-gilbert_layout::rect m2 -16.885 1.130 -16.565 1.450
-gilbert_layout::rect m1 -15.565 5.770 -15.305 7.100
-gilbert_layout::rect m1 -15.595 5.770 -15.275 6.090
-gilbert_layout::rect m2 -15.595 5.770 -15.275 6.090
-gilbert_layout::rect m1 -16.210 15.175 -15.950 16.140
-gilbert_layout::rect m1 -16.240 15.820 -15.920 16.140
-gilbert_layout::rect m2 -16.240 15.820 -15.920 16.140
-gilbert_layout::rect m1 -14.915 1.130 -14.655 7.100
-gilbert_layout::rect m1 -14.945 1.130 -14.625 1.450
-gilbert_layout::rect m2 -14.945 1.130 -14.625 1.450
-gilbert_layout::rect m1 -13.625 5.770 -13.365 7.100
-gilbert_layout::rect m1 -13.655 5.770 -13.335 6.090
-gilbert_layout::rect m2 -13.655 5.770 -13.335 6.090
-gilbert_layout::rect m1 -14.270 15.175 -14.010 16.140
-gilbert_layout::rect m1 -14.300 15.820 -13.980 16.140
-gilbert_layout::rect m2 -14.300 15.820 -13.980 16.140
-gilbert_layout::rect m1 -12.975 1.710 -12.715 7.100
-gilbert_layout::rect m1 -13.005 1.710 -12.685 2.030
-gilbert_layout::rect m2 -13.005 1.710 -12.685 2.030
-gilbert_layout::rect m1 -11.685 5.770 -11.425 7.100
-gilbert_layout::rect m1 -11.715 5.770 -11.395 6.090
-gilbert_layout::rect m2 -11.715 5.770 -11.395 6.090
-gilbert_layout::rect m1 -12.330 15.175 -12.070 16.140
-gilbert_layout::rect m1 -12.360 15.820 -12.040 16.140
-gilbert_layout::rect m2 -12.360 15.820 -12.040 16.140
-gilbert_layout::rect m1 -11.035 2.290 -10.775 7.100
-gilbert_layout::rect m1 -11.065 2.290 -10.745 2.610
-gilbert_layout::rect m2 -11.065 2.290 -10.745 2.610
-gilbert_layout::rect m1 -9.745 5.770 -9.485 7.100
-gilbert_layout::rect m1 -9.775 5.770 -9.455 6.090
-gilbert_layout::rect m2 -9.775 5.770 -9.455 6.090
-gilbert_layout::rect m1 -10.390 15.175 -10.130 16.140
-gilbert_layout::rect m1 -10.420 15.820 -10.100 16.140
-gilbert_layout::rect m2 -10.420 15.820 -10.100 16.140
-gilbert_layout::rect m1 -9.095 1.130 -8.835 7.100
-gilbert_layout::rect m1 -9.125 1.130 -8.805 1.450
-gilbert_layout::rect m2 -9.125 1.130 -8.805 1.450
-gilbert_layout::rect m1 -7.805 5.770 -7.545 7.100
-gilbert_layout::rect m1 -7.835 5.770 -7.515 6.090
-gilbert_layout::rect m2 -7.835 5.770 -7.515 6.090
-gilbert_layout::rect m1 -8.450 15.175 -8.190 16.140
-gilbert_layout::rect m1 -8.480 15.820 -8.160 16.140
-gilbert_layout::rect m2 -8.480 15.820 -8.160 16.140
-gilbert_layout::rect m1 -7.155 1.130 -6.895 7.100
-gilbert_layout::rect m1 -7.185 1.130 -6.865 1.450
-gilbert_layout::rect m2 -7.185 1.130 -6.865 1.450
-gilbert_layout::rect m1 -5.865 5.770 -5.605 7.100
-gilbert_layout::rect m1 -5.895 5.770 -5.575 6.090
-gilbert_layout::rect m2 -5.895 5.770 -5.575 6.090
-gilbert_layout::rect m1 -6.510 15.175 -6.250 16.140
-gilbert_layout::rect m1 -6.540 15.820 -6.220 16.140
-gilbert_layout::rect m2 -6.540 15.820 -6.220 16.140
-gilbert_layout::rect m1 -5.215 2.870 -4.955 7.100
-gilbert_layout::rect m1 -5.245 2.870 -4.925 3.190
-gilbert_layout::rect m2 -5.245 2.870 -4.925 3.190
-gilbert_layout::rect m1 3.075 5.770 3.335 7.100
-gilbert_layout::rect m1 3.045 5.770 3.365 6.090
-gilbert_layout::rect m2 3.045 5.770 3.365 6.090
-gilbert_layout::rect m1 -1.070 7.595 -0.810 16.720
-gilbert_layout::rect m1 -1.100 16.400 -0.780 16.720
-gilbert_layout::rect m2 -1.100 16.400 -0.780 16.720
-gilbert_layout::rect m1 3.725 5.770 3.985 7.100
-gilbert_layout::rect m1 3.695 5.770 4.015 6.090
-gilbert_layout::rect m2 3.695 5.770 4.015 6.090
-gilbert_layout::rect m1 5.665 5.770 5.925 7.100
-gilbert_layout::rect m1 5.635 5.770 5.955 6.090
-gilbert_layout::rect m2 5.635 5.770 5.955 6.090
-gilbert_layout::rect m1 7.605 3.450 7.865 7.100
-gilbert_layout::rect m1 7.575 3.450 7.895 3.770
-gilbert_layout::rect m2 7.575 3.450 7.895 3.770
-gilbert_layout::rect m1 8.895 5.770 9.155 7.100
-gilbert_layout::rect m1 8.865 5.770 9.185 6.090
-gilbert_layout::rect m2 8.865 5.770 9.185 6.090
-gilbert_layout::rect m1 8.250 11.175 8.510 17.300
-gilbert_layout::rect m1 8.220 16.980 8.540 17.300
-gilbert_layout::rect m2 8.220 16.980 8.540 17.300
-gilbert_layout::rect m1 9.545 4.030 9.805 7.100
-gilbert_layout::rect m1 9.515 4.030 9.835 4.350
-gilbert_layout::rect m2 9.515 4.030 9.835 4.350
-gilbert_layout::rect m1 10.835 5.770 11.095 7.100
-gilbert_layout::rect m1 10.805 5.770 11.125 6.090
-gilbert_layout::rect m2 10.805 5.770 11.125 6.090
-gilbert_layout::rect m1 10.190 11.175 10.450 17.300
-gilbert_layout::rect m1 10.160 16.980 10.480 17.300
-gilbert_layout::rect m2 10.160 16.980 10.480 17.300
-gilbert_layout::rect m1 11.485 5.770 11.745 7.100
-gilbert_layout::rect m1 11.455 5.770 11.775 6.090
-gilbert_layout::rect m2 11.455 5.770 11.775 6.090
-gilbert_layout::rect m1 13.425 5.770 13.685 7.100
-gilbert_layout::rect m1 13.395 5.770 13.715 6.090
-gilbert_layout::rect m2 13.395 5.770 13.715 6.090
-gilbert_layout::rect m1 14.865 4.610 15.125 7.100
-gilbert_layout::rect m1 14.835 4.610 15.155 4.930
-gilbert_layout::rect m2 14.835 4.610 15.155 4.930
+gilbert_layout::place $dev(d20) -19.460 11.055 {}
+gilbert_layout::place $dev(d21) -17.520 11.055 {}
+gilbert_layout::place $dev(d21) -15.580 11.055 {}
+gilbert_layout::place $dev(d21) -13.640 11.055 {}
+gilbert_layout::place $dev(d21) -11.700 11.055 {}
+gilbert_layout::place $dev(d21) -9.760 11.055 {}
+gilbert_layout::place $dev(d21) -7.820 11.055 {}
+gilbert_layout::place $dev(d22) -2.380 7.265 {}
+gilbert_layout::place $dev(d23) 3.060 7.265 {}
+gilbert_layout::place $dev(d24) 5.000 9.055 {}
+gilbert_layout::place $dev(d25) 6.940 9.055 {}
+gilbert_layout::place $dev(d25) 8.880 9.055 {}
+gilbert_layout::place $dev(d24) 10.820 9.055 {}
+gilbert_layout::place $dev(d26) 12.510 12.055 {}
+gilbert_layout::place $dev(d27) 13.950 12.055 {}
+gilbert_layout::place $dev(d27) 15.390 12.055 {}
+gilbert_layout::place $dev(d27) 16.830 12.055 {}
+gilbert_layout::place $dev(d27) 18.270 12.055 {}
+gilbert_layout::place $dev(d26) 19.710 12.055 {}
+gilbert_layout::place $dev(d26) -23.760 26.425 v
+gilbert_layout::place $dev(d27) -22.320 26.425 v
+gilbert_layout::place $dev(d27) -20.880 26.425 v
+gilbert_layout::place $dev(d27) -19.440 26.425 v
+gilbert_layout::place $dev(d27) -18.000 26.425 v
+gilbert_layout::place $dev(d27) -16.560 26.425 v
+gilbert_layout::place $dev(d27) -15.120 26.425 v
+gilbert_layout::place $dev(d27) -13.680 26.425 v
+gilbert_layout::place $dev(d27) -12.240 26.425 v
+gilbert_layout::place $dev(d27) -10.800 26.425 v
+gilbert_layout::place $dev(d27) -9.360 26.425 v
+gilbert_layout::place $dev(d27) -7.920 26.425 v
+gilbert_layout::place $dev(d27) -6.480 26.425 v
+gilbert_layout::place $dev(d27) -5.040 26.425 v
+gilbert_layout::place $dev(d27) -3.600 26.425 v
+gilbert_layout::place $dev(d27) -2.160 26.425 v
+gilbert_layout::place $dev(d27) -0.720 26.425 v
+gilbert_layout::place $dev(d27) 0.720 26.425 v
+gilbert_layout::place $dev(d27) 2.160 26.425 v
+gilbert_layout::place $dev(d27) 3.600 26.425 v
+gilbert_layout::place $dev(d27) 5.040 26.425 v
+gilbert_layout::place $dev(d27) 6.480 26.425 v
+gilbert_layout::place $dev(d27) 7.920 26.425 v
+gilbert_layout::place $dev(d27) 9.360 26.425 v
+gilbert_layout::place $dev(d27) 10.800 26.425 v
+gilbert_layout::place $dev(d27) 12.240 26.425 v
+gilbert_layout::place $dev(d27) 13.680 26.425 v
+gilbert_layout::place $dev(d27) 15.120 26.425 v
+gilbert_layout::place $dev(d27) 16.560 26.425 v
+gilbert_layout::place $dev(d27) 18.000 26.425 v
+gilbert_layout::place $dev(d27) 19.440 26.425 v
+gilbert_layout::place $dev(d27) 20.880 26.425 v
+gilbert_layout::place $dev(d27) 22.320 26.425 v
+gilbert_layout::place $dev(d26) 23.760 26.425 v
+gilbert_layout::rect m2 -36.835 1.100 36.835 1.480
+gilbert_layout::rect m2 -36.835 1.680 36.835 2.060
+gilbert_layout::rect m2 -36.835 2.260 36.835 2.640
+gilbert_layout::rect m2 -36.835 2.840 36.835 3.220
+gilbert_layout::rect m2 -36.835 3.420 36.835 3.800
+gilbert_layout::rect m2 -36.835 4.000 36.835 4.380
+gilbert_layout::rect m2 -36.835 4.580 36.835 4.960
+gilbert_layout::rect m2 -36.835 5.160 36.835 5.540
+gilbert_layout::rect m1 -37.795 5.770 -37.475 6.090
+gilbert_layout::rect m2 -37.795 5.770 -37.475 6.090
+gilbert_layout::rect m2 -37.795 5.740 37.795 6.120
+gilbert_layout::rect m2 -36.835 17.790 36.835 18.170
+gilbert_layout::rect m2 -36.835 18.370 36.835 18.750
+gilbert_layout::rect m2 -36.835 18.950 36.835 19.330
+gilbert_layout::rect m2 -36.835 19.530 36.835 19.910
+gilbert_layout::rect m2 -36.835 20.110 36.835 20.490
+gilbert_layout::rect m2 -36.835 32.160 36.835 32.540
+gilbert_layout::rect m2 -36.835 32.740 36.835 33.120
+gilbert_layout::rect m1 -37.795 33.350 -37.475 33.670
+gilbert_layout::rect m2 -37.795 33.350 -37.475 33.670
+gilbert_layout::rect m2 -37.795 33.320 37.795 33.700
+gilbert_layout::rect m1 -20.220 14.600 -18.700 15.290
+gilbert_layout::rect m1 2.300 7.020 3.820 7.710
+gilbert_layout::rect m1 4.240 10.600 5.760 11.290
+gilbert_layout::rect m1 10.060 10.600 11.580 11.290
+gilbert_layout::rect m1 12.000 16.600 13.020 17.290
+gilbert_layout::rect m1 19.200 16.600 20.220 17.290
+gilbert_layout::rect m1 -20.235 5.770 -19.975 7.100
+gilbert_layout::rect m1 -20.265 5.770 -19.945 6.090
+gilbert_layout::rect m2 -20.265 5.770 -19.945 6.090
+gilbert_layout::rect m1 -18.295 1.130 -18.035 7.100
+gilbert_layout::rect m1 -18.325 1.130 -18.005 1.450
+gilbert_layout::rect m2 -18.325 1.130 -18.005 1.450
+gilbert_layout::rect m1 -17.005 5.770 -16.745 7.100
+gilbert_layout::rect m1 -17.035 5.770 -16.715 6.090
+gilbert_layout::rect m2 -17.035 5.770 -16.715 6.090
+gilbert_layout::rect m1 -17.650 15.175 -17.390 18.140
+gilbert_layout::rect m1 -17.680 17.820 -17.360 18.140
+gilbert_layout::rect m2 -17.680 17.820 -17.360 18.140
+gilbert_layout::rect m1 -16.355 1.130 -16.095 7.100
+gilbert_layout::rect m1 -16.385 1.130 -16.065 1.450
+gilbert_layout::rect m2 -16.385 1.130 -16.065 1.450
+gilbert_layout::rect m1 -15.065 5.770 -14.805 7.100
+gilbert_layout::rect m1 -15.095 5.770 -14.775 6.090
+gilbert_layout::rect m2 -15.095 5.770 -14.775 6.090
+gilbert_layout::rect m1 -15.710 15.175 -15.450 18.140
+gilbert_layout::rect m1 -15.740 17.820 -15.420 18.140
+gilbert_layout::rect m2 -15.740 17.820 -15.420 18.140
+gilbert_layout::rect m1 -14.415 1.710 -14.155 7.100
+gilbert_layout::rect m1 -14.445 1.710 -14.125 2.030
+gilbert_layout::rect m2 -14.445 1.710 -14.125 2.030
+gilbert_layout::rect m1 -13.125 5.770 -12.865 7.100
+gilbert_layout::rect m1 -13.155 5.770 -12.835 6.090
+gilbert_layout::rect m2 -13.155 5.770 -12.835 6.090
+gilbert_layout::rect m1 -13.770 15.175 -13.510 18.140
+gilbert_layout::rect m1 -13.800 17.820 -13.480 18.140
+gilbert_layout::rect m2 -13.800 17.820 -13.480 18.140
+gilbert_layout::rect m1 -12.475 2.290 -12.215 7.100
+gilbert_layout::rect m1 -12.505 2.290 -12.185 2.610
+gilbert_layout::rect m2 -12.505 2.290 -12.185 2.610
+gilbert_layout::rect m1 -11.185 5.770 -10.925 7.100
+gilbert_layout::rect m1 -11.215 5.770 -10.895 6.090
+gilbert_layout::rect m2 -11.215 5.770 -10.895 6.090
+gilbert_layout::rect m1 -11.830 15.175 -11.570 18.140
+gilbert_layout::rect m1 -11.860 17.820 -11.540 18.140
+gilbert_layout::rect m2 -11.860 17.820 -11.540 18.140
+gilbert_layout::rect m1 -10.535 1.130 -10.275 7.100
+gilbert_layout::rect m1 -10.565 1.130 -10.245 1.450
+gilbert_layout::rect m2 -10.565 1.130 -10.245 1.450
+gilbert_layout::rect m1 -9.245 5.770 -8.985 7.100
+gilbert_layout::rect m1 -9.275 5.770 -8.955 6.090
+gilbert_layout::rect m2 -9.275 5.770 -8.955 6.090
+gilbert_layout::rect m1 -9.890 15.175 -9.630 18.140
+gilbert_layout::rect m1 -9.920 17.820 -9.600 18.140
+gilbert_layout::rect m2 -9.920 17.820 -9.600 18.140
+gilbert_layout::rect m1 -8.595 1.130 -8.335 7.100
+gilbert_layout::rect m1 -8.625 1.130 -8.305 1.450
+gilbert_layout::rect m2 -8.625 1.130 -8.305 1.450
+gilbert_layout::rect m1 -7.305 5.770 -7.045 7.100
+gilbert_layout::rect m1 -7.335 5.770 -7.015 6.090
+gilbert_layout::rect m2 -7.335 5.770 -7.015 6.090
+gilbert_layout::rect m1 -7.950 15.175 -7.690 18.140
+gilbert_layout::rect m1 -7.980 17.820 -7.660 18.140
+gilbert_layout::rect m2 -7.980 17.820 -7.660 18.140
+gilbert_layout::rect m1 -6.655 2.870 -6.395 7.100
+gilbert_layout::rect m1 -6.685 2.870 -6.365 3.190
+gilbert_layout::rect m2 -6.685 2.870 -6.365 3.190
+gilbert_layout::rect m1 1.635 5.770 1.895 7.100
+gilbert_layout::rect m1 1.605 5.770 1.925 6.090
+gilbert_layout::rect m2 1.605 5.770 1.925 6.090
+gilbert_layout::rect m1 -2.510 7.595 -2.250 18.720
+gilbert_layout::rect m1 -2.540 18.400 -2.220 18.720
+gilbert_layout::rect m2 -2.540 18.400 -2.220 18.720
+gilbert_layout::rect m1 2.285 5.770 2.545 7.100
+gilbert_layout::rect m1 2.255 5.770 2.575 6.090
+gilbert_layout::rect m2 2.255 5.770 2.575 6.090
+gilbert_layout::rect m1 4.225 5.770 4.485 7.100
+gilbert_layout::rect m1 4.195 5.770 4.515 6.090
+gilbert_layout::rect m2 4.195 5.770 4.515 6.090
+gilbert_layout::rect m1 6.165 3.450 6.425 7.100
+gilbert_layout::rect m1 6.135 3.450 6.455 3.770
+gilbert_layout::rect m2 6.135 3.450 6.455 3.770
+gilbert_layout::rect m1 7.455 5.770 7.715 7.100
+gilbert_layout::rect m1 7.425 5.770 7.745 6.090
+gilbert_layout::rect m2 7.425 5.770 7.745 6.090
+gilbert_layout::rect m1 6.810 11.175 7.070 19.300
+gilbert_layout::rect m1 6.780 18.980 7.100 19.300
+gilbert_layout::rect m2 6.780 18.980 7.100 19.300
+gilbert_layout::rect m1 8.105 4.030 8.365 7.100
+gilbert_layout::rect m1 8.075 4.030 8.395 4.350
+gilbert_layout::rect m2 8.075 4.030 8.395 4.350
+gilbert_layout::rect m1 9.395 5.770 9.655 7.100
+gilbert_layout::rect m1 9.365 5.770 9.685 6.090
+gilbert_layout::rect m2 9.365 5.770 9.685 6.090
+gilbert_layout::rect m1 8.750 11.175 9.010 19.300
+gilbert_layout::rect m1 8.720 18.980 9.040 19.300
+gilbert_layout::rect m2 8.720 18.980 9.040 19.300
+gilbert_layout::rect m1 10.045 5.770 10.305 7.100
+gilbert_layout::rect m1 10.015 5.770 10.335 6.090
+gilbert_layout::rect m2 10.015 5.770 10.335 6.090
+gilbert_layout::rect m1 11.985 5.770 12.245 7.100
+gilbert_layout::rect m1 11.955 5.770 12.275 6.090
+gilbert_layout::rect m2 11.955 5.770 12.275 6.090
+gilbert_layout::rect m1 13.425 4.610 13.685 7.100
+gilbert_layout::rect m1 13.395 4.610 13.715 4.930
+gilbert_layout::rect m2 13.395 4.610 13.715 4.930
+gilbert_layout::rect m1 14.215 5.770 14.475 7.100
+gilbert_layout::rect m1 14.185 5.770 14.505 6.090
+gilbert_layout::rect m2 14.185 5.770 14.505 6.090
+gilbert_layout::rect m1 13.820 17.175 14.080 19.880
+gilbert_layout::rect m1 13.790 19.560 14.110 19.880
+gilbert_layout::rect m2 13.790 19.560 14.110 19.880
+gilbert_layout::rect m1 14.865 5.190 15.125 7.100
+gilbert_layout::rect m1 14.835 5.190 15.155 5.510
+gilbert_layout::rect m2 14.835 5.190 15.155 5.510
 gilbert_layout::rect m1 15.655 5.770 15.915 7.100
 gilbert_layout::rect m1 15.625 5.770 15.945 6.090
 gilbert_layout::rect m2 15.625 5.770 15.945 6.090
-gilbert_layout::rect m1 15.260 11.175 15.520 17.880
-gilbert_layout::rect m1 15.230 17.560 15.550 17.880
-gilbert_layout::rect m2 15.230 17.560 15.550 17.880
+gilbert_layout::rect m1 15.260 17.175 15.520 19.880
+gilbert_layout::rect m1 15.230 19.560 15.550 19.880
+gilbert_layout::rect m2 15.230 19.560 15.550 19.880
 gilbert_layout::rect m1 16.305 5.190 16.565 7.100
 gilbert_layout::rect m1 16.275 5.190 16.595 5.510
 gilbert_layout::rect m2 16.275 5.190 16.595 5.510
 gilbert_layout::rect m1 17.095 5.770 17.355 7.100
 gilbert_layout::rect m1 17.065 5.770 17.385 6.090
 gilbert_layout::rect m2 17.065 5.770 17.385 6.090
-gilbert_layout::rect m1 16.700 11.175 16.960 17.880
-gilbert_layout::rect m1 16.670 17.560 16.990 17.880
-gilbert_layout::rect m2 16.670 17.560 16.990 17.880
-gilbert_layout::rect m1 17.745 5.770 18.005 7.100
-gilbert_layout::rect m1 17.715 5.770 18.035 6.090
-gilbert_layout::rect m2 17.715 5.770 18.035 6.090
-gilbert_layout::rect m1 -24.270 19.190 -23.250 19.880
-gilbert_layout::rect m1 23.250 19.190 24.270 19.880
-gilbert_layout::rect m1 -24.285 29.380 -24.025 31.670
-gilbert_layout::rect m1 -24.315 31.350 -23.995 31.670
-gilbert_layout::rect m2 -24.315 31.350 -23.995 31.670
-gilbert_layout::rect m1 -22.845 29.380 -22.585 30.510
-gilbert_layout::rect m1 -22.875 30.190 -22.555 30.510
-gilbert_layout::rect m2 -22.875 30.190 -22.555 30.510
-gilbert_layout::rect m1 -22.055 29.380 -21.795 31.670
-gilbert_layout::rect m1 -22.085 31.350 -21.765 31.670
-gilbert_layout::rect m2 -22.085 31.350 -21.765 31.670
-gilbert_layout::rect m1 -22.450 18.140 -22.190 19.305
-gilbert_layout::rect m1 -22.480 18.140 -22.160 18.460
-gilbert_layout::rect m2 -22.480 18.140 -22.160 18.460
-gilbert_layout::rect m1 -21.405 29.380 -21.145 31.090
-gilbert_layout::rect m1 -21.435 30.770 -21.115 31.090
-gilbert_layout::rect m2 -21.435 30.770 -21.115 31.090
-gilbert_layout::rect m1 -20.615 29.380 -20.355 31.670
-gilbert_layout::rect m1 -20.645 31.350 -20.325 31.670
-gilbert_layout::rect m2 -20.645 31.350 -20.325 31.670
-gilbert_layout::rect m1 -21.010 18.140 -20.750 19.305
-gilbert_layout::rect m1 -21.040 18.140 -20.720 18.460
-gilbert_layout::rect m2 -21.040 18.140 -20.720 18.460
-gilbert_layout::rect m1 -19.965 29.380 -19.705 30.510
-gilbert_layout::rect m1 -19.995 30.190 -19.675 30.510
-gilbert_layout::rect m2 -19.995 30.190 -19.675 30.510
-gilbert_layout::rect m1 -19.175 29.380 -18.915 31.670
-gilbert_layout::rect m1 -19.205 31.350 -18.885 31.670
-gilbert_layout::rect m2 -19.205 31.350 -18.885 31.670
-gilbert_layout::rect m1 -19.570 18.140 -19.310 19.305
-gilbert_layout::rect m1 -19.600 18.140 -19.280 18.460
-gilbert_layout::rect m2 -19.600 18.140 -19.280 18.460
-gilbert_layout::rect m1 -18.525 29.380 -18.265 31.090
-gilbert_layout::rect m1 -18.555 30.770 -18.235 31.090
-gilbert_layout::rect m2 -18.555 30.770 -18.235 31.090
-gilbert_layout::rect m1 -17.735 29.380 -17.475 31.670
-gilbert_layout::rect m1 -17.765 31.350 -17.445 31.670
-gilbert_layout::rect m2 -17.765 31.350 -17.445 31.670
-gilbert_layout::rect m1 -18.130 18.140 -17.870 19.305
-gilbert_layout::rect m1 -18.160 18.140 -17.840 18.460
-gilbert_layout::rect m2 -18.160 18.140 -17.840 18.460
-gilbert_layout::rect m1 -17.085 29.380 -16.825 30.510
-gilbert_layout::rect m1 -17.115 30.190 -16.795 30.510
-gilbert_layout::rect m2 -17.115 30.190 -16.795 30.510
-gilbert_layout::rect m1 -16.295 29.380 -16.035 31.670
-gilbert_layout::rect m1 -16.325 31.350 -16.005 31.670
-gilbert_layout::rect m2 -16.325 31.350 -16.005 31.670
-gilbert_layout::rect m1 -16.690 18.140 -16.430 19.305
-gilbert_layout::rect m1 -16.720 18.140 -16.400 18.460
-gilbert_layout::rect m2 -16.720 18.140 -16.400 18.460
-gilbert_layout::rect m1 -15.645 29.380 -15.385 31.090
-gilbert_layout::rect m1 -15.675 30.770 -15.355 31.090
-gilbert_layout::rect m2 -15.675 30.770 -15.355 31.090
-gilbert_layout::rect m1 -14.855 29.380 -14.595 31.670
-gilbert_layout::rect m1 -14.885 31.350 -14.565 31.670
-gilbert_layout::rect m2 -14.885 31.350 -14.565 31.670
-gilbert_layout::rect m1 -15.250 18.140 -14.990 19.305
-gilbert_layout::rect m1 -15.280 18.140 -14.960 18.460
-gilbert_layout::rect m2 -15.280 18.140 -14.960 18.460
-gilbert_layout::rect m1 -14.205 29.380 -13.945 30.510
-gilbert_layout::rect m1 -14.235 30.190 -13.915 30.510
-gilbert_layout::rect m2 -14.235 30.190 -13.915 30.510
-gilbert_layout::rect m1 -13.415 29.380 -13.155 31.670
-gilbert_layout::rect m1 -13.445 31.350 -13.125 31.670
-gilbert_layout::rect m2 -13.445 31.350 -13.125 31.670
-gilbert_layout::rect m1 -13.810 18.140 -13.550 19.305
-gilbert_layout::rect m1 -13.840 18.140 -13.520 18.460
-gilbert_layout::rect m2 -13.840 18.140 -13.520 18.460
-gilbert_layout::rect m1 -12.765 29.380 -12.505 31.090
-gilbert_layout::rect m1 -12.795 30.770 -12.475 31.090
-gilbert_layout::rect m2 -12.795 30.770 -12.475 31.090
-gilbert_layout::rect m1 -11.975 29.380 -11.715 31.670
-gilbert_layout::rect m1 -12.005 31.350 -11.685 31.670
-gilbert_layout::rect m2 -12.005 31.350 -11.685 31.670
-gilbert_layout::rect m1 -12.370 18.140 -12.110 19.305
-gilbert_layout::rect m1 -12.400 18.140 -12.080 18.460
-gilbert_layout::rect m2 -12.400 18.140 -12.080 18.460
-gilbert_layout::rect m1 -11.325 29.380 -11.065 30.510
-gilbert_layout::rect m1 -11.355 30.190 -11.035 30.510
-gilbert_layout::rect m2 -11.355 30.190 -11.035 30.510
-gilbert_layout::rect m1 -10.535 29.380 -10.275 31.670
-gilbert_layout::rect m1 -10.565 31.350 -10.245 31.670
-gilbert_layout::rect m2 -10.565 31.350 -10.245 31.670
-gilbert_layout::rect m1 -10.930 18.140 -10.670 19.305
-gilbert_layout::rect m1 -10.960 18.140 -10.640 18.460
-gilbert_layout::rect m2 -10.960 18.140 -10.640 18.460
-gilbert_layout::rect m1 -9.885 29.380 -9.625 31.090
-gilbert_layout::rect m1 -9.915 30.770 -9.595 31.090
-gilbert_layout::rect m2 -9.915 30.770 -9.595 31.090
-gilbert_layout::rect m1 -9.095 29.380 -8.835 31.670
-gilbert_layout::rect m1 -9.125 31.350 -8.805 31.670
-gilbert_layout::rect m2 -9.125 31.350 -8.805 31.670
-gilbert_layout::rect m1 -9.490 18.140 -9.230 19.305
-gilbert_layout::rect m1 -9.520 18.140 -9.200 18.460
-gilbert_layout::rect m2 -9.520 18.140 -9.200 18.460
-gilbert_layout::rect m1 -8.445 29.380 -8.185 30.510
-gilbert_layout::rect m1 -8.475 30.190 -8.155 30.510
-gilbert_layout::rect m2 -8.475 30.190 -8.155 30.510
-gilbert_layout::rect m1 -7.655 29.380 -7.395 31.670
-gilbert_layout::rect m1 -7.685 31.350 -7.365 31.670
-gilbert_layout::rect m2 -7.685 31.350 -7.365 31.670
-gilbert_layout::rect m1 -8.050 18.140 -7.790 19.305
-gilbert_layout::rect m1 -8.080 18.140 -7.760 18.460
-gilbert_layout::rect m2 -8.080 18.140 -7.760 18.460
-gilbert_layout::rect m1 -7.005 29.380 -6.745 31.090
-gilbert_layout::rect m1 -7.035 30.770 -6.715 31.090
-gilbert_layout::rect m2 -7.035 30.770 -6.715 31.090
-gilbert_layout::rect m1 -6.215 29.380 -5.955 31.670
-gilbert_layout::rect m1 -6.245 31.350 -5.925 31.670
-gilbert_layout::rect m2 -6.245 31.350 -5.925 31.670
-gilbert_layout::rect m1 -6.610 18.140 -6.350 19.305
-gilbert_layout::rect m1 -6.640 18.140 -6.320 18.460
-gilbert_layout::rect m2 -6.640 18.140 -6.320 18.460
-gilbert_layout::rect m1 -5.565 29.380 -5.305 30.510
-gilbert_layout::rect m1 -5.595 30.190 -5.275 30.510
-gilbert_layout::rect m2 -5.595 30.190 -5.275 30.510
-gilbert_layout::rect m1 -4.775 29.380 -4.515 31.670
-gilbert_layout::rect m1 -4.805 31.350 -4.485 31.670
-gilbert_layout::rect m2 -4.805 31.350 -4.485 31.670
-gilbert_layout::rect m1 -5.170 18.140 -4.910 19.305
-gilbert_layout::rect m1 -5.200 18.140 -4.880 18.460
-gilbert_layout::rect m2 -5.200 18.140 -4.880 18.460
-gilbert_layout::rect m1 -4.125 29.380 -3.865 31.090
-gilbert_layout::rect m1 -4.155 30.770 -3.835 31.090
-gilbert_layout::rect m2 -4.155 30.770 -3.835 31.090
-gilbert_layout::rect m1 -3.335 29.380 -3.075 31.670
-gilbert_layout::rect m1 -3.365 31.350 -3.045 31.670
-gilbert_layout::rect m2 -3.365 31.350 -3.045 31.670
-gilbert_layout::rect m1 -3.730 18.140 -3.470 19.305
-gilbert_layout::rect m1 -3.760 18.140 -3.440 18.460
-gilbert_layout::rect m2 -3.760 18.140 -3.440 18.460
-gilbert_layout::rect m1 -2.685 29.380 -2.425 30.510
-gilbert_layout::rect m1 -2.715 30.190 -2.395 30.510
-gilbert_layout::rect m2 -2.715 30.190 -2.395 30.510
-gilbert_layout::rect m1 -1.895 29.380 -1.635 31.670
-gilbert_layout::rect m1 -1.925 31.350 -1.605 31.670
-gilbert_layout::rect m2 -1.925 31.350 -1.605 31.670
-gilbert_layout::rect m1 -2.290 18.140 -2.030 19.305
-gilbert_layout::rect m1 -2.320 18.140 -2.000 18.460
-gilbert_layout::rect m2 -2.320 18.140 -2.000 18.460
-gilbert_layout::rect m1 -1.245 29.380 -0.985 31.090
-gilbert_layout::rect m1 -1.275 30.770 -0.955 31.090
-gilbert_layout::rect m2 -1.275 30.770 -0.955 31.090
-gilbert_layout::rect m1 -0.455 29.380 -0.195 31.670
-gilbert_layout::rect m1 -0.485 31.350 -0.165 31.670
-gilbert_layout::rect m2 -0.485 31.350 -0.165 31.670
-gilbert_layout::rect m1 -0.850 18.140 -0.590 19.305
-gilbert_layout::rect m1 -0.880 18.140 -0.560 18.460
-gilbert_layout::rect m2 -0.880 18.140 -0.560 18.460
-gilbert_layout::rect m1 0.195 29.380 0.455 31.090
-gilbert_layout::rect m1 0.165 30.770 0.485 31.090
-gilbert_layout::rect m2 0.165 30.770 0.485 31.090
-gilbert_layout::rect m1 0.985 29.380 1.245 31.670
-gilbert_layout::rect m1 0.955 31.350 1.275 31.670
-gilbert_layout::rect m2 0.955 31.350 1.275 31.670
-gilbert_layout::rect m1 0.590 18.140 0.850 19.305
-gilbert_layout::rect m1 0.560 18.140 0.880 18.460
-gilbert_layout::rect m2 0.560 18.140 0.880 18.460
-gilbert_layout::rect m1 1.635 29.380 1.895 30.510
-gilbert_layout::rect m1 1.605 30.190 1.925 30.510
-gilbert_layout::rect m2 1.605 30.190 1.925 30.510
-gilbert_layout::rect m1 2.425 29.380 2.685 31.670
-gilbert_layout::rect m1 2.395 31.350 2.715 31.670
-gilbert_layout::rect m2 2.395 31.350 2.715 31.670
-gilbert_layout::rect m1 2.030 18.140 2.290 19.305
-gilbert_layout::rect m1 2.000 18.140 2.320 18.460
-gilbert_layout::rect m2 2.000 18.140 2.320 18.460
-gilbert_layout::rect m1 3.075 29.380 3.335 31.090
-gilbert_layout::rect m1 3.045 30.770 3.365 31.090
-gilbert_layout::rect m2 3.045 30.770 3.365 31.090
-gilbert_layout::rect m1 3.865 29.380 4.125 31.670
-gilbert_layout::rect m1 3.835 31.350 4.155 31.670
-gilbert_layout::rect m2 3.835 31.350 4.155 31.670
-gilbert_layout::rect m1 3.470 18.140 3.730 19.305
-gilbert_layout::rect m1 3.440 18.140 3.760 18.460
-gilbert_layout::rect m2 3.440 18.140 3.760 18.460
-gilbert_layout::rect m1 4.515 29.380 4.775 30.510
-gilbert_layout::rect m1 4.485 30.190 4.805 30.510
-gilbert_layout::rect m2 4.485 30.190 4.805 30.510
-gilbert_layout::rect m1 5.305 29.380 5.565 31.670
-gilbert_layout::rect m1 5.275 31.350 5.595 31.670
-gilbert_layout::rect m2 5.275 31.350 5.595 31.670
-gilbert_layout::rect m1 4.910 18.140 5.170 19.305
-gilbert_layout::rect m1 4.880 18.140 5.200 18.460
-gilbert_layout::rect m2 4.880 18.140 5.200 18.460
-gilbert_layout::rect m1 5.955 29.380 6.215 31.090
-gilbert_layout::rect m1 5.925 30.770 6.245 31.090
-gilbert_layout::rect m2 5.925 30.770 6.245 31.090
-gilbert_layout::rect m1 6.745 29.380 7.005 31.670
-gilbert_layout::rect m1 6.715 31.350 7.035 31.670
-gilbert_layout::rect m2 6.715 31.350 7.035 31.670
-gilbert_layout::rect m1 6.350 18.140 6.610 19.305
-gilbert_layout::rect m1 6.320 18.140 6.640 18.460
-gilbert_layout::rect m2 6.320 18.140 6.640 18.460
-gilbert_layout::rect m1 7.395 29.380 7.655 30.510
-gilbert_layout::rect m1 7.365 30.190 7.685 30.510
-gilbert_layout::rect m2 7.365 30.190 7.685 30.510
-gilbert_layout::rect m1 8.185 29.380 8.445 31.670
-gilbert_layout::rect m1 8.155 31.350 8.475 31.670
-gilbert_layout::rect m2 8.155 31.350 8.475 31.670
-gilbert_layout::rect m1 7.790 18.140 8.050 19.305
-gilbert_layout::rect m1 7.760 18.140 8.080 18.460
-gilbert_layout::rect m2 7.760 18.140 8.080 18.460
-gilbert_layout::rect m1 8.835 29.380 9.095 31.090
-gilbert_layout::rect m1 8.805 30.770 9.125 31.090
-gilbert_layout::rect m2 8.805 30.770 9.125 31.090
-gilbert_layout::rect m1 9.625 29.380 9.885 31.670
-gilbert_layout::rect m1 9.595 31.350 9.915 31.670
-gilbert_layout::rect m2 9.595 31.350 9.915 31.670
-gilbert_layout::rect m1 9.230 18.140 9.490 19.305
-gilbert_layout::rect m1 9.200 18.140 9.520 18.460
-gilbert_layout::rect m2 9.200 18.140 9.520 18.460
-gilbert_layout::rect m1 10.275 29.380 10.535 30.510
-gilbert_layout::rect m1 10.245 30.190 10.565 30.510
-gilbert_layout::rect m2 10.245 30.190 10.565 30.510
-gilbert_layout::rect m1 11.065 29.380 11.325 31.670
-gilbert_layout::rect m1 11.035 31.350 11.355 31.670
-gilbert_layout::rect m2 11.035 31.350 11.355 31.670
-gilbert_layout::rect m1 10.670 18.140 10.930 19.305
-gilbert_layout::rect m1 10.640 18.140 10.960 18.460
-gilbert_layout::rect m2 10.640 18.140 10.960 18.460
-gilbert_layout::rect m1 11.715 29.380 11.975 31.090
-gilbert_layout::rect m1 11.685 30.770 12.005 31.090
-gilbert_layout::rect m2 11.685 30.770 12.005 31.090
-gilbert_layout::rect m1 12.505 29.380 12.765 31.670
-gilbert_layout::rect m1 12.475 31.350 12.795 31.670
-gilbert_layout::rect m2 12.475 31.350 12.795 31.670
-gilbert_layout::rect m1 12.110 18.140 12.370 19.305
-gilbert_layout::rect m1 12.080 18.140 12.400 18.460
-gilbert_layout::rect m2 12.080 18.140 12.400 18.460
-gilbert_layout::rect m1 13.155 29.380 13.415 30.510
-gilbert_layout::rect m1 13.125 30.190 13.445 30.510
-gilbert_layout::rect m2 13.125 30.190 13.445 30.510
-gilbert_layout::rect m1 13.945 29.380 14.205 31.670
-gilbert_layout::rect m1 13.915 31.350 14.235 31.670
-gilbert_layout::rect m2 13.915 31.350 14.235 31.670
-gilbert_layout::rect m1 13.550 18.140 13.810 19.305
-gilbert_layout::rect m1 13.520 18.140 13.840 18.460
-gilbert_layout::rect m2 13.520 18.140 13.840 18.460
-gilbert_layout::rect m1 14.595 29.380 14.855 31.090
-gilbert_layout::rect m1 14.565 30.770 14.885 31.090
-gilbert_layout::rect m2 14.565 30.770 14.885 31.090
-gilbert_layout::rect m1 15.385 29.380 15.645 31.670
-gilbert_layout::rect m1 15.355 31.350 15.675 31.670
-gilbert_layout::rect m2 15.355 31.350 15.675 31.670
-gilbert_layout::rect m1 14.990 18.140 15.250 19.305
-gilbert_layout::rect m1 14.960 18.140 15.280 18.460
-gilbert_layout::rect m2 14.960 18.140 15.280 18.460
-gilbert_layout::rect m1 16.035 29.380 16.295 30.510
-gilbert_layout::rect m1 16.005 30.190 16.325 30.510
-gilbert_layout::rect m2 16.005 30.190 16.325 30.510
-gilbert_layout::rect m1 16.825 29.380 17.085 31.670
-gilbert_layout::rect m1 16.795 31.350 17.115 31.670
-gilbert_layout::rect m2 16.795 31.350 17.115 31.670
-gilbert_layout::rect m1 16.430 18.140 16.690 19.305
-gilbert_layout::rect m1 16.400 18.140 16.720 18.460
-gilbert_layout::rect m2 16.400 18.140 16.720 18.460
-gilbert_layout::rect m1 17.475 29.380 17.735 31.090
-gilbert_layout::rect m1 17.445 30.770 17.765 31.090
-gilbert_layout::rect m2 17.445 30.770 17.765 31.090
-gilbert_layout::rect m1 18.265 29.380 18.525 31.670
-gilbert_layout::rect m1 18.235 31.350 18.555 31.670
-gilbert_layout::rect m2 18.235 31.350 18.555 31.670
-gilbert_layout::rect m1 17.870 18.140 18.130 19.305
-gilbert_layout::rect m1 17.840 18.140 18.160 18.460
-gilbert_layout::rect m2 17.840 18.140 18.160 18.460
-gilbert_layout::rect m1 18.915 29.380 19.175 30.510
-gilbert_layout::rect m1 18.885 30.190 19.205 30.510
-gilbert_layout::rect m2 18.885 30.190 19.205 30.510
-gilbert_layout::rect m1 19.705 29.380 19.965 31.670
-gilbert_layout::rect m1 19.675 31.350 19.995 31.670
-gilbert_layout::rect m2 19.675 31.350 19.995 31.670
-gilbert_layout::rect m1 19.310 18.140 19.570 19.305
-gilbert_layout::rect m1 19.280 18.140 19.600 18.460
-gilbert_layout::rect m2 19.280 18.140 19.600 18.460
-gilbert_layout::rect m1 20.355 29.380 20.615 31.090
-gilbert_layout::rect m1 20.325 30.770 20.645 31.090
-gilbert_layout::rect m2 20.325 30.770 20.645 31.090
-gilbert_layout::rect m1 21.145 29.380 21.405 31.670
-gilbert_layout::rect m1 21.115 31.350 21.435 31.670
-gilbert_layout::rect m2 21.115 31.350 21.435 31.670
-gilbert_layout::rect m1 20.750 18.140 21.010 19.305
-gilbert_layout::rect m1 20.720 18.140 21.040 18.460
-gilbert_layout::rect m2 20.720 18.140 21.040 18.460
-gilbert_layout::rect m1 21.795 29.380 22.055 30.510
-gilbert_layout::rect m1 21.765 30.190 22.085 30.510
-gilbert_layout::rect m2 21.765 30.190 22.085 30.510
-gilbert_layout::rect m1 22.585 29.380 22.845 31.670
-gilbert_layout::rect m1 22.555 31.350 22.875 31.670
-gilbert_layout::rect m2 22.555 31.350 22.875 31.670
-gilbert_layout::rect m1 22.190 18.140 22.450 19.305
-gilbert_layout::rect m1 22.160 18.140 22.480 18.460
-gilbert_layout::rect m2 22.160 18.140 22.480 18.460
-gilbert_layout::rect m1 23.235 29.380 23.495 31.670
-gilbert_layout::rect m1 23.205 31.350 23.525 31.670
-gilbert_layout::rect m2 23.205 31.350 23.525 31.670
-gilbert_layout::rect nsd -33.575 0.000 33.575 0.600
-gilbert_layout::rect li -33.575 0.000 33.575 0.600
-gilbert_layout::rect nsd -33.575 32.200 33.575 32.800
-gilbert_layout::rect li -33.575 32.200 33.575 32.800
-gilbert_layout::rect nsd -33.575 0.000 -32.975 32.800
-gilbert_layout::rect li -33.575 0.000 -32.975 32.800
-gilbert_layout::rect nsd 32.975 0.000 33.575 32.800
-gilbert_layout::rect li 32.975 0.000 33.575 32.800
-gilbert_layout::rect nwell -33.875 -0.300 33.875 33.100
-gilbert_layout::rect via1 -33.405 5.800 -33.145 6.060
-gilbert_layout::rect mcon -33.360 5.845 -33.190 6.015
-gilbert_layout::rect via1 -33.405 31.380 -33.145 31.640
-gilbert_layout::rect mcon -33.360 31.425 -33.190 31.595
-gilbert_layout::rect via1 -18.795 5.800 -18.535 6.060
-gilbert_layout::rect via1 -16.855 1.160 -16.595 1.420
-gilbert_layout::rect via1 -15.565 5.800 -15.305 6.060
-gilbert_layout::rect via1 -16.210 15.850 -15.950 16.110
-gilbert_layout::rect via1 -14.915 1.160 -14.655 1.420
-gilbert_layout::rect via1 -13.625 5.800 -13.365 6.060
-gilbert_layout::rect via1 -14.270 15.850 -14.010 16.110
-gilbert_layout::rect via1 -12.975 1.740 -12.715 2.000
-gilbert_layout::rect via1 -11.685 5.800 -11.425 6.060
-gilbert_layout::rect via1 -12.330 15.850 -12.070 16.110
-gilbert_layout::rect via1 -11.035 2.320 -10.775 2.580
-gilbert_layout::rect via1 -9.745 5.800 -9.485 6.060
-gilbert_layout::rect via1 -10.390 15.850 -10.130 16.110
-gilbert_layout::rect via1 -9.095 1.160 -8.835 1.420
-gilbert_layout::rect via1 -7.805 5.800 -7.545 6.060
-gilbert_layout::rect via1 -8.450 15.850 -8.190 16.110
-gilbert_layout::rect via1 -7.155 1.160 -6.895 1.420
-gilbert_layout::rect via1 -5.865 5.800 -5.605 6.060
-gilbert_layout::rect via1 -6.510 15.850 -6.250 16.110
-gilbert_layout::rect via1 -5.215 2.900 -4.955 3.160
-gilbert_layout::rect via1 3.075 5.800 3.335 6.060
-gilbert_layout::rect via1 -1.070 16.430 -0.810 16.690
-gilbert_layout::rect via1 3.725 5.800 3.985 6.060
-gilbert_layout::rect via1 5.665 5.800 5.925 6.060
-gilbert_layout::rect via1 7.605 3.480 7.865 3.740
-gilbert_layout::rect via1 8.895 5.800 9.155 6.060
-gilbert_layout::rect via1 8.250 17.010 8.510 17.270
-gilbert_layout::rect via1 9.545 4.060 9.805 4.320
-gilbert_layout::rect via1 10.835 5.800 11.095 6.060
-gilbert_layout::rect via1 10.190 17.010 10.450 17.270
-gilbert_layout::rect via1 11.485 5.800 11.745 6.060
-gilbert_layout::rect via1 13.425 5.800 13.685 6.060
-gilbert_layout::rect via1 14.865 4.640 15.125 4.900
+gilbert_layout::rect m1 16.700 17.175 16.960 19.880
+gilbert_layout::rect m1 16.670 19.560 16.990 19.880
+gilbert_layout::rect m2 16.670 19.560 16.990 19.880
+gilbert_layout::rect m1 17.745 4.610 18.005 7.100
+gilbert_layout::rect m1 17.715 4.610 18.035 4.930
+gilbert_layout::rect m2 17.715 4.610 18.035 4.930
+gilbert_layout::rect m1 18.535 5.770 18.795 7.100
+gilbert_layout::rect m1 18.505 5.770 18.825 6.090
+gilbert_layout::rect m2 18.505 5.770 18.825 6.090
+gilbert_layout::rect m1 18.140 17.175 18.400 19.880
+gilbert_layout::rect m1 18.110 19.560 18.430 19.880
+gilbert_layout::rect m2 18.110 19.560 18.430 19.880
+gilbert_layout::rect m1 19.185 5.770 19.445 7.100
+gilbert_layout::rect m1 19.155 5.770 19.475 6.090
+gilbert_layout::rect m2 19.155 5.770 19.475 6.090
+gilbert_layout::rect m1 -24.270 21.190 -23.250 21.880
+gilbert_layout::rect m1 23.250 21.190 24.270 21.880
+gilbert_layout::rect m1 -24.285 31.380 -24.025 33.670
+gilbert_layout::rect m1 -24.315 33.350 -23.995 33.670
+gilbert_layout::rect m2 -24.315 33.350 -23.995 33.670
+gilbert_layout::rect m1 -22.845 31.380 -22.585 32.510
+gilbert_layout::rect m1 -22.875 32.190 -22.555 32.510
+gilbert_layout::rect m2 -22.875 32.190 -22.555 32.510
+gilbert_layout::rect m1 -22.055 31.380 -21.795 33.670
+gilbert_layout::rect m1 -22.085 33.350 -21.765 33.670
+gilbert_layout::rect m2 -22.085 33.350 -21.765 33.670
+gilbert_layout::rect m1 -22.450 20.140 -22.190 21.305
+gilbert_layout::rect m1 -22.480 20.140 -22.160 20.460
+gilbert_layout::rect m2 -22.480 20.140 -22.160 20.460
+gilbert_layout::rect m1 -21.405 31.380 -21.145 33.090
+gilbert_layout::rect m1 -21.435 32.770 -21.115 33.090
+gilbert_layout::rect m2 -21.435 32.770 -21.115 33.090
+gilbert_layout::rect m1 -20.615 31.380 -20.355 33.670
+gilbert_layout::rect m1 -20.645 33.350 -20.325 33.670
+gilbert_layout::rect m2 -20.645 33.350 -20.325 33.670
+gilbert_layout::rect m1 -21.010 20.140 -20.750 21.305
+gilbert_layout::rect m1 -21.040 20.140 -20.720 20.460
+gilbert_layout::rect m2 -21.040 20.140 -20.720 20.460
+gilbert_layout::rect m1 -19.965 31.380 -19.705 32.510
+gilbert_layout::rect m1 -19.995 32.190 -19.675 32.510
+gilbert_layout::rect m2 -19.995 32.190 -19.675 32.510
+gilbert_layout::rect m1 -19.175 31.380 -18.915 33.670
+gilbert_layout::rect m1 -19.205 33.350 -18.885 33.670
+gilbert_layout::rect m2 -19.205 33.350 -18.885 33.670
+gilbert_layout::rect m1 -19.570 20.140 -19.310 21.305
+gilbert_layout::rect m1 -19.600 20.140 -19.280 20.460
+gilbert_layout::rect m2 -19.600 20.140 -19.280 20.460
+gilbert_layout::rect m1 -18.525 31.380 -18.265 33.090
+gilbert_layout::rect m1 -18.555 32.770 -18.235 33.090
+gilbert_layout::rect m2 -18.555 32.770 -18.235 33.090
+gilbert_layout::rect m1 -17.735 31.380 -17.475 33.670
+gilbert_layout::rect m1 -17.765 33.350 -17.445 33.670
+gilbert_layout::rect m2 -17.765 33.350 -17.445 33.670
+gilbert_layout::rect m1 -18.130 20.140 -17.870 21.305
+gilbert_layout::rect m1 -18.160 20.140 -17.840 20.460
+gilbert_layout::rect m2 -18.160 20.140 -17.840 20.460
+gilbert_layout::rect m1 -17.085 31.380 -16.825 32.510
+gilbert_layout::rect m1 -17.115 32.190 -16.795 32.510
+gilbert_layout::rect m2 -17.115 32.190 -16.795 32.510
+gilbert_layout::rect m1 -16.295 31.380 -16.035 33.670
+gilbert_layout::rect m1 -16.325 33.350 -16.005 33.670
+gilbert_layout::rect m2 -16.325 33.350 -16.005 33.670
+gilbert_layout::rect m1 -16.690 20.140 -16.430 21.305
+gilbert_layout::rect m1 -16.720 20.140 -16.400 20.460
+gilbert_layout::rect m2 -16.720 20.140 -16.400 20.460
+gilbert_layout::rect m1 -15.645 31.380 -15.385 33.090
+gilbert_layout::rect m1 -15.675 32.770 -15.355 33.090
+gilbert_layout::rect m2 -15.675 32.770 -15.355 33.090
+gilbert_layout::rect m1 -14.855 31.380 -14.595 33.670
+gilbert_layout::rect m1 -14.885 33.350 -14.565 33.670
+gilbert_layout::rect m2 -14.885 33.350 -14.565 33.670
+gilbert_layout::rect m1 -15.250 20.140 -14.990 21.305
+gilbert_layout::rect m1 -15.280 20.140 -14.960 20.460
+gilbert_layout::rect m2 -15.280 20.140 -14.960 20.460
+gilbert_layout::rect m1 -14.205 31.380 -13.945 32.510
+gilbert_layout::rect m1 -14.235 32.190 -13.915 32.510
+gilbert_layout::rect m2 -14.235 32.190 -13.915 32.510
+gilbert_layout::rect m1 -13.415 31.380 -13.155 33.670
+gilbert_layout::rect m1 -13.445 33.350 -13.125 33.670
+gilbert_layout::rect m2 -13.445 33.350 -13.125 33.670
+gilbert_layout::rect m1 -13.810 20.140 -13.550 21.305
+gilbert_layout::rect m1 -13.840 20.140 -13.520 20.460
+gilbert_layout::rect m2 -13.840 20.140 -13.520 20.460
+gilbert_layout::rect m1 -12.765 31.380 -12.505 33.090
+gilbert_layout::rect m1 -12.795 32.770 -12.475 33.090
+gilbert_layout::rect m2 -12.795 32.770 -12.475 33.090
+gilbert_layout::rect m1 -11.975 31.380 -11.715 33.670
+gilbert_layout::rect m1 -12.005 33.350 -11.685 33.670
+gilbert_layout::rect m2 -12.005 33.350 -11.685 33.670
+gilbert_layout::rect m1 -12.370 20.140 -12.110 21.305
+gilbert_layout::rect m1 -12.400 20.140 -12.080 20.460
+gilbert_layout::rect m2 -12.400 20.140 -12.080 20.460
+gilbert_layout::rect m1 -11.325 31.380 -11.065 32.510
+gilbert_layout::rect m1 -11.355 32.190 -11.035 32.510
+gilbert_layout::rect m2 -11.355 32.190 -11.035 32.510
+gilbert_layout::rect m1 -10.535 31.380 -10.275 33.670
+gilbert_layout::rect m1 -10.565 33.350 -10.245 33.670
+gilbert_layout::rect m2 -10.565 33.350 -10.245 33.670
+gilbert_layout::rect m1 -10.930 20.140 -10.670 21.305
+gilbert_layout::rect m1 -10.960 20.140 -10.640 20.460
+gilbert_layout::rect m2 -10.960 20.140 -10.640 20.460
+gilbert_layout::rect m1 -9.885 31.380 -9.625 33.090
+gilbert_layout::rect m1 -9.915 32.770 -9.595 33.090
+gilbert_layout::rect m2 -9.915 32.770 -9.595 33.090
+gilbert_layout::rect m1 -9.095 31.380 -8.835 33.670
+gilbert_layout::rect m1 -9.125 33.350 -8.805 33.670
+gilbert_layout::rect m2 -9.125 33.350 -8.805 33.670
+gilbert_layout::rect m1 -9.490 20.140 -9.230 21.305
+gilbert_layout::rect m1 -9.520 20.140 -9.200 20.460
+gilbert_layout::rect m2 -9.520 20.140 -9.200 20.460
+gilbert_layout::rect m1 -8.445 31.380 -8.185 32.510
+gilbert_layout::rect m1 -8.475 32.190 -8.155 32.510
+gilbert_layout::rect m2 -8.475 32.190 -8.155 32.510
+gilbert_layout::rect m1 -7.655 31.380 -7.395 33.670
+gilbert_layout::rect m1 -7.685 33.350 -7.365 33.670
+gilbert_layout::rect m2 -7.685 33.350 -7.365 33.670
+gilbert_layout::rect m1 -8.050 20.140 -7.790 21.305
+gilbert_layout::rect m1 -8.080 20.140 -7.760 20.460
+gilbert_layout::rect m2 -8.080 20.140 -7.760 20.460
+gilbert_layout::rect m1 -7.005 31.380 -6.745 33.090
+gilbert_layout::rect m1 -7.035 32.770 -6.715 33.090
+gilbert_layout::rect m2 -7.035 32.770 -6.715 33.090
+gilbert_layout::rect m1 -6.215 31.380 -5.955 33.670
+gilbert_layout::rect m1 -6.245 33.350 -5.925 33.670
+gilbert_layout::rect m2 -6.245 33.350 -5.925 33.670
+gilbert_layout::rect m1 -6.610 20.140 -6.350 21.305
+gilbert_layout::rect m1 -6.640 20.140 -6.320 20.460
+gilbert_layout::rect m2 -6.640 20.140 -6.320 20.460
+gilbert_layout::rect m1 -5.565 31.380 -5.305 32.510
+gilbert_layout::rect m1 -5.595 32.190 -5.275 32.510
+gilbert_layout::rect m2 -5.595 32.190 -5.275 32.510
+gilbert_layout::rect m1 -4.775 31.380 -4.515 33.670
+gilbert_layout::rect m1 -4.805 33.350 -4.485 33.670
+gilbert_layout::rect m2 -4.805 33.350 -4.485 33.670
+gilbert_layout::rect m1 -5.170 20.140 -4.910 21.305
+gilbert_layout::rect m1 -5.200 20.140 -4.880 20.460
+gilbert_layout::rect m2 -5.200 20.140 -4.880 20.460
+gilbert_layout::rect m1 -4.125 31.380 -3.865 33.090
+gilbert_layout::rect m1 -4.155 32.770 -3.835 33.090
+gilbert_layout::rect m2 -4.155 32.770 -3.835 33.090
+gilbert_layout::rect m1 -3.335 31.380 -3.075 33.670
+gilbert_layout::rect m1 -3.365 33.350 -3.045 33.670
+gilbert_layout::rect m2 -3.365 33.350 -3.045 33.670
+gilbert_layout::rect m1 -3.730 20.140 -3.470 21.305
+gilbert_layout::rect m1 -3.760 20.140 -3.440 20.460
+gilbert_layout::rect m2 -3.760 20.140 -3.440 20.460
+gilbert_layout::rect m1 -2.685 31.380 -2.425 32.510
+gilbert_layout::rect m1 -2.715 32.190 -2.395 32.510
+gilbert_layout::rect m2 -2.715 32.190 -2.395 32.510
+gilbert_layout::rect m1 -1.895 31.380 -1.635 33.670
+gilbert_layout::rect m1 -1.925 33.350 -1.605 33.670
+gilbert_layout::rect m2 -1.925 33.350 -1.605 33.670
+gilbert_layout::rect m1 -2.290 20.140 -2.030 21.305
+gilbert_layout::rect m1 -2.320 20.140 -2.000 20.460
+gilbert_layout::rect m2 -2.320 20.140 -2.000 20.460
+gilbert_layout::rect m1 -1.245 31.380 -0.985 33.090
+gilbert_layout::rect m1 -1.275 32.770 -0.955 33.090
+gilbert_layout::rect m2 -1.275 32.770 -0.955 33.090
+gilbert_layout::rect m1 -0.455 31.380 -0.195 33.670
+gilbert_layout::rect m1 -0.485 33.350 -0.165 33.670
+gilbert_layout::rect m2 -0.485 33.350 -0.165 33.670
+gilbert_layout::rect m1 -0.850 20.140 -0.590 21.305
+gilbert_layout::rect m1 -0.880 20.140 -0.560 20.460
+gilbert_layout::rect m2 -0.880 20.140 -0.560 20.460
+gilbert_layout::rect m1 0.195 31.380 0.455 33.090
+gilbert_layout::rect m1 0.165 32.770 0.485 33.090
+gilbert_layout::rect m2 0.165 32.770 0.485 33.090
+gilbert_layout::rect m1 0.985 31.380 1.245 33.670
+gilbert_layout::rect m1 0.955 33.350 1.275 33.670
+gilbert_layout::rect m2 0.955 33.350 1.275 33.670
+gilbert_layout::rect m1 0.590 20.140 0.850 21.305
+gilbert_layout::rect m1 0.560 20.140 0.880 20.460
+gilbert_layout::rect m2 0.560 20.140 0.880 20.460
+gilbert_layout::rect m1 1.635 31.380 1.895 32.510
+gilbert_layout::rect m1 1.605 32.190 1.925 32.510
+gilbert_layout::rect m2 1.605 32.190 1.925 32.510
+gilbert_layout::rect m1 2.425 31.380 2.685 33.670
+gilbert_layout::rect m1 2.395 33.350 2.715 33.670
+gilbert_layout::rect m2 2.395 33.350 2.715 33.670
+gilbert_layout::rect m1 2.030 20.140 2.290 21.305
+gilbert_layout::rect m1 2.000 20.140 2.320 20.460
+gilbert_layout::rect m2 2.000 20.140 2.320 20.460
+gilbert_layout::rect m1 3.075 31.380 3.335 33.090
+gilbert_layout::rect m1 3.045 32.770 3.365 33.090
+gilbert_layout::rect m2 3.045 32.770 3.365 33.090
+gilbert_layout::rect m1 3.865 31.380 4.125 33.670
+gilbert_layout::rect m1 3.835 33.350 4.155 33.670
+gilbert_layout::rect m2 3.835 33.350 4.155 33.670
+gilbert_layout::rect m1 3.470 20.140 3.730 21.305
+gilbert_layout::rect m1 3.440 20.140 3.760 20.460
+gilbert_layout::rect m2 3.440 20.140 3.760 20.460
+gilbert_layout::rect m1 4.515 31.380 4.775 32.510
+gilbert_layout::rect m1 4.485 32.190 4.805 32.510
+gilbert_layout::rect m2 4.485 32.190 4.805 32.510
+gilbert_layout::rect m1 5.305 31.380 5.565 33.670
+gilbert_layout::rect m1 5.275 33.350 5.595 33.670
+gilbert_layout::rect m2 5.275 33.350 5.595 33.670
+gilbert_layout::rect m1 4.910 20.140 5.170 21.305
+gilbert_layout::rect m1 4.880 20.140 5.200 20.460
+gilbert_layout::rect m2 4.880 20.140 5.200 20.460
+gilbert_layout::rect m1 5.955 31.380 6.215 33.090
+gilbert_layout::rect m1 5.925 32.770 6.245 33.090
+gilbert_layout::rect m2 5.925 32.770 6.245 33.090
+gilbert_layout::rect m1 6.745 31.380 7.005 33.670
+gilbert_layout::rect m1 6.715 33.350 7.035 33.670
+gilbert_layout::rect m2 6.715 33.350 7.035 33.670
+gilbert_layout::rect m1 6.350 20.140 6.610 21.305
+gilbert_layout::rect m1 6.320 20.140 6.640 20.460
+gilbert_layout::rect m2 6.320 20.140 6.640 20.460
+gilbert_layout::rect m1 7.395 31.380 7.655 32.510
+gilbert_layout::rect m1 7.365 32.190 7.685 32.510
+gilbert_layout::rect m2 7.365 32.190 7.685 32.510
+gilbert_layout::rect m1 8.185 31.380 8.445 33.670
+gilbert_layout::rect m1 8.155 33.350 8.475 33.670
+gilbert_layout::rect m2 8.155 33.350 8.475 33.670
+gilbert_layout::rect m1 7.790 20.140 8.050 21.305
+gilbert_layout::rect m1 7.760 20.140 8.080 20.460
+gilbert_layout::rect m2 7.760 20.140 8.080 20.460
+gilbert_layout::rect m1 8.835 31.380 9.095 33.090
+gilbert_layout::rect m1 8.805 32.770 9.125 33.090
+gilbert_layout::rect m2 8.805 32.770 9.125 33.090
+gilbert_layout::rect m1 9.625 31.380 9.885 33.670
+gilbert_layout::rect m1 9.595 33.350 9.915 33.670
+gilbert_layout::rect m2 9.595 33.350 9.915 33.670
+gilbert_layout::rect m1 9.230 20.140 9.490 21.305
+gilbert_layout::rect m1 9.200 20.140 9.520 20.460
+gilbert_layout::rect m2 9.200 20.140 9.520 20.460
+gilbert_layout::rect m1 10.275 31.380 10.535 32.510
+gilbert_layout::rect m1 10.245 32.190 10.565 32.510
+gilbert_layout::rect m2 10.245 32.190 10.565 32.510
+gilbert_layout::rect m1 11.065 31.380 11.325 33.670
+gilbert_layout::rect m1 11.035 33.350 11.355 33.670
+gilbert_layout::rect m2 11.035 33.350 11.355 33.670
+gilbert_layout::rect m1 10.670 20.140 10.930 21.305
+gilbert_layout::rect m1 10.640 20.140 10.960 20.460
+gilbert_layout::rect m2 10.640 20.140 10.960 20.460
+gilbert_layout::rect m1 11.715 31.380 11.975 33.090
+gilbert_layout::rect m1 11.685 32.770 12.005 33.090
+gilbert_layout::rect m2 11.685 32.770 12.005 33.090
+gilbert_layout::rect m1 12.505 31.380 12.765 33.670
+gilbert_layout::rect m1 12.475 33.350 12.795 33.670
+gilbert_layout::rect m2 12.475 33.350 12.795 33.670
+gilbert_layout::rect m1 12.110 20.140 12.370 21.305
+gilbert_layout::rect m1 12.080 20.140 12.400 20.460
+gilbert_layout::rect m2 12.080 20.140 12.400 20.460
+gilbert_layout::rect m1 13.155 31.380 13.415 32.510
+gilbert_layout::rect m1 13.125 32.190 13.445 32.510
+gilbert_layout::rect m2 13.125 32.190 13.445 32.510
+gilbert_layout::rect m1 13.945 31.380 14.205 33.670
+gilbert_layout::rect m1 13.915 33.350 14.235 33.670
+gilbert_layout::rect m2 13.915 33.350 14.235 33.670
+gilbert_layout::rect m1 13.550 20.140 13.810 21.305
+gilbert_layout::rect m1 13.520 20.140 13.840 20.460
+gilbert_layout::rect m2 13.520 20.140 13.840 20.460
+gilbert_layout::rect m1 14.595 31.380 14.855 33.090
+gilbert_layout::rect m1 14.565 32.770 14.885 33.090
+gilbert_layout::rect m2 14.565 32.770 14.885 33.090
+gilbert_layout::rect m1 15.385 31.380 15.645 33.670
+gilbert_layout::rect m1 15.355 33.350 15.675 33.670
+gilbert_layout::rect m2 15.355 33.350 15.675 33.670
+gilbert_layout::rect m1 14.990 20.140 15.250 21.305
+gilbert_layout::rect m1 14.960 20.140 15.280 20.460
+gilbert_layout::rect m2 14.960 20.140 15.280 20.460
+gilbert_layout::rect m1 16.035 31.380 16.295 32.510
+gilbert_layout::rect m1 16.005 32.190 16.325 32.510
+gilbert_layout::rect m2 16.005 32.190 16.325 32.510
+gilbert_layout::rect m1 16.825 31.380 17.085 33.670
+gilbert_layout::rect m1 16.795 33.350 17.115 33.670
+gilbert_layout::rect m2 16.795 33.350 17.115 33.670
+gilbert_layout::rect m1 16.430 20.140 16.690 21.305
+gilbert_layout::rect m1 16.400 20.140 16.720 20.460
+gilbert_layout::rect m2 16.400 20.140 16.720 20.460
+gilbert_layout::rect m1 17.475 31.380 17.735 33.090
+gilbert_layout::rect m1 17.445 32.770 17.765 33.090
+gilbert_layout::rect m2 17.445 32.770 17.765 33.090
+gilbert_layout::rect m1 18.265 31.380 18.525 33.670
+gilbert_layout::rect m1 18.235 33.350 18.555 33.670
+gilbert_layout::rect m2 18.235 33.350 18.555 33.670
+gilbert_layout::rect m1 17.870 20.140 18.130 21.305
+gilbert_layout::rect m1 17.840 20.140 18.160 20.460
+gilbert_layout::rect m2 17.840 20.140 18.160 20.460
+gilbert_layout::rect m1 18.915 31.380 19.175 32.510
+gilbert_layout::rect m1 18.885 32.190 19.205 32.510
+gilbert_layout::rect m2 18.885 32.190 19.205 32.510
+gilbert_layout::rect m1 19.705 31.380 19.965 33.670
+gilbert_layout::rect m1 19.675 33.350 19.995 33.670
+gilbert_layout::rect m2 19.675 33.350 19.995 33.670
+gilbert_layout::rect m1 19.310 20.140 19.570 21.305
+gilbert_layout::rect m1 19.280 20.140 19.600 20.460
+gilbert_layout::rect m2 19.280 20.140 19.600 20.460
+gilbert_layout::rect m1 20.355 31.380 20.615 33.090
+gilbert_layout::rect m1 20.325 32.770 20.645 33.090
+gilbert_layout::rect m2 20.325 32.770 20.645 33.090
+gilbert_layout::rect m1 21.145 31.380 21.405 33.670
+gilbert_layout::rect m1 21.115 33.350 21.435 33.670
+gilbert_layout::rect m2 21.115 33.350 21.435 33.670
+gilbert_layout::rect m1 20.750 20.140 21.010 21.305
+gilbert_layout::rect m1 20.720 20.140 21.040 20.460
+gilbert_layout::rect m2 20.720 20.140 21.040 20.460
+gilbert_layout::rect m1 21.795 31.380 22.055 32.510
+gilbert_layout::rect m1 21.765 32.190 22.085 32.510
+gilbert_layout::rect m2 21.765 32.190 22.085 32.510
+gilbert_layout::rect m1 22.585 31.380 22.845 33.670
+gilbert_layout::rect m1 22.555 33.350 22.875 33.670
+gilbert_layout::rect m2 22.555 33.350 22.875 33.670
+gilbert_layout::rect m1 22.190 20.140 22.450 21.305
+gilbert_layout::rect m1 22.160 20.140 22.480 20.460
+gilbert_layout::rect m2 22.160 20.140 22.480 20.460
+gilbert_layout::rect m1 23.235 31.380 23.495 33.670
+gilbert_layout::rect m1 23.205 33.350 23.525 33.670
+gilbert_layout::rect m2 23.205 33.350 23.525 33.670
+gilbert_layout::rect nsd -37.935 0.000 37.935 0.600
+gilbert_layout::rect li -37.935 0.000 37.935 0.600
+gilbert_layout::rect nsd -37.935 34.200 37.935 34.800
+gilbert_layout::rect li -37.935 34.200 37.935 34.800
+gilbert_layout::rect nsd -37.935 0.000 -37.335 34.800
+gilbert_layout::rect li -37.935 0.000 -37.335 34.800
+gilbert_layout::rect nsd 37.335 0.000 37.935 34.800
+gilbert_layout::rect li 37.335 0.000 37.935 34.800
+gilbert_layout::rect nwell -38.235 -0.300 38.235 35.100
+gilbert_layout::rect via1 -37.765 5.800 -37.505 6.060
+gilbert_layout::rect mcon -37.720 5.845 -37.550 6.015
+gilbert_layout::rect via1 -37.765 33.380 -37.505 33.640
+gilbert_layout::rect mcon -37.720 33.425 -37.550 33.595
+gilbert_layout::rect via1 -20.235 5.800 -19.975 6.060
+gilbert_layout::rect via1 -18.295 1.160 -18.035 1.420
+gilbert_layout::rect via1 -17.005 5.800 -16.745 6.060
+gilbert_layout::rect via1 -17.650 17.850 -17.390 18.110
+gilbert_layout::rect via1 -16.355 1.160 -16.095 1.420
+gilbert_layout::rect via1 -15.065 5.800 -14.805 6.060
+gilbert_layout::rect via1 -15.710 17.850 -15.450 18.110
+gilbert_layout::rect via1 -14.415 1.740 -14.155 2.000
+gilbert_layout::rect via1 -13.125 5.800 -12.865 6.060
+gilbert_layout::rect via1 -13.770 17.850 -13.510 18.110
+gilbert_layout::rect via1 -12.475 2.320 -12.215 2.580
+gilbert_layout::rect via1 -11.185 5.800 -10.925 6.060
+gilbert_layout::rect via1 -11.830 17.850 -11.570 18.110
+gilbert_layout::rect via1 -10.535 1.160 -10.275 1.420
+gilbert_layout::rect via1 -9.245 5.800 -8.985 6.060
+gilbert_layout::rect via1 -9.890 17.850 -9.630 18.110
+gilbert_layout::rect via1 -8.595 1.160 -8.335 1.420
+gilbert_layout::rect via1 -7.305 5.800 -7.045 6.060
+gilbert_layout::rect via1 -7.950 17.850 -7.690 18.110
+gilbert_layout::rect via1 -6.655 2.900 -6.395 3.160
+gilbert_layout::rect via1 1.635 5.800 1.895 6.060
+gilbert_layout::rect via1 -2.510 18.430 -2.250 18.690
+gilbert_layout::rect via1 2.285 5.800 2.545 6.060
+gilbert_layout::rect via1 4.225 5.800 4.485 6.060
+gilbert_layout::rect via1 6.165 3.480 6.425 3.740
+gilbert_layout::rect via1 7.455 5.800 7.715 6.060
+gilbert_layout::rect via1 6.810 19.010 7.070 19.270
+gilbert_layout::rect via1 8.105 4.060 8.365 4.320
+gilbert_layout::rect via1 9.395 5.800 9.655 6.060
+gilbert_layout::rect via1 8.750 19.010 9.010 19.270
+gilbert_layout::rect via1 10.045 5.800 10.305 6.060
+gilbert_layout::rect via1 11.985 5.800 12.245 6.060
+gilbert_layout::rect via1 13.425 4.640 13.685 4.900
+gilbert_layout::rect via1 14.215 5.800 14.475 6.060
+gilbert_layout::rect via1 13.820 19.590 14.080 19.850
+gilbert_layout::rect via1 14.865 5.220 15.125 5.480
 gilbert_layout::rect via1 15.655 5.800 15.915 6.060
-gilbert_layout::rect via1 15.260 17.590 15.520 17.850
+gilbert_layout::rect via1 15.260 19.590 15.520 19.850
 gilbert_layout::rect via1 16.305 5.220 16.565 5.480
 gilbert_layout::rect via1 17.095 5.800 17.355 6.060
-gilbert_layout::rect via1 16.700 17.590 16.960 17.850
-gilbert_layout::rect via1 17.745 5.800 18.005 6.060
-gilbert_layout::rect via1 -24.285 31.380 -24.025 31.640
-gilbert_layout::rect via1 -22.845 30.220 -22.585 30.480
-gilbert_layout::rect via1 -22.055 31.380 -21.795 31.640
-gilbert_layout::rect via1 -22.450 18.170 -22.190 18.430
-gilbert_layout::rect via1 -21.405 30.800 -21.145 31.060
-gilbert_layout::rect via1 -20.615 31.380 -20.355 31.640
-gilbert_layout::rect via1 -21.010 18.170 -20.750 18.430
-gilbert_layout::rect via1 -19.965 30.220 -19.705 30.480
-gilbert_layout::rect via1 -19.175 31.380 -18.915 31.640
-gilbert_layout::rect via1 -19.570 18.170 -19.310 18.430
-gilbert_layout::rect via1 -18.525 30.800 -18.265 31.060
-gilbert_layout::rect via1 -17.735 31.380 -17.475 31.640
-gilbert_layout::rect via1 -18.130 18.170 -17.870 18.430
-gilbert_layout::rect via1 -17.085 30.220 -16.825 30.480
-gilbert_layout::rect via1 -16.295 31.380 -16.035 31.640
-gilbert_layout::rect via1 -16.690 18.170 -16.430 18.430
-gilbert_layout::rect via1 -15.645 30.800 -15.385 31.060
-gilbert_layout::rect via1 -14.855 31.380 -14.595 31.640
-gilbert_layout::rect via1 -15.250 18.170 -14.990 18.430
-gilbert_layout::rect via1 -14.205 30.220 -13.945 30.480
-gilbert_layout::rect via1 -13.415 31.380 -13.155 31.640
-gilbert_layout::rect via1 -13.810 18.170 -13.550 18.430
-gilbert_layout::rect via1 -12.765 30.800 -12.505 31.060
-gilbert_layout::rect via1 -11.975 31.380 -11.715 31.640
-gilbert_layout::rect via1 -12.370 18.170 -12.110 18.430
-gilbert_layout::rect via1 -11.325 30.220 -11.065 30.480
-gilbert_layout::rect via1 -10.535 31.380 -10.275 31.640
-gilbert_layout::rect via1 -10.930 18.170 -10.670 18.430
-gilbert_layout::rect via1 -9.885 30.800 -9.625 31.060
-gilbert_layout::rect via1 -9.095 31.380 -8.835 31.640
-gilbert_layout::rect via1 -9.490 18.170 -9.230 18.430
-gilbert_layout::rect via1 -8.445 30.220 -8.185 30.480
-gilbert_layout::rect via1 -7.655 31.380 -7.395 31.640
-gilbert_layout::rect via1 -8.050 18.170 -7.790 18.430
-gilbert_layout::rect via1 -7.005 30.800 -6.745 31.060
-gilbert_layout::rect via1 -6.215 31.380 -5.955 31.640
-gilbert_layout::rect via1 -6.610 18.170 -6.350 18.430
-gilbert_layout::rect via1 -5.565 30.220 -5.305 30.480
-gilbert_layout::rect via1 -4.775 31.380 -4.515 31.640
-gilbert_layout::rect via1 -5.170 18.170 -4.910 18.430
-gilbert_layout::rect via1 -4.125 30.800 -3.865 31.060
-gilbert_layout::rect via1 -3.335 31.380 -3.075 31.640
-gilbert_layout::rect via1 -3.730 18.170 -3.470 18.430
-gilbert_layout::rect via1 -2.685 30.220 -2.425 30.480
-gilbert_layout::rect via1 -1.895 31.380 -1.635 31.640
-gilbert_layout::rect via1 -2.290 18.170 -2.030 18.430
-gilbert_layout::rect via1 -1.245 30.800 -0.985 31.060
-gilbert_layout::rect via1 -0.455 31.380 -0.195 31.640
-gilbert_layout::rect via1 -0.850 18.170 -0.590 18.430
-gilbert_layout::rect via1 0.195 30.800 0.455 31.060
-gilbert_layout::rect via1 0.985 31.380 1.245 31.640
-gilbert_layout::rect via1 0.590 18.170 0.850 18.430
-gilbert_layout::rect via1 1.635 30.220 1.895 30.480
-gilbert_layout::rect via1 2.425 31.380 2.685 31.640
-gilbert_layout::rect via1 2.030 18.170 2.290 18.430
-gilbert_layout::rect via1 3.075 30.800 3.335 31.060
-gilbert_layout::rect via1 3.865 31.380 4.125 31.640
-gilbert_layout::rect via1 3.470 18.170 3.730 18.430
-gilbert_layout::rect via1 4.515 30.220 4.775 30.480
-gilbert_layout::rect via1 5.305 31.380 5.565 31.640
-gilbert_layout::rect via1 4.910 18.170 5.170 18.430
-gilbert_layout::rect via1 5.955 30.800 6.215 31.060
-gilbert_layout::rect via1 6.745 31.380 7.005 31.640
-gilbert_layout::rect via1 6.350 18.170 6.610 18.430
-gilbert_layout::rect via1 7.395 30.220 7.655 30.480
-gilbert_layout::rect via1 8.185 31.380 8.445 31.640
-gilbert_layout::rect via1 7.790 18.170 8.050 18.430
-gilbert_layout::rect via1 8.835 30.800 9.095 31.060
-gilbert_layout::rect via1 9.625 31.380 9.885 31.640
-gilbert_layout::rect via1 9.230 18.170 9.490 18.430
-gilbert_layout::rect via1 10.275 30.220 10.535 30.480
-gilbert_layout::rect via1 11.065 31.380 11.325 31.640
-gilbert_layout::rect via1 10.670 18.170 10.930 18.430
-gilbert_layout::rect via1 11.715 30.800 11.975 31.060
-gilbert_layout::rect via1 12.505 31.380 12.765 31.640
-gilbert_layout::rect via1 12.110 18.170 12.370 18.430
-gilbert_layout::rect via1 13.155 30.220 13.415 30.480
-gilbert_layout::rect via1 13.945 31.380 14.205 31.640
-gilbert_layout::rect via1 13.550 18.170 13.810 18.430
-gilbert_layout::rect via1 14.595 30.800 14.855 31.060
-gilbert_layout::rect via1 15.385 31.380 15.645 31.640
-gilbert_layout::rect via1 14.990 18.170 15.250 18.430
-gilbert_layout::rect via1 16.035 30.220 16.295 30.480
-gilbert_layout::rect via1 16.825 31.380 17.085 31.640
-gilbert_layout::rect via1 16.430 18.170 16.690 18.430
-gilbert_layout::rect via1 17.475 30.800 17.735 31.060
-gilbert_layout::rect via1 18.265 31.380 18.525 31.640
-gilbert_layout::rect via1 17.870 18.170 18.130 18.430
-gilbert_layout::rect via1 18.915 30.220 19.175 30.480
-gilbert_layout::rect via1 19.705 31.380 19.965 31.640
-gilbert_layout::rect via1 19.310 18.170 19.570 18.430
-gilbert_layout::rect via1 20.355 30.800 20.615 31.060
-gilbert_layout::rect via1 21.145 31.380 21.405 31.640
-gilbert_layout::rect via1 20.750 18.170 21.010 18.430
-gilbert_layout::rect via1 21.795 30.220 22.055 30.480
-gilbert_layout::rect via1 22.585 31.380 22.845 31.640
-gilbert_layout::rect via1 22.190 18.170 22.450 18.430
-gilbert_layout::rect via1 23.235 31.380 23.495 31.640
-gilbert_layout::rect nsc -33.360 0.215 -33.190 0.385
-gilbert_layout::rect nsc -33.360 32.415 -33.190 32.585
-gilbert_layout::rect nsc -23.855 0.215 -23.685 0.385
-gilbert_layout::rect nsc -23.855 32.415 -23.685 32.585
-gilbert_layout::rect nsc -14.350 0.215 -14.180 0.385
-gilbert_layout::rect nsc -14.350 32.415 -14.180 32.585
-gilbert_layout::rect nsc -4.840 0.215 -4.670 0.385
-gilbert_layout::rect nsc -4.840 32.415 -4.670 32.585
-gilbert_layout::rect nsc 4.665 0.215 4.835 0.385
-gilbert_layout::rect nsc 4.665 32.415 4.835 32.585
-gilbert_layout::rect nsc 14.175 0.215 14.345 0.385
-gilbert_layout::rect nsc 14.175 32.415 14.345 32.585
-gilbert_layout::rect nsc 23.680 0.215 23.850 0.385
-gilbert_layout::rect nsc 23.680 32.415 23.850 32.585
-gilbert_layout::rect nsc 33.190 0.215 33.360 0.385
-gilbert_layout::rect nsc 33.190 32.415 33.360 32.585
-gilbert_layout::rect nsc -33.360 8.265 -33.190 8.435
-gilbert_layout::rect nsc 33.190 8.265 33.360 8.435
-gilbert_layout::rect nsc -33.360 16.315 -33.190 16.485
-gilbert_layout::rect nsc 33.190 16.315 33.360 16.485
-gilbert_layout::rect nsc -33.360 24.365 -33.190 24.535
-gilbert_layout::rect nsc 33.190 24.365 33.360 24.535
+gilbert_layout::rect via1 16.700 19.590 16.960 19.850
+gilbert_layout::rect via1 17.745 4.640 18.005 4.900
+gilbert_layout::rect via1 18.535 5.800 18.795 6.060
+gilbert_layout::rect via1 18.140 19.590 18.400 19.850
+gilbert_layout::rect via1 19.185 5.800 19.445 6.060
+gilbert_layout::rect via1 -24.285 33.380 -24.025 33.640
+gilbert_layout::rect via1 -22.845 32.220 -22.585 32.480
+gilbert_layout::rect via1 -22.055 33.380 -21.795 33.640
+gilbert_layout::rect via1 -22.450 20.170 -22.190 20.430
+gilbert_layout::rect via1 -21.405 32.800 -21.145 33.060
+gilbert_layout::rect via1 -20.615 33.380 -20.355 33.640
+gilbert_layout::rect via1 -21.010 20.170 -20.750 20.430
+gilbert_layout::rect via1 -19.965 32.220 -19.705 32.480
+gilbert_layout::rect via1 -19.175 33.380 -18.915 33.640
+gilbert_layout::rect via1 -19.570 20.170 -19.310 20.430
+gilbert_layout::rect via1 -18.525 32.800 -18.265 33.060
+gilbert_layout::rect via1 -17.735 33.380 -17.475 33.640
+gilbert_layout::rect via1 -18.130 20.170 -17.870 20.430
+gilbert_layout::rect via1 -17.085 32.220 -16.825 32.480
+gilbert_layout::rect via1 -16.295 33.380 -16.035 33.640
+gilbert_layout::rect via1 -16.690 20.170 -16.430 20.430
+gilbert_layout::rect via1 -15.645 32.800 -15.385 33.060
+gilbert_layout::rect via1 -14.855 33.380 -14.595 33.640
+gilbert_layout::rect via1 -15.250 20.170 -14.990 20.430
+gilbert_layout::rect via1 -14.205 32.220 -13.945 32.480
+gilbert_layout::rect via1 -13.415 33.380 -13.155 33.640
+gilbert_layout::rect via1 -13.810 20.170 -13.550 20.430
+gilbert_layout::rect via1 -12.765 32.800 -12.505 33.060
+gilbert_layout::rect via1 -11.975 33.380 -11.715 33.640
+gilbert_layout::rect via1 -12.370 20.170 -12.110 20.430
+gilbert_layout::rect via1 -11.325 32.220 -11.065 32.480
+gilbert_layout::rect via1 -10.535 33.380 -10.275 33.640
+gilbert_layout::rect via1 -10.930 20.170 -10.670 20.430
+gilbert_layout::rect via1 -9.885 32.800 -9.625 33.060
+gilbert_layout::rect via1 -9.095 33.380 -8.835 33.640
+gilbert_layout::rect via1 -9.490 20.170 -9.230 20.430
+gilbert_layout::rect via1 -8.445 32.220 -8.185 32.480
+gilbert_layout::rect via1 -7.655 33.380 -7.395 33.640
+gilbert_layout::rect via1 -8.050 20.170 -7.790 20.430
+gilbert_layout::rect via1 -7.005 32.800 -6.745 33.060
+gilbert_layout::rect via1 -6.215 33.380 -5.955 33.640
+gilbert_layout::rect via1 -6.610 20.170 -6.350 20.430
+gilbert_layout::rect via1 -5.565 32.220 -5.305 32.480
+gilbert_layout::rect via1 -4.775 33.380 -4.515 33.640
+gilbert_layout::rect via1 -5.170 20.170 -4.910 20.430
+gilbert_layout::rect via1 -4.125 32.800 -3.865 33.060
+gilbert_layout::rect via1 -3.335 33.380 -3.075 33.640
+gilbert_layout::rect via1 -3.730 20.170 -3.470 20.430
+gilbert_layout::rect via1 -2.685 32.220 -2.425 32.480
+gilbert_layout::rect via1 -1.895 33.380 -1.635 33.640
+gilbert_layout::rect via1 -2.290 20.170 -2.030 20.430
+gilbert_layout::rect via1 -1.245 32.800 -0.985 33.060
+gilbert_layout::rect via1 -0.455 33.380 -0.195 33.640
+gilbert_layout::rect via1 -0.850 20.170 -0.590 20.430
+gilbert_layout::rect via1 0.195 32.800 0.455 33.060
+gilbert_layout::rect via1 0.985 33.380 1.245 33.640
+gilbert_layout::rect via1 0.590 20.170 0.850 20.430
+gilbert_layout::rect via1 1.635 32.220 1.895 32.480
+gilbert_layout::rect via1 2.425 33.380 2.685 33.640
+gilbert_layout::rect via1 2.030 20.170 2.290 20.430
+gilbert_layout::rect via1 3.075 32.800 3.335 33.060
+gilbert_layout::rect via1 3.865 33.380 4.125 33.640
+gilbert_layout::rect via1 3.470 20.170 3.730 20.430
+gilbert_layout::rect via1 4.515 32.220 4.775 32.480
+gilbert_layout::rect via1 5.305 33.380 5.565 33.640
+gilbert_layout::rect via1 4.910 20.170 5.170 20.430
+gilbert_layout::rect via1 5.955 32.800 6.215 33.060
+gilbert_layout::rect via1 6.745 33.380 7.005 33.640
+gilbert_layout::rect via1 6.350 20.170 6.610 20.430
+gilbert_layout::rect via1 7.395 32.220 7.655 32.480
+gilbert_layout::rect via1 8.185 33.380 8.445 33.640
+gilbert_layout::rect via1 7.790 20.170 8.050 20.430
+gilbert_layout::rect via1 8.835 32.800 9.095 33.060
+gilbert_layout::rect via1 9.625 33.380 9.885 33.640
+gilbert_layout::rect via1 9.230 20.170 9.490 20.430
+gilbert_layout::rect via1 10.275 32.220 10.535 32.480
+gilbert_layout::rect via1 11.065 33.380 11.325 33.640
+gilbert_layout::rect via1 10.670 20.170 10.930 20.430
+gilbert_layout::rect via1 11.715 32.800 11.975 33.060
+gilbert_layout::rect via1 12.505 33.380 12.765 33.640
+gilbert_layout::rect via1 12.110 20.170 12.370 20.430
+gilbert_layout::rect via1 13.155 32.220 13.415 32.480
+gilbert_layout::rect via1 13.945 33.380 14.205 33.640
+gilbert_layout::rect via1 13.550 20.170 13.810 20.430
+gilbert_layout::rect via1 14.595 32.800 14.855 33.060
+gilbert_layout::rect via1 15.385 33.380 15.645 33.640
+gilbert_layout::rect via1 14.990 20.170 15.250 20.430
+gilbert_layout::rect via1 16.035 32.220 16.295 32.480
+gilbert_layout::rect via1 16.825 33.380 17.085 33.640
+gilbert_layout::rect via1 16.430 20.170 16.690 20.430
+gilbert_layout::rect via1 17.475 32.800 17.735 33.060
+gilbert_layout::rect via1 18.265 33.380 18.525 33.640
+gilbert_layout::rect via1 17.870 20.170 18.130 20.430
+gilbert_layout::rect via1 18.915 32.220 19.175 32.480
+gilbert_layout::rect via1 19.705 33.380 19.965 33.640
+gilbert_layout::rect via1 19.310 20.170 19.570 20.430
+gilbert_layout::rect via1 20.355 32.800 20.615 33.060
+gilbert_layout::rect via1 21.145 33.380 21.405 33.640
+gilbert_layout::rect via1 20.750 20.170 21.010 20.430
+gilbert_layout::rect via1 21.795 32.220 22.055 32.480
+gilbert_layout::rect via1 22.585 33.380 22.845 33.640
+gilbert_layout::rect via1 22.190 20.170 22.450 20.430
+gilbert_layout::rect via1 23.235 33.380 23.495 33.640
+gilbert_layout::rect nsc -37.720 0.215 -37.550 0.385
+gilbert_layout::rect nsc -37.720 34.415 -37.550 34.585
+gilbert_layout::rect nsc -28.315 0.215 -28.145 0.385
+gilbert_layout::rect nsc -28.315 34.415 -28.145 34.585
+gilbert_layout::rect nsc -18.905 0.215 -18.735 0.385
+gilbert_layout::rect nsc -18.905 34.415 -18.735 34.585
+gilbert_layout::rect nsc -9.495 0.215 -9.325 0.385
+gilbert_layout::rect nsc -9.495 34.415 -9.325 34.585
+gilbert_layout::rect nsc -0.085 0.215 0.085 0.385
+gilbert_layout::rect nsc -0.085 34.415 0.085 34.585
+gilbert_layout::rect nsc 9.320 0.215 9.490 0.385
+gilbert_layout::rect nsc 9.320 34.415 9.490 34.585
+gilbert_layout::rect nsc 18.730 0.215 18.900 0.385
+gilbert_layout::rect nsc 18.730 34.415 18.900 34.585
+gilbert_layout::rect nsc 28.140 0.215 28.310 0.385
+gilbert_layout::rect nsc 28.140 34.415 28.310 34.585
+gilbert_layout::rect nsc 37.550 0.215 37.720 0.385
+gilbert_layout::rect nsc 37.550 34.415 37.720 34.585
+gilbert_layout::rect nsc -37.720 8.765 -37.550 8.935
+gilbert_layout::rect nsc 37.550 8.765 37.720 8.935
+gilbert_layout::rect nsc -37.720 17.315 -37.550 17.485
+gilbert_layout::rect nsc 37.550 17.315 37.720 17.485
+gilbert_layout::rect nsc -37.720 25.865 -37.550 26.035
+gilbert_layout::rect nsc 37.550 25.865 37.720 26.035
 
 cellname create arr_rref
 load arr_rref
@@ -2835,12 +2968,12 @@ gilbert_layout::place $dev(d11) -3.325 10.385 {}
 gilbert_layout::place $dev(d12) -2.375 13.205 {}
 gilbert_layout::place $dev(d12) -1.425 13.205 {}
 gilbert_layout::place $dev(d12) -0.475 13.205 {}
-gilbert_layout::place $dev(d13) 0.475 10.065 {}
-gilbert_layout::place $dev(d13) 1.425 10.065 {}
-gilbert_layout::place $dev(d14) 2.375 12.745 {}
-gilbert_layout::place $dev(d14) 3.325 12.745 {}
-gilbert_layout::place $dev(d14) 4.275 12.745 {}
-gilbert_layout::place $dev(d14) 5.225 12.745 {}
+gilbert_layout::place $dev(d13) 0.475 10.470 {}
+gilbert_layout::place $dev(d14) 1.425 12.480 {}
+gilbert_layout::place $dev(d14) 2.375 12.480 {}
+gilbert_layout::place $dev(d14) 3.325 12.480 {}
+gilbert_layout::place $dev(d14) 4.275 12.480 {}
+gilbert_layout::place $dev(d14) 5.225 12.480 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m2 -12.865 2.260 12.865 2.640
@@ -2854,7 +2987,7 @@ gilbert_layout::rect m2 -12.865 23.570 12.865 23.950
 gilbert_layout::rect m2 -12.865 24.150 12.865 24.530
 gilbert_layout::rect m2 -12.865 24.730 12.865 25.110
 gilbert_layout::rect m1 -5.350 5.130 -5.100 15.640
-gilbert_layout::rect m1 5.100 5.130 5.350 20.360
+gilbert_layout::rect m1 5.100 5.130 5.350 19.830
 gilbert_layout::rect m1 -5.355 3.450 -5.095 5.530
 gilbert_layout::rect m1 -5.385 3.450 -5.065 3.770
 gilbert_layout::rect m2 -5.385 3.450 -5.065 3.770
@@ -2888,7 +3021,7 @@ gilbert_layout::rect m2 -0.635 23.600 -0.315 23.920
 gilbert_layout::rect m1 -0.605 3.450 -0.345 5.530
 gilbert_layout::rect m1 -0.635 3.450 -0.315 3.770
 gilbert_layout::rect m2 -0.635 3.450 -0.315 3.770
-gilbert_layout::rect m1 0.345 14.600 0.605 22.760
+gilbert_layout::rect m1 0.345 15.410 0.605 22.760
 gilbert_layout::rect m1 0.315 22.440 0.635 22.760
 gilbert_layout::rect m2 0.315 22.440 0.635 22.760
 gilbert_layout::rect m1 0.345 2.290 0.605 5.530
@@ -2897,10 +3030,10 @@ gilbert_layout::rect m2 0.315 2.290 0.635 2.610
 gilbert_layout::rect m1 1.295 2.290 1.555 5.530
 gilbert_layout::rect m1 1.265 2.290 1.585 2.610
 gilbert_layout::rect m2 1.265 2.290 1.585 2.610
-gilbert_layout::rect m1 1.295 14.600 1.555 24.500
+gilbert_layout::rect m1 1.295 19.430 1.555 24.500
 gilbert_layout::rect m1 1.265 24.180 1.585 24.500
 gilbert_layout::rect m2 1.265 24.180 1.585 24.500
-gilbert_layout::rect m1 2.245 19.960 2.505 24.500
+gilbert_layout::rect m1 2.245 19.430 2.505 24.500
 gilbert_layout::rect m1 2.215 24.180 2.535 24.500
 gilbert_layout::rect m2 2.215 24.180 2.535 24.500
 gilbert_layout::rect m1 2.245 2.870 2.505 5.530
@@ -2909,10 +3042,10 @@ gilbert_layout::rect m2 2.215 2.870 2.535 3.190
 gilbert_layout::rect m1 3.195 2.870 3.455 5.530
 gilbert_layout::rect m1 3.165 2.870 3.485 3.190
 gilbert_layout::rect m2 3.165 2.870 3.485 3.190
-gilbert_layout::rect m1 3.195 19.960 3.455 25.080
+gilbert_layout::rect m1 3.195 19.430 3.455 25.080
 gilbert_layout::rect m1 3.165 24.760 3.485 25.080
 gilbert_layout::rect m2 3.165 24.760 3.485 25.080
-gilbert_layout::rect m1 4.145 19.960 4.405 25.080
+gilbert_layout::rect m1 4.145 19.430 4.405 25.080
 gilbert_layout::rect m1 4.115 24.760 4.435 25.080
 gilbert_layout::rect m2 4.115 24.760 4.435 25.080
 gilbert_layout::rect m1 4.145 3.450 4.405 5.530
@@ -2996,6 +3129,15 @@ gilbert_layout::place $dev(d02) 5.100 18.255 {}
 gilbert_layout::place $dev(d02) 7.040 18.255 {}
 gilbert_layout::place $dev(d02) 8.980 18.255 {}
 gilbert_layout::place $dev(d01) 10.920 18.255 {}
+gilbert_layout::place $dev(d01) -8.010 24.305 v
+gilbert_layout::place $dev(d02) -6.070 24.305 v
+gilbert_layout::place $dev(d02) -4.130 24.305 v
+gilbert_layout::place $dev(d02) -2.190 24.305 v
+gilbert_layout::place $dev(d02) -0.250 24.305 v
+gilbert_layout::place $dev(d02) 1.690 24.305 v
+gilbert_layout::place $dev(d02) 3.630 24.305 v
+gilbert_layout::place $dev(d02) 5.570 24.305 v
+gilbert_layout::place $dev(d01) 7.510 24.305 v
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m1 -13.825 1.710 -13.505 2.030
 gilbert_layout::rect m2 -13.825 1.710 -13.505 2.030
@@ -3007,6 +3149,10 @@ gilbert_layout::rect m1 -13.825 14.970 -13.505 15.290
 gilbert_layout::rect m2 -13.825 14.970 -13.505 15.290
 gilbert_layout::rect m2 -13.825 14.940 13.825 15.320
 gilbert_layout::rect m2 -12.865 20.990 12.865 21.370
+gilbert_layout::rect m2 -12.865 27.040 12.865 27.420
+gilbert_layout::rect m1 -13.825 27.650 -13.505 27.970
+gilbert_layout::rect m2 -13.825 27.650 -13.505 27.970
+gilbert_layout::rect m2 -13.825 27.620 13.825 28.000
 gilbert_layout::rect m1 -11.680 6.540 -10.160 7.230
 gilbert_layout::rect m1 9.660 6.540 11.180 7.230
 gilbert_layout::rect m1 -11.695 1.710 -11.435 3.040
@@ -3182,18 +3328,18 @@ gilbert_layout::rect m2 5.085 14.970 5.405 15.290
 gilbert_layout::rect m1 4.470 7.760 4.730 8.925
 gilbert_layout::rect m1 4.440 7.760 4.760 8.080
 gilbert_layout::rect m2 4.440 7.760 4.760 8.080
-gilbert_layout::rect m1 5.765 13.000 6.025 14.130
-gilbert_layout::rect m1 5.735 13.810 6.055 14.130
-gilbert_layout::rect m2 5.735 13.810 6.055 14.130
+gilbert_layout::rect m1 5.765 13.000 6.025 14.710
+gilbert_layout::rect m1 5.735 14.390 6.055 14.710
+gilbert_layout::rect m2 5.735 14.390 6.055 14.710
 gilbert_layout::rect m1 7.055 13.000 7.315 15.290
 gilbert_layout::rect m1 7.025 14.970 7.345 15.290
 gilbert_layout::rect m2 7.025 14.970 7.345 15.290
 gilbert_layout::rect m1 6.410 7.760 6.670 8.925
 gilbert_layout::rect m1 6.380 7.760 6.700 8.080
 gilbert_layout::rect m2 6.380 7.760 6.700 8.080
-gilbert_layout::rect m1 7.705 13.000 7.965 14.130
-gilbert_layout::rect m1 7.675 13.810 7.995 14.130
-gilbert_layout::rect m2 7.675 13.810 7.995 14.130
+gilbert_layout::rect m1 7.705 13.000 7.965 14.710
+gilbert_layout::rect m1 7.675 14.390 7.995 14.710
+gilbert_layout::rect m2 7.675 14.390 7.995 14.710
 gilbert_layout::rect m1 8.995 13.000 9.255 15.290
 gilbert_layout::rect m1 8.965 14.970 9.285 15.290
 gilbert_layout::rect m2 8.965 14.970 9.285 15.290
@@ -3208,45 +3354,45 @@ gilbert_layout::rect m1 10.160 19.800 11.680 20.490
 gilbert_layout::rect m1 -11.195 14.970 -10.935 16.300
 gilbert_layout::rect m1 -11.225 14.970 -10.905 15.290
 gilbert_layout::rect m2 -11.225 14.970 -10.905 15.290
-gilbert_layout::rect m1 -9.255 13.810 -8.995 16.300
-gilbert_layout::rect m1 -9.285 13.810 -8.965 14.130
-gilbert_layout::rect m2 -9.285 13.810 -8.965 14.130
+gilbert_layout::rect m1 -9.255 14.390 -8.995 16.300
+gilbert_layout::rect m1 -9.285 14.390 -8.965 14.710
+gilbert_layout::rect m2 -9.285 14.390 -8.965 14.710
 gilbert_layout::rect m1 -7.965 14.970 -7.705 16.300
 gilbert_layout::rect m1 -7.995 14.970 -7.675 15.290
 gilbert_layout::rect m2 -7.995 14.970 -7.675 15.290
 gilbert_layout::rect m1 -8.610 20.375 -8.350 21.340
 gilbert_layout::rect m1 -8.640 21.020 -8.320 21.340
 gilbert_layout::rect m2 -8.640 21.020 -8.320 21.340
-gilbert_layout::rect m1 -7.315 13.810 -7.055 16.300
-gilbert_layout::rect m1 -7.345 13.810 -7.025 14.130
-gilbert_layout::rect m2 -7.345 13.810 -7.025 14.130
+gilbert_layout::rect m1 -7.315 14.390 -7.055 16.300
+gilbert_layout::rect m1 -7.345 14.390 -7.025 14.710
+gilbert_layout::rect m2 -7.345 14.390 -7.025 14.710
 gilbert_layout::rect m1 -6.025 14.970 -5.765 16.300
 gilbert_layout::rect m1 -6.055 14.970 -5.735 15.290
 gilbert_layout::rect m2 -6.055 14.970 -5.735 15.290
 gilbert_layout::rect m1 -6.670 20.375 -6.410 21.340
 gilbert_layout::rect m1 -6.700 21.020 -6.380 21.340
 gilbert_layout::rect m2 -6.700 21.020 -6.380 21.340
-gilbert_layout::rect m1 -5.375 13.810 -5.115 16.300
-gilbert_layout::rect m1 -5.405 13.810 -5.085 14.130
-gilbert_layout::rect m2 -5.405 13.810 -5.085 14.130
+gilbert_layout::rect m1 -5.375 14.390 -5.115 16.300
+gilbert_layout::rect m1 -5.405 14.390 -5.085 14.710
+gilbert_layout::rect m2 -5.405 14.390 -5.085 14.710
 gilbert_layout::rect m1 -4.085 14.970 -3.825 16.300
 gilbert_layout::rect m1 -4.115 14.970 -3.795 15.290
 gilbert_layout::rect m2 -4.115 14.970 -3.795 15.290
 gilbert_layout::rect m1 -4.730 20.375 -4.470 21.340
 gilbert_layout::rect m1 -4.760 21.020 -4.440 21.340
 gilbert_layout::rect m2 -4.760 21.020 -4.440 21.340
-gilbert_layout::rect m1 -3.435 13.810 -3.175 16.300
-gilbert_layout::rect m1 -3.465 13.810 -3.145 14.130
-gilbert_layout::rect m2 -3.465 13.810 -3.145 14.130
+gilbert_layout::rect m1 -3.435 14.390 -3.175 16.300
+gilbert_layout::rect m1 -3.465 14.390 -3.145 14.710
+gilbert_layout::rect m2 -3.465 14.390 -3.145 14.710
 gilbert_layout::rect m1 -2.145 14.970 -1.885 16.300
 gilbert_layout::rect m1 -2.175 14.970 -1.855 15.290
 gilbert_layout::rect m2 -2.175 14.970 -1.855 15.290
 gilbert_layout::rect m1 -2.790 20.375 -2.530 21.340
 gilbert_layout::rect m1 -2.820 21.020 -2.500 21.340
 gilbert_layout::rect m2 -2.820 21.020 -2.500 21.340
-gilbert_layout::rect m1 -1.495 13.810 -1.235 16.300
-gilbert_layout::rect m1 -1.525 13.810 -1.205 14.130
-gilbert_layout::rect m2 -1.525 13.810 -1.205 14.130
+gilbert_layout::rect m1 -1.495 14.390 -1.235 16.300
+gilbert_layout::rect m1 -1.525 14.390 -1.205 14.710
+gilbert_layout::rect m2 -1.525 14.390 -1.205 14.710
 gilbert_layout::rect m1 -0.205 14.970 0.055 16.300
 gilbert_layout::rect m1 -0.235 14.970 0.085 15.290
 gilbert_layout::rect m2 -0.235 14.970 0.085 15.290
@@ -3301,18 +3447,91 @@ gilbert_layout::rect m2 8.820 21.020 9.140 21.340
 gilbert_layout::rect m1 10.145 14.970 10.405 16.300
 gilbert_layout::rect m1 10.115 14.970 10.435 15.290
 gilbert_layout::rect m2 10.115 14.970 10.435 15.290
+gilbert_layout::rect m1 -8.770 22.070 -7.250 22.760
+gilbert_layout::rect m1 6.750 22.070 8.270 22.760
+gilbert_layout::rect m1 -8.785 26.260 -8.525 27.970
+gilbert_layout::rect m1 -8.815 27.650 -8.495 27.970
+gilbert_layout::rect m2 -8.815 27.650 -8.495 27.970
+gilbert_layout::rect m1 -6.845 26.260 -6.585 27.390
+gilbert_layout::rect m1 -6.875 27.070 -6.555 27.390
+gilbert_layout::rect m2 -6.875 27.070 -6.555 27.390
+gilbert_layout::rect m1 -5.555 26.260 -5.295 27.970
+gilbert_layout::rect m1 -5.585 27.650 -5.265 27.970
+gilbert_layout::rect m2 -5.585 27.650 -5.265 27.970
+gilbert_layout::rect m1 -6.200 21.020 -5.940 22.185
+gilbert_layout::rect m1 -6.230 21.020 -5.910 21.340
+gilbert_layout::rect m2 -6.230 21.020 -5.910 21.340
+gilbert_layout::rect m1 -4.905 26.260 -4.645 27.390
+gilbert_layout::rect m1 -4.935 27.070 -4.615 27.390
+gilbert_layout::rect m2 -4.935 27.070 -4.615 27.390
+gilbert_layout::rect m1 -3.615 26.260 -3.355 27.970
+gilbert_layout::rect m1 -3.645 27.650 -3.325 27.970
+gilbert_layout::rect m2 -3.645 27.650 -3.325 27.970
+gilbert_layout::rect m1 -4.260 21.020 -4.000 22.185
+gilbert_layout::rect m1 -4.290 21.020 -3.970 21.340
+gilbert_layout::rect m2 -4.290 21.020 -3.970 21.340
+gilbert_layout::rect m1 -2.965 26.260 -2.705 27.390
+gilbert_layout::rect m1 -2.995 27.070 -2.675 27.390
+gilbert_layout::rect m2 -2.995 27.070 -2.675 27.390
+gilbert_layout::rect m1 -1.675 26.260 -1.415 27.970
+gilbert_layout::rect m1 -1.705 27.650 -1.385 27.970
+gilbert_layout::rect m2 -1.705 27.650 -1.385 27.970
+gilbert_layout::rect m1 -2.320 21.020 -2.060 22.185
+gilbert_layout::rect m1 -2.350 21.020 -2.030 21.340
+gilbert_layout::rect m2 -2.350 21.020 -2.030 21.340
+gilbert_layout::rect m1 -1.025 26.260 -0.765 27.390
+gilbert_layout::rect m1 -1.055 27.070 -0.735 27.390
+gilbert_layout::rect m2 -1.055 27.070 -0.735 27.390
+gilbert_layout::rect m1 0.265 26.260 0.525 27.970
+gilbert_layout::rect m1 0.235 27.650 0.555 27.970
+gilbert_layout::rect m2 0.235 27.650 0.555 27.970
+gilbert_layout::rect m1 -0.380 21.020 -0.120 22.185
+gilbert_layout::rect m1 -0.410 21.020 -0.090 21.340
+gilbert_layout::rect m2 -0.410 21.020 -0.090 21.340
+gilbert_layout::rect m1 0.915 26.260 1.175 27.390
+gilbert_layout::rect m1 0.885 27.070 1.205 27.390
+gilbert_layout::rect m2 0.885 27.070 1.205 27.390
+gilbert_layout::rect m1 2.205 26.260 2.465 27.970
+gilbert_layout::rect m1 2.175 27.650 2.495 27.970
+gilbert_layout::rect m2 2.175 27.650 2.495 27.970
+gilbert_layout::rect m1 1.560 21.020 1.820 22.185
+gilbert_layout::rect m1 1.530 21.020 1.850 21.340
+gilbert_layout::rect m2 1.530 21.020 1.850 21.340
+gilbert_layout::rect m1 2.855 26.260 3.115 27.390
+gilbert_layout::rect m1 2.825 27.070 3.145 27.390
+gilbert_layout::rect m2 2.825 27.070 3.145 27.390
+gilbert_layout::rect m1 4.145 26.260 4.405 27.970
+gilbert_layout::rect m1 4.115 27.650 4.435 27.970
+gilbert_layout::rect m2 4.115 27.650 4.435 27.970
+gilbert_layout::rect m1 3.500 21.020 3.760 22.185
+gilbert_layout::rect m1 3.470 21.020 3.790 21.340
+gilbert_layout::rect m2 3.470 21.020 3.790 21.340
+gilbert_layout::rect m1 4.795 26.260 5.055 27.390
+gilbert_layout::rect m1 4.765 27.070 5.085 27.390
+gilbert_layout::rect m2 4.765 27.070 5.085 27.390
+gilbert_layout::rect m1 6.085 26.260 6.345 27.970
+gilbert_layout::rect m1 6.055 27.650 6.375 27.970
+gilbert_layout::rect m2 6.055 27.650 6.375 27.970
+gilbert_layout::rect m1 5.440 21.020 5.700 22.185
+gilbert_layout::rect m1 5.410 21.020 5.730 21.340
+gilbert_layout::rect m2 5.410 21.020 5.730 21.340
+gilbert_layout::rect m1 6.735 26.260 6.995 27.970
+gilbert_layout::rect m1 6.705 27.650 7.025 27.970
+gilbert_layout::rect m2 6.705 27.650 7.025 27.970
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 21.870 13.965 22.470
-gilbert_layout::rect li -13.965 21.870 13.965 22.470
-gilbert_layout::rect psd -13.965 0.000 -13.365 22.470
-gilbert_layout::rect li -13.965 0.000 -13.365 22.470
-gilbert_layout::rect psd 13.365 0.000 13.965 22.470
-gilbert_layout::rect li 13.365 0.000 13.965 22.470
+gilbert_layout::rect psd -13.965 28.500 13.965 29.100
+gilbert_layout::rect li -13.965 28.500 13.965 29.100
+gilbert_layout::rect psd -13.965 0.000 -13.365 29.100
+gilbert_layout::rect li -13.965 0.000 -13.365 29.100
+gilbert_layout::rect psd 13.365 0.000 13.965 29.100
+gilbert_layout::rect li 13.365 0.000 13.965 29.100
 gilbert_layout::rect via1 -13.795 1.740 -13.535 2.000
 gilbert_layout::rect mcon -13.750 1.785 -13.580 1.955
 gilbert_layout::rect via1 -13.795 15.000 -13.535 15.260
 gilbert_layout::rect mcon -13.750 15.045 -13.580 15.215
+gilbert_layout::rect via1 -13.795 27.680 -13.535 27.940
+gilbert_layout::rect mcon -13.750 27.725 -13.580 27.895
 gilbert_layout::rect via1 -11.695 1.740 -11.435 2.000
 gilbert_layout::rect via1 -9.755 1.160 -9.495 1.420
 gilbert_layout::rect via1 -8.465 1.740 -8.205 2.000
@@ -3370,27 +3589,27 @@ gilbert_layout::rect via1 2.530 7.790 2.790 8.050
 gilbert_layout::rect via1 3.825 14.420 4.085 14.680
 gilbert_layout::rect via1 5.115 15.000 5.375 15.260
 gilbert_layout::rect via1 4.470 7.790 4.730 8.050
-gilbert_layout::rect via1 5.765 13.840 6.025 14.100
+gilbert_layout::rect via1 5.765 14.420 6.025 14.680
 gilbert_layout::rect via1 7.055 15.000 7.315 15.260
 gilbert_layout::rect via1 6.410 7.790 6.670 8.050
-gilbert_layout::rect via1 7.705 13.840 7.965 14.100
+gilbert_layout::rect via1 7.705 14.420 7.965 14.680
 gilbert_layout::rect via1 8.995 15.000 9.255 15.260
 gilbert_layout::rect via1 8.350 7.790 8.610 8.050
 gilbert_layout::rect via1 9.645 15.000 9.905 15.260
 gilbert_layout::rect via1 -11.195 15.000 -10.935 15.260
-gilbert_layout::rect via1 -9.255 13.840 -8.995 14.100
+gilbert_layout::rect via1 -9.255 14.420 -8.995 14.680
 gilbert_layout::rect via1 -7.965 15.000 -7.705 15.260
 gilbert_layout::rect via1 -8.610 21.050 -8.350 21.310
-gilbert_layout::rect via1 -7.315 13.840 -7.055 14.100
+gilbert_layout::rect via1 -7.315 14.420 -7.055 14.680
 gilbert_layout::rect via1 -6.025 15.000 -5.765 15.260
 gilbert_layout::rect via1 -6.670 21.050 -6.410 21.310
-gilbert_layout::rect via1 -5.375 13.840 -5.115 14.100
+gilbert_layout::rect via1 -5.375 14.420 -5.115 14.680
 gilbert_layout::rect via1 -4.085 15.000 -3.825 15.260
 gilbert_layout::rect via1 -4.730 21.050 -4.470 21.310
-gilbert_layout::rect via1 -3.435 13.840 -3.175 14.100
+gilbert_layout::rect via1 -3.435 14.420 -3.175 14.680
 gilbert_layout::rect via1 -2.145 15.000 -1.885 15.260
 gilbert_layout::rect via1 -2.790 21.050 -2.530 21.310
-gilbert_layout::rect via1 -1.495 13.840 -1.235 14.100
+gilbert_layout::rect via1 -1.495 14.420 -1.235 14.680
 gilbert_layout::rect via1 -0.205 15.000 0.055 15.260
 gilbert_layout::rect via1 -0.850 21.050 -0.590 21.310
 gilbert_layout::rect via1 0.445 13.840 0.705 14.100
@@ -3409,535 +3628,564 @@ gilbert_layout::rect via1 8.205 13.840 8.465 14.100
 gilbert_layout::rect via1 9.495 15.000 9.755 15.260
 gilbert_layout::rect via1 8.850 21.050 9.110 21.310
 gilbert_layout::rect via1 10.145 15.000 10.405 15.260
+gilbert_layout::rect via1 -8.785 27.680 -8.525 27.940
+gilbert_layout::rect via1 -6.845 27.100 -6.585 27.360
+gilbert_layout::rect via1 -5.555 27.680 -5.295 27.940
+gilbert_layout::rect via1 -6.200 21.050 -5.940 21.310
+gilbert_layout::rect via1 -4.905 27.100 -4.645 27.360
+gilbert_layout::rect via1 -3.615 27.680 -3.355 27.940
+gilbert_layout::rect via1 -4.260 21.050 -4.000 21.310
+gilbert_layout::rect via1 -2.965 27.100 -2.705 27.360
+gilbert_layout::rect via1 -1.675 27.680 -1.415 27.940
+gilbert_layout::rect via1 -2.320 21.050 -2.060 21.310
+gilbert_layout::rect via1 -1.025 27.100 -0.765 27.360
+gilbert_layout::rect via1 0.265 27.680 0.525 27.940
+gilbert_layout::rect via1 -0.380 21.050 -0.120 21.310
+gilbert_layout::rect via1 0.915 27.100 1.175 27.360
+gilbert_layout::rect via1 2.205 27.680 2.465 27.940
+gilbert_layout::rect via1 1.560 21.050 1.820 21.310
+gilbert_layout::rect via1 2.855 27.100 3.115 27.360
+gilbert_layout::rect via1 4.145 27.680 4.405 27.940
+gilbert_layout::rect via1 3.500 21.050 3.760 21.310
+gilbert_layout::rect via1 4.795 27.100 5.055 27.360
+gilbert_layout::rect via1 6.085 27.680 6.345 27.940
+gilbert_layout::rect via1 5.440 21.050 5.700 21.310
+gilbert_layout::rect via1 6.735 27.680 6.995 27.940
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 22.085 -13.580 22.255
+gilbert_layout::rect psc -13.750 28.715 -13.580 28.885
 gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
-gilbert_layout::rect psc -4.640 22.085 -4.470 22.255
+gilbert_layout::rect psc -4.640 28.715 -4.470 28.885
 gilbert_layout::rect psc 4.470 0.215 4.640 0.385
-gilbert_layout::rect psc 4.470 22.085 4.640 22.255
+gilbert_layout::rect psc 4.470 28.715 4.640 28.885
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 22.085 13.750 22.255
-gilbert_layout::rect psc -13.750 7.505 -13.580 7.675
-gilbert_layout::rect psc 13.580 7.505 13.750 7.675
-gilbert_layout::rect psc -13.750 14.795 -13.580 14.965
-gilbert_layout::rect psc 13.580 14.795 13.750 14.965
+gilbert_layout::rect psc 13.580 28.715 13.750 28.885
+gilbert_layout::rect psc -13.750 9.715 -13.580 9.885
+gilbert_layout::rect psc 13.580 9.715 13.750 9.885
+gilbert_layout::rect psc -13.750 19.215 -13.580 19.385
+gilbert_layout::rect psc 13.580 19.215 13.750 19.385
 
 cellname create gilbert_mixer
 load gilbert_mixer
-gilbert_layout::place arr_rdeg 65.525 1.600 {}
-gilbert_layout::place arr_rfpair 65.525 29.260 {}
-gilbert_layout::place arr_quad 65.525 50.410 {}
-gilbert_layout::place arr_rload 65.525 73.310 {}
-gilbert_layout::place arr_rbias 65.525 93.650 {}
-gilbert_layout::place arr_pmos 65.525 112.860 {}
-gilbert_layout::place arr_rref 33.915 29.260 {}
-gilbert_layout::place arr_refn 33.915 45.020 {}
-gilbert_layout::place arr_amp 33.915 57.550 {}
-gilbert_layout::place arr_rcm 33.915 70.080 {}
-gilbert_layout::place arr_replica 100.945 29.260 {}
-gilbert_layout::place arr_rdiv 100.945 49.010 {}
-gilbert_layout::place arr_tails 100.945 76.220 {}
-gilbert_layout::place $dev(d31) 16.160 14.430 {}
-gilbert_layout::place $dev(d32) 17.055 44.985 h
-gilbert_layout::place $dev(d33) 14.415 71.795 h
-gilbert_layout::place $dev(d34) 15.535 97.085 {}
-gilbert_layout::place $dev(d31) 16.160 126.120 h
-gilbert_layout::place $dev(d35) 8.455 146.075 h
-gilbert_layout::place $dev(d31) 114.890 14.430 h
-gilbert_layout::place $dev(d32) 113.995 44.985 {}
-gilbert_layout::place $dev(d33) 116.635 71.795 {}
-gilbert_layout::place $dev(d34) 115.515 97.085 h
-gilbert_layout::place $dev(d31) 114.890 126.120 {}
-gilbert_layout::place $dev(d35) 122.595 146.075 {}
-gilbert_layout::rect psd 0.000 0.000 131.050 0.600
-gilbert_layout::rect li 0.000 0.000 131.050 0.600
-gilbert_layout::rect psd 0.000 154.200 131.050 154.800
-gilbert_layout::rect li 0.000 154.200 131.050 154.800
-gilbert_layout::rect psd 0.000 0.000 0.600 154.800
-gilbert_layout::rect li 0.000 0.000 0.600 154.800
-gilbert_layout::rect psd 130.450 0.000 131.050 154.800
-gilbert_layout::rect li 130.450 0.000 131.050 154.800
-gilbert_layout::rect m1 0.000 0.000 131.050 0.600
-gilbert_layout::rect m1 0.000 154.200 131.050 154.800
-gilbert_layout::rect m1 0.000 0.000 0.600 154.800
-gilbert_layout::rect m1 130.450 0.000 131.050 154.800
-gilbert_layout::rect m4 1.100 152.200 129.950 153.200
+gilbert_layout::place arr_rdeg 69.885 1.600 {}
+gilbert_layout::place arr_rfpair 69.885 29.460 {}
+gilbert_layout::place arr_quad 69.885 50.610 {}
+gilbert_layout::place arr_rload 69.885 73.510 {}
+gilbert_layout::place arr_rbias 69.885 93.850 {}
+gilbert_layout::place arr_pmos 69.885 113.060 {}
+gilbert_layout::place arr_rref 33.915 29.460 {}
+gilbert_layout::place arr_refn 33.915 45.220 {}
+gilbert_layout::place arr_amp 33.915 57.750 {}
+gilbert_layout::place arr_rcm 33.915 70.280 {}
+gilbert_layout::place arr_replica 109.665 29.460 {}
+gilbert_layout::place arr_rdiv 109.665 49.210 {}
+gilbert_layout::place arr_tails 109.665 76.420 {}
+gilbert_layout::place $dev(d28) 16.160 14.430 {}
+gilbert_layout::place $dev(d29) 17.055 44.985 h
+gilbert_layout::place $dev(d30) 14.275 71.655 h
+gilbert_layout::place $dev(d31) 15.535 96.805 {}
+gilbert_layout::place $dev(d28) 16.160 125.840 h
+gilbert_layout::place $dev(d32) 8.455 145.795 h
+gilbert_layout::place $dev(d28) 123.610 14.430 h
+gilbert_layout::place $dev(d29) 122.715 44.985 {}
+gilbert_layout::place $dev(d30) 125.495 71.655 {}
+gilbert_layout::place $dev(d31) 124.235 96.805 h
+gilbert_layout::place $dev(d28) 123.610 125.840 {}
+gilbert_layout::place $dev(d32) 131.315 145.795 {}
+gilbert_layout::rect psd 0.000 0.000 139.770 0.600
+gilbert_layout::rect li 0.000 0.000 139.770 0.600
+gilbert_layout::rect psd 0.000 153.920 139.770 154.520
+gilbert_layout::rect li 0.000 153.920 139.770 154.520
+gilbert_layout::rect psd 0.000 0.000 0.600 154.520
+gilbert_layout::rect li 0.000 0.000 0.600 154.520
+gilbert_layout::rect psd 139.170 0.000 139.770 154.520
+gilbert_layout::rect li 139.170 0.000 139.770 154.520
+gilbert_layout::rect m1 0.000 0.000 139.770 0.600
+gilbert_layout::rect m1 0.000 153.920 139.770 154.520
+gilbert_layout::rect m1 0.000 0.000 0.600 154.520
+gilbert_layout::rect m1 139.170 0.000 139.770 154.520
+gilbert_layout::rect m4 1.100 151.920 138.670 152.920
 gilbert_layout::rect m4 0.000 44.485 2.860 45.485
-gilbert_layout::rect m1 0.140 71.635 0.460 71.955
-gilbert_layout::rect m2 0.140 71.635 0.460 71.955
-gilbert_layout::rect m2 0.110 71.605 0.490 71.985
-gilbert_layout::rect m3 0.110 71.605 0.490 71.985
-gilbert_layout::rect m3 0.000 71.495 0.600 72.095
-gilbert_layout::rect m3 0.090 71.585 0.510 72.005
-gilbert_layout::rect m4 0.090 71.585 0.510 72.005
-gilbert_layout::rect m4 0.300 71.545 2.860 72.045
-gilbert_layout::rect m4 0.000 125.620 2.860 126.620
-gilbert_layout::rect m1 0.140 145.915 0.460 146.235
-gilbert_layout::rect m2 0.140 145.915 0.460 146.235
-gilbert_layout::rect m2 0.110 145.885 0.490 146.265
-gilbert_layout::rect m3 0.110 145.885 0.490 146.265
-gilbert_layout::rect m3 0.000 145.775 0.600 146.375
-gilbert_layout::rect m3 0.090 145.865 0.510 146.285
-gilbert_layout::rect m4 0.090 145.865 0.510 146.285
-gilbert_layout::rect m4 0.300 145.825 2.860 146.325
-gilbert_layout::rect m4 128.190 44.485 131.050 45.485
-gilbert_layout::rect m1 130.590 71.635 130.910 71.955
-gilbert_layout::rect m2 130.590 71.635 130.910 71.955
-gilbert_layout::rect m2 130.560 71.605 130.940 71.985
-gilbert_layout::rect m3 130.560 71.605 130.940 71.985
-gilbert_layout::rect m3 130.450 71.495 131.050 72.095
-gilbert_layout::rect m3 130.540 71.585 130.960 72.005
-gilbert_layout::rect m4 130.540 71.585 130.960 72.005
-gilbert_layout::rect m4 128.190 71.545 130.750 72.045
-gilbert_layout::rect m1 130.590 125.960 130.910 126.280
-gilbert_layout::rect m2 130.590 125.960 130.910 126.280
-gilbert_layout::rect m2 130.560 125.930 130.940 126.310
-gilbert_layout::rect m3 130.560 125.930 130.940 126.310
-gilbert_layout::rect m3 130.450 125.820 131.050 126.420
-gilbert_layout::rect m3 130.540 125.910 130.960 126.330
-gilbert_layout::rect m4 130.540 125.910 130.960 126.330
-gilbert_layout::rect m4 128.190 125.870 130.750 126.370
-gilbert_layout::rect m1 130.590 145.915 130.910 146.235
-gilbert_layout::rect m2 130.590 145.915 130.910 146.235
-gilbert_layout::rect m2 130.560 145.885 130.940 146.265
-gilbert_layout::rect m3 130.560 145.885 130.940 146.265
-gilbert_layout::rect m3 130.450 145.775 131.050 146.375
-gilbert_layout::rect m3 130.540 145.865 130.960 146.285
-gilbert_layout::rect m4 130.540 145.865 130.960 146.285
-gilbert_layout::rect m4 128.190 145.825 130.750 146.325
-gilbert_layout::rect m4 15.220 27.815 57.325 28.315
+gilbert_layout::rect m1 0.140 71.495 0.460 71.815
+gilbert_layout::rect m2 0.140 71.495 0.460 71.815
+gilbert_layout::rect m2 0.110 71.465 0.490 71.845
+gilbert_layout::rect m3 0.110 71.465 0.490 71.845
+gilbert_layout::rect m3 0.000 71.355 0.600 71.955
+gilbert_layout::rect m3 0.090 71.445 0.510 71.865
+gilbert_layout::rect m4 0.090 71.445 0.510 71.865
+gilbert_layout::rect m4 0.300 71.405 2.860 71.905
+gilbert_layout::rect m4 0.000 125.340 2.860 126.340
+gilbert_layout::rect m1 0.140 145.635 0.460 145.955
+gilbert_layout::rect m2 0.140 145.635 0.460 145.955
+gilbert_layout::rect m2 0.110 145.605 0.490 145.985
+gilbert_layout::rect m3 0.110 145.605 0.490 145.985
+gilbert_layout::rect m3 0.000 145.495 0.600 146.095
+gilbert_layout::rect m3 0.090 145.585 0.510 146.005
+gilbert_layout::rect m4 0.090 145.585 0.510 146.005
+gilbert_layout::rect m4 0.300 145.545 2.860 146.045
+gilbert_layout::rect m4 136.910 44.485 139.770 45.485
+gilbert_layout::rect m1 139.310 71.495 139.630 71.815
+gilbert_layout::rect m2 139.310 71.495 139.630 71.815
+gilbert_layout::rect m2 139.280 71.465 139.660 71.845
+gilbert_layout::rect m3 139.280 71.465 139.660 71.845
+gilbert_layout::rect m3 139.170 71.355 139.770 71.955
+gilbert_layout::rect m3 139.260 71.445 139.680 71.865
+gilbert_layout::rect m4 139.260 71.445 139.680 71.865
+gilbert_layout::rect m4 136.910 71.405 139.470 71.905
+gilbert_layout::rect m1 139.310 125.680 139.630 126.000
+gilbert_layout::rect m2 139.310 125.680 139.630 126.000
+gilbert_layout::rect m2 139.280 125.650 139.660 126.030
+gilbert_layout::rect m3 139.280 125.650 139.660 126.030
+gilbert_layout::rect m3 139.170 125.540 139.770 126.140
+gilbert_layout::rect m3 139.260 125.630 139.680 126.050
+gilbert_layout::rect m4 139.260 125.630 139.680 126.050
+gilbert_layout::rect m4 136.910 125.590 139.470 126.090
+gilbert_layout::rect m1 139.310 145.635 139.630 145.955
+gilbert_layout::rect m2 139.310 145.635 139.630 145.955
+gilbert_layout::rect m2 139.280 145.605 139.660 145.985
+gilbert_layout::rect m3 139.280 145.605 139.660 145.985
+gilbert_layout::rect m3 139.170 145.495 139.770 146.095
+gilbert_layout::rect m3 139.260 145.585 139.680 146.005
+gilbert_layout::rect m4 139.260 145.585 139.680 146.005
+gilbert_layout::rect m4 136.910 145.545 139.470 146.045
+gilbert_layout::rect m4 15.220 27.815 61.685 28.315
 gilbert_layout::rect m4 15.180 25.865 15.680 28.315
-gilbert_layout::rect m4 14.595 109.845 41.470 110.345
-gilbert_layout::rect m4 14.555 107.895 15.055 110.345
-gilbert_layout::rect m4 73.725 27.815 115.830 28.315
-gilbert_layout::rect m4 115.370 25.865 115.870 28.315
-gilbert_layout::rect m4 41.050 109.845 116.455 110.345
-gilbert_layout::rect m4 115.995 107.895 116.495 110.345
-gilbert_layout::rect m4 28.490 14.180 56.135 14.680
-gilbert_layout::rect m4 29.905 44.735 58.325 45.235
-gilbert_layout::rect m4 24.625 71.545 59.515 72.045
-gilbert_layout::rect m4 27.240 96.835 59.515 97.335
-gilbert_layout::rect m4 28.115 125.870 54.945 126.370
-gilbert_layout::rect m4 12.705 145.825 94.000 146.325
-gilbert_layout::rect m4 74.915 14.180 102.560 14.680
-gilbert_layout::rect m4 72.725 44.735 101.145 45.235
-gilbert_layout::rect m4 71.535 71.545 106.425 72.045
-gilbert_layout::rect m4 71.535 96.835 103.810 97.335
-gilbert_layout::rect m4 76.105 125.870 102.935 126.370
-gilbert_layout::rect m4 49.145 146.825 118.345 147.325
-gilbert_layout::rect m4 39.050 70.635 52.565 71.135
-gilbert_layout::rect m4 79.675 51.160 90.000 51.660
-gilbert_layout::rect m4 50.145 60.700 91.000 61.200
-gilbert_layout::rect m4 80.865 89.820 92.000 90.320
-gilbert_layout::rect m3 65.025 91.150 66.025 153.200
-gilbert_layout::rect m2 63.445 0.000 64.445 0.600
-gilbert_layout::rect m3 63.445 0.000 64.445 129.630
-gilbert_layout::rect m2 66.605 0.000 67.605 0.600
-gilbert_layout::rect m3 66.605 0.000 67.605 129.630
-gilbert_layout::rect m3 61.665 9.540 62.865 36.040
-gilbert_layout::rect m3 68.185 9.540 69.385 36.040
-gilbert_layout::rect m3 60.285 32.660 61.085 70.650
-gilbert_layout::rect m3 69.965 32.660 70.765 70.650
-gilbert_layout::rect m3 58.905 45.010 59.705 144.000
-gilbert_layout::rect m3 71.345 45.010 72.145 144.000
-gilbert_layout::rect m2 57.925 60.880 58.305 61.260
-gilbert_layout::rect m3 57.925 60.880 58.305 61.260
-gilbert_layout::rect m2 57.925 108.340 58.305 108.720
-gilbert_layout::rect m3 57.925 108.340 58.305 108.720
-gilbert_layout::rect m3 57.905 44.775 58.325 45.195
-gilbert_layout::rect m4 57.905 44.775 58.325 45.195
-gilbert_layout::rect m3 57.905 44.775 58.325 109.320
-gilbert_layout::rect m2 72.745 61.460 73.125 61.840
-gilbert_layout::rect m3 72.745 61.460 73.125 61.840
-gilbert_layout::rect m2 72.745 108.920 73.125 109.300
-gilbert_layout::rect m3 72.745 108.920 73.125 109.300
-gilbert_layout::rect m3 72.725 44.775 73.145 45.195
-gilbert_layout::rect m4 72.725 44.775 73.145 45.195
-gilbert_layout::rect m3 72.725 44.775 73.145 109.320
-gilbert_layout::rect m2 56.925 46.190 57.305 46.570
-gilbert_layout::rect m3 56.925 46.190 57.305 46.570
-gilbert_layout::rect m2 56.925 107.180 57.305 107.560
-gilbert_layout::rect m3 56.925 107.180 57.305 107.560
-gilbert_layout::rect m3 56.905 27.855 57.325 28.275
-gilbert_layout::rect m4 56.905 27.855 57.325 28.275
-gilbert_layout::rect m3 56.905 27.855 57.325 109.900
-gilbert_layout::rect m2 73.745 46.770 74.125 47.150
-gilbert_layout::rect m3 73.745 46.770 74.125 47.150
-gilbert_layout::rect m2 73.745 109.500 74.125 109.880
-gilbert_layout::rect m3 73.745 109.500 74.125 109.880
-gilbert_layout::rect m3 73.725 27.855 74.145 28.275
-gilbert_layout::rect m4 73.725 27.855 74.145 28.275
-gilbert_layout::rect m3 73.725 27.855 74.145 109.900
-gilbert_layout::rect m3 55.525 14.180 56.325 78.290
-gilbert_layout::rect m3 74.725 14.180 75.525 78.290
-gilbert_layout::rect m2 54.545 45.610 54.925 45.990
-gilbert_layout::rect m3 54.545 45.610 54.925 45.990
-gilbert_layout::rect m2 54.545 106.020 54.925 106.400
-gilbert_layout::rect m3 54.545 106.020 54.925 106.400
-gilbert_layout::rect m3 54.525 125.910 54.945 126.330
-gilbert_layout::rect m4 54.525 125.910 54.945 126.330
-gilbert_layout::rect m3 54.525 45.590 54.945 126.330
-gilbert_layout::rect m2 76.125 47.350 76.505 47.730
-gilbert_layout::rect m3 76.125 47.350 76.505 47.730
-gilbert_layout::rect m2 76.125 110.080 76.505 110.460
-gilbert_layout::rect m3 76.125 110.080 76.505 110.460
-gilbert_layout::rect m3 76.105 125.910 76.525 126.330
-gilbert_layout::rect m4 76.105 125.910 76.525 126.330
-gilbert_layout::rect m3 76.105 45.590 76.525 126.330
-gilbert_layout::rect m3 53.145 26.180 53.945 37.220
-gilbert_layout::rect m3 77.105 26.180 77.905 37.220
-gilbert_layout::rect m2 52.165 76.150 52.545 76.530
-gilbert_layout::rect m3 52.165 76.150 52.545 76.530
-gilbert_layout::rect m3 52.145 70.675 52.565 71.095
-gilbert_layout::rect m4 52.145 70.675 52.565 71.095
-gilbert_layout::rect m3 52.145 70.675 52.565 76.550
-gilbert_layout::rect m2 78.505 30.360 78.885 30.740
-gilbert_layout::rect m3 78.505 30.360 78.885 30.740
-gilbert_layout::rect m2 78.505 117.440 78.885 117.820
-gilbert_layout::rect m3 78.505 117.440 78.885 117.820
-gilbert_layout::rect m2 78.505 130.390 78.885 130.770
-gilbert_layout::rect m3 78.505 130.390 78.885 130.770
-gilbert_layout::rect m3 78.485 30.340 78.905 130.790
-gilbert_layout::rect m2 51.165 37.400 51.545 37.780
-gilbert_layout::rect m3 51.165 37.400 51.545 37.780
-gilbert_layout::rect m2 51.165 118.020 51.545 118.400
-gilbert_layout::rect m3 51.165 118.020 51.545 118.400
-gilbert_layout::rect m3 51.145 37.380 51.565 118.420
-gilbert_layout::rect m3 79.485 18.760 80.285 51.660
-gilbert_layout::rect m2 50.165 30.940 50.545 31.320
-gilbert_layout::rect m3 50.165 30.940 50.545 31.320
-gilbert_layout::rect m3 50.145 60.740 50.565 61.160
-gilbert_layout::rect m4 50.145 60.740 50.565 61.160
-gilbert_layout::rect m3 50.145 30.920 50.565 61.160
-gilbert_layout::rect m2 80.885 107.760 81.265 108.140
-gilbert_layout::rect m3 80.885 107.760 81.265 108.140
-gilbert_layout::rect m3 80.865 89.860 81.285 90.280
-gilbert_layout::rect m4 80.865 89.860 81.285 90.280
-gilbert_layout::rect m3 80.865 89.860 81.285 108.160
-gilbert_layout::rect m2 49.165 106.600 49.545 106.980
-gilbert_layout::rect m3 49.165 106.600 49.545 106.980
-gilbert_layout::rect m2 49.165 113.960 49.545 114.340
-gilbert_layout::rect m3 49.165 113.960 49.545 114.340
-gilbert_layout::rect m3 49.145 146.865 49.565 147.285
-gilbert_layout::rect m4 49.145 146.865 49.565 147.285
-gilbert_layout::rect m3 49.145 106.580 49.565 147.285
-gilbert_layout::rect m2 81.885 105.440 82.265 105.820
-gilbert_layout::rect m3 81.885 105.440 82.265 105.820
-gilbert_layout::rect m3 81.865 145.865 82.285 146.285
-gilbert_layout::rect m4 81.865 145.865 82.285 146.285
-gilbert_layout::rect m3 81.865 105.420 82.285 146.285
-gilbert_layout::rect m2 42.070 58.650 42.450 59.030
-gilbert_layout::rect m3 42.070 58.650 42.450 59.030
-gilbert_layout::rect m2 42.070 116.280 42.450 116.660
-gilbert_layout::rect m3 42.070 116.280 42.450 116.660
-gilbert_layout::rect m2 42.070 129.810 42.450 130.190
-gilbert_layout::rect m3 42.070 129.810 42.450 130.190
-gilbert_layout::rect m3 42.050 58.630 42.470 130.210
-gilbert_layout::rect m2 41.070 59.810 41.450 60.190
-gilbert_layout::rect m3 41.070 59.810 41.450 60.190
-gilbert_layout::rect m2 41.070 116.860 41.450 117.240
-gilbert_layout::rect m3 41.070 116.860 41.450 117.240
-gilbert_layout::rect m2 41.070 130.970 41.450 131.350
-gilbert_layout::rect m3 41.070 130.970 41.450 131.350
-gilbert_layout::rect m3 41.050 109.885 41.470 110.305
-gilbert_layout::rect m4 41.050 109.885 41.470 110.305
-gilbert_layout::rect m3 41.050 109.885 41.470 110.305
-gilbert_layout::rect m4 41.050 109.885 41.470 110.305
-gilbert_layout::rect m3 41.050 59.790 41.470 131.370
-gilbert_layout::rect m2 40.070 67.020 40.450 67.400
-gilbert_layout::rect m3 40.070 67.020 40.450 67.400
-gilbert_layout::rect m2 40.070 71.760 40.450 72.140
-gilbert_layout::rect m3 40.070 71.760 40.450 72.140
-gilbert_layout::rect m3 40.050 67.000 40.470 72.160
-gilbert_layout::rect m2 39.070 66.440 39.450 66.820
-gilbert_layout::rect m3 39.070 66.440 39.450 66.820
-gilbert_layout::rect m3 39.050 70.675 39.470 71.095
-gilbert_layout::rect m4 39.050 70.675 39.470 71.095
-gilbert_layout::rect m3 39.050 66.420 39.470 71.095
-gilbert_layout::rect m2 38.070 42.540 38.450 42.920
-gilbert_layout::rect m3 38.070 42.540 38.450 42.920
-gilbert_layout::rect m2 38.070 46.700 38.450 47.080
-gilbert_layout::rect m3 38.070 46.700 38.450 47.080
-gilbert_layout::rect m3 38.050 42.520 38.470 47.100
-gilbert_layout::rect m2 37.070 47.860 37.450 48.240
-gilbert_layout::rect m3 37.070 47.860 37.450 48.240
-gilbert_layout::rect m2 37.070 55.070 37.450 55.450
-gilbert_layout::rect m3 37.070 55.070 37.450 55.450
-gilbert_layout::rect m2 37.070 115.700 37.450 116.080
-gilbert_layout::rect m3 37.070 115.700 37.450 116.080
-gilbert_layout::rect m3 37.050 47.840 37.470 116.100
-gilbert_layout::rect m2 36.070 91.160 36.450 91.540
-gilbert_layout::rect m3 36.070 91.160 36.450 91.540
-gilbert_layout::rect m3 36.050 152.490 36.470 152.910
-gilbert_layout::rect m4 36.050 152.490 36.470 152.910
-gilbert_layout::rect m3 36.050 91.140 36.470 152.910
-gilbert_layout::rect m2 35.070 47.280 35.450 47.660
-gilbert_layout::rect m3 35.070 47.280 35.450 47.660
-gilbert_layout::rect m2 35.070 54.490 35.450 54.870
-gilbert_layout::rect m3 35.070 54.490 35.450 54.870
-gilbert_layout::rect m2 35.070 67.600 35.450 67.980
-gilbert_layout::rect m3 35.070 67.600 35.450 67.980
-gilbert_layout::rect m2 35.070 114.540 35.450 114.920
-gilbert_layout::rect m3 35.070 114.540 35.450 114.920
-gilbert_layout::rect m3 35.050 47.260 35.470 114.940
-gilbert_layout::rect m2 34.070 46.120 34.450 46.500
-gilbert_layout::rect m3 34.070 46.120 34.450 46.500
-gilbert_layout::rect m2 34.070 115.120 34.450 115.500
-gilbert_layout::rect m3 34.070 115.120 34.450 115.500
-gilbert_layout::rect m2 34.070 128.650 34.450 129.030
-gilbert_layout::rect m3 34.070 128.650 34.450 129.030
-gilbert_layout::rect m3 34.050 46.100 34.470 129.050
-gilbert_layout::rect m2 33.070 30.360 33.450 30.740
-gilbert_layout::rect m3 33.070 30.360 33.450 30.740
-gilbert_layout::rect m2 33.070 48.440 33.450 48.820
-gilbert_layout::rect m3 33.070 48.440 33.450 48.820
-gilbert_layout::rect m2 33.070 60.390 33.450 60.770
-gilbert_layout::rect m3 33.070 60.390 33.450 60.770
-gilbert_layout::rect m2 33.070 72.920 33.450 73.300
-gilbert_layout::rect m3 33.070 72.920 33.450 73.300
+gilbert_layout::rect m4 14.595 109.565 41.470 110.065
+gilbert_layout::rect m4 14.555 107.615 15.055 110.065
+gilbert_layout::rect m4 78.085 27.815 124.550 28.315
+gilbert_layout::rect m4 124.090 25.865 124.590 28.315
+gilbert_layout::rect m4 41.050 109.565 125.175 110.065
+gilbert_layout::rect m4 124.715 107.615 125.215 110.065
+gilbert_layout::rect m4 28.490 14.180 60.495 14.680
+gilbert_layout::rect m4 29.905 44.735 62.685 45.235
+gilbert_layout::rect m4 24.345 71.405 63.875 71.905
+gilbert_layout::rect m4 27.240 96.555 63.875 97.055
+gilbert_layout::rect m4 28.115 125.590 59.305 126.090
+gilbert_layout::rect m4 12.705 145.545 102.720 146.045
+gilbert_layout::rect m4 79.275 14.180 111.280 14.680
+gilbert_layout::rect m4 77.085 44.735 109.865 45.235
+gilbert_layout::rect m4 75.895 71.405 115.425 71.905
+gilbert_layout::rect m4 75.895 96.555 112.530 97.055
+gilbert_layout::rect m4 80.465 125.590 111.655 126.090
+gilbert_layout::rect m4 53.505 146.545 127.065 147.045
+gilbert_layout::rect m4 39.050 72.435 56.925 72.935
+gilbert_layout::rect m4 84.035 54.575 98.720 55.075
+gilbert_layout::rect m4 54.505 60.900 99.720 61.400
+gilbert_layout::rect m4 85.225 90.020 100.720 90.520
+gilbert_layout::rect m3 69.385 91.350 70.385 152.920
+gilbert_layout::rect m2 67.805 0.000 68.805 0.600
+gilbert_layout::rect m3 67.805 0.000 68.805 131.830
+gilbert_layout::rect m2 70.965 0.000 71.965 0.600
+gilbert_layout::rect m3 70.965 0.000 71.965 131.830
+gilbert_layout::rect m3 66.025 9.540 67.225 37.980
+gilbert_layout::rect m3 72.545 9.540 73.745 37.980
+gilbert_layout::rect m3 64.645 34.600 65.445 70.850
+gilbert_layout::rect m3 74.325 34.600 75.125 70.850
+gilbert_layout::rect m3 63.265 45.210 64.065 146.200
+gilbert_layout::rect m3 75.705 45.210 76.505 146.200
+gilbert_layout::rect m2 62.285 61.080 62.665 61.460
+gilbert_layout::rect m3 62.285 61.080 62.665 61.460
+gilbert_layout::rect m2 62.285 108.540 62.665 108.920
+gilbert_layout::rect m3 62.285 108.540 62.665 108.920
+gilbert_layout::rect m3 62.265 44.775 62.685 45.195
+gilbert_layout::rect m4 62.265 44.775 62.685 45.195
+gilbert_layout::rect m3 62.265 44.775 62.685 109.520
+gilbert_layout::rect m2 77.105 61.660 77.485 62.040
+gilbert_layout::rect m3 77.105 61.660 77.485 62.040
+gilbert_layout::rect m2 77.105 109.120 77.485 109.500
+gilbert_layout::rect m3 77.105 109.120 77.485 109.500
+gilbert_layout::rect m3 77.085 44.775 77.505 45.195
+gilbert_layout::rect m4 77.085 44.775 77.505 45.195
+gilbert_layout::rect m3 77.085 44.775 77.505 109.520
+gilbert_layout::rect m2 61.285 47.550 61.665 47.930
+gilbert_layout::rect m3 61.285 47.550 61.665 47.930
+gilbert_layout::rect m2 61.285 107.380 61.665 107.760
+gilbert_layout::rect m3 61.285 107.380 61.665 107.760
+gilbert_layout::rect m3 61.265 27.855 61.685 28.275
+gilbert_layout::rect m4 61.265 27.855 61.685 28.275
+gilbert_layout::rect m3 61.265 27.855 61.685 110.100
+gilbert_layout::rect m2 78.105 48.130 78.485 48.510
+gilbert_layout::rect m3 78.105 48.130 78.485 48.510
+gilbert_layout::rect m2 78.105 109.700 78.485 110.080
+gilbert_layout::rect m3 78.105 109.700 78.485 110.080
+gilbert_layout::rect m3 78.085 27.855 78.505 28.275
+gilbert_layout::rect m4 78.085 27.855 78.505 28.275
+gilbert_layout::rect m3 78.085 27.855 78.505 110.100
+gilbert_layout::rect m3 59.885 14.180 60.685 78.490
+gilbert_layout::rect m3 79.085 14.180 79.885 78.490
+gilbert_layout::rect m2 58.905 46.390 59.285 46.770
+gilbert_layout::rect m3 58.905 46.390 59.285 46.770
+gilbert_layout::rect m2 58.905 106.220 59.285 106.600
+gilbert_layout::rect m3 58.905 106.220 59.285 106.600
+gilbert_layout::rect m3 58.885 125.630 59.305 126.050
+gilbert_layout::rect m4 58.885 125.630 59.305 126.050
+gilbert_layout::rect m3 58.885 46.370 59.305 126.050
+gilbert_layout::rect m2 80.485 46.970 80.865 47.350
+gilbert_layout::rect m3 80.485 46.970 80.865 47.350
+gilbert_layout::rect m2 80.485 110.280 80.865 110.660
+gilbert_layout::rect m3 80.485 110.280 80.865 110.660
+gilbert_layout::rect m3 80.465 125.630 80.885 126.050
+gilbert_layout::rect m4 80.465 125.630 80.885 126.050
+gilbert_layout::rect m3 80.465 46.370 80.885 126.050
+gilbert_layout::rect m3 57.505 26.380 58.305 34.440
+gilbert_layout::rect m3 81.465 26.380 82.265 34.440
+gilbert_layout::rect m2 56.525 76.350 56.905 76.730
+gilbert_layout::rect m3 56.525 76.350 56.905 76.730
+gilbert_layout::rect m3 56.505 72.475 56.925 72.895
+gilbert_layout::rect m4 56.505 72.475 56.925 72.895
+gilbert_layout::rect m3 56.505 72.475 56.925 76.750
+gilbert_layout::rect m2 82.865 30.560 83.245 30.940
+gilbert_layout::rect m3 82.865 30.560 83.245 30.940
+gilbert_layout::rect m2 82.865 117.640 83.245 118.020
+gilbert_layout::rect m3 82.865 117.640 83.245 118.020
+gilbert_layout::rect m2 82.865 132.590 83.245 132.970
+gilbert_layout::rect m3 82.865 132.590 83.245 132.970
+gilbert_layout::rect m3 82.845 30.540 83.265 132.990
+gilbert_layout::rect m2 55.525 31.720 55.905 32.100
+gilbert_layout::rect m3 55.525 31.720 55.905 32.100
+gilbert_layout::rect m2 55.525 118.220 55.905 118.600
+gilbert_layout::rect m3 55.525 118.220 55.905 118.600
+gilbert_layout::rect m3 55.505 31.700 55.925 118.620
+gilbert_layout::rect m3 83.845 18.760 84.645 55.075
+gilbert_layout::rect m2 54.525 31.140 54.905 31.520
+gilbert_layout::rect m3 54.525 31.140 54.905 31.520
+gilbert_layout::rect m3 54.505 60.940 54.925 61.360
+gilbert_layout::rect m4 54.505 60.940 54.925 61.360
+gilbert_layout::rect m3 54.505 31.120 54.925 61.360
+gilbert_layout::rect m2 85.245 107.960 85.625 108.340
+gilbert_layout::rect m3 85.245 107.960 85.625 108.340
+gilbert_layout::rect m3 85.225 90.060 85.645 90.480
+gilbert_layout::rect m4 85.225 90.060 85.645 90.480
+gilbert_layout::rect m3 85.225 90.060 85.645 108.360
+gilbert_layout::rect m2 53.525 106.800 53.905 107.180
+gilbert_layout::rect m3 53.525 106.800 53.905 107.180
+gilbert_layout::rect m2 53.525 114.160 53.905 114.540
+gilbert_layout::rect m3 53.525 114.160 53.905 114.540
+gilbert_layout::rect m3 53.505 146.585 53.925 147.005
+gilbert_layout::rect m4 53.505 146.585 53.925 147.005
+gilbert_layout::rect m3 53.505 106.780 53.925 147.005
+gilbert_layout::rect m2 86.245 105.640 86.625 106.020
+gilbert_layout::rect m3 86.245 105.640 86.625 106.020
+gilbert_layout::rect m3 86.225 145.585 86.645 146.005
+gilbert_layout::rect m4 86.225 145.585 86.645 146.005
+gilbert_layout::rect m3 86.225 105.620 86.645 146.005
+gilbert_layout::rect m2 42.070 58.850 42.450 59.230
+gilbert_layout::rect m3 42.070 58.850 42.450 59.230
+gilbert_layout::rect m2 42.070 116.480 42.450 116.860
+gilbert_layout::rect m3 42.070 116.480 42.450 116.860
+gilbert_layout::rect m2 42.070 132.010 42.450 132.390
+gilbert_layout::rect m3 42.070 132.010 42.450 132.390
+gilbert_layout::rect m3 42.050 58.830 42.470 132.410
+gilbert_layout::rect m2 41.070 60.010 41.450 60.390
+gilbert_layout::rect m3 41.070 60.010 41.450 60.390
+gilbert_layout::rect m2 41.070 117.060 41.450 117.440
+gilbert_layout::rect m3 41.070 117.060 41.450 117.440
+gilbert_layout::rect m2 41.070 133.170 41.450 133.550
+gilbert_layout::rect m3 41.070 133.170 41.450 133.550
+gilbert_layout::rect m3 41.050 109.605 41.470 110.025
+gilbert_layout::rect m4 41.050 109.605 41.470 110.025
+gilbert_layout::rect m3 41.050 109.605 41.470 110.025
+gilbert_layout::rect m4 41.050 109.605 41.470 110.025
+gilbert_layout::rect m3 41.050 59.990 41.470 133.570
+gilbert_layout::rect m2 40.070 67.220 40.450 67.600
+gilbert_layout::rect m3 40.070 67.220 40.450 67.600
+gilbert_layout::rect m2 40.070 71.960 40.450 72.340
+gilbert_layout::rect m3 40.070 71.960 40.450 72.340
+gilbert_layout::rect m3 40.050 67.200 40.470 72.360
+gilbert_layout::rect m2 39.070 66.640 39.450 67.020
+gilbert_layout::rect m3 39.070 66.640 39.450 67.020
+gilbert_layout::rect m3 39.050 72.475 39.470 72.895
+gilbert_layout::rect m4 39.050 72.475 39.470 72.895
+gilbert_layout::rect m3 39.050 66.620 39.470 72.895
+gilbert_layout::rect m2 38.070 42.740 38.450 43.120
+gilbert_layout::rect m3 38.070 42.740 38.450 43.120
+gilbert_layout::rect m2 38.070 46.900 38.450 47.280
+gilbert_layout::rect m3 38.070 46.900 38.450 47.280
+gilbert_layout::rect m3 38.050 42.720 38.470 47.300
+gilbert_layout::rect m2 37.070 48.060 37.450 48.440
+gilbert_layout::rect m3 37.070 48.060 37.450 48.440
+gilbert_layout::rect m2 37.070 55.270 37.450 55.650
+gilbert_layout::rect m3 37.070 55.270 37.450 55.650
+gilbert_layout::rect m2 37.070 115.900 37.450 116.280
+gilbert_layout::rect m3 37.070 115.900 37.450 116.280
+gilbert_layout::rect m3 37.050 48.040 37.470 116.300
+gilbert_layout::rect m2 36.070 91.360 36.450 91.740
+gilbert_layout::rect m3 36.070 91.360 36.450 91.740
+gilbert_layout::rect m3 36.050 152.210 36.470 152.630
+gilbert_layout::rect m4 36.050 152.210 36.470 152.630
+gilbert_layout::rect m3 36.050 91.340 36.470 152.630
+gilbert_layout::rect m2 35.070 47.480 35.450 47.860
+gilbert_layout::rect m3 35.070 47.480 35.450 47.860
+gilbert_layout::rect m2 35.070 54.690 35.450 55.070
+gilbert_layout::rect m3 35.070 54.690 35.450 55.070
+gilbert_layout::rect m2 35.070 67.800 35.450 68.180
+gilbert_layout::rect m3 35.070 67.800 35.450 68.180
+gilbert_layout::rect m2 35.070 114.740 35.450 115.120
+gilbert_layout::rect m3 35.070 114.740 35.450 115.120
+gilbert_layout::rect m3 35.050 47.460 35.470 115.140
+gilbert_layout::rect m2 34.070 46.320 34.450 46.700
+gilbert_layout::rect m3 34.070 46.320 34.450 46.700
+gilbert_layout::rect m2 34.070 115.320 34.450 115.700
+gilbert_layout::rect m3 34.070 115.320 34.450 115.700
+gilbert_layout::rect m2 34.070 130.850 34.450 131.230
+gilbert_layout::rect m3 34.070 130.850 34.450 131.230
+gilbert_layout::rect m3 34.050 46.300 34.470 131.250
+gilbert_layout::rect m2 33.070 30.560 33.450 30.940
+gilbert_layout::rect m3 33.070 30.560 33.450 30.940
+gilbert_layout::rect m2 33.070 48.640 33.450 49.020
+gilbert_layout::rect m3 33.070 48.640 33.450 49.020
+gilbert_layout::rect m2 33.070 60.590 33.450 60.970
+gilbert_layout::rect m3 33.070 60.590 33.450 60.970
+gilbert_layout::rect m2 33.070 73.120 33.450 73.500
+gilbert_layout::rect m3 33.070 73.120 33.450 73.500
 gilbert_layout::rect m2 33.070 0.110 33.450 0.490
 gilbert_layout::rect m3 33.070 0.110 33.450 0.490
 gilbert_layout::rect m1 33.100 0.140 33.420 0.460
 gilbert_layout::rect m2 33.100 0.140 33.420 0.460
-gilbert_layout::rect m3 33.050 0.090 33.470 73.320
-gilbert_layout::rect m2 88.600 30.940 88.980 31.320
-gilbert_layout::rect m3 88.600 30.940 88.980 31.320
-gilbert_layout::rect m2 88.600 39.150 88.980 39.530
-gilbert_layout::rect m3 88.600 39.150 88.980 39.530
-gilbert_layout::rect m3 88.580 30.920 89.000 39.550
-gilbert_layout::rect m2 89.600 77.320 89.980 77.700
-gilbert_layout::rect m3 89.600 77.320 89.980 77.700
-gilbert_layout::rect m2 89.600 90.000 89.980 90.380
-gilbert_layout::rect m3 89.600 90.000 89.980 90.380
-gilbert_layout::rect m3 89.580 51.200 90.000 51.620
-gilbert_layout::rect m4 89.580 51.200 90.000 51.620
-gilbert_layout::rect m3 89.580 51.200 90.000 90.400
-gilbert_layout::rect m2 90.600 90.580 90.980 90.960
-gilbert_layout::rect m3 90.600 90.580 90.980 90.960
-gilbert_layout::rect m3 90.580 60.740 91.000 61.160
-gilbert_layout::rect m4 90.580 60.740 91.000 61.160
-gilbert_layout::rect m3 90.580 60.740 91.000 90.980
-gilbert_layout::rect m2 91.600 72.000 91.980 72.380
-gilbert_layout::rect m3 91.600 72.000 91.980 72.380
-gilbert_layout::rect m3 91.580 89.860 92.000 90.280
-gilbert_layout::rect m4 91.580 89.860 92.000 90.280
-gilbert_layout::rect m3 91.580 71.980 92.000 90.280
-gilbert_layout::rect m2 92.600 30.360 92.980 30.740
-gilbert_layout::rect m3 92.600 30.360 92.980 30.740
-gilbert_layout::rect m2 92.600 38.570 92.980 38.950
-gilbert_layout::rect m3 92.600 38.570 92.980 38.950
-gilbert_layout::rect m3 92.580 146.865 93.000 147.285
-gilbert_layout::rect m4 92.580 146.865 93.000 147.285
-gilbert_layout::rect m3 92.580 30.340 93.000 147.285
-gilbert_layout::rect m2 93.600 73.160 93.980 73.540
-gilbert_layout::rect m3 93.600 73.160 93.980 73.540
-gilbert_layout::rect m3 93.580 145.865 94.000 146.285
-gilbert_layout::rect m4 93.580 145.865 94.000 146.285
-gilbert_layout::rect m3 93.580 73.140 94.000 146.285
-gilbert_layout::rect m2 94.600 71.420 94.980 71.800
-gilbert_layout::rect m3 94.600 71.420 94.980 71.800
-gilbert_layout::rect m3 94.580 152.490 95.000 152.910
-gilbert_layout::rect m4 94.580 152.490 95.000 152.910
-gilbert_layout::rect m3 94.580 71.400 95.000 152.910
-gilbert_layout::rect m2 95.600 83.950 95.980 84.330
-gilbert_layout::rect m3 95.600 83.950 95.980 84.330
-gilbert_layout::rect m2 95.600 97.210 95.980 97.590
-gilbert_layout::rect m3 95.600 97.210 95.980 97.590
-gilbert_layout::rect m2 95.600 114.540 95.980 114.920
-gilbert_layout::rect m3 95.600 114.540 95.980 114.920
-gilbert_layout::rect m3 95.580 83.930 96.000 114.940
-gilbert_layout::rect m2 96.600 39.730 96.980 40.110
-gilbert_layout::rect m3 96.600 39.730 96.980 40.110
-gilbert_layout::rect m2 96.600 52.430 96.980 52.810
-gilbert_layout::rect m3 96.600 52.430 96.980 52.810
-gilbert_layout::rect m2 96.600 77.900 96.980 78.280
-gilbert_layout::rect m3 96.600 77.900 96.980 78.280
-gilbert_layout::rect m2 96.600 91.160 96.980 91.540
-gilbert_layout::rect m3 96.600 91.160 96.980 91.540
-gilbert_layout::rect m2 96.600 0.110 96.980 0.490
-gilbert_layout::rect m3 96.600 0.110 96.980 0.490
-gilbert_layout::rect m1 96.630 0.140 96.950 0.460
-gilbert_layout::rect m2 96.630 0.140 96.950 0.460
-gilbert_layout::rect m3 96.580 0.090 97.000 91.560
+gilbert_layout::rect m3 33.050 0.090 33.470 73.520
+gilbert_layout::rect m2 97.320 31.140 97.700 31.520
+gilbert_layout::rect m3 97.320 31.140 97.700 31.520
+gilbert_layout::rect m2 97.320 39.350 97.700 39.730
+gilbert_layout::rect m3 97.320 39.350 97.700 39.730
+gilbert_layout::rect m3 97.300 31.120 97.720 39.750
+gilbert_layout::rect m2 98.320 77.520 98.700 77.900
+gilbert_layout::rect m3 98.320 77.520 98.700 77.900
+gilbert_layout::rect m2 98.320 90.200 98.700 90.580
+gilbert_layout::rect m3 98.320 90.200 98.700 90.580
+gilbert_layout::rect m2 98.320 103.460 98.700 103.840
+gilbert_layout::rect m3 98.320 103.460 98.700 103.840
+gilbert_layout::rect m3 98.300 54.615 98.720 55.035
+gilbert_layout::rect m4 98.300 54.615 98.720 55.035
+gilbert_layout::rect m3 98.300 54.615 98.720 103.860
+gilbert_layout::rect m2 99.320 90.780 99.700 91.160
+gilbert_layout::rect m3 99.320 90.780 99.700 91.160
+gilbert_layout::rect m3 99.300 60.940 99.720 61.360
+gilbert_layout::rect m4 99.300 60.940 99.720 61.360
+gilbert_layout::rect m3 99.300 60.940 99.720 91.180
+gilbert_layout::rect m2 100.320 72.200 100.700 72.580
+gilbert_layout::rect m3 100.320 72.200 100.700 72.580
+gilbert_layout::rect m3 100.300 90.060 100.720 90.480
+gilbert_layout::rect m4 100.300 90.060 100.720 90.480
+gilbert_layout::rect m3 100.300 72.180 100.720 90.480
+gilbert_layout::rect m2 101.320 30.560 101.700 30.940
+gilbert_layout::rect m3 101.320 30.560 101.700 30.940
+gilbert_layout::rect m2 101.320 38.770 101.700 39.150
+gilbert_layout::rect m3 101.320 38.770 101.700 39.150
+gilbert_layout::rect m3 101.300 146.585 101.720 147.005
+gilbert_layout::rect m4 101.300 146.585 101.720 147.005
+gilbert_layout::rect m3 101.300 30.540 101.720 147.005
+gilbert_layout::rect m2 102.320 51.470 102.700 51.850
+gilbert_layout::rect m3 102.320 51.470 102.700 51.850
+gilbert_layout::rect m3 102.300 145.585 102.720 146.005
+gilbert_layout::rect m4 102.300 145.585 102.720 146.005
+gilbert_layout::rect m3 102.300 51.450 102.720 146.005
+gilbert_layout::rect m2 103.320 71.620 103.700 72.000
+gilbert_layout::rect m3 103.320 71.620 103.700 72.000
+gilbert_layout::rect m3 103.300 152.210 103.720 152.630
+gilbert_layout::rect m4 103.300 152.210 103.720 152.630
+gilbert_layout::rect m3 103.300 71.600 103.720 152.630
+gilbert_layout::rect m2 104.320 84.150 104.700 84.530
+gilbert_layout::rect m3 104.320 84.150 104.700 84.530
+gilbert_layout::rect m2 104.320 97.410 104.700 97.790
+gilbert_layout::rect m3 104.320 97.410 104.700 97.790
+gilbert_layout::rect m2 104.320 114.740 104.700 115.120
+gilbert_layout::rect m3 104.320 114.740 104.700 115.120
+gilbert_layout::rect m3 104.300 84.130 104.720 115.140
+gilbert_layout::rect m2 105.320 39.930 105.700 40.310
+gilbert_layout::rect m3 105.320 39.930 105.700 40.310
+gilbert_layout::rect m2 105.320 52.630 105.700 53.010
+gilbert_layout::rect m3 105.320 52.630 105.700 53.010
+gilbert_layout::rect m2 105.320 78.100 105.700 78.480
+gilbert_layout::rect m3 105.320 78.100 105.700 78.480
+gilbert_layout::rect m2 105.320 91.360 105.700 91.740
+gilbert_layout::rect m3 105.320 91.360 105.700 91.740
+gilbert_layout::rect m2 105.320 104.040 105.700 104.420
+gilbert_layout::rect m3 105.320 104.040 105.700 104.420
+gilbert_layout::rect m2 105.320 0.110 105.700 0.490
+gilbert_layout::rect m3 105.320 0.110 105.700 0.490
+gilbert_layout::rect m1 105.350 0.140 105.670 0.460
+gilbert_layout::rect m2 105.350 0.140 105.670 0.460
+gilbert_layout::rect m3 105.300 0.090 105.720 104.440
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
-gilbert_layout::rect psc 0.215 154.415 0.385 154.585
-gilbert_layout::rect psc 130.665 0.215 130.835 0.385
-gilbert_layout::rect psc 130.665 154.415 130.835 154.585
-gilbert_layout::rect mcon 65.440 0.215 65.610 0.385
-gilbert_layout::rect via1 0.170 71.665 0.430 71.925
-gilbert_layout::rect via2 0.160 71.655 0.440 71.935
-gilbert_layout::rect via3 0.140 71.635 0.460 71.955
-gilbert_layout::rect via1 0.170 145.945 0.430 146.205
-gilbert_layout::rect via2 0.160 145.935 0.440 146.215
-gilbert_layout::rect via3 0.140 145.915 0.460 146.235
-gilbert_layout::rect via1 130.620 71.665 130.880 71.925
-gilbert_layout::rect via2 130.610 71.655 130.890 71.935
-gilbert_layout::rect via3 130.590 71.635 130.910 71.955
-gilbert_layout::rect via1 130.620 125.990 130.880 126.250
-gilbert_layout::rect via2 130.610 125.980 130.890 126.260
-gilbert_layout::rect via3 130.590 125.960 130.910 126.280
-gilbert_layout::rect via1 130.620 145.945 130.880 146.205
-gilbert_layout::rect via2 130.610 145.935 130.890 146.215
-gilbert_layout::rect via3 130.590 145.915 130.910 146.235
-gilbert_layout::rect via2 65.085 91.220 65.965 91.500
-gilbert_layout::rect via2 65.085 118.650 65.965 118.930
-gilbert_layout::rect via2 65.085 144.230 65.965 144.510
-gilbert_layout::rect via3 65.085 152.260 65.965 153.140
-gilbert_layout::rect via2 63.505 2.760 64.385 3.640
-gilbert_layout::rect via2 63.505 19.420 64.385 20.300
-gilbert_layout::rect via2 63.505 38.030 64.385 38.310
-gilbert_layout::rect via2 63.505 53.880 64.385 54.160
-gilbert_layout::rect via2 63.505 78.520 64.385 78.800
-gilbert_layout::rect via2 63.505 94.800 64.385 95.080
-gilbert_layout::rect via2 63.505 129.280 64.385 129.560
-gilbert_layout::rect via2 63.505 0.060 64.385 0.540
-gilbert_layout::rect via1 63.505 0.060 64.385 0.540
-gilbert_layout::rect via2 66.665 2.760 67.545 3.640
-gilbert_layout::rect via2 66.665 19.420 67.545 20.300
-gilbert_layout::rect via2 66.665 38.030 67.545 38.310
-gilbert_layout::rect via2 66.665 53.880 67.545 54.160
-gilbert_layout::rect via2 66.665 78.520 67.545 78.800
-gilbert_layout::rect via2 66.665 94.800 67.545 95.080
-gilbert_layout::rect via2 66.665 129.280 67.545 129.560
-gilbert_layout::rect via2 66.665 0.060 67.545 0.540
-gilbert_layout::rect via1 66.665 0.060 67.545 0.540
-gilbert_layout::rect via2 61.725 9.600 62.805 11.080
-gilbert_layout::rect via2 61.725 33.320 62.805 34.200
-gilbert_layout::rect via2 68.245 11.400 69.325 12.880
-gilbert_layout::rect via2 68.245 35.100 69.325 35.980
-gilbert_layout::rect via2 60.345 32.730 61.025 33.010
-gilbert_layout::rect via2 60.345 52.140 61.025 52.420
-gilbert_layout::rect via2 60.345 70.300 61.025 70.580
-gilbert_layout::rect via2 70.025 34.510 70.705 34.790
-gilbert_layout::rect via2 70.025 53.300 70.705 53.580
-gilbert_layout::rect via2 70.025 69.140 70.705 69.420
-gilbert_layout::rect via2 58.965 45.080 59.645 45.360
-gilbert_layout::rect via2 58.965 51.560 59.645 51.840
-gilbert_layout::rect via2 58.965 68.560 59.645 68.840
-gilbert_layout::rect via2 58.965 75.040 59.645 75.320
-gilbert_layout::rect via2 58.965 143.070 59.645 143.350
-gilbert_layout::rect via3 58.965 71.605 59.645 71.985
-gilbert_layout::rect via3 58.965 96.895 59.645 97.275
-gilbert_layout::rect via2 71.405 47.980 72.085 48.260
-gilbert_layout::rect via2 71.405 52.720 72.085 53.000
-gilbert_layout::rect via2 71.405 69.720 72.085 70.000
-gilbert_layout::rect via2 71.405 76.780 72.085 77.060
-gilbert_layout::rect via2 71.405 143.650 72.085 143.930
-gilbert_layout::rect via3 71.405 71.605 72.085 71.985
-gilbert_layout::rect via3 71.405 96.895 72.085 97.275
-gilbert_layout::rect via2 57.975 60.930 58.255 61.210
-gilbert_layout::rect via2 57.975 108.390 58.255 108.670
-gilbert_layout::rect via3 57.955 44.825 58.275 45.145
-gilbert_layout::rect via2 72.795 61.510 73.075 61.790
-gilbert_layout::rect via2 72.795 108.970 73.075 109.250
-gilbert_layout::rect via3 72.775 44.825 73.095 45.145
-gilbert_layout::rect via2 56.975 46.240 57.255 46.520
-gilbert_layout::rect via2 56.975 107.230 57.255 107.510
-gilbert_layout::rect via3 56.955 27.905 57.275 28.225
-gilbert_layout::rect via2 73.795 46.820 74.075 47.100
-gilbert_layout::rect via2 73.795 109.550 74.075 109.830
-gilbert_layout::rect via3 73.775 27.905 74.095 28.225
-gilbert_layout::rect via2 55.585 31.570 56.265 31.850
-gilbert_layout::rect via2 55.585 74.460 56.265 74.740
-gilbert_layout::rect via3 55.585 14.240 56.265 14.620
-gilbert_layout::rect via2 74.785 36.290 75.465 36.570
-gilbert_layout::rect via2 74.785 77.940 75.465 78.220
-gilbert_layout::rect via3 74.785 14.240 75.465 14.620
-gilbert_layout::rect via2 54.595 45.660 54.875 45.940
-gilbert_layout::rect via2 54.595 106.070 54.875 106.350
-gilbert_layout::rect via3 54.575 125.960 54.895 126.280
-gilbert_layout::rect via2 76.175 47.400 76.455 47.680
-gilbert_layout::rect via2 76.175 110.130 76.455 110.410
-gilbert_layout::rect via3 76.155 125.960 76.475 126.280
-gilbert_layout::rect via2 53.205 26.250 53.885 26.530
-gilbert_layout::rect via2 53.205 32.150 53.885 32.430
-gilbert_layout::rect via2 77.165 26.830 77.845 27.110
-gilbert_layout::rect via2 77.165 36.870 77.845 37.150
-gilbert_layout::rect via2 52.215 76.200 52.495 76.480
-gilbert_layout::rect via3 52.195 70.725 52.515 71.045
-gilbert_layout::rect via2 78.555 30.410 78.835 30.690
-gilbert_layout::rect via2 78.555 117.490 78.835 117.770
-gilbert_layout::rect via2 78.555 130.440 78.835 130.720
-gilbert_layout::rect via2 51.215 37.450 51.495 37.730
-gilbert_layout::rect via2 51.215 118.070 51.495 118.350
-gilbert_layout::rect via2 79.545 18.830 80.225 19.110
-gilbert_layout::rect via3 79.545 51.220 80.225 51.600
-gilbert_layout::rect via2 50.215 30.990 50.495 31.270
-gilbert_layout::rect via3 50.195 60.790 50.515 61.110
-gilbert_layout::rect via2 80.935 107.810 81.215 108.090
-gilbert_layout::rect via3 80.915 89.910 81.235 90.230
-gilbert_layout::rect via2 49.215 106.650 49.495 106.930
-gilbert_layout::rect via2 49.215 114.010 49.495 114.290
-gilbert_layout::rect via3 49.195 146.915 49.515 147.235
-gilbert_layout::rect via2 81.935 105.490 82.215 105.770
-gilbert_layout::rect via3 81.915 145.915 82.235 146.235
-gilbert_layout::rect via2 42.120 58.700 42.400 58.980
-gilbert_layout::rect via2 42.120 116.330 42.400 116.610
-gilbert_layout::rect via2 42.120 129.860 42.400 130.140
-gilbert_layout::rect via2 41.120 59.860 41.400 60.140
-gilbert_layout::rect via2 41.120 116.910 41.400 117.190
-gilbert_layout::rect via2 41.120 131.020 41.400 131.300
-gilbert_layout::rect via3 41.100 109.935 41.420 110.255
-gilbert_layout::rect via3 41.100 109.935 41.420 110.255
-gilbert_layout::rect via2 40.120 67.070 40.400 67.350
-gilbert_layout::rect via2 40.120 71.810 40.400 72.090
-gilbert_layout::rect via2 39.120 66.490 39.400 66.770
-gilbert_layout::rect via3 39.100 70.725 39.420 71.045
-gilbert_layout::rect via2 38.120 42.590 38.400 42.870
-gilbert_layout::rect via2 38.120 46.750 38.400 47.030
-gilbert_layout::rect via2 37.120 47.910 37.400 48.190
-gilbert_layout::rect via2 37.120 55.120 37.400 55.400
-gilbert_layout::rect via2 37.120 115.750 37.400 116.030
-gilbert_layout::rect via2 36.120 91.210 36.400 91.490
-gilbert_layout::rect via3 36.100 152.540 36.420 152.860
-gilbert_layout::rect via2 35.120 47.330 35.400 47.610
-gilbert_layout::rect via2 35.120 54.540 35.400 54.820
-gilbert_layout::rect via2 35.120 67.650 35.400 67.930
-gilbert_layout::rect via2 35.120 114.590 35.400 114.870
-gilbert_layout::rect via2 34.120 46.170 34.400 46.450
-gilbert_layout::rect via2 34.120 115.170 34.400 115.450
-gilbert_layout::rect via2 34.120 128.700 34.400 128.980
-gilbert_layout::rect via2 33.120 30.410 33.400 30.690
-gilbert_layout::rect via2 33.120 48.490 33.400 48.770
-gilbert_layout::rect via2 33.120 60.440 33.400 60.720
-gilbert_layout::rect via2 33.120 72.970 33.400 73.250
+gilbert_layout::rect psc 0.215 154.135 0.385 154.305
+gilbert_layout::rect psc 139.385 0.215 139.555 0.385
+gilbert_layout::rect psc 139.385 154.135 139.555 154.305
+gilbert_layout::rect mcon 69.800 0.215 69.970 0.385
+gilbert_layout::rect via1 0.170 71.525 0.430 71.785
+gilbert_layout::rect via2 0.160 71.515 0.440 71.795
+gilbert_layout::rect via3 0.140 71.495 0.460 71.815
+gilbert_layout::rect via1 0.170 145.665 0.430 145.925
+gilbert_layout::rect via2 0.160 145.655 0.440 145.935
+gilbert_layout::rect via3 0.140 145.635 0.460 145.955
+gilbert_layout::rect via1 139.340 71.525 139.600 71.785
+gilbert_layout::rect via2 139.330 71.515 139.610 71.795
+gilbert_layout::rect via3 139.310 71.495 139.630 71.815
+gilbert_layout::rect via1 139.340 125.710 139.600 125.970
+gilbert_layout::rect via2 139.330 125.700 139.610 125.980
+gilbert_layout::rect via3 139.310 125.680 139.630 126.000
+gilbert_layout::rect via1 139.340 145.665 139.600 145.925
+gilbert_layout::rect via2 139.330 145.655 139.610 145.935
+gilbert_layout::rect via3 139.310 145.635 139.630 145.955
+gilbert_layout::rect via2 69.445 91.420 70.325 91.700
+gilbert_layout::rect via2 69.445 118.850 70.325 119.130
+gilbert_layout::rect via2 69.445 146.430 70.325 146.710
+gilbert_layout::rect via3 69.445 151.980 70.325 152.860
+gilbert_layout::rect via2 67.865 2.760 68.745 3.640
+gilbert_layout::rect via2 67.865 19.420 68.745 20.300
+gilbert_layout::rect via2 67.865 38.230 68.745 38.510
+gilbert_layout::rect via2 67.865 54.080 68.745 54.360
+gilbert_layout::rect via2 67.865 78.720 68.745 79.000
+gilbert_layout::rect via2 67.865 95.000 68.745 95.280
+gilbert_layout::rect via2 67.865 131.480 68.745 131.760
+gilbert_layout::rect via2 67.865 0.060 68.745 0.540
+gilbert_layout::rect via1 67.865 0.060 68.745 0.540
+gilbert_layout::rect via2 71.025 2.760 71.905 3.640
+gilbert_layout::rect via2 71.025 19.420 71.905 20.300
+gilbert_layout::rect via2 71.025 38.230 71.905 38.510
+gilbert_layout::rect via2 71.025 54.080 71.905 54.360
+gilbert_layout::rect via2 71.025 78.720 71.905 79.000
+gilbert_layout::rect via2 71.025 95.000 71.905 95.280
+gilbert_layout::rect via2 71.025 131.480 71.905 131.760
+gilbert_layout::rect via2 71.025 0.060 71.905 0.540
+gilbert_layout::rect via1 71.025 0.060 71.905 0.540
+gilbert_layout::rect via2 66.085 9.600 67.165 11.080
+gilbert_layout::rect via2 66.085 35.260 67.165 36.140
+gilbert_layout::rect via2 72.605 11.400 73.685 12.880
+gilbert_layout::rect via2 72.605 37.040 73.685 37.920
+gilbert_layout::rect via2 64.705 34.670 65.385 34.950
+gilbert_layout::rect via2 64.705 52.340 65.385 52.620
+gilbert_layout::rect via2 64.705 70.500 65.385 70.780
+gilbert_layout::rect via2 74.385 36.450 75.065 36.730
+gilbert_layout::rect via2 74.385 53.500 75.065 53.780
+gilbert_layout::rect via2 74.385 69.340 75.065 69.620
+gilbert_layout::rect via2 63.325 45.280 64.005 45.560
+gilbert_layout::rect via2 63.325 51.760 64.005 52.040
+gilbert_layout::rect via2 63.325 68.760 64.005 69.040
+gilbert_layout::rect via2 63.325 75.240 64.005 75.520
+gilbert_layout::rect via2 63.325 145.270 64.005 145.550
+gilbert_layout::rect via3 63.325 71.465 64.005 71.845
+gilbert_layout::rect via3 63.325 96.615 64.005 96.995
+gilbert_layout::rect via2 75.765 45.860 76.445 46.140
+gilbert_layout::rect via2 75.765 52.920 76.445 53.200
+gilbert_layout::rect via2 75.765 69.920 76.445 70.200
+gilbert_layout::rect via2 75.765 76.980 76.445 77.260
+gilbert_layout::rect via2 75.765 145.850 76.445 146.130
+gilbert_layout::rect via3 75.765 71.465 76.445 71.845
+gilbert_layout::rect via3 75.765 96.615 76.445 96.995
+gilbert_layout::rect via2 62.335 61.130 62.615 61.410
+gilbert_layout::rect via2 62.335 108.590 62.615 108.870
+gilbert_layout::rect via3 62.315 44.825 62.635 45.145
+gilbert_layout::rect via2 77.155 61.710 77.435 61.990
+gilbert_layout::rect via2 77.155 109.170 77.435 109.450
+gilbert_layout::rect via3 77.135 44.825 77.455 45.145
+gilbert_layout::rect via2 61.335 47.600 61.615 47.880
+gilbert_layout::rect via2 61.335 107.430 61.615 107.710
+gilbert_layout::rect via3 61.315 27.905 61.635 28.225
+gilbert_layout::rect via2 78.155 48.180 78.435 48.460
+gilbert_layout::rect via2 78.155 109.750 78.435 110.030
+gilbert_layout::rect via3 78.135 27.905 78.455 28.225
+gilbert_layout::rect via2 59.945 32.350 60.625 32.630
+gilbert_layout::rect via2 59.945 74.660 60.625 74.940
+gilbert_layout::rect via3 59.945 14.240 60.625 14.620
+gilbert_layout::rect via2 79.145 33.510 79.825 33.790
+gilbert_layout::rect via2 79.145 78.140 79.825 78.420
+gilbert_layout::rect via3 79.145 14.240 79.825 14.620
+gilbert_layout::rect via2 58.955 46.440 59.235 46.720
+gilbert_layout::rect via2 58.955 106.270 59.235 106.550
+gilbert_layout::rect via3 58.935 125.680 59.255 126.000
+gilbert_layout::rect via2 80.535 47.020 80.815 47.300
+gilbert_layout::rect via2 80.535 110.330 80.815 110.610
+gilbert_layout::rect via3 80.515 125.680 80.835 126.000
+gilbert_layout::rect via2 57.565 26.450 58.245 26.730
+gilbert_layout::rect via2 57.565 32.930 58.245 33.210
+gilbert_layout::rect via2 81.525 27.030 82.205 27.310
+gilbert_layout::rect via2 81.525 34.090 82.205 34.370
+gilbert_layout::rect via2 56.575 76.400 56.855 76.680
+gilbert_layout::rect via3 56.555 72.525 56.875 72.845
+gilbert_layout::rect via2 82.915 30.610 83.195 30.890
+gilbert_layout::rect via2 82.915 117.690 83.195 117.970
+gilbert_layout::rect via2 82.915 132.640 83.195 132.920
+gilbert_layout::rect via2 55.575 31.770 55.855 32.050
+gilbert_layout::rect via2 55.575 118.270 55.855 118.550
+gilbert_layout::rect via2 83.905 18.830 84.585 19.110
+gilbert_layout::rect via3 83.905 54.635 84.585 55.015
+gilbert_layout::rect via2 54.575 31.190 54.855 31.470
+gilbert_layout::rect via3 54.555 60.990 54.875 61.310
+gilbert_layout::rect via2 85.295 108.010 85.575 108.290
+gilbert_layout::rect via3 85.275 90.110 85.595 90.430
+gilbert_layout::rect via2 53.575 106.850 53.855 107.130
+gilbert_layout::rect via2 53.575 114.210 53.855 114.490
+gilbert_layout::rect via3 53.555 146.635 53.875 146.955
+gilbert_layout::rect via2 86.295 105.690 86.575 105.970
+gilbert_layout::rect via3 86.275 145.635 86.595 145.955
+gilbert_layout::rect via2 42.120 58.900 42.400 59.180
+gilbert_layout::rect via2 42.120 116.530 42.400 116.810
+gilbert_layout::rect via2 42.120 132.060 42.400 132.340
+gilbert_layout::rect via2 41.120 60.060 41.400 60.340
+gilbert_layout::rect via2 41.120 117.110 41.400 117.390
+gilbert_layout::rect via2 41.120 133.220 41.400 133.500
+gilbert_layout::rect via3 41.100 109.655 41.420 109.975
+gilbert_layout::rect via3 41.100 109.655 41.420 109.975
+gilbert_layout::rect via2 40.120 67.270 40.400 67.550
+gilbert_layout::rect via2 40.120 72.010 40.400 72.290
+gilbert_layout::rect via2 39.120 66.690 39.400 66.970
+gilbert_layout::rect via3 39.100 72.525 39.420 72.845
+gilbert_layout::rect via2 38.120 42.790 38.400 43.070
+gilbert_layout::rect via2 38.120 46.950 38.400 47.230
+gilbert_layout::rect via2 37.120 48.110 37.400 48.390
+gilbert_layout::rect via2 37.120 55.320 37.400 55.600
+gilbert_layout::rect via2 37.120 115.950 37.400 116.230
+gilbert_layout::rect via2 36.120 91.410 36.400 91.690
+gilbert_layout::rect via3 36.100 152.260 36.420 152.580
+gilbert_layout::rect via2 35.120 47.530 35.400 47.810
+gilbert_layout::rect via2 35.120 54.740 35.400 55.020
+gilbert_layout::rect via2 35.120 67.850 35.400 68.130
+gilbert_layout::rect via2 35.120 114.790 35.400 115.070
+gilbert_layout::rect via2 34.120 46.370 34.400 46.650
+gilbert_layout::rect via2 34.120 115.370 34.400 115.650
+gilbert_layout::rect via2 34.120 130.900 34.400 131.180
+gilbert_layout::rect via2 33.120 30.610 33.400 30.890
+gilbert_layout::rect via2 33.120 48.690 33.400 48.970
+gilbert_layout::rect via2 33.120 60.640 33.400 60.920
+gilbert_layout::rect via2 33.120 73.170 33.400 73.450
 gilbert_layout::rect via2 33.120 0.160 33.400 0.440
 gilbert_layout::rect via1 33.130 0.170 33.390 0.430
-gilbert_layout::rect via2 88.650 30.990 88.930 31.270
-gilbert_layout::rect via2 88.650 39.200 88.930 39.480
-gilbert_layout::rect via2 89.650 77.370 89.930 77.650
-gilbert_layout::rect via2 89.650 90.050 89.930 90.330
-gilbert_layout::rect via3 89.630 51.250 89.950 51.570
-gilbert_layout::rect via2 90.650 90.630 90.930 90.910
-gilbert_layout::rect via3 90.630 60.790 90.950 61.110
-gilbert_layout::rect via2 91.650 72.050 91.930 72.330
-gilbert_layout::rect via3 91.630 89.910 91.950 90.230
-gilbert_layout::rect via2 92.650 30.410 92.930 30.690
-gilbert_layout::rect via2 92.650 38.620 92.930 38.900
-gilbert_layout::rect via3 92.630 146.915 92.950 147.235
-gilbert_layout::rect via2 93.650 73.210 93.930 73.490
-gilbert_layout::rect via3 93.630 145.915 93.950 146.235
-gilbert_layout::rect via2 94.650 71.470 94.930 71.750
-gilbert_layout::rect via3 94.630 152.540 94.950 152.860
-gilbert_layout::rect via2 95.650 84.000 95.930 84.280
-gilbert_layout::rect via2 95.650 97.260 95.930 97.540
-gilbert_layout::rect via2 95.650 114.590 95.930 114.870
-gilbert_layout::rect via2 96.650 39.780 96.930 40.060
-gilbert_layout::rect via2 96.650 52.480 96.930 52.760
-gilbert_layout::rect via2 96.650 77.950 96.930 78.230
-gilbert_layout::rect via2 96.650 91.210 96.930 91.490
-gilbert_layout::rect via2 96.650 0.160 96.930 0.440
-gilbert_layout::rect via1 96.660 0.170 96.920 0.430
-gilbert_layout::pin VDD 1 m4 65.025 152.200 66.025 153.200
-gilbert_layout::pin VSS 2 m1 65.225 0.000 65.825 0.600
-gilbert_layout::pin RF 3 m4 0.000 125.620 1.000 126.620
+gilbert_layout::rect via2 97.370 31.190 97.650 31.470
+gilbert_layout::rect via2 97.370 39.400 97.650 39.680
+gilbert_layout::rect via2 98.370 77.570 98.650 77.850
+gilbert_layout::rect via2 98.370 90.250 98.650 90.530
+gilbert_layout::rect via2 98.370 103.510 98.650 103.790
+gilbert_layout::rect via3 98.350 54.665 98.670 54.985
+gilbert_layout::rect via2 99.370 90.830 99.650 91.110
+gilbert_layout::rect via3 99.350 60.990 99.670 61.310
+gilbert_layout::rect via2 100.370 72.250 100.650 72.530
+gilbert_layout::rect via3 100.350 90.110 100.670 90.430
+gilbert_layout::rect via2 101.370 30.610 101.650 30.890
+gilbert_layout::rect via2 101.370 38.820 101.650 39.100
+gilbert_layout::rect via3 101.350 146.635 101.670 146.955
+gilbert_layout::rect via2 102.370 51.520 102.650 51.800
+gilbert_layout::rect via3 102.350 145.635 102.670 145.955
+gilbert_layout::rect via2 103.370 71.670 103.650 71.950
+gilbert_layout::rect via3 103.350 152.260 103.670 152.580
+gilbert_layout::rect via2 104.370 84.200 104.650 84.480
+gilbert_layout::rect via2 104.370 97.460 104.650 97.740
+gilbert_layout::rect via2 104.370 114.790 104.650 115.070
+gilbert_layout::rect via2 105.370 39.980 105.650 40.260
+gilbert_layout::rect via2 105.370 52.680 105.650 52.960
+gilbert_layout::rect via2 105.370 78.150 105.650 78.430
+gilbert_layout::rect via2 105.370 91.410 105.650 91.690
+gilbert_layout::rect via2 105.370 104.090 105.650 104.370
+gilbert_layout::rect via2 105.370 0.160 105.650 0.440
+gilbert_layout::rect via1 105.380 0.170 105.640 0.430
+gilbert_layout::pin VDD 1 m4 69.385 151.920 70.385 152.920
+gilbert_layout::pin VSS 2 m1 69.585 0.000 70.185 0.600
+gilbert_layout::pin RF 3 m4 0.000 125.340 1.000 126.340
 gilbert_layout::pin LOP 4 m4 0.000 44.485 1.000 45.485
-gilbert_layout::pin LON 5 m4 130.050 44.485 131.050 45.485
-gilbert_layout::pin IFP 6 m4 41.820 71.545 42.320 72.045
-gilbert_layout::pin IFP 6 m4 43.125 96.835 43.625 97.335
-gilbert_layout::pin IFN 7 m4 88.730 71.545 89.230 72.045
-gilbert_layout::pin IFN 7 m4 87.420 96.835 87.920 97.335
-gilbert_layout::pin IFO 8 m3 51.255 118.110 51.455 118.310
+gilbert_layout::pin LON 5 m4 138.770 44.485 139.770 45.485
+gilbert_layout::pin IFP 6 m4 43.860 71.405 44.360 71.905
+gilbert_layout::pin IFP 6 m4 45.305 96.555 45.805 97.055
+gilbert_layout::pin IFN 7 m4 95.410 71.405 95.910 71.905
+gilbert_layout::pin IFN 7 m4 93.960 96.555 94.460 97.055
+gilbert_layout::pin IFO 8 m3 55.615 118.310 55.815 118.510
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

@@ -84,7 +84,7 @@ proc jarsize::layout::rowContent {slots tie} {
                 lappend params diffcov 20
             }
             set key [deviceCell [dict get $slot model] $params]
-            lappend insts [list $key $cx [expr {$w / 2 + [R mosOrigin]}]]
+            lappend insts [list $key $cx [expr {$w / 2 + [R mosOrigin]}] [dict get $slot name]]
             set sx [G [expr {$l / 2.0 + $rule(mosContact)}]]
             set attach [G 0.2]
             set pad [expr {$w + [R mosPadRise]}]
@@ -311,9 +311,10 @@ proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0} {widths {}}} 
     set contents [dict get $arranged contents]
     set innerHalf [expr {max($innerHalf, [dict get $arranged half] + [R ringMargin])}]
     set stack [drawTracks $name $contents [dict get $arranged groups] $tie $innerHalf $widths]
-    drawRows $name $contents [dict get $stack trackY] [dict get $stack rowBase] [dict get $stack trackH]
+    set diffusions [drawRows $name $contents [dict get $stack trackY] [dict get $stack rowBase] [dict get $stack trackH]]
     set height [dict get $stack height]
     set grow [drawRing $name $rows $tie $ring $innerHalf $height]
+    checkTapReach $name $diffusions
     dict create cell $name halfWidth [expr {$innerHalf + [R ringBand] + $grow}] bottom -$grow \
         top [expr {$height + $grow}] tracks [dict get $stack tracks]
 }
@@ -381,8 +382,12 @@ proc jarsize::layout::drawTracks {name contents groups tie innerHalf {widths {}}
     dict create tracks $tracks trackY $trackY trackH $trackH rowBase $rowBase height $height
 }
 
-# Devices, dummy bridges and metal1 drops to the tracks, row by row
+# Devices, dummy bridges and metal1 drops to the tracks, row by row.
+# Returns each transistor's name and diffusion box.
 proc jarsize::layout::drawRows {name contents trackY rowBase {trackH {}}} {
+    variable deviceSpecs
+    variable rule
+    set diffusions {}
     for {set index 0} {$index < [llength $contents]} {incr index} {
         set content [lindex $contents $index]
         set base [lindex $rowBase $index]
@@ -393,8 +398,17 @@ proc jarsize::layout::drawRows {name contents trackY rowBase {trackH {}}} {
             expr {$upright ? $base + $y - $lo : $base + $hi - $y}
         }} $upright $base $lo $hi]
         foreach inst [dict get $content insts] {
-            lassign $inst key x y
+            lassign $inst key x y unit
             place $name dev $key $x [{*}$map $y] [expr {$upright ? "" : "v"}]
+            set params [lassign [dict get $deviceSpecs $key] model]
+            if {[kindOf $model] eq "mos"} {
+                set w [G [dict get $params w]]
+                set half [G [expr {[dict get $params l] / 2.0 + $rule(mosDiffExt)}]]
+                set y1 [{*}$map [expr {$y - $w / 2 - [R mosOrigin]}]]
+                set y2 [{*}$map [expr {$y + $w / 2 - [R mosOrigin]}]]
+                lappend diffusions [list $unit [expr {$x - $half}] [expr {min($y1, $y2)}] \
+                    [expr {$x + $half}] [expr {max($y1, $y2)}]]
+            }
         }
         foreach bridge [dict get $content bridges] {
             lassign $bridge x1 y1 x2 y2
@@ -421,6 +435,62 @@ proc jarsize::layout::drawRows {name contents trackY rowBase {trackH {}}} {
                 viaArea $name via1 $x $ty [G 0.38] $height $net
             } else {
                 via1 $name $x $ty $net
+            }
+        }
+    }
+    return $diffusions
+}
+
+# Every transistor diffusion within tapReach of a cut of the array's ring,
+# in a square about the cut as Magic grows the cuts for the latch-up rules
+# (LU.2, LU.3). We split each diffusion at the edges of the squares that
+# meet it, and every piece must lie inside one of them.
+proc jarsize::layout::checkTapReach {name diffusions} {
+    variable cells
+    set reach [R tapReach]
+    set centres {}
+    foreach shape $cells($name,shapes) {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer in {nsc psc}} {
+            lappend centres [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+        }
+    }
+    foreach diffusion $diffusions {
+        lassign $diffusion unit x1 y1 x2 y2
+        set squares {}
+        set xs [list $x1 $x2]
+        set ys [list $y1 $y2]
+        foreach centre $centres {
+            lassign $centre cx cy
+            if {abs($cx - ($x1 + $x2) / 2.0) < $reach + ($x2 - $x1) / 2.0
+                    && abs($cy - ($y1 + $y2) / 2.0) < $reach + ($y2 - $y1) / 2.0} {
+                lappend squares $centre
+                foreach edge [list [expr {$cx - $reach}] [expr {$cx + $reach}]] {
+                    if {$edge > $x1 && $edge < $x2} { lappend xs $edge }
+                }
+                foreach edge [list [expr {$cy - $reach}] [expr {$cy + $reach}]] {
+                    if {$edge > $y1 && $edge < $y2} { lappend ys $edge }
+                }
+            }
+        }
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            foreach bottom [lrange $ys 0 end-1] top [lrange $ys 1 end] {
+                set mx [expr {($left + $right) / 2.0}]
+                set my [expr {($bottom + $top) / 2.0}]
+                set held 0
+                foreach centre $squares {
+                    lassign $centre cx cy
+                    if {abs($mx - $cx) < $reach && abs($my - $cy) < $reach} {
+                        set held 1
+                        break
+                    }
+                }
+                if {!$held} {
+                    error "layout: $name: $unit has diffusion over [U $reach] um from every tap cut\
+                        of the ring, from [U $left],[U $bottom] to [U $right],[U $top]"
+                }
             }
         }
     }

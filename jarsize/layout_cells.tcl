@@ -42,6 +42,7 @@ namespace eval jarsize::layout {
         ringBand     0.6
         ringMargin   1.0
         tapPitch     10.0
+        tapReach     15.0
         wellGrow     0.3
         vertical     0.42
         verticalPitch 1.0

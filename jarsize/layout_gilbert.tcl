@@ -257,8 +257,7 @@ proc jarsize::layout::gilbert::currentPaths {} {
 
 # Rows of every array: the core as wide as a quad row with the sense strings
 # beside the loads, the degeneration to 56 um, the bias arrays as wide as
-# their widest resistor row, and the PMOS in as few rows of up to 56 um as
-# the one n-well ring allows
+# their widest resistor row, and the PMOS in two rows
 proc jarsize::layout::gilbert::arrayRows {} {
     take devices
     set rows [dict create]
@@ -276,9 +275,23 @@ proc jarsize::layout::gilbert::arrayRows {} {
     dict set rows refn [rowsOf $devices refn $target]
     dict set rows amp [shareRows [list [rowsOf $devices cmpair $target] [rowsOf $devices cmtail 0]] $target]
     dict set rows tails [rowsOf $devices tails $target]
-    set wide [G 56]
-    dict set rows pmos [shareRows [lmap group {refp cmload d2sload csrc} {rowsOf $devices $group $wide}] $wide]
+    dict set rows pmos [pmosRows $devices [G 56]]
     keep rows
+}
+
+# The PMOS array in two rows, each next to a side of the ring. The bottom
+# row holds the reference mirror, the start-up pull-up and the loop's
+# mirror, the top row the IF sources with the D2S mirror split about them.
+# The bottom row's drains and sources fill the tracks below it, so a 10 um
+# unit there would reach past 15 um from the ring's cuts (LU.3), while the
+# top row has few tracks above it. The mirror may take the top row past
+# the width, as the array spans the bias bands anyway.
+proc jarsize::layout::gilbert::pmosRows {devices width} {
+    set bottom [shareRows [lmap group {refp cmload} {rowsOf $devices $group $width}] $width]
+    set sources [rowsOf $devices csrc $width]
+    set mirror [rowsOf $devices d2sload $width]
+    set wider [expr {$width + [rowWidth [lindex $mirror 0]] + 2 * [R mosGap]}]
+    concat $bottom [nestRows $sources $mirror $wider]
 }
 
 # Rows of the core arrays that hold several groups: the RF pair inside the

@@ -556,5 +556,76 @@ test layout-s2d-8 {a decoupling capacitor too wide to go beside any row takes a 
         [expr {[dict get $large width] == [dict get $small width]}]
 } -result {{{CR1 CL1 CIF1 CC1 CI1} {CR2 {CL2 CBS} CIF2 CC2 CI2 CB}} 1}
 
+# latch-up reach of the n-tap ring
+
+# Farthest any PMOS diffusion of an array reaches from the nearer of its
+# ring's bottom and top rows of cuts, in um
+proc pmos_reach {cell} {
+    set cuts {}
+    foreach shape $jarsize::layout::cells($cell,shapes) {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "nsc"} { lappend cuts [expr {($y1 + $y2) / 2}] }
+    }
+    set bottom [tcl::mathfunc::min {*}$cuts]
+    set top [tcl::mathfunc::max {*}$cuts]
+    set origin [jarsize::layout::R mosOrigin]
+    set worst 0
+    foreach inst $jarsize::layout::cells($cell,insts) {
+        lassign $inst kind key x y orient
+        set params [lassign [dict get $jarsize::layout::deviceSpecs $key] model]
+        if {$model ne "pfet_01v8"} continue
+        set centre [expr {$orient eq "v" ? $y + $origin : $y - $origin}]
+        set half [expr {[um [dict get $params w]] / 2}]
+        set worst [expr {max($worst, min($centre + $half - $bottom, $top - $centre + $half))}]
+    }
+    format %.3f [jarsize::layout::U $worst]
+}
+
+test layout-reach-1 {at the built mixer's sizes every PMOS lies within 15 um of the n-tap ring's cuts, the D2S mirror about the IF sources in the top row} -body {
+    set devices {}
+    foreach device [layout_case_devices] {
+        switch [dict get $device group] {
+            csrc {
+                if {[dict get $device name] in {MP1a MP2a}} {
+                    foreach letter [split abcdefghijklmnop ""] {
+                        dict set device name [string range [dict get $device name] 0 2]$letter
+                        dict set device w 10
+                        lappend devices $device
+                    }
+                }
+            }
+            d2sload {
+                foreach letter {a b} {
+                    lappend devices [dict merge $device [dict create name [dict get $device name]$letter w 10 l 0.5]]
+                }
+            }
+            default { lappend devices $device }
+        }
+    }
+    case_emit $devices
+    set rows [dict get $jarsize::layout::gilbert::fp rows pmos]
+    set top [lmap slot [lindex $rows end] {dict get $slot name}]
+    list [llength $rows] [lrange $top 0 3] [lrange $top end-3 end] [expr {[pmos_reach arr_pmos] <= 15.0}]
+} -result {2 {dummy MO3a MO4a dummy} {dummy MO4b MO3b dummy} 1}
+
+# Two rows in a wide n-tap ring, the lower one's diffusion ending w um above
+# its drain and source tracks, the upper one kept within reach of the top
+proc reach_array {w} {
+    jarsize::layout::reset
+    jarsize::layout::newCell top
+    set unit [dict create name MX1 model pfet_01v8 pins {D1 G1 VDD VDD} w $w l 0.5 group x]
+    set tall [dict create name MX2 model pfet_01v8 pins {D2 G2 VDD VDD} w 12 l 0.5 group x]
+    set rows [lmap device [list $unit $tall] {
+        jarsize::layout::withDummies [list [jarsize::layout::mosSlot $device]]
+    }]
+    jarsize::layout::buildArray arr_reach $rows VDD n [um 40]
+}
+
+test layout-reach-2 {a PMOS diffusion 15.00 um from the ring's cuts is drawn, one 0.01 um further is refused} -body {
+    reach_array 12.46
+    set limit [pmos_reach arr_reach]
+    list $limit [catch {reach_array 12.47} message] $message
+} -match glob -result {15.000 1 {layout: arr_reach: dummy has diffusion over 15.000 um from every tap cut of the ring, *}}
+
 file delete -force $scratch
 cleanupTests

@@ -17,10 +17,10 @@ layout.tcl is only a loader. It sources the four shared parts and then each bloc
 | file | what it draws | main procedures |
 |---|---|---|
 | layout_cells.tcl | rule table, device checks, grid state, shapes, generator devices, vias and tap rings, MIM capacitors | `checkDevices`, `checkMatched`, `units`, `G`/`U`/`R`, `reset`, `newCell`, `topCell`, `paint`, `place`, `label`, `deviceCell`, `via1`, `via2`, `via3`, `tapRing`, `placeCapacitor` |
-| layout_arrays.tcl | matched arrays: unit slots, rows with end dummies, centroid patterns, tracks and the array's tap ring | `mosSlot`, `resSlot`, `withDummies`, `centroidRows`, `pairRows`, `blockRows`, `resistorRow`, `packedRows`, `mixedRows`, `arrangeRows`, `buildArray`, `naturalHalf`, `pinOf` |
+| layout_arrays.tcl | matched arrays: unit slots, rows with end dummies, centroid patterns, tracks and the array's tap ring | `mosSlot`, `resSlot`, `withDummies`, `centroidRows`, `pairRows`, `blockRows`, `resistorRow`, `packedRows`, `mixedRows`, `arrangeRows`, `buildArray`, `checkTapReach`, `naturalHalf`, `pinOf` |
 | layout_routing.tcl | array columns, metal3 verticals, metal4 jogs, the spacing and symmetry checks | `stackColumn`, `placedTracks`, `addVertical`, `addPoint`, `landTracks`, `wire`, `freeJogY`, `matchExtents`, `finishVerticals`, `checkRouting` |
 | layout_script.tcl | the Magic script | `script`, `cellScript` |
-| layout_gilbert.tcl | the Gilbert mixer's floorplan, in `jarsize::layout::gilbert` | `validate`, `quadRows`, `rowsOf`, `senseRow`, `nestRows`, `shareRows`, `plan`, `emit` |
+| layout_gilbert.tcl | the Gilbert mixer's floorplan, in `jarsize::layout::gilbert` | `validate`, `quadRows`, `rowsOf`, `senseRow`, `nestRows`, `shareRows`, `pmosRows`, `plan`, `emit` |
 
 A device entry is a dict with `name`, `model`, `pins`, `w`, `l` and `group`. A device drawn as several units has one entry per unit, named by its base name and a lower-case letter (MR1a, MR1b), and `units` collects them by base name. `checkDevices` takes the floorplan's map of groups to the device kinds each may hold, and `checkMatched` asks every device of a matched group for the same even number of identical units.
 
@@ -51,11 +51,13 @@ The mixer was the first block, so its `validate`, `quadRows`, `rowsOf` and `emit
 
 The core column holds, from the bottom up, the degeneration, the RF pair, the quad, the loads, the LO and RF bias resistors and the PMOS array. Some arrays hold two or three groups, each group keeping its own dummies. In the core, `nestRows` puts two pair groups in one row when it fits, one in the middle and the other split about it, so that both pairs stay mirrored about the axis (RC1, then the loads RD1 and RD2, then RC2, and likewise RB1, RL1, RL2, RB2). A nested row can be nested again, and this is how the S2D stage joins the core. Its pair and the D2S pair sit about the RF pair (MO1a, MI1a, the RF pair, MI2a, MO2a), its loads outside the sense strings (RDI1 and RDI2) and its gate resistors outside the RF bias resistors (RGI1 and RGI2). The pairs' row may grow the core up to the degeneration's 56 um, because folding it into more rows would cost far more height. The S2D degeneration (RI1a, RI2a) takes a row of its own at the top of the degeneration array. Elsewhere `shareRows` joins the groups' rows side by side while they fit. The loads share their array with the IF common-mode loop's sense strings (RC1, RC2), which `senseRow` folds into an even number of strips a unit and turns over, so that both ends of every unit land on the tracks below the row, beside the loads' IF ends, and the string's inner nodes (RC1_1) need no vertical. Every extra strip adds a pair of heads, so a folded unit measures more than its netlist value. By the tool's resistor model at tt, a 15 kohm unit (L = 14.11 um) drawn as two strips of 7.06 um gives 15.98 kohm, 6.5 percent over, and the bias resistors, folded the same way, carry the same kind of offset. The LO and RF bias resistors share one array (rbias).
 
-Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair), the loop amplifier's mirror (MA3, MA4) and the D2S mirror (MO3, MO4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is moved along until the sources' centre lies on the axis, and it is made wide enough to span the bias bands. A net that it shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The right bias column holds the replica, the dividers for the LO and S2D bias (RV1 to RV4 in one row) and the tails of the S2D and D2S stages (array tails), where `packedRows` splits the 24 S2D tail units around the 6 of the D2S. Their drains (TI, TO) reach the core through a band vertical and a jog.
+Every PMOS of the block sits in the one n-well array (pmos) at the top of the core: the reference mirror and start-up pull-up, the IF current sources (MP1, MP2, interdigitated about their centre like the RF pair), the loop amplifier's mirror (MA3, MA4) and the D2S mirror (MO3, MO4). The layout check asks for one n-tap ring round every PMOS gate, and the IF sources must sit on the axis to keep IFP and IFN mirror images, so the array is moved along until the sources' centre lies on the axis, and it is made wide enough to span the bias bands. A net that the PMOS array shares only with a bias column (VN, VP, SU, CMD and CMG) is reached by that column's band vertical and gets no core vertical. The loop amplifier's NMOS (array amp) and its reference divider (rcm) sit in the left bias column. The right bias column holds the replica, the dividers for the LO and S2D bias (RV1 to RV4 in one row) and the tails of the S2D and D2S stages (array tails), where `packedRows` splits the 24 S2D tail units around the 13 of the D2S. Their drains (TI, TO) reach the core through a band vertical and a jog.
+
+The array is kept to two rows, so that every row lies next to a side of the ring. `pmosRows` puts the reference mirror, the start-up pull-up and the loop's mirror in the bottom row and the IF sources in the top row, with the D2S mirror split about them as `nestRows` does for the pairs (dummy MO3a MO4a dummy, the sources, dummy MO4b MO3b dummy). The rule behind this is LU.3, which wants every p-diffusion within 15 um of an n-tap cut. The bottom row stands on the drain and source tracks of its devices, seven at the committed sizing, so its diffusion starts 5.4 um above the ring's bottom cuts and its 8 um units end 13.4 um from them. A 10 um unit does not fit there. When the D2S mirror shared the bottom row, its units ended 16.6 um above the bottom cuts, and Magic flagged the top 1.6 um of all six diffusions, dummies included. Above the top row lie only five tracks (the drains of the IF sources and of the mirror, and VDD), and its 10 um units end 14.1 um from the top cuts. The top row may grow past the 56 um that folds the sources, because the array spans the bias bands anyway (75.9 um at the committed sizing). A group that folds into more rows, such as IF sources wider than 56 um, adds a row in the middle, and `checkTapReach` (below) stops the emitter if that row's diffusion is out of reach.
 
 Each capacitor column holds one capacitor a row, from the bottom up CR, CL, CIF, the Miller capacitors CC and the S2D couplings CI, the first of each pair on the left. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. A decoupling capacitor (CB, CBS) goes beside the row that leaves the block narrowest, as long as that does not widen the block. Otherwise it takes a row of its own on top of the column with fewer rows, because a plate beside it would block its top plate's jog to the axis. In the built mixer every place beside a row would widen the block by about 15 um, so CB takes a sixth row on the right and CBS one on the left. IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
 
-At the committed sizing the mixer draws 131.05 x 154.80 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the capacitor columns grew by the S2D couplings' row and the decoupling capacitors' rows.
+At the committed sizing the mixer draws 139.77 x 154.52 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the capacitor columns grew by the S2D couplings' row and the decoupling capacitors' rows.
 
 No cell is made before `newCell gilbert_mixer`. The earlier steps only size rows and widths, which `arrangeRows` and `naturalHalf` do without making a cell, so the mixer's cell is the first and becomes the top cell. `plan` returns the block's width, height, axis and net pairs.
 
@@ -77,6 +79,8 @@ The patterns fill the rows.
 Two rows that share a group can have metal1 drops at nearly the same x. A drop from the lower row runs up to its track and one from the upper row runs down to its own, so if the lower row's track lies at or beyond the upper row's, the two drops would touch. `arrangeRows` shifts each row against the one below it, in small steps alternately left and right, until no two drops of different nets meet and every two drops of one net onto its track either share their via pad or keep the 0.14 um metal1 space between the pads, and then centres the whole arrangement. It stops with an error if no shift is found.
 
 Every array sits in a closed tap ring. The floorplan names its type and tie net (the mixer uses p+ rings on VSS and one n-tap ring on VDD), and an n-tap ring gets an n-well that grows `wellGrow` beyond it. The tie track runs into the ring and reaches it through a via at one end only, because a second via would close a loop in the extracted network. `tapRing` puts licon cuts at the corners, and along the sides about every `tapPitch` (10 um) for arrays that hold transistors, against latch-up. Arrays of resistors only get the corner cuts. Every cut becomes a node of the extracted resistor network, and continuous cuts made the supply networks too large to simulate.
+
+Magic checks latch-up (LU.2 for n-diffusion, LU.3 for p-diffusion) by growing every tap cut by 15 um from its centre, square and not round, and flags any diffusion left outside. `buildArray` makes the same check on each array it draws with `checkTapReach`. It splits every transistor's diffusion, dummies included, at the edges of the squares of the ring's cuts and stops with an error that names the unit and the first piece out of reach, for example `layout: arr_pmos: dummy has diffusion over 15.000 um from every tap cut of the ring, from 11.970,15.300 to 13.050,16.900`. Only the array's own ring counts, and with cuts at most 10 um apart along each side the reach is set by the distance across the array. In practice a row must lie next to a side of the ring, and its diffusion must end within 15 um of that side's cuts.
 
 `buildArray` returns the cell's outer half width, bottom, top and tracks. Each track carries its role: `serves` if it reaches a device terminal, `ties` if it only ties dummies. `naturalHalf` gives the inner half width that a set of rows needs, so a floorplan can size its columns before it draws anything.
 
@@ -131,7 +135,7 @@ proc pair_block::plan {devices} {
 
 The block keeps its own namespace with `namespace path ::jarsize::layout`, its ports and its net pairs. Its `emit` calls `plan` and writes `script` with its own prefix (`pair_layout`).
 
-tests/layout_parts.test proves it through Magic. In a child tclsh, so that a copy of the package loads alone, it draws the block, has Magic source the script and write GDS, and runs jarsize/layout_check.py on it, which must end on `layout check PASS`. It also asks the script for exactly the cells arr_deg, arr_pair and pair_block, five pins and no mention of `gilbert`, and checks the pair's row order (`dummy M1a M2a M1b M2b M2d M1d M2c M1c dummy`). Finally it draws the block again with a copy of the package patched by tests/faults/array_without_ring.patch, which leaves out the array's tap ring, and the check must fail with `no closed p+ tap ring`.
+tests/layout_parts.test proves it through Magic. In a child tclsh, so that a copy of the package loads alone, it draws the block, has Magic source the script and write GDS, and runs jarsize/layout_check.py on it, which must end on `layout check PASS`. It also asks the script for exactly the cells arr_deg, arr_pair and pair_block, five pins and no mention of `gilbert`, and checks the pair's row order (`dummy M1a M2a M1b M2b M2d M1d M2c M1c dummy`). Finally it draws the block again with a copy of the package patched by tests/faults/array_without_ring.patch, which leaves out the array's tap ring, and the check must fail with `no closed p+ tap ring`. Since `buildArray` checks the reach of the ring's cuts, that copy now stops before Magic runs, with an error on arr_pair, so the case is listed in tests/misses.txt.
 
 ## Rules for a new floorplan
 

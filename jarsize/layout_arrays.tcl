@@ -303,14 +303,16 @@ proc jarsize::layout::arrangeRows {rows tie} {
 # Array cell: rows of units with their dummies, alternately upright and
 # mirrored so that neighbouring rows share one group of tracks, all inside a
 # closed tap ring. widths gives the track width of nets that carry a
-# branch's current, in grid units. Returns the cell's size and its tracks, x
-# from the centre and y from the bottom.
-proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0} {widths {}}} {
+# branch's current, in grid units. A net in reach gets a track only from
+# its first drop or listed x to its last, in place of one across the array.
+# Returns the cell's size and its tracks, x from the centre and y from the
+# bottom.
+proc jarsize::layout::buildArray {name rows tie ring {innerHalf 0} {widths {}} {reach {}}} {
     newCell $name
     set arranged [arrangeRows $rows $tie]
     set contents [dict get $arranged contents]
     set innerHalf [expr {max($innerHalf, [dict get $arranged half] + [R ringMargin])}]
-    set stack [drawTracks $name $contents [dict get $arranged groups] $tie $innerHalf $widths]
+    set stack [drawTracks $name $contents [dict get $arranged groups] $tie $innerHalf $widths $reach]
     set diffusions [drawRows $name $contents [dict get $stack trackY] [dict get $stack rowBase] [dict get $stack trackH]]
     set height [dict get $stack height]
     set grow [drawRing $name $rows $tie $ring $innerHalf $height]
@@ -336,9 +338,16 @@ proc jarsize::layout::servedGroups {contents} {
 # Metal2 tracks and the rows between them, stacked from the bottom of the
 # ring up. Returns the tracks, each track's centre by group and net, each
 # row's base and the height to the ring's top.
-proc jarsize::layout::drawTracks {name contents groups tie innerHalf {widths {}}} {
+proc jarsize::layout::drawTracks {name contents groups tie innerHalf {widths {}} {reach {}}} {
     set count [llength $contents]
     set served [servedGroups $contents]
+    set drops [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        foreach term [dict get [lindex $contents $index] terms] {
+            lassign $term net x y side
+            dict lappend drops [groupOf $index $side],$net $x
+        }
+    }
     set band [R ringBand]
     set outerHalf [expr {$innerHalf + $band}]
     set tracks {}
@@ -357,6 +366,20 @@ proc jarsize::layout::drawTracks {name contents groups tie innerHalf {widths {}}
             dict set trackH $index $net $width
             set x1 $trackX1
             set x2 $trackX2
+            if {[dict exists $reach $net] && [dict exists $drops $index,$net]} {
+                set xs [concat [dict get $drops $index,$net] [dict get $reach $net]]
+                # a net whose listed xs mirror another's about the centre
+                # spans that net's mirrored drops too, so the two tracks
+                # stay mirror images
+                set mirror [lsort -integer [lmap x [dict get $reach $net] {expr {-$x}}]]
+                dict for {other list} $reach {
+                    if {$other ne $net && [lsort -integer $list] eq $mirror && [dict exists $drops $index,$other]} {
+                        lappend xs {*}[lmap x [dict get $drops $index,$other] {expr {-$x}}]
+                    }
+                }
+                set x1 [expr {max($x1, [tcl::mathfunc::min {*}$xs] - [R trackEnd])}]
+                set x2 [expr {min($x2, [tcl::mathfunc::max {*}$xs] + [R trackEnd])}]
+            }
             if {$net eq $tie} {
                 # the ring takes the track at one end, as a second via
                 # would close a loop in the extracted network

@@ -25,8 +25,12 @@ namespace eval jarsize::layout::gilbert {
     variable biasArrays {left {rref refn amp rcm} right {replica rdiv tails}}
     # core pairs, centre outwards, each a group and pin of its left and right device
     variable corePins {rfpair s rfpair d rload b rblo b rfpair g s2dpair d s2dpair g s2dpair s}
+    # Pins whose core tracks end at their last drop or vertical: the RF
+    # pair's gates and the S2D's outputs and gates, which the S2D drives at
+    # the RF
+    variable shortPins {rfpair g s2dpair d s2dpair g}
     # capacitor groups, in the order of their rows from the bottom up
-    variable capGroups {crf clo cif ccomp cs2d}
+    variable capGroups {cif crf clo cs2d ccomp}
     # arrays in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
     variable ringOf {pmos n}
     # the plan's working state, read and written by its steps
@@ -599,8 +603,23 @@ proc jarsize::layout::gilbert::placeArrays {} {
     variable coreArrays
     variable biasArrays
     variable sides
-    take {rows band coreHalf rdegHalf pmosHalf pmosShift biasInner centre columnEdge trackWidths pairs}
+    variable shortPins
+    take {devices rows band coreHalf rdegHalf pmosHalf pmosShift biasInner centre columnEdge trackWidths pairs
+        offsets verticalWidths}
     set base [expr {$band + [R edgeMargin]}]
+    set reach [dict create]
+    foreach {group pin} $shortPins {
+        foreach side {left right} {
+            set net [pinOf $devices $group $side $pin]
+            set half [expr {[verticalOf $net $verticalWidths] / 2}]
+            foreach entry $offsets {
+                lassign $entry name offset
+                if {$name eq $net} {
+                    dict set reach $net [list [expr {$offset - $half}] [expr {$offset + $half}]]
+                }
+            }
+        }
+    }
     set specs {}
     foreach array $coreArrays {
         if {$array eq "pmos"} continue
@@ -614,7 +633,7 @@ proc jarsize::layout::gilbert::placeArrays {} {
             }
             dict set widths VSS [G 1.0]
         }
-        lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] $half $widths]
+        lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] $half $widths $reach]
     }
     lassign [stackColumn $specs [list apply {{x half} {return $x}} $centre] $base] corePlaced coreTop
     set spec [list arr_pmos [dict get $rows pmos] VDD n $pmosHalf $trackWidths]

@@ -256,8 +256,8 @@ proc jarsize::layout::wire {net layer box} {
 proc jarsize::layout::stackColumn {specs align y} {
     set placed {}
     foreach spec $specs {
-        lassign $spec name rows tie ring innerHalf widths
-        set array [buildArray $name $rows $tie $ring $innerHalf $widths]
+        lassign $spec name rows tie ring innerHalf widths reach
+        set array [buildArray $name $rows $tie $ring $innerHalf $widths $reach]
         set x [{*}$align [dict get $array halfWidth]]
         set bottom [expr {$y - [dict get $array bottom]}]
         dict set array origin [list $x $bottom]

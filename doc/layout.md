@@ -55,7 +55,7 @@ Every PMOS of the block sits in the one n-well array (pmos) at the top of the co
 
 The array is kept to two rows, so that every row lies next to a side of the ring. `pmosRows` puts the reference mirror, the start-up pull-up and the loop's mirror in the bottom row and the IF sources in the top row, with the D2S mirror split about them as `nestRows` does for the pairs (dummy MO3a MO4a dummy, the sources, dummy MO4b MO3b dummy). The rule behind this is LU.3, which wants every p-diffusion within 15 um of an n-tap cut. The bottom row stands on the drain and source tracks of its devices, seven at the committed sizing, so its diffusion starts 5.4 um above the ring's bottom cuts and its 8 um units end 13.4 um from them. A 10 um unit does not fit there. When the D2S mirror shared the bottom row, its units ended 16.6 um above the bottom cuts, and Magic flagged the top 1.6 um of all six diffusions, dummies included. Above the top row lie only five tracks (the drains of the IF sources and of the mirror, and VDD), and its 10 um units end 14.1 um from the top cuts. The top row may grow past the 56 um that folds the sources, because the array spans the bias bands anyway (75.9 um at the committed sizing). A group that folds into more rows, such as IF sources wider than 56 um, adds a row in the middle, and `checkTapReach` (below) stops the emitter if that row's diffusion is out of reach.
 
-Each capacitor column holds one capacitor a row, from the bottom up CR, CL, CIF, the Miller capacitors CC and the S2D couplings CI, the first of each pair on the left. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. A decoupling capacitor (CB, CBS) goes beside the row that leaves the block narrowest, as long as that does not widen the block. Otherwise it takes a row of its own on top of the column with fewer rows, because a plate beside it would block its top plate's jog to the axis. In the built mixer every place beside a row would widen the block by about 15 um, so CB takes a sixth row on the right and CBS one on the left. IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
+Each capacitor column holds one capacitor a row, from the bottom up the IF capacitors CIF, CR, CL, the S2D couplings CI and the Miller capacitors CC, the first of each pair on the left. The order puts every capacitor that a core vertical reaches at a height that the vertical spans anyway, so that no vertical is drawn longer for a plate. CR1 and CR2 sit in the second row (y 25.5 to 51.1 um), beside the RF pair's row, where RFP's jog meets its vertical above the S2D drains' track and GRF1's jog lies just above the RF pair's gates. CI1 and CI2 sit in the fourth row, inside the span of GI1 and GI2 between the S2D gates and their bias resistors. CIF goes to the bottom, because its IF vertical is the one whose extra length costs nothing at the IF. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. A decoupling capacitor (CB, CBS) goes beside the row that leaves the block narrowest, as long as that does not widen the block. Otherwise it takes a row of its own on top of the column with fewer rows, because a plate beside it would block its top plate's jog to the axis. In the built mixer every place beside a row would widen the block by about 15 um, so CB takes a sixth row on the right and CBS one on the left. IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
 
 At the committed sizing the mixer draws 139.77 x 154.52 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the capacitor columns grew by the S2D couplings' row and the decoupling capacitors' rows.
 
@@ -75,6 +75,8 @@ The patterns fill the rows.
 - `packedRows` packs unmatched transistors. The device with the most units is split around the others, devices whose base name matches a pattern go last (the mixer passes `MS*` for its start-up devices), and rows are filled up to a width. `mixedRows` puts transistors in one row and resistors in another.
 
 `buildArray` draws the rows into their own cell. Rows alternate upright and mirrored (Magic's `v` orientation), so neighbouring rows face each other and share one group of metal2 tracks. Group 0 lies below the first row and the last group above the last row. An upright transistor row takes its drains and sources down to the group below and its gates up to the group above. The next row, mirrored, takes its gates down into that same group. Within a group the tie net's track comes last.
+
+A track runs across the whole array, from one side of the ring to the other, unless the floorplan lists its net in `reach` (the seventh element of a `stackColumn` spec) with the xs that its vertical needs. Such a track runs only from its first drop or listed x to its last, plus `trackEnd` at either end. A net whose listed xs mirror those of another net takes in that net's drops mirrored as well, so the tracks of a pair stay mirror images even where a centroid pattern puts their units at different places. The mixer lists the RF pair's gates (GRF1, GRF2) and the S2D's outputs and gates (RFP, RFN, GI1, GI2) with the edges of their core verticals. At 0.2 um from its neighbours a full track of the core (46.4 um) added about 5 fF to each of them, and RDI1's track in the load array now runs 1.8 um instead of 46.4 um.
 
 Two rows that share a group can have metal1 drops at nearly the same x. A drop from the lower row runs up to its track and one from the upper row runs down to its own, so if the lower row's track lies at or beyond the upper row's, the two drops would touch. `arrangeRows` shifts each row against the one below it, in small steps alternately left and right, until no two drops of different nets meet and every two drops of one net onto its track either share their via pad or keep the 0.14 um metal1 space between the pads, and then centres the whole arrangement. It stops with an error if no shift is found.
 

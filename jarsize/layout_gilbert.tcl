@@ -25,12 +25,11 @@ namespace eval jarsize::layout::gilbert {
     variable biasArrays {left {rref refn amp rcm} right {replica rdiv tails}}
     # core pairs, centre outwards, each a group and pin of its left and right device
     variable corePins {rfpair s rfpair d rload b rblo b rfpair g s2dpair d s2dpair g s2dpair s}
-    # Pins whose core tracks end at their last drop or vertical: the RF
-    # pair's gates and the S2D's outputs and gates, which the S2D drives at
-    # the RF
+    # pins whose core tracks end at their last drop or vertical: the RF
+    # nodes between the S2D and the RF pair, and the S2D's gates
     variable shortPins {rfpair g s2dpair d s2dpair g}
     # capacitor groups, in the order of their rows from the bottom up
-    variable capGroups {cif crf clo cs2d ccomp}
+    variable capGroups {crf clo cif ccomp cs2d}
     # arrays in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
     variable ringOf {pmos n}
     # the plan's working state, read and written by its steps
@@ -953,6 +952,13 @@ proc jarsize::layout::gilbert::drawJog {job} {
             set low [expr {max($low, $y1 + [R jog])}]
             set high [expr {min($high, $y2 - [R jog])}]
             set preferred [dict get $term y]
+            # A strip runs the plate's whole height, so the jog goes nearest
+            # to the span its verticals already cover, to avoid drawing them
+            # longer for the plate.
+            set ys [concat {*}[lmap id $ids {verticalYs $id}]]
+            if {[llength $ys]} {
+                set preferred [expr {max([tcl::mathfunc::min {*}$ys], min([tcl::mathfunc::max {*}$ys], $preferred))}]
+            }
         }
     }
     if {[llength $xs] < 2} {

@@ -554,7 +554,7 @@ test layout-s2d-8 {a decoupling capacitor too wide to go beside any row takes a 
     set rows [dict get $jarsize::layout::gilbert::fp capRows]
     list [lmap side {left right} {lmap row [dict get $rows $side] {lmap device $row {dict get $device name}}}] \
         [expr {[dict get $large width] == [dict get $small width]}]
-} -result {{{CIF1 CR1 CL1 CI1 CC1} {CIF2 CR2 {CL2 CBS} CI2 CC2 CB}} 1}
+} -result {{{CR1 CL1 CIF1 CC1 CI1} {CR2 {CL2 CBS} CIF2 CC2 CI2 CB}} 1}
 
 # latch-up reach of the n-tap ring
 

@@ -45,9 +45,9 @@ set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.
 set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
 set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
 set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
-set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.49 l 21.49]
-set dev(d29) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
-set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
+set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
+set dev(d29) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
+set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.49 l 21.49]
 set dev(d31) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
 set dev(d32) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
@@ -3679,17 +3679,17 @@ gilbert_layout::place arr_rcm 33.915 70.280 {}
 gilbert_layout::place arr_replica 109.665 29.460 {}
 gilbert_layout::place arr_rdiv 109.665 49.210 {}
 gilbert_layout::place arr_tails 109.665 76.420 {}
-gilbert_layout::place $dev(d28) 14.275 12.545 h
-gilbert_layout::place $dev(d29) 16.160 38.320 {}
-gilbert_layout::place $dev(d30) 17.055 68.875 h
-gilbert_layout::place $dev(d29) 16.160 97.430 h
-gilbert_layout::place $dev(d31) 15.535 124.465 {}
+gilbert_layout::place $dev(d28) 16.160 14.430 {}
+gilbert_layout::place $dev(d29) 17.055 44.985 h
+gilbert_layout::place $dev(d30) 14.275 71.655 h
+gilbert_layout::place $dev(d31) 15.535 96.805 {}
+gilbert_layout::place $dev(d28) 16.160 125.840 h
 gilbert_layout::place $dev(d32) 8.455 145.795 h
-gilbert_layout::place $dev(d28) 125.495 12.545 {}
-gilbert_layout::place $dev(d29) 123.610 38.320 h
-gilbert_layout::place $dev(d30) 122.715 68.875 {}
-gilbert_layout::place $dev(d29) 123.610 97.430 {}
-gilbert_layout::place $dev(d31) 124.235 124.465 h
+gilbert_layout::place $dev(d28) 123.610 14.430 h
+gilbert_layout::place $dev(d29) 122.715 44.985 {}
+gilbert_layout::place $dev(d30) 125.495 71.655 {}
+gilbert_layout::place $dev(d31) 124.235 96.805 h
+gilbert_layout::place $dev(d28) 123.610 125.840 {}
 gilbert_layout::place $dev(d32) 131.315 145.795 {}
 gilbert_layout::rect psd 0.000 0.000 139.770 0.600
 gilbert_layout::rect li 0.000 0.000 139.770 0.600
@@ -3704,16 +3704,16 @@ gilbert_layout::rect m1 0.000 153.920 139.770 154.520
 gilbert_layout::rect m1 0.000 0.000 0.600 154.520
 gilbert_layout::rect m1 139.170 0.000 139.770 154.520
 gilbert_layout::rect m4 1.100 151.920 138.670 152.920
-gilbert_layout::rect m1 0.140 12.385 0.460 12.705
-gilbert_layout::rect m2 0.140 12.385 0.460 12.705
-gilbert_layout::rect m2 0.110 12.355 0.490 12.735
-gilbert_layout::rect m3 0.110 12.355 0.490 12.735
-gilbert_layout::rect m3 0.000 12.245 0.600 12.845
-gilbert_layout::rect m3 0.090 12.335 0.510 12.755
-gilbert_layout::rect m4 0.090 12.335 0.510 12.755
-gilbert_layout::rect m4 0.300 12.295 2.860 12.795
-gilbert_layout::rect m4 0.000 68.375 2.860 69.375
-gilbert_layout::rect m4 0.000 96.930 2.860 97.930
+gilbert_layout::rect m4 0.000 44.485 2.860 45.485
+gilbert_layout::rect m1 0.140 71.495 0.460 71.815
+gilbert_layout::rect m2 0.140 71.495 0.460 71.815
+gilbert_layout::rect m2 0.110 71.465 0.490 71.845
+gilbert_layout::rect m3 0.110 71.465 0.490 71.845
+gilbert_layout::rect m3 0.000 71.355 0.600 71.955
+gilbert_layout::rect m3 0.090 71.445 0.510 71.865
+gilbert_layout::rect m4 0.090 71.445 0.510 71.865
+gilbert_layout::rect m4 0.300 71.405 2.860 71.905
+gilbert_layout::rect m4 0.000 125.340 2.860 126.340
 gilbert_layout::rect m1 0.140 145.635 0.460 145.955
 gilbert_layout::rect m2 0.140 145.635 0.460 145.955
 gilbert_layout::rect m2 0.110 145.605 0.490 145.985
@@ -3722,23 +3722,23 @@ gilbert_layout::rect m3 0.000 145.495 0.600 146.095
 gilbert_layout::rect m3 0.090 145.585 0.510 146.005
 gilbert_layout::rect m4 0.090 145.585 0.510 146.005
 gilbert_layout::rect m4 0.300 145.545 2.860 146.045
-gilbert_layout::rect m1 139.310 12.385 139.630 12.705
-gilbert_layout::rect m2 139.310 12.385 139.630 12.705
-gilbert_layout::rect m2 139.280 12.355 139.660 12.735
-gilbert_layout::rect m3 139.280 12.355 139.660 12.735
-gilbert_layout::rect m3 139.170 12.245 139.770 12.845
-gilbert_layout::rect m3 139.260 12.335 139.680 12.755
-gilbert_layout::rect m4 139.260 12.335 139.680 12.755
-gilbert_layout::rect m4 136.910 12.295 139.470 12.795
-gilbert_layout::rect m4 136.910 68.375 139.770 69.375
-gilbert_layout::rect m1 139.310 97.270 139.630 97.590
-gilbert_layout::rect m2 139.310 97.270 139.630 97.590
-gilbert_layout::rect m2 139.280 97.240 139.660 97.620
-gilbert_layout::rect m3 139.280 97.240 139.660 97.620
-gilbert_layout::rect m3 139.170 97.130 139.770 97.730
-gilbert_layout::rect m3 139.260 97.220 139.680 97.640
-gilbert_layout::rect m4 139.260 97.220 139.680 97.640
-gilbert_layout::rect m4 136.910 97.180 139.470 97.680
+gilbert_layout::rect m4 136.910 44.485 139.770 45.485
+gilbert_layout::rect m1 139.310 71.495 139.630 71.815
+gilbert_layout::rect m2 139.310 71.495 139.630 71.815
+gilbert_layout::rect m2 139.280 71.465 139.660 71.845
+gilbert_layout::rect m3 139.280 71.465 139.660 71.845
+gilbert_layout::rect m3 139.170 71.355 139.770 71.955
+gilbert_layout::rect m3 139.260 71.445 139.680 71.865
+gilbert_layout::rect m4 139.260 71.445 139.680 71.865
+gilbert_layout::rect m4 136.910 71.405 139.470 71.905
+gilbert_layout::rect m1 139.310 125.680 139.630 126.000
+gilbert_layout::rect m2 139.310 125.680 139.630 126.000
+gilbert_layout::rect m2 139.280 125.650 139.660 126.030
+gilbert_layout::rect m3 139.280 125.650 139.660 126.030
+gilbert_layout::rect m3 139.170 125.540 139.770 126.140
+gilbert_layout::rect m3 139.260 125.630 139.680 126.050
+gilbert_layout::rect m4 139.260 125.630 139.680 126.050
+gilbert_layout::rect m4 136.910 125.590 139.470 126.090
 gilbert_layout::rect m1 139.310 145.635 139.630 145.955
 gilbert_layout::rect m2 139.310 145.635 139.630 145.955
 gilbert_layout::rect m2 139.280 145.605 139.660 145.985
@@ -3747,27 +3747,27 @@ gilbert_layout::rect m3 139.170 145.495 139.770 146.095
 gilbert_layout::rect m3 139.260 145.585 139.680 146.005
 gilbert_layout::rect m4 139.260 145.585 139.680 146.005
 gilbert_layout::rect m4 136.910 145.545 139.470 146.045
-gilbert_layout::rect m4 15.220 51.705 61.685 52.205
-gilbert_layout::rect m4 15.180 49.755 15.680 52.205
-gilbert_layout::rect m4 14.595 137.225 41.470 137.725
-gilbert_layout::rect m4 14.555 135.275 15.055 137.725
-gilbert_layout::rect m4 78.085 51.705 124.550 52.205
-gilbert_layout::rect m4 124.090 49.755 124.590 52.205
-gilbert_layout::rect m4 41.050 137.225 125.175 137.725
-gilbert_layout::rect m4 124.715 135.275 125.215 137.725
-gilbert_layout::rect m4 24.345 12.295 63.875 12.795
-gilbert_layout::rect m4 28.490 38.070 60.495 38.570
-gilbert_layout::rect m4 29.905 68.625 62.685 69.125
-gilbert_layout::rect m4 28.115 97.180 59.305 97.680
-gilbert_layout::rect m4 27.240 124.215 63.875 124.715
-gilbert_layout::rect m4 12.705 145.545 102.720 146.045
-gilbert_layout::rect m4 75.895 12.295 115.425 12.795
-gilbert_layout::rect m4 79.275 38.070 111.280 38.570
-gilbert_layout::rect m4 77.085 68.625 109.865 69.125
-gilbert_layout::rect m4 80.465 97.180 111.655 97.680
-gilbert_layout::rect m4 75.895 124.215 112.530 124.715
-gilbert_layout::rect m4 53.505 146.545 127.065 147.045
-gilbert_layout::rect m4 39.050 71.435 56.925 71.935
+gilbert_layout::rect m4 15.220 27.815 61.685 28.315
+gilbert_layout::rect m4 15.180 25.865 15.680 28.315
+gilbert_layout::rect m4 14.595 109.565 41.470 110.065
+gilbert_layout::rect m4 14.555 107.615 15.055 110.065
+gilbert_layout::rect m4 78.085 27.815 124.550 28.315
+gilbert_layout::rect m4 124.090 25.865 124.590 28.315
+gilbert_layout::rect m4 41.050 109.565 125.175 110.065
+gilbert_layout::rect m4 124.715 107.615 125.215 110.065
+gilbert_layout::rect m4 28.490 26.440 60.495 26.940
+gilbert_layout::rect m4 29.905 57.420 62.685 57.920
+gilbert_layout::rect m4 24.345 71.405 63.875 71.905
+gilbert_layout::rect m4 27.240 96.555 63.875 97.055
+gilbert_layout::rect m4 28.115 113.760 59.305 114.260
+gilbert_layout::rect m4 12.705 141.380 102.720 141.880
+gilbert_layout::rect m4 79.275 26.440 111.280 26.940
+gilbert_layout::rect m4 77.085 57.420 109.865 57.920
+gilbert_layout::rect m4 75.895 71.405 115.425 71.905
+gilbert_layout::rect m4 75.895 96.555 112.530 97.055
+gilbert_layout::rect m4 80.465 113.760 111.655 114.260
+gilbert_layout::rect m4 53.505 142.300 127.065 142.800
+gilbert_layout::rect m4 39.050 72.435 56.925 72.935
 gilbert_layout::rect m4 84.035 54.575 98.720 55.075
 gilbert_layout::rect m4 54.505 60.900 99.720 61.400
 gilbert_layout::rect m4 85.225 90.020 100.720 90.520
@@ -3780,59 +3780,59 @@ gilbert_layout::rect m3 66.025 9.540 67.225 37.980
 gilbert_layout::rect m3 72.545 9.540 73.745 37.980
 gilbert_layout::rect m3 64.645 34.600 65.445 70.850
 gilbert_layout::rect m3 74.325 34.600 75.125 70.850
-gilbert_layout::rect m3 63.265 12.295 64.065 144.200
-gilbert_layout::rect m3 75.705 12.295 76.505 144.200
+gilbert_layout::rect m3 63.265 45.210 64.065 144.200
+gilbert_layout::rect m3 75.705 45.210 76.505 144.200
 gilbert_layout::rect m2 62.285 61.080 62.665 61.460
 gilbert_layout::rect m3 62.285 61.080 62.665 61.460
 gilbert_layout::rect m2 62.285 108.540 62.665 108.920
 gilbert_layout::rect m3 62.285 108.540 62.665 108.920
-gilbert_layout::rect m3 62.265 68.665 62.685 69.085
-gilbert_layout::rect m4 62.265 68.665 62.685 69.085
-gilbert_layout::rect m3 62.265 61.060 62.685 109.520
+gilbert_layout::rect m3 62.265 57.460 62.685 57.880
+gilbert_layout::rect m4 62.265 57.460 62.685 57.880
+gilbert_layout::rect m3 62.265 57.460 62.685 109.520
 gilbert_layout::rect m2 77.105 61.660 77.485 62.040
 gilbert_layout::rect m3 77.105 61.660 77.485 62.040
 gilbert_layout::rect m2 77.105 109.120 77.485 109.500
 gilbert_layout::rect m3 77.105 109.120 77.485 109.500
-gilbert_layout::rect m3 77.085 68.665 77.505 69.085
-gilbert_layout::rect m4 77.085 68.665 77.505 69.085
-gilbert_layout::rect m3 77.085 61.060 77.505 109.520
+gilbert_layout::rect m3 77.085 57.460 77.505 57.880
+gilbert_layout::rect m4 77.085 57.460 77.505 57.880
+gilbert_layout::rect m3 77.085 57.460 77.505 109.520
 gilbert_layout::rect m2 61.285 47.550 61.665 47.930
 gilbert_layout::rect m3 61.285 47.550 61.665 47.930
 gilbert_layout::rect m2 61.285 107.380 61.665 107.760
 gilbert_layout::rect m3 61.285 107.380 61.665 107.760
-gilbert_layout::rect m3 61.265 51.745 61.685 52.165
-gilbert_layout::rect m4 61.265 51.745 61.685 52.165
-gilbert_layout::rect m3 61.265 47.530 61.685 110.100
+gilbert_layout::rect m3 61.265 27.855 61.685 28.275
+gilbert_layout::rect m4 61.265 27.855 61.685 28.275
+gilbert_layout::rect m3 61.265 27.855 61.685 110.100
 gilbert_layout::rect m2 78.105 48.130 78.485 48.510
 gilbert_layout::rect m3 78.105 48.130 78.485 48.510
 gilbert_layout::rect m2 78.105 109.700 78.485 110.080
 gilbert_layout::rect m3 78.105 109.700 78.485 110.080
-gilbert_layout::rect m3 78.085 51.745 78.505 52.165
-gilbert_layout::rect m4 78.085 51.745 78.505 52.165
-gilbert_layout::rect m3 78.085 47.530 78.505 110.100
-gilbert_layout::rect m3 59.885 32.280 60.685 78.490
-gilbert_layout::rect m3 79.085 32.280 79.885 78.490
+gilbert_layout::rect m3 78.085 27.855 78.505 28.275
+gilbert_layout::rect m4 78.085 27.855 78.505 28.275
+gilbert_layout::rect m3 78.085 27.855 78.505 110.100
+gilbert_layout::rect m3 59.885 26.440 60.685 78.490
+gilbert_layout::rect m3 79.085 26.440 79.885 78.490
 gilbert_layout::rect m2 58.905 46.390 59.285 46.770
 gilbert_layout::rect m3 58.905 46.390 59.285 46.770
 gilbert_layout::rect m2 58.905 106.220 59.285 106.600
 gilbert_layout::rect m3 58.905 106.220 59.285 106.600
-gilbert_layout::rect m3 58.885 97.220 59.305 97.640
-gilbert_layout::rect m4 58.885 97.220 59.305 97.640
-gilbert_layout::rect m3 58.885 46.370 59.305 110.680
+gilbert_layout::rect m3 58.885 113.800 59.305 114.220
+gilbert_layout::rect m4 58.885 113.800 59.305 114.220
+gilbert_layout::rect m3 58.885 46.370 59.305 114.220
 gilbert_layout::rect m2 80.485 46.970 80.865 47.350
 gilbert_layout::rect m3 80.485 46.970 80.865 47.350
 gilbert_layout::rect m2 80.485 110.280 80.865 110.660
 gilbert_layout::rect m3 80.485 110.280 80.865 110.660
-gilbert_layout::rect m3 80.465 97.220 80.885 97.640
-gilbert_layout::rect m4 80.465 97.220 80.885 97.640
-gilbert_layout::rect m3 80.465 46.370 80.885 110.680
+gilbert_layout::rect m3 80.465 113.800 80.885 114.220
+gilbert_layout::rect m4 80.465 113.800 80.885 114.220
+gilbert_layout::rect m3 80.465 46.370 80.885 114.220
 gilbert_layout::rect m3 57.505 26.380 58.305 34.440
 gilbert_layout::rect m3 81.465 26.380 82.265 34.440
 gilbert_layout::rect m2 56.525 76.350 56.905 76.730
 gilbert_layout::rect m3 56.525 76.350 56.905 76.730
-gilbert_layout::rect m3 56.505 71.475 56.925 71.895
-gilbert_layout::rect m4 56.505 71.475 56.925 71.895
-gilbert_layout::rect m3 56.505 71.475 56.925 76.750
+gilbert_layout::rect m3 56.505 72.475 56.925 72.895
+gilbert_layout::rect m4 56.505 72.475 56.925 72.895
+gilbert_layout::rect m3 56.505 72.475 56.925 76.750
 gilbert_layout::rect m2 82.865 30.560 83.245 30.940
 gilbert_layout::rect m3 82.865 30.560 83.245 30.940
 gilbert_layout::rect m2 82.865 129.430 83.245 129.810
@@ -3860,14 +3860,14 @@ gilbert_layout::rect m2 53.525 106.800 53.905 107.180
 gilbert_layout::rect m3 53.525 106.800 53.905 107.180
 gilbert_layout::rect m2 53.525 114.160 53.905 114.540
 gilbert_layout::rect m3 53.525 114.160 53.905 114.540
-gilbert_layout::rect m3 53.505 146.585 53.925 147.005
-gilbert_layout::rect m4 53.505 146.585 53.925 147.005
-gilbert_layout::rect m3 53.505 106.780 53.925 147.005
+gilbert_layout::rect m3 53.505 142.340 53.925 142.760
+gilbert_layout::rect m4 53.505 142.340 53.925 142.760
+gilbert_layout::rect m3 53.505 106.780 53.925 142.760
 gilbert_layout::rect m2 86.245 105.640 86.625 106.020
 gilbert_layout::rect m3 86.245 105.640 86.625 106.020
-gilbert_layout::rect m3 86.225 145.585 86.645 146.005
-gilbert_layout::rect m4 86.225 145.585 86.645 146.005
-gilbert_layout::rect m3 86.225 105.620 86.645 146.005
+gilbert_layout::rect m3 86.225 141.420 86.645 141.840
+gilbert_layout::rect m4 86.225 141.420 86.645 141.840
+gilbert_layout::rect m3 86.225 105.620 86.645 141.840
 gilbert_layout::rect m2 42.070 58.850 42.450 59.230
 gilbert_layout::rect m3 42.070 58.850 42.450 59.230
 gilbert_layout::rect m2 42.070 116.480 42.450 116.860
@@ -3881,11 +3881,11 @@ gilbert_layout::rect m2 41.070 117.060 41.450 117.440
 gilbert_layout::rect m3 41.070 117.060 41.450 117.440
 gilbert_layout::rect m2 41.070 130.010 41.450 130.390
 gilbert_layout::rect m3 41.070 130.010 41.450 130.390
-gilbert_layout::rect m3 41.050 137.265 41.470 137.685
-gilbert_layout::rect m4 41.050 137.265 41.470 137.685
-gilbert_layout::rect m3 41.050 137.265 41.470 137.685
-gilbert_layout::rect m4 41.050 137.265 41.470 137.685
-gilbert_layout::rect m3 41.050 59.990 41.470 137.685
+gilbert_layout::rect m3 41.050 109.605 41.470 110.025
+gilbert_layout::rect m4 41.050 109.605 41.470 110.025
+gilbert_layout::rect m3 41.050 109.605 41.470 110.025
+gilbert_layout::rect m4 41.050 109.605 41.470 110.025
+gilbert_layout::rect m3 41.050 59.990 41.470 130.410
 gilbert_layout::rect m2 40.070 67.220 40.450 67.600
 gilbert_layout::rect m3 40.070 67.220 40.450 67.600
 gilbert_layout::rect m2 40.070 71.960 40.450 72.340
@@ -3893,9 +3893,9 @@ gilbert_layout::rect m3 40.070 71.960 40.450 72.340
 gilbert_layout::rect m3 40.050 67.200 40.470 72.360
 gilbert_layout::rect m2 39.070 66.640 39.450 67.020
 gilbert_layout::rect m3 39.070 66.640 39.450 67.020
-gilbert_layout::rect m3 39.050 71.475 39.470 71.895
-gilbert_layout::rect m4 39.050 71.475 39.470 71.895
-gilbert_layout::rect m3 39.050 66.620 39.470 71.895
+gilbert_layout::rect m3 39.050 72.475 39.470 72.895
+gilbert_layout::rect m4 39.050 72.475 39.470 72.895
+gilbert_layout::rect m3 39.050 66.620 39.470 72.895
 gilbert_layout::rect m2 38.070 42.740 38.450 43.120
 gilbert_layout::rect m3 38.070 42.740 38.450 43.120
 gilbert_layout::rect m2 38.070 46.900 38.450 47.280
@@ -3970,14 +3970,14 @@ gilbert_layout::rect m2 101.320 30.560 101.700 30.940
 gilbert_layout::rect m3 101.320 30.560 101.700 30.940
 gilbert_layout::rect m2 101.320 38.770 101.700 39.150
 gilbert_layout::rect m3 101.320 38.770 101.700 39.150
-gilbert_layout::rect m3 101.300 146.585 101.720 147.005
-gilbert_layout::rect m4 101.300 146.585 101.720 147.005
-gilbert_layout::rect m3 101.300 30.540 101.720 147.005
+gilbert_layout::rect m3 101.300 142.340 101.720 142.760
+gilbert_layout::rect m4 101.300 142.340 101.720 142.760
+gilbert_layout::rect m3 101.300 30.540 101.720 142.760
 gilbert_layout::rect m2 102.320 51.470 102.700 51.850
 gilbert_layout::rect m3 102.320 51.470 102.700 51.850
-gilbert_layout::rect m3 102.300 145.585 102.720 146.005
-gilbert_layout::rect m4 102.300 145.585 102.720 146.005
-gilbert_layout::rect m3 102.300 51.450 102.720 146.005
+gilbert_layout::rect m3 102.300 141.420 102.720 141.840
+gilbert_layout::rect m4 102.300 141.420 102.720 141.840
+gilbert_layout::rect m3 102.300 51.450 102.720 141.840
 gilbert_layout::rect m2 103.320 71.620 103.700 72.000
 gilbert_layout::rect m3 103.320 71.620 103.700 72.000
 gilbert_layout::rect m3 103.300 152.210 103.720 152.630
@@ -4010,18 +4010,18 @@ gilbert_layout::rect psc 0.215 154.135 0.385 154.305
 gilbert_layout::rect psc 139.385 0.215 139.555 0.385
 gilbert_layout::rect psc 139.385 154.135 139.555 154.305
 gilbert_layout::rect mcon 69.800 0.215 69.970 0.385
-gilbert_layout::rect via1 0.170 12.415 0.430 12.675
-gilbert_layout::rect via2 0.160 12.405 0.440 12.685
-gilbert_layout::rect via3 0.140 12.385 0.460 12.705
+gilbert_layout::rect via1 0.170 71.525 0.430 71.785
+gilbert_layout::rect via2 0.160 71.515 0.440 71.795
+gilbert_layout::rect via3 0.140 71.495 0.460 71.815
 gilbert_layout::rect via1 0.170 145.665 0.430 145.925
 gilbert_layout::rect via2 0.160 145.655 0.440 145.935
 gilbert_layout::rect via3 0.140 145.635 0.460 145.955
-gilbert_layout::rect via1 139.340 12.415 139.600 12.675
-gilbert_layout::rect via2 139.330 12.405 139.610 12.685
-gilbert_layout::rect via3 139.310 12.385 139.630 12.705
-gilbert_layout::rect via1 139.340 97.300 139.600 97.560
-gilbert_layout::rect via2 139.330 97.290 139.610 97.570
-gilbert_layout::rect via3 139.310 97.270 139.630 97.590
+gilbert_layout::rect via1 139.340 71.525 139.600 71.785
+gilbert_layout::rect via2 139.330 71.515 139.610 71.795
+gilbert_layout::rect via3 139.310 71.495 139.630 71.815
+gilbert_layout::rect via1 139.340 125.710 139.600 125.970
+gilbert_layout::rect via2 139.330 125.700 139.610 125.980
+gilbert_layout::rect via3 139.310 125.680 139.630 126.000
 gilbert_layout::rect via1 139.340 145.665 139.600 145.925
 gilbert_layout::rect via2 139.330 145.655 139.610 145.935
 gilbert_layout::rect via3 139.310 145.635 139.630 145.955
@@ -4062,45 +4062,45 @@ gilbert_layout::rect via2 63.325 51.760 64.005 52.040
 gilbert_layout::rect via2 63.325 68.760 64.005 69.040
 gilbert_layout::rect via2 63.325 75.240 64.005 75.520
 gilbert_layout::rect via2 63.325 143.270 64.005 143.550
-gilbert_layout::rect via3 63.325 12.355 64.005 12.735
-gilbert_layout::rect via3 63.325 124.275 64.005 124.655
+gilbert_layout::rect via3 63.325 71.465 64.005 71.845
+gilbert_layout::rect via3 63.325 96.615 64.005 96.995
 gilbert_layout::rect via2 75.765 45.860 76.445 46.140
 gilbert_layout::rect via2 75.765 52.920 76.445 53.200
 gilbert_layout::rect via2 75.765 69.920 76.445 70.200
 gilbert_layout::rect via2 75.765 76.980 76.445 77.260
 gilbert_layout::rect via2 75.765 143.850 76.445 144.130
-gilbert_layout::rect via3 75.765 12.355 76.445 12.735
-gilbert_layout::rect via3 75.765 124.275 76.445 124.655
+gilbert_layout::rect via3 75.765 71.465 76.445 71.845
+gilbert_layout::rect via3 75.765 96.615 76.445 96.995
 gilbert_layout::rect via2 62.335 61.130 62.615 61.410
 gilbert_layout::rect via2 62.335 108.590 62.615 108.870
-gilbert_layout::rect via3 62.315 68.715 62.635 69.035
+gilbert_layout::rect via3 62.315 57.510 62.635 57.830
 gilbert_layout::rect via2 77.155 61.710 77.435 61.990
 gilbert_layout::rect via2 77.155 109.170 77.435 109.450
-gilbert_layout::rect via3 77.135 68.715 77.455 69.035
+gilbert_layout::rect via3 77.135 57.510 77.455 57.830
 gilbert_layout::rect via2 61.335 47.600 61.615 47.880
 gilbert_layout::rect via2 61.335 107.430 61.615 107.710
-gilbert_layout::rect via3 61.315 51.795 61.635 52.115
+gilbert_layout::rect via3 61.315 27.905 61.635 28.225
 gilbert_layout::rect via2 78.155 48.180 78.435 48.460
 gilbert_layout::rect via2 78.155 109.750 78.435 110.030
-gilbert_layout::rect via3 78.135 51.795 78.455 52.115
+gilbert_layout::rect via3 78.135 27.905 78.455 28.225
 gilbert_layout::rect via2 59.945 32.350 60.625 32.630
 gilbert_layout::rect via2 59.945 74.660 60.625 74.940
-gilbert_layout::rect via3 59.945 38.130 60.625 38.510
+gilbert_layout::rect via3 59.945 26.500 60.625 26.880
 gilbert_layout::rect via2 79.145 33.510 79.825 33.790
 gilbert_layout::rect via2 79.145 78.140 79.825 78.420
-gilbert_layout::rect via3 79.145 38.130 79.825 38.510
+gilbert_layout::rect via3 79.145 26.500 79.825 26.880
 gilbert_layout::rect via2 58.955 46.440 59.235 46.720
 gilbert_layout::rect via2 58.955 106.270 59.235 106.550
-gilbert_layout::rect via3 58.935 97.270 59.255 97.590
+gilbert_layout::rect via3 58.935 113.850 59.255 114.170
 gilbert_layout::rect via2 80.535 47.020 80.815 47.300
 gilbert_layout::rect via2 80.535 110.330 80.815 110.610
-gilbert_layout::rect via3 80.515 97.270 80.835 97.590
+gilbert_layout::rect via3 80.515 113.850 80.835 114.170
 gilbert_layout::rect via2 57.565 26.450 58.245 26.730
 gilbert_layout::rect via2 57.565 32.930 58.245 33.210
 gilbert_layout::rect via2 81.525 27.030 82.205 27.310
 gilbert_layout::rect via2 81.525 34.090 82.205 34.370
 gilbert_layout::rect via2 56.575 76.400 56.855 76.680
-gilbert_layout::rect via3 56.555 71.525 56.875 71.845
+gilbert_layout::rect via3 56.555 72.525 56.875 72.845
 gilbert_layout::rect via2 82.915 30.610 83.195 30.890
 gilbert_layout::rect via2 82.915 129.480 83.195 129.760
 gilbert_layout::rect via2 82.915 142.110 83.195 142.390
@@ -4114,21 +4114,21 @@ gilbert_layout::rect via2 85.295 108.010 85.575 108.290
 gilbert_layout::rect via3 85.275 90.110 85.595 90.430
 gilbert_layout::rect via2 53.575 106.850 53.855 107.130
 gilbert_layout::rect via2 53.575 114.210 53.855 114.490
-gilbert_layout::rect via3 53.555 146.635 53.875 146.955
+gilbert_layout::rect via3 53.555 142.390 53.875 142.710
 gilbert_layout::rect via2 86.295 105.690 86.575 105.970
-gilbert_layout::rect via3 86.275 145.635 86.595 145.955
+gilbert_layout::rect via3 86.275 141.470 86.595 141.790
 gilbert_layout::rect via2 42.120 58.900 42.400 59.180
 gilbert_layout::rect via2 42.120 116.530 42.400 116.810
 gilbert_layout::rect via2 42.120 128.900 42.400 129.180
 gilbert_layout::rect via2 41.120 60.060 41.400 60.340
 gilbert_layout::rect via2 41.120 117.110 41.400 117.390
 gilbert_layout::rect via2 41.120 130.060 41.400 130.340
-gilbert_layout::rect via3 41.100 137.315 41.420 137.635
-gilbert_layout::rect via3 41.100 137.315 41.420 137.635
+gilbert_layout::rect via3 41.100 109.655 41.420 109.975
+gilbert_layout::rect via3 41.100 109.655 41.420 109.975
 gilbert_layout::rect via2 40.120 67.270 40.400 67.550
 gilbert_layout::rect via2 40.120 72.010 40.400 72.290
 gilbert_layout::rect via2 39.120 66.690 39.400 66.970
-gilbert_layout::rect via3 39.100 71.525 39.420 71.845
+gilbert_layout::rect via3 39.100 72.525 39.420 72.845
 gilbert_layout::rect via2 38.120 42.790 38.400 43.070
 gilbert_layout::rect via2 38.120 46.950 38.400 47.230
 gilbert_layout::rect via2 37.120 48.110 37.400 48.390
@@ -4161,9 +4161,9 @@ gilbert_layout::rect via2 100.370 72.250 100.650 72.530
 gilbert_layout::rect via3 100.350 90.110 100.670 90.430
 gilbert_layout::rect via2 101.370 30.610 101.650 30.890
 gilbert_layout::rect via2 101.370 38.820 101.650 39.100
-gilbert_layout::rect via3 101.350 146.635 101.670 146.955
+gilbert_layout::rect via3 101.350 142.390 101.670 142.710
 gilbert_layout::rect via2 102.370 51.520 102.650 51.800
-gilbert_layout::rect via3 102.350 145.635 102.670 145.955
+gilbert_layout::rect via3 102.350 141.470 102.670 141.790
 gilbert_layout::rect via2 103.370 71.670 103.650 71.950
 gilbert_layout::rect via3 103.350 152.260 103.670 152.580
 gilbert_layout::rect via2 104.370 84.200 104.650 84.480
@@ -4178,13 +4178,13 @@ gilbert_layout::rect via2 105.370 0.160 105.650 0.440
 gilbert_layout::rect via1 105.380 0.170 105.640 0.430
 gilbert_layout::pin VDD 1 m4 69.385 151.920 70.385 152.920
 gilbert_layout::pin VSS 2 m1 69.585 0.000 70.185 0.600
-gilbert_layout::pin RF 3 m4 0.000 96.930 1.000 97.930
-gilbert_layout::pin LOP 4 m4 0.000 68.375 1.000 69.375
-gilbert_layout::pin LON 5 m4 138.770 68.375 139.770 69.375
-gilbert_layout::pin IFP 6 m4 43.860 12.295 44.360 12.795
-gilbert_layout::pin IFP 6 m4 45.305 124.215 45.805 124.715
-gilbert_layout::pin IFN 7 m4 95.410 12.295 95.910 12.795
-gilbert_layout::pin IFN 7 m4 93.960 124.215 94.460 124.715
+gilbert_layout::pin RF 3 m4 0.000 125.340 1.000 126.340
+gilbert_layout::pin LOP 4 m4 0.000 44.485 1.000 45.485
+gilbert_layout::pin LON 5 m4 138.770 44.485 139.770 45.485
+gilbert_layout::pin IFP 6 m4 43.860 71.405 44.360 71.905
+gilbert_layout::pin IFP 6 m4 45.305 96.555 45.805 97.055
+gilbert_layout::pin IFN 7 m4 95.410 71.405 95.910 71.905
+gilbert_layout::pin IFN 7 m4 93.960 96.555 94.460 97.055
 gilbert_layout::pin IFO 8 m3 55.615 142.730 55.815 142.930
 
 foreach cell [cellname list allcells] {

@@ -55,9 +55,22 @@ Every PMOS of the block sits in the one n-well array (pmos) at the top of the co
 
 The array is kept to two rows, so that every row lies next to a side of the ring. `pmosRows` puts the reference mirror, the start-up pull-up and the loop's mirror in the bottom row and the IF sources in the top row, with the D2S mirror split about them as `nestRows` does for the pairs (dummy MO3a MO4a dummy, the sources, dummy MO4b MO3b dummy). The rule behind this is LU.3, which wants every p-diffusion within 15 um of an n-tap cut. The bottom row stands on the drain and source tracks of its devices, seven at the committed sizing, so its diffusion starts 5.4 um above the ring's bottom cuts and its 8 um units end 13.4 um from them. A 10 um unit does not fit there. When the D2S mirror shared the bottom row, its units ended 16.6 um above the bottom cuts, and Magic flagged the top 1.6 um of all six diffusions, dummies included. Above the top row lie only five tracks (the drains of the IF sources and of the mirror, and VDD), and its 10 um units end 14.1 um from the top cuts. The top row may grow past the 56 um that folds the sources, because the array spans the bias bands anyway (75.9 um at the committed sizing). A group that folds into more rows, such as IF sources wider than 56 um, adds a row in the middle, and `checkTapReach` (below) stops the emitter if that row's diffusion is out of reach.
 
-Each capacitor column holds one capacitor a row, from the bottom up the IF capacitors CIF, CR, CL, the S2D couplings CI and the Miller capacitors CC, the first of each pair on the left. The order puts every capacitor that a core vertical reaches at a height that the vertical spans anyway, so that no vertical is drawn longer for a plate. CR1 and CR2 sit in the second row (y 25.5 to 51.1 um), beside the RF pair's row, where RFP's jog meets its vertical above the S2D drains' track and GRF1's jog lies just above the RF pair's gates. CI1 and CI2 sit in the fourth row, inside the span of GI1 and GI2 between the S2D gates and their bias resistors. CIF goes to the bottom, because its IF vertical is the one whose extra length costs nothing at the IF. CR1 and CR2 carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. A decoupling capacitor (CB, CBS) goes beside the row that leaves the block narrowest, as long as that does not widen the block. Otherwise it takes a row of its own on top of the column with fewer rows, because a plate beside it would block its top plate's jog to the axis. In the built mixer every place beside a row would widen the block by about 15 um, so CB takes a sixth row on the right and CBS one on the left. IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
+Each capacitor column holds one capacitor a row, from the bottom up CR, CL, CIF, the Miller capacitors CC and the S2D couplings CI, the first of each pair on the left. CR1 and CR2 stay in the bottom row, beside the degeneration array and just below the RF pair's row, because only there do their bottom plates lie over bare field. One row higher, CR2's plate lay over the replica array and RFN took about 9 fF more than RFP. They carry RFP and RFN, which the S2D now drives inside the block, so like the Miller capacitors they turn both plates to the axis. CI1 has its bottom plate on RF, so its strip faces the left edge and RF enters there on a metal4 stub, labelled at the edge. CI2's strip goes to the VSS ring, the mirror image of CI1's. A decoupling capacitor (CB, CBS) goes beside the row that leaves the block narrowest, as long as that does not widen the block. Otherwise it takes a row of its own on top of the column with fewer rows, because a plate beside it would block its top plate's jog to the axis. In the built mixer every place beside a row would widen the block by about 15 um, so CB takes a sixth row on the right and CBS one on the left. IFO, the D2S output, has no capacitor or jog to carry its label, so `portLabels` puts one on metal3 at the top of its core vertical.
 
 At the committed sizing the mixer draws 139.77 x 154.52 um. Against the 128.49 x 131.41 um before the S2D and D2S stages, the core widened by the pairs' row, and the capacitor columns grew by the S2D couplings' row and the decoupling capacitors' rows.
+
+The capacitance on the S2D's outputs was cut by the short tracks and the jog rule described below, with the block's size unchanged. The table gives the extracted capacitance of each net, all pieces summed, after `signoff run signoff/mixer.toml --only drc,lvs,pex`. The first part of each figure is the MIM's own plate-to-plate term, which lies in parallel with CR1 or CR2 and does not load the node (a lone 25.26 um MIM extracts 56.4 fF between its plates, 13.9 fF from its bottom plate and 2.6 fF from its top plate). CI2's bottom plate is VSS, so for GI2 the term is taken as CI1's 56.5 fF.
+
+| net | before (fF) | after (fF) | after, without the plate-to-plate term (fF) |
+|---|---|---|---|
+| RFP | 116.9 | 104.4 | 41.3 |
+| RFN | 119.1 | 103.8 | 40.6 |
+| GRF1 | 114.0 | 100.0 | 36.9 |
+| GRF2 | 112.2 | 99.2 | 36.0 |
+| GI1 | 100.1 | 85.6 | 29.1 |
+| GI2 | 98.2 | 85.7 | 29.2 |
+
+The extracted conversion gain at tt went from 4.55 to 5.35 dB (`signoff sim signoff/mixer.toml conv --corner tt`).
 
 No cell is made before `newCell gilbert_mixer`. The earlier steps only size rows and widths, which `arrangeRows` and `naturalHalf` do without making a cell, so the mixer's cell is the first and becomes the top cell. `plan` returns the block's width, height, axis and net pairs.
 
@@ -96,7 +109,7 @@ A net that carries a branch's current can be drawn wider. `buildArray` takes a d
 
 A net crosses the arrays on a metal3 vertical. `addVertical` makes one at an x, and `addPoint` adds the heights where it connects: a `track` point gets a via2 down to metal2, a `jog` point a via3 up to metal4, a `ring` point a via2 and a via1 down to metal1 (the mixer's VSS ring), and an `end` point only sets the extent. `landTracks` lands a vertical on every track of its net that serves a terminal. Tie tracks already meet through their array's ring, so the vertical takes one of them only in an array that it reaches no other way. A vertical that misses the x extent of a track it must land on is an error.
 
-Horizontal connections are metal4 jogs drawn with `wire`, which also records them for the symmetry check and for `wireLength`. `freeJogY` finds a jog's height. It starts at a preferred y and steps outward in both directions within a range, and takes the first y at which every box it is given keeps `metalSpace` plus `checkMargin` from the metal4 of other nets. The mixer passes a net's jog together with its partner's mirror image, so that both fit at the same height. `placeCapacitor` enters a MIM capacitor's plates and metal4 as ghosts, which the checks see but the script does not paint.
+Horizontal connections are metal4 jogs drawn with `wire`, which also records them for the symmetry check and for `wireLength`. `freeJogY` finds a jog's height. It starts at a preferred y and steps outward in both directions within a range, and takes the first y at which every box it is given keeps `metalSpace` plus `checkMargin` from the metal4 of other nets. The mixer passes a net's jog together with its partner's mirror image, so that both fit at the same height. A capacitor strip that faces the axis can be entered anywhere along the plate's height, so its jog prefers the y nearest the span that the net's verticals already cover. RFP's jog to CR1 therefore runs along the top of the strip (y 26.7 um), and GI1's to CI1 along the bottom of the plate (y 114.0 um), and neither vertical is drawn longer for its plate. `placeCapacitor` enters a MIM capacitor's plates and metal4 as ghosts, which the checks see but the script does not paint.
 
 A floorplan ends with the same three calls. `matchExtents` gives the two verticals of each net pair the same extent (the lowest and highest point of either), because their tracks and jogs need not end at the same height. `finishVerticals` draws every vertical and records it as a wire. `checkRouting` then stops on a routing conflict, which is metal3 or metal4 of two nets closer than `metalSpace` plus `checkMargin` (0.3 and 0.1 um), or metal3 within `capmKeepout` plus `checkMargin` (1.34 and 0.1 um) of a capacitor's capm, a plate round its own capacitor excepted. It stops as well if the wires of one net of a pair, mirrored about the block's axis, do not coincide exactly with those of the other.
 

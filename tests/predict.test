@@ -1,4 +1,4 @@
-# The sizing's predicted gain and IIP3 against ngspice on the schematic
+# The sizing's predicted gain and IIP3 of the whole chain against ngspice on the schematic
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,7 +15,8 @@ set good {-rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2}
 set bounds {gain 1.5 iip3 3.0 sum 3.0}
 set current_bound 0.10
 
-# the sized mixer, and the bare core at two currents and two degenerations
+# the sized mixer, and the core at two currents and two degenerations, each
+# behind the S2D that the tool sizes for it
 set sized [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
 set params [dict get $sized params]
 set cases [dict create sized $sized]
@@ -81,12 +82,13 @@ proc simulated {index folder} {
     return [dict create gain $gain iip3 $iip3 sum [expr {$gain + $iip3}] current [dict get $conv idd_ma]]
 }
 
+# predicted figures of the whole chain, S2D and core, with the D2S's current
 proc predicted {design corner} {
     set at [dict get $design predicted $corner]
-    set gain [jarsize::mixer::db [dict get $at gain]]
-    set iip3 [dict get $at iip3]
+    set gain [expr {[jarsize::mixer::db [dict get $at s2d gain]] + [jarsize::mixer::db [dict get $at gain]]}]
+    set iip3 [jarsize::mixer::chain_iip3 $at]
     return [dict create gain $gain iip3 $iip3 sum [expr {$gain + $iip3}] \
-        current [expr {1e3 * [dict get $at block_current]}]]
+        current [expr {1e3 * [dict get $at total_current]}]]
 }
 
 # "ok", or both figures and the gap

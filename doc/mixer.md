@@ -1,6 +1,6 @@
 # Gilbert mixer
 
-The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The tool now also sizes the S2D input stage, which takes the single-ended RF port, and the D2S output stage, which drives IFO (see S2D and D2S stages). The layout emitter does not take their groups yet, so the committed netlist and layout are still those of the core alone with RFP/RFN as its RF ports.
+The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. In front of the core sits the S2D input stage, which takes the single-ended RF port, and beside the IF nodes the D2S output stage, which drives IFO (see S2D and D2S stages). Both are sized by the tool and drawn by the layout emitter, but after extraction the S2D gives the chain far less gain than on the schematic (After extraction, below), so the conversion gain row is not met yet.
 
 Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` (`make emit`): the netlist design/gilbert_mixer/gilbert_mixer.spice and the Magic script design/gilbert_mixer/gilbert_mixer_layout.tcl.
 
@@ -96,8 +96,8 @@ The S2D is a degenerated differential pair of nfet_01v8 units (MI1, MI2, W=5 L=0
 | S2D loads | RDI1, RDI2 | res_high_po_1p41 L=2.88 to VDD |
 | S2D coupling and bias | CI1, CI2, RGI1, RGI2 | cap_mim_m3_1 25.26 um; res_high_po_0p35 L=10.09 from VBS |
 | S2D bias divider | RV3, RV4a-d, CBS | res_high_po_0p35, 8.8 k over 51.2 k, so VBS is 0.853 VDD |
-| D2S pair | MO1a, MO2a | nfet W=11.5 L=0.15 |
-| D2S mirror | MO3, MO4 | pfet W=19.5 L=0.5 |
+| D2S pair | MO1a-d, MO2a-d | 4 units of nfet W=5 L=0.15 a side |
+| D2S mirror | MO3a-b, MO4a-b | 2 units of pfet W=10 L=0.5 a side |
 | D2S tail | MOTa-m | 13 units of nfet W=4 L=1 on VN |
 
 `jarsize::mixer::stages` sizes both from the tables, inside the search, so every point's checks and current hold them:
@@ -134,7 +134,26 @@ The schematic runs are `signoff sim signoff/mixer.toml op|conv|twotone --schemat
 
 At tt the gain is predicted 0.39 dB low and the own IIP3 0.22 dB low, inside the aims of 1.5 dB and 3 dB, so no `jarsize:predict` row is needed. The gap is the 30 fF of plate and wiring that the schematic lacks, worth 0.41 dB at tt through the pole (1853 MHz, 2548 MHz without it). At the other corners the gain is 0.17 to 0.63 dB low and the own IIP3 1.39 dB high at ss_hot and 2.14 dB low at ff_cold. The simulated S2D gain does not rise at ff_cold as the prediction does. The chain meets its +2 dBm and 8 dB at all three corners on the schematic, with the least IIP3 at ff_cold.
 
-The op bench gives the S2D's nodes within 10 mV of the prediction (tail node 0.565, 0.460 and 0.702 V against 0.563, 0.455 and 0.702 V at tt, ss_hot and ff_cold, sources 0.603, 0.505 and 0.735 V, outputs 1.494, 1.347 and 1.627 V). The block draws 3.564, 3.651 and 3.652 mA against 3.628, 3.717 and 3.717 mA predicted, 1.8 percent under. These runs are on the schematic only. The extracted netlist waits for the layout of the new groups.
+The op bench gives the S2D's nodes within 10 mV of the prediction (tail node 0.565, 0.460 and 0.702 V against 0.563, 0.455 and 0.702 V at tt, ss_hot and ff_cold, sources 0.603, 0.505 and 0.735 V, outputs 1.494, 1.347 and 1.627 V). The block draws 3.564, 3.651 and 3.652 mA against 3.628, 3.717 and 3.717 mA predicted, 1.8 percent under. These runs are on the schematic only, with the D2S of commit c0e30ec (one 11.5 um pair device and one 19.5 um mirror device a side). The D2S is now drawn in whole units, 4 RF units a side for the pair and 2 IF-source units a side for the mirror, because a 19.5 um PMOS left its diffusion more than 15 um from the n-tap (LU.3).
+
+### After extraction
+
+The first extracted run is `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on the views of commit c81dcde, 2026-12-25. LVS and extraction passed. DRC failed on LU.3 at the D2S mirror, which commit 8c8de31 mends by moving the mirror in the PMOS array, with no other device moved. The core alone is the CI run of commit eeb8bbd.
+
+| corner | chain gain (dB) | core alone (dB) | chain IIP3 (dBm) | input P1dB (dBm) | idd (mA) | S2D current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 4.55 | 4.42 | 8.03 | above -2.04 (lower bound) | 3.59 | 0.54 |
+| ss_hot | 3.80 | 3.88 | not finished when this was written | above -2.03 (lower bound) | 3.68 | 0.56 |
+| ff_cold | 5.27 | 4.77 | 7.04 | -2.66 | 3.63 | 0.53 |
+
+So the S2D gives -0.1 to +0.5 dB after extraction against 4.0 to 4.3 dB on the schematic. The extracted wiring and plate capacitance on its output nets explains most of it. Summed over every piece of each net, RFP carries 117 fF, GRF1 114 fF and GI1 100 fF. Of each, about 56 fF is the coupling capacitor's own plate-to-plate term, which lies across the capacitor and loads nothing, so about 60 fF of wiring and bottom plate sits on RFP and about 58 fF on GRF1, which the 1.3 pF coupling hands on to RFP almost whole. With the RF pair's gates that puts the S2D's output pole near 600 MHz for an 850 ohm load. The same figures, lumped onto the schematic as 111 fF on RFP and RFN, 110 fF on GRF1 and GRF2 and 96 fF on GI1 and GI2 (an earlier sweep with one pair unit, a 4.8 um load and 24 tail units), took the chain from 9.91 to 4.11 dB at tt.
+
+Attempts so far:
+
+1. As sized (commit c81dcde): the figures above, chain gain 3.80 dB at ss_hot.
+2. Shorter tracks (commit 9275a85): the metal2 tracks of GRF1/2, RFP/RFN and GI1/GI2 run only between their first and last drop, and the capacitors' strips are met at the height nearest the nets' verticals. The summed capacitance fell to 104, 100 and 86 fF (RFP, GRF1, GI1), and `signoff sim signoff/mixer.toml conv --corner tt` on the extracted netlist gave 5.35 dB at tt. The other corners have not been run.
+
+The sizing's own model puts 30 fF of plate and wiring on the S2D's output (rule s2d_node_cap). With 92 fF, the extracted wiring and bottom plate of attempt 2, the tool lengthens the load to L=3.87 um and still predicts 3.39, 2.97 and 4.02 dB for the S2D at tt, ss_hot and ff_cold (a run of the tool with the rule changed by hand, not committed), against about 0.9 dB simulated at tt. So part of the loss is still outside the model. What is left to try is more transconductance a unit of capacitance: a larger share of the current for the S2D, paid for by the D2S (with a 0.17 mA tail, a 10 um pair device and a 20 um mirror device a side, the ifo bench gave IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe on the schematic at the three corners), a shorter load, and the coupling capacitors next to the RF pair, which would make the block 20 to 28 um taller.
 
 ## IF common-mode loop
 
@@ -202,7 +221,7 @@ The startup bench holds the reference to its range after a 10 ms VDD ramp and af
 
 ## Stages still to come
 
-IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S pair's tail no margin (S2D and D2S stages), so the D2S comes with an ifo bench that reads its gain from IFP/IFN and its swing at all three corners after extraction.
+IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S pair's tail no margin (S2D and D2S stages). The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. In the first extracted run the op bench put IFO at 0.35, 0.33 and 0.44 V (DO at 0.51, 0.54 and 0.54 V) at tt, ss_hot and ff_cold with the 0.35 mA tail, so the mirror's VSG leaves MO2 near triode. The smaller tail of After extraction lifts IFO to about 0.6 V on the schematic.
 
 The noise bench will use a frozen-LO model. With the LO frozen the circuit does not convert, so a .noise run at the 20 MHz IF would see the RF gate bias resistors at 20 MHz, where each looks like 3.9 kohm at the gate instead of 3 ohm at 900 MHz, and report a noise figure above 16 dB. The model therefore takes the noise of the stages before the quad at 860 and 900 MHz, as current into the quad weighted by the LO phases, and only the quad and load noise at 20 MHz.
 

@@ -53,7 +53,7 @@ The IF common-mode loop made the block larger, and the RC extraction grew with i
 | twotone | 3 | 1516 to 1579 |
 | isolation | 90 | 24 to 45, 2781 in all |
 
-The spec group took 2870 s. The two-tone runs came near signoff's default of 30 minutes a run, so the bench now has 60. The faults repeat the two-tone runs twice (ip3_divide_row and degeneration_quarter) and the isolation runs once, so a 2-core CI now takes well over the 60-minute plan. That stands in signoff/pending (jarsize:runtime).
+The spec group took 2870 s. The two-tone runs came near signoff's default of 30 minutes a run, so the bench now has 60. The faults repeat the two-tone runs twice (ip3_divide_row and degeneration_quarter) and the isolation runs once, so a 2-core CI now takes well over the 60-minute plan. That stands in signoff/pending (jarsize:runtime). The clean-clone CI of commit eeb8bbd on this 8-core machine (2026-12-25, with other simulations sharing the cores) took 6815 s: `make test` 1202 s, the spec group 1838 s and the faults 4033 s, of which the three two-tone runs of each two-tone fault ran one after another at 20 to 27 minutes each.
 
 ## Compression and IF bandwidth benches
 

@@ -6,7 +6,7 @@ gilbert_mixer bias with the LO running, from a VDD ramp
 .param t_start={t_ramp+t_settle} t_stop={t_ramp+t_settle+t_window}
 .param i_probe=100u
 * tail units of the D2S, as the sizing draws them
-.param d2s_tail=13
+.param d2s_tail=7
 
 Xdut vdd 0 rf lop lon ifp ifn ifo gilbert_mixer
 

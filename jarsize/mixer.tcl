@@ -65,12 +65,12 @@ namespace eval jarsize::mixer {
         cm_divider_current 20e-6
         cm_ugf          10e6
         cm_phase        65.0
-        s2d_current     0.65e-3
+        s2d_current     0.82e-3
         s2d_overdrive   0.20
         s2d_gm_rs       {0.20 0.05 1.0}
         s2d_margin      0.10
-        s2d_node_cap    30e-15
-        d2s_current     0.35e-3
+        s2d_node_cap    92e-15
+        d2s_current     0.17e-3
         d2s_level       12.0
         d2s_load_level  5.0
         d2s_load_length 0.5

@@ -30,10 +30,10 @@ set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.
 set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.58 guard 0]
 set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.71 guard 0]
 set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.35 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.88 guard 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 11.9 guard 0]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.78 guard 0]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.88 guard 0]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.07 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.1 guard 0]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.93 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.32 guard 0]
 set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
 set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
 set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
@@ -47,7 +47,7 @@ set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0
 set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
 set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
 set dev(d29) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
-set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.49 l 21.49]
+set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.63 l 21.63]
 set dev(d31) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
 set dev(d32) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
@@ -69,10 +69,12 @@ gilbert_layout::place $dev(d10) 3.385 14.360 v
 gilbert_layout::place $dev(d10) 9.715 14.360 v
 gilbert_layout::place $dev(d10) 16.045 14.360 v
 gilbert_layout::place $dev(d10) 22.375 14.360 v
-gilbert_layout::place $dev(d15) -9.775 21.880 {}
-gilbert_layout::place $dev(d15) -3.445 21.880 {}
-gilbert_layout::place $dev(d15) 2.885 21.880 {}
-gilbert_layout::place $dev(d15) 9.215 21.880 {}
+gilbert_layout::place $dev(d15) -16.105 21.955 {}
+gilbert_layout::place $dev(d15) -9.775 21.955 {}
+gilbert_layout::place $dev(d15) -3.445 21.955 {}
+gilbert_layout::place $dev(d15) 2.885 21.955 {}
+gilbert_layout::place $dev(d15) 9.215 21.955 {}
+gilbert_layout::place $dev(d15) 15.545 21.955 {}
 gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
@@ -82,8 +84,8 @@ gilbert_layout::rect m2 -25.750 17.180 25.750 17.560
 gilbert_layout::rect m1 -26.710 18.100 -26.390 18.420
 gilbert_layout::rect m2 -26.710 18.100 -26.390 18.420
 gilbert_layout::rect m2 -26.710 17.760 26.710 18.760
-gilbert_layout::rect m2 -25.750 24.800 25.750 25.180
-gilbert_layout::rect m2 -25.750 25.380 25.750 25.760
+gilbert_layout::rect m2 -25.750 24.950 25.750 25.330
+gilbert_layout::rect m2 -25.750 25.530 25.750 25.910
 gilbert_layout::rect m1 -22.885 3.430 -21.885 6.810
 gilbert_layout::rect m1 21.425 3.430 22.425 6.810
 gilbert_layout::rect m1 -22.515 1.100 -22.255 3.830
@@ -164,54 +166,90 @@ gilbert_layout::rect m1 15.915 15.650 16.175 18.760
 gilbert_layout::rect m1 18.180 7.940 18.440 13.070
 gilbert_layout::rect m1 18.180 15.650 18.440 18.760
 gilbert_layout::rect m1 22.245 15.650 22.505 18.760
-gilbert_layout::rect m1 -10.275 20.090 -9.275 23.670
-gilbert_layout::rect m1 8.715 20.090 9.715 23.670
-gilbert_layout::rect m1 -9.905 17.760 -9.645 20.490
-gilbert_layout::rect m1 -5.840 23.270 -5.580 25.150
-gilbert_layout::rect m1 -5.870 24.830 -5.550 25.150
-gilbert_layout::rect m2 -5.870 24.830 -5.550 25.150
+gilbert_layout::rect m1 -16.605 20.090 -15.605 23.820
+gilbert_layout::rect m1 15.045 20.090 16.045 23.820
+gilbert_layout::rect m1 -16.235 17.760 -15.975 20.490
+gilbert_layout::rect m1 -12.170 23.420 -11.910 25.300
+gilbert_layout::rect m1 -12.200 24.980 -11.880 25.300
+gilbert_layout::rect m2 -12.200 24.980 -11.880 25.300
+gilbert_layout::rect m1 -12.170 17.210 -11.910 20.490
+gilbert_layout::rect m1 -12.200 17.210 -11.880 17.530
+gilbert_layout::rect m2 -12.200 17.210 -11.880 17.530
+gilbert_layout::rect m1 -9.905 23.420 -9.645 25.300
+gilbert_layout::rect m1 -9.935 24.980 -9.615 25.300
+gilbert_layout::rect m2 -9.935 24.980 -9.615 25.300
+gilbert_layout::rect m1 -9.905 17.210 -9.645 20.490
+gilbert_layout::rect m1 -9.935 17.210 -9.615 17.530
+gilbert_layout::rect m2 -9.935 17.210 -9.615 17.530
+gilbert_layout::rect m1 -7.640 23.420 -7.380 25.300
+gilbert_layout::rect m1 -7.670 24.980 -7.350 25.300
+gilbert_layout::rect m2 -7.670 24.980 -7.350 25.300
+gilbert_layout::rect m1 -7.640 17.210 -7.380 20.490
+gilbert_layout::rect m1 -7.670 17.210 -7.350 17.530
+gilbert_layout::rect m2 -7.670 17.210 -7.350 17.530
+gilbert_layout::rect m1 -5.840 23.420 -5.580 25.880
+gilbert_layout::rect m1 -5.870 25.560 -5.550 25.880
+gilbert_layout::rect m2 -5.870 25.560 -5.550 25.880
 gilbert_layout::rect m1 -5.840 17.210 -5.580 20.490
 gilbert_layout::rect m1 -5.870 17.210 -5.550 17.530
 gilbert_layout::rect m2 -5.870 17.210 -5.550 17.530
-gilbert_layout::rect m1 -3.575 23.270 -3.315 25.150
-gilbert_layout::rect m1 -3.605 24.830 -3.285 25.150
-gilbert_layout::rect m2 -3.605 24.830 -3.285 25.150
+gilbert_layout::rect m1 -3.575 23.420 -3.315 25.880
+gilbert_layout::rect m1 -3.605 25.560 -3.285 25.880
+gilbert_layout::rect m2 -3.605 25.560 -3.285 25.880
 gilbert_layout::rect m1 -3.575 17.210 -3.315 20.490
 gilbert_layout::rect m1 -3.605 17.210 -3.285 17.530
 gilbert_layout::rect m2 -3.605 17.210 -3.285 17.530
-gilbert_layout::rect m1 -1.310 23.270 -1.050 25.150
-gilbert_layout::rect m1 -1.340 24.830 -1.020 25.150
-gilbert_layout::rect m2 -1.340 24.830 -1.020 25.150
+gilbert_layout::rect m1 -1.310 23.420 -1.050 25.880
+gilbert_layout::rect m1 -1.340 25.560 -1.020 25.880
+gilbert_layout::rect m2 -1.340 25.560 -1.020 25.880
 gilbert_layout::rect m1 -1.310 17.210 -1.050 20.490
 gilbert_layout::rect m1 -1.340 17.210 -1.020 17.530
 gilbert_layout::rect m2 -1.340 17.210 -1.020 17.530
-gilbert_layout::rect m1 0.490 23.270 0.750 25.730
-gilbert_layout::rect m1 0.460 25.410 0.780 25.730
-gilbert_layout::rect m2 0.460 25.410 0.780 25.730
+gilbert_layout::rect m1 0.490 23.420 0.750 25.880
+gilbert_layout::rect m1 0.460 25.560 0.780 25.880
+gilbert_layout::rect m2 0.460 25.560 0.780 25.880
 gilbert_layout::rect m1 0.490 17.210 0.750 20.490
 gilbert_layout::rect m1 0.460 17.210 0.780 17.530
 gilbert_layout::rect m2 0.460 17.210 0.780 17.530
-gilbert_layout::rect m1 2.755 23.270 3.015 25.730
-gilbert_layout::rect m1 2.725 25.410 3.045 25.730
-gilbert_layout::rect m2 2.725 25.410 3.045 25.730
+gilbert_layout::rect m1 2.755 23.420 3.015 25.880
+gilbert_layout::rect m1 2.725 25.560 3.045 25.880
+gilbert_layout::rect m2 2.725 25.560 3.045 25.880
 gilbert_layout::rect m1 2.755 17.210 3.015 20.490
 gilbert_layout::rect m1 2.725 17.210 3.045 17.530
 gilbert_layout::rect m2 2.725 17.210 3.045 17.530
-gilbert_layout::rect m1 5.020 23.270 5.280 25.730
-gilbert_layout::rect m1 4.990 25.410 5.310 25.730
-gilbert_layout::rect m2 4.990 25.410 5.310 25.730
+gilbert_layout::rect m1 5.020 23.420 5.280 25.880
+gilbert_layout::rect m1 4.990 25.560 5.310 25.880
+gilbert_layout::rect m2 4.990 25.560 5.310 25.880
 gilbert_layout::rect m1 5.020 17.210 5.280 20.490
 gilbert_layout::rect m1 4.990 17.210 5.310 17.530
 gilbert_layout::rect m2 4.990 17.210 5.310 17.530
-gilbert_layout::rect m1 9.085 17.760 9.345 20.490
+gilbert_layout::rect m1 6.820 23.420 7.080 25.300
+gilbert_layout::rect m1 6.790 24.980 7.110 25.300
+gilbert_layout::rect m2 6.790 24.980 7.110 25.300
+gilbert_layout::rect m1 6.820 17.210 7.080 20.490
+gilbert_layout::rect m1 6.790 17.210 7.110 17.530
+gilbert_layout::rect m2 6.790 17.210 7.110 17.530
+gilbert_layout::rect m1 9.085 23.420 9.345 25.300
+gilbert_layout::rect m1 9.055 24.980 9.375 25.300
+gilbert_layout::rect m2 9.055 24.980 9.375 25.300
+gilbert_layout::rect m1 9.085 17.210 9.345 20.490
+gilbert_layout::rect m1 9.055 17.210 9.375 17.530
+gilbert_layout::rect m2 9.055 17.210 9.375 17.530
+gilbert_layout::rect m1 11.350 23.420 11.610 25.300
+gilbert_layout::rect m1 11.320 24.980 11.640 25.300
+gilbert_layout::rect m2 11.320 24.980 11.640 25.300
+gilbert_layout::rect m1 11.350 17.210 11.610 20.490
+gilbert_layout::rect m1 11.320 17.210 11.640 17.530
+gilbert_layout::rect m2 11.320 17.210 11.640 17.530
+gilbert_layout::rect m1 15.415 17.760 15.675 20.490
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 26.260 26.850 26.860
-gilbert_layout::rect li -26.850 26.260 26.850 26.860
-gilbert_layout::rect psd -26.850 0.000 -26.250 26.860
-gilbert_layout::rect li -26.850 0.000 -26.250 26.860
-gilbert_layout::rect psd 26.250 0.000 26.850 26.860
-gilbert_layout::rect li 26.250 0.000 26.850 26.860
+gilbert_layout::rect psd -26.850 26.410 26.850 27.010
+gilbert_layout::rect li -26.850 26.410 26.850 27.010
+gilbert_layout::rect psd -26.850 0.000 -26.250 27.010
+gilbert_layout::rect li -26.850 0.000 -26.250 27.010
+gilbert_layout::rect psd 26.250 0.000 26.850 27.010
+gilbert_layout::rect li 26.250 0.000 26.850 27.010
 gilbert_layout::rect via1 -26.680 1.470 -26.420 1.730
 gilbert_layout::rect mcon -26.635 1.515 -26.465 1.685
 gilbert_layout::rect via1 -26.680 18.130 -26.420 18.390
@@ -292,30 +330,40 @@ gilbert_layout::rect via1 15.915 17.820 16.175 18.700
 gilbert_layout::rect via1 18.180 8.000 18.440 9.480
 gilbert_layout::rect via1 18.180 17.820 18.440 18.700
 gilbert_layout::rect via1 22.245 17.820 22.505 18.700
-gilbert_layout::rect via1 -9.905 17.820 -9.645 18.700
-gilbert_layout::rect via1 -5.840 24.860 -5.580 25.120
+gilbert_layout::rect via1 -16.235 17.820 -15.975 18.700
+gilbert_layout::rect via1 -12.170 25.010 -11.910 25.270
+gilbert_layout::rect via1 -12.170 17.240 -11.910 17.500
+gilbert_layout::rect via1 -9.905 25.010 -9.645 25.270
+gilbert_layout::rect via1 -9.905 17.240 -9.645 17.500
+gilbert_layout::rect via1 -7.640 25.010 -7.380 25.270
+gilbert_layout::rect via1 -7.640 17.240 -7.380 17.500
+gilbert_layout::rect via1 -5.840 25.590 -5.580 25.850
 gilbert_layout::rect via1 -5.840 17.240 -5.580 17.500
-gilbert_layout::rect via1 -3.575 24.860 -3.315 25.120
+gilbert_layout::rect via1 -3.575 25.590 -3.315 25.850
 gilbert_layout::rect via1 -3.575 17.240 -3.315 17.500
-gilbert_layout::rect via1 -1.310 24.860 -1.050 25.120
+gilbert_layout::rect via1 -1.310 25.590 -1.050 25.850
 gilbert_layout::rect via1 -1.310 17.240 -1.050 17.500
-gilbert_layout::rect via1 0.490 25.440 0.750 25.700
+gilbert_layout::rect via1 0.490 25.590 0.750 25.850
 gilbert_layout::rect via1 0.490 17.240 0.750 17.500
-gilbert_layout::rect via1 2.755 25.440 3.015 25.700
+gilbert_layout::rect via1 2.755 25.590 3.015 25.850
 gilbert_layout::rect via1 2.755 17.240 3.015 17.500
-gilbert_layout::rect via1 5.020 25.440 5.280 25.700
+gilbert_layout::rect via1 5.020 25.590 5.280 25.850
 gilbert_layout::rect via1 5.020 17.240 5.280 17.500
-gilbert_layout::rect via1 9.085 17.820 9.345 18.700
+gilbert_layout::rect via1 6.820 25.010 7.080 25.270
+gilbert_layout::rect via1 6.820 17.240 7.080 17.500
+gilbert_layout::rect via1 9.085 25.010 9.345 25.270
+gilbert_layout::rect via1 9.085 17.240 9.345 17.500
+gilbert_layout::rect via1 11.350 25.010 11.610 25.270
+gilbert_layout::rect via1 11.350 17.240 11.610 17.500
+gilbert_layout::rect via1 15.415 17.820 15.675 18.700
 gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
-gilbert_layout::rect psc -26.635 26.475 -26.465 26.645
+gilbert_layout::rect psc -26.635 26.625 -26.465 26.795
 gilbert_layout::rect psc 26.465 0.215 26.635 0.385
-gilbert_layout::rect psc 26.465 26.475 26.635 26.645
+gilbert_layout::rect psc 26.465 26.625 26.635 26.795
 
 cellname create arr_rfpair
 load arr_rfpair
-gilbert_layout::place $dev(d08) -22.345 12.535 {}
-gilbert_layout::place $dev(d09) -21.255 12.535 {}
-gilbert_layout::place $dev(d09) -20.165 12.535 {}
+gilbert_layout::place $dev(d08) -20.165 12.535 {}
 gilbert_layout::place $dev(d09) -19.075 12.535 {}
 gilbert_layout::place $dev(d09) -17.985 12.535 {}
 gilbert_layout::place $dev(d08) -16.895 12.535 {}
@@ -352,56 +400,36 @@ gilbert_layout::place $dev(d09) 15.805 12.535 {}
 gilbert_layout::place $dev(d08) 16.895 12.535 {}
 gilbert_layout::place $dev(d09) 17.985 12.535 {}
 gilbert_layout::place $dev(d09) 19.075 12.535 {}
-gilbert_layout::place $dev(d09) 20.165 12.535 {}
-gilbert_layout::place $dev(d09) 21.255 12.535 {}
-gilbert_layout::place $dev(d08) 22.345 12.535 {}
-gilbert_layout::rect m2 -23.215 1.100 23.215 1.480
-gilbert_layout::rect m2 -23.215 1.680 23.215 2.060
-gilbert_layout::rect m2 -23.215 2.260 23.215 2.640
+gilbert_layout::place $dev(d08) 20.165 12.535 {}
+gilbert_layout::rect m2 -21.035 1.100 21.035 1.480
+gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
+gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
 gilbert_layout::rect m2 -16.525 2.840 16.085 3.220
-gilbert_layout::rect m2 -23.215 3.420 23.215 3.800
+gilbert_layout::rect m2 -21.035 3.420 21.035 3.800
 gilbert_layout::rect m2 -16.085 4.000 16.525 4.380
-gilbert_layout::rect m2 -23.215 4.580 23.215 4.960
-gilbert_layout::rect m2 -23.215 5.160 23.215 5.540
-gilbert_layout::rect m2 -23.215 5.740 23.215 6.740
-gilbert_layout::rect m2 -23.215 6.940 23.215 7.320
-gilbert_layout::rect m2 -23.215 7.520 23.215 8.520
-gilbert_layout::rect m1 -24.175 8.750 -23.855 9.070
-gilbert_layout::rect m2 -24.175 8.750 -23.855 9.070
-gilbert_layout::rect m2 -24.175 8.720 24.175 9.100
-gilbert_layout::rect m2 -23.215 15.770 23.215 16.150
-gilbert_layout::rect m2 -23.215 16.350 23.215 16.730
+gilbert_layout::rect m2 -21.035 4.580 21.035 4.960
+gilbert_layout::rect m2 -21.035 5.160 21.035 5.540
+gilbert_layout::rect m2 -21.035 5.740 21.035 6.740
+gilbert_layout::rect m2 -21.035 6.940 21.035 7.320
+gilbert_layout::rect m2 -21.035 7.520 21.035 8.520
+gilbert_layout::rect m1 -21.995 8.750 -21.675 9.070
+gilbert_layout::rect m2 -21.995 8.750 -21.675 9.070
+gilbert_layout::rect m2 -21.995 8.720 21.995 9.100
+gilbert_layout::rect m2 -21.035 15.770 21.035 16.150
+gilbert_layout::rect m2 -21.035 16.350 21.035 16.730
 gilbert_layout::rect m2 -16.305 16.930 16.305 17.310
 gilbert_layout::rect m2 -16.305 17.510 16.305 17.890
 gilbert_layout::rect m2 -13.035 18.090 13.035 18.470
 gilbert_layout::rect m2 -13.035 18.670 13.035 19.050
-gilbert_layout::rect m1 -22.680 14.580 -22.010 15.270
+gilbert_layout::rect m1 -20.500 14.580 -19.830 15.270
 gilbert_layout::rect m1 -17.230 14.580 -16.560 15.270
 gilbert_layout::rect m1 -13.960 14.580 -13.290 15.270
 gilbert_layout::rect m1 13.290 14.580 13.960 15.270
 gilbert_layout::rect m1 16.560 14.580 17.230 15.270
-gilbert_layout::rect m1 22.010 14.580 22.680 15.270
-gilbert_layout::rect m1 -22.695 8.750 -22.435 10.080
-gilbert_layout::rect m1 -22.725 8.750 -22.405 9.070
-gilbert_layout::rect m2 -22.725 8.750 -22.405 9.070
-gilbert_layout::rect m1 -21.605 1.130 -21.345 10.080
-gilbert_layout::rect m1 -21.635 1.130 -21.315 1.450
-gilbert_layout::rect m2 -21.635 1.130 -21.315 1.450
-gilbert_layout::rect m1 -21.165 1.710 -20.905 10.080
-gilbert_layout::rect m1 -21.195 1.710 -20.875 2.030
-gilbert_layout::rect m2 -21.195 1.710 -20.875 2.030
-gilbert_layout::rect m1 -21.385 15.155 -21.125 16.120
-gilbert_layout::rect m1 -21.415 15.800 -21.095 16.120
-gilbert_layout::rect m2 -21.415 15.800 -21.095 16.120
-gilbert_layout::rect m1 -20.515 2.290 -20.255 10.080
-gilbert_layout::rect m1 -20.545 2.290 -20.225 2.610
-gilbert_layout::rect m2 -20.545 2.290 -20.225 2.610
-gilbert_layout::rect m1 -20.075 1.710 -19.815 10.080
-gilbert_layout::rect m1 -20.105 1.710 -19.785 2.030
-gilbert_layout::rect m2 -20.105 1.710 -19.785 2.030
-gilbert_layout::rect m1 -20.295 15.155 -20.035 16.700
-gilbert_layout::rect m1 -20.325 16.380 -20.005 16.700
-gilbert_layout::rect m2 -20.325 16.380 -20.005 16.700
+gilbert_layout::rect m1 19.830 14.580 20.500 15.270
+gilbert_layout::rect m1 -20.515 8.750 -20.255 10.080
+gilbert_layout::rect m1 -20.545 8.750 -20.225 9.070
+gilbert_layout::rect m2 -20.545 8.750 -20.225 9.070
 gilbert_layout::rect m1 -19.425 1.130 -19.165 10.080
 gilbert_layout::rect m1 -19.455 1.130 -19.135 1.450
 gilbert_layout::rect m2 -19.455 1.130 -19.135 1.450
@@ -654,44 +682,20 @@ gilbert_layout::rect m2 19.135 1.710 19.455 2.030
 gilbert_layout::rect m1 18.945 15.155 19.205 16.120
 gilbert_layout::rect m1 18.915 15.800 19.235 16.120
 gilbert_layout::rect m2 18.915 15.800 19.235 16.120
-gilbert_layout::rect m1 19.815 2.290 20.075 10.080
-gilbert_layout::rect m1 19.785 2.290 20.105 2.610
-gilbert_layout::rect m2 19.785 2.290 20.105 2.610
-gilbert_layout::rect m1 20.255 1.710 20.515 10.080
-gilbert_layout::rect m1 20.225 1.710 20.545 2.030
-gilbert_layout::rect m2 20.225 1.710 20.545 2.030
-gilbert_layout::rect m1 20.035 15.155 20.295 16.700
-gilbert_layout::rect m1 20.005 16.380 20.325 16.700
-gilbert_layout::rect m2 20.005 16.380 20.325 16.700
-gilbert_layout::rect m1 20.905 1.130 21.165 10.080
-gilbert_layout::rect m1 20.875 1.130 21.195 1.450
-gilbert_layout::rect m2 20.875 1.130 21.195 1.450
-gilbert_layout::rect m1 21.345 1.710 21.605 10.080
-gilbert_layout::rect m1 21.315 1.710 21.635 2.030
-gilbert_layout::rect m2 21.315 1.710 21.635 2.030
-gilbert_layout::rect m1 21.125 15.155 21.385 16.120
-gilbert_layout::rect m1 21.095 15.800 21.415 16.120
-gilbert_layout::rect m2 21.095 15.800 21.415 16.120
-gilbert_layout::rect m1 21.995 8.750 22.255 10.080
-gilbert_layout::rect m1 21.965 8.750 22.285 9.070
-gilbert_layout::rect m2 21.965 8.750 22.285 9.070
-gilbert_layout::rect psd -24.315 0.000 24.315 0.600
-gilbert_layout::rect li -24.315 0.000 24.315 0.600
-gilbert_layout::rect psd -24.315 19.550 24.315 20.150
-gilbert_layout::rect li -24.315 19.550 24.315 20.150
-gilbert_layout::rect psd -24.315 0.000 -23.715 20.150
-gilbert_layout::rect li -24.315 0.000 -23.715 20.150
-gilbert_layout::rect psd 23.715 0.000 24.315 20.150
-gilbert_layout::rect li 23.715 0.000 24.315 20.150
-gilbert_layout::rect via1 -24.145 8.780 -23.885 9.040
-gilbert_layout::rect mcon -24.100 8.825 -23.930 8.995
-gilbert_layout::rect via1 -22.695 8.780 -22.435 9.040
-gilbert_layout::rect via1 -21.605 1.160 -21.345 1.420
-gilbert_layout::rect via1 -21.165 1.740 -20.905 2.000
-gilbert_layout::rect via1 -21.385 15.830 -21.125 16.090
-gilbert_layout::rect via1 -20.515 2.320 -20.255 2.580
-gilbert_layout::rect via1 -20.075 1.740 -19.815 2.000
-gilbert_layout::rect via1 -20.295 16.410 -20.035 16.670
+gilbert_layout::rect m1 19.815 8.750 20.075 10.080
+gilbert_layout::rect m1 19.785 8.750 20.105 9.070
+gilbert_layout::rect m2 19.785 8.750 20.105 9.070
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 19.550 22.135 20.150
+gilbert_layout::rect li -22.135 19.550 22.135 20.150
+gilbert_layout::rect psd -22.135 0.000 -21.535 20.150
+gilbert_layout::rect li -22.135 0.000 -21.535 20.150
+gilbert_layout::rect psd 21.535 0.000 22.135 20.150
+gilbert_layout::rect li 21.535 0.000 22.135 20.150
+gilbert_layout::rect via1 -21.965 8.780 -21.705 9.040
+gilbert_layout::rect mcon -21.920 8.825 -21.750 8.995
+gilbert_layout::rect via1 -20.515 8.780 -20.255 9.040
 gilbert_layout::rect via1 -19.425 1.160 -19.165 1.420
 gilbert_layout::rect via1 -18.985 1.740 -18.725 2.000
 gilbert_layout::rect via1 -19.205 15.830 -18.945 16.090
@@ -792,27 +796,21 @@ gilbert_layout::rect via1 17.855 16.410 18.115 16.670
 gilbert_layout::rect via1 18.725 1.160 18.985 1.420
 gilbert_layout::rect via1 19.165 1.740 19.425 2.000
 gilbert_layout::rect via1 18.945 15.830 19.205 16.090
-gilbert_layout::rect via1 19.815 2.320 20.075 2.580
-gilbert_layout::rect via1 20.255 1.740 20.515 2.000
-gilbert_layout::rect via1 20.035 16.410 20.295 16.670
-gilbert_layout::rect via1 20.905 1.160 21.165 1.420
-gilbert_layout::rect via1 21.345 1.740 21.605 2.000
-gilbert_layout::rect via1 21.125 15.830 21.385 16.090
-gilbert_layout::rect via1 21.995 8.780 22.255 9.040
-gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
-gilbert_layout::rect psc -24.100 19.765 -23.930 19.935
-gilbert_layout::rect psc -14.495 0.215 -14.325 0.385
-gilbert_layout::rect psc -14.495 19.765 -14.325 19.935
-gilbert_layout::rect psc -4.890 0.215 -4.720 0.385
-gilbert_layout::rect psc -4.890 19.765 -4.720 19.935
-gilbert_layout::rect psc 4.715 0.215 4.885 0.385
-gilbert_layout::rect psc 4.715 19.765 4.885 19.935
-gilbert_layout::rect psc 14.320 0.215 14.490 0.385
-gilbert_layout::rect psc 14.320 19.765 14.490 19.935
-gilbert_layout::rect psc 23.930 0.215 24.100 0.385
-gilbert_layout::rect psc 23.930 19.765 24.100 19.935
-gilbert_layout::rect psc -24.100 9.990 -23.930 10.160
-gilbert_layout::rect psc 23.930 9.990 24.100 10.160
+gilbert_layout::rect via1 19.815 8.780 20.075 9.040
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 19.765 -21.750 19.935
+gilbert_layout::rect psc -13.190 0.215 -13.020 0.385
+gilbert_layout::rect psc -13.190 19.765 -13.020 19.935
+gilbert_layout::rect psc -4.455 0.215 -4.285 0.385
+gilbert_layout::rect psc -4.455 19.765 -4.285 19.935
+gilbert_layout::rect psc 4.280 0.215 4.450 0.385
+gilbert_layout::rect psc 4.280 19.765 4.450 19.935
+gilbert_layout::rect psc 13.015 0.215 13.185 0.385
+gilbert_layout::rect psc 13.015 19.765 13.185 19.935
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 19.765 21.920 19.935
+gilbert_layout::rect psc -21.920 9.990 -21.750 10.160
+gilbert_layout::rect psc 21.750 9.990 21.920 10.160
 
 cellname create arr_quad
 load arr_quad
@@ -868,22 +866,22 @@ gilbert_layout::place $dev(d09) 10.575 14.865 v
 gilbert_layout::place $dev(d09) 11.665 14.865 v
 gilbert_layout::place $dev(d09) 12.755 14.865 v
 gilbert_layout::place $dev(d08) 13.845 14.865 v
-gilbert_layout::rect m2 -23.215 1.100 23.215 1.480
-gilbert_layout::rect m2 -23.215 1.680 23.215 2.060
-gilbert_layout::rect m2 -23.215 2.260 23.215 2.640
-gilbert_layout::rect m2 -23.215 2.840 23.215 3.220
-gilbert_layout::rect m1 -24.175 3.450 -23.855 3.770
-gilbert_layout::rect m2 -24.175 3.450 -23.855 3.770
-gilbert_layout::rect m2 -24.175 3.420 24.175 3.800
-gilbert_layout::rect m2 -23.215 10.470 23.215 10.850
-gilbert_layout::rect m2 -23.215 11.050 23.215 11.430
-gilbert_layout::rect m2 -23.215 18.100 23.215 18.480
-gilbert_layout::rect m2 -23.215 18.680 23.215 19.060
-gilbert_layout::rect m2 -23.215 19.260 23.215 19.640
-gilbert_layout::rect m2 -23.215 19.840 23.215 20.220
-gilbert_layout::rect m1 -24.175 20.450 -23.855 20.770
-gilbert_layout::rect m2 -24.175 20.450 -23.855 20.770
-gilbert_layout::rect m2 -24.175 20.420 24.175 20.800
+gilbert_layout::rect m2 -21.035 1.100 21.035 1.480
+gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
+gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
+gilbert_layout::rect m2 -21.035 2.840 21.035 3.220
+gilbert_layout::rect m1 -21.995 3.450 -21.675 3.770
+gilbert_layout::rect m2 -21.995 3.450 -21.675 3.770
+gilbert_layout::rect m2 -21.995 3.420 21.995 3.800
+gilbert_layout::rect m2 -21.035 10.470 21.035 10.850
+gilbert_layout::rect m2 -21.035 11.050 21.035 11.430
+gilbert_layout::rect m2 -21.035 18.100 21.035 18.480
+gilbert_layout::rect m2 -21.035 18.680 21.035 19.060
+gilbert_layout::rect m2 -21.035 19.260 21.035 19.640
+gilbert_layout::rect m2 -21.035 19.840 21.035 20.220
+gilbert_layout::rect m1 -21.995 20.450 -21.675 20.770
+gilbert_layout::rect m2 -21.995 20.450 -21.675 20.770
+gilbert_layout::rect m2 -21.995 20.420 21.995 20.800
 gilbert_layout::rect m1 -14.190 9.280 -13.520 9.970
 gilbert_layout::rect m1 13.060 9.280 13.730 9.970
 gilbert_layout::rect m1 -14.205 3.450 -13.945 4.780
@@ -1332,18 +1330,18 @@ gilbert_layout::rect m2 12.595 11.080 12.915 11.400
 gilbert_layout::rect m1 13.495 17.320 13.755 20.770
 gilbert_layout::rect m1 13.465 20.450 13.785 20.770
 gilbert_layout::rect m2 13.465 20.450 13.785 20.770
-gilbert_layout::rect psd -24.315 0.000 24.315 0.600
-gilbert_layout::rect li -24.315 0.000 24.315 0.600
-gilbert_layout::rect psd -24.315 21.300 24.315 21.900
-gilbert_layout::rect li -24.315 21.300 24.315 21.900
-gilbert_layout::rect psd -24.315 0.000 -23.715 21.900
-gilbert_layout::rect li -24.315 0.000 -23.715 21.900
-gilbert_layout::rect psd 23.715 0.000 24.315 21.900
-gilbert_layout::rect li 23.715 0.000 24.315 21.900
-gilbert_layout::rect via1 -24.145 3.480 -23.885 3.740
-gilbert_layout::rect mcon -24.100 3.525 -23.930 3.695
-gilbert_layout::rect via1 -24.145 20.480 -23.885 20.740
-gilbert_layout::rect mcon -24.100 20.525 -23.930 20.695
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 21.300 22.135 21.900
+gilbert_layout::rect li -22.135 21.300 22.135 21.900
+gilbert_layout::rect psd -22.135 0.000 -21.535 21.900
+gilbert_layout::rect li -22.135 0.000 -21.535 21.900
+gilbert_layout::rect psd 21.535 0.000 22.135 21.900
+gilbert_layout::rect li 21.535 0.000 22.135 21.900
+gilbert_layout::rect via1 -21.965 3.480 -21.705 3.740
+gilbert_layout::rect mcon -21.920 3.525 -21.750 3.695
+gilbert_layout::rect via1 -21.965 20.480 -21.705 20.740
+gilbert_layout::rect mcon -21.920 20.525 -21.750 20.695
 gilbert_layout::rect via1 -14.205 3.480 -13.945 3.740
 gilbert_layout::rect via1 -13.115 1.160 -12.855 1.420
 gilbert_layout::rect via1 -12.675 1.740 -12.415 2.000
@@ -1492,27 +1490,27 @@ gilbert_layout::rect via1 12.405 18.160 12.665 18.420
 gilbert_layout::rect via1 12.845 18.740 13.105 19.000
 gilbert_layout::rect via1 12.625 11.110 12.885 11.370
 gilbert_layout::rect via1 13.495 20.480 13.755 20.740
-gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
-gilbert_layout::rect psc -24.100 21.515 -23.930 21.685
-gilbert_layout::rect psc -14.495 0.215 -14.325 0.385
-gilbert_layout::rect psc -14.495 21.515 -14.325 21.685
-gilbert_layout::rect psc -4.890 0.215 -4.720 0.385
-gilbert_layout::rect psc -4.890 21.515 -4.720 21.685
-gilbert_layout::rect psc 4.715 0.215 4.885 0.385
-gilbert_layout::rect psc 4.715 21.515 4.885 21.685
-gilbert_layout::rect psc 14.320 0.215 14.490 0.385
-gilbert_layout::rect psc 14.320 21.515 14.490 21.685
-gilbert_layout::rect psc 23.930 0.215 24.100 0.385
-gilbert_layout::rect psc 23.930 21.515 24.100 21.685
-gilbert_layout::rect psc -24.100 7.315 -23.930 7.485
-gilbert_layout::rect psc 23.930 7.315 24.100 7.485
-gilbert_layout::rect psc -24.100 14.415 -23.930 14.585
-gilbert_layout::rect psc 23.930 14.415 24.100 14.585
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 21.515 -21.750 21.685
+gilbert_layout::rect psc -13.190 0.215 -13.020 0.385
+gilbert_layout::rect psc -13.190 21.515 -13.020 21.685
+gilbert_layout::rect psc -4.455 0.215 -4.285 0.385
+gilbert_layout::rect psc -4.455 21.515 -4.285 21.685
+gilbert_layout::rect psc 4.280 0.215 4.450 0.385
+gilbert_layout::rect psc 4.280 21.515 4.450 21.685
+gilbert_layout::rect psc 13.015 0.215 13.185 0.385
+gilbert_layout::rect psc 13.015 21.515 13.185 21.685
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 21.515 21.920 21.685
+gilbert_layout::rect psc -21.920 7.315 -21.750 7.485
+gilbert_layout::rect psc 21.750 7.315 21.920 7.485
+gilbert_layout::rect psc -21.920 14.415 -21.750 14.585
+gilbert_layout::rect psc 21.750 14.415 21.920 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d16) -11.785 9.710 {}
-gilbert_layout::place $dev(d16) -9.775 9.710 {}
+gilbert_layout::place $dev(d16) -11.785 9.430 {}
+gilbert_layout::place $dev(d16) -9.775 9.430 {}
 gilbert_layout::place $dev(d17) -8.295 11.800 {}
 gilbert_layout::place $dev(d17) -7.345 11.800 {}
 gilbert_layout::place $dev(d17) -6.395 11.800 {}
@@ -1527,20 +1525,20 @@ gilbert_layout::place $dev(d17) 5.445 11.800 {}
 gilbert_layout::place $dev(d17) 6.395 11.800 {}
 gilbert_layout::place $dev(d17) 7.345 11.800 {}
 gilbert_layout::place $dev(d17) 8.295 11.800 {}
-gilbert_layout::place $dev(d16) 9.775 9.710 {}
-gilbert_layout::place $dev(d16) 11.785 9.710 {}
+gilbert_layout::place $dev(d16) 9.775 9.430 {}
+gilbert_layout::place $dev(d16) 11.785 9.430 {}
 gilbert_layout::rect m2 -10.500 1.100 -8.700 1.480
-gilbert_layout::rect m2 -23.215 1.680 23.215 2.060
-gilbert_layout::rect m2 -23.215 2.260 23.215 2.640
-gilbert_layout::rect m2 -23.215 2.840 23.215 3.220
-gilbert_layout::rect m2 -23.215 3.420 23.215 3.800
-gilbert_layout::rect m2 -23.215 4.000 23.215 4.380
+gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
+gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
+gilbert_layout::rect m2 -21.035 2.840 21.035 3.220
+gilbert_layout::rect m2 -21.035 3.420 21.035 3.800
+gilbert_layout::rect m2 -21.035 4.000 21.035 4.380
 gilbert_layout::rect m2 8.700 4.580 10.500 4.960
-gilbert_layout::rect m1 -24.175 5.190 -23.855 5.510
-gilbert_layout::rect m2 -24.175 5.190 -23.855 5.510
-gilbert_layout::rect m2 -24.175 5.160 24.175 5.540
-gilbert_layout::rect m2 -23.215 17.860 23.215 18.240
-gilbert_layout::rect m1 -12.285 6.870 -11.285 12.550
+gilbert_layout::rect m1 -21.995 5.190 -21.675 5.510
+gilbert_layout::rect m2 -21.995 5.190 -21.675 5.510
+gilbert_layout::rect m2 -21.995 5.160 21.995 5.540
+gilbert_layout::rect m2 -21.035 17.860 21.035 18.240
+gilbert_layout::rect m1 -12.285 6.870 -11.285 11.990
 gilbert_layout::rect m1 -8.420 6.870 -8.170 16.730
 gilbert_layout::rect m1 -7.470 15.930 -6.270 16.730
 gilbert_layout::rect m1 -5.570 15.930 -4.370 16.730
@@ -1549,11 +1547,11 @@ gilbert_layout::rect m1 2.515 6.870 3.515 16.050
 gilbert_layout::rect m1 4.370 15.930 5.570 16.730
 gilbert_layout::rect m1 6.270 15.930 7.470 16.730
 gilbert_layout::rect m1 8.170 6.870 8.420 16.730
-gilbert_layout::rect m1 11.285 6.870 12.285 12.550
+gilbert_layout::rect m1 11.285 6.870 12.285 11.990
 gilbert_layout::rect m1 -11.915 5.190 -11.655 7.270
 gilbert_layout::rect m1 -11.945 5.190 -11.625 5.510
 gilbert_layout::rect m2 -11.945 5.190 -11.625 5.510
-gilbert_layout::rect m1 -9.905 12.150 -9.645 18.210
+gilbert_layout::rect m1 -9.905 11.590 -9.645 18.210
 gilbert_layout::rect m1 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m2 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m1 -9.905 1.130 -9.645 7.270
@@ -1607,7 +1605,7 @@ gilbert_layout::rect m2 7.185 4.030 7.505 4.350
 gilbert_layout::rect m1 8.165 5.190 8.425 7.270
 gilbert_layout::rect m1 8.135 5.190 8.455 5.510
 gilbert_layout::rect m2 8.135 5.190 8.455 5.510
-gilbert_layout::rect m1 9.645 12.150 9.905 18.210
+gilbert_layout::rect m1 9.645 11.590 9.905 18.210
 gilbert_layout::rect m1 9.615 17.890 9.935 18.210
 gilbert_layout::rect m2 9.615 17.890 9.935 18.210
 gilbert_layout::rect m1 9.645 4.610 9.905 7.270
@@ -1616,16 +1614,16 @@ gilbert_layout::rect m2 9.615 4.610 9.935 4.930
 gilbert_layout::rect m1 11.655 5.190 11.915 7.270
 gilbert_layout::rect m1 11.625 5.190 11.945 5.510
 gilbert_layout::rect m2 11.625 5.190 11.945 5.510
-gilbert_layout::rect psd -24.315 0.000 24.315 0.600
-gilbert_layout::rect li -24.315 0.000 24.315 0.600
-gilbert_layout::rect psd -24.315 18.740 24.315 19.340
-gilbert_layout::rect li -24.315 18.740 24.315 19.340
-gilbert_layout::rect psd -24.315 0.000 -23.715 19.340
-gilbert_layout::rect li -24.315 0.000 -23.715 19.340
-gilbert_layout::rect psd 23.715 0.000 24.315 19.340
-gilbert_layout::rect li 23.715 0.000 24.315 19.340
-gilbert_layout::rect via1 -24.145 5.220 -23.885 5.480
-gilbert_layout::rect mcon -24.100 5.265 -23.930 5.435
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 18.740 22.135 19.340
+gilbert_layout::rect li -22.135 18.740 22.135 19.340
+gilbert_layout::rect psd -22.135 0.000 -21.535 19.340
+gilbert_layout::rect li -22.135 0.000 -21.535 19.340
+gilbert_layout::rect psd 21.535 0.000 22.135 19.340
+gilbert_layout::rect li 21.535 0.000 22.135 19.340
+gilbert_layout::rect via1 -21.965 5.220 -21.705 5.480
+gilbert_layout::rect mcon -21.920 5.265 -21.750 5.435
 gilbert_layout::rect via1 -11.915 5.220 -11.655 5.480
 gilbert_layout::rect via1 -9.905 17.920 -9.645 18.180
 gilbert_layout::rect via1 -9.905 1.160 -9.645 1.420
@@ -1648,10 +1646,10 @@ gilbert_layout::rect via1 8.165 5.220 8.425 5.480
 gilbert_layout::rect via1 9.645 17.920 9.905 18.180
 gilbert_layout::rect via1 9.645 4.640 9.905 4.900
 gilbert_layout::rect via1 11.655 5.220 11.915 5.480
-gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
-gilbert_layout::rect psc -24.100 18.955 -23.930 19.125
-gilbert_layout::rect psc 23.930 0.215 24.100 0.385
-gilbert_layout::rect psc 23.930 18.955 24.100 19.125
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 18.955 -21.750 19.125
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 18.955 21.920 19.125
 
 cellname create arr_rbias
 load arr_rbias
@@ -1673,16 +1671,16 @@ gilbert_layout::place $dev(d19) 5.225 6.735 {}
 gilbert_layout::place $dev(d19) 6.175 6.735 {}
 gilbert_layout::place $dev(d19) 7.125 6.735 {}
 gilbert_layout::place $dev(d19) 8.075 6.735 {}
-gilbert_layout::rect m1 -24.175 1.130 -23.855 1.450
-gilbert_layout::rect m2 -24.175 1.130 -23.855 1.450
-gilbert_layout::rect m2 -24.175 1.100 24.175 1.480
-gilbert_layout::rect m2 -23.215 11.790 23.215 12.170
+gilbert_layout::rect m1 -21.995 1.130 -21.675 1.450
+gilbert_layout::rect m2 -21.995 1.130 -21.675 1.450
+gilbert_layout::rect m2 -21.995 1.100 21.995 1.480
+gilbert_layout::rect m2 -21.035 11.790 21.035 12.170
 gilbert_layout::rect m2 -11.500 12.370 -5.675 12.750
-gilbert_layout::rect m2 -23.215 12.950 23.215 13.330
+gilbert_layout::rect m2 -21.035 12.950 21.035 13.330
 gilbert_layout::rect m2 -9.120 13.530 -2.825 13.910
-gilbert_layout::rect m2 -23.215 14.110 23.215 14.490
-gilbert_layout::rect m2 -23.215 14.690 23.215 15.070
-gilbert_layout::rect m2 -23.215 15.270 23.215 15.650
+gilbert_layout::rect m2 -21.035 14.110 21.035 14.490
+gilbert_layout::rect m2 -21.035 14.690 21.035 15.070
+gilbert_layout::rect m2 -21.035 15.270 21.035 15.650
 gilbert_layout::rect m2 2.825 15.850 9.120 16.230
 gilbert_layout::rect m2 5.675 16.430 11.500 16.810
 gilbert_layout::rect m1 -8.200 2.810 -7.950 10.660
@@ -1751,16 +1749,16 @@ gilbert_layout::rect m2 6.965 16.460 7.285 16.780
 gilbert_layout::rect m1 7.945 1.130 8.205 3.210
 gilbert_layout::rect m1 7.915 1.130 8.235 1.450
 gilbert_layout::rect m2 7.915 1.130 8.235 1.450
-gilbert_layout::rect psd -24.315 0.000 24.315 0.600
-gilbert_layout::rect li -24.315 0.000 24.315 0.600
-gilbert_layout::rect psd -24.315 17.310 24.315 17.910
-gilbert_layout::rect li -24.315 17.310 24.315 17.910
-gilbert_layout::rect psd -24.315 0.000 -23.715 17.910
-gilbert_layout::rect li -24.315 0.000 -23.715 17.910
-gilbert_layout::rect psd 23.715 0.000 24.315 17.910
-gilbert_layout::rect li 23.715 0.000 24.315 17.910
-gilbert_layout::rect via1 -24.145 1.160 -23.885 1.420
-gilbert_layout::rect mcon -24.100 1.205 -23.930 1.375
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 17.310 22.135 17.910
+gilbert_layout::rect li -22.135 17.310 22.135 17.910
+gilbert_layout::rect psd -22.135 0.000 -21.535 17.910
+gilbert_layout::rect li -22.135 0.000 -21.535 17.910
+gilbert_layout::rect psd 21.535 0.000 22.135 17.910
+gilbert_layout::rect li 21.535 0.000 22.135 17.910
+gilbert_layout::rect via1 -21.965 1.160 -21.705 1.420
+gilbert_layout::rect mcon -21.920 1.205 -21.750 1.375
 gilbert_layout::rect via1 -8.205 1.160 -7.945 1.420
 gilbert_layout::rect via1 -7.255 11.850 -6.995 12.110
 gilbert_layout::rect via1 -6.305 12.430 -6.045 12.690
@@ -1779,10 +1777,10 @@ gilbert_layout::rect via1 5.095 1.160 5.355 1.420
 gilbert_layout::rect via1 6.045 11.850 6.305 12.110
 gilbert_layout::rect via1 6.995 16.490 7.255 16.750
 gilbert_layout::rect via1 7.945 1.160 8.205 1.420
-gilbert_layout::rect psc -24.100 0.215 -23.930 0.385
-gilbert_layout::rect psc -24.100 17.525 -23.930 17.695
-gilbert_layout::rect psc 23.930 0.215 24.100 0.385
-gilbert_layout::rect psc 23.930 17.525 24.100 17.695
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 17.525 -21.750 17.695
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 17.525 21.920 17.695
 
 cellname create arr_pmos
 load arr_pmos
@@ -1839,27 +1837,27 @@ gilbert_layout::place $dev(d26) 23.760 23.265 v
 gilbert_layout::place $dev(d27) 25.200 23.265 v
 gilbert_layout::place $dev(d27) 26.640 23.265 v
 gilbert_layout::place $dev(d26) 28.080 23.265 v
-gilbert_layout::rect m2 -36.835 1.100 36.835 1.480
-gilbert_layout::rect m2 -36.835 1.680 36.835 2.060
-gilbert_layout::rect m2 -36.835 2.260 36.835 2.640
-gilbert_layout::rect m2 -36.835 2.840 36.835 3.220
-gilbert_layout::rect m2 -36.835 3.420 36.835 3.800
-gilbert_layout::rect m2 -36.835 4.000 36.835 4.380
-gilbert_layout::rect m1 -37.795 4.610 -37.475 4.930
-gilbert_layout::rect m2 -37.795 4.610 -37.475 4.930
-gilbert_layout::rect m2 -37.795 4.580 37.795 4.960
-gilbert_layout::rect m2 -36.835 14.630 36.835 15.010
-gilbert_layout::rect m2 -36.835 15.210 36.835 15.590
-gilbert_layout::rect m2 -36.835 15.790 36.835 16.170
-gilbert_layout::rect m2 -36.835 16.370 36.835 16.750
-gilbert_layout::rect m2 -36.835 16.950 36.835 17.330
-gilbert_layout::rect m2 -36.835 29.000 36.835 29.380
-gilbert_layout::rect m2 -36.835 29.580 36.835 29.960
-gilbert_layout::rect m2 -36.835 30.160 36.835 30.540
-gilbert_layout::rect m2 -36.835 30.740 36.835 31.120
-gilbert_layout::rect m1 -37.795 31.350 -37.475 31.670
-gilbert_layout::rect m2 -37.795 31.350 -37.475 31.670
-gilbert_layout::rect m2 -37.795 31.320 37.795 31.700
+gilbert_layout::rect m2 -34.655 1.100 34.655 1.480
+gilbert_layout::rect m2 -34.655 1.680 34.655 2.060
+gilbert_layout::rect m2 -34.655 2.260 34.655 2.640
+gilbert_layout::rect m2 -34.655 2.840 34.655 3.220
+gilbert_layout::rect m2 -34.655 3.420 34.655 3.800
+gilbert_layout::rect m2 -34.655 4.000 34.655 4.380
+gilbert_layout::rect m1 -35.615 4.610 -35.295 4.930
+gilbert_layout::rect m2 -35.615 4.610 -35.295 4.930
+gilbert_layout::rect m2 -35.615 4.580 35.615 4.960
+gilbert_layout::rect m2 -34.655 14.630 34.655 15.010
+gilbert_layout::rect m2 -34.655 15.210 34.655 15.590
+gilbert_layout::rect m2 -34.655 15.790 34.655 16.170
+gilbert_layout::rect m2 -34.655 16.370 34.655 16.750
+gilbert_layout::rect m2 -34.655 16.950 34.655 17.330
+gilbert_layout::rect m2 -34.655 29.000 34.655 29.380
+gilbert_layout::rect m2 -34.655 29.580 34.655 29.960
+gilbert_layout::rect m2 -34.655 30.160 34.655 30.540
+gilbert_layout::rect m2 -34.655 30.740 34.655 31.120
+gilbert_layout::rect m1 -35.615 31.350 -35.295 31.670
+gilbert_layout::rect m2 -35.615 31.350 -35.295 31.670
+gilbert_layout::rect m2 -35.615 31.320 35.615 31.700
 gilbert_layout::rect m1 -15.900 13.440 -14.380 14.130
 gilbert_layout::rect m1 6.620 5.860 8.140 6.550
 gilbert_layout::rect m1 8.560 9.440 10.080 10.130
@@ -2297,19 +2295,19 @@ gilbert_layout::rect m2 26.480 16.400 26.800 16.720
 gilbert_layout::rect m1 27.555 28.220 27.815 31.670
 gilbert_layout::rect m1 27.525 31.350 27.845 31.670
 gilbert_layout::rect m2 27.525 31.350 27.845 31.670
-gilbert_layout::rect nsd -37.935 0.000 37.935 0.600
-gilbert_layout::rect li -37.935 0.000 37.935 0.600
-gilbert_layout::rect nsd -37.935 32.200 37.935 32.800
-gilbert_layout::rect li -37.935 32.200 37.935 32.800
-gilbert_layout::rect nsd -37.935 0.000 -37.335 32.800
-gilbert_layout::rect li -37.935 0.000 -37.335 32.800
-gilbert_layout::rect nsd 37.335 0.000 37.935 32.800
-gilbert_layout::rect li 37.335 0.000 37.935 32.800
-gilbert_layout::rect nwell -38.235 -0.300 38.235 33.100
-gilbert_layout::rect via1 -37.765 4.640 -37.505 4.900
-gilbert_layout::rect mcon -37.720 4.685 -37.550 4.855
-gilbert_layout::rect via1 -37.765 31.380 -37.505 31.640
-gilbert_layout::rect mcon -37.720 31.425 -37.550 31.595
+gilbert_layout::rect nsd -35.755 0.000 35.755 0.600
+gilbert_layout::rect li -35.755 0.000 35.755 0.600
+gilbert_layout::rect nsd -35.755 32.200 35.755 32.800
+gilbert_layout::rect li -35.755 32.200 35.755 32.800
+gilbert_layout::rect nsd -35.755 0.000 -35.155 32.800
+gilbert_layout::rect li -35.755 0.000 -35.155 32.800
+gilbert_layout::rect nsd 35.155 0.000 35.755 32.800
+gilbert_layout::rect li 35.155 0.000 35.755 32.800
+gilbert_layout::rect nwell -36.055 -0.300 36.055 33.100
+gilbert_layout::rect via1 -35.585 4.640 -35.325 4.900
+gilbert_layout::rect mcon -35.540 4.685 -35.370 4.855
+gilbert_layout::rect via1 -35.585 31.380 -35.325 31.640
+gilbert_layout::rect mcon -35.540 31.425 -35.370 31.595
 gilbert_layout::rect via1 -15.915 4.640 -15.655 4.900
 gilbert_layout::rect via1 -13.975 1.160 -13.715 1.420
 gilbert_layout::rect via1 -12.685 4.640 -12.425 4.900
@@ -2453,30 +2451,30 @@ gilbert_layout::rect via1 26.115 29.060 26.375 29.320
 gilbert_layout::rect via1 26.905 31.380 27.165 31.640
 gilbert_layout::rect via1 26.510 16.430 26.770 16.690
 gilbert_layout::rect via1 27.555 31.380 27.815 31.640
-gilbert_layout::rect nsc -37.720 0.215 -37.550 0.385
-gilbert_layout::rect nsc -37.720 32.415 -37.550 32.585
-gilbert_layout::rect nsc -28.315 0.215 -28.145 0.385
-gilbert_layout::rect nsc -28.315 32.415 -28.145 32.585
-gilbert_layout::rect nsc -18.905 0.215 -18.735 0.385
-gilbert_layout::rect nsc -18.905 32.415 -18.735 32.585
-gilbert_layout::rect nsc -9.495 0.215 -9.325 0.385
-gilbert_layout::rect nsc -9.495 32.415 -9.325 32.585
+gilbert_layout::rect nsc -35.540 0.215 -35.370 0.385
+gilbert_layout::rect nsc -35.540 32.415 -35.370 32.585
+gilbert_layout::rect nsc -26.680 0.215 -26.510 0.385
+gilbert_layout::rect nsc -26.680 32.415 -26.510 32.585
+gilbert_layout::rect nsc -17.815 0.215 -17.645 0.385
+gilbert_layout::rect nsc -17.815 32.415 -17.645 32.585
+gilbert_layout::rect nsc -8.950 0.215 -8.780 0.385
+gilbert_layout::rect nsc -8.950 32.415 -8.780 32.585
 gilbert_layout::rect nsc -0.085 0.215 0.085 0.385
 gilbert_layout::rect nsc -0.085 32.415 0.085 32.585
-gilbert_layout::rect nsc 9.320 0.215 9.490 0.385
-gilbert_layout::rect nsc 9.320 32.415 9.490 32.585
-gilbert_layout::rect nsc 18.730 0.215 18.900 0.385
-gilbert_layout::rect nsc 18.730 32.415 18.900 32.585
-gilbert_layout::rect nsc 28.140 0.215 28.310 0.385
-gilbert_layout::rect nsc 28.140 32.415 28.310 32.585
-gilbert_layout::rect nsc 37.550 0.215 37.720 0.385
-gilbert_layout::rect nsc 37.550 32.415 37.720 32.585
-gilbert_layout::rect nsc -37.720 8.265 -37.550 8.435
-gilbert_layout::rect nsc 37.550 8.265 37.720 8.435
-gilbert_layout::rect nsc -37.720 16.315 -37.550 16.485
-gilbert_layout::rect nsc 37.550 16.315 37.720 16.485
-gilbert_layout::rect nsc -37.720 24.365 -37.550 24.535
-gilbert_layout::rect nsc 37.550 24.365 37.720 24.535
+gilbert_layout::rect nsc 8.775 0.215 8.945 0.385
+gilbert_layout::rect nsc 8.775 32.415 8.945 32.585
+gilbert_layout::rect nsc 17.640 0.215 17.810 0.385
+gilbert_layout::rect nsc 17.640 32.415 17.810 32.585
+gilbert_layout::rect nsc 26.505 0.215 26.675 0.385
+gilbert_layout::rect nsc 26.505 32.415 26.675 32.585
+gilbert_layout::rect nsc 35.370 0.215 35.540 0.385
+gilbert_layout::rect nsc 35.370 32.415 35.540 32.585
+gilbert_layout::rect nsc -35.540 8.265 -35.370 8.435
+gilbert_layout::rect nsc 35.370 8.265 35.540 8.435
+gilbert_layout::rect nsc -35.540 16.315 -35.370 16.485
+gilbert_layout::rect nsc 35.370 16.315 35.540 16.485
+gilbert_layout::rect nsc -35.540 24.365 -35.370 24.535
+gilbert_layout::rect nsc 35.370 24.365 35.540 24.535
 
 cellname create arr_rref
 load arr_rref
@@ -2968,12 +2966,12 @@ gilbert_layout::place $dev(d11) -3.325 10.385 {}
 gilbert_layout::place $dev(d12) -2.375 13.205 {}
 gilbert_layout::place $dev(d12) -1.425 13.205 {}
 gilbert_layout::place $dev(d12) -0.475 13.205 {}
-gilbert_layout::place $dev(d13) 0.475 10.470 {}
-gilbert_layout::place $dev(d14) 1.425 12.480 {}
-gilbert_layout::place $dev(d14) 2.375 12.480 {}
-gilbert_layout::place $dev(d14) 3.325 12.480 {}
-gilbert_layout::place $dev(d14) 4.275 12.480 {}
-gilbert_layout::place $dev(d14) 5.225 12.480 {}
+gilbert_layout::place $dev(d13) 0.475 10.065 {}
+gilbert_layout::place $dev(d14) 1.425 12.580 {}
+gilbert_layout::place $dev(d14) 2.375 12.580 {}
+gilbert_layout::place $dev(d14) 3.325 12.580 {}
+gilbert_layout::place $dev(d14) 4.275 12.580 {}
+gilbert_layout::place $dev(d14) 5.225 12.580 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m2 -12.865 2.260 12.865 2.640
@@ -2987,7 +2985,7 @@ gilbert_layout::rect m2 -12.865 23.570 12.865 23.950
 gilbert_layout::rect m2 -12.865 24.150 12.865 24.530
 gilbert_layout::rect m2 -12.865 24.730 12.865 25.110
 gilbert_layout::rect m1 -5.350 5.130 -5.100 15.640
-gilbert_layout::rect m1 5.100 5.130 5.350 19.830
+gilbert_layout::rect m1 5.100 5.130 5.350 20.030
 gilbert_layout::rect m1 -5.355 3.450 -5.095 5.530
 gilbert_layout::rect m1 -5.385 3.450 -5.065 3.770
 gilbert_layout::rect m2 -5.385 3.450 -5.065 3.770
@@ -3021,7 +3019,7 @@ gilbert_layout::rect m2 -0.635 23.600 -0.315 23.920
 gilbert_layout::rect m1 -0.605 3.450 -0.345 5.530
 gilbert_layout::rect m1 -0.635 3.450 -0.315 3.770
 gilbert_layout::rect m2 -0.635 3.450 -0.315 3.770
-gilbert_layout::rect m1 0.345 15.410 0.605 22.760
+gilbert_layout::rect m1 0.345 14.600 0.605 22.760
 gilbert_layout::rect m1 0.315 22.440 0.635 22.760
 gilbert_layout::rect m2 0.315 22.440 0.635 22.760
 gilbert_layout::rect m1 0.345 2.290 0.605 5.530
@@ -3030,10 +3028,10 @@ gilbert_layout::rect m2 0.315 2.290 0.635 2.610
 gilbert_layout::rect m1 1.295 2.290 1.555 5.530
 gilbert_layout::rect m1 1.265 2.290 1.585 2.610
 gilbert_layout::rect m2 1.265 2.290 1.585 2.610
-gilbert_layout::rect m1 1.295 19.430 1.555 24.500
+gilbert_layout::rect m1 1.295 19.630 1.555 24.500
 gilbert_layout::rect m1 1.265 24.180 1.585 24.500
 gilbert_layout::rect m2 1.265 24.180 1.585 24.500
-gilbert_layout::rect m1 2.245 19.430 2.505 24.500
+gilbert_layout::rect m1 2.245 19.630 2.505 24.500
 gilbert_layout::rect m1 2.215 24.180 2.535 24.500
 gilbert_layout::rect m2 2.215 24.180 2.535 24.500
 gilbert_layout::rect m1 2.245 2.870 2.505 5.530
@@ -3042,10 +3040,10 @@ gilbert_layout::rect m2 2.215 2.870 2.535 3.190
 gilbert_layout::rect m1 3.195 2.870 3.455 5.530
 gilbert_layout::rect m1 3.165 2.870 3.485 3.190
 gilbert_layout::rect m2 3.165 2.870 3.485 3.190
-gilbert_layout::rect m1 3.195 19.430 3.455 25.080
+gilbert_layout::rect m1 3.195 19.630 3.455 25.080
 gilbert_layout::rect m1 3.165 24.760 3.485 25.080
 gilbert_layout::rect m2 3.165 24.760 3.485 25.080
-gilbert_layout::rect m1 4.145 19.430 4.405 25.080
+gilbert_layout::rect m1 4.145 19.630 4.405 25.080
 gilbert_layout::rect m1 4.115 24.760 4.435 25.080
 gilbert_layout::rect m2 4.115 24.760 4.435 25.080
 gilbert_layout::rect m1 4.145 3.450 4.405 5.530
@@ -3129,15 +3127,16 @@ gilbert_layout::place $dev(d02) 5.100 18.255 {}
 gilbert_layout::place $dev(d02) 7.040 18.255 {}
 gilbert_layout::place $dev(d02) 8.980 18.255 {}
 gilbert_layout::place $dev(d01) 10.920 18.255 {}
-gilbert_layout::place $dev(d01) -8.010 24.305 v
-gilbert_layout::place $dev(d02) -6.070 24.305 v
-gilbert_layout::place $dev(d02) -4.130 24.305 v
-gilbert_layout::place $dev(d02) -2.190 24.305 v
-gilbert_layout::place $dev(d02) -0.250 24.305 v
-gilbert_layout::place $dev(d02) 1.690 24.305 v
-gilbert_layout::place $dev(d02) 3.630 24.305 v
-gilbert_layout::place $dev(d02) 5.570 24.305 v
-gilbert_layout::place $dev(d01) 7.510 24.305 v
+gilbert_layout::place $dev(d01) -8.980 24.305 v
+gilbert_layout::place $dev(d02) -7.040 24.305 v
+gilbert_layout::place $dev(d02) -5.100 24.305 v
+gilbert_layout::place $dev(d02) -3.160 24.305 v
+gilbert_layout::place $dev(d02) -1.220 24.305 v
+gilbert_layout::place $dev(d02) 0.720 24.305 v
+gilbert_layout::place $dev(d02) 2.660 24.305 v
+gilbert_layout::place $dev(d02) 4.600 24.305 v
+gilbert_layout::place $dev(d02) 6.540 24.305 v
+gilbert_layout::place $dev(d01) 8.480 24.305 v
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m1 -13.825 1.710 -13.505 2.030
 gilbert_layout::rect m2 -13.825 1.710 -13.505 2.030
@@ -3274,27 +3273,27 @@ gilbert_layout::rect m2 -6.555 14.970 -6.235 15.290
 gilbert_layout::rect m1 -7.170 7.760 -6.910 8.925
 gilbert_layout::rect m1 -7.200 7.760 -6.880 8.080
 gilbert_layout::rect m2 -7.200 7.760 -6.880 8.080
-gilbert_layout::rect m1 -5.875 13.000 -5.615 14.710
-gilbert_layout::rect m1 -5.905 14.390 -5.585 14.710
-gilbert_layout::rect m2 -5.905 14.390 -5.585 14.710
+gilbert_layout::rect m1 -5.875 13.000 -5.615 14.130
+gilbert_layout::rect m1 -5.905 13.810 -5.585 14.130
+gilbert_layout::rect m2 -5.905 13.810 -5.585 14.130
 gilbert_layout::rect m1 -4.585 13.000 -4.325 15.290
 gilbert_layout::rect m1 -4.615 14.970 -4.295 15.290
 gilbert_layout::rect m2 -4.615 14.970 -4.295 15.290
 gilbert_layout::rect m1 -5.230 7.760 -4.970 8.925
 gilbert_layout::rect m1 -5.260 7.760 -4.940 8.080
 gilbert_layout::rect m2 -5.260 7.760 -4.940 8.080
-gilbert_layout::rect m1 -3.935 13.000 -3.675 14.710
-gilbert_layout::rect m1 -3.965 14.390 -3.645 14.710
-gilbert_layout::rect m2 -3.965 14.390 -3.645 14.710
+gilbert_layout::rect m1 -3.935 13.000 -3.675 14.130
+gilbert_layout::rect m1 -3.965 13.810 -3.645 14.130
+gilbert_layout::rect m2 -3.965 13.810 -3.645 14.130
 gilbert_layout::rect m1 -2.645 13.000 -2.385 15.290
 gilbert_layout::rect m1 -2.675 14.970 -2.355 15.290
 gilbert_layout::rect m2 -2.675 14.970 -2.355 15.290
 gilbert_layout::rect m1 -3.290 7.760 -3.030 8.925
 gilbert_layout::rect m1 -3.320 7.760 -3.000 8.080
 gilbert_layout::rect m2 -3.320 7.760 -3.000 8.080
-gilbert_layout::rect m1 -1.995 13.000 -1.735 14.710
-gilbert_layout::rect m1 -2.025 14.390 -1.705 14.710
-gilbert_layout::rect m2 -2.025 14.390 -1.705 14.710
+gilbert_layout::rect m1 -1.995 13.000 -1.735 14.130
+gilbert_layout::rect m1 -2.025 13.810 -1.705 14.130
+gilbert_layout::rect m2 -2.025 13.810 -1.705 14.130
 gilbert_layout::rect m1 -0.705 13.000 -0.445 15.290
 gilbert_layout::rect m1 -0.735 14.970 -0.415 15.290
 gilbert_layout::rect m2 -0.735 14.970 -0.415 15.290
@@ -3372,27 +3371,27 @@ gilbert_layout::rect m2 -6.055 14.970 -5.735 15.290
 gilbert_layout::rect m1 -6.670 20.375 -6.410 21.340
 gilbert_layout::rect m1 -6.700 21.020 -6.380 21.340
 gilbert_layout::rect m2 -6.700 21.020 -6.380 21.340
-gilbert_layout::rect m1 -5.375 14.390 -5.115 16.300
-gilbert_layout::rect m1 -5.405 14.390 -5.085 14.710
-gilbert_layout::rect m2 -5.405 14.390 -5.085 14.710
+gilbert_layout::rect m1 -5.375 13.810 -5.115 16.300
+gilbert_layout::rect m1 -5.405 13.810 -5.085 14.130
+gilbert_layout::rect m2 -5.405 13.810 -5.085 14.130
 gilbert_layout::rect m1 -4.085 14.970 -3.825 16.300
 gilbert_layout::rect m1 -4.115 14.970 -3.795 15.290
 gilbert_layout::rect m2 -4.115 14.970 -3.795 15.290
 gilbert_layout::rect m1 -4.730 20.375 -4.470 21.340
 gilbert_layout::rect m1 -4.760 21.020 -4.440 21.340
 gilbert_layout::rect m2 -4.760 21.020 -4.440 21.340
-gilbert_layout::rect m1 -3.435 14.390 -3.175 16.300
-gilbert_layout::rect m1 -3.465 14.390 -3.145 14.710
-gilbert_layout::rect m2 -3.465 14.390 -3.145 14.710
+gilbert_layout::rect m1 -3.435 13.810 -3.175 16.300
+gilbert_layout::rect m1 -3.465 13.810 -3.145 14.130
+gilbert_layout::rect m2 -3.465 13.810 -3.145 14.130
 gilbert_layout::rect m1 -2.145 14.970 -1.885 16.300
 gilbert_layout::rect m1 -2.175 14.970 -1.855 15.290
 gilbert_layout::rect m2 -2.175 14.970 -1.855 15.290
 gilbert_layout::rect m1 -2.790 20.375 -2.530 21.340
 gilbert_layout::rect m1 -2.820 21.020 -2.500 21.340
 gilbert_layout::rect m2 -2.820 21.020 -2.500 21.340
-gilbert_layout::rect m1 -1.495 14.390 -1.235 16.300
-gilbert_layout::rect m1 -1.525 14.390 -1.205 14.710
-gilbert_layout::rect m2 -1.525 14.390 -1.205 14.710
+gilbert_layout::rect m1 -1.495 13.810 -1.235 16.300
+gilbert_layout::rect m1 -1.525 13.810 -1.205 14.130
+gilbert_layout::rect m2 -1.525 13.810 -1.205 14.130
 gilbert_layout::rect m1 -0.205 14.970 0.055 16.300
 gilbert_layout::rect m1 -0.235 14.970 0.085 15.290
 gilbert_layout::rect m2 -0.235 14.970 0.085 15.290
@@ -3447,77 +3446,86 @@ gilbert_layout::rect m2 8.820 21.020 9.140 21.340
 gilbert_layout::rect m1 10.145 14.970 10.405 16.300
 gilbert_layout::rect m1 10.115 14.970 10.435 15.290
 gilbert_layout::rect m2 10.115 14.970 10.435 15.290
-gilbert_layout::rect m1 -8.770 22.070 -7.250 22.760
-gilbert_layout::rect m1 6.750 22.070 8.270 22.760
-gilbert_layout::rect m1 -8.785 26.260 -8.525 27.970
-gilbert_layout::rect m1 -8.815 27.650 -8.495 27.970
-gilbert_layout::rect m2 -8.815 27.650 -8.495 27.970
-gilbert_layout::rect m1 -6.845 26.260 -6.585 27.390
-gilbert_layout::rect m1 -6.875 27.070 -6.555 27.390
-gilbert_layout::rect m2 -6.875 27.070 -6.555 27.390
-gilbert_layout::rect m1 -5.555 26.260 -5.295 27.970
-gilbert_layout::rect m1 -5.585 27.650 -5.265 27.970
-gilbert_layout::rect m2 -5.585 27.650 -5.265 27.970
-gilbert_layout::rect m1 -6.200 21.020 -5.940 22.185
-gilbert_layout::rect m1 -6.230 21.020 -5.910 21.340
-gilbert_layout::rect m2 -6.230 21.020 -5.910 21.340
-gilbert_layout::rect m1 -4.905 26.260 -4.645 27.390
-gilbert_layout::rect m1 -4.935 27.070 -4.615 27.390
-gilbert_layout::rect m2 -4.935 27.070 -4.615 27.390
-gilbert_layout::rect m1 -3.615 26.260 -3.355 27.970
-gilbert_layout::rect m1 -3.645 27.650 -3.325 27.970
-gilbert_layout::rect m2 -3.645 27.650 -3.325 27.970
-gilbert_layout::rect m1 -4.260 21.020 -4.000 22.185
-gilbert_layout::rect m1 -4.290 21.020 -3.970 21.340
-gilbert_layout::rect m2 -4.290 21.020 -3.970 21.340
-gilbert_layout::rect m1 -2.965 26.260 -2.705 27.390
-gilbert_layout::rect m1 -2.995 27.070 -2.675 27.390
-gilbert_layout::rect m2 -2.995 27.070 -2.675 27.390
-gilbert_layout::rect m1 -1.675 26.260 -1.415 27.970
-gilbert_layout::rect m1 -1.705 27.650 -1.385 27.970
-gilbert_layout::rect m2 -1.705 27.650 -1.385 27.970
-gilbert_layout::rect m1 -2.320 21.020 -2.060 22.185
-gilbert_layout::rect m1 -2.350 21.020 -2.030 21.340
-gilbert_layout::rect m2 -2.350 21.020 -2.030 21.340
-gilbert_layout::rect m1 -1.025 26.260 -0.765 27.390
-gilbert_layout::rect m1 -1.055 27.070 -0.735 27.390
-gilbert_layout::rect m2 -1.055 27.070 -0.735 27.390
-gilbert_layout::rect m1 0.265 26.260 0.525 27.970
-gilbert_layout::rect m1 0.235 27.650 0.555 27.970
-gilbert_layout::rect m2 0.235 27.650 0.555 27.970
-gilbert_layout::rect m1 -0.380 21.020 -0.120 22.185
-gilbert_layout::rect m1 -0.410 21.020 -0.090 21.340
-gilbert_layout::rect m2 -0.410 21.020 -0.090 21.340
-gilbert_layout::rect m1 0.915 26.260 1.175 27.390
-gilbert_layout::rect m1 0.885 27.070 1.205 27.390
-gilbert_layout::rect m2 0.885 27.070 1.205 27.390
-gilbert_layout::rect m1 2.205 26.260 2.465 27.970
-gilbert_layout::rect m1 2.175 27.650 2.495 27.970
-gilbert_layout::rect m2 2.175 27.650 2.495 27.970
-gilbert_layout::rect m1 1.560 21.020 1.820 22.185
-gilbert_layout::rect m1 1.530 21.020 1.850 21.340
-gilbert_layout::rect m2 1.530 21.020 1.850 21.340
-gilbert_layout::rect m1 2.855 26.260 3.115 27.390
-gilbert_layout::rect m1 2.825 27.070 3.145 27.390
-gilbert_layout::rect m2 2.825 27.070 3.145 27.390
-gilbert_layout::rect m1 4.145 26.260 4.405 27.970
-gilbert_layout::rect m1 4.115 27.650 4.435 27.970
-gilbert_layout::rect m2 4.115 27.650 4.435 27.970
-gilbert_layout::rect m1 3.500 21.020 3.760 22.185
-gilbert_layout::rect m1 3.470 21.020 3.790 21.340
-gilbert_layout::rect m2 3.470 21.020 3.790 21.340
-gilbert_layout::rect m1 4.795 26.260 5.055 27.390
-gilbert_layout::rect m1 4.765 27.070 5.085 27.390
-gilbert_layout::rect m2 4.765 27.070 5.085 27.390
-gilbert_layout::rect m1 6.085 26.260 6.345 27.970
-gilbert_layout::rect m1 6.055 27.650 6.375 27.970
-gilbert_layout::rect m2 6.055 27.650 6.375 27.970
-gilbert_layout::rect m1 5.440 21.020 5.700 22.185
-gilbert_layout::rect m1 5.410 21.020 5.730 21.340
-gilbert_layout::rect m2 5.410 21.020 5.730 21.340
-gilbert_layout::rect m1 6.735 26.260 6.995 27.970
-gilbert_layout::rect m1 6.705 27.650 7.025 27.970
-gilbert_layout::rect m2 6.705 27.650 7.025 27.970
+gilbert_layout::rect m1 -9.740 22.070 -8.220 22.760
+gilbert_layout::rect m1 7.720 22.070 9.240 22.760
+gilbert_layout::rect m1 -9.755 26.260 -9.495 27.970
+gilbert_layout::rect m1 -9.785 27.650 -9.465 27.970
+gilbert_layout::rect m2 -9.785 27.650 -9.465 27.970
+gilbert_layout::rect m1 -7.815 26.260 -7.555 27.390
+gilbert_layout::rect m1 -7.845 27.070 -7.525 27.390
+gilbert_layout::rect m2 -7.845 27.070 -7.525 27.390
+gilbert_layout::rect m1 -6.525 26.260 -6.265 27.970
+gilbert_layout::rect m1 -6.555 27.650 -6.235 27.970
+gilbert_layout::rect m2 -6.555 27.650 -6.235 27.970
+gilbert_layout::rect m1 -7.170 21.020 -6.910 22.185
+gilbert_layout::rect m1 -7.200 21.020 -6.880 21.340
+gilbert_layout::rect m2 -7.200 21.020 -6.880 21.340
+gilbert_layout::rect m1 -5.875 26.260 -5.615 27.390
+gilbert_layout::rect m1 -5.905 27.070 -5.585 27.390
+gilbert_layout::rect m2 -5.905 27.070 -5.585 27.390
+gilbert_layout::rect m1 -4.585 26.260 -4.325 27.970
+gilbert_layout::rect m1 -4.615 27.650 -4.295 27.970
+gilbert_layout::rect m2 -4.615 27.650 -4.295 27.970
+gilbert_layout::rect m1 -5.230 21.020 -4.970 22.185
+gilbert_layout::rect m1 -5.260 21.020 -4.940 21.340
+gilbert_layout::rect m2 -5.260 21.020 -4.940 21.340
+gilbert_layout::rect m1 -3.935 26.260 -3.675 27.390
+gilbert_layout::rect m1 -3.965 27.070 -3.645 27.390
+gilbert_layout::rect m2 -3.965 27.070 -3.645 27.390
+gilbert_layout::rect m1 -2.645 26.260 -2.385 27.970
+gilbert_layout::rect m1 -2.675 27.650 -2.355 27.970
+gilbert_layout::rect m2 -2.675 27.650 -2.355 27.970
+gilbert_layout::rect m1 -3.290 21.020 -3.030 22.185
+gilbert_layout::rect m1 -3.320 21.020 -3.000 21.340
+gilbert_layout::rect m2 -3.320 21.020 -3.000 21.340
+gilbert_layout::rect m1 -1.995 26.260 -1.735 27.390
+gilbert_layout::rect m1 -2.025 27.070 -1.705 27.390
+gilbert_layout::rect m2 -2.025 27.070 -1.705 27.390
+gilbert_layout::rect m1 -0.705 26.260 -0.445 27.970
+gilbert_layout::rect m1 -0.735 27.650 -0.415 27.970
+gilbert_layout::rect m2 -0.735 27.650 -0.415 27.970
+gilbert_layout::rect m1 -1.350 21.020 -1.090 22.185
+gilbert_layout::rect m1 -1.380 21.020 -1.060 21.340
+gilbert_layout::rect m2 -1.380 21.020 -1.060 21.340
+gilbert_layout::rect m1 -0.055 26.260 0.205 27.390
+gilbert_layout::rect m1 -0.085 27.070 0.235 27.390
+gilbert_layout::rect m2 -0.085 27.070 0.235 27.390
+gilbert_layout::rect m1 1.235 26.260 1.495 27.970
+gilbert_layout::rect m1 1.205 27.650 1.525 27.970
+gilbert_layout::rect m2 1.205 27.650 1.525 27.970
+gilbert_layout::rect m1 0.590 21.020 0.850 22.185
+gilbert_layout::rect m1 0.560 21.020 0.880 21.340
+gilbert_layout::rect m2 0.560 21.020 0.880 21.340
+gilbert_layout::rect m1 1.885 26.260 2.145 27.390
+gilbert_layout::rect m1 1.855 27.070 2.175 27.390
+gilbert_layout::rect m2 1.855 27.070 2.175 27.390
+gilbert_layout::rect m1 3.175 26.260 3.435 27.970
+gilbert_layout::rect m1 3.145 27.650 3.465 27.970
+gilbert_layout::rect m2 3.145 27.650 3.465 27.970
+gilbert_layout::rect m1 2.530 21.020 2.790 22.185
+gilbert_layout::rect m1 2.500 21.020 2.820 21.340
+gilbert_layout::rect m2 2.500 21.020 2.820 21.340
+gilbert_layout::rect m1 3.825 26.260 4.085 27.390
+gilbert_layout::rect m1 3.795 27.070 4.115 27.390
+gilbert_layout::rect m2 3.795 27.070 4.115 27.390
+gilbert_layout::rect m1 5.115 26.260 5.375 27.970
+gilbert_layout::rect m1 5.085 27.650 5.405 27.970
+gilbert_layout::rect m2 5.085 27.650 5.405 27.970
+gilbert_layout::rect m1 4.470 21.020 4.730 22.185
+gilbert_layout::rect m1 4.440 21.020 4.760 21.340
+gilbert_layout::rect m2 4.440 21.020 4.760 21.340
+gilbert_layout::rect m1 5.765 26.260 6.025 27.390
+gilbert_layout::rect m1 5.735 27.070 6.055 27.390
+gilbert_layout::rect m2 5.735 27.070 6.055 27.390
+gilbert_layout::rect m1 7.055 26.260 7.315 27.970
+gilbert_layout::rect m1 7.025 27.650 7.345 27.970
+gilbert_layout::rect m2 7.025 27.650 7.345 27.970
+gilbert_layout::rect m1 6.410 21.020 6.670 22.185
+gilbert_layout::rect m1 6.380 21.020 6.700 21.340
+gilbert_layout::rect m2 6.380 21.020 6.700 21.340
+gilbert_layout::rect m1 7.705 26.260 7.965 27.970
+gilbert_layout::rect m1 7.675 27.650 7.995 27.970
+gilbert_layout::rect m2 7.675 27.650 7.995 27.970
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
 gilbert_layout::rect psd -13.965 28.500 13.965 29.100
@@ -3571,13 +3579,13 @@ gilbert_layout::rect via1 -9.110 7.790 -8.850 8.050
 gilbert_layout::rect via1 -7.815 13.840 -7.555 14.100
 gilbert_layout::rect via1 -6.525 15.000 -6.265 15.260
 gilbert_layout::rect via1 -7.170 7.790 -6.910 8.050
-gilbert_layout::rect via1 -5.875 14.420 -5.615 14.680
+gilbert_layout::rect via1 -5.875 13.840 -5.615 14.100
 gilbert_layout::rect via1 -4.585 15.000 -4.325 15.260
 gilbert_layout::rect via1 -5.230 7.790 -4.970 8.050
-gilbert_layout::rect via1 -3.935 14.420 -3.675 14.680
+gilbert_layout::rect via1 -3.935 13.840 -3.675 14.100
 gilbert_layout::rect via1 -2.645 15.000 -2.385 15.260
 gilbert_layout::rect via1 -3.290 7.790 -3.030 8.050
-gilbert_layout::rect via1 -1.995 14.420 -1.735 14.680
+gilbert_layout::rect via1 -1.995 13.840 -1.735 14.100
 gilbert_layout::rect via1 -0.705 15.000 -0.445 15.260
 gilbert_layout::rect via1 -1.350 7.790 -1.090 8.050
 gilbert_layout::rect via1 -0.055 14.420 0.205 14.680
@@ -3603,13 +3611,13 @@ gilbert_layout::rect via1 -8.610 21.050 -8.350 21.310
 gilbert_layout::rect via1 -7.315 14.420 -7.055 14.680
 gilbert_layout::rect via1 -6.025 15.000 -5.765 15.260
 gilbert_layout::rect via1 -6.670 21.050 -6.410 21.310
-gilbert_layout::rect via1 -5.375 14.420 -5.115 14.680
+gilbert_layout::rect via1 -5.375 13.840 -5.115 14.100
 gilbert_layout::rect via1 -4.085 15.000 -3.825 15.260
 gilbert_layout::rect via1 -4.730 21.050 -4.470 21.310
-gilbert_layout::rect via1 -3.435 14.420 -3.175 14.680
+gilbert_layout::rect via1 -3.435 13.840 -3.175 14.100
 gilbert_layout::rect via1 -2.145 15.000 -1.885 15.260
 gilbert_layout::rect via1 -2.790 21.050 -2.530 21.310
-gilbert_layout::rect via1 -1.495 14.420 -1.235 14.680
+gilbert_layout::rect via1 -1.495 13.840 -1.235 14.100
 gilbert_layout::rect via1 -0.205 15.000 0.055 15.260
 gilbert_layout::rect via1 -0.850 21.050 -0.590 21.310
 gilbert_layout::rect via1 0.445 13.840 0.705 14.100
@@ -3628,29 +3636,32 @@ gilbert_layout::rect via1 8.205 13.840 8.465 14.100
 gilbert_layout::rect via1 9.495 15.000 9.755 15.260
 gilbert_layout::rect via1 8.850 21.050 9.110 21.310
 gilbert_layout::rect via1 10.145 15.000 10.405 15.260
-gilbert_layout::rect via1 -8.785 27.680 -8.525 27.940
-gilbert_layout::rect via1 -6.845 27.100 -6.585 27.360
-gilbert_layout::rect via1 -5.555 27.680 -5.295 27.940
-gilbert_layout::rect via1 -6.200 21.050 -5.940 21.310
-gilbert_layout::rect via1 -4.905 27.100 -4.645 27.360
-gilbert_layout::rect via1 -3.615 27.680 -3.355 27.940
-gilbert_layout::rect via1 -4.260 21.050 -4.000 21.310
-gilbert_layout::rect via1 -2.965 27.100 -2.705 27.360
-gilbert_layout::rect via1 -1.675 27.680 -1.415 27.940
-gilbert_layout::rect via1 -2.320 21.050 -2.060 21.310
-gilbert_layout::rect via1 -1.025 27.100 -0.765 27.360
-gilbert_layout::rect via1 0.265 27.680 0.525 27.940
-gilbert_layout::rect via1 -0.380 21.050 -0.120 21.310
-gilbert_layout::rect via1 0.915 27.100 1.175 27.360
-gilbert_layout::rect via1 2.205 27.680 2.465 27.940
-gilbert_layout::rect via1 1.560 21.050 1.820 21.310
-gilbert_layout::rect via1 2.855 27.100 3.115 27.360
-gilbert_layout::rect via1 4.145 27.680 4.405 27.940
-gilbert_layout::rect via1 3.500 21.050 3.760 21.310
-gilbert_layout::rect via1 4.795 27.100 5.055 27.360
-gilbert_layout::rect via1 6.085 27.680 6.345 27.940
-gilbert_layout::rect via1 5.440 21.050 5.700 21.310
-gilbert_layout::rect via1 6.735 27.680 6.995 27.940
+gilbert_layout::rect via1 -9.755 27.680 -9.495 27.940
+gilbert_layout::rect via1 -7.815 27.100 -7.555 27.360
+gilbert_layout::rect via1 -6.525 27.680 -6.265 27.940
+gilbert_layout::rect via1 -7.170 21.050 -6.910 21.310
+gilbert_layout::rect via1 -5.875 27.100 -5.615 27.360
+gilbert_layout::rect via1 -4.585 27.680 -4.325 27.940
+gilbert_layout::rect via1 -5.230 21.050 -4.970 21.310
+gilbert_layout::rect via1 -3.935 27.100 -3.675 27.360
+gilbert_layout::rect via1 -2.645 27.680 -2.385 27.940
+gilbert_layout::rect via1 -3.290 21.050 -3.030 21.310
+gilbert_layout::rect via1 -1.995 27.100 -1.735 27.360
+gilbert_layout::rect via1 -0.705 27.680 -0.445 27.940
+gilbert_layout::rect via1 -1.350 21.050 -1.090 21.310
+gilbert_layout::rect via1 -0.055 27.100 0.205 27.360
+gilbert_layout::rect via1 1.235 27.680 1.495 27.940
+gilbert_layout::rect via1 0.590 21.050 0.850 21.310
+gilbert_layout::rect via1 1.885 27.100 2.145 27.360
+gilbert_layout::rect via1 3.175 27.680 3.435 27.940
+gilbert_layout::rect via1 2.530 21.050 2.790 21.310
+gilbert_layout::rect via1 3.825 27.100 4.085 27.360
+gilbert_layout::rect via1 5.115 27.680 5.375 27.940
+gilbert_layout::rect via1 4.470 21.050 4.730 21.310
+gilbert_layout::rect via1 5.765 27.100 6.025 27.360
+gilbert_layout::rect via1 7.055 27.680 7.315 27.940
+gilbert_layout::rect via1 6.410 21.050 6.670 21.310
+gilbert_layout::rect via1 7.705 27.680 7.965 27.940
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
 gilbert_layout::rect psc -13.750 28.715 -13.580 28.885
 gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
@@ -3666,526 +3677,526 @@ gilbert_layout::rect psc 13.580 19.215 13.750 19.385
 
 cellname create gilbert_mixer
 load gilbert_mixer
-gilbert_layout::place arr_rdeg 69.885 1.600 {}
-gilbert_layout::place arr_rfpair 69.885 29.460 {}
-gilbert_layout::place arr_quad 69.885 50.610 {}
-gilbert_layout::place arr_rload 69.885 73.510 {}
-gilbert_layout::place arr_rbias 69.885 93.850 {}
-gilbert_layout::place arr_pmos 69.885 113.060 {}
-gilbert_layout::place arr_rref 33.915 29.460 {}
-gilbert_layout::place arr_refn 33.915 45.220 {}
-gilbert_layout::place arr_amp 33.915 57.750 {}
-gilbert_layout::place arr_rcm 33.915 70.280 {}
-gilbert_layout::place arr_replica 109.665 29.460 {}
-gilbert_layout::place arr_rdiv 109.665 49.210 {}
-gilbert_layout::place arr_tails 109.665 76.420 {}
+gilbert_layout::place arr_rdeg 67.705 1.600 {}
+gilbert_layout::place arr_rfpair 67.705 29.610 {}
+gilbert_layout::place arr_quad 67.705 50.760 {}
+gilbert_layout::place arr_rload 67.705 73.660 {}
+gilbert_layout::place arr_rbias 67.705 94.000 {}
+gilbert_layout::place arr_pmos 67.705 113.210 {}
+gilbert_layout::place arr_rref 33.915 29.610 {}
+gilbert_layout::place arr_refn 33.915 45.370 {}
+gilbert_layout::place arr_amp 33.915 57.900 {}
+gilbert_layout::place arr_rcm 33.915 70.430 {}
+gilbert_layout::place arr_replica 105.305 29.610 {}
+gilbert_layout::place arr_rdiv 105.305 49.360 {}
+gilbert_layout::place arr_tails 105.305 76.570 {}
 gilbert_layout::place $dev(d28) 16.160 14.430 {}
 gilbert_layout::place $dev(d29) 17.055 44.985 h
-gilbert_layout::place $dev(d30) 14.275 71.655 h
-gilbert_layout::place $dev(d31) 15.535 96.805 {}
-gilbert_layout::place $dev(d28) 16.160 125.840 h
-gilbert_layout::place $dev(d32) 8.455 145.795 h
-gilbert_layout::place $dev(d28) 123.610 14.430 h
-gilbert_layout::place $dev(d29) 122.715 44.985 {}
-gilbert_layout::place $dev(d30) 125.495 71.655 {}
-gilbert_layout::place $dev(d31) 124.235 96.805 h
-gilbert_layout::place $dev(d28) 123.610 125.840 {}
-gilbert_layout::place $dev(d32) 131.315 145.795 {}
-gilbert_layout::rect psd 0.000 0.000 139.770 0.600
-gilbert_layout::rect li 0.000 0.000 139.770 0.600
-gilbert_layout::rect psd 0.000 153.920 139.770 154.520
-gilbert_layout::rect li 0.000 153.920 139.770 154.520
-gilbert_layout::rect psd 0.000 0.000 0.600 154.520
-gilbert_layout::rect li 0.000 0.000 0.600 154.520
-gilbert_layout::rect psd 139.170 0.000 139.770 154.520
-gilbert_layout::rect li 139.170 0.000 139.770 154.520
-gilbert_layout::rect m1 0.000 0.000 139.770 0.600
-gilbert_layout::rect m1 0.000 153.920 139.770 154.520
-gilbert_layout::rect m1 0.000 0.000 0.600 154.520
-gilbert_layout::rect m1 139.170 0.000 139.770 154.520
-gilbert_layout::rect m4 1.100 151.920 138.670 152.920
+gilbert_layout::place $dev(d30) 14.345 71.725 h
+gilbert_layout::place $dev(d31) 15.535 96.945 {}
+gilbert_layout::place $dev(d28) 16.160 125.980 h
+gilbert_layout::place $dev(d32) 8.455 145.935 h
+gilbert_layout::place $dev(d28) 119.250 14.430 h
+gilbert_layout::place $dev(d29) 118.355 44.985 {}
+gilbert_layout::place $dev(d30) 121.065 71.725 {}
+gilbert_layout::place $dev(d31) 119.875 96.945 h
+gilbert_layout::place $dev(d28) 119.250 125.980 {}
+gilbert_layout::place $dev(d32) 126.955 145.935 {}
+gilbert_layout::rect psd 0.000 0.000 135.410 0.600
+gilbert_layout::rect li 0.000 0.000 135.410 0.600
+gilbert_layout::rect psd 0.000 154.060 135.410 154.660
+gilbert_layout::rect li 0.000 154.060 135.410 154.660
+gilbert_layout::rect psd 0.000 0.000 0.600 154.660
+gilbert_layout::rect li 0.000 0.000 0.600 154.660
+gilbert_layout::rect psd 134.810 0.000 135.410 154.660
+gilbert_layout::rect li 134.810 0.000 135.410 154.660
+gilbert_layout::rect m1 0.000 0.000 135.410 0.600
+gilbert_layout::rect m1 0.000 154.060 135.410 154.660
+gilbert_layout::rect m1 0.000 0.000 0.600 154.660
+gilbert_layout::rect m1 134.810 0.000 135.410 154.660
+gilbert_layout::rect m4 1.100 152.060 134.310 153.060
 gilbert_layout::rect m4 0.000 44.485 2.860 45.485
-gilbert_layout::rect m1 0.140 71.495 0.460 71.815
-gilbert_layout::rect m2 0.140 71.495 0.460 71.815
-gilbert_layout::rect m2 0.110 71.465 0.490 71.845
-gilbert_layout::rect m3 0.110 71.465 0.490 71.845
-gilbert_layout::rect m3 0.000 71.355 0.600 71.955
-gilbert_layout::rect m3 0.090 71.445 0.510 71.865
-gilbert_layout::rect m4 0.090 71.445 0.510 71.865
-gilbert_layout::rect m4 0.300 71.405 2.860 71.905
-gilbert_layout::rect m4 0.000 125.340 2.860 126.340
-gilbert_layout::rect m1 0.140 145.635 0.460 145.955
-gilbert_layout::rect m2 0.140 145.635 0.460 145.955
-gilbert_layout::rect m2 0.110 145.605 0.490 145.985
-gilbert_layout::rect m3 0.110 145.605 0.490 145.985
-gilbert_layout::rect m3 0.000 145.495 0.600 146.095
-gilbert_layout::rect m3 0.090 145.585 0.510 146.005
-gilbert_layout::rect m4 0.090 145.585 0.510 146.005
-gilbert_layout::rect m4 0.300 145.545 2.860 146.045
-gilbert_layout::rect m4 136.910 44.485 139.770 45.485
-gilbert_layout::rect m1 139.310 71.495 139.630 71.815
-gilbert_layout::rect m2 139.310 71.495 139.630 71.815
-gilbert_layout::rect m2 139.280 71.465 139.660 71.845
-gilbert_layout::rect m3 139.280 71.465 139.660 71.845
-gilbert_layout::rect m3 139.170 71.355 139.770 71.955
-gilbert_layout::rect m3 139.260 71.445 139.680 71.865
-gilbert_layout::rect m4 139.260 71.445 139.680 71.865
-gilbert_layout::rect m4 136.910 71.405 139.470 71.905
-gilbert_layout::rect m1 139.310 125.680 139.630 126.000
-gilbert_layout::rect m2 139.310 125.680 139.630 126.000
-gilbert_layout::rect m2 139.280 125.650 139.660 126.030
-gilbert_layout::rect m3 139.280 125.650 139.660 126.030
-gilbert_layout::rect m3 139.170 125.540 139.770 126.140
-gilbert_layout::rect m3 139.260 125.630 139.680 126.050
-gilbert_layout::rect m4 139.260 125.630 139.680 126.050
-gilbert_layout::rect m4 136.910 125.590 139.470 126.090
-gilbert_layout::rect m1 139.310 145.635 139.630 145.955
-gilbert_layout::rect m2 139.310 145.635 139.630 145.955
-gilbert_layout::rect m2 139.280 145.605 139.660 145.985
-gilbert_layout::rect m3 139.280 145.605 139.660 145.985
-gilbert_layout::rect m3 139.170 145.495 139.770 146.095
-gilbert_layout::rect m3 139.260 145.585 139.680 146.005
-gilbert_layout::rect m4 139.260 145.585 139.680 146.005
-gilbert_layout::rect m4 136.910 145.545 139.470 146.045
-gilbert_layout::rect m4 15.220 27.815 61.685 28.315
+gilbert_layout::rect m1 0.140 71.565 0.460 71.885
+gilbert_layout::rect m2 0.140 71.565 0.460 71.885
+gilbert_layout::rect m2 0.110 71.535 0.490 71.915
+gilbert_layout::rect m3 0.110 71.535 0.490 71.915
+gilbert_layout::rect m3 0.000 71.425 0.600 72.025
+gilbert_layout::rect m3 0.090 71.515 0.510 71.935
+gilbert_layout::rect m4 0.090 71.515 0.510 71.935
+gilbert_layout::rect m4 0.300 71.475 2.860 71.975
+gilbert_layout::rect m4 0.000 125.480 2.860 126.480
+gilbert_layout::rect m1 0.140 145.775 0.460 146.095
+gilbert_layout::rect m2 0.140 145.775 0.460 146.095
+gilbert_layout::rect m2 0.110 145.745 0.490 146.125
+gilbert_layout::rect m3 0.110 145.745 0.490 146.125
+gilbert_layout::rect m3 0.000 145.635 0.600 146.235
+gilbert_layout::rect m3 0.090 145.725 0.510 146.145
+gilbert_layout::rect m4 0.090 145.725 0.510 146.145
+gilbert_layout::rect m4 0.300 145.685 2.860 146.185
+gilbert_layout::rect m4 132.550 44.485 135.410 45.485
+gilbert_layout::rect m1 134.950 71.565 135.270 71.885
+gilbert_layout::rect m2 134.950 71.565 135.270 71.885
+gilbert_layout::rect m2 134.920 71.535 135.300 71.915
+gilbert_layout::rect m3 134.920 71.535 135.300 71.915
+gilbert_layout::rect m3 134.810 71.425 135.410 72.025
+gilbert_layout::rect m3 134.900 71.515 135.320 71.935
+gilbert_layout::rect m4 134.900 71.515 135.320 71.935
+gilbert_layout::rect m4 132.550 71.475 135.110 71.975
+gilbert_layout::rect m1 134.950 125.820 135.270 126.140
+gilbert_layout::rect m2 134.950 125.820 135.270 126.140
+gilbert_layout::rect m2 134.920 125.790 135.300 126.170
+gilbert_layout::rect m3 134.920 125.790 135.300 126.170
+gilbert_layout::rect m3 134.810 125.680 135.410 126.280
+gilbert_layout::rect m3 134.900 125.770 135.320 126.190
+gilbert_layout::rect m4 134.900 125.770 135.320 126.190
+gilbert_layout::rect m4 132.550 125.730 135.110 126.230
+gilbert_layout::rect m1 134.950 145.775 135.270 146.095
+gilbert_layout::rect m2 134.950 145.775 135.270 146.095
+gilbert_layout::rect m2 134.920 145.745 135.300 146.125
+gilbert_layout::rect m3 134.920 145.745 135.300 146.125
+gilbert_layout::rect m3 134.810 145.635 135.410 146.235
+gilbert_layout::rect m3 134.900 145.725 135.320 146.145
+gilbert_layout::rect m4 134.900 145.725 135.320 146.145
+gilbert_layout::rect m4 132.550 145.685 135.110 146.185
+gilbert_layout::rect m4 15.220 27.815 59.505 28.315
 gilbert_layout::rect m4 15.180 25.865 15.680 28.315
-gilbert_layout::rect m4 14.595 109.565 41.470 110.065
-gilbert_layout::rect m4 14.555 107.615 15.055 110.065
-gilbert_layout::rect m4 78.085 27.815 124.550 28.315
-gilbert_layout::rect m4 124.090 25.865 124.590 28.315
-gilbert_layout::rect m4 41.050 109.565 125.175 110.065
-gilbert_layout::rect m4 124.715 107.615 125.215 110.065
-gilbert_layout::rect m4 28.490 26.440 60.495 26.940
-gilbert_layout::rect m4 29.905 57.420 62.685 57.920
-gilbert_layout::rect m4 24.345 71.405 63.875 71.905
-gilbert_layout::rect m4 27.240 96.555 63.875 97.055
-gilbert_layout::rect m4 28.115 113.760 59.305 114.260
-gilbert_layout::rect m4 12.705 141.380 102.720 141.880
-gilbert_layout::rect m4 79.275 26.440 111.280 26.940
-gilbert_layout::rect m4 77.085 57.420 109.865 57.920
-gilbert_layout::rect m4 75.895 71.405 115.425 71.905
-gilbert_layout::rect m4 75.895 96.555 112.530 97.055
-gilbert_layout::rect m4 80.465 113.760 111.655 114.260
-gilbert_layout::rect m4 53.505 142.300 127.065 142.800
-gilbert_layout::rect m4 39.050 72.435 56.925 72.935
-gilbert_layout::rect m4 84.035 54.575 98.720 55.075
-gilbert_layout::rect m4 54.505 60.900 99.720 61.400
-gilbert_layout::rect m4 85.225 90.020 100.720 90.520
-gilbert_layout::rect m3 69.385 91.350 70.385 152.920
-gilbert_layout::rect m2 67.805 0.000 68.805 0.600
-gilbert_layout::rect m3 67.805 0.000 68.805 128.670
-gilbert_layout::rect m2 70.965 0.000 71.965 0.600
-gilbert_layout::rect m3 70.965 0.000 71.965 128.670
-gilbert_layout::rect m3 66.025 9.540 67.225 37.980
-gilbert_layout::rect m3 72.545 9.540 73.745 37.980
-gilbert_layout::rect m3 64.645 34.600 65.445 70.850
-gilbert_layout::rect m3 74.325 34.600 75.125 70.850
-gilbert_layout::rect m3 63.265 45.210 64.065 144.200
-gilbert_layout::rect m3 75.705 45.210 76.505 144.200
-gilbert_layout::rect m2 62.285 61.080 62.665 61.460
-gilbert_layout::rect m3 62.285 61.080 62.665 61.460
-gilbert_layout::rect m2 62.285 108.540 62.665 108.920
-gilbert_layout::rect m3 62.285 108.540 62.665 108.920
-gilbert_layout::rect m3 62.265 57.460 62.685 57.880
-gilbert_layout::rect m4 62.265 57.460 62.685 57.880
-gilbert_layout::rect m3 62.265 57.460 62.685 109.520
-gilbert_layout::rect m2 77.105 61.660 77.485 62.040
-gilbert_layout::rect m3 77.105 61.660 77.485 62.040
-gilbert_layout::rect m2 77.105 109.120 77.485 109.500
-gilbert_layout::rect m3 77.105 109.120 77.485 109.500
-gilbert_layout::rect m3 77.085 57.460 77.505 57.880
-gilbert_layout::rect m4 77.085 57.460 77.505 57.880
-gilbert_layout::rect m3 77.085 57.460 77.505 109.520
-gilbert_layout::rect m2 61.285 47.550 61.665 47.930
-gilbert_layout::rect m3 61.285 47.550 61.665 47.930
-gilbert_layout::rect m2 61.285 107.380 61.665 107.760
-gilbert_layout::rect m3 61.285 107.380 61.665 107.760
-gilbert_layout::rect m3 61.265 27.855 61.685 28.275
-gilbert_layout::rect m4 61.265 27.855 61.685 28.275
-gilbert_layout::rect m3 61.265 27.855 61.685 110.100
-gilbert_layout::rect m2 78.105 48.130 78.485 48.510
-gilbert_layout::rect m3 78.105 48.130 78.485 48.510
-gilbert_layout::rect m2 78.105 109.700 78.485 110.080
-gilbert_layout::rect m3 78.105 109.700 78.485 110.080
-gilbert_layout::rect m3 78.085 27.855 78.505 28.275
-gilbert_layout::rect m4 78.085 27.855 78.505 28.275
-gilbert_layout::rect m3 78.085 27.855 78.505 110.100
-gilbert_layout::rect m3 59.885 26.440 60.685 78.490
-gilbert_layout::rect m3 79.085 26.440 79.885 78.490
-gilbert_layout::rect m2 58.905 46.390 59.285 46.770
-gilbert_layout::rect m3 58.905 46.390 59.285 46.770
-gilbert_layout::rect m2 58.905 106.220 59.285 106.600
-gilbert_layout::rect m3 58.905 106.220 59.285 106.600
-gilbert_layout::rect m3 58.885 113.800 59.305 114.220
-gilbert_layout::rect m4 58.885 113.800 59.305 114.220
-gilbert_layout::rect m3 58.885 46.370 59.305 114.220
-gilbert_layout::rect m2 80.485 46.970 80.865 47.350
-gilbert_layout::rect m3 80.485 46.970 80.865 47.350
-gilbert_layout::rect m2 80.485 110.280 80.865 110.660
-gilbert_layout::rect m3 80.485 110.280 80.865 110.660
-gilbert_layout::rect m3 80.465 113.800 80.885 114.220
-gilbert_layout::rect m4 80.465 113.800 80.885 114.220
-gilbert_layout::rect m3 80.465 46.370 80.885 114.220
-gilbert_layout::rect m3 57.505 26.380 58.305 34.440
-gilbert_layout::rect m3 81.465 26.380 82.265 34.440
-gilbert_layout::rect m2 56.525 76.350 56.905 76.730
-gilbert_layout::rect m3 56.525 76.350 56.905 76.730
-gilbert_layout::rect m3 56.505 72.475 56.925 72.895
-gilbert_layout::rect m4 56.505 72.475 56.925 72.895
-gilbert_layout::rect m3 56.505 72.475 56.925 76.750
-gilbert_layout::rect m2 82.865 30.560 83.245 30.940
-gilbert_layout::rect m3 82.865 30.560 83.245 30.940
-gilbert_layout::rect m2 82.865 129.430 83.245 129.810
-gilbert_layout::rect m3 82.865 129.430 83.245 129.810
-gilbert_layout::rect m2 82.865 142.060 83.245 142.440
-gilbert_layout::rect m3 82.865 142.060 83.245 142.440
-gilbert_layout::rect m3 82.845 30.540 83.265 142.460
-gilbert_layout::rect m2 55.525 31.720 55.905 32.100
-gilbert_layout::rect m3 55.525 31.720 55.905 32.100
-gilbert_layout::rect m2 55.525 142.640 55.905 143.020
-gilbert_layout::rect m3 55.525 142.640 55.905 143.020
-gilbert_layout::rect m3 55.505 31.700 55.925 143.040
-gilbert_layout::rect m3 83.845 18.760 84.645 55.075
-gilbert_layout::rect m2 54.525 31.140 54.905 31.520
-gilbert_layout::rect m3 54.525 31.140 54.905 31.520
-gilbert_layout::rect m3 54.505 60.940 54.925 61.360
-gilbert_layout::rect m4 54.505 60.940 54.925 61.360
-gilbert_layout::rect m3 54.505 31.120 54.925 61.360
-gilbert_layout::rect m2 85.245 107.960 85.625 108.340
-gilbert_layout::rect m3 85.245 107.960 85.625 108.340
-gilbert_layout::rect m3 85.225 90.060 85.645 90.480
-gilbert_layout::rect m4 85.225 90.060 85.645 90.480
-gilbert_layout::rect m3 85.225 90.060 85.645 108.360
-gilbert_layout::rect m2 53.525 106.800 53.905 107.180
-gilbert_layout::rect m3 53.525 106.800 53.905 107.180
-gilbert_layout::rect m2 53.525 114.160 53.905 114.540
-gilbert_layout::rect m3 53.525 114.160 53.905 114.540
-gilbert_layout::rect m3 53.505 142.340 53.925 142.760
-gilbert_layout::rect m4 53.505 142.340 53.925 142.760
-gilbert_layout::rect m3 53.505 106.780 53.925 142.760
-gilbert_layout::rect m2 86.245 105.640 86.625 106.020
-gilbert_layout::rect m3 86.245 105.640 86.625 106.020
-gilbert_layout::rect m3 86.225 141.420 86.645 141.840
-gilbert_layout::rect m4 86.225 141.420 86.645 141.840
-gilbert_layout::rect m3 86.225 105.620 86.645 141.840
-gilbert_layout::rect m2 42.070 58.850 42.450 59.230
-gilbert_layout::rect m3 42.070 58.850 42.450 59.230
-gilbert_layout::rect m2 42.070 116.480 42.450 116.860
-gilbert_layout::rect m3 42.070 116.480 42.450 116.860
-gilbert_layout::rect m2 42.070 128.850 42.450 129.230
-gilbert_layout::rect m3 42.070 128.850 42.450 129.230
-gilbert_layout::rect m3 42.050 58.830 42.470 129.250
-gilbert_layout::rect m2 41.070 60.010 41.450 60.390
-gilbert_layout::rect m3 41.070 60.010 41.450 60.390
-gilbert_layout::rect m2 41.070 117.060 41.450 117.440
-gilbert_layout::rect m3 41.070 117.060 41.450 117.440
-gilbert_layout::rect m2 41.070 130.010 41.450 130.390
-gilbert_layout::rect m3 41.070 130.010 41.450 130.390
-gilbert_layout::rect m3 41.050 109.605 41.470 110.025
-gilbert_layout::rect m4 41.050 109.605 41.470 110.025
-gilbert_layout::rect m3 41.050 109.605 41.470 110.025
-gilbert_layout::rect m4 41.050 109.605 41.470 110.025
-gilbert_layout::rect m3 41.050 59.990 41.470 130.410
-gilbert_layout::rect m2 40.070 67.220 40.450 67.600
-gilbert_layout::rect m3 40.070 67.220 40.450 67.600
-gilbert_layout::rect m2 40.070 71.960 40.450 72.340
-gilbert_layout::rect m3 40.070 71.960 40.450 72.340
-gilbert_layout::rect m3 40.050 67.200 40.470 72.360
-gilbert_layout::rect m2 39.070 66.640 39.450 67.020
-gilbert_layout::rect m3 39.070 66.640 39.450 67.020
-gilbert_layout::rect m3 39.050 72.475 39.470 72.895
-gilbert_layout::rect m4 39.050 72.475 39.470 72.895
-gilbert_layout::rect m3 39.050 66.620 39.470 72.895
-gilbert_layout::rect m2 38.070 42.740 38.450 43.120
-gilbert_layout::rect m3 38.070 42.740 38.450 43.120
-gilbert_layout::rect m2 38.070 46.900 38.450 47.280
-gilbert_layout::rect m3 38.070 46.900 38.450 47.280
-gilbert_layout::rect m3 38.050 42.720 38.470 47.300
-gilbert_layout::rect m2 37.070 48.060 37.450 48.440
-gilbert_layout::rect m3 37.070 48.060 37.450 48.440
-gilbert_layout::rect m2 37.070 55.270 37.450 55.650
-gilbert_layout::rect m3 37.070 55.270 37.450 55.650
-gilbert_layout::rect m2 37.070 115.900 37.450 116.280
-gilbert_layout::rect m3 37.070 115.900 37.450 116.280
-gilbert_layout::rect m3 37.050 48.040 37.470 116.300
-gilbert_layout::rect m2 36.070 91.360 36.450 91.740
-gilbert_layout::rect m3 36.070 91.360 36.450 91.740
-gilbert_layout::rect m3 36.050 152.210 36.470 152.630
-gilbert_layout::rect m4 36.050 152.210 36.470 152.630
-gilbert_layout::rect m3 36.050 91.340 36.470 152.630
-gilbert_layout::rect m2 35.070 47.480 35.450 47.860
-gilbert_layout::rect m3 35.070 47.480 35.450 47.860
-gilbert_layout::rect m2 35.070 54.690 35.450 55.070
-gilbert_layout::rect m3 35.070 54.690 35.450 55.070
-gilbert_layout::rect m2 35.070 67.800 35.450 68.180
-gilbert_layout::rect m3 35.070 67.800 35.450 68.180
-gilbert_layout::rect m2 35.070 114.740 35.450 115.120
-gilbert_layout::rect m3 35.070 114.740 35.450 115.120
-gilbert_layout::rect m3 35.050 47.460 35.470 115.140
-gilbert_layout::rect m2 34.070 46.320 34.450 46.700
-gilbert_layout::rect m3 34.070 46.320 34.450 46.700
-gilbert_layout::rect m2 34.070 115.320 34.450 115.700
-gilbert_layout::rect m3 34.070 115.320 34.450 115.700
-gilbert_layout::rect m2 34.070 127.690 34.450 128.070
-gilbert_layout::rect m3 34.070 127.690 34.450 128.070
-gilbert_layout::rect m3 34.050 46.300 34.470 128.090
-gilbert_layout::rect m2 33.070 30.560 33.450 30.940
-gilbert_layout::rect m3 33.070 30.560 33.450 30.940
-gilbert_layout::rect m2 33.070 48.640 33.450 49.020
-gilbert_layout::rect m3 33.070 48.640 33.450 49.020
-gilbert_layout::rect m2 33.070 60.590 33.450 60.970
-gilbert_layout::rect m3 33.070 60.590 33.450 60.970
-gilbert_layout::rect m2 33.070 73.120 33.450 73.500
-gilbert_layout::rect m3 33.070 73.120 33.450 73.500
+gilbert_layout::rect m4 14.595 109.705 41.470 110.205
+gilbert_layout::rect m4 14.555 107.755 15.055 110.205
+gilbert_layout::rect m4 75.905 27.815 120.190 28.315
+gilbert_layout::rect m4 119.730 25.865 120.230 28.315
+gilbert_layout::rect m4 41.050 109.705 120.815 110.205
+gilbert_layout::rect m4 120.355 107.755 120.855 110.205
+gilbert_layout::rect m4 28.490 26.390 58.315 26.890
+gilbert_layout::rect m4 29.905 57.370 60.505 57.870
+gilbert_layout::rect m4 24.485 71.475 61.695 71.975
+gilbert_layout::rect m4 27.240 96.695 61.695 97.195
+gilbert_layout::rect m4 28.115 113.910 57.125 114.410
+gilbert_layout::rect m4 12.705 141.530 98.360 142.030
+gilbert_layout::rect m4 77.095 26.390 106.920 26.890
+gilbert_layout::rect m4 74.905 57.370 105.505 57.870
+gilbert_layout::rect m4 73.715 71.475 110.925 71.975
+gilbert_layout::rect m4 73.715 96.695 108.170 97.195
+gilbert_layout::rect m4 78.285 113.910 107.295 114.410
+gilbert_layout::rect m4 51.325 142.450 122.705 142.950
+gilbert_layout::rect m4 39.050 72.385 54.745 72.885
+gilbert_layout::rect m4 81.855 54.650 94.360 55.150
+gilbert_layout::rect m4 52.325 61.050 95.360 61.550
+gilbert_layout::rect m4 83.045 90.170 96.360 90.670
+gilbert_layout::rect m3 67.205 91.500 68.205 153.060
+gilbert_layout::rect m2 65.625 0.000 66.625 0.600
+gilbert_layout::rect m3 65.625 0.000 66.625 128.820
+gilbert_layout::rect m2 68.785 0.000 69.785 0.600
+gilbert_layout::rect m3 68.785 0.000 69.785 128.820
+gilbert_layout::rect m3 63.845 9.540 65.045 38.130
+gilbert_layout::rect m3 70.365 9.540 71.565 38.130
+gilbert_layout::rect m3 62.465 34.750 63.265 71.000
+gilbert_layout::rect m3 72.145 34.750 72.945 71.000
+gilbert_layout::rect m3 61.085 45.360 61.885 144.350
+gilbert_layout::rect m3 73.525 45.360 74.325 144.350
+gilbert_layout::rect m2 60.105 61.230 60.485 61.610
+gilbert_layout::rect m3 60.105 61.230 60.485 61.610
+gilbert_layout::rect m2 60.105 108.690 60.485 109.070
+gilbert_layout::rect m3 60.105 108.690 60.485 109.070
+gilbert_layout::rect m3 60.085 57.410 60.505 57.830
+gilbert_layout::rect m4 60.085 57.410 60.505 57.830
+gilbert_layout::rect m3 60.085 57.410 60.505 109.670
+gilbert_layout::rect m2 74.925 61.810 75.305 62.190
+gilbert_layout::rect m3 74.925 61.810 75.305 62.190
+gilbert_layout::rect m2 74.925 109.270 75.305 109.650
+gilbert_layout::rect m3 74.925 109.270 75.305 109.650
+gilbert_layout::rect m3 74.905 57.410 75.325 57.830
+gilbert_layout::rect m4 74.905 57.410 75.325 57.830
+gilbert_layout::rect m3 74.905 57.410 75.325 109.670
+gilbert_layout::rect m2 59.105 47.700 59.485 48.080
+gilbert_layout::rect m3 59.105 47.700 59.485 48.080
+gilbert_layout::rect m2 59.105 107.530 59.485 107.910
+gilbert_layout::rect m3 59.105 107.530 59.485 107.910
+gilbert_layout::rect m3 59.085 27.855 59.505 28.275
+gilbert_layout::rect m4 59.085 27.855 59.505 28.275
+gilbert_layout::rect m3 59.085 27.855 59.505 110.250
+gilbert_layout::rect m2 75.925 48.280 76.305 48.660
+gilbert_layout::rect m3 75.925 48.280 76.305 48.660
+gilbert_layout::rect m2 75.925 109.850 76.305 110.230
+gilbert_layout::rect m3 75.925 109.850 76.305 110.230
+gilbert_layout::rect m3 75.905 27.855 76.325 28.275
+gilbert_layout::rect m4 75.905 27.855 76.325 28.275
+gilbert_layout::rect m3 75.905 27.855 76.325 110.250
+gilbert_layout::rect m3 57.705 26.390 58.505 78.640
+gilbert_layout::rect m3 76.905 26.390 77.705 78.640
+gilbert_layout::rect m2 56.725 46.540 57.105 46.920
+gilbert_layout::rect m3 56.725 46.540 57.105 46.920
+gilbert_layout::rect m2 56.725 106.370 57.105 106.750
+gilbert_layout::rect m3 56.725 106.370 57.105 106.750
+gilbert_layout::rect m3 56.705 113.950 57.125 114.370
+gilbert_layout::rect m4 56.705 113.950 57.125 114.370
+gilbert_layout::rect m3 56.705 46.520 57.125 114.370
+gilbert_layout::rect m2 78.305 47.120 78.685 47.500
+gilbert_layout::rect m3 78.305 47.120 78.685 47.500
+gilbert_layout::rect m2 78.305 110.430 78.685 110.810
+gilbert_layout::rect m3 78.305 110.430 78.685 110.810
+gilbert_layout::rect m3 78.285 113.950 78.705 114.370
+gilbert_layout::rect m4 78.285 113.950 78.705 114.370
+gilbert_layout::rect m3 78.285 46.520 78.705 114.370
+gilbert_layout::rect m3 55.325 26.530 56.125 34.590
+gilbert_layout::rect m3 79.285 26.530 80.085 34.590
+gilbert_layout::rect m2 54.345 76.500 54.725 76.880
+gilbert_layout::rect m3 54.345 76.500 54.725 76.880
+gilbert_layout::rect m3 54.325 72.425 54.745 72.845
+gilbert_layout::rect m4 54.325 72.425 54.745 72.845
+gilbert_layout::rect m3 54.325 72.425 54.745 76.900
+gilbert_layout::rect m2 80.685 30.710 81.065 31.090
+gilbert_layout::rect m3 80.685 30.710 81.065 31.090
+gilbert_layout::rect m2 80.685 129.580 81.065 129.960
+gilbert_layout::rect m3 80.685 129.580 81.065 129.960
+gilbert_layout::rect m2 80.685 142.210 81.065 142.590
+gilbert_layout::rect m3 80.685 142.210 81.065 142.590
+gilbert_layout::rect m3 80.665 30.690 81.085 142.610
+gilbert_layout::rect m2 53.345 31.870 53.725 32.250
+gilbert_layout::rect m3 53.345 31.870 53.725 32.250
+gilbert_layout::rect m2 53.345 142.790 53.725 143.170
+gilbert_layout::rect m3 53.345 142.790 53.725 143.170
+gilbert_layout::rect m3 53.325 31.850 53.745 143.190
+gilbert_layout::rect m3 81.665 18.760 82.465 55.150
+gilbert_layout::rect m2 52.345 31.290 52.725 31.670
+gilbert_layout::rect m3 52.345 31.290 52.725 31.670
+gilbert_layout::rect m3 52.325 61.090 52.745 61.510
+gilbert_layout::rect m4 52.325 61.090 52.745 61.510
+gilbert_layout::rect m3 52.325 31.270 52.745 61.510
+gilbert_layout::rect m2 83.065 108.110 83.445 108.490
+gilbert_layout::rect m3 83.065 108.110 83.445 108.490
+gilbert_layout::rect m3 83.045 90.210 83.465 90.630
+gilbert_layout::rect m4 83.045 90.210 83.465 90.630
+gilbert_layout::rect m3 83.045 90.210 83.465 108.510
+gilbert_layout::rect m2 51.345 106.950 51.725 107.330
+gilbert_layout::rect m3 51.345 106.950 51.725 107.330
+gilbert_layout::rect m2 51.345 114.310 51.725 114.690
+gilbert_layout::rect m3 51.345 114.310 51.725 114.690
+gilbert_layout::rect m3 51.325 142.490 51.745 142.910
+gilbert_layout::rect m4 51.325 142.490 51.745 142.910
+gilbert_layout::rect m3 51.325 106.930 51.745 142.910
+gilbert_layout::rect m2 84.065 105.790 84.445 106.170
+gilbert_layout::rect m3 84.065 105.790 84.445 106.170
+gilbert_layout::rect m3 84.045 141.570 84.465 141.990
+gilbert_layout::rect m4 84.045 141.570 84.465 141.990
+gilbert_layout::rect m3 84.045 105.770 84.465 141.990
+gilbert_layout::rect m2 42.070 59.000 42.450 59.380
+gilbert_layout::rect m3 42.070 59.000 42.450 59.380
+gilbert_layout::rect m2 42.070 116.630 42.450 117.010
+gilbert_layout::rect m3 42.070 116.630 42.450 117.010
+gilbert_layout::rect m2 42.070 129.000 42.450 129.380
+gilbert_layout::rect m3 42.070 129.000 42.450 129.380
+gilbert_layout::rect m3 42.050 58.980 42.470 129.400
+gilbert_layout::rect m2 41.070 60.160 41.450 60.540
+gilbert_layout::rect m3 41.070 60.160 41.450 60.540
+gilbert_layout::rect m2 41.070 117.210 41.450 117.590
+gilbert_layout::rect m3 41.070 117.210 41.450 117.590
+gilbert_layout::rect m2 41.070 130.160 41.450 130.540
+gilbert_layout::rect m3 41.070 130.160 41.450 130.540
+gilbert_layout::rect m3 41.050 109.745 41.470 110.165
+gilbert_layout::rect m4 41.050 109.745 41.470 110.165
+gilbert_layout::rect m3 41.050 109.745 41.470 110.165
+gilbert_layout::rect m4 41.050 109.745 41.470 110.165
+gilbert_layout::rect m3 41.050 60.140 41.470 130.560
+gilbert_layout::rect m2 40.070 67.370 40.450 67.750
+gilbert_layout::rect m3 40.070 67.370 40.450 67.750
+gilbert_layout::rect m2 40.070 72.110 40.450 72.490
+gilbert_layout::rect m3 40.070 72.110 40.450 72.490
+gilbert_layout::rect m3 40.050 67.350 40.470 72.510
+gilbert_layout::rect m2 39.070 66.790 39.450 67.170
+gilbert_layout::rect m3 39.070 66.790 39.450 67.170
+gilbert_layout::rect m3 39.050 72.425 39.470 72.845
+gilbert_layout::rect m4 39.050 72.425 39.470 72.845
+gilbert_layout::rect m3 39.050 66.770 39.470 72.845
+gilbert_layout::rect m2 38.070 42.890 38.450 43.270
+gilbert_layout::rect m3 38.070 42.890 38.450 43.270
+gilbert_layout::rect m2 38.070 47.050 38.450 47.430
+gilbert_layout::rect m3 38.070 47.050 38.450 47.430
+gilbert_layout::rect m3 38.050 42.870 38.470 47.450
+gilbert_layout::rect m2 37.070 48.210 37.450 48.590
+gilbert_layout::rect m3 37.070 48.210 37.450 48.590
+gilbert_layout::rect m2 37.070 55.420 37.450 55.800
+gilbert_layout::rect m3 37.070 55.420 37.450 55.800
+gilbert_layout::rect m2 37.070 116.050 37.450 116.430
+gilbert_layout::rect m3 37.070 116.050 37.450 116.430
+gilbert_layout::rect m3 37.050 48.190 37.470 116.450
+gilbert_layout::rect m2 36.070 91.510 36.450 91.890
+gilbert_layout::rect m3 36.070 91.510 36.450 91.890
+gilbert_layout::rect m3 36.050 152.350 36.470 152.770
+gilbert_layout::rect m4 36.050 152.350 36.470 152.770
+gilbert_layout::rect m3 36.050 91.490 36.470 152.770
+gilbert_layout::rect m2 35.070 47.630 35.450 48.010
+gilbert_layout::rect m3 35.070 47.630 35.450 48.010
+gilbert_layout::rect m2 35.070 54.840 35.450 55.220
+gilbert_layout::rect m3 35.070 54.840 35.450 55.220
+gilbert_layout::rect m2 35.070 67.950 35.450 68.330
+gilbert_layout::rect m3 35.070 67.950 35.450 68.330
+gilbert_layout::rect m2 35.070 114.890 35.450 115.270
+gilbert_layout::rect m3 35.070 114.890 35.450 115.270
+gilbert_layout::rect m3 35.050 47.610 35.470 115.290
+gilbert_layout::rect m2 34.070 46.470 34.450 46.850
+gilbert_layout::rect m3 34.070 46.470 34.450 46.850
+gilbert_layout::rect m2 34.070 115.470 34.450 115.850
+gilbert_layout::rect m3 34.070 115.470 34.450 115.850
+gilbert_layout::rect m2 34.070 127.840 34.450 128.220
+gilbert_layout::rect m3 34.070 127.840 34.450 128.220
+gilbert_layout::rect m3 34.050 46.450 34.470 128.240
+gilbert_layout::rect m2 33.070 30.710 33.450 31.090
+gilbert_layout::rect m3 33.070 30.710 33.450 31.090
+gilbert_layout::rect m2 33.070 48.790 33.450 49.170
+gilbert_layout::rect m3 33.070 48.790 33.450 49.170
+gilbert_layout::rect m2 33.070 60.740 33.450 61.120
+gilbert_layout::rect m3 33.070 60.740 33.450 61.120
+gilbert_layout::rect m2 33.070 73.270 33.450 73.650
+gilbert_layout::rect m3 33.070 73.270 33.450 73.650
 gilbert_layout::rect m2 33.070 0.110 33.450 0.490
 gilbert_layout::rect m3 33.070 0.110 33.450 0.490
 gilbert_layout::rect m1 33.100 0.140 33.420 0.460
 gilbert_layout::rect m2 33.100 0.140 33.420 0.460
-gilbert_layout::rect m3 33.050 0.090 33.470 73.520
-gilbert_layout::rect m2 97.320 31.140 97.700 31.520
-gilbert_layout::rect m3 97.320 31.140 97.700 31.520
-gilbert_layout::rect m2 97.320 39.350 97.700 39.730
-gilbert_layout::rect m3 97.320 39.350 97.700 39.730
-gilbert_layout::rect m3 97.300 31.120 97.720 39.750
-gilbert_layout::rect m2 98.320 77.520 98.700 77.900
-gilbert_layout::rect m3 98.320 77.520 98.700 77.900
-gilbert_layout::rect m2 98.320 90.200 98.700 90.580
-gilbert_layout::rect m3 98.320 90.200 98.700 90.580
-gilbert_layout::rect m2 98.320 103.460 98.700 103.840
-gilbert_layout::rect m3 98.320 103.460 98.700 103.840
-gilbert_layout::rect m3 98.300 54.615 98.720 55.035
-gilbert_layout::rect m4 98.300 54.615 98.720 55.035
-gilbert_layout::rect m3 98.300 54.615 98.720 103.860
-gilbert_layout::rect m2 99.320 90.780 99.700 91.160
-gilbert_layout::rect m3 99.320 90.780 99.700 91.160
-gilbert_layout::rect m3 99.300 60.940 99.720 61.360
-gilbert_layout::rect m4 99.300 60.940 99.720 61.360
-gilbert_layout::rect m3 99.300 60.940 99.720 91.180
-gilbert_layout::rect m2 100.320 72.200 100.700 72.580
-gilbert_layout::rect m3 100.320 72.200 100.700 72.580
-gilbert_layout::rect m3 100.300 90.060 100.720 90.480
-gilbert_layout::rect m4 100.300 90.060 100.720 90.480
-gilbert_layout::rect m3 100.300 72.180 100.720 90.480
-gilbert_layout::rect m2 101.320 30.560 101.700 30.940
-gilbert_layout::rect m3 101.320 30.560 101.700 30.940
-gilbert_layout::rect m2 101.320 38.770 101.700 39.150
-gilbert_layout::rect m3 101.320 38.770 101.700 39.150
-gilbert_layout::rect m3 101.300 142.340 101.720 142.760
-gilbert_layout::rect m4 101.300 142.340 101.720 142.760
-gilbert_layout::rect m3 101.300 30.540 101.720 142.760
-gilbert_layout::rect m2 102.320 51.470 102.700 51.850
-gilbert_layout::rect m3 102.320 51.470 102.700 51.850
-gilbert_layout::rect m3 102.300 141.420 102.720 141.840
-gilbert_layout::rect m4 102.300 141.420 102.720 141.840
-gilbert_layout::rect m3 102.300 51.450 102.720 141.840
-gilbert_layout::rect m2 103.320 71.620 103.700 72.000
-gilbert_layout::rect m3 103.320 71.620 103.700 72.000
-gilbert_layout::rect m3 103.300 152.210 103.720 152.630
-gilbert_layout::rect m4 103.300 152.210 103.720 152.630
-gilbert_layout::rect m3 103.300 71.600 103.720 152.630
-gilbert_layout::rect m2 104.320 84.150 104.700 84.530
-gilbert_layout::rect m3 104.320 84.150 104.700 84.530
-gilbert_layout::rect m2 104.320 97.410 104.700 97.790
-gilbert_layout::rect m3 104.320 97.410 104.700 97.790
-gilbert_layout::rect m2 104.320 114.740 104.700 115.120
-gilbert_layout::rect m3 104.320 114.740 104.700 115.120
-gilbert_layout::rect m3 104.300 84.130 104.720 115.140
-gilbert_layout::rect m2 105.320 39.930 105.700 40.310
-gilbert_layout::rect m3 105.320 39.930 105.700 40.310
-gilbert_layout::rect m2 105.320 52.630 105.700 53.010
-gilbert_layout::rect m3 105.320 52.630 105.700 53.010
-gilbert_layout::rect m2 105.320 78.100 105.700 78.480
-gilbert_layout::rect m3 105.320 78.100 105.700 78.480
-gilbert_layout::rect m2 105.320 91.360 105.700 91.740
-gilbert_layout::rect m3 105.320 91.360 105.700 91.740
-gilbert_layout::rect m2 105.320 104.040 105.700 104.420
-gilbert_layout::rect m3 105.320 104.040 105.700 104.420
-gilbert_layout::rect m2 105.320 0.110 105.700 0.490
-gilbert_layout::rect m3 105.320 0.110 105.700 0.490
-gilbert_layout::rect m1 105.350 0.140 105.670 0.460
-gilbert_layout::rect m2 105.350 0.140 105.670 0.460
-gilbert_layout::rect m3 105.300 0.090 105.720 104.440
+gilbert_layout::rect m3 33.050 0.090 33.470 73.670
+gilbert_layout::rect m2 92.960 31.290 93.340 31.670
+gilbert_layout::rect m3 92.960 31.290 93.340 31.670
+gilbert_layout::rect m2 92.960 39.500 93.340 39.880
+gilbert_layout::rect m3 92.960 39.500 93.340 39.880
+gilbert_layout::rect m3 92.940 31.270 93.360 39.900
+gilbert_layout::rect m2 93.960 77.670 94.340 78.050
+gilbert_layout::rect m3 93.960 77.670 94.340 78.050
+gilbert_layout::rect m2 93.960 90.350 94.340 90.730
+gilbert_layout::rect m3 93.960 90.350 94.340 90.730
+gilbert_layout::rect m2 93.960 103.610 94.340 103.990
+gilbert_layout::rect m3 93.960 103.610 94.340 103.990
+gilbert_layout::rect m3 93.940 54.690 94.360 55.110
+gilbert_layout::rect m4 93.940 54.690 94.360 55.110
+gilbert_layout::rect m3 93.940 54.690 94.360 104.010
+gilbert_layout::rect m2 94.960 90.930 95.340 91.310
+gilbert_layout::rect m3 94.960 90.930 95.340 91.310
+gilbert_layout::rect m3 94.940 61.090 95.360 61.510
+gilbert_layout::rect m4 94.940 61.090 95.360 61.510
+gilbert_layout::rect m3 94.940 61.090 95.360 91.330
+gilbert_layout::rect m2 95.960 72.350 96.340 72.730
+gilbert_layout::rect m3 95.960 72.350 96.340 72.730
+gilbert_layout::rect m3 95.940 90.210 96.360 90.630
+gilbert_layout::rect m4 95.940 90.210 96.360 90.630
+gilbert_layout::rect m3 95.940 72.330 96.360 90.630
+gilbert_layout::rect m2 96.960 30.710 97.340 31.090
+gilbert_layout::rect m3 96.960 30.710 97.340 31.090
+gilbert_layout::rect m2 96.960 38.920 97.340 39.300
+gilbert_layout::rect m3 96.960 38.920 97.340 39.300
+gilbert_layout::rect m3 96.940 142.490 97.360 142.910
+gilbert_layout::rect m4 96.940 142.490 97.360 142.910
+gilbert_layout::rect m3 96.940 30.690 97.360 142.910
+gilbert_layout::rect m2 97.960 51.620 98.340 52.000
+gilbert_layout::rect m3 97.960 51.620 98.340 52.000
+gilbert_layout::rect m3 97.940 141.570 98.360 141.990
+gilbert_layout::rect m4 97.940 141.570 98.360 141.990
+gilbert_layout::rect m3 97.940 51.600 98.360 141.990
+gilbert_layout::rect m2 98.960 71.770 99.340 72.150
+gilbert_layout::rect m3 98.960 71.770 99.340 72.150
+gilbert_layout::rect m3 98.940 152.350 99.360 152.770
+gilbert_layout::rect m4 98.940 152.350 99.360 152.770
+gilbert_layout::rect m3 98.940 71.750 99.360 152.770
+gilbert_layout::rect m2 99.960 84.300 100.340 84.680
+gilbert_layout::rect m3 99.960 84.300 100.340 84.680
+gilbert_layout::rect m2 99.960 97.560 100.340 97.940
+gilbert_layout::rect m3 99.960 97.560 100.340 97.940
+gilbert_layout::rect m2 99.960 114.890 100.340 115.270
+gilbert_layout::rect m3 99.960 114.890 100.340 115.270
+gilbert_layout::rect m3 99.940 84.280 100.360 115.290
+gilbert_layout::rect m2 100.960 40.080 101.340 40.460
+gilbert_layout::rect m3 100.960 40.080 101.340 40.460
+gilbert_layout::rect m2 100.960 52.780 101.340 53.160
+gilbert_layout::rect m3 100.960 52.780 101.340 53.160
+gilbert_layout::rect m2 100.960 78.250 101.340 78.630
+gilbert_layout::rect m3 100.960 78.250 101.340 78.630
+gilbert_layout::rect m2 100.960 91.510 101.340 91.890
+gilbert_layout::rect m3 100.960 91.510 101.340 91.890
+gilbert_layout::rect m2 100.960 104.190 101.340 104.570
+gilbert_layout::rect m3 100.960 104.190 101.340 104.570
+gilbert_layout::rect m2 100.960 0.110 101.340 0.490
+gilbert_layout::rect m3 100.960 0.110 101.340 0.490
+gilbert_layout::rect m1 100.990 0.140 101.310 0.460
+gilbert_layout::rect m2 100.990 0.140 101.310 0.460
+gilbert_layout::rect m3 100.940 0.090 101.360 104.590
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
-gilbert_layout::rect psc 0.215 154.135 0.385 154.305
-gilbert_layout::rect psc 139.385 0.215 139.555 0.385
-gilbert_layout::rect psc 139.385 154.135 139.555 154.305
-gilbert_layout::rect mcon 69.800 0.215 69.970 0.385
-gilbert_layout::rect via1 0.170 71.525 0.430 71.785
-gilbert_layout::rect via2 0.160 71.515 0.440 71.795
-gilbert_layout::rect via3 0.140 71.495 0.460 71.815
-gilbert_layout::rect via1 0.170 145.665 0.430 145.925
-gilbert_layout::rect via2 0.160 145.655 0.440 145.935
-gilbert_layout::rect via3 0.140 145.635 0.460 145.955
-gilbert_layout::rect via1 139.340 71.525 139.600 71.785
-gilbert_layout::rect via2 139.330 71.515 139.610 71.795
-gilbert_layout::rect via3 139.310 71.495 139.630 71.815
-gilbert_layout::rect via1 139.340 125.710 139.600 125.970
-gilbert_layout::rect via2 139.330 125.700 139.610 125.980
-gilbert_layout::rect via3 139.310 125.680 139.630 126.000
-gilbert_layout::rect via1 139.340 145.665 139.600 145.925
-gilbert_layout::rect via2 139.330 145.655 139.610 145.935
-gilbert_layout::rect via3 139.310 145.635 139.630 145.955
-gilbert_layout::rect via2 69.445 91.420 70.325 91.700
-gilbert_layout::rect via2 69.445 117.690 70.325 117.970
-gilbert_layout::rect via2 69.445 144.430 70.325 144.710
-gilbert_layout::rect via3 69.445 151.980 70.325 152.860
-gilbert_layout::rect via2 67.865 2.760 68.745 3.640
-gilbert_layout::rect via2 67.865 19.420 68.745 20.300
-gilbert_layout::rect via2 67.865 38.230 68.745 38.510
-gilbert_layout::rect via2 67.865 54.080 68.745 54.360
-gilbert_layout::rect via2 67.865 78.720 68.745 79.000
-gilbert_layout::rect via2 67.865 95.000 68.745 95.280
-gilbert_layout::rect via2 67.865 128.320 68.745 128.600
-gilbert_layout::rect via2 67.865 0.060 68.745 0.540
-gilbert_layout::rect via1 67.865 0.060 68.745 0.540
-gilbert_layout::rect via2 71.025 2.760 71.905 3.640
-gilbert_layout::rect via2 71.025 19.420 71.905 20.300
-gilbert_layout::rect via2 71.025 38.230 71.905 38.510
-gilbert_layout::rect via2 71.025 54.080 71.905 54.360
-gilbert_layout::rect via2 71.025 78.720 71.905 79.000
-gilbert_layout::rect via2 71.025 95.000 71.905 95.280
-gilbert_layout::rect via2 71.025 128.320 71.905 128.600
-gilbert_layout::rect via2 71.025 0.060 71.905 0.540
-gilbert_layout::rect via1 71.025 0.060 71.905 0.540
-gilbert_layout::rect via2 66.085 9.600 67.165 11.080
-gilbert_layout::rect via2 66.085 35.260 67.165 36.140
-gilbert_layout::rect via2 72.605 11.400 73.685 12.880
-gilbert_layout::rect via2 72.605 37.040 73.685 37.920
-gilbert_layout::rect via2 64.705 34.670 65.385 34.950
-gilbert_layout::rect via2 64.705 52.340 65.385 52.620
-gilbert_layout::rect via2 64.705 70.500 65.385 70.780
-gilbert_layout::rect via2 74.385 36.450 75.065 36.730
-gilbert_layout::rect via2 74.385 53.500 75.065 53.780
-gilbert_layout::rect via2 74.385 69.340 75.065 69.620
-gilbert_layout::rect via2 63.325 45.280 64.005 45.560
-gilbert_layout::rect via2 63.325 51.760 64.005 52.040
-gilbert_layout::rect via2 63.325 68.760 64.005 69.040
-gilbert_layout::rect via2 63.325 75.240 64.005 75.520
-gilbert_layout::rect via2 63.325 143.270 64.005 143.550
-gilbert_layout::rect via3 63.325 71.465 64.005 71.845
-gilbert_layout::rect via3 63.325 96.615 64.005 96.995
-gilbert_layout::rect via2 75.765 45.860 76.445 46.140
-gilbert_layout::rect via2 75.765 52.920 76.445 53.200
-gilbert_layout::rect via2 75.765 69.920 76.445 70.200
-gilbert_layout::rect via2 75.765 76.980 76.445 77.260
-gilbert_layout::rect via2 75.765 143.850 76.445 144.130
-gilbert_layout::rect via3 75.765 71.465 76.445 71.845
-gilbert_layout::rect via3 75.765 96.615 76.445 96.995
-gilbert_layout::rect via2 62.335 61.130 62.615 61.410
-gilbert_layout::rect via2 62.335 108.590 62.615 108.870
-gilbert_layout::rect via3 62.315 57.510 62.635 57.830
-gilbert_layout::rect via2 77.155 61.710 77.435 61.990
-gilbert_layout::rect via2 77.155 109.170 77.435 109.450
-gilbert_layout::rect via3 77.135 57.510 77.455 57.830
-gilbert_layout::rect via2 61.335 47.600 61.615 47.880
-gilbert_layout::rect via2 61.335 107.430 61.615 107.710
-gilbert_layout::rect via3 61.315 27.905 61.635 28.225
-gilbert_layout::rect via2 78.155 48.180 78.435 48.460
-gilbert_layout::rect via2 78.155 109.750 78.435 110.030
-gilbert_layout::rect via3 78.135 27.905 78.455 28.225
-gilbert_layout::rect via2 59.945 32.350 60.625 32.630
-gilbert_layout::rect via2 59.945 74.660 60.625 74.940
-gilbert_layout::rect via3 59.945 26.500 60.625 26.880
-gilbert_layout::rect via2 79.145 33.510 79.825 33.790
-gilbert_layout::rect via2 79.145 78.140 79.825 78.420
-gilbert_layout::rect via3 79.145 26.500 79.825 26.880
-gilbert_layout::rect via2 58.955 46.440 59.235 46.720
-gilbert_layout::rect via2 58.955 106.270 59.235 106.550
-gilbert_layout::rect via3 58.935 113.850 59.255 114.170
-gilbert_layout::rect via2 80.535 47.020 80.815 47.300
-gilbert_layout::rect via2 80.535 110.330 80.815 110.610
-gilbert_layout::rect via3 80.515 113.850 80.835 114.170
-gilbert_layout::rect via2 57.565 26.450 58.245 26.730
-gilbert_layout::rect via2 57.565 32.930 58.245 33.210
-gilbert_layout::rect via2 81.525 27.030 82.205 27.310
-gilbert_layout::rect via2 81.525 34.090 82.205 34.370
-gilbert_layout::rect via2 56.575 76.400 56.855 76.680
-gilbert_layout::rect via3 56.555 72.525 56.875 72.845
-gilbert_layout::rect via2 82.915 30.610 83.195 30.890
-gilbert_layout::rect via2 82.915 129.480 83.195 129.760
-gilbert_layout::rect via2 82.915 142.110 83.195 142.390
-gilbert_layout::rect via2 55.575 31.770 55.855 32.050
-gilbert_layout::rect via2 55.575 142.690 55.855 142.970
-gilbert_layout::rect via2 83.905 18.830 84.585 19.110
-gilbert_layout::rect via3 83.905 54.635 84.585 55.015
-gilbert_layout::rect via2 54.575 31.190 54.855 31.470
-gilbert_layout::rect via3 54.555 60.990 54.875 61.310
-gilbert_layout::rect via2 85.295 108.010 85.575 108.290
-gilbert_layout::rect via3 85.275 90.110 85.595 90.430
-gilbert_layout::rect via2 53.575 106.850 53.855 107.130
-gilbert_layout::rect via2 53.575 114.210 53.855 114.490
-gilbert_layout::rect via3 53.555 142.390 53.875 142.710
-gilbert_layout::rect via2 86.295 105.690 86.575 105.970
-gilbert_layout::rect via3 86.275 141.470 86.595 141.790
-gilbert_layout::rect via2 42.120 58.900 42.400 59.180
-gilbert_layout::rect via2 42.120 116.530 42.400 116.810
-gilbert_layout::rect via2 42.120 128.900 42.400 129.180
-gilbert_layout::rect via2 41.120 60.060 41.400 60.340
-gilbert_layout::rect via2 41.120 117.110 41.400 117.390
-gilbert_layout::rect via2 41.120 130.060 41.400 130.340
-gilbert_layout::rect via3 41.100 109.655 41.420 109.975
-gilbert_layout::rect via3 41.100 109.655 41.420 109.975
-gilbert_layout::rect via2 40.120 67.270 40.400 67.550
-gilbert_layout::rect via2 40.120 72.010 40.400 72.290
-gilbert_layout::rect via2 39.120 66.690 39.400 66.970
-gilbert_layout::rect via3 39.100 72.525 39.420 72.845
-gilbert_layout::rect via2 38.120 42.790 38.400 43.070
-gilbert_layout::rect via2 38.120 46.950 38.400 47.230
-gilbert_layout::rect via2 37.120 48.110 37.400 48.390
-gilbert_layout::rect via2 37.120 55.320 37.400 55.600
-gilbert_layout::rect via2 37.120 115.950 37.400 116.230
-gilbert_layout::rect via2 36.120 91.410 36.400 91.690
-gilbert_layout::rect via3 36.100 152.260 36.420 152.580
-gilbert_layout::rect via2 35.120 47.530 35.400 47.810
-gilbert_layout::rect via2 35.120 54.740 35.400 55.020
-gilbert_layout::rect via2 35.120 67.850 35.400 68.130
-gilbert_layout::rect via2 35.120 114.790 35.400 115.070
-gilbert_layout::rect via2 34.120 46.370 34.400 46.650
-gilbert_layout::rect via2 34.120 115.370 34.400 115.650
-gilbert_layout::rect via2 34.120 127.740 34.400 128.020
-gilbert_layout::rect via2 33.120 30.610 33.400 30.890
-gilbert_layout::rect via2 33.120 48.690 33.400 48.970
-gilbert_layout::rect via2 33.120 60.640 33.400 60.920
-gilbert_layout::rect via2 33.120 73.170 33.400 73.450
+gilbert_layout::rect psc 0.215 154.275 0.385 154.445
+gilbert_layout::rect psc 135.025 0.215 135.195 0.385
+gilbert_layout::rect psc 135.025 154.275 135.195 154.445
+gilbert_layout::rect mcon 67.620 0.215 67.790 0.385
+gilbert_layout::rect via1 0.170 71.595 0.430 71.855
+gilbert_layout::rect via2 0.160 71.585 0.440 71.865
+gilbert_layout::rect via3 0.140 71.565 0.460 71.885
+gilbert_layout::rect via1 0.170 145.805 0.430 146.065
+gilbert_layout::rect via2 0.160 145.795 0.440 146.075
+gilbert_layout::rect via3 0.140 145.775 0.460 146.095
+gilbert_layout::rect via1 134.980 71.595 135.240 71.855
+gilbert_layout::rect via2 134.970 71.585 135.250 71.865
+gilbert_layout::rect via3 134.950 71.565 135.270 71.885
+gilbert_layout::rect via1 134.980 125.850 135.240 126.110
+gilbert_layout::rect via2 134.970 125.840 135.250 126.120
+gilbert_layout::rect via3 134.950 125.820 135.270 126.140
+gilbert_layout::rect via1 134.980 145.805 135.240 146.065
+gilbert_layout::rect via2 134.970 145.795 135.250 146.075
+gilbert_layout::rect via3 134.950 145.775 135.270 146.095
+gilbert_layout::rect via2 67.265 91.570 68.145 91.850
+gilbert_layout::rect via2 67.265 117.840 68.145 118.120
+gilbert_layout::rect via2 67.265 144.580 68.145 144.860
+gilbert_layout::rect via3 67.265 152.120 68.145 153.000
+gilbert_layout::rect via2 65.685 2.760 66.565 3.640
+gilbert_layout::rect via2 65.685 19.420 66.565 20.300
+gilbert_layout::rect via2 65.685 38.380 66.565 38.660
+gilbert_layout::rect via2 65.685 54.230 66.565 54.510
+gilbert_layout::rect via2 65.685 78.870 66.565 79.150
+gilbert_layout::rect via2 65.685 95.150 66.565 95.430
+gilbert_layout::rect via2 65.685 128.470 66.565 128.750
+gilbert_layout::rect via2 65.685 0.060 66.565 0.540
+gilbert_layout::rect via1 65.685 0.060 66.565 0.540
+gilbert_layout::rect via2 68.845 2.760 69.725 3.640
+gilbert_layout::rect via2 68.845 19.420 69.725 20.300
+gilbert_layout::rect via2 68.845 38.380 69.725 38.660
+gilbert_layout::rect via2 68.845 54.230 69.725 54.510
+gilbert_layout::rect via2 68.845 78.870 69.725 79.150
+gilbert_layout::rect via2 68.845 95.150 69.725 95.430
+gilbert_layout::rect via2 68.845 128.470 69.725 128.750
+gilbert_layout::rect via2 68.845 0.060 69.725 0.540
+gilbert_layout::rect via1 68.845 0.060 69.725 0.540
+gilbert_layout::rect via2 63.905 9.600 64.985 11.080
+gilbert_layout::rect via2 63.905 35.410 64.985 36.290
+gilbert_layout::rect via2 70.425 11.400 71.505 12.880
+gilbert_layout::rect via2 70.425 37.190 71.505 38.070
+gilbert_layout::rect via2 62.525 34.820 63.205 35.100
+gilbert_layout::rect via2 62.525 52.490 63.205 52.770
+gilbert_layout::rect via2 62.525 70.650 63.205 70.930
+gilbert_layout::rect via2 72.205 36.600 72.885 36.880
+gilbert_layout::rect via2 72.205 53.650 72.885 53.930
+gilbert_layout::rect via2 72.205 69.490 72.885 69.770
+gilbert_layout::rect via2 61.145 45.430 61.825 45.710
+gilbert_layout::rect via2 61.145 51.910 61.825 52.190
+gilbert_layout::rect via2 61.145 68.910 61.825 69.190
+gilbert_layout::rect via2 61.145 75.390 61.825 75.670
+gilbert_layout::rect via2 61.145 143.420 61.825 143.700
+gilbert_layout::rect via3 61.145 71.535 61.825 71.915
+gilbert_layout::rect via3 61.145 96.755 61.825 97.135
+gilbert_layout::rect via2 73.585 46.010 74.265 46.290
+gilbert_layout::rect via2 73.585 53.070 74.265 53.350
+gilbert_layout::rect via2 73.585 70.070 74.265 70.350
+gilbert_layout::rect via2 73.585 77.130 74.265 77.410
+gilbert_layout::rect via2 73.585 144.000 74.265 144.280
+gilbert_layout::rect via3 73.585 71.535 74.265 71.915
+gilbert_layout::rect via3 73.585 96.755 74.265 97.135
+gilbert_layout::rect via2 60.155 61.280 60.435 61.560
+gilbert_layout::rect via2 60.155 108.740 60.435 109.020
+gilbert_layout::rect via3 60.135 57.460 60.455 57.780
+gilbert_layout::rect via2 74.975 61.860 75.255 62.140
+gilbert_layout::rect via2 74.975 109.320 75.255 109.600
+gilbert_layout::rect via3 74.955 57.460 75.275 57.780
+gilbert_layout::rect via2 59.155 47.750 59.435 48.030
+gilbert_layout::rect via2 59.155 107.580 59.435 107.860
+gilbert_layout::rect via3 59.135 27.905 59.455 28.225
+gilbert_layout::rect via2 75.975 48.330 76.255 48.610
+gilbert_layout::rect via2 75.975 109.900 76.255 110.180
+gilbert_layout::rect via3 75.955 27.905 76.275 28.225
+gilbert_layout::rect via2 57.765 32.500 58.445 32.780
+gilbert_layout::rect via2 57.765 74.810 58.445 75.090
+gilbert_layout::rect via3 57.765 26.450 58.445 26.830
+gilbert_layout::rect via2 76.965 33.660 77.645 33.940
+gilbert_layout::rect via2 76.965 78.290 77.645 78.570
+gilbert_layout::rect via3 76.965 26.450 77.645 26.830
+gilbert_layout::rect via2 56.775 46.590 57.055 46.870
+gilbert_layout::rect via2 56.775 106.420 57.055 106.700
+gilbert_layout::rect via3 56.755 114.000 57.075 114.320
+gilbert_layout::rect via2 78.355 47.170 78.635 47.450
+gilbert_layout::rect via2 78.355 110.480 78.635 110.760
+gilbert_layout::rect via3 78.335 114.000 78.655 114.320
+gilbert_layout::rect via2 55.385 26.600 56.065 26.880
+gilbert_layout::rect via2 55.385 33.080 56.065 33.360
+gilbert_layout::rect via2 79.345 27.180 80.025 27.460
+gilbert_layout::rect via2 79.345 34.240 80.025 34.520
+gilbert_layout::rect via2 54.395 76.550 54.675 76.830
+gilbert_layout::rect via3 54.375 72.475 54.695 72.795
+gilbert_layout::rect via2 80.735 30.760 81.015 31.040
+gilbert_layout::rect via2 80.735 129.630 81.015 129.910
+gilbert_layout::rect via2 80.735 142.260 81.015 142.540
+gilbert_layout::rect via2 53.395 31.920 53.675 32.200
+gilbert_layout::rect via2 53.395 142.840 53.675 143.120
+gilbert_layout::rect via2 81.725 18.830 82.405 19.110
+gilbert_layout::rect via3 81.725 54.710 82.405 55.090
+gilbert_layout::rect via2 52.395 31.340 52.675 31.620
+gilbert_layout::rect via3 52.375 61.140 52.695 61.460
+gilbert_layout::rect via2 83.115 108.160 83.395 108.440
+gilbert_layout::rect via3 83.095 90.260 83.415 90.580
+gilbert_layout::rect via2 51.395 107.000 51.675 107.280
+gilbert_layout::rect via2 51.395 114.360 51.675 114.640
+gilbert_layout::rect via3 51.375 142.540 51.695 142.860
+gilbert_layout::rect via2 84.115 105.840 84.395 106.120
+gilbert_layout::rect via3 84.095 141.620 84.415 141.940
+gilbert_layout::rect via2 42.120 59.050 42.400 59.330
+gilbert_layout::rect via2 42.120 116.680 42.400 116.960
+gilbert_layout::rect via2 42.120 129.050 42.400 129.330
+gilbert_layout::rect via2 41.120 60.210 41.400 60.490
+gilbert_layout::rect via2 41.120 117.260 41.400 117.540
+gilbert_layout::rect via2 41.120 130.210 41.400 130.490
+gilbert_layout::rect via3 41.100 109.795 41.420 110.115
+gilbert_layout::rect via3 41.100 109.795 41.420 110.115
+gilbert_layout::rect via2 40.120 67.420 40.400 67.700
+gilbert_layout::rect via2 40.120 72.160 40.400 72.440
+gilbert_layout::rect via2 39.120 66.840 39.400 67.120
+gilbert_layout::rect via3 39.100 72.475 39.420 72.795
+gilbert_layout::rect via2 38.120 42.940 38.400 43.220
+gilbert_layout::rect via2 38.120 47.100 38.400 47.380
+gilbert_layout::rect via2 37.120 48.260 37.400 48.540
+gilbert_layout::rect via2 37.120 55.470 37.400 55.750
+gilbert_layout::rect via2 37.120 116.100 37.400 116.380
+gilbert_layout::rect via2 36.120 91.560 36.400 91.840
+gilbert_layout::rect via3 36.100 152.400 36.420 152.720
+gilbert_layout::rect via2 35.120 47.680 35.400 47.960
+gilbert_layout::rect via2 35.120 54.890 35.400 55.170
+gilbert_layout::rect via2 35.120 68.000 35.400 68.280
+gilbert_layout::rect via2 35.120 114.940 35.400 115.220
+gilbert_layout::rect via2 34.120 46.520 34.400 46.800
+gilbert_layout::rect via2 34.120 115.520 34.400 115.800
+gilbert_layout::rect via2 34.120 127.890 34.400 128.170
+gilbert_layout::rect via2 33.120 30.760 33.400 31.040
+gilbert_layout::rect via2 33.120 48.840 33.400 49.120
+gilbert_layout::rect via2 33.120 60.790 33.400 61.070
+gilbert_layout::rect via2 33.120 73.320 33.400 73.600
 gilbert_layout::rect via2 33.120 0.160 33.400 0.440
 gilbert_layout::rect via1 33.130 0.170 33.390 0.430
-gilbert_layout::rect via2 97.370 31.190 97.650 31.470
-gilbert_layout::rect via2 97.370 39.400 97.650 39.680
-gilbert_layout::rect via2 98.370 77.570 98.650 77.850
-gilbert_layout::rect via2 98.370 90.250 98.650 90.530
-gilbert_layout::rect via2 98.370 103.510 98.650 103.790
-gilbert_layout::rect via3 98.350 54.665 98.670 54.985
-gilbert_layout::rect via2 99.370 90.830 99.650 91.110
-gilbert_layout::rect via3 99.350 60.990 99.670 61.310
-gilbert_layout::rect via2 100.370 72.250 100.650 72.530
-gilbert_layout::rect via3 100.350 90.110 100.670 90.430
-gilbert_layout::rect via2 101.370 30.610 101.650 30.890
-gilbert_layout::rect via2 101.370 38.820 101.650 39.100
-gilbert_layout::rect via3 101.350 142.390 101.670 142.710
-gilbert_layout::rect via2 102.370 51.520 102.650 51.800
-gilbert_layout::rect via3 102.350 141.470 102.670 141.790
-gilbert_layout::rect via2 103.370 71.670 103.650 71.950
-gilbert_layout::rect via3 103.350 152.260 103.670 152.580
-gilbert_layout::rect via2 104.370 84.200 104.650 84.480
-gilbert_layout::rect via2 104.370 97.460 104.650 97.740
-gilbert_layout::rect via2 104.370 114.790 104.650 115.070
-gilbert_layout::rect via2 105.370 39.980 105.650 40.260
-gilbert_layout::rect via2 105.370 52.680 105.650 52.960
-gilbert_layout::rect via2 105.370 78.150 105.650 78.430
-gilbert_layout::rect via2 105.370 91.410 105.650 91.690
-gilbert_layout::rect via2 105.370 104.090 105.650 104.370
-gilbert_layout::rect via2 105.370 0.160 105.650 0.440
-gilbert_layout::rect via1 105.380 0.170 105.640 0.430
-gilbert_layout::pin VDD 1 m4 69.385 151.920 70.385 152.920
-gilbert_layout::pin VSS 2 m1 69.585 0.000 70.185 0.600
-gilbert_layout::pin RF 3 m4 0.000 125.340 1.000 126.340
+gilbert_layout::rect via2 93.010 31.340 93.290 31.620
+gilbert_layout::rect via2 93.010 39.550 93.290 39.830
+gilbert_layout::rect via2 94.010 77.720 94.290 78.000
+gilbert_layout::rect via2 94.010 90.400 94.290 90.680
+gilbert_layout::rect via2 94.010 103.660 94.290 103.940
+gilbert_layout::rect via3 93.990 54.740 94.310 55.060
+gilbert_layout::rect via2 95.010 90.980 95.290 91.260
+gilbert_layout::rect via3 94.990 61.140 95.310 61.460
+gilbert_layout::rect via2 96.010 72.400 96.290 72.680
+gilbert_layout::rect via3 95.990 90.260 96.310 90.580
+gilbert_layout::rect via2 97.010 30.760 97.290 31.040
+gilbert_layout::rect via2 97.010 38.970 97.290 39.250
+gilbert_layout::rect via3 96.990 142.540 97.310 142.860
+gilbert_layout::rect via2 98.010 51.670 98.290 51.950
+gilbert_layout::rect via3 97.990 141.620 98.310 141.940
+gilbert_layout::rect via2 99.010 71.820 99.290 72.100
+gilbert_layout::rect via3 98.990 152.400 99.310 152.720
+gilbert_layout::rect via2 100.010 84.350 100.290 84.630
+gilbert_layout::rect via2 100.010 97.610 100.290 97.890
+gilbert_layout::rect via2 100.010 114.940 100.290 115.220
+gilbert_layout::rect via2 101.010 40.130 101.290 40.410
+gilbert_layout::rect via2 101.010 52.830 101.290 53.110
+gilbert_layout::rect via2 101.010 78.300 101.290 78.580
+gilbert_layout::rect via2 101.010 91.560 101.290 91.840
+gilbert_layout::rect via2 101.010 104.240 101.290 104.520
+gilbert_layout::rect via2 101.010 0.160 101.290 0.440
+gilbert_layout::rect via1 101.020 0.170 101.280 0.430
+gilbert_layout::pin VDD 1 m4 67.205 152.060 68.205 153.060
+gilbert_layout::pin VSS 2 m1 67.405 0.000 68.005 0.600
+gilbert_layout::pin RF 3 m4 0.000 125.480 1.000 126.480
 gilbert_layout::pin LOP 4 m4 0.000 44.485 1.000 45.485
-gilbert_layout::pin LON 5 m4 138.770 44.485 139.770 45.485
-gilbert_layout::pin IFP 6 m4 43.860 71.405 44.360 71.905
-gilbert_layout::pin IFP 6 m4 45.305 96.555 45.805 97.055
-gilbert_layout::pin IFN 7 m4 95.410 71.405 95.910 71.905
-gilbert_layout::pin IFN 7 m4 93.960 96.555 94.460 97.055
-gilbert_layout::pin IFO 8 m3 55.615 142.730 55.815 142.930
+gilbert_layout::pin LON 5 m4 134.410 44.485 135.410 45.485
+gilbert_layout::pin IFP 6 m4 42.840 71.475 43.340 71.975
+gilbert_layout::pin IFP 6 m4 44.215 96.695 44.715 97.195
+gilbert_layout::pin IFN 7 m4 92.070 71.475 92.570 71.975
+gilbert_layout::pin IFN 7 m4 90.690 96.695 91.190 97.195
+gilbert_layout::pin IFO 8 m3 53.435 142.880 53.635 143.080
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

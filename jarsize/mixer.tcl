@@ -65,11 +65,11 @@ namespace eval jarsize::mixer {
         cm_divider_current 20e-6
         cm_ugf          10e6
         cm_phase        65.0
-        s2d_current     0.82e-3
+        s2d_current     0.90e-3
         s2d_overdrive   0.20
         s2d_gm_rs       {0.20 0.05 1.0}
         s2d_margin      0.10
-        s2d_node_cap    92e-15
+        s2d_node_cap    150e-15
         d2s_current     0.17e-3
         d2s_level       12.0
         d2s_load_level  5.0

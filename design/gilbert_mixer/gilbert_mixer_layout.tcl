@@ -30,10 +30,10 @@ set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.
 set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.58 guard 0]
 set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.71 guard 0]
 set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.35 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.07 guard 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.1 guard 0]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.93 guard 0]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 2.32 guard 0]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 6.27 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.3 guard 0]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.85 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 3.15 guard 0]
 set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
 set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
 set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
@@ -69,12 +69,12 @@ gilbert_layout::place $dev(d10) 3.385 14.360 v
 gilbert_layout::place $dev(d10) 9.715 14.360 v
 gilbert_layout::place $dev(d10) 16.045 14.360 v
 gilbert_layout::place $dev(d10) 22.375 14.360 v
-gilbert_layout::place $dev(d15) -16.105 21.955 {}
-gilbert_layout::place $dev(d15) -9.775 21.955 {}
-gilbert_layout::place $dev(d15) -3.445 21.955 {}
-gilbert_layout::place $dev(d15) 2.885 21.955 {}
-gilbert_layout::place $dev(d15) 9.215 21.955 {}
-gilbert_layout::place $dev(d15) 15.545 21.955 {}
+gilbert_layout::place $dev(d15) -16.105 21.915 {}
+gilbert_layout::place $dev(d15) -9.775 21.915 {}
+gilbert_layout::place $dev(d15) -3.445 21.915 {}
+gilbert_layout::place $dev(d15) 2.885 21.915 {}
+gilbert_layout::place $dev(d15) 9.215 21.915 {}
+gilbert_layout::place $dev(d15) 15.545 21.915 {}
 gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
@@ -84,8 +84,8 @@ gilbert_layout::rect m2 -25.750 17.180 25.750 17.560
 gilbert_layout::rect m1 -26.710 18.100 -26.390 18.420
 gilbert_layout::rect m2 -26.710 18.100 -26.390 18.420
 gilbert_layout::rect m2 -26.710 17.760 26.710 18.760
-gilbert_layout::rect m2 -25.750 24.950 25.750 25.330
-gilbert_layout::rect m2 -25.750 25.530 25.750 25.910
+gilbert_layout::rect m2 -25.750 24.870 25.750 25.250
+gilbert_layout::rect m2 -25.750 25.450 25.750 25.830
 gilbert_layout::rect m1 -22.885 3.430 -21.885 6.810
 gilbert_layout::rect m1 21.425 3.430 22.425 6.810
 gilbert_layout::rect m1 -22.515 1.100 -22.255 3.830
@@ -166,90 +166,90 @@ gilbert_layout::rect m1 15.915 15.650 16.175 18.760
 gilbert_layout::rect m1 18.180 7.940 18.440 13.070
 gilbert_layout::rect m1 18.180 15.650 18.440 18.760
 gilbert_layout::rect m1 22.245 15.650 22.505 18.760
-gilbert_layout::rect m1 -16.605 20.090 -15.605 23.820
-gilbert_layout::rect m1 15.045 20.090 16.045 23.820
+gilbert_layout::rect m1 -16.605 20.090 -15.605 23.740
+gilbert_layout::rect m1 15.045 20.090 16.045 23.740
 gilbert_layout::rect m1 -16.235 17.760 -15.975 20.490
-gilbert_layout::rect m1 -12.170 23.420 -11.910 25.300
-gilbert_layout::rect m1 -12.200 24.980 -11.880 25.300
-gilbert_layout::rect m2 -12.200 24.980 -11.880 25.300
+gilbert_layout::rect m1 -12.170 23.340 -11.910 25.220
+gilbert_layout::rect m1 -12.200 24.900 -11.880 25.220
+gilbert_layout::rect m2 -12.200 24.900 -11.880 25.220
 gilbert_layout::rect m1 -12.170 17.210 -11.910 20.490
 gilbert_layout::rect m1 -12.200 17.210 -11.880 17.530
 gilbert_layout::rect m2 -12.200 17.210 -11.880 17.530
-gilbert_layout::rect m1 -9.905 23.420 -9.645 25.300
-gilbert_layout::rect m1 -9.935 24.980 -9.615 25.300
-gilbert_layout::rect m2 -9.935 24.980 -9.615 25.300
+gilbert_layout::rect m1 -9.905 23.340 -9.645 25.220
+gilbert_layout::rect m1 -9.935 24.900 -9.615 25.220
+gilbert_layout::rect m2 -9.935 24.900 -9.615 25.220
 gilbert_layout::rect m1 -9.905 17.210 -9.645 20.490
 gilbert_layout::rect m1 -9.935 17.210 -9.615 17.530
 gilbert_layout::rect m2 -9.935 17.210 -9.615 17.530
-gilbert_layout::rect m1 -7.640 23.420 -7.380 25.300
-gilbert_layout::rect m1 -7.670 24.980 -7.350 25.300
-gilbert_layout::rect m2 -7.670 24.980 -7.350 25.300
+gilbert_layout::rect m1 -7.640 23.340 -7.380 25.220
+gilbert_layout::rect m1 -7.670 24.900 -7.350 25.220
+gilbert_layout::rect m2 -7.670 24.900 -7.350 25.220
 gilbert_layout::rect m1 -7.640 17.210 -7.380 20.490
 gilbert_layout::rect m1 -7.670 17.210 -7.350 17.530
 gilbert_layout::rect m2 -7.670 17.210 -7.350 17.530
-gilbert_layout::rect m1 -5.840 23.420 -5.580 25.880
-gilbert_layout::rect m1 -5.870 25.560 -5.550 25.880
-gilbert_layout::rect m2 -5.870 25.560 -5.550 25.880
+gilbert_layout::rect m1 -5.840 23.340 -5.580 25.800
+gilbert_layout::rect m1 -5.870 25.480 -5.550 25.800
+gilbert_layout::rect m2 -5.870 25.480 -5.550 25.800
 gilbert_layout::rect m1 -5.840 17.210 -5.580 20.490
 gilbert_layout::rect m1 -5.870 17.210 -5.550 17.530
 gilbert_layout::rect m2 -5.870 17.210 -5.550 17.530
-gilbert_layout::rect m1 -3.575 23.420 -3.315 25.880
-gilbert_layout::rect m1 -3.605 25.560 -3.285 25.880
-gilbert_layout::rect m2 -3.605 25.560 -3.285 25.880
+gilbert_layout::rect m1 -3.575 23.340 -3.315 25.800
+gilbert_layout::rect m1 -3.605 25.480 -3.285 25.800
+gilbert_layout::rect m2 -3.605 25.480 -3.285 25.800
 gilbert_layout::rect m1 -3.575 17.210 -3.315 20.490
 gilbert_layout::rect m1 -3.605 17.210 -3.285 17.530
 gilbert_layout::rect m2 -3.605 17.210 -3.285 17.530
-gilbert_layout::rect m1 -1.310 23.420 -1.050 25.880
-gilbert_layout::rect m1 -1.340 25.560 -1.020 25.880
-gilbert_layout::rect m2 -1.340 25.560 -1.020 25.880
+gilbert_layout::rect m1 -1.310 23.340 -1.050 25.800
+gilbert_layout::rect m1 -1.340 25.480 -1.020 25.800
+gilbert_layout::rect m2 -1.340 25.480 -1.020 25.800
 gilbert_layout::rect m1 -1.310 17.210 -1.050 20.490
 gilbert_layout::rect m1 -1.340 17.210 -1.020 17.530
 gilbert_layout::rect m2 -1.340 17.210 -1.020 17.530
-gilbert_layout::rect m1 0.490 23.420 0.750 25.880
-gilbert_layout::rect m1 0.460 25.560 0.780 25.880
-gilbert_layout::rect m2 0.460 25.560 0.780 25.880
+gilbert_layout::rect m1 0.490 23.340 0.750 25.800
+gilbert_layout::rect m1 0.460 25.480 0.780 25.800
+gilbert_layout::rect m2 0.460 25.480 0.780 25.800
 gilbert_layout::rect m1 0.490 17.210 0.750 20.490
 gilbert_layout::rect m1 0.460 17.210 0.780 17.530
 gilbert_layout::rect m2 0.460 17.210 0.780 17.530
-gilbert_layout::rect m1 2.755 23.420 3.015 25.880
-gilbert_layout::rect m1 2.725 25.560 3.045 25.880
-gilbert_layout::rect m2 2.725 25.560 3.045 25.880
+gilbert_layout::rect m1 2.755 23.340 3.015 25.800
+gilbert_layout::rect m1 2.725 25.480 3.045 25.800
+gilbert_layout::rect m2 2.725 25.480 3.045 25.800
 gilbert_layout::rect m1 2.755 17.210 3.015 20.490
 gilbert_layout::rect m1 2.725 17.210 3.045 17.530
 gilbert_layout::rect m2 2.725 17.210 3.045 17.530
-gilbert_layout::rect m1 5.020 23.420 5.280 25.880
-gilbert_layout::rect m1 4.990 25.560 5.310 25.880
-gilbert_layout::rect m2 4.990 25.560 5.310 25.880
+gilbert_layout::rect m1 5.020 23.340 5.280 25.800
+gilbert_layout::rect m1 4.990 25.480 5.310 25.800
+gilbert_layout::rect m2 4.990 25.480 5.310 25.800
 gilbert_layout::rect m1 5.020 17.210 5.280 20.490
 gilbert_layout::rect m1 4.990 17.210 5.310 17.530
 gilbert_layout::rect m2 4.990 17.210 5.310 17.530
-gilbert_layout::rect m1 6.820 23.420 7.080 25.300
-gilbert_layout::rect m1 6.790 24.980 7.110 25.300
-gilbert_layout::rect m2 6.790 24.980 7.110 25.300
+gilbert_layout::rect m1 6.820 23.340 7.080 25.220
+gilbert_layout::rect m1 6.790 24.900 7.110 25.220
+gilbert_layout::rect m2 6.790 24.900 7.110 25.220
 gilbert_layout::rect m1 6.820 17.210 7.080 20.490
 gilbert_layout::rect m1 6.790 17.210 7.110 17.530
 gilbert_layout::rect m2 6.790 17.210 7.110 17.530
-gilbert_layout::rect m1 9.085 23.420 9.345 25.300
-gilbert_layout::rect m1 9.055 24.980 9.375 25.300
-gilbert_layout::rect m2 9.055 24.980 9.375 25.300
+gilbert_layout::rect m1 9.085 23.340 9.345 25.220
+gilbert_layout::rect m1 9.055 24.900 9.375 25.220
+gilbert_layout::rect m2 9.055 24.900 9.375 25.220
 gilbert_layout::rect m1 9.085 17.210 9.345 20.490
 gilbert_layout::rect m1 9.055 17.210 9.375 17.530
 gilbert_layout::rect m2 9.055 17.210 9.375 17.530
-gilbert_layout::rect m1 11.350 23.420 11.610 25.300
-gilbert_layout::rect m1 11.320 24.980 11.640 25.300
-gilbert_layout::rect m2 11.320 24.980 11.640 25.300
+gilbert_layout::rect m1 11.350 23.340 11.610 25.220
+gilbert_layout::rect m1 11.320 24.900 11.640 25.220
+gilbert_layout::rect m2 11.320 24.900 11.640 25.220
 gilbert_layout::rect m1 11.350 17.210 11.610 20.490
 gilbert_layout::rect m1 11.320 17.210 11.640 17.530
 gilbert_layout::rect m2 11.320 17.210 11.640 17.530
 gilbert_layout::rect m1 15.415 17.760 15.675 20.490
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 26.410 26.850 27.010
-gilbert_layout::rect li -26.850 26.410 26.850 27.010
-gilbert_layout::rect psd -26.850 0.000 -26.250 27.010
-gilbert_layout::rect li -26.850 0.000 -26.250 27.010
-gilbert_layout::rect psd 26.250 0.000 26.850 27.010
-gilbert_layout::rect li 26.250 0.000 26.850 27.010
+gilbert_layout::rect psd -26.850 26.330 26.850 26.930
+gilbert_layout::rect li -26.850 26.330 26.850 26.930
+gilbert_layout::rect psd -26.850 0.000 -26.250 26.930
+gilbert_layout::rect li -26.850 0.000 -26.250 26.930
+gilbert_layout::rect psd 26.250 0.000 26.850 26.930
+gilbert_layout::rect li 26.250 0.000 26.850 26.930
 gilbert_layout::rect via1 -26.680 1.470 -26.420 1.730
 gilbert_layout::rect mcon -26.635 1.515 -26.465 1.685
 gilbert_layout::rect via1 -26.680 18.130 -26.420 18.390
@@ -331,35 +331,35 @@ gilbert_layout::rect via1 18.180 8.000 18.440 9.480
 gilbert_layout::rect via1 18.180 17.820 18.440 18.700
 gilbert_layout::rect via1 22.245 17.820 22.505 18.700
 gilbert_layout::rect via1 -16.235 17.820 -15.975 18.700
-gilbert_layout::rect via1 -12.170 25.010 -11.910 25.270
+gilbert_layout::rect via1 -12.170 24.930 -11.910 25.190
 gilbert_layout::rect via1 -12.170 17.240 -11.910 17.500
-gilbert_layout::rect via1 -9.905 25.010 -9.645 25.270
+gilbert_layout::rect via1 -9.905 24.930 -9.645 25.190
 gilbert_layout::rect via1 -9.905 17.240 -9.645 17.500
-gilbert_layout::rect via1 -7.640 25.010 -7.380 25.270
+gilbert_layout::rect via1 -7.640 24.930 -7.380 25.190
 gilbert_layout::rect via1 -7.640 17.240 -7.380 17.500
-gilbert_layout::rect via1 -5.840 25.590 -5.580 25.850
+gilbert_layout::rect via1 -5.840 25.510 -5.580 25.770
 gilbert_layout::rect via1 -5.840 17.240 -5.580 17.500
-gilbert_layout::rect via1 -3.575 25.590 -3.315 25.850
+gilbert_layout::rect via1 -3.575 25.510 -3.315 25.770
 gilbert_layout::rect via1 -3.575 17.240 -3.315 17.500
-gilbert_layout::rect via1 -1.310 25.590 -1.050 25.850
+gilbert_layout::rect via1 -1.310 25.510 -1.050 25.770
 gilbert_layout::rect via1 -1.310 17.240 -1.050 17.500
-gilbert_layout::rect via1 0.490 25.590 0.750 25.850
+gilbert_layout::rect via1 0.490 25.510 0.750 25.770
 gilbert_layout::rect via1 0.490 17.240 0.750 17.500
-gilbert_layout::rect via1 2.755 25.590 3.015 25.850
+gilbert_layout::rect via1 2.755 25.510 3.015 25.770
 gilbert_layout::rect via1 2.755 17.240 3.015 17.500
-gilbert_layout::rect via1 5.020 25.590 5.280 25.850
+gilbert_layout::rect via1 5.020 25.510 5.280 25.770
 gilbert_layout::rect via1 5.020 17.240 5.280 17.500
-gilbert_layout::rect via1 6.820 25.010 7.080 25.270
+gilbert_layout::rect via1 6.820 24.930 7.080 25.190
 gilbert_layout::rect via1 6.820 17.240 7.080 17.500
-gilbert_layout::rect via1 9.085 25.010 9.345 25.270
+gilbert_layout::rect via1 9.085 24.930 9.345 25.190
 gilbert_layout::rect via1 9.085 17.240 9.345 17.500
-gilbert_layout::rect via1 11.350 25.010 11.610 25.270
+gilbert_layout::rect via1 11.350 24.930 11.610 25.190
 gilbert_layout::rect via1 11.350 17.240 11.610 17.500
 gilbert_layout::rect via1 15.415 17.820 15.675 18.700
 gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
-gilbert_layout::rect psc -26.635 26.625 -26.465 26.795
+gilbert_layout::rect psc -26.635 26.545 -26.465 26.715
 gilbert_layout::rect psc 26.465 0.215 26.635 0.385
-gilbert_layout::rect psc 26.465 26.625 26.635 26.795
+gilbert_layout::rect psc 26.465 26.545 26.635 26.715
 
 cellname create arr_rfpair
 load arr_rfpair
@@ -1509,8 +1509,8 @@ gilbert_layout::rect psc 21.750 14.415 21.920 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d16) -11.785 9.430 {}
-gilbert_layout::place $dev(d16) -9.775 9.430 {}
+gilbert_layout::place $dev(d16) -11.785 9.845 {}
+gilbert_layout::place $dev(d16) -9.775 9.845 {}
 gilbert_layout::place $dev(d17) -8.295 11.800 {}
 gilbert_layout::place $dev(d17) -7.345 11.800 {}
 gilbert_layout::place $dev(d17) -6.395 11.800 {}
@@ -1525,8 +1525,8 @@ gilbert_layout::place $dev(d17) 5.445 11.800 {}
 gilbert_layout::place $dev(d17) 6.395 11.800 {}
 gilbert_layout::place $dev(d17) 7.345 11.800 {}
 gilbert_layout::place $dev(d17) 8.295 11.800 {}
-gilbert_layout::place $dev(d16) 9.775 9.430 {}
-gilbert_layout::place $dev(d16) 11.785 9.430 {}
+gilbert_layout::place $dev(d16) 9.775 9.845 {}
+gilbert_layout::place $dev(d16) 11.785 9.845 {}
 gilbert_layout::rect m2 -10.500 1.100 -8.700 1.480
 gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
 gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
@@ -1538,7 +1538,7 @@ gilbert_layout::rect m1 -21.995 5.190 -21.675 5.510
 gilbert_layout::rect m2 -21.995 5.190 -21.675 5.510
 gilbert_layout::rect m2 -21.995 5.160 21.995 5.540
 gilbert_layout::rect m2 -21.035 17.860 21.035 18.240
-gilbert_layout::rect m1 -12.285 6.870 -11.285 11.990
+gilbert_layout::rect m1 -12.285 6.870 -11.285 12.820
 gilbert_layout::rect m1 -8.420 6.870 -8.170 16.730
 gilbert_layout::rect m1 -7.470 15.930 -6.270 16.730
 gilbert_layout::rect m1 -5.570 15.930 -4.370 16.730
@@ -1547,11 +1547,11 @@ gilbert_layout::rect m1 2.515 6.870 3.515 16.050
 gilbert_layout::rect m1 4.370 15.930 5.570 16.730
 gilbert_layout::rect m1 6.270 15.930 7.470 16.730
 gilbert_layout::rect m1 8.170 6.870 8.420 16.730
-gilbert_layout::rect m1 11.285 6.870 12.285 11.990
+gilbert_layout::rect m1 11.285 6.870 12.285 12.820
 gilbert_layout::rect m1 -11.915 5.190 -11.655 7.270
 gilbert_layout::rect m1 -11.945 5.190 -11.625 5.510
 gilbert_layout::rect m2 -11.945 5.190 -11.625 5.510
-gilbert_layout::rect m1 -9.905 11.590 -9.645 18.210
+gilbert_layout::rect m1 -9.905 12.420 -9.645 18.210
 gilbert_layout::rect m1 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m2 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m1 -9.905 1.130 -9.645 7.270
@@ -1605,7 +1605,7 @@ gilbert_layout::rect m2 7.185 4.030 7.505 4.350
 gilbert_layout::rect m1 8.165 5.190 8.425 7.270
 gilbert_layout::rect m1 8.135 5.190 8.455 5.510
 gilbert_layout::rect m2 8.135 5.190 8.455 5.510
-gilbert_layout::rect m1 9.645 11.590 9.905 18.210
+gilbert_layout::rect m1 9.645 12.420 9.905 18.210
 gilbert_layout::rect m1 9.615 17.890 9.935 18.210
 gilbert_layout::rect m2 9.615 17.890 9.935 18.210
 gilbert_layout::rect m1 9.645 4.610 9.905 7.270
@@ -2966,12 +2966,12 @@ gilbert_layout::place $dev(d11) -3.325 10.385 {}
 gilbert_layout::place $dev(d12) -2.375 13.205 {}
 gilbert_layout::place $dev(d12) -1.425 13.205 {}
 gilbert_layout::place $dev(d12) -0.475 13.205 {}
-gilbert_layout::place $dev(d13) 0.475 10.065 {}
-gilbert_layout::place $dev(d14) 1.425 12.580 {}
-gilbert_layout::place $dev(d14) 2.375 12.580 {}
-gilbert_layout::place $dev(d14) 3.325 12.580 {}
-gilbert_layout::place $dev(d14) 4.275 12.580 {}
-gilbert_layout::place $dev(d14) 5.225 12.580 {}
+gilbert_layout::place $dev(d13) 0.475 9.665 {}
+gilbert_layout::place $dev(d14) 1.425 12.680 {}
+gilbert_layout::place $dev(d14) 2.375 12.680 {}
+gilbert_layout::place $dev(d14) 3.325 12.680 {}
+gilbert_layout::place $dev(d14) 4.275 12.680 {}
+gilbert_layout::place $dev(d14) 5.225 12.680 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m2 -12.865 2.260 12.865 2.640
@@ -2985,7 +2985,7 @@ gilbert_layout::rect m2 -12.865 23.570 12.865 23.950
 gilbert_layout::rect m2 -12.865 24.150 12.865 24.530
 gilbert_layout::rect m2 -12.865 24.730 12.865 25.110
 gilbert_layout::rect m1 -5.350 5.130 -5.100 15.640
-gilbert_layout::rect m1 5.100 5.130 5.350 20.030
+gilbert_layout::rect m1 5.100 5.130 5.350 20.230
 gilbert_layout::rect m1 -5.355 3.450 -5.095 5.530
 gilbert_layout::rect m1 -5.385 3.450 -5.065 3.770
 gilbert_layout::rect m2 -5.385 3.450 -5.065 3.770
@@ -3019,7 +3019,7 @@ gilbert_layout::rect m2 -0.635 23.600 -0.315 23.920
 gilbert_layout::rect m1 -0.605 3.450 -0.345 5.530
 gilbert_layout::rect m1 -0.635 3.450 -0.315 3.770
 gilbert_layout::rect m2 -0.635 3.450 -0.315 3.770
-gilbert_layout::rect m1 0.345 14.600 0.605 22.760
+gilbert_layout::rect m1 0.345 13.800 0.605 22.760
 gilbert_layout::rect m1 0.315 22.440 0.635 22.760
 gilbert_layout::rect m2 0.315 22.440 0.635 22.760
 gilbert_layout::rect m1 0.345 2.290 0.605 5.530
@@ -3028,10 +3028,10 @@ gilbert_layout::rect m2 0.315 2.290 0.635 2.610
 gilbert_layout::rect m1 1.295 2.290 1.555 5.530
 gilbert_layout::rect m1 1.265 2.290 1.585 2.610
 gilbert_layout::rect m2 1.265 2.290 1.585 2.610
-gilbert_layout::rect m1 1.295 19.630 1.555 24.500
+gilbert_layout::rect m1 1.295 19.830 1.555 24.500
 gilbert_layout::rect m1 1.265 24.180 1.585 24.500
 gilbert_layout::rect m2 1.265 24.180 1.585 24.500
-gilbert_layout::rect m1 2.245 19.630 2.505 24.500
+gilbert_layout::rect m1 2.245 19.830 2.505 24.500
 gilbert_layout::rect m1 2.215 24.180 2.535 24.500
 gilbert_layout::rect m2 2.215 24.180 2.535 24.500
 gilbert_layout::rect m1 2.245 2.870 2.505 5.530
@@ -3040,10 +3040,10 @@ gilbert_layout::rect m2 2.215 2.870 2.535 3.190
 gilbert_layout::rect m1 3.195 2.870 3.455 5.530
 gilbert_layout::rect m1 3.165 2.870 3.485 3.190
 gilbert_layout::rect m2 3.165 2.870 3.485 3.190
-gilbert_layout::rect m1 3.195 19.630 3.455 25.080
+gilbert_layout::rect m1 3.195 19.830 3.455 25.080
 gilbert_layout::rect m1 3.165 24.760 3.485 25.080
 gilbert_layout::rect m2 3.165 24.760 3.485 25.080
-gilbert_layout::rect m1 4.145 19.630 4.405 25.080
+gilbert_layout::rect m1 4.145 19.830 4.405 25.080
 gilbert_layout::rect m1 4.115 24.760 4.435 25.080
 gilbert_layout::rect m2 4.115 24.760 4.435 25.080
 gilbert_layout::rect m1 4.145 3.450 4.405 5.530
@@ -3127,7 +3127,8 @@ gilbert_layout::place $dev(d02) 5.100 18.255 {}
 gilbert_layout::place $dev(d02) 7.040 18.255 {}
 gilbert_layout::place $dev(d02) 8.980 18.255 {}
 gilbert_layout::place $dev(d01) 10.920 18.255 {}
-gilbert_layout::place $dev(d01) -8.980 24.305 v
+gilbert_layout::place $dev(d01) -10.920 24.305 v
+gilbert_layout::place $dev(d02) -8.980 24.305 v
 gilbert_layout::place $dev(d02) -7.040 24.305 v
 gilbert_layout::place $dev(d02) -5.100 24.305 v
 gilbert_layout::place $dev(d02) -3.160 24.305 v
@@ -3136,7 +3137,11 @@ gilbert_layout::place $dev(d02) 0.720 24.305 v
 gilbert_layout::place $dev(d02) 2.660 24.305 v
 gilbert_layout::place $dev(d02) 4.600 24.305 v
 gilbert_layout::place $dev(d02) 6.540 24.305 v
-gilbert_layout::place $dev(d01) 8.480 24.305 v
+gilbert_layout::place $dev(d02) 8.480 24.305 v
+gilbert_layout::place $dev(d01) 10.420 24.305 v
+gilbert_layout::place $dev(d01) -2.340 30.935 {}
+gilbert_layout::place $dev(d02) -0.400 30.935 {}
+gilbert_layout::place $dev(d01) 1.540 30.935 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m1 -13.825 1.710 -13.505 2.030
 gilbert_layout::rect m2 -13.825 1.710 -13.505 2.030
@@ -3152,6 +3157,7 @@ gilbert_layout::rect m2 -12.865 27.040 12.865 27.420
 gilbert_layout::rect m1 -13.825 27.650 -13.505 27.970
 gilbert_layout::rect m2 -13.825 27.650 -13.505 27.970
 gilbert_layout::rect m2 -13.825 27.620 13.825 28.000
+gilbert_layout::rect m2 -12.865 33.670 12.865 34.050
 gilbert_layout::rect m1 -11.680 6.540 -10.160 7.230
 gilbert_layout::rect m1 9.660 6.540 11.180 7.230
 gilbert_layout::rect m1 -11.695 1.710 -11.435 3.040
@@ -3300,18 +3306,18 @@ gilbert_layout::rect m2 -0.735 14.970 -0.415 15.290
 gilbert_layout::rect m1 -1.350 7.760 -1.090 8.925
 gilbert_layout::rect m1 -1.380 7.760 -1.060 8.080
 gilbert_layout::rect m2 -1.380 7.760 -1.060 8.080
-gilbert_layout::rect m1 -0.055 13.000 0.205 14.710
-gilbert_layout::rect m1 -0.085 14.390 0.235 14.710
-gilbert_layout::rect m2 -0.085 14.390 0.235 14.710
+gilbert_layout::rect m1 -0.055 13.000 0.205 14.130
+gilbert_layout::rect m1 -0.085 13.810 0.235 14.130
+gilbert_layout::rect m2 -0.085 13.810 0.235 14.130
 gilbert_layout::rect m1 1.235 13.000 1.495 15.290
 gilbert_layout::rect m1 1.205 14.970 1.525 15.290
 gilbert_layout::rect m2 1.205 14.970 1.525 15.290
 gilbert_layout::rect m1 0.590 7.760 0.850 8.925
 gilbert_layout::rect m1 0.560 7.760 0.880 8.080
 gilbert_layout::rect m2 0.560 7.760 0.880 8.080
-gilbert_layout::rect m1 1.885 13.000 2.145 14.710
-gilbert_layout::rect m1 1.855 14.390 2.175 14.710
-gilbert_layout::rect m2 1.855 14.390 2.175 14.710
+gilbert_layout::rect m1 1.885 13.000 2.145 14.130
+gilbert_layout::rect m1 1.855 13.810 2.175 14.130
+gilbert_layout::rect m2 1.855 13.810 2.175 14.130
 gilbert_layout::rect m1 3.175 13.000 3.435 15.290
 gilbert_layout::rect m1 3.145 14.970 3.465 15.290
 gilbert_layout::rect m2 3.145 14.970 3.465 15.290
@@ -3371,18 +3377,18 @@ gilbert_layout::rect m2 -6.055 14.970 -5.735 15.290
 gilbert_layout::rect m1 -6.670 20.375 -6.410 21.340
 gilbert_layout::rect m1 -6.700 21.020 -6.380 21.340
 gilbert_layout::rect m2 -6.700 21.020 -6.380 21.340
-gilbert_layout::rect m1 -5.375 13.810 -5.115 16.300
-gilbert_layout::rect m1 -5.405 13.810 -5.085 14.130
-gilbert_layout::rect m2 -5.405 13.810 -5.085 14.130
+gilbert_layout::rect m1 -5.375 14.390 -5.115 16.300
+gilbert_layout::rect m1 -5.405 14.390 -5.085 14.710
+gilbert_layout::rect m2 -5.405 14.390 -5.085 14.710
 gilbert_layout::rect m1 -4.085 14.970 -3.825 16.300
 gilbert_layout::rect m1 -4.115 14.970 -3.795 15.290
 gilbert_layout::rect m2 -4.115 14.970 -3.795 15.290
 gilbert_layout::rect m1 -4.730 20.375 -4.470 21.340
 gilbert_layout::rect m1 -4.760 21.020 -4.440 21.340
 gilbert_layout::rect m2 -4.760 21.020 -4.440 21.340
-gilbert_layout::rect m1 -3.435 13.810 -3.175 16.300
-gilbert_layout::rect m1 -3.465 13.810 -3.145 14.130
-gilbert_layout::rect m2 -3.465 13.810 -3.145 14.130
+gilbert_layout::rect m1 -3.435 14.390 -3.175 16.300
+gilbert_layout::rect m1 -3.465 14.390 -3.145 14.710
+gilbert_layout::rect m2 -3.465 14.390 -3.145 14.710
 gilbert_layout::rect m1 -2.145 14.970 -1.885 16.300
 gilbert_layout::rect m1 -2.175 14.970 -1.855 15.290
 gilbert_layout::rect m2 -2.175 14.970 -1.855 15.290
@@ -3446,11 +3452,20 @@ gilbert_layout::rect m2 8.820 21.020 9.140 21.340
 gilbert_layout::rect m1 10.145 14.970 10.405 16.300
 gilbert_layout::rect m1 10.115 14.970 10.435 15.290
 gilbert_layout::rect m2 10.115 14.970 10.435 15.290
-gilbert_layout::rect m1 -9.740 22.070 -8.220 22.760
-gilbert_layout::rect m1 7.720 22.070 9.240 22.760
-gilbert_layout::rect m1 -9.755 26.260 -9.495 27.970
-gilbert_layout::rect m1 -9.785 27.650 -9.465 27.970
-gilbert_layout::rect m2 -9.785 27.650 -9.465 27.970
+gilbert_layout::rect m1 -11.680 22.070 -10.160 22.760
+gilbert_layout::rect m1 9.660 22.070 11.180 22.760
+gilbert_layout::rect m1 -11.695 26.260 -11.435 27.970
+gilbert_layout::rect m1 -11.725 27.650 -11.405 27.970
+gilbert_layout::rect m2 -11.725 27.650 -11.405 27.970
+gilbert_layout::rect m1 -9.755 26.260 -9.495 27.390
+gilbert_layout::rect m1 -9.785 27.070 -9.465 27.390
+gilbert_layout::rect m2 -9.785 27.070 -9.465 27.390
+gilbert_layout::rect m1 -8.465 26.260 -8.205 27.970
+gilbert_layout::rect m1 -8.495 27.650 -8.175 27.970
+gilbert_layout::rect m2 -8.495 27.650 -8.175 27.970
+gilbert_layout::rect m1 -9.110 21.020 -8.850 22.185
+gilbert_layout::rect m1 -9.140 21.020 -8.820 21.340
+gilbert_layout::rect m2 -9.140 21.020 -8.820 21.340
 gilbert_layout::rect m1 -7.815 26.260 -7.555 27.390
 gilbert_layout::rect m1 -7.845 27.070 -7.525 27.390
 gilbert_layout::rect m2 -7.845 27.070 -7.525 27.390
@@ -3523,17 +3538,43 @@ gilbert_layout::rect m2 7.025 27.650 7.345 27.970
 gilbert_layout::rect m1 6.410 21.020 6.670 22.185
 gilbert_layout::rect m1 6.380 21.020 6.700 21.340
 gilbert_layout::rect m2 6.380 21.020 6.700 21.340
-gilbert_layout::rect m1 7.705 26.260 7.965 27.970
-gilbert_layout::rect m1 7.675 27.650 7.995 27.970
-gilbert_layout::rect m2 7.675 27.650 7.995 27.970
+gilbert_layout::rect m1 7.705 26.260 7.965 27.390
+gilbert_layout::rect m1 7.675 27.070 7.995 27.390
+gilbert_layout::rect m2 7.675 27.070 7.995 27.390
+gilbert_layout::rect m1 8.995 26.260 9.255 27.970
+gilbert_layout::rect m1 8.965 27.650 9.285 27.970
+gilbert_layout::rect m2 8.965 27.650 9.285 27.970
+gilbert_layout::rect m1 8.350 21.020 8.610 22.185
+gilbert_layout::rect m1 8.320 21.020 8.640 21.340
+gilbert_layout::rect m2 8.320 21.020 8.640 21.340
+gilbert_layout::rect m1 9.645 26.260 9.905 27.970
+gilbert_layout::rect m1 9.615 27.650 9.935 27.970
+gilbert_layout::rect m2 9.615 27.650 9.935 27.970
+gilbert_layout::rect m1 -3.100 32.480 -1.580 33.170
+gilbert_layout::rect m1 0.780 32.480 2.300 33.170
+gilbert_layout::rect m1 -3.115 27.650 -2.855 28.980
+gilbert_layout::rect m1 -3.145 27.650 -2.825 27.970
+gilbert_layout::rect m2 -3.145 27.650 -2.825 27.970
+gilbert_layout::rect m1 -1.175 27.070 -0.915 28.980
+gilbert_layout::rect m1 -1.205 27.070 -0.885 27.390
+gilbert_layout::rect m2 -1.205 27.070 -0.885 27.390
+gilbert_layout::rect m1 0.115 27.650 0.375 28.980
+gilbert_layout::rect m1 0.085 27.650 0.405 27.970
+gilbert_layout::rect m2 0.085 27.650 0.405 27.970
+gilbert_layout::rect m1 -0.530 33.055 -0.270 34.020
+gilbert_layout::rect m1 -0.560 33.700 -0.240 34.020
+gilbert_layout::rect m2 -0.560 33.700 -0.240 34.020
+gilbert_layout::rect m1 0.765 27.650 1.025 28.980
+gilbert_layout::rect m1 0.735 27.650 1.055 27.970
+gilbert_layout::rect m2 0.735 27.650 1.055 27.970
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 28.500 13.965 29.100
-gilbert_layout::rect li -13.965 28.500 13.965 29.100
-gilbert_layout::rect psd -13.965 0.000 -13.365 29.100
-gilbert_layout::rect li -13.965 0.000 -13.365 29.100
-gilbert_layout::rect psd 13.365 0.000 13.965 29.100
-gilbert_layout::rect li 13.365 0.000 13.965 29.100
+gilbert_layout::rect psd -13.965 34.550 13.965 35.150
+gilbert_layout::rect li -13.965 34.550 13.965 35.150
+gilbert_layout::rect psd -13.965 0.000 -13.365 35.150
+gilbert_layout::rect li -13.965 0.000 -13.365 35.150
+gilbert_layout::rect psd 13.365 0.000 13.965 35.150
+gilbert_layout::rect li 13.365 0.000 13.965 35.150
 gilbert_layout::rect via1 -13.795 1.740 -13.535 2.000
 gilbert_layout::rect mcon -13.750 1.785 -13.580 1.955
 gilbert_layout::rect via1 -13.795 15.000 -13.535 15.260
@@ -3588,10 +3629,10 @@ gilbert_layout::rect via1 -3.290 7.790 -3.030 8.050
 gilbert_layout::rect via1 -1.995 13.840 -1.735 14.100
 gilbert_layout::rect via1 -0.705 15.000 -0.445 15.260
 gilbert_layout::rect via1 -1.350 7.790 -1.090 8.050
-gilbert_layout::rect via1 -0.055 14.420 0.205 14.680
+gilbert_layout::rect via1 -0.055 13.840 0.205 14.100
 gilbert_layout::rect via1 1.235 15.000 1.495 15.260
 gilbert_layout::rect via1 0.590 7.790 0.850 8.050
-gilbert_layout::rect via1 1.885 14.420 2.145 14.680
+gilbert_layout::rect via1 1.885 13.840 2.145 14.100
 gilbert_layout::rect via1 3.175 15.000 3.435 15.260
 gilbert_layout::rect via1 2.530 7.790 2.790 8.050
 gilbert_layout::rect via1 3.825 14.420 4.085 14.680
@@ -3611,10 +3652,10 @@ gilbert_layout::rect via1 -8.610 21.050 -8.350 21.310
 gilbert_layout::rect via1 -7.315 14.420 -7.055 14.680
 gilbert_layout::rect via1 -6.025 15.000 -5.765 15.260
 gilbert_layout::rect via1 -6.670 21.050 -6.410 21.310
-gilbert_layout::rect via1 -5.375 13.840 -5.115 14.100
+gilbert_layout::rect via1 -5.375 14.420 -5.115 14.680
 gilbert_layout::rect via1 -4.085 15.000 -3.825 15.260
 gilbert_layout::rect via1 -4.730 21.050 -4.470 21.310
-gilbert_layout::rect via1 -3.435 13.840 -3.175 14.100
+gilbert_layout::rect via1 -3.435 14.420 -3.175 14.680
 gilbert_layout::rect via1 -2.145 15.000 -1.885 15.260
 gilbert_layout::rect via1 -2.790 21.050 -2.530 21.310
 gilbert_layout::rect via1 -1.495 13.840 -1.235 14.100
@@ -3636,7 +3677,10 @@ gilbert_layout::rect via1 8.205 13.840 8.465 14.100
 gilbert_layout::rect via1 9.495 15.000 9.755 15.260
 gilbert_layout::rect via1 8.850 21.050 9.110 21.310
 gilbert_layout::rect via1 10.145 15.000 10.405 15.260
-gilbert_layout::rect via1 -9.755 27.680 -9.495 27.940
+gilbert_layout::rect via1 -11.695 27.680 -11.435 27.940
+gilbert_layout::rect via1 -9.755 27.100 -9.495 27.360
+gilbert_layout::rect via1 -8.465 27.680 -8.205 27.940
+gilbert_layout::rect via1 -9.110 21.050 -8.850 21.310
 gilbert_layout::rect via1 -7.815 27.100 -7.555 27.360
 gilbert_layout::rect via1 -6.525 27.680 -6.265 27.940
 gilbert_layout::rect via1 -7.170 21.050 -6.910 21.310
@@ -3661,35 +3705,45 @@ gilbert_layout::rect via1 4.470 21.050 4.730 21.310
 gilbert_layout::rect via1 5.765 27.100 6.025 27.360
 gilbert_layout::rect via1 7.055 27.680 7.315 27.940
 gilbert_layout::rect via1 6.410 21.050 6.670 21.310
-gilbert_layout::rect via1 7.705 27.680 7.965 27.940
+gilbert_layout::rect via1 7.705 27.100 7.965 27.360
+gilbert_layout::rect via1 8.995 27.680 9.255 27.940
+gilbert_layout::rect via1 8.350 21.050 8.610 21.310
+gilbert_layout::rect via1 9.645 27.680 9.905 27.940
+gilbert_layout::rect via1 -3.115 27.680 -2.855 27.940
+gilbert_layout::rect via1 -1.175 27.100 -0.915 27.360
+gilbert_layout::rect via1 0.115 27.680 0.375 27.940
+gilbert_layout::rect via1 -0.530 33.730 -0.270 33.990
+gilbert_layout::rect via1 0.765 27.680 1.025 27.940
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 28.715 -13.580 28.885
+gilbert_layout::rect psc -13.750 34.765 -13.580 34.935
 gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
-gilbert_layout::rect psc -4.640 28.715 -4.470 28.885
+gilbert_layout::rect psc -4.640 34.765 -4.470 34.935
 gilbert_layout::rect psc 4.470 0.215 4.640 0.385
-gilbert_layout::rect psc 4.470 28.715 4.640 28.885
+gilbert_layout::rect psc 4.470 34.765 4.640 34.935
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 28.715 13.750 28.885
-gilbert_layout::rect psc -13.750 9.715 -13.580 9.885
-gilbert_layout::rect psc 13.580 9.715 13.750 9.885
-gilbert_layout::rect psc -13.750 19.215 -13.580 19.385
-gilbert_layout::rect psc 13.580 19.215 13.750 19.385
+gilbert_layout::rect psc 13.580 34.765 13.750 34.935
+gilbert_layout::rect psc -13.750 8.850 -13.580 9.020
+gilbert_layout::rect psc 13.580 8.850 13.750 9.020
+gilbert_layout::rect psc -13.750 17.490 -13.580 17.660
+gilbert_layout::rect psc 13.580 17.490 13.750 17.660
+gilbert_layout::rect psc -13.750 26.125 -13.580 26.295
+gilbert_layout::rect psc 13.580 26.125 13.750 26.295
 
 cellname create gilbert_mixer
 load gilbert_mixer
 gilbert_layout::place arr_rdeg 67.705 1.600 {}
-gilbert_layout::place arr_rfpair 67.705 29.610 {}
-gilbert_layout::place arr_quad 67.705 50.760 {}
-gilbert_layout::place arr_rload 67.705 73.660 {}
-gilbert_layout::place arr_rbias 67.705 94.000 {}
-gilbert_layout::place arr_pmos 67.705 113.210 {}
-gilbert_layout::place arr_rref 33.915 29.610 {}
-gilbert_layout::place arr_refn 33.915 45.370 {}
-gilbert_layout::place arr_amp 33.915 57.900 {}
-gilbert_layout::place arr_rcm 33.915 70.430 {}
-gilbert_layout::place arr_replica 105.305 29.610 {}
-gilbert_layout::place arr_rdiv 105.305 49.360 {}
-gilbert_layout::place arr_tails 105.305 76.570 {}
+gilbert_layout::place arr_rfpair 67.705 29.530 {}
+gilbert_layout::place arr_quad 67.705 50.680 {}
+gilbert_layout::place arr_rload 67.705 73.580 {}
+gilbert_layout::place arr_rbias 67.705 93.920 {}
+gilbert_layout::place arr_pmos 67.705 113.130 {}
+gilbert_layout::place arr_rref 33.915 29.530 {}
+gilbert_layout::place arr_refn 33.915 45.290 {}
+gilbert_layout::place arr_amp 33.915 57.820 {}
+gilbert_layout::place arr_rcm 33.915 70.350 {}
+gilbert_layout::place arr_replica 105.305 29.530 {}
+gilbert_layout::place arr_rdiv 105.305 49.280 {}
+gilbert_layout::place arr_tails 105.305 76.490 {}
 gilbert_layout::place $dev(d28) 16.160 14.430 {}
 gilbert_layout::place $dev(d29) 17.055 44.985 h
 gilbert_layout::place $dev(d30) 14.345 71.725 h
@@ -3766,256 +3820,258 @@ gilbert_layout::rect m4 75.905 27.815 120.190 28.315
 gilbert_layout::rect m4 119.730 25.865 120.230 28.315
 gilbert_layout::rect m4 41.050 109.705 120.815 110.205
 gilbert_layout::rect m4 120.355 107.755 120.855 110.205
-gilbert_layout::rect m4 28.490 26.390 58.315 26.890
-gilbert_layout::rect m4 29.905 57.370 60.505 57.870
+gilbert_layout::rect m4 28.490 26.310 58.315 26.810
+gilbert_layout::rect m4 29.905 57.490 60.505 57.990
 gilbert_layout::rect m4 24.485 71.475 61.695 71.975
 gilbert_layout::rect m4 27.240 96.695 61.695 97.195
-gilbert_layout::rect m4 28.115 113.910 57.125 114.410
-gilbert_layout::rect m4 12.705 141.530 98.360 142.030
-gilbert_layout::rect m4 77.095 26.390 106.920 26.890
-gilbert_layout::rect m4 74.905 57.370 105.505 57.870
+gilbert_layout::rect m4 28.115 113.830 57.125 114.330
+gilbert_layout::rect m4 12.705 141.650 98.360 142.150
+gilbert_layout::rect m4 77.095 26.310 106.920 26.810
+gilbert_layout::rect m4 74.905 57.490 105.505 57.990
 gilbert_layout::rect m4 73.715 71.475 110.925 71.975
 gilbert_layout::rect m4 73.715 96.695 108.170 97.195
-gilbert_layout::rect m4 78.285 113.910 107.295 114.410
-gilbert_layout::rect m4 51.325 142.450 122.705 142.950
-gilbert_layout::rect m4 39.050 72.385 54.745 72.885
-gilbert_layout::rect m4 81.855 54.650 94.360 55.150
-gilbert_layout::rect m4 52.325 61.050 95.360 61.550
-gilbert_layout::rect m4 83.045 90.170 96.360 90.670
-gilbert_layout::rect m3 67.205 91.500 68.205 153.060
+gilbert_layout::rect m4 78.285 113.830 107.295 114.330
+gilbert_layout::rect m4 51.325 142.570 122.705 143.070
+gilbert_layout::rect m4 39.050 72.505 54.745 73.005
+gilbert_layout::rect m4 81.855 54.610 94.360 55.110
+gilbert_layout::rect m4 52.325 60.970 95.360 61.470
+gilbert_layout::rect m4 83.045 90.090 96.360 90.590
+gilbert_layout::rect m3 67.205 91.420 68.205 153.060
 gilbert_layout::rect m2 65.625 0.000 66.625 0.600
-gilbert_layout::rect m3 65.625 0.000 66.625 128.820
+gilbert_layout::rect m3 65.625 0.000 66.625 128.740
 gilbert_layout::rect m2 68.785 0.000 69.785 0.600
-gilbert_layout::rect m3 68.785 0.000 69.785 128.820
-gilbert_layout::rect m3 63.845 9.540 65.045 38.130
-gilbert_layout::rect m3 70.365 9.540 71.565 38.130
-gilbert_layout::rect m3 62.465 34.750 63.265 71.000
-gilbert_layout::rect m3 72.145 34.750 72.945 71.000
-gilbert_layout::rect m3 61.085 45.360 61.885 144.350
-gilbert_layout::rect m3 73.525 45.360 74.325 144.350
-gilbert_layout::rect m2 60.105 61.230 60.485 61.610
-gilbert_layout::rect m3 60.105 61.230 60.485 61.610
-gilbert_layout::rect m2 60.105 108.690 60.485 109.070
-gilbert_layout::rect m3 60.105 108.690 60.485 109.070
-gilbert_layout::rect m3 60.085 57.410 60.505 57.830
-gilbert_layout::rect m4 60.085 57.410 60.505 57.830
-gilbert_layout::rect m3 60.085 57.410 60.505 109.670
-gilbert_layout::rect m2 74.925 61.810 75.305 62.190
-gilbert_layout::rect m3 74.925 61.810 75.305 62.190
-gilbert_layout::rect m2 74.925 109.270 75.305 109.650
-gilbert_layout::rect m3 74.925 109.270 75.305 109.650
-gilbert_layout::rect m3 74.905 57.410 75.325 57.830
-gilbert_layout::rect m4 74.905 57.410 75.325 57.830
-gilbert_layout::rect m3 74.905 57.410 75.325 109.670
-gilbert_layout::rect m2 59.105 47.700 59.485 48.080
-gilbert_layout::rect m3 59.105 47.700 59.485 48.080
-gilbert_layout::rect m2 59.105 107.530 59.485 107.910
-gilbert_layout::rect m3 59.105 107.530 59.485 107.910
+gilbert_layout::rect m3 68.785 0.000 69.785 128.740
+gilbert_layout::rect m3 63.845 9.540 65.045 38.050
+gilbert_layout::rect m3 70.365 9.540 71.565 38.050
+gilbert_layout::rect m3 62.465 34.670 63.265 70.920
+gilbert_layout::rect m3 72.145 34.670 72.945 70.920
+gilbert_layout::rect m3 61.085 45.280 61.885 144.270
+gilbert_layout::rect m3 73.525 45.280 74.325 144.270
+gilbert_layout::rect m2 60.105 61.150 60.485 61.530
+gilbert_layout::rect m3 60.105 61.150 60.485 61.530
+gilbert_layout::rect m2 60.105 108.610 60.485 108.990
+gilbert_layout::rect m3 60.105 108.610 60.485 108.990
+gilbert_layout::rect m3 60.085 57.530 60.505 57.950
+gilbert_layout::rect m4 60.085 57.530 60.505 57.950
+gilbert_layout::rect m3 60.085 57.530 60.505 109.590
+gilbert_layout::rect m2 74.925 61.730 75.305 62.110
+gilbert_layout::rect m3 74.925 61.730 75.305 62.110
+gilbert_layout::rect m2 74.925 109.190 75.305 109.570
+gilbert_layout::rect m3 74.925 109.190 75.305 109.570
+gilbert_layout::rect m3 74.905 57.530 75.325 57.950
+gilbert_layout::rect m4 74.905 57.530 75.325 57.950
+gilbert_layout::rect m3 74.905 57.530 75.325 109.590
+gilbert_layout::rect m2 59.105 47.620 59.485 48.000
+gilbert_layout::rect m3 59.105 47.620 59.485 48.000
+gilbert_layout::rect m2 59.105 107.450 59.485 107.830
+gilbert_layout::rect m3 59.105 107.450 59.485 107.830
 gilbert_layout::rect m3 59.085 27.855 59.505 28.275
 gilbert_layout::rect m4 59.085 27.855 59.505 28.275
-gilbert_layout::rect m3 59.085 27.855 59.505 110.250
-gilbert_layout::rect m2 75.925 48.280 76.305 48.660
-gilbert_layout::rect m3 75.925 48.280 76.305 48.660
-gilbert_layout::rect m2 75.925 109.850 76.305 110.230
-gilbert_layout::rect m3 75.925 109.850 76.305 110.230
+gilbert_layout::rect m3 59.085 27.855 59.505 110.170
+gilbert_layout::rect m2 75.925 48.200 76.305 48.580
+gilbert_layout::rect m3 75.925 48.200 76.305 48.580
+gilbert_layout::rect m2 75.925 109.770 76.305 110.150
+gilbert_layout::rect m3 75.925 109.770 76.305 110.150
 gilbert_layout::rect m3 75.905 27.855 76.325 28.275
 gilbert_layout::rect m4 75.905 27.855 76.325 28.275
-gilbert_layout::rect m3 75.905 27.855 76.325 110.250
-gilbert_layout::rect m3 57.705 26.390 58.505 78.640
-gilbert_layout::rect m3 76.905 26.390 77.705 78.640
-gilbert_layout::rect m2 56.725 46.540 57.105 46.920
-gilbert_layout::rect m3 56.725 46.540 57.105 46.920
-gilbert_layout::rect m2 56.725 106.370 57.105 106.750
-gilbert_layout::rect m3 56.725 106.370 57.105 106.750
-gilbert_layout::rect m3 56.705 113.950 57.125 114.370
-gilbert_layout::rect m4 56.705 113.950 57.125 114.370
-gilbert_layout::rect m3 56.705 46.520 57.125 114.370
-gilbert_layout::rect m2 78.305 47.120 78.685 47.500
-gilbert_layout::rect m3 78.305 47.120 78.685 47.500
-gilbert_layout::rect m2 78.305 110.430 78.685 110.810
-gilbert_layout::rect m3 78.305 110.430 78.685 110.810
-gilbert_layout::rect m3 78.285 113.950 78.705 114.370
-gilbert_layout::rect m4 78.285 113.950 78.705 114.370
-gilbert_layout::rect m3 78.285 46.520 78.705 114.370
-gilbert_layout::rect m3 55.325 26.530 56.125 34.590
-gilbert_layout::rect m3 79.285 26.530 80.085 34.590
-gilbert_layout::rect m2 54.345 76.500 54.725 76.880
-gilbert_layout::rect m3 54.345 76.500 54.725 76.880
-gilbert_layout::rect m3 54.325 72.425 54.745 72.845
-gilbert_layout::rect m4 54.325 72.425 54.745 72.845
-gilbert_layout::rect m3 54.325 72.425 54.745 76.900
-gilbert_layout::rect m2 80.685 30.710 81.065 31.090
-gilbert_layout::rect m3 80.685 30.710 81.065 31.090
-gilbert_layout::rect m2 80.685 129.580 81.065 129.960
-gilbert_layout::rect m3 80.685 129.580 81.065 129.960
-gilbert_layout::rect m2 80.685 142.210 81.065 142.590
-gilbert_layout::rect m3 80.685 142.210 81.065 142.590
-gilbert_layout::rect m3 80.665 30.690 81.085 142.610
-gilbert_layout::rect m2 53.345 31.870 53.725 32.250
-gilbert_layout::rect m3 53.345 31.870 53.725 32.250
-gilbert_layout::rect m2 53.345 142.790 53.725 143.170
-gilbert_layout::rect m3 53.345 142.790 53.725 143.170
-gilbert_layout::rect m3 53.325 31.850 53.745 143.190
-gilbert_layout::rect m3 81.665 18.760 82.465 55.150
-gilbert_layout::rect m2 52.345 31.290 52.725 31.670
-gilbert_layout::rect m3 52.345 31.290 52.725 31.670
-gilbert_layout::rect m3 52.325 61.090 52.745 61.510
-gilbert_layout::rect m4 52.325 61.090 52.745 61.510
-gilbert_layout::rect m3 52.325 31.270 52.745 61.510
-gilbert_layout::rect m2 83.065 108.110 83.445 108.490
-gilbert_layout::rect m3 83.065 108.110 83.445 108.490
-gilbert_layout::rect m3 83.045 90.210 83.465 90.630
-gilbert_layout::rect m4 83.045 90.210 83.465 90.630
-gilbert_layout::rect m3 83.045 90.210 83.465 108.510
-gilbert_layout::rect m2 51.345 106.950 51.725 107.330
-gilbert_layout::rect m3 51.345 106.950 51.725 107.330
-gilbert_layout::rect m2 51.345 114.310 51.725 114.690
-gilbert_layout::rect m3 51.345 114.310 51.725 114.690
-gilbert_layout::rect m3 51.325 142.490 51.745 142.910
-gilbert_layout::rect m4 51.325 142.490 51.745 142.910
-gilbert_layout::rect m3 51.325 106.930 51.745 142.910
-gilbert_layout::rect m2 84.065 105.790 84.445 106.170
-gilbert_layout::rect m3 84.065 105.790 84.445 106.170
-gilbert_layout::rect m3 84.045 141.570 84.465 141.990
-gilbert_layout::rect m4 84.045 141.570 84.465 141.990
-gilbert_layout::rect m3 84.045 105.770 84.465 141.990
-gilbert_layout::rect m2 42.070 59.000 42.450 59.380
-gilbert_layout::rect m3 42.070 59.000 42.450 59.380
-gilbert_layout::rect m2 42.070 116.630 42.450 117.010
-gilbert_layout::rect m3 42.070 116.630 42.450 117.010
-gilbert_layout::rect m2 42.070 129.000 42.450 129.380
-gilbert_layout::rect m3 42.070 129.000 42.450 129.380
-gilbert_layout::rect m3 42.050 58.980 42.470 129.400
-gilbert_layout::rect m2 41.070 60.160 41.450 60.540
-gilbert_layout::rect m3 41.070 60.160 41.450 60.540
-gilbert_layout::rect m2 41.070 117.210 41.450 117.590
-gilbert_layout::rect m3 41.070 117.210 41.450 117.590
-gilbert_layout::rect m2 41.070 130.160 41.450 130.540
-gilbert_layout::rect m3 41.070 130.160 41.450 130.540
+gilbert_layout::rect m3 75.905 27.855 76.325 110.170
+gilbert_layout::rect m3 57.705 26.310 58.505 78.560
+gilbert_layout::rect m3 76.905 26.310 77.705 78.560
+gilbert_layout::rect m2 56.725 46.460 57.105 46.840
+gilbert_layout::rect m3 56.725 46.460 57.105 46.840
+gilbert_layout::rect m2 56.725 106.290 57.105 106.670
+gilbert_layout::rect m3 56.725 106.290 57.105 106.670
+gilbert_layout::rect m3 56.705 113.870 57.125 114.290
+gilbert_layout::rect m4 56.705 113.870 57.125 114.290
+gilbert_layout::rect m3 56.705 46.440 57.125 114.290
+gilbert_layout::rect m2 78.305 47.040 78.685 47.420
+gilbert_layout::rect m3 78.305 47.040 78.685 47.420
+gilbert_layout::rect m2 78.305 110.350 78.685 110.730
+gilbert_layout::rect m3 78.305 110.350 78.685 110.730
+gilbert_layout::rect m3 78.285 113.870 78.705 114.290
+gilbert_layout::rect m4 78.285 113.870 78.705 114.290
+gilbert_layout::rect m3 78.285 46.440 78.705 114.290
+gilbert_layout::rect m3 55.325 26.450 56.125 34.510
+gilbert_layout::rect m3 79.285 26.450 80.085 34.510
+gilbert_layout::rect m2 54.345 76.420 54.725 76.800
+gilbert_layout::rect m3 54.345 76.420 54.725 76.800
+gilbert_layout::rect m3 54.325 72.545 54.745 72.965
+gilbert_layout::rect m4 54.325 72.545 54.745 72.965
+gilbert_layout::rect m3 54.325 72.545 54.745 76.820
+gilbert_layout::rect m2 80.685 30.630 81.065 31.010
+gilbert_layout::rect m3 80.685 30.630 81.065 31.010
+gilbert_layout::rect m2 80.685 129.500 81.065 129.880
+gilbert_layout::rect m3 80.685 129.500 81.065 129.880
+gilbert_layout::rect m2 80.685 142.130 81.065 142.510
+gilbert_layout::rect m3 80.685 142.130 81.065 142.510
+gilbert_layout::rect m3 80.665 30.610 81.085 142.530
+gilbert_layout::rect m2 53.345 31.790 53.725 32.170
+gilbert_layout::rect m3 53.345 31.790 53.725 32.170
+gilbert_layout::rect m2 53.345 142.710 53.725 143.090
+gilbert_layout::rect m3 53.345 142.710 53.725 143.090
+gilbert_layout::rect m3 53.325 31.770 53.745 143.110
+gilbert_layout::rect m3 81.665 18.760 82.465 55.110
+gilbert_layout::rect m2 52.345 31.210 52.725 31.590
+gilbert_layout::rect m3 52.345 31.210 52.725 31.590
+gilbert_layout::rect m3 52.325 61.010 52.745 61.430
+gilbert_layout::rect m4 52.325 61.010 52.745 61.430
+gilbert_layout::rect m3 52.325 31.190 52.745 61.430
+gilbert_layout::rect m2 83.065 108.030 83.445 108.410
+gilbert_layout::rect m3 83.065 108.030 83.445 108.410
+gilbert_layout::rect m3 83.045 90.130 83.465 90.550
+gilbert_layout::rect m4 83.045 90.130 83.465 90.550
+gilbert_layout::rect m3 83.045 90.130 83.465 108.430
+gilbert_layout::rect m2 51.345 106.870 51.725 107.250
+gilbert_layout::rect m3 51.345 106.870 51.725 107.250
+gilbert_layout::rect m2 51.345 114.230 51.725 114.610
+gilbert_layout::rect m3 51.345 114.230 51.725 114.610
+gilbert_layout::rect m3 51.325 142.610 51.745 143.030
+gilbert_layout::rect m4 51.325 142.610 51.745 143.030
+gilbert_layout::rect m3 51.325 106.850 51.745 143.030
+gilbert_layout::rect m2 84.065 105.710 84.445 106.090
+gilbert_layout::rect m3 84.065 105.710 84.445 106.090
+gilbert_layout::rect m3 84.045 141.690 84.465 142.110
+gilbert_layout::rect m4 84.045 141.690 84.465 142.110
+gilbert_layout::rect m3 84.045 105.690 84.465 142.110
+gilbert_layout::rect m2 42.070 58.920 42.450 59.300
+gilbert_layout::rect m3 42.070 58.920 42.450 59.300
+gilbert_layout::rect m2 42.070 116.550 42.450 116.930
+gilbert_layout::rect m3 42.070 116.550 42.450 116.930
+gilbert_layout::rect m2 42.070 128.920 42.450 129.300
+gilbert_layout::rect m3 42.070 128.920 42.450 129.300
+gilbert_layout::rect m3 42.050 58.900 42.470 129.320
+gilbert_layout::rect m2 41.070 60.080 41.450 60.460
+gilbert_layout::rect m3 41.070 60.080 41.450 60.460
+gilbert_layout::rect m2 41.070 117.130 41.450 117.510
+gilbert_layout::rect m3 41.070 117.130 41.450 117.510
+gilbert_layout::rect m2 41.070 130.080 41.450 130.460
+gilbert_layout::rect m3 41.070 130.080 41.450 130.460
 gilbert_layout::rect m3 41.050 109.745 41.470 110.165
 gilbert_layout::rect m4 41.050 109.745 41.470 110.165
 gilbert_layout::rect m3 41.050 109.745 41.470 110.165
 gilbert_layout::rect m4 41.050 109.745 41.470 110.165
-gilbert_layout::rect m3 41.050 60.140 41.470 130.560
-gilbert_layout::rect m2 40.070 67.370 40.450 67.750
-gilbert_layout::rect m3 40.070 67.370 40.450 67.750
-gilbert_layout::rect m2 40.070 72.110 40.450 72.490
-gilbert_layout::rect m3 40.070 72.110 40.450 72.490
-gilbert_layout::rect m3 40.050 67.350 40.470 72.510
-gilbert_layout::rect m2 39.070 66.790 39.450 67.170
-gilbert_layout::rect m3 39.070 66.790 39.450 67.170
-gilbert_layout::rect m3 39.050 72.425 39.470 72.845
-gilbert_layout::rect m4 39.050 72.425 39.470 72.845
-gilbert_layout::rect m3 39.050 66.770 39.470 72.845
-gilbert_layout::rect m2 38.070 42.890 38.450 43.270
-gilbert_layout::rect m3 38.070 42.890 38.450 43.270
-gilbert_layout::rect m2 38.070 47.050 38.450 47.430
-gilbert_layout::rect m3 38.070 47.050 38.450 47.430
-gilbert_layout::rect m3 38.050 42.870 38.470 47.450
-gilbert_layout::rect m2 37.070 48.210 37.450 48.590
-gilbert_layout::rect m3 37.070 48.210 37.450 48.590
-gilbert_layout::rect m2 37.070 55.420 37.450 55.800
-gilbert_layout::rect m3 37.070 55.420 37.450 55.800
-gilbert_layout::rect m2 37.070 116.050 37.450 116.430
-gilbert_layout::rect m3 37.070 116.050 37.450 116.430
-gilbert_layout::rect m3 37.050 48.190 37.470 116.450
-gilbert_layout::rect m2 36.070 91.510 36.450 91.890
-gilbert_layout::rect m3 36.070 91.510 36.450 91.890
+gilbert_layout::rect m3 41.050 60.060 41.470 130.480
+gilbert_layout::rect m2 40.070 67.290 40.450 67.670
+gilbert_layout::rect m3 40.070 67.290 40.450 67.670
+gilbert_layout::rect m2 40.070 72.030 40.450 72.410
+gilbert_layout::rect m3 40.070 72.030 40.450 72.410
+gilbert_layout::rect m3 40.050 67.270 40.470 72.430
+gilbert_layout::rect m2 39.070 66.710 39.450 67.090
+gilbert_layout::rect m3 39.070 66.710 39.450 67.090
+gilbert_layout::rect m3 39.050 72.545 39.470 72.965
+gilbert_layout::rect m4 39.050 72.545 39.470 72.965
+gilbert_layout::rect m3 39.050 66.690 39.470 72.965
+gilbert_layout::rect m2 38.070 42.810 38.450 43.190
+gilbert_layout::rect m3 38.070 42.810 38.450 43.190
+gilbert_layout::rect m2 38.070 46.970 38.450 47.350
+gilbert_layout::rect m3 38.070 46.970 38.450 47.350
+gilbert_layout::rect m3 38.050 42.790 38.470 47.370
+gilbert_layout::rect m2 37.070 48.130 37.450 48.510
+gilbert_layout::rect m3 37.070 48.130 37.450 48.510
+gilbert_layout::rect m2 37.070 55.340 37.450 55.720
+gilbert_layout::rect m3 37.070 55.340 37.450 55.720
+gilbert_layout::rect m2 37.070 115.970 37.450 116.350
+gilbert_layout::rect m3 37.070 115.970 37.450 116.350
+gilbert_layout::rect m3 37.050 48.110 37.470 116.370
+gilbert_layout::rect m2 36.070 91.430 36.450 91.810
+gilbert_layout::rect m3 36.070 91.430 36.450 91.810
 gilbert_layout::rect m3 36.050 152.350 36.470 152.770
 gilbert_layout::rect m4 36.050 152.350 36.470 152.770
-gilbert_layout::rect m3 36.050 91.490 36.470 152.770
-gilbert_layout::rect m2 35.070 47.630 35.450 48.010
-gilbert_layout::rect m3 35.070 47.630 35.450 48.010
-gilbert_layout::rect m2 35.070 54.840 35.450 55.220
-gilbert_layout::rect m3 35.070 54.840 35.450 55.220
-gilbert_layout::rect m2 35.070 67.950 35.450 68.330
-gilbert_layout::rect m3 35.070 67.950 35.450 68.330
-gilbert_layout::rect m2 35.070 114.890 35.450 115.270
-gilbert_layout::rect m3 35.070 114.890 35.450 115.270
-gilbert_layout::rect m3 35.050 47.610 35.470 115.290
-gilbert_layout::rect m2 34.070 46.470 34.450 46.850
-gilbert_layout::rect m3 34.070 46.470 34.450 46.850
-gilbert_layout::rect m2 34.070 115.470 34.450 115.850
-gilbert_layout::rect m3 34.070 115.470 34.450 115.850
-gilbert_layout::rect m2 34.070 127.840 34.450 128.220
-gilbert_layout::rect m3 34.070 127.840 34.450 128.220
-gilbert_layout::rect m3 34.050 46.450 34.470 128.240
-gilbert_layout::rect m2 33.070 30.710 33.450 31.090
-gilbert_layout::rect m3 33.070 30.710 33.450 31.090
-gilbert_layout::rect m2 33.070 48.790 33.450 49.170
-gilbert_layout::rect m3 33.070 48.790 33.450 49.170
-gilbert_layout::rect m2 33.070 60.740 33.450 61.120
-gilbert_layout::rect m3 33.070 60.740 33.450 61.120
-gilbert_layout::rect m2 33.070 73.270 33.450 73.650
-gilbert_layout::rect m3 33.070 73.270 33.450 73.650
+gilbert_layout::rect m3 36.050 91.410 36.470 152.770
+gilbert_layout::rect m2 35.070 47.550 35.450 47.930
+gilbert_layout::rect m3 35.070 47.550 35.450 47.930
+gilbert_layout::rect m2 35.070 54.760 35.450 55.140
+gilbert_layout::rect m3 35.070 54.760 35.450 55.140
+gilbert_layout::rect m2 35.070 67.870 35.450 68.250
+gilbert_layout::rect m3 35.070 67.870 35.450 68.250
+gilbert_layout::rect m2 35.070 114.810 35.450 115.190
+gilbert_layout::rect m3 35.070 114.810 35.450 115.190
+gilbert_layout::rect m3 35.050 47.530 35.470 115.210
+gilbert_layout::rect m2 34.070 46.390 34.450 46.770
+gilbert_layout::rect m3 34.070 46.390 34.450 46.770
+gilbert_layout::rect m2 34.070 115.390 34.450 115.770
+gilbert_layout::rect m3 34.070 115.390 34.450 115.770
+gilbert_layout::rect m2 34.070 127.760 34.450 128.140
+gilbert_layout::rect m3 34.070 127.760 34.450 128.140
+gilbert_layout::rect m3 34.050 46.370 34.470 128.160
+gilbert_layout::rect m2 33.070 30.630 33.450 31.010
+gilbert_layout::rect m3 33.070 30.630 33.450 31.010
+gilbert_layout::rect m2 33.070 48.710 33.450 49.090
+gilbert_layout::rect m3 33.070 48.710 33.450 49.090
+gilbert_layout::rect m2 33.070 60.660 33.450 61.040
+gilbert_layout::rect m3 33.070 60.660 33.450 61.040
+gilbert_layout::rect m2 33.070 73.190 33.450 73.570
+gilbert_layout::rect m3 33.070 73.190 33.450 73.570
 gilbert_layout::rect m2 33.070 0.110 33.450 0.490
 gilbert_layout::rect m3 33.070 0.110 33.450 0.490
 gilbert_layout::rect m1 33.100 0.140 33.420 0.460
 gilbert_layout::rect m2 33.100 0.140 33.420 0.460
-gilbert_layout::rect m3 33.050 0.090 33.470 73.670
-gilbert_layout::rect m2 92.960 31.290 93.340 31.670
-gilbert_layout::rect m3 92.960 31.290 93.340 31.670
-gilbert_layout::rect m2 92.960 39.500 93.340 39.880
-gilbert_layout::rect m3 92.960 39.500 93.340 39.880
-gilbert_layout::rect m3 92.940 31.270 93.360 39.900
-gilbert_layout::rect m2 93.960 77.670 94.340 78.050
-gilbert_layout::rect m3 93.960 77.670 94.340 78.050
-gilbert_layout::rect m2 93.960 90.350 94.340 90.730
-gilbert_layout::rect m3 93.960 90.350 94.340 90.730
-gilbert_layout::rect m2 93.960 103.610 94.340 103.990
-gilbert_layout::rect m3 93.960 103.610 94.340 103.990
-gilbert_layout::rect m3 93.940 54.690 94.360 55.110
-gilbert_layout::rect m4 93.940 54.690 94.360 55.110
-gilbert_layout::rect m3 93.940 54.690 94.360 104.010
-gilbert_layout::rect m2 94.960 90.930 95.340 91.310
-gilbert_layout::rect m3 94.960 90.930 95.340 91.310
-gilbert_layout::rect m3 94.940 61.090 95.360 61.510
-gilbert_layout::rect m4 94.940 61.090 95.360 61.510
-gilbert_layout::rect m3 94.940 61.090 95.360 91.330
-gilbert_layout::rect m2 95.960 72.350 96.340 72.730
-gilbert_layout::rect m3 95.960 72.350 96.340 72.730
-gilbert_layout::rect m3 95.940 90.210 96.360 90.630
-gilbert_layout::rect m4 95.940 90.210 96.360 90.630
-gilbert_layout::rect m3 95.940 72.330 96.360 90.630
-gilbert_layout::rect m2 96.960 30.710 97.340 31.090
-gilbert_layout::rect m3 96.960 30.710 97.340 31.090
-gilbert_layout::rect m2 96.960 38.920 97.340 39.300
-gilbert_layout::rect m3 96.960 38.920 97.340 39.300
-gilbert_layout::rect m3 96.940 142.490 97.360 142.910
-gilbert_layout::rect m4 96.940 142.490 97.360 142.910
-gilbert_layout::rect m3 96.940 30.690 97.360 142.910
-gilbert_layout::rect m2 97.960 51.620 98.340 52.000
-gilbert_layout::rect m3 97.960 51.620 98.340 52.000
-gilbert_layout::rect m3 97.940 141.570 98.360 141.990
-gilbert_layout::rect m4 97.940 141.570 98.360 141.990
-gilbert_layout::rect m3 97.940 51.600 98.360 141.990
-gilbert_layout::rect m2 98.960 71.770 99.340 72.150
-gilbert_layout::rect m3 98.960 71.770 99.340 72.150
+gilbert_layout::rect m3 33.050 0.090 33.470 73.590
+gilbert_layout::rect m2 92.960 31.210 93.340 31.590
+gilbert_layout::rect m3 92.960 31.210 93.340 31.590
+gilbert_layout::rect m2 92.960 39.420 93.340 39.800
+gilbert_layout::rect m3 92.960 39.420 93.340 39.800
+gilbert_layout::rect m3 92.940 31.190 93.360 39.820
+gilbert_layout::rect m2 93.960 77.590 94.340 77.970
+gilbert_layout::rect m3 93.960 77.590 94.340 77.970
+gilbert_layout::rect m2 93.960 90.270 94.340 90.650
+gilbert_layout::rect m3 93.960 90.270 94.340 90.650
+gilbert_layout::rect m2 93.960 103.530 94.340 103.910
+gilbert_layout::rect m3 93.960 103.530 94.340 103.910
+gilbert_layout::rect m3 93.940 54.650 94.360 55.070
+gilbert_layout::rect m4 93.940 54.650 94.360 55.070
+gilbert_layout::rect m3 93.940 54.650 94.360 103.930
+gilbert_layout::rect m2 94.960 90.850 95.340 91.230
+gilbert_layout::rect m3 94.960 90.850 95.340 91.230
+gilbert_layout::rect m3 94.940 61.010 95.360 61.430
+gilbert_layout::rect m4 94.940 61.010 95.360 61.430
+gilbert_layout::rect m3 94.940 61.010 95.360 91.250
+gilbert_layout::rect m2 95.960 72.270 96.340 72.650
+gilbert_layout::rect m3 95.960 72.270 96.340 72.650
+gilbert_layout::rect m3 95.940 90.130 96.360 90.550
+gilbert_layout::rect m4 95.940 90.130 96.360 90.550
+gilbert_layout::rect m3 95.940 72.250 96.360 90.550
+gilbert_layout::rect m2 96.960 30.630 97.340 31.010
+gilbert_layout::rect m3 96.960 30.630 97.340 31.010
+gilbert_layout::rect m2 96.960 38.840 97.340 39.220
+gilbert_layout::rect m3 96.960 38.840 97.340 39.220
+gilbert_layout::rect m3 96.940 142.610 97.360 143.030
+gilbert_layout::rect m4 96.940 142.610 97.360 143.030
+gilbert_layout::rect m3 96.940 30.610 97.360 143.030
+gilbert_layout::rect m2 97.960 51.540 98.340 51.920
+gilbert_layout::rect m3 97.960 51.540 98.340 51.920
+gilbert_layout::rect m3 97.940 141.690 98.360 142.110
+gilbert_layout::rect m4 97.940 141.690 98.360 142.110
+gilbert_layout::rect m3 97.940 51.520 98.360 142.110
+gilbert_layout::rect m2 98.960 71.690 99.340 72.070
+gilbert_layout::rect m3 98.960 71.690 99.340 72.070
 gilbert_layout::rect m3 98.940 152.350 99.360 152.770
 gilbert_layout::rect m4 98.940 152.350 99.360 152.770
-gilbert_layout::rect m3 98.940 71.750 99.360 152.770
-gilbert_layout::rect m2 99.960 84.300 100.340 84.680
-gilbert_layout::rect m3 99.960 84.300 100.340 84.680
-gilbert_layout::rect m2 99.960 97.560 100.340 97.940
-gilbert_layout::rect m3 99.960 97.560 100.340 97.940
-gilbert_layout::rect m2 99.960 114.890 100.340 115.270
-gilbert_layout::rect m3 99.960 114.890 100.340 115.270
-gilbert_layout::rect m3 99.940 84.280 100.360 115.290
-gilbert_layout::rect m2 100.960 40.080 101.340 40.460
-gilbert_layout::rect m3 100.960 40.080 101.340 40.460
-gilbert_layout::rect m2 100.960 52.780 101.340 53.160
-gilbert_layout::rect m3 100.960 52.780 101.340 53.160
-gilbert_layout::rect m2 100.960 78.250 101.340 78.630
-gilbert_layout::rect m3 100.960 78.250 101.340 78.630
-gilbert_layout::rect m2 100.960 91.510 101.340 91.890
-gilbert_layout::rect m3 100.960 91.510 101.340 91.890
-gilbert_layout::rect m2 100.960 104.190 101.340 104.570
-gilbert_layout::rect m3 100.960 104.190 101.340 104.570
+gilbert_layout::rect m3 98.940 71.670 99.360 152.770
+gilbert_layout::rect m2 99.960 84.220 100.340 84.600
+gilbert_layout::rect m3 99.960 84.220 100.340 84.600
+gilbert_layout::rect m2 99.960 97.480 100.340 97.860
+gilbert_layout::rect m3 99.960 97.480 100.340 97.860
+gilbert_layout::rect m2 99.960 110.160 100.340 110.540
+gilbert_layout::rect m3 99.960 110.160 100.340 110.540
+gilbert_layout::rect m2 99.960 114.810 100.340 115.190
+gilbert_layout::rect m3 99.960 114.810 100.340 115.190
+gilbert_layout::rect m3 99.940 84.200 100.360 115.210
+gilbert_layout::rect m2 100.960 40.000 101.340 40.380
+gilbert_layout::rect m3 100.960 40.000 101.340 40.380
+gilbert_layout::rect m2 100.960 52.700 101.340 53.080
+gilbert_layout::rect m3 100.960 52.700 101.340 53.080
+gilbert_layout::rect m2 100.960 78.170 101.340 78.550
+gilbert_layout::rect m3 100.960 78.170 101.340 78.550
+gilbert_layout::rect m2 100.960 91.430 101.340 91.810
+gilbert_layout::rect m3 100.960 91.430 101.340 91.810
+gilbert_layout::rect m2 100.960 104.110 101.340 104.490
+gilbert_layout::rect m3 100.960 104.110 101.340 104.490
 gilbert_layout::rect m2 100.960 0.110 101.340 0.490
 gilbert_layout::rect m3 100.960 0.110 101.340 0.490
 gilbert_layout::rect m1 100.990 0.140 101.310 0.460
 gilbert_layout::rect m2 100.990 0.140 101.310 0.460
-gilbert_layout::rect m3 100.940 0.090 101.360 104.590
+gilbert_layout::rect m3 100.940 0.090 101.360 104.510
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
 gilbert_layout::rect psc 0.215 154.275 0.385 154.445
 gilbert_layout::rect psc 135.025 0.215 135.195 0.385
@@ -4036,155 +4092,156 @@ gilbert_layout::rect via3 134.950 125.820 135.270 126.140
 gilbert_layout::rect via1 134.980 145.805 135.240 146.065
 gilbert_layout::rect via2 134.970 145.795 135.250 146.075
 gilbert_layout::rect via3 134.950 145.775 135.270 146.095
-gilbert_layout::rect via2 67.265 91.570 68.145 91.850
-gilbert_layout::rect via2 67.265 117.840 68.145 118.120
-gilbert_layout::rect via2 67.265 144.580 68.145 144.860
+gilbert_layout::rect via2 67.265 91.490 68.145 91.770
+gilbert_layout::rect via2 67.265 117.760 68.145 118.040
+gilbert_layout::rect via2 67.265 144.500 68.145 144.780
 gilbert_layout::rect via3 67.265 152.120 68.145 153.000
 gilbert_layout::rect via2 65.685 2.760 66.565 3.640
 gilbert_layout::rect via2 65.685 19.420 66.565 20.300
-gilbert_layout::rect via2 65.685 38.380 66.565 38.660
-gilbert_layout::rect via2 65.685 54.230 66.565 54.510
-gilbert_layout::rect via2 65.685 78.870 66.565 79.150
-gilbert_layout::rect via2 65.685 95.150 66.565 95.430
-gilbert_layout::rect via2 65.685 128.470 66.565 128.750
+gilbert_layout::rect via2 65.685 38.300 66.565 38.580
+gilbert_layout::rect via2 65.685 54.150 66.565 54.430
+gilbert_layout::rect via2 65.685 78.790 66.565 79.070
+gilbert_layout::rect via2 65.685 95.070 66.565 95.350
+gilbert_layout::rect via2 65.685 128.390 66.565 128.670
 gilbert_layout::rect via2 65.685 0.060 66.565 0.540
 gilbert_layout::rect via1 65.685 0.060 66.565 0.540
 gilbert_layout::rect via2 68.845 2.760 69.725 3.640
 gilbert_layout::rect via2 68.845 19.420 69.725 20.300
-gilbert_layout::rect via2 68.845 38.380 69.725 38.660
-gilbert_layout::rect via2 68.845 54.230 69.725 54.510
-gilbert_layout::rect via2 68.845 78.870 69.725 79.150
-gilbert_layout::rect via2 68.845 95.150 69.725 95.430
-gilbert_layout::rect via2 68.845 128.470 69.725 128.750
+gilbert_layout::rect via2 68.845 38.300 69.725 38.580
+gilbert_layout::rect via2 68.845 54.150 69.725 54.430
+gilbert_layout::rect via2 68.845 78.790 69.725 79.070
+gilbert_layout::rect via2 68.845 95.070 69.725 95.350
+gilbert_layout::rect via2 68.845 128.390 69.725 128.670
 gilbert_layout::rect via2 68.845 0.060 69.725 0.540
 gilbert_layout::rect via1 68.845 0.060 69.725 0.540
 gilbert_layout::rect via2 63.905 9.600 64.985 11.080
-gilbert_layout::rect via2 63.905 35.410 64.985 36.290
+gilbert_layout::rect via2 63.905 35.330 64.985 36.210
 gilbert_layout::rect via2 70.425 11.400 71.505 12.880
-gilbert_layout::rect via2 70.425 37.190 71.505 38.070
-gilbert_layout::rect via2 62.525 34.820 63.205 35.100
-gilbert_layout::rect via2 62.525 52.490 63.205 52.770
-gilbert_layout::rect via2 62.525 70.650 63.205 70.930
-gilbert_layout::rect via2 72.205 36.600 72.885 36.880
-gilbert_layout::rect via2 72.205 53.650 72.885 53.930
-gilbert_layout::rect via2 72.205 69.490 72.885 69.770
-gilbert_layout::rect via2 61.145 45.430 61.825 45.710
-gilbert_layout::rect via2 61.145 51.910 61.825 52.190
-gilbert_layout::rect via2 61.145 68.910 61.825 69.190
-gilbert_layout::rect via2 61.145 75.390 61.825 75.670
-gilbert_layout::rect via2 61.145 143.420 61.825 143.700
+gilbert_layout::rect via2 70.425 37.110 71.505 37.990
+gilbert_layout::rect via2 62.525 34.740 63.205 35.020
+gilbert_layout::rect via2 62.525 52.410 63.205 52.690
+gilbert_layout::rect via2 62.525 70.570 63.205 70.850
+gilbert_layout::rect via2 72.205 36.520 72.885 36.800
+gilbert_layout::rect via2 72.205 53.570 72.885 53.850
+gilbert_layout::rect via2 72.205 69.410 72.885 69.690
+gilbert_layout::rect via2 61.145 45.350 61.825 45.630
+gilbert_layout::rect via2 61.145 51.830 61.825 52.110
+gilbert_layout::rect via2 61.145 68.830 61.825 69.110
+gilbert_layout::rect via2 61.145 75.310 61.825 75.590
+gilbert_layout::rect via2 61.145 143.340 61.825 143.620
 gilbert_layout::rect via3 61.145 71.535 61.825 71.915
 gilbert_layout::rect via3 61.145 96.755 61.825 97.135
-gilbert_layout::rect via2 73.585 46.010 74.265 46.290
-gilbert_layout::rect via2 73.585 53.070 74.265 53.350
-gilbert_layout::rect via2 73.585 70.070 74.265 70.350
-gilbert_layout::rect via2 73.585 77.130 74.265 77.410
-gilbert_layout::rect via2 73.585 144.000 74.265 144.280
+gilbert_layout::rect via2 73.585 45.930 74.265 46.210
+gilbert_layout::rect via2 73.585 52.990 74.265 53.270
+gilbert_layout::rect via2 73.585 69.990 74.265 70.270
+gilbert_layout::rect via2 73.585 77.050 74.265 77.330
+gilbert_layout::rect via2 73.585 143.920 74.265 144.200
 gilbert_layout::rect via3 73.585 71.535 74.265 71.915
 gilbert_layout::rect via3 73.585 96.755 74.265 97.135
-gilbert_layout::rect via2 60.155 61.280 60.435 61.560
-gilbert_layout::rect via2 60.155 108.740 60.435 109.020
-gilbert_layout::rect via3 60.135 57.460 60.455 57.780
-gilbert_layout::rect via2 74.975 61.860 75.255 62.140
-gilbert_layout::rect via2 74.975 109.320 75.255 109.600
-gilbert_layout::rect via3 74.955 57.460 75.275 57.780
-gilbert_layout::rect via2 59.155 47.750 59.435 48.030
-gilbert_layout::rect via2 59.155 107.580 59.435 107.860
+gilbert_layout::rect via2 60.155 61.200 60.435 61.480
+gilbert_layout::rect via2 60.155 108.660 60.435 108.940
+gilbert_layout::rect via3 60.135 57.580 60.455 57.900
+gilbert_layout::rect via2 74.975 61.780 75.255 62.060
+gilbert_layout::rect via2 74.975 109.240 75.255 109.520
+gilbert_layout::rect via3 74.955 57.580 75.275 57.900
+gilbert_layout::rect via2 59.155 47.670 59.435 47.950
+gilbert_layout::rect via2 59.155 107.500 59.435 107.780
 gilbert_layout::rect via3 59.135 27.905 59.455 28.225
-gilbert_layout::rect via2 75.975 48.330 76.255 48.610
-gilbert_layout::rect via2 75.975 109.900 76.255 110.180
+gilbert_layout::rect via2 75.975 48.250 76.255 48.530
+gilbert_layout::rect via2 75.975 109.820 76.255 110.100
 gilbert_layout::rect via3 75.955 27.905 76.275 28.225
-gilbert_layout::rect via2 57.765 32.500 58.445 32.780
-gilbert_layout::rect via2 57.765 74.810 58.445 75.090
-gilbert_layout::rect via3 57.765 26.450 58.445 26.830
-gilbert_layout::rect via2 76.965 33.660 77.645 33.940
-gilbert_layout::rect via2 76.965 78.290 77.645 78.570
-gilbert_layout::rect via3 76.965 26.450 77.645 26.830
-gilbert_layout::rect via2 56.775 46.590 57.055 46.870
-gilbert_layout::rect via2 56.775 106.420 57.055 106.700
-gilbert_layout::rect via3 56.755 114.000 57.075 114.320
-gilbert_layout::rect via2 78.355 47.170 78.635 47.450
-gilbert_layout::rect via2 78.355 110.480 78.635 110.760
-gilbert_layout::rect via3 78.335 114.000 78.655 114.320
-gilbert_layout::rect via2 55.385 26.600 56.065 26.880
-gilbert_layout::rect via2 55.385 33.080 56.065 33.360
-gilbert_layout::rect via2 79.345 27.180 80.025 27.460
-gilbert_layout::rect via2 79.345 34.240 80.025 34.520
-gilbert_layout::rect via2 54.395 76.550 54.675 76.830
-gilbert_layout::rect via3 54.375 72.475 54.695 72.795
-gilbert_layout::rect via2 80.735 30.760 81.015 31.040
-gilbert_layout::rect via2 80.735 129.630 81.015 129.910
-gilbert_layout::rect via2 80.735 142.260 81.015 142.540
-gilbert_layout::rect via2 53.395 31.920 53.675 32.200
-gilbert_layout::rect via2 53.395 142.840 53.675 143.120
+gilbert_layout::rect via2 57.765 32.420 58.445 32.700
+gilbert_layout::rect via2 57.765 74.730 58.445 75.010
+gilbert_layout::rect via3 57.765 26.370 58.445 26.750
+gilbert_layout::rect via2 76.965 33.580 77.645 33.860
+gilbert_layout::rect via2 76.965 78.210 77.645 78.490
+gilbert_layout::rect via3 76.965 26.370 77.645 26.750
+gilbert_layout::rect via2 56.775 46.510 57.055 46.790
+gilbert_layout::rect via2 56.775 106.340 57.055 106.620
+gilbert_layout::rect via3 56.755 113.920 57.075 114.240
+gilbert_layout::rect via2 78.355 47.090 78.635 47.370
+gilbert_layout::rect via2 78.355 110.400 78.635 110.680
+gilbert_layout::rect via3 78.335 113.920 78.655 114.240
+gilbert_layout::rect via2 55.385 26.520 56.065 26.800
+gilbert_layout::rect via2 55.385 33.000 56.065 33.280
+gilbert_layout::rect via2 79.345 27.100 80.025 27.380
+gilbert_layout::rect via2 79.345 34.160 80.025 34.440
+gilbert_layout::rect via2 54.395 76.470 54.675 76.750
+gilbert_layout::rect via3 54.375 72.595 54.695 72.915
+gilbert_layout::rect via2 80.735 30.680 81.015 30.960
+gilbert_layout::rect via2 80.735 129.550 81.015 129.830
+gilbert_layout::rect via2 80.735 142.180 81.015 142.460
+gilbert_layout::rect via2 53.395 31.840 53.675 32.120
+gilbert_layout::rect via2 53.395 142.760 53.675 143.040
 gilbert_layout::rect via2 81.725 18.830 82.405 19.110
-gilbert_layout::rect via3 81.725 54.710 82.405 55.090
-gilbert_layout::rect via2 52.395 31.340 52.675 31.620
-gilbert_layout::rect via3 52.375 61.140 52.695 61.460
-gilbert_layout::rect via2 83.115 108.160 83.395 108.440
-gilbert_layout::rect via3 83.095 90.260 83.415 90.580
-gilbert_layout::rect via2 51.395 107.000 51.675 107.280
-gilbert_layout::rect via2 51.395 114.360 51.675 114.640
-gilbert_layout::rect via3 51.375 142.540 51.695 142.860
-gilbert_layout::rect via2 84.115 105.840 84.395 106.120
-gilbert_layout::rect via3 84.095 141.620 84.415 141.940
-gilbert_layout::rect via2 42.120 59.050 42.400 59.330
-gilbert_layout::rect via2 42.120 116.680 42.400 116.960
-gilbert_layout::rect via2 42.120 129.050 42.400 129.330
-gilbert_layout::rect via2 41.120 60.210 41.400 60.490
-gilbert_layout::rect via2 41.120 117.260 41.400 117.540
-gilbert_layout::rect via2 41.120 130.210 41.400 130.490
+gilbert_layout::rect via3 81.725 54.670 82.405 55.050
+gilbert_layout::rect via2 52.395 31.260 52.675 31.540
+gilbert_layout::rect via3 52.375 61.060 52.695 61.380
+gilbert_layout::rect via2 83.115 108.080 83.395 108.360
+gilbert_layout::rect via3 83.095 90.180 83.415 90.500
+gilbert_layout::rect via2 51.395 106.920 51.675 107.200
+gilbert_layout::rect via2 51.395 114.280 51.675 114.560
+gilbert_layout::rect via3 51.375 142.660 51.695 142.980
+gilbert_layout::rect via2 84.115 105.760 84.395 106.040
+gilbert_layout::rect via3 84.095 141.740 84.415 142.060
+gilbert_layout::rect via2 42.120 58.970 42.400 59.250
+gilbert_layout::rect via2 42.120 116.600 42.400 116.880
+gilbert_layout::rect via2 42.120 128.970 42.400 129.250
+gilbert_layout::rect via2 41.120 60.130 41.400 60.410
+gilbert_layout::rect via2 41.120 117.180 41.400 117.460
+gilbert_layout::rect via2 41.120 130.130 41.400 130.410
 gilbert_layout::rect via3 41.100 109.795 41.420 110.115
 gilbert_layout::rect via3 41.100 109.795 41.420 110.115
-gilbert_layout::rect via2 40.120 67.420 40.400 67.700
-gilbert_layout::rect via2 40.120 72.160 40.400 72.440
-gilbert_layout::rect via2 39.120 66.840 39.400 67.120
-gilbert_layout::rect via3 39.100 72.475 39.420 72.795
-gilbert_layout::rect via2 38.120 42.940 38.400 43.220
-gilbert_layout::rect via2 38.120 47.100 38.400 47.380
-gilbert_layout::rect via2 37.120 48.260 37.400 48.540
-gilbert_layout::rect via2 37.120 55.470 37.400 55.750
-gilbert_layout::rect via2 37.120 116.100 37.400 116.380
-gilbert_layout::rect via2 36.120 91.560 36.400 91.840
+gilbert_layout::rect via2 40.120 67.340 40.400 67.620
+gilbert_layout::rect via2 40.120 72.080 40.400 72.360
+gilbert_layout::rect via2 39.120 66.760 39.400 67.040
+gilbert_layout::rect via3 39.100 72.595 39.420 72.915
+gilbert_layout::rect via2 38.120 42.860 38.400 43.140
+gilbert_layout::rect via2 38.120 47.020 38.400 47.300
+gilbert_layout::rect via2 37.120 48.180 37.400 48.460
+gilbert_layout::rect via2 37.120 55.390 37.400 55.670
+gilbert_layout::rect via2 37.120 116.020 37.400 116.300
+gilbert_layout::rect via2 36.120 91.480 36.400 91.760
 gilbert_layout::rect via3 36.100 152.400 36.420 152.720
-gilbert_layout::rect via2 35.120 47.680 35.400 47.960
-gilbert_layout::rect via2 35.120 54.890 35.400 55.170
-gilbert_layout::rect via2 35.120 68.000 35.400 68.280
-gilbert_layout::rect via2 35.120 114.940 35.400 115.220
-gilbert_layout::rect via2 34.120 46.520 34.400 46.800
-gilbert_layout::rect via2 34.120 115.520 34.400 115.800
-gilbert_layout::rect via2 34.120 127.890 34.400 128.170
-gilbert_layout::rect via2 33.120 30.760 33.400 31.040
-gilbert_layout::rect via2 33.120 48.840 33.400 49.120
-gilbert_layout::rect via2 33.120 60.790 33.400 61.070
-gilbert_layout::rect via2 33.120 73.320 33.400 73.600
+gilbert_layout::rect via2 35.120 47.600 35.400 47.880
+gilbert_layout::rect via2 35.120 54.810 35.400 55.090
+gilbert_layout::rect via2 35.120 67.920 35.400 68.200
+gilbert_layout::rect via2 35.120 114.860 35.400 115.140
+gilbert_layout::rect via2 34.120 46.440 34.400 46.720
+gilbert_layout::rect via2 34.120 115.440 34.400 115.720
+gilbert_layout::rect via2 34.120 127.810 34.400 128.090
+gilbert_layout::rect via2 33.120 30.680 33.400 30.960
+gilbert_layout::rect via2 33.120 48.760 33.400 49.040
+gilbert_layout::rect via2 33.120 60.710 33.400 60.990
+gilbert_layout::rect via2 33.120 73.240 33.400 73.520
 gilbert_layout::rect via2 33.120 0.160 33.400 0.440
 gilbert_layout::rect via1 33.130 0.170 33.390 0.430
-gilbert_layout::rect via2 93.010 31.340 93.290 31.620
-gilbert_layout::rect via2 93.010 39.550 93.290 39.830
-gilbert_layout::rect via2 94.010 77.720 94.290 78.000
-gilbert_layout::rect via2 94.010 90.400 94.290 90.680
-gilbert_layout::rect via2 94.010 103.660 94.290 103.940
-gilbert_layout::rect via3 93.990 54.740 94.310 55.060
-gilbert_layout::rect via2 95.010 90.980 95.290 91.260
-gilbert_layout::rect via3 94.990 61.140 95.310 61.460
-gilbert_layout::rect via2 96.010 72.400 96.290 72.680
-gilbert_layout::rect via3 95.990 90.260 96.310 90.580
-gilbert_layout::rect via2 97.010 30.760 97.290 31.040
-gilbert_layout::rect via2 97.010 38.970 97.290 39.250
-gilbert_layout::rect via3 96.990 142.540 97.310 142.860
-gilbert_layout::rect via2 98.010 51.670 98.290 51.950
-gilbert_layout::rect via3 97.990 141.620 98.310 141.940
-gilbert_layout::rect via2 99.010 71.820 99.290 72.100
+gilbert_layout::rect via2 93.010 31.260 93.290 31.540
+gilbert_layout::rect via2 93.010 39.470 93.290 39.750
+gilbert_layout::rect via2 94.010 77.640 94.290 77.920
+gilbert_layout::rect via2 94.010 90.320 94.290 90.600
+gilbert_layout::rect via2 94.010 103.580 94.290 103.860
+gilbert_layout::rect via3 93.990 54.700 94.310 55.020
+gilbert_layout::rect via2 95.010 90.900 95.290 91.180
+gilbert_layout::rect via3 94.990 61.060 95.310 61.380
+gilbert_layout::rect via2 96.010 72.320 96.290 72.600
+gilbert_layout::rect via3 95.990 90.180 96.310 90.500
+gilbert_layout::rect via2 97.010 30.680 97.290 30.960
+gilbert_layout::rect via2 97.010 38.890 97.290 39.170
+gilbert_layout::rect via3 96.990 142.660 97.310 142.980
+gilbert_layout::rect via2 98.010 51.590 98.290 51.870
+gilbert_layout::rect via3 97.990 141.740 98.310 142.060
+gilbert_layout::rect via2 99.010 71.740 99.290 72.020
 gilbert_layout::rect via3 98.990 152.400 99.310 152.720
-gilbert_layout::rect via2 100.010 84.350 100.290 84.630
-gilbert_layout::rect via2 100.010 97.610 100.290 97.890
-gilbert_layout::rect via2 100.010 114.940 100.290 115.220
-gilbert_layout::rect via2 101.010 40.130 101.290 40.410
-gilbert_layout::rect via2 101.010 52.830 101.290 53.110
-gilbert_layout::rect via2 101.010 78.300 101.290 78.580
-gilbert_layout::rect via2 101.010 91.560 101.290 91.840
-gilbert_layout::rect via2 101.010 104.240 101.290 104.520
+gilbert_layout::rect via2 100.010 84.270 100.290 84.550
+gilbert_layout::rect via2 100.010 97.530 100.290 97.810
+gilbert_layout::rect via2 100.010 110.210 100.290 110.490
+gilbert_layout::rect via2 100.010 114.860 100.290 115.140
+gilbert_layout::rect via2 101.010 40.050 101.290 40.330
+gilbert_layout::rect via2 101.010 52.750 101.290 53.030
+gilbert_layout::rect via2 101.010 78.220 101.290 78.500
+gilbert_layout::rect via2 101.010 91.480 101.290 91.760
+gilbert_layout::rect via2 101.010 104.160 101.290 104.440
 gilbert_layout::rect via2 101.010 0.160 101.290 0.440
 gilbert_layout::rect via1 101.020 0.170 101.280 0.430
 gilbert_layout::pin VDD 1 m4 67.205 152.060 68.205 153.060
@@ -4196,7 +4253,7 @@ gilbert_layout::pin IFP 6 m4 42.840 71.475 43.340 71.975
 gilbert_layout::pin IFP 6 m4 44.215 96.695 44.715 97.195
 gilbert_layout::pin IFN 7 m4 92.070 71.475 92.570 71.975
 gilbert_layout::pin IFN 7 m4 90.690 96.695 91.190 97.195
-gilbert_layout::pin IFO 8 m3 53.435 142.880 53.635 143.080
+gilbert_layout::pin IFO 8 m3 53.435 142.800 53.635 143.000
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

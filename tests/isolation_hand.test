@@ -328,6 +328,7 @@ test isolation_hand-clean {the same copy with no offset leaves no line at f_lo} 
     set copy [file join $scratch clean.spice]
     held_copy $schematic $bench $copy 0 $conditions $scratch clean
     set read [handrun::run [handrun::assemble $bench $copy $conditions] $scratch clean]
+    puts [format "clean copy: lo_if_db %.2f" [dict get $read lo_if_db]]
     expr {[dict get $read lo_if_db] > 100}
 } -result 1
 

@@ -1,6 +1,6 @@
 # Gilbert mixer
 
-The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. In front of the core sits the S2D input stage, which takes the single-ended RF port, and beside the IF nodes the D2S output stage, which drives IFO (see S2D and D2S stages). Both are sized by the tool and drawn by the layout emitter, but after extraction the S2D gives the chain far less gain than on the schematic (After extraction, below), so the conversion gain row is not met yet.
+The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. In front of the core sits the S2D input stage, which takes the single-ended RF port, and beside the IF nodes the D2S output stage, which drives IFO (see S2D and D2S stages). Both are sized by the tool and drawn by the layout emitter. After extraction the S2D gives the chain about 3 dB, against 4 dB on the schematic, and it took four attempts to get there (After extraction, below).
 
 Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` (`make emit`): the netlist design/gilbert_mixer/gilbert_mixer.spice and the Magic script design/gilbert_mixer/gilbert_mixer_layout.tcl.
 
@@ -91,26 +91,26 @@ The S2D is a degenerated differential pair of nfet_01v8 units (MI1, MI2, W=5 L=0
 | group | devices | size |
 |---|---|---|
 | S2D pair | MI1a-b, MI2a-b | 2 units of nfet_01v8 W=5 L=0.15 a side |
-| S2D degeneration | RI1a, RI2a | one res_high_po_5p73 strip L=0.78 a side, to the tail node TI |
-| S2D tail | MITa-x | 24 units of nfet W=4 L=1 on VN |
-| S2D loads | RDI1, RDI2 | res_high_po_1p41 L=2.88 to VDD |
+| S2D degeneration | RI1a-b, RI2a-b | two res_high_po_5p73 strips L=0.85 in parallel a side, to the tail node TI |
+| S2D tail | MITa-ah | 34 units of nfet W=4 L=1 on VN |
+| S2D loads | RDI1, RDI2 | res_high_po_1p41 L=3.15 to VDD |
 | S2D coupling and bias | CI1, CI2, RGI1, RGI2 | cap_mim_m3_1 25.26 um; res_high_po_0p35 L=10.09 from VBS |
-| S2D bias divider | RV3, RV4a-d, CBS | res_high_po_0p35, 8.8 k over 51.2 k, so VBS is 0.853 VDD |
-| D2S pair | MO1a-d, MO2a-d | 4 units of nfet W=5 L=0.15 a side |
+| S2D bias divider | RV3, RV4a-d, CBS | res_high_po_0p35, 7.2 k over 52.8 k, so VBS is 0.88 VDD |
+| D2S pair | MO1a-b, MO2a-b | 2 units of nfet W=5 L=0.15 a side |
 | D2S mirror | MO3a-b, MO4a-b | 2 units of pfet W=10 L=0.5 a side |
-| D2S tail | MOTa-m | 13 units of nfet W=4 L=1 on VN |
+| D2S tail | MOTa-g | 7 units of nfet W=4 L=1 on VN |
 
 `jarsize::mixer::stages` sizes both from the tables, inside the search, so every point's checks and current hold them:
 
-1. Tails. Each tail takes whole reference units for its planned current at tt, 0.65 mA for the S2D and 0.35 mA for the D2S (rules s2d_current and d2s_current). With 28.1 uA a unit that is 24 and 13 units.
+1. Tails. Each tail takes whole reference units for its current at tt, 0.90 mA for the S2D and 0.17 mA for the D2S (rules s2d_current and d2s_current). With 28.1 uA a unit that is 34 and 7 units. The architecture's plan was 0.6 and 0.35 mA, but after extraction the S2D needs the larger share (After extraction).
 2. S2D pair and degeneration. The pair starts at one unit and the degeneration at gm Rs = 0.2, drawn as res_high_po_5p73 strips in parallel. Rs steps up by 0.05 in gm Rs while the pair's own IIP3 is short of the target plus 6 dB at any corner. A margin that falls short moves the pair to one more unit, up to the most that keep 0.2 V of overdrive (2/(gm/ID)) at tt. One unit at 0.33 mA leaves the pair 0.39 V of VDSAT at ss_hot, and with the tail's need below it no load is short enough for both, so the tool takes two units.
 3. VBS. The divider is placed so that the tail keeps VDSAT plus 0.1 V at ss_hot on the trough of a -10 dBm signal, where the tail node falls by half the input amplitude. The tail's VDSAT is 2/(gm/ID) of a unit at MB1's own bias, 0.31 V at ss_hot, so VBS sits higher than the 0.83 VDD of the first sweep.
 4. Load. The load gives the planned 4 dB (rule s2d_gain_db) at f_rf with the output pole, at the corner of most gain. The quad's ratio is held to the whole chain's gain, and with the load set for 4 dB at tt the S2D gave 4.4 dB at ff_cold, which took the ratio there under 1.3 and moved the search to a smaller core with 2.4 dB at ss_hot. The load is never longer than leaves the pair its margin at DC.
 5. D2S. The pair is at gm/ID 12 and the mirror at gm/ID 5 (L=0.5), each for half the tail. The pair's gates count in the IF node's capacitance, so the IF MIMs shrink from 21.77 to 21.61 um to keep the pole at 180 MHz at tt.
 
-The prediction at each corner solves the S2D's DC point from the tables: the tail carries what its units give at VN and the tail node's voltage, and the tail node settles where the pair's VGS and the drop on Rs leave it below VBS. The gain is g1 R_L/sqrt(1 + (f_rf/f_p)^2), with R_L the load beside the pair's degenerated output resistance and the RF gate's bias resistor. The output node holds the RF pair's gate through CR1 (about 72 fF), the pair's drain (rule drain_cap) and 30 fF for the coupling plate's bottom plate and the wiring (rule s2d_node_cap), which the schematic does not have. For IIP3 we take b1, b2 and b3 of one degenerated device (as for the RF pair). The tail holds the pair's sum, so its node moves by -b2 v^2/(4 b1), and a differential input v gives g1 = b1 and g3 = b3/4 - b2^2/(2 b1). For a square-law pair this is the familiar sqrt(32/3) Vov. The chain's IIP3 takes the S2D's and the core's third-order terms in phase. The S2D's margins are taken on the trough at -10 dBm. The tail's VDS is the tail node less half the input amplitude, and the pair's is its drain less half the output swing, less its source raised by half the input and its own signal current through Rs. The D2S's current and its tail's margin are printed but not refused.
+The prediction at each corner solves the S2D's DC point from the tables: the tail carries what its units give at VN and the tail node's voltage, and the tail node settles where the pair's VGS and the drop on Rs leave it below VBS. The gain is g1 R_L/sqrt(1 + (f_rf/f_p)^2), with R_L the load beside the pair's degenerated output resistance and the RF gate's bias resistor. The output node holds the RF pair's gate through CR1 (about 72 fF), the pair's drain (rule drain_cap) and 150 fF for the coupling plate's bottom plate and the wiring (rule s2d_node_cap), which the schematic does not have. The extraction puts about 92 fF of wiring and bottom plate there, and 150 fF is what brings the prediction near the extracted gain (After extraction). For IIP3 we take b1, b2 and b3 of one degenerated device (as for the RF pair). The tail holds the pair's sum, so its node moves by -b2 v^2/(4 b1), and a differential input v gives g1 = b1 and g3 = b3/4 - b2^2/(2 b1). For a square-law pair this is the familiar sqrt(32/3) Vov. The chain's IIP3 takes the S2D's and the core's third-order terms in phase. The S2D's margins are taken on the trough at -10 dBm. The tail's VDS is the tail node less half the input amplitude, and the pair's is its drain less half the output swing, less its source raised by half the input and its own signal current through Rs. The D2S's current and its tail's margin are printed but not refused.
 
-Predicted by the tool, in the same run as the core's table above:
+Predicted by the tool for the sizing of commit c0e30ec (0.65 mA S2D, 0.35 mA D2S, 30 fF node rule), in the same run as the core's table above. The current sizing's figures are in After extraction.
 
 | corner | S2D current (mA) | S2D gain (dB) | output pole (MHz) | S2D own IIP3 (dBm) | tail margin (V) | pair margin (V) | VBS (V) | D2S current (mA) | D2S tail margin (V) | chain gain (dB) | chain IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -151,9 +151,12 @@ So the S2D gives -0.1 to +0.5 dB after extraction against 4.0 to 4.3 dB on the s
 Attempts so far:
 
 1. As sized (commit c81dcde): the figures above, chain gain 3.80 dB at ss_hot.
-2. Shorter tracks (commit 9275a85): the metal2 tracks of GRF1/2, RFP/RFN and GI1/GI2 run only between their first and last drop, and the capacitors' strips are met at the height nearest the nets' verticals. The summed capacitance fell to 104, 100 and 86 fF (RFP, GRF1, GI1), and `signoff sim signoff/mixer.toml conv --corner tt` on the extracted netlist gave 5.35 dB at tt. The other corners have not been run.
+2. Shorter tracks (commit 9275a85 on branch crfix, merged): the metal2 tracks of GRF1/2, RFP/RFN and GI1/GI2 run only between their first and last drop, and the capacitors' strips are met at the height nearest the nets' verticals. The summed capacitance fell to 104, 100 and 86 fF (RFP, GRF1, GI1), and `signoff sim signoff/mixer.toml conv --corner tt` on the extracted netlist gave 5.35 dB at tt. The other corners have not been run.
 
-The sizing's own model puts 30 fF of plate and wiring on the S2D's output (rule s2d_node_cap). With 92 fF, the extracted wiring and bottom plate of attempt 2, the tool lengthens the load to L=3.87 um and still predicts 3.39, 2.97 and 4.02 dB for the S2D at tt, ss_hot and ff_cold (a run of the tool with the rule changed by hand, not committed), against about 0.9 dB simulated at tt. So part of the loss is still outside the model. What is left to try is more transconductance a unit of capacitance: a larger share of the current for the S2D, paid for by the D2S (with a 0.17 mA tail, a 10 um pair device and a 20 um mirror device a side, the ifo bench gave IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe on the schematic at the three corners), a shorter load, and the coupling capacitors next to the RF pair, which would make the block 20 to 28 um taller.
+3. More current for the S2D (commit 8a85787): rule s2d_node_cap at 92 fF, the extracted wiring and bottom plate of attempt 2, the S2D tail at 0.82 mA (31 units) and the D2S tail at 0.17 mA (7 units) to pay for it. On the schematic a 0.17 mA D2S tail, with a 10 um pair device and a 20 um mirror device a side, had given IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe at the three corners. The tool chose two degeneration strips a side, a load of L=2.32 um and VBS at 0.87 VDD, and predicted 3.65, 3.50 and 4.03 dB for the S2D. `signoff sim signoff/mixer.toml conv --corner CORNER` on the extracted netlist (DRC, LVS and extraction passed) gave 6.26, 5.75 and 6.63 dB at tt, ss_hot and ff_cold, and the block drew 3.61, 3.72 and 3.66 mA. So ss_hot missed by 0.25 dB, and the S2D still gave about 2 dB less than predicted.
+4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction.
+
+With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. We have not yet found where the rest comes from (the pair's and the loads' own junction and plate capacitance are candidates).
 
 ## IF common-mode loop
 
@@ -221,7 +224,7 @@ The startup bench holds the reference to its range after a 10 ms VDD ramp and af
 
 ## Stages still to come
 
-IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S pair's tail no margin (S2D and D2S stages). The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. In the first extracted run the op bench put IFO at 0.35, 0.33 and 0.44 V (DO at 0.51, 0.54 and 0.54 V) at tt, ss_hot and ff_cold with the 0.35 mA tail, so the mirror's VSG leaves MO2 near triode. The smaller tail of After extraction lifts IFO to about 0.6 V on the schematic.
+IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S pair's tail no margin (S2D and D2S stages). The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. In the first extracted run the op bench put IFO at 0.35, 0.33 and 0.44 V (DO at 0.51, 0.54 and 0.54 V) at tt, ss_hot and ff_cold with the first sizing's 0.35 mA tail, so the mirror's VSG left MO2 near triode. The 0.17 mA tail of the current sizing lifts IFO to about 0.6 V on the schematic.
 
 The noise bench will use a frozen-LO model. With the LO frozen the circuit does not convert, so a .noise run at the 20 MHz IF would see the RF gate bias resistors at 20 MHz, where each looks like 3.9 kohm at the gate instead of 3 ohm at 900 MHz, and report a noise figure above 16 dB. The model therefore takes the noise of the stages before the quad at 860 and 900 MHz, as current into the quad weighted by the LO phases, and only the quad and load noise at 20 MHz.
 

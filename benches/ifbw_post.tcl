@@ -33,17 +33,4 @@ proc ifbw::report {values} {
     join $lines \n
 }
 
-proc ifbw::main {} {
-    variable steps
-    variable names
-    set values [stepped::values [stepped::log] $steps $names]
-    stepped::load
-    puts [report $values]
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {ifbw::main} message]} {
-        puts stderr "ifbw_post: $message"
-        exit 1
-    }
-}
+stepped::main ifbw [info script]

@@ -44,17 +44,4 @@ proc p1db::report {values} {
     join $lines \n
 }
 
-proc p1db::main {} {
-    variable steps
-    variable names
-    set values [stepped::values [stepped::log] $steps $names]
-    stepped::load
-    puts [report $values]
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {p1db::main} message]} {
-        puts stderr "p1db_post: $message"
-        exit 1
-    }
-}
+stepped::main p1db [info script]

@@ -112,3 +112,19 @@ proc stepped::load {} {
     lappend ::auto_path [file join $root jarsize]
     package require jarsize
 }
+
+# a bench's post script run as a process: its figures, or the error and exit 1
+proc stepped::main {bench script} {
+    global argv0
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {
+        set values [values [log] [set ${bench}::steps] [set ${bench}::names]]
+        load
+        puts [${bench}::report $values]
+    } message]} {
+        puts stderr "${bench}_post: $message"
+        exit 1
+    }
+}

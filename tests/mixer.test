@@ -454,11 +454,12 @@ test s2d-sizing {the sized S2D keeps 0.2 V of overdrive at tt, its tail at least
         [lsearch -all -inline -glob [dict get $design failed] "*S2D*"]
 } -result {1 1 {}}
 
-test s2d-currents {the stages carry their planned currents at tt within one reference unit} -body {
+test s2d-currents {the stages carry their rules' currents at tt within one reference unit} -body {
     set design [jarsize::mixer gilbert {*}$good -emit 0 -quiet 1]
     set at [dict get $design predicted tt]
     set unit [dict get $design ref_current]
-    list [expr {abs([dict get $at s2d current] - 0.65e-3) < $unit}] [expr {abs([dict get $at d2s current] - 0.35e-3) < $unit}]
+    list [expr {abs([dict get $at s2d current] - [jarsize::mixer::rule s2d_current]) < $unit}] \
+        [expr {abs([dict get $at d2s current] - [jarsize::mixer::rule d2s_current]) < $unit}]
 } -result {1 1}
 
 test s2d-if-pole {the IF MIM takes the D2S gates in and keeps the pole at 180 MHz at tt} -body {

@@ -154,7 +154,7 @@ Attempts so far:
 2. Shorter tracks (commit 9275a85 on branch crfix, merged): the metal2 tracks of GRF1/2, RFP/RFN and GI1/GI2 run only between their first and last drop, and the capacitors' strips are met at the height nearest the nets' verticals. The summed capacitance fell to 104, 100 and 86 fF (RFP, GRF1, GI1), and `signoff sim signoff/mixer.toml conv --corner tt` on the extracted netlist gave 5.35 dB at tt. The other corners have not been run.
 
 3. More current for the S2D (commit 8a85787): rule s2d_node_cap at 92 fF, the extracted wiring and bottom plate of attempt 2, the S2D tail at 0.82 mA (31 units) and the D2S tail at 0.17 mA (7 units) to pay for it. On the schematic a 0.17 mA D2S tail, with a 10 um pair device and a 20 um mirror device a side, had given IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe at the three corners. The tool chose two degeneration strips a side, a load of L=2.32 um and VBS at 0.87 VDD, and predicted 3.65, 3.50 and 4.03 dB for the S2D. `signoff sim signoff/mixer.toml conv --corner CORNER` on the extracted netlist (DRC, LVS and extraction passed) gave 6.26, 5.75 and 6.63 dB at tt, ss_hot and ff_cold, and the block drew 3.61, 3.72 and 3.66 mA. So ss_hot missed by 0.25 dB, and the S2D still gave about 2 dB less than predicted.
-4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction.
+4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. In a `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on the same views (2026-12-25, still running when this was written), the p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
 
 With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. We have not yet found where the rest comes from. The pair's and the loads' own junction and plate capacitance are candidates, and so is the S2D's current: after extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted (0.54 against 0.66 mA on the first sizing), while the block's total is within 2 percent of the prediction.
 

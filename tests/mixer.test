@@ -493,4 +493,20 @@ test notbuilt {a part not built yet says so and names its pending row} -body {
     jarsize::cace emit mixer
 } -returnCodes error -result {jarsize::cace is not built yet (signoff/pending row jarsize:cace)}
 
+# The op bench takes the D2S tail out of the RF pair's current as copies of
+# the reference leg, so its count must follow the committed netlist.
+test op-d2s-tail {the op bench's d2s_tail is the committed netlist's count of MOT units} -body {
+    set channel [open [file join $root benches op.sp]]
+    set deck [read $channel]
+    close $channel
+    set channel [open [file join $root design gilbert_mixer gilbert_mixer.spice]]
+    set netlist [read $channel]
+    close $channel
+    if {![regexp -line {^\.param d2s_tail=(\d+)$} $deck -> count]} {
+        error "op.sp has no .param d2s_tail"
+    }
+    set units [regexp -all -line {^XMOT[a-z]+ TO VN VSS VSS } $netlist]
+    list [expr {$units > 0}] [expr {$count == $units}]
+} -result {1 1}
+
 cleanupTests

@@ -32,6 +32,10 @@ namespace eval jarsize::layout::gilbert {
     variable capGroups {crf clo cif ccomp cs2d}
     # arrays in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
     variable ringOf {pmos n}
+    # Band nets whose vertical spans several slots, by side. The tails
+    # return about 1.1 mA through the right band's VSS vertical, where a
+    # standard one dropped about 10 mV.
+    variable bandSlots {right {VSS 3}}
     # the plan's working state, read and written by its steps
     variable fp {}
 }
@@ -190,6 +194,7 @@ proc jarsize::layout::gilbert::plan {devices} {
     placeCapacitors
     drawFrame
     placeVerticals
+    groundStrap
     edgeTerminals
     foreach job [jogJobs] {
         drawJog $job
@@ -493,7 +498,10 @@ proc jarsize::layout::gilbert::columnWidths {} {
     set bandOuter [dict create]
     set need [expr {$rdegOuter + [R edgeMargin] + $band}]
     foreach side $sides {
-        set count [llength [dict get $bandNets $side]]
+        set count 0
+        foreach net [dict get $bandNets $side] {
+            incr count [slotsOf $side $net]
+        }
         dict set bandOuter $side [expr {$columnEdge + $inset + ($count - 1) * [R verticalPitch] + [R vertical] / 2}]
         set inner [expr {($inset + $count * [R verticalPitch]) / 2 + [G 0.5]}]
         foreach array [dict get $biasArrays $side] {
@@ -509,6 +517,11 @@ proc jarsize::layout::gilbert::columnWidths {} {
     }
     set need [expr {max($need, $pmosHalf + abs($pmosShift) + $band + [R wellGrow] + [R edgeMargin] + $band)}]
     keep rows coreHalf rdegHalf pmosHalf pmosShift band inset columnEdge plateGap biasInner bandOuter need
+}
+
+proc jarsize::layout::gilbert::slotsOf {side net} {
+    variable bandSlots
+    expr {[dict exists $bandSlots $side $net] ? [dict get $bandSlots $side $net] : 1}
 }
 
 # Offset that brings the centre of these units, as the rows are arranged,
@@ -795,14 +808,43 @@ proc jarsize::layout::gilbert::placeVerticals {} {
         set sign [expr {$side eq "left" ? -1 : 1}]
         set slot 0
         foreach net [dict get $bandNets $side] {
-            set x [expr {$centre + $sign * ($columnEdge + $inset + $slot * [R verticalPitch])}]
-            incr slot
-            set id [addVertical $net $x]
+            set span [expr {[slotsOf $side $net] - 1}]
+            set x [expr {$centre + $sign * ($columnEdge + $inset + $slot * [R verticalPitch] + $span * [R verticalPitch] / 2)}]
+            incr slot [expr {$span + 1}]
+            set id [addVertical $net $x [expr {[R vertical] + $span * [R verticalPitch]}]]
             landTracks $id $tracks $net $x
             dict lappend members $net [list $id $x $side]
         }
     }
     keep members coreVertical
+}
+
+# A metal3 strap over the bottom of the ring from the outermost VSS vertical
+# on one side to the other, below the arrays. It takes the bias columns'
+# return current to the VSS pin, which the ring's metal1 alone brought with
+# several mV of drop.
+proc jarsize::layout::gilbert::groundStrap {} {
+    take {members base ringY band}
+    set lows {}
+    set highs {}
+    set coreLows {}
+    set coreHighs {}
+    foreach member [dict get $members VSS] {
+        lassign $member id x column
+        set half [expr {[verticalWidth $id] / 2}]
+        lappend lows [expr {$x - $half}]
+        lappend highs [expr {$x + $half}]
+        if {$column eq "core"} {
+            lappend coreLows [expr {$x - $half}]
+            lappend coreHighs [expr {$x + $half}]
+        }
+    }
+    wire VSS m3 [list [tcl::mathfunc::min {*}$lows] 0 [tcl::mathfunc::max {*}$highs] [expr {$base - [R metalSpace]}]]
+
+    # cuts to the ring across the core's VSS verticals, beside the pin
+    set low [tcl::mathfunc::min {*}$coreLows]
+    set high [tcl::mathfunc::max {*}$coreHighs]
+    drawWideLanding [topCell] [expr {($low + $high) / 2}] $ringY ring [expr {$high - $low}] $band VSS
 }
 
 # Supplies: VDD verticals up to the rail, VSS verticals down to the ring.

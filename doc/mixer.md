@@ -154,9 +154,9 @@ Attempts so far:
 2. Shorter tracks (commit 9275a85 on branch crfix, merged): the metal2 tracks of GRF1/2, RFP/RFN and GI1/GI2 run only between their first and last drop, and the capacitors' strips are met at the height nearest the nets' verticals. The summed capacitance fell to 104, 100 and 86 fF (RFP, GRF1, GI1), and `signoff sim signoff/mixer.toml conv --corner tt` on the extracted netlist gave 5.35 dB at tt. The other corners have not been run.
 
 3. More current for the S2D (commit 8a85787): rule s2d_node_cap at 92 fF, the extracted wiring and bottom plate of attempt 2, the S2D tail at 0.82 mA (31 units) and the D2S tail at 0.17 mA (7 units) to pay for it. On the schematic a 0.17 mA D2S tail, with a 10 um pair device and a 20 um mirror device a side, had given IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe at the three corners. The tool chose two degeneration strips a side, a load of L=2.32 um and VBS at 0.87 VDD, and predicted 3.65, 3.50 and 4.03 dB for the S2D. `signoff sim signoff/mixer.toml conv --corner CORNER` on the extracted netlist (DRC, LVS and extraction passed) gave 6.26, 5.75 and 6.63 dB at tt, ss_hot and ff_cold, and the block drew 3.61, 3.72 and 3.66 mA. So ss_hot missed by 0.25 dB, and the S2D still gave about 2 dB less than predicted.
-4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. In a `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on the same views (2026-12-25, still running when this was written), the p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
+4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. The whole specification run on the same views (Sign-off figures, 2026-12-26) met all six binding rows at the three corners. The p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
 
-With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. We have not yet found where the rest comes from. The pair's and the loads' own junction and plate capacitance are candidates, and so is the S2D's current: after extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted (0.54 against 0.66 mA on the first sizing), while the block's total is within 2 percent of the prediction.
+With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out.
 
 ## IF common-mode loop
 
@@ -335,36 +335,78 @@ On the schematic the -3 dB point lies 11 to 18 percent above the sizing's single
 
 ## Prediction against simulation
 
-`tests/predict.test` sizes the mixer, and the bare core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, and runs the conv and twotone benches on each schematic at tt, and on the sized mixer at ss_hot and ff_cold too. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run in `make test` on 2026-12-25, at the committed sizing:
+`tests/predict.test` sizes the mixer, and the core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, each behind the S2D that the tool sizes for it, and runs the conv and twotone benches on each schematic at tt, and on the sized mixer at ss_hot and ff_cold too. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run in `make test` on a clean clone of commit 5da0092, 2026-12-26:
 
 | case | gain predicted (dB) | gain simulated (dB) | IIP3 predicted (dBm) | IIP3 simulated (dBm) | sum predicted | sum simulated | current predicted (mA) | current simulated (mA) |
 |---|---|---|---|---|---|---|---|---|
-| sized mixer, tt | 5.70 | 6.05 | 12.34 | 10.43 | 18.04 | 16.48 | 2.600 | 2.555 |
-| sized mixer, ss_hot | 4.97 | 5.42 | 13.23 | 10.54 | 18.20 | 15.96 | 2.716 | 2.666 |
-| sized mixer, ff_cold | 6.57 | 6.78 | 11.05 | 8.78 | 17.62 | 15.55 | 2.668 | 2.613 |
-| core, 0.7 mA, gm Rs 0.2 | 0.04 | 0.66 | 12.35 | 11.61 | 12.39 | 12.26 | 1.539 | 1.518 |
-| core, 0.7 mA, gm Rs 0.6 | -2.60 | -2.03 | 14.57 | 14.52 | 11.97 | 12.49 | 1.579 | 1.559 |
-| core, 1.0 mA, gm Rs 0.2 | 2.69 | 3.19 | 12.36 | 11.29 | 15.05 | 14.48 | 2.054 | 2.026 |
-| core, 1.0 mA, gm Rs 0.6 | 0.05 | 0.50 | 14.49 | 14.18 | 14.54 | 14.69 | 2.108 | 2.086 |
+| sized mixer, tt | 9.33 | 12.26 | 6.78 | 3.75 | 16.11 | 16.02 | 3.755 | 3.691 |
+| sized mixer, ss_hot | 8.06 | 11.90 | 8.20 | 3.37 | 16.25 | 15.27 | 3.870 | 3.791 |
+| sized mixer, ff_cold | 10.59 | 12.48 | 5.22 | 2.98 | 15.81 | 15.46 | 3.838 | 3.777 |
+| core, 0.7 mA, gm Rs 0.2 | 3.72 | 5.85 | 6.69 | 5.49 | 10.41 | 11.35 | 2.689 | 2.648 |
+| core, 0.7 mA, gm Rs 0.6 | 1.08 | 3.17 | 7.97 | 7.71 | 9.05 | 10.87 | 2.729 | 2.689 |
+| core, 1.0 mA, gm Rs 0.2 | 6.31 | 8.54 | 6.74 | 5.14 | 13.05 | 13.69 | 3.197 | 3.151 |
+| core, 1.0 mA, gm Rs 0.6 | 3.67 | 5.87 | 7.96 | 7.37 | 11.64 | 13.24 | 3.251 | 3.209 |
 
-Gain comes within 0.6 dB and current within 2 percent. The predicted IIP3 is 0.05 to 2.7 dB high, and the sum 1.6 to 2.2 dB high on the sized mixer at the three corners, inside the 3 dB aim, so no `jarsize:predict:sum` row is needed. The prediction holds the RF device's distortion only, and the gap grows where the quad's VDS is least (ff_cold). Before the loop, with the quad at 0.30 V of VDS at ss_hot, the sized mixer missed the IIP3 aim at tt by 0.06 dB and the 1.0 mA core by 0.10 dB. Those misses are gone at the loop's sizing.
+The sum comes within 1.9 dB and the current within 2 percent. The gain is predicted 1.9 to 3.8 dB low, because the prediction puts 150 fF on each S2D output (rule s2d_node_cap) to stand for the extracted loss, and the schematic has none of it. The gain cases at tt and the sized mixer's IIP3 at tt (3.02 dB high) fail their aims, and all six stay in as listed misses (tests/misses.txt). After extraction the sized mixer gives 7.33, 6.74 and 7.50 dB (Sign-off figures), 2.0, 1.3 and 3.1 dB under the prediction at tt, ss_hot and ff_cold. A prediction of the schematic would leave the node at the drawn devices' own capacitance, and the test would then hold the schematic to it. That is not built yet.
+
+The core-alone table of the loop's sizing (make test of 2026-12-25) gave the gain within 0.6 dB and the current within 2 percent, with the predicted IIP3 0.05 to 2.7 dB high.
 
 ## Sign-off figures
 
-From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone of commit e2df314, whose views are the committed ones, 2026-12-25 (signoff 1.6c, RC-extracted netlist, the corners of the specification):
+From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec -v` on a clean clone of commit 5da0092, whose views are the committed ones, 2026-12-26 (signoff 1.6c, RC-extracted netlist, the corners of the specification, 55 minutes on eight cores). It is the whole block, from the single-ended RF pin through the S2D, the core and the D2S. Every binding row is met at every corner. The isolation figure is the worst of 30 mismatch samples at each corner, and the sample is named.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| conversion_gain (dB) | at least 6 | 4.42 | 3.88 | 4.77 | missed, pending |
+| conversion_gain (dB) | at least 6 | 7.33 | 6.74 | 7.50 | met |
+| iip3 (dBm) | at least 0 | 6.88 | 6.51 | 6.46 | met |
+| input_p1db (dBm) | at least -10 | -2.49 | -2.94 | -3.09 | met |
+| supply_current (mA) | at most 4 | 3.69 | 3.80 | 3.73 | met |
+| lo_if_isolation (dB) | at least 35 | 39.49 (sample 8) | 41.23 (sample 8) | 37.81 (sample 8) | met |
+| if_bandwidth (MHz) | at least 100 | 152.2 | 132.2 | 183.2 | met |
+| cm_phase_margin (deg), our own row | at least 60 | 86.83 | 87.96 | 85.44 | met |
+| if_cm_ramp (mV), our own row | -20 to 20 | 1.97 | 1.83 | 1.46 | met |
+| noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
+| width and height (stretch) | at most 120 um | 135.66 x 154.91 um | | | missed, pending |
+| reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.87 | 28.41 | 27.98 | met |
+| reference after a forced zero start (uA), goal 12 to 37 | | 27.86 | 28.41 | 28.00 | met |
+
+The cmloop bench reads unity gain at 7.08, 5.19 and 9.53 MHz and a DC loop gain of 48.5, 47.0 and 50.5 dB at tt, ss_hot and ff_cold. The op bench in the same run:
+
+| corner | idd (mA) | S2D current (mA) | IFO (V) |
+|---|---|---|---|
+| tt | 3.693 | 0.713 | 0.427 |
+| ss_hot | 3.801 | 0.745 | 0.397 |
+| ff_cold | 3.730 | 0.695 | 0.531 |
+
+The S2D carries 0.71 mA at tt against 0.92 mA on the schematic. A DC operating point of the extracted netlist at tt shows why. The tails of the S2D and the D2S sit at the top of the right bias column, and their sources are 24 to 27 mV over the VSS pin, while the reference's diode device in the left column is 4 mV over it. Their return current runs down the right band's 0.42 um metal3 VSS vertical and along the ring's metal1 to the single pin, so each tail unit sees about 21 mV less gate drive than the reference and carries about 20 percent less. The same drop leaves the D2S short and IFO low. A wider VSS return for the bias columns is being drawn on a branch of its own and is not in these views.
+
+### The half-width LO fault
+
+The fault list plants MQ1 at half width in the netlist and the layout (tests/faults/quad_half_width.patch), which unbalances the quad. With the S2D in front we ran the isolation bench on that fault's extracted views with 30 samples (`signoff sim signoff/mixer.toml isolation --corner CORNER --samples 30` in a clean clone of commit 5da0092 with the patch applied, 2026-12-26). The row is not caught, though it comes within 0.14 dB at ff_cold:
+
+| corner | worst with the fault (dB) | worst of the clean block (dB) |
+|---|---|---|
+| tt | 38.19 (sample 8) | 39.49 (sample 8) |
+| ff_cold | 35.14 (sample 21) | 37.81 (sample 8) |
+
+A half-width device moves the LO mostly to DC and 2 f_lo, so the f_lo line at IF still comes from the RF pair's offset, and the fault only costs 1.3 to 2.7 dB. It stays open in signoff/pending, and CI reruns it at all three corners.
+
+### The core before the S2D
+
+From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone of commit e2df314, 2026-12-25, with the core alone driven from differential RF pins:
+
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| conversion_gain (dB) | at least 6 | 4.42 | 3.88 | 4.77 | missed on the core alone |
 | iip3 (dBm) | at least 0 | 10.60 | 10.32 | 9.72 | met |
 | supply_current (mA) | at most 4 | 2.49 | 2.60 | 2.51 | met |
 | lo_if_isolation (dB), worst of 30 samples | at least 35 | 44.06 (sample 9) | 45.61 (sample 9) | 42.28 (sample 9) | met |
 | cm_phase_margin (deg), our own row | at least 60 | 85.39 | 86.02 | 84.51 | met |
 | if_cm_ramp (mV), our own row | -20 to 20 | 2.95 | 3.10 | 2.16 | met |
-| input_p1db (dBm), signoff sim, benches of commit 95ee780 | at least -10 | none | none | none | no level falls 1 dB, pending (Compression bench) |
+| input_p1db (dBm), signoff sim, benches of commit 95ee780 | at least -10 | none | none | none | no level falls 1 dB on the core alone (Compression bench) |
 | if_bandwidth (MHz), signoff sim, benches of commit 95ee780 | at least 100 | 173.6 | 150.7 | 207.4 | met (IF bandwidth bench) |
 | noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
-| width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed, pending |
+| width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed |
 | reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.86 | 28.42 | 27.97 | met |
 | reference after a forced zero start (uA), goal 12 to 37 | | 27.60 | 28.68 | 27.94 | met |
 
@@ -391,8 +433,8 @@ The core's figures on the extracted netlist, before the loop (the clean-clone CI
 
 The IF common mode before is IFP from the op bench. The quad ratio takes the signal peak at -10 dBm through the planned 4 dB S2D as the tool predicts it. Before, it is the tool's own figure for the first cut (design review DR10 gives 2.04, 2.35 and 1.90 for the core alone, which the 4 dB S2D divides by 1.58). After, the tool's figure is scaled by the extracted core current over the predicted one (1.124 against 1.177 mA a device at tt). The extracted gain is 1.3 to 1.8 dB under the prediction, and if all of that were lost transconductance the signal peak would fall with it, so the ratio at ff_cold lies between 1.23 and 1.51. The compression bench shows the quad is not starved there. At -6 dBm, which a 4 dB S2D would give the core for -10 dBm at the pin, the extracted core compresses 0.22 dB at ff_cold.
 
-The sum at ss_hot is now 0.82 dB under tt's, where it was 3.05 dB under before, so the headroom rule holds after extraction as well as on the schematic (0.52 dB). The loop gave 2.5 dB of gain at tt and 2.7 dB at ss_hot, and 1.0 to 3.1 dB of IIP3, for 0.40 to 0.46 mA more current, most of it the larger RF pair's. The extracted gain at tt is 1.63 dB under the schematic's 6.05 dB, against an aim of 1.5 dB (pending row jarsize:wiring:gain_gap). The gain row misses its 6 dB because the S2D stage is not built yet.
+The sum at ss_hot is now 0.82 dB under tt's, where it was 3.05 dB under before, so the headroom rule holds after extraction as well as on the schematic (0.52 dB). The loop gave 2.5 dB of gain at tt and 2.7 dB at ss_hot, and 1.0 to 3.1 dB of IIP3, for 0.40 to 0.46 mA more current, most of it the larger RF pair's. The extracted gain at tt is 1.63 dB under the schematic's 6.05 dB, against an aim of 1.5 dB (pending row jarsize:wiring:gain_gap). On the core alone the gain row missed its 6 dB, and the S2D now gives the rest.
 
-DRC and LVS are clean, and the layout check passes. The block is 128.49 x 131.41 um, over the 120 um stretch rows, because the PMOS array, the amplifier and the two Miller capacitors (24 um plates) were added on two sides. That stands in signoff/pending (jarsize:layout:size).
+The block was then 128.49 x 131.41 um, over the 120 um stretch rows, because the PMOS array, the amplifier and the two Miller capacitors (24 um plates) were added on two sides. With the S2D and D2S it is 135.66 x 154.91 um, which stands in signoff/pending (jarsize:layout:size).
 
 The planted faults are judged by the whole sign-off in CI, and their figures are in signoff/pending.

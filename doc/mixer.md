@@ -388,7 +388,15 @@ The cmloop bench reads unity gain at 7.08, 5.19 and 9.53 MHz and a DC loop gain 
 | ss_hot | 3.801 | 0.745 | 0.397 |
 | ff_cold | 3.730 | 0.695 | 0.531 |
 
-The S2D carries 0.71 mA at tt against 0.92 mA on the schematic. A DC operating point of the extracted netlist at tt shows why. The tails of the S2D and the D2S sit at the top of the right bias column, and their sources are 24 to 27 mV over the VSS pin, while the reference's diode device in the left column is 4 mV over it. Their return current runs down the right band's 0.42 um metal3 VSS vertical and along the ring's metal1 to the single pin, so each tail unit sees about 21 mV less gate drive than the reference and carries about 20 percent less. The same drop leaves the D2S short and IFO low. A wider VSS return for the bias columns is being drawn on a branch of its own and is not in these views.
+The S2D carries 0.71 mA at tt against 0.92 mA on the schematic. A DC operating point of the extracted netlist at tt shows why. The tails of the S2D and the D2S sit at the top of the right bias column, and their sources are 24 to 27 mV over the VSS pin, while the reference's diode device in the left column is 4 mV over it. Their return current runs down the right band's 0.42 um metal3 VSS vertical and along the ring's metal1 to the single pin, so each tail unit sees about 21 mV less gate drive than the reference and carries about 20 percent less. The same drop leaves the D2S short and IFO low. Commit f513dd7 mends it after that run. The right band's VSS vertical spans three slots (2.42 um of metal3), and a metal3 strap along the bottom joins both bands' VSS verticals, with cuts to the ring beside the pin. The tails then sit 2.7 mV over the reference at every corner (DC operating points of the extracted netlist), and the op and conv benches on the extracted netlist give the figures below, against 7.33, 6.74 and 7.50 dB before. The block grows 2 um wider, to 137.66 um. The current rose but the gain hardly moved, so the S2D's extracted loss lies elsewhere (After extraction).
+
+| corner | S2D current (mA) | IFO (V) | idd (mA) | conv gain (dB) |
+|---|---|---|---|---|
+| tt | 0.845 | 0.416 | 3.643 | 7.43 |
+| ss_hot | 0.857 | 0.390 | 3.742 | 6.79 |
+| ff_cold | 0.849 | 0.515 | 3.693 | 7.47 |
+
+These are `signoff sim signoff/mixer.toml op|conv --corner CORNER` on the views of commit f513dd7, 2026-12-26. The whole specification has not been run on them yet.
 
 ### The half-width LO fault
 

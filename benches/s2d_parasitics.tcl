@@ -1,9 +1,10 @@
 # The tool's S2D gain at the three corners with a chosen output node and
 # extra source resistance, for comparison with the extracted chain
 # usage: tclsh benches/s2d_parasitics.tcl ?NODE_F SOURCE_OHM ...?
-# Each pair is a node capacitance in farads, which stands in for rule
-# s2d_node_cap, and a resistance in ohms added to each side's degeneration
-# in the gain (not in the DC point). Run from the project's root after make gmid.
+# Each pair is a node capacitance in farads and a resistance in ohms between
+# each side's sources and strips, in the gain only (not in the DC point),
+# which take the place of rules s2d_node_cap and s2d_source_res. Run from
+# the project's root after make gmid.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root jarsize]
@@ -24,20 +25,11 @@ foreach value $pairs {
 
 set design [jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2 -emit 0 -quiet 1]
 
-# The gain's degeneration is patched into a copy of the prediction, so the
-# sizing above is the committed one.
-set arguments [info args jarsize::mixer::S2dPredict]
-set body [info body jarsize::mixer::S2dPredict]
-set line {set rs [dict get $bias rs]}
-if {[string first $line $body] < 0} {
-    puts stderr "s2d_parasitics: the S2D prediction no longer reads its degeneration as expected"
-    exit 1
-}
-
+# The rules are set after the sizing, so the sizing is the committed one.
 puts [format "%-12s %-12s %-10s %-10s %-10s" node_fF source_ohm tt_db ss_hot_db ff_cold_db]
 foreach {node source} $pairs {
     dict set jarsize::mixer::rules s2d_node_cap $node
-    proc jarsize::mixer::S2dPredict $arguments [string map [list $line "set rs \[expr {\[dict get \$bias rs\] + $source}\]"] $body]
+    dict set jarsize::mixer::rules s2d_source_res $source
     set row [list [format %.0f [expr {$node * 1e15}]] [format %.0f $source]]
     foreach corner {tt ss_hot ff_cold} {
         set predicted [jarsize::mixer::predict $design $corner]

@@ -69,7 +69,8 @@ namespace eval jarsize::mixer {
         s2d_overdrive   0.20
         s2d_gm_rs       {0.20 0.05 1.0}
         s2d_margin      0.10
-        s2d_node_cap    150e-15
+        s2d_node_cap    78e-15
+        s2d_source_res  60.0
         d2s_current     0.17e-3
         d2s_level       12.0
         d2s_load_level  5.0
@@ -512,8 +513,13 @@ proc jarsize::mixer::S2dExcess {corner vn tail width vbs rs rd vdd vgs} {
 # g3 = b3/4 - b2^2/(2 b1) for a differential input v.
 proc jarsize::mixer::S2dPredict {design corner cgg} {
     set bias [S2dBias $design $corner]
-    set rs [dict get $bias rs]
     set half [expr {[dict get $bias current] / 2.0}]
+
+    # Rules s2d_source_res (the ohms between the pair's sources and its
+    # strips) and s2d_node_cap (each output's wiring and bottom plate) stand
+    # for the extracted layout, which the schematic lacks. The DC point keeps
+    # the strips alone.
+    set rs [expr {[dict get $bias rs] + [rule s2d_source_res]}]
     set width [dict get $bias width]
     set vsi [dict get $bias v_si]
     lassign [jarsize::mos::taylor nfet_01v8 $corner [rule rf_length] $width [dict get $bias vgs] \

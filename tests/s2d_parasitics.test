@@ -21,10 +21,10 @@ proc rows {output} {
 }
 
 # one run for every figure below
-lassign [study 150e-15 0 0 0 92e-15 59 92e-15 0 150e-15 0] status output
+lassign [study [jarsize::mixer::rule s2d_node_cap] [jarsize::mixer::rule s2d_source_res] 0 0 92e-15 59 92e-15 0 150e-15 0] status output
 set table [rows $output]
 
-test parasitics-committed {the committed node and no added resistance give the tool's own S2D gain} -body {
+test parasitics-committed {the rules' node and source resistance give the tool's own S2D gain} -body {
     set design [jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2 -emit 0 -quiet 1]
     set off {}
     foreach corner {tt ss_hot ff_cold} value [lrange [lindex $table 0] 2 end] {

@@ -30,10 +30,10 @@ set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.
 set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.58 guard 0]
 set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.71 guard 0]
 set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.35 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 6.27 guard 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.3 guard 0]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 6.17 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.32 guard 0]
 set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.85 guard 0]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 3.15 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 3.6 guard 0]
 set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
 set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
 set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
@@ -1509,8 +1509,8 @@ gilbert_layout::rect psc 21.750 14.415 21.920 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d16) -11.785 9.845 {}
-gilbert_layout::place $dev(d16) -9.775 9.845 {}
+gilbert_layout::place $dev(d16) -11.785 10.070 {}
+gilbert_layout::place $dev(d16) -9.775 10.070 {}
 gilbert_layout::place $dev(d17) -8.295 11.800 {}
 gilbert_layout::place $dev(d17) -7.345 11.800 {}
 gilbert_layout::place $dev(d17) -6.395 11.800 {}
@@ -1525,8 +1525,8 @@ gilbert_layout::place $dev(d17) 5.445 11.800 {}
 gilbert_layout::place $dev(d17) 6.395 11.800 {}
 gilbert_layout::place $dev(d17) 7.345 11.800 {}
 gilbert_layout::place $dev(d17) 8.295 11.800 {}
-gilbert_layout::place $dev(d16) 9.775 9.845 {}
-gilbert_layout::place $dev(d16) 11.785 9.845 {}
+gilbert_layout::place $dev(d16) 9.775 10.070 {}
+gilbert_layout::place $dev(d16) 11.785 10.070 {}
 gilbert_layout::rect m2 -10.500 1.100 -8.700 1.480
 gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
 gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
@@ -1538,7 +1538,7 @@ gilbert_layout::rect m1 -21.995 5.190 -21.675 5.510
 gilbert_layout::rect m2 -21.995 5.190 -21.675 5.510
 gilbert_layout::rect m2 -21.995 5.160 21.995 5.540
 gilbert_layout::rect m2 -21.035 17.860 21.035 18.240
-gilbert_layout::rect m1 -12.285 6.870 -11.285 12.820
+gilbert_layout::rect m1 -12.285 6.870 -11.285 13.270
 gilbert_layout::rect m1 -8.420 6.870 -8.170 16.730
 gilbert_layout::rect m1 -7.470 15.930 -6.270 16.730
 gilbert_layout::rect m1 -5.570 15.930 -4.370 16.730
@@ -1547,11 +1547,11 @@ gilbert_layout::rect m1 2.515 6.870 3.515 16.050
 gilbert_layout::rect m1 4.370 15.930 5.570 16.730
 gilbert_layout::rect m1 6.270 15.930 7.470 16.730
 gilbert_layout::rect m1 8.170 6.870 8.420 16.730
-gilbert_layout::rect m1 11.285 6.870 12.285 12.820
+gilbert_layout::rect m1 11.285 6.870 12.285 13.270
 gilbert_layout::rect m1 -11.915 5.190 -11.655 7.270
 gilbert_layout::rect m1 -11.945 5.190 -11.625 5.510
 gilbert_layout::rect m2 -11.945 5.190 -11.625 5.510
-gilbert_layout::rect m1 -9.905 12.420 -9.645 18.210
+gilbert_layout::rect m1 -9.905 12.870 -9.645 18.210
 gilbert_layout::rect m1 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m2 -9.935 17.890 -9.615 18.210
 gilbert_layout::rect m1 -9.905 1.130 -9.645 7.270
@@ -1605,7 +1605,7 @@ gilbert_layout::rect m2 7.185 4.030 7.505 4.350
 gilbert_layout::rect m1 8.165 5.190 8.425 7.270
 gilbert_layout::rect m1 8.135 5.190 8.455 5.510
 gilbert_layout::rect m2 8.135 5.190 8.455 5.510
-gilbert_layout::rect m1 9.645 12.420 9.905 18.210
+gilbert_layout::rect m1 9.645 12.870 9.905 18.210
 gilbert_layout::rect m1 9.615 17.890 9.935 18.210
 gilbert_layout::rect m2 9.615 17.890 9.935 18.210
 gilbert_layout::rect m1 9.645 4.610 9.905 7.270
@@ -2966,12 +2966,12 @@ gilbert_layout::place $dev(d11) -3.325 10.385 {}
 gilbert_layout::place $dev(d12) -2.375 13.205 {}
 gilbert_layout::place $dev(d12) -1.425 13.205 {}
 gilbert_layout::place $dev(d12) -0.475 13.205 {}
-gilbert_layout::place $dev(d13) 0.475 9.665 {}
-gilbert_layout::place $dev(d14) 1.425 12.680 {}
-gilbert_layout::place $dev(d14) 2.375 12.680 {}
-gilbert_layout::place $dev(d14) 3.325 12.680 {}
-gilbert_layout::place $dev(d14) 4.275 12.680 {}
-gilbert_layout::place $dev(d14) 5.225 12.680 {}
+gilbert_layout::place $dev(d13) 0.475 9.615 {}
+gilbert_layout::place $dev(d14) 1.425 12.690 {}
+gilbert_layout::place $dev(d14) 2.375 12.690 {}
+gilbert_layout::place $dev(d14) 3.325 12.690 {}
+gilbert_layout::place $dev(d14) 4.275 12.690 {}
+gilbert_layout::place $dev(d14) 5.225 12.690 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
 gilbert_layout::rect m2 -12.865 2.260 12.865 2.640
@@ -2985,7 +2985,7 @@ gilbert_layout::rect m2 -12.865 23.570 12.865 23.950
 gilbert_layout::rect m2 -12.865 24.150 12.865 24.530
 gilbert_layout::rect m2 -12.865 24.730 12.865 25.110
 gilbert_layout::rect m1 -5.350 5.130 -5.100 15.640
-gilbert_layout::rect m1 5.100 5.130 5.350 20.230
+gilbert_layout::rect m1 5.100 5.130 5.350 20.250
 gilbert_layout::rect m1 -5.355 3.450 -5.095 5.530
 gilbert_layout::rect m1 -5.385 3.450 -5.065 3.770
 gilbert_layout::rect m2 -5.385 3.450 -5.065 3.770
@@ -3019,7 +3019,7 @@ gilbert_layout::rect m2 -0.635 23.600 -0.315 23.920
 gilbert_layout::rect m1 -0.605 3.450 -0.345 5.530
 gilbert_layout::rect m1 -0.635 3.450 -0.315 3.770
 gilbert_layout::rect m2 -0.635 3.450 -0.315 3.770
-gilbert_layout::rect m1 0.345 13.800 0.605 22.760
+gilbert_layout::rect m1 0.345 13.700 0.605 22.760
 gilbert_layout::rect m1 0.315 22.440 0.635 22.760
 gilbert_layout::rect m2 0.315 22.440 0.635 22.760
 gilbert_layout::rect m1 0.345 2.290 0.605 5.530
@@ -3028,10 +3028,10 @@ gilbert_layout::rect m2 0.315 2.290 0.635 2.610
 gilbert_layout::rect m1 1.295 2.290 1.555 5.530
 gilbert_layout::rect m1 1.265 2.290 1.585 2.610
 gilbert_layout::rect m2 1.265 2.290 1.585 2.610
-gilbert_layout::rect m1 1.295 19.830 1.555 24.500
+gilbert_layout::rect m1 1.295 19.850 1.555 24.500
 gilbert_layout::rect m1 1.265 24.180 1.585 24.500
 gilbert_layout::rect m2 1.265 24.180 1.585 24.500
-gilbert_layout::rect m1 2.245 19.830 2.505 24.500
+gilbert_layout::rect m1 2.245 19.850 2.505 24.500
 gilbert_layout::rect m1 2.215 24.180 2.535 24.500
 gilbert_layout::rect m2 2.215 24.180 2.535 24.500
 gilbert_layout::rect m1 2.245 2.870 2.505 5.530
@@ -3040,10 +3040,10 @@ gilbert_layout::rect m2 2.215 2.870 2.535 3.190
 gilbert_layout::rect m1 3.195 2.870 3.455 5.530
 gilbert_layout::rect m1 3.165 2.870 3.485 3.190
 gilbert_layout::rect m2 3.165 2.870 3.485 3.190
-gilbert_layout::rect m1 3.195 19.830 3.455 25.080
+gilbert_layout::rect m1 3.195 19.850 3.455 25.080
 gilbert_layout::rect m1 3.165 24.760 3.485 25.080
 gilbert_layout::rect m2 3.165 24.760 3.485 25.080
-gilbert_layout::rect m1 4.145 19.830 4.405 25.080
+gilbert_layout::rect m1 4.145 19.850 4.405 25.080
 gilbert_layout::rect m1 4.115 24.760 4.435 25.080
 gilbert_layout::rect m2 4.115 24.760 4.435 25.080
 gilbert_layout::rect m1 4.145 3.450 4.405 5.530

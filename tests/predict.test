@@ -91,6 +91,21 @@ proc predicted {design corner} {
         current [expr {1e3 * [dict get $at total_current]}]]
 }
 
+# The same sizing predicted with no S2D source resistance and no S2D node,
+# since the schematic has neither. The rules come back even on an error.
+proc schematic_predicted {design corner} {
+    set saved $jarsize::mixer::rules
+    dict set jarsize::mixer::rules s2d_node_cap 0.0
+    dict set jarsize::mixer::rules s2d_source_res 0.0
+    try {
+        set at [jarsize::mixer::predict $design $corner]
+    } finally {
+        set jarsize::mixer::rules $saved
+    }
+    dict set design predicted $corner $at
+    predicted $design $corner
+}
+
 # "ok", or both figures and the gap
 proc compare {figure predicted simulated bound} {
     set gap [expr {$predicted - $simulated}]
@@ -117,6 +132,7 @@ set index 0
 foreach run $runs {
     lassign $run name corner
     set expected [predicted [dict get $cases $name] $corner]
+    set schematic [schematic_predicted [dict get $cases $name] $corner]
     set label [expr {$corner eq "tt" ? $name : "$name-$corner"}]
     if {[catch {simulated $index [file join $scratch $name-$corner]} measured]} {
         puts [format "%-16s simulation failed: %s" $label $measured]
@@ -126,6 +142,8 @@ foreach run $runs {
             [dict get $expected gain] [dict get $measured gain] [dict get $expected iip3] \
             [dict get $measured iip3] [dict get $expected sum] [dict get $measured sum] \
             [dict get $expected current] [dict get $measured current]]
+        puts [format "%-16s %8.2f %8s %8.2f %8s %8.2f %8s" "  schematic" \
+            [dict get $schematic gain] "" [dict get $schematic iip3] "" [dict get $schematic sum] ""]
     }
     # away from tt the sum alone is held
     set figures [expr {$corner eq "tt" ? {gain iip3 sum} : {sum}}]
@@ -135,6 +153,14 @@ foreach run $runs {
                 error "no simulated figures"
             }
             compare $figure [dict get $expected $figure] [dict get $measured $figure] [dict get $bounds $figure]
+        } -result ok
+    }
+    foreach figure $figures {
+        test predict-schematic-$label-$figure "$figure of $name at $corner predicted without the S2D's source resistance and node within [dict get $bounds $figure] dB of ngspice" -body {
+            if {$measured eq ""} {
+                error "no simulated figures"
+            }
+            compare $figure [dict get $schematic $figure] [dict get $measured $figure] [dict get $bounds $figure]
         } -result ok
     }
     if {$corner eq "tt"} {

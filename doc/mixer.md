@@ -156,7 +156,7 @@ Attempts so far:
 3. More current for the S2D (commit 8a85787): rule s2d_node_cap at 92 fF, the extracted wiring and bottom plate of attempt 2, the S2D tail at 0.82 mA (31 units) and the D2S tail at 0.17 mA (7 units) to pay for it. On the schematic a 0.17 mA D2S tail, with a 10 um pair device and a 20 um mirror device a side, had given IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe at the three corners. The tool chose two degeneration strips a side, a load of L=2.32 um and VBS at 0.87 VDD, and predicted 3.65, 3.50 and 4.03 dB for the S2D. `signoff sim signoff/mixer.toml conv --corner CORNER` on the extracted netlist (DRC, LVS and extraction passed) gave 6.26, 5.75 and 6.63 dB at tt, ss_hot and ff_cold, and the block drew 3.61, 3.72 and 3.66 mA. So ss_hot missed by 0.25 dB, and the S2D still gave about 2 dB less than predicted.
 4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. The whole specification run on the same views (Sign-off figures, 2026-12-26) met all six binding rows at the three corners. The p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
 
-With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out. `tclsh benches/s2d_parasitics.tcl` puts both into a copy of the tool's S2D prediction, the node at 92 fF and 59 ohm added to each side's degeneration in the gain, for the committed sizing (run of 2026-12-26). It then predicts 3.42, 3.22 and 3.41 dB for the S2D at tt, ss_hot and ff_cold, against 2.91, 2.86 and 2.73 dB after extraction, which we take as the chain's extracted gain less the core alone's (the core alone is from the views of commit e2df314, driven from differential pins). With no parasitics at all the same model gives 6.19 dB at tt, and the schematic gives 6.21 dB (12.26 dB for the chain less 6.05 dB for the core alone). The committed rule still lumps 150 fF, which predicts 3.64, 3.09 and 4.03 dB.
+With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out. `tclsh benches/s2d_parasitics.tcl` puts both into a copy of the tool's S2D prediction, the node at 92 fF and 59 ohm added to each side's degeneration in the gain, for the committed sizing (run of 2026-12-26). It then predicts 3.42, 3.22 and 3.41 dB for the S2D at tt, ss_hot and ff_cold, against 2.91, 2.86 and 2.73 dB after extraction, which we take as the chain's extracted gain less the core alone's (the core alone is from the views of commit e2df314, driven from differential pins). With no parasitics at all the same model gives 6.19 dB at tt, and the schematic gives 6.21 dB (12.26 dB for the chain less 6.05 dB for the core alone). The committed rule still lumps 150 fF, which predicts 3.64, 3.09 and 4.03 dB. Commit d33708e puts both into the tool's rules, s2d_node_cap at 78 fF and s2d_source_res at 60 ohm, from the views of commit cb25a22. The 78 fF is RFP's and GRF1's summed extracted capacitance less the coupling capacitor's own plate-to-plate element (62.9 fF, one element in the netlist), and the 60 ohm is the DC operating point's drop from the pair's sources to its strips at 0.44 mA a side. The tool then lengthens the S2D load to L=3.60 um and predicts 4.03, 3.83 and 3.89 dB for the S2D and 9.73, 8.79 and 10.46 dB for the chain. `signoff sim signoff/mixer.toml conv` on the extracted netlist of those views gives 7.76, 7.04 and 7.74 dB at 3.64, 3.74 and 3.69 mA. With both rules at zero the prediction of the schematic comes within 0.38 dB of its gain at tt (predict.test, cases predict-schematic-*). These views have had no specification run.
 
 ## IF common-mode loop
 

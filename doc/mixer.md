@@ -222,9 +222,19 @@ These crossing figures are of the first cut. The crossings have not been run aga
 
 The startup bench holds the reference to its range after a 10 ms VDD ramp and after a start from a forced zero-current state, with the LO off, at every corner. A slow ramp alone proves little. With MS1 removed from a copy of the schematic (commit 209a048), the ramp still started the reference at tt (24.3 uA) and ss_hot (24.7 uA) but not at ff_cold (10.6 pA), and the forced start stayed under 0.2 nA at all three corners.
 
-## Stages still to come
+## The test output IFO
 
-IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S pair's tail no margin (S2D and D2S stages). The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. In the first extracted run the op bench put IFO at 0.35, 0.33 and 0.44 V (DO at 0.51, 0.54 and 0.54 V) at tt, ss_hot and ff_cold with the first sizing's 0.35 mA tail, so the mirror's VSG left MO2 near triode. The 0.17 mA tail of the current sizing lifts IFO to about 0.6 V on the schematic.
+IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. On the extracted netlist of commit 5da0092 (`signoff sim signoff/mixer.toml ifo --corner CORNER -j 1`, 2026-12-26):
+
+| corner | RF pin to IFO (dB) | IFP/IFN to IFO (dB) | swing at -10 dBm (mV peak) | second harmonic (dBc) | IFO DC in the bench (V) |
+|---|---|---|---|---|---|
+| tt | 8.92 | 1.59 | 128.9 | -25.9 | 0.517 |
+| ss_hot | 8.41 | 1.67 | 117.0 | -24.6 | 0.545 |
+| ff_cold | 7.34 | -0.16 | 129.6 | -27.4 | 0.559 |
+
+The probe's 10 pF is about 800 ohm at 20 MHz, which is why the D2S gives little more than unity into it. IFO's DC level follows any DC difference between IFP and IFN, because the mirror-loaded D2S has a large gain at DC. After extraction the two IF nodes sit 0.4 mV apart with the LO stopped (DC operating point at tt), where IFO is at 0.59 V, but 16 mV apart with the LO running (op bench at tt, 1.075 and 1.091 V), where IFO averages 0.43 V against 0.57 V on the schematic. The LO's feedthrough into the IF nodes is thus not quite balanced in the layout. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S tail no margin, and the sizing prints that rather than refusing it.
+
+## Noise bench, not built yet
 
 The noise bench will use a frozen-LO model. With the LO frozen the circuit does not convert, so a .noise run at the 20 MHz IF would see the RF gate bias resistors at 20 MHz, where each looks like 3.9 kohm at the gate instead of 3 ohm at 900 MHz, and report a noise figure above 16 dB. The model therefore takes the noise of the stages before the quad at 860 and 900 MHz, as current into the quad weighted by the LO phases, and only the quad and load noise at 20 MHz.
 

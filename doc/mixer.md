@@ -28,7 +28,7 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 | CM sense | RC1a-b, RC2a-b | res_high_po_0p35, 30 k a side from IFP and IFN to CMS |
 | CM reference divider | RM1a-c, RM2a-d | res_high_po_0p35, 36 k over 54 k, so CMR is 0.6 VDD |
 | Miller capacitors | CC1, CC2 | cap_mim_m3_1 24.01 um from CMG to IFP and to IFN |
-| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 21.77 um a node |
+| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 21.63 um a node |
 | RF coupling and bias | CR1, CR2, RB1, RB2 | cap_mim_m3_1 25.26 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBRF |
 | LO coupling and bias | CL1, CL2, RL1, RL2 | cap_mim_m3_1 27.05 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBLO |
 | LO bias divider | RV1a-b, RV2a-c | res_high_po_0p35 strips, 17.3 k over 42.7 k |
@@ -157,6 +157,12 @@ Attempts so far:
 4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. The whole specification run on the same views (Sign-off figures, 2026-12-26) met all six binding rows at the three corners. The p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
 
 With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out.
+
+## Layout
+
+`jarsize::mixer gilbert` emits one Magic Tcl script (design/gilbert_mixer/gilbert_mixer_layout.tcl) from the same device list as the netlist, so a change of size reaches both. The floorplan is mirrored about a vertical axis. The core column holds, from the bottom up, the degeneration array (with the S2D's strips), the RF pair's array (with the S2D and D2S pairs beside it), the quad, the loads (with the sense strings and the S2D loads), the bias resistors of the RF, LO and S2D gates, and the PMOS array at the top (the reference's PMOS, the IF sources, the amplifier's mirror and the D2S mirror). The left bias column holds the reference resistor, the reference's NMOS, the amplifier and the CM divider, and the right one the replica, the LO divider and the S2D and D2S tails. The MIM capacitors stand in columns at the left and right edges, CR, CL, CIF, CC and CI from the bottom up, each pair mirrored, with the decoupling capacitors CB and CBS where they fit.
+
+Every array is drawn with dummies at both ends of each row and sits in its own guard ring, a p+ ring on VSS for the NMOS and resistor arrays and an n-well ring on VDD for the PMOS array. The emitter refuses a device whose diffusion lies more than 15 um from a tap cut (LU.3). The RF pair and its degeneration are one common-centroid group, the quad and the IF sources are drawn matched, and the emitter refuses a routing in which a pair's wiring is not the mirror image of its partner's. Routing is metal2 tracks inside the arrays, metal3 verticals between them and metal4 jogs across the axis. The core's nets take verticals at fixed offsets from the axis, VDD on the axis, VSS either side and the pairs outwards. A bias column's nets that leave it take verticals in a band beside it. VDD is a metal4 rail across the top and VSS is the block's ring, with both pins at the centre. The IF pole is placed with CIF1 and CIF2 (21.63 um plates) on IFP and IFN, so the pole sits between the IF bandwidth row and the 6 dB the isolation needs at 880 MHz (if_pole rule, 180 MHz at tt). The views of commit 5da0092 are 135.66 x 154.91 um, DRC and LVS clean.
 
 ## IF common-mode loop
 

@@ -10,15 +10,26 @@ namespace eval jarsize::layout::gilbert {
         rdeg res rload res rbrf res rblo res rdiv res rref res
         cif mim crf mim clo mim cdec mim
         csrc mos cmload mos cmpair mos cmtail mos rsense res rcm res ccomp mim
+        s2dpair mos rs2d res s2dtail mos rs2dload res cs2d mim rbs2d res
+        d2spair mos d2sload mos d2stail mos
     }
-    variable ports {VDD VSS RFP RFN LOP LON IFP IFN}
+    variable ports {VDD VSS RF LOP LON IFP IFN IFO}
     variable sides {left right}
     # The core column's arrays from the bottom up, and the bias columns
-    # beside it. An array holds the group of its name, except rload (the
-    # loads and the sense strings), rbias (rblo and rbrf), pmos (every PMOS:
-    # refp, csrc and cmload) and amp (cmpair and cmtail).
+    # beside it. An array holds the group of its name, except rdeg (with
+    # the S2D degeneration), rfpair (with the S2D and D2S pairs about it),
+    # rload (the loads, the sense strings and the S2D loads), rbias (rblo,
+    # rbrf and rbs2d), pmos (every PMOS: refp, csrc, cmload and d2sload),
+    # amp (cmpair and cmtail) and tails (s2dtail and d2stail).
     variable coreArrays {rdeg rfpair quad rload rbias pmos}
-    variable biasArrays {left {rref refn amp rcm} right {replica rdiv}}
+    variable biasArrays {left {rref refn amp rcm} right {replica rdiv tails}}
+    # core pairs, centre outwards, each a group and pin of its left and right device
+    variable corePins {rfpair s rfpair d rload b rblo b rfpair g s2dpair d s2dpair g s2dpair s}
+    # pins whose core tracks end at their last drop or vertical: the RF
+    # nodes between the S2D and the RF pair, and the S2D's gates
+    variable shortPins {rfpair g s2dpair d s2dpair g}
+    # capacitor groups, in the order of their rows from the bottom up
+    variable capGroups {crf clo cif ccomp cs2d}
     # arrays in an n-well ring tied to VDD; the rest sit in p+ rings on VSS
     variable ringOf {pmos n}
     # the plan's working state, read and written by its steps
@@ -30,7 +41,8 @@ namespace eval jarsize::layout::gilbert {
 proc jarsize::layout::gilbert::validate {devices} {
     variable groupKinds
     checkDevices $devices $groupKinds
-    foreach group {rfpair rdeg rload rbrf rblo cif crf clo ccomp csrc cmpair cmload rsense rcm} {
+    foreach group {rfpair rdeg rload rbrf rblo cif crf clo ccomp csrc cmpair cmload rsense rcm
+            s2dpair rs2d rs2dload cs2d rbs2d d2spair d2sload} {
         set bases [dict keys [units $devices $group]]
         if {[llength $bases] != 2} {
             error "layout: group '$group' must hold two devices, it holds [llength $bases] ([join $bases {, }])"
@@ -39,10 +51,8 @@ proc jarsize::layout::gilbert::validate {devices} {
     if {[llength [dict keys [units $devices quad]]] != 4} {
         error "layout: group 'quad' must hold four devices"
     }
-    foreach group {cdec} {
-        if {[llength [dict keys [units $devices $group]]] != 1} {
-            error "layout: group '$group' must hold one capacitor"
-        }
+    if {[llength [dict keys [units $devices cdec]]] ni {1 2}} {
+        error "layout: group 'cdec' must hold one or two capacitors"
     }
     checkMatched $devices {rfpair rdeg quad csrc}
 }
@@ -66,12 +76,12 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
         quad { quadRows $devices }
         rfpair { pairRows $devices rfpair jarsize::layout::mosSlot $width }
         rdeg { pairRows $devices rdeg jarsize::layout::resSlot $width }
-        rload - rbrf - rblo {
+        rload - rbrf - rblo - rs2d - rs2dload - rbs2d {
             set map [units $devices $group]
             lassign [pairBases $devices $group] a b
             if {[llength [dict get $map $a]] == 1} {
                 # bias resistors carry no current, so they fold freely
-                set fold [expr {$group eq "rload" ? 0 : [U $width]}]
+                set fold [expr {$group in {rload rs2d rs2dload} ? 0 : [U $width]}]
                 list [resistorRow [concat [dict get $map $a] [dict get $map $b]] $fold]
             } else {
                 pairRows $devices $group jarsize::layout::resSlot $width
@@ -81,7 +91,7 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
         replica { mixedRows [groupUnits $devices replica] }
         refn - refp { packedRows [units $devices $group] $width MS* }
         csrc { pairRows $devices csrc jarsize::layout::mosSlot $width }
-        cmpair - cmload {
+        cmpair - cmload - s2dpair - d2spair - d2sload {
             set map [units $devices $group]
             lassign [pairBases $devices $group] a b
             if {[llength [dict get $map $a]] == 1} {
@@ -91,6 +101,8 @@ proc jarsize::layout::gilbert::rowsOf {devices group width} {
             }
         }
         cmtail { list [withDummies [lmap unit [groupUnits $devices cmtail] {mosSlot $unit}]] }
+        s2dtail - d2stail { packedRows [units $devices $group] $width }
+        tails { packedRows [dict merge [units $devices s2dtail] [units $devices d2stail]] $width }
         rsense { senseRow $devices [U $width] }
         default { error "layout: group '$group' is not an array" }
     }
@@ -182,6 +194,7 @@ proc jarsize::layout::gilbert::plan {devices} {
     foreach job [jogJobs] {
         drawJog $job
     }
+    portLabels
     matchExtents [dict get $fp pairs] [dict get $fp coreVertical]
     finishVerticals
     checkRouting [dict get $fp pairs] [dict get $fp centre]
@@ -207,9 +220,10 @@ proc jarsize::layout::gilbert::keep {args} {
 
 # Symmetric net pairs, core pairs centre outwards, then the capacitors' tops
 proc jarsize::layout::gilbert::netPairs {} {
+    variable corePins
     take devices
     set pairs {}
-    foreach {group pin} {rfpair s rfpair d rload b rblo b rfpair g} {
+    foreach {group pin} $corePins {
         lappend pairs [list [pinOf $devices $group left $pin] [pinOf $devices $group right $pin]]
     }
     foreach group {crf clo} {
@@ -223,9 +237,10 @@ proc jarsize::layout::gilbert::netPairs {} {
 
 # Widths of the tracks and verticals that carry the core's current: the RF
 # sources with the degeneration, the quad's sources, the IF nodes and the
-# supplies; the rest keep the standard track and vertical
+# supplies, and the verticals of the S2D's outputs, sources and tail; the
+# rest keep the standard track and vertical
 proc jarsize::layout::gilbert::currentPaths {} {
-    take pairs
+    take {devices pairs}
     set trackWidths [dict create]
     set verticalWidths [dict create VDD [G 1.0] VSS [G 1.0]]
     foreach index {0 1 2} track {1.0 0.38 0.38} vertical {1.2 0.8 0.8} {
@@ -235,20 +250,23 @@ proc jarsize::layout::gilbert::currentPaths {} {
         }
     }
     dict set trackWidths VDD [G 0.38]
+    set tail [lindex [dict get [lindex [groupDevices $devices s2dtail] 0] pins] 0]
+    foreach net [list [pinOf $devices s2dpair left d] [pinOf $devices s2dpair right d] \
+            [pinOf $devices s2dpair left s] [pinOf $devices s2dpair right s] $tail] {
+        dict set verticalWidths $net [G 0.8]
+    }
     keep trackWidths verticalWidths
 }
 
 # Rows of every array: the core as wide as a quad row with the sense strings
 # beside the loads, the degeneration to 56 um, the bias arrays as wide as
-# their widest resistor row, and the PMOS in as few rows of up to 56 um as
-# the one n-well ring allows
+# their widest resistor row, and the PMOS in two rows
 proc jarsize::layout::gilbert::arrayRows {} {
     take devices
     set rows [dict create]
     dict set rows quad [rowsOf $devices quad 0]
     set coreWidth [rowWidth [lindex [dict get $rows quad] 0]]
-    dict set rows rfpair [rowsOf $devices rfpair $coreWidth]
-    dict set rows rdeg [rowsOf $devices rdeg [G 56]]
+    dict set rows rdeg [concat [rowsOf $devices rdeg [G 56]] [rowsOf $devices rs2d [G 56]]]
     set rows [dict merge $rows [sharedCoreRows $devices $coreWidth]]
     set target [G 24]
     foreach group {rref replica rdiv rcm} {
@@ -259,17 +277,39 @@ proc jarsize::layout::gilbert::arrayRows {} {
     }
     dict set rows refn [rowsOf $devices refn $target]
     dict set rows amp [shareRows [list [rowsOf $devices cmpair $target] [rowsOf $devices cmtail 0]] $target]
-    set wide [G 56]
-    dict set rows pmos [shareRows [lmap group {refp cmload csrc} {rowsOf $devices $group $wide}] $wide]
+    dict set rows tails [rowsOf $devices tails $target]
+    dict set rows pmos [pmosRows $devices [G 56]]
     keep rows
 }
 
-# Rows of the core arrays that hold two groups: the loads with the sense
-# strings, and the LO and RF bias resistors
+# The PMOS array in two rows, each next to a side of the ring. The bottom
+# row holds the reference mirror, the start-up pull-up and the loop's
+# mirror, the top row the IF sources with the D2S mirror split about them.
+# The bottom row's drains and sources fill the tracks below it, so a 10 um
+# unit there would reach past 15 um from the ring's cuts (LU.3), while the
+# top row has few tracks above it. The mirror may take the top row past
+# the width, as the array spans the bias bands anyway.
+proc jarsize::layout::gilbert::pmosRows {devices width} {
+    set bottom [shareRows [lmap group {refp cmload} {rowsOf $devices $group $width}] $width]
+    set sources [rowsOf $devices csrc $width]
+    set mirror [rowsOf $devices d2sload $width]
+    set wider [expr {$width + [rowWidth [lindex $mirror 0]] + 2 * [R mosGap]}]
+    concat $bottom [nestRows $sources $mirror $wider]
+}
+
+# Rows of the core arrays that hold several groups: the RF pair inside the
+# S2D and D2S pairs, the loads with the sense strings and the S2D loads, and
+# the LO, RF and S2D bias resistors. The pairs' row may grow the core to the
+# degeneration's 56 um, since two more rows would cost far more height.
 proc jarsize::layout::gilbert::sharedCoreRows {devices width} {
+    set wide [G 56]
+    set pair [nestRows [rowsOf $devices rfpair $width] [rowsOf $devices s2dpair $width] $wide]
+    set load [nestRows [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]] $width]
+    set bias [nestRows [rowsOf $devices rblo [G 6.0]] [rowsOf $devices rbrf [G 6.0]] $width]
     dict create \
-        rload [nestRows [rowsOf $devices rload 0] [rowsOf $devices rsense [G 7.5]] $width] \
-        rbias [nestRows [rowsOf $devices rblo [G 6.0]] [rowsOf $devices rbrf [G 6.0]] $width]
+        rfpair [nestRows $pair [rowsOf $devices d2spair $width] $wide] \
+        rload [nestRows $load [rowsOf $devices rs2dload 0] $width] \
+        rbias [nestRows $bias [rowsOf $devices rbs2d [G 6.0]] $width]
 }
 
 # Two pair groups in one row, the inner one in the middle and the outer one
@@ -319,7 +359,7 @@ proc jarsize::layout::gilbert::coreNetsOf {} {
     # a net on one core track that goes nowhere else, such as a sense
     # string's inner node, needs no vertical
     set outside [concat $ports $biasNets]
-    foreach group {crf clo cif cdec ccomp} {
+    foreach group {crf clo cif cdec ccomp cs2d} {
         foreach device [groupDevices $devices $group] {
             lappend outside {*}[dict get $device pins]
         }
@@ -335,14 +375,11 @@ proc jarsize::layout::gilbert::coreNetsOf {} {
 # other core nets alternately left and right. Offsets are in grid units from
 # the axis, each vertical as wide as its current asks.
 proc jarsize::layout::gilbert::coreOffsets {} {
+    variable corePins
     take {pairs verticalWidths}
     lassign [coreNetsOf] coreNets topNets
-    set order [list VSS]
-    foreach pair [lrange $pairs 0 4] {
-        lappend order [lindex $pair 0]
-    }
     set sides [list [list VSS]]
-    foreach pair [lrange $pairs 0 4] {
+    foreach pair [lrange $pairs 0 [expr {[llength $corePins] / 2 - 1}]] {
         lappend sides $pair
     }
     set sign -1
@@ -400,7 +437,7 @@ proc jarsize::layout::gilbert::columnNets {} {
         dict set columnNets $side $nets
     }
     set capNets {}
-    foreach group {crf clo cif cdec ccomp} {
+    foreach group {crf clo cif cdec ccomp cs2d} {
         foreach device [groupDevices $devices $group] {
             lappend capNets {*}[dict get $device pins]
         }
@@ -439,7 +476,7 @@ proc jarsize::layout::gilbert::columnWidths {} {
     # Groups that share a core array join their rows as the core's full
     # width allows, and the core takes the widest result.
     set rows [dict merge $rows [sharedCoreRows $devices [expr {2 * ($coreHalf - [R ringMargin])}]]]
-    foreach array {rload rbias} {
+    foreach array {rfpair rload rbias} {
         set coreHalf [expr {max($coreHalf, [naturalHalf [dict get $rows $array]])}]
     }
     set coreOuter [expr {$coreHalf + [R ringBand]}]
@@ -495,13 +532,15 @@ proc jarsize::layout::gilbert::capRowWidth {row} {
 }
 
 # Capacitor rows: each unit on its own row, a decoupling cap beside the
-# row and side that leave it most room. The widest row sets the block's
-# width and its axis.
+# row and side that leave it most room, or where every place beside would
+# widen the block, in a row of its own on top of the side with fewer rows.
+# The widest row sets the block's width and its axis.
 proc jarsize::layout::gilbert::capacitorRows {} {
     variable sides
+    variable capGroups
     take {devices bandOuter plateGap band need}
     set capRows [dict create left {} right {}]
-    foreach group {crf clo cif ccomp} {
+    foreach group $capGroups {
         lassign [pairBases $devices $group] a b
         foreach side $sides base [list $a $b] {
             foreach device [dict get [units $devices $group] $base] {
@@ -509,31 +548,52 @@ proc jarsize::layout::gilbert::capacitorRows {} {
             }
         }
     }
+    set widest $need
+    foreach side $sides {
+        foreach row [dict get $capRows $side] {
+            set widest [expr {max($widest, [capRowHalf $side $row])}]
+        }
+    }
+    set paired [dict create left [llength [dict get $capRows left]] right [llength [dict get $capRows right]]]
     foreach device [groupDevices $devices cdec] {
         set best ""
         foreach side $sides {
             set list [dict get $capRows $side]
-            for {set index 0} {$index < [llength $list]} {incr index} {
-                set row [concat [lindex $list $index] [list $device]]
-                set half [expr {[dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band}]
+            for {set index 0} {$index < [dict get $paired $side]} {incr index} {
+                set half [capRowHalf $side [concat [lindex $list $index] [list $device]]]
                 if {$best eq "" || $half < [lindex $best 0]} {
                     set best [list $half $side $index]
                 }
             }
         }
         lassign $best half side index
+        if {$half > $widest} {
+            # a plate beside the decoupling capacitor would block its
+            # top plate's jog, so each takes a row alone
+            set counts [lmap side $sides {llength [dict get $capRows $side]}]
+            set side [expr {[lindex $counts 1] < [lindex $counts 0]
+                || ([lindex $counts 1] == [lindex $counts 0]
+                    && [dict get $bandOuter right] < [dict get $bandOuter left]) ? "right" : "left"}]
+            set index [llength [dict get $capRows $side]]
+        }
         set list [dict get $capRows $side]
         lset list $index [concat [lindex $list $index] [list $device]]
         dict set capRows $side $list
     }
     foreach side $sides {
         foreach row [dict get $capRows $side] {
-            set need [expr {max($need, [dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band)}]
+            set need [expr {max($need, [capRowHalf $side $row])}]
         }
     }
     set centre $need
     set width [expr {2 * $need}]
     keep capRows centre width
+}
+
+# Half width that a capacitor row on one side takes from the axis
+proc jarsize::layout::gilbert::capRowHalf {side row} {
+    take {bandOuter plateGap band}
+    expr {[dict get $bandOuter $side] + $plateGap + [capRowWidth $row] + [R capMargin] + $band}
 }
 
 # The core column on the axis, and a bias column either side above the
@@ -542,8 +602,23 @@ proc jarsize::layout::gilbert::placeArrays {} {
     variable coreArrays
     variable biasArrays
     variable sides
-    take {rows band coreHalf rdegHalf pmosHalf pmosShift biasInner centre columnEdge trackWidths pairs}
+    variable shortPins
+    take {devices rows band coreHalf rdegHalf pmosHalf pmosShift biasInner centre columnEdge trackWidths pairs
+        offsets verticalWidths}
     set base [expr {$band + [R edgeMargin]}]
+    set reach [dict create]
+    foreach {group pin} $shortPins {
+        foreach side {left right} {
+            set net [pinOf $devices $group $side $pin]
+            set half [expr {[verticalOf $net $verticalWidths] / 2}]
+            foreach entry $offsets {
+                lassign $entry name offset
+                if {$name eq $net} {
+                    dict set reach $net [list [expr {$offset - $half}] [expr {$offset + $half}]]
+                }
+            }
+        }
+    }
     set specs {}
     foreach array $coreArrays {
         if {$array eq "pmos"} continue
@@ -557,7 +632,7 @@ proc jarsize::layout::gilbert::placeArrays {} {
             }
             dict set widths VSS [G 1.0]
         }
-        lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] $half $widths]
+        lappend specs [list arr_$array [dict get $rows $array] [tieOf $array] [ringTypeOf $array] $half $widths $reach]
     }
     lassign [stackColumn $specs [list apply {{x half} {return $x}} $centre] $base] corePlaced coreTop
     set spec [list arr_pmos [dict get $rows pmos] VDD n $pmosHalf $trackWidths]
@@ -792,7 +867,7 @@ proc jarsize::layout::gilbert::edgeTerminals {} {
 # capacitors before their neighbours), then nets that join columns
 proc jarsize::layout::gilbert::jogJobs {} {
     variable fp
-    take {capTerms members}
+    take {capTerms members topNets}
     dict set fp done [dict create]
     dict set fp jogY [dict create]
     set jobs {}
@@ -802,8 +877,9 @@ proc jarsize::layout::gilbert::jogJobs {} {
         if {[dict get $term entry] eq "outer"} continue
         lappend jobs [list cap $term]
     }
+    # A net of the PMOS array's top rows meets both bands on its own track.
     dict for {net list} $members {
-        if {$net in {VDD VSS}} continue
+        if {$net in {VDD VSS} || $net in $topNets} continue
         if {[llength [lsort -unique [lmap member $list {lindex $member 2}]]] > 1} {
             lappend jobs [list net $net]
         }
@@ -876,6 +952,13 @@ proc jarsize::layout::gilbert::drawJog {job} {
             set low [expr {max($low, $y1 + [R jog])}]
             set high [expr {min($high, $y2 - [R jog])}]
             set preferred [dict get $term y]
+            # A strip runs the plate's whole height, so the jog goes nearest
+            # to the span its verticals already cover, to avoid drawing them
+            # longer for the plate.
+            set ys [concat {*}[lmap id $ids {verticalYs $id}]]
+            if {[llength $ys]} {
+                set preferred [expr {max([tcl::mathfunc::min {*}$ys], min([tcl::mathfunc::max {*}$ys], $preferred))}]
+            }
         }
     }
     if {[llength $xs] < 2} {
@@ -927,6 +1010,23 @@ proc jarsize::layout::gilbert::drawJog {job} {
     if {$net in $ports && $net ni {VDD VSS}} {
         set mid [expr {($x1 + $x2) / 2}]
         label gilbert_mixer $net m4 [expr {$mid - [G 0.25]}] [expr {$y - [G 0.25]}] [expr {$mid + [G 0.25]}] [expr {$y + [G 0.25]}]
+    }
+}
+
+# A port that no capacitor terminal or jog has labelled, such as the D2S
+# output, is labelled on metal3 at the top of its core vertical.
+proc jarsize::layout::gilbert::portLabels {} {
+    variable ports
+    upvar #0 ::jarsize::layout::cells cells
+    take coreVertical
+    set top [topCell]
+    set labelled [lmap entry $cells($top,labels) {lindex $entry 0}]
+    foreach net $ports {
+        if {$net in $labelled || ![dict exists $coreVertical $net]} continue
+        set id [dict get $coreVertical $net]
+        set x [dict get [lindex $::jarsize::layout::verticals $id] x]
+        set y [tcl::mathfunc::max {*}[verticalYs $id]]
+        label $top $net m3 [expr {$x - [G 0.1]}] [expr {$y - [G 0.1]}] [expr {$x + [G 0.1]}] [expr {$y + [G 0.1]}]
     }
 }
 

@@ -30,22 +30,26 @@ set dev(d09) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5.0 l 0.
 set dev(d10) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.58 guard 0]
 set dev(d11) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.71 guard 0]
 set dev(d12) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 13.35 guard 0]
-set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
-set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
-set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
-set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
-set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
-set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
-set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
-set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
-set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
-set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.77 l 21.77]
-set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
-set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
+set dev(d13) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 6.27 guard 0]
+set dev(d14) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 12.3 guard 0]
+set dev(d15) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 0.85 guard 0]
+set dev(d16) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 3.15 guard 0]
+set dev(d17) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 7.06 guard 0]
+set dev(d18) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 6.38 guard 0]
+set dev(d19) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 5.05 guard 0]
+set dev(d20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d22) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 8.0 nf 1 guard 0 botc 0]
+set dev(d23) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d24) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d25) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.0 l 1.0 nf 1 guard 0 botc 0]
+set dev(d26) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0 diffcov 20]
+set dev(d27) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10.0 l 0.5 nf 1 guard 0 botc 0]
+set dev(d28) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25.26 l 25.26]
+set dev(d29) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27.05 l 27.05]
+set dev(d30) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.63 l 21.63]
+set dev(d31) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.01 l 24.01]
+set dev(d32) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 9.85 l 9.85]
 
 cellname create arr_rdeg
 load arr_rdeg
@@ -65,14 +69,23 @@ gilbert_layout::place $dev(d10) 3.385 14.360 v
 gilbert_layout::place $dev(d10) 9.715 14.360 v
 gilbert_layout::place $dev(d10) 16.045 14.360 v
 gilbert_layout::place $dev(d10) 22.375 14.360 v
+gilbert_layout::place $dev(d15) -16.105 21.915 {}
+gilbert_layout::place $dev(d15) -9.775 21.915 {}
+gilbert_layout::place $dev(d15) -3.445 21.915 {}
+gilbert_layout::place $dev(d15) 2.885 21.915 {}
+gilbert_layout::place $dev(d15) 9.215 21.915 {}
+gilbert_layout::place $dev(d15) 15.545 21.915 {}
 gilbert_layout::rect m1 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.440 -26.390 1.760
 gilbert_layout::rect m2 -26.710 1.100 26.710 2.100
 gilbert_layout::rect m2 -25.750 7.940 25.750 9.540
 gilbert_layout::rect m2 -25.750 9.740 25.750 11.340
-gilbert_layout::rect m1 -26.710 17.520 -26.390 17.840
-gilbert_layout::rect m2 -26.710 17.520 -26.390 17.840
-gilbert_layout::rect m2 -26.710 17.180 26.710 18.180
+gilbert_layout::rect m2 -25.750 17.180 25.750 17.560
+gilbert_layout::rect m1 -26.710 18.100 -26.390 18.420
+gilbert_layout::rect m2 -26.710 18.100 -26.390 18.420
+gilbert_layout::rect m2 -26.710 17.760 26.710 18.760
+gilbert_layout::rect m2 -25.750 24.870 25.750 25.250
+gilbert_layout::rect m2 -25.750 25.450 25.750 25.830
 gilbert_layout::rect m1 -22.885 3.430 -21.885 6.810
 gilbert_layout::rect m1 21.425 3.430 22.425 6.810
 gilbert_layout::rect m1 -22.515 1.100 -22.255 3.830
@@ -115,56 +128,132 @@ gilbert_layout::rect m1 17.730 1.100 17.990 3.830
 gilbert_layout::rect m1 21.795 1.100 22.055 3.830
 gilbert_layout::rect m1 -22.435 12.670 -21.435 16.050
 gilbert_layout::rect m1 21.875 12.670 22.875 16.050
-gilbert_layout::rect m1 -22.065 15.650 -21.805 18.180
+gilbert_layout::rect m1 -22.065 15.650 -21.805 18.760
 gilbert_layout::rect m1 -18.000 9.740 -17.740 13.070
-gilbert_layout::rect m1 -18.000 15.650 -17.740 18.180
+gilbert_layout::rect m1 -18.000 15.650 -17.740 18.760
 gilbert_layout::rect m1 -15.735 9.740 -15.475 13.070
-gilbert_layout::rect m1 -15.735 15.650 -15.475 18.180
+gilbert_layout::rect m1 -15.735 15.650 -15.475 18.760
 gilbert_layout::rect m1 -13.470 9.740 -13.210 13.070
-gilbert_layout::rect m1 -13.470 15.650 -13.210 18.180
+gilbert_layout::rect m1 -13.470 15.650 -13.210 18.760
 gilbert_layout::rect m1 -11.670 7.940 -11.410 13.070
-gilbert_layout::rect m1 -11.670 15.650 -11.410 18.180
+gilbert_layout::rect m1 -11.670 15.650 -11.410 18.760
 gilbert_layout::rect m1 -9.405 7.940 -9.145 13.070
-gilbert_layout::rect m1 -9.405 15.650 -9.145 18.180
+gilbert_layout::rect m1 -9.405 15.650 -9.145 18.760
 gilbert_layout::rect m1 -7.140 7.940 -6.880 13.070
-gilbert_layout::rect m1 -7.140 15.650 -6.880 18.180
+gilbert_layout::rect m1 -7.140 15.650 -6.880 18.760
 gilbert_layout::rect m1 -5.340 9.740 -5.080 13.070
-gilbert_layout::rect m1 -5.340 15.650 -5.080 18.180
+gilbert_layout::rect m1 -5.340 15.650 -5.080 18.760
 gilbert_layout::rect m1 -3.075 9.740 -2.815 13.070
-gilbert_layout::rect m1 -3.075 15.650 -2.815 18.180
+gilbert_layout::rect m1 -3.075 15.650 -2.815 18.760
 gilbert_layout::rect m1 -0.810 9.740 -0.550 13.070
-gilbert_layout::rect m1 -0.810 15.650 -0.550 18.180
+gilbert_layout::rect m1 -0.810 15.650 -0.550 18.760
 gilbert_layout::rect m1 0.990 7.940 1.250 13.070
-gilbert_layout::rect m1 0.990 15.650 1.250 18.180
+gilbert_layout::rect m1 0.990 15.650 1.250 18.760
 gilbert_layout::rect m1 3.255 7.940 3.515 13.070
-gilbert_layout::rect m1 3.255 15.650 3.515 18.180
+gilbert_layout::rect m1 3.255 15.650 3.515 18.760
 gilbert_layout::rect m1 5.520 7.940 5.780 13.070
-gilbert_layout::rect m1 5.520 15.650 5.780 18.180
+gilbert_layout::rect m1 5.520 15.650 5.780 18.760
 gilbert_layout::rect m1 7.320 9.740 7.580 13.070
-gilbert_layout::rect m1 7.320 15.650 7.580 18.180
+gilbert_layout::rect m1 7.320 15.650 7.580 18.760
 gilbert_layout::rect m1 9.585 9.740 9.845 13.070
-gilbert_layout::rect m1 9.585 15.650 9.845 18.180
+gilbert_layout::rect m1 9.585 15.650 9.845 18.760
 gilbert_layout::rect m1 11.850 9.740 12.110 13.070
-gilbert_layout::rect m1 11.850 15.650 12.110 18.180
+gilbert_layout::rect m1 11.850 15.650 12.110 18.760
 gilbert_layout::rect m1 13.650 7.940 13.910 13.070
-gilbert_layout::rect m1 13.650 15.650 13.910 18.180
+gilbert_layout::rect m1 13.650 15.650 13.910 18.760
 gilbert_layout::rect m1 15.915 7.940 16.175 13.070
-gilbert_layout::rect m1 15.915 15.650 16.175 18.180
+gilbert_layout::rect m1 15.915 15.650 16.175 18.760
 gilbert_layout::rect m1 18.180 7.940 18.440 13.070
-gilbert_layout::rect m1 18.180 15.650 18.440 18.180
-gilbert_layout::rect m1 22.245 15.650 22.505 18.180
+gilbert_layout::rect m1 18.180 15.650 18.440 18.760
+gilbert_layout::rect m1 22.245 15.650 22.505 18.760
+gilbert_layout::rect m1 -16.605 20.090 -15.605 23.740
+gilbert_layout::rect m1 15.045 20.090 16.045 23.740
+gilbert_layout::rect m1 -16.235 17.760 -15.975 20.490
+gilbert_layout::rect m1 -12.170 23.340 -11.910 25.220
+gilbert_layout::rect m1 -12.200 24.900 -11.880 25.220
+gilbert_layout::rect m2 -12.200 24.900 -11.880 25.220
+gilbert_layout::rect m1 -12.170 17.210 -11.910 20.490
+gilbert_layout::rect m1 -12.200 17.210 -11.880 17.530
+gilbert_layout::rect m2 -12.200 17.210 -11.880 17.530
+gilbert_layout::rect m1 -9.905 23.340 -9.645 25.220
+gilbert_layout::rect m1 -9.935 24.900 -9.615 25.220
+gilbert_layout::rect m2 -9.935 24.900 -9.615 25.220
+gilbert_layout::rect m1 -9.905 17.210 -9.645 20.490
+gilbert_layout::rect m1 -9.935 17.210 -9.615 17.530
+gilbert_layout::rect m2 -9.935 17.210 -9.615 17.530
+gilbert_layout::rect m1 -7.640 23.340 -7.380 25.220
+gilbert_layout::rect m1 -7.670 24.900 -7.350 25.220
+gilbert_layout::rect m2 -7.670 24.900 -7.350 25.220
+gilbert_layout::rect m1 -7.640 17.210 -7.380 20.490
+gilbert_layout::rect m1 -7.670 17.210 -7.350 17.530
+gilbert_layout::rect m2 -7.670 17.210 -7.350 17.530
+gilbert_layout::rect m1 -5.840 23.340 -5.580 25.800
+gilbert_layout::rect m1 -5.870 25.480 -5.550 25.800
+gilbert_layout::rect m2 -5.870 25.480 -5.550 25.800
+gilbert_layout::rect m1 -5.840 17.210 -5.580 20.490
+gilbert_layout::rect m1 -5.870 17.210 -5.550 17.530
+gilbert_layout::rect m2 -5.870 17.210 -5.550 17.530
+gilbert_layout::rect m1 -3.575 23.340 -3.315 25.800
+gilbert_layout::rect m1 -3.605 25.480 -3.285 25.800
+gilbert_layout::rect m2 -3.605 25.480 -3.285 25.800
+gilbert_layout::rect m1 -3.575 17.210 -3.315 20.490
+gilbert_layout::rect m1 -3.605 17.210 -3.285 17.530
+gilbert_layout::rect m2 -3.605 17.210 -3.285 17.530
+gilbert_layout::rect m1 -1.310 23.340 -1.050 25.800
+gilbert_layout::rect m1 -1.340 25.480 -1.020 25.800
+gilbert_layout::rect m2 -1.340 25.480 -1.020 25.800
+gilbert_layout::rect m1 -1.310 17.210 -1.050 20.490
+gilbert_layout::rect m1 -1.340 17.210 -1.020 17.530
+gilbert_layout::rect m2 -1.340 17.210 -1.020 17.530
+gilbert_layout::rect m1 0.490 23.340 0.750 25.800
+gilbert_layout::rect m1 0.460 25.480 0.780 25.800
+gilbert_layout::rect m2 0.460 25.480 0.780 25.800
+gilbert_layout::rect m1 0.490 17.210 0.750 20.490
+gilbert_layout::rect m1 0.460 17.210 0.780 17.530
+gilbert_layout::rect m2 0.460 17.210 0.780 17.530
+gilbert_layout::rect m1 2.755 23.340 3.015 25.800
+gilbert_layout::rect m1 2.725 25.480 3.045 25.800
+gilbert_layout::rect m2 2.725 25.480 3.045 25.800
+gilbert_layout::rect m1 2.755 17.210 3.015 20.490
+gilbert_layout::rect m1 2.725 17.210 3.045 17.530
+gilbert_layout::rect m2 2.725 17.210 3.045 17.530
+gilbert_layout::rect m1 5.020 23.340 5.280 25.800
+gilbert_layout::rect m1 4.990 25.480 5.310 25.800
+gilbert_layout::rect m2 4.990 25.480 5.310 25.800
+gilbert_layout::rect m1 5.020 17.210 5.280 20.490
+gilbert_layout::rect m1 4.990 17.210 5.310 17.530
+gilbert_layout::rect m2 4.990 17.210 5.310 17.530
+gilbert_layout::rect m1 6.820 23.340 7.080 25.220
+gilbert_layout::rect m1 6.790 24.900 7.110 25.220
+gilbert_layout::rect m2 6.790 24.900 7.110 25.220
+gilbert_layout::rect m1 6.820 17.210 7.080 20.490
+gilbert_layout::rect m1 6.790 17.210 7.110 17.530
+gilbert_layout::rect m2 6.790 17.210 7.110 17.530
+gilbert_layout::rect m1 9.085 23.340 9.345 25.220
+gilbert_layout::rect m1 9.055 24.900 9.375 25.220
+gilbert_layout::rect m2 9.055 24.900 9.375 25.220
+gilbert_layout::rect m1 9.085 17.210 9.345 20.490
+gilbert_layout::rect m1 9.055 17.210 9.375 17.530
+gilbert_layout::rect m2 9.055 17.210 9.375 17.530
+gilbert_layout::rect m1 11.350 23.340 11.610 25.220
+gilbert_layout::rect m1 11.320 24.900 11.640 25.220
+gilbert_layout::rect m2 11.320 24.900 11.640 25.220
+gilbert_layout::rect m1 11.350 17.210 11.610 20.490
+gilbert_layout::rect m1 11.320 17.210 11.640 17.530
+gilbert_layout::rect m2 11.320 17.210 11.640 17.530
+gilbert_layout::rect m1 15.415 17.760 15.675 20.490
 gilbert_layout::rect psd -26.850 0.000 26.850 0.600
 gilbert_layout::rect li -26.850 0.000 26.850 0.600
-gilbert_layout::rect psd -26.850 18.680 26.850 19.280
-gilbert_layout::rect li -26.850 18.680 26.850 19.280
-gilbert_layout::rect psd -26.850 0.000 -26.250 19.280
-gilbert_layout::rect li -26.850 0.000 -26.250 19.280
-gilbert_layout::rect psd 26.250 0.000 26.850 19.280
-gilbert_layout::rect li 26.250 0.000 26.850 19.280
+gilbert_layout::rect psd -26.850 26.330 26.850 26.930
+gilbert_layout::rect li -26.850 26.330 26.850 26.930
+gilbert_layout::rect psd -26.850 0.000 -26.250 26.930
+gilbert_layout::rect li -26.850 0.000 -26.250 26.930
+gilbert_layout::rect psd 26.250 0.000 26.850 26.930
+gilbert_layout::rect li 26.250 0.000 26.850 26.930
 gilbert_layout::rect via1 -26.680 1.470 -26.420 1.730
 gilbert_layout::rect mcon -26.635 1.515 -26.465 1.685
-gilbert_layout::rect via1 -26.680 17.550 -26.420 17.810
-gilbert_layout::rect mcon -26.635 17.595 -26.465 17.765
+gilbert_layout::rect via1 -26.680 18.130 -26.420 18.390
+gilbert_layout::rect mcon -26.635 18.175 -26.465 18.345
 gilbert_layout::rect via1 -22.515 1.160 -22.255 2.040
 gilbert_layout::rect via1 -18.450 8.000 -18.190 9.480
 gilbert_layout::rect via1 -18.450 1.160 -18.190 2.040
@@ -203,358 +292,525 @@ gilbert_layout::rect via1 15.465 1.160 15.725 2.040
 gilbert_layout::rect via1 17.730 9.800 17.990 11.280
 gilbert_layout::rect via1 17.730 1.160 17.990 2.040
 gilbert_layout::rect via1 21.795 1.160 22.055 2.040
-gilbert_layout::rect via1 -22.065 17.240 -21.805 18.120
+gilbert_layout::rect via1 -22.065 17.820 -21.805 18.700
 gilbert_layout::rect via1 -18.000 9.800 -17.740 11.280
-gilbert_layout::rect via1 -18.000 17.240 -17.740 18.120
+gilbert_layout::rect via1 -18.000 17.820 -17.740 18.700
 gilbert_layout::rect via1 -15.735 9.800 -15.475 11.280
-gilbert_layout::rect via1 -15.735 17.240 -15.475 18.120
+gilbert_layout::rect via1 -15.735 17.820 -15.475 18.700
 gilbert_layout::rect via1 -13.470 9.800 -13.210 11.280
-gilbert_layout::rect via1 -13.470 17.240 -13.210 18.120
+gilbert_layout::rect via1 -13.470 17.820 -13.210 18.700
 gilbert_layout::rect via1 -11.670 8.000 -11.410 9.480
-gilbert_layout::rect via1 -11.670 17.240 -11.410 18.120
+gilbert_layout::rect via1 -11.670 17.820 -11.410 18.700
 gilbert_layout::rect via1 -9.405 8.000 -9.145 9.480
-gilbert_layout::rect via1 -9.405 17.240 -9.145 18.120
+gilbert_layout::rect via1 -9.405 17.820 -9.145 18.700
 gilbert_layout::rect via1 -7.140 8.000 -6.880 9.480
-gilbert_layout::rect via1 -7.140 17.240 -6.880 18.120
+gilbert_layout::rect via1 -7.140 17.820 -6.880 18.700
 gilbert_layout::rect via1 -5.340 9.800 -5.080 11.280
-gilbert_layout::rect via1 -5.340 17.240 -5.080 18.120
+gilbert_layout::rect via1 -5.340 17.820 -5.080 18.700
 gilbert_layout::rect via1 -3.075 9.800 -2.815 11.280
-gilbert_layout::rect via1 -3.075 17.240 -2.815 18.120
+gilbert_layout::rect via1 -3.075 17.820 -2.815 18.700
 gilbert_layout::rect via1 -0.810 9.800 -0.550 11.280
-gilbert_layout::rect via1 -0.810 17.240 -0.550 18.120
+gilbert_layout::rect via1 -0.810 17.820 -0.550 18.700
 gilbert_layout::rect via1 0.990 8.000 1.250 9.480
-gilbert_layout::rect via1 0.990 17.240 1.250 18.120
+gilbert_layout::rect via1 0.990 17.820 1.250 18.700
 gilbert_layout::rect via1 3.255 8.000 3.515 9.480
-gilbert_layout::rect via1 3.255 17.240 3.515 18.120
+gilbert_layout::rect via1 3.255 17.820 3.515 18.700
 gilbert_layout::rect via1 5.520 8.000 5.780 9.480
-gilbert_layout::rect via1 5.520 17.240 5.780 18.120
+gilbert_layout::rect via1 5.520 17.820 5.780 18.700
 gilbert_layout::rect via1 7.320 9.800 7.580 11.280
-gilbert_layout::rect via1 7.320 17.240 7.580 18.120
+gilbert_layout::rect via1 7.320 17.820 7.580 18.700
 gilbert_layout::rect via1 9.585 9.800 9.845 11.280
-gilbert_layout::rect via1 9.585 17.240 9.845 18.120
+gilbert_layout::rect via1 9.585 17.820 9.845 18.700
 gilbert_layout::rect via1 11.850 9.800 12.110 11.280
-gilbert_layout::rect via1 11.850 17.240 12.110 18.120
+gilbert_layout::rect via1 11.850 17.820 12.110 18.700
 gilbert_layout::rect via1 13.650 8.000 13.910 9.480
-gilbert_layout::rect via1 13.650 17.240 13.910 18.120
+gilbert_layout::rect via1 13.650 17.820 13.910 18.700
 gilbert_layout::rect via1 15.915 8.000 16.175 9.480
-gilbert_layout::rect via1 15.915 17.240 16.175 18.120
+gilbert_layout::rect via1 15.915 17.820 16.175 18.700
 gilbert_layout::rect via1 18.180 8.000 18.440 9.480
-gilbert_layout::rect via1 18.180 17.240 18.440 18.120
-gilbert_layout::rect via1 22.245 17.240 22.505 18.120
+gilbert_layout::rect via1 18.180 17.820 18.440 18.700
+gilbert_layout::rect via1 22.245 17.820 22.505 18.700
+gilbert_layout::rect via1 -16.235 17.820 -15.975 18.700
+gilbert_layout::rect via1 -12.170 24.930 -11.910 25.190
+gilbert_layout::rect via1 -12.170 17.240 -11.910 17.500
+gilbert_layout::rect via1 -9.905 24.930 -9.645 25.190
+gilbert_layout::rect via1 -9.905 17.240 -9.645 17.500
+gilbert_layout::rect via1 -7.640 24.930 -7.380 25.190
+gilbert_layout::rect via1 -7.640 17.240 -7.380 17.500
+gilbert_layout::rect via1 -5.840 25.510 -5.580 25.770
+gilbert_layout::rect via1 -5.840 17.240 -5.580 17.500
+gilbert_layout::rect via1 -3.575 25.510 -3.315 25.770
+gilbert_layout::rect via1 -3.575 17.240 -3.315 17.500
+gilbert_layout::rect via1 -1.310 25.510 -1.050 25.770
+gilbert_layout::rect via1 -1.310 17.240 -1.050 17.500
+gilbert_layout::rect via1 0.490 25.510 0.750 25.770
+gilbert_layout::rect via1 0.490 17.240 0.750 17.500
+gilbert_layout::rect via1 2.755 25.510 3.015 25.770
+gilbert_layout::rect via1 2.755 17.240 3.015 17.500
+gilbert_layout::rect via1 5.020 25.510 5.280 25.770
+gilbert_layout::rect via1 5.020 17.240 5.280 17.500
+gilbert_layout::rect via1 6.820 24.930 7.080 25.190
+gilbert_layout::rect via1 6.820 17.240 7.080 17.500
+gilbert_layout::rect via1 9.085 24.930 9.345 25.190
+gilbert_layout::rect via1 9.085 17.240 9.345 17.500
+gilbert_layout::rect via1 11.350 24.930 11.610 25.190
+gilbert_layout::rect via1 11.350 17.240 11.610 17.500
+gilbert_layout::rect via1 15.415 17.820 15.675 18.700
 gilbert_layout::rect psc -26.635 0.215 -26.465 0.385
-gilbert_layout::rect psc -26.635 18.895 -26.465 19.065
+gilbert_layout::rect psc -26.635 26.545 -26.465 26.715
 gilbert_layout::rect psc 26.465 0.215 26.635 0.385
-gilbert_layout::rect psc 26.465 18.895 26.635 19.065
+gilbert_layout::rect psc 26.465 26.545 26.635 26.715
 
 cellname create arr_rfpair
 load arr_rfpair
-gilbert_layout::place $dev(d08) -13.625 8.475 {}
-gilbert_layout::place $dev(d09) -12.535 8.475 {}
-gilbert_layout::place $dev(d09) -11.445 8.475 {}
-gilbert_layout::place $dev(d09) -10.355 8.475 {}
-gilbert_layout::place $dev(d09) -9.265 8.475 {}
-gilbert_layout::place $dev(d09) -8.175 8.475 {}
-gilbert_layout::place $dev(d09) -7.085 8.475 {}
-gilbert_layout::place $dev(d09) -5.995 8.475 {}
-gilbert_layout::place $dev(d09) -4.905 8.475 {}
-gilbert_layout::place $dev(d09) -3.815 8.475 {}
-gilbert_layout::place $dev(d09) -2.725 8.475 {}
-gilbert_layout::place $dev(d09) -1.635 8.475 {}
-gilbert_layout::place $dev(d09) -0.545 8.475 {}
-gilbert_layout::place $dev(d09) 0.545 8.475 {}
-gilbert_layout::place $dev(d09) 1.635 8.475 {}
-gilbert_layout::place $dev(d09) 2.725 8.475 {}
-gilbert_layout::place $dev(d09) 3.815 8.475 {}
-gilbert_layout::place $dev(d09) 4.905 8.475 {}
-gilbert_layout::place $dev(d09) 5.995 8.475 {}
-gilbert_layout::place $dev(d09) 7.085 8.475 {}
-gilbert_layout::place $dev(d09) 8.175 8.475 {}
-gilbert_layout::place $dev(d09) 9.265 8.475 {}
-gilbert_layout::place $dev(d09) 10.355 8.475 {}
-gilbert_layout::place $dev(d09) 11.445 8.475 {}
-gilbert_layout::place $dev(d09) 12.535 8.475 {}
-gilbert_layout::place $dev(d08) 13.625 8.475 {}
-gilbert_layout::rect m2 -14.720 1.100 14.720 1.480
-gilbert_layout::rect m2 -14.720 1.680 14.720 2.680
-gilbert_layout::rect m2 -14.720 2.880 14.720 3.260
-gilbert_layout::rect m2 -14.720 3.460 14.720 4.460
-gilbert_layout::rect m1 -15.680 4.690 -15.360 5.010
-gilbert_layout::rect m2 -15.680 4.690 -15.360 5.010
-gilbert_layout::rect m2 -15.680 4.660 15.680 5.040
-gilbert_layout::rect m2 -14.720 11.710 14.720 12.090
-gilbert_layout::rect m2 -14.720 12.290 14.720 12.670
-gilbert_layout::rect m1 -13.960 10.520 -13.290 11.210
-gilbert_layout::rect m1 13.290 10.520 13.960 11.210
-gilbert_layout::rect m1 -13.975 4.690 -13.715 6.020
-gilbert_layout::rect m1 -14.005 4.690 -13.685 5.010
-gilbert_layout::rect m2 -14.005 4.690 -13.685 5.010
-gilbert_layout::rect m1 -12.885 1.130 -12.625 6.020
-gilbert_layout::rect m1 -12.915 1.130 -12.595 1.450
-gilbert_layout::rect m2 -12.915 1.130 -12.595 1.450
-gilbert_layout::rect m1 -12.445 1.680 -12.185 6.020
-gilbert_layout::rect m1 -12.665 11.095 -12.405 12.060
-gilbert_layout::rect m1 -12.695 11.740 -12.375 12.060
-gilbert_layout::rect m2 -12.695 11.740 -12.375 12.060
-gilbert_layout::rect m1 -11.795 2.910 -11.535 6.020
-gilbert_layout::rect m1 -11.825 2.910 -11.505 3.230
-gilbert_layout::rect m2 -11.825 2.910 -11.505 3.230
-gilbert_layout::rect m1 -11.355 3.460 -11.095 6.020
-gilbert_layout::rect m1 -11.575 11.095 -11.315 12.640
-gilbert_layout::rect m1 -11.605 12.320 -11.285 12.640
-gilbert_layout::rect m2 -11.605 12.320 -11.285 12.640
-gilbert_layout::rect m1 -10.705 1.130 -10.445 6.020
-gilbert_layout::rect m1 -10.735 1.130 -10.415 1.450
-gilbert_layout::rect m2 -10.735 1.130 -10.415 1.450
-gilbert_layout::rect m1 -10.265 1.680 -10.005 6.020
-gilbert_layout::rect m1 -10.485 11.095 -10.225 12.060
-gilbert_layout::rect m1 -10.515 11.740 -10.195 12.060
-gilbert_layout::rect m2 -10.515 11.740 -10.195 12.060
-gilbert_layout::rect m1 -9.615 2.910 -9.355 6.020
-gilbert_layout::rect m1 -9.645 2.910 -9.325 3.230
-gilbert_layout::rect m2 -9.645 2.910 -9.325 3.230
-gilbert_layout::rect m1 -9.175 3.460 -8.915 6.020
-gilbert_layout::rect m1 -9.395 11.095 -9.135 12.640
-gilbert_layout::rect m1 -9.425 12.320 -9.105 12.640
-gilbert_layout::rect m2 -9.425 12.320 -9.105 12.640
-gilbert_layout::rect m1 -8.525 1.130 -8.265 6.020
-gilbert_layout::rect m1 -8.555 1.130 -8.235 1.450
-gilbert_layout::rect m2 -8.555 1.130 -8.235 1.450
-gilbert_layout::rect m1 -8.085 1.680 -7.825 6.020
-gilbert_layout::rect m1 -8.305 11.095 -8.045 12.060
-gilbert_layout::rect m1 -8.335 11.740 -8.015 12.060
-gilbert_layout::rect m2 -8.335 11.740 -8.015 12.060
-gilbert_layout::rect m1 -7.435 2.910 -7.175 6.020
-gilbert_layout::rect m1 -7.465 2.910 -7.145 3.230
-gilbert_layout::rect m2 -7.465 2.910 -7.145 3.230
-gilbert_layout::rect m1 -6.995 3.460 -6.735 6.020
-gilbert_layout::rect m1 -7.215 11.095 -6.955 12.640
-gilbert_layout::rect m1 -7.245 12.320 -6.925 12.640
-gilbert_layout::rect m2 -7.245 12.320 -6.925 12.640
-gilbert_layout::rect m1 -6.345 1.130 -6.085 6.020
-gilbert_layout::rect m1 -6.375 1.130 -6.055 1.450
-gilbert_layout::rect m2 -6.375 1.130 -6.055 1.450
-gilbert_layout::rect m1 -5.905 1.680 -5.645 6.020
-gilbert_layout::rect m1 -6.125 11.095 -5.865 12.060
-gilbert_layout::rect m1 -6.155 11.740 -5.835 12.060
-gilbert_layout::rect m2 -6.155 11.740 -5.835 12.060
-gilbert_layout::rect m1 -5.255 2.910 -4.995 6.020
-gilbert_layout::rect m1 -5.285 2.910 -4.965 3.230
-gilbert_layout::rect m2 -5.285 2.910 -4.965 3.230
-gilbert_layout::rect m1 -4.815 3.460 -4.555 6.020
-gilbert_layout::rect m1 -5.035 11.095 -4.775 12.640
-gilbert_layout::rect m1 -5.065 12.320 -4.745 12.640
-gilbert_layout::rect m2 -5.065 12.320 -4.745 12.640
-gilbert_layout::rect m1 -4.165 1.130 -3.905 6.020
-gilbert_layout::rect m1 -4.195 1.130 -3.875 1.450
-gilbert_layout::rect m2 -4.195 1.130 -3.875 1.450
-gilbert_layout::rect m1 -3.725 1.680 -3.465 6.020
-gilbert_layout::rect m1 -3.945 11.095 -3.685 12.060
-gilbert_layout::rect m1 -3.975 11.740 -3.655 12.060
-gilbert_layout::rect m2 -3.975 11.740 -3.655 12.060
-gilbert_layout::rect m1 -3.075 2.910 -2.815 6.020
-gilbert_layout::rect m1 -3.105 2.910 -2.785 3.230
-gilbert_layout::rect m2 -3.105 2.910 -2.785 3.230
-gilbert_layout::rect m1 -2.635 3.460 -2.375 6.020
-gilbert_layout::rect m1 -2.855 11.095 -2.595 12.640
-gilbert_layout::rect m1 -2.885 12.320 -2.565 12.640
-gilbert_layout::rect m2 -2.885 12.320 -2.565 12.640
-gilbert_layout::rect m1 -1.985 1.130 -1.725 6.020
-gilbert_layout::rect m1 -2.015 1.130 -1.695 1.450
-gilbert_layout::rect m2 -2.015 1.130 -1.695 1.450
-gilbert_layout::rect m1 -1.545 1.680 -1.285 6.020
-gilbert_layout::rect m1 -1.765 11.095 -1.505 12.060
-gilbert_layout::rect m1 -1.795 11.740 -1.475 12.060
-gilbert_layout::rect m2 -1.795 11.740 -1.475 12.060
-gilbert_layout::rect m1 -0.895 2.910 -0.635 6.020
-gilbert_layout::rect m1 -0.925 2.910 -0.605 3.230
-gilbert_layout::rect m2 -0.925 2.910 -0.605 3.230
-gilbert_layout::rect m1 -0.455 3.460 -0.195 6.020
-gilbert_layout::rect m1 -0.675 11.095 -0.415 12.640
-gilbert_layout::rect m1 -0.705 12.320 -0.385 12.640
-gilbert_layout::rect m2 -0.705 12.320 -0.385 12.640
-gilbert_layout::rect m1 0.195 2.910 0.455 6.020
-gilbert_layout::rect m1 0.165 2.910 0.485 3.230
-gilbert_layout::rect m2 0.165 2.910 0.485 3.230
-gilbert_layout::rect m1 0.635 3.460 0.895 6.020
-gilbert_layout::rect m1 0.415 11.095 0.675 12.640
-gilbert_layout::rect m1 0.385 12.320 0.705 12.640
-gilbert_layout::rect m2 0.385 12.320 0.705 12.640
-gilbert_layout::rect m1 1.285 1.130 1.545 6.020
-gilbert_layout::rect m1 1.255 1.130 1.575 1.450
-gilbert_layout::rect m2 1.255 1.130 1.575 1.450
-gilbert_layout::rect m1 1.725 1.680 1.985 6.020
-gilbert_layout::rect m1 1.505 11.095 1.765 12.060
-gilbert_layout::rect m1 1.475 11.740 1.795 12.060
-gilbert_layout::rect m2 1.475 11.740 1.795 12.060
-gilbert_layout::rect m1 2.375 2.910 2.635 6.020
-gilbert_layout::rect m1 2.345 2.910 2.665 3.230
-gilbert_layout::rect m2 2.345 2.910 2.665 3.230
-gilbert_layout::rect m1 2.815 3.460 3.075 6.020
-gilbert_layout::rect m1 2.595 11.095 2.855 12.640
-gilbert_layout::rect m1 2.565 12.320 2.885 12.640
-gilbert_layout::rect m2 2.565 12.320 2.885 12.640
-gilbert_layout::rect m1 3.465 1.130 3.725 6.020
-gilbert_layout::rect m1 3.435 1.130 3.755 1.450
-gilbert_layout::rect m2 3.435 1.130 3.755 1.450
-gilbert_layout::rect m1 3.905 1.680 4.165 6.020
-gilbert_layout::rect m1 3.685 11.095 3.945 12.060
-gilbert_layout::rect m1 3.655 11.740 3.975 12.060
-gilbert_layout::rect m2 3.655 11.740 3.975 12.060
-gilbert_layout::rect m1 4.555 2.910 4.815 6.020
-gilbert_layout::rect m1 4.525 2.910 4.845 3.230
-gilbert_layout::rect m2 4.525 2.910 4.845 3.230
-gilbert_layout::rect m1 4.995 3.460 5.255 6.020
-gilbert_layout::rect m1 4.775 11.095 5.035 12.640
-gilbert_layout::rect m1 4.745 12.320 5.065 12.640
-gilbert_layout::rect m2 4.745 12.320 5.065 12.640
-gilbert_layout::rect m1 5.645 1.130 5.905 6.020
-gilbert_layout::rect m1 5.615 1.130 5.935 1.450
-gilbert_layout::rect m2 5.615 1.130 5.935 1.450
-gilbert_layout::rect m1 6.085 1.680 6.345 6.020
-gilbert_layout::rect m1 5.865 11.095 6.125 12.060
-gilbert_layout::rect m1 5.835 11.740 6.155 12.060
-gilbert_layout::rect m2 5.835 11.740 6.155 12.060
-gilbert_layout::rect m1 6.735 2.910 6.995 6.020
-gilbert_layout::rect m1 6.705 2.910 7.025 3.230
-gilbert_layout::rect m2 6.705 2.910 7.025 3.230
-gilbert_layout::rect m1 7.175 3.460 7.435 6.020
-gilbert_layout::rect m1 6.955 11.095 7.215 12.640
-gilbert_layout::rect m1 6.925 12.320 7.245 12.640
-gilbert_layout::rect m2 6.925 12.320 7.245 12.640
-gilbert_layout::rect m1 7.825 1.130 8.085 6.020
-gilbert_layout::rect m1 7.795 1.130 8.115 1.450
-gilbert_layout::rect m2 7.795 1.130 8.115 1.450
-gilbert_layout::rect m1 8.265 1.680 8.525 6.020
-gilbert_layout::rect m1 8.045 11.095 8.305 12.060
-gilbert_layout::rect m1 8.015 11.740 8.335 12.060
-gilbert_layout::rect m2 8.015 11.740 8.335 12.060
-gilbert_layout::rect m1 8.915 2.910 9.175 6.020
-gilbert_layout::rect m1 8.885 2.910 9.205 3.230
-gilbert_layout::rect m2 8.885 2.910 9.205 3.230
-gilbert_layout::rect m1 9.355 3.460 9.615 6.020
-gilbert_layout::rect m1 9.135 11.095 9.395 12.640
-gilbert_layout::rect m1 9.105 12.320 9.425 12.640
-gilbert_layout::rect m2 9.105 12.320 9.425 12.640
-gilbert_layout::rect m1 10.005 1.130 10.265 6.020
-gilbert_layout::rect m1 9.975 1.130 10.295 1.450
-gilbert_layout::rect m2 9.975 1.130 10.295 1.450
-gilbert_layout::rect m1 10.445 1.680 10.705 6.020
-gilbert_layout::rect m1 10.225 11.095 10.485 12.060
-gilbert_layout::rect m1 10.195 11.740 10.515 12.060
-gilbert_layout::rect m2 10.195 11.740 10.515 12.060
-gilbert_layout::rect m1 11.095 2.910 11.355 6.020
-gilbert_layout::rect m1 11.065 2.910 11.385 3.230
-gilbert_layout::rect m2 11.065 2.910 11.385 3.230
-gilbert_layout::rect m1 11.535 3.460 11.795 6.020
-gilbert_layout::rect m1 11.315 11.095 11.575 12.640
-gilbert_layout::rect m1 11.285 12.320 11.605 12.640
-gilbert_layout::rect m2 11.285 12.320 11.605 12.640
-gilbert_layout::rect m1 12.185 1.130 12.445 6.020
-gilbert_layout::rect m1 12.155 1.130 12.475 1.450
-gilbert_layout::rect m2 12.155 1.130 12.475 1.450
-gilbert_layout::rect m1 12.625 1.680 12.885 6.020
-gilbert_layout::rect m1 12.405 11.095 12.665 12.060
-gilbert_layout::rect m1 12.375 11.740 12.695 12.060
-gilbert_layout::rect m2 12.375 11.740 12.695 12.060
-gilbert_layout::rect m1 13.275 4.690 13.535 6.020
-gilbert_layout::rect m1 13.245 4.690 13.565 5.010
-gilbert_layout::rect m2 13.245 4.690 13.565 5.010
-gilbert_layout::rect psd -15.820 0.000 15.820 0.600
-gilbert_layout::rect li -15.820 0.000 15.820 0.600
-gilbert_layout::rect psd -15.820 13.170 15.820 13.770
-gilbert_layout::rect li -15.820 13.170 15.820 13.770
-gilbert_layout::rect psd -15.820 0.000 -15.220 13.770
-gilbert_layout::rect li -15.820 0.000 -15.220 13.770
-gilbert_layout::rect psd 15.220 0.000 15.820 13.770
-gilbert_layout::rect li 15.220 0.000 15.820 13.770
-gilbert_layout::rect via1 -15.650 4.720 -15.390 4.980
-gilbert_layout::rect mcon -15.605 4.765 -15.435 4.935
-gilbert_layout::rect via1 -13.975 4.720 -13.715 4.980
-gilbert_layout::rect via1 -12.885 1.160 -12.625 1.420
-gilbert_layout::rect via1 -12.445 1.740 -12.185 2.620
-gilbert_layout::rect via1 -12.665 11.770 -12.405 12.030
-gilbert_layout::rect via1 -11.795 2.940 -11.535 3.200
-gilbert_layout::rect via1 -11.355 3.520 -11.095 4.400
-gilbert_layout::rect via1 -11.575 12.350 -11.315 12.610
-gilbert_layout::rect via1 -10.705 1.160 -10.445 1.420
-gilbert_layout::rect via1 -10.265 1.740 -10.005 2.620
-gilbert_layout::rect via1 -10.485 11.770 -10.225 12.030
-gilbert_layout::rect via1 -9.615 2.940 -9.355 3.200
-gilbert_layout::rect via1 -9.175 3.520 -8.915 4.400
-gilbert_layout::rect via1 -9.395 12.350 -9.135 12.610
-gilbert_layout::rect via1 -8.525 1.160 -8.265 1.420
-gilbert_layout::rect via1 -8.085 1.740 -7.825 2.620
-gilbert_layout::rect via1 -8.305 11.770 -8.045 12.030
-gilbert_layout::rect via1 -7.435 2.940 -7.175 3.200
-gilbert_layout::rect via1 -6.995 3.520 -6.735 4.400
-gilbert_layout::rect via1 -7.215 12.350 -6.955 12.610
-gilbert_layout::rect via1 -6.345 1.160 -6.085 1.420
-gilbert_layout::rect via1 -5.905 1.740 -5.645 2.620
-gilbert_layout::rect via1 -6.125 11.770 -5.865 12.030
-gilbert_layout::rect via1 -5.255 2.940 -4.995 3.200
-gilbert_layout::rect via1 -4.815 3.520 -4.555 4.400
-gilbert_layout::rect via1 -5.035 12.350 -4.775 12.610
-gilbert_layout::rect via1 -4.165 1.160 -3.905 1.420
-gilbert_layout::rect via1 -3.725 1.740 -3.465 2.620
-gilbert_layout::rect via1 -3.945 11.770 -3.685 12.030
-gilbert_layout::rect via1 -3.075 2.940 -2.815 3.200
-gilbert_layout::rect via1 -2.635 3.520 -2.375 4.400
-gilbert_layout::rect via1 -2.855 12.350 -2.595 12.610
-gilbert_layout::rect via1 -1.985 1.160 -1.725 1.420
-gilbert_layout::rect via1 -1.545 1.740 -1.285 2.620
-gilbert_layout::rect via1 -1.765 11.770 -1.505 12.030
-gilbert_layout::rect via1 -0.895 2.940 -0.635 3.200
-gilbert_layout::rect via1 -0.455 3.520 -0.195 4.400
-gilbert_layout::rect via1 -0.675 12.350 -0.415 12.610
-gilbert_layout::rect via1 0.195 2.940 0.455 3.200
-gilbert_layout::rect via1 0.635 3.520 0.895 4.400
-gilbert_layout::rect via1 0.415 12.350 0.675 12.610
-gilbert_layout::rect via1 1.285 1.160 1.545 1.420
-gilbert_layout::rect via1 1.725 1.740 1.985 2.620
-gilbert_layout::rect via1 1.505 11.770 1.765 12.030
-gilbert_layout::rect via1 2.375 2.940 2.635 3.200
-gilbert_layout::rect via1 2.815 3.520 3.075 4.400
-gilbert_layout::rect via1 2.595 12.350 2.855 12.610
-gilbert_layout::rect via1 3.465 1.160 3.725 1.420
-gilbert_layout::rect via1 3.905 1.740 4.165 2.620
-gilbert_layout::rect via1 3.685 11.770 3.945 12.030
-gilbert_layout::rect via1 4.555 2.940 4.815 3.200
-gilbert_layout::rect via1 4.995 3.520 5.255 4.400
-gilbert_layout::rect via1 4.775 12.350 5.035 12.610
-gilbert_layout::rect via1 5.645 1.160 5.905 1.420
-gilbert_layout::rect via1 6.085 1.740 6.345 2.620
-gilbert_layout::rect via1 5.865 11.770 6.125 12.030
-gilbert_layout::rect via1 6.735 2.940 6.995 3.200
-gilbert_layout::rect via1 7.175 3.520 7.435 4.400
-gilbert_layout::rect via1 6.955 12.350 7.215 12.610
-gilbert_layout::rect via1 7.825 1.160 8.085 1.420
-gilbert_layout::rect via1 8.265 1.740 8.525 2.620
-gilbert_layout::rect via1 8.045 11.770 8.305 12.030
-gilbert_layout::rect via1 8.915 2.940 9.175 3.200
-gilbert_layout::rect via1 9.355 3.520 9.615 4.400
-gilbert_layout::rect via1 9.135 12.350 9.395 12.610
-gilbert_layout::rect via1 10.005 1.160 10.265 1.420
-gilbert_layout::rect via1 10.445 1.740 10.705 2.620
-gilbert_layout::rect via1 10.225 11.770 10.485 12.030
-gilbert_layout::rect via1 11.095 2.940 11.355 3.200
-gilbert_layout::rect via1 11.535 3.520 11.795 4.400
-gilbert_layout::rect via1 11.315 12.350 11.575 12.610
-gilbert_layout::rect via1 12.185 1.160 12.445 1.420
-gilbert_layout::rect via1 12.625 1.740 12.885 2.620
-gilbert_layout::rect via1 12.405 11.770 12.665 12.030
-gilbert_layout::rect via1 13.275 4.720 13.535 4.980
-gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
-gilbert_layout::rect psc -15.605 13.385 -15.435 13.555
-gilbert_layout::rect psc -7.845 0.215 -7.675 0.385
-gilbert_layout::rect psc -7.845 13.385 -7.675 13.555
-gilbert_layout::rect psc -0.085 0.215 0.085 0.385
-gilbert_layout::rect psc -0.085 13.385 0.085 13.555
-gilbert_layout::rect psc 7.675 0.215 7.845 0.385
-gilbert_layout::rect psc 7.675 13.385 7.845 13.555
-gilbert_layout::rect psc 15.435 0.215 15.605 0.385
-gilbert_layout::rect psc 15.435 13.385 15.605 13.555
-gilbert_layout::rect psc -15.605 6.800 -15.435 6.970
-gilbert_layout::rect psc 15.435 6.800 15.605 6.970
+gilbert_layout::place $dev(d08) -20.165 12.535 {}
+gilbert_layout::place $dev(d09) -19.075 12.535 {}
+gilbert_layout::place $dev(d09) -17.985 12.535 {}
+gilbert_layout::place $dev(d08) -16.895 12.535 {}
+gilbert_layout::place $dev(d09) -15.805 12.535 {}
+gilbert_layout::place $dev(d09) -14.715 12.535 {}
+gilbert_layout::place $dev(d08) -13.625 12.535 {}
+gilbert_layout::place $dev(d09) -12.535 12.535 {}
+gilbert_layout::place $dev(d09) -11.445 12.535 {}
+gilbert_layout::place $dev(d09) -10.355 12.535 {}
+gilbert_layout::place $dev(d09) -9.265 12.535 {}
+gilbert_layout::place $dev(d09) -8.175 12.535 {}
+gilbert_layout::place $dev(d09) -7.085 12.535 {}
+gilbert_layout::place $dev(d09) -5.995 12.535 {}
+gilbert_layout::place $dev(d09) -4.905 12.535 {}
+gilbert_layout::place $dev(d09) -3.815 12.535 {}
+gilbert_layout::place $dev(d09) -2.725 12.535 {}
+gilbert_layout::place $dev(d09) -1.635 12.535 {}
+gilbert_layout::place $dev(d09) -0.545 12.535 {}
+gilbert_layout::place $dev(d09) 0.545 12.535 {}
+gilbert_layout::place $dev(d09) 1.635 12.535 {}
+gilbert_layout::place $dev(d09) 2.725 12.535 {}
+gilbert_layout::place $dev(d09) 3.815 12.535 {}
+gilbert_layout::place $dev(d09) 4.905 12.535 {}
+gilbert_layout::place $dev(d09) 5.995 12.535 {}
+gilbert_layout::place $dev(d09) 7.085 12.535 {}
+gilbert_layout::place $dev(d09) 8.175 12.535 {}
+gilbert_layout::place $dev(d09) 9.265 12.535 {}
+gilbert_layout::place $dev(d09) 10.355 12.535 {}
+gilbert_layout::place $dev(d09) 11.445 12.535 {}
+gilbert_layout::place $dev(d09) 12.535 12.535 {}
+gilbert_layout::place $dev(d08) 13.625 12.535 {}
+gilbert_layout::place $dev(d09) 14.715 12.535 {}
+gilbert_layout::place $dev(d09) 15.805 12.535 {}
+gilbert_layout::place $dev(d08) 16.895 12.535 {}
+gilbert_layout::place $dev(d09) 17.985 12.535 {}
+gilbert_layout::place $dev(d09) 19.075 12.535 {}
+gilbert_layout::place $dev(d08) 20.165 12.535 {}
+gilbert_layout::rect m2 -21.035 1.100 21.035 1.480
+gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
+gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
+gilbert_layout::rect m2 -16.525 2.840 16.085 3.220
+gilbert_layout::rect m2 -21.035 3.420 21.035 3.800
+gilbert_layout::rect m2 -16.085 4.000 16.525 4.380
+gilbert_layout::rect m2 -21.035 4.580 21.035 4.960
+gilbert_layout::rect m2 -21.035 5.160 21.035 5.540
+gilbert_layout::rect m2 -21.035 5.740 21.035 6.740
+gilbert_layout::rect m2 -21.035 6.940 21.035 7.320
+gilbert_layout::rect m2 -21.035 7.520 21.035 8.520
+gilbert_layout::rect m1 -21.995 8.750 -21.675 9.070
+gilbert_layout::rect m2 -21.995 8.750 -21.675 9.070
+gilbert_layout::rect m2 -21.995 8.720 21.995 9.100
+gilbert_layout::rect m2 -21.035 15.770 21.035 16.150
+gilbert_layout::rect m2 -21.035 16.350 21.035 16.730
+gilbert_layout::rect m2 -16.305 16.930 16.305 17.310
+gilbert_layout::rect m2 -16.305 17.510 16.305 17.890
+gilbert_layout::rect m2 -13.035 18.090 13.035 18.470
+gilbert_layout::rect m2 -13.035 18.670 13.035 19.050
+gilbert_layout::rect m1 -20.500 14.580 -19.830 15.270
+gilbert_layout::rect m1 -17.230 14.580 -16.560 15.270
+gilbert_layout::rect m1 -13.960 14.580 -13.290 15.270
+gilbert_layout::rect m1 13.290 14.580 13.960 15.270
+gilbert_layout::rect m1 16.560 14.580 17.230 15.270
+gilbert_layout::rect m1 19.830 14.580 20.500 15.270
+gilbert_layout::rect m1 -20.515 8.750 -20.255 10.080
+gilbert_layout::rect m1 -20.545 8.750 -20.225 9.070
+gilbert_layout::rect m2 -20.545 8.750 -20.225 9.070
+gilbert_layout::rect m1 -19.425 1.130 -19.165 10.080
+gilbert_layout::rect m1 -19.455 1.130 -19.135 1.450
+gilbert_layout::rect m2 -19.455 1.130 -19.135 1.450
+gilbert_layout::rect m1 -18.985 1.710 -18.725 10.080
+gilbert_layout::rect m1 -19.015 1.710 -18.695 2.030
+gilbert_layout::rect m2 -19.015 1.710 -18.695 2.030
+gilbert_layout::rect m1 -19.205 15.155 -18.945 16.120
+gilbert_layout::rect m1 -19.235 15.800 -18.915 16.120
+gilbert_layout::rect m2 -19.235 15.800 -18.915 16.120
+gilbert_layout::rect m1 -18.335 2.290 -18.075 10.080
+gilbert_layout::rect m1 -18.365 2.290 -18.045 2.610
+gilbert_layout::rect m2 -18.365 2.290 -18.045 2.610
+gilbert_layout::rect m1 -17.895 1.710 -17.635 10.080
+gilbert_layout::rect m1 -17.925 1.710 -17.605 2.030
+gilbert_layout::rect m2 -17.925 1.710 -17.605 2.030
+gilbert_layout::rect m1 -18.115 15.155 -17.855 16.700
+gilbert_layout::rect m1 -18.145 16.380 -17.825 16.700
+gilbert_layout::rect m2 -18.145 16.380 -17.825 16.700
+gilbert_layout::rect m1 -17.245 8.750 -16.985 10.080
+gilbert_layout::rect m1 -17.275 8.750 -16.955 9.070
+gilbert_layout::rect m2 -17.275 8.750 -16.955 9.070
+gilbert_layout::rect m1 -16.155 2.870 -15.895 10.080
+gilbert_layout::rect m1 -16.185 2.870 -15.865 3.190
+gilbert_layout::rect m2 -16.185 2.870 -15.865 3.190
+gilbert_layout::rect m1 -15.715 3.450 -15.455 10.080
+gilbert_layout::rect m1 -15.745 3.450 -15.425 3.770
+gilbert_layout::rect m2 -15.745 3.450 -15.425 3.770
+gilbert_layout::rect m1 -15.935 15.155 -15.675 17.280
+gilbert_layout::rect m1 -15.965 16.960 -15.645 17.280
+gilbert_layout::rect m2 -15.965 16.960 -15.645 17.280
+gilbert_layout::rect m1 -15.065 4.030 -14.805 10.080
+gilbert_layout::rect m1 -15.095 4.030 -14.775 4.350
+gilbert_layout::rect m2 -15.095 4.030 -14.775 4.350
+gilbert_layout::rect m1 -14.625 4.610 -14.365 10.080
+gilbert_layout::rect m1 -14.655 4.610 -14.335 4.930
+gilbert_layout::rect m2 -14.655 4.610 -14.335 4.930
+gilbert_layout::rect m1 -14.845 15.155 -14.585 17.860
+gilbert_layout::rect m1 -14.875 17.540 -14.555 17.860
+gilbert_layout::rect m2 -14.875 17.540 -14.555 17.860
+gilbert_layout::rect m1 -13.975 8.750 -13.715 10.080
+gilbert_layout::rect m1 -14.005 8.750 -13.685 9.070
+gilbert_layout::rect m2 -14.005 8.750 -13.685 9.070
+gilbert_layout::rect m1 -12.885 5.190 -12.625 10.080
+gilbert_layout::rect m1 -12.915 5.190 -12.595 5.510
+gilbert_layout::rect m2 -12.915 5.190 -12.595 5.510
+gilbert_layout::rect m1 -12.445 5.740 -12.185 10.080
+gilbert_layout::rect m1 -12.665 15.155 -12.405 18.440
+gilbert_layout::rect m1 -12.695 18.120 -12.375 18.440
+gilbert_layout::rect m2 -12.695 18.120 -12.375 18.440
+gilbert_layout::rect m1 -11.795 6.970 -11.535 10.080
+gilbert_layout::rect m1 -11.825 6.970 -11.505 7.290
+gilbert_layout::rect m2 -11.825 6.970 -11.505 7.290
+gilbert_layout::rect m1 -11.355 7.520 -11.095 10.080
+gilbert_layout::rect m1 -11.575 15.155 -11.315 19.020
+gilbert_layout::rect m1 -11.605 18.700 -11.285 19.020
+gilbert_layout::rect m2 -11.605 18.700 -11.285 19.020
+gilbert_layout::rect m1 -10.705 5.190 -10.445 10.080
+gilbert_layout::rect m1 -10.735 5.190 -10.415 5.510
+gilbert_layout::rect m2 -10.735 5.190 -10.415 5.510
+gilbert_layout::rect m1 -10.265 5.740 -10.005 10.080
+gilbert_layout::rect m1 -10.485 15.155 -10.225 18.440
+gilbert_layout::rect m1 -10.515 18.120 -10.195 18.440
+gilbert_layout::rect m2 -10.515 18.120 -10.195 18.440
+gilbert_layout::rect m1 -9.615 6.970 -9.355 10.080
+gilbert_layout::rect m1 -9.645 6.970 -9.325 7.290
+gilbert_layout::rect m2 -9.645 6.970 -9.325 7.290
+gilbert_layout::rect m1 -9.175 7.520 -8.915 10.080
+gilbert_layout::rect m1 -9.395 15.155 -9.135 19.020
+gilbert_layout::rect m1 -9.425 18.700 -9.105 19.020
+gilbert_layout::rect m2 -9.425 18.700 -9.105 19.020
+gilbert_layout::rect m1 -8.525 5.190 -8.265 10.080
+gilbert_layout::rect m1 -8.555 5.190 -8.235 5.510
+gilbert_layout::rect m2 -8.555 5.190 -8.235 5.510
+gilbert_layout::rect m1 -8.085 5.740 -7.825 10.080
+gilbert_layout::rect m1 -8.305 15.155 -8.045 18.440
+gilbert_layout::rect m1 -8.335 18.120 -8.015 18.440
+gilbert_layout::rect m2 -8.335 18.120 -8.015 18.440
+gilbert_layout::rect m1 -7.435 6.970 -7.175 10.080
+gilbert_layout::rect m1 -7.465 6.970 -7.145 7.290
+gilbert_layout::rect m2 -7.465 6.970 -7.145 7.290
+gilbert_layout::rect m1 -6.995 7.520 -6.735 10.080
+gilbert_layout::rect m1 -7.215 15.155 -6.955 19.020
+gilbert_layout::rect m1 -7.245 18.700 -6.925 19.020
+gilbert_layout::rect m2 -7.245 18.700 -6.925 19.020
+gilbert_layout::rect m1 -6.345 5.190 -6.085 10.080
+gilbert_layout::rect m1 -6.375 5.190 -6.055 5.510
+gilbert_layout::rect m2 -6.375 5.190 -6.055 5.510
+gilbert_layout::rect m1 -5.905 5.740 -5.645 10.080
+gilbert_layout::rect m1 -6.125 15.155 -5.865 18.440
+gilbert_layout::rect m1 -6.155 18.120 -5.835 18.440
+gilbert_layout::rect m2 -6.155 18.120 -5.835 18.440
+gilbert_layout::rect m1 -5.255 6.970 -4.995 10.080
+gilbert_layout::rect m1 -5.285 6.970 -4.965 7.290
+gilbert_layout::rect m2 -5.285 6.970 -4.965 7.290
+gilbert_layout::rect m1 -4.815 7.520 -4.555 10.080
+gilbert_layout::rect m1 -5.035 15.155 -4.775 19.020
+gilbert_layout::rect m1 -5.065 18.700 -4.745 19.020
+gilbert_layout::rect m2 -5.065 18.700 -4.745 19.020
+gilbert_layout::rect m1 -4.165 5.190 -3.905 10.080
+gilbert_layout::rect m1 -4.195 5.190 -3.875 5.510
+gilbert_layout::rect m2 -4.195 5.190 -3.875 5.510
+gilbert_layout::rect m1 -3.725 5.740 -3.465 10.080
+gilbert_layout::rect m1 -3.945 15.155 -3.685 18.440
+gilbert_layout::rect m1 -3.975 18.120 -3.655 18.440
+gilbert_layout::rect m2 -3.975 18.120 -3.655 18.440
+gilbert_layout::rect m1 -3.075 6.970 -2.815 10.080
+gilbert_layout::rect m1 -3.105 6.970 -2.785 7.290
+gilbert_layout::rect m2 -3.105 6.970 -2.785 7.290
+gilbert_layout::rect m1 -2.635 7.520 -2.375 10.080
+gilbert_layout::rect m1 -2.855 15.155 -2.595 19.020
+gilbert_layout::rect m1 -2.885 18.700 -2.565 19.020
+gilbert_layout::rect m2 -2.885 18.700 -2.565 19.020
+gilbert_layout::rect m1 -1.985 5.190 -1.725 10.080
+gilbert_layout::rect m1 -2.015 5.190 -1.695 5.510
+gilbert_layout::rect m2 -2.015 5.190 -1.695 5.510
+gilbert_layout::rect m1 -1.545 5.740 -1.285 10.080
+gilbert_layout::rect m1 -1.765 15.155 -1.505 18.440
+gilbert_layout::rect m1 -1.795 18.120 -1.475 18.440
+gilbert_layout::rect m2 -1.795 18.120 -1.475 18.440
+gilbert_layout::rect m1 -0.895 6.970 -0.635 10.080
+gilbert_layout::rect m1 -0.925 6.970 -0.605 7.290
+gilbert_layout::rect m2 -0.925 6.970 -0.605 7.290
+gilbert_layout::rect m1 -0.455 7.520 -0.195 10.080
+gilbert_layout::rect m1 -0.675 15.155 -0.415 19.020
+gilbert_layout::rect m1 -0.705 18.700 -0.385 19.020
+gilbert_layout::rect m2 -0.705 18.700 -0.385 19.020
+gilbert_layout::rect m1 0.195 6.970 0.455 10.080
+gilbert_layout::rect m1 0.165 6.970 0.485 7.290
+gilbert_layout::rect m2 0.165 6.970 0.485 7.290
+gilbert_layout::rect m1 0.635 7.520 0.895 10.080
+gilbert_layout::rect m1 0.415 15.155 0.675 19.020
+gilbert_layout::rect m1 0.385 18.700 0.705 19.020
+gilbert_layout::rect m2 0.385 18.700 0.705 19.020
+gilbert_layout::rect m1 1.285 5.190 1.545 10.080
+gilbert_layout::rect m1 1.255 5.190 1.575 5.510
+gilbert_layout::rect m2 1.255 5.190 1.575 5.510
+gilbert_layout::rect m1 1.725 5.740 1.985 10.080
+gilbert_layout::rect m1 1.505 15.155 1.765 18.440
+gilbert_layout::rect m1 1.475 18.120 1.795 18.440
+gilbert_layout::rect m2 1.475 18.120 1.795 18.440
+gilbert_layout::rect m1 2.375 6.970 2.635 10.080
+gilbert_layout::rect m1 2.345 6.970 2.665 7.290
+gilbert_layout::rect m2 2.345 6.970 2.665 7.290
+gilbert_layout::rect m1 2.815 7.520 3.075 10.080
+gilbert_layout::rect m1 2.595 15.155 2.855 19.020
+gilbert_layout::rect m1 2.565 18.700 2.885 19.020
+gilbert_layout::rect m2 2.565 18.700 2.885 19.020
+gilbert_layout::rect m1 3.465 5.190 3.725 10.080
+gilbert_layout::rect m1 3.435 5.190 3.755 5.510
+gilbert_layout::rect m2 3.435 5.190 3.755 5.510
+gilbert_layout::rect m1 3.905 5.740 4.165 10.080
+gilbert_layout::rect m1 3.685 15.155 3.945 18.440
+gilbert_layout::rect m1 3.655 18.120 3.975 18.440
+gilbert_layout::rect m2 3.655 18.120 3.975 18.440
+gilbert_layout::rect m1 4.555 6.970 4.815 10.080
+gilbert_layout::rect m1 4.525 6.970 4.845 7.290
+gilbert_layout::rect m2 4.525 6.970 4.845 7.290
+gilbert_layout::rect m1 4.995 7.520 5.255 10.080
+gilbert_layout::rect m1 4.775 15.155 5.035 19.020
+gilbert_layout::rect m1 4.745 18.700 5.065 19.020
+gilbert_layout::rect m2 4.745 18.700 5.065 19.020
+gilbert_layout::rect m1 5.645 5.190 5.905 10.080
+gilbert_layout::rect m1 5.615 5.190 5.935 5.510
+gilbert_layout::rect m2 5.615 5.190 5.935 5.510
+gilbert_layout::rect m1 6.085 5.740 6.345 10.080
+gilbert_layout::rect m1 5.865 15.155 6.125 18.440
+gilbert_layout::rect m1 5.835 18.120 6.155 18.440
+gilbert_layout::rect m2 5.835 18.120 6.155 18.440
+gilbert_layout::rect m1 6.735 6.970 6.995 10.080
+gilbert_layout::rect m1 6.705 6.970 7.025 7.290
+gilbert_layout::rect m2 6.705 6.970 7.025 7.290
+gilbert_layout::rect m1 7.175 7.520 7.435 10.080
+gilbert_layout::rect m1 6.955 15.155 7.215 19.020
+gilbert_layout::rect m1 6.925 18.700 7.245 19.020
+gilbert_layout::rect m2 6.925 18.700 7.245 19.020
+gilbert_layout::rect m1 7.825 5.190 8.085 10.080
+gilbert_layout::rect m1 7.795 5.190 8.115 5.510
+gilbert_layout::rect m2 7.795 5.190 8.115 5.510
+gilbert_layout::rect m1 8.265 5.740 8.525 10.080
+gilbert_layout::rect m1 8.045 15.155 8.305 18.440
+gilbert_layout::rect m1 8.015 18.120 8.335 18.440
+gilbert_layout::rect m2 8.015 18.120 8.335 18.440
+gilbert_layout::rect m1 8.915 6.970 9.175 10.080
+gilbert_layout::rect m1 8.885 6.970 9.205 7.290
+gilbert_layout::rect m2 8.885 6.970 9.205 7.290
+gilbert_layout::rect m1 9.355 7.520 9.615 10.080
+gilbert_layout::rect m1 9.135 15.155 9.395 19.020
+gilbert_layout::rect m1 9.105 18.700 9.425 19.020
+gilbert_layout::rect m2 9.105 18.700 9.425 19.020
+gilbert_layout::rect m1 10.005 5.190 10.265 10.080
+gilbert_layout::rect m1 9.975 5.190 10.295 5.510
+gilbert_layout::rect m2 9.975 5.190 10.295 5.510
+gilbert_layout::rect m1 10.445 5.740 10.705 10.080
+gilbert_layout::rect m1 10.225 15.155 10.485 18.440
+gilbert_layout::rect m1 10.195 18.120 10.515 18.440
+gilbert_layout::rect m2 10.195 18.120 10.515 18.440
+gilbert_layout::rect m1 11.095 6.970 11.355 10.080
+gilbert_layout::rect m1 11.065 6.970 11.385 7.290
+gilbert_layout::rect m2 11.065 6.970 11.385 7.290
+gilbert_layout::rect m1 11.535 7.520 11.795 10.080
+gilbert_layout::rect m1 11.315 15.155 11.575 19.020
+gilbert_layout::rect m1 11.285 18.700 11.605 19.020
+gilbert_layout::rect m2 11.285 18.700 11.605 19.020
+gilbert_layout::rect m1 12.185 5.190 12.445 10.080
+gilbert_layout::rect m1 12.155 5.190 12.475 5.510
+gilbert_layout::rect m2 12.155 5.190 12.475 5.510
+gilbert_layout::rect m1 12.625 5.740 12.885 10.080
+gilbert_layout::rect m1 12.405 15.155 12.665 18.440
+gilbert_layout::rect m1 12.375 18.120 12.695 18.440
+gilbert_layout::rect m2 12.375 18.120 12.695 18.440
+gilbert_layout::rect m1 13.275 8.750 13.535 10.080
+gilbert_layout::rect m1 13.245 8.750 13.565 9.070
+gilbert_layout::rect m2 13.245 8.750 13.565 9.070
+gilbert_layout::rect m1 14.365 4.030 14.625 10.080
+gilbert_layout::rect m1 14.335 4.030 14.655 4.350
+gilbert_layout::rect m2 14.335 4.030 14.655 4.350
+gilbert_layout::rect m1 14.805 4.610 15.065 10.080
+gilbert_layout::rect m1 14.775 4.610 15.095 4.930
+gilbert_layout::rect m2 14.775 4.610 15.095 4.930
+gilbert_layout::rect m1 14.585 15.155 14.845 17.860
+gilbert_layout::rect m1 14.555 17.540 14.875 17.860
+gilbert_layout::rect m2 14.555 17.540 14.875 17.860
+gilbert_layout::rect m1 15.455 2.870 15.715 10.080
+gilbert_layout::rect m1 15.425 2.870 15.745 3.190
+gilbert_layout::rect m2 15.425 2.870 15.745 3.190
+gilbert_layout::rect m1 15.895 3.450 16.155 10.080
+gilbert_layout::rect m1 15.865 3.450 16.185 3.770
+gilbert_layout::rect m2 15.865 3.450 16.185 3.770
+gilbert_layout::rect m1 15.675 15.155 15.935 17.280
+gilbert_layout::rect m1 15.645 16.960 15.965 17.280
+gilbert_layout::rect m2 15.645 16.960 15.965 17.280
+gilbert_layout::rect m1 16.545 8.750 16.805 10.080
+gilbert_layout::rect m1 16.515 8.750 16.835 9.070
+gilbert_layout::rect m2 16.515 8.750 16.835 9.070
+gilbert_layout::rect m1 17.635 2.290 17.895 10.080
+gilbert_layout::rect m1 17.605 2.290 17.925 2.610
+gilbert_layout::rect m2 17.605 2.290 17.925 2.610
+gilbert_layout::rect m1 18.075 1.710 18.335 10.080
+gilbert_layout::rect m1 18.045 1.710 18.365 2.030
+gilbert_layout::rect m2 18.045 1.710 18.365 2.030
+gilbert_layout::rect m1 17.855 15.155 18.115 16.700
+gilbert_layout::rect m1 17.825 16.380 18.145 16.700
+gilbert_layout::rect m2 17.825 16.380 18.145 16.700
+gilbert_layout::rect m1 18.725 1.130 18.985 10.080
+gilbert_layout::rect m1 18.695 1.130 19.015 1.450
+gilbert_layout::rect m2 18.695 1.130 19.015 1.450
+gilbert_layout::rect m1 19.165 1.710 19.425 10.080
+gilbert_layout::rect m1 19.135 1.710 19.455 2.030
+gilbert_layout::rect m2 19.135 1.710 19.455 2.030
+gilbert_layout::rect m1 18.945 15.155 19.205 16.120
+gilbert_layout::rect m1 18.915 15.800 19.235 16.120
+gilbert_layout::rect m2 18.915 15.800 19.235 16.120
+gilbert_layout::rect m1 19.815 8.750 20.075 10.080
+gilbert_layout::rect m1 19.785 8.750 20.105 9.070
+gilbert_layout::rect m2 19.785 8.750 20.105 9.070
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 19.550 22.135 20.150
+gilbert_layout::rect li -22.135 19.550 22.135 20.150
+gilbert_layout::rect psd -22.135 0.000 -21.535 20.150
+gilbert_layout::rect li -22.135 0.000 -21.535 20.150
+gilbert_layout::rect psd 21.535 0.000 22.135 20.150
+gilbert_layout::rect li 21.535 0.000 22.135 20.150
+gilbert_layout::rect via1 -21.965 8.780 -21.705 9.040
+gilbert_layout::rect mcon -21.920 8.825 -21.750 8.995
+gilbert_layout::rect via1 -20.515 8.780 -20.255 9.040
+gilbert_layout::rect via1 -19.425 1.160 -19.165 1.420
+gilbert_layout::rect via1 -18.985 1.740 -18.725 2.000
+gilbert_layout::rect via1 -19.205 15.830 -18.945 16.090
+gilbert_layout::rect via1 -18.335 2.320 -18.075 2.580
+gilbert_layout::rect via1 -17.895 1.740 -17.635 2.000
+gilbert_layout::rect via1 -18.115 16.410 -17.855 16.670
+gilbert_layout::rect via1 -17.245 8.780 -16.985 9.040
+gilbert_layout::rect via1 -16.155 2.900 -15.895 3.160
+gilbert_layout::rect via1 -15.715 3.480 -15.455 3.740
+gilbert_layout::rect via1 -15.935 16.990 -15.675 17.250
+gilbert_layout::rect via1 -15.065 4.060 -14.805 4.320
+gilbert_layout::rect via1 -14.625 4.640 -14.365 4.900
+gilbert_layout::rect via1 -14.845 17.570 -14.585 17.830
+gilbert_layout::rect via1 -13.975 8.780 -13.715 9.040
+gilbert_layout::rect via1 -12.885 5.220 -12.625 5.480
+gilbert_layout::rect via1 -12.445 5.800 -12.185 6.680
+gilbert_layout::rect via1 -12.665 18.150 -12.405 18.410
+gilbert_layout::rect via1 -11.795 7.000 -11.535 7.260
+gilbert_layout::rect via1 -11.355 7.580 -11.095 8.460
+gilbert_layout::rect via1 -11.575 18.730 -11.315 18.990
+gilbert_layout::rect via1 -10.705 5.220 -10.445 5.480
+gilbert_layout::rect via1 -10.265 5.800 -10.005 6.680
+gilbert_layout::rect via1 -10.485 18.150 -10.225 18.410
+gilbert_layout::rect via1 -9.615 7.000 -9.355 7.260
+gilbert_layout::rect via1 -9.175 7.580 -8.915 8.460
+gilbert_layout::rect via1 -9.395 18.730 -9.135 18.990
+gilbert_layout::rect via1 -8.525 5.220 -8.265 5.480
+gilbert_layout::rect via1 -8.085 5.800 -7.825 6.680
+gilbert_layout::rect via1 -8.305 18.150 -8.045 18.410
+gilbert_layout::rect via1 -7.435 7.000 -7.175 7.260
+gilbert_layout::rect via1 -6.995 7.580 -6.735 8.460
+gilbert_layout::rect via1 -7.215 18.730 -6.955 18.990
+gilbert_layout::rect via1 -6.345 5.220 -6.085 5.480
+gilbert_layout::rect via1 -5.905 5.800 -5.645 6.680
+gilbert_layout::rect via1 -6.125 18.150 -5.865 18.410
+gilbert_layout::rect via1 -5.255 7.000 -4.995 7.260
+gilbert_layout::rect via1 -4.815 7.580 -4.555 8.460
+gilbert_layout::rect via1 -5.035 18.730 -4.775 18.990
+gilbert_layout::rect via1 -4.165 5.220 -3.905 5.480
+gilbert_layout::rect via1 -3.725 5.800 -3.465 6.680
+gilbert_layout::rect via1 -3.945 18.150 -3.685 18.410
+gilbert_layout::rect via1 -3.075 7.000 -2.815 7.260
+gilbert_layout::rect via1 -2.635 7.580 -2.375 8.460
+gilbert_layout::rect via1 -2.855 18.730 -2.595 18.990
+gilbert_layout::rect via1 -1.985 5.220 -1.725 5.480
+gilbert_layout::rect via1 -1.545 5.800 -1.285 6.680
+gilbert_layout::rect via1 -1.765 18.150 -1.505 18.410
+gilbert_layout::rect via1 -0.895 7.000 -0.635 7.260
+gilbert_layout::rect via1 -0.455 7.580 -0.195 8.460
+gilbert_layout::rect via1 -0.675 18.730 -0.415 18.990
+gilbert_layout::rect via1 0.195 7.000 0.455 7.260
+gilbert_layout::rect via1 0.635 7.580 0.895 8.460
+gilbert_layout::rect via1 0.415 18.730 0.675 18.990
+gilbert_layout::rect via1 1.285 5.220 1.545 5.480
+gilbert_layout::rect via1 1.725 5.800 1.985 6.680
+gilbert_layout::rect via1 1.505 18.150 1.765 18.410
+gilbert_layout::rect via1 2.375 7.000 2.635 7.260
+gilbert_layout::rect via1 2.815 7.580 3.075 8.460
+gilbert_layout::rect via1 2.595 18.730 2.855 18.990
+gilbert_layout::rect via1 3.465 5.220 3.725 5.480
+gilbert_layout::rect via1 3.905 5.800 4.165 6.680
+gilbert_layout::rect via1 3.685 18.150 3.945 18.410
+gilbert_layout::rect via1 4.555 7.000 4.815 7.260
+gilbert_layout::rect via1 4.995 7.580 5.255 8.460
+gilbert_layout::rect via1 4.775 18.730 5.035 18.990
+gilbert_layout::rect via1 5.645 5.220 5.905 5.480
+gilbert_layout::rect via1 6.085 5.800 6.345 6.680
+gilbert_layout::rect via1 5.865 18.150 6.125 18.410
+gilbert_layout::rect via1 6.735 7.000 6.995 7.260
+gilbert_layout::rect via1 7.175 7.580 7.435 8.460
+gilbert_layout::rect via1 6.955 18.730 7.215 18.990
+gilbert_layout::rect via1 7.825 5.220 8.085 5.480
+gilbert_layout::rect via1 8.265 5.800 8.525 6.680
+gilbert_layout::rect via1 8.045 18.150 8.305 18.410
+gilbert_layout::rect via1 8.915 7.000 9.175 7.260
+gilbert_layout::rect via1 9.355 7.580 9.615 8.460
+gilbert_layout::rect via1 9.135 18.730 9.395 18.990
+gilbert_layout::rect via1 10.005 5.220 10.265 5.480
+gilbert_layout::rect via1 10.445 5.800 10.705 6.680
+gilbert_layout::rect via1 10.225 18.150 10.485 18.410
+gilbert_layout::rect via1 11.095 7.000 11.355 7.260
+gilbert_layout::rect via1 11.535 7.580 11.795 8.460
+gilbert_layout::rect via1 11.315 18.730 11.575 18.990
+gilbert_layout::rect via1 12.185 5.220 12.445 5.480
+gilbert_layout::rect via1 12.625 5.800 12.885 6.680
+gilbert_layout::rect via1 12.405 18.150 12.665 18.410
+gilbert_layout::rect via1 13.275 8.780 13.535 9.040
+gilbert_layout::rect via1 14.365 4.060 14.625 4.320
+gilbert_layout::rect via1 14.805 4.640 15.065 4.900
+gilbert_layout::rect via1 14.585 17.570 14.845 17.830
+gilbert_layout::rect via1 15.455 2.900 15.715 3.160
+gilbert_layout::rect via1 15.895 3.480 16.155 3.740
+gilbert_layout::rect via1 15.675 16.990 15.935 17.250
+gilbert_layout::rect via1 16.545 8.780 16.805 9.040
+gilbert_layout::rect via1 17.635 2.320 17.895 2.580
+gilbert_layout::rect via1 18.075 1.740 18.335 2.000
+gilbert_layout::rect via1 17.855 16.410 18.115 16.670
+gilbert_layout::rect via1 18.725 1.160 18.985 1.420
+gilbert_layout::rect via1 19.165 1.740 19.425 2.000
+gilbert_layout::rect via1 18.945 15.830 19.205 16.090
+gilbert_layout::rect via1 19.815 8.780 20.075 9.040
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 19.765 -21.750 19.935
+gilbert_layout::rect psc -13.190 0.215 -13.020 0.385
+gilbert_layout::rect psc -13.190 19.765 -13.020 19.935
+gilbert_layout::rect psc -4.455 0.215 -4.285 0.385
+gilbert_layout::rect psc -4.455 19.765 -4.285 19.935
+gilbert_layout::rect psc 4.280 0.215 4.450 0.385
+gilbert_layout::rect psc 4.280 19.765 4.450 19.935
+gilbert_layout::rect psc 13.015 0.215 13.185 0.385
+gilbert_layout::rect psc 13.015 19.765 13.185 19.935
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 19.765 21.920 19.935
+gilbert_layout::rect psc -21.920 9.990 -21.750 10.160
+gilbert_layout::rect psc 21.750 9.990 21.920 10.160
 
 cellname create arr_quad
 load arr_quad
@@ -610,22 +866,22 @@ gilbert_layout::place $dev(d09) 10.575 14.865 v
 gilbert_layout::place $dev(d09) 11.665 14.865 v
 gilbert_layout::place $dev(d09) 12.755 14.865 v
 gilbert_layout::place $dev(d08) 13.845 14.865 v
-gilbert_layout::rect m2 -14.720 1.100 14.720 1.480
-gilbert_layout::rect m2 -14.720 1.680 14.720 2.060
-gilbert_layout::rect m2 -14.720 2.260 14.720 2.640
-gilbert_layout::rect m2 -14.720 2.840 14.720 3.220
-gilbert_layout::rect m1 -15.680 3.450 -15.360 3.770
-gilbert_layout::rect m2 -15.680 3.450 -15.360 3.770
-gilbert_layout::rect m2 -15.680 3.420 15.680 3.800
-gilbert_layout::rect m2 -14.720 10.470 14.720 10.850
-gilbert_layout::rect m2 -14.720 11.050 14.720 11.430
-gilbert_layout::rect m2 -14.720 18.100 14.720 18.480
-gilbert_layout::rect m2 -14.720 18.680 14.720 19.060
-gilbert_layout::rect m2 -14.720 19.260 14.720 19.640
-gilbert_layout::rect m2 -14.720 19.840 14.720 20.220
-gilbert_layout::rect m1 -15.680 20.450 -15.360 20.770
-gilbert_layout::rect m2 -15.680 20.450 -15.360 20.770
-gilbert_layout::rect m2 -15.680 20.420 15.680 20.800
+gilbert_layout::rect m2 -21.035 1.100 21.035 1.480
+gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
+gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
+gilbert_layout::rect m2 -21.035 2.840 21.035 3.220
+gilbert_layout::rect m1 -21.995 3.450 -21.675 3.770
+gilbert_layout::rect m2 -21.995 3.450 -21.675 3.770
+gilbert_layout::rect m2 -21.995 3.420 21.995 3.800
+gilbert_layout::rect m2 -21.035 10.470 21.035 10.850
+gilbert_layout::rect m2 -21.035 11.050 21.035 11.430
+gilbert_layout::rect m2 -21.035 18.100 21.035 18.480
+gilbert_layout::rect m2 -21.035 18.680 21.035 19.060
+gilbert_layout::rect m2 -21.035 19.260 21.035 19.640
+gilbert_layout::rect m2 -21.035 19.840 21.035 20.220
+gilbert_layout::rect m1 -21.995 20.450 -21.675 20.770
+gilbert_layout::rect m2 -21.995 20.450 -21.675 20.770
+gilbert_layout::rect m2 -21.995 20.420 21.995 20.800
 gilbert_layout::rect m1 -14.190 9.280 -13.520 9.970
 gilbert_layout::rect m1 13.060 9.280 13.730 9.970
 gilbert_layout::rect m1 -14.205 3.450 -13.945 4.780
@@ -1074,18 +1330,18 @@ gilbert_layout::rect m2 12.595 11.080 12.915 11.400
 gilbert_layout::rect m1 13.495 17.320 13.755 20.770
 gilbert_layout::rect m1 13.465 20.450 13.785 20.770
 gilbert_layout::rect m2 13.465 20.450 13.785 20.770
-gilbert_layout::rect psd -15.820 0.000 15.820 0.600
-gilbert_layout::rect li -15.820 0.000 15.820 0.600
-gilbert_layout::rect psd -15.820 21.300 15.820 21.900
-gilbert_layout::rect li -15.820 21.300 15.820 21.900
-gilbert_layout::rect psd -15.820 0.000 -15.220 21.900
-gilbert_layout::rect li -15.820 0.000 -15.220 21.900
-gilbert_layout::rect psd 15.220 0.000 15.820 21.900
-gilbert_layout::rect li 15.220 0.000 15.820 21.900
-gilbert_layout::rect via1 -15.650 3.480 -15.390 3.740
-gilbert_layout::rect mcon -15.605 3.525 -15.435 3.695
-gilbert_layout::rect via1 -15.650 20.480 -15.390 20.740
-gilbert_layout::rect mcon -15.605 20.525 -15.435 20.695
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 21.300 22.135 21.900
+gilbert_layout::rect li -22.135 21.300 22.135 21.900
+gilbert_layout::rect psd -22.135 0.000 -21.535 21.900
+gilbert_layout::rect li -22.135 0.000 -21.535 21.900
+gilbert_layout::rect psd 21.535 0.000 22.135 21.900
+gilbert_layout::rect li 21.535 0.000 22.135 21.900
+gilbert_layout::rect via1 -21.965 3.480 -21.705 3.740
+gilbert_layout::rect mcon -21.920 3.525 -21.750 3.695
+gilbert_layout::rect via1 -21.965 20.480 -21.705 20.740
+gilbert_layout::rect mcon -21.920 20.525 -21.750 20.695
 gilbert_layout::rect via1 -14.205 3.480 -13.945 3.740
 gilbert_layout::rect via1 -13.115 1.160 -12.855 1.420
 gilbert_layout::rect via1 -12.675 1.740 -12.415 2.000
@@ -1234,156 +1490,201 @@ gilbert_layout::rect via1 12.405 18.160 12.665 18.420
 gilbert_layout::rect via1 12.845 18.740 13.105 19.000
 gilbert_layout::rect via1 12.625 11.110 12.885 11.370
 gilbert_layout::rect via1 13.495 20.480 13.755 20.740
-gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
-gilbert_layout::rect psc -15.605 21.515 -15.435 21.685
-gilbert_layout::rect psc -7.845 0.215 -7.675 0.385
-gilbert_layout::rect psc -7.845 21.515 -7.675 21.685
-gilbert_layout::rect psc -0.085 0.215 0.085 0.385
-gilbert_layout::rect psc -0.085 21.515 0.085 21.685
-gilbert_layout::rect psc 7.675 0.215 7.845 0.385
-gilbert_layout::rect psc 7.675 21.515 7.845 21.685
-gilbert_layout::rect psc 15.435 0.215 15.605 0.385
-gilbert_layout::rect psc 15.435 21.515 15.605 21.685
-gilbert_layout::rect psc -15.605 7.315 -15.435 7.485
-gilbert_layout::rect psc 15.435 7.315 15.605 7.485
-gilbert_layout::rect psc -15.605 14.415 -15.435 14.585
-gilbert_layout::rect psc 15.435 14.415 15.605 14.585
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 21.515 -21.750 21.685
+gilbert_layout::rect psc -13.190 0.215 -13.020 0.385
+gilbert_layout::rect psc -13.190 21.515 -13.020 21.685
+gilbert_layout::rect psc -4.455 0.215 -4.285 0.385
+gilbert_layout::rect psc -4.455 21.515 -4.285 21.685
+gilbert_layout::rect psc 4.280 0.215 4.450 0.385
+gilbert_layout::rect psc 4.280 21.515 4.450 21.685
+gilbert_layout::rect psc 13.015 0.215 13.185 0.385
+gilbert_layout::rect psc 13.015 21.515 13.185 21.685
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 21.515 21.920 21.685
+gilbert_layout::rect psc -21.920 7.315 -21.750 7.485
+gilbert_layout::rect psc 21.750 7.315 21.920 7.485
+gilbert_layout::rect psc -21.920 14.415 -21.750 14.585
+gilbert_layout::rect psc 21.750 14.415 21.920 14.585
 
 cellname create arr_rload
 load arr_rload
-gilbert_layout::place $dev(d13) -8.295 10.640 {}
-gilbert_layout::place $dev(d13) -7.345 10.640 {}
-gilbert_layout::place $dev(d13) -6.395 10.640 {}
-gilbert_layout::place $dev(d13) -5.445 10.640 {}
-gilbert_layout::place $dev(d13) -4.495 10.640 {}
-gilbert_layout::place $dev(d14) -3.015 10.300 {}
-gilbert_layout::place $dev(d14) -1.005 10.300 {}
-gilbert_layout::place $dev(d14) 1.005 10.300 {}
-gilbert_layout::place $dev(d14) 3.015 10.300 {}
-gilbert_layout::place $dev(d13) 4.495 10.640 {}
-gilbert_layout::place $dev(d13) 5.445 10.640 {}
-gilbert_layout::place $dev(d13) 6.395 10.640 {}
-gilbert_layout::place $dev(d13) 7.345 10.640 {}
-gilbert_layout::place $dev(d13) 8.295 10.640 {}
-gilbert_layout::rect m2 -14.720 1.100 14.720 1.480
-gilbert_layout::rect m2 -14.720 1.680 14.720 2.060
-gilbert_layout::rect m2 -14.720 2.260 14.720 2.640
-gilbert_layout::rect m2 -14.720 2.840 14.720 3.220
-gilbert_layout::rect m2 -14.720 3.420 14.720 3.800
-gilbert_layout::rect m1 -15.680 4.030 -15.360 4.350
-gilbert_layout::rect m2 -15.680 4.030 -15.360 4.350
-gilbert_layout::rect m2 -15.680 4.000 15.680 4.380
-gilbert_layout::rect m2 -14.720 16.700 14.720 17.080
-gilbert_layout::rect m1 -8.420 5.710 -8.170 15.570
-gilbert_layout::rect m1 -7.470 14.770 -6.270 15.570
-gilbert_layout::rect m1 -5.570 14.770 -4.370 15.570
-gilbert_layout::rect m1 -3.515 5.710 -2.515 14.890
-gilbert_layout::rect m1 2.515 5.710 3.515 14.890
-gilbert_layout::rect m1 4.370 14.770 5.570 15.570
-gilbert_layout::rect m1 6.270 14.770 7.470 15.570
-gilbert_layout::rect m1 8.170 5.710 8.420 15.570
-gilbert_layout::rect m1 -8.425 4.030 -8.165 6.110
-gilbert_layout::rect m1 -8.455 4.030 -8.135 4.350
-gilbert_layout::rect m2 -8.455 4.030 -8.135 4.350
-gilbert_layout::rect m1 -7.475 1.130 -7.215 6.110
-gilbert_layout::rect m1 -7.505 1.130 -7.185 1.450
-gilbert_layout::rect m2 -7.505 1.130 -7.185 1.450
-gilbert_layout::rect m1 -6.525 1.710 -6.265 6.110
-gilbert_layout::rect m1 -6.555 1.710 -6.235 2.030
-gilbert_layout::rect m2 -6.555 1.710 -6.235 2.030
-gilbert_layout::rect m1 -5.575 1.710 -5.315 6.110
-gilbert_layout::rect m1 -5.605 1.710 -5.285 2.030
-gilbert_layout::rect m2 -5.605 1.710 -5.285 2.030
-gilbert_layout::rect m1 -4.625 2.290 -4.365 6.110
-gilbert_layout::rect m1 -4.655 2.290 -4.335 2.610
-gilbert_layout::rect m2 -4.655 2.290 -4.335 2.610
-gilbert_layout::rect m1 -3.145 4.030 -2.885 6.110
-gilbert_layout::rect m1 -3.175 4.030 -2.855 4.350
-gilbert_layout::rect m2 -3.175 4.030 -2.855 4.350
-gilbert_layout::rect m1 -1.135 14.490 -0.875 17.050
-gilbert_layout::rect m1 -1.165 16.730 -0.845 17.050
-gilbert_layout::rect m2 -1.165 16.730 -0.845 17.050
-gilbert_layout::rect m1 -1.135 1.130 -0.875 6.110
-gilbert_layout::rect m1 -1.165 1.130 -0.845 1.450
-gilbert_layout::rect m2 -1.165 1.130 -0.845 1.450
-gilbert_layout::rect m1 0.875 14.490 1.135 17.050
-gilbert_layout::rect m1 0.845 16.730 1.165 17.050
-gilbert_layout::rect m2 0.845 16.730 1.165 17.050
-gilbert_layout::rect m1 0.875 2.870 1.135 6.110
-gilbert_layout::rect m1 0.845 2.870 1.165 3.190
-gilbert_layout::rect m2 0.845 2.870 1.165 3.190
-gilbert_layout::rect m1 2.885 4.030 3.145 6.110
-gilbert_layout::rect m1 2.855 4.030 3.175 4.350
-gilbert_layout::rect m2 2.855 4.030 3.175 4.350
-gilbert_layout::rect m1 4.365 3.450 4.625 6.110
-gilbert_layout::rect m1 4.335 3.450 4.655 3.770
-gilbert_layout::rect m2 4.335 3.450 4.655 3.770
-gilbert_layout::rect m1 5.315 2.290 5.575 6.110
-gilbert_layout::rect m1 5.285 2.290 5.605 2.610
-gilbert_layout::rect m2 5.285 2.290 5.605 2.610
-gilbert_layout::rect m1 6.265 2.870 6.525 6.110
-gilbert_layout::rect m1 6.235 2.870 6.555 3.190
-gilbert_layout::rect m2 6.235 2.870 6.555 3.190
-gilbert_layout::rect m1 7.215 3.450 7.475 6.110
-gilbert_layout::rect m1 7.185 3.450 7.505 3.770
-gilbert_layout::rect m2 7.185 3.450 7.505 3.770
-gilbert_layout::rect m1 8.165 4.030 8.425 6.110
-gilbert_layout::rect m1 8.135 4.030 8.455 4.350
-gilbert_layout::rect m2 8.135 4.030 8.455 4.350
-gilbert_layout::rect psd -15.820 0.000 15.820 0.600
-gilbert_layout::rect li -15.820 0.000 15.820 0.600
-gilbert_layout::rect psd -15.820 17.580 15.820 18.180
-gilbert_layout::rect li -15.820 17.580 15.820 18.180
-gilbert_layout::rect psd -15.820 0.000 -15.220 18.180
-gilbert_layout::rect li -15.820 0.000 -15.220 18.180
-gilbert_layout::rect psd 15.220 0.000 15.820 18.180
-gilbert_layout::rect li 15.220 0.000 15.820 18.180
-gilbert_layout::rect via1 -15.650 4.060 -15.390 4.320
-gilbert_layout::rect mcon -15.605 4.105 -15.435 4.275
-gilbert_layout::rect via1 -8.425 4.060 -8.165 4.320
-gilbert_layout::rect via1 -7.475 1.160 -7.215 1.420
-gilbert_layout::rect via1 -6.525 1.740 -6.265 2.000
-gilbert_layout::rect via1 -5.575 1.740 -5.315 2.000
-gilbert_layout::rect via1 -4.625 2.320 -4.365 2.580
-gilbert_layout::rect via1 -3.145 4.060 -2.885 4.320
-gilbert_layout::rect via1 -1.135 16.760 -0.875 17.020
-gilbert_layout::rect via1 -1.135 1.160 -0.875 1.420
-gilbert_layout::rect via1 0.875 16.760 1.135 17.020
-gilbert_layout::rect via1 0.875 2.900 1.135 3.160
-gilbert_layout::rect via1 2.885 4.060 3.145 4.320
-gilbert_layout::rect via1 4.365 3.480 4.625 3.740
-gilbert_layout::rect via1 5.315 2.320 5.575 2.580
-gilbert_layout::rect via1 6.265 2.900 6.525 3.160
-gilbert_layout::rect via1 7.215 3.480 7.475 3.740
-gilbert_layout::rect via1 8.165 4.060 8.425 4.320
-gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
-gilbert_layout::rect psc -15.605 17.795 -15.435 17.965
-gilbert_layout::rect psc 15.435 0.215 15.605 0.385
-gilbert_layout::rect psc 15.435 17.795 15.605 17.965
+gilbert_layout::place $dev(d16) -11.785 9.845 {}
+gilbert_layout::place $dev(d16) -9.775 9.845 {}
+gilbert_layout::place $dev(d17) -8.295 11.800 {}
+gilbert_layout::place $dev(d17) -7.345 11.800 {}
+gilbert_layout::place $dev(d17) -6.395 11.800 {}
+gilbert_layout::place $dev(d17) -5.445 11.800 {}
+gilbert_layout::place $dev(d17) -4.495 11.800 {}
+gilbert_layout::place $dev(d18) -3.015 11.460 {}
+gilbert_layout::place $dev(d18) -1.005 11.460 {}
+gilbert_layout::place $dev(d18) 1.005 11.460 {}
+gilbert_layout::place $dev(d18) 3.015 11.460 {}
+gilbert_layout::place $dev(d17) 4.495 11.800 {}
+gilbert_layout::place $dev(d17) 5.445 11.800 {}
+gilbert_layout::place $dev(d17) 6.395 11.800 {}
+gilbert_layout::place $dev(d17) 7.345 11.800 {}
+gilbert_layout::place $dev(d17) 8.295 11.800 {}
+gilbert_layout::place $dev(d16) 9.775 9.845 {}
+gilbert_layout::place $dev(d16) 11.785 9.845 {}
+gilbert_layout::rect m2 -10.500 1.100 -8.700 1.480
+gilbert_layout::rect m2 -21.035 1.680 21.035 2.060
+gilbert_layout::rect m2 -21.035 2.260 21.035 2.640
+gilbert_layout::rect m2 -21.035 2.840 21.035 3.220
+gilbert_layout::rect m2 -21.035 3.420 21.035 3.800
+gilbert_layout::rect m2 -21.035 4.000 21.035 4.380
+gilbert_layout::rect m2 8.700 4.580 10.500 4.960
+gilbert_layout::rect m1 -21.995 5.190 -21.675 5.510
+gilbert_layout::rect m2 -21.995 5.190 -21.675 5.510
+gilbert_layout::rect m2 -21.995 5.160 21.995 5.540
+gilbert_layout::rect m2 -21.035 17.860 21.035 18.240
+gilbert_layout::rect m1 -12.285 6.870 -11.285 12.820
+gilbert_layout::rect m1 -8.420 6.870 -8.170 16.730
+gilbert_layout::rect m1 -7.470 15.930 -6.270 16.730
+gilbert_layout::rect m1 -5.570 15.930 -4.370 16.730
+gilbert_layout::rect m1 -3.515 6.870 -2.515 16.050
+gilbert_layout::rect m1 2.515 6.870 3.515 16.050
+gilbert_layout::rect m1 4.370 15.930 5.570 16.730
+gilbert_layout::rect m1 6.270 15.930 7.470 16.730
+gilbert_layout::rect m1 8.170 6.870 8.420 16.730
+gilbert_layout::rect m1 11.285 6.870 12.285 12.820
+gilbert_layout::rect m1 -11.915 5.190 -11.655 7.270
+gilbert_layout::rect m1 -11.945 5.190 -11.625 5.510
+gilbert_layout::rect m2 -11.945 5.190 -11.625 5.510
+gilbert_layout::rect m1 -9.905 12.420 -9.645 18.210
+gilbert_layout::rect m1 -9.935 17.890 -9.615 18.210
+gilbert_layout::rect m2 -9.935 17.890 -9.615 18.210
+gilbert_layout::rect m1 -9.905 1.130 -9.645 7.270
+gilbert_layout::rect m1 -9.935 1.130 -9.615 1.450
+gilbert_layout::rect m2 -9.935 1.130 -9.615 1.450
+gilbert_layout::rect m1 -8.425 5.190 -8.165 7.270
+gilbert_layout::rect m1 -8.455 5.190 -8.135 5.510
+gilbert_layout::rect m2 -8.455 5.190 -8.135 5.510
+gilbert_layout::rect m1 -7.475 1.710 -7.215 7.270
+gilbert_layout::rect m1 -7.505 1.710 -7.185 2.030
+gilbert_layout::rect m2 -7.505 1.710 -7.185 2.030
+gilbert_layout::rect m1 -6.525 2.290 -6.265 7.270
+gilbert_layout::rect m1 -6.555 2.290 -6.235 2.610
+gilbert_layout::rect m2 -6.555 2.290 -6.235 2.610
+gilbert_layout::rect m1 -5.575 2.290 -5.315 7.270
+gilbert_layout::rect m1 -5.605 2.290 -5.285 2.610
+gilbert_layout::rect m2 -5.605 2.290 -5.285 2.610
+gilbert_layout::rect m1 -4.625 2.870 -4.365 7.270
+gilbert_layout::rect m1 -4.655 2.870 -4.335 3.190
+gilbert_layout::rect m2 -4.655 2.870 -4.335 3.190
+gilbert_layout::rect m1 -3.145 5.190 -2.885 7.270
+gilbert_layout::rect m1 -3.175 5.190 -2.855 5.510
+gilbert_layout::rect m2 -3.175 5.190 -2.855 5.510
+gilbert_layout::rect m1 -1.135 15.650 -0.875 18.210
+gilbert_layout::rect m1 -1.165 17.890 -0.845 18.210
+gilbert_layout::rect m2 -1.165 17.890 -0.845 18.210
+gilbert_layout::rect m1 -1.135 1.710 -0.875 7.270
+gilbert_layout::rect m1 -1.165 1.710 -0.845 2.030
+gilbert_layout::rect m2 -1.165 1.710 -0.845 2.030
+gilbert_layout::rect m1 0.875 15.650 1.135 18.210
+gilbert_layout::rect m1 0.845 17.890 1.165 18.210
+gilbert_layout::rect m2 0.845 17.890 1.165 18.210
+gilbert_layout::rect m1 0.875 3.450 1.135 7.270
+gilbert_layout::rect m1 0.845 3.450 1.165 3.770
+gilbert_layout::rect m2 0.845 3.450 1.165 3.770
+gilbert_layout::rect m1 2.885 5.190 3.145 7.270
+gilbert_layout::rect m1 2.855 5.190 3.175 5.510
+gilbert_layout::rect m2 2.855 5.190 3.175 5.510
+gilbert_layout::rect m1 4.365 4.030 4.625 7.270
+gilbert_layout::rect m1 4.335 4.030 4.655 4.350
+gilbert_layout::rect m2 4.335 4.030 4.655 4.350
+gilbert_layout::rect m1 5.315 2.870 5.575 7.270
+gilbert_layout::rect m1 5.285 2.870 5.605 3.190
+gilbert_layout::rect m2 5.285 2.870 5.605 3.190
+gilbert_layout::rect m1 6.265 3.450 6.525 7.270
+gilbert_layout::rect m1 6.235 3.450 6.555 3.770
+gilbert_layout::rect m2 6.235 3.450 6.555 3.770
+gilbert_layout::rect m1 7.215 4.030 7.475 7.270
+gilbert_layout::rect m1 7.185 4.030 7.505 4.350
+gilbert_layout::rect m2 7.185 4.030 7.505 4.350
+gilbert_layout::rect m1 8.165 5.190 8.425 7.270
+gilbert_layout::rect m1 8.135 5.190 8.455 5.510
+gilbert_layout::rect m2 8.135 5.190 8.455 5.510
+gilbert_layout::rect m1 9.645 12.420 9.905 18.210
+gilbert_layout::rect m1 9.615 17.890 9.935 18.210
+gilbert_layout::rect m2 9.615 17.890 9.935 18.210
+gilbert_layout::rect m1 9.645 4.610 9.905 7.270
+gilbert_layout::rect m1 9.615 4.610 9.935 4.930
+gilbert_layout::rect m2 9.615 4.610 9.935 4.930
+gilbert_layout::rect m1 11.655 5.190 11.915 7.270
+gilbert_layout::rect m1 11.625 5.190 11.945 5.510
+gilbert_layout::rect m2 11.625 5.190 11.945 5.510
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 18.740 22.135 19.340
+gilbert_layout::rect li -22.135 18.740 22.135 19.340
+gilbert_layout::rect psd -22.135 0.000 -21.535 19.340
+gilbert_layout::rect li -22.135 0.000 -21.535 19.340
+gilbert_layout::rect psd 21.535 0.000 22.135 19.340
+gilbert_layout::rect li 21.535 0.000 22.135 19.340
+gilbert_layout::rect via1 -21.965 5.220 -21.705 5.480
+gilbert_layout::rect mcon -21.920 5.265 -21.750 5.435
+gilbert_layout::rect via1 -11.915 5.220 -11.655 5.480
+gilbert_layout::rect via1 -9.905 17.920 -9.645 18.180
+gilbert_layout::rect via1 -9.905 1.160 -9.645 1.420
+gilbert_layout::rect via1 -8.425 5.220 -8.165 5.480
+gilbert_layout::rect via1 -7.475 1.740 -7.215 2.000
+gilbert_layout::rect via1 -6.525 2.320 -6.265 2.580
+gilbert_layout::rect via1 -5.575 2.320 -5.315 2.580
+gilbert_layout::rect via1 -4.625 2.900 -4.365 3.160
+gilbert_layout::rect via1 -3.145 5.220 -2.885 5.480
+gilbert_layout::rect via1 -1.135 17.920 -0.875 18.180
+gilbert_layout::rect via1 -1.135 1.740 -0.875 2.000
+gilbert_layout::rect via1 0.875 17.920 1.135 18.180
+gilbert_layout::rect via1 0.875 3.480 1.135 3.740
+gilbert_layout::rect via1 2.885 5.220 3.145 5.480
+gilbert_layout::rect via1 4.365 4.060 4.625 4.320
+gilbert_layout::rect via1 5.315 2.900 5.575 3.160
+gilbert_layout::rect via1 6.265 3.480 6.525 3.740
+gilbert_layout::rect via1 7.215 4.060 7.475 4.320
+gilbert_layout::rect via1 8.165 5.220 8.425 5.480
+gilbert_layout::rect via1 9.645 17.920 9.905 18.180
+gilbert_layout::rect via1 9.645 4.640 9.905 4.900
+gilbert_layout::rect via1 11.655 5.220 11.915 5.480
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 18.955 -21.750 19.125
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 18.955 21.920 19.125
 
 cellname create arr_rbias
 load arr_rbias
-gilbert_layout::place $dev(d15) -5.225 6.735 {}
-gilbert_layout::place $dev(d15) -4.275 6.735 {}
-gilbert_layout::place $dev(d15) -3.325 6.735 {}
-gilbert_layout::place $dev(d15) -2.375 6.735 {}
-gilbert_layout::place $dev(d15) -1.425 6.735 {}
-gilbert_layout::place $dev(d15) -0.475 6.735 {}
-gilbert_layout::place $dev(d15) 0.475 6.735 {}
-gilbert_layout::place $dev(d15) 1.425 6.735 {}
-gilbert_layout::place $dev(d15) 2.375 6.735 {}
-gilbert_layout::place $dev(d15) 3.325 6.735 {}
-gilbert_layout::place $dev(d15) 4.275 6.735 {}
-gilbert_layout::place $dev(d15) 5.225 6.735 {}
-gilbert_layout::rect m1 -15.680 1.130 -15.360 1.450
-gilbert_layout::rect m2 -15.680 1.130 -15.360 1.450
-gilbert_layout::rect m2 -15.680 1.100 15.680 1.480
-gilbert_layout::rect m2 -14.720 11.790 14.720 12.170
-gilbert_layout::rect m2 -14.720 12.370 14.720 12.750
-gilbert_layout::rect m2 -14.720 12.950 14.720 13.330
-gilbert_layout::rect m2 -14.720 13.530 14.720 13.910
-gilbert_layout::rect m2 -14.720 14.110 14.720 14.490
-gilbert_layout::rect m2 -14.720 14.690 14.720 15.070
+gilbert_layout::place $dev(d19) -8.075 6.735 {}
+gilbert_layout::place $dev(d19) -7.125 6.735 {}
+gilbert_layout::place $dev(d19) -6.175 6.735 {}
+gilbert_layout::place $dev(d19) -5.225 6.735 {}
+gilbert_layout::place $dev(d19) -4.275 6.735 {}
+gilbert_layout::place $dev(d19) -3.325 6.735 {}
+gilbert_layout::place $dev(d19) -2.375 6.735 {}
+gilbert_layout::place $dev(d19) -1.425 6.735 {}
+gilbert_layout::place $dev(d19) -0.475 6.735 {}
+gilbert_layout::place $dev(d19) 0.475 6.735 {}
+gilbert_layout::place $dev(d19) 1.425 6.735 {}
+gilbert_layout::place $dev(d19) 2.375 6.735 {}
+gilbert_layout::place $dev(d19) 3.325 6.735 {}
+gilbert_layout::place $dev(d19) 4.275 6.735 {}
+gilbert_layout::place $dev(d19) 5.225 6.735 {}
+gilbert_layout::place $dev(d19) 6.175 6.735 {}
+gilbert_layout::place $dev(d19) 7.125 6.735 {}
+gilbert_layout::place $dev(d19) 8.075 6.735 {}
+gilbert_layout::rect m1 -21.995 1.130 -21.675 1.450
+gilbert_layout::rect m2 -21.995 1.130 -21.675 1.450
+gilbert_layout::rect m2 -21.995 1.100 21.995 1.480
+gilbert_layout::rect m2 -21.035 11.790 21.035 12.170
+gilbert_layout::rect m2 -11.500 12.370 -5.675 12.750
+gilbert_layout::rect m2 -21.035 12.950 21.035 13.330
+gilbert_layout::rect m2 -9.120 13.530 -2.825 13.910
+gilbert_layout::rect m2 -21.035 14.110 21.035 14.490
+gilbert_layout::rect m2 -21.035 14.690 21.035 15.070
+gilbert_layout::rect m2 -21.035 15.270 21.035 15.650
+gilbert_layout::rect m2 2.825 15.850 9.120 16.230
+gilbert_layout::rect m2 5.675 16.430 11.500 16.810
+gilbert_layout::rect m1 -8.200 2.810 -7.950 10.660
+gilbert_layout::rect m1 -7.250 2.810 -6.050 3.610
 gilbert_layout::rect m1 -5.350 2.810 -5.100 10.660
 gilbert_layout::rect m1 -4.400 2.810 -3.200 3.610
 gilbert_layout::rect m1 -2.500 2.810 -2.250 10.660
@@ -1392,136 +1693,171 @@ gilbert_layout::rect m1 0.350 2.810 1.550 3.610
 gilbert_layout::rect m1 2.250 2.810 2.500 10.660
 gilbert_layout::rect m1 3.200 2.810 4.400 3.610
 gilbert_layout::rect m1 5.100 2.810 5.350 10.660
+gilbert_layout::rect m1 6.050 2.810 7.250 3.610
+gilbert_layout::rect m1 7.950 2.810 8.200 10.660
+gilbert_layout::rect m1 -8.205 1.130 -7.945 3.210
+gilbert_layout::rect m1 -8.235 1.130 -7.915 1.450
+gilbert_layout::rect m2 -8.235 1.130 -7.915 1.450
+gilbert_layout::rect m1 -7.255 10.260 -6.995 12.140
+gilbert_layout::rect m1 -7.285 11.820 -6.965 12.140
+gilbert_layout::rect m2 -7.285 11.820 -6.965 12.140
+gilbert_layout::rect m1 -6.305 10.260 -6.045 12.720
+gilbert_layout::rect m1 -6.335 12.400 -6.015 12.720
+gilbert_layout::rect m2 -6.335 12.400 -6.015 12.720
 gilbert_layout::rect m1 -5.355 1.130 -5.095 3.210
 gilbert_layout::rect m1 -5.385 1.130 -5.065 1.450
 gilbert_layout::rect m2 -5.385 1.130 -5.065 1.450
-gilbert_layout::rect m1 -4.405 10.260 -4.145 12.140
-gilbert_layout::rect m1 -4.435 11.820 -4.115 12.140
-gilbert_layout::rect m2 -4.435 11.820 -4.115 12.140
-gilbert_layout::rect m1 -3.455 10.260 -3.195 12.720
-gilbert_layout::rect m1 -3.485 12.400 -3.165 12.720
-gilbert_layout::rect m2 -3.485 12.400 -3.165 12.720
+gilbert_layout::rect m1 -4.405 10.260 -4.145 13.300
+gilbert_layout::rect m1 -4.435 12.980 -4.115 13.300
+gilbert_layout::rect m2 -4.435 12.980 -4.115 13.300
+gilbert_layout::rect m1 -3.455 10.260 -3.195 13.880
+gilbert_layout::rect m1 -3.485 13.560 -3.165 13.880
+gilbert_layout::rect m2 -3.485 13.560 -3.165 13.880
 gilbert_layout::rect m1 -2.505 1.130 -2.245 3.210
 gilbert_layout::rect m1 -2.535 1.130 -2.215 1.450
 gilbert_layout::rect m2 -2.535 1.130 -2.215 1.450
-gilbert_layout::rect m1 -1.555 10.260 -1.295 13.300
-gilbert_layout::rect m1 -1.585 12.980 -1.265 13.300
-gilbert_layout::rect m2 -1.585 12.980 -1.265 13.300
-gilbert_layout::rect m1 -0.605 10.260 -0.345 13.880
-gilbert_layout::rect m1 -0.635 13.560 -0.315 13.880
-gilbert_layout::rect m2 -0.635 13.560 -0.315 13.880
-gilbert_layout::rect m1 0.345 10.260 0.605 13.300
-gilbert_layout::rect m1 0.315 12.980 0.635 13.300
-gilbert_layout::rect m2 0.315 12.980 0.635 13.300
-gilbert_layout::rect m1 1.295 10.260 1.555 14.460
-gilbert_layout::rect m1 1.265 14.140 1.585 14.460
-gilbert_layout::rect m2 1.265 14.140 1.585 14.460
+gilbert_layout::rect m1 -1.555 10.260 -1.295 14.460
+gilbert_layout::rect m1 -1.585 14.140 -1.265 14.460
+gilbert_layout::rect m2 -1.585 14.140 -1.265 14.460
+gilbert_layout::rect m1 -0.605 10.260 -0.345 15.040
+gilbert_layout::rect m1 -0.635 14.720 -0.315 15.040
+gilbert_layout::rect m2 -0.635 14.720 -0.315 15.040
+gilbert_layout::rect m1 0.345 10.260 0.605 14.460
+gilbert_layout::rect m1 0.315 14.140 0.635 14.460
+gilbert_layout::rect m2 0.315 14.140 0.635 14.460
+gilbert_layout::rect m1 1.295 10.260 1.555 15.620
+gilbert_layout::rect m1 1.265 15.300 1.585 15.620
+gilbert_layout::rect m2 1.265 15.300 1.585 15.620
 gilbert_layout::rect m1 2.245 1.130 2.505 3.210
 gilbert_layout::rect m1 2.215 1.130 2.535 1.450
 gilbert_layout::rect m2 2.215 1.130 2.535 1.450
-gilbert_layout::rect m1 3.195 10.260 3.455 12.140
-gilbert_layout::rect m1 3.165 11.820 3.485 12.140
-gilbert_layout::rect m2 3.165 11.820 3.485 12.140
-gilbert_layout::rect m1 4.145 10.260 4.405 15.040
-gilbert_layout::rect m1 4.115 14.720 4.435 15.040
-gilbert_layout::rect m2 4.115 14.720 4.435 15.040
+gilbert_layout::rect m1 3.195 10.260 3.455 13.300
+gilbert_layout::rect m1 3.165 12.980 3.485 13.300
+gilbert_layout::rect m2 3.165 12.980 3.485 13.300
+gilbert_layout::rect m1 4.145 10.260 4.405 16.200
+gilbert_layout::rect m1 4.115 15.880 4.435 16.200
+gilbert_layout::rect m2 4.115 15.880 4.435 16.200
 gilbert_layout::rect m1 5.095 1.130 5.355 3.210
 gilbert_layout::rect m1 5.065 1.130 5.385 1.450
 gilbert_layout::rect m2 5.065 1.130 5.385 1.450
-gilbert_layout::rect psd -15.820 0.000 15.820 0.600
-gilbert_layout::rect li -15.820 0.000 15.820 0.600
-gilbert_layout::rect psd -15.820 15.570 15.820 16.170
-gilbert_layout::rect li -15.820 15.570 15.820 16.170
-gilbert_layout::rect psd -15.820 0.000 -15.220 16.170
-gilbert_layout::rect li -15.820 0.000 -15.220 16.170
-gilbert_layout::rect psd 15.220 0.000 15.820 16.170
-gilbert_layout::rect li 15.220 0.000 15.820 16.170
-gilbert_layout::rect via1 -15.650 1.160 -15.390 1.420
-gilbert_layout::rect mcon -15.605 1.205 -15.435 1.375
+gilbert_layout::rect m1 6.045 10.260 6.305 12.140
+gilbert_layout::rect m1 6.015 11.820 6.335 12.140
+gilbert_layout::rect m2 6.015 11.820 6.335 12.140
+gilbert_layout::rect m1 6.995 10.260 7.255 16.780
+gilbert_layout::rect m1 6.965 16.460 7.285 16.780
+gilbert_layout::rect m2 6.965 16.460 7.285 16.780
+gilbert_layout::rect m1 7.945 1.130 8.205 3.210
+gilbert_layout::rect m1 7.915 1.130 8.235 1.450
+gilbert_layout::rect m2 7.915 1.130 8.235 1.450
+gilbert_layout::rect psd -22.135 0.000 22.135 0.600
+gilbert_layout::rect li -22.135 0.000 22.135 0.600
+gilbert_layout::rect psd -22.135 17.310 22.135 17.910
+gilbert_layout::rect li -22.135 17.310 22.135 17.910
+gilbert_layout::rect psd -22.135 0.000 -21.535 17.910
+gilbert_layout::rect li -22.135 0.000 -21.535 17.910
+gilbert_layout::rect psd 21.535 0.000 22.135 17.910
+gilbert_layout::rect li 21.535 0.000 22.135 17.910
+gilbert_layout::rect via1 -21.965 1.160 -21.705 1.420
+gilbert_layout::rect mcon -21.920 1.205 -21.750 1.375
+gilbert_layout::rect via1 -8.205 1.160 -7.945 1.420
+gilbert_layout::rect via1 -7.255 11.850 -6.995 12.110
+gilbert_layout::rect via1 -6.305 12.430 -6.045 12.690
 gilbert_layout::rect via1 -5.355 1.160 -5.095 1.420
-gilbert_layout::rect via1 -4.405 11.850 -4.145 12.110
-gilbert_layout::rect via1 -3.455 12.430 -3.195 12.690
+gilbert_layout::rect via1 -4.405 13.010 -4.145 13.270
+gilbert_layout::rect via1 -3.455 13.590 -3.195 13.850
 gilbert_layout::rect via1 -2.505 1.160 -2.245 1.420
-gilbert_layout::rect via1 -1.555 13.010 -1.295 13.270
-gilbert_layout::rect via1 -0.605 13.590 -0.345 13.850
-gilbert_layout::rect via1 0.345 13.010 0.605 13.270
-gilbert_layout::rect via1 1.295 14.170 1.555 14.430
+gilbert_layout::rect via1 -1.555 14.170 -1.295 14.430
+gilbert_layout::rect via1 -0.605 14.750 -0.345 15.010
+gilbert_layout::rect via1 0.345 14.170 0.605 14.430
+gilbert_layout::rect via1 1.295 15.330 1.555 15.590
 gilbert_layout::rect via1 2.245 1.160 2.505 1.420
-gilbert_layout::rect via1 3.195 11.850 3.455 12.110
-gilbert_layout::rect via1 4.145 14.750 4.405 15.010
+gilbert_layout::rect via1 3.195 13.010 3.455 13.270
+gilbert_layout::rect via1 4.145 15.910 4.405 16.170
 gilbert_layout::rect via1 5.095 1.160 5.355 1.420
-gilbert_layout::rect psc -15.605 0.215 -15.435 0.385
-gilbert_layout::rect psc -15.605 15.785 -15.435 15.955
-gilbert_layout::rect psc 15.435 0.215 15.605 0.385
-gilbert_layout::rect psc 15.435 15.785 15.605 15.955
+gilbert_layout::rect via1 6.045 11.850 6.305 12.110
+gilbert_layout::rect via1 6.995 16.490 7.255 16.750
+gilbert_layout::rect via1 7.945 1.160 8.205 1.420
+gilbert_layout::rect psc -21.920 0.215 -21.750 0.385
+gilbert_layout::rect psc -21.920 17.525 -21.750 17.695
+gilbert_layout::rect psc 21.750 0.215 21.920 0.385
+gilbert_layout::rect psc 21.750 17.525 21.920 17.695
 
 cellname create arr_pmos
 load arr_pmos
-gilbert_layout::place $dev(d16) -15.140 9.895 {}
-gilbert_layout::place $dev(d17) -13.200 9.895 {}
-gilbert_layout::place $dev(d17) -11.260 9.895 {}
-gilbert_layout::place $dev(d17) -9.320 9.895 {}
-gilbert_layout::place $dev(d17) -7.380 9.895 {}
-gilbert_layout::place $dev(d17) -5.440 9.895 {}
-gilbert_layout::place $dev(d17) -3.500 9.895 {}
-gilbert_layout::place $dev(d18) 1.940 6.105 {}
-gilbert_layout::place $dev(d19) 7.380 6.105 {}
-gilbert_layout::place $dev(d20) 9.320 7.895 {}
-gilbert_layout::place $dev(d21) 11.260 7.895 {}
-gilbert_layout::place $dev(d21) 13.200 7.895 {}
-gilbert_layout::place $dev(d20) 15.140 7.895 {}
-gilbert_layout::place $dev(d22) -23.760 22.685 v
-gilbert_layout::place $dev(d23) -22.320 22.685 v
-gilbert_layout::place $dev(d23) -20.880 22.685 v
-gilbert_layout::place $dev(d23) -19.440 22.685 v
-gilbert_layout::place $dev(d23) -18.000 22.685 v
-gilbert_layout::place $dev(d23) -16.560 22.685 v
-gilbert_layout::place $dev(d23) -15.120 22.685 v
-gilbert_layout::place $dev(d23) -13.680 22.685 v
-gilbert_layout::place $dev(d23) -12.240 22.685 v
-gilbert_layout::place $dev(d23) -10.800 22.685 v
-gilbert_layout::place $dev(d23) -9.360 22.685 v
-gilbert_layout::place $dev(d23) -7.920 22.685 v
-gilbert_layout::place $dev(d23) -6.480 22.685 v
-gilbert_layout::place $dev(d23) -5.040 22.685 v
-gilbert_layout::place $dev(d23) -3.600 22.685 v
-gilbert_layout::place $dev(d23) -2.160 22.685 v
-gilbert_layout::place $dev(d23) -0.720 22.685 v
-gilbert_layout::place $dev(d23) 0.720 22.685 v
-gilbert_layout::place $dev(d23) 2.160 22.685 v
-gilbert_layout::place $dev(d23) 3.600 22.685 v
-gilbert_layout::place $dev(d23) 5.040 22.685 v
-gilbert_layout::place $dev(d23) 6.480 22.685 v
-gilbert_layout::place $dev(d23) 7.920 22.685 v
-gilbert_layout::place $dev(d23) 9.360 22.685 v
-gilbert_layout::place $dev(d23) 10.800 22.685 v
-gilbert_layout::place $dev(d23) 12.240 22.685 v
-gilbert_layout::place $dev(d23) 13.680 22.685 v
-gilbert_layout::place $dev(d23) 15.120 22.685 v
-gilbert_layout::place $dev(d23) 16.560 22.685 v
-gilbert_layout::place $dev(d23) 18.000 22.685 v
-gilbert_layout::place $dev(d23) 19.440 22.685 v
-gilbert_layout::place $dev(d23) 20.880 22.685 v
-gilbert_layout::place $dev(d23) 22.320 22.685 v
-gilbert_layout::place $dev(d22) 23.760 22.685 v
-gilbert_layout::rect m2 -28.340 1.100 28.340 1.480
-gilbert_layout::rect m2 -28.340 1.680 28.340 2.060
-gilbert_layout::rect m2 -28.340 2.260 28.340 2.640
-gilbert_layout::rect m2 -28.340 2.840 28.340 3.220
-gilbert_layout::rect m2 -28.340 3.420 28.340 3.800
-gilbert_layout::rect m2 -28.340 4.000 28.340 4.380
-gilbert_layout::rect m1 -29.300 4.610 -28.980 4.930
-gilbert_layout::rect m2 -29.300 4.610 -28.980 4.930
-gilbert_layout::rect m2 -29.300 4.580 29.300 4.960
-gilbert_layout::rect m2 -28.340 14.630 28.340 15.010
-gilbert_layout::rect m2 -28.340 15.210 28.340 15.590
-gilbert_layout::rect m2 -28.340 15.790 28.340 16.170
-gilbert_layout::rect m2 -28.340 16.370 28.340 16.750
-gilbert_layout::rect m2 -28.340 28.420 28.340 28.800
-gilbert_layout::rect m2 -28.340 29.000 28.340 29.380
-gilbert_layout::rect m1 -29.300 29.610 -28.980 29.930
-gilbert_layout::rect m2 -29.300 29.610 -28.980 29.930
-gilbert_layout::rect m2 -29.300 29.580 29.300 29.960
+gilbert_layout::place $dev(d20) -15.140 9.895 {}
+gilbert_layout::place $dev(d21) -13.200 9.895 {}
+gilbert_layout::place $dev(d21) -11.260 9.895 {}
+gilbert_layout::place $dev(d21) -9.320 9.895 {}
+gilbert_layout::place $dev(d21) -7.380 9.895 {}
+gilbert_layout::place $dev(d21) -5.440 9.895 {}
+gilbert_layout::place $dev(d21) -3.500 9.895 {}
+gilbert_layout::place $dev(d22) 1.940 6.105 {}
+gilbert_layout::place $dev(d23) 7.380 6.105 {}
+gilbert_layout::place $dev(d24) 9.320 7.895 {}
+gilbert_layout::place $dev(d25) 11.260 7.895 {}
+gilbert_layout::place $dev(d25) 13.200 7.895 {}
+gilbert_layout::place $dev(d24) 15.140 7.895 {}
+gilbert_layout::place $dev(d26) -28.080 23.265 v
+gilbert_layout::place $dev(d27) -26.640 23.265 v
+gilbert_layout::place $dev(d27) -25.200 23.265 v
+gilbert_layout::place $dev(d26) -23.760 23.265 v
+gilbert_layout::place $dev(d27) -22.320 23.265 v
+gilbert_layout::place $dev(d27) -20.880 23.265 v
+gilbert_layout::place $dev(d27) -19.440 23.265 v
+gilbert_layout::place $dev(d27) -18.000 23.265 v
+gilbert_layout::place $dev(d27) -16.560 23.265 v
+gilbert_layout::place $dev(d27) -15.120 23.265 v
+gilbert_layout::place $dev(d27) -13.680 23.265 v
+gilbert_layout::place $dev(d27) -12.240 23.265 v
+gilbert_layout::place $dev(d27) -10.800 23.265 v
+gilbert_layout::place $dev(d27) -9.360 23.265 v
+gilbert_layout::place $dev(d27) -7.920 23.265 v
+gilbert_layout::place $dev(d27) -6.480 23.265 v
+gilbert_layout::place $dev(d27) -5.040 23.265 v
+gilbert_layout::place $dev(d27) -3.600 23.265 v
+gilbert_layout::place $dev(d27) -2.160 23.265 v
+gilbert_layout::place $dev(d27) -0.720 23.265 v
+gilbert_layout::place $dev(d27) 0.720 23.265 v
+gilbert_layout::place $dev(d27) 2.160 23.265 v
+gilbert_layout::place $dev(d27) 3.600 23.265 v
+gilbert_layout::place $dev(d27) 5.040 23.265 v
+gilbert_layout::place $dev(d27) 6.480 23.265 v
+gilbert_layout::place $dev(d27) 7.920 23.265 v
+gilbert_layout::place $dev(d27) 9.360 23.265 v
+gilbert_layout::place $dev(d27) 10.800 23.265 v
+gilbert_layout::place $dev(d27) 12.240 23.265 v
+gilbert_layout::place $dev(d27) 13.680 23.265 v
+gilbert_layout::place $dev(d27) 15.120 23.265 v
+gilbert_layout::place $dev(d27) 16.560 23.265 v
+gilbert_layout::place $dev(d27) 18.000 23.265 v
+gilbert_layout::place $dev(d27) 19.440 23.265 v
+gilbert_layout::place $dev(d27) 20.880 23.265 v
+gilbert_layout::place $dev(d27) 22.320 23.265 v
+gilbert_layout::place $dev(d26) 23.760 23.265 v
+gilbert_layout::place $dev(d27) 25.200 23.265 v
+gilbert_layout::place $dev(d27) 26.640 23.265 v
+gilbert_layout::place $dev(d26) 28.080 23.265 v
+gilbert_layout::rect m2 -34.655 1.100 34.655 1.480
+gilbert_layout::rect m2 -34.655 1.680 34.655 2.060
+gilbert_layout::rect m2 -34.655 2.260 34.655 2.640
+gilbert_layout::rect m2 -34.655 2.840 34.655 3.220
+gilbert_layout::rect m2 -34.655 3.420 34.655 3.800
+gilbert_layout::rect m2 -34.655 4.000 34.655 4.380
+gilbert_layout::rect m1 -35.615 4.610 -35.295 4.930
+gilbert_layout::rect m2 -35.615 4.610 -35.295 4.930
+gilbert_layout::rect m2 -35.615 4.580 35.615 4.960
+gilbert_layout::rect m2 -34.655 14.630 34.655 15.010
+gilbert_layout::rect m2 -34.655 15.210 34.655 15.590
+gilbert_layout::rect m2 -34.655 15.790 34.655 16.170
+gilbert_layout::rect m2 -34.655 16.370 34.655 16.750
+gilbert_layout::rect m2 -34.655 16.950 34.655 17.330
+gilbert_layout::rect m2 -34.655 29.000 34.655 29.380
+gilbert_layout::rect m2 -34.655 29.580 34.655 29.960
+gilbert_layout::rect m2 -34.655 30.160 34.655 30.540
+gilbert_layout::rect m2 -34.655 30.740 34.655 31.120
+gilbert_layout::rect m1 -35.615 31.350 -35.295 31.670
+gilbert_layout::rect m2 -35.615 31.350 -35.295 31.670
+gilbert_layout::rect m2 -35.615 31.320 35.615 31.700
 gilbert_layout::rect m1 -15.900 13.440 -14.380 14.130
 gilbert_layout::rect m1 6.620 5.860 8.140 6.550
 gilbert_layout::rect m1 8.560 9.440 10.080 10.130
@@ -1619,315 +1955,359 @@ gilbert_layout::rect m2 13.040 15.820 13.360 16.140
 gilbert_layout::rect m1 14.365 4.610 14.625 5.940
 gilbert_layout::rect m1 14.335 4.610 14.655 4.930
 gilbert_layout::rect m2 14.335 4.610 14.655 4.930
-gilbert_layout::rect m1 -24.270 17.450 -23.250 18.140
-gilbert_layout::rect m1 23.250 17.450 24.270 18.140
-gilbert_layout::rect m1 -24.285 27.640 -24.025 29.930
-gilbert_layout::rect m1 -24.315 29.610 -23.995 29.930
-gilbert_layout::rect m2 -24.315 29.610 -23.995 29.930
-gilbert_layout::rect m1 -22.845 27.640 -22.585 28.770
-gilbert_layout::rect m1 -22.875 28.450 -22.555 28.770
-gilbert_layout::rect m2 -22.875 28.450 -22.555 28.770
-gilbert_layout::rect m1 -22.055 27.640 -21.795 29.930
-gilbert_layout::rect m1 -22.085 29.610 -21.765 29.930
-gilbert_layout::rect m2 -22.085 29.610 -21.765 29.930
-gilbert_layout::rect m1 -22.450 16.400 -22.190 17.565
-gilbert_layout::rect m1 -22.480 16.400 -22.160 16.720
-gilbert_layout::rect m2 -22.480 16.400 -22.160 16.720
-gilbert_layout::rect m1 -21.405 27.640 -21.145 29.350
-gilbert_layout::rect m1 -21.435 29.030 -21.115 29.350
-gilbert_layout::rect m2 -21.435 29.030 -21.115 29.350
-gilbert_layout::rect m1 -20.615 27.640 -20.355 29.930
-gilbert_layout::rect m1 -20.645 29.610 -20.325 29.930
-gilbert_layout::rect m2 -20.645 29.610 -20.325 29.930
-gilbert_layout::rect m1 -21.010 16.400 -20.750 17.565
-gilbert_layout::rect m1 -21.040 16.400 -20.720 16.720
-gilbert_layout::rect m2 -21.040 16.400 -20.720 16.720
-gilbert_layout::rect m1 -19.965 27.640 -19.705 28.770
-gilbert_layout::rect m1 -19.995 28.450 -19.675 28.770
-gilbert_layout::rect m2 -19.995 28.450 -19.675 28.770
-gilbert_layout::rect m1 -19.175 27.640 -18.915 29.930
-gilbert_layout::rect m1 -19.205 29.610 -18.885 29.930
-gilbert_layout::rect m2 -19.205 29.610 -18.885 29.930
-gilbert_layout::rect m1 -19.570 16.400 -19.310 17.565
-gilbert_layout::rect m1 -19.600 16.400 -19.280 16.720
-gilbert_layout::rect m2 -19.600 16.400 -19.280 16.720
-gilbert_layout::rect m1 -18.525 27.640 -18.265 29.350
-gilbert_layout::rect m1 -18.555 29.030 -18.235 29.350
-gilbert_layout::rect m2 -18.555 29.030 -18.235 29.350
-gilbert_layout::rect m1 -17.735 27.640 -17.475 29.930
-gilbert_layout::rect m1 -17.765 29.610 -17.445 29.930
-gilbert_layout::rect m2 -17.765 29.610 -17.445 29.930
-gilbert_layout::rect m1 -18.130 16.400 -17.870 17.565
-gilbert_layout::rect m1 -18.160 16.400 -17.840 16.720
-gilbert_layout::rect m2 -18.160 16.400 -17.840 16.720
-gilbert_layout::rect m1 -17.085 27.640 -16.825 28.770
-gilbert_layout::rect m1 -17.115 28.450 -16.795 28.770
-gilbert_layout::rect m2 -17.115 28.450 -16.795 28.770
-gilbert_layout::rect m1 -16.295 27.640 -16.035 29.930
-gilbert_layout::rect m1 -16.325 29.610 -16.005 29.930
-gilbert_layout::rect m2 -16.325 29.610 -16.005 29.930
-gilbert_layout::rect m1 -16.690 16.400 -16.430 17.565
-gilbert_layout::rect m1 -16.720 16.400 -16.400 16.720
-gilbert_layout::rect m2 -16.720 16.400 -16.400 16.720
-gilbert_layout::rect m1 -15.645 27.640 -15.385 29.350
-gilbert_layout::rect m1 -15.675 29.030 -15.355 29.350
-gilbert_layout::rect m2 -15.675 29.030 -15.355 29.350
-gilbert_layout::rect m1 -14.855 27.640 -14.595 29.930
-gilbert_layout::rect m1 -14.885 29.610 -14.565 29.930
-gilbert_layout::rect m2 -14.885 29.610 -14.565 29.930
-gilbert_layout::rect m1 -15.250 16.400 -14.990 17.565
-gilbert_layout::rect m1 -15.280 16.400 -14.960 16.720
-gilbert_layout::rect m2 -15.280 16.400 -14.960 16.720
-gilbert_layout::rect m1 -14.205 27.640 -13.945 28.770
-gilbert_layout::rect m1 -14.235 28.450 -13.915 28.770
-gilbert_layout::rect m2 -14.235 28.450 -13.915 28.770
-gilbert_layout::rect m1 -13.415 27.640 -13.155 29.930
-gilbert_layout::rect m1 -13.445 29.610 -13.125 29.930
-gilbert_layout::rect m2 -13.445 29.610 -13.125 29.930
-gilbert_layout::rect m1 -13.810 16.400 -13.550 17.565
-gilbert_layout::rect m1 -13.840 16.400 -13.520 16.720
-gilbert_layout::rect m2 -13.840 16.400 -13.520 16.720
-gilbert_layout::rect m1 -12.765 27.640 -12.505 29.350
-gilbert_layout::rect m1 -12.795 29.030 -12.475 29.350
-gilbert_layout::rect m2 -12.795 29.030 -12.475 29.350
-gilbert_layout::rect m1 -11.975 27.640 -11.715 29.930
-gilbert_layout::rect m1 -12.005 29.610 -11.685 29.930
-gilbert_layout::rect m2 -12.005 29.610 -11.685 29.930
-gilbert_layout::rect m1 -12.370 16.400 -12.110 17.565
-gilbert_layout::rect m1 -12.400 16.400 -12.080 16.720
-gilbert_layout::rect m2 -12.400 16.400 -12.080 16.720
-gilbert_layout::rect m1 -11.325 27.640 -11.065 28.770
-gilbert_layout::rect m1 -11.355 28.450 -11.035 28.770
-gilbert_layout::rect m2 -11.355 28.450 -11.035 28.770
-gilbert_layout::rect m1 -10.535 27.640 -10.275 29.930
-gilbert_layout::rect m1 -10.565 29.610 -10.245 29.930
-gilbert_layout::rect m2 -10.565 29.610 -10.245 29.930
-gilbert_layout::rect m1 -10.930 16.400 -10.670 17.565
-gilbert_layout::rect m1 -10.960 16.400 -10.640 16.720
-gilbert_layout::rect m2 -10.960 16.400 -10.640 16.720
-gilbert_layout::rect m1 -9.885 27.640 -9.625 29.350
-gilbert_layout::rect m1 -9.915 29.030 -9.595 29.350
-gilbert_layout::rect m2 -9.915 29.030 -9.595 29.350
-gilbert_layout::rect m1 -9.095 27.640 -8.835 29.930
-gilbert_layout::rect m1 -9.125 29.610 -8.805 29.930
-gilbert_layout::rect m2 -9.125 29.610 -8.805 29.930
-gilbert_layout::rect m1 -9.490 16.400 -9.230 17.565
-gilbert_layout::rect m1 -9.520 16.400 -9.200 16.720
-gilbert_layout::rect m2 -9.520 16.400 -9.200 16.720
-gilbert_layout::rect m1 -8.445 27.640 -8.185 28.770
-gilbert_layout::rect m1 -8.475 28.450 -8.155 28.770
-gilbert_layout::rect m2 -8.475 28.450 -8.155 28.770
-gilbert_layout::rect m1 -7.655 27.640 -7.395 29.930
-gilbert_layout::rect m1 -7.685 29.610 -7.365 29.930
-gilbert_layout::rect m2 -7.685 29.610 -7.365 29.930
-gilbert_layout::rect m1 -8.050 16.400 -7.790 17.565
-gilbert_layout::rect m1 -8.080 16.400 -7.760 16.720
-gilbert_layout::rect m2 -8.080 16.400 -7.760 16.720
-gilbert_layout::rect m1 -7.005 27.640 -6.745 29.350
-gilbert_layout::rect m1 -7.035 29.030 -6.715 29.350
-gilbert_layout::rect m2 -7.035 29.030 -6.715 29.350
-gilbert_layout::rect m1 -6.215 27.640 -5.955 29.930
-gilbert_layout::rect m1 -6.245 29.610 -5.925 29.930
-gilbert_layout::rect m2 -6.245 29.610 -5.925 29.930
-gilbert_layout::rect m1 -6.610 16.400 -6.350 17.565
-gilbert_layout::rect m1 -6.640 16.400 -6.320 16.720
-gilbert_layout::rect m2 -6.640 16.400 -6.320 16.720
-gilbert_layout::rect m1 -5.565 27.640 -5.305 28.770
-gilbert_layout::rect m1 -5.595 28.450 -5.275 28.770
-gilbert_layout::rect m2 -5.595 28.450 -5.275 28.770
-gilbert_layout::rect m1 -4.775 27.640 -4.515 29.930
-gilbert_layout::rect m1 -4.805 29.610 -4.485 29.930
-gilbert_layout::rect m2 -4.805 29.610 -4.485 29.930
-gilbert_layout::rect m1 -5.170 16.400 -4.910 17.565
-gilbert_layout::rect m1 -5.200 16.400 -4.880 16.720
-gilbert_layout::rect m2 -5.200 16.400 -4.880 16.720
-gilbert_layout::rect m1 -4.125 27.640 -3.865 29.350
-gilbert_layout::rect m1 -4.155 29.030 -3.835 29.350
-gilbert_layout::rect m2 -4.155 29.030 -3.835 29.350
-gilbert_layout::rect m1 -3.335 27.640 -3.075 29.930
-gilbert_layout::rect m1 -3.365 29.610 -3.045 29.930
-gilbert_layout::rect m2 -3.365 29.610 -3.045 29.930
-gilbert_layout::rect m1 -3.730 16.400 -3.470 17.565
-gilbert_layout::rect m1 -3.760 16.400 -3.440 16.720
-gilbert_layout::rect m2 -3.760 16.400 -3.440 16.720
-gilbert_layout::rect m1 -2.685 27.640 -2.425 28.770
-gilbert_layout::rect m1 -2.715 28.450 -2.395 28.770
-gilbert_layout::rect m2 -2.715 28.450 -2.395 28.770
-gilbert_layout::rect m1 -1.895 27.640 -1.635 29.930
-gilbert_layout::rect m1 -1.925 29.610 -1.605 29.930
-gilbert_layout::rect m2 -1.925 29.610 -1.605 29.930
-gilbert_layout::rect m1 -2.290 16.400 -2.030 17.565
-gilbert_layout::rect m1 -2.320 16.400 -2.000 16.720
-gilbert_layout::rect m2 -2.320 16.400 -2.000 16.720
-gilbert_layout::rect m1 -1.245 27.640 -0.985 29.350
-gilbert_layout::rect m1 -1.275 29.030 -0.955 29.350
-gilbert_layout::rect m2 -1.275 29.030 -0.955 29.350
-gilbert_layout::rect m1 -0.455 27.640 -0.195 29.930
-gilbert_layout::rect m1 -0.485 29.610 -0.165 29.930
-gilbert_layout::rect m2 -0.485 29.610 -0.165 29.930
-gilbert_layout::rect m1 -0.850 16.400 -0.590 17.565
-gilbert_layout::rect m1 -0.880 16.400 -0.560 16.720
-gilbert_layout::rect m2 -0.880 16.400 -0.560 16.720
-gilbert_layout::rect m1 0.195 27.640 0.455 29.350
-gilbert_layout::rect m1 0.165 29.030 0.485 29.350
-gilbert_layout::rect m2 0.165 29.030 0.485 29.350
-gilbert_layout::rect m1 0.985 27.640 1.245 29.930
-gilbert_layout::rect m1 0.955 29.610 1.275 29.930
-gilbert_layout::rect m2 0.955 29.610 1.275 29.930
-gilbert_layout::rect m1 0.590 16.400 0.850 17.565
-gilbert_layout::rect m1 0.560 16.400 0.880 16.720
-gilbert_layout::rect m2 0.560 16.400 0.880 16.720
-gilbert_layout::rect m1 1.635 27.640 1.895 28.770
-gilbert_layout::rect m1 1.605 28.450 1.925 28.770
-gilbert_layout::rect m2 1.605 28.450 1.925 28.770
-gilbert_layout::rect m1 2.425 27.640 2.685 29.930
-gilbert_layout::rect m1 2.395 29.610 2.715 29.930
-gilbert_layout::rect m2 2.395 29.610 2.715 29.930
-gilbert_layout::rect m1 2.030 16.400 2.290 17.565
-gilbert_layout::rect m1 2.000 16.400 2.320 16.720
-gilbert_layout::rect m2 2.000 16.400 2.320 16.720
-gilbert_layout::rect m1 3.075 27.640 3.335 29.350
-gilbert_layout::rect m1 3.045 29.030 3.365 29.350
-gilbert_layout::rect m2 3.045 29.030 3.365 29.350
-gilbert_layout::rect m1 3.865 27.640 4.125 29.930
-gilbert_layout::rect m1 3.835 29.610 4.155 29.930
-gilbert_layout::rect m2 3.835 29.610 4.155 29.930
-gilbert_layout::rect m1 3.470 16.400 3.730 17.565
-gilbert_layout::rect m1 3.440 16.400 3.760 16.720
-gilbert_layout::rect m2 3.440 16.400 3.760 16.720
-gilbert_layout::rect m1 4.515 27.640 4.775 28.770
-gilbert_layout::rect m1 4.485 28.450 4.805 28.770
-gilbert_layout::rect m2 4.485 28.450 4.805 28.770
-gilbert_layout::rect m1 5.305 27.640 5.565 29.930
-gilbert_layout::rect m1 5.275 29.610 5.595 29.930
-gilbert_layout::rect m2 5.275 29.610 5.595 29.930
-gilbert_layout::rect m1 4.910 16.400 5.170 17.565
-gilbert_layout::rect m1 4.880 16.400 5.200 16.720
-gilbert_layout::rect m2 4.880 16.400 5.200 16.720
-gilbert_layout::rect m1 5.955 27.640 6.215 29.350
-gilbert_layout::rect m1 5.925 29.030 6.245 29.350
-gilbert_layout::rect m2 5.925 29.030 6.245 29.350
-gilbert_layout::rect m1 6.745 27.640 7.005 29.930
-gilbert_layout::rect m1 6.715 29.610 7.035 29.930
-gilbert_layout::rect m2 6.715 29.610 7.035 29.930
-gilbert_layout::rect m1 6.350 16.400 6.610 17.565
-gilbert_layout::rect m1 6.320 16.400 6.640 16.720
-gilbert_layout::rect m2 6.320 16.400 6.640 16.720
-gilbert_layout::rect m1 7.395 27.640 7.655 28.770
-gilbert_layout::rect m1 7.365 28.450 7.685 28.770
-gilbert_layout::rect m2 7.365 28.450 7.685 28.770
-gilbert_layout::rect m1 8.185 27.640 8.445 29.930
-gilbert_layout::rect m1 8.155 29.610 8.475 29.930
-gilbert_layout::rect m2 8.155 29.610 8.475 29.930
-gilbert_layout::rect m1 7.790 16.400 8.050 17.565
-gilbert_layout::rect m1 7.760 16.400 8.080 16.720
-gilbert_layout::rect m2 7.760 16.400 8.080 16.720
-gilbert_layout::rect m1 8.835 27.640 9.095 29.350
-gilbert_layout::rect m1 8.805 29.030 9.125 29.350
-gilbert_layout::rect m2 8.805 29.030 9.125 29.350
-gilbert_layout::rect m1 9.625 27.640 9.885 29.930
-gilbert_layout::rect m1 9.595 29.610 9.915 29.930
-gilbert_layout::rect m2 9.595 29.610 9.915 29.930
-gilbert_layout::rect m1 9.230 16.400 9.490 17.565
-gilbert_layout::rect m1 9.200 16.400 9.520 16.720
-gilbert_layout::rect m2 9.200 16.400 9.520 16.720
-gilbert_layout::rect m1 10.275 27.640 10.535 28.770
-gilbert_layout::rect m1 10.245 28.450 10.565 28.770
-gilbert_layout::rect m2 10.245 28.450 10.565 28.770
-gilbert_layout::rect m1 11.065 27.640 11.325 29.930
-gilbert_layout::rect m1 11.035 29.610 11.355 29.930
-gilbert_layout::rect m2 11.035 29.610 11.355 29.930
-gilbert_layout::rect m1 10.670 16.400 10.930 17.565
-gilbert_layout::rect m1 10.640 16.400 10.960 16.720
-gilbert_layout::rect m2 10.640 16.400 10.960 16.720
-gilbert_layout::rect m1 11.715 27.640 11.975 29.350
-gilbert_layout::rect m1 11.685 29.030 12.005 29.350
-gilbert_layout::rect m2 11.685 29.030 12.005 29.350
-gilbert_layout::rect m1 12.505 27.640 12.765 29.930
-gilbert_layout::rect m1 12.475 29.610 12.795 29.930
-gilbert_layout::rect m2 12.475 29.610 12.795 29.930
-gilbert_layout::rect m1 12.110 16.400 12.370 17.565
-gilbert_layout::rect m1 12.080 16.400 12.400 16.720
-gilbert_layout::rect m2 12.080 16.400 12.400 16.720
-gilbert_layout::rect m1 13.155 27.640 13.415 28.770
-gilbert_layout::rect m1 13.125 28.450 13.445 28.770
-gilbert_layout::rect m2 13.125 28.450 13.445 28.770
-gilbert_layout::rect m1 13.945 27.640 14.205 29.930
-gilbert_layout::rect m1 13.915 29.610 14.235 29.930
-gilbert_layout::rect m2 13.915 29.610 14.235 29.930
-gilbert_layout::rect m1 13.550 16.400 13.810 17.565
-gilbert_layout::rect m1 13.520 16.400 13.840 16.720
-gilbert_layout::rect m2 13.520 16.400 13.840 16.720
-gilbert_layout::rect m1 14.595 27.640 14.855 29.350
-gilbert_layout::rect m1 14.565 29.030 14.885 29.350
-gilbert_layout::rect m2 14.565 29.030 14.885 29.350
-gilbert_layout::rect m1 15.385 27.640 15.645 29.930
-gilbert_layout::rect m1 15.355 29.610 15.675 29.930
-gilbert_layout::rect m2 15.355 29.610 15.675 29.930
-gilbert_layout::rect m1 14.990 16.400 15.250 17.565
-gilbert_layout::rect m1 14.960 16.400 15.280 16.720
-gilbert_layout::rect m2 14.960 16.400 15.280 16.720
-gilbert_layout::rect m1 16.035 27.640 16.295 28.770
-gilbert_layout::rect m1 16.005 28.450 16.325 28.770
-gilbert_layout::rect m2 16.005 28.450 16.325 28.770
-gilbert_layout::rect m1 16.825 27.640 17.085 29.930
-gilbert_layout::rect m1 16.795 29.610 17.115 29.930
-gilbert_layout::rect m2 16.795 29.610 17.115 29.930
-gilbert_layout::rect m1 16.430 16.400 16.690 17.565
-gilbert_layout::rect m1 16.400 16.400 16.720 16.720
-gilbert_layout::rect m2 16.400 16.400 16.720 16.720
-gilbert_layout::rect m1 17.475 27.640 17.735 29.350
-gilbert_layout::rect m1 17.445 29.030 17.765 29.350
-gilbert_layout::rect m2 17.445 29.030 17.765 29.350
-gilbert_layout::rect m1 18.265 27.640 18.525 29.930
-gilbert_layout::rect m1 18.235 29.610 18.555 29.930
-gilbert_layout::rect m2 18.235 29.610 18.555 29.930
-gilbert_layout::rect m1 17.870 16.400 18.130 17.565
-gilbert_layout::rect m1 17.840 16.400 18.160 16.720
-gilbert_layout::rect m2 17.840 16.400 18.160 16.720
-gilbert_layout::rect m1 18.915 27.640 19.175 28.770
-gilbert_layout::rect m1 18.885 28.450 19.205 28.770
-gilbert_layout::rect m2 18.885 28.450 19.205 28.770
-gilbert_layout::rect m1 19.705 27.640 19.965 29.930
-gilbert_layout::rect m1 19.675 29.610 19.995 29.930
-gilbert_layout::rect m2 19.675 29.610 19.995 29.930
-gilbert_layout::rect m1 19.310 16.400 19.570 17.565
-gilbert_layout::rect m1 19.280 16.400 19.600 16.720
-gilbert_layout::rect m2 19.280 16.400 19.600 16.720
-gilbert_layout::rect m1 20.355 27.640 20.615 29.350
-gilbert_layout::rect m1 20.325 29.030 20.645 29.350
-gilbert_layout::rect m2 20.325 29.030 20.645 29.350
-gilbert_layout::rect m1 21.145 27.640 21.405 29.930
-gilbert_layout::rect m1 21.115 29.610 21.435 29.930
-gilbert_layout::rect m2 21.115 29.610 21.435 29.930
-gilbert_layout::rect m1 20.750 16.400 21.010 17.565
-gilbert_layout::rect m1 20.720 16.400 21.040 16.720
-gilbert_layout::rect m2 20.720 16.400 21.040 16.720
-gilbert_layout::rect m1 21.795 27.640 22.055 28.770
-gilbert_layout::rect m1 21.765 28.450 22.085 28.770
-gilbert_layout::rect m2 21.765 28.450 22.085 28.770
-gilbert_layout::rect m1 22.585 27.640 22.845 29.930
-gilbert_layout::rect m1 22.555 29.610 22.875 29.930
-gilbert_layout::rect m2 22.555 29.610 22.875 29.930
-gilbert_layout::rect m1 22.190 16.400 22.450 17.565
-gilbert_layout::rect m1 22.160 16.400 22.480 16.720
-gilbert_layout::rect m2 22.160 16.400 22.480 16.720
-gilbert_layout::rect m1 23.235 27.640 23.495 29.930
-gilbert_layout::rect m1 23.205 29.610 23.525 29.930
-gilbert_layout::rect m2 23.205 29.610 23.525 29.930
-gilbert_layout::rect nsd -29.440 0.000 29.440 0.600
-gilbert_layout::rect li -29.440 0.000 29.440 0.600
-gilbert_layout::rect nsd -29.440 30.460 29.440 31.060
-gilbert_layout::rect li -29.440 30.460 29.440 31.060
-gilbert_layout::rect nsd -29.440 0.000 -28.840 31.060
-gilbert_layout::rect li -29.440 0.000 -28.840 31.060
-gilbert_layout::rect nsd 28.840 0.000 29.440 31.060
-gilbert_layout::rect li 28.840 0.000 29.440 31.060
-gilbert_layout::rect nwell -29.740 -0.300 29.740 31.360
-gilbert_layout::rect via1 -29.270 4.640 -29.010 4.900
-gilbert_layout::rect mcon -29.225 4.685 -29.055 4.855
-gilbert_layout::rect via1 -29.270 29.640 -29.010 29.900
-gilbert_layout::rect mcon -29.225 29.685 -29.055 29.855
+gilbert_layout::rect m1 -28.590 18.030 -27.570 18.720
+gilbert_layout::rect m1 -24.270 18.030 -23.250 18.720
+gilbert_layout::rect m1 23.250 18.030 24.270 18.720
+gilbert_layout::rect m1 27.570 18.030 28.590 18.720
+gilbert_layout::rect m1 -28.605 28.220 -28.345 31.670
+gilbert_layout::rect m1 -28.635 31.350 -28.315 31.670
+gilbert_layout::rect m2 -28.635 31.350 -28.315 31.670
+gilbert_layout::rect m1 -27.165 28.220 -26.905 29.350
+gilbert_layout::rect m1 -27.195 29.030 -26.875 29.350
+gilbert_layout::rect m2 -27.195 29.030 -26.875 29.350
+gilbert_layout::rect m1 -26.375 28.220 -26.115 31.670
+gilbert_layout::rect m1 -26.405 31.350 -26.085 31.670
+gilbert_layout::rect m2 -26.405 31.350 -26.085 31.670
+gilbert_layout::rect m1 -26.770 16.400 -26.510 18.145
+gilbert_layout::rect m1 -26.800 16.400 -26.480 16.720
+gilbert_layout::rect m2 -26.800 16.400 -26.480 16.720
+gilbert_layout::rect m1 -25.725 28.220 -25.465 29.930
+gilbert_layout::rect m1 -25.755 29.610 -25.435 29.930
+gilbert_layout::rect m2 -25.755 29.610 -25.435 29.930
+gilbert_layout::rect m1 -24.935 28.220 -24.675 31.670
+gilbert_layout::rect m1 -24.965 31.350 -24.645 31.670
+gilbert_layout::rect m2 -24.965 31.350 -24.645 31.670
+gilbert_layout::rect m1 -25.330 16.400 -25.070 18.145
+gilbert_layout::rect m1 -25.360 16.400 -25.040 16.720
+gilbert_layout::rect m2 -25.360 16.400 -25.040 16.720
+gilbert_layout::rect m1 -24.285 28.220 -24.025 31.670
+gilbert_layout::rect m1 -24.315 31.350 -23.995 31.670
+gilbert_layout::rect m2 -24.315 31.350 -23.995 31.670
+gilbert_layout::rect m1 -22.845 28.220 -22.585 30.510
+gilbert_layout::rect m1 -22.875 30.190 -22.555 30.510
+gilbert_layout::rect m2 -22.875 30.190 -22.555 30.510
+gilbert_layout::rect m1 -22.055 28.220 -21.795 31.670
+gilbert_layout::rect m1 -22.085 31.350 -21.765 31.670
+gilbert_layout::rect m2 -22.085 31.350 -21.765 31.670
+gilbert_layout::rect m1 -22.450 16.980 -22.190 18.145
+gilbert_layout::rect m1 -22.480 16.980 -22.160 17.300
+gilbert_layout::rect m2 -22.480 16.980 -22.160 17.300
+gilbert_layout::rect m1 -21.405 28.220 -21.145 31.090
+gilbert_layout::rect m1 -21.435 30.770 -21.115 31.090
+gilbert_layout::rect m2 -21.435 30.770 -21.115 31.090
+gilbert_layout::rect m1 -20.615 28.220 -20.355 31.670
+gilbert_layout::rect m1 -20.645 31.350 -20.325 31.670
+gilbert_layout::rect m2 -20.645 31.350 -20.325 31.670
+gilbert_layout::rect m1 -21.010 16.980 -20.750 18.145
+gilbert_layout::rect m1 -21.040 16.980 -20.720 17.300
+gilbert_layout::rect m2 -21.040 16.980 -20.720 17.300
+gilbert_layout::rect m1 -19.965 28.220 -19.705 30.510
+gilbert_layout::rect m1 -19.995 30.190 -19.675 30.510
+gilbert_layout::rect m2 -19.995 30.190 -19.675 30.510
+gilbert_layout::rect m1 -19.175 28.220 -18.915 31.670
+gilbert_layout::rect m1 -19.205 31.350 -18.885 31.670
+gilbert_layout::rect m2 -19.205 31.350 -18.885 31.670
+gilbert_layout::rect m1 -19.570 16.980 -19.310 18.145
+gilbert_layout::rect m1 -19.600 16.980 -19.280 17.300
+gilbert_layout::rect m2 -19.600 16.980 -19.280 17.300
+gilbert_layout::rect m1 -18.525 28.220 -18.265 31.090
+gilbert_layout::rect m1 -18.555 30.770 -18.235 31.090
+gilbert_layout::rect m2 -18.555 30.770 -18.235 31.090
+gilbert_layout::rect m1 -17.735 28.220 -17.475 31.670
+gilbert_layout::rect m1 -17.765 31.350 -17.445 31.670
+gilbert_layout::rect m2 -17.765 31.350 -17.445 31.670
+gilbert_layout::rect m1 -18.130 16.980 -17.870 18.145
+gilbert_layout::rect m1 -18.160 16.980 -17.840 17.300
+gilbert_layout::rect m2 -18.160 16.980 -17.840 17.300
+gilbert_layout::rect m1 -17.085 28.220 -16.825 30.510
+gilbert_layout::rect m1 -17.115 30.190 -16.795 30.510
+gilbert_layout::rect m2 -17.115 30.190 -16.795 30.510
+gilbert_layout::rect m1 -16.295 28.220 -16.035 31.670
+gilbert_layout::rect m1 -16.325 31.350 -16.005 31.670
+gilbert_layout::rect m2 -16.325 31.350 -16.005 31.670
+gilbert_layout::rect m1 -16.690 16.980 -16.430 18.145
+gilbert_layout::rect m1 -16.720 16.980 -16.400 17.300
+gilbert_layout::rect m2 -16.720 16.980 -16.400 17.300
+gilbert_layout::rect m1 -15.645 28.220 -15.385 31.090
+gilbert_layout::rect m1 -15.675 30.770 -15.355 31.090
+gilbert_layout::rect m2 -15.675 30.770 -15.355 31.090
+gilbert_layout::rect m1 -14.855 28.220 -14.595 31.670
+gilbert_layout::rect m1 -14.885 31.350 -14.565 31.670
+gilbert_layout::rect m2 -14.885 31.350 -14.565 31.670
+gilbert_layout::rect m1 -15.250 16.980 -14.990 18.145
+gilbert_layout::rect m1 -15.280 16.980 -14.960 17.300
+gilbert_layout::rect m2 -15.280 16.980 -14.960 17.300
+gilbert_layout::rect m1 -14.205 28.220 -13.945 30.510
+gilbert_layout::rect m1 -14.235 30.190 -13.915 30.510
+gilbert_layout::rect m2 -14.235 30.190 -13.915 30.510
+gilbert_layout::rect m1 -13.415 28.220 -13.155 31.670
+gilbert_layout::rect m1 -13.445 31.350 -13.125 31.670
+gilbert_layout::rect m2 -13.445 31.350 -13.125 31.670
+gilbert_layout::rect m1 -13.810 16.980 -13.550 18.145
+gilbert_layout::rect m1 -13.840 16.980 -13.520 17.300
+gilbert_layout::rect m2 -13.840 16.980 -13.520 17.300
+gilbert_layout::rect m1 -12.765 28.220 -12.505 31.090
+gilbert_layout::rect m1 -12.795 30.770 -12.475 31.090
+gilbert_layout::rect m2 -12.795 30.770 -12.475 31.090
+gilbert_layout::rect m1 -11.975 28.220 -11.715 31.670
+gilbert_layout::rect m1 -12.005 31.350 -11.685 31.670
+gilbert_layout::rect m2 -12.005 31.350 -11.685 31.670
+gilbert_layout::rect m1 -12.370 16.980 -12.110 18.145
+gilbert_layout::rect m1 -12.400 16.980 -12.080 17.300
+gilbert_layout::rect m2 -12.400 16.980 -12.080 17.300
+gilbert_layout::rect m1 -11.325 28.220 -11.065 30.510
+gilbert_layout::rect m1 -11.355 30.190 -11.035 30.510
+gilbert_layout::rect m2 -11.355 30.190 -11.035 30.510
+gilbert_layout::rect m1 -10.535 28.220 -10.275 31.670
+gilbert_layout::rect m1 -10.565 31.350 -10.245 31.670
+gilbert_layout::rect m2 -10.565 31.350 -10.245 31.670
+gilbert_layout::rect m1 -10.930 16.980 -10.670 18.145
+gilbert_layout::rect m1 -10.960 16.980 -10.640 17.300
+gilbert_layout::rect m2 -10.960 16.980 -10.640 17.300
+gilbert_layout::rect m1 -9.885 28.220 -9.625 31.090
+gilbert_layout::rect m1 -9.915 30.770 -9.595 31.090
+gilbert_layout::rect m2 -9.915 30.770 -9.595 31.090
+gilbert_layout::rect m1 -9.095 28.220 -8.835 31.670
+gilbert_layout::rect m1 -9.125 31.350 -8.805 31.670
+gilbert_layout::rect m2 -9.125 31.350 -8.805 31.670
+gilbert_layout::rect m1 -9.490 16.980 -9.230 18.145
+gilbert_layout::rect m1 -9.520 16.980 -9.200 17.300
+gilbert_layout::rect m2 -9.520 16.980 -9.200 17.300
+gilbert_layout::rect m1 -8.445 28.220 -8.185 30.510
+gilbert_layout::rect m1 -8.475 30.190 -8.155 30.510
+gilbert_layout::rect m2 -8.475 30.190 -8.155 30.510
+gilbert_layout::rect m1 -7.655 28.220 -7.395 31.670
+gilbert_layout::rect m1 -7.685 31.350 -7.365 31.670
+gilbert_layout::rect m2 -7.685 31.350 -7.365 31.670
+gilbert_layout::rect m1 -8.050 16.980 -7.790 18.145
+gilbert_layout::rect m1 -8.080 16.980 -7.760 17.300
+gilbert_layout::rect m2 -8.080 16.980 -7.760 17.300
+gilbert_layout::rect m1 -7.005 28.220 -6.745 31.090
+gilbert_layout::rect m1 -7.035 30.770 -6.715 31.090
+gilbert_layout::rect m2 -7.035 30.770 -6.715 31.090
+gilbert_layout::rect m1 -6.215 28.220 -5.955 31.670
+gilbert_layout::rect m1 -6.245 31.350 -5.925 31.670
+gilbert_layout::rect m2 -6.245 31.350 -5.925 31.670
+gilbert_layout::rect m1 -6.610 16.980 -6.350 18.145
+gilbert_layout::rect m1 -6.640 16.980 -6.320 17.300
+gilbert_layout::rect m2 -6.640 16.980 -6.320 17.300
+gilbert_layout::rect m1 -5.565 28.220 -5.305 30.510
+gilbert_layout::rect m1 -5.595 30.190 -5.275 30.510
+gilbert_layout::rect m2 -5.595 30.190 -5.275 30.510
+gilbert_layout::rect m1 -4.775 28.220 -4.515 31.670
+gilbert_layout::rect m1 -4.805 31.350 -4.485 31.670
+gilbert_layout::rect m2 -4.805 31.350 -4.485 31.670
+gilbert_layout::rect m1 -5.170 16.980 -4.910 18.145
+gilbert_layout::rect m1 -5.200 16.980 -4.880 17.300
+gilbert_layout::rect m2 -5.200 16.980 -4.880 17.300
+gilbert_layout::rect m1 -4.125 28.220 -3.865 31.090
+gilbert_layout::rect m1 -4.155 30.770 -3.835 31.090
+gilbert_layout::rect m2 -4.155 30.770 -3.835 31.090
+gilbert_layout::rect m1 -3.335 28.220 -3.075 31.670
+gilbert_layout::rect m1 -3.365 31.350 -3.045 31.670
+gilbert_layout::rect m2 -3.365 31.350 -3.045 31.670
+gilbert_layout::rect m1 -3.730 16.980 -3.470 18.145
+gilbert_layout::rect m1 -3.760 16.980 -3.440 17.300
+gilbert_layout::rect m2 -3.760 16.980 -3.440 17.300
+gilbert_layout::rect m1 -2.685 28.220 -2.425 30.510
+gilbert_layout::rect m1 -2.715 30.190 -2.395 30.510
+gilbert_layout::rect m2 -2.715 30.190 -2.395 30.510
+gilbert_layout::rect m1 -1.895 28.220 -1.635 31.670
+gilbert_layout::rect m1 -1.925 31.350 -1.605 31.670
+gilbert_layout::rect m2 -1.925 31.350 -1.605 31.670
+gilbert_layout::rect m1 -2.290 16.980 -2.030 18.145
+gilbert_layout::rect m1 -2.320 16.980 -2.000 17.300
+gilbert_layout::rect m2 -2.320 16.980 -2.000 17.300
+gilbert_layout::rect m1 -1.245 28.220 -0.985 31.090
+gilbert_layout::rect m1 -1.275 30.770 -0.955 31.090
+gilbert_layout::rect m2 -1.275 30.770 -0.955 31.090
+gilbert_layout::rect m1 -0.455 28.220 -0.195 31.670
+gilbert_layout::rect m1 -0.485 31.350 -0.165 31.670
+gilbert_layout::rect m2 -0.485 31.350 -0.165 31.670
+gilbert_layout::rect m1 -0.850 16.980 -0.590 18.145
+gilbert_layout::rect m1 -0.880 16.980 -0.560 17.300
+gilbert_layout::rect m2 -0.880 16.980 -0.560 17.300
+gilbert_layout::rect m1 0.195 28.220 0.455 31.090
+gilbert_layout::rect m1 0.165 30.770 0.485 31.090
+gilbert_layout::rect m2 0.165 30.770 0.485 31.090
+gilbert_layout::rect m1 0.985 28.220 1.245 31.670
+gilbert_layout::rect m1 0.955 31.350 1.275 31.670
+gilbert_layout::rect m2 0.955 31.350 1.275 31.670
+gilbert_layout::rect m1 0.590 16.980 0.850 18.145
+gilbert_layout::rect m1 0.560 16.980 0.880 17.300
+gilbert_layout::rect m2 0.560 16.980 0.880 17.300
+gilbert_layout::rect m1 1.635 28.220 1.895 30.510
+gilbert_layout::rect m1 1.605 30.190 1.925 30.510
+gilbert_layout::rect m2 1.605 30.190 1.925 30.510
+gilbert_layout::rect m1 2.425 28.220 2.685 31.670
+gilbert_layout::rect m1 2.395 31.350 2.715 31.670
+gilbert_layout::rect m2 2.395 31.350 2.715 31.670
+gilbert_layout::rect m1 2.030 16.980 2.290 18.145
+gilbert_layout::rect m1 2.000 16.980 2.320 17.300
+gilbert_layout::rect m2 2.000 16.980 2.320 17.300
+gilbert_layout::rect m1 3.075 28.220 3.335 31.090
+gilbert_layout::rect m1 3.045 30.770 3.365 31.090
+gilbert_layout::rect m2 3.045 30.770 3.365 31.090
+gilbert_layout::rect m1 3.865 28.220 4.125 31.670
+gilbert_layout::rect m1 3.835 31.350 4.155 31.670
+gilbert_layout::rect m2 3.835 31.350 4.155 31.670
+gilbert_layout::rect m1 3.470 16.980 3.730 18.145
+gilbert_layout::rect m1 3.440 16.980 3.760 17.300
+gilbert_layout::rect m2 3.440 16.980 3.760 17.300
+gilbert_layout::rect m1 4.515 28.220 4.775 30.510
+gilbert_layout::rect m1 4.485 30.190 4.805 30.510
+gilbert_layout::rect m2 4.485 30.190 4.805 30.510
+gilbert_layout::rect m1 5.305 28.220 5.565 31.670
+gilbert_layout::rect m1 5.275 31.350 5.595 31.670
+gilbert_layout::rect m2 5.275 31.350 5.595 31.670
+gilbert_layout::rect m1 4.910 16.980 5.170 18.145
+gilbert_layout::rect m1 4.880 16.980 5.200 17.300
+gilbert_layout::rect m2 4.880 16.980 5.200 17.300
+gilbert_layout::rect m1 5.955 28.220 6.215 31.090
+gilbert_layout::rect m1 5.925 30.770 6.245 31.090
+gilbert_layout::rect m2 5.925 30.770 6.245 31.090
+gilbert_layout::rect m1 6.745 28.220 7.005 31.670
+gilbert_layout::rect m1 6.715 31.350 7.035 31.670
+gilbert_layout::rect m2 6.715 31.350 7.035 31.670
+gilbert_layout::rect m1 6.350 16.980 6.610 18.145
+gilbert_layout::rect m1 6.320 16.980 6.640 17.300
+gilbert_layout::rect m2 6.320 16.980 6.640 17.300
+gilbert_layout::rect m1 7.395 28.220 7.655 30.510
+gilbert_layout::rect m1 7.365 30.190 7.685 30.510
+gilbert_layout::rect m2 7.365 30.190 7.685 30.510
+gilbert_layout::rect m1 8.185 28.220 8.445 31.670
+gilbert_layout::rect m1 8.155 31.350 8.475 31.670
+gilbert_layout::rect m2 8.155 31.350 8.475 31.670
+gilbert_layout::rect m1 7.790 16.980 8.050 18.145
+gilbert_layout::rect m1 7.760 16.980 8.080 17.300
+gilbert_layout::rect m2 7.760 16.980 8.080 17.300
+gilbert_layout::rect m1 8.835 28.220 9.095 31.090
+gilbert_layout::rect m1 8.805 30.770 9.125 31.090
+gilbert_layout::rect m2 8.805 30.770 9.125 31.090
+gilbert_layout::rect m1 9.625 28.220 9.885 31.670
+gilbert_layout::rect m1 9.595 31.350 9.915 31.670
+gilbert_layout::rect m2 9.595 31.350 9.915 31.670
+gilbert_layout::rect m1 9.230 16.980 9.490 18.145
+gilbert_layout::rect m1 9.200 16.980 9.520 17.300
+gilbert_layout::rect m2 9.200 16.980 9.520 17.300
+gilbert_layout::rect m1 10.275 28.220 10.535 30.510
+gilbert_layout::rect m1 10.245 30.190 10.565 30.510
+gilbert_layout::rect m2 10.245 30.190 10.565 30.510
+gilbert_layout::rect m1 11.065 28.220 11.325 31.670
+gilbert_layout::rect m1 11.035 31.350 11.355 31.670
+gilbert_layout::rect m2 11.035 31.350 11.355 31.670
+gilbert_layout::rect m1 10.670 16.980 10.930 18.145
+gilbert_layout::rect m1 10.640 16.980 10.960 17.300
+gilbert_layout::rect m2 10.640 16.980 10.960 17.300
+gilbert_layout::rect m1 11.715 28.220 11.975 31.090
+gilbert_layout::rect m1 11.685 30.770 12.005 31.090
+gilbert_layout::rect m2 11.685 30.770 12.005 31.090
+gilbert_layout::rect m1 12.505 28.220 12.765 31.670
+gilbert_layout::rect m1 12.475 31.350 12.795 31.670
+gilbert_layout::rect m2 12.475 31.350 12.795 31.670
+gilbert_layout::rect m1 12.110 16.980 12.370 18.145
+gilbert_layout::rect m1 12.080 16.980 12.400 17.300
+gilbert_layout::rect m2 12.080 16.980 12.400 17.300
+gilbert_layout::rect m1 13.155 28.220 13.415 30.510
+gilbert_layout::rect m1 13.125 30.190 13.445 30.510
+gilbert_layout::rect m2 13.125 30.190 13.445 30.510
+gilbert_layout::rect m1 13.945 28.220 14.205 31.670
+gilbert_layout::rect m1 13.915 31.350 14.235 31.670
+gilbert_layout::rect m2 13.915 31.350 14.235 31.670
+gilbert_layout::rect m1 13.550 16.980 13.810 18.145
+gilbert_layout::rect m1 13.520 16.980 13.840 17.300
+gilbert_layout::rect m2 13.520 16.980 13.840 17.300
+gilbert_layout::rect m1 14.595 28.220 14.855 31.090
+gilbert_layout::rect m1 14.565 30.770 14.885 31.090
+gilbert_layout::rect m2 14.565 30.770 14.885 31.090
+gilbert_layout::rect m1 15.385 28.220 15.645 31.670
+gilbert_layout::rect m1 15.355 31.350 15.675 31.670
+gilbert_layout::rect m2 15.355 31.350 15.675 31.670
+gilbert_layout::rect m1 14.990 16.980 15.250 18.145
+gilbert_layout::rect m1 14.960 16.980 15.280 17.300
+gilbert_layout::rect m2 14.960 16.980 15.280 17.300
+gilbert_layout::rect m1 16.035 28.220 16.295 30.510
+gilbert_layout::rect m1 16.005 30.190 16.325 30.510
+gilbert_layout::rect m2 16.005 30.190 16.325 30.510
+gilbert_layout::rect m1 16.825 28.220 17.085 31.670
+gilbert_layout::rect m1 16.795 31.350 17.115 31.670
+gilbert_layout::rect m2 16.795 31.350 17.115 31.670
+gilbert_layout::rect m1 16.430 16.980 16.690 18.145
+gilbert_layout::rect m1 16.400 16.980 16.720 17.300
+gilbert_layout::rect m2 16.400 16.980 16.720 17.300
+gilbert_layout::rect m1 17.475 28.220 17.735 31.090
+gilbert_layout::rect m1 17.445 30.770 17.765 31.090
+gilbert_layout::rect m2 17.445 30.770 17.765 31.090
+gilbert_layout::rect m1 18.265 28.220 18.525 31.670
+gilbert_layout::rect m1 18.235 31.350 18.555 31.670
+gilbert_layout::rect m2 18.235 31.350 18.555 31.670
+gilbert_layout::rect m1 17.870 16.980 18.130 18.145
+gilbert_layout::rect m1 17.840 16.980 18.160 17.300
+gilbert_layout::rect m2 17.840 16.980 18.160 17.300
+gilbert_layout::rect m1 18.915 28.220 19.175 30.510
+gilbert_layout::rect m1 18.885 30.190 19.205 30.510
+gilbert_layout::rect m2 18.885 30.190 19.205 30.510
+gilbert_layout::rect m1 19.705 28.220 19.965 31.670
+gilbert_layout::rect m1 19.675 31.350 19.995 31.670
+gilbert_layout::rect m2 19.675 31.350 19.995 31.670
+gilbert_layout::rect m1 19.310 16.980 19.570 18.145
+gilbert_layout::rect m1 19.280 16.980 19.600 17.300
+gilbert_layout::rect m2 19.280 16.980 19.600 17.300
+gilbert_layout::rect m1 20.355 28.220 20.615 31.090
+gilbert_layout::rect m1 20.325 30.770 20.645 31.090
+gilbert_layout::rect m2 20.325 30.770 20.645 31.090
+gilbert_layout::rect m1 21.145 28.220 21.405 31.670
+gilbert_layout::rect m1 21.115 31.350 21.435 31.670
+gilbert_layout::rect m2 21.115 31.350 21.435 31.670
+gilbert_layout::rect m1 20.750 16.980 21.010 18.145
+gilbert_layout::rect m1 20.720 16.980 21.040 17.300
+gilbert_layout::rect m2 20.720 16.980 21.040 17.300
+gilbert_layout::rect m1 21.795 28.220 22.055 30.510
+gilbert_layout::rect m1 21.765 30.190 22.085 30.510
+gilbert_layout::rect m2 21.765 30.190 22.085 30.510
+gilbert_layout::rect m1 22.585 28.220 22.845 31.670
+gilbert_layout::rect m1 22.555 31.350 22.875 31.670
+gilbert_layout::rect m2 22.555 31.350 22.875 31.670
+gilbert_layout::rect m1 22.190 16.980 22.450 18.145
+gilbert_layout::rect m1 22.160 16.980 22.480 17.300
+gilbert_layout::rect m2 22.160 16.980 22.480 17.300
+gilbert_layout::rect m1 23.235 28.220 23.495 31.670
+gilbert_layout::rect m1 23.205 31.350 23.525 31.670
+gilbert_layout::rect m2 23.205 31.350 23.525 31.670
+gilbert_layout::rect m1 24.675 28.220 24.935 29.930
+gilbert_layout::rect m1 24.645 29.610 24.965 29.930
+gilbert_layout::rect m2 24.645 29.610 24.965 29.930
+gilbert_layout::rect m1 25.465 28.220 25.725 31.670
+gilbert_layout::rect m1 25.435 31.350 25.755 31.670
+gilbert_layout::rect m2 25.435 31.350 25.755 31.670
+gilbert_layout::rect m1 25.070 16.400 25.330 18.145
+gilbert_layout::rect m1 25.040 16.400 25.360 16.720
+gilbert_layout::rect m2 25.040 16.400 25.360 16.720
+gilbert_layout::rect m1 26.115 28.220 26.375 29.350
+gilbert_layout::rect m1 26.085 29.030 26.405 29.350
+gilbert_layout::rect m2 26.085 29.030 26.405 29.350
+gilbert_layout::rect m1 26.905 28.220 27.165 31.670
+gilbert_layout::rect m1 26.875 31.350 27.195 31.670
+gilbert_layout::rect m2 26.875 31.350 27.195 31.670
+gilbert_layout::rect m1 26.510 16.400 26.770 18.145
+gilbert_layout::rect m1 26.480 16.400 26.800 16.720
+gilbert_layout::rect m2 26.480 16.400 26.800 16.720
+gilbert_layout::rect m1 27.555 28.220 27.815 31.670
+gilbert_layout::rect m1 27.525 31.350 27.845 31.670
+gilbert_layout::rect m2 27.525 31.350 27.845 31.670
+gilbert_layout::rect nsd -35.755 0.000 35.755 0.600
+gilbert_layout::rect li -35.755 0.000 35.755 0.600
+gilbert_layout::rect nsd -35.755 32.200 35.755 32.800
+gilbert_layout::rect li -35.755 32.200 35.755 32.800
+gilbert_layout::rect nsd -35.755 0.000 -35.155 32.800
+gilbert_layout::rect li -35.755 0.000 -35.155 32.800
+gilbert_layout::rect nsd 35.155 0.000 35.755 32.800
+gilbert_layout::rect li 35.155 0.000 35.755 32.800
+gilbert_layout::rect nwell -36.055 -0.300 36.055 33.100
+gilbert_layout::rect via1 -35.585 4.640 -35.325 4.900
+gilbert_layout::rect mcon -35.540 4.685 -35.370 4.855
+gilbert_layout::rect via1 -35.585 31.380 -35.325 31.640
+gilbert_layout::rect mcon -35.540 31.425 -35.370 31.595
 gilbert_layout::rect via1 -15.915 4.640 -15.655 4.900
 gilbert_layout::rect via1 -13.975 1.160 -13.715 1.420
 gilbert_layout::rect via1 -12.685 4.640 -12.425 4.900
@@ -1959,124 +2339,142 @@ gilbert_layout::rect via1 12.425 4.060 12.685 4.320
 gilbert_layout::rect via1 13.715 4.640 13.975 4.900
 gilbert_layout::rect via1 13.070 15.850 13.330 16.110
 gilbert_layout::rect via1 14.365 4.640 14.625 4.900
-gilbert_layout::rect via1 -24.285 29.640 -24.025 29.900
-gilbert_layout::rect via1 -22.845 28.480 -22.585 28.740
-gilbert_layout::rect via1 -22.055 29.640 -21.795 29.900
-gilbert_layout::rect via1 -22.450 16.430 -22.190 16.690
-gilbert_layout::rect via1 -21.405 29.060 -21.145 29.320
-gilbert_layout::rect via1 -20.615 29.640 -20.355 29.900
-gilbert_layout::rect via1 -21.010 16.430 -20.750 16.690
-gilbert_layout::rect via1 -19.965 28.480 -19.705 28.740
-gilbert_layout::rect via1 -19.175 29.640 -18.915 29.900
-gilbert_layout::rect via1 -19.570 16.430 -19.310 16.690
-gilbert_layout::rect via1 -18.525 29.060 -18.265 29.320
-gilbert_layout::rect via1 -17.735 29.640 -17.475 29.900
-gilbert_layout::rect via1 -18.130 16.430 -17.870 16.690
-gilbert_layout::rect via1 -17.085 28.480 -16.825 28.740
-gilbert_layout::rect via1 -16.295 29.640 -16.035 29.900
-gilbert_layout::rect via1 -16.690 16.430 -16.430 16.690
-gilbert_layout::rect via1 -15.645 29.060 -15.385 29.320
-gilbert_layout::rect via1 -14.855 29.640 -14.595 29.900
-gilbert_layout::rect via1 -15.250 16.430 -14.990 16.690
-gilbert_layout::rect via1 -14.205 28.480 -13.945 28.740
-gilbert_layout::rect via1 -13.415 29.640 -13.155 29.900
-gilbert_layout::rect via1 -13.810 16.430 -13.550 16.690
-gilbert_layout::rect via1 -12.765 29.060 -12.505 29.320
-gilbert_layout::rect via1 -11.975 29.640 -11.715 29.900
-gilbert_layout::rect via1 -12.370 16.430 -12.110 16.690
-gilbert_layout::rect via1 -11.325 28.480 -11.065 28.740
-gilbert_layout::rect via1 -10.535 29.640 -10.275 29.900
-gilbert_layout::rect via1 -10.930 16.430 -10.670 16.690
-gilbert_layout::rect via1 -9.885 29.060 -9.625 29.320
-gilbert_layout::rect via1 -9.095 29.640 -8.835 29.900
-gilbert_layout::rect via1 -9.490 16.430 -9.230 16.690
-gilbert_layout::rect via1 -8.445 28.480 -8.185 28.740
-gilbert_layout::rect via1 -7.655 29.640 -7.395 29.900
-gilbert_layout::rect via1 -8.050 16.430 -7.790 16.690
-gilbert_layout::rect via1 -7.005 29.060 -6.745 29.320
-gilbert_layout::rect via1 -6.215 29.640 -5.955 29.900
-gilbert_layout::rect via1 -6.610 16.430 -6.350 16.690
-gilbert_layout::rect via1 -5.565 28.480 -5.305 28.740
-gilbert_layout::rect via1 -4.775 29.640 -4.515 29.900
-gilbert_layout::rect via1 -5.170 16.430 -4.910 16.690
-gilbert_layout::rect via1 -4.125 29.060 -3.865 29.320
-gilbert_layout::rect via1 -3.335 29.640 -3.075 29.900
-gilbert_layout::rect via1 -3.730 16.430 -3.470 16.690
-gilbert_layout::rect via1 -2.685 28.480 -2.425 28.740
-gilbert_layout::rect via1 -1.895 29.640 -1.635 29.900
-gilbert_layout::rect via1 -2.290 16.430 -2.030 16.690
-gilbert_layout::rect via1 -1.245 29.060 -0.985 29.320
-gilbert_layout::rect via1 -0.455 29.640 -0.195 29.900
-gilbert_layout::rect via1 -0.850 16.430 -0.590 16.690
-gilbert_layout::rect via1 0.195 29.060 0.455 29.320
-gilbert_layout::rect via1 0.985 29.640 1.245 29.900
-gilbert_layout::rect via1 0.590 16.430 0.850 16.690
-gilbert_layout::rect via1 1.635 28.480 1.895 28.740
-gilbert_layout::rect via1 2.425 29.640 2.685 29.900
-gilbert_layout::rect via1 2.030 16.430 2.290 16.690
-gilbert_layout::rect via1 3.075 29.060 3.335 29.320
-gilbert_layout::rect via1 3.865 29.640 4.125 29.900
-gilbert_layout::rect via1 3.470 16.430 3.730 16.690
-gilbert_layout::rect via1 4.515 28.480 4.775 28.740
-gilbert_layout::rect via1 5.305 29.640 5.565 29.900
-gilbert_layout::rect via1 4.910 16.430 5.170 16.690
-gilbert_layout::rect via1 5.955 29.060 6.215 29.320
-gilbert_layout::rect via1 6.745 29.640 7.005 29.900
-gilbert_layout::rect via1 6.350 16.430 6.610 16.690
-gilbert_layout::rect via1 7.395 28.480 7.655 28.740
-gilbert_layout::rect via1 8.185 29.640 8.445 29.900
-gilbert_layout::rect via1 7.790 16.430 8.050 16.690
-gilbert_layout::rect via1 8.835 29.060 9.095 29.320
-gilbert_layout::rect via1 9.625 29.640 9.885 29.900
-gilbert_layout::rect via1 9.230 16.430 9.490 16.690
-gilbert_layout::rect via1 10.275 28.480 10.535 28.740
-gilbert_layout::rect via1 11.065 29.640 11.325 29.900
-gilbert_layout::rect via1 10.670 16.430 10.930 16.690
-gilbert_layout::rect via1 11.715 29.060 11.975 29.320
-gilbert_layout::rect via1 12.505 29.640 12.765 29.900
-gilbert_layout::rect via1 12.110 16.430 12.370 16.690
-gilbert_layout::rect via1 13.155 28.480 13.415 28.740
-gilbert_layout::rect via1 13.945 29.640 14.205 29.900
-gilbert_layout::rect via1 13.550 16.430 13.810 16.690
-gilbert_layout::rect via1 14.595 29.060 14.855 29.320
-gilbert_layout::rect via1 15.385 29.640 15.645 29.900
-gilbert_layout::rect via1 14.990 16.430 15.250 16.690
-gilbert_layout::rect via1 16.035 28.480 16.295 28.740
-gilbert_layout::rect via1 16.825 29.640 17.085 29.900
-gilbert_layout::rect via1 16.430 16.430 16.690 16.690
-gilbert_layout::rect via1 17.475 29.060 17.735 29.320
-gilbert_layout::rect via1 18.265 29.640 18.525 29.900
-gilbert_layout::rect via1 17.870 16.430 18.130 16.690
-gilbert_layout::rect via1 18.915 28.480 19.175 28.740
-gilbert_layout::rect via1 19.705 29.640 19.965 29.900
-gilbert_layout::rect via1 19.310 16.430 19.570 16.690
-gilbert_layout::rect via1 20.355 29.060 20.615 29.320
-gilbert_layout::rect via1 21.145 29.640 21.405 29.900
-gilbert_layout::rect via1 20.750 16.430 21.010 16.690
-gilbert_layout::rect via1 21.795 28.480 22.055 28.740
-gilbert_layout::rect via1 22.585 29.640 22.845 29.900
-gilbert_layout::rect via1 22.190 16.430 22.450 16.690
-gilbert_layout::rect via1 23.235 29.640 23.495 29.900
-gilbert_layout::rect nsc -29.225 0.215 -29.055 0.385
-gilbert_layout::rect nsc -29.225 30.675 -29.055 30.845
-gilbert_layout::rect nsc -19.515 0.215 -19.345 0.385
-gilbert_layout::rect nsc -19.515 30.675 -19.345 30.845
-gilbert_layout::rect nsc -9.800 0.215 -9.630 0.385
-gilbert_layout::rect nsc -9.800 30.675 -9.630 30.845
+gilbert_layout::rect via1 -28.605 31.380 -28.345 31.640
+gilbert_layout::rect via1 -27.165 29.060 -26.905 29.320
+gilbert_layout::rect via1 -26.375 31.380 -26.115 31.640
+gilbert_layout::rect via1 -26.770 16.430 -26.510 16.690
+gilbert_layout::rect via1 -25.725 29.640 -25.465 29.900
+gilbert_layout::rect via1 -24.935 31.380 -24.675 31.640
+gilbert_layout::rect via1 -25.330 16.430 -25.070 16.690
+gilbert_layout::rect via1 -24.285 31.380 -24.025 31.640
+gilbert_layout::rect via1 -22.845 30.220 -22.585 30.480
+gilbert_layout::rect via1 -22.055 31.380 -21.795 31.640
+gilbert_layout::rect via1 -22.450 17.010 -22.190 17.270
+gilbert_layout::rect via1 -21.405 30.800 -21.145 31.060
+gilbert_layout::rect via1 -20.615 31.380 -20.355 31.640
+gilbert_layout::rect via1 -21.010 17.010 -20.750 17.270
+gilbert_layout::rect via1 -19.965 30.220 -19.705 30.480
+gilbert_layout::rect via1 -19.175 31.380 -18.915 31.640
+gilbert_layout::rect via1 -19.570 17.010 -19.310 17.270
+gilbert_layout::rect via1 -18.525 30.800 -18.265 31.060
+gilbert_layout::rect via1 -17.735 31.380 -17.475 31.640
+gilbert_layout::rect via1 -18.130 17.010 -17.870 17.270
+gilbert_layout::rect via1 -17.085 30.220 -16.825 30.480
+gilbert_layout::rect via1 -16.295 31.380 -16.035 31.640
+gilbert_layout::rect via1 -16.690 17.010 -16.430 17.270
+gilbert_layout::rect via1 -15.645 30.800 -15.385 31.060
+gilbert_layout::rect via1 -14.855 31.380 -14.595 31.640
+gilbert_layout::rect via1 -15.250 17.010 -14.990 17.270
+gilbert_layout::rect via1 -14.205 30.220 -13.945 30.480
+gilbert_layout::rect via1 -13.415 31.380 -13.155 31.640
+gilbert_layout::rect via1 -13.810 17.010 -13.550 17.270
+gilbert_layout::rect via1 -12.765 30.800 -12.505 31.060
+gilbert_layout::rect via1 -11.975 31.380 -11.715 31.640
+gilbert_layout::rect via1 -12.370 17.010 -12.110 17.270
+gilbert_layout::rect via1 -11.325 30.220 -11.065 30.480
+gilbert_layout::rect via1 -10.535 31.380 -10.275 31.640
+gilbert_layout::rect via1 -10.930 17.010 -10.670 17.270
+gilbert_layout::rect via1 -9.885 30.800 -9.625 31.060
+gilbert_layout::rect via1 -9.095 31.380 -8.835 31.640
+gilbert_layout::rect via1 -9.490 17.010 -9.230 17.270
+gilbert_layout::rect via1 -8.445 30.220 -8.185 30.480
+gilbert_layout::rect via1 -7.655 31.380 -7.395 31.640
+gilbert_layout::rect via1 -8.050 17.010 -7.790 17.270
+gilbert_layout::rect via1 -7.005 30.800 -6.745 31.060
+gilbert_layout::rect via1 -6.215 31.380 -5.955 31.640
+gilbert_layout::rect via1 -6.610 17.010 -6.350 17.270
+gilbert_layout::rect via1 -5.565 30.220 -5.305 30.480
+gilbert_layout::rect via1 -4.775 31.380 -4.515 31.640
+gilbert_layout::rect via1 -5.170 17.010 -4.910 17.270
+gilbert_layout::rect via1 -4.125 30.800 -3.865 31.060
+gilbert_layout::rect via1 -3.335 31.380 -3.075 31.640
+gilbert_layout::rect via1 -3.730 17.010 -3.470 17.270
+gilbert_layout::rect via1 -2.685 30.220 -2.425 30.480
+gilbert_layout::rect via1 -1.895 31.380 -1.635 31.640
+gilbert_layout::rect via1 -2.290 17.010 -2.030 17.270
+gilbert_layout::rect via1 -1.245 30.800 -0.985 31.060
+gilbert_layout::rect via1 -0.455 31.380 -0.195 31.640
+gilbert_layout::rect via1 -0.850 17.010 -0.590 17.270
+gilbert_layout::rect via1 0.195 30.800 0.455 31.060
+gilbert_layout::rect via1 0.985 31.380 1.245 31.640
+gilbert_layout::rect via1 0.590 17.010 0.850 17.270
+gilbert_layout::rect via1 1.635 30.220 1.895 30.480
+gilbert_layout::rect via1 2.425 31.380 2.685 31.640
+gilbert_layout::rect via1 2.030 17.010 2.290 17.270
+gilbert_layout::rect via1 3.075 30.800 3.335 31.060
+gilbert_layout::rect via1 3.865 31.380 4.125 31.640
+gilbert_layout::rect via1 3.470 17.010 3.730 17.270
+gilbert_layout::rect via1 4.515 30.220 4.775 30.480
+gilbert_layout::rect via1 5.305 31.380 5.565 31.640
+gilbert_layout::rect via1 4.910 17.010 5.170 17.270
+gilbert_layout::rect via1 5.955 30.800 6.215 31.060
+gilbert_layout::rect via1 6.745 31.380 7.005 31.640
+gilbert_layout::rect via1 6.350 17.010 6.610 17.270
+gilbert_layout::rect via1 7.395 30.220 7.655 30.480
+gilbert_layout::rect via1 8.185 31.380 8.445 31.640
+gilbert_layout::rect via1 7.790 17.010 8.050 17.270
+gilbert_layout::rect via1 8.835 30.800 9.095 31.060
+gilbert_layout::rect via1 9.625 31.380 9.885 31.640
+gilbert_layout::rect via1 9.230 17.010 9.490 17.270
+gilbert_layout::rect via1 10.275 30.220 10.535 30.480
+gilbert_layout::rect via1 11.065 31.380 11.325 31.640
+gilbert_layout::rect via1 10.670 17.010 10.930 17.270
+gilbert_layout::rect via1 11.715 30.800 11.975 31.060
+gilbert_layout::rect via1 12.505 31.380 12.765 31.640
+gilbert_layout::rect via1 12.110 17.010 12.370 17.270
+gilbert_layout::rect via1 13.155 30.220 13.415 30.480
+gilbert_layout::rect via1 13.945 31.380 14.205 31.640
+gilbert_layout::rect via1 13.550 17.010 13.810 17.270
+gilbert_layout::rect via1 14.595 30.800 14.855 31.060
+gilbert_layout::rect via1 15.385 31.380 15.645 31.640
+gilbert_layout::rect via1 14.990 17.010 15.250 17.270
+gilbert_layout::rect via1 16.035 30.220 16.295 30.480
+gilbert_layout::rect via1 16.825 31.380 17.085 31.640
+gilbert_layout::rect via1 16.430 17.010 16.690 17.270
+gilbert_layout::rect via1 17.475 30.800 17.735 31.060
+gilbert_layout::rect via1 18.265 31.380 18.525 31.640
+gilbert_layout::rect via1 17.870 17.010 18.130 17.270
+gilbert_layout::rect via1 18.915 30.220 19.175 30.480
+gilbert_layout::rect via1 19.705 31.380 19.965 31.640
+gilbert_layout::rect via1 19.310 17.010 19.570 17.270
+gilbert_layout::rect via1 20.355 30.800 20.615 31.060
+gilbert_layout::rect via1 21.145 31.380 21.405 31.640
+gilbert_layout::rect via1 20.750 17.010 21.010 17.270
+gilbert_layout::rect via1 21.795 30.220 22.055 30.480
+gilbert_layout::rect via1 22.585 31.380 22.845 31.640
+gilbert_layout::rect via1 22.190 17.010 22.450 17.270
+gilbert_layout::rect via1 23.235 31.380 23.495 31.640
+gilbert_layout::rect via1 24.675 29.640 24.935 29.900
+gilbert_layout::rect via1 25.465 31.380 25.725 31.640
+gilbert_layout::rect via1 25.070 16.430 25.330 16.690
+gilbert_layout::rect via1 26.115 29.060 26.375 29.320
+gilbert_layout::rect via1 26.905 31.380 27.165 31.640
+gilbert_layout::rect via1 26.510 16.430 26.770 16.690
+gilbert_layout::rect via1 27.555 31.380 27.815 31.640
+gilbert_layout::rect nsc -35.540 0.215 -35.370 0.385
+gilbert_layout::rect nsc -35.540 32.415 -35.370 32.585
+gilbert_layout::rect nsc -26.680 0.215 -26.510 0.385
+gilbert_layout::rect nsc -26.680 32.415 -26.510 32.585
+gilbert_layout::rect nsc -17.815 0.215 -17.645 0.385
+gilbert_layout::rect nsc -17.815 32.415 -17.645 32.585
+gilbert_layout::rect nsc -8.950 0.215 -8.780 0.385
+gilbert_layout::rect nsc -8.950 32.415 -8.780 32.585
 gilbert_layout::rect nsc -0.085 0.215 0.085 0.385
-gilbert_layout::rect nsc -0.085 30.675 0.085 30.845
-gilbert_layout::rect nsc 9.625 0.215 9.795 0.385
-gilbert_layout::rect nsc 9.625 30.675 9.795 30.845
-gilbert_layout::rect nsc 19.340 0.215 19.510 0.385
-gilbert_layout::rect nsc 19.340 30.675 19.510 30.845
-gilbert_layout::rect nsc 29.055 0.215 29.225 0.385
-gilbert_layout::rect nsc 29.055 30.675 29.225 30.845
-gilbert_layout::rect nsc -29.225 7.830 -29.055 8.000
-gilbert_layout::rect nsc 29.055 7.830 29.225 8.000
-gilbert_layout::rect nsc -29.225 15.445 -29.055 15.615
-gilbert_layout::rect nsc 29.055 15.445 29.225 15.615
-gilbert_layout::rect nsc -29.225 23.060 -29.055 23.230
-gilbert_layout::rect nsc 29.055 23.060 29.225 23.230
+gilbert_layout::rect nsc -0.085 32.415 0.085 32.585
+gilbert_layout::rect nsc 8.775 0.215 8.945 0.385
+gilbert_layout::rect nsc 8.775 32.415 8.945 32.585
+gilbert_layout::rect nsc 17.640 0.215 17.810 0.385
+gilbert_layout::rect nsc 17.640 32.415 17.810 32.585
+gilbert_layout::rect nsc 26.505 0.215 26.675 0.385
+gilbert_layout::rect nsc 26.505 32.415 26.675 32.585
+gilbert_layout::rect nsc 35.370 0.215 35.540 0.385
+gilbert_layout::rect nsc 35.370 32.415 35.540 32.585
+gilbert_layout::rect nsc -35.540 8.265 -35.370 8.435
+gilbert_layout::rect nsc 35.370 8.265 35.540 8.435
+gilbert_layout::rect nsc -35.540 16.315 -35.370 16.485
+gilbert_layout::rect nsc 35.370 16.315 35.540 16.485
+gilbert_layout::rect nsc -35.540 24.365 -35.370 24.535
+gilbert_layout::rect nsc 35.370 24.365 35.540 24.535
 
 cellname create arr_rref
 load arr_rref
@@ -2562,452 +2960,1300 @@ gilbert_layout::rect psc 13.580 9.290 13.750 9.460
 
 cellname create arr_rdiv
 load arr_rdiv
-gilbert_layout::place $dev(d11) -2.850 9.225 {}
-gilbert_layout::place $dev(d11) -1.900 9.225 {}
-gilbert_layout::place $dev(d11) -0.950 9.225 {}
-gilbert_layout::place $dev(d12) 0.000 12.045 {}
-gilbert_layout::place $dev(d12) 0.950 12.045 {}
-gilbert_layout::place $dev(d12) 1.900 12.045 {}
-gilbert_layout::place $dev(d12) 2.850 12.045 {}
+gilbert_layout::place $dev(d11) -5.225 10.385 {}
+gilbert_layout::place $dev(d11) -4.275 10.385 {}
+gilbert_layout::place $dev(d11) -3.325 10.385 {}
+gilbert_layout::place $dev(d12) -2.375 13.205 {}
+gilbert_layout::place $dev(d12) -1.425 13.205 {}
+gilbert_layout::place $dev(d12) -0.475 13.205 {}
+gilbert_layout::place $dev(d13) 0.475 9.665 {}
+gilbert_layout::place $dev(d14) 1.425 12.680 {}
+gilbert_layout::place $dev(d14) 2.375 12.680 {}
+gilbert_layout::place $dev(d14) 3.325 12.680 {}
+gilbert_layout::place $dev(d14) 4.275 12.680 {}
+gilbert_layout::place $dev(d14) 5.225 12.680 {}
 gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
 gilbert_layout::rect m2 -12.865 1.680 12.865 2.060
-gilbert_layout::rect m1 -13.825 2.290 -13.505 2.610
-gilbert_layout::rect m2 -13.825 2.290 -13.505 2.610
-gilbert_layout::rect m2 -13.825 2.260 13.825 2.640
-gilbert_layout::rect m2 -12.865 21.250 12.865 21.630
-gilbert_layout::rect m2 -12.865 21.830 12.865 22.210
+gilbert_layout::rect m2 -12.865 2.260 12.865 2.640
+gilbert_layout::rect m2 -12.865 2.840 12.865 3.220
+gilbert_layout::rect m1 -13.825 3.450 -13.505 3.770
+gilbert_layout::rect m2 -13.825 3.450 -13.505 3.770
+gilbert_layout::rect m2 -13.825 3.420 13.825 3.800
 gilbert_layout::rect m2 -12.865 22.410 12.865 22.790
-gilbert_layout::rect m1 -2.975 3.970 -2.725 14.480
-gilbert_layout::rect m1 2.725 3.970 2.975 20.120
-gilbert_layout::rect m1 -2.980 2.290 -2.720 4.370
-gilbert_layout::rect m1 -3.010 2.290 -2.690 2.610
-gilbert_layout::rect m2 -3.010 2.290 -2.690 2.610
-gilbert_layout::rect m1 -2.030 14.080 -1.770 21.600
-gilbert_layout::rect m1 -2.060 21.280 -1.740 21.600
-gilbert_layout::rect m2 -2.060 21.280 -1.740 21.600
-gilbert_layout::rect m1 -2.030 1.130 -1.770 4.370
-gilbert_layout::rect m1 -2.060 1.130 -1.740 1.450
-gilbert_layout::rect m2 -2.060 1.130 -1.740 1.450
-gilbert_layout::rect m1 -1.080 1.130 -0.820 4.370
-gilbert_layout::rect m1 -1.110 1.130 -0.790 1.450
-gilbert_layout::rect m2 -1.110 1.130 -0.790 1.450
-gilbert_layout::rect m1 -1.080 14.080 -0.820 22.180
-gilbert_layout::rect m1 -1.110 21.860 -0.790 22.180
-gilbert_layout::rect m2 -1.110 21.860 -0.790 22.180
-gilbert_layout::rect m1 -0.130 19.720 0.130 22.180
-gilbert_layout::rect m1 -0.160 21.860 0.160 22.180
-gilbert_layout::rect m2 -0.160 21.860 0.160 22.180
-gilbert_layout::rect m1 -0.130 1.710 0.130 4.370
-gilbert_layout::rect m1 -0.160 1.710 0.160 2.030
-gilbert_layout::rect m2 -0.160 1.710 0.160 2.030
-gilbert_layout::rect m1 0.820 1.710 1.080 4.370
-gilbert_layout::rect m1 0.790 1.710 1.110 2.030
-gilbert_layout::rect m2 0.790 1.710 1.110 2.030
-gilbert_layout::rect m1 0.820 19.720 1.080 22.760
-gilbert_layout::rect m1 0.790 22.440 1.110 22.760
-gilbert_layout::rect m2 0.790 22.440 1.110 22.760
-gilbert_layout::rect m1 1.770 19.720 2.030 22.760
-gilbert_layout::rect m1 1.740 22.440 2.060 22.760
-gilbert_layout::rect m2 1.740 22.440 2.060 22.760
-gilbert_layout::rect m1 1.770 2.290 2.030 4.370
-gilbert_layout::rect m1 1.740 2.290 2.060 2.610
-gilbert_layout::rect m2 1.740 2.290 2.060 2.610
-gilbert_layout::rect m1 2.720 2.290 2.980 4.370
-gilbert_layout::rect m1 2.690 2.290 3.010 2.610
-gilbert_layout::rect m2 2.690 2.290 3.010 2.610
+gilbert_layout::rect m2 -12.865 22.990 12.865 23.370
+gilbert_layout::rect m2 -12.865 23.570 12.865 23.950
+gilbert_layout::rect m2 -12.865 24.150 12.865 24.530
+gilbert_layout::rect m2 -12.865 24.730 12.865 25.110
+gilbert_layout::rect m1 -5.350 5.130 -5.100 15.640
+gilbert_layout::rect m1 5.100 5.130 5.350 20.230
+gilbert_layout::rect m1 -5.355 3.450 -5.095 5.530
+gilbert_layout::rect m1 -5.385 3.450 -5.065 3.770
+gilbert_layout::rect m2 -5.385 3.450 -5.065 3.770
+gilbert_layout::rect m1 -4.405 15.240 -4.145 22.760
+gilbert_layout::rect m1 -4.435 22.440 -4.115 22.760
+gilbert_layout::rect m2 -4.435 22.440 -4.115 22.760
+gilbert_layout::rect m1 -4.405 1.130 -4.145 5.530
+gilbert_layout::rect m1 -4.435 1.130 -4.115 1.450
+gilbert_layout::rect m2 -4.435 1.130 -4.115 1.450
+gilbert_layout::rect m1 -3.455 1.130 -3.195 5.530
+gilbert_layout::rect m1 -3.485 1.130 -3.165 1.450
+gilbert_layout::rect m2 -3.485 1.130 -3.165 1.450
+gilbert_layout::rect m1 -3.455 15.240 -3.195 23.340
+gilbert_layout::rect m1 -3.485 23.020 -3.165 23.340
+gilbert_layout::rect m2 -3.485 23.020 -3.165 23.340
+gilbert_layout::rect m1 -2.505 20.880 -2.245 23.340
+gilbert_layout::rect m1 -2.535 23.020 -2.215 23.340
+gilbert_layout::rect m2 -2.535 23.020 -2.215 23.340
+gilbert_layout::rect m1 -2.505 1.710 -2.245 5.530
+gilbert_layout::rect m1 -2.535 1.710 -2.215 2.030
+gilbert_layout::rect m2 -2.535 1.710 -2.215 2.030
+gilbert_layout::rect m1 -1.555 1.710 -1.295 5.530
+gilbert_layout::rect m1 -1.585 1.710 -1.265 2.030
+gilbert_layout::rect m2 -1.585 1.710 -1.265 2.030
+gilbert_layout::rect m1 -1.555 20.880 -1.295 23.920
+gilbert_layout::rect m1 -1.585 23.600 -1.265 23.920
+gilbert_layout::rect m2 -1.585 23.600 -1.265 23.920
+gilbert_layout::rect m1 -0.605 20.880 -0.345 23.920
+gilbert_layout::rect m1 -0.635 23.600 -0.315 23.920
+gilbert_layout::rect m2 -0.635 23.600 -0.315 23.920
+gilbert_layout::rect m1 -0.605 3.450 -0.345 5.530
+gilbert_layout::rect m1 -0.635 3.450 -0.315 3.770
+gilbert_layout::rect m2 -0.635 3.450 -0.315 3.770
+gilbert_layout::rect m1 0.345 13.800 0.605 22.760
+gilbert_layout::rect m1 0.315 22.440 0.635 22.760
+gilbert_layout::rect m2 0.315 22.440 0.635 22.760
+gilbert_layout::rect m1 0.345 2.290 0.605 5.530
+gilbert_layout::rect m1 0.315 2.290 0.635 2.610
+gilbert_layout::rect m2 0.315 2.290 0.635 2.610
+gilbert_layout::rect m1 1.295 2.290 1.555 5.530
+gilbert_layout::rect m1 1.265 2.290 1.585 2.610
+gilbert_layout::rect m2 1.265 2.290 1.585 2.610
+gilbert_layout::rect m1 1.295 19.830 1.555 24.500
+gilbert_layout::rect m1 1.265 24.180 1.585 24.500
+gilbert_layout::rect m2 1.265 24.180 1.585 24.500
+gilbert_layout::rect m1 2.245 19.830 2.505 24.500
+gilbert_layout::rect m1 2.215 24.180 2.535 24.500
+gilbert_layout::rect m2 2.215 24.180 2.535 24.500
+gilbert_layout::rect m1 2.245 2.870 2.505 5.530
+gilbert_layout::rect m1 2.215 2.870 2.535 3.190
+gilbert_layout::rect m2 2.215 2.870 2.535 3.190
+gilbert_layout::rect m1 3.195 2.870 3.455 5.530
+gilbert_layout::rect m1 3.165 2.870 3.485 3.190
+gilbert_layout::rect m2 3.165 2.870 3.485 3.190
+gilbert_layout::rect m1 3.195 19.830 3.455 25.080
+gilbert_layout::rect m1 3.165 24.760 3.485 25.080
+gilbert_layout::rect m2 3.165 24.760 3.485 25.080
+gilbert_layout::rect m1 4.145 19.830 4.405 25.080
+gilbert_layout::rect m1 4.115 24.760 4.435 25.080
+gilbert_layout::rect m2 4.115 24.760 4.435 25.080
+gilbert_layout::rect m1 4.145 3.450 4.405 5.530
+gilbert_layout::rect m1 4.115 3.450 4.435 3.770
+gilbert_layout::rect m2 4.115 3.450 4.435 3.770
+gilbert_layout::rect m1 5.095 3.450 5.355 5.530
+gilbert_layout::rect m1 5.065 3.450 5.385 3.770
+gilbert_layout::rect m2 5.065 3.450 5.385 3.770
 gilbert_layout::rect psd -13.965 0.000 13.965 0.600
 gilbert_layout::rect li -13.965 0.000 13.965 0.600
-gilbert_layout::rect psd -13.965 23.290 13.965 23.890
-gilbert_layout::rect li -13.965 23.290 13.965 23.890
-gilbert_layout::rect psd -13.965 0.000 -13.365 23.890
-gilbert_layout::rect li -13.965 0.000 -13.365 23.890
-gilbert_layout::rect psd 13.365 0.000 13.965 23.890
-gilbert_layout::rect li 13.365 0.000 13.965 23.890
-gilbert_layout::rect via1 -13.795 2.320 -13.535 2.580
-gilbert_layout::rect mcon -13.750 2.365 -13.580 2.535
-gilbert_layout::rect via1 -2.980 2.320 -2.720 2.580
-gilbert_layout::rect via1 -2.030 21.310 -1.770 21.570
-gilbert_layout::rect via1 -2.030 1.160 -1.770 1.420
-gilbert_layout::rect via1 -1.080 1.160 -0.820 1.420
-gilbert_layout::rect via1 -1.080 21.890 -0.820 22.150
-gilbert_layout::rect via1 -0.130 21.890 0.130 22.150
-gilbert_layout::rect via1 -0.130 1.740 0.130 2.000
-gilbert_layout::rect via1 0.820 1.740 1.080 2.000
-gilbert_layout::rect via1 0.820 22.470 1.080 22.730
-gilbert_layout::rect via1 1.770 22.470 2.030 22.730
-gilbert_layout::rect via1 1.770 2.320 2.030 2.580
-gilbert_layout::rect via1 2.720 2.320 2.980 2.580
+gilbert_layout::rect psd -13.965 25.610 13.965 26.210
+gilbert_layout::rect li -13.965 25.610 13.965 26.210
+gilbert_layout::rect psd -13.965 0.000 -13.365 26.210
+gilbert_layout::rect li -13.965 0.000 -13.365 26.210
+gilbert_layout::rect psd 13.365 0.000 13.965 26.210
+gilbert_layout::rect li 13.365 0.000 13.965 26.210
+gilbert_layout::rect via1 -13.795 3.480 -13.535 3.740
+gilbert_layout::rect mcon -13.750 3.525 -13.580 3.695
+gilbert_layout::rect via1 -5.355 3.480 -5.095 3.740
+gilbert_layout::rect via1 -4.405 22.470 -4.145 22.730
+gilbert_layout::rect via1 -4.405 1.160 -4.145 1.420
+gilbert_layout::rect via1 -3.455 1.160 -3.195 1.420
+gilbert_layout::rect via1 -3.455 23.050 -3.195 23.310
+gilbert_layout::rect via1 -2.505 23.050 -2.245 23.310
+gilbert_layout::rect via1 -2.505 1.740 -2.245 2.000
+gilbert_layout::rect via1 -1.555 1.740 -1.295 2.000
+gilbert_layout::rect via1 -1.555 23.630 -1.295 23.890
+gilbert_layout::rect via1 -0.605 23.630 -0.345 23.890
+gilbert_layout::rect via1 -0.605 3.480 -0.345 3.740
+gilbert_layout::rect via1 0.345 22.470 0.605 22.730
+gilbert_layout::rect via1 0.345 2.320 0.605 2.580
+gilbert_layout::rect via1 1.295 2.320 1.555 2.580
+gilbert_layout::rect via1 1.295 24.210 1.555 24.470
+gilbert_layout::rect via1 2.245 24.210 2.505 24.470
+gilbert_layout::rect via1 2.245 2.900 2.505 3.160
+gilbert_layout::rect via1 3.195 2.900 3.455 3.160
+gilbert_layout::rect via1 3.195 24.790 3.455 25.050
+gilbert_layout::rect via1 4.145 24.790 4.405 25.050
+gilbert_layout::rect via1 4.145 3.480 4.405 3.740
+gilbert_layout::rect via1 5.095 3.480 5.355 3.740
 gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
-gilbert_layout::rect psc -13.750 23.505 -13.580 23.675
+gilbert_layout::rect psc -13.750 25.825 -13.580 25.995
 gilbert_layout::rect psc 13.580 0.215 13.750 0.385
-gilbert_layout::rect psc 13.580 23.505 13.750 23.675
+gilbert_layout::rect psc 13.580 25.825 13.750 25.995
+
+cellname create arr_tails
+load arr_tails
+gilbert_layout::place $dev(d01) -10.920 4.995 {}
+gilbert_layout::place $dev(d02) -8.980 4.995 {}
+gilbert_layout::place $dev(d02) -7.040 4.995 {}
+gilbert_layout::place $dev(d02) -5.100 4.995 {}
+gilbert_layout::place $dev(d02) -3.160 4.995 {}
+gilbert_layout::place $dev(d02) -1.220 4.995 {}
+gilbert_layout::place $dev(d02) 0.720 4.995 {}
+gilbert_layout::place $dev(d02) 2.660 4.995 {}
+gilbert_layout::place $dev(d02) 4.600 4.995 {}
+gilbert_layout::place $dev(d02) 6.540 4.995 {}
+gilbert_layout::place $dev(d02) 8.480 4.995 {}
+gilbert_layout::place $dev(d01) 10.420 4.995 {}
+gilbert_layout::place $dev(d01) -10.920 11.045 v
+gilbert_layout::place $dev(d02) -8.980 11.045 v
+gilbert_layout::place $dev(d02) -7.040 11.045 v
+gilbert_layout::place $dev(d02) -5.100 11.045 v
+gilbert_layout::place $dev(d02) -3.160 11.045 v
+gilbert_layout::place $dev(d02) -1.220 11.045 v
+gilbert_layout::place $dev(d02) 0.720 11.045 v
+gilbert_layout::place $dev(d02) 2.660 11.045 v
+gilbert_layout::place $dev(d02) 4.600 11.045 v
+gilbert_layout::place $dev(d02) 6.540 11.045 v
+gilbert_layout::place $dev(d02) 8.480 11.045 v
+gilbert_layout::place $dev(d01) 10.420 11.045 v
+gilbert_layout::place $dev(d01) -10.420 18.255 {}
+gilbert_layout::place $dev(d02) -8.480 18.255 {}
+gilbert_layout::place $dev(d02) -6.540 18.255 {}
+gilbert_layout::place $dev(d02) -4.600 18.255 {}
+gilbert_layout::place $dev(d02) -2.660 18.255 {}
+gilbert_layout::place $dev(d02) -0.720 18.255 {}
+gilbert_layout::place $dev(d02) 1.220 18.255 {}
+gilbert_layout::place $dev(d02) 3.160 18.255 {}
+gilbert_layout::place $dev(d02) 5.100 18.255 {}
+gilbert_layout::place $dev(d02) 7.040 18.255 {}
+gilbert_layout::place $dev(d02) 8.980 18.255 {}
+gilbert_layout::place $dev(d01) 10.920 18.255 {}
+gilbert_layout::place $dev(d01) -10.920 24.305 v
+gilbert_layout::place $dev(d02) -8.980 24.305 v
+gilbert_layout::place $dev(d02) -7.040 24.305 v
+gilbert_layout::place $dev(d02) -5.100 24.305 v
+gilbert_layout::place $dev(d02) -3.160 24.305 v
+gilbert_layout::place $dev(d02) -1.220 24.305 v
+gilbert_layout::place $dev(d02) 0.720 24.305 v
+gilbert_layout::place $dev(d02) 2.660 24.305 v
+gilbert_layout::place $dev(d02) 4.600 24.305 v
+gilbert_layout::place $dev(d02) 6.540 24.305 v
+gilbert_layout::place $dev(d02) 8.480 24.305 v
+gilbert_layout::place $dev(d01) 10.420 24.305 v
+gilbert_layout::place $dev(d01) -2.340 30.935 {}
+gilbert_layout::place $dev(d02) -0.400 30.935 {}
+gilbert_layout::place $dev(d01) 1.540 30.935 {}
+gilbert_layout::rect m2 -12.865 1.100 12.865 1.480
+gilbert_layout::rect m1 -13.825 1.710 -13.505 2.030
+gilbert_layout::rect m2 -13.825 1.710 -13.505 2.030
+gilbert_layout::rect m2 -13.825 1.680 13.825 2.060
+gilbert_layout::rect m2 -12.865 7.730 12.865 8.110
+gilbert_layout::rect m2 -12.865 13.780 12.865 14.160
+gilbert_layout::rect m2 -12.865 14.360 12.865 14.740
+gilbert_layout::rect m1 -13.825 14.970 -13.505 15.290
+gilbert_layout::rect m2 -13.825 14.970 -13.505 15.290
+gilbert_layout::rect m2 -13.825 14.940 13.825 15.320
+gilbert_layout::rect m2 -12.865 20.990 12.865 21.370
+gilbert_layout::rect m2 -12.865 27.040 12.865 27.420
+gilbert_layout::rect m1 -13.825 27.650 -13.505 27.970
+gilbert_layout::rect m2 -13.825 27.650 -13.505 27.970
+gilbert_layout::rect m2 -13.825 27.620 13.825 28.000
+gilbert_layout::rect m2 -12.865 33.670 12.865 34.050
+gilbert_layout::rect m1 -11.680 6.540 -10.160 7.230
+gilbert_layout::rect m1 9.660 6.540 11.180 7.230
+gilbert_layout::rect m1 -11.695 1.710 -11.435 3.040
+gilbert_layout::rect m1 -11.725 1.710 -11.405 2.030
+gilbert_layout::rect m2 -11.725 1.710 -11.405 2.030
+gilbert_layout::rect m1 -9.755 1.130 -9.495 3.040
+gilbert_layout::rect m1 -9.785 1.130 -9.465 1.450
+gilbert_layout::rect m2 -9.785 1.130 -9.465 1.450
+gilbert_layout::rect m1 -8.465 1.710 -8.205 3.040
+gilbert_layout::rect m1 -8.495 1.710 -8.175 2.030
+gilbert_layout::rect m2 -8.495 1.710 -8.175 2.030
+gilbert_layout::rect m1 -9.110 7.115 -8.850 8.080
+gilbert_layout::rect m1 -9.140 7.760 -8.820 8.080
+gilbert_layout::rect m2 -9.140 7.760 -8.820 8.080
+gilbert_layout::rect m1 -7.815 1.130 -7.555 3.040
+gilbert_layout::rect m1 -7.845 1.130 -7.525 1.450
+gilbert_layout::rect m2 -7.845 1.130 -7.525 1.450
+gilbert_layout::rect m1 -6.525 1.710 -6.265 3.040
+gilbert_layout::rect m1 -6.555 1.710 -6.235 2.030
+gilbert_layout::rect m2 -6.555 1.710 -6.235 2.030
+gilbert_layout::rect m1 -7.170 7.115 -6.910 8.080
+gilbert_layout::rect m1 -7.200 7.760 -6.880 8.080
+gilbert_layout::rect m2 -7.200 7.760 -6.880 8.080
+gilbert_layout::rect m1 -5.875 1.130 -5.615 3.040
+gilbert_layout::rect m1 -5.905 1.130 -5.585 1.450
+gilbert_layout::rect m2 -5.905 1.130 -5.585 1.450
+gilbert_layout::rect m1 -4.585 1.710 -4.325 3.040
+gilbert_layout::rect m1 -4.615 1.710 -4.295 2.030
+gilbert_layout::rect m2 -4.615 1.710 -4.295 2.030
+gilbert_layout::rect m1 -5.230 7.115 -4.970 8.080
+gilbert_layout::rect m1 -5.260 7.760 -4.940 8.080
+gilbert_layout::rect m2 -5.260 7.760 -4.940 8.080
+gilbert_layout::rect m1 -3.935 1.130 -3.675 3.040
+gilbert_layout::rect m1 -3.965 1.130 -3.645 1.450
+gilbert_layout::rect m2 -3.965 1.130 -3.645 1.450
+gilbert_layout::rect m1 -2.645 1.710 -2.385 3.040
+gilbert_layout::rect m1 -2.675 1.710 -2.355 2.030
+gilbert_layout::rect m2 -2.675 1.710 -2.355 2.030
+gilbert_layout::rect m1 -3.290 7.115 -3.030 8.080
+gilbert_layout::rect m1 -3.320 7.760 -3.000 8.080
+gilbert_layout::rect m2 -3.320 7.760 -3.000 8.080
+gilbert_layout::rect m1 -1.995 1.130 -1.735 3.040
+gilbert_layout::rect m1 -2.025 1.130 -1.705 1.450
+gilbert_layout::rect m2 -2.025 1.130 -1.705 1.450
+gilbert_layout::rect m1 -0.705 1.710 -0.445 3.040
+gilbert_layout::rect m1 -0.735 1.710 -0.415 2.030
+gilbert_layout::rect m2 -0.735 1.710 -0.415 2.030
+gilbert_layout::rect m1 -1.350 7.115 -1.090 8.080
+gilbert_layout::rect m1 -1.380 7.760 -1.060 8.080
+gilbert_layout::rect m2 -1.380 7.760 -1.060 8.080
+gilbert_layout::rect m1 -0.055 1.130 0.205 3.040
+gilbert_layout::rect m1 -0.085 1.130 0.235 1.450
+gilbert_layout::rect m2 -0.085 1.130 0.235 1.450
+gilbert_layout::rect m1 1.235 1.710 1.495 3.040
+gilbert_layout::rect m1 1.205 1.710 1.525 2.030
+gilbert_layout::rect m2 1.205 1.710 1.525 2.030
+gilbert_layout::rect m1 0.590 7.115 0.850 8.080
+gilbert_layout::rect m1 0.560 7.760 0.880 8.080
+gilbert_layout::rect m2 0.560 7.760 0.880 8.080
+gilbert_layout::rect m1 1.885 1.130 2.145 3.040
+gilbert_layout::rect m1 1.855 1.130 2.175 1.450
+gilbert_layout::rect m2 1.855 1.130 2.175 1.450
+gilbert_layout::rect m1 3.175 1.710 3.435 3.040
+gilbert_layout::rect m1 3.145 1.710 3.465 2.030
+gilbert_layout::rect m2 3.145 1.710 3.465 2.030
+gilbert_layout::rect m1 2.530 7.115 2.790 8.080
+gilbert_layout::rect m1 2.500 7.760 2.820 8.080
+gilbert_layout::rect m2 2.500 7.760 2.820 8.080
+gilbert_layout::rect m1 3.825 1.130 4.085 3.040
+gilbert_layout::rect m1 3.795 1.130 4.115 1.450
+gilbert_layout::rect m2 3.795 1.130 4.115 1.450
+gilbert_layout::rect m1 5.115 1.710 5.375 3.040
+gilbert_layout::rect m1 5.085 1.710 5.405 2.030
+gilbert_layout::rect m2 5.085 1.710 5.405 2.030
+gilbert_layout::rect m1 4.470 7.115 4.730 8.080
+gilbert_layout::rect m1 4.440 7.760 4.760 8.080
+gilbert_layout::rect m2 4.440 7.760 4.760 8.080
+gilbert_layout::rect m1 5.765 1.130 6.025 3.040
+gilbert_layout::rect m1 5.735 1.130 6.055 1.450
+gilbert_layout::rect m2 5.735 1.130 6.055 1.450
+gilbert_layout::rect m1 7.055 1.710 7.315 3.040
+gilbert_layout::rect m1 7.025 1.710 7.345 2.030
+gilbert_layout::rect m2 7.025 1.710 7.345 2.030
+gilbert_layout::rect m1 6.410 7.115 6.670 8.080
+gilbert_layout::rect m1 6.380 7.760 6.700 8.080
+gilbert_layout::rect m2 6.380 7.760 6.700 8.080
+gilbert_layout::rect m1 7.705 1.130 7.965 3.040
+gilbert_layout::rect m1 7.675 1.130 7.995 1.450
+gilbert_layout::rect m2 7.675 1.130 7.995 1.450
+gilbert_layout::rect m1 8.995 1.710 9.255 3.040
+gilbert_layout::rect m1 8.965 1.710 9.285 2.030
+gilbert_layout::rect m2 8.965 1.710 9.285 2.030
+gilbert_layout::rect m1 8.350 7.115 8.610 8.080
+gilbert_layout::rect m1 8.320 7.760 8.640 8.080
+gilbert_layout::rect m2 8.320 7.760 8.640 8.080
+gilbert_layout::rect m1 9.645 1.710 9.905 3.040
+gilbert_layout::rect m1 9.615 1.710 9.935 2.030
+gilbert_layout::rect m2 9.615 1.710 9.935 2.030
+gilbert_layout::rect m1 -11.680 8.810 -10.160 9.500
+gilbert_layout::rect m1 9.660 8.810 11.180 9.500
+gilbert_layout::rect m1 -11.695 13.000 -11.435 15.290
+gilbert_layout::rect m1 -11.725 14.970 -11.405 15.290
+gilbert_layout::rect m2 -11.725 14.970 -11.405 15.290
+gilbert_layout::rect m1 -9.755 13.000 -9.495 14.130
+gilbert_layout::rect m1 -9.785 13.810 -9.465 14.130
+gilbert_layout::rect m2 -9.785 13.810 -9.465 14.130
+gilbert_layout::rect m1 -8.465 13.000 -8.205 15.290
+gilbert_layout::rect m1 -8.495 14.970 -8.175 15.290
+gilbert_layout::rect m2 -8.495 14.970 -8.175 15.290
+gilbert_layout::rect m1 -9.110 7.760 -8.850 8.925
+gilbert_layout::rect m1 -9.140 7.760 -8.820 8.080
+gilbert_layout::rect m2 -9.140 7.760 -8.820 8.080
+gilbert_layout::rect m1 -7.815 13.000 -7.555 14.130
+gilbert_layout::rect m1 -7.845 13.810 -7.525 14.130
+gilbert_layout::rect m2 -7.845 13.810 -7.525 14.130
+gilbert_layout::rect m1 -6.525 13.000 -6.265 15.290
+gilbert_layout::rect m1 -6.555 14.970 -6.235 15.290
+gilbert_layout::rect m2 -6.555 14.970 -6.235 15.290
+gilbert_layout::rect m1 -7.170 7.760 -6.910 8.925
+gilbert_layout::rect m1 -7.200 7.760 -6.880 8.080
+gilbert_layout::rect m2 -7.200 7.760 -6.880 8.080
+gilbert_layout::rect m1 -5.875 13.000 -5.615 14.130
+gilbert_layout::rect m1 -5.905 13.810 -5.585 14.130
+gilbert_layout::rect m2 -5.905 13.810 -5.585 14.130
+gilbert_layout::rect m1 -4.585 13.000 -4.325 15.290
+gilbert_layout::rect m1 -4.615 14.970 -4.295 15.290
+gilbert_layout::rect m2 -4.615 14.970 -4.295 15.290
+gilbert_layout::rect m1 -5.230 7.760 -4.970 8.925
+gilbert_layout::rect m1 -5.260 7.760 -4.940 8.080
+gilbert_layout::rect m2 -5.260 7.760 -4.940 8.080
+gilbert_layout::rect m1 -3.935 13.000 -3.675 14.130
+gilbert_layout::rect m1 -3.965 13.810 -3.645 14.130
+gilbert_layout::rect m2 -3.965 13.810 -3.645 14.130
+gilbert_layout::rect m1 -2.645 13.000 -2.385 15.290
+gilbert_layout::rect m1 -2.675 14.970 -2.355 15.290
+gilbert_layout::rect m2 -2.675 14.970 -2.355 15.290
+gilbert_layout::rect m1 -3.290 7.760 -3.030 8.925
+gilbert_layout::rect m1 -3.320 7.760 -3.000 8.080
+gilbert_layout::rect m2 -3.320 7.760 -3.000 8.080
+gilbert_layout::rect m1 -1.995 13.000 -1.735 14.130
+gilbert_layout::rect m1 -2.025 13.810 -1.705 14.130
+gilbert_layout::rect m2 -2.025 13.810 -1.705 14.130
+gilbert_layout::rect m1 -0.705 13.000 -0.445 15.290
+gilbert_layout::rect m1 -0.735 14.970 -0.415 15.290
+gilbert_layout::rect m2 -0.735 14.970 -0.415 15.290
+gilbert_layout::rect m1 -1.350 7.760 -1.090 8.925
+gilbert_layout::rect m1 -1.380 7.760 -1.060 8.080
+gilbert_layout::rect m2 -1.380 7.760 -1.060 8.080
+gilbert_layout::rect m1 -0.055 13.000 0.205 14.130
+gilbert_layout::rect m1 -0.085 13.810 0.235 14.130
+gilbert_layout::rect m2 -0.085 13.810 0.235 14.130
+gilbert_layout::rect m1 1.235 13.000 1.495 15.290
+gilbert_layout::rect m1 1.205 14.970 1.525 15.290
+gilbert_layout::rect m2 1.205 14.970 1.525 15.290
+gilbert_layout::rect m1 0.590 7.760 0.850 8.925
+gilbert_layout::rect m1 0.560 7.760 0.880 8.080
+gilbert_layout::rect m2 0.560 7.760 0.880 8.080
+gilbert_layout::rect m1 1.885 13.000 2.145 14.130
+gilbert_layout::rect m1 1.855 13.810 2.175 14.130
+gilbert_layout::rect m2 1.855 13.810 2.175 14.130
+gilbert_layout::rect m1 3.175 13.000 3.435 15.290
+gilbert_layout::rect m1 3.145 14.970 3.465 15.290
+gilbert_layout::rect m2 3.145 14.970 3.465 15.290
+gilbert_layout::rect m1 2.530 7.760 2.790 8.925
+gilbert_layout::rect m1 2.500 7.760 2.820 8.080
+gilbert_layout::rect m2 2.500 7.760 2.820 8.080
+gilbert_layout::rect m1 3.825 13.000 4.085 14.710
+gilbert_layout::rect m1 3.795 14.390 4.115 14.710
+gilbert_layout::rect m2 3.795 14.390 4.115 14.710
+gilbert_layout::rect m1 5.115 13.000 5.375 15.290
+gilbert_layout::rect m1 5.085 14.970 5.405 15.290
+gilbert_layout::rect m2 5.085 14.970 5.405 15.290
+gilbert_layout::rect m1 4.470 7.760 4.730 8.925
+gilbert_layout::rect m1 4.440 7.760 4.760 8.080
+gilbert_layout::rect m2 4.440 7.760 4.760 8.080
+gilbert_layout::rect m1 5.765 13.000 6.025 14.710
+gilbert_layout::rect m1 5.735 14.390 6.055 14.710
+gilbert_layout::rect m2 5.735 14.390 6.055 14.710
+gilbert_layout::rect m1 7.055 13.000 7.315 15.290
+gilbert_layout::rect m1 7.025 14.970 7.345 15.290
+gilbert_layout::rect m2 7.025 14.970 7.345 15.290
+gilbert_layout::rect m1 6.410 7.760 6.670 8.925
+gilbert_layout::rect m1 6.380 7.760 6.700 8.080
+gilbert_layout::rect m2 6.380 7.760 6.700 8.080
+gilbert_layout::rect m1 7.705 13.000 7.965 14.710
+gilbert_layout::rect m1 7.675 14.390 7.995 14.710
+gilbert_layout::rect m2 7.675 14.390 7.995 14.710
+gilbert_layout::rect m1 8.995 13.000 9.255 15.290
+gilbert_layout::rect m1 8.965 14.970 9.285 15.290
+gilbert_layout::rect m2 8.965 14.970 9.285 15.290
+gilbert_layout::rect m1 8.350 7.760 8.610 8.925
+gilbert_layout::rect m1 8.320 7.760 8.640 8.080
+gilbert_layout::rect m2 8.320 7.760 8.640 8.080
+gilbert_layout::rect m1 9.645 13.000 9.905 15.290
+gilbert_layout::rect m1 9.615 14.970 9.935 15.290
+gilbert_layout::rect m2 9.615 14.970 9.935 15.290
+gilbert_layout::rect m1 -11.180 19.800 -9.660 20.490
+gilbert_layout::rect m1 10.160 19.800 11.680 20.490
+gilbert_layout::rect m1 -11.195 14.970 -10.935 16.300
+gilbert_layout::rect m1 -11.225 14.970 -10.905 15.290
+gilbert_layout::rect m2 -11.225 14.970 -10.905 15.290
+gilbert_layout::rect m1 -9.255 14.390 -8.995 16.300
+gilbert_layout::rect m1 -9.285 14.390 -8.965 14.710
+gilbert_layout::rect m2 -9.285 14.390 -8.965 14.710
+gilbert_layout::rect m1 -7.965 14.970 -7.705 16.300
+gilbert_layout::rect m1 -7.995 14.970 -7.675 15.290
+gilbert_layout::rect m2 -7.995 14.970 -7.675 15.290
+gilbert_layout::rect m1 -8.610 20.375 -8.350 21.340
+gilbert_layout::rect m1 -8.640 21.020 -8.320 21.340
+gilbert_layout::rect m2 -8.640 21.020 -8.320 21.340
+gilbert_layout::rect m1 -7.315 14.390 -7.055 16.300
+gilbert_layout::rect m1 -7.345 14.390 -7.025 14.710
+gilbert_layout::rect m2 -7.345 14.390 -7.025 14.710
+gilbert_layout::rect m1 -6.025 14.970 -5.765 16.300
+gilbert_layout::rect m1 -6.055 14.970 -5.735 15.290
+gilbert_layout::rect m2 -6.055 14.970 -5.735 15.290
+gilbert_layout::rect m1 -6.670 20.375 -6.410 21.340
+gilbert_layout::rect m1 -6.700 21.020 -6.380 21.340
+gilbert_layout::rect m2 -6.700 21.020 -6.380 21.340
+gilbert_layout::rect m1 -5.375 14.390 -5.115 16.300
+gilbert_layout::rect m1 -5.405 14.390 -5.085 14.710
+gilbert_layout::rect m2 -5.405 14.390 -5.085 14.710
+gilbert_layout::rect m1 -4.085 14.970 -3.825 16.300
+gilbert_layout::rect m1 -4.115 14.970 -3.795 15.290
+gilbert_layout::rect m2 -4.115 14.970 -3.795 15.290
+gilbert_layout::rect m1 -4.730 20.375 -4.470 21.340
+gilbert_layout::rect m1 -4.760 21.020 -4.440 21.340
+gilbert_layout::rect m2 -4.760 21.020 -4.440 21.340
+gilbert_layout::rect m1 -3.435 14.390 -3.175 16.300
+gilbert_layout::rect m1 -3.465 14.390 -3.145 14.710
+gilbert_layout::rect m2 -3.465 14.390 -3.145 14.710
+gilbert_layout::rect m1 -2.145 14.970 -1.885 16.300
+gilbert_layout::rect m1 -2.175 14.970 -1.855 15.290
+gilbert_layout::rect m2 -2.175 14.970 -1.855 15.290
+gilbert_layout::rect m1 -2.790 20.375 -2.530 21.340
+gilbert_layout::rect m1 -2.820 21.020 -2.500 21.340
+gilbert_layout::rect m2 -2.820 21.020 -2.500 21.340
+gilbert_layout::rect m1 -1.495 13.810 -1.235 16.300
+gilbert_layout::rect m1 -1.525 13.810 -1.205 14.130
+gilbert_layout::rect m2 -1.525 13.810 -1.205 14.130
+gilbert_layout::rect m1 -0.205 14.970 0.055 16.300
+gilbert_layout::rect m1 -0.235 14.970 0.085 15.290
+gilbert_layout::rect m2 -0.235 14.970 0.085 15.290
+gilbert_layout::rect m1 -0.850 20.375 -0.590 21.340
+gilbert_layout::rect m1 -0.880 21.020 -0.560 21.340
+gilbert_layout::rect m2 -0.880 21.020 -0.560 21.340
+gilbert_layout::rect m1 0.445 13.810 0.705 16.300
+gilbert_layout::rect m1 0.415 13.810 0.735 14.130
+gilbert_layout::rect m2 0.415 13.810 0.735 14.130
+gilbert_layout::rect m1 1.735 14.970 1.995 16.300
+gilbert_layout::rect m1 1.705 14.970 2.025 15.290
+gilbert_layout::rect m2 1.705 14.970 2.025 15.290
+gilbert_layout::rect m1 1.090 20.375 1.350 21.340
+gilbert_layout::rect m1 1.060 21.020 1.380 21.340
+gilbert_layout::rect m2 1.060 21.020 1.380 21.340
+gilbert_layout::rect m1 2.385 13.810 2.645 16.300
+gilbert_layout::rect m1 2.355 13.810 2.675 14.130
+gilbert_layout::rect m2 2.355 13.810 2.675 14.130
+gilbert_layout::rect m1 3.675 14.970 3.935 16.300
+gilbert_layout::rect m1 3.645 14.970 3.965 15.290
+gilbert_layout::rect m2 3.645 14.970 3.965 15.290
+gilbert_layout::rect m1 3.030 20.375 3.290 21.340
+gilbert_layout::rect m1 3.000 21.020 3.320 21.340
+gilbert_layout::rect m2 3.000 21.020 3.320 21.340
+gilbert_layout::rect m1 4.325 13.810 4.585 16.300
+gilbert_layout::rect m1 4.295 13.810 4.615 14.130
+gilbert_layout::rect m2 4.295 13.810 4.615 14.130
+gilbert_layout::rect m1 5.615 14.970 5.875 16.300
+gilbert_layout::rect m1 5.585 14.970 5.905 15.290
+gilbert_layout::rect m2 5.585 14.970 5.905 15.290
+gilbert_layout::rect m1 4.970 20.375 5.230 21.340
+gilbert_layout::rect m1 4.940 21.020 5.260 21.340
+gilbert_layout::rect m2 4.940 21.020 5.260 21.340
+gilbert_layout::rect m1 6.265 13.810 6.525 16.300
+gilbert_layout::rect m1 6.235 13.810 6.555 14.130
+gilbert_layout::rect m2 6.235 13.810 6.555 14.130
+gilbert_layout::rect m1 7.555 14.970 7.815 16.300
+gilbert_layout::rect m1 7.525 14.970 7.845 15.290
+gilbert_layout::rect m2 7.525 14.970 7.845 15.290
+gilbert_layout::rect m1 6.910 20.375 7.170 21.340
+gilbert_layout::rect m1 6.880 21.020 7.200 21.340
+gilbert_layout::rect m2 6.880 21.020 7.200 21.340
+gilbert_layout::rect m1 8.205 13.810 8.465 16.300
+gilbert_layout::rect m1 8.175 13.810 8.495 14.130
+gilbert_layout::rect m2 8.175 13.810 8.495 14.130
+gilbert_layout::rect m1 9.495 14.970 9.755 16.300
+gilbert_layout::rect m1 9.465 14.970 9.785 15.290
+gilbert_layout::rect m2 9.465 14.970 9.785 15.290
+gilbert_layout::rect m1 8.850 20.375 9.110 21.340
+gilbert_layout::rect m1 8.820 21.020 9.140 21.340
+gilbert_layout::rect m2 8.820 21.020 9.140 21.340
+gilbert_layout::rect m1 10.145 14.970 10.405 16.300
+gilbert_layout::rect m1 10.115 14.970 10.435 15.290
+gilbert_layout::rect m2 10.115 14.970 10.435 15.290
+gilbert_layout::rect m1 -11.680 22.070 -10.160 22.760
+gilbert_layout::rect m1 9.660 22.070 11.180 22.760
+gilbert_layout::rect m1 -11.695 26.260 -11.435 27.970
+gilbert_layout::rect m1 -11.725 27.650 -11.405 27.970
+gilbert_layout::rect m2 -11.725 27.650 -11.405 27.970
+gilbert_layout::rect m1 -9.755 26.260 -9.495 27.390
+gilbert_layout::rect m1 -9.785 27.070 -9.465 27.390
+gilbert_layout::rect m2 -9.785 27.070 -9.465 27.390
+gilbert_layout::rect m1 -8.465 26.260 -8.205 27.970
+gilbert_layout::rect m1 -8.495 27.650 -8.175 27.970
+gilbert_layout::rect m2 -8.495 27.650 -8.175 27.970
+gilbert_layout::rect m1 -9.110 21.020 -8.850 22.185
+gilbert_layout::rect m1 -9.140 21.020 -8.820 21.340
+gilbert_layout::rect m2 -9.140 21.020 -8.820 21.340
+gilbert_layout::rect m1 -7.815 26.260 -7.555 27.390
+gilbert_layout::rect m1 -7.845 27.070 -7.525 27.390
+gilbert_layout::rect m2 -7.845 27.070 -7.525 27.390
+gilbert_layout::rect m1 -6.525 26.260 -6.265 27.970
+gilbert_layout::rect m1 -6.555 27.650 -6.235 27.970
+gilbert_layout::rect m2 -6.555 27.650 -6.235 27.970
+gilbert_layout::rect m1 -7.170 21.020 -6.910 22.185
+gilbert_layout::rect m1 -7.200 21.020 -6.880 21.340
+gilbert_layout::rect m2 -7.200 21.020 -6.880 21.340
+gilbert_layout::rect m1 -5.875 26.260 -5.615 27.390
+gilbert_layout::rect m1 -5.905 27.070 -5.585 27.390
+gilbert_layout::rect m2 -5.905 27.070 -5.585 27.390
+gilbert_layout::rect m1 -4.585 26.260 -4.325 27.970
+gilbert_layout::rect m1 -4.615 27.650 -4.295 27.970
+gilbert_layout::rect m2 -4.615 27.650 -4.295 27.970
+gilbert_layout::rect m1 -5.230 21.020 -4.970 22.185
+gilbert_layout::rect m1 -5.260 21.020 -4.940 21.340
+gilbert_layout::rect m2 -5.260 21.020 -4.940 21.340
+gilbert_layout::rect m1 -3.935 26.260 -3.675 27.390
+gilbert_layout::rect m1 -3.965 27.070 -3.645 27.390
+gilbert_layout::rect m2 -3.965 27.070 -3.645 27.390
+gilbert_layout::rect m1 -2.645 26.260 -2.385 27.970
+gilbert_layout::rect m1 -2.675 27.650 -2.355 27.970
+gilbert_layout::rect m2 -2.675 27.650 -2.355 27.970
+gilbert_layout::rect m1 -3.290 21.020 -3.030 22.185
+gilbert_layout::rect m1 -3.320 21.020 -3.000 21.340
+gilbert_layout::rect m2 -3.320 21.020 -3.000 21.340
+gilbert_layout::rect m1 -1.995 26.260 -1.735 27.390
+gilbert_layout::rect m1 -2.025 27.070 -1.705 27.390
+gilbert_layout::rect m2 -2.025 27.070 -1.705 27.390
+gilbert_layout::rect m1 -0.705 26.260 -0.445 27.970
+gilbert_layout::rect m1 -0.735 27.650 -0.415 27.970
+gilbert_layout::rect m2 -0.735 27.650 -0.415 27.970
+gilbert_layout::rect m1 -1.350 21.020 -1.090 22.185
+gilbert_layout::rect m1 -1.380 21.020 -1.060 21.340
+gilbert_layout::rect m2 -1.380 21.020 -1.060 21.340
+gilbert_layout::rect m1 -0.055 26.260 0.205 27.390
+gilbert_layout::rect m1 -0.085 27.070 0.235 27.390
+gilbert_layout::rect m2 -0.085 27.070 0.235 27.390
+gilbert_layout::rect m1 1.235 26.260 1.495 27.970
+gilbert_layout::rect m1 1.205 27.650 1.525 27.970
+gilbert_layout::rect m2 1.205 27.650 1.525 27.970
+gilbert_layout::rect m1 0.590 21.020 0.850 22.185
+gilbert_layout::rect m1 0.560 21.020 0.880 21.340
+gilbert_layout::rect m2 0.560 21.020 0.880 21.340
+gilbert_layout::rect m1 1.885 26.260 2.145 27.390
+gilbert_layout::rect m1 1.855 27.070 2.175 27.390
+gilbert_layout::rect m2 1.855 27.070 2.175 27.390
+gilbert_layout::rect m1 3.175 26.260 3.435 27.970
+gilbert_layout::rect m1 3.145 27.650 3.465 27.970
+gilbert_layout::rect m2 3.145 27.650 3.465 27.970
+gilbert_layout::rect m1 2.530 21.020 2.790 22.185
+gilbert_layout::rect m1 2.500 21.020 2.820 21.340
+gilbert_layout::rect m2 2.500 21.020 2.820 21.340
+gilbert_layout::rect m1 3.825 26.260 4.085 27.390
+gilbert_layout::rect m1 3.795 27.070 4.115 27.390
+gilbert_layout::rect m2 3.795 27.070 4.115 27.390
+gilbert_layout::rect m1 5.115 26.260 5.375 27.970
+gilbert_layout::rect m1 5.085 27.650 5.405 27.970
+gilbert_layout::rect m2 5.085 27.650 5.405 27.970
+gilbert_layout::rect m1 4.470 21.020 4.730 22.185
+gilbert_layout::rect m1 4.440 21.020 4.760 21.340
+gilbert_layout::rect m2 4.440 21.020 4.760 21.340
+gilbert_layout::rect m1 5.765 26.260 6.025 27.390
+gilbert_layout::rect m1 5.735 27.070 6.055 27.390
+gilbert_layout::rect m2 5.735 27.070 6.055 27.390
+gilbert_layout::rect m1 7.055 26.260 7.315 27.970
+gilbert_layout::rect m1 7.025 27.650 7.345 27.970
+gilbert_layout::rect m2 7.025 27.650 7.345 27.970
+gilbert_layout::rect m1 6.410 21.020 6.670 22.185
+gilbert_layout::rect m1 6.380 21.020 6.700 21.340
+gilbert_layout::rect m2 6.380 21.020 6.700 21.340
+gilbert_layout::rect m1 7.705 26.260 7.965 27.390
+gilbert_layout::rect m1 7.675 27.070 7.995 27.390
+gilbert_layout::rect m2 7.675 27.070 7.995 27.390
+gilbert_layout::rect m1 8.995 26.260 9.255 27.970
+gilbert_layout::rect m1 8.965 27.650 9.285 27.970
+gilbert_layout::rect m2 8.965 27.650 9.285 27.970
+gilbert_layout::rect m1 8.350 21.020 8.610 22.185
+gilbert_layout::rect m1 8.320 21.020 8.640 21.340
+gilbert_layout::rect m2 8.320 21.020 8.640 21.340
+gilbert_layout::rect m1 9.645 26.260 9.905 27.970
+gilbert_layout::rect m1 9.615 27.650 9.935 27.970
+gilbert_layout::rect m2 9.615 27.650 9.935 27.970
+gilbert_layout::rect m1 -3.100 32.480 -1.580 33.170
+gilbert_layout::rect m1 0.780 32.480 2.300 33.170
+gilbert_layout::rect m1 -3.115 27.650 -2.855 28.980
+gilbert_layout::rect m1 -3.145 27.650 -2.825 27.970
+gilbert_layout::rect m2 -3.145 27.650 -2.825 27.970
+gilbert_layout::rect m1 -1.175 27.070 -0.915 28.980
+gilbert_layout::rect m1 -1.205 27.070 -0.885 27.390
+gilbert_layout::rect m2 -1.205 27.070 -0.885 27.390
+gilbert_layout::rect m1 0.115 27.650 0.375 28.980
+gilbert_layout::rect m1 0.085 27.650 0.405 27.970
+gilbert_layout::rect m2 0.085 27.650 0.405 27.970
+gilbert_layout::rect m1 -0.530 33.055 -0.270 34.020
+gilbert_layout::rect m1 -0.560 33.700 -0.240 34.020
+gilbert_layout::rect m2 -0.560 33.700 -0.240 34.020
+gilbert_layout::rect m1 0.765 27.650 1.025 28.980
+gilbert_layout::rect m1 0.735 27.650 1.055 27.970
+gilbert_layout::rect m2 0.735 27.650 1.055 27.970
+gilbert_layout::rect psd -13.965 0.000 13.965 0.600
+gilbert_layout::rect li -13.965 0.000 13.965 0.600
+gilbert_layout::rect psd -13.965 34.550 13.965 35.150
+gilbert_layout::rect li -13.965 34.550 13.965 35.150
+gilbert_layout::rect psd -13.965 0.000 -13.365 35.150
+gilbert_layout::rect li -13.965 0.000 -13.365 35.150
+gilbert_layout::rect psd 13.365 0.000 13.965 35.150
+gilbert_layout::rect li 13.365 0.000 13.965 35.150
+gilbert_layout::rect via1 -13.795 1.740 -13.535 2.000
+gilbert_layout::rect mcon -13.750 1.785 -13.580 1.955
+gilbert_layout::rect via1 -13.795 15.000 -13.535 15.260
+gilbert_layout::rect mcon -13.750 15.045 -13.580 15.215
+gilbert_layout::rect via1 -13.795 27.680 -13.535 27.940
+gilbert_layout::rect mcon -13.750 27.725 -13.580 27.895
+gilbert_layout::rect via1 -11.695 1.740 -11.435 2.000
+gilbert_layout::rect via1 -9.755 1.160 -9.495 1.420
+gilbert_layout::rect via1 -8.465 1.740 -8.205 2.000
+gilbert_layout::rect via1 -9.110 7.790 -8.850 8.050
+gilbert_layout::rect via1 -7.815 1.160 -7.555 1.420
+gilbert_layout::rect via1 -6.525 1.740 -6.265 2.000
+gilbert_layout::rect via1 -7.170 7.790 -6.910 8.050
+gilbert_layout::rect via1 -5.875 1.160 -5.615 1.420
+gilbert_layout::rect via1 -4.585 1.740 -4.325 2.000
+gilbert_layout::rect via1 -5.230 7.790 -4.970 8.050
+gilbert_layout::rect via1 -3.935 1.160 -3.675 1.420
+gilbert_layout::rect via1 -2.645 1.740 -2.385 2.000
+gilbert_layout::rect via1 -3.290 7.790 -3.030 8.050
+gilbert_layout::rect via1 -1.995 1.160 -1.735 1.420
+gilbert_layout::rect via1 -0.705 1.740 -0.445 2.000
+gilbert_layout::rect via1 -1.350 7.790 -1.090 8.050
+gilbert_layout::rect via1 -0.055 1.160 0.205 1.420
+gilbert_layout::rect via1 1.235 1.740 1.495 2.000
+gilbert_layout::rect via1 0.590 7.790 0.850 8.050
+gilbert_layout::rect via1 1.885 1.160 2.145 1.420
+gilbert_layout::rect via1 3.175 1.740 3.435 2.000
+gilbert_layout::rect via1 2.530 7.790 2.790 8.050
+gilbert_layout::rect via1 3.825 1.160 4.085 1.420
+gilbert_layout::rect via1 5.115 1.740 5.375 2.000
+gilbert_layout::rect via1 4.470 7.790 4.730 8.050
+gilbert_layout::rect via1 5.765 1.160 6.025 1.420
+gilbert_layout::rect via1 7.055 1.740 7.315 2.000
+gilbert_layout::rect via1 6.410 7.790 6.670 8.050
+gilbert_layout::rect via1 7.705 1.160 7.965 1.420
+gilbert_layout::rect via1 8.995 1.740 9.255 2.000
+gilbert_layout::rect via1 8.350 7.790 8.610 8.050
+gilbert_layout::rect via1 9.645 1.740 9.905 2.000
+gilbert_layout::rect via1 -11.695 15.000 -11.435 15.260
+gilbert_layout::rect via1 -9.755 13.840 -9.495 14.100
+gilbert_layout::rect via1 -8.465 15.000 -8.205 15.260
+gilbert_layout::rect via1 -9.110 7.790 -8.850 8.050
+gilbert_layout::rect via1 -7.815 13.840 -7.555 14.100
+gilbert_layout::rect via1 -6.525 15.000 -6.265 15.260
+gilbert_layout::rect via1 -7.170 7.790 -6.910 8.050
+gilbert_layout::rect via1 -5.875 13.840 -5.615 14.100
+gilbert_layout::rect via1 -4.585 15.000 -4.325 15.260
+gilbert_layout::rect via1 -5.230 7.790 -4.970 8.050
+gilbert_layout::rect via1 -3.935 13.840 -3.675 14.100
+gilbert_layout::rect via1 -2.645 15.000 -2.385 15.260
+gilbert_layout::rect via1 -3.290 7.790 -3.030 8.050
+gilbert_layout::rect via1 -1.995 13.840 -1.735 14.100
+gilbert_layout::rect via1 -0.705 15.000 -0.445 15.260
+gilbert_layout::rect via1 -1.350 7.790 -1.090 8.050
+gilbert_layout::rect via1 -0.055 13.840 0.205 14.100
+gilbert_layout::rect via1 1.235 15.000 1.495 15.260
+gilbert_layout::rect via1 0.590 7.790 0.850 8.050
+gilbert_layout::rect via1 1.885 13.840 2.145 14.100
+gilbert_layout::rect via1 3.175 15.000 3.435 15.260
+gilbert_layout::rect via1 2.530 7.790 2.790 8.050
+gilbert_layout::rect via1 3.825 14.420 4.085 14.680
+gilbert_layout::rect via1 5.115 15.000 5.375 15.260
+gilbert_layout::rect via1 4.470 7.790 4.730 8.050
+gilbert_layout::rect via1 5.765 14.420 6.025 14.680
+gilbert_layout::rect via1 7.055 15.000 7.315 15.260
+gilbert_layout::rect via1 6.410 7.790 6.670 8.050
+gilbert_layout::rect via1 7.705 14.420 7.965 14.680
+gilbert_layout::rect via1 8.995 15.000 9.255 15.260
+gilbert_layout::rect via1 8.350 7.790 8.610 8.050
+gilbert_layout::rect via1 9.645 15.000 9.905 15.260
+gilbert_layout::rect via1 -11.195 15.000 -10.935 15.260
+gilbert_layout::rect via1 -9.255 14.420 -8.995 14.680
+gilbert_layout::rect via1 -7.965 15.000 -7.705 15.260
+gilbert_layout::rect via1 -8.610 21.050 -8.350 21.310
+gilbert_layout::rect via1 -7.315 14.420 -7.055 14.680
+gilbert_layout::rect via1 -6.025 15.000 -5.765 15.260
+gilbert_layout::rect via1 -6.670 21.050 -6.410 21.310
+gilbert_layout::rect via1 -5.375 14.420 -5.115 14.680
+gilbert_layout::rect via1 -4.085 15.000 -3.825 15.260
+gilbert_layout::rect via1 -4.730 21.050 -4.470 21.310
+gilbert_layout::rect via1 -3.435 14.420 -3.175 14.680
+gilbert_layout::rect via1 -2.145 15.000 -1.885 15.260
+gilbert_layout::rect via1 -2.790 21.050 -2.530 21.310
+gilbert_layout::rect via1 -1.495 13.840 -1.235 14.100
+gilbert_layout::rect via1 -0.205 15.000 0.055 15.260
+gilbert_layout::rect via1 -0.850 21.050 -0.590 21.310
+gilbert_layout::rect via1 0.445 13.840 0.705 14.100
+gilbert_layout::rect via1 1.735 15.000 1.995 15.260
+gilbert_layout::rect via1 1.090 21.050 1.350 21.310
+gilbert_layout::rect via1 2.385 13.840 2.645 14.100
+gilbert_layout::rect via1 3.675 15.000 3.935 15.260
+gilbert_layout::rect via1 3.030 21.050 3.290 21.310
+gilbert_layout::rect via1 4.325 13.840 4.585 14.100
+gilbert_layout::rect via1 5.615 15.000 5.875 15.260
+gilbert_layout::rect via1 4.970 21.050 5.230 21.310
+gilbert_layout::rect via1 6.265 13.840 6.525 14.100
+gilbert_layout::rect via1 7.555 15.000 7.815 15.260
+gilbert_layout::rect via1 6.910 21.050 7.170 21.310
+gilbert_layout::rect via1 8.205 13.840 8.465 14.100
+gilbert_layout::rect via1 9.495 15.000 9.755 15.260
+gilbert_layout::rect via1 8.850 21.050 9.110 21.310
+gilbert_layout::rect via1 10.145 15.000 10.405 15.260
+gilbert_layout::rect via1 -11.695 27.680 -11.435 27.940
+gilbert_layout::rect via1 -9.755 27.100 -9.495 27.360
+gilbert_layout::rect via1 -8.465 27.680 -8.205 27.940
+gilbert_layout::rect via1 -9.110 21.050 -8.850 21.310
+gilbert_layout::rect via1 -7.815 27.100 -7.555 27.360
+gilbert_layout::rect via1 -6.525 27.680 -6.265 27.940
+gilbert_layout::rect via1 -7.170 21.050 -6.910 21.310
+gilbert_layout::rect via1 -5.875 27.100 -5.615 27.360
+gilbert_layout::rect via1 -4.585 27.680 -4.325 27.940
+gilbert_layout::rect via1 -5.230 21.050 -4.970 21.310
+gilbert_layout::rect via1 -3.935 27.100 -3.675 27.360
+gilbert_layout::rect via1 -2.645 27.680 -2.385 27.940
+gilbert_layout::rect via1 -3.290 21.050 -3.030 21.310
+gilbert_layout::rect via1 -1.995 27.100 -1.735 27.360
+gilbert_layout::rect via1 -0.705 27.680 -0.445 27.940
+gilbert_layout::rect via1 -1.350 21.050 -1.090 21.310
+gilbert_layout::rect via1 -0.055 27.100 0.205 27.360
+gilbert_layout::rect via1 1.235 27.680 1.495 27.940
+gilbert_layout::rect via1 0.590 21.050 0.850 21.310
+gilbert_layout::rect via1 1.885 27.100 2.145 27.360
+gilbert_layout::rect via1 3.175 27.680 3.435 27.940
+gilbert_layout::rect via1 2.530 21.050 2.790 21.310
+gilbert_layout::rect via1 3.825 27.100 4.085 27.360
+gilbert_layout::rect via1 5.115 27.680 5.375 27.940
+gilbert_layout::rect via1 4.470 21.050 4.730 21.310
+gilbert_layout::rect via1 5.765 27.100 6.025 27.360
+gilbert_layout::rect via1 7.055 27.680 7.315 27.940
+gilbert_layout::rect via1 6.410 21.050 6.670 21.310
+gilbert_layout::rect via1 7.705 27.100 7.965 27.360
+gilbert_layout::rect via1 8.995 27.680 9.255 27.940
+gilbert_layout::rect via1 8.350 21.050 8.610 21.310
+gilbert_layout::rect via1 9.645 27.680 9.905 27.940
+gilbert_layout::rect via1 -3.115 27.680 -2.855 27.940
+gilbert_layout::rect via1 -1.175 27.100 -0.915 27.360
+gilbert_layout::rect via1 0.115 27.680 0.375 27.940
+gilbert_layout::rect via1 -0.530 33.730 -0.270 33.990
+gilbert_layout::rect via1 0.765 27.680 1.025 27.940
+gilbert_layout::rect psc -13.750 0.215 -13.580 0.385
+gilbert_layout::rect psc -13.750 34.765 -13.580 34.935
+gilbert_layout::rect psc -4.640 0.215 -4.470 0.385
+gilbert_layout::rect psc -4.640 34.765 -4.470 34.935
+gilbert_layout::rect psc 4.470 0.215 4.640 0.385
+gilbert_layout::rect psc 4.470 34.765 4.640 34.935
+gilbert_layout::rect psc 13.580 0.215 13.750 0.385
+gilbert_layout::rect psc 13.580 34.765 13.750 34.935
+gilbert_layout::rect psc -13.750 8.850 -13.580 9.020
+gilbert_layout::rect psc 13.580 8.850 13.750 9.020
+gilbert_layout::rect psc -13.750 17.490 -13.580 17.660
+gilbert_layout::rect psc 13.580 17.490 13.750 17.660
+gilbert_layout::rect psc -13.750 26.125 -13.580 26.295
+gilbert_layout::rect psc 13.580 26.125 13.750 26.295
 
 cellname create gilbert_mixer
 load gilbert_mixer
-gilbert_layout::place arr_rdeg 64.120 1.600 {}
-gilbert_layout::place arr_rfpair 64.120 21.880 {}
-gilbert_layout::place arr_quad 64.120 36.650 {}
-gilbert_layout::place arr_rload 64.120 59.550 {}
-gilbert_layout::place arr_rbias 64.120 78.730 {}
-gilbert_layout::place arr_pmos 64.120 96.200 {}
-gilbert_layout::place arr_rref 36.645 21.880 {}
-gilbert_layout::place arr_refn 36.645 37.640 {}
-gilbert_layout::place arr_amp 36.645 50.170 {}
-gilbert_layout::place arr_rcm 36.645 62.700 {}
-gilbert_layout::place arr_replica 95.405 21.880 {}
-gilbert_layout::place arr_rdiv 95.405 41.630 {}
-gilbert_layout::place $dev(d24) 16.160 14.430 h
-gilbert_layout::place $dev(d25) 17.055 42.985 h
-gilbert_layout::place $dev(d26) 14.415 69.795 h
-gilbert_layout::place $dev(d27) 15.535 95.085 {}
-gilbert_layout::place $dev(d24) 112.080 14.430 {}
-gilbert_layout::place $dev(d25) 111.185 42.985 {}
-gilbert_layout::place $dev(d26) 113.825 69.795 {}
-gilbert_layout::place $dev(d28) 94.855 63.835 h
-gilbert_layout::place $dev(d27) 112.705 95.085 h
-gilbert_layout::rect psd 0.000 0.000 128.240 0.600
-gilbert_layout::rect li 0.000 0.000 128.240 0.600
-gilbert_layout::rect psd 0.000 130.560 128.240 131.160
-gilbert_layout::rect li 0.000 130.560 128.240 131.160
-gilbert_layout::rect psd 0.000 0.000 0.600 131.160
-gilbert_layout::rect li 0.000 0.000 0.600 131.160
-gilbert_layout::rect psd 127.640 0.000 128.240 131.160
-gilbert_layout::rect li 127.640 0.000 128.240 131.160
-gilbert_layout::rect m1 0.000 0.000 128.240 0.600
-gilbert_layout::rect m1 0.000 130.560 128.240 131.160
-gilbert_layout::rect m1 0.000 0.000 0.600 131.160
-gilbert_layout::rect m1 127.640 0.000 128.240 131.160
-gilbert_layout::rect m4 1.100 128.560 127.140 129.560
-gilbert_layout::rect m4 0.000 13.930 2.860 14.930
-gilbert_layout::rect m4 0.000 42.485 2.860 43.485
-gilbert_layout::rect m1 0.140 69.635 0.460 69.955
-gilbert_layout::rect m2 0.140 69.635 0.460 69.955
-gilbert_layout::rect m2 0.110 69.605 0.490 69.985
-gilbert_layout::rect m3 0.110 69.605 0.490 69.985
-gilbert_layout::rect m3 0.000 69.495 0.600 70.095
-gilbert_layout::rect m3 0.090 69.585 0.510 70.005
-gilbert_layout::rect m4 0.090 69.585 0.510 70.005
-gilbert_layout::rect m4 0.300 69.545 2.860 70.045
-gilbert_layout::rect m4 125.380 13.930 128.240 14.930
-gilbert_layout::rect m4 125.380 42.485 128.240 43.485
-gilbert_layout::rect m1 127.780 69.635 128.100 69.955
-gilbert_layout::rect m2 127.780 69.635 128.100 69.955
-gilbert_layout::rect m2 127.750 69.605 128.130 69.985
-gilbert_layout::rect m3 127.750 69.605 128.130 69.985
-gilbert_layout::rect m3 127.640 69.495 128.240 70.095
-gilbert_layout::rect m3 127.730 69.585 128.150 70.005
-gilbert_layout::rect m4 127.730 69.585 128.150 70.005
-gilbert_layout::rect m4 125.380 69.545 127.940 70.045
-gilbert_layout::rect m4 14.595 107.845 44.200 108.345
-gilbert_layout::rect m4 14.555 105.895 15.055 108.345
-gilbert_layout::rect m4 53.500 69.515 95.795 70.015
-gilbert_layout::rect m4 95.335 67.565 95.835 70.015
-gilbert_layout::rect m4 43.780 107.845 113.645 108.345
-gilbert_layout::rect m4 113.185 105.895 113.685 108.345
-gilbert_layout::rect m4 28.115 14.180 55.920 14.680
-gilbert_layout::rect m4 29.905 42.735 56.920 43.235
-gilbert_layout::rect m4 24.625 70.545 58.110 71.045
-gilbert_layout::rect m4 27.240 94.835 58.110 95.335
-gilbert_layout::rect m4 72.320 14.180 100.125 14.680
-gilbert_layout::rect m4 71.320 42.735 98.335 43.235
-gilbert_layout::rect m4 70.130 70.545 103.615 71.045
-gilbert_layout::rect m4 87.040 63.585 90.230 64.085
-gilbert_layout::rect m4 70.130 94.835 101.000 95.335
-gilbert_layout::rect m4 41.780 60.375 54.920 60.875
-gilbert_layout::rect m4 73.320 77.510 84.460 78.010
-gilbert_layout::rect m3 63.620 76.230 64.620 129.560
-gilbert_layout::rect m2 62.040 0.000 63.040 0.600
-gilbert_layout::rect m3 62.040 0.000 63.040 111.810
-gilbert_layout::rect m2 65.200 0.000 66.200 0.600
-gilbert_layout::rect m3 65.200 0.000 66.200 111.810
-gilbert_layout::rect m3 60.260 9.540 61.460 26.340
-gilbert_layout::rect m3 66.780 9.540 67.980 26.340
-gilbert_layout::rect m3 58.880 22.960 59.680 56.890
-gilbert_layout::rect m3 68.560 22.960 69.360 56.890
-gilbert_layout::rect m3 57.500 37.730 58.300 125.600
-gilbert_layout::rect m3 69.940 37.730 70.740 125.600
-gilbert_layout::rect m2 56.520 47.120 56.900 47.500
-gilbert_layout::rect m3 56.520 47.120 56.900 47.500
-gilbert_layout::rect m2 56.520 92.260 56.900 92.640
-gilbert_layout::rect m3 56.520 92.260 56.900 92.640
-gilbert_layout::rect m3 56.500 42.775 56.920 43.195
-gilbert_layout::rect m4 56.500 42.775 56.920 43.195
-gilbert_layout::rect m3 56.500 42.775 56.920 93.240
-gilbert_layout::rect m2 71.340 47.700 71.720 48.080
-gilbert_layout::rect m3 71.340 47.700 71.720 48.080
-gilbert_layout::rect m2 71.340 92.840 71.720 93.220
-gilbert_layout::rect m3 71.340 92.840 71.720 93.220
-gilbert_layout::rect m3 71.320 42.775 71.740 43.195
-gilbert_layout::rect m4 71.320 42.775 71.740 43.195
-gilbert_layout::rect m3 71.320 42.775 71.740 93.240
-gilbert_layout::rect m2 55.520 33.590 55.900 33.970
-gilbert_layout::rect m3 55.520 33.590 55.900 33.970
-gilbert_layout::rect m2 55.520 91.100 55.900 91.480
-gilbert_layout::rect m3 55.520 91.100 55.900 91.480
-gilbert_layout::rect m3 55.500 14.220 55.920 14.640
-gilbert_layout::rect m4 55.500 14.220 55.920 14.640
-gilbert_layout::rect m3 55.500 14.220 55.920 93.820
-gilbert_layout::rect m2 72.340 34.170 72.720 34.550
-gilbert_layout::rect m3 72.340 34.170 72.720 34.550
-gilbert_layout::rect m2 72.340 93.420 72.720 93.800
-gilbert_layout::rect m3 72.340 93.420 72.720 93.800
-gilbert_layout::rect m3 72.320 14.220 72.740 14.640
-gilbert_layout::rect m4 72.320 14.220 72.740 14.640
-gilbert_layout::rect m3 72.320 14.220 72.740 93.820
-gilbert_layout::rect m2 54.520 61.810 54.900 62.190
-gilbert_layout::rect m3 54.520 61.810 54.900 62.190
-gilbert_layout::rect m3 54.500 60.415 54.920 60.835
-gilbert_layout::rect m4 54.500 60.415 54.920 60.835
-gilbert_layout::rect m3 54.500 60.415 54.920 62.210
-gilbert_layout::rect m2 73.340 91.680 73.720 92.060
-gilbert_layout::rect m3 73.340 91.680 73.720 92.060
-gilbert_layout::rect m3 73.320 77.550 73.740 77.970
-gilbert_layout::rect m4 73.320 77.550 73.740 77.970
-gilbert_layout::rect m3 73.320 77.550 73.740 92.080
-gilbert_layout::rect m2 53.520 90.520 53.900 90.900
-gilbert_layout::rect m3 53.520 90.520 53.900 90.900
-gilbert_layout::rect m2 53.520 97.300 53.900 97.680
-gilbert_layout::rect m3 53.520 97.300 53.900 97.680
-gilbert_layout::rect m3 53.500 69.555 53.920 69.975
-gilbert_layout::rect m4 53.500 69.555 53.920 69.975
-gilbert_layout::rect m3 53.500 69.555 53.920 97.700
-gilbert_layout::rect m2 44.800 51.270 45.180 51.650
-gilbert_layout::rect m3 44.800 51.270 45.180 51.650
-gilbert_layout::rect m2 44.800 99.620 45.180 100.000
-gilbert_layout::rect m3 44.800 99.620 45.180 100.000
-gilbert_layout::rect m2 44.800 111.990 45.180 112.370
-gilbert_layout::rect m3 44.800 111.990 45.180 112.370
-gilbert_layout::rect m3 44.780 51.250 45.200 112.390
-gilbert_layout::rect m2 43.800 52.430 44.180 52.810
-gilbert_layout::rect m3 43.800 52.430 44.180 52.810
-gilbert_layout::rect m2 43.800 100.200 44.180 100.580
-gilbert_layout::rect m3 43.800 100.200 44.180 100.580
-gilbert_layout::rect m2 43.800 112.570 44.180 112.950
-gilbert_layout::rect m3 43.800 112.570 44.180 112.950
-gilbert_layout::rect m3 43.780 107.885 44.200 108.305
-gilbert_layout::rect m4 43.780 107.885 44.200 108.305
-gilbert_layout::rect m3 43.780 107.885 44.200 108.305
-gilbert_layout::rect m4 43.780 107.885 44.200 108.305
-gilbert_layout::rect m3 43.780 52.410 44.200 112.970
-gilbert_layout::rect m2 42.800 59.640 43.180 60.020
-gilbert_layout::rect m3 42.800 59.640 43.180 60.020
-gilbert_layout::rect m2 42.800 64.380 43.180 64.760
-gilbert_layout::rect m3 42.800 64.380 43.180 64.760
-gilbert_layout::rect m3 42.780 59.620 43.200 64.780
-gilbert_layout::rect m2 41.800 59.060 42.180 59.440
-gilbert_layout::rect m3 41.800 59.060 42.180 59.440
-gilbert_layout::rect m3 41.780 60.415 42.200 60.835
-gilbert_layout::rect m4 41.780 60.415 42.200 60.835
-gilbert_layout::rect m3 41.780 59.040 42.200 60.835
-gilbert_layout::rect m2 40.800 35.160 41.180 35.540
-gilbert_layout::rect m3 40.800 35.160 41.180 35.540
-gilbert_layout::rect m2 40.800 39.320 41.180 39.700
-gilbert_layout::rect m3 40.800 39.320 41.180 39.700
-gilbert_layout::rect m3 40.780 35.140 41.200 39.720
-gilbert_layout::rect m2 39.800 40.480 40.180 40.860
-gilbert_layout::rect m3 39.800 40.480 40.180 40.860
-gilbert_layout::rect m2 39.800 47.690 40.180 48.070
-gilbert_layout::rect m3 39.800 47.690 40.180 48.070
-gilbert_layout::rect m2 39.800 99.040 40.180 99.420
-gilbert_layout::rect m3 39.800 99.040 40.180 99.420
-gilbert_layout::rect m3 39.780 40.460 40.200 99.440
-gilbert_layout::rect m2 38.800 83.780 39.180 84.160
-gilbert_layout::rect m3 38.800 83.780 39.180 84.160
-gilbert_layout::rect m3 38.780 128.850 39.200 129.270
-gilbert_layout::rect m4 38.780 128.850 39.200 129.270
-gilbert_layout::rect m3 38.780 83.760 39.200 129.270
-gilbert_layout::rect m2 37.800 39.900 38.180 40.280
-gilbert_layout::rect m3 37.800 39.900 38.180 40.280
-gilbert_layout::rect m2 37.800 47.110 38.180 47.490
-gilbert_layout::rect m3 37.800 47.110 38.180 47.490
-gilbert_layout::rect m2 37.800 60.220 38.180 60.600
-gilbert_layout::rect m3 37.800 60.220 38.180 60.600
-gilbert_layout::rect m2 37.800 97.880 38.180 98.260
-gilbert_layout::rect m3 37.800 97.880 38.180 98.260
-gilbert_layout::rect m3 37.780 39.880 38.200 98.280
-gilbert_layout::rect m2 36.800 38.740 37.180 39.120
-gilbert_layout::rect m3 36.800 38.740 37.180 39.120
-gilbert_layout::rect m2 36.800 98.460 37.180 98.840
-gilbert_layout::rect m3 36.800 98.460 37.180 98.840
-gilbert_layout::rect m2 36.800 110.830 37.180 111.210
-gilbert_layout::rect m3 36.800 110.830 37.180 111.210
-gilbert_layout::rect m3 36.780 38.720 37.200 111.230
-gilbert_layout::rect m2 35.800 22.980 36.180 23.360
-gilbert_layout::rect m3 35.800 22.980 36.180 23.360
-gilbert_layout::rect m2 35.800 41.060 36.180 41.440
-gilbert_layout::rect m3 35.800 41.060 36.180 41.440
-gilbert_layout::rect m2 35.800 53.010 36.180 53.390
-gilbert_layout::rect m3 35.800 53.010 36.180 53.390
-gilbert_layout::rect m2 35.800 65.540 36.180 65.920
-gilbert_layout::rect m3 35.800 65.540 36.180 65.920
-gilbert_layout::rect m2 35.800 0.110 36.180 0.490
-gilbert_layout::rect m3 35.800 0.110 36.180 0.490
-gilbert_layout::rect m1 35.830 0.140 36.150 0.460
-gilbert_layout::rect m2 35.830 0.140 36.150 0.460
-gilbert_layout::rect m3 35.780 0.090 36.200 65.940
-gilbert_layout::rect m2 83.060 23.560 83.440 23.940
-gilbert_layout::rect m3 83.060 23.560 83.440 23.940
-gilbert_layout::rect m2 83.060 31.770 83.440 32.150
-gilbert_layout::rect m3 83.060 31.770 83.440 32.150
-gilbert_layout::rect m3 83.040 23.540 83.460 32.170
-gilbert_layout::rect m2 84.060 63.460 84.440 63.840
-gilbert_layout::rect m3 84.060 63.460 84.440 63.840
-gilbert_layout::rect m3 84.040 77.550 84.460 77.970
-gilbert_layout::rect m4 84.040 77.550 84.460 77.970
-gilbert_layout::rect m3 84.040 63.440 84.460 77.970
-gilbert_layout::rect m2 85.060 22.980 85.440 23.360
-gilbert_layout::rect m3 85.060 22.980 85.440 23.360
-gilbert_layout::rect m2 85.060 31.190 85.440 31.570
-gilbert_layout::rect m3 85.060 31.190 85.440 31.570
-gilbert_layout::rect m3 85.040 69.555 85.460 69.975
-gilbert_layout::rect m4 85.040 69.555 85.460 69.975
-gilbert_layout::rect m3 85.040 22.960 85.460 69.975
-gilbert_layout::rect m2 86.060 62.880 86.440 63.260
-gilbert_layout::rect m3 86.060 62.880 86.440 63.260
-gilbert_layout::rect m3 86.040 128.850 86.460 129.270
-gilbert_layout::rect m4 86.040 128.850 86.460 129.270
-gilbert_layout::rect m3 86.040 62.860 86.460 129.270
-gilbert_layout::rect m2 87.060 32.350 87.440 32.730
-gilbert_layout::rect m3 87.060 32.350 87.440 32.730
-gilbert_layout::rect m2 87.060 43.890 87.440 44.270
-gilbert_layout::rect m3 87.060 43.890 87.440 44.270
-gilbert_layout::rect m2 87.060 0.110 87.440 0.490
-gilbert_layout::rect m3 87.060 0.110 87.440 0.490
-gilbert_layout::rect m1 87.090 0.140 87.410 0.460
-gilbert_layout::rect m2 87.090 0.140 87.410 0.460
-gilbert_layout::rect m3 87.040 63.625 87.460 64.045
-gilbert_layout::rect m4 87.040 63.625 87.460 64.045
-gilbert_layout::rect m3 87.040 0.090 87.460 64.045
+gilbert_layout::place arr_rdeg 67.705 1.600 {}
+gilbert_layout::place arr_rfpair 67.705 29.530 {}
+gilbert_layout::place arr_quad 67.705 50.680 {}
+gilbert_layout::place arr_rload 67.705 73.580 {}
+gilbert_layout::place arr_rbias 67.705 93.920 {}
+gilbert_layout::place arr_pmos 67.705 113.130 {}
+gilbert_layout::place arr_rref 33.915 29.530 {}
+gilbert_layout::place arr_refn 33.915 45.290 {}
+gilbert_layout::place arr_amp 33.915 57.820 {}
+gilbert_layout::place arr_rcm 33.915 70.350 {}
+gilbert_layout::place arr_replica 105.305 29.530 {}
+gilbert_layout::place arr_rdiv 105.305 49.280 {}
+gilbert_layout::place arr_tails 105.305 76.490 {}
+gilbert_layout::place $dev(d28) 16.160 14.430 {}
+gilbert_layout::place $dev(d29) 17.055 44.985 h
+gilbert_layout::place $dev(d30) 14.345 71.725 h
+gilbert_layout::place $dev(d31) 15.535 96.945 {}
+gilbert_layout::place $dev(d28) 16.160 125.980 h
+gilbert_layout::place $dev(d32) 8.455 145.935 h
+gilbert_layout::place $dev(d28) 119.250 14.430 h
+gilbert_layout::place $dev(d29) 118.355 44.985 {}
+gilbert_layout::place $dev(d30) 121.065 71.725 {}
+gilbert_layout::place $dev(d31) 119.875 96.945 h
+gilbert_layout::place $dev(d28) 119.250 125.980 {}
+gilbert_layout::place $dev(d32) 126.955 145.935 {}
+gilbert_layout::rect psd 0.000 0.000 135.410 0.600
+gilbert_layout::rect li 0.000 0.000 135.410 0.600
+gilbert_layout::rect psd 0.000 154.060 135.410 154.660
+gilbert_layout::rect li 0.000 154.060 135.410 154.660
+gilbert_layout::rect psd 0.000 0.000 0.600 154.660
+gilbert_layout::rect li 0.000 0.000 0.600 154.660
+gilbert_layout::rect psd 134.810 0.000 135.410 154.660
+gilbert_layout::rect li 134.810 0.000 135.410 154.660
+gilbert_layout::rect m1 0.000 0.000 135.410 0.600
+gilbert_layout::rect m1 0.000 154.060 135.410 154.660
+gilbert_layout::rect m1 0.000 0.000 0.600 154.660
+gilbert_layout::rect m1 134.810 0.000 135.410 154.660
+gilbert_layout::rect m4 1.100 152.060 134.310 153.060
+gilbert_layout::rect m4 0.000 44.485 2.860 45.485
+gilbert_layout::rect m1 0.140 71.565 0.460 71.885
+gilbert_layout::rect m2 0.140 71.565 0.460 71.885
+gilbert_layout::rect m2 0.110 71.535 0.490 71.915
+gilbert_layout::rect m3 0.110 71.535 0.490 71.915
+gilbert_layout::rect m3 0.000 71.425 0.600 72.025
+gilbert_layout::rect m3 0.090 71.515 0.510 71.935
+gilbert_layout::rect m4 0.090 71.515 0.510 71.935
+gilbert_layout::rect m4 0.300 71.475 2.860 71.975
+gilbert_layout::rect m4 0.000 125.480 2.860 126.480
+gilbert_layout::rect m1 0.140 145.775 0.460 146.095
+gilbert_layout::rect m2 0.140 145.775 0.460 146.095
+gilbert_layout::rect m2 0.110 145.745 0.490 146.125
+gilbert_layout::rect m3 0.110 145.745 0.490 146.125
+gilbert_layout::rect m3 0.000 145.635 0.600 146.235
+gilbert_layout::rect m3 0.090 145.725 0.510 146.145
+gilbert_layout::rect m4 0.090 145.725 0.510 146.145
+gilbert_layout::rect m4 0.300 145.685 2.860 146.185
+gilbert_layout::rect m4 132.550 44.485 135.410 45.485
+gilbert_layout::rect m1 134.950 71.565 135.270 71.885
+gilbert_layout::rect m2 134.950 71.565 135.270 71.885
+gilbert_layout::rect m2 134.920 71.535 135.300 71.915
+gilbert_layout::rect m3 134.920 71.535 135.300 71.915
+gilbert_layout::rect m3 134.810 71.425 135.410 72.025
+gilbert_layout::rect m3 134.900 71.515 135.320 71.935
+gilbert_layout::rect m4 134.900 71.515 135.320 71.935
+gilbert_layout::rect m4 132.550 71.475 135.110 71.975
+gilbert_layout::rect m1 134.950 125.820 135.270 126.140
+gilbert_layout::rect m2 134.950 125.820 135.270 126.140
+gilbert_layout::rect m2 134.920 125.790 135.300 126.170
+gilbert_layout::rect m3 134.920 125.790 135.300 126.170
+gilbert_layout::rect m3 134.810 125.680 135.410 126.280
+gilbert_layout::rect m3 134.900 125.770 135.320 126.190
+gilbert_layout::rect m4 134.900 125.770 135.320 126.190
+gilbert_layout::rect m4 132.550 125.730 135.110 126.230
+gilbert_layout::rect m1 134.950 145.775 135.270 146.095
+gilbert_layout::rect m2 134.950 145.775 135.270 146.095
+gilbert_layout::rect m2 134.920 145.745 135.300 146.125
+gilbert_layout::rect m3 134.920 145.745 135.300 146.125
+gilbert_layout::rect m3 134.810 145.635 135.410 146.235
+gilbert_layout::rect m3 134.900 145.725 135.320 146.145
+gilbert_layout::rect m4 134.900 145.725 135.320 146.145
+gilbert_layout::rect m4 132.550 145.685 135.110 146.185
+gilbert_layout::rect m4 15.220 27.815 59.505 28.315
+gilbert_layout::rect m4 15.180 25.865 15.680 28.315
+gilbert_layout::rect m4 14.595 109.705 41.470 110.205
+gilbert_layout::rect m4 14.555 107.755 15.055 110.205
+gilbert_layout::rect m4 75.905 27.815 120.190 28.315
+gilbert_layout::rect m4 119.730 25.865 120.230 28.315
+gilbert_layout::rect m4 41.050 109.705 120.815 110.205
+gilbert_layout::rect m4 120.355 107.755 120.855 110.205
+gilbert_layout::rect m4 28.490 26.310 58.315 26.810
+gilbert_layout::rect m4 29.905 57.490 60.505 57.990
+gilbert_layout::rect m4 24.485 71.475 61.695 71.975
+gilbert_layout::rect m4 27.240 96.695 61.695 97.195
+gilbert_layout::rect m4 28.115 113.830 57.125 114.330
+gilbert_layout::rect m4 12.705 141.650 98.360 142.150
+gilbert_layout::rect m4 77.095 26.310 106.920 26.810
+gilbert_layout::rect m4 74.905 57.490 105.505 57.990
+gilbert_layout::rect m4 73.715 71.475 110.925 71.975
+gilbert_layout::rect m4 73.715 96.695 108.170 97.195
+gilbert_layout::rect m4 78.285 113.830 107.295 114.330
+gilbert_layout::rect m4 51.325 142.570 122.705 143.070
+gilbert_layout::rect m4 39.050 72.505 54.745 73.005
+gilbert_layout::rect m4 81.855 54.610 94.360 55.110
+gilbert_layout::rect m4 52.325 60.970 95.360 61.470
+gilbert_layout::rect m4 83.045 90.090 96.360 90.590
+gilbert_layout::rect m3 67.205 91.420 68.205 153.060
+gilbert_layout::rect m2 65.625 0.000 66.625 0.600
+gilbert_layout::rect m3 65.625 0.000 66.625 128.740
+gilbert_layout::rect m2 68.785 0.000 69.785 0.600
+gilbert_layout::rect m3 68.785 0.000 69.785 128.740
+gilbert_layout::rect m3 63.845 9.540 65.045 38.050
+gilbert_layout::rect m3 70.365 9.540 71.565 38.050
+gilbert_layout::rect m3 62.465 34.670 63.265 70.920
+gilbert_layout::rect m3 72.145 34.670 72.945 70.920
+gilbert_layout::rect m3 61.085 45.280 61.885 144.270
+gilbert_layout::rect m3 73.525 45.280 74.325 144.270
+gilbert_layout::rect m2 60.105 61.150 60.485 61.530
+gilbert_layout::rect m3 60.105 61.150 60.485 61.530
+gilbert_layout::rect m2 60.105 108.610 60.485 108.990
+gilbert_layout::rect m3 60.105 108.610 60.485 108.990
+gilbert_layout::rect m3 60.085 57.530 60.505 57.950
+gilbert_layout::rect m4 60.085 57.530 60.505 57.950
+gilbert_layout::rect m3 60.085 57.530 60.505 109.590
+gilbert_layout::rect m2 74.925 61.730 75.305 62.110
+gilbert_layout::rect m3 74.925 61.730 75.305 62.110
+gilbert_layout::rect m2 74.925 109.190 75.305 109.570
+gilbert_layout::rect m3 74.925 109.190 75.305 109.570
+gilbert_layout::rect m3 74.905 57.530 75.325 57.950
+gilbert_layout::rect m4 74.905 57.530 75.325 57.950
+gilbert_layout::rect m3 74.905 57.530 75.325 109.590
+gilbert_layout::rect m2 59.105 47.620 59.485 48.000
+gilbert_layout::rect m3 59.105 47.620 59.485 48.000
+gilbert_layout::rect m2 59.105 107.450 59.485 107.830
+gilbert_layout::rect m3 59.105 107.450 59.485 107.830
+gilbert_layout::rect m3 59.085 27.855 59.505 28.275
+gilbert_layout::rect m4 59.085 27.855 59.505 28.275
+gilbert_layout::rect m3 59.085 27.855 59.505 110.170
+gilbert_layout::rect m2 75.925 48.200 76.305 48.580
+gilbert_layout::rect m3 75.925 48.200 76.305 48.580
+gilbert_layout::rect m2 75.925 109.770 76.305 110.150
+gilbert_layout::rect m3 75.925 109.770 76.305 110.150
+gilbert_layout::rect m3 75.905 27.855 76.325 28.275
+gilbert_layout::rect m4 75.905 27.855 76.325 28.275
+gilbert_layout::rect m3 75.905 27.855 76.325 110.170
+gilbert_layout::rect m3 57.705 26.310 58.505 78.560
+gilbert_layout::rect m3 76.905 26.310 77.705 78.560
+gilbert_layout::rect m2 56.725 46.460 57.105 46.840
+gilbert_layout::rect m3 56.725 46.460 57.105 46.840
+gilbert_layout::rect m2 56.725 106.290 57.105 106.670
+gilbert_layout::rect m3 56.725 106.290 57.105 106.670
+gilbert_layout::rect m3 56.705 113.870 57.125 114.290
+gilbert_layout::rect m4 56.705 113.870 57.125 114.290
+gilbert_layout::rect m3 56.705 46.440 57.125 114.290
+gilbert_layout::rect m2 78.305 47.040 78.685 47.420
+gilbert_layout::rect m3 78.305 47.040 78.685 47.420
+gilbert_layout::rect m2 78.305 110.350 78.685 110.730
+gilbert_layout::rect m3 78.305 110.350 78.685 110.730
+gilbert_layout::rect m3 78.285 113.870 78.705 114.290
+gilbert_layout::rect m4 78.285 113.870 78.705 114.290
+gilbert_layout::rect m3 78.285 46.440 78.705 114.290
+gilbert_layout::rect m3 55.325 26.450 56.125 34.510
+gilbert_layout::rect m3 79.285 26.450 80.085 34.510
+gilbert_layout::rect m2 54.345 76.420 54.725 76.800
+gilbert_layout::rect m3 54.345 76.420 54.725 76.800
+gilbert_layout::rect m3 54.325 72.545 54.745 72.965
+gilbert_layout::rect m4 54.325 72.545 54.745 72.965
+gilbert_layout::rect m3 54.325 72.545 54.745 76.820
+gilbert_layout::rect m2 80.685 30.630 81.065 31.010
+gilbert_layout::rect m3 80.685 30.630 81.065 31.010
+gilbert_layout::rect m2 80.685 129.500 81.065 129.880
+gilbert_layout::rect m3 80.685 129.500 81.065 129.880
+gilbert_layout::rect m2 80.685 142.130 81.065 142.510
+gilbert_layout::rect m3 80.685 142.130 81.065 142.510
+gilbert_layout::rect m3 80.665 30.610 81.085 142.530
+gilbert_layout::rect m2 53.345 31.790 53.725 32.170
+gilbert_layout::rect m3 53.345 31.790 53.725 32.170
+gilbert_layout::rect m2 53.345 142.710 53.725 143.090
+gilbert_layout::rect m3 53.345 142.710 53.725 143.090
+gilbert_layout::rect m3 53.325 31.770 53.745 143.110
+gilbert_layout::rect m3 81.665 18.760 82.465 55.110
+gilbert_layout::rect m2 52.345 31.210 52.725 31.590
+gilbert_layout::rect m3 52.345 31.210 52.725 31.590
+gilbert_layout::rect m3 52.325 61.010 52.745 61.430
+gilbert_layout::rect m4 52.325 61.010 52.745 61.430
+gilbert_layout::rect m3 52.325 31.190 52.745 61.430
+gilbert_layout::rect m2 83.065 108.030 83.445 108.410
+gilbert_layout::rect m3 83.065 108.030 83.445 108.410
+gilbert_layout::rect m3 83.045 90.130 83.465 90.550
+gilbert_layout::rect m4 83.045 90.130 83.465 90.550
+gilbert_layout::rect m3 83.045 90.130 83.465 108.430
+gilbert_layout::rect m2 51.345 106.870 51.725 107.250
+gilbert_layout::rect m3 51.345 106.870 51.725 107.250
+gilbert_layout::rect m2 51.345 114.230 51.725 114.610
+gilbert_layout::rect m3 51.345 114.230 51.725 114.610
+gilbert_layout::rect m3 51.325 142.610 51.745 143.030
+gilbert_layout::rect m4 51.325 142.610 51.745 143.030
+gilbert_layout::rect m3 51.325 106.850 51.745 143.030
+gilbert_layout::rect m2 84.065 105.710 84.445 106.090
+gilbert_layout::rect m3 84.065 105.710 84.445 106.090
+gilbert_layout::rect m3 84.045 141.690 84.465 142.110
+gilbert_layout::rect m4 84.045 141.690 84.465 142.110
+gilbert_layout::rect m3 84.045 105.690 84.465 142.110
+gilbert_layout::rect m2 42.070 58.920 42.450 59.300
+gilbert_layout::rect m3 42.070 58.920 42.450 59.300
+gilbert_layout::rect m2 42.070 116.550 42.450 116.930
+gilbert_layout::rect m3 42.070 116.550 42.450 116.930
+gilbert_layout::rect m2 42.070 128.920 42.450 129.300
+gilbert_layout::rect m3 42.070 128.920 42.450 129.300
+gilbert_layout::rect m3 42.050 58.900 42.470 129.320
+gilbert_layout::rect m2 41.070 60.080 41.450 60.460
+gilbert_layout::rect m3 41.070 60.080 41.450 60.460
+gilbert_layout::rect m2 41.070 117.130 41.450 117.510
+gilbert_layout::rect m3 41.070 117.130 41.450 117.510
+gilbert_layout::rect m2 41.070 130.080 41.450 130.460
+gilbert_layout::rect m3 41.070 130.080 41.450 130.460
+gilbert_layout::rect m3 41.050 109.745 41.470 110.165
+gilbert_layout::rect m4 41.050 109.745 41.470 110.165
+gilbert_layout::rect m3 41.050 109.745 41.470 110.165
+gilbert_layout::rect m4 41.050 109.745 41.470 110.165
+gilbert_layout::rect m3 41.050 60.060 41.470 130.480
+gilbert_layout::rect m2 40.070 67.290 40.450 67.670
+gilbert_layout::rect m3 40.070 67.290 40.450 67.670
+gilbert_layout::rect m2 40.070 72.030 40.450 72.410
+gilbert_layout::rect m3 40.070 72.030 40.450 72.410
+gilbert_layout::rect m3 40.050 67.270 40.470 72.430
+gilbert_layout::rect m2 39.070 66.710 39.450 67.090
+gilbert_layout::rect m3 39.070 66.710 39.450 67.090
+gilbert_layout::rect m3 39.050 72.545 39.470 72.965
+gilbert_layout::rect m4 39.050 72.545 39.470 72.965
+gilbert_layout::rect m3 39.050 66.690 39.470 72.965
+gilbert_layout::rect m2 38.070 42.810 38.450 43.190
+gilbert_layout::rect m3 38.070 42.810 38.450 43.190
+gilbert_layout::rect m2 38.070 46.970 38.450 47.350
+gilbert_layout::rect m3 38.070 46.970 38.450 47.350
+gilbert_layout::rect m3 38.050 42.790 38.470 47.370
+gilbert_layout::rect m2 37.070 48.130 37.450 48.510
+gilbert_layout::rect m3 37.070 48.130 37.450 48.510
+gilbert_layout::rect m2 37.070 55.340 37.450 55.720
+gilbert_layout::rect m3 37.070 55.340 37.450 55.720
+gilbert_layout::rect m2 37.070 115.970 37.450 116.350
+gilbert_layout::rect m3 37.070 115.970 37.450 116.350
+gilbert_layout::rect m3 37.050 48.110 37.470 116.370
+gilbert_layout::rect m2 36.070 91.430 36.450 91.810
+gilbert_layout::rect m3 36.070 91.430 36.450 91.810
+gilbert_layout::rect m3 36.050 152.350 36.470 152.770
+gilbert_layout::rect m4 36.050 152.350 36.470 152.770
+gilbert_layout::rect m3 36.050 91.410 36.470 152.770
+gilbert_layout::rect m2 35.070 47.550 35.450 47.930
+gilbert_layout::rect m3 35.070 47.550 35.450 47.930
+gilbert_layout::rect m2 35.070 54.760 35.450 55.140
+gilbert_layout::rect m3 35.070 54.760 35.450 55.140
+gilbert_layout::rect m2 35.070 67.870 35.450 68.250
+gilbert_layout::rect m3 35.070 67.870 35.450 68.250
+gilbert_layout::rect m2 35.070 114.810 35.450 115.190
+gilbert_layout::rect m3 35.070 114.810 35.450 115.190
+gilbert_layout::rect m3 35.050 47.530 35.470 115.210
+gilbert_layout::rect m2 34.070 46.390 34.450 46.770
+gilbert_layout::rect m3 34.070 46.390 34.450 46.770
+gilbert_layout::rect m2 34.070 115.390 34.450 115.770
+gilbert_layout::rect m3 34.070 115.390 34.450 115.770
+gilbert_layout::rect m2 34.070 127.760 34.450 128.140
+gilbert_layout::rect m3 34.070 127.760 34.450 128.140
+gilbert_layout::rect m3 34.050 46.370 34.470 128.160
+gilbert_layout::rect m2 33.070 30.630 33.450 31.010
+gilbert_layout::rect m3 33.070 30.630 33.450 31.010
+gilbert_layout::rect m2 33.070 48.710 33.450 49.090
+gilbert_layout::rect m3 33.070 48.710 33.450 49.090
+gilbert_layout::rect m2 33.070 60.660 33.450 61.040
+gilbert_layout::rect m3 33.070 60.660 33.450 61.040
+gilbert_layout::rect m2 33.070 73.190 33.450 73.570
+gilbert_layout::rect m3 33.070 73.190 33.450 73.570
+gilbert_layout::rect m2 33.070 0.110 33.450 0.490
+gilbert_layout::rect m3 33.070 0.110 33.450 0.490
+gilbert_layout::rect m1 33.100 0.140 33.420 0.460
+gilbert_layout::rect m2 33.100 0.140 33.420 0.460
+gilbert_layout::rect m3 33.050 0.090 33.470 73.590
+gilbert_layout::rect m2 92.960 31.210 93.340 31.590
+gilbert_layout::rect m3 92.960 31.210 93.340 31.590
+gilbert_layout::rect m2 92.960 39.420 93.340 39.800
+gilbert_layout::rect m3 92.960 39.420 93.340 39.800
+gilbert_layout::rect m3 92.940 31.190 93.360 39.820
+gilbert_layout::rect m2 93.960 77.590 94.340 77.970
+gilbert_layout::rect m3 93.960 77.590 94.340 77.970
+gilbert_layout::rect m2 93.960 90.270 94.340 90.650
+gilbert_layout::rect m3 93.960 90.270 94.340 90.650
+gilbert_layout::rect m2 93.960 103.530 94.340 103.910
+gilbert_layout::rect m3 93.960 103.530 94.340 103.910
+gilbert_layout::rect m3 93.940 54.650 94.360 55.070
+gilbert_layout::rect m4 93.940 54.650 94.360 55.070
+gilbert_layout::rect m3 93.940 54.650 94.360 103.930
+gilbert_layout::rect m2 94.960 90.850 95.340 91.230
+gilbert_layout::rect m3 94.960 90.850 95.340 91.230
+gilbert_layout::rect m3 94.940 61.010 95.360 61.430
+gilbert_layout::rect m4 94.940 61.010 95.360 61.430
+gilbert_layout::rect m3 94.940 61.010 95.360 91.250
+gilbert_layout::rect m2 95.960 72.270 96.340 72.650
+gilbert_layout::rect m3 95.960 72.270 96.340 72.650
+gilbert_layout::rect m3 95.940 90.130 96.360 90.550
+gilbert_layout::rect m4 95.940 90.130 96.360 90.550
+gilbert_layout::rect m3 95.940 72.250 96.360 90.550
+gilbert_layout::rect m2 96.960 30.630 97.340 31.010
+gilbert_layout::rect m3 96.960 30.630 97.340 31.010
+gilbert_layout::rect m2 96.960 38.840 97.340 39.220
+gilbert_layout::rect m3 96.960 38.840 97.340 39.220
+gilbert_layout::rect m3 96.940 142.610 97.360 143.030
+gilbert_layout::rect m4 96.940 142.610 97.360 143.030
+gilbert_layout::rect m3 96.940 30.610 97.360 143.030
+gilbert_layout::rect m2 97.960 51.540 98.340 51.920
+gilbert_layout::rect m3 97.960 51.540 98.340 51.920
+gilbert_layout::rect m3 97.940 141.690 98.360 142.110
+gilbert_layout::rect m4 97.940 141.690 98.360 142.110
+gilbert_layout::rect m3 97.940 51.520 98.360 142.110
+gilbert_layout::rect m2 98.960 71.690 99.340 72.070
+gilbert_layout::rect m3 98.960 71.690 99.340 72.070
+gilbert_layout::rect m3 98.940 152.350 99.360 152.770
+gilbert_layout::rect m4 98.940 152.350 99.360 152.770
+gilbert_layout::rect m3 98.940 71.670 99.360 152.770
+gilbert_layout::rect m2 99.960 84.220 100.340 84.600
+gilbert_layout::rect m3 99.960 84.220 100.340 84.600
+gilbert_layout::rect m2 99.960 97.480 100.340 97.860
+gilbert_layout::rect m3 99.960 97.480 100.340 97.860
+gilbert_layout::rect m2 99.960 110.160 100.340 110.540
+gilbert_layout::rect m3 99.960 110.160 100.340 110.540
+gilbert_layout::rect m2 99.960 114.810 100.340 115.190
+gilbert_layout::rect m3 99.960 114.810 100.340 115.190
+gilbert_layout::rect m3 99.940 84.200 100.360 115.210
+gilbert_layout::rect m2 100.960 40.000 101.340 40.380
+gilbert_layout::rect m3 100.960 40.000 101.340 40.380
+gilbert_layout::rect m2 100.960 52.700 101.340 53.080
+gilbert_layout::rect m3 100.960 52.700 101.340 53.080
+gilbert_layout::rect m2 100.960 78.170 101.340 78.550
+gilbert_layout::rect m3 100.960 78.170 101.340 78.550
+gilbert_layout::rect m2 100.960 91.430 101.340 91.810
+gilbert_layout::rect m3 100.960 91.430 101.340 91.810
+gilbert_layout::rect m2 100.960 104.110 101.340 104.490
+gilbert_layout::rect m3 100.960 104.110 101.340 104.490
+gilbert_layout::rect m2 100.960 0.110 101.340 0.490
+gilbert_layout::rect m3 100.960 0.110 101.340 0.490
+gilbert_layout::rect m1 100.990 0.140 101.310 0.460
+gilbert_layout::rect m2 100.990 0.140 101.310 0.460
+gilbert_layout::rect m3 100.940 0.090 101.360 104.510
 gilbert_layout::rect psc 0.215 0.215 0.385 0.385
-gilbert_layout::rect psc 0.215 130.775 0.385 130.945
-gilbert_layout::rect psc 127.855 0.215 128.025 0.385
-gilbert_layout::rect psc 127.855 130.775 128.025 130.945
-gilbert_layout::rect mcon 64.035 0.215 64.205 0.385
-gilbert_layout::rect via1 0.170 69.665 0.430 69.925
-gilbert_layout::rect via2 0.160 69.655 0.440 69.935
-gilbert_layout::rect via3 0.140 69.635 0.460 69.955
-gilbert_layout::rect via1 127.810 69.665 128.070 69.925
-gilbert_layout::rect via2 127.800 69.655 128.080 69.935
-gilbert_layout::rect via3 127.780 69.635 128.100 69.955
-gilbert_layout::rect via2 63.680 76.300 64.560 76.580
-gilbert_layout::rect via2 63.680 100.830 64.560 101.110
-gilbert_layout::rect via2 63.680 125.830 64.560 126.110
-gilbert_layout::rect via3 63.680 128.620 64.560 129.500
-gilbert_layout::rect via2 62.100 2.760 62.980 3.640
-gilbert_layout::rect via2 62.100 18.840 62.980 19.720
-gilbert_layout::rect via2 62.100 26.590 62.980 26.870
-gilbert_layout::rect via2 62.100 40.120 62.980 40.400
-gilbert_layout::rect via2 62.100 63.600 62.980 63.880
-gilbert_layout::rect via2 62.100 79.880 62.980 80.160
-gilbert_layout::rect via2 62.100 111.460 62.980 111.740
-gilbert_layout::rect via2 62.100 0.060 62.980 0.540
-gilbert_layout::rect via1 62.100 0.060 62.980 0.540
-gilbert_layout::rect via2 65.260 2.760 66.140 3.640
-gilbert_layout::rect via2 65.260 18.840 66.140 19.720
-gilbert_layout::rect via2 65.260 26.590 66.140 26.870
-gilbert_layout::rect via2 65.260 40.120 66.140 40.400
-gilbert_layout::rect via2 65.260 63.600 66.140 63.880
-gilbert_layout::rect via2 65.260 79.880 66.140 80.160
-gilbert_layout::rect via2 65.260 111.460 66.140 111.740
-gilbert_layout::rect via2 65.260 0.060 66.140 0.540
-gilbert_layout::rect via1 65.260 0.060 66.140 0.540
-gilbert_layout::rect via2 60.320 9.600 61.400 11.080
-gilbert_layout::rect via2 60.320 23.620 61.400 24.500
-gilbert_layout::rect via2 66.840 11.400 67.920 12.880
-gilbert_layout::rect via2 66.840 25.400 67.920 26.280
-gilbert_layout::rect via2 58.940 23.030 59.620 23.310
-gilbert_layout::rect via2 58.940 38.380 59.620 38.660
-gilbert_layout::rect via2 58.940 56.540 59.620 56.820
-gilbert_layout::rect via2 68.620 24.810 69.300 25.090
-gilbert_layout::rect via2 68.620 39.540 69.300 39.820
-gilbert_layout::rect via2 68.620 55.380 69.300 55.660
-gilbert_layout::rect via2 57.560 37.800 58.240 38.080
-gilbert_layout::rect via2 57.560 54.800 58.240 55.080
-gilbert_layout::rect via2 57.560 60.700 58.240 60.980
-gilbert_layout::rect via2 57.560 124.670 58.240 124.950
-gilbert_layout::rect via3 57.560 70.605 58.240 70.985
-gilbert_layout::rect via3 57.560 94.895 58.240 95.275
-gilbert_layout::rect via2 70.000 38.960 70.680 39.240
-gilbert_layout::rect via2 70.000 55.960 70.680 56.240
-gilbert_layout::rect via2 70.000 62.440 70.680 62.720
-gilbert_layout::rect via2 70.000 125.250 70.680 125.530
-gilbert_layout::rect via3 70.000 70.605 70.680 70.985
-gilbert_layout::rect via3 70.000 94.895 70.680 95.275
-gilbert_layout::rect via2 56.570 47.170 56.850 47.450
-gilbert_layout::rect via2 56.570 92.310 56.850 92.590
-gilbert_layout::rect via3 56.550 42.825 56.870 43.145
-gilbert_layout::rect via2 71.390 47.750 71.670 48.030
-gilbert_layout::rect via2 71.390 92.890 71.670 93.170
-gilbert_layout::rect via3 71.370 42.825 71.690 43.145
-gilbert_layout::rect via2 55.570 33.640 55.850 33.920
-gilbert_layout::rect via2 55.570 91.150 55.850 91.430
-gilbert_layout::rect via3 55.550 14.270 55.870 14.590
-gilbert_layout::rect via2 72.390 34.220 72.670 34.500
-gilbert_layout::rect via2 72.390 93.470 72.670 93.750
-gilbert_layout::rect via3 72.370 14.270 72.690 14.590
-gilbert_layout::rect via2 54.570 61.860 54.850 62.140
-gilbert_layout::rect via3 54.550 60.465 54.870 60.785
-gilbert_layout::rect via2 73.390 91.730 73.670 92.010
-gilbert_layout::rect via3 73.370 77.600 73.690 77.920
-gilbert_layout::rect via2 53.570 90.570 53.850 90.850
-gilbert_layout::rect via2 53.570 97.350 53.850 97.630
-gilbert_layout::rect via3 53.550 69.605 53.870 69.925
-gilbert_layout::rect via2 44.850 51.320 45.130 51.600
-gilbert_layout::rect via2 44.850 99.670 45.130 99.950
-gilbert_layout::rect via2 44.850 112.040 45.130 112.320
-gilbert_layout::rect via2 43.850 52.480 44.130 52.760
-gilbert_layout::rect via2 43.850 100.250 44.130 100.530
-gilbert_layout::rect via2 43.850 112.620 44.130 112.900
-gilbert_layout::rect via3 43.830 107.935 44.150 108.255
-gilbert_layout::rect via3 43.830 107.935 44.150 108.255
-gilbert_layout::rect via2 42.850 59.690 43.130 59.970
-gilbert_layout::rect via2 42.850 64.430 43.130 64.710
-gilbert_layout::rect via2 41.850 59.110 42.130 59.390
-gilbert_layout::rect via3 41.830 60.465 42.150 60.785
-gilbert_layout::rect via2 40.850 35.210 41.130 35.490
-gilbert_layout::rect via2 40.850 39.370 41.130 39.650
-gilbert_layout::rect via2 39.850 40.530 40.130 40.810
-gilbert_layout::rect via2 39.850 47.740 40.130 48.020
-gilbert_layout::rect via2 39.850 99.090 40.130 99.370
-gilbert_layout::rect via2 38.850 83.830 39.130 84.110
-gilbert_layout::rect via3 38.830 128.900 39.150 129.220
-gilbert_layout::rect via2 37.850 39.950 38.130 40.230
-gilbert_layout::rect via2 37.850 47.160 38.130 47.440
-gilbert_layout::rect via2 37.850 60.270 38.130 60.550
-gilbert_layout::rect via2 37.850 97.930 38.130 98.210
-gilbert_layout::rect via2 36.850 38.790 37.130 39.070
-gilbert_layout::rect via2 36.850 98.510 37.130 98.790
-gilbert_layout::rect via2 36.850 110.880 37.130 111.160
-gilbert_layout::rect via2 35.850 23.030 36.130 23.310
-gilbert_layout::rect via2 35.850 41.110 36.130 41.390
-gilbert_layout::rect via2 35.850 53.060 36.130 53.340
-gilbert_layout::rect via2 35.850 65.590 36.130 65.870
-gilbert_layout::rect via2 35.850 0.160 36.130 0.440
-gilbert_layout::rect via1 35.860 0.170 36.120 0.430
-gilbert_layout::rect via2 83.110 23.610 83.390 23.890
-gilbert_layout::rect via2 83.110 31.820 83.390 32.100
-gilbert_layout::rect via2 84.110 63.510 84.390 63.790
-gilbert_layout::rect via3 84.090 77.600 84.410 77.920
-gilbert_layout::rect via2 85.110 23.030 85.390 23.310
-gilbert_layout::rect via2 85.110 31.240 85.390 31.520
-gilbert_layout::rect via3 85.090 69.605 85.410 69.925
-gilbert_layout::rect via2 86.110 62.930 86.390 63.210
-gilbert_layout::rect via3 86.090 128.900 86.410 129.220
-gilbert_layout::rect via2 87.110 32.400 87.390 32.680
-gilbert_layout::rect via2 87.110 43.940 87.390 44.220
-gilbert_layout::rect via2 87.110 0.160 87.390 0.440
-gilbert_layout::rect via1 87.120 0.170 87.380 0.430
-gilbert_layout::rect via3 87.090 63.675 87.410 63.995
-gilbert_layout::pin VDD 1 m4 63.620 128.560 64.620 129.560
-gilbert_layout::pin VSS 2 m1 63.820 0.000 64.420 0.600
-gilbert_layout::pin RFP 3 m4 0.000 13.930 1.000 14.930
-gilbert_layout::pin RFN 4 m4 127.240 13.930 128.240 14.930
-gilbert_layout::pin LOP 5 m4 0.000 42.485 1.000 43.485
-gilbert_layout::pin LON 6 m4 127.240 42.485 128.240 43.485
-gilbert_layout::pin IFP 7 m4 41.115 70.545 41.615 71.045
-gilbert_layout::pin IFP 7 m4 42.425 94.835 42.925 95.335
-gilbert_layout::pin IFN 8 m4 86.620 70.545 87.120 71.045
-gilbert_layout::pin IFN 8 m4 85.315 94.835 85.815 95.335
+gilbert_layout::rect psc 0.215 154.275 0.385 154.445
+gilbert_layout::rect psc 135.025 0.215 135.195 0.385
+gilbert_layout::rect psc 135.025 154.275 135.195 154.445
+gilbert_layout::rect mcon 67.620 0.215 67.790 0.385
+gilbert_layout::rect via1 0.170 71.595 0.430 71.855
+gilbert_layout::rect via2 0.160 71.585 0.440 71.865
+gilbert_layout::rect via3 0.140 71.565 0.460 71.885
+gilbert_layout::rect via1 0.170 145.805 0.430 146.065
+gilbert_layout::rect via2 0.160 145.795 0.440 146.075
+gilbert_layout::rect via3 0.140 145.775 0.460 146.095
+gilbert_layout::rect via1 134.980 71.595 135.240 71.855
+gilbert_layout::rect via2 134.970 71.585 135.250 71.865
+gilbert_layout::rect via3 134.950 71.565 135.270 71.885
+gilbert_layout::rect via1 134.980 125.850 135.240 126.110
+gilbert_layout::rect via2 134.970 125.840 135.250 126.120
+gilbert_layout::rect via3 134.950 125.820 135.270 126.140
+gilbert_layout::rect via1 134.980 145.805 135.240 146.065
+gilbert_layout::rect via2 134.970 145.795 135.250 146.075
+gilbert_layout::rect via3 134.950 145.775 135.270 146.095
+gilbert_layout::rect via2 67.265 91.490 68.145 91.770
+gilbert_layout::rect via2 67.265 117.760 68.145 118.040
+gilbert_layout::rect via2 67.265 144.500 68.145 144.780
+gilbert_layout::rect via3 67.265 152.120 68.145 153.000
+gilbert_layout::rect via2 65.685 2.760 66.565 3.640
+gilbert_layout::rect via2 65.685 19.420 66.565 20.300
+gilbert_layout::rect via2 65.685 38.300 66.565 38.580
+gilbert_layout::rect via2 65.685 54.150 66.565 54.430
+gilbert_layout::rect via2 65.685 78.790 66.565 79.070
+gilbert_layout::rect via2 65.685 95.070 66.565 95.350
+gilbert_layout::rect via2 65.685 128.390 66.565 128.670
+gilbert_layout::rect via2 65.685 0.060 66.565 0.540
+gilbert_layout::rect via1 65.685 0.060 66.565 0.540
+gilbert_layout::rect via2 68.845 2.760 69.725 3.640
+gilbert_layout::rect via2 68.845 19.420 69.725 20.300
+gilbert_layout::rect via2 68.845 38.300 69.725 38.580
+gilbert_layout::rect via2 68.845 54.150 69.725 54.430
+gilbert_layout::rect via2 68.845 78.790 69.725 79.070
+gilbert_layout::rect via2 68.845 95.070 69.725 95.350
+gilbert_layout::rect via2 68.845 128.390 69.725 128.670
+gilbert_layout::rect via2 68.845 0.060 69.725 0.540
+gilbert_layout::rect via1 68.845 0.060 69.725 0.540
+gilbert_layout::rect via2 63.905 9.600 64.985 11.080
+gilbert_layout::rect via2 63.905 35.330 64.985 36.210
+gilbert_layout::rect via2 70.425 11.400 71.505 12.880
+gilbert_layout::rect via2 70.425 37.110 71.505 37.990
+gilbert_layout::rect via2 62.525 34.740 63.205 35.020
+gilbert_layout::rect via2 62.525 52.410 63.205 52.690
+gilbert_layout::rect via2 62.525 70.570 63.205 70.850
+gilbert_layout::rect via2 72.205 36.520 72.885 36.800
+gilbert_layout::rect via2 72.205 53.570 72.885 53.850
+gilbert_layout::rect via2 72.205 69.410 72.885 69.690
+gilbert_layout::rect via2 61.145 45.350 61.825 45.630
+gilbert_layout::rect via2 61.145 51.830 61.825 52.110
+gilbert_layout::rect via2 61.145 68.830 61.825 69.110
+gilbert_layout::rect via2 61.145 75.310 61.825 75.590
+gilbert_layout::rect via2 61.145 143.340 61.825 143.620
+gilbert_layout::rect via3 61.145 71.535 61.825 71.915
+gilbert_layout::rect via3 61.145 96.755 61.825 97.135
+gilbert_layout::rect via2 73.585 45.930 74.265 46.210
+gilbert_layout::rect via2 73.585 52.990 74.265 53.270
+gilbert_layout::rect via2 73.585 69.990 74.265 70.270
+gilbert_layout::rect via2 73.585 77.050 74.265 77.330
+gilbert_layout::rect via2 73.585 143.920 74.265 144.200
+gilbert_layout::rect via3 73.585 71.535 74.265 71.915
+gilbert_layout::rect via3 73.585 96.755 74.265 97.135
+gilbert_layout::rect via2 60.155 61.200 60.435 61.480
+gilbert_layout::rect via2 60.155 108.660 60.435 108.940
+gilbert_layout::rect via3 60.135 57.580 60.455 57.900
+gilbert_layout::rect via2 74.975 61.780 75.255 62.060
+gilbert_layout::rect via2 74.975 109.240 75.255 109.520
+gilbert_layout::rect via3 74.955 57.580 75.275 57.900
+gilbert_layout::rect via2 59.155 47.670 59.435 47.950
+gilbert_layout::rect via2 59.155 107.500 59.435 107.780
+gilbert_layout::rect via3 59.135 27.905 59.455 28.225
+gilbert_layout::rect via2 75.975 48.250 76.255 48.530
+gilbert_layout::rect via2 75.975 109.820 76.255 110.100
+gilbert_layout::rect via3 75.955 27.905 76.275 28.225
+gilbert_layout::rect via2 57.765 32.420 58.445 32.700
+gilbert_layout::rect via2 57.765 74.730 58.445 75.010
+gilbert_layout::rect via3 57.765 26.370 58.445 26.750
+gilbert_layout::rect via2 76.965 33.580 77.645 33.860
+gilbert_layout::rect via2 76.965 78.210 77.645 78.490
+gilbert_layout::rect via3 76.965 26.370 77.645 26.750
+gilbert_layout::rect via2 56.775 46.510 57.055 46.790
+gilbert_layout::rect via2 56.775 106.340 57.055 106.620
+gilbert_layout::rect via3 56.755 113.920 57.075 114.240
+gilbert_layout::rect via2 78.355 47.090 78.635 47.370
+gilbert_layout::rect via2 78.355 110.400 78.635 110.680
+gilbert_layout::rect via3 78.335 113.920 78.655 114.240
+gilbert_layout::rect via2 55.385 26.520 56.065 26.800
+gilbert_layout::rect via2 55.385 33.000 56.065 33.280
+gilbert_layout::rect via2 79.345 27.100 80.025 27.380
+gilbert_layout::rect via2 79.345 34.160 80.025 34.440
+gilbert_layout::rect via2 54.395 76.470 54.675 76.750
+gilbert_layout::rect via3 54.375 72.595 54.695 72.915
+gilbert_layout::rect via2 80.735 30.680 81.015 30.960
+gilbert_layout::rect via2 80.735 129.550 81.015 129.830
+gilbert_layout::rect via2 80.735 142.180 81.015 142.460
+gilbert_layout::rect via2 53.395 31.840 53.675 32.120
+gilbert_layout::rect via2 53.395 142.760 53.675 143.040
+gilbert_layout::rect via2 81.725 18.830 82.405 19.110
+gilbert_layout::rect via3 81.725 54.670 82.405 55.050
+gilbert_layout::rect via2 52.395 31.260 52.675 31.540
+gilbert_layout::rect via3 52.375 61.060 52.695 61.380
+gilbert_layout::rect via2 83.115 108.080 83.395 108.360
+gilbert_layout::rect via3 83.095 90.180 83.415 90.500
+gilbert_layout::rect via2 51.395 106.920 51.675 107.200
+gilbert_layout::rect via2 51.395 114.280 51.675 114.560
+gilbert_layout::rect via3 51.375 142.660 51.695 142.980
+gilbert_layout::rect via2 84.115 105.760 84.395 106.040
+gilbert_layout::rect via3 84.095 141.740 84.415 142.060
+gilbert_layout::rect via2 42.120 58.970 42.400 59.250
+gilbert_layout::rect via2 42.120 116.600 42.400 116.880
+gilbert_layout::rect via2 42.120 128.970 42.400 129.250
+gilbert_layout::rect via2 41.120 60.130 41.400 60.410
+gilbert_layout::rect via2 41.120 117.180 41.400 117.460
+gilbert_layout::rect via2 41.120 130.130 41.400 130.410
+gilbert_layout::rect via3 41.100 109.795 41.420 110.115
+gilbert_layout::rect via3 41.100 109.795 41.420 110.115
+gilbert_layout::rect via2 40.120 67.340 40.400 67.620
+gilbert_layout::rect via2 40.120 72.080 40.400 72.360
+gilbert_layout::rect via2 39.120 66.760 39.400 67.040
+gilbert_layout::rect via3 39.100 72.595 39.420 72.915
+gilbert_layout::rect via2 38.120 42.860 38.400 43.140
+gilbert_layout::rect via2 38.120 47.020 38.400 47.300
+gilbert_layout::rect via2 37.120 48.180 37.400 48.460
+gilbert_layout::rect via2 37.120 55.390 37.400 55.670
+gilbert_layout::rect via2 37.120 116.020 37.400 116.300
+gilbert_layout::rect via2 36.120 91.480 36.400 91.760
+gilbert_layout::rect via3 36.100 152.400 36.420 152.720
+gilbert_layout::rect via2 35.120 47.600 35.400 47.880
+gilbert_layout::rect via2 35.120 54.810 35.400 55.090
+gilbert_layout::rect via2 35.120 67.920 35.400 68.200
+gilbert_layout::rect via2 35.120 114.860 35.400 115.140
+gilbert_layout::rect via2 34.120 46.440 34.400 46.720
+gilbert_layout::rect via2 34.120 115.440 34.400 115.720
+gilbert_layout::rect via2 34.120 127.810 34.400 128.090
+gilbert_layout::rect via2 33.120 30.680 33.400 30.960
+gilbert_layout::rect via2 33.120 48.760 33.400 49.040
+gilbert_layout::rect via2 33.120 60.710 33.400 60.990
+gilbert_layout::rect via2 33.120 73.240 33.400 73.520
+gilbert_layout::rect via2 33.120 0.160 33.400 0.440
+gilbert_layout::rect via1 33.130 0.170 33.390 0.430
+gilbert_layout::rect via2 93.010 31.260 93.290 31.540
+gilbert_layout::rect via2 93.010 39.470 93.290 39.750
+gilbert_layout::rect via2 94.010 77.640 94.290 77.920
+gilbert_layout::rect via2 94.010 90.320 94.290 90.600
+gilbert_layout::rect via2 94.010 103.580 94.290 103.860
+gilbert_layout::rect via3 93.990 54.700 94.310 55.020
+gilbert_layout::rect via2 95.010 90.900 95.290 91.180
+gilbert_layout::rect via3 94.990 61.060 95.310 61.380
+gilbert_layout::rect via2 96.010 72.320 96.290 72.600
+gilbert_layout::rect via3 95.990 90.180 96.310 90.500
+gilbert_layout::rect via2 97.010 30.680 97.290 30.960
+gilbert_layout::rect via2 97.010 38.890 97.290 39.170
+gilbert_layout::rect via3 96.990 142.660 97.310 142.980
+gilbert_layout::rect via2 98.010 51.590 98.290 51.870
+gilbert_layout::rect via3 97.990 141.740 98.310 142.060
+gilbert_layout::rect via2 99.010 71.740 99.290 72.020
+gilbert_layout::rect via3 98.990 152.400 99.310 152.720
+gilbert_layout::rect via2 100.010 84.270 100.290 84.550
+gilbert_layout::rect via2 100.010 97.530 100.290 97.810
+gilbert_layout::rect via2 100.010 110.210 100.290 110.490
+gilbert_layout::rect via2 100.010 114.860 100.290 115.140
+gilbert_layout::rect via2 101.010 40.050 101.290 40.330
+gilbert_layout::rect via2 101.010 52.750 101.290 53.030
+gilbert_layout::rect via2 101.010 78.220 101.290 78.500
+gilbert_layout::rect via2 101.010 91.480 101.290 91.760
+gilbert_layout::rect via2 101.010 104.160 101.290 104.440
+gilbert_layout::rect via2 101.010 0.160 101.290 0.440
+gilbert_layout::rect via1 101.020 0.170 101.280 0.430
+gilbert_layout::pin VDD 1 m4 67.205 152.060 68.205 153.060
+gilbert_layout::pin VSS 2 m1 67.405 0.000 68.005 0.600
+gilbert_layout::pin RF 3 m4 0.000 125.480 1.000 126.480
+gilbert_layout::pin LOP 4 m4 0.000 44.485 1.000 45.485
+gilbert_layout::pin LON 5 m4 134.410 44.485 135.410 45.485
+gilbert_layout::pin IFP 6 m4 42.840 71.475 43.340 71.975
+gilbert_layout::pin IFP 6 m4 44.215 96.695 44.715 97.195
+gilbert_layout::pin IFN 7 m4 92.070 71.475 92.570 71.975
+gilbert_layout::pin IFN 7 m4 90.690 96.695 91.190 97.195
+gilbert_layout::pin IFO 8 m3 53.435 142.800 53.635 143.000
 
 foreach cell [cellname list allcells] {
     if {![string match (*) $cell]} { load $cell; save $cell }

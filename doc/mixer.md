@@ -1,6 +1,6 @@
 # Gilbert mixer
 
-The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. The S2D input stage and the D2S output stage come later, so the RF input is the differential port pair RFP/RFN for now.
+The mixer is a double-balanced Gilbert cell on SKY130 at 1.8 V. The block as built holds its core: a tail-less, degenerated RF pair, a switching LO quad, res_high_po loads with PMOS current sources beside them that an IF common-mode loop sets, MIM capacitors that place the IF pole, and a constant-gm bias with a start-up circuit and a replica that biases the RF gates. In front of the core sits the S2D input stage, which takes the single-ended RF port, and beside the IF nodes the D2S output stage, which drives IFO (see S2D and D2S stages). Both are sized by the tool and drawn by the layout emitter. After extraction the S2D gives the chain about 3 dB, against 4 dB on the schematic, and it took four attempts to get there (After extraction, below).
 
 Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` (`make emit`): the netlist design/gilbert_mixer/gilbert_mixer.spice and the Magic script design/gilbert_mixer/gilbert_mixer_layout.tcl.
 
@@ -10,9 +10,10 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 |---|---|---|
 | VDD | supply | 1.8 V nominal (1.71 V to 1.89 V) |
 | VSS | supply | ground and substrate |
-| RFP, RFN | input | differential RF, MIM coupled to the RF gates (until the S2D stage exists) |
+| RF | input | single-ended RF, MIM coupled to the S2D's gate |
 | LOP, LON | input | differential LO, MIM coupled, biased on chip |
 | IFP, IFN | output | differential IF, where the specification's rows are measured |
+| IFO | output | single-ended IF from the D2S stage, for a high-impedance probe |
 
 ## Cells as built
 
@@ -27,7 +28,7 @@ Everything here is emitted by `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1
 | CM sense | RC1a-b, RC2a-b | res_high_po_0p35, 30 k a side from IFP and IFN to CMS |
 | CM reference divider | RM1a-c, RM2a-d | res_high_po_0p35, 36 k over 54 k, so CMR is 0.6 VDD |
 | Miller capacitors | CC1, CC2 | cap_mim_m3_1 24.01 um from CMG to IFP and to IFN |
-| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 21.77 um a node |
+| IF pole | CIF1, CIF2 | one cap_mim_m3_1 plate of 21.63 um a node |
 | RF coupling and bias | CR1, CR2, RB1, RB2 | cap_mim_m3_1 25.26 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBRF |
 | LO coupling and bias | CL1, CL2, RL1, RL2 | cap_mim_m3_1 27.05 um, bottom plate on the port; res_high_po_0p35 L=10.09 from VBLO |
 | LO bias divider | RV1a-b, RV2a-c | res_high_po_0p35 strips, 17.3 k over 42.7 k |
@@ -48,9 +49,9 @@ The sizing follows the resistive approach of the reference thesis (CMOS Mixer Ci
 5. Stack and loads. At ss_hot the RF device gets V* plus rf_margin (0.1 V) plus 50 mV, with V* = 2/(gm/ID), which sets the quad's source and so the LO bias from its res_high_po divider. The IF common-mode loop holds the IF nodes at 0.6 VDD, so the loads no longer set the headroom. Each load is sized to carry 35 percent of the RF current at tt (rounded down), and the PMOS sources carry the rest.
 6. IF common-mode loop. The sources are sized at gm/ID = 7 at L = 0.5 for their current at tt. The Miller capacitors from CMG to each IF node are set for a loop unity-gain frequency of 10 MHz at tt from the amplifier's gm, and they count in the IF pole. The sense strings are 30 k a side and the reference divider draws 20 uA.
 7. IF pole. The IF capacitors, with the Miller capacitors and the drains, place the pole at 180 MHz at tt. The tool checks at every corner that the pole stays above 110 MHz and takes at least 6 dB off the f_lo line.
-8. Checks. At each locked corner it predicts the currents, the stack, the loop, the gain, IIP3 and P1dB, and refuses a point that leaves the quad, the RF device, the IF sources or the amplifier's input pair too little margin over VDSAT, leaves the sources no current, gives the loop under 65 degrees of phase margin, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the planned S2D's gain (rule s2d_gain_db) and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The planned S2D and D2S current (0.95 mA, 10 percent more at the extremes) is counted in that limit until those stages exist. It searches the RF current up to 1.3 mA a device. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 4 dB S2D, plus 1 dB), or else the most worst-corner gain.
+8. Checks. At each locked corner it predicts the currents, the stack, the loop, the gain, IIP3 and P1dB, and refuses a point that leaves the quad, the RF device, the IF sources or the amplifier's input pair too little margin over VDSAT, leaves the sources no current, gives the loop under 65 degrees of phase margin, gives an RF gate less than it needs, starves the quad (less than 1.3 times the signal peak at -10 dBm or at the two-tone peak), or draws more than 3.9 mA. The signal peaks and the IF swing are taken through the S2D's predicted gain at that corner and the core's, because the RF pair sees the pin amplitude after the S2D. The margin is VDS - VDSAT, held to quad_margin for the quad at the trough of the IF swing and to rf_margin for the RF device (both 0.1 V until simulation sets them). The tables hold no VDSAT, so it is taken as 2/(gm/ID). The report prints the IF common mode and each device's VDS, VDSAT and margin at every corner. The S2D and D2S currents, and the S2D's bias divider, are predicted at each corner and counted in that limit. It searches the RF current up to 1.3 mA a device. Of the points that meet the IIP3 need it keeps the least current whose worst-corner gain meets the core's goal (the target less the planned 4 dB S2D, plus 1 dB), or else the most worst-corner gain.
 
-The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S reserve, is 3.55 to 3.76 mA, against the 3.9 mA refusal.
+The quad check over the whole chain is what moved the plan. With the planned S2D at 5 dB and the RF pair at 1.0 mA and 0.2 V of overdrive, the quad pair's DC current fell to 0.98 to 1.13 times the signal peak at tt and ff_cold, and every point of the search was refused. The ratio goes as I_DC R_out/A for a total gain A, so the core now runs 1.2 mA a device at 0.25 V of overdrive, gets more of its gain from R_out through the loop, and leaves the S2D 4 dB, the low end of its planned 4 to 6 dB. The block's predicted current, with the S2D and D2S, is 3.63 to 3.72 mA, against the 3.9 mA refusal.
 
 The prediction solves each corner from the tables rather than from fitted constants:
 
@@ -63,13 +64,13 @@ The prediction solves each corner from the tables rather than from fitted consta
 
 The IIP3 that the core needs follows from the chain: with the planned S2D stage of 4 dB and its own IIP3 6 dB above the target, 1/A^2 = 1/A_s2d^2 + G_s2d^2/A_core^2 asks the core for 7.26 dBm at its input for the +2 dBm target.
 
-Predicted by the tool at each locked corner (core alone, `jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` on 2026-12-25, whose output is the committed netlist). VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the planned 4 dB S2D:
+Predicted by the tool at each locked corner (`jarsize::mixer gilbert -rf 900e6 -lo 880e6 -vdd 1.8 -gain 8 -iip3 2` on 2026-12-25, with the S2D and D2S sized). Gain, IIP3 and P1dB are the core's, at its differential RF pins. VDS quad is at the trough of the IF swing at -10 dBm, and the quad ratio takes the signal through the S2D's predicted gain at each corner:
 
-| corner | VDD (V) | RF device (mA) | block plus reserve (mA) | IF common mode (V) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
+| corner | VDD (V) | RF device (mA) | block with S2D and D2S (mA) | IF common mode (V) | VDS RF (V) | VDS quad (V) | gain (dB) | IIP3 (dBm) | P1dB (dBm) | IF pole (MHz) | quad DC over signal peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 | 1.177 | 3.550 | 1.080 | 0.435 | 0.471 | 5.70 | 12.34 | -2.38 | 180 | 1.52 |
-| ss_hot | 1.710 | 1.237 | 3.761 | 1.026 | 0.364 | 0.496 | 4.97 | 13.23 | -0.92 | 158 | 1.80 |
-| ff_cold | 1.890 | 1.205 | 3.713 | 1.134 | 0.531 | 0.416 | 6.57 | 11.05 | -3.66 | 214 | 1.31 |
+| tt | 1.800 | 1.177 | 3.628 | 1.080 | 0.435 | 0.478 | 5.70 | 12.34 | -2.38 | 180 | 1.58 |
+| ss_hot | 1.710 | 1.237 | 3.717 | 1.026 | 0.364 | 0.502 | 4.97 | 13.23 | -0.92 | 158 | 1.87 |
+| ff_cold | 1.890 | 1.205 | 3.717 | 1.134 | 0.531 | 0.416 | 6.57 | 11.05 | -3.66 | 214 | 1.31 |
 
 and for the loop, with the margin VDS - VDSAT of the amplifier's input devices and its tail:
 
@@ -82,6 +83,86 @@ and for the loop, with the margin VDS - VDSAT of the amplifier's input devices a
 Only MA2, whose drain is CMG, is refused under 0.1 V. MA1's drain is the mirror's diode and the tail's is CMT, and both have less than the margin at ss_hot. In the predicted figures the tail is out of saturation there, which lowers its current and the loop gain but leaves the loop stable (cmloop bench below). Widening the amplifier moves CMT up, but the layout's IF jog does not fit at those sizes yet, so this stands in signoff/pending (jarsize:loop:amp_headroom).
 
 The IIP3 prediction holds the RF device's own distortion only. With the loop the quad keeps 0.4 to 0.5 V of VDS at every corner, where the first cut left it 0.30 V at ss_hot, and the prediction now comes within 2.2 dB of the two-tone bench at all three corners (see Prediction against simulation).
+
+## S2D and D2S stages
+
+The S2D is a degenerated differential pair of nfet_01v8 units (MI1, MI2, W=5 L=0.15) over a tail of reference units (MIT, W=4 L=1, each a copy of MB1). RF drives MI1's gate through CI1, and CI2 decouples MI2's gate, so the pair sees the whole pin amplitude as its differential input. Both gates sit on VBS, which a res_high_po divider (RV3, RV4) sets and CBS decouples. The res_high_po loads RDI1 and RDI2 give RFP and RFN, which CR1 and CR2 carry to the RF pair's gates. The D2S is a pair (MO1, MO2) on IFP and IFN with a pfet mirror load (MO3, MO4), whose output is IFO, over its own tail of reference units (MOT).
+
+| group | devices | size |
+|---|---|---|
+| S2D pair | MI1a-b, MI2a-b | 2 units of nfet_01v8 W=5 L=0.15 a side |
+| S2D degeneration | RI1a-b, RI2a-b | two res_high_po_5p73 strips L=0.85 in parallel a side, to the tail node TI |
+| S2D tail | MITa-ah | 34 units of nfet W=4 L=1 on VN |
+| S2D loads | RDI1, RDI2 | res_high_po_1p41 L=3.15 to VDD |
+| S2D coupling and bias | CI1, CI2, RGI1, RGI2 | cap_mim_m3_1 25.26 um; res_high_po_0p35 L=10.09 from VBS |
+| S2D bias divider | RV3, RV4a-d, CBS | res_high_po_0p35, 7.2 k over 52.8 k, so VBS is 0.88 VDD |
+| D2S pair | MO1a-b, MO2a-b | 2 units of nfet W=5 L=0.15 a side |
+| D2S mirror | MO3a-b, MO4a-b | 2 units of pfet W=10 L=0.5 a side |
+| D2S tail | MOTa-g | 7 units of nfet W=4 L=1 on VN |
+
+`jarsize::mixer::stages` sizes both from the tables, inside the search, so every point's checks and current hold them:
+
+1. Tails. Each tail takes whole reference units for its current at tt, 0.90 mA for the S2D and 0.17 mA for the D2S (rules s2d_current and d2s_current). With 28.1 uA a unit that is 34 and 7 units. The architecture's plan was 0.6 and 0.35 mA, but after extraction the S2D needs the larger share (After extraction).
+2. S2D pair and degeneration. The pair starts at one unit and the degeneration at gm Rs = 0.2, drawn as res_high_po_5p73 strips in parallel. Rs steps up by 0.05 in gm Rs while the pair's own IIP3 is short of the target plus 6 dB at any corner. A margin that falls short moves the pair to one more unit, up to the most that keep 0.2 V of overdrive (2/(gm/ID)) at tt. One unit at 0.33 mA leaves the pair 0.39 V of VDSAT at ss_hot, and with the tail's need below it no load is short enough for both, so the tool takes two units.
+3. VBS. The divider is placed so that the tail keeps VDSAT plus 0.1 V at ss_hot on the trough of a -10 dBm signal, where the tail node falls by half the input amplitude. The tail's VDSAT is 2/(gm/ID) of a unit at MB1's own bias, 0.31 V at ss_hot, so VBS sits higher than the 0.83 VDD of the first sweep.
+4. Load. The load gives the planned 4 dB (rule s2d_gain_db) at f_rf with the output pole, at the corner of most gain. The quad's ratio is held to the whole chain's gain, and with the load set for 4 dB at tt the S2D gave 4.4 dB at ff_cold, which took the ratio there under 1.3 and moved the search to a smaller core with 2.4 dB at ss_hot. The load is never longer than leaves the pair its margin at DC.
+5. D2S. The pair is at gm/ID 12 and the mirror at gm/ID 5 (L=0.5), each for half the tail. The pair's gates count in the IF node's capacitance, so the IF MIMs shrink from 21.77 to 21.61 um to keep the pole at 180 MHz at tt.
+
+The prediction at each corner solves the S2D's DC point from the tables: the tail carries what its units give at VN and the tail node's voltage, and the tail node settles where the pair's VGS and the drop on Rs leave it below VBS. The gain is g1 R_L/sqrt(1 + (f_rf/f_p)^2), with R_L the load beside the pair's degenerated output resistance and the RF gate's bias resistor. The output node holds the RF pair's gate through CR1 (about 72 fF), the pair's drain (rule drain_cap) and 150 fF for the coupling plate's bottom plate and the wiring (rule s2d_node_cap), which the schematic does not have. The extraction puts about 92 fF of wiring and bottom plate there, and 150 fF is what brings the prediction near the extracted gain (After extraction). For IIP3 we take b1, b2 and b3 of one degenerated device (as for the RF pair). The tail holds the pair's sum, so its node moves by -b2 v^2/(4 b1), and a differential input v gives g1 = b1 and g3 = b3/4 - b2^2/(2 b1). For a square-law pair this is the familiar sqrt(32/3) Vov. The chain's IIP3 takes the S2D's and the core's third-order terms in phase. The S2D's margins are taken on the trough at -10 dBm. The tail's VDS is the tail node less half the input amplitude, and the pair's is its drain less half the output swing, less its source raised by half the input and its own signal current through Rs. The D2S's current and its tail's margin are printed but not refused.
+
+Predicted by the tool for the sizing of commit c0e30ec (0.65 mA S2D, 0.35 mA D2S, 30 fF node rule), in the same run as the core's table above. The current sizing's figures are in After extraction.
+
+| corner | S2D current (mA) | S2D gain (dB) | output pole (MHz) | S2D own IIP3 (dBm) | tail margin (V) | pair margin (V) | VBS (V) | D2S current (mA) | D2S tail margin (V) | chain gain (dB) | chain IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.664 | 3.63 | 1853 | 9.84 | 0.262 | 0.530 | 1.536 | 0.334 | -0.026 | 9.32 | 6.23 |
+| ss_hot | 0.674 | 3.63 | 1536 | 11.05 | 0.101 | 0.442 | 1.459 | 0.302 | -0.116 | 8.60 | 7.25 |
+| ff_cold | 0.667 | 4.01 | 2295 | 8.26 | 0.442 | 0.572 | 1.613 | 0.345 | 0.075 | 10.58 | 4.60 |
+
+The D2S tail has no margin at tt and ss_hot. Its gates sit at the IF common mode, 1.03 V at ss_hot, and the pair's VGS leaves the tail node at 0.19 V, so it carries 0.30 mA there against 0.33 mA at tt. IFO is a test output, so this is printed rather than refused.
+
+The tool refuses a sizing whose S2D tail (MIT) or pair (MI1) has less than 0.1 V over VDSAT at any corner, whose S2D own IIP3 is under the target plus 6 dB at any corner, or whose total current passes 3.9 mA, and names the corner, the stage's device and, for the current, the S2D's and D2S's share.
+
+### S2D prediction against simulation
+
+The schematic runs are `signoff sim signoff/mixer.toml op|conv|twotone --schematic --corner CORNER` (with the twotone post script) in a copy of this worktree, with the tool's netlist of the sizing above and single-ended copies of the benches (50 ohm source into RF, the DFT on v(rf), IFO left open), 2026-12-25. The core alone is the sized mixer of Prediction against simulation. The S2D's gain is the chain's conv gain less the core's. Its own IIP3 is what the cascade leaves once the core's IIP3, referred to the pin through the simulated S2D gain, is taken out of the chain's, with the terms in phase as in the prediction.
+
+| corner | S2D gain predicted (dB) | S2D gain simulated (dB) | S2D own IIP3 predicted (dBm) | S2D own IIP3 from simulation (dBm) | chain gain predicted / simulated (dB) | chain IIP3 predicted / simulated (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 3.63 | 4.02 (10.07 less 6.05) | 9.84 | 10.06 (chain 4.85, core 10.43) | 9.32 / 10.07 | 6.23 / 4.85 |
+| ss_hot | 3.63 | 4.26 (9.68 less 5.42) | 11.05 | 9.66 (chain 4.64, core 10.54) | 8.60 / 9.68 | 7.25 / 4.64 |
+| ff_cold | 4.01 | 4.18 (10.96 less 6.78) | 8.26 | 10.40 (chain 3.59, core 8.78) | 10.58 / 10.96 | 4.60 / 3.59 |
+
+At tt the gain is predicted 0.39 dB low and the own IIP3 0.22 dB low, inside the aims of 1.5 dB and 3 dB, so no `jarsize:predict` row is needed. The gap is the 30 fF of plate and wiring that the schematic lacks, worth 0.41 dB at tt through the pole (1853 MHz, 2548 MHz without it). At the other corners the gain is 0.17 to 0.63 dB low and the own IIP3 1.39 dB high at ss_hot and 2.14 dB low at ff_cold. The simulated S2D gain does not rise at ff_cold as the prediction does. The chain meets its +2 dBm and 8 dB at all three corners on the schematic, with the least IIP3 at ff_cold.
+
+The op bench gives the S2D's nodes within 10 mV of the prediction (tail node 0.565, 0.460 and 0.702 V against 0.563, 0.455 and 0.702 V at tt, ss_hot and ff_cold, sources 0.603, 0.505 and 0.735 V, outputs 1.494, 1.347 and 1.627 V). The block draws 3.564, 3.651 and 3.652 mA against 3.628, 3.717 and 3.717 mA predicted, 1.8 percent under. These runs are on the schematic only, with the D2S of commit c0e30ec (one 11.5 um pair device and one 19.5 um mirror device a side). The D2S is now drawn in whole units, 4 RF units a side for the pair and 2 IF-source units a side for the mirror, because a 19.5 um PMOS left its diffusion more than 15 um from the n-tap (LU.3).
+
+### After extraction
+
+The first extracted run is `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on the views of commit c81dcde, 2026-12-25. LVS and extraction passed. DRC failed on LU.3 at the D2S mirror, which commit 8c8de31 mends by moving the mirror in the PMOS array, with no other device moved. The core alone is the CI run of commit eeb8bbd.
+
+| corner | chain gain (dB) | core alone (dB) | chain IIP3 (dBm) | input P1dB (dBm) | idd (mA) | S2D current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 4.55 | 4.42 | 8.03 | above -2.04 (lower bound) | 3.59 | 0.54 |
+| ss_hot | 3.80 | 3.88 | not finished when this was written | above -2.03 (lower bound) | 3.68 | 0.56 |
+| ff_cold | 5.27 | 4.77 | 7.04 | -2.66 | 3.63 | 0.53 |
+
+So the S2D gives -0.1 to +0.5 dB after extraction against 4.0 to 4.3 dB on the schematic. The extracted wiring and plate capacitance on its output nets explains most of it. Summed over every piece of each net, RFP carries 117 fF, GRF1 114 fF and GI1 100 fF. Of each, about 56 fF is the coupling capacitor's own plate-to-plate term, which lies across the capacitor and loads nothing, so about 60 fF of wiring and bottom plate sits on RFP and about 58 fF on GRF1, which the 1.3 pF coupling hands on to RFP almost whole. With the RF pair's gates that puts the S2D's output pole near 600 MHz for an 850 ohm load. The same figures, lumped onto the schematic as 111 fF on RFP and RFN, 110 fF on GRF1 and GRF2 and 96 fF on GI1 and GI2 (an earlier sweep with one pair unit, a 4.8 um load and 24 tail units), took the chain from 9.91 to 4.11 dB at tt.
+
+Attempts so far:
+
+1. As sized (commit c81dcde): the figures above, chain gain 3.80 dB at ss_hot.
+2. Shorter tracks (commit 9275a85 on branch crfix, merged): the metal2 tracks of GRF1/2, RFP/RFN and GI1/GI2 run only between their first and last drop, and the capacitors' strips are met at the height nearest the nets' verticals. The summed capacitance fell to 104, 100 and 86 fF (RFP, GRF1, GI1), and `signoff sim signoff/mixer.toml conv --corner tt` on the extracted netlist gave 5.35 dB at tt. The other corners have not been run.
+
+3. More current for the S2D (commit 8a85787): rule s2d_node_cap at 92 fF, the extracted wiring and bottom plate of attempt 2, the S2D tail at 0.82 mA (31 units) and the D2S tail at 0.17 mA (7 units) to pay for it. On the schematic a 0.17 mA D2S tail, with a 10 um pair device and a 20 um mirror device a side, had given IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe at the three corners. The tool chose two degeneration strips a side, a load of L=2.32 um and VBS at 0.87 VDD, and predicted 3.65, 3.50 and 4.03 dB for the S2D. `signoff sim signoff/mixer.toml conv --corner CORNER` on the extracted netlist (DRC, LVS and extraction passed) gave 6.26, 5.75 and 6.63 dB at tt, ss_hot and ff_cold, and the block drew 3.61, 3.72 and 3.66 mA. So ss_hot missed by 0.25 dB, and the S2D still gave about 2 dB less than predicted.
+4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. The whole specification run on the same views (Sign-off figures, 2026-12-26) met all six binding rows at the three corners. The p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
+
+With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out.
+
+## Layout
+
+`jarsize::mixer gilbert` emits one Magic Tcl script (design/gilbert_mixer/gilbert_mixer_layout.tcl) from the same device list as the netlist, so a change of size reaches both. The floorplan is mirrored about a vertical axis. The core column holds, from the bottom up, the degeneration array (with the S2D's strips), the RF pair's array (with the S2D and D2S pairs beside it), the quad, the loads (with the sense strings and the S2D loads), the bias resistors of the RF, LO and S2D gates, and the PMOS array at the top (the reference's PMOS, the IF sources, the amplifier's mirror and the D2S mirror). The left bias column holds the reference resistor, the reference's NMOS, the amplifier and the CM divider, and the right one the replica, the LO divider and the S2D and D2S tails. The MIM capacitors stand in columns at the left and right edges, CR, CL, CIF, CC and CI from the bottom up, each pair mirrored, with the decoupling capacitors CB and CBS where they fit.
+
+Every array is drawn with dummies at both ends of each row and sits in its own guard ring, a p+ ring on VSS for the NMOS and resistor arrays and an n-well ring on VDD for the PMOS array. The emitter refuses a device whose diffusion lies more than 15 um from a tap cut (LU.3). The RF pair and its degeneration are one common-centroid group, the quad and the IF sources are drawn matched, and the emitter refuses a routing in which a pair's wiring is not the mirror image of its partner's. Routing is metal2 tracks inside the arrays, metal3 verticals between them and metal4 jogs across the axis. The core's nets take verticals at fixed offsets from the axis, VDD on the axis, VSS either side and the pairs outwards. A bias column's nets that leave it take verticals in a band beside it. VDD is a metal4 rail across the top and VSS is the block's ring, with both pins at the centre. The IF pole is placed with CIF1 and CIF2 (21.63 um plates) on IFP and IFN, so the pole sits between the IF bandwidth row and the 6 dB the isolation needs at 880 MHz (if_pole rule, 180 MHz at tt). The views of commit 5da0092 are 135.66 x 154.91 um, DRC and LVS clean.
 
 ## IF common-mode loop
 
@@ -147,9 +228,19 @@ These crossing figures are of the first cut. The crossings have not been run aga
 
 The startup bench holds the reference to its range after a 10 ms VDD ramp and after a start from a forced zero-current state, with the LO off, at every corner. A slow ramp alone proves little. With MS1 removed from a copy of the schematic (commit 209a048), the ramp still started the reference at tt (24.3 uA) and ss_hot (24.7 uA) but not at ff_cold (10.6 pA), and the forced start stayed under 0.2 nA at all three corners.
 
-## Stages still to come
+## The test output IFO
 
-The S2D stage will take the single-ended RF port, and the D2S stage will drive IFO from IFP and IFN. IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.35 mA tail could give at most 17.5 mV peak into 50 ohm. At ss_hot the IF nodes sit near 0.8 V, which leaves the D2S pair's tail little headroom, so the D2S comes with an ifo bench that reads its gain from IFP/IFN and its swing at all three corners after extraction.
+IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. On the extracted netlist of commit 5da0092 (`signoff sim signoff/mixer.toml ifo --corner CORNER -j 1`, 2026-12-26):
+
+| corner | RF pin to IFO (dB) | IFP/IFN to IFO (dB) | swing at -10 dBm (mV peak) | second harmonic (dBc) | IFO DC in the bench (V) |
+|---|---|---|---|---|---|
+| tt | 8.92 | 1.59 | 128.9 | -25.9 | 0.517 |
+| ss_hot | 8.41 | 1.67 | 117.0 | -24.6 | 0.545 |
+| ff_cold | 7.34 | -0.16 | 129.6 | -27.4 | 0.559 |
+
+The probe's 10 pF is about 800 ohm at 20 MHz, which is why the D2S gives little more than unity into it. IFO's DC level follows any DC difference between IFP and IFN, because the mirror-loaded D2S has a large gain at DC. After extraction the two IF nodes sit 0.4 mV apart with the LO stopped (DC operating point at tt), where IFO is at 0.59 V, but 16 mV apart with the LO running (op bench at tt, 1.075 and 1.091 V), where IFO averages 0.43 V against 0.57 V on the schematic. The LO's feedthrough into the IF nodes is thus not quite balanced in the layout. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S tail no margin, and the sizing prints that rather than refusing it.
+
+## Noise bench, not built yet
 
 The noise bench will use a frozen-LO model. With the LO frozen the circuit does not convert, so a .noise run at the 20 MHz IF would see the RF gate bias resistors at 20 MHz, where each looks like 3.9 kohm at the gate instead of 3 ohm at 900 MHz, and report a noise figure above 16 dB. The model therefore takes the noise of the stages before the quad at 860 and 900 MHz, as current into the quad weighted by the LO phases, and only the quad and load noise at 20 MHz.
 
@@ -260,36 +351,78 @@ On the schematic the -3 dB point lies 11 to 18 percent above the sizing's single
 
 ## Prediction against simulation
 
-`tests/predict.test` sizes the mixer, and the bare core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, and runs the conv and twotone benches on each schematic at tt, and on the sized mixer at ss_hot and ff_cold too. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run in `make test` on 2026-12-25, at the committed sizing:
+`tests/predict.test` sizes the mixer, and the core at 0.7 and 1.0 mA with gm Rs of 0.2 and 0.6, each behind the S2D that the tool sizes for it, and runs the conv and twotone benches on each schematic at tt, and on the sized mixer at ss_hot and ff_cold too. The aims are 1.5 dB for gain, 3 dB for IIP3 and for the sum, and 10 percent for the supply current. From its run in `make test` on a clean clone of commit 5da0092, 2026-12-26:
 
 | case | gain predicted (dB) | gain simulated (dB) | IIP3 predicted (dBm) | IIP3 simulated (dBm) | sum predicted | sum simulated | current predicted (mA) | current simulated (mA) |
 |---|---|---|---|---|---|---|---|---|
-| sized mixer, tt | 5.70 | 6.05 | 12.34 | 10.43 | 18.04 | 16.48 | 2.600 | 2.555 |
-| sized mixer, ss_hot | 4.97 | 5.42 | 13.23 | 10.54 | 18.20 | 15.96 | 2.716 | 2.666 |
-| sized mixer, ff_cold | 6.57 | 6.78 | 11.05 | 8.78 | 17.62 | 15.55 | 2.668 | 2.613 |
-| core, 0.7 mA, gm Rs 0.2 | 0.04 | 0.66 | 12.35 | 11.61 | 12.39 | 12.26 | 1.539 | 1.518 |
-| core, 0.7 mA, gm Rs 0.6 | -2.60 | -2.03 | 14.57 | 14.52 | 11.97 | 12.49 | 1.579 | 1.559 |
-| core, 1.0 mA, gm Rs 0.2 | 2.69 | 3.19 | 12.36 | 11.29 | 15.05 | 14.48 | 2.054 | 2.026 |
-| core, 1.0 mA, gm Rs 0.6 | 0.05 | 0.50 | 14.49 | 14.18 | 14.54 | 14.69 | 2.108 | 2.086 |
+| sized mixer, tt | 9.33 | 12.26 | 6.78 | 3.75 | 16.11 | 16.02 | 3.755 | 3.691 |
+| sized mixer, ss_hot | 8.06 | 11.90 | 8.20 | 3.37 | 16.25 | 15.27 | 3.870 | 3.791 |
+| sized mixer, ff_cold | 10.59 | 12.48 | 5.22 | 2.98 | 15.81 | 15.46 | 3.838 | 3.777 |
+| core, 0.7 mA, gm Rs 0.2 | 3.72 | 5.85 | 6.69 | 5.49 | 10.41 | 11.35 | 2.689 | 2.648 |
+| core, 0.7 mA, gm Rs 0.6 | 1.08 | 3.17 | 7.97 | 7.71 | 9.05 | 10.87 | 2.729 | 2.689 |
+| core, 1.0 mA, gm Rs 0.2 | 6.31 | 8.54 | 6.74 | 5.14 | 13.05 | 13.69 | 3.197 | 3.151 |
+| core, 1.0 mA, gm Rs 0.6 | 3.67 | 5.87 | 7.96 | 7.37 | 11.64 | 13.24 | 3.251 | 3.209 |
 
-Gain comes within 0.6 dB and current within 2 percent. The predicted IIP3 is 0.05 to 2.7 dB high, and the sum 1.6 to 2.2 dB high on the sized mixer at the three corners, inside the 3 dB aim, so no `jarsize:predict:sum` row is needed. The prediction holds the RF device's distortion only, and the gap grows where the quad's VDS is least (ff_cold). Before the loop, with the quad at 0.30 V of VDS at ss_hot, the sized mixer missed the IIP3 aim at tt by 0.06 dB and the 1.0 mA core by 0.10 dB. Those misses are gone at the loop's sizing.
+The sum comes within 1.9 dB and the current within 2 percent. The gain is predicted 1.9 to 3.8 dB low, because the prediction puts 150 fF on each S2D output (rule s2d_node_cap) to stand for the extracted loss, and the schematic has none of it. The gain cases at tt and the sized mixer's IIP3 at tt (3.02 dB high) fail their aims, and all six stay in as listed misses (tests/misses.txt). After extraction the sized mixer gives 7.33, 6.74 and 7.50 dB (Sign-off figures), 2.0, 1.3 and 3.1 dB under the prediction at tt, ss_hot and ff_cold. A prediction of the schematic would leave the node at the drawn devices' own capacitance, and the test would then hold the schematic to it. That is not built yet.
+
+The core-alone table of the loop's sizing (make test of 2026-12-25) gave the gain within 0.6 dB and the current within 2 percent, with the predicted IIP3 0.05 to 2.7 dB high.
 
 ## Sign-off figures
 
-From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone of commit e2df314, whose views are the committed ones, 2026-12-25 (signoff 1.6c, RC-extracted netlist, the corners of the specification):
+From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec -v` on a clean clone of commit 5da0092, whose views are the committed ones, 2026-12-26 (signoff 1.6c, RC-extracted netlist, the corners of the specification, 55 minutes on eight cores). It is the whole block, from the single-ended RF pin through the S2D, the core and the D2S. Every binding row is met at every corner. The isolation figure is the worst of 30 mismatch samples at each corner, and the sample is named.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| conversion_gain (dB) | at least 6 | 4.42 | 3.88 | 4.77 | missed, pending |
+| conversion_gain (dB) | at least 6 | 7.33 | 6.74 | 7.50 | met |
+| iip3 (dBm) | at least 0 | 6.88 | 6.51 | 6.46 | met |
+| input_p1db (dBm) | at least -10 | -2.49 | -2.94 | -3.09 | met |
+| supply_current (mA) | at most 4 | 3.69 | 3.80 | 3.73 | met |
+| lo_if_isolation (dB) | at least 35 | 39.49 (sample 8) | 41.23 (sample 8) | 37.81 (sample 8) | met |
+| if_bandwidth (MHz) | at least 100 | 152.2 | 132.2 | 183.2 | met |
+| cm_phase_margin (deg), our own row | at least 60 | 86.83 | 87.96 | 85.44 | met |
+| if_cm_ramp (mV), our own row | -20 to 20 | 1.97 | 1.83 | 1.46 | met |
+| noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
+| width and height (stretch) | at most 120 um | 135.66 x 154.91 um | | | missed, pending |
+| reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.87 | 28.41 | 27.98 | met |
+| reference after a forced zero start (uA), goal 12 to 37 | | 27.86 | 28.41 | 28.00 | met |
+
+The cmloop bench reads unity gain at 7.08, 5.19 and 9.53 MHz and a DC loop gain of 48.5, 47.0 and 50.5 dB at tt, ss_hot and ff_cold. The op bench in the same run:
+
+| corner | idd (mA) | S2D current (mA) | IFO (V) |
+|---|---|---|---|
+| tt | 3.693 | 0.713 | 0.427 |
+| ss_hot | 3.801 | 0.745 | 0.397 |
+| ff_cold | 3.730 | 0.695 | 0.531 |
+
+The S2D carries 0.71 mA at tt against 0.92 mA on the schematic. A DC operating point of the extracted netlist at tt shows why. The tails of the S2D and the D2S sit at the top of the right bias column, and their sources are 24 to 27 mV over the VSS pin, while the reference's diode device in the left column is 4 mV over it. Their return current runs down the right band's 0.42 um metal3 VSS vertical and along the ring's metal1 to the single pin, so each tail unit sees about 21 mV less gate drive than the reference and carries about 20 percent less. The same drop leaves the D2S short and IFO low. A wider VSS return for the bias columns is being drawn on a branch of its own and is not in these views.
+
+### The half-width LO fault
+
+The fault list plants MQ1 at half width in the netlist and the layout (tests/faults/quad_half_width.patch), which unbalances the quad. With the S2D in front we ran the isolation bench on that fault's extracted views with 30 samples (`signoff sim signoff/mixer.toml isolation --corner CORNER --samples 30` in a clean clone of commit 5da0092 with the patch applied, 2026-12-26). The row is not caught, though it comes within 0.14 dB at ff_cold:
+
+| corner | worst with the fault (dB) | worst of the clean block (dB) |
+|---|---|---|
+| tt | 38.19 (sample 8) | 39.49 (sample 8) |
+| ff_cold | 35.14 (sample 21) | 37.81 (sample 8) |
+
+A half-width device moves the LO mostly to DC and 2 f_lo, so the f_lo line at IF still comes from the RF pair's offset, and the fault only costs 1.3 to 2.7 dB. It stays open in signoff/pending, and CI reruns it at all three corners.
+
+### The core before the S2D
+
+From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` on a clean clone of commit e2df314, 2026-12-25, with the core alone driven from differential RF pins:
+
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| conversion_gain (dB) | at least 6 | 4.42 | 3.88 | 4.77 | missed on the core alone |
 | iip3 (dBm) | at least 0 | 10.60 | 10.32 | 9.72 | met |
 | supply_current (mA) | at most 4 | 2.49 | 2.60 | 2.51 | met |
 | lo_if_isolation (dB), worst of 30 samples | at least 35 | 44.06 (sample 9) | 45.61 (sample 9) | 42.28 (sample 9) | met |
 | cm_phase_margin (deg), our own row | at least 60 | 85.39 | 86.02 | 84.51 | met |
 | if_cm_ramp (mV), our own row | -20 to 20 | 2.95 | 3.10 | 2.16 | met |
-| input_p1db (dBm), signoff sim, benches of commit 95ee780 | at least -10 | none | none | none | no level falls 1 dB, pending (Compression bench) |
+| input_p1db (dBm), signoff sim, benches of commit 95ee780 | at least -10 | none | none | none | no level falls 1 dB on the core alone (Compression bench) |
 | if_bandwidth (MHz), signoff sim, benches of commit 95ee780 | at least 100 | 173.6 | 150.7 | 207.4 | met (IF bandwidth bench) |
 | noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
-| width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed, pending |
+| width and height (stretch) | at most 120 um | 128.49 x 131.41 um | | | missed |
 | reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.86 | 28.42 | 27.97 | met |
 | reference after a forced zero start (uA), goal 12 to 37 | | 27.60 | 28.68 | 27.94 | met |
 
@@ -316,8 +449,8 @@ The core's figures on the extracted netlist, before the loop (the clean-clone CI
 
 The IF common mode before is IFP from the op bench. The quad ratio takes the signal peak at -10 dBm through the planned 4 dB S2D as the tool predicts it. Before, it is the tool's own figure for the first cut (design review DR10 gives 2.04, 2.35 and 1.90 for the core alone, which the 4 dB S2D divides by 1.58). After, the tool's figure is scaled by the extracted core current over the predicted one (1.124 against 1.177 mA a device at tt). The extracted gain is 1.3 to 1.8 dB under the prediction, and if all of that were lost transconductance the signal peak would fall with it, so the ratio at ff_cold lies between 1.23 and 1.51. The compression bench shows the quad is not starved there. At -6 dBm, which a 4 dB S2D would give the core for -10 dBm at the pin, the extracted core compresses 0.22 dB at ff_cold.
 
-The sum at ss_hot is now 0.82 dB under tt's, where it was 3.05 dB under before, so the headroom rule holds after extraction as well as on the schematic (0.52 dB). The loop gave 2.5 dB of gain at tt and 2.7 dB at ss_hot, and 1.0 to 3.1 dB of IIP3, for 0.40 to 0.46 mA more current, most of it the larger RF pair's. The extracted gain at tt is 1.63 dB under the schematic's 6.05 dB, against an aim of 1.5 dB (pending row jarsize:wiring:gain_gap). The gain row misses its 6 dB because the S2D stage is not built yet.
+The sum at ss_hot is now 0.82 dB under tt's, where it was 3.05 dB under before, so the headroom rule holds after extraction as well as on the schematic (0.52 dB). The loop gave 2.5 dB of gain at tt and 2.7 dB at ss_hot, and 1.0 to 3.1 dB of IIP3, for 0.40 to 0.46 mA more current, most of it the larger RF pair's. The extracted gain at tt is 1.63 dB under the schematic's 6.05 dB, against an aim of 1.5 dB (pending row jarsize:wiring:gain_gap). On the core alone the gain row missed its 6 dB, and the S2D now gives the rest.
 
-DRC and LVS are clean, and the layout check passes. The block is 128.49 x 131.41 um, over the 120 um stretch rows, because the PMOS array, the amplifier and the two Miller capacitors (24 um plates) were added on two sides. That stands in signoff/pending (jarsize:layout:size).
+The block was then 128.49 x 131.41 um, over the 120 um stretch rows, because the PMOS array, the amplifier and the two Miller capacitors (24 um plates) were added on two sides. With the S2D and D2S it is 135.66 x 154.91 um, which stands in signoff/pending (jarsize:layout:size).
 
 The planted faults are judged by the whole sign-off in CI, and their figures are in signoff/pending.

@@ -38,6 +38,15 @@ Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if}*time)
 Brf_cos dft_rf_cos 0 V=v(rf)*cos(2*pi*{f_rf}*time)
 Brf_sin dft_rf_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
 
+* The S2D's own gain: its differential output RFP - RFN, and the RF pair's
+* gates GRF1 - GRF2 behind the couplings, each at f_rf against the pin.
+* No row holds them; they set the tool's S2D prediction against the
+* extraction (row jarsize:s2d:extracted_gain).
+Bs2d_cos dft_s2d_cos 0 V=v(xdut.rfp,xdut.rfn)*cos(2*pi*{f_rf}*time)
+Bs2d_sin dft_s2d_sin 0 V=v(xdut.rfp,xdut.rfn)*sin(2*pi*{f_rf}*time)
+Bgrf_cos dft_grf_cos 0 V=v(xdut.grf1,xdut.grf2)*cos(2*pi*{f_rf}*time)
+Bgrf_sin dft_grf_sin 0 V=v(xdut.grf1,xdut.grf2)*sin(2*pi*{f_rf}*time)
+
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
 .tran 10p {t_stop+4*10p} 0 10p
@@ -49,6 +58,12 @@ Brf_sin dft_rf_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
 .meas tran if_mv param='2e3/t_window*sqrt(if_cos**2+if_sin**2)'
 .meas tran rf_pin_mv param='2e3/t_window*sqrt(rf_cos**2+rf_sin**2)'
 .meas tran gain_db param='20*log10(if_mv/rf_pin_mv)'
+.meas tran s2d_cos integ v(dft_s2d_cos) from={t_start} to={t_stop}
+.meas tran s2d_sin integ v(dft_s2d_sin) from={t_start} to={t_stop}
+.meas tran grf_cos integ v(dft_grf_cos) from={t_start} to={t_stop}
+.meas tran grf_sin integ v(dft_grf_sin) from={t_start} to={t_stop}
+.meas tran s2d_gain_db param='20*log10(sqrt(s2d_cos**2+s2d_sin**2)/sqrt(rf_cos**2+rf_sin**2))'
+.meas tran rf_gate_gain_db param='20*log10(sqrt(grf_cos**2+grf_sin**2)/sqrt(rf_cos**2+rf_sin**2))'
 .meas tran idd_ma avg par('-1e3*i(Vvdd)') from={t_start} to={t_stop}
 
 .control

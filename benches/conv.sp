@@ -41,7 +41,7 @@ Brf_sin dft_rf_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
 * The S2D's own gain: its differential output RFP - RFN, and the RF pair's
 * gates GRF1 - GRF2 behind the couplings, each at f_rf against the pin.
 * No row holds them; they set the tool's S2D prediction against the
-* extraction (row jarsize:s2d:extracted_gain).
+* extraction (Gilbert mixer, After extraction).
 Bs2d_cos dft_s2d_cos 0 V=v(xdut.rfp,xdut.rfn)*cos(2*pi*{f_rf}*time)
 Bs2d_sin dft_s2d_sin 0 V=v(xdut.rfp,xdut.rfn)*sin(2*pi*{f_rf}*time)
 Bgrf_cos dft_grf_cos 0 V=v(xdut.grf1,xdut.grf2)*cos(2*pi*{f_rf}*time)

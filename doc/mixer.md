@@ -158,6 +158,19 @@ Attempts so far:
 
 With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out. `tclsh benches/s2d_parasitics.tcl` puts both into a copy of the tool's S2D prediction, the node at 92 fF and 59 ohm added to each side's degeneration in the gain, for the committed sizing (run of 2026-12-26). It then predicts 3.42, 3.22 and 3.41 dB for the S2D at tt, ss_hot and ff_cold, against 2.91, 2.86 and 2.73 dB after extraction, which we take as the chain's extracted gain less the core alone's (the core alone is from the views of commit e2df314, driven from differential pins). With no parasitics at all the same model gives 6.19 dB at tt, and the schematic gives 6.21 dB (12.26 dB for the chain less 6.05 dB for the core alone). The committed rule still lumps 150 fF, which predicts 3.64, 3.09 and 4.03 dB. Commit d33708e puts both into the tool's rules, s2d_node_cap at 78 fF and s2d_source_res at 60 ohm, from the views of commit cb25a22. The 78 fF is RFP's and GRF1's summed extracted capacitance less the coupling capacitor's own plate-to-plate element (62.9 fF, one element in the netlist), and the 60 ohm is the DC operating point's drop from the pair's sources to its strips at 0.44 mA a side. The tool then lengthens the S2D load to L=3.60 um and predicts 4.03, 3.83 and 3.89 dB for the S2D and 9.73, 8.79 and 10.46 dB for the chain. `signoff sim signoff/mixer.toml conv` on the extracted netlist of those views gives 7.76, 7.04 and 7.74 dB at 3.64, 3.74 and 3.69 mA. With both rules at zero the prediction of the schematic comes within 0.38 dB of its gain at tt (predict.test, cases predict-schematic-*). These views have had no specification run.
 
+The conv bench also prints the S2D's own gain, RFP - RFN at f_rf against the pin (s2d_gain_db), and the RF pair's gates behind the couplings, GRF1 - GRF2 (rf_gate_gain_db), so the prediction is now held against the S2D itself rather than against the chain less the core. `signoff sim signoff/mixer.toml conv` on the views of commit d33708e with the bench of commit 182214e (2026-12-26) gave:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| S2D gain after extraction (dB) | 3.72 | 3.50 | 3.46 |
+| tool, rules at 78 fF and 60 ohm (dB) | 4.03 | 3.83 | 3.89 |
+| S2D gain on the schematic (dB) | 6.61 | 6.84 | 5.96 |
+| tool, both rules at zero (dB) | 6.69 | 6.82 | 6.14 |
+| RF pair gates after extraction (dB) | 2.51 | 2.44 | 2.07 |
+| RF pair gates on the schematic (dB) | 6.11 | 6.41 | 5.38 |
+
+The tool's figures are from `tclsh benches/s2d_parasitics.tcl 78e-15 60 0 0` on the same sizing. The prediction lies 0.31, 0.33 and 0.43 dB over the extracted S2D, and within 0.18 dB of the schematic's, so the S2D's model gap is closed. The chain is still predicted about 2 dB over its extracted gain (9.73 against 7.76 dB at tt), and that gap now lies after the S2D: the coupling into the RF pair's gates loses 1.1 to 1.4 dB after extraction against 0.4 to 0.6 dB on the schematic, since rule s2d_node_cap lumps GRF1's wiring at RFP and the core's input divider leaves it out, and the rest is the core's own wiring (row jarsize:wiring:gain_gap).
+
 ## Layout
 
 `jarsize::mixer gilbert` emits one Magic Tcl script (design/gilbert_mixer/gilbert_mixer_layout.tcl) from the same device list as the netlist, so a change of size reaches both. The floorplan is mirrored about a vertical axis. The core column holds, from the bottom up, the degeneration array (with the S2D's strips), the RF pair's array (with the S2D and D2S pairs beside it), the quad, the loads (with the sense strings and the S2D loads), the bias resistors of the RF, LO and S2D gates, and the PMOS array at the top (the reference's PMOS, the IF sources, the amplifier's mirror and the D2S mirror). The left bias column holds the reference resistor, the reference's NMOS, the amplifier and the CM divider, and the right one the replica, the LO divider and the S2D and D2S tails. The MIM capacitors stand in columns at the left and right edges, CR, CL, CIF, CC and CI from the bottom up, each pair mirrored, with the decoupling capacitors CB and CBS where they fit.

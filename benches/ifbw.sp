@@ -13,7 +13,7 @@ gilbert_mixer IF bandwidth, LO at f_lo, one tone at -30 dBm stepped for IF of 20
 * each step: settle, then a window of whole periods of every tone (20 MHz bin)
 * On the schematic 100 ns of settling (tt, ss_hot) and a 10 ps step (tt)
 * moved each step's gain by 0.002 dB or less.
-.param t_step=20p t_settle=50n t_ramp=10n t_window=50n
+.param t_step=40p t_settle=50n t_ramp=10n t_window=50n
 .param t_level={t_settle+t_window}
 .param t_start_s1={t_settle} t_stop_s1={t_level}
 .param t_start_s2={t_level+t_settle} t_stop_s2={2*t_level}
@@ -70,6 +70,11 @@ Bpin_s5_sin dft_pin_s5_sin 0 V=v(rf)*sin(2*pi*{f_rf_s5}*time)
 Bif_s5_cos dft_if_s5_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if_s5}*time)
 Bif_s5_sin dft_if_s5_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if_s5}*time)
 
+* tstep = tmax = 40 ps, measured on 2026-12-26 on the RC-extracted netlist
+* of commit 46a8903 (the run folders of its CI run, rerun by hand): bw_mhz
+* read 152.00 / 131.99 / 182.90 MHz at tt / ss_hot / ff_cold at 40 ps
+* against 152.23 / 132.17 / 183.21 MHz at 20 ps, within 0.2 %; at 400 MHz
+* IF the RF tone at 1.28 GHz still has about 20 points a cycle.
 * The run goes on past the last window, because with KLU ngspice once
 * stalled on a final time point that fell on the window's end.
 .tran {t_step} {t_stop_s5+4*t_step} 0 {t_step}

@@ -31,9 +31,17 @@ Cprobe ifo_probe 0 10p
 Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_lo}*time)
 Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_lo}*time)
 
+* tstep = tmax = 40 ps, measured on 2026-12-26 on the RC-extracted netlist
+* of commit 46a8903 (the run folders of its CI run, rerun by hand): lo_if_db
+* of sample 8 read 39.538 / 41.289 / 37.854 dB at tt / ss_hot / ff_cold at
+* 40 ps against 39.496 / 41.242 / 37.818 dB at 20 ps, and 37.809 dB at
+* ff_cold at 10 ps; under the half-width quad fault, ff_cold samples 21 and
+* 8 read 35.162 and 35.257 dB at 40 ps against 35.141 and 35.238 dB at
+* 20 ps. Every pair lies within 0.05 dB, inside the 0.1 dB that a step must
+* keep against half of it, and each run takes about half the time of 20 ps.
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
-.tran 10p {t_stop+4*10p} 0 10p
+.tran 40p {t_stop+4*40p} 0 40p
 
 .meas tran if_cos integ v(dft_if_cos) from={t_start} to={t_stop}
 .meas tran if_sin integ v(dft_if_sin) from={t_start} to={t_stop}

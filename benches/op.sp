@@ -46,9 +46,13 @@ Iprobe_rfp 0 xdut.rfp PWL(0 {i_probe} 10p 0)
 Iprobe_rfn 0 xdut.rfn PWL(0 {i_probe} 10p 0)
 Iprobe_vbs 0 xdut.vbs PWL(0 {i_probe} 10p 0)
 
+* tstep = tmax = 50 ps, measured on 2026-12-26 on the RC-extracted netlist
+* of commit 46a8903 (the run folders of its CI run, rerun by hand): idd_ma
+* read 3.69294 mA at tt and 3.80097 mA at ss_hot at 50 ps against 3.69277
+* and 3.80080 mA at 25 ps, under 0.01 % apart, in about a third of the time.
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
-.tran 25p {t_stop+4*25p} 0 25p
+.tran 50p {t_stop+4*50p} 0 50p
 
 .meas tran v_srep_probe find v(xdut.srep) at=0
 .meas tran v_sb_probe find v(xdut.sb) at=0

@@ -16,7 +16,7 @@ gilbert_mixer input 1 dB compression, one tone at f_rf stepped from -22 to -2 dB
 * On the schematic at every corner, 100 and 200 ns of settling moved each
 * level's gain by 0.002 dB or less against 50 ns, and so did a 100 ns window
 * or a 10 ps step at tt.
-.param t_step=20p t_settle=50n t_ramp=10n t_window={1/f_if}
+.param t_step=40p t_settle=50n t_ramp=10n t_window={1/f_if}
 .param t_level={t_settle+t_window}
 .param t_start_s1={t_settle} t_stop_s1={t_level}
 .param t_start_s2={t_level+t_settle} t_stop_s2={2*t_level}
@@ -63,6 +63,11 @@ Bpin_sin dft_pin_sin 0 V=v(rf)*sin(2*pi*{f_rf}*time)
 Bif_cos dft_if_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_if}*time)
 Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_if}*time)
 
+* tstep = tmax = 40 ps, measured on 2026-12-26 on the RC-extracted netlist
+* of commit 46a8903 (the run folders of its CI run, rerun by hand):
+* ip1db_dbm read -2.4852 / -2.9287 / -3.0851 dBm at tt / ss_hot / ff_cold
+* at 40 ps against -2.4900 / -2.9353 / -3.0868 dBm at 20 ps, within
+* 0.007 dB, inside the 0.1 dB that a step must keep against half of it.
 * The run goes on past the last window, because with KLU ngspice once
 * stalled on a final time point that fell on the window's end.
 .tran {t_step} {t_stop_s8+4*t_step} 0 {t_step}

@@ -25,7 +25,7 @@ doc/gmid.md describes the tables, and doc/mixer.md the mixer and its sizing.
 | `make` | builds the gm/ID tables into build/gmid, emits the mixer's views from them into build/, draws the layout with Magic into build/gds/gilbert_mixer.gds and runs our layout check on it |
 | `make test` | runs `make`, then every unit test (tcltest), ending on a line `N passed, N failed` |
 
-`make gmid` builds only the gm/ID tables (`make GMID_JOBS=2 gmid` runs at most two ngspice processes at once). `make signoff` runs `signoff run signoff/mixer.toml`, and `make emit` rewrites the committed views after a change to the tool, from the tables already in build/gmid. `make crossings` runs the op bench at the two corner crossings outside CI. `tclsh benches/wiring_loss.tcl NETLIST` runs the conv bench at tt on an RC-extracted netlist with the wiring of one net at a time shorted, also outside CI (doc/mixer.md, Extraction). CI runs `.ci/run`, which installs what it needs and calls the same commands.
+The test files run side by side, each in its own tclsh, as many at once as the machine has processors (`JARSIZE_TEST_JOBS=2 make test` sets another count), and their outputs are printed whole in name order. `make gmid` builds only the gm/ID tables (`make GMID_JOBS=2 gmid` runs at most two ngspice processes at once). `make signoff` runs `signoff run signoff/mixer.toml`, and `make emit` rewrites the committed views after a change to the tool, from the tables already in build/gmid. `make crossings` runs the op bench at the two corner crossings outside CI. `tclsh benches/wiring_loss.tcl NETLIST` runs the conv bench at tt on an RC-extracted netlist with the wiring of one net at a time shorted, also outside CI (doc/mixer.md, Extraction). CI runs `.ci/run`, which installs what it needs and calls the same commands.
 
 ## Tools the project needs
 

@@ -6,7 +6,7 @@ gilbert_mixer two-tone intermodulation, tones at f_rf and f_rf2, -35 dBm a tone 
 .param v_a={sqrt(2*50*1e-3*10**(p_a_dbm/10))} v_b={sqrt(2*50*1e-3*10**(p_b_dbm/10))}
 .param f_fund1={f_rf-f_lo} f_fund2={f_rf2-f_lo}
 .param f_im3low={2*f_rf-f_rf2-f_lo} f_im3high={2*f_rf2-f_rf-f_lo}
-.param t_step=20p t_settle=200n t_ramp=10n t_window={1/(f_rf2-f_rf)}
+.param t_step=40p t_settle=200n t_ramp=10n t_window={1/(f_rf2-f_rf)}
 .param t_start_a={t_settle} t_stop_a={t_settle+t_window}
 .param t_switch={t_stop_a} t_start_b={t_switch+t_settle} t_stop_b={t_start_b+t_window}
 
@@ -57,11 +57,18 @@ Bim3low_sin dft_im3low_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_im3low}*time)
 Bim3high_cos dft_im3high_cos 0 V=v(ifp,ifn)*cos(2*pi*{f_im3high}*time)
 Bim3high_sin dft_im3high_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_im3high}*time)
 
-* tstep = tmax = 20 ps, settle 200 ns, measured on 2026-12-25. On the
-* schematic at tt iip3_dbm read 9.450, 9.455 and 9.494 dBm at 40, 20 and
-* 10 ps, on the RC-extracted netlist at tt 9.785 and 9.871 dBm at 20 and
-* 10 ps. We keep 20 ps because the ideal mixer of the unit tests misses its
-* hand value by more than 0.1 dB at 40 ps.
+* tstep = tmax = 40 ps, settle 200 ns. On 2026-12-25, on the schematic at
+* tt, iip3_dbm read 9.450, 9.455 and 9.494 dBm at 40, 20 and 10 ps, and on
+* the RC-extracted netlist of the core at tt 9.785 and 9.871 dBm at 20 and
+* 10 ps. On 2026-12-26, on the RC-extracted netlist of commit 46a8903 (the
+* run folders of its CI run, rerun by hand), iip3_dbm read 6.882 / 6.502 /
+* 6.433 dBm at tt / ss_hot / ff_cold at 40 ps against 6.879 / 6.515 /
+* 6.461 dBm at 20 ps, within 0.03 dB; the -35 dBm level alone, whose IM3
+* of about 0.8 uV lies near ngspice's vntol of 1 uV, moved by -0.103 /
+* -0.077 / -0.099 dB, and the IM3 slope by 0.03 to 0.04. A 20 ps run took
+* 38 to 65 minutes in that CI run, a 40 ps run 20 to 32 minutes by hand.
+* The ideal stand-in of the unit tests misses its hand values at 40 ps
+* (tests/twotone.test, ideal-tones and ideal-intercepts, listed misses).
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
 .tran {t_step} {t_stop_b+4*t_step} 0 {t_step}

@@ -77,3 +77,21 @@ Before the ip3_divide_row entry was added, its catch was shown once outside CI: 
 ## Wiring loss table
 
 `benches/wiring_loss.tcl` with its 14 default cases, two ngspice runs at a time under `taskset -c 6,7` (before) and `taskset -c 4,5` (after), 2026-12-25, took 268 s on the netlist of commit d259e09 and 307 s on the netlist of the wider wiring. Its cases run outside CI.
+
+## The chain's run time
+
+With the S2D and D2S stages the clean-clone CI of commit 46a8903 (2026-12-26, this 8-core machine, empty HOME, nothing else running for most of it) took 13408 s: `make test` 1242 s, the spec group 3907 s and the faults 8257 s. The CI that judges the project is given 7200 s, so this is far past it. In the spec group the three two-tone runs at 20 ps took 2263, 3897 and 3796 s (tt, ss_hot, ff_cold) while the other benches shared the cores. In the faults, signoff ran each fault's simulations two at a time, so each two-tone fault took two rounds, and degeneration_quarter ran from the start of the group to its end.
+
+Each bench's step was then doubled where its figure stays within 0.1 dB (or 0.2 percent) of the run at half that step, the measure that every deck states. The runs were the CI run's own run folders, rerun by hand with only the step changed, under the same `.spiceinit` as signoff's (SPICE_USERINIT_DIR), which the mismatch samples need to draw the same devices. The figures are in each deck's comments:
+
+| bench | step before | step now | largest change of its figure | time a run before, in CI (s) | by hand now (s) |
+|---|---|---|---|---|---|
+| isolation | 10 ps | 40 ps | 0.05 dB (lo_if_db, samples 8 and the fault's 8 and 21) | 41 to 103 | 16 to 28 |
+| op | 25 ps | 50 ps | 0.01 % (idd_ma) | 421 to 767 | 201 to 355 |
+| p1db | 20 ps | 40 ps | 0.007 dB (ip1db_dbm) | 711 to 736 | 513 to 842 |
+| ifbw | 20 ps | 40 ps | 0.2 % (bw_mhz) | 437 to 558 | 418 to 432 |
+| twotone | 20 ps | 40 ps | 0.03 dB (iip3_dbm) | 2263 to 3898 | 1226 to 1906 |
+
+The hand runs shared the machine's 8 cores with 8 to 14 other processes for most of their time, so their times are upper bounds. The test files of `make test` now run side by side (tests/all.tcl, as many at once as the machine has processors): on a copy of commit 6ea6a24 with four at a time, while 8 to 14 ngspice runs shared the cores, they took 793 s and gave the same 443 passes and 17 listed misses as the CI run of 46a8903.
+
+At 40 ps the two-tone deck reads the ideal stand-in mixer of its unit test 0.84 dB low (tests/twotone.test, listed misses ideal-tones and ideal-intercepts, and pending row jarsize:twotone:ideal_tones). These changes have not yet had a CI run of their own.

@@ -92,6 +92,6 @@ Each bench's step was then doubled where its figure stays within 0.1 dB (or 0.2 
 | ifbw | 20 ps | 40 ps | 0.2 % (bw_mhz) | 437 to 558 | 418 to 432 |
 | twotone | 20 ps | 40 ps | 0.03 dB (iip3_dbm) | 2263 to 3898 | 1226 to 1906 |
 
-The hand runs shared the machine's 8 cores with 8 to 14 other processes for most of their time, so their times are upper bounds. The test files of `make test` now run side by side (tests/all.tcl, as many at once as the machine has processors): on a copy of commit 6ea6a24 with four at a time, while 8 to 14 ngspice runs shared the cores, they took 793 s and gave the same 443 passes and 17 listed misses as the CI run of 46a8903.
+The hand runs shared the machine's 8 cores with 8 to 14 other processes for most of their time, so their times are upper bounds. The test files of `make test` now run side by side (tests/all.tcl, as many at once as the machine has processors): on the working tree of commit 6ea6a24 with the new tests/all.tcl and the isolation and op steps, four at a time, while 8 to 14 ngspice runs shared the cores, they took 793 s and gave the same 443 passes and 17 listed misses as the CI run of 46a8903.
 
 At 40 ps the two-tone deck reads the ideal stand-in mixer of its unit test 0.84 dB low (tests/twotone.test, listed misses ideal-tones and ideal-intercepts, and pending row jarsize:twotone:ideal_tones). These changes have not yet had a CI run of their own.

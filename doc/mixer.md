@@ -426,7 +426,16 @@ The fault list plants MQ1 at half width in the netlist and the layout (tests/fau
 | tt | 38.19 (sample 8) | 39.49 (sample 8) |
 | ff_cold | 35.14 (sample 21) | 37.81 (sample 8) |
 
-A half-width device moves the LO mostly to DC and 2 f_lo, so the f_lo line at IF still comes from the RF pair's offset, and the fault only costs 1.3 to 2.7 dB. It stays open in signoff/pending, and CI reruns it at all three corners.
+A half-width device moves the LO mostly to DC and 2 f_lo, so the f_lo line at IF still comes from the RF pair's offset, and the fault only cost 1.3 to 2.7 dB there.
+
+After the VSS return was widened (commit f513dd7) and the S2D re-sized with its extracted node and source resistance (commit d33708e), the same runs at the 40 ps isolation step catch the fault at ff_cold (`signoff sim signoff/mixer.toml isolation --corner CORNER --samples 30` in a clone of commit 5788ec4 with the patch applied, and on the clean views of the same commit, 2026-12-26):
+
+| corner | worst with the fault (dB) | samples under 35 dB | worst of the clean block (dB) |
+|---|---|---|---|
+| tt | 36.25 (sample 20) | 0 of 30 | not rerun |
+| ff_cold | 33.48 (sample 20) | 2 of 30 | 40.39 (sample 15) |
+
+The clean block's worst at ff_cold rose by 2.6 dB with the wider VSS return, and the fault now takes 6.9 dB from it, so the fault's pending row is gone and CI's fault run must catch it.
 
 ### The core before the S2D
 

@@ -156,7 +156,7 @@ Attempts so far:
 3. More current for the S2D (commit 8a85787): rule s2d_node_cap at 92 fF, the extracted wiring and bottom plate of attempt 2, the S2D tail at 0.82 mA (31 units) and the D2S tail at 0.17 mA (7 units) to pay for it. On the schematic a 0.17 mA D2S tail, with a 10 um pair device and a 20 um mirror device a side, had given IFO at 0.60 to 0.64 V and -2.7 to +0.2 dB from IFP/IFN into the probe at the three corners. The tool chose two degeneration strips a side, a load of L=2.32 um and VBS at 0.87 VDD, and predicted 3.65, 3.50 and 4.03 dB for the S2D. `signoff sim signoff/mixer.toml conv --corner CORNER` on the extracted netlist (DRC, LVS and extraction passed) gave 6.26, 5.75 and 6.63 dB at tt, ss_hot and ff_cold, and the block drew 3.61, 3.72 and 3.66 mA. So ss_hot missed by 0.25 dB, and the S2D still gave about 2 dB less than predicted.
 4. A node model that matches the extraction (commit 8783e79): rule s2d_node_cap at 150 fF, so the tool's pole sits where the extracted gain puts it, and the S2D tail at 0.90 mA (34 units). The tool lengthened the load to L=3.15 um and predicted 3.64, 3.09 and 4.03 dB for the S2D, with the block at 3.76, 3.87 and 3.84 mA. The same extracted conv runs gave 7.33, 6.74 and 7.50 dB, and 3.69, 3.79 and 3.73 mA. The conversion gain row is met at every corner on this sizing. The S2D now gives 2.9, 2.9 and 2.7 dB over the core alone after extraction. The whole specification run on the same views (Sign-off figures, 2026-12-26) met all six binding rows at the three corners. The p1db bench crossed 1 dB at -2.49, -2.94 and -3.09 dBm at tt, ss_hot and ff_cold, against the -10 dBm row.
 
-With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out. `tclsh benches/s2d_parasitics.tcl` puts both into a copy of the tool's S2D prediction, the node at 92 fF and 59 ohm added to each side's degeneration in the gain, for the committed sizing (run of 2026-12-26). It then predicts 3.42, 3.22 and 3.41 dB for the S2D at tt, ss_hot and ff_cold, against 2.91, 2.86 and 2.73 dB after extraction, which we take as the chain's extracted gain less the core alone's (the core alone is from the views of commit e2df314, driven from differential pins). With no parasitics at all the same model gives 6.19 dB at tt, and the schematic gives 6.21 dB (12.26 dB for the chain less 6.05 dB for the core alone). The committed rule still lumps 150 fF, which predicts 3.64, 3.09 and 4.03 dB. Commit d33708e puts both into the tool's rules, s2d_node_cap at 78 fF and s2d_source_res at 60 ohm, from the views of commit cb25a22. The 78 fF is RFP's and GRF1's summed extracted capacitance less the coupling capacitor's own plate-to-plate element (62.9 fF, one element in the netlist), and the 60 ohm is the DC operating point's drop from the pair's sources to its strips at 0.44 mA a side. The tool then lengthens the S2D load to L=3.60 um and predicts 4.03, 3.83 and 3.89 dB for the S2D and 9.73, 8.79 and 10.46 dB for the chain. `signoff sim signoff/mixer.toml conv` on the extracted netlist of those views gives 7.76, 7.04 and 7.74 dB at 3.64, 3.74 and 3.69 mA. With both rules at zero the prediction of the schematic comes within 0.38 dB of its gain at tt (predict.test, cases predict-schematic-*). These views have had no specification run.
+With 150 fF the prediction holds the whole extracted loss in one lumped node capacitance, about 60 fF more than the extraction's wiring and plate alone. Part of the rest is the S2D's current. After extraction the op bench reads 0.71 mA in its loads at tt against 0.94 mA predicted and 0.92 mA on the schematic, because the tails' sources sit about 21 mV over the reference's on the VSS return (Sign-off figures). Another part is the resistance that the extraction puts between the pair's sources and its degeneration strips. The extracted op at tt reads 22 mV there at 0.37 mA a side, about 59 ohm beside the strips' 60 ohm, and about 48 ohm of it is the extraction's own terminal ladder in the two W=5 units (tool row jarsize:extraction). The pair's and the loads' junction and plate capacitance have not been separated out. `tclsh benches/s2d_parasitics.tcl` puts both into a copy of the tool's S2D prediction, the node at 92 fF and 59 ohm added to each side's degeneration in the gain, for the committed sizing (run of 2026-12-26). It then predicts 3.42, 3.22 and 3.41 dB for the S2D at tt, ss_hot and ff_cold, against 2.91, 2.86 and 2.73 dB after extraction, which we take as the chain's extracted gain less the core alone's (the core alone is from the views of commit e2df314, driven from differential pins). With no parasitics at all the same model gives 6.19 dB at tt, and the schematic gives 6.21 dB (12.26 dB for the chain less 6.05 dB for the core alone). The committed rule still lumps 150 fF, which predicts 3.64, 3.09 and 4.03 dB. Commit d33708e puts both into the tool's rules, s2d_node_cap at 78 fF and s2d_source_res at 60 ohm, from the views of commit cb25a22. The 78 fF is RFP's and GRF1's summed extracted capacitance less the coupling capacitor's own plate-to-plate element (62.9 fF, one element in the netlist), and the 60 ohm is the DC operating point's drop from the pair's sources to its strips at 0.44 mA a side. The tool then lengthens the S2D load to L=3.60 um and predicts 4.03, 3.83 and 3.89 dB for the S2D and 9.73, 8.79 and 10.46 dB for the chain. `signoff sim signoff/mixer.toml conv` on the extracted netlist of those views gives 7.76, 7.04 and 7.74 dB at 3.64, 3.74 and 3.69 mA. With both rules at zero the prediction of the schematic comes within 0.38 dB of its gain at tt (predict.test, cases predict-schematic-*). The CI run of commit 3380ba6 on the same views met every binding row (Sign-off figures).
 
 The conv bench also prints the S2D's own gain, RFP - RFN at f_rf against the pin (s2d_gain_db), and the RF pair's gates behind the couplings, GRF1 - GRF2 (rf_gate_gain_db), so the prediction is now held against the S2D itself rather than against the chain less the core. `signoff sim signoff/mixer.toml conv` on the views of commit d33708e with the bench of commit 182214e (2026-12-26) gave:
 
@@ -382,7 +382,34 @@ The core-alone table of the loop's sizing (make test of 2026-12-25) gave the gai
 
 ## Sign-off figures
 
-From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec -v` on a clean clone of commit 5da0092, whose views are the committed ones, 2026-12-26 (signoff 1.6c, RC-extracted netlist, the corners of the specification, 55 minutes on eight cores). It is the whole block, from the single-ended RF pin through the S2D, the core and the D2S. Every binding row is met at every corner. The isolation figure is the worst of 30 mismatch samples at each corner, and the sample is named.
+From the clean-clone CI run of commit 3380ba6 (`.ci/run` with an empty HOME, `signoff run signoff/mixer.toml`, signoff 1.6c, 2026-12-26, eight cores), whose views are the committed ones: the S2D sized with its extracted node and source resistance (rules s2d_node_cap and s2d_source_res) and the widened VSS return. It is the whole block, from the single-ended RF pin through the S2D, the core and the D2S, on the RC-extracted netlist at the corners of the specification. Every binding row is met at every corner. The isolation figure is the worst of 30 mismatch samples at each corner, and the sample is named. The spec group took 1532 s.
+
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| conversion_gain (dB) | at least 6 | 7.76 | 7.04 | 7.74 | met |
+| iip3 (dBm) | at least 0 | 6.36 | 5.91 | 6.31 | met |
+| input_p1db (dBm) | at least -10 | -2.81 | -3.44 | -3.04 | met |
+| supply_current (mA) | at most 4 | 3.64 | 3.74 | 3.69 | met |
+| lo_if_isolation (dB) | at least 35 | 42.17 (sample 15) | 43.97 (sample 15) | 40.39 (sample 15) | met |
+| if_bandwidth (MHz) | at least 100 | 149.8 | 130.4 | 179.9 | met |
+| cm_phase_margin (deg), our own row | at least 60 | 87.49 | 88.82 | 85.88 | met |
+| if_cm_ramp (mV), our own row | -20 to 20 | 2.37 | 2.35 | 1.71 | met |
+| noise_figure_dsb (stretch) | at most 14 | | | | no bench yet |
+| width and height (stretch) | at most 120 um | 137.66 x 154.91 um | | | missed, pending |
+| reference after a 10 ms ramp (uA), goal 12 to 37 | | 27.88 | 28.45 | 27.98 | met |
+| reference after a forced zero start (uA), goal 12 to 37 | | 27.89 | 28.45 | 27.99 | met |
+
+The cmloop bench reads unity gain at 7.06, 5.24 and 9.44 MHz and a DC loop gain of 49.5, 48.4 and 51.0 dB at tt, ss_hot and ff_cold. The op and conv benches in the same run:
+
+| corner | idd (mA) | S2D current (mA) | IFO (V) | S2D gain (dB) | RF pair gates (dB) |
+|---|---|---|---|---|---|
+| tt | 3.643 | 0.848 | 0.408 | 3.72 | 2.51 |
+| ss_hot | 3.742 | 0.859 | 0.383 | 3.50 | 2.44 |
+| ff_cold | 3.694 | 0.852 | 0.511 | 3.46 | 2.07 |
+
+### Before the VSS mend and the S2D model
+
+From `signoff run signoff/mixer.toml --only drc,lvs,pex,spec -v` on a clean clone of commit 5da0092, 2026-12-26 (signoff 1.6c, RC-extracted netlist, the corners of the specification, 55 minutes on eight cores). It is the whole block, from the single-ended RF pin through the S2D, the core and the D2S. Every binding row is met at every corner. The isolation figure is the worst of 30 mismatch samples at each corner, and the sample is named.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
@@ -415,7 +442,7 @@ The S2D carries 0.71 mA at tt against 0.92 mA on the schematic. A DC operating p
 | ss_hot | 0.857 | 0.390 | 3.742 | 6.79 |
 | ff_cold | 0.849 | 0.515 | 3.693 | 7.47 |
 
-These are `signoff sim signoff/mixer.toml op|conv --corner CORNER` on the views of commit f513dd7, 2026-12-26. The whole specification has not been run on them yet.
+These are `signoff sim signoff/mixer.toml op|conv --corner CORNER` on the views of commit f513dd7, 2026-12-26, before the S2D was re-sized.
 
 ### The half-width LO fault
 

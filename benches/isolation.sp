@@ -38,7 +38,8 @@ Bif_sin dft_if_sin 0 V=v(ifp,ifn)*sin(2*pi*{f_lo}*time)
 * ff_cold at 10 ps; under the half-width quad fault, ff_cold samples 21 and
 * 8 read 35.162 and 35.257 dB at 40 ps against 35.141 and 35.238 dB at
 * 20 ps. Every pair lies within 0.05 dB, inside the 0.1 dB that a step must
-* keep against half of it, and each run takes about half the time of 20 ps.
+* keep against half of it. By hand ngspice took 17 to 28 s a run at 40 ps
+* against 25 to 48 s at 20 ps.
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
 .tran 40p {t_stop+4*40p} 0 40p

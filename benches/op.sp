@@ -49,7 +49,8 @@ Iprobe_vbs 0 xdut.vbs PWL(0 {i_probe} 10p 0)
 * tstep = tmax = 50 ps, measured on 2026-12-26 on the RC-extracted netlist
 * of commit 46a8903 (the run folders of its CI run, rerun by hand): idd_ma
 * read 3.69294 mA at tt and 3.80097 mA at ss_hot at 50 ps against 3.69277
-* and 3.80080 mA at 25 ps, under 0.01 % apart, in about a third of the time.
+* and 3.80080 mA at 25 ps, under 0.01 % apart. ngspice took 201 and 206 s
+* by hand at 50 ps, against 767 and 732 s at 25 ps in that CI run.
 * The run goes on past the window, because with KLU ngspice once stalled
 * on a final time point that fell on the window's end.
 .tran 50p {t_stop+4*50p} 0 50p

@@ -462,7 +462,7 @@ After the VSS return was widened (commit f513dd7) and the S2D re-sized with its 
 | tt | 36.25 (sample 20) | 0 of 30 | not rerun |
 | ff_cold | 33.48 (sample 20) | 2 of 30 | 40.39 (sample 15) |
 
-The clean block's worst at ff_cold rose by 2.6 dB with the wider VSS return, and the fault now takes 6.9 dB from it, so the fault's pending row is gone and CI's fault run must catch it.
+The clean block's worst at ff_cold rose by 2.6 dB with the wider VSS return, and the fault now takes 6.9 dB from it, so the fault's pending row is gone. The CI run of commit 3380ba6 caught it: spec:lo_if_isolation read 33.48 dB at ff_cold sample 20, 2 of 90 values outside.
 
 ### The core before the S2D
 

@@ -84,7 +84,7 @@ With the S2D and D2S stages the clean-clone CI of commit 46a8903 (2026-12-26, th
 
 Each bench's step was then doubled where its figure stays within 0.1 dB (or 0.2 percent) of the run at half that step, the measure that every deck states. The runs were the CI run's own run folders, rerun by hand with only the step changed, under the same `.spiceinit` as signoff's (SPICE_USERINIT_DIR), which the mismatch samples need to draw the same devices. The figures are in each deck's comments:
 
-| bench | step before | step now | largest change of its figure | time a run before, in CI (s) | by hand now (s) |
+| bench | step before | step now | largest change of its figure | ngspice time a run at the old step, in that CI run (s) | ngspice time a run at the new step, by hand (s) |
 |---|---|---|---|---|---|
 | isolation | 10 ps | 40 ps | 0.05 dB (lo_if_db, samples 8 and the fault's 8 and 21) | 41 to 103 | 16 to 28 |
 | op | 25 ps | 50 ps | 0.01 % (idd_ma) | 421 to 767 | 201 to 355 |

@@ -6,6 +6,8 @@ gilbert_mixer test output IFO into a 1 Mohm, 10 pF probe, one tone at f_rf
 .param v_small={sqrt(2*50*1e-3*10**(p_small_dbm/10))}
 .param v_large={sqrt(2*50*1e-3*10**(p_large_dbm/10))}
 .param f_if={f_rf-f_lo}
+* IFO's DC level is still falling at 50 ns and settles over a few hundred ns,
+* so this window reads the D2S's gain into the probe high
 .param t_settle=50n t_window={1/f_if}
 .param t_start={t_settle} t_stop={t_settle+t_window}
 

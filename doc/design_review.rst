@@ -113,7 +113,7 @@ The loop was read by a reviewer with no part in it, on commit a0adb2b, with its 
    * - L1
      - At DR12's worst crossing (ss, 125 C, 1.71 V, low passives) the constant-gm reference rises to about 46 uA and the core current with it, because the loop now lets the core carry 1.2 mA a device. The reviewer read 4.36 mA for the core alone at commit a0adb2b.
      - Op bench at that crossing on the committed schematic (ngspice outside signoff, 2026-12-25): idd 4.21 mA, core 3.84 mA, reference 46.3 uA, with the IF common mode held at 1.027 V. At ff, 125 C, 1.71 V with high passives: 2.34 mA.
-     - Open, pending row ``jarsize:crossings:current``. The supply_current row is judged at the locked corners only, where the block draws 2.5 to 2.6 mA, but with the planned S2D and D2S the crossing would be near 5 mA.
+     - Open, pending row ``jarsize:crossings:current``. The supply_current row is judged at the locked corners only, where it is met, but the block as built, with the S2D and D2S, fails supply_current at this crossing (over 4 mA on the extracted netlist of commit 4c4c399).
    * - L2
      - The amplifier's tail MA5 and input MA1 have little VDS over VDSAT at ss_hot. The reviewer simulated 0.019 V for the tail there, and the tail is in triode at the crossing of L1. Widening MA1 to MA4 to W=16 gave at least 0.111 V in simulation, but the sizing's own model then refuses the point, and the layout's IFP/IFN jog does not fit at those sizes.
      - The sizing prints the margins of MA1, MA2 and MA5 at every corner and refuses MA2 under 0.1 V (unit case ``refuse-loop-devices``). At the committed sizing it predicts 0.008 V for MA1 and -0.116 V for MA5 at ss_hot.

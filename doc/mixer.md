@@ -235,7 +235,7 @@ On the RC-extracted netlist of the CI run at commit 9a7c568 (`tclsh benches/cros
 | ss, -40 C, 1.71 V | 1.215 | 0.873 | 1.082 | 16.0 | 63.7 | 0.401 | 1.114 |
 | ff, 125 C, 1.71 V | 2.427 | 0.848 | 2.152 | 36.5 | 143.9 | 0.400 | 0.724 |
 
-Before the fix, the ss crossing gave 0.030 mA, RF gates at 0.271 V and 8.5 nA in each RF device. The ff crossing did not change. The constant-gm current moves with mobility and the resistor corner, so the reference runs from 16 uA in the cold slow case to 37 uA in the hot fast one. At the ss crossing the quad's gate-source bias is only 0.76 V, close to its threshold in the cold. The conv and isolation benches have not run at the crossings yet.
+Before the fix, the ss crossing gave 0.030 mA, RF gates at 0.271 V and 8.5 nA in each RF device. The ff crossing did not change. The constant-gm current moves with mobility and the resistor corner, so the reference runs from 16 uA in the cold slow case to 37 uA in the hot fast one. At the ss crossing the quad's gate-source bias is only 0.76 V, close to its threshold in the cold. The conv and isolation benches have not run at the crossings in our own runs yet. On the extracted netlist of commit 4c4c399, under the conv bench's conditions, the block as built, with the S2D and D2S, fails conversion_gain (under 6 dB) and supply_current (over 4 mA) at ff, 125 C, 1.71 V with low passives, and fails supply_current (over 4 mA) at ss, 125 C, 1.71 V with low passives. Both stand in signoff/pending.
 
 These crossing figures are of the first cut. The crossings have not been run again on the gm/ID-sized mixer.
 
@@ -243,15 +243,11 @@ The startup bench holds the reference to its range after a 10 ms VDD ramp and af
 
 ## The test output IFO
 
-IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures. On the extracted netlist of commit 5da0092 (`signoff sim signoff/mixer.toml ifo --corner CORNER -j 1`, 2026-12-26):
+IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures.
 
-| corner | RF pin to IFO (dB) | IFP/IFN to IFO (dB) | swing at -10 dBm (mV peak) | second harmonic (dBc) | IFO DC in the bench (V) |
-|---|---|---|---|---|---|
-| tt | 8.92 | 1.59 | 128.9 | -25.9 | 0.517 |
-| ss_hot | 8.41 | 1.67 | 117.0 | -24.6 | 0.545 |
-| ff_cold | 7.34 | -0.16 | 129.6 | -27.4 | 0.559 |
+The bench reads one IF period from 50 ns, before IFO's DC level settles. The D2S's mirror output integrates the DC difference between IFP and IFN over a few hundred ns, and the D2S's gain into the probe falls as IFO's DC level falls, so the bench's gain, swing and harmonic figures read early and are not given here. Settled, the D2S gives less than unity from IFP/IFN into the probe.
 
-The probe's 10 pF is about 800 ohm at 20 MHz, which is why the D2S gives little more than unity into it. IFO's DC level follows any DC difference between IFP and IFN, because the mirror-loaded D2S has a large gain at DC. After extraction the two IF nodes sit 0.4 mV apart with the LO stopped (DC operating point at tt), where IFO is at 0.59 V, but 16 mV apart with the LO running (op bench at tt, 1.075 and 1.091 V), where IFO averages 0.43 V against 0.57 V on the schematic. The LO's feedthrough into the IF nodes is thus not quite balanced in the layout. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S tail no margin, and the sizing prints that rather than refusing it.
+IFO's DC level follows any DC difference between IFP and IFN, because the mirror-loaded D2S has a large gain at DC. After extraction the two IF nodes sit 0.4 mV apart with the LO stopped (DC operating point at tt), where IFO is at 0.59 V, but 16 mV apart with the LO running (op bench at tt, 1.075 and 1.091 V), where IFO averages 0.43 V against 0.57 V on the schematic. The LO's feedthrough into the IF nodes is thus not quite balanced in the layout. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S tail no margin, and the sizing prints that rather than refusing it.
 
 ## Noise bench, not built yet
 

@@ -245,9 +245,9 @@ The startup bench holds the reference to its range after a 10 ms VDD ramp and af
 
 IFO is a test output for a high-impedance probe, AC-coupled, of 1 Mohm and 10 pF. A 50 ohm analyser is not a load it is meant for, because its 0.17 mA tail could give at most 8.5 mV peak into 50 ohm. The ifo bench (benches/ifo.sp) drives two copies of the block, one at -30 dBm for the gain from the RF pin and from IFP/IFN into the probe, and one at -10 dBm for the swing and its second harmonic. No row holds its figures.
 
-The bench reads one IF period from 50 ns, before IFO's DC level settles. The D2S's mirror output integrates the DC difference between IFP and IFN over a few hundred ns, and the D2S's gain into the probe falls as IFO's DC level falls, so the bench's gain, swing and harmonic figures read early and are not given here. Settled, the D2S gives less than unity from IFP/IFN into the probe.
-
 IFO's DC level follows any DC difference between IFP and IFN, because the mirror-loaded D2S has a large gain at DC. After extraction the two IF nodes sit 0.4 mV apart with the LO stopped (DC operating point at tt), where IFO is at 0.59 V, but 16 mV apart with the LO running (op bench at tt, 1.075 and 1.091 V), where IFO averages 0.43 V against 0.57 V on the schematic. The LO's feedthrough into the IF nodes is thus not quite balanced in the layout. At ss_hot the IF nodes sit at 1.03 V, which leaves the D2S tail no margin, and the sizing prints that rather than refusing it.
+
+With the LO running, IFO's DC level takes a few hundred ns to settle to that difference, and the D2S's gain into the probe falls with it. The ifo bench reads one IF period from 50 ns, before IFO has settled, so its gain, swing and harmonic figures are read too early and are not given here. Settled, the D2S gives less than unity from IFP/IFN into the probe.
 
 ## Noise bench, not built yet
 

@@ -96,4 +96,6 @@ The hand runs shared the machine's 8 cores with 8 to 14 other processes for most
 
 At 40 ps the two-tone deck reads the ideal stand-in mixer of its unit test 0.84 dB low (tests/twotone.test, listed misses ideal-tones and ideal-intercepts, and pending row jarsize:twotone:ideal_tones). The clean-clone CI run of commit 3380ba6 (2026-12-26, `.ci/run` with an empty HOME on this 8-core machine) has these steps and the re-sized S2D. It took 6965 s: `make test` 551 s (465 passed, 0 failed, 18 listed misses), the spec group 1532 s and the faults 4882 s. Other work shared the machine on two cores for most of it, and signoff then ran each fault's simulations one at a time, where it had run two at a time in the CI run of 46a8903. The quarter-degeneration fault's three two-tone runs took 1211, 1385 and 2131 s (tt, ss_hot, ff_cold) one after another, and the fault group ended with it. The ip3_divide_row fault's three runs took 1107, 995 and 893 s beside it.
 
-That run is at the limit, and it is the fault group's one-at-a-time two-tone chain that sets it. A CI run of commit be23f72 (branch ci9, with the hand-over views and without the ip3_divide_row entry) was started on a quiet machine: `make test` took 625 s, the CACE step 191 s beside the sign-off, and the spec group 2051 s, its two-tone runs taking 1345 to 2034 s against 1447 to 1522 s in the run of 3380ba6. Its fault group again ran one simulation at a time for each fault, so the quarter-degeneration fault's three two-tone runs again go one after another, about 80 minutes in all. That run had not finished when this was written.
+That run is at the limit, and it is the fault group's one-at-a-time two-tone chain that sets it. A CI run of commit be23f72 (branch ci9, with the hand-over views and without the ip3_divide_row entry) was started on a quiet machine: `make test` took 625 s, the CACE step 191 s beside the sign-off, and the spec group 2051 s, its two-tone runs taking 1345 to 2034 s against 1447 to 1522 s in the run of 3380ba6. Its fault group again ran one simulation at a time for each fault, so the quarter-degeneration fault's three two-tone runs went one after another. Its fault group had not finished when that session ended, and branch ci9 is not part of this history.
+
+The clean-clone CI run of commit f7a7201 (2026-12-27, `.ci/run` with an empty HOME on this 8-core machine, nothing else running) took 4288 s: `make test` 444 s (465 passed, 0 failed, 18 listed misses), the spec group 1010 s and the faults 2833 s. This time signoff ran the faults' simulations two at a time. The quarter-degeneration fault's tt and ss_hot two-tone runs went side by side from 04:09 and ended at 04:25 and 04:39, and its ff_cold run followed until 04:54, which ended the group. So whether the chain runs one or two at a time varies from run to run. The fault group took 2833 s here against 4882 s in the run of 3380ba6.
